@@ -1,0 +1,42 @@
+PYTHON_BASE ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORES ?= $(shell nproc)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup lane lane-short lane-ss sizing channel test signoff pending clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt scripts/setup.sh
+	bash scripts/setup.sh $(VENV) $(PYTHON_BASE)
+	touch $@
+
+# main job: the whole lane on transistors at the typical corner, 16 dB channel
+lane: setup
+	$(PY) benches/lane.py --channel long --corner tt
+
+lane-short: setup
+	$(PY) benches/lane.py --channel short --corner tt
+
+lane-ss: setup
+	$(PY) benches/lane.py --channel long --corner ss
+
+sizing: setup
+	$(PY) sizing/sweep.py
+
+channel: setup
+	$(PY) channel/ladder.py
+
+test: setup
+	$(PY) -m pytest -q tests
+	bash scripts/signoff.sh $(CORES)
+
+signoff: setup
+	bash scripts/signoff.sh $(CORES)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,184 @@
+Summer tap settling, h1 against tap code, main-path gain and bandwidth
+.param incm=0.55
+
+* SUPPLY
+Vsupply vdd 0 {vdd}
+Vsumsupply vdd vdd_sum 0
+
+* BIAS
+Ibias vdd vbn 20u
+Rbias vdd vbn 100k
+Nbias vbn vbn 0 0 nmos_lvt nfin=2
+Cbias vbn 0 1p
+
+* MAIN INPUT
+Vdatap srcp 0 dc {incm} ac 0.5
+Vdatan srcn 0 dc {incm} ac 0.5 180
+Rdatap srcp inp 50
+Rdatan srcn inn 50
+
+* FEEDBACK
+* Both edges come from one source pair so that fbp and fbn cross at mid-rail, as at a latch output.
+* The series sources set the static state for the operating points and are zero in the transient.
+Vfbp fbp_edge 0 pwl(0 0 100p 0 115p {vdd} 600p {vdd} 615p 0)
+Vfbn fbn_edge 0 pwl(0 {vdd} 100p {vdd} 115p 0 600p 0 615p {vdd})
+Vfbp_state fbp_src fbp_edge 0
+Vfbn_state fbn_src fbn_edge 0
+Rfbp fbp_src fbp 50
+Rfbn fbn_src fbn 50
+
+* TAP CODE
+Vtap4 tap4_src 0 0
+Vtap3 tap3_src 0 0
+Vtap2 tap2_src 0 0
+Vtap1 tap1_src 0 0
+Vtap0 tap0_src 0 0
+Rtap4 tap4_src tap4 1k
+Rtap3 tap3_src tap3 1k
+Rtap2 tap2_src tap2 1k
+Rtap1 tap1_src tap1 1k
+Rtap0 tap0_src tap0 1k
+
+* DEVICE UNDER TEST
+Xsummer inp inn fbp fbn outp outn tap4 tap3 tap2 tap1 tap0 vbn vdd_sum 0 summer
+
+* SLICER LOADS
+* The slicer clocks are held low. Clocked slicers would put their kickback on the settling edge.
+Rclk clk 0 50
+Rthr thr 0 1k
+Xdata outp outn clk thr thr thr thr thr thr thr qdata qbdata vdd 0 slicer
+Xedge outp outn clk thr thr thr thr thr thr thr qedge qbedge vdd 0 slicer
+
+.option method=gear
+
+.control
+* Another plot cannot read a vector as const.name, so values that pass from one analysis
+* to the next travel in control variables.
+let h1 = vector(32)
+let cm = vector(32)
+op
+let supply = v(vdd)
+set supply = $&supply
+
+* h1 against code
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let bit4 = floor($code/16)
+  let bit3 = floor($code/8) - 2*floor($code/16)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  alter vtap4 = bit4*$supply
+  alter vtap3 = bit3*$supply
+  alter vtap2 = bit2*$supply
+  alter vtap1 = bit1*$supply
+  alter vtap0 = bit0*$supply
+  alter vfbp_state = 0
+  alter vfbn_state = 0
+  op
+  let low = v(outp)-v(outn)
+  let cm_low = (v(outp)+v(outn))/2
+  set low = $&low
+  set cm_low = $&cm_low
+  alter vfbp_state = $supply
+  alter vfbn_state = -$supply
+  op
+  let const.h1[$code] = ($low - (v(outp)-v(outn)))/2
+  let const.cm[$code] = ($cm_low + (v(outp)+v(outn))/2)/2
+end
+alter vfbp_state = 0
+alter vfbn_state = 0
+
+* settling at full scale
+tran 0.1p 1000p
+let output = v(outp)-v(outn)
+let fbdiff = v(fbp)-v(fbn)
+meas tran fb_rise when fbdiff=0 rise=1
+meas tran fb_fall when fbdiff=0 fall=1
+meas tran start_high find output at=95p
+meas tran end_low find output at=595p
+meas tran end_high find output at=995p
+let fall10 = start_high + 0.1*(end_low-start_high)
+let fall90 = start_high + 0.9*(end_low-start_high)
+let rise10 = end_low + 0.1*(end_high-end_low)
+let rise90 = end_low + 0.9*(end_high-end_low)
+meas tran fall_first when output=fall10 fall=1
+meas tran fall_settled when output=fall90 fall=last
+meas tran rise_first when output=rise10 rise=1
+meas tran rise_settled when output=rise90 rise=last
+let settle_fall = (fall_settled - fb_rise)*1e12
+let settle_rise = (rise_settled - fb_fall)*1e12
+let edge_fall = (fall_settled - fall_first)*1e12
+let edge_rise = (rise_settled - rise_first)*1e12
+
+* last time outside 10% of the final value, and the overshoot
+let fraction_fall = (output - start_high)/(end_low - start_high)
+let fraction_rise = (output - end_low)/(end_high - end_low)
+let window_fall = (time gt fb_rise) * (time lt 595p)
+let window_rise = (time gt fb_fall)
+let outside_fall = vecmax(time * window_fall * (abs(fraction_fall - 1) gt 0.1))
+let outside_rise = vecmax(time * window_rise * (abs(fraction_rise - 1) gt 0.1))
+let band_fall = (outside_fall - fb_rise)*1e12
+let band_rise = (outside_rise - fb_fall)*1e12
+let overshoot_fall = (vecmax(fraction_fall * window_fall) - 1)*100
+let overshoot_rise = (vecmax(fraction_rise * window_rise) - 1)*100
+set settle_fall = $&settle_fall
+set settle_rise = $&settle_rise
+set edge_fall = $&edge_fall
+set edge_rise = $&edge_rise
+set band_fall = $&band_fall
+set band_rise = $&band_rise
+set overshoot_fall = $&overshoot_fall
+set overshoot_rise = $&overshoot_rise
+wrdata tap_step.txt output fbdiff
+
+* main path
+ac dec 40 100meg 1t
+let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac gain_dc find gain at=100meg
+let gain_corner = gain_dc/sqrt(2)
+meas ac bandwidth when gain=gain_corner fall=1
+let gain_db = 20*log10(gain_dc)
+let bandwidth_ghz = bandwidth*1e-9
+set gain_db = $&gain_db
+set bandwidth_ghz = $&bandwidth_ghz
+wrdata main_gain.txt gain
+
+op
+let current = i(vsumsupply)*1e3
+set current = $&current
+
+setplot const
+let steps = h1[1,31] - h1[0,30]
+let h1_lsb_mv = h1[1]*1e3
+let h1_full_mv = h1[31]*1e3
+let h1_monotonic = vecmin(steps) gt 0
+let h1_dnl_lsb = vecmax(abs(steps/(h1[31]/31) - 1))
+let cm_code0_v = cm[0]
+let cm_code31_v = cm[31]
+let tap_settle_fall_ps = $settle_fall
+let tap_settle_rise_ps = $settle_rise
+let tap_settle_ps = tap_settle_fall_ps
+if tap_settle_rise_ps gt tap_settle_fall_ps
+  let tap_settle_ps = tap_settle_rise_ps
+end
+let tap_band_fall_ps = $band_fall
+let tap_band_rise_ps = $band_rise
+let tap_band_ps = tap_band_fall_ps
+if tap_band_rise_ps gt tap_band_fall_ps
+  let tap_band_ps = tap_band_rise_ps
+end
+let tap_overshoot_pct = $overshoot_fall
+if $overshoot_rise gt $overshoot_fall
+  let tap_overshoot_pct = $overshoot_rise
+end
+let tap_10_90_fall_ps = $edge_fall
+let tap_10_90_rise_ps = $edge_rise
+let main_gain_db = $gain_db
+let main_bw_ghz = $bandwidth_ghz
+let summer_ma = $current
+print h1_lsb_mv h1_full_mv h1_monotonic h1_dnl_lsb cm_code0_v cm_code31_v
+print tap_settle_fall_ps tap_settle_rise_ps tap_settle_ps tap_10_90_fall_ps tap_10_90_rise_ps
+print tap_band_ps tap_overshoot_pct
+print main_gain_db main_bw_ghz summer_ma
+.endc
+.end

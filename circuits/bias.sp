@@ -1,0 +1,55 @@
+.subckt bias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd vss
+
+* REFERENCE
+* The reference and its sink are stacked pairs, so the sink current moves
+* less with its drain, which follows vdd.
+Nreference iref iref referencelow vss nmos_lvt nfin=4 $ stack of two at 5 uA/fin
+Nreferencelow referencelow iref vss vss nmos_lvt nfin=4
+Nsink mirror iref sinklow vss nmos_lvt nfin=4
+Nsinklow sinklow iref vss vss nmos_lvt nfin=4
+Nmirror mirror mirror vdd vdd pmos_lvt nfin=3 $ 7 uA/fin at Vsg 0.4 V
+Cmirror mirror vdd {0.5p*cscale}
+Creference iref vss {0.5p*cscale}
+
+* OUTPUTS
+Nsource0 vbn0 mirror vdd vdd pmos_lvt nfin=3 $ 20 uA into its own diode
+Ndiode0 vbn0 vbn0 vss vss nmos_lvt nfin=2 $ tails of nfin N then carry N times 10 uA
+Cdecouple0 vbn0 vss {1p*cscale} $ holds vbn against tail kickback
+
+Nsource1 vbn1 mirror vdd vdd pmos_lvt nfin=3
+Ndiode1 vbn1 vbn1 vss vss nmos_lvt nfin=2
+Cdecouple1 vbn1 vss {1p*cscale}
+
+Nsource2 vbn2 mirror vdd vdd pmos_lvt nfin=3
+Ndiode2 vbn2 vbn2 vss vss nmos_lvt nfin=2
+Cdecouple2 vbn2 vss {1p*cscale}
+
+Nsource3 vbn3 mirror vdd vdd pmos_lvt nfin=3
+Ndiode3 vbn3 vbn3 vss vss nmos_lvt nfin=2
+Cdecouple3 vbn3 vss {1p*cscale}
+
+Nsource4 vbn4 mirror vdd vdd pmos_lvt nfin=3
+Ndiode4 vbn4 vbn4 vss vss nmos_lvt nfin=2
+Cdecouple4 vbn4 vss {1p*cscale}
+
+Nsource5 vbn5 mirror vdd vdd pmos_lvt nfin=3
+Ndiode5 vbn5 vbn5 vss vss nmos_lvt nfin=2
+Cdecouple5 vbn5 vss {1p*cscale}
+
+Nsource6 vbn6 mirror vdd vdd pmos_lvt nfin=3
+Ndiode6 vbn6 vbn6 vss vss nmos_lvt nfin=2
+Cdecouple6 vbn6 vss {1p*cscale}
+
+* WIRE LOADS
+Cw_iref iref vss {0.15f*cscale*wscale}
+Cw_mirror mirror vss {0.15f*cscale*wscale}
+Cw_referencelow referencelow vss {0.15f*cscale*wscale}
+Cw_sinklow sinklow vss {0.15f*cscale*wscale}
+Cw_vbn0 vbn0 vss {0.15f*cscale*wscale}
+Cw_vbn1 vbn1 vss {0.15f*cscale*wscale}
+Cw_vbn2 vbn2 vss {0.15f*cscale*wscale}
+Cw_vbn3 vbn3 vss {0.15f*cscale*wscale}
+Cw_vbn4 vbn4 vss {0.15f*cscale*wscale}
+Cw_vbn5 vbn5 vss {0.15f*cscale*wscale}
+Cw_vbn6 vbn6 vss {0.15f*cscale*wscale}
+.ends bias

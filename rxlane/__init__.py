@@ -1,0 +1,1 @@
+"""Receiver lane support code: corners, ngspice runs, measurements."""
