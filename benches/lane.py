@@ -137,7 +137,18 @@ def deck(title, body, control):
 
 
 def run(text, name):
-    return spice.run(text, WORK / name, name)
+    """Run a deck; on a time step collapse, run it again once with half the largest step.
+
+    The kit's models can stall a transient at a node with almost no capacitance
+    (seen at ck0 at ff), and a finer largest step clears it.
+    """
+    try:
+        return spice.run(text, WORK / name, name)
+    except spice.SimulationError as failure:
+        if "timestep too small" not in str(failure).lower() or " 0 2p" not in text:
+            raise
+        print(f"note: {name} stalled ({failure}); run again with a largest step of 1 ps")
+        return spice.run(text.replace(" 0 2p", " 0 1p"), WORK / name, name)
 
 
 # FRONT-END PULSE AND CODE SEARCH
@@ -181,8 +192,11 @@ def pulse_response(vdd, ui, ctle):
     return time, wave - baseline, TX_START + 8 * ui
 
 
-def best_sample(time, pulse, ui):
-    """Sampling instant and cursors that give the widest eye with one DFE tap."""
+def best_sample(time, pulse, ui, tap_range=np.inf):
+    """Sampling instant and cursors that give the widest eye with one DFE tap.
+
+    The tap cancels h1 only between zero and tap_range, the summer's full scale.
+    """
     peak = time[int(np.argmax(pulse))]
     best = None
     for instant in np.linspace(peak - 0.35 * ui, peak + 0.35 * ui, 29):
@@ -190,7 +204,8 @@ def best_sample(time, pulse, ui):
         cursors = np.interp(instant + taps * ui, time, pulse)
         main = cursors[taps == 0][0]
         h1 = cursors[taps == 1][0]
-        residual = np.abs(cursors[(taps != 0) & (taps != 1)]).sum()
+        residual = np.abs(cursors[(taps != 0) & (taps != 1)]).sum() + \
+            abs(h1 - np.clip(h1, 0, tap_range))
         opening = 2 * (main - residual)
         if best is None or opening > best[0]:
             best = (opening, instant, main, h1)
@@ -407,11 +422,12 @@ def main():
     LIBRARY = library(environment, ARGS.channel)
     ui = 1e-9 / ARGS.rate
 
-    # CTLE code from the single-bit pulse at the summer output
+    # CTLE code from the single-bit pulse at the summer output, with the tap's reach
+    full_scale = tap_full_scale(vdd)
     searched = {}
     for ctle in range(4):
         time, pulse, start = pulse_response(vdd, ui, ctle)
-        searched[ctle] = best_sample(time, pulse, ui) + (start,)
+        searched[ctle] = best_sample(time, pulse, ui, full_scale) + (start,)
         opening, instant, main, h1, _ = searched[ctle]
         print(f"search ctle {ctle}: opening {opening * 1e3:.1f} mV, main {main * 1e3:.1f} mV, "
               f"h1 {h1 * 1e3:.1f} mV")
@@ -419,7 +435,6 @@ def main():
     opening, instant, main, h1, start = searched[ctle]
 
     # tap code from h1 and the summer's full-scale tap
-    full_scale = tap_full_scale(vdd)
     tap = int(np.clip(round(h1 / full_scale * 31), 0, 31))
     print(f"search tap: full scale {full_scale * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV, code {tap}")
 

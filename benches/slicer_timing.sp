@@ -52,7 +52,8 @@ let start = 1n + 9*166.667p
 * AMPLITUDE SWEEP
 * Odd edges see a positive input, so q rises on the edge at start and falls on the next one.
 foreach millivolts 1 5 10 50
-  alterparam amp = ${millivolts}m
+  let amplitude = $millivolts*1e-3
+  alterparam amp = $&amplitude
   reset
   tran 0.2p 3.2n
   let half = 0.5*v(vdd)[0]
@@ -66,9 +67,9 @@ foreach millivolts 1 5 10 50
   if fall_ps > rise_ps
     let worst_ps = fall_ps
   end
-  echo "clk_to_q_rise_ps_${millivolts}mv = $&rise_ps"
-  echo "clk_to_q_fall_ps_${millivolts}mv = $&fall_ps"
-  echo "clk_to_q_ps_${millivolts}mv = $&worst_ps"
+  echo "clk_to_q_rise_ps_{$millivolts}mv = $&rise_ps"
+  echo "clk_to_q_fall_ps_{$millivolts}mv = $&fall_ps"
+  echo "clk_to_q_ps_{$millivolts}mv = $&worst_ps"
 end
 
 * POWER

@@ -92,8 +92,9 @@ def ramp(header, netlist, code, centre, window, folder, cm, timestep):
     start = centre - half
     scale = 1
 
-    # A window that misses the trip is followed by one twice as wide on the side where the trip
-    # lies, and the bracketed trip is then ramped again at the normal step.
+    # A window that misses the trip is followed by one twice as wide, centred on the end nearer the
+    # trip. Windows that only touch can alternate forever, because the first decisions of a run sit
+    # slightly off the settled trip. The bracketed trip is then ramped again at the normal step.
     while True:
         width = 2 * half * scale
         spice.run(deck(header, netlist, code, start, step * scale, cycles, cm, timestep),
@@ -104,12 +105,12 @@ def ramp(header, netlist, code, centre, window, folder, cm, timestep):
                 break
             start = start + (int(np.sum(~ones)) - 0.5) * step * scale - half
             scale = 1
-        elif ones[0]:
-            start -= 2 * width
-            scale *= 2
         else:
-            start += width
+            if scale >= 256:
+                raise spice.SimulationError(f"{folder}: no trip found near {centre * 1e3:.1f} mV")
+            centre = start if ones[0] else start + width
             scale *= 2
+            start = centre - half * scale
 
     # The input at edge k is start + k*step. Counting the zeros puts the trip at the 50% point even
     # if decisions alternate near it, and the band from the first one to the last zero is kept.

@@ -1,0 +1,69 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rxlane import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+GOOD = """* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+wrdata out.txt v(b) v(a)
+.endc
+.end
+"""
+
+
+def test_good_deck_runs_and_reads(tmp_path):
+    spice.run(GOOD, tmp_path, "good")
+    x, (b, a) = spice.wrdata_columns(tmp_path / "out.txt", 2)
+    assert b[0] == pytest.approx(0.75)
+    assert a[0] == pytest.approx(1.0)
+
+
+def test_unknown_model_fails(tmp_path):
+    deck = GOOD.replace("r2 b 0 3k", "n1 b b 0 0 nokit_nmos nfin=1")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "bad_model")
+
+
+def test_error_with_exit_code_zero_fails(tmp_path):
+    # a broken measure leaves ngspice's exit code at 0; the log must still fail the run
+    deck = GOOD.replace("op\n", "op\nmeas dc nothing find v(nowhere) at=1\n")
+    (tmp_path / "probe.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "probe.sp"], capture_output=True,
+                            text=True, cwd=tmp_path)
+    assert result.returncode == 0
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path, "exit_zero")
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.txt")
+    (tmp_path / "two.txt").write_text("0 1 0 2\n1 1 1 2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.wrdata_columns(tmp_path / "two.txt", 3)
+    (tmp_path / "text.txt").write_text("time value\nnot numbers\n")
+    with pytest.raises(ValueError):
+        spice.read_table(tmp_path / "text.txt")
+
+
+def test_lane_bench_fails_on_broken_block(tmp_path):
+    for folder in ("benches", "circuits", "channel", "rxlane", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "circuits" / "slicer.sp").write_text("* emptied by the test\n")
+    result = subprocess.run(
+        [sys.executable, "benches/lane.py", "--corner", "tt", "--work", str(tmp_path / "run")],
+        cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert "lane bench failed" in result.stderr
+    assert "errors =" not in result.stdout
