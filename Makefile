@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff slicer sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -21,6 +21,13 @@ lane-short: setup
 
 lane-ss: setup
 	$(PY) benches/lane.py --channel long --corner ss
+
+lane-ff: setup
+	$(PY) benches/lane.py --channel long --corner ff
+
+# threshold against code at tt, ss and ff; about 10 minutes a corner
+slicer: setup
+	$(PY) benches/slicer_trip.py --out build/slicer
 
 sizing: setup
 	$(PY) sizing/sweep.py

@@ -400,6 +400,11 @@ def summer_eye(time, waves, sent, side, clock, vdd, ui, window):
     return measure.eye(time, diff, instants, labels, ui)
 
 
+def worse_eye(first, second):
+    """Smaller height and smaller width of two eyes, each (height, width, centre)."""
+    return min(first[0], second[0]), min(first[1], second[1])
+
+
 def main():
     global ARGS, WORK, LIBRARY, CHANNEL_NAME
     parser = argparse.ArgumentParser()
@@ -471,8 +476,9 @@ def main():
     print(f"pi_code = {pi_code}")
     print(f"errors = {errors}")
     print(f"bits = {bits}")
-    print(f"eye_height_mv = {min(even[0], odd[0]) * 1e3:.2f}")
-    print(f"eye_width_ui = {min(even[1], odd[1]):.3f}")
+    height, width = worse_eye(even, odd)
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.3f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
 
 

@@ -50,8 +50,9 @@ yet stands on the project's pending list under the key given.
      - high
      - Termination common mode 0.8 VDD, tails 0.2 V quiescent, model pulses fitted to full-amplitude
        PRBS transients.
-     - Partly run: the ctle bench's PRBS transient at tt, ss and ff reports the smallest tail Vds
-       (0.174 V at ss). Pending: ``ctle_large_signal_bench`` through both channels.
+     - Partly run: the CTLE bench's PRBS transient through a lossless stand-in, with 0.63 Vppd
+       at the termination at ss, gave a smallest stage 1 tail Vds of 0.135 V. Pending:
+       ``ctle_large_signal_bench`` through both channels with the compression figure.
    * - DR6
      - The model's time base held the data path only, so a code trained on the model put the
        transistor lane's sample near the crossings.

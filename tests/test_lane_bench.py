@@ -105,3 +105,10 @@ def test_best_sample_charges_h1_beyond_the_tap_reach():
 def test_best_sample_cannot_cancel_negative_h1():
     time, pulse = _two_cursor_pulse(-0.030)
     assert lane.best_sample(time, pulse, UI)[0] == pytest.approx(0.100, rel=0.05)
+
+
+def test_worse_eye_in_either_order():
+    tall_narrow = (0.120, 0.40, 0.0)
+    short_wide = (0.080, 0.70, 0.1)
+    assert lane.worse_eye(tall_narrow, short_wide) == (0.080, 0.40)
+    assert lane.worse_eye(short_wide, tall_narrow) == (0.080, 0.40)

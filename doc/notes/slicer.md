@@ -42,15 +42,15 @@ Threshold figures come from `benches/slicer_trip.py`, and timing and power from 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trim_range_mv, smaller reach from code 0 (mV) | 235.8 | SS_RANGE | 250.5 |
-| Reach to code +63 (mV) | 235.8 | SS_POS | 250.5 |
-| Reach to code −63 (mV) | 235.9 | SS_NEG | 250.6 |
-| trim_step_mv, largest step (mV) | 3.76 | SS_STEP | 4.005 |
-| Step between codes 0 and ±1 (mV) | 3.74 | SS_ZERO | 3.98 |
-| Step at the major carry, 31 to 32 (mV) | 3.74 | SS_CARRY | 3.96 |
-| Step between codes 62 and 63 (mV) | 3.73 | SS_END | 3.93 |
+| trim_range_mv, smaller reach from code 0 (mV) | 235.8 | 221.8 | 250.5 |
+| Reach to code +63 (mV) | 235.8 | 221.8 | 250.5 |
+| Reach to code −63 (mV) | 235.9 | 221.8 | 250.6 |
+| trim_step_mv, largest step (mV) | 3.76 | 3.53 | 4.005 |
+| Step between codes 0 and ±1 (mV) | 3.74 | 3.52 | 3.98 |
+| Step at the major carry, 31 to 32 (mV) | 3.74 | 3.52 | 3.96 |
+| Step between codes 62 and 63 (mV) | 3.73 | 3.52 | 3.93 |
 | Trip at code 0 (mV) | 0.00 | 0.00 | 0.00 |
-| Monotonic | yes | SS_MONO | yes |
+| Monotonic | yes | yes | yes |
 | Clock to q at 1 mV (ps) | 25.3 | 33.8 | 19.4 |
 | Clock to q at 5 mV (ps) | 22.8 | 30.7 | 17.5 |
 | Clock to q at 10 mV (ps) | 21.7 | 29.2 | 16.6 |
@@ -83,7 +83,7 @@ The mismatch run sets `delvtrand` on each device. The devices that set the offse
 
 ## Open items
 
-- The reach misses ±250 mV at tt (235.8 mV) and ss (SS_RANGE mV). The DAC is referenced to vdd, so its step and its reach both follow the ±5% supply. With 63 steps of at most 4 mV the reach cannot exceed 252 mV, which leaves less than 1% for the supply and the comparator gain together. We kept the step limit at every corner, which protects the residual offset, and gave up reach at the low supply. The reach at ss still covers the 178 mV data level that the review expects there plus 40 mV of offset. Meeting both needs a supply-independent reference, for example a current DAC from a bias port, which changes the port list.
+- The reach misses ±250 mV at tt (235.8 mV) and ss (221.8 mV). The DAC is referenced to vdd, so its step and its reach both follow the ±5% supply. With 63 steps of at most 4 mV the reach cannot exceed 252 mV, which leaves less than 1% for the supply and the comparator gain together. We kept the step limit at every corner, which protects the residual offset, and gave up reach at the low supply. The reach at ss still covers the 178 mV data level that the review expects there plus 40 mV of offset. Meeting both needs a supply-independent reference, for example a current DAC from a bias port, which changes the port list.
 - The largest step at ff is 4.005 mV. It is an average over codes 16 to 31 and −31 to −16, within the ±0.007 mV uncertainty of that estimate. Every directly measured step at ff is 3.98 mV or less.
 - Clock to q at ss is 29.2 ps at 10 mV, which leaves about 12 ps of the 41.7 ps DFE loop budget at ss for the summer tap.
 - The threshold gain depends on the input common mode, as above. If the summer output moves away from 0.78·vdd, the reach and step move by about 0.6% per mV.
