@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,12 +20,16 @@ CLOCK_PEAK = 0.8660     # peak of sin(x) + sin(3x)/6
 SOURCE_OHMS = 50
 IREF = 20e-6
 TX_START = 100e-12      # first bit edge, and ck0's first rising edge at its source
-PREAMBLE_BITS = 32
+PREAMBLE_BITS = 16
 DESER_LATENCY = 1.3e-9  # deserialiser input to load edge, with margin, from the deser4 bench
 COMPARED_PER_STREAM = 64
 DELAY_CODE = 2
 PI_SEPARATION = 16
 SEED = 0x5A
+# Largest transient step. At ff the kit's models stalled every clock-map and lane
+# transient at 2 ps ("timestep too small" at a clock input, then a channel node),
+# with either solver and either integration method; 1 ps runs through.
+STEPS = {"ff": "1p"}
 
 
 # NETLIST
@@ -137,18 +142,7 @@ def deck(title, body, control):
 
 
 def run(text, name):
-    """Run a deck; on a time step collapse, run it again once with half the largest step.
-
-    The kit's models can stall a transient at a node with almost no capacitance
-    (seen at ck0 at ff), and a finer largest step clears it.
-    """
-    try:
-        return spice.run(text, WORK / name, name)
-    except spice.SimulationError as failure:
-        if "timestep too small" not in str(failure).lower() or " 0 2p" not in text:
-            raise
-        print(f"note: {name} stalled ({failure}); run again with a largest step of 1 ps")
-        return spice.run(text.replace(" 0 2p", " 0 1p"), WORK / name, name)
+    return spice.run(text, WORK / name, name)
 
 
 # FRONT-END PULSE AND CODE SEARCH
@@ -244,6 +238,7 @@ def tap_full_scale(vdd):
 
 
 # INTERPOLATOR CODE-TO-INSTANT MAP
+LARGEST_STEP = "2p"
 DESER_CLOCK_PIN = 1.5e-15   # each deserialiser clock pin, from the deser4 bench
 WINDOW_PERIODS = 3
 
@@ -299,7 +294,7 @@ def clock_instants(vdd, ui, code_list, name):
     period = 2 * ui
     body, window = clock_path(vdd, ui, code_list)
     stop = TX_START + len(code_list) * window
-    control = (f"tran 0.5p {stop:.6e} 0 2p\n"
+    control = (f"tran 0.5p {stop:.6e} 0 {LARGEST_STEP}\n"
                f"wrdata clock.txt v(ckd) v(cks0)")
     run(deck("interpolator map", body, control), name)
     time, (ckd, source) = spice.wrdata_columns(WORK / name / "clock.txt", 2)
@@ -343,7 +338,7 @@ def lane_run(vdd, ui, ctle, tap, pi_code, bits):
                "v(xlane.ckd)", "v(xlane.ckdb)", "v(clkde)", "v(clkdo)"] + \
         [f"v({name})" for name in streams] + ["i(vdd_lane)"]
     control = (f"save {' '.join(vectors)}\n"
-               f"tran 0.5p {stop:.6e} 0 2p\n"
+               f"tran 0.5p {stop:.6e} 0 {LARGEST_STEP}\n"
                f"wrdata lane.txt {' '.join(vectors)}")
     run(deck("lane", body, control), "lane")
     time, columns = spice.wrdata_columns(WORK / "lane" / "lane.txt", len(vectors))
@@ -406,7 +401,7 @@ def worse_eye(first, second):
 
 
 def main():
-    global ARGS, WORK, LIBRARY, CHANNEL_NAME
+    global ARGS, WORK, LIBRARY, CHANNEL_NAME, LARGEST_STEP
     parser = argparse.ArgumentParser()
     parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
     parser.add_argument("--rate", type=float, default=12.0, help="Gb/s")
@@ -419,23 +414,30 @@ def main():
     if environment is not None:
         vdd = environment["vdd"]
         WORK = environment["dir"] / "runs"
+        corner_name = environment["corner"]
     else:
         vdd = corners.corner(ARGS.corner)["vdd"]
+        corner_name = ARGS.corner
         WORK = Path(ARGS.work or ROOT / "build" / "lane" / f"{ARGS.channel}_{ARGS.corner}")
     WORK.mkdir(parents=True, exist_ok=True)
     CHANNEL_NAME = CHANNELS[ARGS.channel]
+    LARGEST_STEP = STEPS.get(corner_name, "2p")
     LIBRARY = library(environment, ARGS.channel)
     ui = 1e-9 / ARGS.rate
 
-    # CTLE code from the single-bit pulse at the summer output, with the tap's reach
-    full_scale = tap_full_scale(vdd)
-    searched = {}
-    for ctle in range(4):
-        time, pulse, start = pulse_response(vdd, ui, ctle)
-        searched[ctle] = best_sample(time, pulse, ui, full_scale) + (start,)
-        opening, instant, main, h1, _ = searched[ctle]
-        print(f"search ctle {ctle}: opening {opening * 1e3:.1f} mV, main {main * 1e3:.1f} mV, "
-              f"h1 {h1 * 1e3:.1f} mV")
+    # CTLE code from the single-bit pulse at the summer output, with the tap's reach;
+    # the five block decks are independent, so they run side by side
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        scale = pool.submit(tap_full_scale, vdd)
+        pulses = {ctle: pool.submit(pulse_response, vdd, ui, ctle) for ctle in range(4)}
+        full_scale = scale.result()
+        searched = {}
+        for ctle, job in pulses.items():
+            time, pulse, start = job.result()
+            searched[ctle] = best_sample(time, pulse, ui, full_scale) + (start,)
+            opening, instant, main, h1, _ = searched[ctle]
+            print(f"search ctle {ctle}: opening {opening * 1e3:.1f} mV, main {main * 1e3:.1f} mV, "
+                  f"h1 {h1 * 1e3:.1f} mV")
     ctle = max(searched, key=lambda c: searched[c][0])
     opening, instant, main, h1, start = searched[ctle]
 

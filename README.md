@@ -25,12 +25,12 @@ The training and CDR logic is not built yet. The lane benches take their codes f
 | PRBS7 errors / bits compared, 16 dB channel, tt | 0 / 128 | 0 / at least 127 | lane16 at tt | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss | 0 / 128 | 0 / at least 127 | lane16 at ss | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ff | 0 / 128 | 0 / at least 127 | lane16 at ff | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 74.4 mVppd, 0.825 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
 | Summer eye height and width, 16 dB channel, ss | 75.9 mVppd, 0.825 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, tt | 114.5 mVppd, 0.775 UI | | lane16 at tt | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 74.4 mVppd, 0.825 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, tt | 113.8 mVppd, 0.775 UI | | lane16 at tt | transistors |
 | Summer eye height and width, 5 dB channel, tt | 131.8 mVppd, 0.663 UI | | lane5 at tt | transistors |
-| Energy per bit, whole lane with clock buffers, tt | 0.41 pJ/bit | at most 1.6 | lane16 at tt | transistors |
+| Energy per bit, whole lane with clock buffers, tt | 0.407 pJ/bit | at most 1.6 | lane16 at tt | transistors |
 | Interpolator codes per turn, ss | 64 | 64 | pi at ss | transistors |
 | Interpolator INL, ss / ss with doubled wire loads | 3.05° / 3.56° | at most 15° | pi at ss | transistors |
 | Delay step, ss, smallest to largest | 4.79 to 5.24 ps, monotonic | 3 to 6 ps | delay at ss | transistors |
@@ -40,7 +40,7 @@ The training and CDR logic is not built yet. The lane benches take their codes f
 | CTLE peaking at 6 GHz over DC, top code, ss | 13.6 dB | stretch: at least 12 dB | benches/ctle.py at ss | transistors |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model |
 
-The lane figures come from `benches/lane.py` (`--channel long` for lane16, `--channel short` for lane5), the same script that signoff runs as those benches, on the transistor deck: about 220 bits of seeded PRBS7 sent, a 32-bit preamble, then 64 bits of each data stream compared at the deserialiser outputs. The pi and delay figures come from those benches through `signoff sim`, the slicer figures from `make slicer`, and the CTLE peaking from the CTLE bench. A short transient proves no low error rate: the count of bits is the whole claim. The eye at the summer output at tt is in `doc/plots/eye_lane16_tt.png` and the channel loss in `doc/plots/channel_loss.png`.
+The lane figures come from `benches/lane.py` (`--channel long` for lane16, `--channel short` for lane5), the same script that signoff runs as those benches, on the transistor deck: about 200 bits of seeded PRBS7 sent, a 16-bit preamble, then 64 bits of each data stream compared at the deserialiser outputs. The pi figures come from `benches/pi.py` and the delay figures from the delay deck through `signoff sim`, the slicer figures from `make slicer`, and the CTLE peaking from the CTLE bench. A short transient proves no low error rate: the count of bits is the whole claim. The eye at the summer output at tt is in `doc/plots/eye_lane16_tt.png` and the channel loss in `doc/plots/channel_loss.png`.
 
 The statistical model, the logic, its flow, the slicer mismatch run and the model agreement row are not built yet. Their rows stand in `signoff/pending` with the reason.
 
