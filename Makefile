@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff slicer sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff slicer plots sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -28,6 +28,12 @@ lane-ff: setup
 # threshold against code at tt, ss and ff; about 10 minutes a corner
 slicer: setup
 	$(PY) benches/slicer_trip.py --out build/slicer
+
+# channel loss and the tt summer eye, from a fresh lane run
+plots: lane
+	$(PY) channel/plot.py
+	$(PY) benches/plot_eye.py build/lane/long_tt/lane doc/plots/eye_lane16_tt.png \
+		--title "lane16 at tt, 16 dB channel, transistors (blue even, red odd)"
 
 sizing: setup
 	$(PY) sizing/sweep.py

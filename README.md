@@ -40,7 +40,7 @@ The training and CDR logic is not built yet. The lane benches take their codes f
 | CTLE peaking at 6 GHz over DC, top code, ss | 13.6 dB | stretch: at least 12 dB | benches/ctle.py at ss | transistors |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model |
 
-The lane figures come from `benches/lane.py` (`--channel long` for lane16, `--channel short` for lane5), the same script that signoff runs as those benches, on the transistor deck: about 200 bits of seeded PRBS7 sent, a 16-bit preamble, then 64 bits of each data stream compared at the deserialiser outputs. The pi figures come from `benches/pi.py` and the delay figures from the delay deck through `signoff sim`, the slicer figures from `make slicer`, and the CTLE peaking from the CTLE bench. A short transient proves no low error rate: the count of bits is the whole claim. The eye at the summer output at tt is in `doc/plots/eye_lane16_tt.png` and the channel loss in `doc/plots/channel_loss.png`.
+The lane figures come from signoff's run of `benches/lane.py` (`--channel long` for lane16, `--channel short` for lane5) in `.ci/run` on a clean clone, on the transistor deck: about 200 bits of seeded PRBS7 sent, a 16-bit preamble, then 64 bits of each data stream compared at the deserialiser outputs. The pi figures come from `benches/pi.py` and the delay figures from the delay deck through `signoff sim`, the slicer figures from `make slicer`, and the CTLE peaking from the CTLE bench. A short transient proves no low error rate: the count of bits is the whole claim. The eye at the summer output at tt is in `doc/plots/eye_lane16_tt.png` and the channel loss in `doc/plots/channel_loss.png`.
 
 The statistical model, the logic, its flow, the slicer mismatch run and the model agreement row are not built yet. Their rows stand in `signoff/pending` with the reason.
 
@@ -66,9 +66,9 @@ make lane     # the whole lane on transistors at tt, 16 dB channel; prints its f
 make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`.
+Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`, which took 26 minutes on 8 cores, most of it the lane benches at four corners and the planted fault's lane run.
 
-Other targets: `make lane-ss`, `make lane-short`, `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the ladder netlists), `make pending`.
+Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the ladder netlists), `make pending`. The tables, the ladder netlists and the plots are generated files, committed with their generators.
 
 ## Bench conventions
 
