@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,6 +29,11 @@ SEED = 0x5A
 # transient at 2 ps ("timestep too small" at a clock input, then a channel node),
 # with either solver and either integration method; 1 ps runs through.
 STEPS = {"ff": "1p"}
+DEFAULT_STEP = "2p"
+LARGEST_STEP = DEFAULT_STEP
+BIAS = "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias"
+FRONT_END_CODES = ("ctle", "dly", "tap", "th")
+CLOCK_CODES = ("dsel", "esel", "dwb", "ewb")
 
 
 # NETLIST
@@ -79,12 +83,24 @@ LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
              + " clkde clkdo clkee clkeo").split()
 
 
-def lane_instance(levels):
-    """rx_lane with its code pins driven from rail sources through 1 kOhm."""
-    lines = ["xlane " + " ".join(LANE_PINS) + " rx_lane"]
+def supplies(vdd):
+    """Lane supply and the 20 uA reference with its source resistance."""
+    return [f"vdd_lane vdd 0 {vdd}", f"iref 0 iref {IREF}", "rref iref 0 100k"]
+
+
+def code_sources(levels, prefixes=None):
+    """Code pins driven from rail sources through 1 kOhm, those named by prefixes only."""
+    lines = []
     for pin, level in sorted(levels.items()):
-        lines.append(f"vc_{pin} s_{pin} 0 dc {level}")
-        lines.append(f"rc_{pin} s_{pin} {pin} 1k")
+        if prefixes is None or pin.startswith(prefixes):
+            lines.append(f"vc_{pin} s_{pin} 0 dc {level}")
+            lines.append(f"rc_{pin} s_{pin} {pin} 1k")
+    return lines
+
+
+def lane_instance(levels):
+    """rx_lane with every code pin driven from its rail source."""
+    lines = ["xlane " + " ".join(LANE_PINS) + " rx_lane"] + code_sources(levels)
     # logic input loads on the deserialiser outputs
     for pin in LANE_PINS:
         if pin.startswith("q") or pin.startswith("clk"):
@@ -110,10 +126,7 @@ def bench_sources(vdd, symbols, ui, clocks=True):
         f"rtxp txsp txp {SOURCE_OHMS}",
         f"rtxn txsn txn {SOURCE_OHMS}",
         f"xchannel txp txn inp inn 0 {CHANNEL_NAME}",
-        f"iref 0 iref {IREF}",
-        "rref iref 0 100k",
-        f"vdd_lane vdd 0 {vdd}",
-    ]
+    ] + supplies(vdd)
     lines.extend(clock_sources(vdd, ui) if clocks else [])
     return "\n".join(lines)
 
@@ -152,7 +165,7 @@ def front_end(levels):
         return " ".join(f"{prefix}{k}" for k in range(width - 1, -1, -1))
 
     lines = [
-        "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias",
+        BIAS,
         "xterm inp inn vcm vdd 0 rx_term",
         "xctle1 inp inn c1p c1n ctle1 ctle0 vbn0 vdd 0 ctle_stage1",
         "xctle2 c1p c1n c2p c2n ctle1 ctle0 vbn1 vdd 0 ctle_stage2",
@@ -165,11 +178,7 @@ def front_end(levels):
         lines.append(f"xs{name} {plus} {minus} 0 {pins('th' + name, 7)} q{name} qb{name} vdd 0 slicer")
     for net in ("vcm", "c1p", "c1n", "c2p", "c2n", "dbp", "dbn", "sep", "sen", "sop", "son"):
         lines.append(f"cw_{net} {net} 0 {{0.15f*cscale*wscale}}")
-    for pin, level in sorted(levels.items()):
-        if pin[:4] in ("ctle", "dly3", "dly2", "dly1", "dly0") or pin.startswith(("tap", "th")):
-            lines.append(f"vc_{pin} s_{pin} 0 dc {level}")
-            lines.append(f"rc_{pin} s_{pin} {pin} 1k")
-    return "\n".join(lines)
+    return "\n".join(lines + code_sources(levels, FRONT_END_CODES))
 
 
 def pulse_response(vdd, ui, ctle):
@@ -211,15 +220,13 @@ def tap_full_scale(vdd):
     levels = code_levels(vdd, 0, 31, 0)
     result = {}
     for state in (0, 1):
-        body = (f"vdd_lane vdd 0 {vdd}\niref 0 iref {IREF}\nrref iref 0 100k\n"
+        body = ("\n".join(supplies(vdd) + [BIAS] + code_sources(levels, ("tap",))) + "\n"
                 f"vinp inps 0 dc {0.55}\nrinp inps dip {SOURCE_OHMS}\n"
                 f"vinn inns 0 dc {0.55}\nrinn inns din {SOURCE_OHMS}\n"
-                "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias\n"
                 "xsum dip din fbp fbn outp outn "
                 + " ".join(f"tap{k}" for k in range(4, -1, -1)) + " vbn3 vdd 0 summer\n"
                 f"vfbp fbps 0 dc {vdd if state else 0}\nrfbp fbps fbp 1k\n"
                 f"vfbn fbns 0 dc {0 if state else vdd}\nrfbn fbns fbn 1k\n"
-                + "\n".join(f"vt{k} tap{k} 0 dc {levels[f'tap{k}']}" for k in range(5)) + "\n"
                 "xload1 outp outn 0 " + " ".join(["0"] * 7) + " l1 l1b vdd 0 slicer\n"
                 "xload2 outp outn 0 " + " ".join(["0"] * 7) + " l2 l2b vdd 0 slicer\n")
         name = f"tap_{state}"
@@ -238,7 +245,6 @@ def tap_full_scale(vdd):
 
 
 # INTERPOLATOR CODE-TO-INSTANT MAP
-LARGEST_STEP = "2p"
 DESER_CLOCK_PIN = 1.5e-15   # each deserialiser clock pin, from the deser4 bench
 WINDOW_PERIODS = 3
 
@@ -253,8 +259,7 @@ def clock_path(vdd, ui, code_list):
     period = 2 * ui
     window = WINDOW_PERIODS * period
     lines = clock_sources(vdd, ui)
-    lines += [f"vdd_lane vdd 0 {vdd}", f"iref 0 iref {IREF}", "rref iref 0 100k",
-              "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias"]
+    lines += supplies(vdd) + [BIAS]
     for k in range(8):
         lines.append(f"xin{k} ck{k} cb{k} vdd 0 clk_inbuf")
         lines.append(f"cw_cb{k} cb{k} 0 {{0.15f*cscale*wscale}}")
@@ -274,10 +279,7 @@ def clock_path(vdd, ui, code_list):
 
     # code pins step from window to window
     levels = [code_levels(vdd, 0, 0, code) for code in code_list]
-    for pin in levels[0]:
-        if pin[0] not in "de" or pin[1:4] not in ("sel", "wb7", "wb6", "wb5", "wb4",
-                                                   "wb3", "wb2", "wb1", "wb0"):
-            continue
+    for pin in (name for name in levels[0] if name.startswith(CLOCK_CODES)):
         points = [(0.0, levels[0][pin])]
         for index in range(1, len(code_list)):
             start = TX_START + index * window
@@ -421,7 +423,7 @@ def main():
         WORK = Path(ARGS.work or ROOT / "build" / "lane" / f"{ARGS.channel}_{ARGS.corner}")
     WORK.mkdir(parents=True, exist_ok=True)
     CHANNEL_NAME = CHANNELS[ARGS.channel]
-    LARGEST_STEP = STEPS.get(corner_name, "2p")
+    LARGEST_STEP = STEPS.get(corner_name, DEFAULT_STEP)
     LIBRARY = library(environment, ARGS.channel)
     ui = 1e-9 / ARGS.rate
 
