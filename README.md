@@ -42,6 +42,8 @@ The training and CDR logic is not built yet. The lane benches take their codes f
 
 The lane figures come from signoff's run of `benches/lane.py` (`--channel long` for lane16, `--channel short` for lane5) in `.ci/run` on a clean clone, on the transistor deck: about 200 bits of seeded PRBS7 sent, a 16-bit preamble, then 64 bits of each data stream compared at the deserialiser outputs. The pi figures come from `benches/pi.py` and the delay figures from the delay deck through `signoff sim`, the slicer figures from `make slicer`, and the CTLE peaking from the CTLE bench. A short transient proves no low error rate: the count of bits is the whole claim. The eye at the summer output at tt is in `doc/plots/eye_lane16_tt.png` and the channel loss in `doc/plots/channel_loss.png`.
 
+The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice ladder.
+
 The statistical model, the logic, its flow, the slicer mismatch run and the model agreement row are not built yet. Their rows stand in `signoff/pending` with the reason.
 
 ## Codes used by the lane benches
