@@ -68,7 +68,7 @@ make lane     # the whole lane on transistors at tt, 16 dB channel; prints its f
 make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`, which took 26 minutes on 8 cores, most of it the lane benches at four corners and the planted fault's lane run.
+Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`, which took 22 minutes on 8 cores, most of it the lane benches at four corners and the planted fault's lane run.
 
 Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the ladder netlists), `make pending`. The tables, the ladder netlists and the plots are generated files, committed with their generators.
 
