@@ -39,7 +39,7 @@ sizing: setup
 	$(PY) sizing/sweep.py
 
 channel: setup
-	$(PY) channel/ladder.py
+	$(PY) channel/macromodel.py
 
 test: setup
 	$(PY) -m pytest -q tests

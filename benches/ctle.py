@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import corners, prbs, spice  # noqa: E402
+from rxlane import bench, corners, prbs, spice  # noqa: E402
 
 UI = 83.333e-12
 EDGE = 15e-12
@@ -92,8 +92,8 @@ Cwiren outn2 vss {0.15f*cscale*wscale}
 
 
 def bias_block():
-    return """Iref vdd iref 20u
-Rref vdd iref 100k
+    return f"""Iref vdd iref {bench.IREF:g}
+Rref vdd iref {bench.REF_OHMS:g}
 Xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd vss bias
 """
 

@@ -7,18 +7,10 @@ Vbufsupply vdd vdd_buf 0
 Vsumsupply vdd vdd_sum 0
 
 * BIAS
-Ibias_buf vdd vbn_buf 20u
-Rbias_buf vdd vbn_buf 100k
-Nbias_buf vbn_buf vbn_buf 0 0 nmos_lvt nfin=2
-Cbias_buf vbn_buf 0 1p
-Ibias_even vdd vbn_even 20u
-Rbias_even vdd vbn_even 100k
-Nbias_even vbn_even vbn_even 0 0 nmos_lvt nfin=2
-Cbias_even vbn_even 0 1p
-Ibias_odd vdd vbn_odd 20u
-Rbias_odd vdd vbn_odd 100k
-Nbias_odd vbn_odd vbn_odd 0 0 nmos_lvt nfin=2
-Cbias_odd vbn_odd 0 1p
+* The lane's reference and bias block, so that every tail carries its lane current.
+Iref vdd iref 20u
+Rref vdd iref 100k
+Xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias
 
 * DATA SOURCE
 Vdatap srcp 0 dc {incm} ac 0.5 pulse({incm-swing/2} {incm+swing/2} 100p 15p 15p 485p 1n)
@@ -45,9 +37,9 @@ Vtap tap_src 0 0
 Rtap tap_src tap 1k
 
 * DEVICES UNDER TEST
-Xbuffer inp inn bufp bufn dly3 dly2 dly1 dly0 vbn_buf vdd_buf 0 delay_buf
-Xeven bufp bufn fbp fbn evenp evenn tap tap tap tap tap vbn_even vdd_sum 0 summer
-Xodd bufp bufn fbn fbp oddp oddn tap tap tap tap tap vbn_odd vdd 0 summer
+Xbuffer inp inn bufp bufn dly3 dly2 dly1 dly0 vbn2 vdd_buf 0 delay_buf
+Xeven bufp bufn fbp fbn evenp evenn tap tap tap tap tap vbn3 vdd_sum 0 summer
+Xodd bufp bufn fbn fbp oddp oddn tap tap tap tap tap vbn4 vdd 0 summer
 
 * SLICER LOADS
 * The slicer clocks are held low. Clocked slicers would put their kickback on the crossings.
@@ -71,6 +63,7 @@ Cw_oddn oddn 0 {0.15f*cscale*wscale}
 .control
 let delays = vector(5)
 let bandwidths = vector(5)
+let losses = vector(5)
 foreach k 0 1 2 3 4
   alterparam code = $k
   reset
@@ -85,9 +78,11 @@ foreach k 0 1 2 3 4
   ac dec 40 100meg 200g
   let buffer_gain = mag((v(bufp)-v(bufn))/(v(inp)-v(inn)))
   meas ac buffer_gain_dc find buffer_gain at=100meg
+  meas ac buffer_gain_nyquist find buffer_gain at=6g
   let buffer_gain_corner = buffer_gain_dc/sqrt(2)
   meas ac buffer_bw when buffer_gain=buffer_gain_corner fall=1
   let const.bandwidths[$k] = buffer_bw
+  let const.losses[$k] = 20*log10(buffer_gain_dc/buffer_gain_nyquist)
 end
 
 op
@@ -105,9 +100,17 @@ let step_max_ps = vecmax(steps)*1e12
 let monotonic = vecmin(steps) gt 0
 let delay_code0_ps = delays[0]*1e12
 let delay_code4_ps = delays[4]*1e12
-let buffer_bw_code0_ghz = bandwidths[0]*1e-9
-let buffer_bw_code4_ghz = bandwidths[4]*1e-9
 print step_min_ps step_max_ps monotonic delay_code0_ps delay_code4_ps
-print buffer_bw_code0_ghz buffer_bw_code4_ghz
+foreach k 0 1 2 3 4
+  let bandwidth_ghz = bandwidths[$k]*1e-9
+  let loss_db = losses[$k]
+  echo "buffer_bw_code{$k}_ghz = $&bandwidth_ghz"
+  echo "buffer_loss_6ghz_code{$k}_db = $&loss_db"
+end
+let step_code1_ps = steps[0]*1e12
+let step_code2_ps = steps[1]*1e12
+let step_code3_ps = steps[2]*1e12
+let step_code4_ps = steps[3]*1e12
+print step_code1_ps step_code2_ps step_code3_ps step_code4_ps
 .endc
 .end

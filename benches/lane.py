@@ -7,23 +7,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rxlane import codes, corners, measure, prbs, spice  # noqa: E402
+from rxlane import corners, measure, prbs, spice  # noqa: E402
+from rxlane.bench import (BIAS, CHANNELS, SOURCE_OHMS, TX_START, clock_sources,  # noqa: E402
+                          code_levels, code_sources, supplies, transmitter)
 
-CHANNELS = {"long": "channel_long", "short": "channel_short"}
+
 LEAF_BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer",
-               "slicer", "clk_inbuf", "pi", "cml2cmos", "deser4", "bias")
-TX_SWING = 0.6          # Vppd launched into a matched load
-TX_COMMON = 0.35        # centre of a 0.7 V driver; the lane is AC coupled
-TX_EDGE = 15e-12
-CLOCK_PEAK = 0.8660     # peak of sin(x) + sin(3x)/6
-SOURCE_OHMS = 50
-IREF = 20e-6
-TX_START = 100e-12      # first bit edge, and ck0's first rising edge at its source
+               "slicer", "clk_inbuf", "pi", "cml2cmos", "deser4", "div4", "bias")
 PREAMBLE_BITS = 16
 DESER_LATENCY = 1.3e-9  # deserialiser input to load edge, with margin, from the deser4 bench
 COMPARED_PER_STREAM = 64
-DELAY_CODE = 2
-PI_SEPARATION = 16
 SEED = 0x5A
 # Largest transient step. At ff the kit's models stalled every clock-map and lane
 # transient at 2 ps ("timestep too small" at a clock input, then a channel node),
@@ -31,7 +24,6 @@ SEED = 0x5A
 STEPS = {"ff": "1p"}
 DEFAULT_STEP = "2p"
 LARGEST_STEP = DEFAULT_STEP
-BIAS = "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias"
 FRONT_END_CODES = ("ctle", "dly", "tap", "th")
 CLOCK_CODES = ("dsel", "esel", "dwb", "ewb")
 
@@ -49,105 +41,40 @@ def library(environment, channel):
     return text
 
 
-def code_levels(vdd, ctle, tap, pi_data, thresholds=(0, 0, 0, 0)):
-    """Rail level of every code pin of rx_lane, by pin name."""
-    levels = {}
-
-    def put(prefix, bits):
-        width = len(bits)
-        for k, bit in enumerate(bits):
-            levels[f"{prefix}{width - 1 - k}"] = vdd if bit else 0.0
-
-    put("ctle", codes.binary(ctle, 2))
-    put("dly", codes.thermometer(DELAY_CODE, 4))
-    put("tap", codes.binary(tap, 5))
-    for prefix, code in zip(("thde", "thdo", "thee", "theo"), thresholds):
-        put(prefix, codes.threshold_bits(code))
-    for side, code in (("d", pi_data), ("e", (pi_data + PI_SEPARATION) % 64)):
-        sela, selb, wb = codes.pi_bits(code)
-        put(f"{side}sela", sela)
-        put(f"{side}selb", selb)
-        put(f"{side}wb", wb)
-    return levels
-
-
 LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
              "dly3 dly2 dly1 dly0 tap4 tap3 tap2 tap1 tap0 "
              + " ".join(f"{p}{k}" for p in ("thde", "thdo", "thee", "theo")
                         for k in range(6, -1, -1)) + " "
              + " ".join(f"{s}{n}{k}" for s in "de" for n, w in
                         (("sela", 4), ("selb", 4), ("wb", 8))
-                        for k in range(w - 1, -1, -1)) + " "
+                        for k in range(w - 1, -1, -1)) + " rst_n "
              + " ".join(f"q{s}{k}" for s in ("de", "do", "ee", "eo")
                         for k in range(3, -1, -1))
-             + " clkde clkdo clkee clkeo").split()
+             + " clk_1g5").split()
+RESET_RELEASE = 0.3e-9  # after the operating point, before the first bit
+RESET_EDGE = 20e-12
 
 
-def supplies(vdd):
-    """Lane supply and the 20 uA reference with its source resistance."""
-    return [f"vdd_lane vdd 0 {vdd}", f"iref 0 iref {IREF}", "rref iref 0 100k"]
-
-
-def code_sources(levels, prefixes=None):
-    """Code pins driven from rail sources through 1 kOhm, those named by prefixes only."""
-    lines = []
-    for pin, level in sorted(levels.items()):
-        if prefixes is None or pin.startswith(prefixes):
-            lines.append(f"vc_{pin} s_{pin} 0 dc {level}")
-            lines.append(f"rc_{pin} s_{pin} {pin} 1k")
-    return lines
-
-
-def lane_instance(levels):
-    """rx_lane with every code pin driven from its rail source."""
+def lane_instance(levels, vdd, release=RESET_RELEASE):
+    """rx_lane with every code pin driven from its rail source, and the reset
+    held low through the operating point and released at release."""
     lines = ["xlane " + " ".join(LANE_PINS) + " rx_lane"] + code_sources(levels)
+    lines.append(prbs.pwl_source("vrst", "s_rst_n", "0",
+                                 [(0.0, 0.0), (release, 0.0), (release + RESET_EDGE, vdd)]))
+    lines.append("rrst s_rst_n rst_n 1k")
     # logic input loads on the deserialiser outputs
     for pin in LANE_PINS:
-        if pin.startswith("q") or pin.startswith("clk"):
-            load = "2f" if pin.startswith("clk") else "1f"
+        if pin.startswith("q") or pin == "clk_1g5":
+            load = "2f" if pin == "clk_1g5" else "1f"
             lines.append(f"cl_{pin} {pin} 0 {load}")
     return "\n".join(lines)
 
 
 def bench_sources(vdd, symbols, ui, clocks=True):
-    """Transmitter, reference current, supply and the eight bench phases.
-
-    symbols holds +1, -1 or 0 (idle at the common mode) for each bit.
-    """
-    # a 50 Ohm source puts half its open-circuit swing across the matched line;
-    # idle at the common mode, so the coupling capacitors start settled
-    swing = TX_SWING / 2
-    symbols = np.asarray(symbols)
-    high = prbs.pwl_points(list(TX_COMMON + swing * symbols), ui, TX_EDGE, TX_START, TX_COMMON)
-    low = prbs.pwl_points(list(TX_COMMON - swing * symbols), ui, TX_EDGE, TX_START, TX_COMMON)
-    lines = [
-        prbs.pwl_source("vtxp", "txsp", "0", high),
-        prbs.pwl_source("vtxn", "txsn", "0", low),
-        f"rtxp txsp txp {SOURCE_OHMS}",
-        f"rtxn txsn txn {SOURCE_OHMS}",
-        f"xchannel txp txn inp inn 0 {CHANNEL_NAME}",
-    ] + supplies(vdd)
+    """Transmitter through the channel, supply, reference and the eight bench phases."""
+    lines = transmitter(symbols, ui, ARGS.channel) + supplies(vdd)
     lines.extend(clock_sources(vdd, ui) if clocks else [])
     return "\n".join(lines)
-
-
-def clock_sources(vdd, ui):
-    """Eight bench phases, ck0 rising through vdd/2 at TX_START, through 50 Ohm.
-
-    Each phase is a fundamental plus a sixth of its third harmonic: a real,
-    rail-to-rail edge of about 25 ps with no corner for the solver to stop at.
-    """
-    period = 2 * ui
-    frequency = 1 / period
-    amplitude = vdd / 2 / CLOCK_PEAK
-    lines = []
-    for k in range(8):
-        rising = TX_START + k * period / 8
-        phase = (-rising / period * 360) % 360
-        lines.append(f"vck{k} cks{k} ckh{k} sin({vdd / 2} {amplitude:.5f} {frequency:.6e} 0 0 {phase:.4f})")
-        lines.append(f"vckh{k} ckh{k} 0 sin(0 {amplitude / 6:.5f} {3 * frequency:.6e} 0 0 {(3 * phase) % 360:.4f})")
-        lines.append(f"rck{k} cks{k} ck{k} {SOURCE_OHMS}")
-    return lines
 
 
 def deck(title, body, control):
@@ -331,48 +258,83 @@ def choose_pi_code(vdd, ui, target):
 
 
 # WHOLE LANE
+# rx_lane's own blocks that no block deck uses, added where the library lacks them
+LANE_ONLY_BLOCKS = ("div4",)
+# d_odd[0] is decided on the rising ckdb nearest this long before rising clk_1g5
+NEWEST_ODD_UI = 8.5
+
+
+def lane_library():
+    text = LIBRARY
+    for block in LANE_ONLY_BLOCKS:
+        if f".subckt {block} " not in text:
+            text += (ROOT / "circuits" / f"{block}.sp").read_text()
+    return text
+
+
 def lane_run(vdd, ui, ctle, tap, pi_code, bits):
     stop = TX_START + len(bits) * ui
     body = bench_sources(vdd, 2.0 * np.asarray(bits) - 1, ui) + "\n" + \
-        lane_instance(code_levels(vdd, ctle, tap, pi_code))
+        lane_instance(code_levels(vdd, ctle, tap, pi_code), vdd)
     streams = [f"q{s}{k}" for s in ("de", "do") for k in range(3, -1, -1)]
     vectors = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)",
-               "v(xlane.ckd)", "v(xlane.ckdb)", "v(clkde)", "v(clkdo)"] + \
+               "v(xlane.ckd)", "v(xlane.ckdb)", "v(clk_1g5)"] + \
         [f"v({name})" for name in streams] + ["i(vdd_lane)"]
     control = (f"save {' '.join(vectors)}\n"
                f"tran 0.5p {stop:.6e} 0 {LARGEST_STEP}\n"
                f"wrdata lane.txt {' '.join(vectors)}")
-    run(deck("lane", body, control), "lane")
+    text = f"* lane\n{lane_library()}\n.option klu\n{body}\n.control\n{control}\n.endc\n.end\n"
+    run(text, "lane")
     time, columns = spice.wrdata_columns(WORK / "lane" / "lane.txt", len(vectors))
     return time, dict(zip(vectors, columns))
 
 
-def deserialised(time, waves, stream, vdd, ui):
-    """Bits of one stream, oldest first, read at mid-word after each load edge."""
-    loads = measure.crossings(time, waves[f"v(clk{stream})"], vdd / 2, rising=True)
-    word = 8 * ui
-    loads = loads[loads + word / 2 < time[-1]]
-    bits, instants = [], []
-    for edge in loads:
-        values = [np.interp(edge + word / 2, time, waves[f"v(q{stream}{k})"])
-                  for k in range(3, -1, -1)]
-        bits.extend(1 if v > vdd / 2 else 0 for v in values)
-        instants.extend([edge] * 4)
-    return np.array(bits, dtype=np.int8), np.array(instants)
+def deserialised(time, waves, vdd, ui):
+    """Even and odd data words read on every rising clk_1g5 after the reset, as the
+    logic reads them, each row indexed by bit number, with the edge times."""
+    edges = measure.crossings(time, waves["v(clk_1g5)"], vdd / 2, rising=True)
+    edges = edges[edges > RESET_RELEASE]
+    if len(edges) > 1 and np.any(np.abs(np.diff(edges) - 8 * ui) > 0.05 * ui):
+        raise measure.MeasurementError("clk_1g5 does not run at one edge every 8 UI")
+    words = {}
+    for stream in ("de", "do"):
+        words[stream] = np.array(
+            [[int(np.interp(edge, time, waves[f"v(q{stream}{k})"]) > vdd / 2) for k in range(4)]
+             for edge in edges], dtype=np.int8).reshape(-1, 4)
+    return words["de"], words["do"], edges
 
 
-def compare_stream(time, waves, stream, sent, vdd, ui, arrival):
-    """Errors of one data stream against the sent bits, after the preamble has
-    arrived (arrival: transmitter to summer sample, from the pulse search)."""
-    received, instants = deserialised(time, waves, stream, vdd, ui)
-    settled = TX_START + PREAMBLE_BITS * ui + arrival + DESER_LATENCY
-    skip = int(np.searchsorted(instants, settled))
-    if len(received) - skip < COMPARED_PER_STREAM:
+def compare_words(time, waves, sent, vdd, ui, arrival):
+    """Errors of the data words against the sent bits, every bit at one offset.
+
+    The offset comes from the deserialisers' fixed latency: d_odd[0] of a word is
+    the decision on the rising ckdb at the slicers nearest NEWEST_ODD_UI before its
+    rising clk_1g5 (8 UI and a load delay of 30 to 55 ps), and arrival (transmitter
+    to summer sample, from the pulse search) names the sent bit of that instant.
+    Words whose oldest bit is still in the preamble are left out.
+    """
+    even, odd, edges = deserialised(time, waves, vdd, ui)
+    odd_samples = measure.crossings(time, waves["v(xlane.ckdb)"], vdd / 2, rising=True)
+    newest = []
+    for edge in edges:
+        nearest = odd_samples[np.argmin(np.abs(odd_samples - (edge - NEWEST_ODD_UI * ui)))]
+        if abs(nearest - (edge - NEWEST_ODD_UI * ui)) > ui:
+            newest.append(-1)       # a word from before the clocks were running
+        else:
+            newest.append(measure.sent_index(nearest, TX_START, arrival, ui))
+    newest = np.array(newest)
+    keep = newest - 7 >= PREAMBLE_BITS
+    if not keep.any():
+        raise measure.MeasurementError("no word after the preamble")
+    first = int(np.argmax(keep))
+    words = 2 * COMPARED_PER_STREAM // 8
+    if len(edges) - first < words:
         raise measure.MeasurementError(
-            f"stream {stream}: {len(received) - skip} bits after the preamble, "
-            f"{COMPARED_PER_STREAM} needed")
-    return measure.align(received, sent, skip, COMPARED_PER_STREAM, stride=2,
-                         max_offset=len(sent))
+            f"{len(edges) - first} words after the preamble, {words} needed")
+    offset = int(newest[first]) - 7
+    received = measure.serial_stream(even[first:first + words], odd[first:first + words])
+    errors, bits = measure.count_errors(received, sent, offset)
+    return offset, errors, bits
 
 
 def summer_eye(time, waves, sent, side, clock, vdd, ui, window):
@@ -403,7 +365,7 @@ def worse_eye(first, second):
 
 
 def main():
-    global ARGS, WORK, LIBRARY, CHANNEL_NAME, LARGEST_STEP
+    global ARGS, WORK, LIBRARY, LARGEST_STEP
     parser = argparse.ArgumentParser()
     parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
     parser.add_argument("--rate", type=float, default=12.0, help="Gb/s")
@@ -422,7 +384,6 @@ def main():
         corner_name = ARGS.corner
         WORK = Path(ARGS.work or ROOT / "build" / "lane" / f"{ARGS.channel}_{ARGS.corner}")
     WORK.mkdir(parents=True, exist_ok=True)
-    CHANNEL_NAME = CHANNELS[ARGS.channel]
     LARGEST_STEP = STEPS.get(corner_name, DEFAULT_STEP)
     LIBRARY = library(environment, ARGS.channel)
     ui = 1e-9 / ARGS.rate
@@ -460,13 +421,8 @@ def main():
     count = int(np.ceil((span - TX_START) / ui))
     sent = prbs.prbs(7, count, SEED)
     time, waves = lane_run(vdd, ui, ctle, tap, pi_code, sent)
-    errors = bits = 0
-    for stream in ("de", "do"):
-        offset, stream_errors, stream_bits = compare_stream(time, waves, stream, sent, vdd, ui,
-                                                            arrival)
-        print(f"stream {stream}: offset {offset}, errors {stream_errors} of {stream_bits}")
-        errors += stream_errors
-        bits += stream_bits
+    offset, errors, bits = compare_words(time, waves, sent, vdd, ui, arrival)
+    print(f"words: first sent bit {offset}, errors {errors} of {bits}")
     window = (TX_START + PREAMBLE_BITS * ui + arrival, time[-1] - 2 * ui)
     even = summer_eye(time, waves, sent, "e", "v(xlane.ckd)", vdd, ui, window)
     odd = summer_eye(time, waves, sent, "o", "v(xlane.ckdb)", vdd, ui, window)

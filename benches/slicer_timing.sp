@@ -1,11 +1,5 @@
 slicer clock-to-q against input amplitude, and power at 6 GHz
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.70
-.param rscale=1 cscale=1 wscale=1
-.include circuits/slicer.sp
-
-.param period=166.667p amp=10m cm={0.78*vdd}
+.param period=166.667p amp=10m cm={0.80*vdd}
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -59,12 +53,20 @@ foreach millivolts 1 5 10 50
   let half = 0.5*v(vdd)[0]
   let tq = start - 20p
   let tqb = start + 166.667p - 20p
+  let rise_delay = -1
+  let fall_delay = -1
   meas tran rise_delay trig v(clk) val=$&half rise=1 td=$&tq targ v(q) val=$&half rise=1 td=$&tq
   meas tran fall_delay trig v(clk) val=$&half rise=1 td=$&tqb targ v(q) val=$&half fall=1 td=$&tqb
+  if rise_delay lt 0
+    echo "error: q did not rise at $millivolts mV"
+  end
+  if fall_delay lt 0
+    echo "error: q did not fall at $millivolts mV"
+  end
   let rise_ps = 1e12*rise_delay
   let fall_ps = 1e12*fall_delay
   let worst_ps = rise_ps
-  if fall_ps > rise_ps
+  if fall_ps gt rise_ps
     let worst_ps = fall_ps
   end
   echo "clk_to_q_rise_ps_{$millivolts}mv = $&rise_ps"

@@ -15,6 +15,7 @@ LEAD = 8                                   # cycles before the ramp starts
 CODES = [-63, -62, -48, -32, -31, -16, -8, -4, -1, 0, 1, 4, 8, 15, 16, 31, 32, 48, 62, 63]
 COARSE = (4e-3, 0.5e-3)                    # half window and step a cycle, V
 FINE = (0.4e-3, 0.1e-3)
+SUMMER_COMMON_MODE = 0.80                 # summer output over vdd, tails fed from the bias block
 
 
 def code_levels(code):
@@ -124,7 +125,7 @@ def sweep(corner_name, header, netlist, folder, codes, cm, timestep):
     bands = {}
     vdd = float(re.search(r"\.param vdd=([0-9.]+)", header).group(1))
     if cm is None:
-        cm = 0.78 * vdd
+        cm = SUMMER_COMMON_MODE * vdd
     order = [0, 63, -63] + sorted((c for c in codes if c not in (0, 63, -63)), key=abs)
     for code in order:
         known = sorted(trips)
@@ -156,7 +157,7 @@ def main():
         description="Slicer threshold against code, from slow input ramps clocked at 6 GHz.")
     parser.add_argument("--corner", action="append", help="tt, ss or ff (default: all three)")
     parser.add_argument("--out", help="folder for decks, logs and waveforms")
-    parser.add_argument("--cm", type=float, help="input common mode, V (default 0.78*vdd)")
+    parser.add_argument("--cm", type=float, help="input common mode, V (default 0.80*vdd)")
     parser.add_argument("--timestep", default="0.5p")
     parser.add_argument("--codes", help="comma-separated signed codes")
     args = parser.parse_args()

@@ -125,7 +125,7 @@ def loss_db(length, f=F_NYQUIST):
 
 def solve_length(target_db):
     """Length in metres whose SDD21 at F_NYQUIST is target_db of loss."""
-    return brentq(lambda length: loss_db(length) - target_db, 1e-3, 2.0, xtol=1e-7)
+    return brentq(lambda length: loss_db(length) - target_db, 1e-3, 2.0, xtol=1e-12)
 
 
 _lengths = {}

@@ -20,15 +20,15 @@ COLOURS = {"short": "tab:blue", "long": "tab:red"}
 
 
 def plot_loss(folder, output=OUTPUT):
-    """SDD21 of both channels, scikit-rf model and ngspice ladder, in one PNG."""
+    """SDD21 of both channels, scikit-rf model and ngspice macromodel, in one PNG."""
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     f_model = np.linspace(50e6, 20e9, 400)
     for name in channel.TARGET_LOSS_DB:
         model = 20 * np.log10(np.abs(channel.sdd21(name, f_model)))
-        f_ladder, ladder = compare.simulate_sdd21(name, Path(folder) / name)
+        f_spice, spice_sdd21 = compare.simulate_sdd21(name, Path(folder) / name)
         axes.plot(f_model / 1e9, model, color=COLOURS[name], label=f"{name}, scikit-rf model")
-        axes.plot(f_ladder[::6] / 1e9, 20 * np.log10(np.abs(ladder[::6])), "o", markersize=3.5,
-                  markerfacecolor="none", color=COLOURS[name], label=f"{name}, ngspice ladder")
+        axes.plot(f_spice[::6] / 1e9, 20 * np.log10(np.abs(spice_sdd21[::6])), "o", markersize=3.5,
+                  markerfacecolor="none", color=COLOURS[name], label=f"{name}, ngspice macromodel")
         axes.plot([channel.F_NYQUIST / 1e9], [-channel.TARGET_LOSS_DB[name]], "x", color="black")
 
     axes.set_xlabel("frequency (GHz)")

@@ -1,60 +1,78 @@
 .subckt delay_buf inp inn outp outn dly3 dly2 dly1 dly0 vbn vdd vss
-.param rload=280 rdegen=240
-.param cstep0=16.6f cstep1=15.3f cstep2=14.5f cstep3=14.3f
-.param capfins0=216 capfins1=200 capfins2=190 capfins3=186
+.param rfirst=400 rsecond=280 rdegenfirst=390 rdegensecond=252
 
-* LOADS
-Rlp vdd outp {rload*rscale} $ 0.5 mA puts the output at 0.555 V tt, 0.516 V ss
-Rln vdd outn {rload*rscale} $ 0.5 mA puts the output at 0.555 V tt, 0.516 V ss
+* FIRST STAGE
+Rlp1 vdd midp {rfirst*rscale} $ 0.39 mA drops 0.155 V, so the second pair's tails keep 0.16 V at ss
+Rln1 vdd midn {rfirst*rscale} $ 0.39 mA drops 0.155 V, so the second pair's tails keep 0.16 V at ss
+Ninp1 midn inp sp1 vss nmos_lvt nfin=80 $ gm/ID 13 at 5 uA/fin
+Ninn1 midp inn sn1 vss nmos_lvt nfin=80 $ gm/ID 13 at 5 uA/fin
+Rdegen1 sp1 sn1 {rdegenfirst*rscale} $ takes gm times rfirst from 2.0 to a stage gain near one
+Ntailp1 sp1 vbn vss vss nmos_lvt nfin=41 $ 0.39 mA at 9.4 uA/fin from the bias block
+Ntailn1 sn1 vbn vss vss nmos_lvt nfin=41 $ 0.39 mA at 9.4 uA/fin from the bias block
 
-* INPUT PAIR
-Ninp outn inp sp vss nmos_lvt nfin=100 $ gm/ID 13 at 5 uA/fin, leaves the tail 0.16 V at a 0.5 V input
-Ninn outp inn sn vss nmos_lvt nfin=100 $ gm/ID 13 at 5 uA/fin, leaves the tail 0.16 V at a 0.5 V input
-Rdegen sp sn {rdegen*rscale} $ takes gm times rload from 1.8 down to unity gain
+* SECOND STAGE
+Rlp2 vdd outp {rsecond*rscale} $ tails and bleed drop 0.166 V, output at 0.534 V at tt
+Rln2 vdd outn {rsecond*rscale} $ tails and bleed drop 0.166 V, output at 0.534 V at tt
+Ninp2 outn midp sp2 vss nmos_lvt nfin=100 $ gm/ID 13 at 5 uA/fin
+Ninn2 outp midn sn2 vss nmos_lvt nfin=100 $ gm/ID 13 at 5 uA/fin
+Rdegen2 sp2 sn2 {rdegensecond*rscale} $ takes gm times rsecond from 1.8 to a stage gain near one
+Ntailp2 sp2 vbn vss vss nmos_lvt nfin=52 $ 0.49 mA at 9.4 uA/fin from the bias block
+Ntailn2 sn2 vbn vss vss nmos_lvt nfin=52 $ 0.49 mA at 9.4 uA/fin from the bias block
 
-* TAILS
-Ntailp sp vbn vss vss nmos_lvt nfin=50 $ 10 uA/fin, 0.5 mA
-Ntailn sn vbn vss vss nmos_lvt nfin=50 $ 10 uA/fin, 0.5 mA
+* COMMON-MODE BLEED
+* A tail current from the bias block times an ideal load gives the same drop at ss and ff, while
+* the output window moves with vdd. The bleed devices sit near threshold, so they carry 0.66 of
+* their tt current at ss and 1.55 at ff, and pull the output common mode the way vdd does not.
+Rbleedtop vdd bleedgate {45k*rscale} $ bleed gate at 0.55*vdd, 7 uA
+Rbleedbottom bleedgate vss {55k*rscale} $ bleed gate at 0.55*vdd, 7 uA
+Nbleedp outp bleedgate vss vss nmos_lvt nfin=11 $ 0.1 mA at tt, 28 mV of the drop
+Nbleedn outn bleedgate vss vss nmos_lvt nfin=11 $ 0.1 mA at tt, 28 mV of the drop
 
 * SWITCHED LOAD CAPACITORS
-* Each step capacitor is part ideal and part gate capacitance. Gate capacitance is highest at ff,
-* where the ideal part and the load resistor are smallest, so the step stays between 3.8 and 6 ps
-* at every corner. An ideal capacitor alone spreads the step by 1.49 from ss to ff.
-* Bit 0 is sized largest because the first notch shows less delay while the buffer pole is still
-* hidden behind the input edge and the summer.
-Cp0 outp xp0 {cstep0*cscale} $ ideal part of the first step
-Cn0 outn xn0 {cstep0*cscale} $ ideal part of the first step
-Ncapp0 xp0 outp xp0 vss nmos_lvt nfin={capfins0} $ 65 aF/fin at a 0.55 V gate
-Ncapn0 xn0 outn xn0 vss nmos_lvt nfin={capfins0} $ 65 aF/fin at a 0.55 V gate
-Nswp0 xp0 dly0 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
-Nswn0 xn0 dly0 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
+* Bits 0 and 2 load the first stage and bits 1 and 3 the second, so at code 4 each stage carries
+* two steps and each pole stays near 10 GHz at ss. Each step is about one third ideal
+* capacitor and two thirds gate capacitance, because an ideal capacitor times the load moves by
+* 1.21 at ss and 0.81 at ff, and gate capacitance moves the other way. Bit 0 is graded up because
+* the first notch on a light stage shows less delay at a fast crossing. It is half ideal, because
+* with a third its step at ff came out 8% above ss and the lane's pulse moved by more than 6 ps.
+Cp0 midp xp0 {7.9f*cscale} $ first notch, ideal part
+Cn0 midn xn0 {7.9f*cscale} $ first notch, ideal part
+Ncapp0 xp0 midp xp0 vss nmos_lvt nfin=121 $ first notch, 65 aF/fin at a 0.55 V gate
+Ncapn0 xn0 midn xn0 vss nmos_lvt nfin=121 $ first notch, 65 aF/fin at a 0.55 V gate
+Nswp0 xp0 dly0 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
+Nswn0 xn0 dly0 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 
-Cp1 outp xp1 {cstep1*cscale} $ ideal part of the second step
-Cn1 outn xn1 {cstep1*cscale} $ ideal part of the second step
-Ncapp1 xp1 outp xp1 vss nmos_lvt nfin={capfins1} $ 65 aF/fin at a 0.55 V gate
-Ncapn1 xn1 outn xn1 vss nmos_lvt nfin={capfins1} $ 65 aF/fin at a 0.55 V gate
-Nswp1 xp1 dly1 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
-Nswn1 xn1 dly1 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
+Cp1 outp xp1 {6.7f*cscale} $ second notch, ideal part
+Cn1 outn xn1 {6.7f*cscale} $ second notch, ideal part
+Ncapp1 xp1 outp xp1 vss nmos_lvt nfin=193 $ second notch, 65 aF/fin at a 0.55 V gate
+Ncapn1 xn1 outn xn1 vss nmos_lvt nfin=193 $ second notch, 65 aF/fin at a 0.55 V gate
+Nswp1 xp1 dly1 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
+Nswn1 xn1 dly1 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 
-Cp2 outp xp2 {cstep2*cscale} $ ideal part of the third step
-Cn2 outn xn2 {cstep2*cscale} $ ideal part of the third step
-Ncapp2 xp2 outp xp2 vss nmos_lvt nfin={capfins2} $ 65 aF/fin at a 0.55 V gate
-Ncapn2 xn2 outn xn2 vss nmos_lvt nfin={capfins2} $ 65 aF/fin at a 0.55 V gate
-Nswp2 xp2 dly2 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
-Nswn2 xn2 dly2 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
+Cp2 midp xp2 {4.9f*cscale} $ third notch, ideal part
+Cn2 midn xn2 {4.9f*cscale} $ third notch, ideal part
+Ncapp2 xp2 midp xp2 vss nmos_lvt nfin=141 $ third notch, 65 aF/fin at a 0.55 V gate
+Ncapn2 xn2 midn xn2 vss nmos_lvt nfin=141 $ third notch, 65 aF/fin at a 0.55 V gate
+Nswp2 xp2 dly2 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
+Nswn2 xn2 dly2 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 
-Cp3 outp xp3 {cstep3*cscale} $ ideal part of the fourth step
-Cn3 outn xn3 {cstep3*cscale} $ ideal part of the fourth step
-Ncapp3 xp3 outp xp3 vss nmos_lvt nfin={capfins3} $ 65 aF/fin at a 0.55 V gate
-Ncapn3 xn3 outn xn3 vss nmos_lvt nfin={capfins3} $ 65 aF/fin at a 0.55 V gate
-Nswp3 xp3 dly3 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
-Nswn3 xn3 dly3 vss vss nmos_lvt nfin=80 $ 5.4 kOhm/fin at full drive, 67 Ohm
+Cp3 outp xp3 {6.6f*cscale} $ fourth notch, ideal part
+Cn3 outn xn3 {6.6f*cscale} $ fourth notch, ideal part
+Ncapp3 xp3 outp xp3 vss nmos_lvt nfin=188 $ fourth notch, 65 aF/fin at a 0.55 V gate
+Ncapn3 xn3 outn xn3 vss nmos_lvt nfin=188 $ fourth notch, 65 aF/fin at a 0.55 V gate
+Nswp3 xp3 dly3 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
+Nswn3 xn3 dly3 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 
 * WIRE LOADS
+Cw_midp midp vss {0.15f*cscale*wscale}
+Cw_midn midn vss {0.15f*cscale*wscale}
 Cw_outp outp vss {0.15f*cscale*wscale}
 Cw_outn outn vss {0.15f*cscale*wscale}
-Cw_sp sp vss {0.15f*cscale*wscale}
-Cw_sn sn vss {0.15f*cscale*wscale}
+Cw_sp1 sp1 vss {0.15f*cscale*wscale}
+Cw_sn1 sn1 vss {0.15f*cscale*wscale}
+Cw_sp2 sp2 vss {0.15f*cscale*wscale}
+Cw_sn2 sn2 vss {0.15f*cscale*wscale}
+Cw_bleedgate bleedgate vss {0.15f*cscale*wscale}
 Cw_xp0 xp0 vss {0.15f*cscale*wscale}
 Cw_xn0 xn0 vss {0.15f*cscale*wscale}
 Cw_xp1 xp1 vss {0.15f*cscale*wscale}

@@ -11,10 +11,10 @@
 + dsela3 dsela2 dsela1 dsela0 dselb3 dselb2 dselb1 dselb0
 + dwb7 dwb6 dwb5 dwb4 dwb3 dwb2 dwb1 dwb0
 + esela3 esela2 esela1 esela0 eselb3 eselb2 eselb1 eselb0
-+ ewb7 ewb6 ewb5 ewb4 ewb3 ewb2 ewb1 ewb0
++ ewb7 ewb6 ewb5 ewb4 ewb3 ewb2 ewb1 ewb0 rst_n
 + qde3 qde2 qde1 qde0 qdo3 qdo2 qdo1 qdo0
 + qee3 qee2 qee1 qee0 qeo3 qeo2 qeo1 qeo0
-+ clkde clkdo clkee clkeo
++ clk_1g5
 
 * DATA PATH
 xterm inp inn vcm vdd vss rx_term
@@ -47,12 +47,15 @@ xc2cdata pidp pidn ckd ckdb vdd vss cml2cmos
 xc2cedge piep pien cke ckeb vdd vss cml2cmos
 
 * DESERIALISERS
-* Each stream is captured on the clock phase that gives it 1 to 1.5 UI of set-up,
-* so edge_even takes rising ckd and edge_odd rising ckdb at either separation.
-xdesde deven ckdb ckd clkde qde3 qde2 qde1 qde0 clkde vdd vss deser4
-xdesdo dodd ckd ckdb clkdo qdo3 qdo2 qdo1 qdo0 clkdo vdd vss deser4
-xdesee eeven ckd ckdb clkee qee3 qee2 qee1 qee0 clkee vdd vss deser4
-xdeseo eodd ckdb ckd clkeo qeo3 qeo2 qeo1 qeo0 clkeo vdd vss deser4
+* Every stream enters the ckd domain in its first flip-flop, and one divider loads all four words.
+* The even data stream is taken on the rising ckd after the one its slicer fired on, because its
+* bit must wait one period for the odd-edge bit of the same word. That path is register to
+* register on one clock net. The odd-edge stream takes rising ckdb, 1 to 1.5 UI after its slicer.
+xdivider ckd ckdb rst_n load clk_1g5 vdd vss div4
+xdesde deven ckd ckdb ckd ckdb load qde3 qde2 qde1 qde0 vdd vss deser4
+xdesdo dodd ckd ckdb ckd ckdb load qdo3 qdo2 qdo1 qdo0 vdd vss deser4
+xdesee eeven ckd ckdb ckd ckdb load qee3 qee2 qee1 qee0 vdd vss deser4
+xdeseo eodd ckdb ckd ckd ckdb load qeo3 qeo2 qeo1 qeo0 vdd vss deser4
 
 * BIAS
 xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd vss bias
@@ -93,6 +96,7 @@ cw_ckd ckd vss {0.15f*cscale*wscale}
 cw_ckdb ckdb vss {0.15f*cscale*wscale}
 cw_cke cke vss {0.15f*cscale*wscale}
 cw_ckeb ckeb vss {0.15f*cscale*wscale}
+cw_load load vss {0.15f*cscale*wscale}
 cw_vbn0 vbn0 vss {0.15f*cscale*wscale}
 cw_vbn1 vbn1 vss {0.15f*cscale*wscale}
 cw_vbn2 vbn2 vss {0.15f*cscale*wscale}

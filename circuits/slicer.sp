@@ -186,12 +186,13 @@ Rrefn0a refn negb0 {3200k*rscale}
 Rrefn0b refn pos0 {3200k*rscale}
 
 * REFERENCE COMMON MODE AND FILTER
-* The dividers put refp and refn at 0.78*vdd, the summer output common mode. The threshold scales
-* with the gm ratio of the two pairs, which moves by about 0.6% for each mV of common-mode difference.
-Rrefptop refp vdd {13.50k*rscale}
-Rrefpbottom refp vss {148.04k*rscale}
-Rrefntop refn vdd {13.50k*rscale}
-Rrefnbottom refn vss {148.04k*rscale}
+* The dividers put refp and refn at 0.80*vdd, where the summer output sits at every corner when
+* its tail is fed from the bias block (0.797 to 0.803 of vdd). The threshold scales with the gm
+* ratio of the two pairs, which moves by about 0.6% for each mV of common-mode difference.
+Rrefptop refp vdd {13.08k*rscale} $ with the DAC legs, 0.80*vdd through 8.3k
+Rrefpbottom refp vss {229.7k*rscale} $ keeps the node at 8.3k, so the DAC step is unchanged
+Rrefntop refn vdd {13.08k*rscale} $ with the DAC legs, 0.80*vdd through 8.3k
+Rrefnbottom refn vss {229.7k*rscale} $ keeps the node at 8.3k, so the DAC step is unchanged
 * The caps absorb the kickback from the threshold pair. With 8.3k they settle in about 1.5 ns after
 * power-up or a code change.
 Crefp refp vss {40f*cscale}

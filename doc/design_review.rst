@@ -109,3 +109,69 @@ yet stands on the project's pending list under the key given.
      - Series 100 nF coupling capacitors at the transmitter end of both channel models, settled by the
        operating point, and the lane bench's transmitter centred at 0.35 V.
      - lane16 runs with the transmitter at 0.35 V common mode through the coupled channel.
+   * - L1
+     - ``.ci/run`` failed on a clean clone: unpinned packages fitted the channel in the sixth digit
+       differently, and the test compared the generated netlist with a fresh fit as text.
+     - high
+     - Every Python package pinned to an exact version, pip too. The channel test compares the
+       committed netlist with a fresh fit element by element, names and nodes equal and values
+       within 1e-4.
+     - ``tests/test_channel.py``; ``.ci/run`` on a clean clone with an empty HOME.
+   * - L2
+     - The whole lane had no operating point at ss 0 °C or ff 85 °C. Each deserialiser's divider had
+       no reset, and at the operating point the cml2cmos outputs sit near 0.5 V, so every divide-by-2
+       flip-flop was a loop of three half-on inversions with no stable DC state.
+     - high
+     - One reset divider (``div4``) for all four deserialisers, held in reset through the operating
+       point. At ff the transient still needs a 1 ps largest step, which is a separate stall in the
+       channel and device models.
+     - ``lane_op`` bench, the project's row ``lane_operating_point`` at ss and ff, 0 and 85 °C.
+   * - L3
+     - Four free-running dividers brought the four word clocks up in any relative phase, and the
+       bench, not the circuit, aligned the words.
+     - high
+     - One divide-by-4 chain from the data clock, reset by the logic's asynchronous reset, loads
+       every deserialiser on the same edge and gives one ``clk_1g5``.
+     - ``benches/deser4.py`` (0 errors in 240 bits at each separation, ss and ff), every lane run.
+   * - L4
+     - The error count took the best of every offset, so a garbled stream scored well under half
+       (27 of 128 for the crossed odd slicer).
+     - medium
+     - The offset is fixed once from the deserialisers' latency and the arrival time, and every
+       compared bit counts at that offset.
+     - ``tests/test_measure.py``, ``tests/test_lane_bench.py``; the crossed-slicer fault now gives
+       64 errors of 128 at tt.
+   * - L5
+     - The searched tap codes were 0 to 3 of 31, so no run showed the DFE loop closing at speed with
+       a real h1.
+     - medium
+     - A lane16 run at tt with the CTLE at code 0 and h1 trained by the logic on the model.
+     - Pending: ``lane16_ctle0_trained_tap``.
+   * - L6
+     - A lane16 run cost about 2.7 CPU s a simulated bit.
+     - medium
+     - The 348-section ladder is replaced by a fitted macromodel of 112 states, 16 times cheaper on
+       its own. The transistors take 88 to 90% of the lane transient, so the lane stays at 1.3 to
+       2.4 CPU s a bit depending on the machine's load.
+     - Pending: ``lane_cost_per_bit``; ``channel/compare.py`` and ``tests/test_channel.py``.
+   * - L7
+     - The lane drove the bias block 20 µA with 100 kΩ to ground (16 µA at ss) while every block
+       bench added 100 kΩ from vdd (22.7 µA), so the lane's tails ran about 30% low.
+     - high
+     - One reference in ``rxlane/bench.py`` for every Python bench: 20 µA into the bias block and
+       100 kΩ returned to vdd. The slicer's threshold reference is re-centred on the summer's output
+       common mode.
+     - Every lane, model and CTLE bench run.
+   * - L8
+     - Each delay notch was also a bandwidth notch: 40 GHz at code 0 and 4.25 GHz at code 4 at ss.
+     - high
+     - The delay buffer is redesigned (see the delay buffer note) and each step is measured as the
+       shift of the 12 Gb/s pulse through channel and CTLE.
+     - ``delay`` bench rows; ``benches/delay_pulse.py``; the model bench prints the eye at every
+       delay code.
+   * - L9
+     - The slicer timing deck fixed the TT models, 25 °C and 0.70 V, yet ss and ff figures were
+       quoted from it.
+     - low
+     - The deck takes its corner from the header and was run at tt, ss and ff.
+     - ``benches/slicer_timing.sp`` through ``signoff sim``.

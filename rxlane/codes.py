@@ -49,3 +49,35 @@ def binary(value, width):
     if not 0 <= value < (1 << width):
         raise ValueError(f"code {value} outside 0..{(1 << width) - 1}")
     return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def pi_code(sela, selb, wb):
+    """Interpolator code of a pin pattern, the inverse of pi_bits.
+
+    The select of a mux that carries no cells is ignored, as the circuit
+    ignores it. Raises ValueError on a pattern that no code produces.
+    """
+    sela, selb, wb = (list(bits) for bits in (sela, selb, wb))
+    if len(sela) != 4 or len(selb) != 4 or len(wb) != FINE_STEPS:
+        raise ValueError("expected sela[3:0], selb[3:0] and wb[7:0]")
+    if any(bit not in (0, 1) for bit in sela + selb + wb):
+        raise ValueError("pin bits must be 0 or 1")
+    on_b = sum(wb)
+    if wb != [1 if cell < on_b else 0 for cell in range(FINE_STEPS)][::-1]:
+        raise ValueError(f"wb {wb} is not a thermometer filled from bit 0")
+
+    def phase(select, offset):
+        if sum(select) != 1:
+            raise ValueError(f"select {select} does not pick exactly one phase")
+        return 2 * (3 - select.index(1)) + offset
+
+    if on_b == 0:
+        return FINE_STEPS * phase(sela, 0)
+    if on_b == FINE_STEPS:
+        return FINE_STEPS * phase(selb, 1)
+    even, odd = phase(sela, 0), phase(selb, 1)
+    if odd == (even + 1) % 8:
+        return FINE_STEPS * even + on_b
+    if even == (odd + 1) % 8:
+        return FINE_STEPS * odd + FINE_STEPS - on_b
+    raise ValueError(f"phases {even} and {odd} are not a pair")

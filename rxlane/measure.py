@@ -6,34 +6,62 @@ class MeasurementError(ValueError):
     pass
 
 
-def align(received, sent, skip, compare, stride=1, max_offset=64):
-    """Find the offset at which received[j] == sent[stride * j + offset].
+def serial_stream(even_words, odd_words):
+    """Bits of whole words in the order they were sent.
 
-    Only received[skip:skip + compare] is compared. Returns (offset, errors,
-    bits) for the offset with the fewest errors.
+    Each row is one word of a half-rate stream, indexed by bit number, so that
+    row[3] is the oldest bit. The order is even[3], odd[3], even[2], ..., odd[0]
+    for every word in turn.
+    """
+    even = np.asarray(even_words)
+    odd = np.asarray(odd_words)
+    if even.ndim != 2 or even.shape[1] != 4 or even.shape != odd.shape:
+        raise MeasurementError(
+            f"words must be rows of 4 bits, equal in number: {even.shape} and {odd.shape}")
+    for words in (even, odd):
+        if words.size and not np.isin(words, (0, 1)).all():
+            raise MeasurementError("a word holds values other than 0 and 1")
+    stream = np.empty((len(even), 8), dtype=np.int8)
+    stream[:, 0::2] = even[:, ::-1]
+    stream[:, 1::2] = odd[:, ::-1]
+    return stream.reshape(-1)
+
+
+def sent_index(instant, start, arrival, ui):
+    """Index of the sent bit that a sample at instant decides.
+
+    Bit k leaves the transmitter at start + k * ui and is best sampled arrival
+    later.
+    """
+    position = (instant - start - arrival) / ui
+    index = int(np.rint(position))
+    if abs(position - index) > 0.25:
+        raise MeasurementError(
+            f"sample {position:.2f} UI after the first bit is not near any bit's centre")
+    return index
+
+
+def count_errors(received, sent, offset):
+    """Compare received[j] with sent[offset + j] for every j.
+
+    The offset is fixed beforehand, so a wrong or garbled stream scores about
+    half its bits. Returns (errors, bits).
     """
     received = np.asarray(received)
     sent = np.asarray(sent)
     if received.ndim != 1 or sent.ndim != 1:
         raise MeasurementError("bit streams must be one-dimensional")
-    if received.size and not np.isin(received, (0, 1)).all():
-        raise MeasurementError("received stream holds values other than 0 and 1")
-    if compare <= 0 or skip < 0 or skip + compare > len(received):
+    if received.size == 0:
+        raise MeasurementError("no bits received")
+    for stream in (received, sent):
+        if not np.isin(stream, (0, 1)).all():
+            raise MeasurementError("a stream holds values other than 0 and 1")
+    if offset < 0 or offset + len(received) > len(sent):
         raise MeasurementError(
-            f"need {skip + compare} received bits, have {len(received)}")
-    index = stride * np.arange(skip, skip + compare)
-    window = received[skip:skip + compare]
-    best = None
-    for offset in range(-max_offset, max_offset + 1):
-        where = index + offset
-        if where[0] < 0 or where[-1] >= len(sent):
-            continue
-        errors = int(np.count_nonzero(window != sent[where]))
-        if best is None or errors < best[1]:
-            best = (offset, errors)
-    if best is None:
-        raise MeasurementError("no offset fits the sent stream")
-    return best[0], best[1], compare
+            f"received bits {offset} to {offset + len(received) - 1} lie outside the "
+            f"{len(sent)} bits sent")
+    errors = int(np.count_nonzero(received != sent[offset:offset + len(received)]))
+    return errors, len(received)
 
 
 def sample(time, wave, instants):

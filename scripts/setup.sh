@@ -5,7 +5,7 @@ venv=${1:-build/venv}
 base=${2:-python3}
 
 missing=()
-for tool in make patch; do
+for tool in make patch g++; do
     command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 if ! "$base" -c 'import venv, ensurepip' >/dev/null 2>&1; then
@@ -17,7 +17,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in ngspice signoff; do
+for tool in ngspice signoff verilator iverilog; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH; this machine lacks a tool the project needs" >&2
         exit 1
@@ -29,5 +29,5 @@ if [ ! -d "${PDK_ROOT:-/opt/pdk}/asap7/models/ngspice" ]; then
 fi
 
 "$base" -m venv "$venv"
-"$venv/bin/python" -m pip install --quiet --no-cache-dir --upgrade pip
+"$venv/bin/python" -m pip install --quiet --no-cache-dir pip==26.3.1
 "$venv/bin/python" -m pip install --quiet --no-cache-dir -r requirements.txt

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,46 +16,81 @@ UI = 1 / 12e9
 VDD = 0.7
 
 
-def _deserialiser_waves(sent, phase, latency_words=2, flips=(), order=(3, 2, 1, 0)):
-    """Load clock and q3..q0 of one stream that carries sent[2j + phase]."""
-    stream = sent[phase::2].copy()
-    for index in flips:
-        stream[index] ^= 1
-    word = 8 * UI
-    count = len(stream) // 4
-    time = np.arange(0, (count + latency_words + 1) * word, UI / 20)
-    clock = np.where((time % word) < word / 2, VDD, 0.0)
-    waves = {"v(clkde)": clock}
-    for position, k in enumerate(order):
-        level = np.zeros_like(time)
-        for w in range(count):
-            start = (w + latency_words) * word + 0.1 * word
-            level[(time >= start) & (time < start + word)] = VDD * stream[4 * w + position]
-        waves[f"v(qde{k})"] = level
+ARRIVAL = 431e-12
+
+
+def _lane_waves(sent, words=24, first_odd=23, delta=30e-12, flips=(), order=(3, 2, 1, 0),
+                swap=False):
+    """clk_1g5, ckdb at the slicers and the data words of a lane whose deserialisers
+    hold d_odd[0] = sent[first_odd + 8 w] on rising clk_1g5 w.
+
+    ckdb rises at the centre of every odd sent bit, and rising clk_1g5 follows the
+    newest odd bit of its word by 8 UI + delta. Each word changes 4 UI before its
+    edge; order lists which bit each q pin carries, q3 first.
+    """
+    step = UI / 20
+    first_edge = lane.TX_START + ARRIVAL + first_odd * UI + 8 * UI + delta
+    time = np.arange(0, first_edge + (words + 1) * 8 * UI, step)
+    ckdb_phase = (time - lane.TX_START - ARRIVAL - UI) % (2 * UI)
+    waves = {"v(xlane.ckdb)": np.where(ckdb_phase < UI, VDD, 0.0)}
+    word_phase = (time - first_edge) % (8 * UI)
+    # high through the reset, as the divider holds it
+    waves["v(clk_1g5)"] = np.where((word_phase < 4 * UI) | (time < lane.RESET_RELEASE), VDD, 0.0)
+    received = sent.copy()
+    received[list(flips)] ^= 1
+    for stream in ("de", "do"):
+        source = ("do" if stream == "de" else "de") if swap else stream
+        parity = 0 if source == "do" else 1     # an even bit is one older than its odd bit
+        levels = {k: np.zeros_like(time) for k in range(4)}
+        for w in range(words):
+            newest = first_odd + 8 * w - parity
+            start = first_edge + w * 8 * UI - 4 * UI
+            span = (time >= start) & (time < start + 8 * UI)
+            for pin, bit in zip((3, 2, 1, 0), order):
+                levels[pin][span] = VDD * received[newest - 2 * bit]
+        for k in range(4):
+            waves[f"v(q{stream}{k})"] = levels[k]
     return time, waves
 
 
-def test_deserialised_stream_compares_clean():
-    sent = prbs.prbs(7, 700)
-    time, waves = _deserialiser_waves(sent, phase=1)
-    received, instants = lane.deserialised(time, waves, "de", VDD, UI)
-    offset, errors, bits = measure.align(received, sent, 20, 64, stride=2, max_offset=len(sent))
-    assert errors == 0 and bits == 64
-    assert offset % 2 == 1
+def test_words_compare_clean_at_the_latency_offset():
+    sent = prbs.prbs(7, 400)
+    time, waves = _lane_waves(sent)
+    offset, errors, bits = lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL)
+    # the first word whose oldest bit is past the 16-bit preamble starts at bit 16
+    assert (offset, errors, bits) == (16, 0, 128)
 
 
-def test_deserialised_counts_flipped_bits():
-    sent = prbs.prbs(7, 700)
-    time, waves = _deserialiser_waves(sent, phase=0, flips=(30, 41, 70))
-    received, _ = lane.deserialised(time, waves, "de", VDD, UI)
-    assert measure.align(received, sent, 20, 64, stride=2, max_offset=len(sent))[1] == 3
+def test_words_count_flipped_bits():
+    sent = prbs.prbs(7, 400)
+    time, waves = _lane_waves(sent, flips=(20, 41, 143))
+    assert lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL)[1:] == (3, 128)
 
 
-def test_deserialised_wrong_bit_order_fails_compare():
-    sent = prbs.prbs(7, 700)
-    time, waves = _deserialiser_waves(sent, phase=0, order=(0, 1, 2, 3))
-    received, _ = lane.deserialised(time, waves, "de", VDD, UI)
-    assert measure.align(received, sent, 20, 64, stride=2, max_offset=len(sent))[1] > 5
+@pytest.mark.parametrize("fault", [dict(order=(0, 1, 2, 3)), dict(swap=True),
+                                   dict(delta=30e-12 + 2 * UI)])
+def test_words_out_of_order_score_near_half(fault):
+    sent = prbs.prbs(7, 400)
+    time, waves = _lane_waves(sent, **fault)
+    errors, bits = lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL)[1:]
+    assert 0.3 < errors / bits < 0.7
+
+
+def test_words_with_a_slipped_word_clock_fail():
+    sent = prbs.prbs(7, 400)
+    time, waves = _lane_waves(sent)
+    clock = waves["v(clk_1g5)"]
+    edges = lane.measure.crossings(time, clock, VDD / 2, rising=True)
+    clock[(time > edges[5] - UI) & (time < edges[5] + 2 * UI)] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL)
+
+
+def test_words_too_few_fail():
+    sent = prbs.prbs(7, 400)
+    time, waves = _lane_waves(sent, words=12)
+    with pytest.raises(measure.MeasurementError):
+        lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL)
 
 
 def test_best_sample_reads_known_cursors():
@@ -86,7 +122,6 @@ def test_summer_eye_labels_and_measures():
     assert width > 0.9
 
 
-
 def _two_cursor_pulse(h1):
     time = np.linspace(0, 40 * UI, 40001)
     peak = 10.0 * UI
@@ -112,3 +147,9 @@ def test_worse_eye_in_either_order():
     short_wide = (0.080, 0.70, 0.1)
     assert lane.worse_eye(tall_narrow, short_wide) == (0.080, 0.40)
     assert lane.worse_eye(short_wide, tall_narrow) == (0.080, 0.40)
+
+
+def test_lane_pins_follow_the_lane_ports():
+    text = (ROOT / "circuits" / "rx_lane.sp").read_text()
+    ports = re.search(r"(?s)\.subckt rx_lane (.*?)\n\n", text).group(1).replace("\n+", " ").split()
+    assert ports == ["vdd", "vss"] + lane.LANE_PINS[2:]

@@ -36,47 +36,93 @@ def test_pwl_idles_before_start():
     assert points[-1][1] == 0.1
 
 
-# ALIGNMENT AND ERRORS
-def test_align_finds_offset_and_counts_errors():
+# WORDS, ALIGNMENT AND ERRORS
+def _words(sent, first, count):
+    """Even and odd words of a stream that starts at sent[first], bit 3 oldest."""
+    chunk = sent[first:first + 8 * count].reshape(count, 8)
+    return chunk[:, 0::2][:, ::-1], chunk[:, 1::2][:, ::-1]
+
+
+def test_serial_stream_puts_even_first_and_oldest_first():
+    even = np.array([[0, 0, 0, 1], [1, 0, 0, 0]])    # rows by bit number: even[3], then even[0]
+    odd = np.array([[0, 0, 1, 0], [0, 1, 0, 0]])     # odd[2], then odd[1]
+    stream = measure.serial_stream(even, odd)
+    assert stream.tolist() == [1, 0, 0, 1, 0, 0, 0, 0,
+                               0, 0, 0, 0, 0, 1, 1, 0]
+
+
+def test_serial_stream_rebuilds_the_sent_bits():
     sent = prbs.prbs(7, 300)
-    received = sent[5:205].copy()
-    received[[40, 90]] ^= 1
-    offset, errors, bits = measure.align(received, sent, skip=20, compare=150)
-    assert (offset, errors, bits) == (5, 2, 150)
+    even, odd = _words(sent, 13, 20)
+    assert np.array_equal(measure.serial_stream(even, odd), sent[13:173])
 
 
-def test_align_error_outside_window_not_counted():
-    sent = prbs.prbs(7, 300)
-    received = sent[5:205].copy()
-    received[3] ^= 1
-    assert measure.align(received, sent, skip=20, compare=150)[1] == 0
+@pytest.mark.parametrize("even, odd", [
+    (np.zeros((3, 4)), np.zeros((2, 4))),
+    (np.zeros((3, 3)), np.zeros((3, 3))),
+    (np.array([[0, 1, 2, 0]]), np.zeros((1, 4))),
+])
+def test_serial_stream_refuses_bad_words(even, odd):
+    with pytest.raises(measure.MeasurementError):
+        measure.serial_stream(even, odd)
 
 
-def test_align_half_rate_stream():
+def test_sent_index_of_known_instants():
+    start, arrival = 100e-12, 431e-12
+    assert measure.sent_index(start + arrival + 37 * UI + 3e-12, start, arrival, UI) == 37
+    assert measure.sent_index(start + arrival - 2 * UI, start, arrival, UI) == -2
+    with pytest.raises(measure.MeasurementError):
+        measure.sent_index(start + arrival + 5.5 * UI, start, arrival, UI)
+
+
+def test_correct_stream_scores_zero():
     sent = prbs.prbs(7, 400)
-    odd = sent[7::2][:150].copy()
-    odd[100] ^= 1
-    offset, errors, _ = measure.align(odd, sent, skip=10, compare=100, stride=2)
-    assert (offset, errors) == (7, 1)
+    assert measure.count_errors(sent[40:296], sent, 40) == (0, 256)
 
 
-def test_align_inverted_stream_is_all_errors_at_true_offset():
-    sent = prbs.prbs(7, 300)
-    received = 1 - sent[5:205]
-    offset, errors, _ = measure.align(received, sent, skip=20, compare=127,
-                                      max_offset=8)
-    assert errors > 30
+def test_flipped_bits_counted_exactly():
+    sent = prbs.prbs(7, 400)
+    received = sent[40:296].copy()
+    received[[0, 17, 255]] ^= 1
+    assert measure.count_errors(received, sent, 40) == (3, 256)
 
 
-@pytest.mark.parametrize("bad", [[0, 1, 2, 1], [0, 1, -1, 0]])
-def test_align_garbled_stream_fails(bad):
+def test_inverted_stream_scores_every_bit():
+    sent = prbs.prbs(7, 400)
+    assert measure.count_errors(1 - sent[40:296], sent, 40) == (256, 256)
+
+
+def test_stream_one_bit_late_scores_about_half():
+    # a PRBS7 against itself shifted by one differs in 64 of every 127 bits
+    sent = prbs.prbs(7, 400)
+    errors, bits = measure.count_errors(sent[39:293], sent, 40)
+    assert 0.45 < errors / bits < 0.56
+    errors, bits = measure.count_errors(sent[41:295], sent, 40)
+    assert 0.45 < errors / bits < 0.56
+
+
+def test_random_stream_scores_about_half():
+    # 254 fair bits: 3.5 sigma is 0.11 either side of one half
+    sent = prbs.prbs(7, 400)
+    received = np.random.default_rng(7).integers(0, 2, 254)
+    errors, bits = measure.count_errors(received, sent, 40)
+    assert 0.39 < errors / bits < 0.61
+
+
+def test_garbled_stream_fails():
+    sent = prbs.prbs(7, 400)
     with pytest.raises(measure.MeasurementError):
-        measure.align(np.array(bad * 50), prbs.prbs(7, 300), 0, 100)
-
-
-def test_align_short_stream_fails():
+        measure.count_errors(np.array([0, 1, 2, 1] * 10), sent, 0)
     with pytest.raises(measure.MeasurementError):
-        measure.align(prbs.prbs(7, 50), prbs.prbs(7, 300), 10, 127)
+        measure.count_errors(np.array([], dtype=int), sent, 0)
+
+
+def test_stream_outside_the_sent_bits_fails():
+    sent = prbs.prbs(7, 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.count_errors(sent[:50], sent, 60)
+    with pytest.raises(measure.MeasurementError):
+        measure.count_errors(sent[:50], sent, -1)
 
 
 # EYE

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rxlane import corners, measure, prbs, spice  # noqa: E402
+from rxlane.bench import (CHANNELS, TX_START, clock_sources, code_levels,  # noqa: E402
+                          code_sources, supplies, transmitter)
+
+BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer",
+          "clk_inbuf", "pi", "cml2cmos", "div4", "deser4", "bias")
+LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
+             "dly3 dly2 dly1 dly0 tap4 tap3 tap2 tap1 tap0 "
+             + " ".join(f"{p}{k}" for p in ("thde", "thdo", "thee", "theo")
+                        for k in range(6, -1, -1)) + " "
+             + " ".join(f"{s}{n}{k}" for s in "de" for n, w in
+                        (("sela", 4), ("selb", 4), ("wb", 8))
+                        for k in range(w - 1, -1, -1)) + " rst_n "
+             + " ".join(f"q{s}{k}" for s in ("de", "do", "ee", "eo")
+                        for k in range(3, -1, -1))
+             + " clk_1g5").split()
+UI = 1 / 12e9
+STOP = 2e-9
+RESET_RELEASE = 0.3e-9
+RESET_EDGE = 20e-12
+# Largest transient step. The fast model card stalls a lane transient at 2 ps (at 0 C the
+# step fell to 2.5e-24 s at a channel node 0.45 ns in), and 1 ps runs through.
+STEPS = {"ff": "1p"}
+DEFAULT_STEP = "2p"
+SEED = 0x5A
+# mid-range codes, so that no block sits at the end of its range
+CTLE, TAP, PI_CODE = 2, 16, 8
+
+
+def header(corner, temp, wscale):
+    text = corners.header(corner, wscale)
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", text)
+    return text
+
+
+def library(environment, corner, temp, wscale, channel):
+    if environment is not None:
+        text = environment["header"] + environment["netlist"]
+        missing = [block for block in BLOCKS
+                   if not re.search(rf"(?im)^\.subckt\s+{block}\s", text)]
+        if missing:
+            raise spice.SimulationError("netlist lacks " + ", ".join(missing))
+    else:
+        text = header(corner, temp, wscale)
+        for block in BLOCKS:
+            text += (ROOT / "circuits" / f"{block}.sp").read_text()
+    text += (ROOT / "circuits" / "rx_lane.sp").read_text()
+    text += (ROOT / "channel" / f"{CHANNELS[channel]}.sp").read_text()
+    return text
+
+
+def lane_deck(text, vdd, channel, step=DEFAULT_STEP):
+    """The whole lane with the reset held low through the operating point."""
+    bits = prbs.prbs(7, int(np.ceil((STOP - TX_START) / UI)) + 2, SEED)
+    levels = code_levels(vdd, CTLE, TAP, PI_CODE)
+    lines = transmitter(2.0 * bits - 1, UI, channel) + supplies(vdd) + clock_sources(vdd, UI)
+    lines.append("xlane " + " ".join(LANE_PINS) + " rx_lane")
+    lines += code_sources(levels)
+    lines.append(prbs.pwl_source("vrst", "s_rst_n", "0", [
+        (0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + RESET_EDGE, vdd)]))
+    lines.append("rrst s_rst_n rst_n 1k")
+    for pin in LANE_PINS:
+        if pin.startswith("q") or pin == "clk_1g5":
+            lines.append(f"cl_{pin} {pin} 0 {'2f' if pin == 'clk_1g5' else '1f'}")
+    control = ("op\n"
+               "print i(vdd_lane) > op.txt\n"
+               f"tran 0.5p {STOP:.4e} 0 {step}\n"
+               "wrdata tran.txt i(vdd_lane) v(clk_1g5)")
+    return (f"* whole lane operating point and transient\n{text}\n.option klu\n"
+            + "\n".join(lines) + f"\n.control\n{control}\n.endc\n.end\n")
+
+
+def op_current(path):
+    values = [float(line.split("=")[1]) for line in Path(path).read_text().splitlines()
+              if "=" in line]
+    if len(values) != 1:
+        raise spice.SimulationError(f"{path}: operating point current not printed")
+    return values[0]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=None, help="C, in place of the corner's own")
+    parser.add_argument("--wscale", type=float, default=None)
+    parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
+    parser.add_argument("--work", default=None)
+    args = parser.parse_args()
+
+    environment = corners.from_environment()
+    if environment is not None:
+        vdd = environment["vdd"]
+        corner = environment["corner"]
+        work = environment["dir"] / "lane_op"
+    else:
+        vdd = corners.corner(args.corner)["vdd"]
+        corner = args.corner
+        temp = args.temp if args.temp is not None else corners.corner(args.corner)["temp"]
+        work = Path(args.work or ROOT / "build" / "lane_op" / f"{args.corner}_{temp:g}")
+
+    try:
+        text = library(environment, args.corner, args.temp, args.wscale, args.channel)
+        spice.run(lane_deck(text, vdd, args.channel, STEPS.get(corner, DEFAULT_STEP)), work,
+                  "lane_op")
+        op_supply = -op_current(work / "op.txt")
+        time, (current, word_clock) = spice.wrdata_columns(work / "tran.txt", 2)
+        if time[-1] < STOP * 0.999:
+            raise spice.SimulationError(f"transient stopped at {time[-1] * 1e9:.3f} ns")
+    except (spice.SimulationError, ValueError, OSError) as failure:
+        print(f"lane_op failed: {failure}", file=sys.stderr)
+        print("op_ok = 0")
+        sys.exit(1)
+
+    # running supply over the last nanosecond, with the word clock going
+    late = time >= STOP - 1e-9
+    supply = -np.trapezoid(current[late], time[late]) / (time[late][-1] - time[late][0])
+    edges = measure.crossings(time, word_clock, vdd / 2, rising=True)
+    print("op_ok = 1")
+    print(f"supply_ma = {supply * 1e3:.3f}")
+    print(f"op_supply_ma = {op_supply * 1e3:.3f}")
+    print(f"word_clock_edges = {len(edges)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from xml.etree import ElementTree
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import train  # noqa: E402
+
+CASES = ROOT / "tests" / "logic" / "closed_loop.py"
+CASES_MODULE = "tests.logic.closed_loop"
+RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def case_names(path=CASES):
+    """Cocotb tests of the closed-loop bench, in the order they are defined."""
+    names = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(", path.read_text(), re.MULTILINE)
+    if not names:
+        raise BenchError(f"no cocotb test found in {path}")
+    return names
+
+
+def groups(names, jobs):
+    """Round-robin split; the reset test stays first in its process, before any clock runs."""
+    jobs = max(1, min(jobs, len(names)))
+    return [names[k::jobs] for k in range(jobs)]
+
+
+def case_results(results_xml):
+    """(name, passed) for every test case in a cocotb results file."""
+    if not Path(results_xml).is_file():
+        raise BenchError(f"the simulation left no results in {results_xml}")
+    rows = []
+    for case in ElementTree.parse(results_xml).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        rows.append((case.get("name"), not failed))
+    return rows
+
+
+def run_group(names, work):
+    work.mkdir(parents=True, exist_ok=True)
+    train.simulate(CASES_MODULE, work, testcase=names)
+    return case_results(work / "results.xml")
+
+
+def reset_unknowns(text):
+    """Unknown output bits and preset errors printed by the Icarus reset test."""
+    found = {}
+    for name in ("reset_unknown_outputs", "reset_preset_errors"):
+        match = re.search(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if match is None:
+            raise BenchError(f"the reset test printed no {name}")
+        found[name] = int(match.group(1))
+    return found["reset_unknown_outputs"], found["reset_preset_errors"]
+
+
+def icarus_reset(work):
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "reset_test.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image)]
+                                 + [str(path) for path in RTL] + [str(RESET_TEST)],
+                                 capture_output=True, text=True)
+    (work / "iverilog.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed; see {work / 'iverilog.log'}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (work / "vvp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp failed; see {work / 'vvp.log'}")
+    return reset_unknowns(run.stdout)
+
+
+def lint(work):
+    work.mkdir(parents=True, exist_ok=True)
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "rx_logic"]
+                         + [str(path) for path in RTL], capture_output=True, text=True)
+    (work / "lint.log").write_text(run.stdout + run.stderr)
+    return run.returncode == 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench: closed loop on the model, reset test, lint")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOGIC_JOBS", "2")),
+                        help="simulator processes at once")
+    parser.add_argument("--only", nargs="*", help="run only these closed-loop cases")
+    args = parser.parse_args()
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
+
+    try:
+        train.build(jobs=args.jobs)
+        names = args.only or case_names()
+        unknown = set(names) - set(case_names())
+        if unknown:
+            raise BenchError(f"no such case: {', '.join(sorted(unknown))}")
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = [pool.submit(run_group, group, work / f"cases{k}")
+                       for k, group in enumerate(groups(names, args.jobs))]
+            rows = [row for future in futures for row in future.result()]
+        unknown_bits, preset_errors = icarus_reset(work / "reset")
+        lint_clean = lint(work / "lint")
+    except (BenchError, train.TrainingError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    if len(rows) != len(names):
+        print(f"logic bench: {len(names)} cases asked, {len(rows)} reported", file=sys.stderr)
+        return 1
+    rows.append(("icarus_reset_test", unknown_bits == 0 and preset_errors == 0))
+    rows.append(("verilator_lint", lint_clean))
+    width = max(len(name) for name, _ in rows)
+    for name, passed in rows:
+        print(f"  {name:<{width}}  {'pass' if passed else 'FAIL'}")
+    print(f"failures = {sum(not passed for _, passed in rows)}")
+    print(f"tests = {len(rows)}")
+    print(f"reset_unknown_outputs = {unknown_bits}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,253 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+SLICERS = ("de", "do", "ee", "eo")
+SLOTS = 4                   # data clock edges in one clk_1g5 cycle
+SYMBOLS_PER_CYCLE = 2 * SLOTS
+PHASE_WINDOW = 0.75         # clock periods the data phase may wander before it slips
+
+
+@dataclass
+class Codes:
+    ctle: int
+    dly: int
+    tap: int
+    thresholds: dict            # de, do, ee, eo: -63..63
+    pi_data: int
+    pi_edge: int
+
+
+def clock_offsets(blocks, codes):
+    """Rising edges of ckd, cke, ckdb and ckeb after ckd's, within one period.
+
+    ckdb follows ckd by about half a period. cke is taken within [-1/8, 7/8)
+    of a period after ckd, so that edge_even falls between the even bit and
+    the odd bit after it at any separation the logic uses.
+    """
+    period = blocks.period
+    data = blocks.instant("ckd", codes.pi_data)
+    odd = (blocks.instant("ckdb", codes.pi_data) - data) % period
+    edge = (blocks.instant("cke", codes.pi_edge) - data + period / 8) % period - period / 8
+    edge_odd = (blocks.instant("ckeb", codes.pi_edge) - blocks.instant("cke", codes.pi_edge)) % period
+    return {"de": 0.0, "ee": edge, "do": odd, "eo": edge + edge_odd}
+
+
+# the summer each slicer samples
+SUMMER = {"de": "even", "eo": "even", "do": "odd", "ee": "odd"}
+
+
+class Tap:
+    """The tap of one summer, steered by the other path's data decisions.
+
+    fb(t) = d_settled + sum over recent decisions k of (d_k - d_k-1) * g(t - c_k),
+    with d = +1 or -1 and c_k the clock crossing of decision k. The summer
+    subtracts A * fb(t).
+    """
+
+    def __init__(self, blocks):
+        self.start = blocks.tap_start
+        self.step = blocks.tap_step
+        self.wave = [float(v) for v in blocks.tap_wave]
+        self.span = self.start + self.step * (len(self.wave) - 1)
+        self.settled = -1.0
+        self.last = -1.0
+        self.recent = []            # (clock crossing, change of d)
+
+    def shape(self, elapsed):
+        position = (elapsed - self.start) / self.step
+        if position <= 0:
+            return self.wave[0] if position == 0 else 0.0
+        index = int(position)
+        if index >= len(self.wave) - 1:
+            return 1.0
+        fraction = position - index
+        return self.wave[index] * (1 - fraction) + self.wave[index + 1] * fraction
+
+    def level(self, time):
+        recent = self.recent
+        while recent and time - recent[0][0] > self.span:
+            self.settled += recent.pop(0)[1]
+        level = self.settled
+        for crossing, change in recent:
+            level += change * self.shape(time - crossing)
+        return level
+
+    def decide(self, crossing, decision):
+        if decision != self.last:
+            self.recent.append((crossing, decision - self.last))
+            self.last = decision
+
+
+class BitModel:
+    """Slicer decisions of the lane, one clk_1g5 cycle (8 UI) a call.
+
+    Symbol n leaves the transmitter at n*UI and ck0 rises at m*P (P = 2 UI), the
+    time base of the block data. The data clock's edge m samples the even summer
+    at m*P + phase + aperture, where phase follows the data code's instant
+    unwrapped; the other three slicers sample at their own offsets after it. A
+    summer's output is
+        y(t) = sum_n s_n * p(t - n*UI) - A(tap) * fb(t) + noise,
+    and a slicer decides 1 when y exceeds threshold(code) + its raw offset.
+    Output cycle j holds the data edges 4*(j - delay_cycles) .. +3.
+    """
+
+    def __init__(self, blocks, offsets_mv=None, noise_mv=0.7, jitter_fs=300.0, seed=1):
+        self.blocks = blocks
+        offsets_mv = offsets_mv or {}
+        unknown = set(offsets_mv) - set(SLICERS)
+        if unknown:
+            raise ValueError(f"unknown slicers {sorted(unknown)}")
+        self.offsets = {name: 1e-3 * float(offsets_mv.get(name, 0.0)) for name in SLICERS}
+        self.noise = 1e-3 * float(noise_mv)
+        self.jitter = 1e-15 * float(jitter_fs)
+        self.random = np.random.default_rng(seed)
+        self.ui = blocks.ui
+        self.period = blocks.period
+        self.taps = {"even": Tap(blocks), "odd": Tap(blocks)}
+
+        # Output is held back by whole cycles where the pulse starts so early that
+        # the latest sample would need a symbol not sent yet: the data phase lies
+        # within a period plus the slip window, the other slicers within two
+        # periods after it.
+        latest = (3 + PHASE_WINDOW) * self.period + abs(blocks.aperture) + 8 * self.jitter
+        ahead = (latest - blocks.pulse_start) / self.ui
+        self.delay_cycles = max(0, math.ceil((ahead + 1) / SYMBOLS_PER_CYCLE))
+        reach = blocks.pulse_time[-1] + (1 + PHASE_WINDOW) * self.period + abs(blocks.aperture)
+        self.history = np.zeros(math.ceil(reach / self.ui)
+                                + SYMBOLS_PER_CYCLE * (self.delay_cycles + 2))
+        self.sent = 0               # symbols received so far
+        self.cycles = 0
+        self.phase = None           # data phase, unwrapped
+        self.reference = None
+        self.instant = None
+        self.state = None           # codes the cursors below were made for
+        self.pending = []
+        self.drawn = 0
+
+    def draw(self, count):
+        """Standard normal numbers, drawn a thousand cycles at a time."""
+        if self.drawn + count > len(self.pending):
+            self.pending = self.random.standard_normal(1024 * count).tolist()
+            self.drawn = 0
+        self.drawn += count
+        return self.pending[self.drawn - count:self.drawn]
+
+    # PHASE
+    def follow(self, codes):
+        """Unwrap the data clock's instant as its code moves; slip a period when
+        it wanders too far, which repeats or drops two bits as the lane does
+        once a turn."""
+        instant = self.blocks.instant("ckd", codes.pi_data)
+        if self.phase is None:
+            self.phase = self.reference = instant
+        else:
+            self.phase += (instant - self.instant + self.period / 2) % self.period - self.period / 2
+            if self.phase - self.reference > PHASE_WINDOW * self.period:
+                self.phase -= self.period
+            elif self.reference - self.phase > PHASE_WINDOW * self.period:
+                self.phase += self.period
+        self.instant = instant
+
+    def prepare(self, codes):
+        """Cursors of every sample of a cycle for the present codes and phase.
+
+        The slicer with clock offset o samples at data edge m the sum over q of
+        s[2m - q] * p(q*UI + phase + o + aperture); its rows below hold those
+        cursors, and the slopes that a jittered instant adds, against the
+        offset of s[2m - q] from s[2m0], m0 being the cycle's first edge.
+        """
+        key = (codes.ctle, codes.dly, codes.tap, codes.pi_data, codes.pi_edge,
+               tuple(sorted(codes.thresholds.items())), self.phase)
+        if key == self.state:
+            return
+        blocks = self.blocks
+        time = blocks.pulse_time
+        pulse = blocks.pulse(codes.ctle, codes.dly)
+        slope = np.gradient(pulse, blocks.pulse_step)
+        offsets = clock_offsets(blocks, codes)
+        names = sorted(SLICERS, key=offsets.get)
+        spans = {}
+        for name in names:
+            instant = self.phase + offsets[name] + blocks.aperture
+            spans[name] = (instant, math.ceil((time[0] - instant) / self.ui),
+                           math.floor((time[-1] - instant) / self.ui))
+        low = min(first for _, first, _ in spans.values())
+        high = max(last for _, _, last in spans.values())
+        q = np.arange(low, high + 1)
+        relative, cursors, slopes, order = [], [], [], []
+        for slot in range(SLOTS):
+            for name in names:
+                instant = spans[name][0]
+                relative.append(2 * slot - q)
+                cursors.append(np.interp(q * self.ui + instant, time, pulse, left=0, right=0))
+                slopes.append(np.interp(q * self.ui + instant, time, slope, left=0, right=0))
+                steers = {"de": self.taps["odd"], "do": self.taps["even"]}.get(name)
+                order.append((name, slot, slot * self.period + offsets[name],
+                              self.taps[SUMMER[name]], steers,
+                              float(blocks.threshold(codes.thresholds[name]) + self.offsets[name])))
+        self.relative = np.array(relative)
+        self.reach = (int(self.relative.min()), int(self.relative.max()))
+        self.cursors = np.array([cursors, slopes])
+        self.order = order
+        self.amplitude = float(blocks.tap_amplitude[codes.tap])
+        self.state = key
+
+    # ONE CYCLE
+    def cycle(self, codes, symbols):
+        symbols = np.asarray(symbols, dtype=float)
+        if symbols.shape != (SYMBOLS_PER_CYCLE,) or not set(symbols.tolist()) <= {-1.0, 0.0, 1.0}:
+            raise ValueError("a cycle takes 8 symbols, each +1, -1 or 0")
+        history = self.history
+        history[:-SYMBOLS_PER_CYCLE] = history[SYMBOLS_PER_CYCLE:]
+        history[-SYMBOLS_PER_CYCLE:] = symbols
+        self.sent += SYMBOLS_PER_CYCLE
+        self.follow(codes)
+        self.prepare(codes)
+
+        # pulse part of every sample; symbols before the first cycle read as idle
+        first_edge = SLOTS * (self.cycles - self.delay_cycles)
+        base = 2 * first_edge - self.sent + len(history)
+        if base + self.reach[0] < 0 or base + self.reach[1] >= len(history):
+            raise RuntimeError("the symbol history does not cover a sample")
+        levels, slopes = np.einsum("ij,kij->ki", history[self.relative + base],
+                                   self.cursors).tolist()
+        draws = self.draw(2 * len(self.order))
+
+        # decisions in time order, each data decision steering the other summer's tap
+        result = {name: [0] * SLOTS for name in SLICERS}
+        start = first_edge * self.period + self.phase
+        aperture, amplitude = self.blocks.aperture, self.amplitude
+        for row, (name, slot, offset, tap, steers, trip) in enumerate(self.order):
+            delta = self.jitter * draws[2 * row]
+            crossing = start + offset + delta
+            summer = (levels[row] + slopes[row] * delta - amplitude * tap.level(crossing + aperture)
+                      + self.noise * draws[2 * row + 1])
+            decision = 1 if summer > trip else 0
+            result[name][SLOTS - 1 - slot] = decision
+            if steers is not None:
+                steers.decide(crossing, 2 * decision - 1)
+        self.cycles += 1
+        return {"d_even": np.array(result["de"], dtype=np.int8),
+                "d_odd": np.array(result["do"], dtype=np.int8),
+                "e_even": np.array(result["ee"], dtype=np.int8),
+                "e_odd": np.array(result["eo"], dtype=np.int8)}
+
+    # LATENCY
+    def latency(self, codes):
+        """UI from a symbol's launch to its place in the output stream, for these
+        codes: output position p (8 a cycle, d_even[3] first) carries symbol
+        p - latency, with the data clock sampling within half a UI of the main
+        cursor."""
+        phase = self.phase if self.phase is not None else self.blocks.instant("ckd", codes.pi_data)
+        peak = self.blocks.pulse_time[int(np.argmax(self.blocks.pulse(codes.ctle, codes.dly)))]
+        return SYMBOLS_PER_CYCLE * self.delay_cycles + round(
+            (peak - phase - self.blocks.aperture) / self.ui)
+
+    @property
+    def latency_ui(self):
+        if self.state is None:
+            raise RuntimeError("latency_ui is known once a cycle has set the codes")
+        ctle, dly, _, pi_data, pi_edge, thresholds, _ = self.state
+        return self.latency(Codes(ctle, dly, 0, dict(thresholds), pi_data, pi_edge))

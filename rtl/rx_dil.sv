@@ -1,0 +1,85 @@
+// Data-delay loop measurement: mean code, peak dither and coarse-boundary distance.
+module rx_dil #(
+    parameter int INTERVALS_LOG2 = 3     // lock intervals in one measurement
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [5:0] code,
+    input  logic [3:0] interval_log2,
+    output logic       done,
+    output logic [9:0] mean,             // codes, 1/16 code
+    output logic [7:0] dither,           // peak deviation from the mean, 1/16 code
+    output logic [6:0] distance,         // mean to the nearest coarse boundary, 1/16 code
+    output logic       move_up,          // the centre of the pair lies at higher codes
+    output logic       clear             // distance beyond the dither plus one code
+);
+
+    logic        running, finishing;
+    logic [19:0] count;
+    logic [19:0] last;
+    logic [5:0]  reference;
+    logic signed [5:0]  delta;
+    logic signed [5:0]  low, high;
+    logic signed [25:0] sum;
+    logic signed [11:0] mean_delta;
+    logic signed [11:0] above, below;
+    logic [6:0]  position;
+    logic [9:0]  mean_next;
+
+    assign last  = 20'((32'd1 << (interval_log2 + 4'(INTERVALS_LOG2))) - 1);
+    assign delta = $signed(code - reference);
+
+    // mean of the deltas in 1/16 code
+    assign mean_delta = 12'(sum >>> (interval_log2 + 4'(INTERVALS_LOG2) - 4'd4));
+    assign mean_next  = {reference, 4'b0000} + 10'(mean_delta);
+    assign above      = 12'($signed({high, 4'b0000})) - 12'(mean_delta);
+    assign below      = 12'(mean_delta) - 12'($signed({low, 4'b0000}));
+
+    // position from the boundary half a code below the pair, 0..127
+    assign position = 7'(mean + 10'd8);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            running   <= 1'b0;
+            finishing <= 1'b0;
+            count     <= '0;
+            reference <= '0;
+            low       <= '0;
+            high      <= '0;
+            sum       <= '0;
+            mean      <= '0;
+            dither    <= '0;
+            done      <= 1'b0;
+        end else begin
+            done      <= 1'b0;
+            finishing <= 1'b0;
+            if (start && !running) begin
+                running   <= 1'b1;
+                count     <= '0;
+                reference <= code;
+                low       <= '0;
+                high      <= '0;
+                sum       <= '0;
+            end else if (running) begin
+                sum <= sum + 26'(delta);
+                if (delta < low)  low  <= delta;
+                if (delta > high) high <= delta;
+                count <= count + 20'd1;
+                if (count == last) begin
+                    running   <= 1'b0;
+                    finishing <= 1'b1;
+                end
+            end
+            if (finishing) begin
+                mean   <= mean_next;
+                dither <= 8'((above > below) ? above : below);
+                done   <= 1'b1;
+            end
+        end
+
+    assign distance = (position < 7'd64) ? position : 7'd0 - position;
+    assign move_up  = (position < 7'd64);
+    assign clear    = {1'b0, distance} > 8'(dither) + 8'd16;
+
+endmodule

@@ -1,0 +1,119 @@
+// Self-locking PRBS7/PRBS31 checker that refuses a stream without transitions.
+module rx_prbs_chk #(
+    parameter int CLEAN_WORDS = 8,    // error-free words needed to lock
+    parameter int RUN_LIMIT   = 64,   // longest run of equal bits accepted
+    parameter int LOSS_ERRORS = 32    // errors in 16 words that drop the lock
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        resync,
+    input  logic        hold,          // keep the lock through an error burst
+    input  logic [15:0] word,
+    output logic        locked,
+    output logic        order31,
+    output logic [4:0]  errors         // against the free-running reference, while locked
+);
+
+    logic [30:0] received;           // bit 0 newest
+    logic [30:0] reference;
+    logic [46:0] stream, predicted;
+    logic [15:0] fail7, fail31, mismatch;
+    logic [3:0]  clean7, clean31;
+    logic [6:0]  run;
+    logic [6:0]  run_next;
+    logic        last_bit;
+    logic [3:0]  loss_words;
+    logic [9:0]  loss_count;
+    logic [4:0]  mismatch_count;
+    logic        no_transition;
+
+    assign stream = {received, word};
+
+    // self-synchronising checks on the received bits
+    always_comb
+        for (int m = 0; m < 16; m++) begin
+            fail7[m]  = stream[m] ^ stream[m+7] ^ stream[m+6];
+            fail31[m] = stream[m] ^ stream[m+31] ^ stream[m+28];
+        end
+
+    // free-running reference
+    always_comb begin
+        predicted = {reference, 16'd0};
+        for (int m = 15; m >= 0; m--)
+            predicted[m] = order31 ? predicted[m+31] ^ predicted[m+28]
+                                   : predicted[m+7] ^ predicted[m+6];
+        mismatch = predicted[15:0] ^ word;
+    end
+
+    always_comb begin
+        mismatch_count = '0;
+        for (int m = 0; m < 16; m++) mismatch_count = mismatch_count + {4'd0, mismatch[m]};
+    end
+
+    // RUN LENGTH
+    always_comb begin
+        logic previous;
+        run_next = run;
+        previous = last_bit;
+        for (int m = 15; m >= 0; m--) begin
+            if (word[m] == previous) begin
+                if (run_next != 7'd127) run_next = run_next + 7'd1;
+            end else run_next = 7'd1;
+            previous = word[m];
+        end
+    end
+
+    assign no_transition = (run_next >= 7'(RUN_LIMIT));
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            received     <= '0;
+            reference    <= '0;
+            last_bit     <= 1'b0;
+            run          <= '0;
+            clean7       <= '0;
+            clean31      <= '0;
+            locked       <= 1'b0;
+            order31      <= 1'b0;
+            errors       <= '0;
+            loss_words   <= '0;
+            loss_count   <= '0;
+        end else begin
+            received     <= stream[30:0];
+            last_bit     <= word[0];
+            run          <= run_next;
+            errors       <= '0;
+            if (resync || no_transition) begin
+                locked  <= 1'b0;
+                clean7  <= '0;
+                clean31 <= '0;
+            end else if (!locked) begin
+                clean7  <= (fail7 == 0)  ? ((clean7 == 4'(CLEAN_WORDS)) ? clean7 : clean7 + 4'd1) : 4'd0;
+                clean31 <= (fail31 == 0) ? ((clean31 == 4'(CLEAN_WORDS)) ? clean31 : clean31 + 4'd1) : 4'd0;
+                if (clean7 == 4'(CLEAN_WORDS)) begin
+                    locked  <= 1'b1;
+                    order31 <= 1'b0;
+                end else if (clean31 == 4'(CLEAN_WORDS)) begin
+                    locked  <= 1'b1;
+                    order31 <= 1'b1;
+                end
+                reference  <= stream[30:0];
+                loss_words <= '0;
+                loss_count <= '0;
+            end else begin
+                reference <= predicted[30:0];
+                errors    <= mismatch_count;
+                // drop the lock on a burst, as after a bit slip
+                loss_words <= loss_words + 4'd1;
+                if (loss_words == 4'd15) begin
+                    loss_count <= '0;
+                    if (!hold && loss_count + 10'(mismatch_count) > 10'(LOSS_ERRORS)) begin
+                        locked  <= 1'b0;
+                        clean7  <= '0;
+                        clean31 <= '0;
+                    end
+                end else loss_count <= loss_count + 10'(mismatch_count);
+            end
+        end
+
+endmodule

@@ -1,0 +1,468 @@
+// Training sequencer: trim, signal detect, lock, CTLE search, tap adaptation and data-delay loop.
+module rx_seq #(
+    parameter int LOCK_TIMEOUT  = 16384,    // word clocks for one lock
+    parameter int MOVE_TIMEOUT  = 256,      // word clocks for the edge interpolator to arrive
+    parameter int MOVE_SETTLE   = 32,       // word clocks after it arrives
+    parameter int DIL_TIMEOUT   = 196608,   // word clocks for the whole data-delay loop
+    parameter int TRAIN_TIMEOUT = 300000,   // word clocks for the whole training
+    parameter logic [1:0] CTLE_START = 2'd2,
+    parameter logic [2:0] DELAY_START = 3'd2
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // control
+    input  logic        start,
+    input  logic        manual,
+    input  logic        freeze,
+    input  logic [5:0]  squelch,
+    input  logic [1:0]  manual_ctle,
+    input  logic [2:0]  manual_delay,
+    input  logic [4:0]  manual_tap,
+    input  logic [5:0]  manual_phase,
+    input  logic [3:0][6:0] manual_threshold,
+    input  logic [5:0]  manual_separation,
+
+    // offset trim
+    output logic        trim_start,
+    input  logic        trim_done,
+    input  logic        trim_rotate,
+    input  logic [3:0][6:0] trim_threshold,
+    input  logic [3:0][6:0] trim_result,
+    input  logic [3:0]  trim_saturated,
+    input  logic        trim_majority_vote,
+
+    // signal detect
+    output logic        detect_start,
+    input  logic        detect_done,
+    input  logic        detect_rotate,
+    input  logic        detect_found,
+
+    // clock recovery and lock
+    output logic        cdr_run,
+    output logic        cdr_clear,
+    input  logic        cdr_step_up,
+    input  logic        cdr_step_down,
+    output logic        lock_run,
+    input  logic        lock_interval_end,
+    input  logic        lock_in,
+    input  logic        lock_few_transitions,
+    input  logic        data_settled,
+    input  logic        edge_settled,
+    input  logic        coarse_step,
+
+    // tap adaptation
+    output logic        adapt_start,
+    output logic [4:0]  adapt_tap_start,
+    output logic [5:0]  adapt_dlev_start,
+    output logic [5:0]  adapt_dlev_max,
+    input  logic        adapt_done,
+    input  logic [4:0]  adapt_tap,
+    input  logic [5:0]  adapt_dlev,
+    input  logic        adapt_saturated,
+
+    // eye scan
+    output logic        scan_start,
+    input  logic        scan_done,
+    input  logic signed [5:0] scan_offset,
+    input  logic [5:0]  scan_width,
+    input  logic        scan_no_sync,
+
+    // data-delay loop
+    output logic        dil_start,
+    input  logic        dil_done,
+    input  logic        dil_clear,
+    input  logic        dil_move_up,
+
+    // codes
+    output logic [1:0]  ctle,
+    output logic [2:0]  delay,
+    output logic [4:0]  tap,
+    output logic [3:0][6:0] threshold,
+    output logic [5:0]  data_code,
+    output logic [5:0]  edge_code,
+
+    // status
+    output logic        locked,
+    output logic        trained,
+    output logic [13:0] flags,
+    output logic [3:0]  trim_flags,
+    output logic [3:0]  state_code,
+    output logic [3:0][6:0] trim_code,
+    output logic [5:0]  dlev,
+    output logic [5:0]  separation,
+    output logic [3:0][5:0] eye_width,
+    output logic [15:0] coarse_before,
+    output logic [15:0] coarse_after,
+    output logic [31:0] train_time
+);
+
+    typedef enum logic [3:0] {
+        IDLE, TRIM, DETECT, LOCK_MOVE, LOCK_WAIT, ADAPT_MOVE, ADAPT_RUN,
+        SCAN, DIL_MEASURE, DIL_DECIDE, DONE, FAIL, MANUAL
+    } state_t;
+
+    typedef enum logic [1:0] {INITIAL, SEARCH, FINAL} stage_t;
+
+    state_t      state;
+    stage_t      stage;
+    logic        adapted;
+    logic [17:0] timer;
+    logic [17:0] dil_timer;
+    logic [1:0]  ctle_index;
+    logic [1:0]  best_ctle;
+    logic [5:0]  best_width;
+    logic [5:0]  scan_base;
+    logic        detected;
+    logic [4:0]  trained_tap;
+
+    // flags
+    logic        no_signal, dil_done_flag, dil_fail, dlev_sat, failed;
+    logic        trim_majority, lock_timeout, search_timeout, move_timeout, dil_timeout, train_timeout;
+    logic [3:0]  trim_sat;
+
+    assign flags = {train_timeout, dil_timeout, move_timeout, search_timeout, lock_timeout,
+                    trim_majority, failed, |trim_sat, dlev_sat, dil_fail, dil_done_flag, no_signal,
+                    trained, locked};
+    assign trim_flags = trim_sat;
+    assign state_code = state;
+
+    // SIGN AND MAGNITUDE
+    function automatic logic signed [7:0] to_signed(input logic [6:0] code);
+        return code[6] ? -$signed({2'b00, code[5:0]}) : $signed({2'b00, code[5:0]});
+    endfunction
+
+    function automatic logic [6:0] to_code(input logic signed [7:0] value);
+        logic signed [7:0] limited;
+        limited = (value > 8'sd63) ? 8'sd63 : (value < -8'sd63) ? -8'sd63 : value;
+        return limited < 0 ? {1'b1, 6'(-limited)} : {1'b0, 6'(limited)};
+    endfunction
+
+    logic signed [7:0] edge_trim_high;
+
+    assign edge_trim_high = (to_signed(trim_code[2]) > to_signed(trim_code[3]))
+                            ? to_signed(trim_code[2]) : to_signed(trim_code[3]);
+
+    // dlev reaches as far as the higher edge trim leaves room for
+    assign adapt_dlev_max   = 6'd63 - ((edge_trim_high > 0) ? edge_trim_high[5:0] : 6'd0);
+    assign adapt_tap_start  = tap;
+    assign adapt_dlev_start = (dlev == 0) ? 6'd16 : dlev;
+
+    // CODES ON THE PINS
+    always_comb begin
+        threshold = trim_code;
+        case (state)
+            TRIM:   threshold = trim_threshold;
+            DETECT: begin
+                threshold[2] = to_code(to_signed(trim_code[2]) + $signed({2'b00, squelch}));
+                threshold[3] = to_code(to_signed(trim_code[3]) - $signed({2'b00, squelch}));
+            end
+            ADAPT_RUN: begin
+                threshold[2] = to_code(to_signed(trim_code[2]) + $signed({2'b00, adapt_dlev}));
+                threshold[3] = to_code(to_signed(trim_code[3]) + $signed({2'b00, adapt_dlev}));
+            end
+            MANUAL: threshold = manual_threshold;
+            default: ;
+        endcase
+    end
+
+    assign tap       = (state == ADAPT_RUN) ? adapt_tap : trained_tap;
+    assign edge_code = data_code + separation;
+
+    assign cdr_run  = !freeze && (state == LOCK_WAIT || state == DIL_MEASURE || state == DIL_DECIDE
+                                  || state == DONE || state == FAIL || state == MANUAL);
+    assign lock_run = cdr_run && state != MANUAL;
+
+    // MAIN SEQUENCE
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state          <= IDLE;
+            stage          <= INITIAL;
+            adapted        <= 1'b0;
+            timer          <= '0;
+            dil_timer      <= '0;
+            ctle           <= CTLE_START;
+            delay          <= DELAY_START;
+            trained_tap    <= '0;
+            dlev           <= '0;
+            separation     <= 6'd16;
+            data_code      <= '0;
+            scan_base      <= '0;
+            ctle_index     <= '0;
+            best_ctle      <= CTLE_START;
+            best_width     <= '0;
+            detected       <= 1'b0;
+            trim_start     <= 1'b0;
+            detect_start   <= 1'b0;
+            adapt_start    <= 1'b0;
+            scan_start     <= 1'b0;
+            dil_start      <= 1'b0;
+            cdr_clear      <= 1'b0;
+            locked         <= 1'b0;
+            trained        <= 1'b0;
+            no_signal      <= 1'b0;
+            dil_done_flag  <= 1'b0;
+            dil_fail       <= 1'b0;
+            dlev_sat       <= 1'b0;
+            failed         <= 1'b0;
+            trim_majority  <= 1'b0;
+            lock_timeout   <= 1'b0;
+            search_timeout <= 1'b0;
+            move_timeout  <= 1'b0;
+            dil_timeout    <= 1'b0;
+            train_timeout  <= 1'b0;
+            trim_sat       <= '0;
+            coarse_before  <= '0;
+            coarse_after   <= '0;
+            train_time     <= '0;
+            for (int s = 0; s < 4; s++) begin
+                trim_code[s] <= '0;
+                eye_width[s] <= '0;
+            end
+        end else begin
+            trim_start   <= 1'b0;
+            detect_start <= 1'b0;
+            adapt_start  <= 1'b0;
+            scan_start   <= 1'b0;
+            dil_start    <= 1'b0;
+            cdr_clear    <= 1'b0;
+
+            // data interpolator code
+            if (trim_rotate || detect_rotate)
+                data_code <= data_code + 6'd1;
+            else if (state == SCAN)
+                data_code <= scan_base + 6'(scan_offset);
+            else if (state == MANUAL && freeze)
+                data_code <= manual_phase;
+            else if (cdr_run && cdr_step_up)
+                data_code <= data_code + 6'd1;
+            else if (cdr_run && cdr_step_down)
+                data_code <= data_code - 6'd1;
+
+            // lock status, held while the loop is frozen
+            if (state == IDLE || state == TRIM || state == DETECT || state == MANUAL)
+                locked <= 1'b0;
+            else if (lock_interval_end)
+                locked <= lock_in && detected;
+
+            // coarse-pair changes made by the loop, before and after dil_done
+            if (coarse_step && cdr_run) begin
+                if (state == DONE && coarse_after != 16'hFFFF)
+                    coarse_after <= coarse_after + 16'd1;
+                else if (stage == FINAL && state != DONE && state != FAIL && coarse_before != 16'hFFFF)
+                    coarse_before <= coarse_before + 16'd1;
+            end
+
+            // training time and its limit
+            if (state != IDLE && state != DONE && state != FAIL && state != MANUAL) begin
+                train_time <= train_time + 32'd1;
+                if (train_time == 32'(TRAIN_TIMEOUT - 1)) begin
+                    train_timeout <= 1'b1;
+                    failed        <= 1'b1;
+                    state         <= FAIL;
+                end
+            end
+
+            if (manual) begin
+                state <= MANUAL;
+            end else if (start) begin
+                state          <= TRIM;
+                trim_start     <= 1'b1;
+                cdr_clear      <= 1'b1;
+                stage          <= INITIAL;
+                adapted        <= 1'b0;
+                ctle           <= CTLE_START;
+                delay          <= DELAY_START;
+                trained_tap    <= '0;
+                dlev           <= '0;
+                separation     <= 6'd16;
+                trained        <= 1'b0;
+                no_signal      <= 1'b0;
+                dil_done_flag  <= 1'b0;
+                dil_fail       <= 1'b0;
+                dlev_sat       <= 1'b0;
+                failed         <= 1'b0;
+                trim_majority  <= 1'b0;
+                lock_timeout   <= 1'b0;
+                search_timeout <= 1'b0;
+                move_timeout  <= 1'b0;
+                dil_timeout    <= 1'b0;
+                train_timeout  <= 1'b0;
+                trim_sat       <= '0;
+                coarse_before  <= '0;
+                coarse_after   <= '0;
+                train_time     <= '0;
+                for (int s = 0; s < 4; s++) eye_width[s] <= '0;
+            end else begin
+                case (state)
+                    IDLE: ;
+
+                    // 1. OFFSET TRIM
+                    TRIM:
+                        if (trim_done) begin
+                            trim_code    <= trim_result;
+                            trim_sat     <= trim_saturated;
+                            trim_majority <= trim_majority_vote;
+                            state        <= DETECT;
+                            detect_start <= 1'b1;
+                        end
+
+                    // SIGNAL DETECT
+                    DETECT:
+                        if (detect_done) begin
+                            detected  <= detect_found;
+                            no_signal <= !detect_found;
+                            state     <= LOCK_MOVE;
+                            timer     <= '0;
+                        end
+
+                    // 2. LOCK, AND EVERY RE-LOCK
+                    LOCK_MOVE: begin
+                        separation <= 6'd16;
+                        timer      <= timer + 18'd1;
+                        if (edge_settled && data_settled && timer >= 18'(MOVE_SETTLE)) begin
+                            state <= LOCK_WAIT;
+                            timer <= '0;
+                        end else if (timer == 18'(MOVE_TIMEOUT)) begin
+                            move_timeout <= 1'b1;
+                            failed        <= 1'b1;
+                            state         <= FAIL;
+                        end
+                    end
+
+                    LOCK_WAIT: begin
+                        timer <= timer + 18'd1;
+                        if (lock_interval_end && lock_few_transitions) no_signal <= 1'b1;
+                        if (lock_interval_end && lock_in && detected) begin
+                            timer <= '0;
+                            case (stage)
+                                // a saturated trim stops here, after the lock has shown whether there is a signal
+                                INITIAL: if (|trim_sat) begin
+                                    failed <= 1'b1;
+                                    state  <= FAIL;
+                                end else begin
+                                    stage      <= SEARCH;
+                                    ctle_index <= '0;
+                                    ctle       <= '0;
+                                    best_width <= '0;
+                                    state      <= LOCK_MOVE;
+                                end
+                                SEARCH:  state <= ADAPT_MOVE;
+                                default: begin
+                                    if (adapted) begin
+                                        state     <= DIL_MEASURE;
+                                        dil_start <= 1'b1;
+                                    end else state <= ADAPT_MOVE;
+                                end
+                            endcase
+                        end else if (timer == 18'(LOCK_TIMEOUT)) begin
+                            lock_timeout <= 1'b1;
+                            failed       <= 1'b1;
+                            state        <= FAIL;
+                        end
+                    end
+
+                    // 4. TAP ADAPTATION, LOOP FROZEN AT SEPARATION 32
+                    ADAPT_MOVE: begin
+                        separation <= 6'd32;
+                        timer      <= timer + 18'd1;
+                        if (separation == 6'd32 && edge_settled && timer >= 18'(MOVE_SETTLE)) begin
+                            state       <= ADAPT_RUN;
+                            adapt_start <= 1'b1;
+                            timer       <= '0;
+                        end else if (timer == 18'(MOVE_TIMEOUT)) begin
+                            move_timeout <= 1'b1;
+                            failed        <= 1'b1;
+                            state         <= FAIL;
+                        end
+                    end
+
+                    ADAPT_RUN:
+                        if (adapt_done) begin
+                            trained_tap <= adapt_tap;
+                            dlev        <= adapt_dlev;
+                            if (stage == FINAL && adapt_saturated) dlev_sat <= 1'b1;
+                            if (stage == SEARCH) begin
+                                // 3. CTLE SEARCH, eye width at separation 32 is fine: only data slicers count
+                                state      <= SCAN;
+                                scan_start <= 1'b1;
+                                scan_base  <= data_code;
+                            end else begin
+                                adapted <= 1'b1;
+                                state   <= LOCK_MOVE;
+                                timer   <= '0;
+                            end
+                        end
+
+                    SCAN:
+                        if (scan_done) begin
+                            eye_width[ctle_index] <= scan_width;
+                            if (scan_no_sync) search_timeout <= 1'b1;
+                            if (scan_width > best_width) begin
+                                best_width <= scan_width;
+                                best_ctle  <= ctle_index;
+                            end
+                            timer <= '0;
+                            if (ctle_index != 2'd3) begin
+                                ctle_index <= ctle_index + 2'd1;
+                                ctle       <= ctle_index + 2'd1;
+                                state      <= LOCK_MOVE;
+                            end else if (best_width == 0 && scan_width == 0) begin
+                                failed <= 1'b1;
+                                state  <= FAIL;
+                            end else begin
+                                stage     <= FINAL;
+                                adapted   <= 1'b0;
+                                dil_timer <= '0;
+                                ctle      <= (scan_width > best_width) ? ctle_index : best_ctle;
+                                state     <= LOCK_MOVE;
+                            end
+                        end
+
+                    // 5. DATA-DELAY LOOP
+                    DIL_MEASURE:
+                        if (dil_done) state <= DIL_DECIDE;
+
+                    DIL_DECIDE:
+                        if (dil_clear) begin
+                            dil_done_flag <= 1'b1;
+                            trained       <= 1'b1;
+                            state         <= DONE;
+                        end else if (dil_move_up ? delay == 3'd4 : delay == 3'd0) begin
+                            dil_fail <= 1'b1;
+                            failed   <= 1'b1;
+                            state    <= FAIL;
+                        end else begin
+                            delay   <= dil_move_up ? delay + 3'd1 : delay - 3'd1;
+                            adapted <= 1'b0;
+                            state   <= LOCK_MOVE;
+                            timer   <= '0;
+                        end
+
+                    DONE: ;
+                    FAIL: ;
+
+                    MANUAL: state <= IDLE;
+
+                    default: state <= IDLE;
+                endcase
+
+                if (stage == FINAL && state != DONE && state != FAIL && state != MANUAL) begin
+                    dil_timer <= dil_timer + 18'd1;
+                    if (dil_timer == 18'(DIL_TIMEOUT)) begin
+                        dil_timeout <= 1'b1;
+                        failed      <= 1'b1;
+                        state       <= FAIL;
+                    end
+                end
+            end
+
+            if (manual) begin
+                ctle        <= manual_ctle;
+                delay       <= manual_delay;
+                trained_tap <= manual_tap;
+                separation  <= manual_separation;
+            end
+        end
+
+endmodule

@@ -1,0 +1,210 @@
+// Offset trim of the four slicers by successive approximation on balanced votes.
+module rx_trim #(
+    parameter int DWELL_LOG2  = 6,     // word clocks on each interpolator code
+    parameter int SETTLE      = 16,    // word clocks between a threshold change and its vote
+    parameter int MIN_PAIRS   = 64     // fewer rising or falling samples than this falls back to a plain majority
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [15:0] data_word,
+    input  logic [15:0] edge_word,
+    output logic        rotate,             // advance both interpolators by one code
+    output logic [3:0][6:0] threshold,    // de, do, ee, eo under test, sign and magnitude
+    output logic [3:0][6:0] result,       // trimmed codes
+    output logic        done,
+    output logic [3:0]  saturated,
+    output logic        majority_vote       // a vote fell back to the plain majority
+);
+
+    localparam int COUNT_WC = 64 << DWELL_LOG2;   // one whole turn of codes
+
+    typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, WEIGHING} state_t;
+
+    state_t      state;
+    logic [15:0] timer;
+    logic [DWELL_LOG2-1:0] dwell;
+    logic [2:0]  step;                 // 0 decides the sign, 1..6 the magnitude bits
+    logic        sign [4];
+    logic [5:0]  magnitude [4];
+    logic [5:0]  trial [4];
+    logic [14:0] rise_count [4], rise_ones [4], fall_count [4], fall_ones [4];
+    logic [29:0] weighed_ones [4], weighed_all [4];
+    logic [15:0] all_ones [4];
+    logic [3:0]  bit_index;
+    logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
+    logic [7:0]  own [4];              // each slicer's samples of this word, oldest in bit 7
+    logic [3:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
+    logic [3:0]  raise;
+    logic [3:0]  enough;
+
+    // every slicer's own samples, two UI apart
+    always_comb
+        for (int k = 0; k < 8; k++) begin
+            own[0][k] = data_word[2*k+1];
+            own[1][k] = data_word[2*k];
+            own[2][k] = edge_word[2*k+1];
+            own[3][k] = edge_word[2*k];
+        end
+
+    // TRANSITION SAMPLES
+    // A sample whose own neighbours, two UI either side, go from 0 to 1 sits on
+    // a rising transition, and from 1 to 0 on a falling one. Whether a sample
+    // counts depends on its neighbours only, never on its own value, and only
+    // the slicer's own threshold takes part, so the two sets are mirror images
+    // about its offset whatever the other slicers are set to.
+    always_comb
+        for (int s = 0; s < 4; s++) begin
+            logic [9:0] stream;
+            stream            = {previous[s], own[s]};
+            word_rise[s]      = '0;
+            word_rise_ones[s] = '0;
+            word_fall[s]      = '0;
+            word_fall_ones[s] = '0;
+            for (int p = 8; p >= 1; p--) begin
+                if (!stream[p+1] && stream[p-1]) begin
+                    word_rise[s]      = word_rise[s] + 4'd1;
+                    word_rise_ones[s] = word_rise_ones[s] + {3'd0, stream[p]};
+                end
+                if (stream[p+1] && !stream[p-1]) begin
+                    word_fall[s]      = word_fall[s] + 4'd1;
+                    word_fall_ones[s] = word_fall_ones[s] + {3'd0, stream[p]};
+                end
+            end
+        end
+
+    // Rising and falling samples weigh equally: the code goes up when
+    // rise_ones/rise_count + fall_ones/fall_count exceeds one, that is when
+    // rise_ones*fall_count + fall_ones*rise_count > rise_count*fall_count.
+    // A trial far outside the signal leaves few transitions, and a silent input
+    // none; the plain majority of all samples then gives the direction.
+    always_comb
+        for (int s = 0; s < 4; s++) begin
+            enough[s] = rise_count[s] >= 15'(MIN_PAIRS) && fall_count[s] >= 15'(MIN_PAIRS);
+            raise[s]  = enough[s] ? weighed_ones[s] > weighed_all[s]
+                                  : all_ones[s] > 16'(COUNT_WC * 8 / 2);
+        end
+
+    // thresholds under test, and the results
+    always_comb
+        for (int s = 0; s < 4; s++) begin
+            trial[s]     = (step == 3'd0) ? 6'd0 : magnitude[s] | (6'd1 << (3'd6 - step));
+            threshold[s] = {sign[s] && trial[s] != 0, trial[s]};
+            result[s]    = {sign[s] && magnitude[s] != 0, magnitude[s]};
+        end
+
+    // ROTATION
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            dwell  <= '0;
+            rotate <= 1'b0;
+        end else begin
+            rotate <= 1'b0;
+            if (state == IDLE) dwell <= '0;
+            else begin
+                dwell  <= dwell + 1'b1;
+                rotate <= &dwell;
+            end
+        end
+
+    // SEARCH
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state      <= IDLE;
+            timer      <= '0;
+            step       <= '0;
+            done       <= 1'b0;
+            saturated  <= '0;
+            majority_vote <= 1'b0;
+            bit_index  <= '0;
+            for (int s = 0; s < 4; s++) begin
+                sign[s]         <= 1'b0;
+                magnitude[s]    <= '0;
+                all_ones[s]     <= '0;
+                rise_count[s]   <= '0;
+                rise_ones[s]    <= '0;
+                fall_count[s]   <= '0;
+                fall_ones[s]    <= '0;
+                weighed_ones[s] <= '0;
+                weighed_all[s]  <= '0;
+                previous[s]     <= '0;
+            end
+        end else begin
+            done <= 1'b0;
+            for (int s = 0; s < 4; s++) previous[s] <= own[s][1:0];
+            case (state)
+                IDLE:
+                    if (start) begin
+                        state      <= SETTLING;
+                        timer      <= 16'(SETTLE - 1);
+                        step       <= '0;
+                        saturated  <= '0;
+                        majority_vote <= 1'b0;
+                        for (int s = 0; s < 4; s++) begin
+                            sign[s]      <= 1'b0;
+                            magnitude[s] <= '0;
+                        end
+                    end
+                SETTLING: begin
+                    for (int s = 0; s < 4; s++) begin
+                        rise_count[s] <= '0;
+                        rise_ones[s]  <= '0;
+                        fall_count[s] <= '0;
+                        fall_ones[s]  <= '0;
+                        all_ones[s]   <= '0;
+                    end
+                    if (timer == 0) begin
+                        state <= COUNTING;
+                        timer <= 16'(COUNT_WC - 1);
+                    end else timer <= timer - 16'd1;
+                end
+                COUNTING: begin
+                    for (int s = 0; s < 4; s++) begin
+                        rise_count[s] <= rise_count[s] + 15'(word_rise[s]);
+                        rise_ones[s]  <= rise_ones[s] + 15'(word_rise_ones[s]);
+                        fall_count[s] <= fall_count[s] + 15'(word_fall[s]);
+                        fall_ones[s]  <= fall_ones[s] + 15'(word_fall_ones[s]);
+                        all_ones[s]   <= all_ones[s] + 16'($countones(own[s]));
+                        weighed_ones[s] <= '0;
+                        weighed_all[s]  <= '0;
+                    end
+                    bit_index <= '0;
+                    if (timer != 0) timer <= timer - 16'd1;
+                    else state <= WEIGHING;
+                end
+                WEIGHING:
+                    // shift-and-add products, one bit of each count a word clock
+                    if (bit_index != 4'd15) begin
+                        for (int s = 0; s < 4; s++) begin
+                            if (fall_count[s][bit_index]) begin
+                                weighed_ones[s] <= weighed_ones[s] + 30'({15'd0, rise_ones[s]} << bit_index)
+                                                   + (rise_count[s][bit_index] ? 30'({15'd0, fall_ones[s]} << bit_index) : 30'd0);
+                                weighed_all[s]  <= weighed_all[s] + 30'({15'd0, rise_count[s]} << bit_index);
+                            end else if (rise_count[s][bit_index])
+                                weighed_ones[s] <= weighed_ones[s] + 30'({15'd0, fall_ones[s]} << bit_index);
+                        end
+                        bit_index <= bit_index + 4'd1;
+                    end else begin
+                        for (int s = 0; s < 4; s++) begin
+                            if (!enough[s]) majority_vote <= 1'b1;
+                            if (step == 3'd0)
+                                sign[s] <= !raise[s];
+                            else if (sign[s] ? !raise[s] : raise[s])
+                                magnitude[s] <= trial[s];
+                        end
+                        if (step == 3'd6) begin
+                            state <= IDLE;
+                            done  <= 1'b1;
+                            for (int s = 0; s < 4; s++)
+                                saturated[s] <= (trial[s] == 6'd63) && (sign[s] ? !raise[s] : raise[s]);
+                        end else begin
+                            step  <= step + 3'd1;
+                            state <= SETTLING;
+                            timer <= 16'(SETTLE - 1);
+                        end
+                    end
+                default: state <= IDLE;
+            endcase
+        end
+
+endmodule

@@ -1,0 +1,103 @@
+"""Bench conventions shared by every Python bench: supplies, reference, transmitter, phases, codes."""
+import numpy as np
+
+from rxlane import codes, prbs
+
+TX_SWING = 0.6          # Vppd launched into a matched load
+TX_COMMON = 0.35        # centre of a 0.7 V driver; the lane is AC coupled
+TX_EDGE = 15e-12
+TX_START = 100e-12      # first bit edge, and ck0's first rising edge at its source
+SOURCE_OHMS = 50
+CODE_OHMS = 1000
+CLOCK_PEAK = 0.8660     # peak of sin(x) + sin(3x)/6
+IREF = 20e-6
+REF_OHMS = 100e3        # the reference source's own resistance, returned to vdd
+CHANNELS = {"long": "channel_long", "short": "channel_short"}
+DELAY_CODE = 2
+PI_SEPARATION = 16
+BIAS = "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias"
+
+
+def supplies(vdd):
+    """Lane supply and the 20 uA reference into the bias block, its resistance to vdd."""
+    return [f"vdd_lane vdd 0 {vdd}",
+            f"iref vdd iref {IREF}",
+            f"rref vdd iref {REF_OHMS:g}"]
+
+
+def transmitter(symbols, ui, channel, start=TX_START):
+    """Differential driver at 50 Ohm a side into the channel, ending on inp/inn.
+
+    symbols holds +1, -1 or 0 (idle at the common mode) for each bit. A 50 Ohm
+    source puts half its open-circuit swing across the matched line; it idles at
+    the common mode, so the coupling capacitors start settled.
+    """
+    swing = TX_SWING / 2
+    symbols = np.asarray(symbols, dtype=float)
+    high = prbs.pwl_points(list(TX_COMMON + swing * symbols), ui, TX_EDGE, start, TX_COMMON)
+    low = prbs.pwl_points(list(TX_COMMON - swing * symbols), ui, TX_EDGE, start, TX_COMMON)
+    return [
+        prbs.pwl_source("vtxp", "txsp", "0", high),
+        prbs.pwl_source("vtxn", "txsn", "0", low),
+        f"rtxp txsp txp {SOURCE_OHMS}",
+        f"rtxn txsn txn {SOURCE_OHMS}",
+        f"xchannel txp txn inp inn 0 {CHANNELS[channel]}",
+    ]
+
+
+def clock_sources(vdd, ui, start=TX_START):
+    """Eight bench phases, ck0 rising through vdd/2 at start, through 50 Ohm.
+
+    Each phase is a fundamental plus a sixth of its third harmonic: a real,
+    rail-to-rail edge of about 25 ps with no corner for the solver to stop at.
+    """
+    period = 2 * ui
+    frequency = 1 / period
+    amplitude = vdd / 2 / CLOCK_PEAK
+    lines = []
+    for k in range(8):
+        rising = start + k * period / 8
+        phase = (-rising / period * 360) % 360
+        lines.append(f"vck{k} cks{k} ckh{k} sin({vdd / 2} {amplitude:.5f} {frequency:.6e} 0 0 {phase:.4f})")
+        lines.append(f"vckh{k} ckh{k} 0 sin(0 {amplitude / 6:.5f} {3 * frequency:.6e} 0 0 {(3 * phase) % 360:.4f})")
+        lines.append(f"rck{k} cks{k} ck{k} {SOURCE_OHMS}")
+    return lines
+
+
+def code_levels(vdd, ctle, tap, pi_data, thresholds=(0, 0, 0, 0), delay=DELAY_CODE,
+                separation=PI_SEPARATION, pi_edge=None):
+    """Rail level of every code pin of rx_lane, by pin name.
+
+    thresholds are the codes of the data even, data odd, edge even and edge odd
+    slicers, in that order. The edge interpolator runs at pi_data + separation
+    unless pi_edge is given.
+    """
+    levels = {}
+
+    def put(prefix, bits):
+        width = len(bits)
+        for k, bit in enumerate(bits):
+            levels[f"{prefix}{width - 1 - k}"] = vdd if bit else 0.0
+
+    put("ctle", codes.binary(ctle, 2))
+    put("dly", codes.thermometer(delay, 4))
+    put("tap", codes.binary(tap, 5))
+    for prefix, code in zip(("thde", "thdo", "thee", "theo"), thresholds):
+        put(prefix, codes.threshold_bits(code))
+    edge = (pi_data + separation) % 64 if pi_edge is None else pi_edge
+    for side, code in (("d", pi_data), ("e", edge)):
+        sela, selb, wb = codes.pi_bits(code)
+        put(f"{side}sela", sela)
+        put(f"{side}selb", selb)
+        put(f"{side}wb", wb)
+    return levels
+
+
+def code_sources(levels, prefixes=None):
+    """Code pins driven from rail sources through 1 kOhm, those named by prefixes only."""
+    lines = []
+    for pin, level in sorted(levels.items()):
+        if prefixes is None or pin.startswith(prefixes):
+            lines.append(f"vc_{pin} s_{pin} 0 dc {level}")
+            lines.append(f"rc_{pin} s_{pin} {pin} {CODE_OHMS}")
+    return lines

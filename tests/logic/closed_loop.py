@@ -1,0 +1,463 @@
+import dataclasses
+import os
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.triggers import Timer
+
+import model.train as train
+from rxlane.codes import pi_bits, threshold_bits
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = Path(os.environ.get("RXLANE_CASES", ROOT / "tests" / "cases"))
+LIMIT = 300000
+WORST_DELAY = 4              # clk_1g5 cycles that bring the loop latency to 6 word clocks
+LOGIC_LATENCY = 4            # word clocks from the codes read to the codes moved, harness included
+LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
+DR3_STEPS_PS = (3.0, 3.8, 6.0)
+TRIM_WORD_CLOCKS = 7 * (16 + 64 * 64)   # seven votes, each a settle and one turn of 64 codes
+PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
+              "thde", "thdo", "thee", "theo", "locked", "trained")
+
+
+# BLOCK DATA
+
+def blocks_for(corner, channel):
+    from model.blocks import BlockData
+    path = CASES / f"blocks_{corner}_{channel}.npz"
+    if not path.exists():
+        raise AssertionError(f"no block data for {corner}/{channel}: {path} is missing")
+    return BlockData.load(path)
+
+
+def with_delay_step(blocks, step):
+    """Every delay code a pure shift of code 2 by step seconds a code."""
+    time = blocks.pulse_time
+    pulses = blocks.pulses.copy()
+    for ctle in range(pulses.shape[0]):
+        for dly in range(pulses.shape[1]):
+            pulses[ctle, dly] = np.interp(time - (dly - 2) * step, time, blocks.pulses[ctle, 2],
+                                          left=0.0, right=0.0)
+    return dataclasses.replace(blocks, pulses=pulses)
+
+
+def ideal_trim(blocks, offset_mv):
+    """Threshold code whose trip point best cancels a raw offset."""
+    return int(np.argmin(np.abs(blocks.threshold_volts + offset_mv * 1e-3))) - 63
+
+
+def h1_optimum(blocks, codes):
+    """Tap code that cancels h1 at the trained sampling instant, both paths averaged."""
+    ui, period = blocks.ui, blocks.period
+    residuals = []
+    for clock, previous in (("ckd", "ckdb"), ("ckdb", "ckd")):
+        # a symbol leaves every UI, so the sampled bit is the one whose pulse peaks here
+        instant = blocks.sampling_instant(clock, codes.pi_data)
+        times = instant + ui * np.arange(-8, 128)
+        times = times[(times > blocks.pulse_time[0]) & (times + ui < blocks.pulse_time[-1])]
+        main = times[np.argmax(blocks.pulse_at(codes.ctle, codes.dly, times))]
+        h1 = blocks.pulse_at(codes.ctle, codes.dly, main + ui)
+        since = (blocks.instant(clock, codes.pi_data) - blocks.instant(previous, codes.pi_data)) % period
+        residuals.append(h1 - blocks.tap_amplitude * blocks.tap_at(since + blocks.aperture))
+    return int(np.argmin(np.abs(np.mean(residuals, axis=0))))
+
+
+# LOOP
+
+class QuietModel:
+    """Slicers that see no input and no noise: every decision 0."""
+
+    latency_ui = 0
+
+    def cycle(self, codes, symbols):
+        zeros = np.zeros(4, dtype=int)
+        return {"d_even": zeros, "d_odd": zeros, "e_even": zeros, "e_odd": zeros}
+
+
+def bit_model(blocks, offsets=None, noise_mv=0.7, jitter_fs=300.0, seed=1):
+    from model.lane import BitModel
+    return BitModel(blocks, offsets_mv=offsets, noise_mv=noise_mv, jitter_fs=jitter_fs, seed=seed)
+
+
+async def closed_loop(dut, model, pattern="prbs7", extra_delay=0, code_offset=0, trace=False):
+    from model.lane import Codes
+    await train.start_clock(dut)
+    loop = train.Loop(dut, model, train.Transmitter(pattern), Codes, train.pi_decoder(),
+                      extra_delay=extra_delay, code_offset=code_offset, trace=trace)
+    await loop.reset()
+    return loop
+
+
+async def trained_lane(dut, blocks, offsets=None, pattern="prbs7", noise_mv=0.7, jitter_fs=300.0,
+                       extra_delay=0, code_offset=0, trace=False):
+    model = bit_model(blocks, offsets, noise_mv, jitter_fs)
+    loop = await closed_loop(dut, model, pattern, extra_delay, code_offset, trace)
+    finished = await loop.run(LIMIT, until=train.finished)
+    result = await train.read_result(loop)
+    result["stopped"] = not finished
+    dut._log.info("training: %s", summary(result))
+    return loop, result
+
+
+def summary(result):
+    raised = [name for name, value in result["flags"].items() if value]
+    return (f"{result['word_clocks']} word clocks, flags {raised}, trims {result['trims']}, "
+            f"ctle {result['ctle']} delay {result['delay']} tap {result['tap']} dlev {result['dlev']}, "
+            f"eye widths {result['eye_widths']}, lock point {result['dil_start_mean']:.2f} -> "
+            f"{result['dil_mean']:.2f} (dither {result['dil_dither']:.2f}, distance "
+            f"{result['dil_distance']:.2f}), pi_data {result['pi_data']}")
+
+
+def check_trained(result):
+    reasons = train.failures(result)
+    assert not reasons, f"training failed: {reasons}"
+
+
+# RESET AND PORTS
+
+@cocotb.test()
+async def reset_with_clocks_stopped(dut):
+    """Reset alone presets every pin; no clock edge has run yet."""
+    dut.clk_1g5.value = 0
+    dut.rst_n.value = 1
+    dut.feed.value = 0
+    dut.extra_delay.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_write.value = 0
+    dut.reg_wdata.value = 0
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(5, unit="ns")
+    probe = dut.probe.value
+    assert probe.is_resolvable, f"unknown pins under reset: {probe}"
+    value = probe.to_unsigned()
+    expected_data = [int("".join(map(str, bits)), 2) for bits in pi_bits(0)]
+    expected_edge = [int("".join(map(str, bits)), 2) for bits in pi_bits(16)]
+    pins = {name: train.field_of(value, name) for name in PROBE_PINS}
+    assert [pins["dsela"], pins["dselb"], pins["dwb"]] == expected_data, pins
+    assert [pins["esela"], pins["eselb"], pins["ewb"]] == expected_edge, pins
+    assert pins["ctle"] == 2 and pins["dly"] == 0b0011 and pins["tap"] == 0, pins
+    zero = int("".join(map(str, threshold_bits(0))), 2)
+    assert all(pins[name] == zero for name in ("thde", "thdo", "thee", "theo")), pins
+    assert pins["locked"] == 0 and pins["trained"] == 0, pins
+    assert int(dut.clk_word.value) == 0 and int(dut.word.value) == 0
+    assert train.field_of(value, "rdata") == 0
+
+
+@cocotb.test()
+async def loop_latency(dut):
+    """Word clocks from the codes the model used to the codes moved by its votes."""
+    loop = await closed_loop(dut, QuietModel())
+    await loop.write(train.CONTROL, train.MANUAL)
+    await loop.run(64)
+    vote = dut.dut.cdr.vote
+    # from here every transition votes early: alternating data, each edge equal to its older bit
+    loop.model = type("EarlyModel", (), {"cycle": staticmethod(
+        lambda codes, symbols: {"d_even": np.array([1, 1, 1, 1]), "d_odd": np.zeros(4, int),
+                                "e_even": np.array([1, 1, 1, 1]), "e_odd": np.zeros(4, int)})})()
+    start = loop.word_clocks
+    seen = None
+    while seen is None and loop.word_clocks < start + 16:
+        await loop.run(1)
+        if int(vote.value) != 0:
+            seen = loop.word_clocks - start
+    assert seen is not None, "no vote reached the loop filter"
+    code = loop.codes().pi_data
+    steps = dut.dut.cdr.step_up
+    moved = None
+    stepped = None
+    while moved is None and loop.word_clocks < start + 400:
+        await loop.run(1)
+        if stepped is None and int(steps.value):
+            stepped = loop.word_clocks
+        if loop.codes().pi_data != code:
+            moved = loop.word_clocks
+    assert stepped is not None and moved is not None, "the code never moved"
+    # the feed carrying the votes was written one word clock after start, and the
+    # filter decides in the word clock that holds the vote
+    latency = (seen - 1) + (moved - stepped)
+    dut._log.info("loop latency %d word clocks (votes after %d, pins %d after the step), "
+                  "%d at the worst deserialiser", latency, seen, moved - stepped,
+                  latency + WORST_DELAY // 2)
+    assert latency == LOGIC_LATENCY, f"loop latency {latency} word clocks"
+    assert latency + WORST_DELAY // 2 <= 6
+
+
+@cocotb.test()
+async def prbs_generator_into_checker(dut):
+    """The checker locks to each order of the generator and names it."""
+    loop = await closed_loop(dut, QuietModel())
+    for order31 in (True, False, True):
+        await loop.write(train.CONTROL, train.MANUAL | train.PRBS_LOOPBACK
+                         | (train.PRBS_ORDER31 if order31 else 0))
+        await loop.run(200)
+        flags = train.flags_of(await loop.read(train.STATUS))
+        assert flags["prbs_locked"] and flags["prbs31"] == order31, flags
+        await loop.write(train.CONTROL, train.MANUAL | train.PRBS_LOOPBACK | train.CLEAR_COUNTERS
+                         | (train.PRBS_ORDER31 if order31 else 0))
+        await loop.run(300)
+        assert await loop.read(train.PRBS_ERRORS) == 0
+    # the quiet slicers give all zeros, which satisfy both recurrences and must be refused
+    await loop.write(train.CONTROL, train.MANUAL)
+    await loop.run(300)
+    assert not train.flags_of(await loop.read(train.STATUS))["prbs_locked"]
+
+
+@cocotb.test()
+async def registers_and_manual_codes(dut):
+    loop = await closed_loop(dut, QuietModel())
+    assert await loop.read(train.LOCK_INTERVAL) == 10
+    assert await loop.read(train.SQUELCH) == 10
+    await loop.write(train.LOCK_INTERVAL, 3)
+    assert await loop.read(train.LOCK_INTERVAL) == 8, "lock interval below 256 word clocks accepted"
+    await loop.write(train.LOCK_INTERVAL, 12)
+    assert await loop.read(train.LOCK_INTERVAL) == 12
+    await loop.write(train.CONTROL, train.MANUAL | train.FREEZE)
+    await loop.write(train.MANUAL_CODES, 1 | 4 << 2 | 19 << 5)
+    await loop.write(train.MANUAL_PHASE, 45)
+    for name, code in zip(train.SLICERS, (-5, 17, 40, -63)):
+        bits = int("".join(map(str, threshold_bits(code))), 2)
+        await loop.write(train.MANUAL_THRESHOLD[name], bits)
+        assert await loop.read(train.MANUAL_THRESHOLD[name]) == bits
+    await loop.write(train.SEPARATION, 32)
+    await loop.run(120)
+    codes = loop.codes()
+    assert (codes.ctle, codes.dly, codes.tap) == (1, 4, 19), codes
+    assert codes.thresholds == {"de": -5, "do": 17, "ee": 40, "eo": -63}, codes
+    assert (codes.pi_data, codes.pi_edge) == (45, (45 + 32) % 64), codes
+    assert await loop.read(train.PHASE) == 45 | ((45 + 32) % 64) << 8
+    # leaving manual mode hands the pins back to a fresh training on start
+    await loop.write(train.CONTROL, train.START)
+    await loop.run(40)
+    codes = loop.codes()
+    assert codes.ctle == 2 and codes.tap == 0, codes
+
+
+# DR1 AND DR2: OFFSET TRIM
+
+DR2_OFFSETS = {"de": -37.0, "do": 0.0, "ee": 12.0, "eo": 25.0}
+
+
+@cocotb.test()
+async def dr1_trained_twice(dut):
+    """A second training trims with the tap at zero and lands within one step of the first.
+
+    Between the two the tap is left at full scale, as a lane in use could have it.
+    """
+    blocks = blocks_for("tt", "long")
+    offsets = {"de": 7.0, "do": -11.0, "ee": 4.0, "eo": -18.0}
+    loop, first = await trained_lane(dut, blocks, offsets, trace=True)
+    check_trained(first)
+    await loop.write(train.CONTROL, train.MANUAL)
+    await loop.write(train.MANUAL_CODES, first["ctle"] | first["delay"] << 2 | 31 << 5)
+    await loop.run(64)
+    assert loop.codes().tap == 31
+    await loop.write(train.CONTROL, train.START)
+    loop.trace.clear()
+    await loop.run(LIMIT, until=train.finished)
+    second = await train.read_result(loop)
+    dut._log.info("second training: %s", summary(second))
+    check_trained(second)
+    trim_taps = {row[4] for row in loop.trace[:TRIM_WORD_CLOCKS]}
+    assert trim_taps == {0}, f"tap codes {sorted(trim_taps)} during the second trim"
+    for name in train.SLICERS:
+        assert abs(first["trims"][name] - second["trims"][name]) <= 1, (first["trims"], second["trims"])
+
+
+@cocotb.test()
+async def dr2_offsets_trimmed(dut):
+    """Raw offsets of -37, 0, +12 and +25 mV end within one step, trim_sat clear."""
+    blocks = blocks_for("tt", "long")
+    loop, result = await trained_lane(dut, blocks, DR2_OFFSETS)
+    check_trained(result)
+    ideal = {name: ideal_trim(blocks, offset) for name, offset in DR2_OFFSETS.items()}
+    dut._log.info("trims %s, ideal %s", result["trims"], ideal)
+    assert not any(result["trim_sat"])
+    for name in train.SLICERS:
+        assert abs(result["trims"][name] - ideal[name]) <= 1, (result["trims"], ideal)
+
+
+@cocotb.test()
+async def dr2_calibration_beyond_reach(dut):
+    """One slicer beyond its reach: trim_sat on that slicer only, and the training fails."""
+    blocks = blocks_for("tt", "long")
+    reach = abs(blocks.threshold(63)) * 1e3
+    offsets = {"de": 0.0, "do": -(reach + 40.0), "ee": 0.0, "eo": 0.0}
+    model = bit_model(blocks, offsets)
+    loop = await closed_loop(dut, model)
+    await loop.run(LIMIT, until=train.finished)
+    result = await train.read_result(loop)
+    dut._log.info("offset %.1f mV on do against a reach of %.1f mV: %s", offsets["do"], reach,
+                  summary(result))
+    assert result["trim_sat"] == [0, 1, 0, 0], result["trim_sat"]
+    assert result["flags"]["trim_sat"] and result["flags"]["fail"]
+    assert not result["flags"]["trained"], "a failed calibration reported as a trained lane"
+    assert abs(result["trims"]["do"]) == 63
+
+
+# DR3: DATA-DELAY LOOP FROM A COARSE BOUNDARY
+
+BOUNDARY = {}
+
+
+async def boundary_offset(dut, blocks):
+    """Code rotation that puts the lock point before the delay loop on a coarse boundary."""
+    key = (blocks.corner, blocks.channel)
+    if key not in BOUNDARY:
+        loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY)
+        check_trained(result)
+        natural = result["dil_start_mean"]
+        start_code = 8 * round((natural + 0.5) / 8)
+        BOUNDARY[key] = (int(round(natural - (start_code - 0.5))) % 64, start_code % 64)
+    return BOUNDARY[key]
+
+
+async def delay_loop_case(dut, step_ps):
+    nominal = blocks_for("tt", "long")
+    offset, start_code = await boundary_offset(dut, nominal)
+    blocks = with_delay_step(nominal, step_ps * 1e-12)
+    loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY, code_offset=offset)
+    check_trained(result)
+    start = result["dil_start_mean"]
+    notches = abs(result["delay"] - 2)
+    before = loop.select_changes
+    await loop.run(LOCKED_UI // 16)
+    changes = loop.select_changes - before
+    register = await loop.read(train.COARSE_AFTER)
+    dut._log.info("step %.1f ps: lock point %.2f against the boundary at %.1f, %d notches, "
+                  "%d coarse changes in %d UI (register %d)", step_ps, start, start_code - 0.5,
+                  notches, changes, LOCKED_UI, register)
+    assert abs(((start - (start_code - 0.5)) + 32) % 64 - 32) <= 1.0, "the lock point missed the boundary"
+    assert result["flags"]["dil_done"] and notches <= 2
+    assert changes == 0 and register == 0
+
+
+@cocotb.test()
+async def dr3_delay_step_3p0(dut):
+    await delay_loop_case(dut, DR3_STEPS_PS[0])
+
+
+@cocotb.test()
+async def dr3_delay_step_3p8(dut):
+    await delay_loop_case(dut, DR3_STEPS_PS[1])
+
+
+@cocotb.test()
+async def dr3_delay_step_6p0(dut):
+    await delay_loop_case(dut, DR3_STEPS_PS[2])
+
+
+@cocotb.test()
+async def dr3_limit_cycle_noise_free(dut):
+    """Without noise or jitter the locked code moves by exactly one code peak to peak."""
+    blocks = blocks_for("tt", "long")
+    loop, result = await trained_lane(dut, blocks, noise_mv=0.0, jitter_fs=0.0,
+                                      extra_delay=WORST_DELAY, trace=True)
+    check_trained(result)
+    loop.trace.clear()
+    await loop.run(8192)
+    codes = np.array([row[0] for row in loop.trace])
+    unwrapped = (codes - codes[0] + 32) % 64 - 32
+    spread = int(unwrapped.max() - unwrapped.min())
+    dut._log.info("noise-free limit cycle: %d code(s) peak to peak over 8192 word clocks", spread)
+    assert spread == 1
+
+
+# DR7: NO SIGNAL AND THE PRBS CHECKER
+
+async def no_signal_case(dut, pattern, offsets=None):
+    blocks = blocks_for("tt", "long")
+    loop = await closed_loop(dut, bit_model(blocks, offsets), pattern)
+    await loop.run(LIMIT, until=train.finished)
+    result = await train.read_result(loop)
+    locked_pin = train.field_of(loop.value, "locked")
+    dut._log.info("%s: %s", pattern, summary(result))
+    flags = result["flags"]
+    assert not flags["trained"] and not flags["locked"] and not locked_pin
+    assert flags["no_signal"] and flags["lock_timeout"]
+    assert not flags["prbs_locked"]
+    return blocks, result
+
+
+@cocotb.test()
+async def dr7_constant_zero(dut):
+    await no_signal_case(dut, "zeros")
+
+
+@cocotb.test()
+async def dr7_constant_one(dut):
+    await no_signal_case(dut, "ones")
+
+
+@cocotb.test()
+async def dr7_no_input(dut):
+    """No input: no lock, and the trim on the silent input still finds each slicer's offset."""
+    offsets = {"de": 12.0, "do": -20.0, "ee": 5.0, "eo": -9.0}
+    blocks, result = await no_signal_case(dut, "none", offsets)
+    ideal = {name: ideal_trim(blocks, offset) for name, offset in offsets.items()}
+    dut._log.info("silent trims %s, ideal %s", result["trims"], ideal)
+    for name in train.SLICERS:
+        assert abs(result["trims"][name] - ideal[name]) <= 1, (result["trims"], ideal)
+
+
+@cocotb.test()
+async def dr7_prbs31_long_channel(dut):
+    """The 16 dB channel trained from reset on PRBS31, and the checker names PRBS31."""
+    loop, result = await trained_lane(dut, blocks_for("tt", "long"), pattern="prbs31")
+    check_trained(result)
+    assert result["flags"]["prbs_locked"] and result["flags"]["prbs31"]
+    await loop.run(2048)
+    assert await loop.read(train.PRBS_ERRORS) == 0
+
+
+@cocotb.test()
+async def dr7_prbs7_short_channel(dut):
+    """The 5 dB channel trained from reset by the same logic, and the checker names PRBS7."""
+    loop, result = await trained_lane(dut, blocks_for("tt", "short"), pattern="prbs7")
+    check_trained(result)
+    assert result["flags"]["prbs_locked"] and not result["flags"]["prbs31"]
+    await loop.run(2048)
+    assert await loop.read(train.PRBS_ERRORS) == 0
+
+
+# DR8: DATA LEVEL AND TAP
+
+async def tap_case(dut, corner, channel, offsets=None):
+    """dlev unsaturated, and after every adaptation the tap within one code of the optimum.
+
+    An adaptation ends on the last word clock with dlev on the edge thresholds;
+    the next one shows the averaged tap at the lock point, before any scan step.
+    """
+    from model.lane import Codes
+    blocks = blocks_for(corner, channel)
+    loop, result = await trained_lane(dut, blocks, offsets, trace=True)
+    check_trained(result)
+    rows = loop.trace
+    edge_trim = result["trims"]["ee"]
+    misses = []
+    for ctle in range(4):
+        ends = [k for k, row in enumerate(rows[:-1]) if row[2] == ctle and row[7] != edge_trim]
+        assert ends, f"no tap adaptation found at CTLE code {ctle}"
+        data, edge, _, dly, tap = rows[ends[-1] + 1][:5]
+        optimum = h1_optimum(blocks, Codes(ctle, dly, tap, {}, data, edge))
+        dut._log.info("%s %s, CTLE %d: tap %d against an optimum of %d at data code %d", corner,
+                      channel, ctle, tap, optimum, data)
+        if abs(tap - optimum) > 1:
+            misses.append((ctle, tap, optimum))
+    dut._log.info("%s %s: trained CTLE %d, tap %d, dlev %d (reach %d)", corner, channel,
+                  result["ctle"], result["tap"], result["dlev"],
+                  63 - max(0, result["trims"]["ee"], result["trims"]["eo"]))
+    assert not result["flags"]["dlev_sat"]
+    assert not misses, f"taps off the optimum by more than one code: {misses}"
+
+
+@cocotb.test()
+async def dr8_short_channel_ff(dut):
+    await tap_case(dut, "ff", "short")
+
+
+@cocotb.test()
+async def dr8_long_channel_ss_edge_offset(dut):
+    await tap_case(dut, "ss", "long", {"ee": 30.0, "eo": 30.0})

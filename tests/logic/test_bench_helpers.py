@@ -1,0 +1,122 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.blocks import BlockData
+from tests.logic import closed_loop
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+RATE = 12e9
+UI = 1 / RATE
+PERIOD = 2 * UI
+STEP = 0.5e-12
+MAIN = 100e-12                       # main cursor, a whole number of code steps after ck0
+
+
+def plateau(time, centre, value, half=8e-12, ramp=4e-12):
+    return value * np.clip((half + ramp - np.abs(time - centre)) / ramp, 0.0, 1.0)
+
+
+def blocks(h1=0.020, tap_lsb=0.002, main=0.100, threshold_step=0.004):
+    time = STEP * np.arange(int(20 * UI / STEP))
+    pulse = plateau(time, MAIN, main) + plateau(time, MAIN + UI, h1)
+    instants = (np.arange(64) * PERIOD / 64) % PERIOD
+    return BlockData(
+        corner="tt", channel="long", rate=RATE, pulse_start=0.0, pulse_step=STEP,
+        pulses=np.broadcast_to(pulse, (4, 5, len(time))).copy(),
+        pulse_direct=np.ones((4, 5), dtype=bool), tap_start=0.0, tap_step=1e-12,
+        tap_wave=np.ones(200), tap_amplitude=tap_lsb * np.arange(32),
+        pi_instants=np.array([instants, (instants + UI) % PERIOD, instants, (instants + UI) % PERIOD]),
+        aperture=0.0, threshold_volts=threshold_step * np.arange(-63, 64))
+
+
+class Codes:
+    def __init__(self, pi_data, ctle=2, dly=2):
+        self.pi_data, self.ctle, self.dly = pi_data, ctle, dly
+
+
+MAIN_CODE = round(MAIN / (PERIOD / 64)) % 64
+
+
+# MODEL OPTIMUM AND IDEAL TRIM
+
+def test_h1_optimum_cancels_a_known_postcursor():
+    assert closed_loop.h1_optimum(blocks(h1=0.020, tap_lsb=0.002), Codes(MAIN_CODE)) == 10
+    assert closed_loop.h1_optimum(blocks(h1=0.010, tap_lsb=0.002), Codes(MAIN_CODE)) == 5
+    assert closed_loop.h1_optimum(blocks(h1=0.020, tap_lsb=0.004), Codes(MAIN_CODE)) == 5
+
+
+def test_h1_optimum_follows_a_slow_tap():
+    data = blocks(h1=0.020, tap_lsb=0.002)
+    data.tap_wave[:] = 0.5
+    assert closed_loop.h1_optimum(data, Codes(MAIN_CODE)) == 20
+
+
+def test_ideal_trim_cancels_the_offset_with_the_right_sign():
+    data = blocks(threshold_step=0.004)
+    assert closed_loop.ideal_trim(data, 25.0) == -6
+    assert closed_loop.ideal_trim(data, -25.0) == 6
+    assert closed_loop.ideal_trim(data, 0.0) == 0
+    assert closed_loop.ideal_trim(data, -300.0) == 63
+
+
+def test_delay_step_shifts_every_code_from_code_two():
+    data = closed_loop.with_delay_step(blocks(), 3.0e-12)
+    peaks = [data.pulse_time[np.argmax(data.pulses[0, dly])] for dly in range(5)]
+    centre = blocks().pulse_time[np.argmax(blocks().pulses[0, 2])]
+    assert np.allclose(np.diff(peaks), 3.0e-12, atol=STEP)
+    assert abs(peaks[2] - centre) <= STEP
+
+
+def test_missing_block_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(closed_loop, "CASES", tmp_path)
+    with pytest.raises(AssertionError):
+        closed_loop.blocks_for("tt", "long")
+
+
+# BENCH PARSING
+
+def test_reset_figures_are_read_back():
+    text = "reset_unknown_outputs = 3\nreset_preset_errors = 0\n"
+    assert bench.reset_unknowns(text) == (3, 0)
+    assert bench.reset_unknowns("reset_preset_errors = 2\nreset_unknown_outputs = 0\n") == (0, 2)
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = 3\n", "reset_unknown_outputs = x\nreset_preset_errors = 0\n"])
+def test_missing_or_garbled_reset_figures_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.reset_unknowns(text)
+
+
+def test_case_results_reads_passes_and_failures(tmp_path):
+    xml = tmp_path / "results.xml"
+    xml.write_text('<testsuites><testsuite name="s" tests="3">'
+                   '<testcase name="a"/><testcase name="b"><failure message="m"/></testcase>'
+                   '<testcase name="c"><error message="e"/></testcase></testsuite></testsuites>')
+    assert bench.case_results(xml) == [("a", True), ("b", False), ("c", False)]
+    with pytest.raises(bench.BenchError):
+        bench.case_results(tmp_path / "missing.xml")
+
+
+def test_groups_keep_the_first_case_first_and_lose_none():
+    names = [f"case{k}" for k in range(7)]
+    split = bench.groups(names, 2)
+    assert split[0][0] == "case0"
+    assert sorted(sum(split, [])) == sorted(names)
+    assert bench.groups(names, 20) == [[name] for name in names]
+
+
+def test_case_names_are_found_in_order(tmp_path):
+    source = tmp_path / "cases.py"
+    source.write_text("@cocotb.test()\nasync def first(dut):\n    pass\n\n"
+                      "@cocotb.test()\nasync def second(dut):\n    pass\n")
+    assert bench.case_names(source) == ["first", "second"]
+    source.write_text("def helper():\n    pass\n")
+    with pytest.raises(bench.BenchError):
+        bench.case_names(source)

@@ -1,0 +1,168 @@
+from dataclasses import dataclass
+
+import numpy as np
+import pytest
+
+from model import train
+from rxlane.codes import pi_bits, pi_code, threshold_bits
+from rxlane.prbs import prbs
+
+
+@dataclass
+class Codes:
+    ctle: int
+    dly: int
+    tap: int
+    thresholds: dict
+    pi_data: int
+    pi_edge: int
+
+
+def number(bits):
+    return int("".join(map(str, bits)), 2)
+
+
+def probe(data, edge, ctle=0, dly=0, tap=0, thresholds=(0, 0, 0, 0), rdata=0, locked=0, trained=0):
+    """A probe word built field by field from the pin patterns of known codes."""
+    fields = {"ctle": ctle, "dly": dly, "tap": tap, "rdata": rdata, "locked": locked, "trained": trained}
+    for prefix, code in (("d", data), ("e", edge)):
+        sela, selb, wb = pi_bits(code)
+        fields.update({prefix + "sela": number(sela), prefix + "selb": number(selb), prefix + "wb": number(wb)})
+    for name, code in zip(("thde", "thdo", "thee", "theo"), thresholds):
+        fields[name] = number(threshold_bits(code))
+    value = 0
+    for name, field_value in fields.items():
+        low, width = train.PROBE[name]
+        assert field_value < 1 << width
+        value |= field_value << low
+    return value
+
+
+# PIN DECODING
+
+def test_probe_fields_do_not_overlap_and_fill_the_probe():
+    covered = 0
+    for low, width in train.PROBE.values():
+        mask = ((1 << width) - 1) << low
+        assert covered & mask == 0
+        covered |= mask
+    assert covered == (1 << 89) - 1
+
+
+def test_decode_pins_known_codes():
+    value = probe(data=13, edge=29, ctle=3, dly=0b0111, tap=21, thresholds=(-5, 17, 40, -63))
+    codes, row = train.decode_pins(value, Codes, pi_code)
+    assert (codes.ctle, codes.dly, codes.tap) == (3, 3, 21)
+    assert codes.thresholds == {"de": -5, "do": 17, "ee": 40, "eo": -63}
+    assert (codes.pi_data, codes.pi_edge) == (13, 29)
+    assert row[:2] == (13, 29)
+
+
+def test_decode_pins_rotates_both_codes_for_the_model_only():
+    value = probe(data=60, edge=12)
+    codes, row = train.decode_pins(value, Codes, pi_code, code_offset=7)
+    assert (codes.pi_data, codes.pi_edge) == (3, 19)
+    assert row[:2] == (60, 12)
+
+
+def test_decode_pins_refuses_a_garbled_weight():
+    value = probe(data=13, edge=29)
+    low, _ = train.PROBE["dwb"]
+    garbled = (value & ~(0xFF << low)) | (0b0101 << low)
+    with pytest.raises(ValueError):
+        train.decode_pins(garbled, Codes, pi_code)
+
+
+def test_threshold_code_sign_and_magnitude():
+    assert train.threshold_code(0b0000111) == 7
+    assert train.threshold_code(0b1000111) == -7
+    assert train.threshold_code(0b0111111) == 63
+
+
+def test_delay_code_counts_a_thermometer_and_refuses_others():
+    assert [train.delay_code(bits) for bits in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111)] == [0, 1, 2, 3, 4]
+    for bits in (0b0010, 0b0101, 0b1000):
+        with pytest.raises(train.TrainingError):
+            train.delay_code(bits)
+
+
+def test_flags_of_names_each_bit():
+    flags = train.flags_of(1 << 2 | 1 << 9)
+    assert [name for name, value in flags.items() if value] == ["no_signal", "lock_timeout"]
+
+
+# FEED
+
+def decisions(d_even=(0, 0, 0, 0), d_odd=(0, 0, 0, 0), e_even=(0, 0, 0, 0), e_odd=(0, 0, 0, 0)):
+    return {"d_even": np.array(d_even), "d_odd": np.array(d_odd),
+            "e_even": np.array(e_even), "e_odd": np.array(e_odd)}
+
+
+def test_pack_feed_puts_the_first_cycle_high_and_index_three_highest():
+    quiet = decisions()
+    assert train.pack_feed(decisions(d_even=(0, 0, 0, 1)), quiet) == 1 << 31
+    assert train.pack_feed(decisions(d_even=(1, 0, 0, 0)), quiet) == 1 << 28
+    assert train.pack_feed(quiet, decisions(e_odd=(1, 0, 0, 0))) == 1
+    assert train.pack_feed(quiet, decisions(d_odd=(0, 1, 0, 0))) == 1 << 9
+
+
+def test_pack_feed_refuses_garbled_decisions():
+    with pytest.raises(train.TrainingError):
+        train.pack_feed(decisions(d_even=(0, 2, 0, 0)), decisions())
+    with pytest.raises((train.TrainingError, KeyError)):
+        train.pack_feed({"d_even": np.zeros(4)}, decisions())
+    with pytest.raises(train.TrainingError):
+        train.pack_feed(decisions(d_even=(0, 0, 0)), decisions())
+
+
+# TRANSMITTER
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_transmitter_sends_the_project_prbs(order):
+    source = train.Transmitter(f"prbs{order}", seed=1)
+    count = 3 * train.Transmitter.BLOCK // 2          # crosses a block boundary
+    sent = np.concatenate([source.next(8) for _ in range(count // 8)])
+    reference = 2.0 * prbs(order, order + count, seed=1)[order:] - 1.0
+    assert np.array_equal(sent, reference)
+
+
+def test_transmitter_levels_and_unknown_pattern():
+    assert set(train.Transmitter("ones").next(8)) == {1.0}
+    assert set(train.Transmitter("zeros").next(8)) == {-1.0}
+    assert set(train.Transmitter("none").next(8)) == {0.0}
+    with pytest.raises(ValueError):
+        train.Transmitter("prbs15")
+
+
+# RESULTS
+
+def result(**raised):
+    flags = {name: False for name in train.STATUS_BITS}
+    flags.update(raised)
+    return {"flags": flags, "stopped": False}
+
+
+def test_failures_of_a_good_training_is_empty():
+    assert train.failures(result(trained=True, locked=True, dil_done=True)) == []
+
+
+def test_failures_names_every_raised_flag():
+    reasons = train.failures(result(trained=True, dlev_sat=True, lock_timeout=True))
+    assert reasons == ["dlev_sat", "lock_timeout"]
+    assert train.failures(result(trim_sat=True, fail=True)) == ["trim_sat", "fail", "not trained"]
+
+
+def test_failures_counts_a_stopped_run():
+    stopped = result(trained=False)
+    stopped["stopped"] = True
+    assert train.failures(stopped) == ["not trained", "stopped at the word-clock limit"]
+
+
+def test_start_code_off_a_boundary_is_refused():
+    with pytest.raises(ValueError):
+        train.train(blocks=None, start_code=12)
+
+
+def test_simulation_that_cannot_run_raises(tmp_path):
+    with pytest.raises(train.TrainingError):
+        train.simulate("model.train", tmp_path / "work", build_dir=tmp_path / "no_build")

@@ -1,95 +1,97 @@
-# deser4
+# deser4 and div4
 
-The deserialiser turns one 6 Gb/s half-rate slicer stream into a 4-bit word at 1.5 GHz. It is built from twelve identical static master-slave flip-flops (transmission-gate latches with clocked keepers) and a few inverters, 202 devices in all.
+The four slicer streams are deserialised by four `deser4` blocks that share one divider, `div4`. Every flip-flop is a static master-slave with transmission-gate latches and clocked keepers, so every node is driven by the input gate or by the keeper whatever the clock level. All four words are loaded on the same edge, so they line up by construction and no bench or logic has to search for the word boundary.
 
-- A retime flip-flop captures d on rising clk. In the lane this is where an edge stream moves onto the data clock.
-- A 4-bit shift register on rising clk follows it (shift0 newest, shift3 oldest).
-- An output register loads shift3..shift0 into q3..q0 on rising div_in, so q3 holds the oldest bit.
-- Two divide-by-2 stages ripple from rising clkb (6 GHz to 3 GHz to 1.5 GHz). A third flip-flop on clkb retimes the 1.5 GHz output, and a 4n/6p inverter pair drives clk_1g5.
+- `deser4` takes its stream into the ckd domain in a first flip-flop, shifts it through four flip-flops on rising ckd and loads them into a 4-bit output register on rising load. 146 devices.
+- `div4` divides ckd by 4 with two ripple stages, retimes the result onto rising ckdb and drives load and its complement clk_1g5. An asynchronous reset clears it, and a two-flop synchroniser on ckd releases it. 114 devices.
 
 ## Ports
 
+### deser4
+
 | port | direction | use |
 |---|---|---|
-| d | in | rail-to-rail slicer output, one bit every 166.7 ps |
-| clk | in | 6 GHz rail-to-rail clock whose rising edge drives the retime and shift flip-flops |
-| clkb | in | complement of clk, whose rising edges the divider counts |
-| div_in | in | load clock of the output register, tied to the same instance's clk_1g5 in the lane |
-| q3..q0 | out | word with q3 the oldest bit, changing 10 to 32 ps after rising div_in |
-| clk_1g5 | out | 1.5 GHz word clock, 50% duty |
+| d | in | slicer output, one bit every 166.7 ps |
+| clkfirst, clkfirstb | in | clock pair of the first flip-flop, ckd or ckdb |
+| clk, clkb | in | ckd and ckdb, for the shift register |
+| load | in | div4's load, rising once a word |
+| q3..q0 | out | word, q3 the oldest bit |
 | vdd, vss | supply | |
 
-## Sizing
+### div4
 
-Sizes come from the FO4 cell of the delay table (2n/3p). With 15 to 20 ps clock edges every flip-flop has a clk-to-q of 11 to 13 ps at ss, so nothing needed more than the unit.
-
-| device | fins | reason |
+| port | direction | use |
 |---|---|---|
-| input and pass gates | 2n + 2p | charge a latch node well inside half a 6 GHz period |
-| latch and output inverters | 2n/3p | FO4 unit, about 1.5 fF of load each |
-| keeper inverter and keeper gate | 1n + 1p | only hold the node, and never fight the input because they are clocked |
-| clk_1g5 driver | 4n/6p | div_in, the logic clock (2 fF) and wire |
+| ckd, ckdb | in | data clock pair from cml2cmos |
+| rst_n | in | asynchronous reset, active low, from the logic |
+| load | out | word load clock of the four deser4, rising a flip-flop delay after rising ckdb |
+| clk_1g5 | out | word clock to the logic, the complement of load |
+| vdd, vss | supply | |
 
-## Load timing
+## Clocking in the lane
 
-The load edge must sit inside the window in which the shift register is stable. The shift bits change about 13 ps after each rising clk and then hold for 166.7 ps. Rising clkb comes 83 ps after rising clk, and the divider retime flip-flop and the two buffer inverters add 24 ps at tt. Taken straight from the ripple chain, the edge would have carried two more clk-to-q delays and moved towards the next shift, so the retime flip-flop removes them. The load edge then lands 102 to 115 ps after rising clk at every corner.
+| stream | slicer clock | first flip-flop | first-stage window |
+|---|---|---|---|
+| data even (qde) | rising ckd | rising ckd one period later | 2 UI less the slicer delay of set-up, the slicer delay of hold |
+| data odd (qdo) | rising ckdb | rising ckd | 1 UI of set-up |
+| edge even (qee) | rising cke | rising ckd | 1.5 UI (separation 16) or 1 UI (32) of set-up |
+| edge odd (qeo) | rising ckeb | rising ckdb | 1.5 UI or 1 UI of set-up |
 
-The margins below are measured from the last shift-bit change before the load edge and to the first one after it. The load flip-flops are the same cell as the retime flip-flop, which needs 11 ps of set-up and no hold at ss, so both margins are large.
+After the first flip-flop every stream is in the ckd domain, one ckd period deeper for the even data than the plain path would be. That is what makes the words agree with the logic's interface. The odd-edge bit of a word (e_odd[0], between d_odd[0] and the next even bit) is the last to be decided, and it reaches the ckd domain one period after the data and even-edge bits of the same word. Taking the even data bit on the following rising ckd rather than on ckdb delays it by exactly that period. Its path from the slicer to the first flip-flop is then an ordinary register-to-register path on one clock net, whose hold margin is the slicer's clock-to-q.
 
-## Start-up and word alignment
+The shift registers all change just after rising ckd and hold for 2 UI. The load edge comes a flip-flop delay after rising ckdb, in the middle of that window. clk_1g5 is the complement of load, so the logic samples each word 4 UI after it was loaded and 4 UI before the next.
 
-The divider has no reset. Because every latch is static, each node is driven at the operating point and the divider latches settle at a rail (within 5 mV) instead of at a metastable midpoint. The first clk_1g5 edge comes at 0.31 ns at every corner. With clk high at time zero (the other clock phase) it comes at 0.56 ns and clk_1g5 is steady from its second period on.
+On each rising clk_1g5 the word holds, in the order the bits were sent, d_even[3], d_odd[3], d_even[2], ..., d_odd[0] on qde3, qdo3, ..., qdo0. e_even[k] on qee[k] is the edge sample between d_even[k] and d_odd[k], and e_odd[k] on qeo[k] the one between d_odd[k] and the next even bit.
 
-The start state sets which four consecutive bits form a word. It is fixed for a given deck, so any bench can find the alignment once by search.
+## Latency
 
-- Concatenate the sampled words with q3 first. This gives the serial stream with a constant delay, whatever the word boundary.
-- Correlate it with the sent PRBS7 over a window of lags shorter than 127 bits and keep the lag with no errors.
-- Search each instance on its own. Every instance runs its own divider, and an instance wired with clk and clkb swapped (an edge stream) has its clk_1g5 half a clk period away from the data instances.
+d_odd[0], the newest data bit of a word, is decided on a rising ckdb 8 UI plus the load delay (30 to 55 ps) before the word's rising clk_1g5. Of this, 4 UI is the wait for the load edge, and 4 UI is the distance from the load to the logic's sampling edge. The oldest bit, d_even[3], was decided 7 UI earlier. The benches take d_odd[0] as the decision on the rising ckdb nearest 8.5 UI before rising clk_1g5, which holds for a load delay anywhere between −0.5 and 1.5 UI. In the whole lane at tt the gap was 8 UI + 37 ps on every word. The lane bench takes the offset between sent and received bits from this rule and the transmitter-to-sample delay of its pulse search, once, and then counts every bit at that offset.
 
-In our bench the newest bit of a word reaches the logic's sampling edge 1.08 ns (6.5 clk periods) after it appears on d, at every corner.
+## Reset and start-up
+
+The reset is asserted asynchronously and clears every divider flip-flop. The master inverter of each cleared flip-flop is a NAND and the slave's output inverter a NOR, so the master output is forced high and the output low while rst_n is low, whatever the clocks do. Under reset load is low and clk_1g5 high. The synchroniser's first flip-flop has its input tied to vdd, so the divider is released by the second rising ckd after rst_n rises and first toggles on the third. The first load edge follows the next rising ckdb, and the first rising clk_1g5 comes 4 UI after that, 0.81 to 0.84 ns after the release.
+
+At the operating point the cml2cmos outputs sit near 0.5 V (both ckd and ckdb), because their input is AC coupled and every inverter in them is self-biased at its threshold. Every clocked latch then has its input gate and its keeper half on. Because every node is on a driven path, each latch of the shift and output registers is an even loop with a defined solution, where a node held only by leakage would leave the solver a near-singular matrix. A divide-by-2 flip-flop is different: it closes a loop of three inversions through two half-open latches, which has no stable DC state. The reset breaks those loops, so the benches hold rst_n low through the operating point and release it with a 20 ps edge (0.3 ns in the lane benches).
 
 ## Results
 
-Bench: `benches/deser4.py`. A seeded PRBS7 (x^7 + x^6 + 1, seed 0x5b) of 200 bits drives d from 50 Ohm with 15 ps edges, 25 ps after rising clk. The clocks come from 50 Ohm sources with 15 ps edges. Each q has 1 fF and clk_1g5 2 fF besides the block's own wire loads. Words are sampled at rising clk_1g5 after six settling words and compared after the alignment search.
+Bench: `benches/deser4.py`. Two cml2cmos are driven by 50 Ohm sources shaped like the interpolator output (0.2 Vpp a side, fundamental plus a sixth of the third harmonic), the edge pair delayed by the separation. They clock the four slicers (threshold code 0), the divider and the four deserialisers, wired as in rx_lane. Both summer stand-ins carry the same 12 Gb/s PRBS7 at ±50 mV a side from 50 Ohm with 20 ps edges. Each q has 1 fF, clk_1g5 2 fF, and the data slicer outputs 2 fF for the summer tap gates. The bench reads every q on every rising clk_1g5 after two settling words and compares it with the decision that the slicer itself made on the sample named by the latency rule, so edge samples taken right on a transition are checked too.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| bit errors | 0 | 0 | 0 |
-| bits compared | 180 | 180 | 180 |
-| supply power (mW) | 0.026 | 0.023 | 0.030 |
-| clk pin capacitance (fF, each phase) | 1.47 | 1.31 | 1.71 |
-| clk_1g5 frequency (GHz) | 1.50 | 1.50 | 1.50 |
-| clk_1g5 duty (%) | 50.3 | 50.4 | 50.3 |
-| load edge after rising clk (ps) | 107 | 115 | 102 |
-| load set-up margin (ps) | 94 | 99 | 92 |
-| load hold margin (ps) | 69 | 63 | 72 |
-| clk_1g5 to q (ps) | 14 to 22 | 20 to 31 | 10 to 17 |
-| first clk_1g5 edge, clk low at start (ns) | 0.31 | 0.31 | 0.30 |
-| first clk_1g5 edge, clk high at start (ns) | 0.56 | 0.56 | 0.55 |
+Set-up is the time from the last change of a flip-flop's input to its clock edge, and hold the time from the edge to the next change, both between 50% points. The flip-flop cell needs 11 ps of set-up and no hold at ss (its own row below).
 
-With doubled wire loads (wscale = 2) at tt the bench gives 0 errors in 180 bits, 0.034 mW, and load margins of 96 ps and 67 ps.
+Run: `benches/deser4.py --corner ss ff --separation 16 32 --window ss ff`, ss at 0.665 V and 85 °C, ff at 0.735 V and 0 °C. Margins are the smaller over the run, and over both separations where a row does not name one. The run was repeated after the slicer's reference common mode moved to 0.80 vdd, and no figure moved by more than 0.2 ps.
 
-The supply power is well within the 0.3 mW budget for one deserialiser. The clock pins add about 1.5 fF on each phase, which costs the driving cml2cmos about 4 uW per phase at 6 GHz.
+| figure | ss | ff |
+|---|---|---|
+| bit errors, separation 16 and 32 | 0 and 0 | 0 and 0 |
+| bits compared, each run | 240 | 240 |
+| d_odd[0] decision to rising clk_1g5 (ps) | 718 (8 UI + 51) | 697 (8 UI + 30) |
+| first rising clk_1g5 after the release (ns) | 0.84 | 0.81 |
+| q set-up to rising clk_1g5 (ps) | 321 | 326 |
+| q hold after rising clk_1g5 (ps) | 334 | 334 |
+| shift register set-up to rising load (ps) | 100 | 94 |
+| shift register hold after rising load (ps) | 60 | 68 |
+| first stage, data even, set-up and hold (ps) | 142 and 21.8 | 152 and 12.5 |
+| first stage, data odd (ps) | 58 and 105 | 69 and 96 |
+| first stage, edge even and edge odd, separation 16 (ps) | 107 and 54 | 115 and 49 |
+| first stage, edge even and edge odd, separation 32 (ps) | 67 and 96 | 73 and 91 |
+| first stage of edge odd into the ckd shift register (ps) | 68 and 97 | 74 and 91 |
+| shift register hold, ckd to ckd (ps) | 11.2 | 6.5 |
+| supply power, divider and four deserialisers (mW) | 0.064 | 0.084 |
+| clock pin load, ckd and ckdb (fF) | 4.2 and 4.8 | 5.3 and 6.4 |
+| flip-flop cell set-up, hold, clock-to-q (ps) | 11, 0, 12.7 | 8, 0, 8.5 |
 
-### First flip-flop set-up and hold at ss
+The tightest margin is the hold of the even data stream's first flip-flop, 12.5 ps at ff against a cell that needs none. It is the slicer's clock-to-q, measured from ckd at the slicer pin, on a path with no clock skew because the slicer and the flip-flop share the ckd net. The shift register's own hold is the flip-flop's clock-to-q, as in any shift register on one clock.
 
-The transition of d is stepped across the clk edge by 1 ps a cycle over 242 cycles, both polarities. A test fails on a wrong bit, a glitch on the retimed output or a clk-to-q more than 10% above nominal. Times are between the 50% points of d and clk.
-
-| figure | ss |
-|---|---|
-| largest set-up needed | 11 ps |
-| largest hold needed | 0 ps (d may change at the clk edge) |
-| clk-to-q | 12.7 ps |
-
-The lane gives this flip-flop 1 to 1.5 UI (83 to 125 ps) of set-up and 42 to 83 ps of hold, so the window is far wider than it needs.
+The power is a small part of the 1.2 mW budget for the four deserialisers. The clock pins load each cml2cmos output with about 5 fF, less than the 6 fF of the four earlier blocks with their own dividers. The data bits of the bench are placed from a guessed cml2cmos delay, and the data samples landed 0.68 UI (ss) and 0.49 UI (ff) into their bits, clear of the transitions.
 
 ## Design failures
 
-- The first version used dynamic TSPC flip-flops. The operating point did not converge in ngspice with the whole block present (gmin and source stepping and the transient operating point all failed), although each part converged on its own. Many TSPC nodes are held only by leakage at DC, and the divide-by-2 loop has an odd number of inversions through them. We replaced every flip-flop with a static master-slave, which keeps every node driven, and the operating point converged at once at all three corners.
+- **No operating point for the whole lane at the slow process at 0 °C or the fast process at 85 °C.** The earlier deserialisers each had their own divider with no reset. At the operating point both clocks sit near 0.5 V (see above), and the divider flip-flops then form loops of three inversions through half-open latches. At tt the operating point took 8 minutes of gmin stepping and ended with a divider slave node at 0.17 V, held between its pass gate and its keeper. At ss 0 °C and ff 85 °C every stepping method failed and the solution diverged. Cutting the lane showed it: the data path alone and the clock path with the deserialisers each converged, and the whole lane converged in 2 to 4 s at both corners once the divider flip-flops alone had their clocks tied to the rails, while tying the slicer clocks instead left ss 0 °C failing. The fix is one divider with an asynchronous reset that clears every divider flip-flop, held through the operating point. Without the reset the new divider fails the operating point at tt as well.
+- The first version of the block used dynamic TSPC flip-flops, whose nodes are held only by leakage at DC. With the whole block present the operating point did not converge, so every flip-flop became a static master-slave.
 
 ## Not run
 
 - Mismatch, supply noise and clock duty error were not simulated.
-- The wscale = 2 run was made at tt only.
-- The set-up and hold of the first flip-flop were measured at ss only. The load flip-flops were not characterised on their own, since they are the same cell.
-- The block has not yet been run inside the lane with the real slicer and cml2cmos.
+- The bench ran at ss and ff (and the flip-flop cell at ss only). The tt corner and doubled wire loads were not run on this bench.
+- A reset release close to a rising ckd was not simulated. The synchroniser makes the start one ckd period earlier or later, which moves the word boundary by 2 UI and leaves the alignment of the four words unchanged.

@@ -8,3 +8,22 @@ The corner header defines a global parameter named `vdd`, and `rx_lane` then had
 
 ## Fix
 `rx_lane` takes `vdd vss` as its first two ports. The leaf blocks keep the plan's port order.
+
+## Port order
+The supplies stay first. The lane has 102 ports in this order:
+
+| ports | direction | use |
+|---|---|---|
+| vdd, vss | supply | |
+| inp, inn | in | channel end, with the pads in the channel model |
+| iref | in | 20 uA bias reference |
+| ck7..ck0 | in | the eight bench phases |
+| ctle1, ctle0, dly3..dly0, tap4..tap0 | in | CTLE, data delay and DFE tap codes |
+| thde6..0, thdo6..0, thee6..0, theo6..0 | in | thresholds of the data even, data odd, edge even and edge odd slicers |
+| dsela3..0, dselb3..0, dwb7..0 | in | data interpolator code |
+| esela3..0, eselb3..0, ewb7..0 | in | edge interpolator code |
+| rst_n | in | asynchronous reset of the word clock divider, active low |
+| qde3..0, qdo3..0, qee3..0, qeo3..0 | out | data even, data odd, edge even and edge odd words, bit 3 the oldest |
+| clk_1g5 | out | word clock, the logic samples the words on its rising edge |
+
+Every bench holds rst_n low through the operating point and releases it afterwards (see the deser4 and div4 note).

@@ -1,0 +1,119 @@
+# Lane model
+
+The model describes the lane in NumPy from block data that the corner's own transistor simulations give. It has two uses. The statistical eye at 1e-12 at the summer output gives the model bench its figures, and the bit-level mode gives the logic's bench the slicer decisions of every clk_1g5 cycle. Both read one block data file per corner and channel, made by `model/characterise.py`.
+
+## Equations
+
+Symbol n (+1, -1, or 0 for no input) leaves the transmitter at n·UI, and ck0 rises at its source at m·P with P = 2 UI. The transmitter's first bit edge and ck0's first rising edge are both at `rxlane.bench.TX_START` in every deck, so the pulses and the clock instants share one time base.
+
+A summer's output is
+
+    y(t) = sum_n s_n · p(t - n·UI) - A(tap) · fb(t) + noise
+    fb(t) = d_0 + sum_k (d_k - d_k-1) · g(t - c_k)
+
+where p is the pulse of the CTLE and delay codes, A the tap amplitude of the tap code, d_k = ±1 the other path's data decisions, c_k their clock crossings and g the measured tap step (0 before the decision, 1 when settled). The even summer's tap follows the odd data slicer and the odd summer's tap the even one.
+
+The data clock's edge m crosses the even data slicer's clock pin at m·P + τ_ckd(code) and the slicer decides an aperture a later. ckdb, cke and ckeb follow ckd by their own measured instants, cke taken within [-P/8, 7P/8) of ckd. A slicer decides 1 when y exceeds threshold(code) + offset, where threshold is the measured input-referred trip point of its code and offset its raw offset.
+
+## Block data
+
+`model.blocks.BlockData` holds one corner and one channel and is saved as one `.npz`. Every time is in seconds and every voltage in volts, differential.
+
+| Field | Contents |
+|---|---|
+| corner, channel, rate | names and the bit rate |
+| pulse_start, pulse_step, pulses | summer pulse of every CTLE code (0 to 3) and delay code (0 to 4) on one grid of UI/32 from 5 UI before the main cursor to 30 UI after it |
+| pulse_direct | which pulses were fitted to a transient, the others being formed |
+| tap_start, tap_step, tap_wave | tap step g against time from the deciding slicer's clock crossing |
+| tap_amplitude | A of every tap code |
+| pi_instants | rising ckd, ckdb, cke and ckeb at the slicer clock pins after ck0 at its source, for every code of their own interpolator, within one period |
+| aperture | decision instant of the data slicer after its clock crossing |
+| threshold_volts | input-referred trip point of threshold codes -63 to 63 |
+| meta | how the file was made: command, corner, netlists with their SHA-256, and the figures below |
+
+`BlockData.load` fails on a missing file, a file that is not a block data archive, a missing field, a value that is not finite or an instant outside a period.
+
+## Characterisation
+
+`model/characterise.py` runs the decks below side by side on the cores it is given (`--cores`, 2 by default). The largest transient step is 2 ps, and 1 ps at ff, where the kit's models stall at 2 ps.
+
+| Deck | Blocks | Gives |
+|---|---|---|
+| pulse, one per channel | transmitter, channel, rx_term, both CTLE stages, delay_buf, both summers with tap code 0, four slicers held in reset as loads | PRBS7 at 0.6 Vppd while the codes step through (0,2), (1,2), (2,2), (3,2) and (3,0), 127 bits fitted in each |
+| ac, one per channel | the same at its operating point | small-signal response at the delay buffer output of all 20 code pairs |
+| deser_load | the four deserialisers and the divider wired as in rx_lane | charge drawn from ckd and ckdb on a rising edge, as a capacitance |
+| clock | eight bench phases, eight clk_inbuf, both interpolators and cml2cmos, four clocked slicers, the deserialiser load | the instants of all 64 codes, the edge interpolator running 16 codes ahead; the data slicer's aperture |
+| tap_step | bias, rx_term, CTLE, delay_buf, both summers at tap code 31, the odd data slicer clocked by a bench phase with the odd deserialiser on its output, three slicers as loads | g |
+| tap_scale | bias, rx_term, CTLE, delay_buf, even summer with its fb pins held each way | A of every code, the summer output common mode |
+| slicer_reference, slicer_trip | one slicer; four slicers clocked by bench phases on slow ramps | threshold against code |
+
+### Pulses
+
+Each pulse is fitted by least squares to a full period of PRBS7, so the average compression at the full transmitter swing is in it. For each phase r of the grid and each UI m of the window
+
+    y(t0 + r·Δ + m·UI) = c_r + sum_q s[m - q] · p(t0 + r·Δ + q·UI),
+
+one convolution per phase with the same symbol matrix. The fit spans 48 UI and keeps 35 of them around the main cursor. The first window opens 8 bits after the channel's delay, and every later one 12 bits after its codes switch.
+
+Every CTLE code is fitted, because the CTLE's compression changes with its code. Forming one CTLE code from another by their small-signal ratio missed the fit by up to 27% rms on the short channel at ss. The delay codes are formed. The delay buffer output, fitted in the same windows, is moved to the other delay code by the small-signal ratio of the two codes at that node, and the summer is applied as its measured curve y(t) = f(x(t - lag)), with f the mean summer output in each 2 mV bin of the delay buffer output. The summer pulse is then fitted to three periods of PRBS7 through that chain. The pulse formed at (3,0), the largest swing, is checked against its own fit, and the characterisation fails if the peak or the rms difference exceeds 5% of the fitted pulse.
+
+### Interpolator instants and aperture
+
+The codes step once every two clock periods and each instant is taken in the second period. A fine step settles with a slow tail: at ss, 0.59 ps of a 2.15 ps step was left one period after the change and 0.32 ps two periods after it, so the map lags the settled instants (figures below). A window of 1.5 periods lagged by up to 1.3 ps at tt, half a code, and a window of five periods would cost 2.5 times as much.
+
+The data even slicer sees a ±50 mV square wave whose edges sit at fixed times after ck0 while the codes walk ckd through a whole period. Each decision shows whether the input's edge came before or after the slicer decided, and the aperture is the offset that splits them with the fewest decisions on the wrong side. The same aperture is used for all four slicers.
+
+### Tap
+
+The odd data slicer is clocked by a bench phase (about 25 ps edges) and its input toggles every two periods, so its outputs step the even summer's tap pair from the real decision. g is the mean normalised step, both directions, against time from the clock crossing at the slicer pin. The tap amplitude of every code comes from operating points with the fb pins held at the rails, as half the change of the summer output.
+
+### Slicer threshold
+
+The reference DAC's v(refn) - v(refp) is taken from operating points at code 0 and at each bit alone with each sign, and every code is their sum. The DAC is linear by construction, and the sum misses the operating point at code -42 by less than 1 µV. The gain from reference to trip point is then measured with slow ramps at the summer's own output common mode, first on codes ±8 (0.5 mV a cycle) and then on code 32 (0.25 mV a cycle). Every trip point is offset + gain · reference, and code -42 is ramped as a check, which must land within 1 mV.
+
+The gain follows the input common mode. The slicer bench holds its input at 0.78·vdd and found a gain of 1.03 at tt. At the summer's output common mode the gain is lower (table below), which shrinks the step and the reach by the same factor.
+
+## Statistical eye
+
+`model.stateye.statistical_eye(blocks, codes, noise_mv=0.7, jitter_fs=300.0, ber=1e-12)` traces the eye of each summer over 1.2 UI around the main cursor, as an oscilloscope would at the summer output: the sample moves and the other slicer's clock crossings stay put, so a late tap shows as a narrower eye.
+
+- The effective cursor of a bit that the other data slicer decides is h_k - A · [g(t - c_k) - g(t - c_k + 2)], decisions taken as correct.
+- For each offset, the distribution of the summer output with the main symbol a 1 is built on bins of σ/4 by adding one symbol at a time, the smallest first. Each addition reads between bins, which spreads the mass, and the noise is narrowed by the variance that this adds.
+- Jitter mixes the distributions of neighbouring offsets with Gaussian weights (steps of one σ, out to 8σ).
+- Noise is applied as a Gaussian of 0.7 mV rms.
+- The height at an offset is twice the level that the 1s fall below with probability 1e-12. The reported height is at the codes' own sampling instant, the width is the open span around the tallest point, and the worse summer is reported. The bathtub (`ber`) is the error ratio at the data slicer's trip point against the offset.
+
+## Bit-level model
+
+`model.lane.BitModel(blocks, offsets_mv, noise_mv, jitter_fs, seed)` takes 8 symbols a call with the codes of that cycle and returns `d_even`, `d_odd`, `e_even` and `e_odd`, index 3 the oldest. Noise (at the summer output) and jitter (on every sampling instant, to first order through the pulse's slope) are seeded Gaussians. The DFE acts on the model's own earlier decisions, so errors propagate as in the circuit.
+
+The data clock's phase follows its code unwrapped, so a code change of one step moves every sample by one step even across code 63 to 0. When the phase has wandered more than 0.75 of a period from where it started, it slips by a period, which repeats or drops two bits, as the lane does once a turn. Output cycle j holds the data edges 4(j - delay_cycles) to 4(j - delay_cycles) + 3. delay_cycles is 0 on the long channel and 1 on the short one, whose pulse starts too early for the last samples of a cycle otherwise. `latency_ui` is the number of UI from a symbol's launch to its place in the output stream (d_even[3] of cycle j at 8j) when the data clock samples within half a UI of the main cursor. It changes by one when the code moves the sample past the middle between two cursors.
+
+A cycle takes about 0.1 ms. With the codes searched at tt, 24,000 bits of PRBS7 on each channel gave no error.
+
+## Model bench
+
+`benches/model.py` is the `model` command bench. It characterises both channels at its corner, searches codes on the model, prints the eye at every delay code for the chosen CTLE code and prints eye_height_16db_mv, eye_width_16db_ui, eye_height_5db_mv and eye_width_5db_ui. Until the training runner is wired in, the codes are searched, not trained: the CTLE code with the widest statistical eye, the tap code nearest h1, the data sample at the eye centre (two rounds), delay code 2 and every threshold at its zero-offset code. The place for coarse_changes and locked_ui is marked in the bench. `python benches/model.py --corner ss` runs it without signoff.
+
+## Results
+
+All figures come from the model of transistor block simulations, schematics with their wire loads (`wscale` 1). The statistical eyes assume 0.7 mV rms noise at the summer output and 300 fs rms jitter and are estimates.
+
+RESULTS
+
+## Tests
+
+`tests/test_model.py` checks the eye against heights computed by hand from known cursors with and without the tap, the move of the eye with a shifted pulse, a closed eye for an inverted pulse or a tap of the wrong sign, the worse summer in either order, the bit model against decisions computed by hand, the DFE on its own decisions, thresholds and offsets, the seeded noise, the fit, the formation and the other measurements on waveforms with known answers, and refuses missing or garbled block data. It also loads each generated block data file in `tests/cases`. `tests/test_codes.py` checks that `pi_code` inverts `pi_bits` for every code.
+
+## Design problems and fixes
+
+- Pulses formed from one fitted pulse by small-signal ratios missed the short channel's fit at ctle 3, dly 4 by 30% peak at tt. The summer compresses: its gain is 1.26 at ±90 mV and 0.98 at ±210 mV of input. Every CTLE code is now fitted, and the delay codes are formed at the delay buffer output and passed through the summer's measured curve, which brought the check to 1.7% rms.
+- With windows of 1.5 periods the interpolator instants were up to 1.5 ps early, because a fine step settles with a slow tail. The windows are now two periods.
+- The slicer's threshold gain changed by 7% between the bench's input common mode and the summer's, so the model's trip points are measured at the summer's output common mode.
+
+## Not run
+
+- Doubled wire loads (`wscale` 2) and any mismatch seed.
+- The slicers' kickback into the summer, since the pulse decks hold the slicers in reset and the tap deck holds three of them in reset.
+- The aperture of the edge slicers, taken equal to the data slicer's.
+- A comparison with the transistor lane on the same bits and codes, which the lane bench will make.
