@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff slicer plots sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-op logic model model-plots slicer plots sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -25,6 +25,19 @@ lane-ss: setup
 lane-ff: setup
 	$(PY) benches/lane.py --channel long --corner ff
 
+# the whole lane's operating point and 2 ns of transient at both process ends, 0 and 85 C
+lane-op: setup
+	for corner in ss ff; do for temp in 0 85; do \
+		$(PY) benches/lane_op.py --corner $$corner --temp $$temp || exit 1; done; done
+
+# closed-loop logic bench on the committed block data, Icarus reset test, lint
+logic: setup
+	$(PY) benches/logic.py
+
+# block simulations, statistical eyes and the coarse-change run at tt
+model: setup
+	$(PY) benches/model.py --corner tt --cores $(CORES)
+
 # threshold against code at tt, ss and ff; about 10 minutes a corner
 slicer: setup
 	$(PY) benches/slicer_trip.py --out build/slicer
@@ -34,6 +47,10 @@ plots: lane
 	$(PY) channel/plot.py
 	$(PY) benches/plot_eye.py build/lane/long_tt/lane doc/plots/eye_lane16_tt.png \
 		--title "lane16 at tt, 16 dB channel, transistors (blue even, red odd)"
+
+# training trace and bathtub from the committed block data
+model-plots: setup
+	$(PY) model/plots.py
 
 sizing: setup
 	$(PY) sizing/sweep.py

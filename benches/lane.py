@@ -283,7 +283,11 @@ def lane_run(vdd, ui, ctle, tap, pi_code, bits):
     control = (f"save {' '.join(vectors)}\n"
                f"tran 0.5p {stop:.6e} 0 {LARGEST_STEP}\n"
                f"wrdata lane.txt {' '.join(vectors)}")
-    text = f"* lane\n{lane_library()}\n.option klu\n{body}\n.control\n{control}\n.endc\n.end\n"
+    # A 1 TOhm shunt on every node, drawing under a picoampere, gives the transient's
+    # operating point a path at tt, where gmin and source stepping both failed with
+    # the phases at their t = 0 levels.
+    text = (f"* lane\n{lane_library()}\n.option klu rshunt=1e12\n{body}\n"
+            f".control\n{control}\n.endc\n.end\n")
     run(text, "lane")
     time, columns = spice.wrdata_columns(WORK / "lane" / "lane.txt", len(vectors))
     return time, dict(zip(vectors, columns))

@@ -22,21 +22,25 @@ yet stands on the project's pending list under the key given.
      - high
      - Trim at the mission operating point with the tap at zero while both interpolators rotate
        through all 64 codes. No calibration switch in the signal path.
-     - Pending: ``dr1_path_offset_run``.
+     - Logic bench case ``dr1_trained_twice`` (trims equal both times). Pending: ``dr1_path_offset_run``.
    * - DR2
      - The model carried a fixed residual offset and no map from trim code to threshold, so the trim
        search on the model ran to the rail and the failing-calibration case looked normal.
      - high
      - The model's threshold is the raw offset less the slicer bench's threshold for the code, swept at
        the corner.
-     - Pending: ``dr2_trim_cases``, ``model_bench``.
+     - Logic bench cases ``dr2_offsets_trimmed`` (−37, 0, +12, +25 mV, each within one step, trim_sat
+       clear) and ``dr2_calibration_beyond_reach`` (trim_sat on that slicer only); the model takes the
+       threshold against code from the slicer's DAC weights at its corner.
    * - DR3
      - Eight word clocks of latency gave a three-code limit cycle, and two 3 ps notches could not clear
        a coarse boundary by the dither plus one code.
      - high
      - Latency at most 6 word clocks, proportional step at most 1/4 code, updates spaced past the
        vote window plus latency, delay steps designed for 3.8 to 6 ps, tap 90% settled in 0.4 UI at tt.
-     - Pending: ``dr3_boundary_cases``, ``rxlane:spec:coarse_changes``.
+     - Logic bench cases ``dr3_delay_step_3p0``, ``3p8``, ``6p0`` (dil_done within two notches, no
+       coarse change) and ``dr3_limit_cycle_noise_free`` (one code peak to peak); the model bench's
+       ``coarse_changes`` row at every corner.
    * - DR4
      - Each delay notch adds load and cuts bandwidth, so the eye at delay codes 0 and 4 is smaller than
        at code 2, and a model that treats a notch as a pure shift misses the transistors.
@@ -66,21 +70,25 @@ yet stands on the project's pending list under the key given.
      - medium
      - Lock needs a minimum count of transitions, the checker refuses a stream with no transition in
        64 bits, and no_signal holds the sequence until its time-out.
-     - Pending: ``dr7_no_signal_cases``.
+     - Logic bench cases ``dr7_constant_zero``, ``dr7_constant_one``, ``dr7_no_input``,
+       ``dr7_prbs31_long_channel`` and ``dr7_prbs7_short_channel``.
    * - DR8
      - The edge slicers double as error slicers, and a plus or minus 80 mV trim could not reach the
        data level of 93 to 178 mV.
      - high
      - One slicer cell with a sign plus 6-bit threshold, reach at least 250 mV each way in steps of at
        most 4 mV.
-     - The slicer trip bench prints the reach each way at tt, ss and ff. Pending: ``dr8_dlev_cases``.
+     - Logic bench cases ``dr8_short_channel_ff`` and ``dr8_long_channel_ss_edge_offset``. The
+       slicer trip bench prints the reach each way; it is short of 250 mV at tt and ss
+       (pending: ``dr8_slicer_reach``).
    * - R1
      - The logic's clock is divided from the data interpolator's output, so a synchronous reset with
        no phase selected leaves the clock stopped and the lane dead.
      - high
      - The reset is asynchronous and presets both interpolators to a valid phase pair and weight, so
        the data clock runs while reset is held.
-     - Pending: ``review_reset_starts_clock``.
+     - Icarus reset test in the logic bench (clocks stopped, preset checked, no unknown output) and
+       the Verilator case ``reset_with_clocks_stopped``.
    * - R2
      - The summer eye is measured at one delay code, while the worst code depends on the transmitter's
        phase and can end at code 0 or 4.
@@ -94,7 +102,8 @@ yet stands on the project's pending list under the key given.
      - medium
      - Vote on equal numbers of rising and falling transitions at each phase, and re-simulate each
        mismatched slicer's trip point at the trimmed code.
-     - Pending: ``review_trim_vote_balance``.
+     - The trim vote weighs samples at rising and falling transitions equally (logic note). Pending:
+       ``review_trim_vote_balance`` for the trip re-simulated at the trimmed code.
    * - R4
      - With every stream captured on rising ckd, edge_odd at separation 32 is sampled at the capturing
        edge and the deserialiser takes a bit two UI old, so h1 trains on the wrong data.
