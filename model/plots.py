@@ -13,7 +13,6 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model.blocks import BlockData  # noqa: E402
 from model.search import search_codes  # noqa: E402
-from model.stateye import statistical_eye  # noqa: E402
 from model.train import TRACE_COLUMNS, train  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"

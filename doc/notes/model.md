@@ -45,7 +45,8 @@ The data clock's edge m crosses the even data slicer's clock pin at m·P + τ_ck
 | clock | eight bench phases, eight clk_inbuf, both interpolators and cml2cmos, four clocked slicers, the deserialiser load | the instants of all 64 codes, the edge interpolator running 16 codes ahead; the data slicer's aperture |
 | tap_step | bias, rx_term, CTLE, delay_buf, both summers at tap code 31, the odd data slicer clocked by a bench phase with the odd deserialiser on its output, three slicers as loads | g |
 | tap_scale | bias, rx_term, CTLE, delay_buf, even summer with its fb pins held each way | A of every code, the summer output common mode |
-| slicer_reference, slicer_trip | one slicer; four slicers clocked by bench phases on slow ramps | threshold against code |
+| slicer_reference | one slicer, clock held low | v(refn) - v(refp) of the threshold DAC |
+| slicer_trip_small, slicer_trip_large | two slicers each, clocked by their own bench phases, on slow ramps at the summer's output common mode | trip points of codes ±8, then 32 and -42 |
 
 ### Pulses
 
@@ -99,7 +100,57 @@ A cycle takes about 0.1 ms. With the codes searched at tt, 24,000 bits of PRBS7 
 
 All figures come from the model of transistor block simulations, schematics with their wire loads (`wscale` 1). The statistical eyes assume 0.7 mV rms noise at the summer output and 300 fs rms jitter and are estimates.
 
-RESULTS
+### Pulses
+
+Main cursor and h1 at the pulse's peak (mV), delay code 2, for CTLE codes 0 / 1 / 2 / 3. The check is the pulse formed at (3,0) against its own fit, peak and rms difference. The fit residual is the largest rms residual of the fitted windows.
+
+| Corner | Channel | h0, h1 at ctle 0 / 1 / 2 / 3 | Check | Fit residual (mV) | Summer curve residual (mV) |
+|---|---|---|---|---|---|
+TABLE_PULSES
+
+The summer's curve lies 0.75 ps behind the delay buffer output at every corner. The odd summer's pulses match the even summer's within 0.01% rms, so the model uses the even summer's for both.
+
+### Tap
+
+| Corner | Full scale (mV) | Code 16 (mV) | Step in the transient (mV) | Within 10% from (ps after the clock crossing) | g at 1 UI | Overshoot |
+|---|---|---|---|---|---|---|
+TABLE_TAP
+
+The architecture asks for the tap settled to 90% within 0.4 UI (33 ps) at tt and 0.5 UI (41.7 ps) at ss of the data clock's edge.
+
+### Interpolator instants and aperture
+
+| Corner | ckd at code 0 (ps) | Step range (ps) | INL ckd / ckdb / cke / ckeb (deg) | Aperture (ps) | Deserialiser load ckd / ckdb (fF) |
+|---|---|---|---|---|---|
+TABLE_CLOCK
+
+Against instants held for five periods (codes 0, 1, 7, 8, 20, 33, 47 and 62), the map agrees within 0.13 ps at ss and 0.08 ps at tt.
+
+### Slicer threshold
+
+| Corner | Input common mode (V) | Gain | Bit 0 (mV) | Bit 5 (mV) | Largest step (mV) | Reach + / - (mV) | Check at -42 (mV) | DAC superposition error |
+|---|---|---|---|---|---|---|---|---|
+TABLE_SLICER
+
+Each bit weighs the same for either sign within 1 µV.
+
+### Statistical eye
+
+Codes searched on the model as the model bench does (not trained). Height at the codes' own instant and width, the worse summer.
+
+| Corner | Channel | Codes (ctle, tap, pi) | Height (mV) | Width (UI) | Heights at ctle 0 / 1 / 2 / 3 (mV) | Heights at dly 0 to 4, chosen ctle (mV) |
+|---|---|---|---|---|---|---|
+TABLE_EYE
+
+The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channels.
+
+### Cost
+
+| Corner | CPU seconds, both channels | pulse, long / short | clock | ac, long / short | tap, slicer and deserialiser load |
+|---|---|---|---|---|---|
+TABLE_COST
+
+The CPU seconds are those of every ngspice run, measured while other simulations shared the machine. The deck figures are ngspice's own elapsed time. One channel alone costs the total less the other channel's pulse and ac decks. The block data files are 92 to 95 kB each.
 
 ## Tests
 
