@@ -24,13 +24,17 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
+| PRBS7 errors / bits compared, 16 dB channel, tt | 0 / 128 | 0 / at least 127 | lane16 at tt, after the shunt (own run) | transistors |
+| PRBS7 errors / bits compared, 16 dB channel, ff | 0 / 128 | 0 / at least 127 | lane16 at ff | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss | 0 / 128 | 0 / at least 127 | lane16 at ss | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
 | Summer eye height and width, 16 dB channel, ss | 108.2 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
 | Summer eye height and width, 16 dB channel, ss with doubled wire loads | 108.2 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
 | Summer eye height and width, 5 dB channel, tt | 198.7 mVppd, 0.625 UI | | lane5 at tt | transistors |
-| Energy per bit, whole lane with clock buffers, ss / 5 dB channel at tt | 0.455 / 0.560 pJ/bit | at most 1.6 at tt | lane16 at ss, lane5 at tt | transistors |
+| Summer eye height and width, 16 dB channel, tt / ff | 179.2 mVppd, 0.763 UI / 210.9 mVppd, 0.788 UI | | lane16 at tt (own run), ff | transistors |
+| Energy per bit, whole lane with clock buffers, tt | 0.564 pJ/bit | at most 1.6 | lane16 at tt, after the shunt (own run) | transistors |
+| Coarse-pair changes in the locked window, ff | 0 in 10^6 UI | 0 | model at ff | logic on the model |
 | Statistical eye at 1e-12, 16 dB channel, ss | 96.3 mV, 0.748 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
 | Statistical eye at 1e-12, 5 dB channel, ss | 126.9 mV, 0.911 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
 | Coarse-pair changes in the locked window after dil_done, tt / ss | 0 / 0 in 10^6 UI | 0 in at least 10^6 UI | model at tt and ss | logic on the model |
@@ -45,7 +49,7 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 | CTLE peaking at 6 GHz over DC, top code, ss | 13.6 dB | stretch: at least 12 dB | benches/ctle.py at ss | transistors |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The figures above come from one run of `.ci/run` on a clean clone of commit 9010f00 (signoff's benches), except the slicer and CTLE rows, which come from `make slicer` and `benches/ctle.py`, and the channel row from its test. In that run lane16 at tt stopped before its first time point: the transient's operating point failed at tt (see the lane note). The lane deck now carries a 1 TΩ shunt on every node, and the lane16 rows at tt and ff are given in the lane note from the runs made after it. The lane figures are transistor runs of `benches/lane.py`: about 200 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at one offset. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at codes searched on the model; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. Plots: `doc/plots/eye_lane16_tt.png` (first lane), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
+The figures above come from one run of `.ci/run` on a clean clone of commit 9010f00 (signoff's benches), except the slicer and CTLE rows, which come from `make slicer` and `benches/ctle.py`, and the channel row from its test. In that run lane16 at tt stopped before its first time point: the transient's operating point failed at tt (see the lane note). The lane deck now carries a 1 TΩ shunt on every node, and lane16 at tt was run again with it by `benches/lane.py --channel long --corner tt` outside signoff (0 errors in 128 bits). lane16 at ff ran in the CI run before the shunt was added. The lane figures are transistor runs of `benches/lane.py`: about 200 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at one offset. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at codes searched on the model; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. Plots: `doc/plots/eye_lane16_tt.png` (first lane), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 

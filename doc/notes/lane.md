@@ -15,11 +15,13 @@ The four pulse decks and the tap deck are independent and run side by side. The 
 
 | Run | CTLE | tap | pi | errors / bits | eye height | eye width | energy |
 |---|---|---|---|---|---|---|---|
+| lane16 tt, with the shunt | 3 | 1 | 30 | 0 / 128 | 179.2 mV | 0.763 UI | 0.564 pJ/bit |
+| lane16 ff | 3 | 0 | 31 | 0 / 128 | 210.9 mV | 0.788 UI | 0.672 pJ/bit |
 | lane16 ss | 2 | 2 | 29 | 0 / 128 | 108.2 mV | 0.838 UI | 0.455 pJ/bit |
 | lane16 ss, wscale 2 | 2 | 2 | 27 | 0 / 128 | 108.2 mV | 0.838 UI | 0.459 pJ/bit |
 | lane5 tt | 1 | 0 | 47 | 0 / 128 | 198.7 mV | 0.625 UI | 0.560 pJ/bit |
 
-All are transistor runs of `benches/lane.py` in one `.ci/run` on a clean clone of commit 9010f00, with the reset divider, the two-stage delay buffer, the slicer reference at 0.80·vdd and the channel macromodel. The eye is the worse of the two summers, sampled at the data slicers' clock crossings. In that run lane16 at tt stopped at its transient's operating point (below), and lane16 at ff had not finished when this note was written; the first lane's figures for both (0 errors in 128 bits each) were made with the earlier delay buffer, slicer reference and channel.
+All are transistor runs of `benches/lane.py` in one `.ci/run` on a clean clone of commit 9010f00, with the reset divider, the two-stage delay buffer, the slicer reference at 0.80·vdd and the channel macromodel. The eye is the worse of the two summers, sampled at the data slicers' clock crossings. In that run lane16 at tt stopped at its transient's operating point (below); the tt row is a later run of the same bench outside signoff with the 1 TΩ shunt in the lane deck. The ff row ran before the shunt was added.
 
 ## Simulation cost
 

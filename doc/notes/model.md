@@ -72,13 +72,13 @@ The odd data slicer is clocked by a bench phase (about 25 ps edges) and its inpu
 
 The reference DAC's v(refn) - v(refp) is taken from operating points at code 0 and at each bit alone with each sign, and every code is their sum. The DAC is linear by construction, and the sum misses the operating point at code -42 by less than 1 µV. The gain from reference to trip point is then measured with slow ramps at the summer's own output common mode, first on codes ±8 (0.5 mV a cycle) and then on code 32 (0.25 mV a cycle). Every trip point is offset + gain · reference, and code -42 is ramped as a check, which must land within 1 mV.
 
-The gain follows the input common mode. The slicer bench holds its input at 0.78·vdd and found a gain of 1.03 at tt. At the summer's output common mode the gain is lower (table below), which shrinks the step and the reach by the same factor.
+The gain follows the input common mode (it moved by 7% over 8.5 mV at tt with an earlier version of the slicer), so the trip points are measured at the summer's own output common mode, which the tap_scale deck gives. The step and the reach follow the gain.
 
 ## Statistical eye
 
 `model.stateye.statistical_eye(blocks, codes, noise_mv=0.7, jitter_fs=300.0, ber=1e-12)` traces the eye of each summer over 1.2 UI around the main cursor, as an oscilloscope would at the summer output: the sample moves and the other slicer's clock crossings stay put, so a late tap shows as a narrower eye.
 
-- The effective cursor of a bit that the other data slicer decides is h_k - A · [g(t - c_k) - g(t - c_k + 2)], decisions taken as correct.
+- The effective cursor of a bit that the other data slicer decides at clock crossing c_k is h_k - A · [g(t - c_k) - g(t - c_k - P)], decisions taken as correct.
 - For each offset, the distribution of the summer output with the main symbol a 1 is built on bins of σ/4 by adding one symbol at a time, the smallest first. Each addition reads between bins, which spreads the mass, and the noise is narrowed by the variance that this adds.
 - Jitter mixes the distributions of neighbouring offsets with Gaussian weights (steps of one σ, out to 8σ).
 - Noise is applied as a Gaussian of 0.7 mV rms.
@@ -94,7 +94,7 @@ A cycle takes about 0.1 ms. With the codes searched at tt, 24,000 bits of PRBS7 
 
 ## Model bench
 
-`benches/model.py` is the `model` command bench. It characterises both channels at its corner, searches codes on the model, prints the eye at every delay code for the chosen CTLE code and prints eye_height_16db_mv, eye_width_16db_ui, eye_height_5db_mv and eye_width_5db_ui. Until the training runner is wired in, the codes are searched, not trained: the CTLE code with the widest statistical eye, the tap code nearest h1, the data sample at the eye centre (two rounds), delay code 2 and every threshold at its zero-offset code. The place for coarse_changes and locked_ui is marked in the bench. `python benches/model.py --corner ss` runs it without signoff.
+`benches/model.py` is the `model` command bench. It characterises both channels at its corner, searches codes on the model (`model/search.py`), prints the eye at every delay code for the chosen CTLE code and prints eye_height_16db_mv, eye_width_16db_ui, eye_height_5db_mv and eye_width_5db_ui. The codes of these figures are searched, not trained: the CTLE code with the widest statistical eye, the tap code nearest h1, the data sample moved to the eye centre, delay code 2 and every threshold at its zero-offset code. coarse_changes and locked_ui come from the training runner on the long channel's block data. `python benches/model.py --corner ss` runs it without signoff.
 
 ## Results
 
@@ -124,7 +124,7 @@ The architecture asks for the tap settled to 90% within 0.4 UI (33 ps) at tt and
 |---|---|---|---|---|---|
 TABLE_CLOCK
 
-Against instants held for five periods (codes 0, 1, 7, 8, 20, 33, 47 and 62), the map agrees within 0.13 ps at ss and 0.08 ps at tt.
+Against instants held for five periods at ss (codes 0, 1, 7, 8, 20, 33, 47 and 62), the map agrees within 0.13 ps except at code 1, the first step after the lead, which is 0.29 ps early. With a lead of four periods the map's code 0 was 0.59 ps late at ss and 0.27 ps at tt, because the bias and the converters were still settling, so the lead is now eight periods.
 
 ### Slicer threshold
 
@@ -158,9 +158,9 @@ The CPU seconds are those of every ngspice run, measured while other simulations
 
 ## Design problems and fixes
 
-- Pulses formed from one fitted pulse by small-signal ratios missed the short channel's fit at ctle 3, dly 4 by 30% peak at tt. The summer compresses: its gain is 1.26 at ±90 mV and 0.98 at ±210 mV of input. Every CTLE code is now fitted, and the delay codes are formed at the delay buffer output and passed through the summer's measured curve, which brought the check to 1.7% rms.
-- With windows of 1.5 periods the interpolator instants were up to 1.5 ps early, because a fine step settles with a slow tail. The windows are now two periods.
-- The slicer's threshold gain changed by 7% between the bench's input common mode and the summer's, so the model's trip points are measured at the summer's output common mode.
+- Pulses formed from one fitted pulse by small-signal ratios missed the short channel's fit at ctle 3, dly 4 by 30% peak at tt. With every CTLE code fitted, the delay codes formed by small-signal ratios still missed at (3,0) by 11% peak. The summer compresses: its gain is 1.26 at ±90 mV and 0.98 at ±210 mV of input, and a notch less raises its input swing. The delay codes are now formed at the delay buffer output and passed through the summer's measured curve, which brings the check within 2% rms at every corner.
+- With windows of 1.5 periods the interpolator instants were up to 1.3 ps early at tt, because a fine step settles with a slow tail. The windows are now two periods. A lead of four periods left code 0 up to 0.59 ps late, and the lead is now eight periods.
+- With the slicer as it was when the model was first run, its threshold gain was 0.957 at the summer's output common mode at tt (0.554 V) against 1.03 at the slicer bench's 0.546 V. The model's trip points are therefore measured at the summer's output common mode.
 
 ## Not run
 
@@ -168,3 +168,6 @@ The CPU seconds are those of every ngspice run, measured while other simulations
 - The slicers' kickback into the summer, since the pulse decks hold the slicers in reset and the tap deck holds three of them in reset.
 - The aperture of the edge slicers, taken equal to the data slicer's.
 - A comparison with the transistor lane on the same bits and codes, which the lane bench will make.
+- The tap deck clocks its slicer from a bench phase with edges of about 25 ps, where ckdb from cml2cmos has 20 ps at tt, 32 ps at ss and 13.5 ps at ff.
+- The deserialisers load the clock deck as their measured charge, not as transistors.
+- 14 Gb/s. The rate is a parameter of the characterisation, but no block data was made at it.
