@@ -37,9 +37,9 @@ def main():
                                    environment, args.wscale)
 
     # CODES
-    # Searched on the model until the training runner lands: the CTLE code with
-    # the widest statistical eye, the tap nearest h1, the data sample at the eye
-    # centre, delay code 2 and every threshold at its zero-offset code.
+    # The eye figures use codes searched on the model, not trained: the CTLE code
+    # with the widest statistical eye, the tap nearest h1, the data sample at the
+    # eye centre, delay code 2 and every threshold at its zero-offset code.
     figures = {}
     for channel, data in blocks.items():
         data.save(work / f"blocks_{channel}.npz")

@@ -90,7 +90,7 @@ The gain follows the input common mode (it moved by 7% over 8.5 mV at tt with an
 
 The data clock's phase follows its code unwrapped, so a code change of one step moves every sample by one step even across code 63 to 0. When the phase has wandered more than 0.75 of a period from where it started, it slips by a period, which repeats or drops two bits, as the lane does once a turn. Output cycle j holds the data edges 4(j - delay_cycles) to 4(j - delay_cycles) + 3. delay_cycles is 0 on the long channel and 1 on the short one, whose pulse starts too early for the last samples of a cycle otherwise. `latency_ui` is the number of UI from a symbol's launch to its place in the output stream (d_even[3] of cycle j at 8j) when the data clock samples within half a UI of the main cursor. It changes by one when the code moves the sample past the middle between two cursors.
 
-A cycle takes about 0.1 ms. With the codes searched at tt, 24,000 bits of PRBS7 on each channel gave no error.
+A cycle takes 50 to 100 µs. With the codes searched as the model bench does, 24,000 bits of PRBS7 gave no error on either channel at any corner, with 0.7 mV of noise and 300 fs of jitter.
 
 ## Model bench
 
@@ -106,7 +106,12 @@ Main cursor and h1 at the pulse's peak (mV), delay code 2, for CTLE codes 0 / 1 
 
 | Corner | Channel | h0, h1 at ctle 0 / 1 / 2 / 3 | Check | Fit residual (mV) | Summer curve residual (mV) |
 |---|---|---|---|---|---|
-TABLE_PULSES
+| tt | long | 57.8, 20.6 / 82.1, 5.8 / 104.8, -7.1 / 122.1, -12.0 | 0.17% / 0.30% | 2.63 | 0.14 |
+| tt | short | 110.9, -0.4 / 143.7, -31.0 / 158.0, -34.7 / 166.9, -30.6 | 0.14% / 1.96% | 12.35 | 0.32 |
+| ss | long | 38.6, 13.2 / 54.9, 4.2 / 68.8, -0.8 / 79.1, -2.4 | 0.15% / 0.36% | 1.13 | 0.16 |
+| ss | short | 74.7, -2.3 / 98.1, -21.7 / 111.1, -25.0 / 119.1, -23.3 | 0.36% / 1.40% | 7.35 | 0.34 |
+| ff | long | 66.5, 26.2 / 90.5, 10.3 / 116.0, -5.4 / 136.2, -15.5 | 0.15% / 0.27% | 2.32 | 0.16 |
+| ff | short | 126.0, 4.8 / 160.4, -29.8 / 172.0, -35.1 / 179.6, -28.8 | 0.37% / 1.64% | 10.78 | 0.37 |
 
 The summer's curve lies 0.75 ps behind the delay buffer output at every corner. The odd summer's pulses match the even summer's within 0.01% rms, so the model uses the even summer's for both.
 
@@ -114,7 +119,9 @@ The summer's curve lies 0.75 ps behind the delay buffer output at every corner. 
 
 | Corner | Full scale (mV) | Code 16 (mV) | Step in the transient (mV) | Within 10% from (ps after the clock crossing) | g at 1 UI | Overshoot |
 |---|---|---|---|---|---|---|
-TABLE_TAP
+| tt | 68.7 | 36.0 | 68.5 | 20.8 | 100.2% | 4.4% |
+| ss | 64.5 | 34.4 | 64.7 | 27.3 | 100.2% | 2.8% |
+| ff | 68.8 | 35.8 | 68.8 | 15.6 | 100.0% | 5.6% |
 
 The architecture asks for the tap settled to 90% within 0.4 UI (33 ps) at tt and 0.5 UI (41.7 ps) at ss of the data clock's edge.
 
@@ -122,7 +129,9 @@ The architecture asks for the tap settled to 90% within 0.4 UI (33 ps) at tt and
 
 | Corner | ckd at code 0 (ps) | Step range (ps) | INL ckd / ckdb / cke / ckeb (deg) | Aperture (ps) | Deserialiser load ckd / ckdb (fF) |
 |---|---|---|---|---|---|
-TABLE_CLOCK
+| tt | 55.5 | 1.57 to 3.02 | 1.28 / 1.30 / 1.34 / 1.37 | 1.43 | 4.69 / 5.51 |
+| ss | 73.4 | 1.02 to 4.51 | 3.65 / 3.66 / 3.65 / 3.79 | 2.37 | 4.20 / 4.86 |
+| ff | 44.6 | 1.42 to 3.41 | 2.20 / 2.22 / 2.25 / 2.31 | 0.48 | 5.36 / 6.46 |
 
 Against instants held for five periods at ss (codes 0, 1, 7, 8, 20, 33, 47 and 62), the map agrees within 0.13 ps except at code 1, the first step after the lead, which is 0.29 ps early. With a lead of four periods the map's code 0 was 0.59 ps late at ss and 0.27 ps at tt, because the bias and the converters were still settling, so the lead is now eight periods.
 
@@ -130,7 +139,9 @@ Against instants held for five periods at ss (codes 0, 1, 7, 8, 20, 33, 47 and 6
 
 | Corner | Input common mode (V) | Gain | Bit 0 (mV) | Bit 5 (mV) | Largest step (mV) | Reach + / - (mV) | Check at -42 (mV) | DAC superposition error |
 |---|---|---|---|---|---|---|---|---|
-TABLE_SLICER
+| tt | 0.558 | 1.0592 | 3.858 | 122.81 | 3.858 | 241.8 / 241.8 | +0.11 | 0.4 µV |
+| ss | 0.533 | 1.0181 | 3.524 | 112.03 | 3.524 | 220.6 / 220.6 | +0.13 | 0.4 µV |
+| ff | 0.591 | 1.0253 | 3.921 | 124.90 | 3.921 | 245.9 / 245.9 | -0.35 | 0.3 µV |
 
 Each bit weighs the same for either sign within 1 µV.
 
@@ -140,7 +151,12 @@ Codes searched on the model as the model bench does (not trained). Height at the
 
 | Corner | Channel | Codes (ctle, tap, pi) | Height (mV) | Width (UI) | Heights at ctle 0 / 1 / 2 / 3 (mV) | Heights at dly 0 to 4, chosen ctle (mV) |
 |---|---|---|---|---|---|---|
-TABLE_EYE
+| tt | long | 2, 0, 33 | 149.8 | 0.789 | 28.2 / 103.8 / 149.8 / 161.2 | 155.5 / 152.7 / 149.8 / 145.3 / 143.9 |
+| tt | short | 0, 0, 26 | 197.2 | 0.909 | 197.2 / 209.9 / 217.7 / 226.0 | 198.4 / 197.8 / 197.2 / 192.3 / 185.9 |
+| ss | long | 2, 0, 62 | 96.3 | 0.748 | 18.9 / 70.4 / 96.3 / 97.9 | 100.0 / 96.0 / 96.3 / 90.8 / 84.0 |
+| ss | short | 0, 0, 21 | 126.9 | 0.911 | 126.9 / 135.6 / 143.5 / 149.0 | 127.3 / 127.2 / 126.9 / 125.4 / 121.6 |
+| ff | long | 2, 0, 35 | 173.4 | 0.804 | 30.4 / 102.0 / 173.4 / 190.0 | 177.0 / 173.7 / 173.4 / 167.1 / 163.7 |
+| ff | short | 1, 0, 28 | 241.9 | 0.927 | 223.9 / 241.9 / 252.9 / 256.5 | 242.3 / 242.4 / 241.9 / 243.8 / 245.1 |
 
 The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channels.
 
@@ -148,7 +164,9 @@ The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channe
 
 | Corner | CPU seconds, both channels | pulse, long / short | clock | ac, long / short | tap, slicer and deserialiser load |
 |---|---|---|---|---|---|
-TABLE_COST
+| tt | 1322 | 456 / 478 | 278 | 26 / 20 | 68 |
+| ss | 1411 | 487 / 486 | 320 | 43 / 41 | 74 |
+| ff | 2658 | 941 / 1014 | 527 | 49 / 40 | 170 |
 
 The CPU seconds are those of every ngspice run, measured while other simulations shared the machine. The deck figures are ngspice's own elapsed time. One channel alone costs the total less the other channel's pulse and ac decks. The block data files are 92 to 95 kB each.
 
