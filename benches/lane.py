@@ -8,8 +8,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (BIAS, CHANNELS, SOURCE_OHMS, TX_START, clock_sources,  # noqa: E402
-                          code_levels, code_sources, supplies, transmitter)
+from rxlane import bench  # noqa: E402
+from rxlane.bench import (BIAS, CHANNELS, RESET_RELEASE, SOURCE_OHMS,  # noqa: E402
+                          TX_START, clock_sources, code_levels, code_sources, supplies,
+                          transmitter)
 
 
 LEAF_BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer",
@@ -41,33 +43,8 @@ def library(environment, channel):
     return text
 
 
-LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
-             "dly3 dly2 dly1 dly0 tap4 tap3 tap2 tap1 tap0 "
-             + " ".join(f"{p}{k}" for p in ("thde", "thdo", "thee", "theo")
-                        for k in range(6, -1, -1)) + " "
-             + " ".join(f"{s}{n}{k}" for s in "de" for n, w in
-                        (("sela", 4), ("selb", 4), ("wb", 8))
-                        for k in range(w - 1, -1, -1)) + " rst_n "
-             + " ".join(f"q{s}{k}" for s in ("de", "do", "ee", "eo")
-                        for k in range(3, -1, -1))
-             + " clk_1g5").split()
-RESET_RELEASE = 0.3e-9  # after the operating point, before the first bit
-RESET_EDGE = 20e-12
-
-
-def lane_instance(levels, vdd, release=RESET_RELEASE):
-    """rx_lane with every code pin driven from its rail source, and the reset
-    held low through the operating point and released at release."""
-    lines = ["xlane " + " ".join(LANE_PINS) + " rx_lane"] + code_sources(levels)
-    lines.append(prbs.pwl_source("vrst", "s_rst_n", "0",
-                                 [(0.0, 0.0), (release, 0.0), (release + RESET_EDGE, vdd)]))
-    lines.append("rrst s_rst_n rst_n 1k")
-    # logic input loads on the deserialiser outputs
-    for pin in LANE_PINS:
-        if pin.startswith("q") or pin == "clk_1g5":
-            load = "2f" if pin == "clk_1g5" else "1f"
-            lines.append(f"cl_{pin} {pin} 0 {load}")
-    return "\n".join(lines)
+def lane_instance(levels, vdd):
+    return "\n".join(bench.lane_instance(levels, vdd))
 
 
 def bench_sources(vdd, symbols, ui, clocks=True):

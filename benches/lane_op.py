@@ -10,24 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane.bench import (CHANNELS, TX_START, clock_sources, code_levels,  # noqa: E402
-                          code_sources, supplies, transmitter)
+                          lane_instance, supplies, transmitter)
 
 BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer",
           "clk_inbuf", "pi", "cml2cmos", "div4", "deser4", "bias")
-LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
-             "dly3 dly2 dly1 dly0 tap4 tap3 tap2 tap1 tap0 "
-             + " ".join(f"{p}{k}" for p in ("thde", "thdo", "thee", "theo")
-                        for k in range(6, -1, -1)) + " "
-             + " ".join(f"{s}{n}{k}" for s in "de" for n, w in
-                        (("sela", 4), ("selb", 4), ("wb", 8))
-                        for k in range(w - 1, -1, -1)) + " rst_n "
-             + " ".join(f"q{s}{k}" for s in ("de", "do", "ee", "eo")
-                        for k in range(3, -1, -1))
-             + " clk_1g5").split()
 UI = 1 / 12e9
 STOP = 2e-9
-RESET_RELEASE = 0.3e-9
-RESET_EDGE = 20e-12
 # Largest transient step. The fast model card stalls a lane transient at 2 ps (at 0 C the
 # step fell to 2.5e-24 s at a channel node 0.45 ns in), and 1 ps runs through.
 STEPS = {"ff": "1p"}
@@ -65,14 +53,7 @@ def lane_deck(text, vdd, channel, step=DEFAULT_STEP):
     bits = prbs.prbs(7, int(np.ceil((STOP - TX_START) / UI)) + 2, SEED)
     levels = code_levels(vdd, CTLE, TAP, PI_CODE)
     lines = transmitter(2.0 * bits - 1, UI, channel) + supplies(vdd) + clock_sources(vdd, UI)
-    lines.append("xlane " + " ".join(LANE_PINS) + " rx_lane")
-    lines += code_sources(levels)
-    lines.append(prbs.pwl_source("vrst", "s_rst_n", "0", [
-        (0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + RESET_EDGE, vdd)]))
-    lines.append("rrst s_rst_n rst_n 1k")
-    for pin in LANE_PINS:
-        if pin.startswith("q") or pin == "clk_1g5":
-            lines.append(f"cl_{pin} {pin} 0 {'2f' if pin == 'clk_1g5' else '1f'}")
+    lines += lane_instance(levels, vdd)
     control = ("op\n"
                "print i(vdd_lane) > op.txt\n"
                f"tran 0.5p {STOP:.4e} 0 {step}\n"

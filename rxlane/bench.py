@@ -16,6 +16,18 @@ CHANNELS = {"long": "channel_long", "short": "channel_short"}
 DELAY_CODE = 2
 PI_SEPARATION = 16
 BIAS = "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias"
+LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
+             "dly3 dly2 dly1 dly0 tap4 tap3 tap2 tap1 tap0 "
+             + " ".join(f"{p}{k}" for p in ("thde", "thdo", "thee", "theo")
+                        for k in range(6, -1, -1)) + " "
+             + " ".join(f"{s}{n}{k}" for s in "de" for n, w in
+                        (("sela", 4), ("selb", 4), ("wb", 8))
+                        for k in range(w - 1, -1, -1)) + " rst_n "
+             + " ".join(f"q{s}{k}" for s in ("de", "do", "ee", "eo")
+                        for k in range(3, -1, -1))
+             + " clk_1g5").split()
+RESET_RELEASE = 0.3e-9  # after the operating point, before the first bit
+RESET_EDGE = 20e-12
 
 
 def supplies(vdd):
@@ -100,4 +112,19 @@ def code_sources(levels, prefixes=None):
         if prefixes is None or pin.startswith(prefixes):
             lines.append(f"vc_{pin} s_{pin} 0 dc {level}")
             lines.append(f"rc_{pin} s_{pin} {pin} {CODE_OHMS}")
+    return lines
+
+
+def lane_instance(levels, vdd, release=RESET_RELEASE):
+    """rx_lane with every code pin driven from its rail source, the reset held low
+    through the operating point and released at release, and the logic's input
+    loads on the deserialiser outputs."""
+    lines = ["xlane " + " ".join(LANE_PINS) + " rx_lane"] + code_sources(levels)
+    lines.append(prbs.pwl_source("vrst", "s_rst_n", "0",
+                                 [(0.0, 0.0), (release, 0.0), (release + RESET_EDGE, vdd)]))
+    lines.append(f"rrst s_rst_n rst_n {CODE_OHMS}")
+    for pin in LANE_PINS:
+        if pin.startswith("q") or pin == "clk_1g5":
+            load = "2f" if pin == "clk_1g5" else "1f"
+            lines.append(f"cl_{pin} {pin} 0 {load}")
     return lines

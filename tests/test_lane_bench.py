@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rxlane import measure, prbs
+from rxlane import bench, measure, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
@@ -152,4 +152,4 @@ def test_worse_eye_in_either_order():
 def test_lane_pins_follow_the_lane_ports():
     text = (ROOT / "circuits" / "rx_lane.sp").read_text()
     ports = re.search(r"(?s)\.subckt rx_lane (.*?)\n\n", text).group(1).replace("\n+", " ").split()
-    assert ports == ["vdd", "vss"] + lane.LANE_PINS[2:]
+    assert ports == ["vdd", "vss"] + bench.LANE_PINS[2:]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rxlane import spice
+from rxlane import bench, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("lane_op", ROOT / "benches" / "lane_op.py")
@@ -45,9 +45,9 @@ def test_deck_holds_reset_low_through_the_operating_point():
     values = [float(v) for v in re.findall(r"-?\d[0-9.e+-]*", reset.split("pwl(")[1])]
     points = list(zip(values[0::2], values[1::2]))
     assert points[0] == (0.0, 0.0)
-    assert points[1] == pytest.approx((lane_op.RESET_RELEASE, 0.0))
-    assert points[2] == pytest.approx((lane_op.RESET_RELEASE + 20e-12, 0.7))
-    assert "rrst s_rst_n rst_n 1k" in deck
+    assert points[1] == pytest.approx((bench.RESET_RELEASE, 0.0))
+    assert points[2] == pytest.approx((bench.RESET_RELEASE + 20e-12, 0.7))
+    assert f"rrst s_rst_n rst_n {bench.CODE_OHMS}" in deck
     control = deck[deck.index(".control"):]
     assert control.index("op") < control.index("tran")
 
@@ -65,7 +65,7 @@ def test_operating_point_current_read_or_refused(tmp_path):
 def test_pins_follow_the_lane_ports():
     text = (ROOT / "circuits" / "rx_lane.sp").read_text()
     ports = re.search(r"(?s)\.subckt rx_lane (.*?)\n\n", text).group(1).replace("\n+", " ").split()
-    assert ports == ["vdd", "vss"] + lane_op.LANE_PINS[2:]
+    assert ports == ["vdd", "vss"] + bench.LANE_PINS[2:]
 
 
 def test_fast_process_takes_the_shorter_step():
