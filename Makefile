@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-op logic model model-plots slicer plots sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-op logic model model-plots slicer plots sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -12,18 +12,24 @@ $(VENV)/.installed: requirements.txt scripts/setup.sh
 	bash scripts/setup.sh $(VENV) $(PYTHON_BASE)
 	touch $@
 
-# main job: the whole lane on transistors at the typical corner, 16 dB channel
+# main job at the typical corner, 16 dB channel: block simulations, the logic
+# trained on their model, the whole lane on transistors on the trained codes
 lane: setup
-	$(PY) benches/lane.py --channel long --corner tt
+	$(PY) benches/lane.py --channel long --corner tt --cores $(CORES)
 
 lane-short: setup
-	$(PY) benches/lane.py --channel short --corner tt
+	$(PY) benches/lane.py --channel short --corner tt --cores $(CORES)
 
 lane-ss: setup
-	$(PY) benches/lane.py --channel long --corner ss
+	$(PY) benches/lane.py --channel long --corner ss --cores $(CORES)
 
 lane-ff: setup
-	$(PY) benches/lane.py --channel long --corner ff
+	$(PY) benches/lane.py --channel long --corner ff --cores $(CORES)
+
+# the CTLE held at code 0, so that h1 is large and the logic trains the tap to it
+lane-ctle0: setup
+	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --cores $(CORES) \
+		--work build/lane/long_tt_ctle0
 
 # the whole lane's operating point and 2 ns of transient at both process ends, 0 and 85 C
 lane-op: setup

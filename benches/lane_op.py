@@ -9,8 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, TX_START, clock_sources, code_levels,  # noqa: E402
-                          lane_instance, supplies, transmitter)
+from rxlane.bench import (CHANNELS, CLOCK_RAMP, TX_START, clock_sources,  # noqa: E402
+                          code_levels, lane_instance, supplies, transmitter)
 
 BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer",
           "clk_inbuf", "pi", "cml2cmos", "div4", "deser4", "bias")
@@ -52,7 +52,8 @@ def lane_deck(text, vdd, channel, step=DEFAULT_STEP):
     """The whole lane with the reset held low through the operating point."""
     bits = prbs.prbs(7, int(np.ceil((STOP - TX_START) / UI)) + 2, SEED)
     levels = code_levels(vdd, CTLE, TAP, PI_CODE)
-    lines = transmitter(2.0 * bits - 1, UI, channel) + supplies(vdd) + clock_sources(vdd, UI)
+    lines = (transmitter(2.0 * bits - 1, UI, channel) + supplies(vdd)
+             + clock_sources(vdd, UI, ramp=CLOCK_RAMP))
     lines += lane_instance(levels, vdd)
     control = ("op\n"
                "print i(vdd_lane) > op.txt\n"

@@ -1,3 +1,11 @@
+"""The model bench: block simulations at the corner, the logic trained on their
+model, the statistical eyes at the trained codes and the coarse-pair changes
+after the data-delay loop has finished.
+
+The statistical eye rows stand at the slow corner for both channels, so the
+short channel is simulated there; at the other corners the bench simulates the
+long channel, on which the coarse-change run trains.
+"""
 import argparse
 import sys
 from pathlib import Path
@@ -5,11 +13,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.characterise import CharacterisationError, characterise_channels  # noqa: E402
-from model.search import codes_for, search_codes  # noqa: E402
+from model.lane import Codes  # noqa: E402
+from model.search import codes_for  # noqa: E402
+from model.stateye import statistical_eye  # noqa: E402
 from model.train import TrainingError, train  # noqa: E402
 from rxlane import corners, measure, spice  # noqa: E402
 
 FIGURE_NAMES = {"long": "16db", "short": "5db"}
+BOTH_CHANNELS = ("ss",)   # corners whose rows include the short channel's eye
 TRAIN_SEED = 1
 LOCKED_UI = 1_000_000
 START_CODE = 24           # a coarse boundary
@@ -17,7 +28,7 @@ START_CODE = 24           # a coarse boundary
 
 def describe(codes):
     return (f"ctle {codes.ctle}, dly {codes.dly}, tap {codes.tap}, pi {codes.pi_data}/"
-            f"{codes.pi_edge}, thresholds {codes.thresholds['de']}")
+            f"{codes.pi_edge}, thresholds {codes.thresholds}")
 
 
 def main():
@@ -31,49 +42,58 @@ def main():
     environment = corners.from_environment()
     if environment is not None:
         work = environment["dir"] / "characterise"
+        corner = environment["corner"]
     else:
         work = args.work or ROOT / "build" / "model" / args.corner
-    blocks = characterise_channels(args.corner, tuple(FIGURE_NAMES), args.cores, work,
-                                   environment, args.wscale)
+        corner = args.corner
+    channels = ("long", "short") if corner in BOTH_CHANNELS else ("long",)
+    blocks = characterise_channels(corner, channels, args.cores, work, environment, args.wscale)
 
-    # CODES
-    # The eye figures use codes searched on the model, not trained: the CTLE code
-    # with the widest statistical eye, the tap nearest h1, the data sample at the
-    # eye centre, delay code 2 and every threshold at its zero-offset code.
     figures = {}
     for channel, data in blocks.items():
+        name = FIGURE_NAMES[channel]
         data.save(work / f"blocks_{channel}.npz")
-        codes, eye, tried = search_codes(data)
-        print(f"{channel} channel, codes searched on the model (not trained): {describe(codes)}")
-        for ctle, (_, other) in sorted(tried.items()):
-            print(f"  ctle {ctle}: {other['height_mv']:.1f} mV, {other['width_ui']:.3f} UI")
+        # The long channel trains from reset, then again with its lock point moved
+        # onto a coarse boundary, and counts coarse-pair changes in the locked
+        # window after dil_done. The eye takes the first training's codes. A
+        # training that fails gives trained = 0 and the eye at the codes the logic
+        # was left holding; the coarse-change figures then stay unprinted.
+        long = channel == "long"
+        try:
+            result = train(data, seed=TRAIN_SEED, work=work,
+                           locked_ui=LOCKED_UI if long else 0,
+                           start_code=START_CODE if long else None)
+            first = result.details.get("first", result.details)
+            figures[f"trained_{name}"] = 1
+        except TrainingError as failure:
+            if failure.details is None:
+                raise
+            print(f"{channel} channel: {failure}; the eye below is at the codes the logic was "
+                  "left holding", file=sys.stderr)
+            result = None
+            first = failure.details.get("first", failure.details)
+            figures[f"trained_{name}"] = 0
+        codes = Codes(**first["codes"])
+        print(f"{channel} channel: {first['word_clocks']} word clocks of training from reset: "
+              f"{describe(codes)}")
+        eye = statistical_eye(data, codes)
+        figures[f"eye_height_{name}_mv"] = eye["height_mv"]
+        figures[f"eye_width_{name}_ui"] = eye["width_ui"]
+        figures[f"training_word_clocks_{name}"] = first["word_clocks"]
+        # DR4: the eye at every delay code, the tap and data sample re-chosen at each
         for dly in range(5):
             delayed, delayed_eye = codes_for(data, codes.ctle, dly)
-            print(f"  dly {dly} (tap {delayed.tap}, pi {delayed.pi_data}): "
-                  f"{delayed_eye['height_mv']:.1f} mV, {delayed_eye['width_ui']:.3f} UI")
-        figures[f"eye_height_{FIGURE_NAMES[channel]}_mv"] = eye["height_mv"]
-        figures[f"eye_width_{FIGURE_NAMES[channel]}_ui"] = eye["width_ui"]
-
-    # TRAINING
-    # The logic trains on the long channel's model from reset, then trains again
-    # with its lock point moved onto a coarse boundary and counts coarse-pair
-    # changes over the locked window after dil_done.
-    try:
-        result = train(blocks["long"], seed=TRAIN_SEED, locked_ui=LOCKED_UI, start_code=START_CODE,
-                       work=work)
-    except TrainingError as failure:
-        print(f"training on the model failed, so no coarse-change figure: {failure}",
-              file=sys.stderr)
-        result = None
-    if result is not None:
-        codes = result.codes
-        print(f"trained on the long channel's model in {result.word_clocks} word clocks: "
-              f"{describe(codes)}; coarse changes before dil_done {result.coarse_before}")
-        figures["coarse_changes"] = result.coarse_changes
-        figures["locked_ui"] = result.locked_ui
+            print(f"  dly {dly} (tap {delayed.tap}, pi {delayed.pi_data}, codes chosen on the "
+                  f"model, not trained): {delayed_eye['height_mv']:.1f} mV, "
+                  f"{delayed_eye['width_ui']:.3f} UI")
+        if long and result is not None:
+            print(f"coarse-change run: trained again with the lock point on the boundary below "
+                  f"code {START_CODE}; coarse changes before dil_done {result.coarse_before}")
+            figures["coarse_changes"] = result.coarse_changes
+            figures["locked_ui"] = result.locked_ui
 
     print("statistical eye at 1e-12 on the summer output, model, assuming 0.7 mV rms noise "
-          "and 300 fs rms jitter")
+          "and 300 fs rms jitter, at the codes the logic trained")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -82,6 +102,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasurementError, CharacterisationError,
-            OSError) as failure:
+            TrainingError, OSError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

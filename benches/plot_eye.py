@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from rxlane import measure, spice  # noqa: E402
 
 # column order of lane.txt, as benches/lane.py writes it
-VECTORS = ["sep", "sen", "sop", "son", "ckd", "ckdb", "clk_1g5",
+VECTORS = ["sep", "sen", "sop", "son", "ckd", "ckdb", "cks0", "clk_1g5",
            "qde3", "qde2", "qde1", "qde0", "qdo3", "qdo2", "qdo1", "qdo0", "idd"]
 
 

@@ -62,8 +62,11 @@ yet stands on the project's pending list under the key given.
        transistor lane's sample near the crossings.
      - high
      - Each code maps to the instant measured from ck0 to the slicer clock pin at the corner.
-     - The lane bench measures ckd at the data slicer's clock pin against ck0 for every code it
-       tries and picks the code from that map. Pending: ``dr6_clock_instant_check``.
+     - The lane benches run on the codes the logic trained on the model of their corner and print
+       the data clock's crossing at the slicers against the model's instant for the trained code;
+       the project's rows ``clock_instant_model`` (lane16, every corner) and
+       ``clock_instant_model_short`` (lane5, tt) hold it within one code. Pending:
+       ``dr6_clock_instant_check`` for the plus or minus 6 code sweep at ss.
    * - DR7
      - With no input or a constant input the CDR declared lock and the PRBS checker locked on all
        zeros, so the sequence set trained with no signal.
@@ -154,15 +157,19 @@ yet stands on the project's pending list under the key given.
      - The searched tap codes were 0 to 3 of 31, so no run showed the DFE loop closing at speed with
        a real h1.
      - medium
-     - A lane16 run at tt with the CTLE at code 0 and h1 trained by the logic on the model.
-     - Pending: ``lane16_ctle0_trained_tap``.
+     - A lane16 run at tt with the CTLE held at code 0 and the tap trained by the logic on the
+       model (``benches/lane.py --ctle 0``).
+     - ``make lane-ctle0`` (own run at tt, transistors: tap trained to code 11, 0 errors in 128 bits, summer eye 52.7 mV and 0.725 UI, model 53.2 mV); result in the README.
    * - L6
      - A lane16 run cost about 2.7 CPU s a simulated bit.
      - medium
-     - The 348-section ladder is replaced by a fitted macromodel of 112 states, 16 times cheaper on
-       its own. The transistors take 88 to 90% of the lane transient, so the lane stays at 1.3 to
-       2.4 CPU s a bit depending on the machine's load.
-     - Pending: ``lane_cost_per_bit``; ``channel/compare.py`` and ``tests/test_channel.py``.
+     - Three attempts, recorded in the lane note: the channel macromodel (16 times cheaper alone,
+       the lane about the same), looser tolerances and Gear (the same 9,015 time points, the step
+       at its 2 ps largest all the way), and a larger step, which the StrongARM slicers' regeneration
+       stalls (bisected). The lane transient stays at 1.3 to 1.5 CPU s a bit alone and 3.7 with the
+       machine full. The block decks were cut instead: a characterisation fell from about 1,300 to
+       500 CPU s at tt.
+     - Pending: ``lane_cost_per_bit``. The lane bench prints ``lane_cpu_s_per_bit``.
    * - L7
      - The lane drove the bias block 20 µA with 100 kΩ to ground (16 µA at ss) while every block
        bench added 100 kΩ from vdd (22.7 µA), so the lane's tails ran about 30% low.

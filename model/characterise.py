@@ -53,7 +53,6 @@ WINDOW_PERIODS = 2        # a code is measured in the last period of its window
 DESER_LOAD_PERIODS = 8
 VERNIER_SWING = 0.1       # Vppd on the data slicer while its clock walks past the edges
 VERNIER_EDGE = 20e-12
-STATIC_SLICER_INPUT = 0.02
 APERTURE_MISPLACED = 3
 
 # TAP
@@ -218,8 +217,10 @@ def lane_instances(lane, prefixes, nets):
     return found
 
 
-def front_end():
-    """The data path from pads to slicers, the slicers held in reset as loads."""
+def front_end(loads):
+    """The data path from pads to the summers' outputs. Each summer output
+    carries two slicers held in reset, as their measured input capacitance
+    (slicer_loads) rather than 127 devices each."""
     lines = [
         BIAS,
         "xterm inp inn vcm vdd 0 rx_term",
@@ -229,12 +230,57 @@ def front_end():
         f"xsumeven dbp dbn 0 vdd sep sen {pins('tap', 5)} vbn3 vdd 0 summer",
         f"xsumodd dbp dbn 0 vdd sop son {pins('tap', 5)} vbn4 vdd 0 summer",
     ]
-    for name, (plus, minus) in (("de", ("sep", "sen")), ("eo", ("sep", "sen")),
-                                ("do", ("sop", "son")), ("ee", ("sop", "son"))):
-        lines.append(f"xs{name} {plus} {minus} 0 {pins('th' + name, 7)} q{name} qb{name} "
-                     "vdd 0 slicer")
+    for net in ("sep", "sen", "sop", "son"):
+        lines.append(f"cslicers_{net} {net} 0 {2 * loads['input']:.4e}")
     return lines + wire_loads(("vcm", "c1p", "c1n", "c2p", "c2n", "dbp", "dbn",
                                "sep", "sen", "sop", "son"))
+
+
+# SLICER LOADS
+SLICER_LOAD_FREQUENCY = 6e9
+SLICER_LOAD_PERIODS = 8
+
+
+def slicer_loads(setting):
+    """A slicer's load on its input and on its clock, as capacitances.
+
+    Input: the slicer held in reset (clock low, as in the pulse decks), its
+    inputs at the summer's common mode of 0.8 vdd and driven differentially by
+    +-0.5 V of small signal; C = Im(I) / (2 pi f 0.5 V) on one side at 6 GHz.
+    Clock: the slicer clocked by a bench phase through 50 Ohm with 20 mV on its
+    inputs; the charge its clock pin draws over a rising edge, over the swing.
+    """
+    vdd, ui = setting.vdd, setting.ui
+    common = 0.8 * vdd
+    thresholds = " ".join(["0"] * 7)
+    ac_lines = [f"vdd_lane vdd 0 {vdd}",
+                f"vinp inp 0 dc {common} ac 0.5", f"vinn inn 0 dc {common} ac -0.5",
+                f"xslicer inp inn 0 {thresholds} q qb vdd 0 slicer",
+                "cl_q q 0 1f", "cl_qb qb 0 1f"]
+    ac_control = (f"ac lin 1 {SLICER_LOAD_FREQUENCY:g} {SLICER_LOAD_FREQUENCY:g}\n"
+                  "print imag(i(vinp)) > input.txt")
+    run(setting, "slicer_input", deck("slicer input load in reset", setting.library(),
+                                      "\n".join(ac_lines), ac_control))
+    current = printed_values(setting.work / "slicer_input" / "input.txt", 1)[0]
+    capacitance = abs(current) / (2 * np.pi * SLICER_LOAD_FREQUENCY * 0.5)
+
+    stop = TX_START + SLICER_LOAD_PERIODS * setting.period
+    clock_lines = supplies(vdd)[:1] + phase_sources(vdd, ui, (0,)) + [
+        f"vinp inp 0 dc {common + 0.01}", f"vinn inn 0 dc {common - 0.01}",
+        f"xslicer inp inn ck0 {thresholds} q qb vdd 0 slicer", "cl_q q 0 1f", "cl_qb qb 0 1f"]
+    clock_control = (f"tran 0.5p {stop:.6e} 0 {setting.step}\n"
+                     "wrdata clock.txt v(ck0) i(vck0)")
+    run(setting, "slicer_clock", deck("slicer clock load", setting.library(),
+                                      "\n".join(clock_lines), clock_control))
+    time, (clock, clock_current) = spice.wrdata_columns(
+        setting.work / "slicer_clock" / "clock.txt", 2)
+    loads = {"input": float(capacitance),
+             "clock": edge_capacitance(time, clock, clock_current, vdd, setting.period)}
+    if not (0.05e-15 < loads["input"] < 100e-15 and 0.05e-15 < loads["clock"] < 100e-15):
+        raise CharacterisationError(f"slicer loads out of any sense: input "
+                                    f"{loads['input'] * 1e15:.3f} fF, clock "
+                                    f"{loads['clock'] * 1e15:.3f} fF")
+    return loads
 
 
 # PULSE FIT
@@ -265,15 +311,15 @@ def pulse_plan(setting, channel):
     }
 
 
-def pulse_transient(setting, channel):
+def pulse_transient(setting, channel, loads):
     """PRBS7 through the channel and the front end while the CTLE and delay
     codes step through the fitted combinations."""
     vdd, ui = setting.vdd, setting.ui
     plan = pulse_plan(setting, channel)
     schedule = [(start, code_levels(vdd, ctle, 0, 0, delay=dly))
                 for start, (ctle, dly) in plan["schedule"]]
-    body = (transmitter(plan["symbols"], ui, channel) + supplies(vdd) + front_end()
-            + code_sources(schedule[0][1], ("tap", "th"))
+    body = (transmitter(plan["symbols"], ui, channel) + supplies(vdd) + front_end(loads)
+            + code_sources(schedule[0][1], ("tap",))
             + switched_code_sources(schedule, ("ctle", "dly")))
     control = (f"tran 0.5p {plan['stop']:.6e} 0 {setting.step}\n"
                "wrdata pulse.txt v(sep)-v(sen) v(sop)-v(son) v(dbp)-v(dbn)")
@@ -318,7 +364,7 @@ def fit_pulse(time, wave, symbols, ui, window, start, count, points_per_ui=POINT
     return pulse, float(solution[spans].mean()), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def ac_responses(setting, channel):
+def ac_responses(setting, channel, loads):
     """Small-signal response at the delay buffer output of every CTLE and delay
     code, from the transmitter."""
     vdd, ui = setting.vdd, setting.ui
@@ -332,8 +378,8 @@ def ac_responses(setting, channel):
         for pin in sorted(p for p in levels if p.startswith(("ctle", "dly"))):
             control.append(f"alter vc_{pin} dc {levels[pin]}")
         control += [AC_SWEEP, f"wrdata ac_{ctle}_{dly}.txt v(dbp)-v(dbn)"]
-    body = (sources + supplies(vdd) + front_end()
-            + code_sources(code_levels(vdd, 0, 0, 0), ("ctle", "dly", "tap", "th")))
+    body = (sources + supplies(vdd) + front_end(loads)
+            + code_sources(code_levels(vdd, 0, 0, 0), ("ctle", "dly", "tap")))
     name = f"ac_{channel}"
     run(setting, name, deck(f"small-signal responses, {channel} channel",
                             setting.library(channel), "\n".join(body), "\n".join(control)))
@@ -526,10 +572,11 @@ def clock_schedule(setting):
     return [(0.0, 0)] + [(first + code * window, code) for code in range(64)]
 
 
-def clock_transient(setting, deserialisers):
-    """Both interpolators through all 64 codes, loaded as in the lane with the
-    deserialisers as their measured capacitance; the data even slicer sees a
-    square wave while the codes walk its clock past the edges."""
+def clock_transient(setting, deserialisers, loads):
+    """Both interpolators through all 64 codes, loaded as in the lane: the data
+    even slicer is simulated and sees a square wave while the codes walk its
+    clock past the edges; the other three slicers' clock pins and the
+    deserialisers' are their measured capacitance."""
     vdd, ui, period = setting.vdd, setting.ui, setting.period
     schedule = clock_schedule(setting)
     stop = schedule[-1][0] + WINDOW_PERIODS * period
@@ -542,18 +589,13 @@ def clock_transient(setting, deserialisers):
                             for name, width in (("sela", 4), ("selb", 4), ("wb", 8)))
         lines.append(f"xpi{side} {phases} {controls} pi{side}p pi{side}n {bias} vdd 0 pi")
         lines.append(f"xc2c{side} pi{side}p pi{side}n ck{side} ck{side}b vdd 0 cml2cmos")
-    common = 0.78 * vdd
-    for name, (plus, minus) in (("do", ("sop", "son")), ("ee", ("eep", "een")),
-                                ("eo", ("eop", "eon"))):
-        lines += [f"vin{name}p in{name}sp 0 dc {common + STATIC_SLICER_INPUT / 2}",
-                  f"vin{name}n in{name}sn 0 dc {common - STATIC_SLICER_INPUT / 2}",
-                  f"rin{name}p in{name}sp {plus} 1k", f"rin{name}n in{name}sn {minus} 1k"]
+    common = 0.8 * vdd
     levels = [(-1) ** k * VERNIER_SWING / 2 for k in range(int(stop / period) + 2)]
     vernier = prbs.pwl_points(levels, period, VERNIER_EDGE, TX_START + period / 2 - VERNIER_EDGE / 2)
     lines += differential_source("vernier", "sep", "sen", vernier, common)
-    for name, clock, (plus, minus) in (("de", "ckd", ("sep", "sen")), ("do", "ckdb", ("sop", "son")),
-                                       ("ee", "cke", ("eep", "een")), ("eo", "ckeb", ("eop", "eon"))):
-        lines.append(f"xs{name} {plus} {minus} {clock} 0 0 0 0 0 0 0 q{name} qb{name} vdd 0 slicer")
+    lines.append("xsde sep sen ckd 0 0 0 0 0 0 0 qde qbde vdd 0 slicer")
+    for clock in ("ckdb", "cke", "ckeb"):
+        lines.append(f"cslicer_{clock} {clock} 0 {loads['clock']:.4e}")
     for clock in ("ckd", "ckdb"):
         lines.append(f"cdeser_{clock} {clock} 0 {deserialisers[clock]:.4e}")
     lines += wire_loads([f"cb{k}" for k in range(8)] + ["pidp", "pidn", "piep", "pien", "ckd",
@@ -620,9 +662,9 @@ def linearity_deg(instants, period):
     return float((error.max() - error.min()) / 2)
 
 
-def characterise_clock(setting):
+def characterise_clock(setting, loads):
     deserialisers = deserialiser_clock_load(setting)
-    time, waves, levels = clock_transient(setting, deserialisers)
+    time, waves, levels = clock_transient(setting, deserialisers, loads)
     source, ckd, ckdb, cke, ckeb, decision = waves
     schedule = clock_schedule(setting)
     instants = clock_map(time, source, (ckd, ckdb, cke, ckeb), setting.vdd, setting.period,
@@ -930,14 +972,18 @@ def characterise_channels(corner="tt", channels=("long", "short"), cores=2, work
     which no channel bears on, are run once for all."""
     setting = make_setting(corner, wscale, work, environment)
     before = cpu_seconds()
+    loads = slicer_loads(setting)
+    print(f"{setting.corner} slicer loads: input {loads['input'] * 1e15:.3f} fF a side in reset, "
+          f"clock {loads['clock'] * 1e15:.3f} fF", flush=True)
     # longest decks first, so that they overlap on the cores
     with ThreadPoolExecutor(max_workers=cores) as pool:
         transients = {}
         for index, channel in enumerate(channels):
-            transients[channel] = pool.submit(pulse_transient, setting, channel)
+            transients[channel] = pool.submit(pulse_transient, setting, channel, loads)
             if index == 0:
-                clock = pool.submit(characterise_clock, setting)
-        responses = {channel: pool.submit(ac_responses, setting, channel) for channel in channels}
+                clock = pool.submit(characterise_clock, setting, loads)
+        responses = {channel: pool.submit(ac_responses, setting, channel, loads)
+                     for channel in channels}
         rest = pool.submit(tap_and_slicer, setting)
         pulses = {channel: finish_pulses(setting, channel, transients[channel].result(),
                                          responses[channel].result()) for channel in channels}
@@ -952,6 +998,8 @@ def characterise_channels(corner="tt", channels=("long", "short"), cores=2, work
         time = pulse_start + step * np.arange(pulse_array.shape[2])
         figures = dict(pulse_figures, **clock_figures, **tap_figures, **slicer_figures)
         figures["cpu_seconds_all_channels"] = seconds
+        figures["slicer_input_load_ff"] = loads["input"] * 1e15
+        figures["slicer_clock_load_ff"] = loads["clock"] * 1e15
         figures.update({f"deck_seconds_{name}": value for name, value in setting.seconds.items()})
         for ctle in range(4):
             for dly in range(5):

@@ -251,3 +251,56 @@ class BitModel:
             raise RuntimeError("latency_ui is known once a cycle has set the codes")
         ctle, dly, _, pi_data, pi_edge, thresholds, _ = self.state
         return self.latency(Codes(ctle, dly, 0, dict(thresholds), pi_data, pi_edge))
+
+
+# THE SUMMER ON A KNOWN BIT SEQUENCE
+def arrival(blocks, codes, clock="ckd"):
+    """Time from a symbol's launch to the crossing of clock that decides it.
+
+    A crossing c after ck0's edge samples at c + aperture; the symbol it decides
+    is the one whose pulse peaks nearest that instant, so the arrival is the
+    crossing's instant moved by whole UIs to within half a UI of the peak less
+    the aperture.
+    """
+    code = codes.pi_data if clock in ("ckd", "ckdb") else codes.pi_edge
+    instant = blocks.instant(clock, code)
+    peak = blocks.pulse_time[int(np.argmax(blocks.pulse(codes.ctle, codes.dly)))]
+    return instant + blocks.ui * round((peak - blocks.aperture - instant) / blocks.ui)
+
+
+def summer_wave(blocks, codes, symbols, time, side, start=0.0):
+    """Summer output of one path on the grid time, the other path's data slicer
+    deciding every symbol right.
+
+    Symbol n (+1, -1, or 0 for idle) leaves the transmitter at start + n*UI and
+    ck0 rises at its source at start + m*P. The even summer is
+        y(t) = sum_n s_n p(t - start - n*UI) - A(tap) * fb(t),
+        fb(t) = -1 + sum_k (d_k - d_k-1) g(t - c_k),
+    with d_k the odd data slicer's decision at its crossing c_k (ckdb), which
+    is the symbol that arrives there; the odd summer takes ckd's decisions.
+    """
+    if side not in ("even", "odd"):
+        raise ValueError(f"side is even or odd, not {side!r}")
+    symbols = np.asarray(symbols, dtype=float)
+    time = np.asarray(time, dtype=float)
+    ui, period = blocks.ui, blocks.period
+    pulse_time = blocks.pulse_time
+    launches = start + ui * np.arange(len(symbols))
+    wave = np.zeros_like(time)
+    for launch, value in zip(launches, symbols):
+        if value:
+            wave += value * np.interp(time - launch, pulse_time, blocks.pulse(codes.ctle, codes.dly),
+                                      left=0.0, right=0.0)
+    steering = "ckdb" if side == "even" else "ckd"
+    delay = arrival(blocks, codes, steering)
+    last = int(np.ceil((time[-1] - start) / period))
+    feedback = np.full_like(time, -1.0)
+    previous = -1.0
+    for m in range(last + 1):
+        crossing = start + m * period + blocks.instant(steering, codes.pi_data)
+        index = int(round((crossing - start - delay) / ui))
+        decision = 1.0 if 0 <= index < len(symbols) and symbols[index] > 0 else -1.0
+        if decision != previous:
+            feedback += (decision - previous) * blocks.tap_at(time - crossing)
+            previous = decision
+    return wave - float(blocks.tap_amplitude[codes.tap]) * feedback

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model.blocks import BlockData  # noqa: E402
-from model.search import search_codes  # noqa: E402
+from model.stateye import statistical_eye  # noqa: E402
 from model.train import TRACE_COLUMNS, train  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -49,7 +49,8 @@ def training_trace(corner, channel, out):
 
 def bathtub(corner, channel, out):
     blocks = BlockData.load(CASES / f"blocks_{corner}_{channel}.npz")
-    codes, eye, _ = search_codes(blocks)
+    result = train(blocks, seed=1)
+    eye = statistical_eye(blocks, result.codes)
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     errors = np.clip(eye["ber"], 1e-30, 1.0)
     axes.semilogy(eye["offsets_ui"], errors, linewidth=1.0)
@@ -58,12 +59,12 @@ def bathtub(corner, channel, out):
     axes.set_xlabel("sampling offset from the data code's instant (UI)")
     axes.set_ylabel("bit error ratio")
     axes.set_title(f"bathtub, model, {corner}, {channel} channel, 0.7 mV rms noise, 300 fs rms jitter\n"
-                   f"{eye['height_mv']:.1f} mV, {eye['width_ui']:.3f} UI at 1e-12, codes searched "
-                   "on the model", fontsize=8)
+                   f"{eye['height_mv']:.1f} mV, {eye['width_ui']:.3f} UI at 1e-12, codes trained "
+                   "by the logic on the model", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
-    print(f"{out}: {eye['height_mv']:.1f} mV, {eye['width_ui']:.3f} UI at 1e-12, codes searched")
+    print(f"{out}: {eye['height_mv']:.1f} mV, {eye['width_ui']:.3f} UI at 1e-12, codes trained")
 
 
 def main():

@@ -56,7 +56,12 @@ TRACE_COLUMNS = ("data", "edge", "ctle", "dly", "tap", "de", "do", "ee", "eo", "
 
 
 class TrainingError(RuntimeError):
-    pass
+    """A training that failed; details holds what it left in the registers and
+    on the pins, where the simulation got that far."""
+
+    def __init__(self, message, details=None):
+        super().__init__(message)
+        self.details = details
 
 
 def field_of(value, name):
@@ -447,12 +452,32 @@ def failures(result):
     return reasons
 
 
+def held_ctle(blocks, ctle):
+    """Block data whose every CTLE code passes the pulses of code ctle, as if the
+    CTLE's code pins were strapped: the logic's CTLE search then has no choice
+    to make, and everything after it trains on that code's pulses."""
+    import dataclasses
+    if not 0 <= ctle < blocks.pulses.shape[0]:
+        raise ValueError(f"CTLE code {ctle} outside 0..{blocks.pulses.shape[0] - 1}")
+    pulses = np.repeat(blocks.pulses[ctle:ctle + 1], blocks.pulses.shape[0], axis=0)
+    direct = np.repeat(blocks.pulse_direct[ctle:ctle + 1], blocks.pulses.shape[0], axis=0)
+    return dataclasses.replace(blocks, pulses=pulses, pulse_direct=direct,
+                               meta=dict(blocks.meta, held_ctle=ctle))
+
+
 def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, start_code=None,
-          trace=None, pattern="prbs7", extra_delay=0, noise_mv=0.7, jitter_fs=300.0, work=None):
-    """Train the logic on the model of blocks; raises TrainingError on any failure."""
+          trace=None, pattern="prbs7", extra_delay=0, noise_mv=0.7, jitter_fs=300.0, work=None,
+          ctle=None):
+    """Train the logic on the model of blocks; raises TrainingError on any failure.
+
+    With ctle given the CTLE is held at that code (held_ctle) and the codes
+    returned carry it.
+    """
     from model.lane import Codes
     if start_code is not None and start_code % 8:
         raise ValueError(f"start_code {start_code} is not on a coarse boundary")
+    if ctle is not None:
+        blocks = held_ctle(blocks, ctle)
     build()
     with tempfile.TemporaryDirectory(dir=work) as folder:
         folder = Path(folder)
@@ -476,8 +501,10 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
     if locked_ui > 0 and result.get("locked_ui", 0) < locked_ui:
         reasons.append("locked window not run")
     if reasons:
-        raise TrainingError("training failed: " + ", ".join(reasons))
+        raise TrainingError("training failed: " + ", ".join(reasons), result)
     codes = result["codes"]
+    if ctle is not None:
+        codes = dict(codes, ctle=ctle)
     return TrainResult(
         codes=Codes(**codes), flags=result["flags"], word_clocks=result["word_clocks"],
         trims=result["trims"], dlev=result["dlev"], eye_widths=result["eye_widths"],

@@ -27,6 +27,9 @@ LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
                         for k in range(3, -1, -1))
              + " clk_1g5").split()
 RESET_RELEASE = 0.3e-9  # after the operating point, before the first bit
+# Whole-lane decks grow the phases' swing from zero over this time, so that the
+# transient's operating point has every phase at vdd/2; it ends before the reset.
+CLOCK_RAMP = 0.2e-9
 RESET_EDGE = 20e-12
 
 
@@ -57,11 +60,13 @@ def transmitter(symbols, ui, channel, start=TX_START):
     ]
 
 
-def clock_sources(vdd, ui, start=TX_START):
+def clock_sources(vdd, ui, start=TX_START, ramp=None):
     """Eight bench phases, ck0 rising through vdd/2 at start, through 50 Ohm.
 
     Each phase is a fundamental plus a sixth of its third harmonic: a real,
     rail-to-rail edge of about 25 ps with no corner for the solver to stop at.
+    With ramp (seconds) the swing grows from zero to full over that time, so
+    that every phase sits at vdd/2 at the transient's operating point.
     """
     period = 2 * ui
     frequency = 1 / period
@@ -70,8 +75,15 @@ def clock_sources(vdd, ui, start=TX_START):
     for k in range(8):
         rising = start + k * period / 8
         phase = (-rising / period * 360) % 360
-        lines.append(f"vck{k} cks{k} ckh{k} sin({vdd / 2} {amplitude:.5f} {frequency:.6e} 0 0 {phase:.4f})")
-        lines.append(f"vckh{k} ckh{k} 0 sin(0 {amplitude / 6:.5f} {3 * frequency:.6e} 0 0 {(3 * phase) % 360:.4f})")
+        if ramp is None:
+            lines.append(f"vck{k} cks{k} ckh{k} sin({vdd / 2} {amplitude:.5f} {frequency:.6e} 0 0 {phase:.4f})")
+            lines.append(f"vckh{k} ckh{k} 0 sin(0 {amplitude / 6:.5f} {3 * frequency:.6e} 0 0 {(3 * phase) % 360:.4f})")
+        else:
+            omega = 2 * np.pi * frequency
+            angle = np.radians(phase)
+            lines.append(f"bck{k} cks{k} 0 v = {vdd / 2} + {amplitude:.5f} * min(1, time / {ramp:.4e})"
+                         f" * (sin({omega:.8e} * time + {angle:.8f})"
+                         f" + sin({3 * omega:.8e} * time + {3 * angle:.8f}) / 6)")
         lines.append(f"rck{k} cks{k} ck{k} {SOURCE_OHMS}")
     return lines
 

@@ -93,54 +93,59 @@ def test_words_too_few_fail():
         lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL)
 
 
-def test_best_sample_reads_known_cursors():
-    time = np.linspace(0, 40 * UI, 40001)
-    peak = 10.3 * UI
-    cursors = {-1: 0.010, 0: 0.080, 1: 0.030, 2: -0.006}
-    pulse = np.zeros_like(time)
-    for k, value in cursors.items():
-        pulse += value * np.exp(-0.5 * ((time - peak - k * UI) / (0.08 * UI)) ** 2)
-    opening, instant, main, h1 = lane.best_sample(time, pulse, UI)
-    assert instant == pytest.approx(peak, abs=0.03 * UI)
-    assert main == pytest.approx(0.080, rel=0.02)
-    assert h1 == pytest.approx(0.030, rel=0.05)
-    assert opening == pytest.approx(2 * (0.080 - 0.016), rel=0.05)
-
-
-def test_summer_eye_labels_and_measures():
+def test_summer_eye_labels_each_crossing_by_the_arrival():
     sent = prbs.prbs(7, 300)
     latency = 7
     time = np.arange(0, 290 * UI, UI / 50)
     index = np.clip(((time - lane.TX_START) / UI).astype(int) - latency, 0, len(sent) - 1)
     diff = np.where(sent[index] == 1, 0.06, -0.05)
-    clock = np.where(((time - lane.TX_START - 0.5 * UI) % (2 * UI)) < UI, VDD, 0.0)
-    waves = {"v(xlane.sep)": diff / 2, "v(xlane.sen)": -diff / 2, "v(xlane.ckd)": clock}
-    window = (lane.TX_START + 20 * UI, 280 * UI)
-    height, width, centre = lane.summer_eye(time, waves, sent, "e", "v(xlane.ckd)",
-                                            VDD, UI, window)
+    # crossings at the centre of every other bit: bit n sits 7.5 UI after its launch
+    instants = lane.TX_START + (0.5 + 2 * np.arange(12, 140)) * UI
+    height, width, centre = lane.summer_eye(time, diff, instants, sent, UI, 7.5 * UI)
     assert height == pytest.approx(0.11, abs=1e-3)
-    assert width > 0.9
+    assert width > 0.9 and abs(centre) < 0.05
+    # one bit late, the labels no longer match and the eye is shut
+    assert lane.summer_eye(time, diff, instants, sent, UI, 6.5 * UI)[0] < 0
+    # an arrival between bits is refused
+    with pytest.raises(measure.MeasurementError):
+        lane.summer_eye(time, diff, instants, sent, UI, 7.0 * UI)
 
 
-def _two_cursor_pulse(h1):
-    time = np.linspace(0, 40 * UI, 40001)
-    peak = 10.0 * UI
-    pulse = np.zeros_like(time)
-    for k, value in {0: 0.080, 1: h1}.items():
-        pulse += value * np.exp(-0.5 * ((time - peak - k * UI) / (0.08 * UI)) ** 2)
-    return time, pulse
+def _square(time, period, delay):
+    return np.where(((time - delay) % period) < period / 2, VDD, 0.0)
 
 
-def test_best_sample_charges_h1_beyond_the_tap_reach():
-    time, pulse = _two_cursor_pulse(0.070)
-    assert lane.best_sample(time, pulse, UI)[0] == pytest.approx(0.160, rel=0.03)
-    assert lane.best_sample(time, pulse, UI, tap_range=0.05)[0] == pytest.approx(0.120, rel=0.05)
+def test_clock_instant_reads_the_delay_after_ck0():
+    period = 2 * UI
+    time = np.arange(0, 60 * period, period / 400)
+    source = _square(time, period, lane.TX_START)
+    for delay in (37e-12, 151e-12):
+        clock = _square(time, period, lane.TX_START + delay)
+        measured = lane.clock_instant(time, clock, source, VDD, period, (5 * period, 50 * period))
+        assert measured == pytest.approx(delay, abs=0.3e-12)
 
 
-def test_best_sample_cannot_cancel_negative_h1():
-    time, pulse = _two_cursor_pulse(-0.030)
-    assert lane.best_sample(time, pulse, UI)[0] == pytest.approx(0.100, rel=0.05)
+def test_clock_instant_averages_across_the_period_wrap():
+    period = 2 * UI
+    time = np.arange(0, 60 * period, period / 400)
+    source = _square(time, period, lane.TX_START)
+    clock = _square(time, period, lane.TX_START + period - 0.2e-12)
+    measured = lane.clock_instant(time, clock, source, VDD, period, (5 * period, 50 * period))
+    assert lane.instant_miss(measured, period - 0.2e-12, period) == pytest.approx(0.0, abs=0.3e-12)
 
+
+def test_instant_miss_wraps_and_keeps_its_sign():
+    period = 2 * UI
+    assert lane.instant_miss(10e-12, 7e-12, period) == pytest.approx(3e-12)
+    assert lane.instant_miss(7e-12, 10e-12, period) == pytest.approx(-3e-12)
+    assert lane.instant_miss(1e-12, period - 2e-12, period) == pytest.approx(3e-12)
+    assert lane.instant_miss(period - 2e-12, 1e-12, period) == pytest.approx(-3e-12)
+
+
+def test_too_few_crossings_fail():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(measure.MeasurementError):
+        lane.crossings_in(time, np.zeros_like(time), VDD, (0, 1e-9))
 
 def test_worse_eye_in_either_order():
     tall_narrow = (0.120, 0.40, 0.0)

@@ -8,6 +8,7 @@ from scipy.special import ndtr
 
 from model import characterise, search
 from model.blocks import BlockData, BlockDataError
+from model import lane as lane_model
 from model.lane import BitModel, Codes
 from model.stateye import statistical_eye
 from rxlane import measure, prbs
@@ -483,3 +484,51 @@ def test_lane_instances_follow_the_lane():
     assert found == ["xdesde deven ck4 ckdb held q3 vdd 0 deser4"]
     with pytest.raises(characterise.CharacterisationError):
         characterise.lane_instances(lane, ("xabsent",), {})
+
+
+def test_front_end_loads_each_summer_output_with_two_slicers():
+    lines = characterise.front_end({"input": 0.3e-15, "clock": 2e-15})
+    loads = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("cslicers_")}
+    assert loads == pytest.approx({"sep": 0.6e-15, "sen": 0.6e-15, "sop": 0.6e-15, "son": 0.6e-15})
+    assert not any(line.split()[-1] == "slicer" for line in lines)
+
+
+# THE SUMMER ON A KNOWN BIT SEQUENCE
+def test_arrival_is_the_crossing_moved_to_the_peak():
+    blocks = make_blocks({0: 0.05}, main=12 * UI)
+    assert lane_model.arrival(blocks, codes(pi_data=0)) == pytest.approx(12 * UI, abs=1e-15)
+    # code 8 crosses an eighth of a period later, within half a UI of the peak
+    later = lane_model.arrival(blocks, codes(pi_data=8))
+    assert later == pytest.approx(12 * UI + PERIOD / 8, abs=1e-15)
+    # ckdb crosses a UI after ckd and decides the next symbol, at the same arrival
+    assert lane_model.arrival(blocks, codes(pi_data=0), "ckdb") == pytest.approx(12 * UI, abs=1e-15)
+    late = make_blocks({0: 0.05}, main=12.4 * UI)
+    assert lane_model.arrival(late, codes(pi_data=0)) == pytest.approx(12 * UI, abs=1e-15)
+    assert lane_model.arrival(late, codes(pi_data=48)) == pytest.approx(12.5 * UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("side, clock_offset", [("even", 0.0), ("odd", UI)])
+def test_summer_wave_cancels_h1_with_the_tap_at_h1(side, clock_offset):
+    cursors = {0: 0.05, 1: 0.035}
+    blocks = make_blocks(cursors, tap=0.035)
+    symbols = 2.0 * prbs.prbs(7, 120) - 1
+    instants = np.arange(20, 50) * PERIOD + clock_offset
+    index = np.rint((instants - 12 * UI) / UI).astype(int)
+    cancelled = lane_model.summer_wave(blocks, codes(tap=31), symbols, instants, side)
+    assert cancelled == pytest.approx(0.05 * symbols[index], abs=1e-9)
+    untouched = lane_model.summer_wave(blocks, codes(tap=0), symbols, instants, side)
+    assert untouched == pytest.approx(0.05 * symbols[index] + 0.035 * symbols[index - 1], abs=1e-9)
+    # the tap of the other sign doubles h1
+    doubled = lane_model.summer_wave(blocks, codes(tap=31), -symbols, instants, side)
+    assert doubled == pytest.approx(-0.05 * symbols[index], abs=1e-9)
+
+
+def test_summer_wave_starts_late_and_refuses_a_bad_side():
+    blocks = make_blocks({0: 0.05})
+    symbols = np.ones(40)
+    # the first symbol leaves at 2 UI and peaks 12 UI later; nothing arrives before
+    wave = lane_model.summer_wave(blocks, codes(), symbols, np.array([5 * UI, 14 * UI]), "even",
+                                  start=2 * UI)
+    assert wave == pytest.approx([0.0, 0.05], abs=1e-9)
+    with pytest.raises(ValueError):
+        lane_model.summer_wave(blocks, codes(), symbols, np.array([UI]), "both")

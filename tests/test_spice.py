@@ -58,7 +58,7 @@ def test_missing_and_garbled_tables_fail(tmp_path):
 
 
 def test_lane_bench_fails_on_broken_block(tmp_path):
-    for folder in ("benches", "circuits", "channel", "rxlane", "signoff"):
+    for folder in ("benches", "circuits", "channel", "model", "rxlane", "signoff"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     (tmp_path / "circuits" / "slicer.sp").write_text("* emptied by the test\n")
     result = subprocess.run(
@@ -67,3 +67,26 @@ def test_lane_bench_fails_on_broken_block(tmp_path):
     assert result.returncode != 0
     assert "lane bench failed" in result.stderr
     assert "errors =" not in result.stdout
+
+
+def test_ramped_phases_start_at_mid_rail_and_join_the_plain_ones(tmp_path):
+    from rxlane.bench import clock_sources
+    ui, vdd, ramp = 1 / 12e9, 0.7, 0.2e-9
+    plain = clock_sources(vdd, ui)
+    ramped = [line.replace("cks", "rks").replace(" ck", " rk").replace("rck", "rrk") for line in
+              clock_sources(vdd, ui, ramp=ramp)]
+    loads = [f"rl{k} ck{k} 0 1k\nrm{k} rk{k} 0 1k" for k in range(8)]
+    deck = ("* phases\n" + "\n".join(plain + ramped + loads)
+            + "\n.control\ntran 1p 1n 0 1p\nwrdata phases.txt "
+            + " ".join(f"v(ck{k}) v(rk{k})" for k in range(8)) + "\n.endc\n.end\n")
+    spice.run(deck, tmp_path, "phases")
+    time, waves = spice.wrdata_columns(tmp_path / "phases.txt", 16)
+    for k in range(8):
+        plain_wave, ramped_wave = waves[2 * k], waves[2 * k + 1]
+        assert ramped_wave[0] == pytest.approx(vdd / 2 * 1000 / 1050, abs=1e-6)
+        after = time > ramp
+        assert np.max(np.abs(ramped_wave[after] - plain_wave[after])) < 1e-4
+        # half way up the ramp the swing is half the plain one's
+        middle = np.argmin(np.abs(time - ramp / 2))
+        assert ramped_wave[middle] - ramped_wave[0] == pytest.approx(
+            (plain_wave[middle] - ramped_wave[0]) / 2, abs=2e-3)

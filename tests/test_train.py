@@ -166,3 +166,17 @@ def test_start_code_off_a_boundary_is_refused():
 def test_simulation_that_cannot_run_raises(tmp_path):
     with pytest.raises(train.TrainingError):
         train.simulate("model.train", tmp_path / "work", build_dir=tmp_path / "no_build")
+
+
+def test_held_ctle_passes_one_code_at_every_code():
+    from model.blocks import BlockData
+    from pathlib import Path
+    blocks = BlockData.load(Path(__file__).resolve().parent / "cases" / "blocks_tt_long.npz")
+    held = train.held_ctle(blocks, 1)
+    for code in range(4):
+        assert np.array_equal(held.pulses[code], blocks.pulses[1])
+        assert held.pulse_direct[code].tolist() == blocks.pulse_direct[1].tolist()
+    assert not np.array_equal(blocks.pulses[0], blocks.pulses[1])   # the original is untouched
+    assert held.meta["held_ctle"] == 1 and "held_ctle" not in blocks.meta
+    with pytest.raises(ValueError):
+        train.held_ctle(blocks, 4)

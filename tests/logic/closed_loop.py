@@ -302,22 +302,43 @@ async def dr2_calibration_beyond_reach(dut):
 BOUNDARY = {}
 
 
-async def boundary_offset(dut, blocks):
-    """Code rotation that puts the lock point before the delay loop on a coarse boundary."""
-    key = (blocks.corner, blocks.channel)
+BOUNDARY_TRIES = 4
+
+
+def wrapped(codes):
+    return (codes + 32) % 64 - 32
+
+
+async def boundary_offset(dut, blocks, key):
+    """Code rotation that puts the lock point before the delay loop on a coarse boundary,
+    found by training on the same block data as the case itself.
+
+    A rotation can change what the training chooses on the way (the CTLE code, say),
+    and so the lock point, so the rotation is corrected and tried again until the
+    lock point lies within half a code of the boundary.
+    """
     if key not in BOUNDARY:
         loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY)
         check_trained(result)
         natural = result["dil_start_mean"]
         start_code = 8 * round((natural + 0.5) / 8)
-        BOUNDARY[key] = (int(round(natural - (start_code - 0.5))) % 64, start_code % 64)
+        offset = int(round(natural - (start_code - 0.5))) % 64
+        for _ in range(BOUNDARY_TRIES):
+            loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY,
+                                              code_offset=offset)
+            check_trained(result)
+            miss = wrapped(result["dil_start_mean"] - (start_code - 0.5))
+            if abs(miss) <= 0.5:
+                break
+            offset = (offset + int(round(miss))) % 64
+        BOUNDARY[key] = (offset, start_code % 64)
     return BOUNDARY[key]
 
 
 async def delay_loop_case(dut, step_ps):
     nominal = blocks_for("tt", "long")
-    offset, start_code = await boundary_offset(dut, nominal)
     blocks = with_delay_step(nominal, step_ps * 1e-12)
+    offset, start_code = await boundary_offset(dut, blocks, ("tt", "long", step_ps))
     loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY, code_offset=offset)
     check_trained(result)
     start = result["dil_start_mean"]

@@ -2,7 +2,7 @@
 
 A 12 Gb/s NRZ receiver lane for the host side of an optical module, on ASAP7 low-threshold FinFETs at 0.70 V (0.665 to 0.735 V, 0 to 85 °C). It takes the host ASIC's signal through a 5 dB or 16 dB channel, equalises it with a two-stage CTLE and a half-rate one-tap DFE, recovers the clock with two current-mode interpolators fed by eight bench phases at 6 GHz, and deserialises each half-rate stream 1:4 in transistors. Every analog block is a hand-written SPICE subcircuit sized from gm/ID and delay tables swept from the kit's models.
 
-The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay loop, PRBS, registers, gearbox) trains itself on a NumPy model of the lane built from the corner's own block simulations, in a cocotb bench on Verilator. The transistor lane benches do not yet take the codes that the logic trains: they still search their codes on the corner's own block simulations (see below). Every part still open is listed in `signoff/pending`.
+The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay loop, PRBS, registers, gearbox) trains itself on a NumPy model of the lane built from the corner's own block simulations, in a cocotb bench on Verilator. Each transistor lane bench simulates the blocks at its corner, trains the logic on their model from reset, and runs the whole lane on the codes the logic found. Every part still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -55,16 +55,14 @@ The block figures in `doc/notes` come from transistor simulations of the schemat
 
 The logic's flow, the slicer mismatch run, the model agreement row and the lane benches on trained codes are not built yet. Their rows stand in `signoff/pending` with the reason.
 
-## Codes used by the lane benches
+## How a lane bench gets its codes
 
-Until the lane bench takes the codes that the logic trains on the model, it finds its codes at its own corner:
+`benches/lane.py` (lane16 and lane5) and `benches/model.py` do the same first two steps at their own corner, each from its own simulations:
 
-- the CTLE code, from a single-bit pulse through the channel and the front end at every code, keeping the code with the widest one-tap eye;
-- the tap code, from h1 of that pulse and the summer's full-scale tap measured at the corner;
-- the interpolator code, from the map of code to the rising edge of ckd at the data slicer's clock pin after ck0, chosen to land on the pulse's best instant;
-- the delay code at 2 and every threshold at code 0.
+1. `model/characterise.py` simulates the blocks: PRBS7 pulses through the channel and front end for every CTLE code, the delay codes formed from small-signal ratios and checked against one direct fit, the interpolators' clock map over all 64 codes, the tap's step and amplitude, the slicer thresholds against code;
+2. `model/train.py` runs the logic in `rtl/` on Verilator with its loops closed around the bit-level model of that block data, from reset until `trained` (or a failure flag).
 
-This stands on the pending list as `training_codes_from_search`.
+The lane bench then runs the whole lane on transistors with every code the logic left on its pins (CTLE, delay, tap, both interpolators, four thresholds), counts the errors, and puts the model's summer eye on the same bits and codes beside the transistors' (`model_error_pct`) and the data clock's crossing beside the model's instant for the trained code (`clock_instant_miss_codes`). The model bench computes the statistical eyes at the trained codes and counts coarse-pair changes over 10^6 UI after `dil_done`. See the lane and model notes.
 
 ## Set-up and commands
 
@@ -79,7 +77,17 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 
 Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. With the model bench at three corners it runs past the 30 minutes aimed at: the model bench at ff alone characterises both channels with a 1 ps largest step, about 57 CPU minutes.
 
-Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make pending`. The tables, the channel netlists, the block data in `tests/cases` and the plots are generated files, committed with their generators.
+Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make pending`. The tables, the channel netlists, the block data in `tests/cases` and the plots are generated files, committed with their generators.
+
+## Planted faults
+
+Each is a patch in `tests/faults` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| data_odd_inputs_crossed | the odd data slicer's inputs crossed in `rx_lane.sp` | lane16 errors at tt |
+| cdr_vote_reversed | the CDR compares each edge sample with the bit after its edge, so every vote points the wrong way | the logic bench's failures |
+| ctle_load_tenfold_low | the first CTLE stage's load resistors written as 15.7 Ω for 157 Ω | the model's statistical eye on the 16 dB channel at ss |
 
 ## Bench conventions
 

@@ -147,25 +147,25 @@ The DR3 cases rotate the codes that the model sees by a whole number of codes. T
 
 ## Results
 
-These come from one run of `benches/logic.py` on block data that `model/characterise.py` wrote at tt, ss and ff for both channels. Every figure is from the model, not from transistors. All 20 tests passed, with no unknown output bit in the Icarus reset test.
+These come from one run of `benches/logic.py` on block data that `model/characterise.py` wrote at tt, ss and ff for both channels, with the summers loaded by the slicers' measured capacitance (model note). Every figure is from the model, not from transistors. All 20 tests passed, with no unknown output bit in the Icarus reset test.
 
 | Case | Result | Figures |
 |---|---|---|
 | loop_latency | pass | 4 word clocks (6 with the 4 added clk_1g5 cycles) |
-| dr1_trained_twice | pass | offsets +7, -11, +4, -18 mV: trims -2, 3, -1, 5 both times, tap pin 0 through the second trim after 31 was left on it |
-| dr2_offsets_trimmed | pass | trims 10, 0, -3, -7 against best codes 11, 0, -3, -7 |
-| dr2_calibration_beyond_reach | pass | -258 mV on do against a reach of 218 mV: do at 63 with trim_sat, the others clear, training stopped |
-| dr3_delay_step_3p0 | pass | lock point 63.44 (boundary 63.5), 2 notches to 60.81, dither 1.19, no coarse change |
-| dr3_delay_step_3p8 | pass | 63.44, 2 notches to 60.31, dither 0.69, no coarse change |
-| dr3_delay_step_6p0 | pass | 63.44, 1 notch to 60.81, dither 0.81, no coarse change |
+| dr1_trained_twice | pass | offsets +7, -11, +4, -18 mV: trims -2, 2, -1, 4 both times, tap pin 0 through the second trim after 31 was left on it |
+| dr2_offsets_trimmed | pass | trims 9, 0, -3, -6 against best codes 10, 0, -3, -6 |
+| dr2_calibration_beyond_reach | pass | -281.8 mV on do against a reach of 241.8 mV: do at 63 with trim_sat, the others clear, training stopped |
+| dr3_delay_step_3p0 | pass | lock point 63.44 (boundary 63.5), 1 notch to 61.44, dither 0.56, no coarse change in 250000 UI |
+| dr3_delay_step_3p8 | pass | 63.44, 1 notch to 61.50, dither 0.50, no coarse change |
+| dr3_delay_step_6p0 | pass | 63.44, 1 notch to 60.50, dither 0.50, no coarse change |
 | dr3_limit_cycle_noise_free | pass | 1 code peak to peak over 8192 word clocks |
-| dr7_constant_zero, _one, dr7_no_input | pass | no_signal and lock_timeout after 46358 word clocks; silent trims -3, 5, -1, 2 against best codes -3, 6, -1, 3 |
-| dr7_prbs31_long_channel | pass | tt, 71894 word clocks, CTLE 2, tap 0, eye widths 18, 26, 27, 25 codes, PRBS31 named, no errors |
-| dr7_prbs7_short_channel | pass | tt, 72230 word clocks, CTLE 0, tap 3, PRBS7 named, no errors |
-| dr8_short_channel_ff | pass | taps 2, 0, 0, 0 after the adaptations at CTLE 0 to 3 against optima 2, 0, 0, 0; dlev 33 of 63 |
-| dr8_long_channel_ss_edge_offset | pass | edge trims -9; taps 7, 5, 0, 2 against optima 6, 4, 0, 1; dlev 24 of 63 |
+| dr7_constant_zero, _one, dr7_no_input | pass | no_signal and lock_timeout after 46358 word clocks; silent trims -3, 5, -1, 2 against best codes -3, 5, -1, 2 |
+| dr7_prbs31_long_channel | pass | tt, 71030 word clocks, CTLE 1, tap 3, eye widths 19, 27, 27, 25 codes, PRBS31 named, no errors |
+| dr7_prbs7_short_channel | pass | tt, 71206 word clocks, CTLE 0, tap 0, PRBS7 named, no errors |
+| dr8_short_channel_ff | pass | taps 2, 0, 0, 0 after the adaptations at CTLE 0 to 3 against optima 2, 0, 0, 0; trained CTLE 0, tap 2, dlev 33 of 63 |
+| dr8_long_channel_ss_edge_offset | pass | edge trims -8; taps 6, 3, 0, 0 against optima 6, 2, 0, 0; trained CTLE 2, tap 0, dlev 20 of 63 |
 
-h1 is negative at CTLE codes 2 and 3 on the long channel and at 1 to 3 on the short one, so the tap ends at 0 there. Where h1 is positive the sign-sign result lies about one code above the zero-forcing optimum at ss (6.2, 4.0 and 1.0 codes before rounding), which uses up most of the one-code allowance.
+h1 is negative at CTLE codes 2 and 3 on the long channel at ss and at 1 to 3 on the short one at ff, so the tap ends at 0 there. Where h1 is positive the sign-sign result lies up to one code above the zero-forcing optimum (3 against 2 at CTLE 1 on the long channel at ss), which uses up the one-code allowance.
 
 ## Training runner
 
@@ -179,3 +179,4 @@ On tt block data of the long channel one training took 71974 word clocks and 18.
 - Taking one rising and one falling sample a word (the oldest of each) made the choice depend on the sample's own value through its neighbours' classes, and the trims ended 4 to 5 codes low. Every sample whose neighbours show a transition now counts, and the two sets are weighed by their own counts.
 - With its reset from a synchronised copy of rst_n, the word-clock domain saw no edge in Verilator, where that copy starts at 0, and the interpolators were not preset. The word-clock domain now resets from rst_n directly.
 - Starting training from manual mode kept the manual codes, because the manual assignment came last in the same clock. It now follows the manual bit rather than the state.
+- The DR3 cases rotate the model's codes so that the lock point before the delay loop sits on a coarse boundary. The rotation was found by training on the nominal block data, while each case then trains on block data with its own delay step. With block data regenerated from the characterisation that loads the summers with the slicers' measured capacitance, the stepped data trained to CTLE 1 and delay 1 where the nominal trained to 2 and 2, and the lock point fell 1.06 codes from the boundary, past the case's own check of one code (3 of 20 cases failed; the coarse-change count was 0 in each). The rotation is now found on each case's own block data.

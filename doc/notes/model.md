@@ -35,18 +35,21 @@ The data clock's edge m crosses the even data slicer's clock pin at m·P + τ_ck
 
 ## Characterisation
 
-`model/characterise.py` runs the decks below side by side on the cores it is given (`--cores`, 2 by default). The largest transient step is 2 ps, and 1 ps at ff, where the kit's models stall at 2 ps.
+`model/characterise.py` runs the decks below side by side on the cores it is given (`--cores`, 2 by default). The largest transient step is 2 ps, and 1 ps at ff, where the kit's models stall at 2 ps. The lane bench runs it for its own channel and the model bench for the channels its rows need.
 
 | Deck | Blocks | Gives |
 |---|---|---|
-| pulse, one per channel | transmitter, channel, rx_term, both CTLE stages, delay_buf, both summers with tap code 0, four slicers held in reset as loads | PRBS7 at 0.6 Vppd while the codes step through (0,2), (1,2), (2,2), (3,2) and (3,0), 127 bits fitted in each |
+| slicer_input, slicer_clock | one slicer, held in reset with its inputs at 0.8·vdd (ac at 6 GHz), then clocked by a bench phase | its input capacitance a side in reset, and the charge its clock pin draws over a rising edge, as a capacitance |
+| pulse, one per channel | transmitter, channel, rx_term, both CTLE stages, delay_buf, both summers with tap code 0; each summer output loaded with two slicers' input capacitance | PRBS7 at 0.6 Vppd while the codes step through (0,2), (1,2), (2,2), (3,2) and (3,0), 127 bits fitted in each |
 | ac, one per channel | the same at its operating point | small-signal response at the delay buffer output of all 20 code pairs |
 | deser_load | the four deserialisers and the divider wired as in rx_lane | charge drawn from ckd and ckdb on a rising edge, as a capacitance |
-| clock | eight bench phases, eight clk_inbuf, both interpolators and cml2cmos, four clocked slicers, the deserialiser load | the instants of all 64 codes, the edge interpolator running 16 codes ahead; the data slicer's aperture |
+| clock | eight bench phases, eight clk_inbuf, both interpolators and cml2cmos, the data even slicer clocked, the other three slicers' clock pins and the deserialisers as their measured capacitance | the instants of all 64 codes, the edge interpolator running 16 codes ahead; the data slicer's aperture |
 | tap_step | bias, rx_term, CTLE, delay_buf, both summers at tap code 31, the odd data slicer clocked by a bench phase with the odd deserialiser on its output, three slicers as loads | g |
 | tap_scale | bias, rx_term, CTLE, delay_buf, even summer with its fb pins held each way | A of every code, the summer output common mode |
 | slicer_reference | one slicer, clock held low | v(refn) - v(refp) of the threshold DAC |
 | slicer_trip_small, slicer_trip_large | two slicers each, clocked by their own bench phases, on slow ramps at the summer's output common mode | trip points of codes ±8, then 32 and -42 |
+
+A slicer has 127 devices, most of them in its threshold DAC, so four of them were three quarters of the pulse deck's devices and two thirds of the clock deck's, and ngspice's time follows the device count. The pulse and ac decks therefore load each summer output with two slicers' measured input capacitance (the slicers are held in reset there in any case), and the clock deck simulates only the data even slicer, whose decisions give the aperture, and loads the other three clocks with a slicer's measured clock-pin charge, as it already did for the deserialisers. At tt, long channel, this was checked against the same characterisation with the slicers as transistors: every one of the 20 pulses within 0.01% rms, every interpolator instant within 0.30 ps, the aperture within 0.01 ps, and the statistical eye at the trained codes 101.6 mV against 101.8 mV (runs of `model/characterise.py` before and after the change, transistors). The characterisation of one channel fell from 1298 to 501 CPU s in runs side by side on the same machine.
 
 ### Pulses
 
@@ -182,10 +185,9 @@ The CPU seconds are those of every ngspice run, measured while other simulations
 
 ## Not run
 
-- Doubled wire loads (`wscale` 2) and any mismatch seed.
+- The model bench at doubled wire loads (`wscale` 2; the lane16 bench at ss with `wscale` 2 builds its own block data there), and any mismatch seed.
 - The slicers' kickback into the summer, since the pulse decks hold the slicers in reset and the tap deck holds three of them in reset.
 - The aperture of the edge slicers, taken equal to the data slicer's.
-- A comparison with the transistor lane on the same bits and codes, which the lane bench will make.
 - The tap deck clocks its slicer from a bench phase with edges of about 25 ps, where ckdb from cml2cmos has 20 ps at tt, 32 ps at ss and 13.5 ps at ff.
-- The deserialisers load the clock deck as their measured charge, not as transistors.
+- The deserialisers and three of the four slicers load the clock deck as their measured charge, and the slicers load the pulse and ac decks as their measured input capacitance in reset, not as transistors; the lane bench's comparison (`model_error_pct`, `clock_instant_miss_codes`) is the check on both.
 - 14 Gb/s. The rate is a parameter of the characterisation, but no block data was made at it.
