@@ -52,7 +52,7 @@ slicer: setup
 plots: lane
 	$(PY) channel/plot.py
 	$(PY) benches/plot_eye.py build/lane/long_tt/lane doc/plots/eye_lane16_tt.png \
-		--title "lane16 at tt, 16 dB channel, transistors (blue even, red odd)"
+		--title "lane16 at tt, trained codes, transistors (blue even, red odd)"
 
 # training trace and bathtub from the committed block data
 model-plots: setup

@@ -47,7 +47,9 @@ yet stands on the project's pending list under the key given.
      - high
      - Pulse responses for every CTLE and delay code pair, h1 re-adapted after each notch, ss eye
        budget held at codes 0 and 4.
-     - Pending: ``dr4_delay_code_eye``.
+     - The model bench prints the statistical eye at every delay code with the tap re-chosen; the
+       transistor lane16 at ss trained to delay code 0 in CI and ran error-free there (113.6 mV).
+       Pending: ``dr4_delay_code_eye`` for code 4 on transistors.
    * - DR5
      - With the termination common mode at 0.45 V the stage 1 tails fall into triode on a 0.6 Vppd
        PRBS and the stage compresses by 10% or more.
@@ -98,7 +100,8 @@ yet stands on the project's pending list under the key given.
      - medium
      - At ss the transistor and statistical eyes are measured at delay codes 0 and 4 with h1
        re-adapted, and the worse figure is printed.
-     - Pending: ``review_delay_codes_0_4_eye``.
+     - lane16 at ss ended at delay code 0 on the logic's own training (transistor eye 113.6 mV,
+       0.850 UI). Pending: ``review_delay_codes_0_4_eye`` for code 4.
    * - R3
      - A majority vote on PRBS7 is biased by the 64 to 63 imbalance (about 6.5 mV), and the residual
        row never simulates the code the logic found.
@@ -166,9 +169,9 @@ yet stands on the project's pending list under the key given.
      - Three attempts, recorded in the lane note: the channel macromodel (16 times cheaper alone,
        the lane about the same), looser tolerances and Gear (the same 9,015 time points, the step
        at its 2 ps largest all the way), and a larger step, which the StrongARM slicers' regeneration
-       stalls (bisected). The lane transient stays at 1.3 to 1.5 CPU s a bit alone and 3.7 with the
-       machine full. The block decks were cut instead: a characterisation fell from about 1,300 to
-       500 CPU s at tt.
+       stalls (bisected). The lane transient stays at about 3.5 CPU s a bit at tt (3.39 to 3.62 in
+       CI, 3.53 in a run nearly alone) and 6.1 at ff. The block decks were cut instead: a
+       characterisation fell from about 1,300 to 500 CPU s at tt.
      - Pending: ``lane_cost_per_bit``. The lane bench prints ``lane_cpu_s_per_bit``.
    * - L7
      - The lane drove the bias block 20 µA with 100 kΩ to ground (16 µA at ss) while every block

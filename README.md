@@ -22,38 +22,45 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a40d516 with an empty HOME (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes.
+
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| PRBS7 errors / bits compared, 16 dB channel, tt | 0 / 128 | 0 / at least 127 | lane16 at tt, after the shunt (own run) | transistors |
-| PRBS7 errors / bits compared, 16 dB channel, ff | 0 / 128 | 0 / at least 127 | lane16 at ff | transistors |
-| PRBS7 errors / bits compared, 16 dB channel, ss | 0 / 128 | 0 / at least 127 | lane16 at ss | transistors |
+| PRBS7 errors / bits compared, 16 dB channel, tt / ss / ff | 0 / 128 at each | 0 / at least 127 | lane16 at tt, ss, ff | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
-| Summer eye height and width, 16 dB channel, ss | 108.2 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 108.2 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
-| Summer eye height and width, 5 dB channel, tt | 198.7 mVppd, 0.625 UI | | lane5 at tt | transistors |
-| Summer eye height and width, 16 dB channel, tt / ff | 179.2 mVppd, 0.763 UI / 210.9 mVppd, 0.788 UI | | lane16 at tt (own run), ff | transistors |
-| Energy per bit, whole lane with clock buffers, tt | 0.564 pJ/bit | at most 1.6 | lane16 at tt, after the shunt (own run) | transistors |
-| Coarse-pair changes in the locked window, ff | 0 in 10^6 UI | 0 | model at ff | logic on the model |
-| Statistical eye at 1e-12, 16 dB channel, ss | 96.3 mV, 0.748 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
-| Statistical eye at 1e-12, 5 dB channel, ss | 126.9 mV, 0.911 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
-| Coarse-pair changes in the locked window after dil_done, tt / ss | 0 / 0 in 10^6 UI | 0 in at least 10^6 UI | model at tt and ss | logic on the model |
+| Summer eye height and width, 16 dB channel, ss | 113.6 mVppd, 0.850 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 88.7 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, tt / ff | 126.0 mVppd, 0.863 UI / 196.1 mVppd, 0.875 UI | | lane16 at tt, ff | transistors |
+| Summer eye height and width, 5 dB channel, tt | 206.0 mVppd, 0.938 UI | | lane5 at tt | transistors |
+| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 0.03 / 0.12 / 1.12 / 0.37 / 0.73% | at most 20% | lane16, lane5 | model and transistors |
+| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.12 / 0.07 / 0.10 / 0.13 / 0.08 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
+| Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 1, 2, 3, 2 / 2, 0, 0, 60 / 2, 2, 0, 3 / 1, 2, 2, 59 | | lane16 | logic on the model |
+| Trained codes, 5 dB, tt | 0, 2, 0, 59 | | lane5 | logic on the model |
+| Training time from reset, 16 dB, tt / ss / ff / ss wscale 2; 5 dB tt, ss | 72294 / 98126 / 70406 / 71974; 71206, 84242 word clocks | | lane16, lane5, model at ss | logic on the model |
+| Energy per bit, whole lane with clock buffers, tt | 0.564 pJ/bit | at most 1.6 | lane16 at tt | transistors |
+| Statistical eye at 1e-12, 16 dB channel, ss | 93.7 mV, 0.765 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
+| Statistical eye at 1e-12, 5 dB channel, ss | 127.2 mV, 0.915 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
+| Statistical eye at 1e-12, 16 dB channel, tt / ff | 98.4 mV, 0.744 UI / 173.3 mV, 0.804 UI | | model at tt, ff | model, same assumptions |
+| Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 10^6 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model |
 | Logic bench failures / tests, unknown outputs after reset | 0 / 20, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
 | Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
 | Interpolator codes per turn, ss | 64 | 64 | pi at ss | transistors |
 | Interpolator INL, ss / ss with doubled wire loads | 3.05° / 3.56° | at most 15° | pi at ss | transistors |
 | Delay step, ss, smallest to largest | 4.09 to 4.29 ps, monotonic | 3 to 6 ps | delay at ss | transistors |
 | Delay step, ss with doubled wire loads | 4.04 to 4.25 ps, monotonic | 3 to 6 ps | delay at ss, wscale 2 | transistors |
+| lane16 at tt, CTLE held at code 0: tap, errors, summer eye (model) | tap 11, 0 / 128, 52.7 mVppd and 0.725 UI (53.2 mV) | | `make lane-ctle0`, own run at tt | transistors, logic on the model |
+| Lane transient CPU time a simulated bit, tt / ff | 3.50 / 6.14 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | Slicer trim range, smaller way, tt / ss / ff | 236.1 / 222.0 / 251.0 mV | at least 40 mV | make slicer | transistors |
 | Slicer largest trim step, tt / ss / ff | 3.76 / 3.53 / 4.01 mV | at most 6 mV | make slicer | transistors |
 | CTLE peaking at 6 GHz over DC, top code, ss | 13.6 dB | stretch: at least 12 dB | benches/ctle.py at ss | transistors |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The figures above come from one run of `.ci/run` on a clean clone of commit 9010f00 (signoff's benches), except the slicer and CTLE rows, which come from `make slicer` and `benches/ctle.py`, and the channel row from its test. In that run lane16 at tt stopped before its first time point: the transient's operating point failed at tt (see the lane note). The lane deck now carries a 1 TΩ shunt on every node, and lane16 at tt was run again with it by `benches/lane.py --channel long --corner tt` outside signoff (0 errors in 128 bits). lane16 at ff ran in the CI run before the shunt was added. The lane figures are transistor runs of `benches/lane.py`: about 200 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at one offset. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at codes searched on the model; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. Plots: `doc/plots/eye_lane16_tt.png` (first lane), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
+The slicer and CTLE rows come from earlier runs of `make slicer` and `benches/ctle.py` (their notes name them), and the channel row from its test. The lane figures are transistor runs of `benches/lane.py`: about 180 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. At ss the logic's data-delay loop ended at delay code 0 on the 16 dB channel, so the ss rows above were run at that end code. In this run signoff's spec check took 2172 s and the faults 936 s, and the whole `.ci/run` 3194 s (53 minutes) on eight cores, against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in that CI run, on its trained codes), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
-The logic's flow, the slicer mismatch run, the model agreement row and the lane benches on trained codes are not built yet. Their rows stand in `signoff/pending` with the reason.
+The logic's flow, the slicer mismatch bench and the lane14 bench are not built yet. Their rows stand in `signoff/pending` with the reason.
 
 ## How a lane bench gets its codes
 
@@ -75,7 +82,7 @@ make lane     # the whole lane on transistors at tt, 16 dB channel; prints its f
 make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. With the model bench at three corners it runs past the 30 minutes aimed at: the model bench at ff alone characterises both channels with a 1 ps largest step, about 57 CPU minutes.
+Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. It runs past the 30 minutes aimed at (the Results section gives the last run's time).
 
 Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make pending`. The tables, the channel netlists, the block data in `tests/cases` and the plots are generated files, committed with their generators.
 
@@ -89,10 +96,12 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | cdr_vote_reversed | the CDR compares each edge sample with the bit after its edge, so every vote points the wrong way | the logic bench's failures |
 | ctle_load_tenfold_low | the first CTLE stage's load resistors written as 15.7 Ω for 157 Ω | the model's statistical eye on the 16 dB channel at ss |
 
+In the CI run of a40d516 signoff caught all three: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 1.75 mV; the reversed vote failed 11 of the logic bench's 20 tests.
+
 ## Bench conventions
 
 - The transmitter sends 0.6 Vppd into a matched load (1.2 Vppd open circuit) from 50 Ω a side with 15 ps edges, centred at 0.35 V. The 100 nF coupling capacitors in the channel models are settled by the operating point.
-- The eight phases come from 50 Ω sources as a fundamental plus a sixth of its third harmonic, rail to rail, with edges of about 25 ps and no corner for the solver to stop at. The 20 µA reference flows into the bias block from a source whose 100 kΩ returns to vdd, defined once in `rxlane/bench.py` for every Python bench.
+- The eight phases come from 50 Ω sources as a fundamental plus a sixth of its third harmonic, rail to rail, with edges of about 25 ps and no corner for the solver to stop at. In the whole-lane decks their swing grows from zero over the first 0.2 ns, so that the transient's operating point has every phase at vdd/2; it is full before the reset is released. The 20 µA reference flows into the bias block from a source whose 100 kΩ returns to vdd, defined once in `rxlane/bench.py` for every Python bench.
 - Code pins are driven from rail sources through 1 kΩ. Deserialiser outputs are loaded with 1 fF and `clk_1g5` with 2 fF, standing in for the logic's input registers. `rst_n` is held low through the operating point and released at 0.3 ns.
 - Every local net carries `0.15f*cscale*wscale`, and every ideal R and C carries `rscale` or `cscale`. The channel models are bench elements and are not scaled.
 

@@ -17,18 +17,23 @@ The error count takes its offset from the model: the data clock's crossing for t
 
 | Run | CTLE | dly | tap | pi | training (word clocks) | errors / bits | eye height | eye width | model eye height | model error | clock instant miss | energy |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lane16 tt, own run | 1 | 2 | 3 | 1 | 72294 | 0 / 128 | 129.3 mV | 0.875 UI | 129.1 mV | 0.16% | 0.14 codes | 0.560 pJ/bit |
+| lane16 tt | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 126.0 mV | 0.863 UI | 126.0 mV | 0.03% | 0.12 codes | 0.564 pJ/bit |
+| lane16 ss | 2 | 0 | 0 | 60 | 98126 | 0 / 128 | 113.6 mV | 0.850 UI | 113.5 mV | 0.12% | 0.07 codes | 0.456 pJ/bit |
+| lane16 ff | 2 | 2 | 0 | 3 | 70406 | 0 / 128 | 196.1 mV | 0.875 UI | 198.3 mV | 1.12% | 0.10 codes | 0.676 pJ/bit |
+| lane16 ss, wscale 2 | 1 | 2 | 2 | 59 | 71974 | 0 / 128 | 88.7 mV | 0.888 UI | 89.0 mV | 0.37% | 0.13 codes | 0.458 pJ/bit |
+| lane5 tt | 0 | 2 | 0 | 59 | 71206 | 0 / 128 | 206.0 mV | 0.938 UI | 207.5 mV | 0.73% | 0.08 codes | 0.565 pJ/bit |
+| lane16 tt, CTLE held at 0 (own run) | 0 | 1 | 11 | 61 | 80658 | 0 / 128 | 52.7 mV | 0.725 UI | 53.2 mV | 0.94% | 0.04 codes | 0.566 pJ/bit |
 
-Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model. The own run at tt was made outside signoff with the block decks still simulating the four slicers as transistors; the bench now loads the summers with the slicers' measured capacitance (model note), which moved no pulse by more than 0.01% rms. The results of the CI run are in the README's table.
+Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model; every threshold trained to code 0 (the lane deck has no mismatch). The first five are signoff's runs in one `.ci/run` on a clean clone of commit a40d516. The last is `make lane-ctle0` run outside signoff before the whole-lane decks ramped their phases (below), with the slicers loading the block decks as capacitance: with the CTLE at code 0 the long channel leaves h1 of about 20 mV, and the tap trained to code 11 of 31, so the direct feedback closes at speed with a real h1 (review case L5). At ss the logic's data-delay loop ended at delay code 0, the end of its range.
 
 ## Simulation cost
 
-The lane transient runs on about 1,700 BSIM-CMG devices with a largest step of 2 ps (1 ps at ff), and the bench prints its CPU seconds a simulated bit. In the own run above it was 3.71 CPU s a bit with eight or more other ngspice runs sharing the machine's eight cores; the same deck alone ran at 1.3 to 1.5 CPU s a bit in earlier runs, so the machine's load sets most of the spread. The specification's plan allows 1 CPU s a bit and the review asked for at most 1.2 at tt; the lane does not meet it (`lane_cost_per_bit` on the pending list). What was tried, each on the same lane16 deck at tt with the trained codes, four copies side by side:
+The lane transient runs on about 1,700 BSIM-CMG devices with a largest step of 2 ps (1 ps at ff), and the bench prints its CPU seconds a simulated bit. In the CI run of a40d516 it was 3.50, 3.39 and 3.62 CPU s a bit at tt, ss and tt (lane5) with the machine's eight cores full, 6.14 at ff (1 ps step), and 3.53 in the crossed-slicer fault run at tt, which ran with little else on the machine; so the load is not what sets it. Earlier lanes, before the two-stage delay buffer and the reset divider, ran at 1.3 to 2.4. The review asked for at most 1.2 at tt; the lane does not meet it (`lane_cost_per_bit` on the pending list). What was tried, each on the same lane16 deck at tt with trained codes, four copies side by side:
 
 | Attempt | Result |
 |---|---|
 | 1. The channel as a fitted macromodel of 112 states in place of the 348-section ladder (channel note) | the channel alone 16 times faster, the lane transient about the same: the transistors take 88 to 90% of it |
-| 2. Looser tolerances: `reltol=2e-3`, or `trtol=10`, or Gear integration | 692, 699 and 727 CPU s against 698 s as it is; every run took the same 9,015 time points, one every 2 ps: the step sits at its largest all the way |
+| 2. Looser tolerances: `reltol=2e-3`, or `trtol=10`, or Gear integration | 692, 699 and 727 CPU s against 698 s as it is (own runs); every run took the same 9,015 time points, one every 2 ps: the step sits at its largest all the way |
 | 3. A larger largest step | 4 ps stalls ("timestep too small") at tt, 2 ps at ff. Bisected on the clock-map deck: without the four StrongARM slicers it ran through at 4 ps; with only the data even slicer it stalled. One slicer clocked from a bench phase on its own ran at 4 ps and stalled at 8 ps, naming its clock node, or the clock source's current when driven without the 50 Ω; there Gear, `chgtol=1e-16`, `abstol=1e-9`, `itl4=200` and 10 fF more on the clock node all stalled too. On the ff clock deck at 2 ps, `abstol=1e-10`, `gmin=1e-10`, `vntol=1e-5` and `xmu=0.4` each crawled to under 2 ns in six minutes and `itl4=100` stalled where the deck always does. A single clock input buffer, or one transistor of the slicer's clock load alone, ran through at 8 ps. |
 
 So the step is held by the slicers' regeneration, and the cost a bit follows the device count times 42 time points a UI. The block decks of the model were cut instead (model note): they now load the summers and three clock lines with the slicers' measured capacitance, which cut a characterisation from about 1,300 to 500 CPU s at tt.
@@ -42,4 +47,5 @@ The bench phases are sine waves with a sixth of the third harmonic, which gives 
 - **Time step collapse at ff.** At ff (0 °C) the clock-map and lane transients stalled at a 2 ps largest step with "timestep too small", at the mid-crossing of a clock input (ck0) and later at a channel node. It happened with either solver, with trapezoidal or Gear integration, with tighter tolerances and with more capacitance at ck0 (5 fF and 20 fF were tried again with the present clock deck; both stalled at ck0). At tt a 4 ps largest step stalls the same way. The TT models at 0 °C ran through and the FF models at 25 °C stalled later, so it follows the FF model card. A largest step of 1.5 ps or 1 ps runs through. The bench takes 1 ps at ff and 2 ps elsewhere. We have not found the cause. A first version ran a stalled transient again at 1 ps, but a run whose log holds a simulator abort is void, so the bench no longer does that.
 - **Lane supply cut.** See the note on the rx_lane supply port.
 - **No transient operating point at tt.** With the two-stage delay buffer and the phases at their t = 0 levels, the lane transient's operating point failed at tt (gmin and source stepping, "trouble with node xlane.xctle1.sourcep"), although a plain `op` with the phases at mid-rail converged. A 1 TΩ shunt on every node (`rshunt=1e12`, under a picoampere a node) lets it converge, and the lane deck carries it. A 1 GΩ shunt and Gear integration did not help.
+- **No transient operating point again, with the trained codes.** With the crossed-slicer fault planted, and the trained data code 2 at tt, the lane transient's operating point failed again ("trouble with node xchannel.ap"), shunt and all. With the phases at their t = 0 levels the clock path, the slicers and the deserialisers start half way through their edges; a plain operating point with every phase at mid-rail had converged where the transient's had not. The whole-lane decks (lane and lane_op) now grow the phases' swing from zero over 0.2 ns, so the transient's operating point has every phase at vdd/2; the failing deck then converged and ran, `lane_op` passed at ss and ff at 0 and 85 °C, and the swing is full 0.1 ns before the reset is released. `tests/test_spice.py` checks that the ramped phases start at mid-rail and join the plain ones after the ramp.
 - **No operating point at ss 0 °C and ff 85 °C.** The four deserialisers' dividers had no reset; see the deserialiser note. One reset divider, held through the operating point, fixed it, and `benches/lane_op.py` shows the operating point and 2 ns of transient at both process ends and both temperature ends.

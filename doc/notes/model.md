@@ -93,15 +93,15 @@ The gain follows the input common mode (it moved by 7% over 8.5 mV at tt with an
 
 The data clock's phase follows its code unwrapped, so a code change of one step moves every sample by one step even across code 63 to 0. When the phase has wandered more than 0.75 of a period from where it started, it slips by a period, which repeats or drops two bits, as the lane does once a turn. Output cycle j holds the data edges 4(j - delay_cycles) to 4(j - delay_cycles) + 3. delay_cycles is 0 on the long channel and 1 on the short one, whose pulse starts too early for the last samples of a cycle otherwise. `latency_ui` is the number of UI from a symbol's launch to its place in the output stream (d_even[3] of cycle j at 8j) when the data clock samples within half a UI of the main cursor. It changes by one when the code moves the sample past the middle between two cursors.
 
-A cycle takes 50 to 100 µs. With the codes searched as the model bench does, 24,000 bits of PRBS7 gave no error on either channel at any corner, with 0.7 mV of noise and 300 fs of jitter.
+A cycle takes 50 to 100 µs. In an earlier run, with codes searched on the model (`model/search.py`) and the block data of that time, 24,000 bits of PRBS7 gave no error on either channel at any corner, with 0.7 mV of noise and 300 fs of jitter.
 
 ## Model bench
 
-`benches/model.py` is the `model` command bench. It characterises both channels at its corner, searches codes on the model (`model/search.py`), prints the eye at every delay code for the chosen CTLE code and prints eye_height_16db_mv, eye_width_16db_ui, eye_height_5db_mv and eye_width_5db_ui. The codes of these figures are searched, not trained: the CTLE code with the widest statistical eye, the tap code nearest h1, the data sample moved to the eye centre, delay code 2 and every threshold at its zero-offset code. coarse_changes and locked_ui come from the training runner on the long channel's block data. `python benches/model.py --corner ss` runs it without signoff.
+`benches/model.py` is the `model` command bench. It characterises the long channel at its corner, and the short one too at ss, where the short channel's eye rows stand. On each channel it trains the logic from reset on the model (`model/train.py`) and prints the statistical eye at the codes the logic trained (eye_height_16db_mv, eye_width_16db_ui, and at ss eye_height_5db_mv, eye_width_5db_ui), the training time in word clocks and trained_16db (trained_5db), 1 when the training ended with `trained` and no failure flag. A failed training prints 0 and the eye at the codes the logic was left holding. It also prints the eye at every delay code for the trained CTLE code, with the tap and data sample chosen on the model at each (`model/search.py`, not trained; DR4). On the long channel the logic then trains again with its lock point moved onto a coarse boundary and runs 10^6 UI after `dil_done`, which gives coarse_changes and locked_ui. `python benches/model.py --corner ss` runs it without signoff.
 
 ## Results
 
-All figures come from the model of transistor block simulations, schematics with their wire loads (`wscale` 1). The statistical eyes assume 0.7 mV rms noise at the summer output and 300 fs rms jitter and are estimates.
+All figures come from the model of transistor block simulations, schematics with their wire loads (`wscale` 1). The statistical eyes assume 0.7 mV rms noise at the summer output and 300 fs rms jitter and are estimates. The pulse, tap, interpolator and slicer tables below come from the block data made while the block decks still simulated the four slicers as transistors; the present decks, with the slicers as their measured loads, were checked against them at tt (every pulse within 0.01% rms, every instant within 0.30 ps), and print the same formation checks in the CI run of a40d516 (tt long 0.17% / 0.30%, ss long 0.15% / 0.36%, ss short 0.36% / 1.40%, ff long 0.15% / 0.27%, tt short 0.14% / 1.96%).
 
 ### Pulses
 
@@ -150,28 +150,28 @@ Each bit weighs the same for either sign within 1 µV.
 
 ### Statistical eye
 
-Codes searched on the model as the model bench does (not trained). Height at the codes' own instant and width, the worse summer.
+At the codes the logic trained on the model from reset, in the model bench of the CI run of a40d516. Height at the codes' own instant and width, the worse summer. The eyes at the other delay codes take the trained CTLE code with the tap and data sample chosen on the model.
 
-| Corner | Channel | Codes (ctle, tap, pi) | Height (mV) | Width (UI) | Heights at ctle 0 / 1 / 2 / 3 (mV) | Heights at dly 0 to 4, chosen ctle (mV) |
+| Corner | Channel | Trained codes (ctle, dly, tap, pi) | Training (word clocks) | Height (mV) | Width (UI) | Heights at dly 0 to 4 (mV) |
 |---|---|---|---|---|---|---|
-| tt | long | 2, 0, 33 | 149.8 | 0.789 | 28.2 / 103.8 / 149.8 / 161.2 | 155.5 / 152.7 / 149.8 / 145.3 / 143.9 |
-| tt | short | 0, 0, 26 | 197.2 | 0.909 | 197.2 / 209.9 / 217.7 / 226.0 | 198.4 / 197.8 / 197.2 / 192.3 / 185.9 |
-| ss | long | 2, 0, 62 | 96.3 | 0.748 | 18.9 / 70.4 / 96.3 / 97.9 | 100.0 / 96.0 / 96.3 / 90.8 / 84.0 |
-| ss | short | 0, 0, 21 | 126.9 | 0.911 | 126.9 / 135.6 / 143.5 / 149.0 | 127.3 / 127.2 / 126.9 / 125.4 / 121.6 |
-| ff | long | 2, 0, 35 | 173.4 | 0.804 | 30.4 / 102.0 / 173.4 / 190.0 | 177.0 / 173.7 / 173.4 / 167.1 / 163.7 |
-| ff | short | 1, 0, 28 | 241.9 | 0.927 | 223.9 / 241.9 / 252.9 / 256.5 | 242.3 / 242.4 / 241.9 / 243.8 / 245.1 |
+| tt | long | 1, 2, 3, 2 | 72294 | 98.4 | 0.744 | 111.5 / 108.1 / 103.7 / 96.0 / 90.2 |
+| ss | long | 2, 0, 0, 60 | 98126 | 93.7 | 0.765 | 99.8 / 98.9 / 96.1 / 90.4 / 83.6 |
+| ss | short | trained from reset | 84242 | 127.2 | 0.915 | 127.3 / 127.2 / 126.9 / 125.4 / 121.0 |
+| ff | long | 2, 2, 0, 3 | 70406 | 173.3 | 0.804 | 176.9 / 173.5 / 173.2 / 166.8 / 163.8 |
 
-The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channels.
+The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channels. At tt the logic chose CTLE code 1, where the code search of earlier runs took code 2 for the widest statistical eye (149.8 mV, 0.789 UI then): the logic judges the codes by its own eye measure (logic note), not by the statistical eye.
 
 ### Cost
 
-| Corner | CPU seconds, both channels | pulse, long / short | clock | ac, long / short | tap, slicer and deserialiser load |
+| Run of the CI run of a40d516 | CPU seconds of the characterisation | pulse | clock | ac | tap, slicer and loads |
 |---|---|---|---|---|---|
-| tt | 1322 | 456 / 478 | 278 | 26 / 20 | 68 |
-| ss | 1411 | 487 / 486 | 320 | 43 / 41 | 74 |
-| ff | 2658 | 941 / 1014 | 527 | 49 / 40 | 170 |
+| model tt, long | 524 | 264 | 287 | 40 | 189 |
+| model ss, long and short | 706 | 289 / 280 | 280 | 16 / 24 | 201 |
+| model ff, long | 877 | 401 | 425 | 34 | 338 |
+| lane16 tt | 603 | 438 | 470 | 73 | 332 |
+| lane16 ff | 1043 | 658 | 658 | 49 | 540 |
 
-The CPU seconds are those of every ngspice run, measured while other simulations shared the machine. The deck figures are ngspice's own elapsed time. One channel alone costs the total less the other channel's pulse and ac decks. The block data files are 92 to 95 kB each.
+The CPU seconds are those of every ngspice run of the characterisation; the deck figures are ngspice's own elapsed time, which the machine's load (up to 14 simulations on eight cores) stretches past the CPU time. Before the slicers were replaced by their loads, one channel took 1298 CPU s at tt in a run beside the 501 CPU s of the present decks. The block data files are 92 to 93 kB each.
 
 ## Tests
 
