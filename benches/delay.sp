@@ -67,7 +67,7 @@ let losses = vector(5)
 foreach k 0 1 2 3 4
   alterparam code = $k
   reset
-  tran 0.2p 1100p
+  tran 0.2p 1100p 0 1p
   let input = v(inp)-v(inn)
   let output = v(evenp)-v(evenn)
   meas tran in_rise when input=0 rise=1

@@ -14,6 +14,7 @@ model, and the whole transistor lane on the codes the logic found.
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -104,8 +105,8 @@ def lane_levels(vdd, codes):
                        pi_edge=codes.pi_edge)
 
 
-def lane_run(vdd, ui, codes, bits):
-    """The whole lane on the codes; returns the waveforms and ngspice's CPU seconds."""
+def lane_run(vdd, ui, codes, bits, name="lane"):
+    """The whole lane on the codes, in the run folder name; returns the waveforms."""
     stop = TX_START + len(bits) * ui
     body = bench_sources(vdd, 2.0 * np.asarray(bits) - 1, ui) + "\n" + \
         lane_instance(lane_levels(vdd, codes), vdd)
@@ -122,13 +123,9 @@ def lane_run(vdd, ui, codes, bits):
     # helped the first of those and stays.
     text = (f"* lane\n{lane_library()}\n.option klu rshunt=1e12\n{body}\n"
             f".control\n{control}\n.endc\n.end\n")
-    before = os.times()
-    run(text, "lane")
-    after = os.times()
-    cpu = (after.children_user + after.children_system
-           - before.children_user - before.children_system)
-    time, columns = spice.wrdata_columns(WORK / "lane" / "lane.txt", len(vectors))
-    return time, dict(zip(vectors, columns)), cpu
+    run(text, name)
+    time, columns = spice.wrdata_columns(WORK / name / "lane.txt", len(vectors))
+    return time, dict(zip(vectors, columns))
 
 
 def deserialised(time, waves, vdd, ui):
@@ -146,7 +143,7 @@ def deserialised(time, waves, vdd, ui):
     return words["de"], words["do"], edges
 
 
-def compare_words(time, waves, sent, vdd, ui, arrival):
+def compare_words(time, waves, sent, vdd, ui, arrival, words=2 * COMPARED_PER_STREAM // 8):
     """Errors of the data words against the sent bits, every bit at one offset.
 
     The offset comes from the deserialisers' fixed latency: d_odd[0] of a word is
@@ -169,7 +166,6 @@ def compare_words(time, waves, sent, vdd, ui, arrival):
     if not keep.any():
         raise measure.MeasurementError("no word after the preamble")
     first = int(np.argmax(keep))
-    words = 2 * COMPARED_PER_STREAM // 8
     if len(edges) - first < words:
         raise measure.MeasurementError(
             f"{len(edges) - first} words after the preamble, {words} needed")
@@ -179,11 +175,15 @@ def compare_words(time, waves, sent, vdd, ui, arrival):
     return offset, errors, bits
 
 
-def summer_eye(time, wave, instants, sent, ui, arrival):
-    """Eye of a summer sampled at its clock crossings, each labelled with the sent
-    bit that arrives at it (arrival after its launch at TX_START + n*UI)."""
+def eye_part(time, wave, instants, sent, ui, arrival):
+    """One run's share of a summer eye: its clock crossings, each labelled with the
+    sent bit that arrives at it (arrival after its launch at TX_START + n*UI)."""
     labels = sent[[measure.sent_index(instant, TX_START, arrival, ui) for instant in instants]]
-    return measure.eye(time, wave, instants, labels, ui)
+    return time, wave, instants, labels
+
+
+def summer_eye(time, wave, instants, sent, ui, arrival):
+    return measure.eye(*eye_part(time, wave, instants, sent, ui, arrival), ui)
 
 
 def crossings_in(time, clock, vdd, window):
@@ -214,21 +214,21 @@ def instant_miss(measured, modelled, period):
     return (measured - modelled + period / 2) % period - period / 2
 
 
-def model_eyes(blocks, codes, sent, ui, window):
-    """The model's summer eyes on the sent bits at the trained codes, each sampled
-    at the model's own clock crossings (no noise or jitter)."""
+def model_eye_parts(blocks, codes, sent, ui, window):
+    """The model's summer waves on the sent bits at the trained codes, each sampled
+    at the model's own clock crossings (no noise or jitter), as eye parts."""
     grid = np.arange(window[0] - ui, window[1] + ui, ui / MODEL_GRID)
     symbols = 2.0 * np.asarray(sent, dtype=float) - 1
-    eyes = {}
+    parts = {}
     for side, clock in (("even", "ckd"), ("odd", "ckdb")):
         wave = lane_model.summer_wave(blocks, codes, symbols, grid, side, start=TX_START)
         first = TX_START + blocks.instant(clock, codes.pi_data)
         count = int((window[1] - first) / blocks.period) + 1
         instants = first + blocks.period * np.arange(count)
         instants = instants[(instants > window[0]) & (instants < window[1])]
-        eyes[side] = summer_eye(grid, wave, instants, sent, ui,
-                                lane_model.arrival(blocks, codes, clock))
-    return eyes
+        parts[side] = eye_part(grid, wave, instants, sent, ui,
+                               lane_model.arrival(blocks, codes, clock))
+    return parts
 
 
 def worse_eye(first, second):
@@ -251,6 +251,8 @@ def main():
     parser.add_argument("--ctle", type=int, choices=range(4), default=None,
                         help="hold the CTLE at this code while the logic trains the rest")
     parser.add_argument("--cores", type=int, default=3, help="block decks run side by side")
+    parser.add_argument("--segments", type=int, default=1,
+                        help="compared words split over this many lane transients side by side")
     parser.add_argument("--work", default=None)
     ARGS = parser.parse_args()
 
@@ -278,39 +280,65 @@ def main():
           f"({result.cpu_seconds:.0f} CPU s): {describe(codes)}; dlev {result.dlev}")
 
     # WHOLE LANE ON THE TRAINED CODES
+    # The compared words are split over segments transients run side by side; each
+    # sends the PRBS from where the one before left its compared bits, with a
+    # preamble of its own, so that together they compare one run of the sequence.
+    words = 2 * COMPARED_PER_STREAM // 8
+    if ARGS.segments < 1 or words % ARGS.segments:
+        raise measure.MeasurementError(f"{words} words do not split into {ARGS.segments} segments")
+    per_segment = words // ARGS.segments
     arrival = lane_model.arrival(blocks, codes)
-    span = (TX_START + (PREAMBLE_BITS + 2 * COMPARED_PER_STREAM + SPARE_BITS) * ui + arrival
+    span = (TX_START + (PREAMBLE_BITS + 8 * per_segment + SPARE_BITS) * ui + arrival
             + DESER_LATENCY)
     count = int(np.ceil((span - TX_START) / ui))
-    sent = prbs.prbs(7, count, SEED)
-    time, waves, cpu = lane_run(vdd, ui, codes, sent)
-    offset, errors, bits = compare_words(time, waves, sent, vdd, ui, arrival)
-    print(f"words: first sent bit {offset}, errors {errors} of {bits}")
-    window = (TX_START + PREAMBLE_BITS * ui + arrival, time[-1] - 2 * ui)
-    eyes = {}
-    for side, clock in (("even", "ckd"), ("odd", "ckdb")):
-        letter = side[0]
-        wave = waves[f"v(xlane.s{letter}p)"] - waves[f"v(xlane.s{letter}n)"]
-        instants = crossings_in(time, waves[f"v(xlane.{clock})"], vdd, window)
-        eyes[side] = summer_eye(time, wave, instants, sent, ui,
-                                lane_model.arrival(blocks, codes, clock))
-    energy = measure.energy_per_bit(time, -waves["i(vdd_lane)"], vdd, window[0], window[1],
-                                    (window[1] - window[0]) / ui)
-    for side, eye in eyes.items():
-        print(f"summer eye {side}, transistors: {eye[0] * 1e3:.1f} mV, {eye[1]:.3f} UI, "
-              f"centre {eye[2]:+.3f} UI")
+    sequence = prbs.prbs(7, count + 8 * per_segment * (ARGS.segments - 1), SEED)
+    sents = [sequence[8 * per_segment * s:8 * per_segment * s + count]
+             for s in range(ARGS.segments)]
+    names = ["lane"] if ARGS.segments == 1 else [f"lane_{s}" for s in range(ARGS.segments)]
+    before = os.times()
+    with ThreadPoolExecutor(max_workers=ARGS.segments) as pool:
+        runs = list(pool.map(lambda job: lane_run(vdd, ui, codes, *job), zip(sents, names)))
+    after = os.times()
+    cpu = (after.children_user + after.children_system
+           - before.children_user - before.children_system)
 
-    # MODEL ON THE SAME BITS AND CODES
-    modelled = model_eyes(blocks, codes, sent, ui, window)
-    for side, eye in modelled.items():
-        print(f"summer eye {side}, model: {eye[0] * 1e3:.1f} mV, {eye[1]:.3f} UI, "
-              f"centre {eye[2]:+.3f} UI")
+    errors = bits = 0
+    parts = {"even": [], "odd": []}
+    model_parts = {"even": [], "odd": []}
+    energy_pj = energy_bits = 0.0
+    instants_measured = []
+    for (time, waves), sent, name in zip(runs, sents, names):
+        offset, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival, per_segment)
+        print(f"{name}: first compared bit {offset} of its own stream, errors {wrong} of {compared}")
+        errors, bits = errors + wrong, bits + compared
+        window = (TX_START + PREAMBLE_BITS * ui + arrival, time[-1] - 2 * ui)
+        for side, clock in (("even", "ckd"), ("odd", "ckdb")):
+            letter = side[0]
+            wave = waves[f"v(xlane.s{letter}p)"] - waves[f"v(xlane.s{letter}n)"]
+            instants = crossings_in(time, waves[f"v(xlane.{clock})"], vdd, window)
+            parts[side].append(eye_part(time, wave, instants, sent, ui,
+                                        lane_model.arrival(blocks, codes, clock)))
+        for side, part in model_eye_parts(blocks, codes, sent, ui, window).items():
+            model_parts[side].append(part)
+        carried = (window[1] - window[0]) / ui
+        energy_pj += measure.energy_per_bit(time, -waves["i(vdd_lane)"], vdd, window[0],
+                                                window[1], carried) * carried
+        energy_bits += carried
+        instants_measured.append(clock_instant(time, waves["v(xlane.ckd)"], waves["v(cks0)"],
+                                               vdd, period, window))
+    energy = energy_pj / energy_bits
+    eyes = {side: measure.joined_eye(parts[side], ui) for side in parts}
+    modelled = {side: measure.joined_eye(model_parts[side], ui) for side in model_parts}
+    for label, found in (("transistors", eyes), ("model", modelled)):
+        for side, eye in found.items():
+            print(f"summer eye {side}, {label}: {eye[0] * 1e3:.1f} mV, {eye[1]:.3f} UI, "
+                  f"centre {eye[2]:+.3f} UI")
     height, width = worse_eye(eyes["even"], eyes["odd"])
     model_height, _ = worse_eye(modelled["even"], modelled["odd"])
     model_error = 100 * abs(model_height - height) / abs(height) if height else float("inf")
 
     # DR6: the data clock at the slicers against the model's instant for its code
-    measured = clock_instant(time, waves["v(xlane.ckd)"], waves["v(cks0)"], vdd, period, window)
+    measured = float(np.mean(instants_measured))
     miss = instant_miss(measured, blocks.instant("ckd", codes.pi_data), period)
     print(f"data clock at the slicers: {measured * 1e12:.2f} ps after ck0, model "
           f"{blocks.instant('ckd', codes.pi_data) * 1e12:.2f} ps for code {codes.pi_data}")
@@ -329,7 +357,7 @@ def main():
     print(f"clock_instant_miss_ps = {miss * 1e12:.3f}")
     print(f"clock_instant_miss_codes = {abs(miss) / (period / 64):.3f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
-    print(f"lane_cpu_s_per_bit = {cpu / len(sent):.3f}")
+    print(f"lane_cpu_s_per_bit = {cpu / sum(len(sent) for sent in sents):.3f}")
 
 
 if __name__ == "__main__":

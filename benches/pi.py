@@ -19,7 +19,7 @@ LEAD_PERIODS = 9
 CODE_PERIODS = 5
 EDGE_SEPARATION = 16
 LOAD_PINS = 6
-STEP = 0.5e-12
+STEP = 1e-12
 BLOCKS = ("clk_inbuf", "pi", "cml2cmos")
 
 

@@ -94,11 +94,23 @@ def eye(time, wave, instants, bits, ui, steps=81):
     Height in volts; width and centre in UI. The width is the span of offsets,
     contiguous with the best one, over which the inner eye stays open.
     """
-    height = eye_opening(sample(time, wave, instants), bits)
+    return joined_eye([(time, wave, instants, bits)], ui, steps)
+
+
+def joined_eye(parts, ui, steps=81):
+    """The eye of several runs taken together, each part (time, wave, instants,
+    bits): every sample of every part counts at each offset, as one eye."""
+    if not parts:
+        raise MeasurementError("an eye needs at least one run")
+
+    def opening(fraction):
+        values = np.concatenate([sample(time, wave, np.asarray(instants) + fraction * ui)
+                                 for time, wave, instants, _ in parts])
+        return eye_opening(values, np.concatenate([np.asarray(bits) for *_, bits in parts]))
+
+    height = opening(0.0)
     offsets = np.linspace(-0.5, 0.5, steps)
-    heights = np.array([
-        eye_opening(sample(time, wave, np.asarray(instants) + f * ui), bits)
-        for f in offsets])
+    heights = np.array([opening(f) for f in offsets])
     best = int(np.argmax(heights))
     if heights[best] <= 0:
         return height, 0.0, offsets[best]

@@ -158,3 +158,9 @@ def test_lane_pins_follow_the_lane_ports():
     text = (ROOT / "circuits" / "rx_lane.sp").read_text()
     ports = re.search(r"(?s)\.subckt rx_lane (.*?)\n\n", text).group(1).replace("\n+", " ").split()
     assert ports == ["vdd", "vss"] + bench.LANE_PINS[2:]
+
+
+def test_words_compare_a_segment_of_eight_words():
+    sent = prbs.prbs(7, 400)
+    time, waves = _lane_waves(sent, words=12)
+    assert lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL, words=8) == (16, 0, 64)

@@ -179,6 +179,28 @@ def test_eye_width_open_and_closed():
     assert closed[0] < 0 and closed[1] == 0.0
 
 
+@pytest.mark.parametrize("order", [(0.05, 0.2), (0.2, 0.05)])
+def test_joined_eye_is_the_worse_run_in_either_order(order):
+    bits = prbs.prbs(7, 127)
+    instants = (np.arange(2, 124) + 0.5) * UI
+    parts = []
+    for shift, amplitude in zip(order, (0.05, 0.03) if order[0] == 0.05 else (0.03, 0.05)):
+        time, wave = _jittered_wave(bits, shift * UI, amplitude)
+        parts.append((time, wave, instants, bits[2:124]))
+    height, width, _ = measure.joined_eye(parts, UI)
+    # the run with the smaller swing sets the height, the run with more jitter the width
+    assert height == pytest.approx(0.06, abs=1e-9)
+    assert width == pytest.approx(0.6, abs=0.03)
+    alone = [measure.eye(*part, UI) for part in parts]
+    assert width == pytest.approx(min(w for _, w, _ in alone), abs=1e-9)
+    assert height == pytest.approx(min(h for h, _, _ in alone), abs=1e-9)
+
+
+def test_joined_eye_needs_a_run():
+    with pytest.raises(measure.MeasurementError):
+        measure.joined_eye([], UI)
+
+
 def test_sample_outside_waveform_fails():
     with pytest.raises(measure.MeasurementError):
         measure.sample([0, 1e-9], [0, 1], [2e-9])

@@ -49,7 +49,7 @@ The buffer takes 1.98 mA at tt (1.65 mA at ss, 2.30 mA at ff), against about 1.0
 
 ### Square edge
 
-`benches/delay.sp` is the signoff bench `delay`. It drives a 1 ns square wave of 0.3 Vppd differential at a 0.55 V common mode through 50 Ω a side with 15 ps edges. The reference is 20 µA with 100 kΩ to vdd into the bias block, as in the lane, and the buffer, both summers and their tap DACs run from its outputs. Each summer drives two slicers with their clocks held low. Delay runs from the differential crossing at the buffer input pins to the differential crossing at the even summer output, averaged over the rising and the falling edge. Bandwidth and loss are the buffer's own, from its input pins to its output, and the loss is the gain at 100 MHz over the gain at 6 GHz.
+`benches/delay.sp` is the signoff bench `delay`. It drives a 1 ns square wave of 0.3 Vppd differential at a 0.55 V common mode through 50 Ω a side with 15 ps edges. The reference is 20 µA with 100 kΩ to vdd into the bias block, as in the lane, and the buffer, both summers and their tap DACs run from its outputs. Each summer drives two slicers with their clocks held low. Delay runs from the differential crossing at the buffer input pins to the differential crossing at the even summer output, averaged over the rising and the falling edge. Bandwidth and loss are the buffer's own, from its input pins to its output, and the loss is the gain at 100 MHz over the gain at 6 GHz. Each code's transient has a largest step of 1 ps (ngspice took 0.2 ps, the print step, before; the tables below are from those runs).
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|

@@ -40,7 +40,7 @@ At ss the tails lose about 13% of their current when one mux carries all eight c
 
 ## Testbench
 
-`benches/pi.py` simulates the whole clock path in one ngspice run. Eight bench phases (50 Ohm, 20 ps linear ramps) drive eight `clk_inbuf`, which drive two interpolators, one at the data code and one at the data code plus 16 as the edge interpolator does. Each interpolator has its own `vbn` diode and its own `cml2cmos`, and each converter output is loaded with six clock pins of 4 fF plus wire. All 64 codes are applied in turn through 1 kOhm, five clock periods each, after a lead of nine periods. A code changes at the start of its window, and only the last two rising crossings of `out` before the window ends are used, so no crossing in the measurement sees a code change. The instant of a code is the rising crossing of `out` (vdd/2) after the latest rising crossing of ck0 at its source. The last two periods agree within 0.13 ps at every corner, which shows the window is long enough.
+`benches/pi.py` simulates the whole clock path in one ngspice run. Eight bench phases (50 Ohm, 20 ps linear ramps) drive eight `clk_inbuf`, which drive two interpolators, one at the data code and one at the data code plus 16 as the edge interpolator does. Each interpolator has its own `vbn` diode and its own `cml2cmos`, and each converter output is loaded with six clock pins of 4 fF plus wire. All 64 codes are applied in turn through 1 kOhm, five clock periods each, after a lead of nine periods, with a largest step of 1 ps (0.5 ps in the runs that made the tables below). Three periods a code were tried to cut the bench's time for CI: the last two periods then differed by 0.46 ps at ss and the INL read 3.49° against 3.05°, so the windows stay at five periods. A code changes at the start of its window, and only the last two rising crossings of `out` before the window ends are used, so no crossing in the measurement sees a code change. The instant of a code is the rising crossing of `out` (vdd/2) after the latest rising crossing of ck0 at its source. The last two periods agree within 0.13 ps at every corner, which shows the window is long enough.
 
 The bench prints `codes_per_turn` (64 divided by the number of turns that one pass through the codes makes, including the step from code 63 back to 0), `inl_deg` (worst deviation from a line of slope 5.625 degrees with the best offset, worst of the two interpolators), DNL in LSB, the pi differential swing, the duty cycle of `out` and `outb`, the `clk_inbuf` edges and the power of each block. `tests/test_pi_bench.py` checks these measurements on waveforms with known answers. Run it with `python3 benches/pi.py --corner ss`. Under `signoff` it reads the corner header and netlist from the environment.
 
