@@ -48,7 +48,7 @@ yet stands on the project's pending list under the key given.
      - Pulse responses for every CTLE and delay code pair, h1 re-adapted after each notch, ss eye
        budget held at codes 0 and 4.
      - The model bench prints the statistical eye at every delay code with the tap re-chosen; the
-       transistor lane16 at ss trained to delay code 0 in CI and ran error-free there (113.6 mV).
+       transistor lane16 at ss trained to delay code 0 in CI and ran error-free there (113.5 mV).
        Pending: ``dr4_delay_code_eye`` for code 4 on transistors.
    * - DR5
      - With the termination common mode at 0.45 V the stage 1 tails fall into triode on a 0.6 Vppd
@@ -100,7 +100,7 @@ yet stands on the project's pending list under the key given.
      - medium
      - At ss the transistor and statistical eyes are measured at delay codes 0 and 4 with h1
        re-adapted, and the worse figure is printed.
-     - lane16 at ss ended at delay code 0 on the logic's own training (transistor eye 113.6 mV,
+     - lane16 at ss ended at delay code 0 on the logic's own training (transistor eye 113.5 mV,
        0.850 UI). Pending: ``review_delay_codes_0_4_eye`` for code 4.
    * - R3
      - A majority vote on PRBS7 is biased by the 64 to 63 imbalance (about 6.5 mV), and the residual

@@ -22,18 +22,18 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a40d516 with an empty HOME (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 633ffd2 with an empty HOME (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, 16 dB channel, tt / ss / ff | 0 / 128 at each | 0 / at least 127 | lane16 at tt, ss, ff | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
-| Summer eye height and width, 16 dB channel, ss | 113.6 mVppd, 0.850 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 88.7 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, ss | 113.5 mVppd, 0.850 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 88.4 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
 | Summer eye height and width, 16 dB channel, tt / ff | 126.0 mVppd, 0.863 UI / 196.1 mVppd, 0.875 UI | | lane16 at tt, ff | transistors |
 | Summer eye height and width, 5 dB channel, tt | 206.0 mVppd, 0.938 UI | | lane5 at tt | transistors |
-| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 0.03 / 0.12 / 1.12 / 0.37 / 0.73% | at most 20% | lane16, lane5 | model and transistors |
+| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 0.02 / 0.04 / 1.14 / 0.62 / 0.73% | at most 20% | lane16, lane5 | model and transistors |
 | Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.12 / 0.07 / 0.10 / 0.13 / 0.08 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
 | Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 1, 2, 3, 2 / 2, 0, 0, 60 / 2, 2, 0, 3 / 1, 2, 2, 59 | | lane16 | logic on the model |
 | Trained codes, 5 dB, tt | 0, 2, 0, 59 | | lane5 | logic on the model |
@@ -46,17 +46,17 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a4
 | Logic bench failures / tests, unknown outputs after reset | 0 / 20, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
 | Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
 | Interpolator codes per turn, ss | 64 | 64 | pi at ss | transistors |
-| Interpolator INL, ss / ss with doubled wire loads | 3.05° / 3.56° | at most 15° | pi at ss | transistors |
-| Delay step, ss, smallest to largest | 4.09 to 4.29 ps, monotonic | 3 to 6 ps | delay at ss | transistors |
-| Delay step, ss with doubled wire loads | 4.04 to 4.25 ps, monotonic | 3 to 6 ps | delay at ss, wscale 2 | transistors |
+| Interpolator INL, ss / ss with doubled wire loads | 3.05° / 3.55° | at most 15° | pi at ss | transistors |
+| Delay step, ss, smallest to largest | 4.08 to 4.27 ps, monotonic | 3 to 6 ps | delay at ss | transistors |
+| Delay step, ss with doubled wire loads | 4.04 to 4.24 ps, monotonic | 3 to 6 ps | delay at ss, wscale 2 | transistors |
 | lane16 at tt, CTLE held at code 0: tap, errors, summer eye (model) | tap 11, 0 / 128, 52.7 mVppd and 0.725 UI (53.2 mV) | | `make lane-ctle0`, own run at tt | transistors, logic on the model |
-| Lane transient CPU time a simulated bit, tt / ff | 3.50 / 6.14 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
+| Lane transient CPU time a simulated bit, tt / ff | 3.47 / 6.33 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | Slicer trim range, smaller way, tt / ss / ff | 236.1 / 222.0 / 251.0 mV | at least 40 mV | make slicer | transistors |
 | Slicer largest trim step, tt / ss / ff | 3.76 / 3.53 / 4.01 mV | at most 6 mV | make slicer | transistors |
 | CTLE peaking at 6 GHz over DC, top code, ss | 13.6 dB | stretch: at least 12 dB | benches/ctle.py at ss | transistors |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The slicer and CTLE rows come from earlier runs of `make slicer` and `benches/ctle.py` (their notes name them), and the channel row from its test. The lane figures are transistor runs of `benches/lane.py`: about 180 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. At ss the logic's data-delay loop ended at delay code 0 on the 16 dB channel, so the ss rows above were run at that end code. In this run signoff's spec check took 2172 s and the faults 936 s, and the whole `.ci/run` 3194 s (53 minutes) on eight cores, against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in that CI run, on its trained codes), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
+The slicer and CTLE rows come from earlier runs of `make slicer` and `benches/ctle.py` (their notes name them), and the channel row from its test. The lane figures are transistor runs of `benches/lane.py`: about 180 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. At ss the logic's data-delay loop ended at delay code 0 on the 16 dB channel, so the ss rows above were run at that end code. In this run signoff's spec check took 1914 s, the faults 720 s, and the whole `.ci/run` 2727 s (45 minutes) on eight cores (the run before it, of a40d516 with one transient a lane run and the interpolator bench at a 0.5 ps step, took 3194 s and gave the same figures within 0.3 mV), against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, on its trained codes), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
@@ -96,7 +96,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | cdr_vote_reversed | the CDR compares each edge sample with the bit after its edge, so every vote points the wrong way | the logic bench's failures |
 | ctle_load_tenfold_low | the first CTLE stage's load resistors written as 15.7 Ω for 157 Ω | the model's statistical eye on the 16 dB channel at ss |
 
-In the CI run of a40d516 signoff caught all three: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 1.75 mV; the reversed vote failed 11 of the logic bench's 20 tests.
+In the CI run of 633ffd2 signoff caught all three: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 1.75 mV; the reversed vote failed 11 of the logic bench's 20 tests.
 
 ## Bench conventions
 

@@ -150,7 +150,7 @@ Each bit weighs the same for either sign within 1 µV.
 
 ### Statistical eye
 
-At the codes the logic trained on the model from reset, in the model bench of the CI run of a40d516. Height at the codes' own instant and width, the worse summer. The eyes at the other delay codes take the trained CTLE code with the tap and data sample chosen on the model.
+At the codes the logic trained on the model from reset, in the model bench of the CI runs of a40d516 and 633ffd2 (the same figures in both). Height at the codes' own instant and width, the worse summer. The eyes at the other delay codes take the trained CTLE code with the tap and data sample chosen on the model.
 
 | Corner | Channel | Trained codes (ctle, dly, tap, pi) | Training (word clocks) | Height (mV) | Width (UI) | Heights at dly 0 to 4 (mV) |
 |---|---|---|---|---|---|---|
