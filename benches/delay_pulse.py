@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, spice  # noqa: E402
 from rxlane.bench import (BIAS, CHANNELS, TX_START, code_levels, code_sources,  # noqa: E402
-                          supplies, transmitter)
+                          largest_step, supplies, transmitter)
 from rxlane.measure import MeasurementError  # noqa: E402
 
 BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "bias")
@@ -17,8 +17,6 @@ DELAY_CODES = (0, 1, 2, 3, 4)
 BITS = 64
 PULSE_BIT = 8
 SETTLED_BITS = 6
-STEPS = {"ff": "1p"}
-DEFAULT_STEP = "2p"
 
 
 # MEASUREMENT
@@ -146,7 +144,7 @@ def main():
         vdd, name, folder = corners.corner(args.corner)["vdd"], args.corner, Path(args.out)
     library += (ROOT / "channel" / f"{CHANNELS['long']}.sp").read_text()
     ui = 1e-9 / args.rate
-    step = STEPS.get(name, DEFAULT_STEP)
+    step = largest_step(name)
 
     centres, edges, heights = {}, {}, {}
     for delay in DELAY_CODES:

@@ -22,16 +22,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import lane as lane_model  # noqa: E402
+from model.lane import describe  # noqa: E402
 from model.characterise import CharacterisationError, characterise  # noqa: E402
 from model.train import TrainingError, train  # noqa: E402
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane import bench  # noqa: E402
-from rxlane.bench import (CHANNELS, CLOCK_RAMP, RESET_RELEASE, TX_START,  # noqa: E402
-                          clock_sources, code_levels, supplies, transmitter)
+from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, RESET_RELEASE,  # noqa: E402
+                          TX_START, clock_sources, code_levels, largest_step, supplies,
+                          transmitter)
 
 
-LEAF_BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer",
-               "slicer", "clk_inbuf", "pi", "cml2cmos", "deser4", "div4", "bias")
 PREAMBLE_BITS = 16
 # From a bit's decision to the clk_1g5 edge that loads the word holding it: at most
 # 8.5 UI and a load delay of 30 to 55 ps (deser4 bench), with margin.
@@ -42,12 +42,6 @@ SPARE_BITS = 8
 COMPARED_PER_STREAM = 64
 SEED = 0x5A
 TRAIN_SEED = 1
-# Largest transient step. At ff the kit's models stalled every clock-map and lane
-# transient at 2 ps ("timestep too small" at a clock input, then a channel node),
-# with either solver and either integration method; 1 ps runs through.
-STEPS = {"ff": "1p"}
-DEFAULT_STEP = "2p"
-LARGEST_STEP = DEFAULT_STEP
 MODEL_GRID = 32          # points a UI of the model's summer waveform
 
 
@@ -57,7 +51,7 @@ def library(environment, channel):
         text = environment["header"] + environment["netlist"]
     else:
         text = corners.header(ARGS.corner, ARGS.wscale)
-        for block in LEAF_BLOCKS:
+        for block in LANE_BLOCKS:
             text += (ROOT / "circuits" / f"{block}.sp").read_text()
     text += (ROOT / "circuits" / "rx_lane.sp").read_text()
     text += (ROOT / "channel" / f"{CHANNELS[channel]}.sp").read_text()
@@ -68,15 +62,11 @@ def lane_instance(levels, vdd):
     return "\n".join(bench.lane_instance(levels, vdd))
 
 
-def bench_sources(vdd, symbols, ui, clocks=True):
+def bench_sources(vdd, symbols, ui):
     """Transmitter through the channel, supply, reference and the eight bench phases."""
-    lines = transmitter(symbols, ui, ARGS.channel) + supplies(vdd)
-    lines.extend(clock_sources(vdd, ui, ramp=CLOCK_RAMP) if clocks else [])
+    lines = (transmitter(symbols, ui, ARGS.channel) + supplies(vdd)
+             + clock_sources(vdd, ui, ramp=CLOCK_RAMP))
     return "\n".join(lines)
-
-
-def deck(title, body, control):
-    return f"* {title}\n{LIBRARY}\n.option klu\n{body}\n.control\n{control}\n.endc\n.end\n"
 
 
 def run(text, name):
@@ -182,10 +172,6 @@ def eye_part(time, wave, instants, sent, ui, arrival):
     return time, wave, instants, labels
 
 
-def summer_eye(time, wave, instants, sent, ui, arrival):
-    return measure.eye(*eye_part(time, wave, instants, sent, ui, arrival), ui)
-
-
 def crossings_in(time, clock, vdd, window):
     instants = measure.crossings(time, clock, vdd / 2, rising=True)
     instants = instants[(instants > window[0]) & (instants < window[1])]
@@ -236,12 +222,6 @@ def worse_eye(first, second):
     return min(first[0], second[0]), min(first[1], second[1])
 
 
-def describe(codes):
-    thresholds = ", ".join(f"{name} {codes.thresholds[name]}" for name in ("de", "do", "ee", "eo"))
-    return (f"ctle {codes.ctle}, dly {codes.dly}, tap {codes.tap}, pi_data {codes.pi_data}, "
-            f"pi_edge {codes.pi_edge}, thresholds {thresholds}")
-
-
 def main():
     global ARGS, WORK, LIBRARY, LARGEST_STEP
     parser = argparse.ArgumentParser()
@@ -266,7 +246,7 @@ def main():
         corner_name = ARGS.corner
         WORK = Path(ARGS.work or ROOT / "build" / "lane" / f"{ARGS.channel}_{ARGS.corner}")
     WORK.mkdir(parents=True, exist_ok=True)
-    LARGEST_STEP = STEPS.get(corner_name, DEFAULT_STEP)
+    LARGEST_STEP = largest_step(corner_name)
     LIBRARY = library(environment, ARGS.channel)
 
     # BLOCKS AND TRAINING

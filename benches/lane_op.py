@@ -9,17 +9,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, CLOCK_RAMP, TX_START, clock_sources,  # noqa: E402
-                          code_levels, lane_instance, supplies, transmitter)
+from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, TX_START,  # noqa: E402
+                          clock_sources, code_levels, lane_instance, largest_step, supplies,
+                          transmitter)
 
-BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer",
-          "clk_inbuf", "pi", "cml2cmos", "div4", "deser4", "bias")
 UI = 1 / 12e9
 STOP = 2e-9
-# Largest transient step. The fast model card stalls a lane transient at 2 ps (at 0 C the
-# step fell to 2.5e-24 s at a channel node 0.45 ns in), and 1 ps runs through.
-STEPS = {"ff": "1p"}
-DEFAULT_STEP = "2p"
 SEED = 0x5A
 # mid-range codes, so that no block sits at the end of its range
 CTLE, TAP, PI_CODE = 2, 16, 8
@@ -35,20 +30,20 @@ def header(corner, temp, wscale):
 def library(environment, corner, temp, wscale, channel):
     if environment is not None:
         text = environment["header"] + environment["netlist"]
-        missing = [block for block in BLOCKS
+        missing = [block for block in LANE_BLOCKS
                    if not re.search(rf"(?im)^\.subckt\s+{block}\s", text)]
         if missing:
             raise spice.SimulationError("netlist lacks " + ", ".join(missing))
     else:
         text = header(corner, temp, wscale)
-        for block in BLOCKS:
+        for block in LANE_BLOCKS:
             text += (ROOT / "circuits" / f"{block}.sp").read_text()
     text += (ROOT / "circuits" / "rx_lane.sp").read_text()
     text += (ROOT / "channel" / f"{CHANNELS[channel]}.sp").read_text()
     return text
 
 
-def lane_deck(text, vdd, channel, step=DEFAULT_STEP):
+def lane_deck(text, vdd, channel, step=largest_step("tt")):
     """The whole lane with the reset held low through the operating point."""
     bits = prbs.prbs(7, int(np.ceil((STOP - TX_START) / UI)) + 2, SEED)
     levels = code_levels(vdd, CTLE, TAP, PI_CODE)
@@ -93,7 +88,7 @@ def main():
 
     try:
         text = library(environment, args.corner, args.temp, args.wscale, args.channel)
-        spice.run(lane_deck(text, vdd, args.channel, STEPS.get(corner, DEFAULT_STEP)), work,
+        spice.run(lane_deck(text, vdd, args.channel, largest_step(corner)), work,
                   "lane_op")
         op_supply = -op_current(work / "op.txt")
         time, (current, word_clock) = spice.wrdata_columns(work / "tran.txt", 2)

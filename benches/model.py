@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.characterise import CharacterisationError, characterise_channels  # noqa: E402
-from model.lane import Codes  # noqa: E402
+from model.lane import Codes, describe  # noqa: E402
 from model.search import codes_for  # noqa: E402
 from model.stateye import statistical_eye  # noqa: E402
 from model.train import TrainingError, train  # noqa: E402
@@ -24,11 +24,6 @@ BOTH_CHANNELS = ("ss",)   # corners whose rows include the short channel's eye
 TRAIN_SEED = 1
 LOCKED_UI = 1_000_000
 START_CODE = 24           # a coarse boundary
-
-
-def describe(codes):
-    return (f"ctle {codes.ctle}, dly {codes.dly}, tap {codes.tap}, pi {codes.pi_data}/"
-            f"{codes.pi_edge}, thresholds {codes.thresholds}")
 
 
 def main():

@@ -18,16 +18,12 @@ if str(ROOT) not in sys.path:
 from model.blocks import CLOCKS, BlockData  # noqa: E402
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane.codes import threshold_bits  # noqa: E402
-from rxlane.bench import (BIAS, CHANNELS, CODE_OHMS, SOURCE_OHMS, TX_START,  # noqa: E402
-                          clock_sources, code_levels, code_sources, supplies, transmitter)
+from rxlane.bench import (BIAS, CHANNELS, CODE_OHMS, LANE_BLOCKS, SOURCE_OHMS,  # noqa: E402
+                          TX_START, clock_sources, code_levels, code_sources, largest_step,
+                          supplies, transmitter)
 
-LEAF_BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer",
-               "clk_inbuf", "pi", "cml2cmos", "deser4", "div4", "bias")
 RATE = 12e9
 SEED = 0x5A
-# Largest transient step. The FF models stall at 2 ps (see the lane bench).
-STEPS = {"ff": "1p"}
-DEFAULT_STEP = "2p"
 CODE_EDGE = 10e-12
 
 # PULSES
@@ -116,13 +112,13 @@ def make_setting(corner="tt", wscale=None, work=None, environment=None, rate=RAT
     if environment is not None:
         name = environment["corner"]
         setting = Setting(name, environment["vdd"], environment["header"],
-                          environment["netlist"], STEPS.get(name, DEFAULT_STEP),
+                          environment["netlist"], largest_step(name),
                           Path(work or environment["dir"] / "characterise"), rate)
     else:
         files = {f"circuits/{block}.sp": (ROOT / "circuits" / f"{block}.sp").read_text()
-                 for block in LEAF_BLOCKS}
+                 for block in LANE_BLOCKS}
         setting = Setting(corner, corners.corner(corner)["vdd"], corners.header(corner, wscale),
-                          "".join(files.values()), STEPS.get(corner, DEFAULT_STEP),
+                          "".join(files.values()), largest_step(corner),
                           Path(work or ROOT / "build" / "characterise" / corner), rate,
                           files=files)
     for channel in CHANNELS.values():
@@ -958,7 +954,7 @@ def netlist_sources(setting, environment, channel):
 
     used = ["circuits/rx_lane.sp", f"channel/{CHANNELS[channel]}.sp"]
     if environment is None:
-        used += [f"circuits/{block}.sp" for block in LEAF_BLOCKS]
+        used += [f"circuits/{block}.sp" for block in LANE_BLOCKS]
         sources = {}
     else:
         sources = {"signoff netlist": digest(setting.netlist)}

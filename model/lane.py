@@ -19,6 +19,13 @@ class Codes:
     pi_edge: int
 
 
+def describe(codes):
+    """The codes in one line, for a bench's log."""
+    thresholds = ", ".join(f"{name} {codes.thresholds[name]}" for name in SLICERS)
+    return (f"ctle {codes.ctle}, dly {codes.dly}, tap {codes.tap}, pi_data {codes.pi_data}, "
+            f"pi_edge {codes.pi_edge}, thresholds {thresholds}")
+
+
 def clock_offsets(blocks, codes):
     """Rising edges of ckd, cke, ckdb and ckeb after ckd's, within one period.
 

@@ -26,6 +26,20 @@ LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
              + " ".join(f"q{s}{k}" for s in ("de", "do", "ee", "eo")
                         for k in range(3, -1, -1))
              + " clk_1g5").split()
+# Every leaf block of rx_lane, one subcircuit file each in circuits/
+LANE_BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer",
+               "clk_inbuf", "pi", "cml2cmos", "deser4", "div4", "bias")
+# Largest transient step of a deck that holds clocked slicers. At ff the kit's models
+# stall such decks at 2 ps ("timestep too small" at a clock node, see the lane note);
+# 1 ps runs through.
+LARGEST_STEPS = {"ff": "1p"}
+DEFAULT_LARGEST_STEP = "2p"
+
+
+def largest_step(corner):
+    return LARGEST_STEPS.get(corner, DEFAULT_LARGEST_STEP)
+
+
 RESET_RELEASE = 0.3e-9  # after the operating point, before the first bit
 # Whole-lane decks grow the phases' swing from zero over this time, so that the
 # transient's operating point has every phase at vdd/2; it ends before the reset.

@@ -101,14 +101,14 @@ def test_summer_eye_labels_each_crossing_by_the_arrival():
     diff = np.where(sent[index] == 1, 0.06, -0.05)
     # crossings at the centre of every other bit: bit n sits 7.5 UI after its launch
     instants = lane.TX_START + (0.5 + 2 * np.arange(12, 140)) * UI
-    height, width, centre = lane.summer_eye(time, diff, instants, sent, UI, 7.5 * UI)
+    height, width, centre = measure.eye(*lane.eye_part(time, diff, instants, sent, UI, 7.5 * UI), UI)
     assert height == pytest.approx(0.11, abs=1e-3)
     assert width > 0.9 and abs(centre) < 0.05
     # one bit late, the labels no longer match and the eye is shut
-    assert lane.summer_eye(time, diff, instants, sent, UI, 6.5 * UI)[0] < 0
+    assert measure.eye(*lane.eye_part(time, diff, instants, sent, UI, 6.5 * UI), UI)[0] < 0
     # an arrival between bits is refused
     with pytest.raises(measure.MeasurementError):
-        lane.summer_eye(time, diff, instants, sent, UI, 7.0 * UI)
+        lane.eye_part(time, diff, instants, sent, UI, 7.0 * UI)
 
 
 def _square(time, period, delay):

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from rxlane import bench, spice
+from rxlane.bench import largest_step
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("lane_op", ROOT / "benches" / "lane_op.py")
@@ -26,7 +27,7 @@ def test_unknown_corner_fails():
 
 def test_library_names_every_block():
     text = lane_op.library(None, "ff", 85.0, None, "long")
-    for block in lane_op.BLOCKS + ("rx_lane", "channel_long"):
+    for block in bench.LANE_BLOCKS + ("rx_lane", "channel_long"):
         assert re.search(rf"(?im)^\.subckt\s+{block}\s", text), block
 
 
@@ -71,5 +72,5 @@ def test_pins_follow_the_lane_ports():
 def test_fast_process_takes_the_shorter_step():
     text = lane_op.library(None, "ff", 0.0, None, "long")
     assert re.search(r"(?m)^tran 0.5p 2.0000e-09 0 1p$",
-                     lane_op.lane_deck(text, 0.735, "long", lane_op.STEPS["ff"]))
-    assert lane_op.STEPS.get("tt", lane_op.DEFAULT_STEP) == "2p"
+                     lane_op.lane_deck(text, 0.735, "long", largest_step("ff")))
+    assert largest_step("tt") == "2p" and largest_step("ss") == "2p"
