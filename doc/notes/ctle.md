@@ -78,3 +78,7 @@ python3 benches/ctle.py --corner tt --folder /tmp/ctle --pulse    # pulse respon
 ```
 
 Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` and prints `peaking_db` with the other figures.
+
+## Seen while choosing a planted fault
+
+A copy of the project with the first stage's degeneration capacitor written as 60 pF (which shorts the degeneration above a few MHz, leaving that stage flat at its full gain) was run through `benches/model.py --corner ss` outside signoff. The logic trained on the 16 dB channel at CTLE code 3, and the statistical eyes that the bench printed at the five delay codes (model, tap and sample chosen on the model) were 117.1 to 139.9 mV, against 83.6 to 99.8 mV for the design as it is. The eye at ss is therefore held by gain rather than by equalisation, and a first stage with less degeneration may open it; the compression at 0.6 Vppd (DR5, not run yet) would have to be checked first. The fault was not kept, since it did not fail a row.
