@@ -56,7 +56,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 63
 | CTLE peaking at 6 GHz over DC, top code, ss | 13.6 dB | stretch: at least 12 dB | benches/ctle.py at ss | transistors |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The slicer and CTLE rows come from earlier runs of `make slicer` and `benches/ctle.py` (their notes name them), and the channel row from its test. The lane figures are transistor runs of `benches/lane.py`: about 180 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. At ss the logic's data-delay loop ended at delay code 0 on the 16 dB channel, so the ss rows above were run at that end code. In this run signoff's spec check took 1914 s, the faults 720 s, and the whole `.ci/run` 2727 s (45 minutes) on eight cores (the run before it, of a40d516 with one transient a lane run and the interpolator bench at a 0.5 ps step, took 3194 s and gave the same figures within 0.3 mV), against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, on its trained codes), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
+The slicer and CTLE rows come from earlier runs of `make slicer` and `benches/ctle.py` (their notes name them), and the channel row from its test. The lane figures are transistor runs of `benches/lane.py`: about 180 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. At ss the logic's data-delay loop ended at delay code 0 on the 16 dB channel, so the ss rows above were run at that end code. In this run signoff's spec check took 1914 s, the faults 720 s, and the whole `.ci/run` 2727 s (45 minutes) on eight cores (the run before it, of a40d516 with one transient a lane run and the interpolator bench at a 0.5 ps step, took 3194 s and gave the same figures within 0.3 mV; the run after it, of c312c1d, which only gathers shared bench definitions, ran with the locked limits beside the clone, passed the lock check and gave the same figures to the last digit in 2520 s), against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, on its trained codes), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
