@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-op logic model model-plots slicer plots sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-sweep lane-op logic model model-plots slicer plots wire2x sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -30,6 +30,12 @@ lane-ff: setup
 lane-ctle0: setup
 	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --cores $(CORES) \
 		--work build/lane/long_tt_ctle0
+
+# DR6: the data interpolator moved up to 6 codes each way from its trained code at ss,
+# four words compared at each code
+lane-ss-sweep: setup
+	$(PY) benches/lane.py --channel long --corner ss --pi-sweep 6 --cores $(CORES) \
+		--work build/lane/long_ss_sweep
 
 # the whole lane's operating point and 2 ns of transient at both process ends, 0 and 85 C
 lane-op: setup
@@ -57,6 +63,10 @@ plots: lane
 # training trace and bathtub from the committed block data
 model-plots: setup
 	$(PY) model/plots.py
+
+# the doubled-wire-load table from the spec values of the last signoff run; name the run
+wire2x: setup
+	$(PY) scripts/wire2x_report.py --run "$(RUN)"
 
 sizing: setup
 	$(PY) sizing/sweep.py

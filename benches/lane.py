@@ -12,6 +12,7 @@ model, and the whole transistor lane on the codes the logic found.
    with the model's instant for the trained code (DR6).
 """
 import argparse
+import dataclasses
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -64,7 +65,8 @@ def lane_instance(levels, vdd):
 
 def bench_sources(vdd, symbols, ui):
     """Transmitter through the channel, supply, reference and the eight bench phases."""
-    lines = (transmitter(symbols, ui, ARGS.channel) + supplies(vdd)
+    lines = (transmitter(symbols, ui, ARGS.channel, start=TX_START + ARGS.tx_offset * 1e-12)
+             + supplies(vdd)
              + clock_sources(vdd, ui, ramp=CLOCK_RAMP))
     return "\n".join(lines)
 
@@ -217,6 +219,55 @@ def model_eye_parts(blocks, codes, sent, ui, window):
     return parts
 
 
+def error_free_range(offsets, errors):
+    """Lowest and highest code offset of the error-free run that holds offset 0,
+    or None where offset 0 itself has errors."""
+    table = dict(zip(offsets, errors))
+    if table.get(0) != 0:
+        return None
+    low = high = 0
+    while table.get(low - 1) == 0:
+        low -= 1
+    while table.get(high + 1) == 0:
+        high += 1
+    return low, high
+
+
+def pi_sweep(vdd, ui, blocks, codes):
+    """DR6: the lane with the data interpolator moved by -K to +K codes from its trained
+    code, the edge one left where it trained, a few words compared at each."""
+    offsets = list(range(-ARGS.pi_sweep, ARGS.pi_sweep + 1))
+    sequence = prbs.prbs(7, 4096, SEED)
+
+    def point(offset):
+        moved = dataclasses.replace(codes, pi_data=(codes.pi_data + offset) % 64)
+        arrival = lane_model.arrival(blocks, moved)
+        span = (TX_START + (PREAMBLE_BITS + 8 * ARGS.sweep_words + SPARE_BITS) * ui + arrival
+                + DESER_LATENCY)
+        sent = sequence[:int(np.ceil((span - TX_START) / ui))]
+        time, waves = lane_run(vdd, ui, moved, sent, f"sweep_{offset:+d}")
+        _, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival, ARGS.sweep_words)
+        return moved, wrong, compared
+
+    with ThreadPoolExecutor(max_workers=ARGS.cores) as pool:
+        results = list(pool.map(point, offsets))
+    for offset, (moved, wrong, compared) in zip(offsets, results):
+        print(f"pi {offset:+d} codes (data {moved.pi_data}, edge {moved.pi_edge}): "
+              f"errors {wrong} of {compared}")
+    errors = [wrong for _, wrong, _ in results]
+    found = error_free_range(offsets, errors)
+    print(f"pi_sweep_codes = {ARGS.pi_sweep}")
+    print(f"pi_sweep_bits = {sum(compared for _, _, compared in results)}")
+    if found is None:
+        print("pi_sweep_error_free = 0")
+        return
+    low, high = found
+    print("pi_sweep_error_free = 1")
+    print(f"pi_sweep_low = {low}")
+    print(f"pi_sweep_high = {high}")
+    print(f"pi_sweep_centre = {(low + high) / 2:.1f}")
+
+
 def worse_eye(first, second):
     """Smaller height and smaller width of two eyes, each (height, width, centre)."""
     return min(first[0], second[0]), min(first[1], second[1])
@@ -230,6 +281,14 @@ def main():
     parser.add_argument("--wscale", type=float, default=None)
     parser.add_argument("--ctle", type=int, choices=range(4), default=None,
                         help="hold the CTLE at this code while the logic trains the rest")
+    parser.add_argument("--tx-offset", type=float, default=0.0,
+                        help="launch the transmitter this many ps after the clocks' start, in "
+                             "the model and the lane alike, to move where the delay loop ends")
+    parser.add_argument("--pi-sweep", type=int, default=0,
+                        help="instead of the compared run, move the data interpolator by up "
+                             "to this many codes each way from its trained code")
+    parser.add_argument("--sweep-words", type=int, default=4,
+                        help="data words compared at each code of the sweep")
     parser.add_argument("--cores", type=int, default=3, help="block decks run side by side")
     parser.add_argument("--segments", type=int, default=1,
                         help="compared words split over this many lane transients side by side")
@@ -253,11 +312,23 @@ def main():
     blocks = characterise(corner_name, ARGS.channel, ARGS.cores, WORK / "characterise",
                           environment, ARGS.wscale)
     ui, period = blocks.ui, blocks.period
+    if not 0 <= ARGS.tx_offset * 1e-12 < period:
+        raise measure.MeasurementError(f"a transmitter offset of {ARGS.tx_offset} ps is outside "
+                                       "one clock period")
+    # the model launches every symbol at TX_START + n*UI, so a later transmitter is
+    # a later pulse
+    blocks = dataclasses.replace(blocks, pulse_start=blocks.pulse_start + ARGS.tx_offset * 1e-12)
     result = train(blocks, seed=TRAIN_SEED, ctle=ARGS.ctle, work=WORK)
     codes = result.codes
     held = f" with the CTLE held at code {ARGS.ctle}" if ARGS.ctle is not None else ""
+    if ARGS.tx_offset:
+        held += f", the transmitter {ARGS.tx_offset:g} ps late"
     print(f"trained on the model{held} from reset in {result.word_clocks} word clocks "
           f"({result.cpu_seconds:.0f} CPU s): {describe(codes)}; dlev {result.dlev}")
+
+    if ARGS.pi_sweep:
+        pi_sweep(vdd, ui, blocks, result.codes)
+        return
 
     # WHOLE LANE ON THE TRAINED CODES
     # The compared words are split over segments transients run side by side; each

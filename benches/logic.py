@@ -31,10 +31,19 @@ def case_names(path=CASES):
     return names
 
 
-def groups(names, jobs):
-    """Round-robin split; the reset test stays first in its process, before any clock runs."""
-    jobs = max(1, min(jobs, len(names)))
-    return [names[k::jobs] for k in range(jobs)]
+# The delay-loop cases each count coarse changes over 250,000 locked UI and take
+# about three minutes, the others under one; they start first so that the run's
+# length is about the total over the processes rather than one long case at the end.
+LONGEST_FIRST = ("dr3_delay_step_3p0", "dr3_delay_step_3p8", "dr3_delay_step_6p0",
+                 "dr1_trained_twice")
+
+
+def run_order(names, first=LONGEST_FIRST):
+    """The cases in the order they start: the named long ones, then the rest as defined."""
+    missing = [name for name in first if name not in names]
+    if missing:
+        raise BenchError(f"no such case to start first: {', '.join(missing)}")
+    return list(first) + [name for name in names if name not in first]
 
 
 def case_results(results_xml):
@@ -48,10 +57,15 @@ def case_results(results_xml):
     return rows
 
 
-def run_group(names, work):
+def run_case(name, work):
+    """One case in a simulator process of its own, so that every case starts from
+    power-up; the reset test needs no clock to have run before it."""
     work.mkdir(parents=True, exist_ok=True)
-    train.simulate(CASES_MODULE, work, testcase=names)
-    return case_results(work / "results.xml")
+    train.simulate(CASES_MODULE, work, testcase=[name])
+    rows = case_results(work / "results.xml")
+    if [row_name for row_name, _ in rows] != [name]:
+        raise BenchError(f"{name}: the simulation reported {[row for row, _ in rows]}")
+    return rows
 
 
 def reset_unknowns(text):
@@ -99,14 +113,15 @@ def main():
 
     try:
         train.build(jobs=args.jobs)
-        names = args.only or case_names()
-        unknown = set(names) - set(case_names())
+        defined = case_names()
+        names = args.only or defined
+        unknown = set(names) - set(defined)
         if unknown:
             raise BenchError(f"no such case: {', '.join(sorted(unknown))}")
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            futures = [pool.submit(run_group, group, work / f"cases{k}")
-                       for k, group in enumerate(groups(names, args.jobs))]
-            rows = [row for future in futures for row in future.result()]
+        order = names if args.only else run_order(names)
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            futures = {name: pool.submit(run_case, name, work / "cases" / name) for name in order}
+            rows = [row for name in names for row in futures[name].result()]
         unknown_bits, preset_errors = icarus_reset(work / "reset")
         lint_clean = lint(work / "lint")
     except (BenchError, train.TrainingError) as error:

@@ -4,7 +4,9 @@ after the data-delay loop has finished.
 
 The statistical eye rows stand at the slow corner for both channels, so the
 short channel is simulated there; at the other corners the bench simulates the
-long channel, on which the coarse-change run trains.
+long channel, on which the coarse-change run trains. With doubled wire loads
+only the long channel's eye is asked for, so the short channel and the
+coarse-change run are left out there.
 """
 import argparse
 import sys
@@ -38,10 +40,13 @@ def main():
     if environment is not None:
         work = environment["dir"] / "characterise"
         corner = environment["corner"]
+        wscale = environment["wscale"]
     else:
         work = args.work or ROOT / "build" / "model" / args.corner
         corner = args.corner
-    channels = ("long", "short") if corner in BOTH_CHANNELS else ("long",)
+        wscale = args.wscale or 1
+    nominal = wscale == 1
+    channels = ("long", "short") if corner in BOTH_CHANNELS and nominal else ("long",)
     blocks = characterise_channels(corner, channels, args.cores, work, environment, args.wscale)
 
     figures = {}
@@ -54,10 +59,11 @@ def main():
         # training that fails gives trained = 0 and the eye at the codes the logic
         # was left holding; the coarse-change figures then stay unprinted.
         long = channel == "long"
+        counted = long and nominal
         try:
             result = train(data, seed=TRAIN_SEED, work=work,
-                           locked_ui=LOCKED_UI if long else 0,
-                           start_code=START_CODE if long else None)
+                           locked_ui=LOCKED_UI if counted else 0,
+                           start_code=START_CODE if counted else None)
             first = result.details.get("first", result.details)
             figures[f"trained_{name}"] = 1
         except TrainingError as failure:
@@ -81,7 +87,7 @@ def main():
             print(f"  dly {dly} (tap {delayed.tap}, pi {delayed.pi_data}, codes chosen on the "
                   f"model, not trained): {delayed_eye['height_mv']:.1f} mV, "
                   f"{delayed_eye['width_ui']:.3f} UI")
-        if long and result is not None:
+        if counted and result is not None:
             print(f"coarse-change run: trained again with the lock point on the boundary below "
                   f"code {START_CODE}; coarse changes before dil_done {result.coarse_before}")
             figures["coarse_changes"] = result.coarse_changes

@@ -18,9 +18,9 @@ if str(ROOT) not in sys.path:
 from model.blocks import CLOCKS, BlockData  # noqa: E402
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane.codes import threshold_bits  # noqa: E402
-from rxlane.bench import (BIAS, CHANNELS, CODE_OHMS, LANE_BLOCKS, SOURCE_OHMS,  # noqa: E402
-                          TX_START, clock_sources, code_levels, code_sources, largest_step,
-                          supplies, transmitter)
+from rxlane.bench import (BIAS, CHANNELS, CODE_OHMS, FRONT_END_STEP, LANE_BLOCKS,  # noqa: E402
+                          SOURCE_OHMS, TX_START, clock_sources, code_levels, code_sources,
+                          largest_step, supplies, transmitter)
 
 RATE = 12e9
 SEED = 0x5A
@@ -47,7 +47,16 @@ AC_SWEEP = "ac dec 20 1e8 1e11"
 LEAD_PERIODS = 8       # bias and the cml2cmos coupling settle first
 WINDOW_PERIODS = 2        # a code is measured in the last period of its window
 DESER_LOAD_PERIODS = 8
-VERNIER_SWING = 0.1       # Vppd on the data slicer while its clock walks past the edges
+# The map deck holds no slicer transistor, only the slicers' measured clock load:
+# 2 ps runs through at ff too, and the map moved by at most 0.21 ps at tt and
+# 0.32 ps at ff against a deck with the data even slicer in (model note).
+CLOCK_MAP_STEP = "2p"
+# The aperture deck: the data even slicer clocked through the real chain at a fixed
+# code, while the edges of a square wave on its input step past its clock's crossing.
+APERTURE_CODE = 0
+APERTURE_SPAN = 16e-12    # input edges from this long before the clock crossing to as long after
+APERTURE_STEP = 1e-12     # by this much a period
+VERNIER_SWING = 0.1       # Vppd on the data slicer while the edges pass its clock
 VERNIER_EDGE = 20e-12
 APERTURE_MISPLACED = 3
 
@@ -317,7 +326,7 @@ def pulse_transient(setting, channel, loads):
     body = (transmitter(plan["symbols"], ui, channel) + supplies(vdd) + front_end(loads)
             + code_sources(schedule[0][1], ("tap",))
             + switched_code_sources(schedule, ("ctle", "dly")))
-    control = (f"tran 0.5p {plan['stop']:.6e} 0 {setting.step}\n"
+    control = (f"tran 0.5p {plan['stop']:.6e} 0 {FRONT_END_STEP}\n"
                "wrdata pulse.txt v(sep)-v(sen) v(sop)-v(son) v(dbp)-v(dbn)")
     name = f"pulse_{channel}"
     run(setting, name, deck(f"PRBS7 pulses, {channel} channel", setting.library(channel),
@@ -568,14 +577,11 @@ def clock_schedule(setting):
     return [(0.0, 0)] + [(first + code * window, code) for code in range(64)]
 
 
-def clock_transient(setting, deserialisers, loads):
-    """Both interpolators through all 64 codes, loaded as in the lane: the data
-    even slicer is simulated and sees a square wave while the codes walk its
-    clock past the edges; the other three slicers' clock pins and the
-    deserialisers' are their measured capacitance."""
-    vdd, ui, period = setting.vdd, setting.ui, setting.period
-    schedule = clock_schedule(setting)
-    stop = schedule[-1][0] + WINDOW_PERIODS * period
+def clock_chain(setting, deserialisers, loads, simulated=()):
+    """Bench phases, clock input buffers, both interpolators and their cml2cmos, loaded
+    as in the lane: the deserialisers' and the slicers' measured clock capacitance on
+    every clock net but those in simulated, whose slicer the deck holds itself."""
+    vdd, ui = setting.vdd, setting.ui
     lines = clock_sources(vdd, ui) + supplies(vdd) + [BIAS]
     for k in range(8):
         lines.append(f"xin{k} ck{k} cb{k} vdd 0 clk_inbuf")
@@ -585,25 +591,74 @@ def clock_transient(setting, deserialisers, loads):
                             for name, width in (("sela", 4), ("selb", 4), ("wb", 8)))
         lines.append(f"xpi{side} {phases} {controls} pi{side}p pi{side}n {bias} vdd 0 pi")
         lines.append(f"xc2c{side} pi{side}p pi{side}n ck{side} ck{side}b vdd 0 cml2cmos")
-    common = 0.8 * vdd
-    levels = [(-1) ** k * VERNIER_SWING / 2 for k in range(int(stop / period) + 2)]
-    vernier = prbs.pwl_points(levels, period, VERNIER_EDGE, TX_START + period / 2 - VERNIER_EDGE / 2)
-    lines += differential_source("vernier", "sep", "sen", vernier, common)
-    lines.append("xsde sep sen ckd 0 0 0 0 0 0 0 qde qbde vdd 0 slicer")
-    for clock in ("ckdb", "cke", "ckeb"):
-        lines.append(f"cslicer_{clock} {clock} 0 {loads['clock']:.4e}")
+    for clock in CLOCKS:
+        if clock not in simulated:
+            lines.append(f"cslicer_{clock} {clock} 0 {loads['clock']:.4e}")
     for clock in ("ckd", "ckdb"):
         lines.append(f"cdeser_{clock} {clock} 0 {deserialisers[clock]:.4e}")
-    lines += wire_loads([f"cb{k}" for k in range(8)] + ["pidp", "pidn", "piep", "pien", "ckd",
-                                                        "ckdb", "cke", "ckeb", "sep", "sen"])
+    lines += wire_loads([f"cb{k}" for k in range(8)] + ["pidp", "pidn", "piep", "pien"]
+                        + list(CLOCKS))
+    return lines
+
+
+def clock_transient(setting, deserialisers, loads):
+    """Both interpolators through all 64 codes, loaded as in the lane, every slicer
+    as its measured clock capacitance."""
+    vdd, period = setting.vdd, setting.period
+    schedule = clock_schedule(setting)
+    stop = schedule[-1][0] + WINDOW_PERIODS * period
+    lines = clock_chain(setting, deserialisers, loads)
     plan = [(start, code_levels(vdd, 0, 0, code)) for start, code in schedule]
     lines += switched_code_sources(plan, ("dsel", "esel", "dwb", "ewb"))
+    control = (f"tran 0.5p {stop:.6e} 0 {CLOCK_MAP_STEP}\n"
+               "wrdata clock.txt v(cks0) v(ckd) v(ckdb) v(cke) v(ckeb)")
+    run(setting, "clock", deck("interpolator map", setting.library(), "\n".join(lines), control))
+    return spice.wrdata_columns(setting.work / "clock" / "clock.txt", 5)
+
+
+def aperture_plan(phase, period, span=APERTURE_SPAN, step=APERTURE_STEP, lead=LEAD_PERIODS):
+    """Input levels, the mid-crossings of their edges, the first edge's and the stop time
+    of the aperture deck.
+
+    The clock crosses at TX_START + phase + n * period. Edge k is at
+    TX_START + phase + k * period - span + (k - lead) * step, so that after the
+    lead the edges step from span before the clock's crossing to span after it.
+    """
+    count = lead + int(round(2 * span / step)) + 1
+    levels = [(-1) ** k * VERNIER_SWING / 2 for k in range(count + 2)]
+    first = TX_START + phase - span - lead * step
+    starts = first + np.arange(len(levels)) * (period + step)
+    stop = TX_START + phase + (count + 0.5) * period
+    return levels, starts, first, stop
+
+
+def aperture_transient(setting, deserialisers, loads, phase):
+    """The data even slicer on ckd at APERTURE_CODE, its input's edges stepping past
+    the clock's crossing, which lies phase after TX_START in every period."""
+    vdd, period = setting.vdd, setting.period
+    levels, starts, first, stop = aperture_plan(phase, period)
+    lines = clock_chain(setting, deserialisers, loads, simulated=("ckd",))
+    lines += code_sources(code_levels(vdd, 0, 0, APERTURE_CODE), ("dsel", "esel", "dwb", "ewb"))
+    vernier = prbs.pwl_points(levels, period + APERTURE_STEP, VERNIER_EDGE,
+                              first - VERNIER_EDGE / 2)
+    lines += differential_source("vernier", "sep", "sen", vernier, 0.8 * vdd)
+    lines.append("xsde sep sen ckd 0 0 0 0 0 0 0 qde qbde vdd 0 slicer")
+    lines += wire_loads(["sep", "sen"])
     control = (f"tran 0.5p {stop:.6e} 0 {setting.step}\n"
-               "wrdata clock.txt v(cks0) v(ckd) v(ckdb) v(cke) v(ckeb) v(qde)")
-    run(setting, "clock", deck("interpolator map and slicer aperture", setting.library(),
-                               "\n".join(lines), control))
-    time, waves = spice.wrdata_columns(setting.work / "clock" / "clock.txt", 6)
-    return time, waves, levels
+               "wrdata aperture.txt v(ckd) v(qde)")
+    run(setting, "aperture", deck("slicer aperture", setting.library(), "\n".join(lines),
+                                  control))
+    time, (clock, decision) = spice.wrdata_columns(setting.work / "aperture" / "aperture.txt", 2)
+    return time, clock, decision, levels, starts
+
+
+def crossing_phase(time, wave, vdd, period, start, stop):
+    """Phase after TX_START, within one period, of the last rising crossing in [start, stop)."""
+    rising = measure.crossings(time, wave, vdd / 2, rising=True)
+    rising = rising[(rising >= start) & (rising < stop)]
+    if len(rising) == 0:
+        raise measure.MeasurementError("no rising clock crossing in the window")
+    return float((rising[-1] - TX_START) % period)
 
 
 def clock_map(time, source, clocks, vdd, period, schedule):
@@ -624,20 +679,21 @@ def clock_map(time, source, clocks, vdd, period, schedule):
     return instants
 
 
-def aperture(time, clock, decision, levels, vdd, period):
-    """Decision instant after the clock crossing, from the square wave whose
-    edges the walking clock passes.
+def aperture(time, clock, decision, levels, starts, vdd, period):
+    """Decision instant after the clock crossing, from a square wave whose edges
+    pass the clock.
 
-    Input level k starts at TX_START + (k + 1/2) * period. A decision that
-    shows the new level was taken after the input's edge, so the aperture lies
-    between the latest edge offset decided new and the earliest decided old.
+    Input level k starts at starts[k], the mid-crossing of its edge. A decision
+    that shows the new level was taken after the input's edge, so the aperture
+    lies between the latest edge offset decided new and the earliest decided old.
     """
+    starts = np.asarray(starts)
     edges = measure.crossings(time, clock, vdd / 2, rising=True)
     edges = edges[(edges > TX_START + 2 * period) & (edges < time[-1] - period)]
     offsets, newer = [], []
     for edge in edges:
-        index = int(np.round((edge - TX_START) / period - 0.5))
-        change = TX_START + (index + 0.5) * period
+        index = int(np.argmin(np.abs(starts - edge)))
+        change = starts[index]
         decided = np.interp(edge + period / 2, time, decision) > vdd / 2
         offsets.append(edge - change)
         newer.append(decided == (levels[index] > 0))
@@ -659,15 +715,22 @@ def linearity_deg(instants, period):
 
 
 def characterise_clock(setting, loads):
+    """Each interpolator code's clock instants, from a deck with every slicer as its
+    clock load, then the data slicer's aperture, from a deck that holds it."""
     deserialisers = deserialiser_clock_load(setting)
-    time, waves, levels = clock_transient(setting, deserialisers, loads)
-    source, ckd, ckdb, cke, ckeb, decision = waves
+    time, (source, ckd, ckdb, cke, ckeb) = clock_transient(setting, deserialisers, loads)
     schedule = clock_schedule(setting)
     instants = clock_map(time, source, (ckd, ckdb, cke, ckeb), setting.vdd, setting.period,
                          schedule)
     # the edge interpolator ran 16 codes ahead of the data one
     instants[2:] = np.roll(instants[2:], 16, axis=1)
-    delay, misplaced = aperture(time, ckd, decision, levels, setting.vdd, setting.period)
+    window = {code: start for start, code in schedule[1:]}[APERTURE_CODE]
+    phase = crossing_phase(time, ckd, setting.vdd, setting.period,
+                           window, window + WINDOW_PERIODS * setting.period)
+    time, clock, decision, levels, starts = aperture_transient(setting, deserialisers, loads,
+                                                               phase)
+    delay, misplaced = aperture(time, clock, decision, levels, starts, setting.vdd,
+                                setting.period)
     if misplaced > APERTURE_MISPLACED:
         raise measure.MeasurementError(f"{misplaced} data slicer decisions disagree with the "
                                        f"aperture of {delay * 1e12:.2f} ps")
@@ -1006,7 +1069,8 @@ def characterise_channels(corner="tt", channels=("long", "short"), cores=2, work
                           f"corner {setting.corner}, {channel} channel; regenerate, do not edit"),
             "command": command or "",
             "corner": setting.corner, "channel": channel, "vdd": setting.vdd,
-            "largest_step": setting.step,
+            "largest_step": setting.step, "pulse_largest_step": FRONT_END_STEP,
+            "clock_map_largest_step": CLOCK_MAP_STEP,
             "netlists": netlist_sources(setting, environment, channel),
             "fitted_pulses": [list(combo) for combo in fitted_combinations()],
             "figures": figures,

@@ -40,6 +40,13 @@ def largest_step(corner):
     return LARGEST_STEPS.get(corner, DEFAULT_LARGEST_STEP)
 
 
+# Largest step of a deck that holds only the channel, the front end and the summers,
+# the slicers as capacitance: 4 ps ran through at ff too, and 12 ns of PRBS7 pulses
+# moved by at most 0.36 mV of 205 mV at tt (0.45 of 243 at ff) against 2 ps (1 ps at
+# ff), at a half (a quarter) of the CPU (model note).
+FRONT_END_STEP = "4p"
+
+
 RESET_RELEASE = 0.3e-9  # after the operating point, before the first bit
 # Whole-lane decks grow the phases' swing from zero over this time, so that the
 # transient's operating point has every phase at vdd/2; it ends before the reset.

@@ -164,3 +164,11 @@ def test_words_compare_a_segment_of_eight_words():
     sent = prbs.prbs(7, 400)
     time, waves = _lane_waves(sent, words=12)
     assert lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL, words=8) == (16, 0, 64)
+
+
+def test_error_free_range_holds_the_trained_code():
+    offsets = list(range(-3, 4))
+    assert lane.error_free_range(offsets, [5, 0, 0, 0, 0, 1, 0]) == (-2, 1)
+    assert lane.error_free_range(offsets, [0, 1, 0, 0, 0, 0, 0]) == (-1, 3)
+    assert lane.error_free_range(offsets, [0] * 7) == (-3, 3)
+    assert lane.error_free_range(offsets, [0, 0, 0, 2, 0, 0, 0]) is None

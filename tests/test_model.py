@@ -355,8 +355,41 @@ def test_aperture_from_the_walking_clock():
     for edge in walk:
         level = levels[int(np.floor((edge + aperture - TX_START) / PERIOD - 0.5))]
         decisions[(time >= edge + 20e-12) & (time < edge + PERIOD + 20e-12)] = vdd * (level > 0)
-    found, misplaced = characterise.aperture(time, clock, decisions, levels, vdd, PERIOD)
+    starts = TX_START + (np.arange(len(levels)) + 0.5) * PERIOD
+    found, misplaced = characterise.aperture(time, clock, decisions, levels, starts, vdd, PERIOD)
     assert found == pytest.approx(aperture, abs=1e-12) and misplaced == 0
+
+
+@pytest.mark.parametrize("aperture", [2.4e-12, -3.0e-12])
+def test_aperture_from_edges_stepping_past_a_fixed_clock(aperture):
+    vdd, phase = 0.7, 55e-12
+    levels, starts, first, stop = characterise.aperture_plan(phase, PERIOD)
+    assert starts[0] == pytest.approx(first)
+    time = np.arange(0, stop, 0.25e-12)
+    edges = TX_START + phase + np.arange(int(stop / PERIOD) + 1) * PERIOD
+    edges = edges[edges < stop]
+    # after the lead the edges step from 16 ps before the clock to 16 ps after it
+    lead = characterise.LEAD_PERIODS
+    offsets = starts[lead:lead + 33] - edges[lead:lead + 33]
+    assert offsets[0] == pytest.approx(-16e-12) and offsets[-1] == pytest.approx(16e-12)
+    clock = np.zeros_like(time)
+    decisions = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + PERIOD / 2)] = vdd
+        index = int(np.searchsorted(starts, edge + aperture)) - 1
+        decisions[(time >= edge + 20e-12) & (time < edge + PERIOD + 20e-12)] = vdd * (levels[index] > 0)
+    found, misplaced = characterise.aperture(time, clock, decisions, levels, starts, vdd, PERIOD)
+    assert found == pytest.approx(aperture, abs=0.51e-12) and misplaced == 0
+
+
+def test_crossing_phase_of_a_known_clock():
+    vdd = 0.7
+    time = np.arange(0, 10 * PERIOD, 0.25e-12)
+    clock = vdd * (((time - TX_START - 40e-12) % PERIOD) < PERIOD / 2)
+    assert characterise.crossing_phase(time, clock, vdd, PERIOD, 4 * PERIOD, 6 * PERIOD) == \
+        pytest.approx(40e-12, abs=0.3e-12)
+    with pytest.raises(measure.MeasurementError):
+        characterise.crossing_phase(time, np.zeros_like(time), vdd, PERIOD, 0, 6 * PERIOD)
 
 
 def test_clock_map_reads_each_window():

@@ -104,12 +104,17 @@ def test_case_results_reads_passes_and_failures(tmp_path):
         bench.case_results(tmp_path / "missing.xml")
 
 
-def test_groups_keep_the_first_case_first_and_lose_none():
-    names = [f"case{k}" for k in range(7)]
-    split = bench.groups(names, 2)
-    assert split[0][0] == "case0"
-    assert sorted(sum(split, [])) == sorted(names)
-    assert bench.groups(names, 20) == [[name] for name in names]
+def test_long_cases_start_first_and_none_is_lost():
+    names = ["a", "dr3_x", "b", "dr1_y"]
+    assert bench.run_order(names, first=("dr3_x", "dr1_y")) == ["dr3_x", "dr1_y", "a", "b"]
+    with pytest.raises(bench.BenchError):
+        bench.run_order(["a", "b"], first=("dr3_gone",))
+
+
+def test_every_case_named_to_start_first_is_a_case_of_the_bench():
+    order = bench.run_order(bench.case_names())
+    assert sorted(order) == sorted(bench.case_names())
+    assert order[:len(bench.LONGEST_FIRST)] == list(bench.LONGEST_FIRST)
 
 
 def test_case_names_are_found_in_order(tmp_path):

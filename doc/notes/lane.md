@@ -37,8 +37,11 @@ The lane transient runs on about 1,700 BSIM-CMG devices with a largest step of 2
 | 1. The channel as a fitted macromodel of 112 states in place of the 348-section ladder (channel note) | the channel alone 16 times faster, the lane transient about the same: the transistors take 88 to 90% of it |
 | 2. Looser tolerances: `reltol=2e-3`, or `trtol=10`, or Gear integration | 692, 699 and 727 CPU s against 698 s as it is (own runs); every run took the same 9,015 time points, one every 2 ps: the step sits at its largest all the way |
 | 3. A larger largest step | 4 ps stalls ("timestep too small") at tt, 2 ps at ff. Bisected on the clock-map deck: without the four StrongARM slicers it ran through at 4 ps; with only the data even slicer it stalled. One slicer clocked from a bench phase on its own ran at 4 ps and stalled at 8 ps, naming its clock node, or the clock source's current when driven without the 50 Ω; there Gear, `chgtol=1e-16`, `abstol=1e-9`, `itl4=200` and 10 fF more on the clock node all stalled too. On the ff clock deck at 2 ps, `abstol=1e-10`, `gmin=1e-10`, `vntol=1e-5` and `xmu=0.4` each crawled to under 2 ns in six minutes and `itl4=100` stalled where the deck always does. A single clock input buffer, or one transistor of the slicer's clock load alone, ran through at 8 ps. |
+| 4. A largest step of 3 ps, the lane16 tt deck of the CI run of c312c1d | stalled at 0.62 ns: "timestep too small ... trouble with node inp", the receiver end of the channel, before any bit had arrived |
 
-So the step is held by the slicers' regeneration, and the cost a bit follows the device count times 42 time points a UI. The block decks of the model were cut instead (model note): they now load the summers and three clock lines with the slicers' measured capacitance, which cut a characterisation from about 1,300 to 500 CPU s at tt.
+Where the time goes, from 3 ns of the same deck run three ways side by side (own runs, 1619 time points and about 6,600 Newton iterations each, ngspice's load time): 101.9 s as it is; 45.3 s without the divider and the four deserialisers (698 devices); 70.6 s without the slicers' threshold DAC gates and leg drivers (384 devices, a run to time them only). The deserialisers and the DAC gates are 1,082 of the lane's 1,617 devices and 86% of its load time, about 81 ms a device against 49 ms for the front end, the interpolators and the slicers' own devices. A deserialiser with its latches' keepers taken out (288 devices fewer) failed the operating point (gmin stepping failed), as its first TSPC version had (deserialiser note), so the keepers stay.
+
+So the largest step stays at 2 ps, where every lane run has gone through; above it the solver stalls, at the slicers in the bisection and at the channel's end at 3 ps. The cost a bit follows the device count, weighted as above, times 42 time points a UI. The block decks of the model were cut instead (model note): they now load the summers and three clock lines with the slicers' measured capacitance, which cut a characterisation from about 1,300 to 500 CPU s at tt.
 
 The bench phases are sine waves with a sixth of the third harmonic, which gives a rail-to-rail edge of about 25 ps and no breakpoints. With trapezoidal pulses the solver restarted at every corner of the eight phases and the run took about 50% longer. KLU is used in every deck.
 

@@ -35,7 +35,7 @@ The data clock's edge m crosses the even data slicer's clock pin at m·P + τ_ck
 
 ## Characterisation
 
-`model/characterise.py` runs the decks below side by side on the cores it is given (`--cores`, 2 by default). The largest transient step is 2 ps, and 1 ps at ff, where the kit's models stall at 2 ps. The lane bench runs it for its own channel and the model bench for the channels its rows need.
+`model/characterise.py` runs the decks below side by side on the cores it is given (`--cores`, 2 by default). A deck that holds a clocked slicer or flip-flop runs with a largest step of 2 ps, and 1 ps at ff, where the kit's models stall such decks at 2 ps. The pulse decks hold neither and run at 4 ps at every corner, and the clock map deck, whose slicers are capacitances, at 2 ps at every corner (below). The lane bench runs it for its own channel and the model bench for the channels its rows need.
 
 | Deck | Blocks | Gives |
 |---|---|---|
@@ -43,13 +43,21 @@ The data clock's edge m crosses the even data slicer's clock pin at m·P + τ_ck
 | pulse, one per channel | transmitter, channel, rx_term, both CTLE stages, delay_buf, both summers with tap code 0; each summer output loaded with two slicers' input capacitance | PRBS7 at 0.6 Vppd while the codes step through (0,2), (1,2), (2,2), (3,2) and (3,0), 127 bits fitted in each |
 | ac, one per channel | the same at its operating point | small-signal response at the delay buffer output of all 20 code pairs |
 | deser_load | the four deserialisers and the divider wired as in rx_lane | charge drawn from ckd and ckdb on a rising edge, as a capacitance |
-| clock | eight bench phases, eight clk_inbuf, both interpolators and cml2cmos, the data even slicer clocked, the other three slicers' clock pins and the deserialisers as their measured capacitance | the instants of all 64 codes, the edge interpolator running 16 codes ahead; the data slicer's aperture |
+| clock | eight bench phases, eight clk_inbuf, both interpolators and cml2cmos, the four slicers' clock pins and the deserialisers as their measured capacitance | the instants of all 64 codes, the edge interpolator running 16 codes ahead |
+| aperture | the same clock path at code 0 with the data even slicer clocked by ckd, after the clock deck | the data slicer's aperture |
 | tap_step | bias, rx_term, CTLE, delay_buf, both summers at tap code 31, the odd data slicer clocked by a bench phase with the odd deserialiser on its output, three slicers as loads | g |
 | tap_scale | bias, rx_term, CTLE, delay_buf, even summer with its fb pins held each way | A of every code, the summer output common mode |
 | slicer_reference | one slicer, clock held low | v(refn) - v(refp) of the threshold DAC |
 | slicer_trip_small, slicer_trip_large | two slicers each, clocked by their own bench phases, on slow ramps at the summer's output common mode | trip points of codes ±8, then 32 and -42 |
 
 A slicer has 127 devices, most of them in its threshold DAC, so four of them were three quarters of the pulse deck's devices and two thirds of the clock deck's, and ngspice's time follows the device count. The pulse and ac decks therefore load each summer output with two slicers' measured input capacitance (the slicers are held in reset there in any case), and the clock deck simulates only the data even slicer, whose decisions give the aperture, and loads the other three clocks with a slicer's measured clock-pin charge, as it already did for the deserialisers. At tt, long channel, this was checked against the same characterisation with the slicers as transistors: every one of the 20 pulses within 0.01% rms, every interpolator instant within 0.30 ps, the aperture within 0.01 ps, and the statistical eye at the trained codes 101.6 mV against 101.8 mV (runs of `model/characterise.py` before and after the change, transistors). The characterisation of one channel fell from 1298 to 501 CPU s in runs side by side on the same machine.
+
+Two more cuts, each checked on decks of the CI run of c312c1d run again alone (transistors):
+
+- The pulse decks at a largest step of 4 ps instead of 2 ps (1 ps at ff): over the first 12 ns the three outputs moved by at most 0.36 mV of 205 mV peak to peak at tt (0.13 mV rms) and 0.45 mV of 243 mV at ff, in 13.0 s against 28.4 s at tt and 15.7 s against 61.5 s at ff. 6 ps moved them by 0.85 mV and 8 ps by 1.7 mV.
+- The clock deck with the data even slicer as its measured clock load too, at 2 ps: every instant within 0.21 ps of the deck with the slicer at tt (95.5 s against 162.1 s) and within 0.32 ps at ff, where the deck with the slicer needs 1 ps (125.0 s against 346.9 s). At 4 ps the instants moved by up to 0.67 ps and the INL from 1.28 to 1.49 deg at tt, so the map stays at 2 ps. The aperture, which needs the slicer, now comes from a deck of its own (below).
+
+A whole characterisation of the long channel at tt then took 367 CPU s (own run of `model/characterise.py --corner tt --channel long --cores 3`, transistors): its 20 pulses within 0.49 mV of the committed tt block data (peak 127 mV), every instant within 0.25 ps, and the aperture 1.71 ps against 1.43 ps (the old aperture deck read it to one code, 2.6 ps). At ff it took 463 CPU s (the clock map 97 s at 2 ps, the aperture deck 75 s at 1 ps): pulses within 0.84 mV of 141 mV, instants within 0.33 ps, aperture 0.84 ps against 0.48 ps.
 
 ### Pulses
 
@@ -65,7 +73,7 @@ Every CTLE code is fitted, because the CTLE's compression changes with its code.
 
 The codes step once every two clock periods and each instant is taken in the second period. A fine step settles with a slow tail: at ss, 0.59 ps of a 2.15 ps step was left one period after the change and 0.32 ps two periods after it, so the map lags the settled instants (figures below). A window of 1.5 periods lagged by up to 1.3 ps at tt, half a code, and a window of five periods would cost 2.5 times as much.
 
-The data even slicer sees a ±50 mV square wave whose edges sit at fixed times after ck0 while the codes walk ckd through a whole period. Each decision shows whether the input's edge came before or after the slicer decided, and the aperture is the offset that splits them with the fewest decisions on the wrong side. The same aperture is used for all four slicers.
+The aperture deck holds the same clock path at data code 0 and the data even slicer on ckd. Its input is a ±50 mV square wave whose edges come 1 ps later each period against the clock: after the eight lead periods they step from 16 ps before ckd's crossing (its phase read from the clock deck at code 0) to 16 ps after it. Each decision shows whether the input's edge came before or after the slicer decided, and the aperture is the offset that splits them with the fewest decisions on the wrong side, read to 1 ps. The same aperture is used for all four slicers.
 
 ### Tap
 
@@ -189,5 +197,5 @@ The CPU seconds are those of every ngspice run of the characterisation; the deck
 - The slicers' kickback into the summer, since the pulse decks hold the slicers in reset and the tap deck holds three of them in reset.
 - The aperture of the edge slicers, taken equal to the data slicer's.
 - The tap deck clocks its slicer from a bench phase with edges of about 25 ps, where ckdb from cml2cmos has 20 ps at tt, 32 ps at ss and 13.5 ps at ff.
-- The deserialisers and three of the four slicers load the clock deck as their measured charge, and the slicers load the pulse and ac decks as their measured input capacitance in reset, not as transistors; the lane bench's comparison (`model_error_pct`, `clock_instant_miss_codes`) is the check on both.
+- The deserialisers and the four slicers load the clock deck as their measured charge (the aperture deck holds the data even slicer), and the slicers load the pulse and ac decks as their measured input capacitance in reset, not as transistors; the lane bench's comparison (`model_error_pct`, `clock_instant_miss_codes`) is the check on both.
 - 14 Gb/s. The rate is a parameter of the characterisation, but no block data was made at it.
