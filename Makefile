@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-sweep lane-op logic model model-plots slicer plots wire2x sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer plots wire2x sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -31,11 +31,23 @@ lane-ctle0: setup
 	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --cores $(CORES) \
 		--work build/lane/long_tt_ctle0
 
+# DR4: the transmitter launched 132 ps late, where the delay loop ended at code 4 on the
+# committed ss block data (code 0 with no offset)
+lane-ss-dly4: setup
+	$(PY) benches/lane.py --channel long --corner ss --tx-offset 132 --segments 2 \
+		--cores $(CORES) --work build/lane/long_ss_dly4
+
 # DR6: the data interpolator moved up to 6 codes each way from its trained code at ss,
 # four words compared at each code
 lane-ss-sweep: setup
 	$(PY) benches/lane.py --channel long --corner ss --pi-sweep 6 --cores $(CORES) \
 		--work build/lane/long_ss_sweep
+
+# R4: the edge interpolator 32 codes from the data one; the edge words must hold the
+# data bits one bit later
+lane-sep32: setup
+	$(PY) benches/lane.py --channel long --corner tt --separation 32 --segments 2 \
+		--cores $(CORES) --work build/lane/long_tt_sep32
 
 # the whole lane's operating point and 2 ns of transient at both process ends, 0 and 85 C
 lane-op: setup

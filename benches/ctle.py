@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,375 +10,384 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import bench, corners, prbs, spice  # noqa: E402
+from model.characterise import (CharacterisationError, channel_delay, deck, front_end,  # noqa: E402
+                                make_setting, run, slicer_loads, switched_code_sources)
+from rxlane import corners, measure, prbs, spice  # noqa: E402
+from rxlane.bench import (CHANNELS, FRONT_END_STEP, TX_START, code_levels,  # noqa: E402
+                          code_sources, supplies, transmitter)
 
-UI = 83.333e-12
-EDGE = 15e-12
+RATE = 12e9
+UI = 1 / RATE
 CODES = (0, 1, 2, 3)
 TOP_CODE = 3
-SWING = 0.6
-TX_COMMON_MODE = 0.35
-LEAD_BITS = 24
-PRBS_BITS = 127
-PRBS_SEED = 0x5A
-SMALL_RATIO = 10
-SUPPLIES = (0.665, 0.70, 0.735)
-CIRCUITS = ROOT / "circuits"
-CHANNELS = {"long": ROOT / "channel" / "channel_long.sp",
-            "short": ROOT / "channel" / "channel_short.sp"}
-BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2")
-
-
-class Setup:
-    """Corner header, cell netlists and run folder, from signoff or from the repo."""
-
-    def __init__(self, corner, folder):
-        given = corners.from_environment()
-        if given:
-            self.corner = given["corner"]
-            self.header = given["header"]
-            self.netlist = given["netlist"]
-            self.folder = Path(given["dir"])
-        else:
-            self.corner = corner
-            self.header = corners.header(corner)
-            names = list(BLOCKS)
-            if (CIRCUITS / "delay_buf.sp").exists():
-                names.append("delay_buf")
-            if (CIRCUITS / "bias.sp").exists():
-                names.append("bias")
-            self.netlist = "\n".join((CIRCUITS / f"{name}.sp").read_text() for name in names)
-            self.folder = Path(folder)
-        self.delay_buf = ".subckt delay_buf" in self.netlist.lower()
-        self.bias = ".subckt bias " in self.netlist.lower()
-
-
-# DECK PIECES
-
-def bias_source(vbn):
-    return f"""Iref_{vbn} vdd {vbn} 20u
-Rref_{vbn} vdd {vbn} 100k
-Ndiode_{vbn} {vbn} {vbn} vss vss nmos_lvt nfin=2
-Cref_{vbn} {vbn} vss 1p
-"""
-
-
-def code_sources(code):
-    lines = []
-    for bit in (1, 0):
-        level = "vdd" if (code >> bit) & 1 else "0"
-        lines.append(f"Vctle{bit} ctle{bit}_drive vss {{{level}}}")
-        lines.append(f"Rctle{bit} ctle{bit}_drive ctle{bit} 1k")
-    return "\n".join(lines) + "\n"
-
-
-def stage2_load(setup, with_bias=False):
-    if setup.delay_buf and with_bias:
-        return """Vdelay dly_off vss 0
-Xbuffer outp2 outn2 bufferp buffern dly_off dly_off dly_off dly_off vbn2 vdd vss delay_buf
-Cbufferp bufferp vss 2f
-Cbuffern buffern vss 2f
-"""
-    if setup.delay_buf:
-        return """Vdelay dly_off vss 0
-Xbuffer outp2 outn2 bufferp buffern dly_off dly_off dly_off dly_off vbn2 vdd vss delay_buf
-Cbufferp bufferp vss 2f
-Cbuffern buffern vss 2f
-""" + bias_source("vbn2")
-    # Stand-in for the delay buffer input pair until the block exists
-    return """Cloadp outp2 vss {1f*cscale}
-Cloadn outn2 vss {1f*cscale}
-Cwirep outp2 vss {0.15f*cscale*wscale}
-Cwiren outn2 vss {0.15f*cscale*wscale}
-"""
-
-
-def bias_block():
-    return f"""Iref vdd iref {bench.IREF:g}
-Rref vdd iref {bench.REF_OHMS:g}
-Xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd vss bias
-"""
-
-
-def front_end(setup, code, with_bias=False):
-    # Each stage takes its supply through its own 0 V source, so its current can be read.
-    references = bias_block() if with_bias else bias_source("vbn0") + bias_source("vbn1")
-    return f"""Vsupply vdd vss {{vdd}}
-Vground vss 0 0
-Vstage1 vdd vdd1 0
-Vstage2 vdd vdd2 0
-{references}{code_sources(code)}
-Xterm rxp rxn vcm vdd vss rx_term
-Xstage1 rxp rxn outp1 outn1 ctle1 ctle0 vbn0 vdd1 vss ctle_stage1
-Xstage2 outp1 outn1 outp2 outn2 ctle1 ctle0 vbn1 vdd2 vss ctle_stage2
-{stage2_load(setup, with_bias)}"""
-
-
-def channel(kind):
-    if kind in CHANNELS:
-        return f".include {CHANNELS[kind]}\nXchannel txp txn rxp rxn vss channel_{kind}\n"
-    # Lossless stand-in: the coupling capacitors and pads alone give the CTLE
-    # the largest swing it can see. The 1 mOhm resistors stay in, because
-    # without them a transient needs ten times the Newton iterations.
-    return """Ccouplep txp padp 100n
-Ccouplen txn padn 100n
-Cpadp padp vss 150f
-Cpadn padn vss 150f
-Rpadp padp rxp 1m
-Rpadn padn rxn 1m
-"""
-
-
-def transmitter(bits, swing):
-    """Differential NRZ from 50 ohm a side, swing being the open-circuit Vppd."""
-    high = TX_COMMON_MODE + swing / 4
-    low = TX_COMMON_MODE - swing / 4
-
-    # Both legs rest at the common mode for the operating point and ramp into
-    # the first bit. Otherwise the coupling capacitors charge to the first
-    # bit and hold that offset for the whole run.
-    def legs(levels):
-        points = prbs.pwl_points(levels, UI, EDGE, high, low, EDGE)
-        return [(0.0, TX_COMMON_MODE)] + [(time + EDGE, value) for time, value in points]
-
-    bits = np.asarray(bits)
-    return "\n".join([
-        prbs.pwl_source("Vtxp", "txsrcp", "vss", legs(bits)),
-        prbs.pwl_source("Vtxn", "txsrcn", "vss", legs(1 - bits)),
-        "Rtxp txsrcp txp 50",
-        "Rtxn txsrcn txn 50",
-    ]) + "\n"
-
-
-def quiet_transmitter():
-    return f"""Vtxp txsrcp vss {TX_COMMON_MODE}
-Vtxn txsrcn vss {TX_COMMON_MODE}
-Rtxp txsrcp txp 50
-Rtxn txsrcn txn 50
-"""
-
+SEED = 0x5A
+STAGES = (1, 2)
+SIDES = ("p", "n")
+# the cells that the decks hold; signoff lists them in the bench's cell key
+CELLS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "bias")
 
 # AC
-
-def ac_deck(setup, code, name):
-    return f"""ctle ac code {code}
-{setup.header}
-{setup.netlist}
-{front_end(setup, code)}
-Vtxp txsrcp vss dc {TX_COMMON_MODE} ac 0.5
-Vtxn txsrcn vss dc {TX_COMMON_MODE} ac 0.5 180
-Rtxp txsrcp txp 50
-Rtxn txsrcn txn 50
-{channel("stand_in")}
-.control
-ac dec 40 10meg 40g
-let gain = mag((v(outp2) - v(outn2)) / (v(rxp) - v(rxn)))
-let first = mag((v(outp1) - v(outn1)) / (v(rxp) - v(rxn)))
-wrdata {name}.txt gain first
-.endc
-.end
-"""
-
-
-def ac_figures(frequency, gain):
-    decibel = 20 * np.log10(gain)
-    top = int(np.argmax(decibel))
-    at_6g = np.interp(6e9, frequency, decibel)
-    return {
-        "dc_gain_db": decibel[0],
-        "gain_6g_db": at_6g,
-        "peaking_db": at_6g - decibel[0],
-        "peak_ghz": frequency[top] / 1e9,
-    }
-
-
-def run_ac(setup):
-    figures = {}
-    for code in CODES:
-        name = f"ac_{setup.corner}_{code}"
-        spice.run(ac_deck(setup, code, name), setup.folder, name)
-        frequency, (gain, first) = spice.wrdata_columns(setup.folder / f"{name}.txt", 2)
-        for key, value in ac_figures(frequency, gain).items():
-            figures[f"{key}_code{code}"] = value
-        figures[f"stage1_peaking_db_code{code}"] = ac_figures(frequency, first)["peaking_db"]
-    figures["peaking_db"] = figures[f"peaking_db_code{TOP_CODE}"]
-    figures["dc_gain_db"] = figures[f"dc_gain_db_code{TOP_CODE}"]
-    figures["peak_ghz"] = figures[f"peak_ghz_code{TOP_CODE}"]
-    return figures
-
-
-# OPERATING POINT
-
-def op_deck(setup, with_bias=False):
-    low, middle, high = SUPPLIES
-    return f"""ctle operating point
-{setup.header}
-{setup.netlist}
-{front_end(setup, TOP_CODE, with_bias)}
-{quiet_transmitter()}
-{channel("stand_in")}
-.control
-op
-let stage1_cm = (v(outp1) + v(outn1)) / 2
-let stage2_cm = (v(outp2) + v(outn2)) / 2
-let stage1_tail_vds = v(xstage1.sourcep)
-let stage2_tail_vds = v(xstage2.sourcep)
-let vcm = v(vcm)
-echo "vcm = $&vcm"
-echo "stage1_cm = $&stage1_cm"
-echo "stage2_cm = $&stage2_cm"
-echo "stage1_tail_vds = $&stage1_tail_vds"
-echo "stage2_tail_vds = $&stage2_tail_vds"
-dc vsupply {low} {high + 1e-4} {middle - low:.4f}
-let first = 1000 * i(vstage1)
-let second = 1000 * i(vstage2)
-let stage1_ma = first[1]
-let stage2_ma = second[1]
-let stage1_spread_pct = 100 * (first[2] - first[0]) / (2 * first[1])
-let stage2_spread_pct = 100 * (second[2] - second[0]) / (2 * second[1])
-echo "stage1_ma = $&stage1_ma"
-echo "stage2_ma = $&stage2_ma"
-echo "stage1_spread_pct = $&stage1_spread_pct"
-echo "stage2_spread_pct = $&stage2_spread_pct"
-.endc
-.end
-"""
-
-
-def run_op(setup, with_bias=False):
-    name = f"op_{setup.corner}" + ("_bias" if with_bias else "")
-    log = spice.run(op_deck(setup, with_bias), setup.folder, name)
-    figures = {}
-    for line in log.splitlines():
-        key, equals, value = line.partition(" = ")
-        if equals and key.strip().isidentifier():
-            figures[key.strip()] = float(value)
-    return figures
-
+AC_SWEEP = "ac dec 40 10meg 40g"
+PEAK_FREQUENCY = 6e9
 
 # TRANSIENT
-
-PROBES = ("v(rxp)-v(rxn) v(outp1)-v(outn1) v(outp2)-v(outn2) v(outp1)+v(outn1) v(outp2)+v(outn2) "
-          "v(xstage1.sourcep) v(xstage1.sourcen) v(xstage2.sourcep) v(xstage2.sourcen)")
-
-
-def tran_deck(setup, code, bits, swing, kind, name):
-    stop = len(bits) * UI + 2 * EDGE
-    return f"""ctle transient code {code}
-{setup.header}
-{setup.netlist}
-{front_end(setup, code)}
-{transmitter(bits, swing)}
-{channel(kind)}
-.option method=gear
-.control
-tran 0.5p {stop:.4e}
-wrdata {name}.txt {PROBES}
-.endc
-.end
-"""
+WINDOW_BITS = 127         # one whole PRBS7 period compared at each code
+WARM_UI = 8               # bits through the channel before the first window
+SETTLE_UI = 12            # after each code switch, before its window
+SMALL_RATIO = 10          # the reference copy runs at a tenth of the swing
+PHASES = 32               # sampling phases a UI searched for the eye centre
 
 
-def run_tran(setup, code, bits, swing, kind, name, start):
-    spice.run(tran_deck(setup, code, bits, swing, kind, name), setup.folder, name)
-    time, columns = spice.wrdata_columns(setup.folder / f"{name}.txt", 9)
-    grid = np.arange(start, len(bits) * UI, 0.5e-12)
-    return grid, [np.interp(grid, time, column) for column in columns]
+class BenchError(RuntimeError):
+    pass
 
 
-def compression(large, small):
-    """Shortfall of the large run against the small run scaled up, in percent."""
-    reference = small * SMALL_RATIO
-    gain = np.dot(large, reference) / np.dot(reference, reference)
-    return 100 * (1 - gain)
+# MEASUREMENTS
 
-
-def prbs_figures(setup, code, kind):
-    bits = prbs.prbs(7, LEAD_BITS + PRBS_BITS, seed=PRBS_SEED)
-    start = LEAD_BITS * UI
-    name = f"prbs_{kind}_{setup.corner}_{code}"
-    _, large = run_tran(setup, code, bits, SWING, kind, name, start)
-    _, small = run_tran(setup, code, bits, SWING / SMALL_RATIO, kind, name + "_small", start)
+def ac_figures(frequency, gain, at=PEAK_FREQUENCY):
+    """Gain at the lowest frequency (DC), at `at`, their ratio and the peak, in dB and GHz."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or len(frequency) < 2:
+        raise measure.MeasurementError("gain and frequency must be one-dimensional, of one "
+                                       "length and two points or more")
+    if not (np.all(np.isfinite(gain)) and np.all(gain > 0)):
+        raise measure.MeasurementError("a gain is not finite and positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("frequency must increase")
+    if not frequency[0] < at <= frequency[-1]:
+        raise measure.MeasurementError(f"{at / 1e9:g} GHz lies outside the sweep")
+    decibel = 20 * np.log10(gain)
+    at_frequency = float(np.interp(np.log(at), np.log(frequency), decibel))
     return {
-        "input_vppd": np.ptp(large[0]),
-        "stage2_vppd": np.ptp(large[2]),
-        "stage1_cm": np.mean(large[3]) / 2,
-        "stage2_cm": np.mean(large[4]) / 2,
-        "stage1_tail_vds_min_p": large[5].min(),
-        "stage1_tail_vds_min_n": large[6].min(),
-        "stage2_tail_vds_min_p": large[7].min(),
-        "stage2_tail_vds_min_n": large[8].min(),
-        "stage1_compression_pct": compression(large[1], small[1]),
-        "stage2_compression_pct": compression(large[2], small[2]),
+        "dc_gain_db": float(decibel[0]),
+        "gain_6g_db": at_frequency,
+        "peaking_db": at_frequency - float(decibel[0]),
+        "peak_ghz": float(frequency[int(np.argmax(decibel))] / 1e9),
     }
 
 
-# PULSE RESPONSE
-
-def pulse_figures(setup, code, kind):
-    """One UI pulse against an all-zero run, so the baseline cancels exactly."""
-    lead = 48
-    zeros = np.zeros(lead + 24, dtype=int)
-    pulse = zeros.copy()
-    pulse[lead] = 1
-    start = (lead - 4) * UI
-    name = f"pulse_{kind}_{setup.corner}_{code}"
-    time, with_pulse = run_tran(setup, code, pulse, SWING, kind, name, start)
-    _, without = run_tran(setup, code, zeros, SWING, kind, name + "_base", start)
-    response = with_pulse[2] - without[2]
-    top = int(np.argmax(response))
-    peak_time = time[top]
-
-    def cursor(shift):
-        return 1000 * np.interp(peak_time + shift * UI, time, response)
-
-    return {
-        "peak_mv": 1000 * response[top],
-        "peak_ps": (peak_time - (lead * UI + EDGE)) * 1e12,
-        "precursor_mv": cursor(-1),
-        "postcursor1_mv": cursor(1),
-        "postcursor2_mv": cursor(2),
-    }
+def checked(time, *waves):
+    """Time and waves as arrays; refused if garbled."""
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in waves]
+    if time.ndim != 1 or len(time) < 2:
+        raise measure.MeasurementError("a waveform needs two time points or more")
+    if any(wave.shape != time.shape for wave in waves):
+        raise measure.MeasurementError("waveform vectors differ in length")
+    if not all(np.all(np.isfinite(vector)) for vector in [time] + waves):
+        raise measure.MeasurementError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("time must increase")
+    return time, waves
 
 
-# REPORT
+def inside(time, window):
+    """Mask of the time points in window (start, stop), which must lie in the run."""
+    start, stop = window
+    if not stop > start:
+        raise measure.MeasurementError(f"window ({start:g}, {stop:g}) is empty")
+    if start < time[0] or stop > time[-1]:
+        raise measure.MeasurementError(f"window ({start:g}, {stop:g}) lies outside the run")
+    mask = (time >= start) & (time <= stop)
+    if not mask.any():
+        raise measure.MeasurementError(f"no time point in window ({start:g}, {stop:g})")
+    return mask
 
-def report(figures, suffix=""):
-    for key, value in figures.items():
-        print(f"{key}{suffix} = {value:.4g}", flush=True)
+
+def tail_margin(time, vds, vdsat, window):
+    """Smallest Vds - vdsat in the window, at the simulator's own points, and its instant."""
+    time, (vds, vdsat) = checked(time, vds, vdsat)
+    if np.any(vdsat <= 0):
+        raise measure.MeasurementError("a saturation voltage is not positive")
+    margin = np.where(inside(time, window), vds - vdsat, np.inf)
+    worst = int(np.argmin(margin))
+    return float(margin[worst]), float(time[worst])
+
+
+def whole_bits(window, ui=UI):
+    bits = int(np.floor((window[1] - window[0]) / ui + 1e-9))
+    if bits < 1:
+        raise measure.MeasurementError("the window holds no whole UI")
+    return bits
+
+
+def eye_centre(time, wave, window, ui=UI, phases=PHASES):
+    """Phase after the window's start, within one UI, at which the wave's mean
+    magnitude over the window's whole UIs is largest."""
+    offsets = np.arange(phases) * ui / phases
+    instants = window[0] + np.arange(whole_bits(window, ui))[:, None] * ui + offsets[None, :]
+    magnitude = np.abs(measure.sample(time, wave, instants.ravel())).reshape(instants.shape)
+    return float(offsets[int(np.argmax(magnitude.mean(axis=0)))])
+
+
+def compression(time, large, reference, window, ui=UI, phases=PHASES):
+    """Largest |large - reference| over the window's bits, each sampled at the
+    reference's eye centre, in percent of the large wave's peak in the window.
+
+    reference is the superposition of the pulse response for the same bits (the
+    small-swing copy scaled up). Returns the percentage and the phase used.
+    """
+    time, (large, reference) = checked(time, large, reference)
+    peak = np.max(np.abs(large[inside(time, window)]))
+    if peak <= 0:
+        raise measure.MeasurementError("the large-signal output has no swing in the window")
+    phase = eye_centre(time, reference, window, ui, phases)
+    instants = window[0] + phase + np.arange(whole_bits(window, ui)) * ui
+    gap = measure.sample(time, large, instants) - measure.sample(time, reference, instants)
+    return float(100 * np.max(np.abs(gap)) / peak), phase
+
+
+def read_printed(log, keys):
+    """The values that a deck echoed as `key = value`, every key once."""
+    found = {}
+    for line in log.splitlines():
+        key, equals, value = line.partition(" = ")
+        key = key.strip()
+        if equals and key in keys:
+            if key in found:
+                raise measure.MeasurementError(f"{key} printed twice")
+            try:
+                found[key] = float(value)
+            except ValueError:
+                raise measure.MeasurementError(f"{key} printed as {value.strip()!r}") from None
+            if not np.isfinite(found[key]):
+                raise measure.MeasurementError(f"{key} printed as {value.strip()!r}")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise measure.MeasurementError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def worst(figures, smallest=True):
+    """(key, value) of the smallest, or the largest, of several figures."""
+    if not figures:
+        raise measure.MeasurementError("no figure to choose from")
+    values = {key: float(value) for key, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise measure.MeasurementError("a figure is not finite")
+    key = (min if smallest else max)(values, key=values.get)
+    return key, values[key]
+
+
+# PLAN
+
+def window_plan(delay, codes=CODES, ui=UI, bits=WINDOW_BITS, warm=WARM_UI, settle=SETTLE_UI):
+    """Bits to send, the code schedule [(time, code)] and each code's compared
+    window (start, stop), in the receiver's time.
+
+    The first window opens once the channel (delay seconds) has delivered warm
+    bits, and each later one settle bits after its code switched.
+    """
+    if not (np.isfinite(delay) and delay >= 0) or not codes or bits < 1 or warm < 0 or settle < 0:
+        raise BenchError("a plan needs a delay of zero or more, codes, bits and no negative lead")
+    if len(set(codes)) != len(codes):
+        raise BenchError("a code appears twice in the plan")
+    first = int(np.ceil(delay / ui - 1e-9)) + warm
+    starts = [first + k * (bits + settle) for k in range(len(codes))]
+    count = starts[-1] + bits + 1
+    switches = [0.0] + [TX_START + (start - settle) * ui for start in starts[1:]]
+    return {"count": count,
+            "schedule": list(zip(switches, codes)),
+            "windows": {code: (TX_START + s * ui, TX_START + (s + bits) * ui)
+                        for code, s in zip(codes, starts)},
+            "stop": TX_START + count * ui}
+
+
+# DECKS
+
+def lane_front_end(loads, summers):
+    """The model's front end. summers "cells" keeps the summer cells, their inputs
+    through 0 V sources (vsump, vsumn) whose current gives their load; a number
+    puts that capacitance (F) on each delay buffer output in their place, and
+    drops the slicer loads and wire loads on their outputs."""
+    lines = front_end(loads)
+    cells = [line for line in lines if line.startswith("xsum")]
+    if len(cells) != 2 or not all(" dbp dbn " in line for line in cells):
+        raise BenchError("the model's front end no longer has two summers on dbp, dbn")
+    if summers == "cells":
+        return ([line.replace(" dbp dbn ", " sump sumn ", 1) if line in cells else line
+                 for line in lines] + ["vsump dbp sump 0", "vsumn dbn sumn 0"])
+    outputs = {word for line in cells for word in line.split()[5:7]}
+    kept = [line for line in lines if line not in cells and line.split()[1] not in outputs]
+    return kept + [f"csummersp dbp 0 {summers:.4e}", f"csummersn dbn 0 {summers:.4e}"]
+
+
+def ac_and_op(setting, loads):
+    """The operating point at the top code, the summers' input capacitance at 6 GHz,
+    and the gain from the pins to each stage's output at every code."""
+    vdd = setting.vdd
+    sources = transmitter(np.zeros(1), UI, "short")
+    sources[0] += " ac 0.5"
+    sources[1] += " ac -0.5"
+    body = (sources + supplies(vdd) + lane_front_end(loads, "cells")
+            + code_sources(code_levels(vdd, TOP_CODE, 0, 0), ("ctle", "dly", "tap")))
+    values = {"vcm_v": "v(vcm)", "stage1_cm_v": "(v(c1p)+v(c1n))/2",
+              "stage2_cm_v": "(v(c2p)+v(c2n))/2"}
+    for stage in STAGES:
+        values[f"stage{stage}_ma"] = (f"1000*(@n.xctle{stage}.ntailp[ids]"
+                                      f"+@n.xctle{stage}.ntailn[ids])")
+        values[f"stage{stage}_tail_vds_v"] = f"v(xctle{stage}.sourcep)"
+        values[f"stage{stage}_tail_vdsat_v"] = f"@n.xctle{stage}.ntailp[vdssat]"
+    control = ["op"]
+    for key, expression in values.items():
+        control += [f"let {key} = {expression}", f'echo "{key} = $&{key}"']
+    control += [f"ac lin 1 {PEAK_FREQUENCY:g} {PEAK_FREQUENCY:g}",
+                f"let summer_load = imag(i(vsump) / v(dbp)) / (2 * pi * {PEAK_FREQUENCY:g})",
+                'echo "summer_load = $&summer_load"']
+    for code in CODES:
+        levels = code_levels(vdd, code, 0, 0)
+        control += [f"alter vc_{pin} dc {levels[pin]}" for pin in levels if pin.startswith("ctle")]
+        control += [AC_SWEEP,
+                    "let second = mag((v(c2p) - v(c2n)) / (v(inp) - v(inn)))",
+                    "let first = mag((v(c1p) - v(c1n)) / (v(inp) - v(inn)))",
+                    f"wrdata ac_{code}.txt second first"]
+    log = run(setting, "ac", deck("ctle ac and operating point", setting.library("short"),
+                                  "\n".join(body), "\n".join(control)))
+    printed = read_printed(log, list(values) + ["summer_load"])
+    summer_load = printed.pop("summer_load")
+    if not 0.1e-15 < summer_load < 100e-15:
+        raise BenchError(f"summer input load {summer_load * 1e15:.3f} fF is out of any sense")
+    figures = dict(printed, summer_input_load_ff=summer_load * 1e15)
+    for code in CODES:
+        frequency, (second, first) = spice.wrdata_columns(setting.work / "ac" / f"ac_{code}.txt", 2)
+        for key, value in ac_figures(frequency, second).items():
+            figures[f"{key}_code{code}"] = value
+        figures[f"stage1_peaking_db_code{code}"] = ac_figures(frequency, first)["peaking_db"]
+    for key in ("peaking_db", "dc_gain_db", "gain_6g_db", "peak_ghz"):
+        figures[key] = figures[f"{key}_code{TOP_CODE}"]
+    return figures, summer_load
+
+
+def tail_probes(copy="xlarge"):
+    """Drain voltage and vdssat of every tail, keyed by (stage, side)."""
+    return {(stage, side): (f"v({copy}.xctle{stage}.source{side})",
+                            f"@n.{copy}.xctle{stage}.ntail{side}[vdssat]")
+            for stage in STAGES for side in SIDES}
+
+
+def large_signal(setting, channel, loads, summers):
+    """PRBS7 at 0.6 Vppd, and at a tenth of it in a second copy of the path,
+    through one channel while the code steps through CODES."""
+    vdd = setting.vdd
+    plan = window_plan(channel_delay(channel))
+    symbols = 2.0 * prbs.prbs(7, plan["count"], SEED) - 1
+    levels = [(start, code_levels(vdd, code, 0, 0)) for start, code in plan["schedule"]]
+
+    # the path from the transmitter's 50 Ohm on, with its own reference and code
+    # sources; the transmitter's two sources stand outside, one pair a copy
+    path = [line for line in transmitter(symbols, UI, channel) if not line.startswith("vtx")]
+    path += (supplies(vdd)[1:] + lane_front_end(loads, summers)
+             + code_sources(levels[0][1], ("tap", "dly"))
+             + switched_code_sources(levels, ("ctle",)))
+    body = [".subckt ctle_path txsp txsn vdd"] + path + [".ends ctle_path"] + supplies(vdd)[:1]
+    for copy, scale in (("large", 1.0), ("small", 1.0 / SMALL_RATIO)):
+        sources = [line for line in transmitter(scale * symbols, UI, channel)
+                   if line.startswith("vtx")]
+        if len(sources) != 2:
+            raise BenchError("the bench transmitter no longer has two sources named vtx")
+        body += [line.replace(" txsp ", f" txsp_{copy} ", 1).replace(" txsn ", f" txsn_{copy} ", 1)
+                 .replace("vtx", f"vtx{copy}_", 1) for line in sources]
+        body.append(f"x{copy} txsp_{copy} txsn_{copy} vdd ctle_path")
+
+    probes = ["v(xlarge.c2p)-v(xlarge.c2n)", "v(xsmall.c2p)-v(xsmall.c2n)",
+              "v(xlarge.c1p)-v(xlarge.c1n)", "v(xsmall.c1p)-v(xsmall.c1n)"]
+    probes += [probe for pair in tail_probes().values() for probe in pair]
+    saved = [f"{copy}.{net}" for copy in ("xlarge", "xsmall")
+             for net in ("c1p", "c1n", "c2p", "c2n")]
+    saved += [probe[2:-1] if probe.startswith("v(") else probe
+              for pair in tail_probes().values() for probe in pair]
+    control = "\n".join(["save " + " ".join(saved),
+                         f"tran 0.5p {plan['stop']:.6e} 0 {FRONT_END_STEP}",
+                         "wrdata tran.txt " + " ".join(probes)])
+    name = f"large_{channel}"
+    run(setting, name, deck(f"ctle large signal, {channel} channel", setting.library(channel),
+                            "\n".join(body), control))
+    time, waves = spice.wrdata_columns(setting.work / name / "tran.txt", len(probes))
+    return plan, time, waves
+
+
+def large_signal_figures(channel, plan, time, waves):
+    """Tail margins and compression of one channel's transient, at every code."""
+    large, small, large1, small1 = waves[:4]
+    tails = dict(zip(tail_probes(), zip(waves[4::2], waves[5::2])))
+    figures = {}
+    for stage in STAGES:
+        margins = {}
+        for code, window in plan["windows"].items():
+            margins[code] = worst({side: tail_margin(time, *tails[(stage, side)], window)[0]
+                                   for side in SIDES})[1]
+            figures[f"tail_margin_stage{stage}_{channel}_code{code}_mv"] = 1e3 * margins[code]
+        figures[f"tail_margin_stage{stage}_{channel}_mv"] = 1e3 * worst(margins)[1]
+    output = {}
+    for code, window in plan["windows"].items():
+        output[code] = compression(time, large, SMALL_RATIO * small, window)[0]
+        figures[f"compression_{channel}_code{code}_pct"] = output[code]
+        figures[f"compression_stage1_{channel}_code{code}_pct"] = compression(
+            time, large1, SMALL_RATIO * small1, window)[0]
+        figures[f"stage2_vppd_{channel}_code{code}"] = float(np.ptp(large[inside(time, window)]))
+    figures[f"compression_{channel}_pct"] = worst(output, smallest=False)[1]
+    return figures
+
+
+# RUN
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def measure_corner(setting, channels, cores, summers="capacitance"):
+    loads = slicer_loads(setting)
+    figures, summer_load = ac_and_op(setting, loads)
+    load = summer_load if summers == "capacitance" else "cells"
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        jobs = {channel: pool.submit(large_signal, setting, channel, loads, load)
+                for channel in channels}
+        for channel, job in jobs.items():
+            figures.update(large_signal_figures(channel, *job.result()))
+    figures["tail_margin_min_mv"] = worst(
+        {(s, c): figures[f"tail_margin_stage{s}_{c}_mv"] for s in STAGES for c in channels})[1]
+    figures["compression_max_pct"] = worst(
+        {c: figures[f"compression_{c}_pct"] for c in channels}, smallest=False)[1]
+    figures["slicer_input_load_ff"] = loads["input"] * 1e15
+    return figures
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", default="build/ctle")
-    parser.add_argument("--prbs", action="store_true", help="large-signal PRBS7 at every code")
-    parser.add_argument("--pulse", action="store_true", help="pulse response through the long channel")
+    parser = argparse.ArgumentParser(description="CTLE peaking and its large-signal check (DR5)")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners.corners()))
+    parser.add_argument("--wscale", type=float)
+    parser.add_argument("--folder", "--work", type=Path, default=ROOT / "build" / "ctle",
+                        help="run folder outside signoff, one subfolder a corner")
+    parser.add_argument("--channel", action="append", choices=sorted(CHANNELS),
+                        help="once for each channel; default both")
+    parser.add_argument("--summers", choices=("capacitance", "cells"), default="capacitance",
+                        help="the summers in the transients")
+    parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()
-    setup = Setup(args.corner, args.folder)
 
-    report(run_ac(setup))
-    report(run_op(setup))
-    if setup.bias:
-        taken = run_op(setup, with_bias=True)
-        report({key: taken[key] for key in ("stage1_ma", "stage2_ma", "stage1_spread_pct", "stage2_spread_pct")},
-               "_bias_block")
-
-    if args.prbs:
-        kinds = ["stand_in"] + [kind for kind, path in CHANNELS.items() if path.exists()]
-        for kind in kinds:
-            for code in CODES:
-                report(prbs_figures(setup, code, kind), f"_{kind}_code{code}")
-
-    if args.pulse:
-        if not CHANNELS["long"].exists():
-            raise SystemExit(f"{CHANNELS['long']} is not there yet")
-        for code in CODES:
-            report(pulse_figures(setup, code, "long"), f"_code{code}")
+    environment = corners.from_environment()
+    if environment is not None:
+        setting = make_setting(environment=environment, work=environment["dir"])
+    else:
+        setting = make_setting(args.corner, args.wscale, args.folder / args.corner)
+    missing = [cell for cell in CELLS if f".subckt {cell} " not in setting.netlist.lower()]
+    if missing:
+        raise BenchError(f"the netlist lacks {', '.join(missing)}")
+    before = cpu_seconds()
+    channels = tuple(dict.fromkeys(args.channel or ("long", "short")))
+    figures = measure_corner(setting, channels, args.cores, args.summers)
+    figures["ctle_cpu_s"] = cpu_seconds() - before
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}", flush=True)
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except spice.SimulationError as error:
-        raise SystemExit(f"ctle: {error}")
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError, CharacterisationError,
+            BenchError, OSError) as failure:
+        print(f"ctle bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -44,6 +44,7 @@ COMPARED_PER_STREAM = 64
 SEED = 0x5A
 TRAIN_SEED = 1
 MODEL_GRID = 32          # points a UI of the model's summer waveform
+EDGE_SHIFTS = (0, 1, 2)  # bits from the data words' offset at which the edge words are compared
 
 
 # NETLIST
@@ -102,7 +103,7 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
     stop = TX_START + len(bits) * ui
     body = bench_sources(vdd, 2.0 * np.asarray(bits) - 1, ui) + "\n" + \
         lane_instance(lane_levels(vdd, codes), vdd)
-    streams = [f"q{s}{k}" for s in ("de", "do") for k in range(3, -1, -1)]
+    streams = [f"q{s}{k}" for s in ("de", "do", "ee", "eo") for k in range(3, -1, -1)]
     vectors = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)",
                "v(xlane.ckd)", "v(xlane.ckdb)", "v(cks0)", "v(clk_1g5)"] + \
         [f"v({name})" for name in streams] + ["i(vdd_lane)"]
@@ -120,31 +121,34 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
     return time, dict(zip(vectors, columns))
 
 
-def deserialised(time, waves, vdd, ui):
-    """Even and odd data words read on every rising clk_1g5 after the reset, as the
+def deserialised(time, waves, vdd, ui, streams=("de", "do")):
+    """Words of two streams read on every rising clk_1g5 after the reset, as the
     logic reads them, each row indexed by bit number, with the edge times."""
     edges = measure.crossings(time, waves["v(clk_1g5)"], vdd / 2, rising=True)
     edges = edges[edges > RESET_RELEASE]
     if len(edges) > 1 and np.any(np.abs(np.diff(edges) - 8 * ui) > 0.05 * ui):
         raise measure.MeasurementError("clk_1g5 does not run at one edge every 8 UI")
     words = {}
-    for stream in ("de", "do"):
+    for stream in streams:
         words[stream] = np.array(
             [[int(np.interp(edge, time, waves[f"v(q{stream}{k})"]) > vdd / 2) for k in range(4)]
              for edge in edges], dtype=np.int8).reshape(-1, 4)
-    return words["de"], words["do"], edges
+    return words[streams[0]], words[streams[1]], edges
 
 
-def compare_words(time, waves, sent, vdd, ui, arrival, words=2 * COMPARED_PER_STREAM // 8):
+def compare_words(time, waves, sent, vdd, ui, arrival, words=2 * COMPARED_PER_STREAM // 8,
+                  streams=("de", "do"), shift=0):
     """Errors of the data words against the sent bits, every bit at one offset.
 
     The offset comes from the deserialisers' fixed latency: d_odd[0] of a word is
     the decision on the rising ckdb at the slicers nearest NEWEST_ODD_UI before its
     rising clk_1g5 (8 UI and a load delay of 30 to 55 ps), and arrival (transmitter
     to summer sample, from the pulse search) names the sent bit of that instant.
-    Words whose oldest bit is still in the preamble are left out.
+    Words whose oldest bit is still in the preamble are left out. streams and shift
+    compare other words, the edge ones for example, with the sent bits that many
+    bits later than the data words' own.
     """
-    even, odd, edges = deserialised(time, waves, vdd, ui)
+    even, odd, edges = deserialised(time, waves, vdd, ui, streams)
     odd_samples = measure.crossings(time, waves["v(xlane.ckdb)"], vdd / 2, rising=True)
     newest = []
     for edge in edges:
@@ -161,7 +165,7 @@ def compare_words(time, waves, sent, vdd, ui, arrival, words=2 * COMPARED_PER_ST
     if len(edges) - first < words:
         raise measure.MeasurementError(
             f"{len(edges) - first} words after the preamble, {words} needed")
-    offset = int(newest[first]) - 7
+    offset = int(newest[first]) - 7 + shift
     received = measure.serial_stream(even[first:first + words], odd[first:first + words])
     errors, bits = measure.count_errors(received, sent, offset)
     return offset, errors, bits
@@ -284,6 +288,9 @@ def main():
     parser.add_argument("--tx-offset", type=float, default=0.0,
                         help="launch the transmitter this many ps after the clocks' start, in "
                              "the model and the lane alike, to move where the delay loop ends")
+    parser.add_argument("--separation", type=int, choices=(16, 32), default=16,
+                        help="codes from the data to the edge interpolator; 32 checks the "
+                             "edge words against the data bits one bit later")
     parser.add_argument("--pi-sweep", type=int, default=0,
                         help="instead of the compared run, move the data interpolator by up "
                              "to this many codes each way from its trained code")
@@ -329,6 +336,11 @@ def main():
     if ARGS.pi_sweep:
         pi_sweep(vdd, ui, blocks, result.codes)
         return
+    if ARGS.separation == 32:
+        # R4: each edge slicer then samples the other path's summer at its data
+        # centre, so the edge words must hold the data bits one bit later
+        codes = dataclasses.replace(codes, pi_edge=(codes.pi_data + 32) % 64)
+        print(f"edge interpolator at code {codes.pi_edge}, separation 32")
 
     # WHOLE LANE ON THE TRAINED CODES
     # The compared words are split over segments transients run side by side; each
@@ -354,6 +366,7 @@ def main():
            - before.children_user - before.children_system)
 
     errors = bits = 0
+    edge_errors = {shift: [0, 0] for shift in EDGE_SHIFTS}
     parts = {"even": [], "odd": []}
     model_parts = {"even": [], "odd": []}
     energy_pj = energy_bits = 0.0
@@ -362,6 +375,12 @@ def main():
         offset, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival, per_segment)
         print(f"{name}: first compared bit {offset} of its own stream, errors {wrong} of {compared}")
         errors, bits = errors + wrong, bits + compared
+        if ARGS.separation == 32:
+            for shift in EDGE_SHIFTS:
+                _, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival,
+                                                   per_segment, ("ee", "eo"), shift)
+                edge_errors[shift][0] += wrong
+                edge_errors[shift][1] += compared
         window = (TX_START + PREAMBLE_BITS * ui + arrival, time[-1] - 2 * ui)
         for side, clock in (("even", "ckd"), ("odd", "ckdb")):
             letter = side[0]
@@ -409,6 +428,11 @@ def main():
     print(f"clock_instant_miss_codes = {abs(miss) / (period / 64):.3f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"lane_cpu_s_per_bit = {cpu / sum(len(sent) for sent in sents):.3f}")
+    if ARGS.separation == 32:
+        for shift, (wrong, compared) in edge_errors.items():
+            print(f"edge_errors_shift_{shift} = {wrong}")
+        print(f"edge_alignment_errors = {edge_errors[1][0]}")
+        print(f"edge_alignment_bits = {edge_errors[1][1]}")
 
 
 if __name__ == "__main__":

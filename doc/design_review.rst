@@ -170,8 +170,11 @@ yet stands on the project's pending list under the key given.
        the lane about the same), looser tolerances and Gear (the same 9,015 time points, the step
        at its 2 ps largest all the way), and a larger step, which the StrongARM slicers' regeneration
        stalls (bisected). The lane transient stays at about 3.5 CPU s a bit at tt (3.39 to 3.62 in
-       CI, 3.53 in a run nearly alone) and 6.1 at ff. The block decks were cut instead: a
-       characterisation fell from about 1,300 to 500 CPU s at tt.
+       CI, 3.53 in a run nearly alone) and 6.1 at ff. A fourth, a 3 ps largest step, stalled at
+       the channel's receiver end. The deserialisers and the slicers' DAC gates take 86% of the
+       load time; a deserialiser without latch keepers failed the operating point. The block decks
+       were cut instead: a characterisation fell from about 1,300 to 500 CPU s at tt, and to
+       367 CPU s with the pulse decks at 4 ps and the clock map without slicer transistors.
      - Pending: ``lane_cost_per_bit``. The lane bench prints ``lane_cpu_s_per_bit``.
    * - L7
      - The lane drove the bias block 20 µA with 100 kΩ to ground (16 µA at ss) while every block

@@ -172,3 +172,20 @@ def test_error_free_range_holds_the_trained_code():
     assert lane.error_free_range(offsets, [0, 1, 0, 0, 0, 0, 0]) == (-1, 3)
     assert lane.error_free_range(offsets, [0] * 7) == (-3, 3)
     assert lane.error_free_range(offsets, [0, 0, 0, 2, 0, 0, 0]) is None
+
+
+def test_edge_words_one_bit_late_are_found_at_shift_one():
+    sent = prbs.prbs(7, 400)
+    time, waves = _lane_waves(sent)
+    # edge words holding the data bits one bit later, as at separation 32
+    late = np.roll(sent, -1)
+    _, edge_waves = _lane_waves(late)
+    for stream, source in (("ee", "de"), ("eo", "do")):
+        for k in range(4):
+            waves[f"v(q{stream}{k})"] = edge_waves[f"v(q{source}{k})"]
+    assert lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL, streams=("ee", "eo"),
+                              shift=1)[1:] == (0, 128)
+    for shift in (0, 2):
+        errors, bits = lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL,
+                                          streams=("ee", "eo"), shift=shift)[1:]
+        assert 32 < errors < 96 and bits == 128

@@ -15,6 +15,12 @@ The error count takes its offset from the model: the data clock's crossing for t
 
 `--ctle N` holds the CTLE at code N while the logic trains the rest: every CTLE code of the block data passes code N's pulses, as if the code pins were strapped, and the lane runs at code N (`make lane-ctle0`).
 
+Three more options serve runs outside signoff:
+
+- `--tx-offset PS` launches the transmitter PS later in the model and in the lane alike. That moves the lock point, and with it the delay code where the data-delay loop ends (`make lane-ss-dly4`, DR4).
+- `--separation 32` moves the edge interpolator to 32 codes from the data one after training, so each edge slicer samples the other path's summer at its data centre. The edge words must then hold the data bits one bit later, and the bench prints their errors at shifts of 0, 1 and 2 bits (`make lane-sep32`, R4).
+- `--pi-sweep K` runs, in place of the compared run, one short transient for every data code from K below to K above the trained one, the edge interpolator left where it trained and four words compared in each, and prints the run of error-free codes around the trained one (`make lane-ss-sweep`, DR6).
+
 ## Results
 
 | Run | CTLE | dly | tap | pi | training (word clocks) | errors / bits | eye height | eye width | model eye height | model error | clock instant miss | energy |
