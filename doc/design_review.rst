@@ -49,7 +49,9 @@ yet stands on the project's pending list under the key given.
        budget held at codes 0 and 4.
      - The model bench prints the statistical eye at every delay code with the tap re-chosen; the
        transistor lane16 at ss trained to delay code 0 in CI and ran error-free there (113.5 mV).
-       Pending: ``dr4_delay_code_eye`` for code 4 on transistors.
+       ``make lane-ss-dly4`` (transmitter 132 ps late, own run at ss): the loop ended at delay
+       code 4, tap re-trained to 4, 0 errors in 128 bits, summer eye 81.7 mV and 0.875 UI, model
+       within 1.8% (lane note).
    * - DR5
      - With the termination common mode at 0.45 V the stage 1 tails fall into triode on a 0.6 Vppd
        PRBS and the stage compresses by 10% or more.
@@ -101,7 +103,8 @@ yet stands on the project's pending list under the key given.
      - At ss the transistor and statistical eyes are measured at delay codes 0 and 4 with h1
        re-adapted, and the worse figure is printed.
      - lane16 at ss ended at delay code 0 on the logic's own training (transistor eye 113.5 mV,
-       0.850 UI). Pending: ``review_delay_codes_0_4_eye`` for code 4.
+       0.850 UI), and at delay code 4 with the transmitter 132 ps late (``make lane-ss-dly4``,
+       81.7 mV, 0.875 UI, 0 errors in 128 bits). The worse of the two is 81.7 mV.
    * - R3
      - A majority vote on PRBS7 is biased by the 64 to 63 imbalance (about 6.5 mV), and the residual
        row never simulates the code the logic found.
@@ -116,7 +119,9 @@ yet stands on the project's pending list under the key given.
      - high
      - edge_even is captured on rising ckd and edge_odd on rising ckdb (1.5 UI of set-up at
        separation 16, 1 UI at 32). The lane netlist is wired so.
-     - Pending: ``review_separation_32_alignment``.
+     - ``make lane-sep32`` (own run at tt, transistors): with the edge interpolator 32 codes from
+       the data one, the edge words held the data bits one bit later with 0 errors in 128 bits,
+       and 65 of 128 disagreed at shifts of 0 and 2 bits.
    * - R5
      - The channel and termination formed a DC path with no transmitter common mode stated, and a
        driver centred at 0.35 V would pull the CTLE input far below its 0.53 V range.

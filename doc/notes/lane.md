@@ -31,8 +31,16 @@ Three more options serve runs outside signoff:
 | lane16 ss, wscale 2 | 1 | 2 | 2 | 59 | 71974 | 0 / 128 | 88.4 mV | 0.888 UI | 89.0 mV | 0.62% | 0.13 codes | 0.458 pJ/bit |
 | lane5 tt | 0 | 2 | 0 | 59 | 71206 | 0 / 128 | 206.0 mV | 0.938 UI | 207.5 mV | 0.73% | 0.08 codes | 0.565 pJ/bit |
 | lane16 tt, CTLE held at 0 (own run) | 0 | 1 | 11 | 61 | 80658 | 0 / 128 | 52.7 mV | 0.725 UI | 53.2 mV | 0.94% | 0.04 codes | 0.566 pJ/bit |
+| lane16 tt, characterisation of c829693 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 126.0 mV | 0.863 UI | 125.4 mV | 0.48% | 0.06 codes | 0.564 pJ/bit |
+| lane16 ss, transmitter 132 ps late (own run) | 1 | 4 | 4 | 19 | 100334 | 0 / 128 | 81.7 mV | 0.875 UI | 80.3 mV | 1.77% | 0.00 codes | 0.455 pJ/bit |
+| lane16 tt, separation 32 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 120.4 mV | 0.875 UI | 125.4 mV | 4.09% | 0.27 codes | 0.564 pJ/bit |
 
 Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model; every threshold trained to code 0 (the lane deck has no mismatch). The first five are signoff's runs in one `.ci/run` on a clean clone of commit 633ffd2, each with two segments; the run before, of a40d516 with one transient each, gave the same codes and eyes within 0.3 mV. The last is `make lane-ctle0` run outside signoff before the whole-lane decks ramped their phases (below), with the slicers loading the block decks as capacitance: with the CTLE at code 0 the long channel leaves h1 of about 20 mV, and the tap trained to code 11 of 31, so the direct feedback closes at speed with a real h1 (review case L5). At ss the logic's data-delay loop ended at delay code 0, the end of its range.
+
+The three rows after it are own runs with two segments each, of the bench as committed in c829693 (tt and the ss run) and in 9a49b0d (separation 32), whose block decks run as c829693 has them (pulse decks at 4 ps, the clock map without slicer transistors, the aperture deck). At tt the codes and the eye were those of the CI run, and the model came within 0.48%.
+
+- With the transmitter 132 ps late at ss (`make lane-ss-dly4`), the logic's data-delay loop ended at delay code 4, the other end of its range, with the tap re-trained to code 4. The lane ran error-free there with a summer eye of 81.7 mV and 0.875 UI, against 113.5 mV at delay code 0 in the CI run, so the worse of the two ends is 81.7 mV against the 40 mV row (DR4, R2). The offset was found on the model alone: trainings on the committed ss block data with the transmitter 0 to 156 ps late in 12 ps steps ended at delay code 4 only at 132 ps.
+- At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant.
 
 ## Simulation cost
 
