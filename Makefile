@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer plots wire2x sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer pi-step plots wire2x sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -65,6 +65,10 @@ model: setup
 # threshold against code at tt, ss and ff; about 10 minutes a corner
 slicer: setup
 	$(PY) benches/slicer_trip.py --out build/slicer
+
+# both interpolators on transistors while rx_pi steps their codes; about 1,000 CPU s a corner
+pi-step: setup
+	$(PY) benches/pi_step.py --corner ss --corner tt --cores 2 --folder build/pi_step
 
 # channel loss and the tt summer eye, from a fresh lane run
 plots: lane

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import train  # noqa: E402
+from rxlane import icarus  # noqa: E402
 
 CASES = ROOT / "tests" / "logic" / "closed_loop.py"
 CASES_MODULE = "tests.logic.closed_loop"
@@ -80,19 +81,11 @@ def reset_unknowns(text):
 
 
 def icarus_reset(work):
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / "reset_test.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image)]
-                                 + [str(path) for path in RTL] + [str(RESET_TEST)],
-                                 capture_output=True, text=True)
-    (work / "iverilog.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode != 0:
-        raise BenchError(f"iverilog failed; see {work / 'iverilog.log'}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    (work / "vvp.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"vvp failed; see {work / 'vvp.log'}")
-    return reset_unknowns(run.stdout)
+    try:
+        printed = icarus.run("reset_test", RTL + [RESET_TEST], work)
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from None
+    return reset_unknowns(printed)
 
 
 def lint(work):

@@ -81,6 +81,52 @@ Time of the rising crossing of the data `out` after the rising crossing of ck0 a
 
 The bench writes the same table for its corner to `code_instants_ps.txt` in its run folder. These instants end at the `cml2cmos` output with a 24.9 fF stand-in load, not at a slicer clock pin.
 
+## Code steps
+
+`benches/pi_step.py` runs both interpolators on transistors while the controller in `rtl/rx_pi.sv` walks their codes, and checks every period of ckd and cke for a glitch.
+
+### Method
+
+The code sequence comes from the RTL. `tests/logic/pi_step_tb.sv` holds a data controller (preset pair 0) and an edge controller (preset pair 2) on one word clock. The data target steps up by one from code 0 through all 64 codes back to 0, then down by one through all 64 codes, and the edge target is the data target plus the separation of 16. The next step starts at the first word clock in which both controllers are settled, and a step that is not settled within 4 word clocks stops the testbench with an error. A fine step takes one word clock and a coarse step two (the select of the empty mux first, then the cell), so the 128 steps take 142 word clocks, and every word clock moves exactly one cell or one select of each interpolator. The bench runs this testbench under Icarus (`iverilog -g2012`, `vvp`) on every run, and it fails on any output it cannot read.
+
+The controllers run on clk_word, which is clk_1g5 divided by two. A word clock is therefore 8 periods of the data clock (1.333 ns). Their registers change on its rising edge, which the deck places on a rising crossing of ck0 at its source, every eighth period after a lead of 12 periods. The code pins follow through 1 kOhm with 10 ps edges. In the lane clk_word is derived from ckd, and a change keeps one place relative to ckd. In this deck the place moves by about one code a step, and each sweep takes a change once through every place in the period. Every glitch is therefore listed with the delay of its crossing after the word clock edge.
+
+The deck is the clock chain of the block characterisation: eight bench phases through 50 Ohm, eight `clk_inbuf`, both interpolators with their `cml2cmos`, and the slicers and deserialisers as the clock capacitance measured in the same run. The largest step is 2 ps. The upward and the downward sweep are two transients run side by side, and the downward one starts from the state in which the upward one ended.
+
+Every rising crossing of ckd and cke at vdd/2 is followed from period to period, each one searched for from half a period to one and a half periods after the one before. The move of a period is its length less one period, in codes (period/64, 2.60 ps). A period counts as a glitch when:
+
+- its crossing is missing, or it has more than one,
+- the crossing moves against the step by more than 0.1 code, five times the spread at a settled code (0.02 code at tt),
+- the crossing moves by more than 2 codes either way.
+
+The bench prints every period with both codes and both crossings after the latest rising ck0 crossing at its source, then each glitch, then the figures. The same lines go to `pi_step_periods.txt` in the run folder. `tests/test_pi_step.py` checks the glitch finder on edge trains with known glitches, the reading of the Icarus output and the schedule.
+
+### Results
+
+All figures are from transistors (`wscale` = 1). They come from our own runs of `python3 benches/pi_step.py --corner ss --corner tt --cores 2 --folder /work/runs/pistep` and of the same command with `--corner ff` alone.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| glitches_data (ckd) | 8 | 19 | 5 |
+| glitches_edge (cke) | 9 | 21 | 10 |
+| missing or extra crossings | 0 | 0 | 0 |
+| moves of more than 2 codes | 0 | 4 | 0 |
+| largest move later in one period (codes) | 1.19 | 1.78 | 1.27 |
+| largest move earlier in one period (codes) | 1.56 | 2.29 | 1.45 |
+| largest move against the step (codes) | 0.29 | 0.39 | 0.22 |
+| pi_step_cpu_s | 1021 | 1069 | 968 |
+
+No crossing went missing at any corner. Almost every glitch is a short move against the step, and they fall into two groups that are the same at all three corners and in both interpolators:
+
+- A downward fine step whose crossing comes 36 to 56 ps after the word clock edge (40 to 75 ps at ss). The crossing first moves late by 0.10 to 0.29 codes (up to 0.39 at ss) and then early by the step. In the upward sweep the same late move adds to the step and is not counted. These are 12 of the glitches at tt, 24 at ss and 8 at ff.
+- The word clock of a coarse step in which the select of the empty mux changes, when the crossing comes 22 to 70 ps after the edge. The crossing then moves against the step by 0.12 to 0.32 codes, although that mux carries no cell. At other places in the period the select change moves it by less than 0.1 code. These are 5 of the glitches at tt, 7 at ss and 3 at ff.
+
+At ss, at the steps from 0 to 63 and from 56 to 55 of each interpolator, the second period after the edge moves early by 2.17 to 2.29 codes (4 glitches). There the code step itself is up to 1.7 codes, and the recovery from the late move comes on top of it. At ss and ff the third period after some downward steps moves late again by 0.10 to 0.14 codes as the crossing settles (5 glitches at ss, 4 at ff).
+
+The glitches follow the crossing's delay after the word clock edge, not the code. We checked this at tt with the bench's own functions, called from `scratch/shifted.py` in our run folder, on two short downward stretches (data codes 0 to 55 and 34 to 23) with every word clock edge half a period later. The glitches moved from codes 63 to 58 to codes 31 to 26, and from the coarse step at 56 to the one at 24. They kept the same 35 to 56 ps delay after the edge and the same size within 0.003 code. We have not separated the cause within the interpolator. Where a change of the lane's registers falls relative to ckd depends on the logic's clock-to-output delay, which no bench here simulates, so it is open whether the lane's own steps fall in this window.
+
+The sweep costs about 1,000 CPU seconds a corner (two transients of about 500 s each, 9 minutes on two cores). Mismatch, `wscale` = 2 and code pins driven by the logic's own output stage were not run.
+
 ## Problems found
 
 - The first ff sweep stopped with no output crossing in a measured period. The code sources switched 40 ps before each window, inside the last period of the previous window, and at ff a crossing fell after the switch. The code now changes at the start of its window and the measurement takes the last two crossings before the window ends.
