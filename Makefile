@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer pi-step plots wire2x sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -65,6 +65,11 @@ model: setup
 # threshold against code at tt, ss and ff; about 10 minutes a corner
 slicer: setup
 	$(PY) benches/slicer_trip.py --out build/slicer
+
+# threshold against code and the 20-seed mismatch run with the logic's trim, tt, ss and ff
+slicer-bench: setup
+	for corner in tt ss ff; do \
+		$(PY) benches/slicer.py --corner $$corner --out build/slicer_bench || exit 1; done
 
 # both interpolators on transistors while rx_pi steps their codes; about 1,000 CPU s a corner
 pi-step: setup

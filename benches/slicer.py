@@ -1,0 +1,583 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import characterise as ch  # noqa: E402
+from model.blocks import BlockData, BlockDataError  # noqa: E402
+from model.train import TrainingError, train  # noqa: E402
+from rxlane import corners, measure, spice  # noqa: E402
+from rxlane.bench import SOURCE_OHMS, TX_START, code_sources, largest_step, supplies  # noqa: E402
+
+RATE = 12e9
+UI = 1 / RATE
+PERIOD = 2 * UI
+COMMON = 0.80                 # summer output common mode over vdd, as the characterisation
+CASES = ROOT / "tests" / "cases"
+SLICERS = ("de", "do", "ee", "eo")
+
+# MISMATCH
+SEEDS = tuple(range(1, 21))
+SIGMA = 10e-3                 # delvtrand of every device, V
+CHECK_DEVICE = "Nin1"         # the delvtrand check: this device alone moved by CHECK_SHIFT
+CHECK_SHIFT = 50e-3
+CHECK_BAND = (0.5, 1.5)       # trip shift over CHECK_SHIFT that shows delvtrand acting
+RESIDUAL_LIMIT_MV = 10        # the locked row, to mark seeds in the printed table only
+
+# SUCCESSIVE APPROXIMATION
+# From the first counted clock cycle the input moves, in every cycle, against
+# the slicer's last decision by a step that shrinks by RATIO a cycle down to
+# FLOOR, until the steps add up to reach and the last is at FLOOR, and it
+# takes DITHER more decisions at FLOOR: the search covers centre +- reach.
+# A ratio above 1/2 leaves room to recover from a wrong decision: the steps
+# after one of size s add up to 1.22 s at 0.55. The first decisions need a
+# little of it: the threshold pair's kickback moves the reference nodes
+# (8.3 kOhm and 40 fF, 0.33 ns) over the first nanosecond, at code 63 by
+# 0.56 mV at the second clock edge and 0.34 mV at the third, less at smaller
+# codes. A slicer whose trip lies outside its search is searched again once,
+# over RETRY_SCALE times the reach, from the end it ran into.
+LEAD = 2                      # clock cycles before the first counted decision
+RATIO = 0.55
+FLOOR = 0.5e-3
+DITHER = 0
+RAW_REACH = 60e-3             # raw offsets, from zero
+NEAR_REACH = 10e-3            # trip points predicted from the table
+RETRY_SCALE = 2
+# Largest step of the mismatch decks. With a seed's mismatch the trip moves
+# with the step where the nominal slicer's does not. Against 0.25 ps, four
+# seeds' trips were within 0.23 mV at 0.5 ps, 0.65 mV at 1 ps and 5.6 mV at
+# 2 ps at tt (seed 15), and within 1.04 mV at 1 ps at ff; at ss 1 ps was within
+# 0.46 mV of 0.5 ps and 2 ps 1.7 mV off (slicer note). The table of threshold
+# against code, from the nominal slicer, moved by 0.2% between 2 ps and 1 ps
+# at tt and keeps the project's largest step.
+MISMATCH_STEP = "1p"
+# The input moves only while the clock is low, from WINDOW[0] to WINDOW[1] of a
+# period after the bench phase rises at its source, when the last decision is
+# held on q and qb and the next evaluation has not begun.
+WINDOW = (0.55, 0.85)
+WINDOW_EDGE = 5e-12
+
+# TRAINING
+# The trim is the training's first step: seven votes (the sign, then six
+# magnitude bits), each a settle of 16 word clocks and one turn of the 64
+# interpolator codes at 64 word clocks a code (rtl/rx_trim.sv), 28,784 word
+# clocks from the start. A training stopped at TRIM_STOP has ended the trim and
+# costs 15 to 20 CPU s against 31 to 61 s for a whole one; whole trainings of
+# three groups of offsets gave the same trims (slicer note).
+TRIM_WORD_CLOCKS = 7 * (16 + 64 * 64)
+TRIM_STOP = 30000
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class NoTrip(measure.MeasurementError):
+    """Every decision of a record the same: the trip lies beyond its inputs,
+    above them when every decision was 0 (above is True)."""
+
+    def __init__(self, message, above, edge):
+        super().__init__(message)
+        self.above = above
+        self.edge = edge
+
+
+# PER-SEED SUBCIRCUITS
+
+def extract_subcircuit(netlist, name="slicer"):
+    """The text of one .subckt block, from its .subckt line to its .ends line."""
+    lines = netlist.splitlines()
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if start is None:
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+                start = index
+        elif words and words[0].lower() == ".ends":
+            return "\n".join(lines[start:index + 1]) + "\n"
+        elif words and words[0].lower() == ".subckt":
+            raise BenchError(f"subcircuit {name} holds a nested .subckt")
+    if start is None:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    raise BenchError(f"subcircuit {name} has no .ends")
+
+
+def device_names(subcircuit):
+    """Names of the subcircuit's transistors (N lines), in netlist order."""
+    return [line.split()[0] for line in subcircuit.splitlines()
+            if line[:1] in ("N", "n")]
+
+
+def with_delvtrand(subcircuit, name, shifts):
+    """The subcircuit renamed to name, delvtrand=shift (V) on each transistor
+    that shifts (a dict by device name) names; each of them must be there once
+    and carry no delvtrand yet."""
+    wanted = {device.lower(): value for device, value in shifts.items()}
+    done = set()
+    out = []
+    for line in subcircuit.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([words[0], name] + words[2:])
+        elif words and words[0].lower() == ".ends":
+            line = f".ends {name}"
+        elif line[:1] in ("N", "n") and words[0].lower() in wanted:
+            device = words[0].lower()
+            if device in done:
+                raise BenchError(f"device {words[0]} appears twice")
+            if "delvtrand" in line.lower():
+                raise BenchError(f"device {words[0]} already carries a delvtrand")
+            body, comment = (line.split("$", 1) + [None])[:2]
+            line = f"{body.rstrip()} delvtrand={wanted[device]:.9e}"
+            if comment is not None:
+                line += f" ${comment}"
+            done.add(device)
+        out.append(line)
+    missing = set(wanted) - done
+    if missing:
+        raise BenchError(f"no transistor named {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def mismatch_draws(seed, count, sigma=SIGMA):
+    """count threshold shifts of a seed, N(0, sigma), from numpy's default_rng(seed)."""
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def seed_name(seed):
+    return f"slicer_s{seed:02d}"
+
+
+def seed_subcircuit(subcircuit, seed, sigma=SIGMA):
+    """A copy of the slicer for one seed, every transistor with its own
+    delvtrand; returns the text and the shifts by device name."""
+    names = device_names(subcircuit)
+    if not names:
+        raise BenchError("the slicer subcircuit holds no transistor")
+    shifts = dict(zip(names, mismatch_draws(seed, len(names), sigma)))
+    return with_delvtrand(subcircuit, seed_name(seed), shifts), shifts
+
+
+# SUCCESSIVE APPROXIMATION DECK
+
+def sar_steps(reach):
+    """Steps of a search over centre +- reach: from reach * (1 - RATIO), shrinking
+    by RATIO a cycle down to FLOOR, until they add up to reach and the last is
+    at FLOOR, then DITHER more at FLOOR."""
+    first = reach * (1 - RATIO)
+    steps = []
+    while sum(steps) < reach or steps[-1] > FLOOR:
+        steps.append(max(first * RATIO ** len(steps), FLOOR))
+    return steps + [FLOOR] * DITHER
+
+
+def sar_decisions(reach):
+    """Decisions of a search: one at the centre and one after each step."""
+    return 1 + len(sar_steps(reach))
+
+
+def sar_plan(slicers):
+    count = max(sar_decisions(s["reach"]) for s in slicers)
+    begin = TX_START + LEAD * PERIOD
+    return {"decisions": count, "begin": begin,
+            "window": begin + WINDOW[0] * PERIOD,
+            "stop": begin + (count - 1) * PERIOD + 0.8 * PERIOD}
+
+
+def sar_lines(slicers, vdd, plan):
+    """Each slicer from its own 50 Ohm input pair and its own 50 Ohm from bench
+    phase 0, its outputs loaded with 2 fF and wire loads.
+
+    The differential input of slicer k is centre + v(ctl_k). In each window of
+    the clock's low phase a bench current into a 1 F capacitor moves ctl_k by
+    step(t) against the slicer's decision held on q and qb, step(t) shrinking
+    by RATIO a period from reach * (1 - RATIO) down to FLOOR. The controller is
+    bench instrumentation: it only reads q and qb, and the slicer sees it
+    through the 50 Ohm sources.
+    """
+    common = COMMON * vdd
+    width = (WINDOW[1] - WINDOW[0]) * PERIOD - WINDOW_EDGE
+    area = width + WINDOW_EDGE
+    lines = supplies(vdd)[:1]
+    lines += [line for line in ch.phase_sources(vdd, UI, (0,)) if not line.startswith("rck")]
+    lines.append(f"vgate gate 0 pulse(0 1 {plan['window']:.6e} {WINDOW_EDGE:.3e} "
+                 f"{WINDOW_EDGE:.3e} {width:.6e} {PERIOD:.6e})")
+    for k, s in enumerate(slicers):
+        first = s["reach"] * (1 - RATIO)
+        # window n (from 0) moves the input by first * RATIO**n; the count n
+        # steps in the middle of the gaps between windows, where the gate is 0
+        count = f"floor(max(time - {plan['window'] - PERIOD / 2:.6e}, 0) / {PERIOD:.6e})"
+        step = f"max({first:.6e} * exp(-{math.log(1 / RATIO):.6f} * {count}), {FLOOR:.3e})"
+        lines += [
+            f"rck_{k} cks0 ck_{k} {SOURCE_OHMS}",
+            f"cctl_{k} ctl_{k} 0 1",
+            f"rctl_{k} ctl_{k} 0 1e12",
+            f"bctl_{k} 0 ctl_{k} i = -v(gate) * {step} * tanh((v(q_{k}) - v(qb_{k})) / "
+            f"{0.05 * vdd:.4f}) / {area:.6e}",
+            f"binp_{k} inps_{k} 0 v = {common:.6f} + ({s['centre']:.6e} + v(ctl_{k})) / 2",
+            f"binn_{k} inns_{k} 0 v = {common:.6f} - ({s['centre']:.6e} + v(ctl_{k})) / 2",
+            f"rinp_{k} inps_{k} inp_{k} {SOURCE_OHMS}",
+            f"rinn_{k} inns_{k} inn_{k} {SOURCE_OHMS}",
+            f"xs_{k} inp_{k} inn_{k} ck_{k} {ch.pins(f'thr{k}_', 7)} q_{k} qb_{k} vdd 0 "
+            f"{s['subckt']}",
+            f"cl_q_{k} q_{k} 0 {{2f*cscale}}",
+            f"cl_qb_{k} qb_{k} 0 {{2f*cscale}}",
+        ]
+        lines += code_sources(ch.threshold_pins(f"thr{k}_", s["code"], vdd))
+        lines += ch.wire_loads((f"q_{k}", f"qb_{k}", f"ck_{k}"))
+    return lines
+
+
+def sar_vectors(count):
+    return ["v(ck_0)"] + [f"v(inps_{k})-v(inns_{k}) v(q_{k})-v(qb_{k})" for k in range(count)]
+
+
+def read_record(path, count):
+    """The single-scale wrdata file of a successive-approximation deck: time,
+    the clock and, for each slicer, its differential input at the sources
+    (before their 50 Ohm) and its differential output."""
+    try:
+        data = spice.read_table(path)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: not a table of numbers ({error})") from None
+    if data.shape[1] != 2 + 2 * count or data.shape[0] < 2:
+        raise spice.SimulationError(f"{path}: {data.shape[1]} columns, expected {2 + 2 * count}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise spice.SimulationError(f"{path}: garbled time or values")
+    time, clock = data[:, 0], data[:, 1]
+    return time, clock, [data[:, 2 + 2 * k] for k in range(count)], \
+        [data[:, 3 + 2 * k] for k in range(count)]
+
+
+def decisions(time, clock, differential, output, vdd, begin, stop, period=PERIOD):
+    """The input at each rising crossing of the clock between begin and stop,
+    and the decision held on the outputs half a period later."""
+    edges = measure.crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[(edges >= begin - period / 4) & (edges + period / 2 <= min(stop, time[-1]))]
+    if len(edges) < 2:
+        raise measure.MeasurementError(f"{len(edges)} clock edges in the record")
+    inputs = np.interp(edges, time, differential)
+    held = np.interp(edges + period / 2, time, output)
+    unclear = np.abs(held) < 0.5 * vdd
+    if np.any(unclear):
+        raise measure.MeasurementError(
+            f"no clear decision at {', '.join(f'{t * 1e9:.3f}' for t in edges[unclear][:3])} ns")
+    return inputs, held > 0
+
+
+def trip_point(inputs, ones):
+    """Trip point of a decision record, the input that splits the decisions with
+    fewest on the wrong side (the middle of the span of such splits), and the
+    band from the lowest input decided 1 to the highest decided 0 where they
+    overlap. Works for ramps either way and for successive approximations."""
+    inputs = np.asarray(inputs, dtype=float)
+    ones = np.asarray(ones, dtype=bool)
+    if inputs.shape != ones.shape or inputs.ndim != 1 or len(inputs) < 2:
+        raise measure.MeasurementError("inputs and decisions must be equal one-dimensional "
+                                       "records of two or more")
+    if not np.all(np.isfinite(inputs)):
+        raise measure.MeasurementError("an input of the record is not finite")
+    if ones.all() or not ones.any():
+        above = not ones.any()
+        edge = float(inputs.max() if above else inputs.min())
+        raise NoTrip(f"no trip: every decision {int(ones[0])} from {inputs.min() * 1e3:.2f} to "
+                     f"{inputs.max() * 1e3:.2f} mV", above, edge)
+    levels = np.unique(inputs)
+    cuts = np.concatenate(([levels[0] - 1.0], (levels[:-1] + levels[1:]) / 2, [levels[-1] + 1.0]))
+    wrong = np.array([np.count_nonzero(ones & (inputs < cut)) + np.count_nonzero(~ones & (inputs > cut))
+                      for cut in cuts])
+    best = np.nonzero(wrong == wrong.min())[0]
+    if best[0] == 0 or best[-1] == len(cuts) - 1:
+        # the split with fewest wrong lies beyond every input: the decisions
+        # that disagree with it are too few to place a trip inside the record
+        above = best[-1] == len(cuts) - 1
+        edge = float(levels[-1] if above else levels[0])
+        raise NoTrip(f"no trip inside the record from {levels[0] * 1e3:.2f} to "
+                     f"{levels[-1] * 1e3:.2f} mV: {wrong.min()} decisions disagree with a trip "
+                     f"{'above' if above else 'below'} it", above, edge)
+    trip = float((cuts[best[0]] + cuts[best[-1]]) / 2)
+    band = float(max(0.0, inputs[~ones].max() - inputs[ones].min()))
+    return trip, band
+
+
+def sar_deck(setting, name, library, slicers):
+    """Run one successive-approximation deck; for each slicer its trip point and
+    decision band, or the NoTrip that its record gave."""
+    plan = sar_plan(slicers)
+    body = sar_lines(slicers, setting.vdd, plan)
+    control = (f"set wr_singlescale\ntran 0.5p {plan['stop']:.6e} 0 {setting.step}\n"
+               f"wrdata {name}.txt " + " ".join(sar_vectors(len(slicers))))
+    ch.run(setting, name, ch.deck(f"slicer trip points by successive approximation, {name}",
+                                  library, "\n".join(body), control))
+    time, clock, inputs, outputs = read_record(setting.work / name / f"{name}.txt", len(slicers))
+    results = []
+    for k, s in enumerate(slicers):
+        x, ones = decisions(time, clock, inputs[k], outputs[k], setting.vdd, plan["begin"],
+                            plan["stop"])
+        if len(x) != plan["decisions"]:
+            raise measure.MeasurementError(f"{name}: {len(x)} decisions of {s['label']}, "
+                                           f"{plan['decisions']} expected")
+        try:
+            results.append(trip_point(x, ones))
+        except NoTrip as missed:
+            results.append(missed)
+    return results
+
+
+def sar_trips(setting, name, library, slicers):
+    """Trip point and decision band of each slicer. Slicers whose trip lay
+    outside their search run again in a second deck, from the end their search
+    ran into, over RETRY_SCALE times the reach; a trip still not found fails."""
+    results = sar_deck(setting, name, library, slicers)
+    missed = [k for k, result in enumerate(results) if isinstance(result, NoTrip)]
+    if missed:
+        again = []
+        for k in missed:
+            side = 1 if results[k].above else -1
+            reach = RETRY_SCALE * slicers[k]["reach"]
+            again.append(dict(slicers[k], centre=results[k].edge + side * reach / 2, reach=reach))
+            print(f"{name}: {slicers[k]['label']}: {results[k]}; searched again from "
+                  f"{again[-1]['centre'] * 1e3:.1f} mV, +-{reach * 1e3:.0f} mV", flush=True)
+        for k, result in zip(missed, sar_deck(setting, f"{name}_again", library, again)):
+            if isinstance(result, NoTrip):
+                raise measure.MeasurementError(f"{name}, {slicers[k]['label']}: {result}")
+            results[k] = result
+    return results
+
+
+# FIGURES
+
+def threshold_figures(codes, thresholds):
+    """Reach each way from code 0, the smaller of them, and the largest step
+    between adjacent codes, from a table of threshold against code in any order."""
+    codes = np.asarray(codes)
+    thresholds = np.asarray(thresholds, dtype=float)
+    order = np.argsort(codes)
+    codes, thresholds = codes[order], thresholds[order]
+    if codes.shape != thresholds.shape or not np.array_equal(codes, np.arange(-63, 64)):
+        raise measure.MeasurementError("the threshold table must hold every code -63..63 once")
+    if not np.all(np.isfinite(thresholds)):
+        raise measure.MeasurementError("a threshold of the table is not finite")
+    zero = thresholds[63]
+    steps = np.diff(thresholds)
+    plus, minus = thresholds[-1] - zero, zero - thresholds[0]
+    return {"trim_range_mv": min(plus, minus) * 1e3, "trim_step_mv": float(np.abs(steps).max()) * 1e3,
+            "reach_plus_mv": plus * 1e3, "reach_minus_mv": minus * 1e3,
+            "trim_step_min_mv": float(steps.min()) * 1e3, "monotonic": int(np.all(steps > 0))}
+
+
+def worst(values):
+    """Index and value of the largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("worst of an empty or garbled list")
+    index = int(np.argmax(np.abs(values)))
+    return index, float(values[index])
+
+
+def training_groups(seeds):
+    """Seeds four a training, one on each of the data even, data odd, edge even
+    and edge odd slicers."""
+    seeds = list(seeds)
+    return [dict(zip(SLICERS, seeds[k:k + 4])) for k in range(0, len(seeds), 4)]
+
+
+# BLOCK DATA AND TRAINING
+
+def load_blocks(corner, cases=None):
+    """The committed block data of the corner, long channel."""
+    path = Path(CASES if cases is None else cases) / f"blocks_{corner}_long.npz"
+    if not path.exists():
+        raise BenchError(f"no block data for corner {corner}: {path} is missing")
+    return BlockData.load(path)
+
+
+def train_group(blocks, group, offsets_mv, work, stop=None):
+    """Trim codes the logic finds on the model with each seed's raw offset on
+    its slicer, and a word on how the training ended.
+
+    With stop, the training ends at that word clock, after the trim (the
+    registers are written once, when the trim ends); the trim's end is checked
+    on the word clocks run and on the data slicers' pins, which carry the trims
+    from then on. A whole training that fails after the trim (trim_sat on a
+    seed beyond the reach, say) still leaves the trims in its registers; they
+    are taken and the failure is reported."""
+    offsets = {slicer: offsets_mv[seed] for slicer, seed in group.items()}
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        result = train(blocks, offsets_mv=offsets, work=work,
+                       **({} if stop is None else {"max_word_clocks": stop}))
+        trims, status = result.trims, "trained"
+    except TrainingError as failure:
+        details = failure.details
+        if details is None or "trims" not in details:
+            raise
+        trims = details["trims"]
+        if stop is None:
+            status = str(failure)
+        else:
+            pins = details["codes"]["thresholds"]
+            if (details["word_clocks"] < TRIM_WORD_CLOCKS
+                    or any(pins[name] != trims[name] for name in ("de", "do"))):
+                raise BenchError(f"the trim had not ended at word clock {details['word_clocks']}: "
+                                 f"trims {trims}, pins {pins}") from None
+            saturated = [name for name, bit in zip(SLICERS, details["trim_sat"]) if bit]
+            status = (f"trim ended, stopped at word clock {details['word_clocks']}"
+                      + (f"; trim_sat on {', '.join(saturated)}" if saturated else ""))
+    return {seed: int(trims[slicer]) for slicer, seed in group.items()}, status
+
+
+# ONE CORNER
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=None,
+               stop=None):
+    before = cpu_seconds()
+    blocks = load_blocks(corner, CASES if cases is None else cases)
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    subcircuit = extract_subcircuit(netlist)
+    setting = ch.Setting(corner, vdd, header, netlist, largest_step(corner), work)
+    fine = ch.Setting(corner, vdd, header, netlist, MISMATCH_STEP, work, seconds=setting.seconds)
+    common = COMMON * vdd
+
+    copies = {seed: seed_subcircuit(subcircuit, seed) for seed in seeds}
+    check = with_delvtrand(subcircuit, "slicer_check", {CHECK_DEVICE: CHECK_SHIFT})
+    library = (setting.library() + "".join(text for text, _ in copies.values()) + check)
+    (work / "seed_subcircuits.sp").write_text("".join(text for text, _ in copies.values()))
+
+    raw_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": 0, "centre": 0.0,
+                    "reach": RAW_REACH} for seed in seeds]
+    # the delvtrand check: the nominal slicer with CHECK_SHIFT on one device alone
+    raw_slicers.append({"label": f"{CHECK_DEVICE} {CHECK_SHIFT * 1e3:+.0f} mV",
+                        "subckt": "slicer_check", "code": 0, "centre": 0.0, "reach": RAW_REACH})
+
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        raw_job = pool.submit(sar_trips, fine, "raw", library, raw_slicers)
+        table_job = pool.submit(ch.characterise_slicer, setting, common)
+        raw = raw_job.result()
+        raw_offsets = {seed: raw[k][0] for k, seed in enumerate(seeds)}
+        # the model's slicer trips at threshold(code) + offset
+        offsets_mv = {seed: (raw_offsets[seed] - float(blocks.threshold(0))) * 1e3
+                      for seed in seeds}
+        groups = training_groups(seeds)
+        training_jobs = [pool.submit(train_group, blocks, group, offsets_mv, work / f"train{k}",
+                                     stop) for k, group in enumerate(groups)]
+        thresholds, table = table_job.result()
+        trims, statuses = {}, []
+        for job in training_jobs:
+            found, status = job.result()
+            trims.update(found)
+            statuses.append(status)
+
+    # against the nominal slicer's code 0 in the table, from ramps
+    shift = raw[len(seeds)][0] - thresholds[63]
+    if not CHECK_BAND[0] <= abs(shift) / CHECK_SHIFT <= CHECK_BAND[1]:
+        raise BenchError(f"delvtrand of {CHECK_SHIFT * 1e3:.0f} mV on {CHECK_DEVICE} moved the "
+                         f"trip point by {shift * 1e3:.2f} mV")
+
+    residual_slicers = []
+    for seed in seeds:
+        predicted = raw_offsets[seed] + thresholds[trims[seed] + 63] - thresholds[63]
+        residual_slicers.append({"label": f"seed {seed}", "subckt": seed_name(seed),
+                                 "code": trims[seed], "centre": float(predicted),
+                                 "reach": NEAR_REACH})
+    residual = sar_trips(fine, "residual", library, residual_slicers)
+    residuals = {seed: residual[k][0] for k, seed in enumerate(seeds)}
+
+    figures = threshold_figures(np.arange(-63, 64), thresholds)
+    figures.update({
+        "gain": table["slicer_gain"], "check_error_mv": table["slicer_check_error_mv"],
+        "table_offset_mv": thresholds[63] * 1e3,
+        "delvtrand_check_shift_mv": shift * 1e3,
+    })
+    index, value = worst([raw_offsets[s] for s in seeds])
+    figures["offset_before_mv"] = abs(value) * 1e3
+    figures["offset_before_seed"] = seeds[index]
+    index, value = worst([residuals[s] for s in seeds])
+    figures["residual_offset_mv"] = abs(value) * 1e3
+    figures["residual_offset_seed"] = seeds[index]
+    figures["raw_offset_rms_mv"] = float(np.sqrt(np.mean(np.square(list(raw_offsets.values()))))) * 1e3
+    figures["decision_band_mv"] = max(band for _, band in raw + residual) * 1e3
+    figures["seeds"] = len(seeds)
+    figures["slicer_cpu_s"] = cpu_seconds() - before
+    per_seed = [(seed, raw_offsets[seed] * 1e3, trims[seed], residuals[seed] * 1e3)
+                for seed in seeds]
+    return figures, per_seed, statuses, groups, setting.seconds
+
+
+def report(corner, figures, per_seed, statuses, groups, seconds):
+    print(f"{corner}: the slicer of each seed, transistors (raw and residual) and the logic on "
+          "the model (trim)")
+    print(f"{'seed':>4} {'slicer':>6} {'raw_mv':>9} {'trim':>5} {'residual_mv':>12}")
+    where = {seed: slicer for group in groups for slicer, seed in group.items()}
+    for seed, raw, trim, residual in per_seed:
+        flag = "" if abs(residual) <= RESIDUAL_LIMIT_MV else f"  over {RESIDUAL_LIMIT_MV} mV"
+        print(f"{seed:4d} {where[seed]:>6} {raw:9.3f} {trim:+5d} {residual:12.3f}{flag}")
+    for k, (group, status) in enumerate(zip(groups, statuses)):
+        print(f"training {k} (seeds {', '.join(f'{s}:{seed}' for s, seed in group.items())}): "
+              f"{status}")
+    print("ngspice's own time of each deck: "
+          + ", ".join(f"{name} {value:.0f} s" for name, value in sorted(seconds.items())))
+    for seed, raw, trim, residual in per_seed:
+        print(f"seed{seed:02d}_raw_offset_mv = {raw:.3f}")
+        print(f"seed{seed:02d}_trim_code = {trim:d}")
+        print(f"seed{seed:02d}_residual_mv = {residual:.3f}")
+    for key, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{key} = {value:d}")
+        else:
+            print(f"{key} = {value:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="slicer threshold against code and mismatch run")
+    parser.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"))
+    parser.add_argument("--wscale", type=float)
+    parser.add_argument("--out", type=Path, help="run folder, one subfolder a corner")
+    parser.add_argument("--cores", type=int, default=2, help="ngspice runs and trainings at once")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first N of the 20 seeds")
+    parser.add_argument("--full-training", action="store_true",
+                        help="train to the end rather than stop after the trim")
+    args = parser.parse_args(argv)
+
+    signoff = corners.from_environment()
+    if signoff:
+        corner, header, netlist = signoff["corner"], signoff["header"], signoff["netlist"]
+        vdd, work = signoff["vdd"], Path(signoff["dir"]) / "slicer"
+    else:
+        if args.out is None:
+            parser.error("--out is needed outside signoff")
+        corner = args.corner
+        header = corners.header(corner, args.wscale)
+        netlist = (ROOT / "circuits" / "slicer.sp").read_text()
+        vdd = corners.corner(corner)["vdd"]
+        work = args.out / corner
+    if not 1 <= args.seeds <= len(SEEDS):
+        parser.error(f"--seeds takes 1 to {len(SEEDS)}")
+    try:
+        results = run_corner(corner, header, netlist, vdd, work, args.cores, SEEDS[:args.seeds],
+                             stop=None if args.full_training else TRIM_STOP)
+    except (BenchError, BlockDataError, ch.CharacterisationError, spice.SimulationError,
+            measure.MeasurementError, TrainingError, OSError) as error:
+        print(f"slicer bench failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    report(corner, *results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
