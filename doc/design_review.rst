@@ -58,9 +58,11 @@ yet stands on the project's pending list under the key given.
      - high
      - Termination common mode 0.8 VDD, tails 0.2 V quiescent, model pulses fitted to full-amplitude
        PRBS transients.
-     - Partly run: the CTLE bench's PRBS transient through a lossless stand-in, with 0.63 Vppd
-       at the termination at ss, gave a smallest stage 1 tail Vds of 0.135 V. Pending:
-       ``ctle_large_signal_bench`` through both channels with the compression figure.
+     - The ``ctle`` bench in signoff at ss and ff, 0.6 Vppd PRBS7 through both channels at every
+       code: rows ``ctle_tail_margin`` (smallest tail Vds less the kit model's vdssat) and
+       ``ctle_compression`` (stage 2 output against a tenth-swing copy of the path). Both miss at
+       ss in the first runs (stage 1 tails 26 mV under vdssat, 6 to 10% compression at the codes
+       the logic trains) and stand on the pending list; see the CTLE note.
    * - DR6
      - The model's time base held the data path only, so a code trained on the model put the
        transistor lane's sample near the crossings.
@@ -69,8 +71,10 @@ yet stands on the project's pending list under the key given.
      - The lane benches run on the codes the logic trained on the model of their corner and print
        the data clock's crossing at the slicers against the model's instant for the trained code;
        the project's rows ``clock_instant_model`` (lane16, every corner) and
-       ``clock_instant_model_short`` (lane5, tt) hold it within one code. Pending:
-       ``dr6_clock_instant_check`` for the plus or minus 6 code sweep at ss.
+       ``clock_instant_model_short`` (lane5, tt) hold it within one code. ``make lane-ss-sweep``
+       (own run at ss, transistors): every data code from 6 below to 6 above the trained code 59
+       was error-free on 32 bits each, so the trained code sits at the centre of at least
+       ±6 codes.
    * - DR7
      - With no input or a constant input the CDR declared lock and the PRBS checker locked on all
        zeros, so the sequence set trained with no signal.
@@ -86,8 +90,10 @@ yet stands on the project's pending list under the key given.
      - One slicer cell with a sign plus 6-bit threshold, reach at least 250 mV each way in steps of at
        most 4 mV.
      - Logic bench cases ``dr8_short_channel_ff`` and ``dr8_long_channel_ss_edge_offset``. The
-       slicer trip bench prints the reach each way; it is short of 250 mV at tt and ss
-       (pending: ``dr8_slicer_reach``).
+       ``slicer`` bench prints the reach each way: 236.1 / 222.3 / 252.6 mV at tt / ss / ff.
+       With six magnitude bits, 250 mV in steps of at most 4 mV would need every corner's step
+       within 3.97 to 4.00 mV against a spread of 3.55 to 4.03 mV, so it stays pending
+       (``dr8_slicer_reach``, slicer note).
    * - R1
      - The logic's clock is divided from the data interpolator's output, so a synchronous reset with
        no phase selected leaves the clock stopped and the lane dead.
@@ -111,8 +117,10 @@ yet stands on the project's pending list under the key given.
      - medium
      - Vote on equal numbers of rising and falling transitions at each phase, and re-simulate each
        mismatched slicer's trip point at the trimmed code.
-     - The trim vote weighs samples at rising and falling transitions equally (logic note). Pending:
-       ``review_trim_vote_balance`` for the trip re-simulated at the trimmed code.
+     - The trim vote weighs samples at rising and falling transitions equally (logic note). The
+       ``slicer`` bench re-simulates each of its 20 mismatched slicers at the code the logic
+       trimmed it to on the model: worst residual 6.47 / 10.37 / 9.45 mV at tt / ss / ff against
+       10 mV, the ss miss standing on the pending list with its cause.
    * - R4
      - With every stream captured on rising ckd, edge_odd at separation 32 is sampled at the capturing
        edge and the deserialiser takes a bit two UI old, so h1 trains on the wrong data.

@@ -40,6 +40,7 @@ Each row is a transistor run of `benches/lane.py` on codes the logic trained on 
 The three rows after it are own runs with two segments each, of the bench as committed in c829693 (tt and the ss run) and in 9a49b0d (separation 32), whose block decks run as c829693 has them (pulse decks at 4 ps, the clock map without slicer transistors, the aperture deck). At tt the codes and the eye were those of the CI run, and the model came within 0.48%.
 
 - With the transmitter 132 ps late at ss (`make lane-ss-dly4`), the logic's data-delay loop ended at delay code 4, the other end of its range, with the tap re-trained to code 4. The lane ran error-free there with a summer eye of 81.7 mV and 0.875 UI, against 113.5 mV at delay code 0 in the CI run, so the worse of the two ends is 81.7 mV against the 40 mV row (DR4, R2). The offset was found on the model alone: trainings on the committed ss block data with the transmitter 0 to 156 ps late in 12 ps steps ended at delay code 4 only at 132 ps.
+- The data code swept 6 codes each way at ss (`make lane-ss-sweep`, own run at a987319's bench): the logic trained ctle 2, dly 0, tap 0 and data code 59 on the run's own model, and each of the 13 codes from 53 to 1 (through 63 and 0) ran error-free on 32 compared bits, 416 in all. The error-free run reaches both ends of the sweep, so the trained code lies at its centre within the sweep's ±6 codes, ±15.6 ps (DR6). The transient at data code 0 took about 30 CPU minutes against about 5 for each other code; we have not looked into why.
 - At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant.
 
 ## Simulation cost
