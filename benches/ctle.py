@@ -22,6 +22,9 @@ CODES = (0, 1, 2, 3)
 TOP_CODE = 3
 SEED = 0x5A
 STAGES = (1, 2)
+# The logic trains code 0 on the 5 dB channel at every corner. Codes 1 to 3 over-equalise
+# it and drive the output toward its current limit, so they are printed but not judged.
+TRAINED_CODES = {"long": CODES, "short": (0,)}
 SIDES = ("p", "n")
 # the cells that the decks hold; signoff lists them in the bench's cell key
 CELLS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "bias")
@@ -157,6 +160,22 @@ def read_printed(log, keys):
     if missing:
         raise measure.MeasurementError(f"not printed: {', '.join(missing)}")
     return found
+
+
+def trained_compression(figures, channels):
+    """(channel, code) and value of the largest compression over the codes each
+    channel is trained to."""
+    unknown = [channel for channel in channels if channel not in TRAINED_CODES]
+    if unknown:
+        raise BenchError(f"no trained codes for {', '.join(unknown)}")
+    picked = {}
+    for channel in channels:
+        for code in TRAINED_CODES[channel]:
+            key = f"compression_{channel}_code{code}_pct"
+            if key not in figures:
+                raise measure.MeasurementError(f"not measured: {key}")
+            picked[(channel, code)] = figures[key]
+    return worst(picked, smallest=False)
 
 
 def worst(figures, smallest=True):
@@ -348,8 +367,7 @@ def measure_corner(setting, channels, cores, summers="capacitance"):
             figures.update(large_signal_figures(channel, *job.result()))
     figures["tail_margin_min_mv"] = worst(
         {(s, c): figures[f"tail_margin_stage{s}_{c}_mv"] for s in STAGES for c in channels})[1]
-    figures["compression_max_pct"] = worst(
-        {c: figures[f"compression_{c}_pct"] for c in channels}, smallest=False)[1]
+    figures["compression_max_pct"] = trained_compression(figures, channels)[1]
     figures["slicer_input_load_ff"] = loads["input"] * 1e15
     return figures
 

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxlane import codes, corners, spice  # noqa: E402
+from rxlane.bench import print_figures  # noqa: E402
 from rxlane.measure import crossings  # noqa: E402
 
 PERIOD = 1 / 6e9
@@ -321,10 +322,7 @@ def main():
             return 1
         np.savetxt(Path(folder) / "code_instants_ps.txt", table, fmt=["%d", "%.3f"],
                    header="code instant_ps")
-        if len(jobs) > 1:
-            print(f"corner = {name}")
-        for key, value in figures.items():
-            print(f"{key} = {value:.4g}")
+        print_figures(figures, name if len(jobs) > 1 else None)
     return 0
 
 

@@ -15,7 +15,7 @@ from model.characterise import (CLOCK_MAP_STEP, clock_chain, cpu_seconds, deck, 
                                 deserialiser_clock_load, make_setting, run, slicer_loads,
                                 switched_code_sources)
 from rxlane import codes, corners, icarus, measure, spice  # noqa: E402
-from rxlane.bench import PI_SEPARATION, TX_START  # noqa: E402
+from rxlane.bench import PI_SEPARATION, TX_START, print_figures  # noqa: E402
 
 TESTBENCH = ROOT / "tests" / "logic" / "pi_step_tb.sv"
 RTL = ROOT / "rtl" / "rx_pi.sv"
@@ -354,10 +354,7 @@ def main():
         (folder / "pi_step_periods.txt").write_text("\n".join(table + notes) + "\n")
         print("\n".join(table))
         print("\n".join(notes))
-        if len(jobs) > 1:
-            print(f"corner = {name}")
-        for key, value in figures.items():
-            print(f"{key} = {value:.4g}")
+        print_figures(figures, name if len(jobs) > 1 else None)
     return 0
 
 

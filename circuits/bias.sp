@@ -13,11 +13,11 @@ Creference iref vss {0.5p*cscale}
 
 * OUTPUTS
 Nsource0 vbn0 mirror vdd vdd pmos_lvt nfin=3 $ 20 uA into its own diode
-Ndiode0 vbn0 vbn0 vss vss nmos_lvt nfin=2 $ tails of nfin N then carry N times 10 uA
+Ndiode0 vbn0 vbn0 vss vss nmos_lvt nfin=24 $ 0.83 uA/fin, so the CTLE stage 1 tails sit at a low vdssat
 Cdecouple0 vbn0 vss {1p*cscale} $ holds vbn against tail kickback
 
 Nsource1 vbn1 mirror vdd vdd pmos_lvt nfin=3
-Ndiode1 vbn1 vbn1 vss vss nmos_lvt nfin=2
+Ndiode1 vbn1 vbn1 vss vss nmos_lvt nfin=4 $ tails of nfin N carry N times 5 uA, twice that on the 2-fin diodes
 Cdecouple1 vbn1 vss {1p*cscale}
 
 Nsource2 vbn2 mirror vdd vdd pmos_lvt nfin=3

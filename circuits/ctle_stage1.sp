@@ -1,35 +1,45 @@
 .subckt ctle_stage1 inp inn outp outn ctle1 ctle0 vbn vdd vss
 
 * LOADS
-Rloadp vdd outp {157*rscale} $ drops just under 0.1 V at ss, so the input pair stays saturated
-Rloadn vdd outn {157*rscale}
-Cloadp outp vss {60f*cscale} $ with the load resistor, puts the peak near 6 GHz at ss
-Cloadn outn vss {60f*cscale}
+Rloadp vdd outp {195*rscale} $ tails and bleed drop 0.15 V at ss, output near 0.51 V
+Rloadn vdd outn {195*rscale}
+Cloadp outp vss {70f*cscale} $ with the load resistor, puts the peak near 6 GHz at ss
+Cloadn outn vss {70f*cscale}
 
 * INPUT PAIR
-Ninputp outn inp sourcep vss nmos_lvt nfin=192 $ 3 uA/fin, Vgs 0.31 V, gm/ID 17
-Ninputn outp inn sourcen vss nmos_lvt nfin=192
+Ninputp outn inp sourcep vss nmos_lvt nfin=384 $ 1.5 uA/fin, Vgs 0.28 V, gm/ID 19 at ss
+Ninputn outp inn sourcen vss nmos_lvt nfin=384
 
 * SPLIT TAILS
-Ntailp sourcep vbn vss vss nmos_lvt nfin=56 $ 11.5 uA/fin from the 23 uA bench diode, 0.6 mA a side
-Ntailn sourcen vbn vss vss nmos_lvt nfin=56
+Ntailp sourcep vbn vss vss nmos_lvt nfin=672 $ 0.9 uA/fin from the 24-fin vbn0 diode, vdssat 0.094 V at ss
+Ntailn sourcen vbn vss vss nmos_lvt nfin=672
 
 * DEGENERATION
-Rdegen sourcep sourcen {480*rscale} $ 1+gm*R/2 near 3, so about 7 dB a stage at code 3
-Cdegen sourcep sourcen {60f*cscale} $ sets the code 0 zero near 5 GHz
+Rdegen sourcep sourcen {1500*rscale} $ 1+gm*R/2 near 10, so the large DC swing steers little current
+Cdegen sourcep sourcen {30f*cscale} $ sets the code 0 zero near 3.5 GHz
 
 * SWITCHED CAPACITORS
-Cbit0p sourcep bit0p {130f*cscale}
-Cbit0n sourcen bit0n {130f*cscale}
-Nswitch0 bit0p ctle0 bit0n vss nmos_lvt nfin=96 $ 55 ohm on at tt, so the series pole is past 40 GHz
-Rbias0p bit0p vss {20k*rscale}
-Rbias0n bit0n vss {20k*rscale}
+* The branch nodes rest at the source voltage through 100 kOhm. Held at vss, they swung
+* 0.12 V below it at ss and the open switches conducted on the largest bits.
+Cbit0p sourcep bit0p {45f*cscale}
+Cbit0n sourcen bit0n {45f*cscale}
+Nswitch0 bit0p ctle0 bit0n vss nmos_lvt nfin=96 $ 130 ohm on at ss, so the series pole is past 40 GHz
+Rbias0p bit0p sourcep {100k*rscale}
+Rbias0n bit0n sourcen {100k*rscale}
 
-Cbit1p sourcep bit1p {260f*cscale}
-Cbit1n sourcen bit1n {260f*cscale}
+Cbit1p sourcep bit1p {90f*cscale}
+Cbit1n sourcen bit1n {90f*cscale}
 Nswitch1 bit1p ctle1 bit1n vss nmos_lvt nfin=192 $ twice bit 0
-Rbias1p bit1p vss {20k*rscale}
-Rbias1n bit1n vss {20k*rscale}
+Rbias1p bit1p sourcep {100k*rscale}
+Rbias1n bit1n sourcen {100k*rscale}
+
+* COMMON-MODE BLEED
+* The tails alone drop about the same voltage at ss and ff while vdd moves by 70 mV. The
+* bleed sits near threshold and carries 2.4 times more at ff, which holds the output in the window.
+Rbleedtop vdd bleedgate {45k*rscale} $ bleed gate at 0.55*vdd, 7 uA
+Rbleedbottom bleedgate vss {55k*rscale}
+Nbleedp outp bleedgate vss vss nmos_lvt nfin=20 $ 0.12 mA at ss, 0.28 mA at ff
+Nbleedn outn bleedgate vss vss nmos_lvt nfin=20
 
 * WIRE LOADS
 Cw_outp outp vss {0.15f*cscale*wscale}
@@ -40,4 +50,5 @@ Cw_bit0p bit0p vss {0.15f*cscale*wscale}
 Cw_bit0n bit0n vss {0.15f*cscale*wscale}
 Cw_bit1p bit1p vss {0.15f*cscale*wscale}
 Cw_bit1n bit1n vss {0.15f*cscale*wscale}
+Cw_bleedgate bleedgate vss {0.15f*cscale*wscale}
 .ends ctle_stage1

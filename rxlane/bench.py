@@ -161,3 +161,13 @@ def lane_instance(levels, vdd, release=RESET_RELEASE):
             load = "2f" if pin == "clk_1g5" else "1f"
             lines.append(f"cl_{pin} {pin} 0 {load}")
     return lines
+
+
+def print_figures(figures, corner=None):
+    """A bench's figures as signoff reads them, after a corner line where one run
+    covers several corners."""
+    if corner is not None:
+        print(f"corner = {corner}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+

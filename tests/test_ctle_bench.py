@@ -222,6 +222,53 @@ def test_worst_refuses_nothing_or_nan(figures):
         bench.worst(figures)
 
 
+# TRAINED CODES
+
+def compressions(long, short):
+    figures = {f"compression_long_code{code}_pct": value for code, value in enumerate(long)}
+    figures.update({f"compression_short_code{code}_pct": value
+                    for code, value in enumerate(short)})
+    return figures
+
+
+def test_trained_compression_leaves_out_the_over_equalised_short_codes():
+    figures = compressions([3.1, 2.0, 4.2, 2.5], [3.9, 29.0, 48.0, 67.0])
+    assert bench.trained_compression(figures, ("long", "short")) == (("long", 2), 4.2)
+
+
+@pytest.mark.parametrize("channels", [("long", "short"), ("short", "long")])
+def test_trained_compression_takes_short_code0_when_it_is_larger(channels):
+    figures = compressions([3.1, 2.0, 4.2, 2.5], [4.6, 1.0, 1.0, 1.0])
+    assert bench.trained_compression(figures, channels) == (("short", 0), 4.6)
+
+
+@pytest.mark.parametrize("long", [[4.9, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 4.9]])
+def test_trained_compression_takes_every_long_code(long):
+    figures = compressions(long, [2.0, 9.0, 9.0, 9.0])
+    assert bench.trained_compression(figures, ("long", "short"))[1] == 4.9
+
+
+def test_trained_compression_of_one_channel():
+    figures = compressions([3.1, 2.0, 4.2, 2.5], [3.9, 29.0, 48.0, 67.0])
+    assert bench.trained_compression(figures, ("short",)) == (("short", 0), 3.9)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "unknown_channel", "no_channel"])
+def test_trained_compression_refuses_missing_input(garble):
+    figures = compressions([3.1, 2.0, 4.2, 2.5], [3.9, 29.0, 48.0, 67.0])
+    channels = ("long", "short")
+    if garble == "missing":
+        del figures["compression_long_code3_pct"]
+    elif garble == "nan":
+        figures["compression_short_code0_pct"] = np.nan
+    elif garble == "unknown_channel":
+        channels = ("long", "medium")
+    elif garble == "no_channel":
+        channels = ()
+    with pytest.raises((MeasurementError, bench.BenchError)):
+        bench.trained_compression(figures, channels)
+
+
 # PRINTED VALUES
 
 def test_read_printed():
