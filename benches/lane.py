@@ -14,6 +14,7 @@ model, and the whole transistor lane on the codes the logic found.
 import argparse
 import dataclasses
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,6 +45,12 @@ COMPARED_PER_STREAM = 64
 SEED = 0x5A
 TRAIN_SEED = 1
 MODEL_GRID = 32          # points a UI of the model's summer waveform
+# Newton at the whole lane's operating point passes or fails on changes as small as
+# the shunt's value (with the crossed-slicer fault at tt, 1e12 and 1e9 Ohm failed
+# where 1e10 Ohm and the sparse solver passed), so a failed operating point is
+# solved again with these, in turn; every attempt keeps its own run folder.
+SOLVER_OPTIONS = ("klu rshunt=1e12", "klu rshunt=1e10", "rshunt=1e12")
+OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
 EDGE_SHIFTS = (0, 1, 2)  # bits from the data words' offset at which the edge words are compared
 
 
@@ -114,10 +121,18 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
     # transient's operating point failed at tt, and again with the odd slicer's
     # inputs crossed. A 1 TOhm shunt on every node, drawing under a picoampere,
     # helped the first of those and stays.
-    text = (f"* lane\n{lane_library()}\n.option klu rshunt=1e12\n{body}\n"
-            f".control\n{control}\n.endc\n.end\n")
-    run(text, name)
-    time, columns = spice.wrdata_columns(WORK / name / "lane.txt", len(vectors))
+    for options, folder in zip(SOLVER_OPTIONS, (name, f"{name}_shunt", f"{name}_sparse")):
+        text = (f"* lane\n{lane_library()}\n.option {options}\n{body}\n"
+                f".control\n{control}\n.endc\n.end\n")
+        try:
+            run(text, folder)
+            break
+        except spice.SimulationError as failure:
+            if not OPERATING_POINT_FAILED.search(str(failure)) or options == SOLVER_OPTIONS[-1]:
+                raise
+            print(f"{name}: the transient's operating point failed with .option {options}; "
+                  "the same deck runs again with the next solver settings", file=sys.stderr)
+    time, columns = spice.wrdata_columns(WORK / folder / "lane.txt", len(vectors))
     return time, dict(zip(vectors, columns))
 
 

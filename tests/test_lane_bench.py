@@ -189,3 +189,39 @@ def test_edge_words_one_bit_late_are_found_at_shift_one():
         errors, bits = lane.compare_words(time, waves, sent, VDD, UI, ARRIVAL,
                                           streams=("ee", "eo"), shift=shift)[1:]
         assert 32 < errors < 96 and bits == 128
+
+
+def test_only_a_failed_operating_point_is_solved_again():
+    failed_op = ("lane_0.sp: Error: Transient op failed, timestep too small; Error: The operating "
+                 "point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; "
+                 "initial timepoint: trouble with node \"xlane.xctle1.sourcep\"")
+    stalled = ("lane_0.sp: doAnalyses: TRAN:  Timestep too small; time = 6.155e-10, "
+               "timestep = 3.75e-24: trouble with node \"inp\"")
+    assert lane.OPERATING_POINT_FAILED.search(failed_op)
+    assert not lane.OPERATING_POINT_FAILED.search(stalled)
+    assert lane.SOLVER_OPTIONS[0] == "klu rshunt=1e12" and len(set(lane.SOLVER_OPTIONS)) == 3
+
+
+def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch, tmp_path):
+    folders = []
+
+    def fake_run(text, folder):
+        folders.append((folder, text.count(".option klu rshunt=1e10")))
+        if len(folders) == 1:
+            raise lane.spice.SimulationError("Error: The operating point could not be simulated "
+                                             "successfully.")
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "lane.txt").write_text("")
+
+    monkeypatch.setattr(lane, "run", fake_run)
+    monkeypatch.setattr(lane, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(lane, "LIBRARY", "", raising=False)
+    monkeypatch.setattr(lane, "LARGEST_STEP", "2p", raising=False)
+    monkeypatch.setattr(lane, "ARGS", type("Args", (), {"channel": "long", "tx_offset": 0.0})(),
+                        raising=False)
+    monkeypatch.setattr(lane.spice, "wrdata_columns", lambda path, count: (path, [None] * count))
+    codes = lane.lane_model.Codes(ctle=1, dly=2, tap=3, thresholds=dict(de=0, do=0, ee=0, eo=0),
+                                  pi_data=2, pi_edge=18)
+    time, _ = lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
+    assert [folder for folder, _ in folders] == ["lane_0", "lane_0_shunt"]
+    assert folders[1][1] == 1 and time == tmp_path / "lane_0_shunt" / "lane.txt"

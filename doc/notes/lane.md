@@ -68,4 +68,5 @@ The bench phases are sine waves with a sixth of the third harmonic, which gives 
 - **Lane supply cut.** See the note on the rx_lane supply port.
 - **No transient operating point at tt.** With the two-stage delay buffer and the phases at their t = 0 levels, the lane transient's operating point failed at tt (gmin and source stepping, "trouble with node xlane.xctle1.sourcep"), although a plain `op` with the phases at mid-rail converged. A 1 TΩ shunt on every node (`rshunt=1e12`, under a picoampere a node) lets it converge, and the lane deck carries it. A 1 GΩ shunt and Gear integration did not help.
 - **No transient operating point again, with the trained codes.** With the crossed-slicer fault planted, and the trained data code 2 at tt, the lane transient's operating point failed again ("trouble with node xchannel.ap"), shunt and all. With the phases at their t = 0 levels the clock path, the slicers and the deserialisers start half way through their edges; a plain operating point with every phase at mid-rail had converged where the transient's had not. The whole-lane decks (lane and lane_op) now grow the phases' swing from zero over 0.2 ns, so the transient's operating point has every phase at vdd/2; the failing deck then converged and ran, `lane_op` passed at ss and ff at 0 and 85 °C, and the swing is full 0.1 ns before the reset is released. `tests/test_spice.py` checks that the ramped phases start at mid-rail and join the plain ones after the ramp.
+- **No transient operating point a third time, with the crossed-slicer fault and the redesigned CTLE.** In the CI run of 6edbb0f the fault run at tt (trained codes ctle 2, dly 2, tap 2, data code 3) failed its transient's operating point ("trouble with node xlane.xctle1.sourcep") after gmin and source stepping, while the same codes without the fault ran. Own runs of that deck's operating point with other solver settings: a shunt of 1e10 Ohm passed, 1e9 and 1e12 Ohm failed, ngspice's sparse solver in place of KLU passed, and gmin of 1e-10, more gmin and source steps, more iterations or `noopiter` failed. Newton passes or fails there on changes that small, so the lane deck now solves a failed operating point again, first with the 1e10 Ohm shunt and then with the sparse solver (about 1.6 times slower), each attempt in a run folder of its own with its own log, and says so on stderr. A transient that stalls after its operating point is not run again. The cause within the lane is not known.
 - **No operating point at ss 0 °C and ff 85 °C.** The four deserialisers' dividers had no reset; see the deserialiser note. One reset divider, held through the operating point, fixed it, and `benches/lane_op.py` shows the operating point and 2 ns of transient at both process ends and both temperature ends.
