@@ -106,8 +106,9 @@ def report(values, rows, run):
         "No analog block of the lane is drawn on this kit, so every margin that layout would "
         "move is shown with each 0.15 fF wire load doubled (`wscale` 2), at ss. A margin is the "
         "figure over its limit for a lower limit and the limit over the figure for an upper "
-        "one, so a margin above 1 is met. The model's eye assumes 0.7 mV rms noise and 300 fs "
-        "rms jitter.\n\n" + table(values, rows))
+        "one, so a margin above 1 is met. Each lane and model run trains the logic on its own "
+        "model, so the two columns can stand at different codes. The model's eye assumes "
+        "0.7 mV rms noise and 300 fs rms jitter.\n\n" + table(values, rows))
 
 
 def main():

@@ -22,45 +22,53 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 633ffd2 with an empty HOME (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit cf4225f with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, 16 dB channel, tt / ss / ff | 0 / 128 at each | 0 / at least 127 | lane16 at tt, ss, ff | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
-| Summer eye height and width, 16 dB channel, ss | 113.5 mVppd, 0.850 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 88.4 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
-| Summer eye height and width, 16 dB channel, tt / ff | 126.0 mVppd, 0.863 UI / 196.1 mVppd, 0.875 UI | | lane16 at tt, ff | transistors |
-| Summer eye height and width, 5 dB channel, tt | 206.0 mVppd, 0.938 UI | | lane5 at tt | transistors |
-| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 0.02 / 0.04 / 1.14 / 0.62 / 0.73% | at most 20% | lane16, lane5 | model and transistors |
-| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.12 / 0.07 / 0.10 / 0.13 / 0.08 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
-| Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 1, 2, 3, 2 / 2, 0, 0, 60 / 2, 2, 0, 3 / 1, 2, 2, 59 | | lane16 | logic on the model |
-| Trained codes, 5 dB, tt | 0, 2, 0, 59 | | lane5 | logic on the model |
-| Training time from reset, 16 dB, tt / ss / ff / ss wscale 2; 5 dB tt, ss | 72294 / 98126 / 70406 / 71974; 71206, 84242 word clocks | | lane16, lane5, model at ss | logic on the model |
-| Energy per bit, whole lane with clock buffers, tt | 0.564 pJ/bit | at most 1.6 | lane16 at tt | transistors |
-| Statistical eye at 1e-12, 16 dB channel, ss | 93.7 mV, 0.765 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
-| Statistical eye at 1e-12, 5 dB channel, ss | 127.2 mV, 0.915 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
-| Statistical eye at 1e-12, 16 dB channel, tt / ff | 98.4 mV, 0.744 UI / 173.3 mV, 0.804 UI | | model at tt, ff | model, same assumptions |
+| Summer eye height and width, 16 dB channel, ss | 98.7 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 93.7 mVppd, 0.875 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, tt / ff | 136.3 mVppd, 0.900 UI / 177.6 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
+| Summer eye height and width, 5 dB channel, tt | 188.2 mVppd, 0.963 UI | | lane5 at tt | transistors |
+| Summer eye at ss at delay code 4, the logic's loop ending there | 81.7 mVppd, 0.875 UI, 0 / 128 | at least 40 mVppd | `make lane-ss-dly4`, own run before the CTLE redesign | transistors |
+| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 0.45 / 0.14 / 0.10 / 0.21 / 0.74% | at most 20% | lane16, lane5 | model and transistors |
+| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.04 / 0.07 / 0.01 / 0.07 / 0.02 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
+| Data code moved 6 codes each way from the trained code, ss | error-free at all 13 codes, 32 bits each | centred (DR6) | `make lane-ss-sweep`, own run before the CTLE redesign | transistors |
+| Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run before the CTLE redesign | transistors |
+| Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 2, 2, 2, 3 / 2, 1, 1, 61 / 3, 2, 1, 4 / 2, 2, 3, 61 | | lane16 | logic on the model |
+| Trained codes, 5 dB, tt | 0, 2, 1, 60 | | lane5 | logic on the model |
+| Training time from reset, 16 dB, tt / ss / ff / ss wscale 2; 5 dB tt, ss | 70086 / 84146 / 70246 / 70950; 70582, 99646 word clocks | | lane16, lane5, model at ss | logic on the model |
+| Energy per bit, whole lane with clock buffers, tt | 0.601 pJ/bit | at most 1.6 | lane16 at tt | transistors |
+| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 81.3 mV, 0.770 UI / 70.3 mV, 0.763 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
+| Statistical eye at 1e-12, 5 dB channel, ss | 113.4 mV, 0.895 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
+| Statistical eye at 1e-12, 16 dB channel, tt / ff | 109.9 mV, 0.778 UI / 150.3 mV, 0.801 UI | | model at tt, ff | model, same assumptions |
 | Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 10^6 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model |
 | Logic bench failures / tests, unknown outputs after reset | 0 / 20, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
 | Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
-| Interpolator codes per turn, ss | 64 | 64 | pi at ss | transistors |
+| CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 32.0 / 115.7 mV | at least 0 (own row) | ctle at ss, ff | transistors |
+| CTLE compression against a tenth-swing copy, ss / ff | 3.77 / 1.47% | under 5% (own row) | ctle at ss, ff | transistors |
+| CTLE peaking at 6 GHz over DC, top code, ss | 12.67 dB | stretch: at least 12 dB | ctle at ss | transistors |
+| Slicer trim range, smaller way, tt / ss / ff | 236.1 / 222.3 / 252.6 mV | at least 40 mV | slicer | transistors |
+| Slicer largest trim step, tt / ss / ff | 3.77 / 3.55 / 4.03 mV | at most 6 mV | slicer | transistors |
+| Slicer offset before trim, worst of 20 seeds, tt / ss / ff | 76.1 / 78.5 / 74.0 mV | stretch: reported | slicer | transistors, 10 mV delvtrand sigma |
+| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 6.47 / 10.37 / 9.45 mV | at most 10 mV (misses at ss, pending) | slicer | transistors, trim codes from the logic on the model |
+| Interpolator codes per turn, ss / ss with doubled wire loads | 64 / 64 | 64 | pi at ss | transistors |
 | Interpolator INL, ss / ss with doubled wire loads | 3.05° / 3.55° | at most 15° | pi at ss | transistors |
 | Delay step, ss, smallest to largest | 4.08 to 4.27 ps, monotonic | 3 to 6 ps | delay at ss | transistors |
 | Delay step, ss with doubled wire loads | 4.04 to 4.24 ps, monotonic | 3 to 6 ps | delay at ss, wscale 2 | transistors |
-| lane16 at tt, CTLE held at code 0: tap, errors, summer eye (model) | tap 11, 0 / 128, 52.7 mVppd and 0.725 UI (53.2 mV) | | `make lane-ctle0`, own run at tt | transistors, logic on the model |
-| Lane transient CPU time a simulated bit, tt / ff | 3.47 / 6.33 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
-| Slicer trim range, smaller way, tt / ss / ff | 236.1 / 222.0 / 251.0 mV | at least 40 mV | make slicer | transistors |
-| Slicer largest trim step, tt / ss / ff | 3.76 / 3.53 / 4.01 mV | at most 6 mV | make slicer | transistors |
-| CTLE peaking at 6 GHz over DC, top code, ss | 13.6 dB | stretch: at least 12 dB | benches/ctle.py at ss | transistors |
+| Interpolator glitches while the logic steps every code up and down, tt / ss / ff | 17 / 40 / 15; no crossing lost, largest move against the step 0.39 code | none (pending) | `make pi-step`, own runs | transistors |
+| lane16 at tt, CTLE held at code 0: tap, errors, summer eye (model) | tap 11, 0 / 128, 52.7 mVppd and 0.725 UI (53.2 mV) | | `make lane-ctle0`, own run at tt before the CTLE redesign | transistors, logic on the model |
+| Lane transient CPU time a simulated bit, tt / ff | 3.40 / 6.13 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The slicer and CTLE rows come from earlier runs of `make slicer` and `benches/ctle.py` (their notes name them), and the channel row from its test. The lane figures are transistor runs of `benches/lane.py`: about 180 bits of seeded PRBS7 sent, a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. At ss the logic's data-delay loop ended at delay code 0 on the 16 dB channel, so the ss rows above were run at that end code. In this run signoff's spec check took 1914 s, the faults 720 s, and the whole `.ci/run` 2727 s (45 minutes) on eight cores (the run before it, of a40d516 with one transient a lane run and the interpolator bench at a 0.5 ps step, took 3194 s and gave the same figures within 0.3 mV; the run after it, of c312c1d, which only gathers shared bench definitions, ran with the locked limits beside the clone, passed the lock check and gave the same figures to the last digit in 2520 s), against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, on its trained codes), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data).
+The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. The rows marked as own runs before the CTLE redesign (commit 6edbb0f) were made with the earlier CTLE and are not repeated yet; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values. In this run signoff's spec check took SPECSECONDS s, the faults FAULTSECONDS s, and the whole `.ci/run` TOTALSECONDS s on eight cores, against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data, also from before the CTLE redesign).
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
-The logic's flow, the slicer mismatch bench and the lane14 bench are not built yet. Their rows stand in `signoff/pending` with the reason.
+The logic's flow and the lane14 bench are not built yet. Their rows stand in `signoff/pending` with the reason.
 
 ## How a lane bench gets its codes
 
@@ -84,7 +92,7 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 
 Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. It runs past the 30 minutes aimed at (the Results section gives the last run's time).
 
-Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make pending`. The tables, the channel netlists, the block data in `tests/cases` and the plots are generated files, committed with their generators.
+Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 132 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md` and the plots are generated files, committed with their generators. The block data in `tests/cases` were made before the CTLE redesign, and the logic and slicer benches take them as fixed inputs of the model.
 
 ## Planted faults
 
@@ -94,7 +102,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 |---|---|---|
 | data_odd_inputs_crossed | the odd data slicer's inputs crossed in `rx_lane.sp` | lane16 errors at tt |
 | cdr_vote_reversed | the CDR compares each edge sample with the bit after its edge, so every vote points the wrong way | the logic bench's failures |
-| ctle_load_tenfold_low | the first CTLE stage's load resistors written as 15.7 Ω for 157 Ω | the model's statistical eye on the 16 dB channel at ss |
+| ctle_load_tenfold_low | the first CTLE stage's load resistors written as 19.5 Ω for 195 Ω | the model's statistical eye on the 16 dB channel at ss |
 
 In the CI run of 633ffd2 signoff caught all three: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 1.75 mV; the reversed vote failed 11 of the logic bench's 20 tests.
 

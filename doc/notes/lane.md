@@ -25,17 +25,17 @@ Three more options serve runs outside signoff:
 
 | Run | CTLE | dly | tap | pi | training (word clocks) | errors / bits | eye height | eye width | model eye height | model error | clock instant miss | energy |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lane16 tt | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 126.0 mV | 0.863 UI | 126.0 mV | 0.02% | 0.12 codes | 0.564 pJ/bit |
-| lane16 ss | 2 | 0 | 0 | 60 | 98126 | 0 / 128 | 113.5 mV | 0.850 UI | 113.5 mV | 0.04% | 0.07 codes | 0.456 pJ/bit |
-| lane16 ff | 2 | 2 | 0 | 3 | 70406 | 0 / 128 | 196.1 mV | 0.875 UI | 198.3 mV | 1.14% | 0.10 codes | 0.676 pJ/bit |
-| lane16 ss, wscale 2 | 1 | 2 | 2 | 59 | 71974 | 0 / 128 | 88.4 mV | 0.888 UI | 89.0 mV | 0.62% | 0.13 codes | 0.458 pJ/bit |
-| lane5 tt | 0 | 2 | 0 | 59 | 71206 | 0 / 128 | 206.0 mV | 0.938 UI | 207.5 mV | 0.73% | 0.08 codes | 0.565 pJ/bit |
+| lane16 tt | 2 | 2 | 2 | 3 | 70086 | 0 / 128 | 136.3 mV | 0.900 UI | 136.9 mV | 0.45% | 0.04 codes | 0.601 pJ/bit |
+| lane16 ss | 2 | 1 | 1 | 61 | 84146 | 0 / 128 | 98.7 mV | 0.888 UI | 98.8 mV | 0.14% | 0.07 codes | 0.485 pJ/bit |
+| lane16 ff | 3 | 2 | 1 | 4 | 70246 | 0 / 128 | 177.6 mV | 0.900 UI | 177.4 mV | 0.10% | 0.01 codes | 0.725 pJ/bit |
+| lane16 ss, wscale 2 | 2 | 2 | 3 | 61 | 70950 | 0 / 128 | 93.7 mV | 0.875 UI | 93.9 mV | 0.21% | 0.07 codes | 0.490 pJ/bit |
+| lane5 tt | 0 | 2 | 1 | 60 | 70582 | 0 / 128 | 188.2 mV | 0.963 UI | 189.5 mV | 0.74% | 0.02 codes | 0.602 pJ/bit |
 | lane16 tt, CTLE held at 0 (own run) | 0 | 1 | 11 | 61 | 80658 | 0 / 128 | 52.7 mV | 0.725 UI | 53.2 mV | 0.94% | 0.04 codes | 0.566 pJ/bit |
 | lane16 tt, characterisation of c829693 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 126.0 mV | 0.863 UI | 125.4 mV | 0.48% | 0.06 codes | 0.564 pJ/bit |
 | lane16 ss, transmitter 132 ps late (own run) | 1 | 4 | 4 | 19 | 100334 | 0 / 128 | 81.7 mV | 0.875 UI | 80.3 mV | 1.77% | 0.00 codes | 0.455 pJ/bit |
 | lane16 tt, separation 32 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 120.4 mV | 0.875 UI | 125.4 mV | 4.09% | 0.27 codes | 0.564 pJ/bit |
 
-Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model; every threshold trained to code 0 (the lane deck has no mismatch). The first five are signoff's runs in one `.ci/run` on a clean clone of commit 633ffd2, each with two segments; the run before, of a40d516 with one transient each, gave the same codes and eyes within 0.3 mV. The last is `make lane-ctle0` run outside signoff before the whole-lane decks ramped their phases (below), with the slicers loading the block decks as capacitance: with the CTLE at code 0 the long channel leaves h1 of about 20 mV, and the tap trained to code 11 of 31, so the direct feedback closes at speed with a real h1 (review case L5). At ss the logic's data-delay loop ended at delay code 0, the end of its range.
+Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model; every threshold trained to code 0 (the lane deck has no mismatch). The first five are signoff's runs in one `.ci/run` on a clean clone of commit cf4225f, each with two segments, with the redesigned CTLE (CTLE note). The CTLE's redesign cost the 16 dB channel's eye at ss about 15 mV (113.5 mV in the CI run of 633ffd2 with the earlier CTLE) and raised the energy per bit at tt from 0.564 to 0.601 pJ; every other row below was run with the earlier CTLE. The last is `make lane-ctle0` run outside signoff before the whole-lane decks ramped their phases (below), with the slicers loading the block decks as capacitance: with the CTLE at code 0 the long channel leaves h1 of about 20 mV, and the tap trained to code 11 of 31, so the direct feedback closes at speed with a real h1 (review case L5). At ss the logic's data-delay loop ended at delay code 0, the end of its range.
 
 The three rows after it are own runs with two segments each, of the bench as committed in c829693 (tt and the ss run) and in 9a49b0d (separation 32), whose block decks run as c829693 has them (pulse decks at 4 ps, the clock map without slicer transistors, the aperture deck). At tt the codes and the eye were those of the CI run, and the model came within 0.48%.
 
@@ -45,7 +45,7 @@ The three rows after it are own runs with two segments each, of the bench as com
 
 ## Simulation cost
 
-The lane transient runs on about 1,700 BSIM-CMG devices with a largest step of 2 ps (1 ps at ff), and the bench prints its CPU seconds a simulated bit. In the CI run of a40d516 (one transient a run) it was 3.50, 3.39 and 3.62 CPU s a bit at tt, ss and tt (lane5) with the machine's eight cores full, 6.14 at ff (1 ps step), and 3.53 in the crossed-slicer fault run at tt, which ran with little else on the machine; so the load is not what sets it. With two segments (633ffd2) it was 3.47, 3.32, 3.48 and 6.33. Earlier lanes, before the two-stage delay buffer and the reset divider, ran at 1.3 to 2.4. The review asked for at most 1.2 at tt; the lane does not meet it (`lane_cost_per_bit` on the pending list). What was tried, each on the same lane16 deck at tt with trained codes, four copies side by side:
+The lane transient runs on about 1,700 BSIM-CMG devices with a largest step of 2 ps (1 ps at ff), and the bench prints its CPU seconds a simulated bit. In the CI run of a40d516 (one transient a run) it was 3.50, 3.39 and 3.62 CPU s a bit at tt, ss and tt (lane5) with the machine's eight cores full, 6.14 at ff (1 ps step), and 3.53 in the crossed-slicer fault run at tt, which ran with little else on the machine; so the load is not what sets it. With two segments (633ffd2) it was 3.47, 3.32, 3.48 and 6.33, and with the redesigned CTLE (cf4225f) 3.40, 3.24, 3.50 and 6.13 at tt, ss, tt (lane5) and ff. Earlier lanes, before the two-stage delay buffer and the reset divider, ran at 1.3 to 2.4. The review asked for at most 1.2 at tt; the lane does not meet it (`lane_cost_per_bit` on the pending list). What was tried, each on the same lane16 deck at tt with trained codes, four copies side by side:
 
 | Attempt | Result |
 |---|---|

@@ -158,26 +158,29 @@ Each bit weighs the same for either sign within 1 µV.
 
 ### Statistical eye
 
-At the codes the logic trained on the model from reset, in the model bench of the CI runs of a40d516 and 633ffd2 (the same figures in both). Height at the codes' own instant and width, the worse summer. The eyes at the other delay codes take the trained CTLE code with the tap and data sample chosen on the model.
+At the codes the logic trained on the model from reset, in the model bench of the CI run of cf4225f, with the redesigned CTLE (CTLE note). Height at the codes' own instant and width, the worse summer. The eyes at the other delay codes take the trained CTLE code with the tap and data sample chosen on the model.
 
 | Corner | Channel | Trained codes (ctle, dly, tap, pi) | Training (word clocks) | Height (mV) | Width (UI) | Heights at dly 0 to 4 (mV) |
 |---|---|---|---|---|---|---|
-| tt | long | 1, 2, 3, 2 | 72294 | 98.4 | 0.744 | 111.5 / 108.1 / 103.7 / 96.0 / 90.2 |
-| ss | long | 2, 0, 0, 60 | 98126 | 93.7 | 0.765 | 99.8 / 98.9 / 96.1 / 90.4 / 83.6 |
-| ss | short | trained from reset | 84242 | 127.2 | 0.915 | 127.3 / 127.2 / 126.9 / 125.4 / 121.0 |
-| ff | long | 2, 2, 0, 3 | 70406 | 173.3 | 0.804 | 176.9 / 173.5 / 173.2 / 166.8 / 163.8 |
+| tt | long | 2, 2, 2, 3 | 70086 | 109.9 | 0.778 | 121.6 / 116.1 / 111.4 / 104.7 / 99.7 |
+| ss | long | 2, 1, 1, 61 | 84146 | 81.3 | 0.770 | 83.8 / 81.4 / 77.4 / 72.1 / 68.0 |
+| ss | short | 0, 4, 2, 58 | 99646 | 113.4 | 0.895 | 125.2 / 125.2 / 123.3 / 118.8 / 113.4 |
+| ss, wscale 2 | long | 2, 2, 3, 61 | 70950 | 70.3 | 0.763 | 83.0 / 80.9 / 75.9 / 72.6 / 68.7 |
+| ff | long | 3, 2, 1, 4 | 70246 | 150.3 | 0.801 | 160.2 / 155.6 / 151.4 / 144.7 / 135.4 |
 
-The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channels. At tt the logic chose CTLE code 1, where the code search of earlier runs took code 2 for the widest statistical eye (149.8 mV, 0.789 UI then): the logic judges the codes by its own eye measure (logic note), not by the statistical eye.
+The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channels. With the earlier CTLE the same bench gave 98.4, 93.7, 127.2 and 173.3 mV for tt long, ss long, ss short and ff long (CI runs of a40d516 and 633ffd2); the redesign moved the DC loss into stage 1 and lowered the peaking at code 3 by 2 to 3 dB at tt and ff, which costs eye height on the 16 dB channel, in exchange for tails that stay saturated and a stage 2 output within 5% of linear (CTLE note). At ss with doubled wire loads the bench trains and gives its eye only on the long channel (the project's rows `stat_eye_height_long_wire2x` and `stat_eye_width_long_wire2x`).
 
 ### Cost
 
-| Run of the CI run of a40d516 | CPU seconds of the characterisation | pulse | clock | ac | tap, slicer and loads |
-|---|---|---|---|---|---|
-| model tt, long | 524 | 264 | 287 | 40 | 189 |
-| model ss, long and short | 706 | 289 / 280 | 280 | 16 / 24 | 201 |
-| model ff, long | 877 | 401 | 425 | 34 | 338 |
-| lane16 tt | 603 | 438 | 470 | 73 | 332 |
-| lane16 ff | 1043 | 658 | 658 | 49 | 540 |
+| Run of the CI run of cf4225f | CPU seconds of the characterisation | pulse | clock map | aperture | ac | tap, slicer and loads |
+|---|---|---|---|---|---|---|
+| model tt, long | 371 | 191 | 225 | 82 | 23 | 288 |
+| model ss, long and short | 495 | 202 / 221 | 246 | 87 | 28 / 22 | 267 |
+| model ff, long | 523 | 199 | 218 | 184 | 8 | 427 |
+| lane16 tt | 430 | 234 | 231 | 58 | 23 | 299 |
+| lane16 ff | 554 | 231 | 218 | 121 | 14 | 407 |
+
+In the CI run of a40d516, with the pulse decks at 2 ps (1 ps at ff) and the data even slicer in the clock deck, the same characterisations took 524, 706, 877, 603 and 1043 CPU s.
 
 The CPU seconds are those of every ngspice run of the characterisation; the deck figures are ngspice's own elapsed time, which the machine's load (up to 14 simulations on eight cores) stretches past the CPU time. Before the slicers were replaced by their loads, one channel took 1298 CPU s at tt in a run beside the 501 CPU s of the present decks. The block data files are 92 to 93 kB each.
 
