@@ -64,7 +64,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit cf
 | Lane transient CPU time a simulated bit, tt / ff | 3.40 / 6.13 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. The rows marked as own runs before the CTLE redesign (commit 6edbb0f) were made with the earlier CTLE and are not repeated yet; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values. In this run signoff's spec check took SPECSECONDS s, the faults FAULTSECONDS s, and the whole `.ci/run` TOTALSECONDS s on eight cores, against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data, also from before the CTLE redesign).
+The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. The rows marked as own runs before the CTLE redesign (commit 6edbb0f) were made with the earlier CTLE and are not repeated yet; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values. In this run pytest passed 404 tests, signoff's spec check took 1946 s (41 of 48 items passed, every failure on the pending list), the faults 877 s, and the whole `.ci/run` 2896 s (48 minutes) on eight cores; the run before it, of 6edbb0f, gave the same spec values to the last digit, against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data, also from before the CTLE redesign).
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
@@ -104,7 +104,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | cdr_vote_reversed | the CDR compares each edge sample with the bit after its edge, so every vote points the wrong way | the logic bench's failures |
 | ctle_load_tenfold_low | the first CTLE stage's load resistors written as 19.5 Ω for 195 Ω | the model's statistical eye on the 16 dB channel at ss |
 
-In the CI run of 633ffd2 signoff caught all three: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 1.75 mV; the reversed vote failed 11 of the logic bench's 20 tests.
+In the CI run of cf4225f signoff caught all three: the crossed slicer gave 64 errors of 128 at tt (both of its lane transients failed their operating point with KLU and the 1 TOhm shunt and ran with the 1e10 Ohm shunt, see the lane note); with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 0.89 mV; the reversed vote failed 11 of the logic bench's 20 tests. In the run of 6edbb0f, before the lane deck solved a failed operating point again, the crossed-slicer run ended at its operating point and signoff did not count the fault as caught.
 
 ## Bench conventions
 
