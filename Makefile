@@ -31,8 +31,8 @@ lane-ctle0: setup
 	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --cores $(CORES) \
 		--work build/lane/long_tt_ctle0
 
-# DR4: the transmitter launched 132 ps late, where the delay loop ended at code 4 on the
-# committed ss block data (code 0 with no offset)
+# DR4: the transmitter launched 132 ps late, where the delay loop ended at code 4 with the
+# CTLE before its redesign; with the present CTLE it ends at code 2 there
 lane-ss-dly4: setup
 	$(PY) benches/lane.py --channel long --corner ss --tx-offset 132 --segments 2 \
 		--cores $(CORES) --work build/lane/long_ss_dly4

@@ -132,7 +132,8 @@ yet stands on the project's pending list under the key given.
        separation 16, 1 UI at 32). The lane netlist is wired so.
      - ``make lane-sep32`` (own run at tt, transistors): with the edge interpolator 32 codes from
        the data one, the edge words held the data bits one bit later with 0 errors in 128 bits,
-       and 65 of 128 disagreed at shifts of 0 and 2 bits.
+       and 65 of 128 disagreed at shifts of 0 and 2 bits, with the CTLE before and after its
+       redesign.
    * - R5
      - The channel and termination formed a DC path with no transmitter common mode stated, and a
        driver centred at 0.35 V would pull the CTLE input far below its 0.53 V range.

@@ -37,7 +37,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit cf
 | Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 0.45 / 0.14 / 0.10 / 0.21 / 0.74% | at most 20% | lane16, lane5 | model and transistors |
 | Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.04 / 0.07 / 0.01 / 0.07 / 0.02 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
 | Data code moved 6 codes each way from the trained code, ss | error-free at all 13 codes, 32 bits each | centred (DR6) | `make lane-ss-sweep`, own run before the CTLE redesign | transistors |
-| Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run before the CTLE redesign | transistors |
+| Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run at b982bd5 | transistors |
 | Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 2, 2, 2, 3 / 2, 1, 1, 61 / 3, 2, 1, 4 / 2, 2, 3, 61 | | lane16 | logic on the model |
 | Trained codes, 5 dB, tt | 0, 2, 1, 60 | | lane5 | logic on the model |
 | Training time from reset, 16 dB, tt / ss / ff / ss wscale 2; 5 dB tt, ss | 70086 / 84146 / 70246 / 70950; 70582, 99646 word clocks | | lane16, lane5, model at ss | logic on the model |

@@ -34,6 +34,7 @@ Three more options serve runs outside signoff:
 | lane16 tt, characterisation of c829693 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 126.0 mV | 0.863 UI | 125.4 mV | 0.48% | 0.06 codes | 0.564 pJ/bit |
 | lane16 ss, transmitter 132 ps late (own run) | 1 | 4 | 4 | 19 | 100334 | 0 / 128 | 81.7 mV | 0.875 UI | 80.3 mV | 1.77% | 0.00 codes | 0.455 pJ/bit |
 | lane16 tt, separation 32 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 120.4 mV | 0.875 UI | 125.4 mV | 4.09% | 0.27 codes | 0.564 pJ/bit |
+| lane16 tt, separation 32, redesigned CTLE (own run at b982bd5) | 2 | 2 | 2 | 3 | 70086 | 0 / 128 | 132.0 mV | 0.900 UI | 136.9 mV | 3.72% | 0.20 codes | 0.601 pJ/bit |
 
 Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model; every threshold trained to code 0 (the lane deck has no mismatch). The first five are signoff's runs in one `.ci/run` on a clean clone of commit cf4225f, each with two segments, with the redesigned CTLE (CTLE note). The CTLE's redesign cost the 16 dB channel's eye at ss about 15 mV (113.5 mV in the CI run of 633ffd2 with the earlier CTLE) and raised the energy per bit at tt from 0.564 to 0.601 pJ; every other row below was run with the earlier CTLE. The last is `make lane-ctle0` run outside signoff before the whole-lane decks ramped their phases (below), with the slicers loading the block decks as capacitance: with the CTLE at code 0 the long channel leaves h1 of about 20 mV, and the tap trained to code 11 of 31, so the direct feedback closes at speed with a real h1 (review case L5). At ss the logic's data-delay loop ended at delay code 0, the end of its range.
 
@@ -41,7 +42,7 @@ The three rows after it are own runs with two segments each, of the bench as com
 
 - With the transmitter 132 ps late at ss (`make lane-ss-dly4`), the logic's data-delay loop ended at delay code 4, the other end of its range, with the tap re-trained to code 4. The lane ran error-free there with a summer eye of 81.7 mV and 0.875 UI, against 113.5 mV at delay code 0 in the CI run, so the worse of the two ends is 81.7 mV against the 40 mV row (DR4, R2). The offset was found on the model alone: trainings on the committed ss block data with the transmitter 0 to 156 ps late in 12 ps steps ended at delay code 4 only at 132 ps.
 - The data code swept 6 codes each way at ss (`make lane-ss-sweep`, own run at a987319's bench): the logic trained ctle 2, dly 0, tap 0 and data code 59 on the run's own model, and each of the 13 codes from 53 to 1 (through 63 and 0) ran error-free on 32 compared bits, 416 in all. The error-free run reaches both ends of the sweep, so the trained code lies at its centre within the sweep's ±6 codes, ±15.6 ps (DR6). The transient at data code 0 took about 30 CPU minutes against about 5 for each other code; we have not looked into why.
-- At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant.
+- At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant. Run again with the redesigned CTLE (the row after it), the edge words again matched with no error in 128 bits, 65 of 128 disagreed at shifts of 0 and 2, and the eye was 132.0 mV, 3.7% under the model.
 
 ## Simulation cost
 
