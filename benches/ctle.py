@@ -215,23 +215,6 @@ def window_plan(delay, codes=CODES, ui=UI, bits=WINDOW_BITS, warm=WARM_UI, settl
 
 # DECKS
 
-def lane_front_end(loads, summers):
-    """The model's front end. summers "cells" keeps the summer cells, their inputs
-    through 0 V sources (vsump, vsumn) whose current gives their load; a number
-    puts that capacitance (F) on each delay buffer output in their place, and
-    drops the slicer loads and wire loads on their outputs."""
-    lines = front_end(loads)
-    cells = [line for line in lines if line.startswith("xsum")]
-    if len(cells) != 2 or not all(" dbp dbn " in line for line in cells):
-        raise BenchError("the model's front end no longer has two summers on dbp, dbn")
-    if summers == "cells":
-        return ([line.replace(" dbp dbn ", " sump sumn ", 1) if line in cells else line
-                 for line in lines] + ["vsump dbp sump 0", "vsumn dbn sumn 0"])
-    outputs = {word for line in cells for word in line.split()[5:7]}
-    kept = [line for line in lines if line not in cells and line.split()[1] not in outputs]
-    return kept + [f"csummersp dbp 0 {summers:.4e}", f"csummersn dbn 0 {summers:.4e}"]
-
-
 def ac_and_op(setting, loads):
     """The operating point at the top code, the summers' input capacitance at 6 GHz,
     and the gain from the pins to each stage's output at every code."""
@@ -239,7 +222,7 @@ def ac_and_op(setting, loads):
     sources = transmitter(np.zeros(1), UI, "short")
     sources[0] += " ac 0.5"
     sources[1] += " ac -0.5"
-    body = (sources + supplies(vdd) + lane_front_end(loads, "cells")
+    body = (sources + supplies(vdd) + front_end(loads, "sensed")
             + code_sources(code_levels(vdd, TOP_CODE, 0, 0), ("ctle", "dly", "tap")))
     values = {"vcm_v": "v(vcm)", "stage1_cm_v": "(v(c1p)+v(c1n))/2",
               "stage2_cm_v": "(v(c2p)+v(c2n))/2"}
@@ -296,7 +279,7 @@ def large_signal(setting, channel, loads, summers):
     # the path from the transmitter's 50 Ohm on, with its own reference and code
     # sources; the transmitter's two sources stand outside, one pair a copy
     path = [line for line in transmitter(symbols, UI, channel) if not line.startswith("vtx")]
-    path += (supplies(vdd)[1:] + lane_front_end(loads, summers)
+    path += (supplies(vdd)[1:] + front_end(loads, summers)
              + code_sources(levels[0][1], ("tap", "dly"))
              + switched_code_sources(levels, ("ctle",)))
     body = [".subckt ctle_path txsp txsn vdd"] + path + [".ends ctle_path"] + supplies(vdd)[:1]
@@ -359,7 +342,7 @@ def cpu_seconds():
 def measure_corner(setting, channels, cores, summers="capacitance"):
     loads = slicer_loads(setting)
     figures, summer_load = ac_and_op(setting, loads)
-    load = summer_load if summers == "capacitance" else "cells"
+    load = summer_load if summers == "capacitance" else "sensed"
     with ThreadPoolExecutor(max_workers=cores) as pool:
         jobs = {channel: pool.submit(large_signal, setting, channel, loads, load)
                 for channel in channels}

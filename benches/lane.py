@@ -238,6 +238,13 @@ def model_eye_parts(blocks, codes, sent, ui, window):
     return parts
 
 
+def bits_to_send(ui, arrival, words):
+    """Bits a transient sends so that words data words after the preamble reach the
+    deserialisers' outputs."""
+    span = TX_START + (PREAMBLE_BITS + 8 * words + SPARE_BITS) * ui + arrival + DESER_LATENCY
+    return int(np.ceil((span - TX_START) / ui))
+
+
 def error_free_range(offsets, errors):
     """Lowest and highest code offset of the error-free run that holds offset 0,
     or None where offset 0 itself has errors."""
@@ -261,9 +268,7 @@ def pi_sweep(vdd, ui, blocks, codes):
     def point(offset):
         moved = dataclasses.replace(codes, pi_data=(codes.pi_data + offset) % 64)
         arrival = lane_model.arrival(blocks, moved)
-        span = (TX_START + (PREAMBLE_BITS + 8 * ARGS.sweep_words + SPARE_BITS) * ui + arrival
-                + DESER_LATENCY)
-        sent = sequence[:int(np.ceil((span - TX_START) / ui))]
+        sent = sequence[:bits_to_send(ui, arrival, ARGS.sweep_words)]
         time, waves = lane_run(vdd, ui, moved, sent, f"sweep_{offset:+d}")
         _, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival, ARGS.sweep_words)
         return moved, wrong, compared
@@ -366,9 +371,7 @@ def main():
         raise measure.MeasurementError(f"{words} words do not split into {ARGS.segments} segments")
     per_segment = words // ARGS.segments
     arrival = lane_model.arrival(blocks, codes)
-    span = (TX_START + (PREAMBLE_BITS + 8 * per_segment + SPARE_BITS) * ui + arrival
-            + DESER_LATENCY)
-    count = int(np.ceil((span - TX_START) / ui))
+    count = bits_to_send(ui, arrival, per_segment)
     sequence = prbs.prbs(7, count + 8 * per_segment * (ARGS.segments - 1), SEED)
     sents = [sequence[8 * per_segment * s:8 * per_segment * s + count]
              for s in range(ARGS.segments)]

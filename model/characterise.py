@@ -222,23 +222,35 @@ def lane_instances(lane, prefixes, nets):
     return found
 
 
-def front_end(loads):
+def front_end(loads, summers="cells"):
     """The data path from pads to the summers' outputs. Each summer output
     carries two slicers held in reset, as their measured input capacitance
-    (slicer_loads) rather than 127 devices each."""
+    (slicer_loads) rather than 127 devices each.
+
+    summers "sensed" feeds the summer cells through 0 V sources (vsump, vsumn)
+    whose current gives their input load; a number puts that capacitance (F)
+    on each delay buffer output in place of the summers and their loads.
+    """
     lines = [
         BIAS,
         "xterm inp inn vcm vdd 0 rx_term",
         "xctle1 inp inn c1p c1n ctle1 ctle0 vbn0 vdd 0 ctle_stage1",
         "xctle2 c1p c1n c2p c2n ctle1 ctle0 vbn1 vdd 0 ctle_stage2",
         f"xdelay c2p c2n dbp dbn {pins('dly', 4)} vbn2 vdd 0 delay_buf",
-        f"xsumeven dbp dbn 0 vdd sep sen {pins('tap', 5)} vbn3 vdd 0 summer",
-        f"xsumodd dbp dbn 0 vdd sop son {pins('tap', 5)} vbn4 vdd 0 summer",
     ]
+    nets = ("vcm", "c1p", "c1n", "c2p", "c2n", "dbp", "dbn")
+    if summers not in ("cells", "sensed"):
+        return (lines + wire_loads(nets)
+                + [f"csummersp dbp 0 {summers:.4e}", f"csummersn dbn 0 {summers:.4e}"])
+    inputs = "sump sumn" if summers == "sensed" else "dbp dbn"
+    lines += [f"xsumeven {inputs} 0 vdd sep sen {pins('tap', 5)} vbn3 vdd 0 summer",
+              f"xsumodd {inputs} 0 vdd sop son {pins('tap', 5)} vbn4 vdd 0 summer"]
     for net in ("sep", "sen", "sop", "son"):
         lines.append(f"cslicers_{net} {net} 0 {2 * loads['input']:.4e}")
-    return lines + wire_loads(("vcm", "c1p", "c1n", "c2p", "c2n", "dbp", "dbn",
-                               "sep", "sen", "sop", "son"))
+    lines += wire_loads(nets + ("sep", "sen", "sop", "son"))
+    if summers == "sensed":
+        lines += ["vsump dbp sump 0", "vsumn dbn sumn 0"]
+    return lines
 
 
 # SLICER LOADS

@@ -319,30 +319,6 @@ def test_window_plan_refuses_nonsense(arguments):
         bench.window_plan(**arguments)
 
 
-# FRONT END
-
-def test_front_end_with_summers_as_capacitance():
-    lines = bench.lane_front_end({"input": 0.27e-15}, 9e-15)
-    assert not any(line.startswith("xsum") for line in lines)
-    assert not any(line.split()[1] in ("sep", "sen", "sop", "son") for line in lines)
-    assert "csummersp dbp 0 9.0000e-15" in lines and "csummersn dbn 0 9.0000e-15" in lines
-    assert any(line.startswith("xdelay c2p c2n dbp dbn") for line in lines)
-    assert any(line.startswith("xbias") for line in lines)
-
-
-def test_front_end_with_summer_cells():
-    lines = bench.lane_front_end({"input": 0.27e-15}, "cells")
-    summers = [line for line in lines if line.startswith("xsum")]
-    assert len(summers) == 2 and all(" sump sumn " in line for line in summers)
-    assert "vsump dbp sump 0" in lines and "vsumn dbn sumn 0" in lines
-
-
-def test_front_end_refuses_a_front_end_without_summers(monkeypatch):
-    monkeypatch.setattr(bench, "front_end", lambda loads: ["xdelay c2p c2n dbp dbn delay_buf"])
-    with pytest.raises(bench.BenchError):
-        bench.lane_front_end({"input": 0.27e-15}, 9e-15)
-
-
 # ONE CHANNEL'S FIGURES
 
 def synthetic_channel(worse_side_by_code):

@@ -225,3 +225,10 @@ def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch,
     time, _ = lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
     assert [folder for folder, _ in folders] == ["lane_0", "lane_0_shunt"]
     assert folders[1][1] == 1 and time == tmp_path / "lane_0_shunt" / "lane.txt"
+
+
+def test_bits_to_send_cover_preamble_words_arrival_and_latency():
+    count = lane.bits_to_send(UI, 10 * UI, 8)
+    expected = lane.PREAMBLE_BITS + 64 + lane.SPARE_BITS + 10 + lane.DESER_LATENCY / UI
+    assert expected - 1e-6 <= count < expected + 1
+    assert lane.bits_to_send(UI, 10 * UI, 16) - count == 64

@@ -565,3 +565,22 @@ def test_summer_wave_starts_late_and_refuses_a_bad_side():
     assert wave == pytest.approx([0.0, 0.05], abs=1e-9)
     with pytest.raises(ValueError):
         lane_model.summer_wave(blocks, codes(), symbols, np.array([UI]), "both")
+
+
+def test_front_end_with_summers_as_capacitance():
+    lines = characterise.front_end({"input": 0.27e-15}, 9e-15)
+    assert not any(line.startswith("xsum") for line in lines)
+    assert not any(line.split()[1] in ("sep", "sen", "sop", "son") for line in lines)
+    assert "csummersp dbp 0 9.0000e-15" in lines and "csummersn dbn 0 9.0000e-15" in lines
+    assert any(line.startswith("xdelay c2p c2n dbp dbn") for line in lines)
+
+
+def test_front_end_with_summer_cells_plain_and_sensed():
+    plain = characterise.front_end({"input": 0.27e-15})
+    assert sum(line.startswith("xsum") and " dbp dbn " in line for line in plain) == 2
+    assert "cslicers_sep sep 0 5.4000e-16" in plain
+    sensed = characterise.front_end({"input": 0.27e-15}, "sensed")
+    assert sum(line.startswith("xsum") and " sump sumn " in line for line in sensed) == 2
+    assert "vsump dbp sump 0" in sensed and "vsumn dbn sumn 0" in sensed
+    assert not any(line.startswith("vsump") for line in plain)
+
