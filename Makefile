@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -94,6 +94,13 @@ sizing: setup
 
 channel: setup
 	$(PY) channel/macromodel.py
+
+# block data of both channels at tt, ss and ff into tests/cases, the logic and slicer
+# benches' fixed model
+cases: setup
+	for corner in tt ss ff; do \
+		$(PY) model/characterise.py --corner $$corner --cores $(CORES) \
+			--work build/cases/$$corner || exit 1; done
 
 test: setup
 	$(PY) -m pytest -q tests
