@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxlane import codes, corners, spice  # noqa: E402
-from rxlane.bench import print_figures  # noqa: E402
+from rxlane.bench import BIAS, print_figures, supplies  # noqa: E402
 from rxlane.measure import crossings  # noqa: E402
 
 PERIOD = 1 / 6e9
@@ -21,7 +23,8 @@ CODE_PERIODS = 5
 EDGE_SEPARATION = 16
 LOAD_PINS = 6
 STEP = 1e-12
-BLOCKS = ("clk_inbuf", "pi", "cml2cmos")
+BLOCKS = ("clk_inbuf", "pi", "cml2cmos", "bias")
+BIAS_OUTPUTS = {"data": "vbn5", "edge": "vbn6"}   # as rx_lane feeds the interpolators
 
 
 class BenchError(RuntimeError):
@@ -107,14 +110,25 @@ def duty_cycles(time, wave, level, starts, periods=CODE_PERIODS):
 
 def window_swing(time, wave, starts, periods=CODE_PERIODS):
     """Peak-to-peak value of the last period of every window."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or not np.all(np.isfinite(wave)):
+        raise BenchError("swing wave missing, garbled or not on the time axis")
     swings = []
     for start in starts:
         low = start + (periods - 1) * PERIOD
         inside = (time >= low) & (time < low + PERIOD)
-        if np.count_nonzero(inside) < 10:
+        if np.count_nonzero(inside) < 10 or time[inside][-1] < low + 0.9 * PERIOD:
             raise BenchError(f"window at {start * 1e9:.3f} ns: too few points")
         swings.append(np.ptp(wave[inside]))
     return np.array(swings)
+
+
+def swing_figures(time, data_wave, edge_wave, starts, periods=CODE_PERIODS):
+    """Smallest and largest differential swing into cml2cmos, both interpolators, every code."""
+    swings = np.concatenate((window_swing(time, data_wave, starts, periods),
+                             window_swing(time, edge_wave, starts, periods)))
+    return {"swing_min_vppd": swings.min(), "swing_max_vppd": swings.max()}
 
 
 def edge_times(time, wave, vdd, start, stop):
@@ -180,7 +194,7 @@ def deck(header, netlist, vdd, code_count=64, first=0):
              header, netlist]
 
     lines.append("* SUPPLIES")
-    for name in ("inbuf", "pidata", "piedge", "cmosdata", "cmosedge", "bias"):
+    for name in ("inbuf", "pidata", "piedge", "cmosdata", "cmosedge"):
         lines.append(f"Vdd{name} vdd{name} 0 {{vdd}}")
 
     lines.append("* BENCH PHASES")
@@ -196,11 +210,10 @@ def deck(header, netlist, vdd, code_count=64, first=0):
         lines.append(f"Xinbuf{k} ckin{k} ck{k} vddinbuf 0 clk_inbuf")
 
     lines.append("* BIAS")
-    for path in ("data", "edge"):
-        lines.append(f"Ibias{path} vddbias vbn{path} 20u")
-        lines.append(f"Rbias{path} vddbias vbn{path} 100k")
-        lines.append(f"Nbias{path} vbn{path} vbn{path} 0 0 nmos_lvt nfin=2")
-        lines.append(f"Cbias{path} vbn{path} 0 1p")
+    lines += supplies(vdd)
+    lines.append(BIAS)
+    for net in BIAS_OUTPUTS.values():
+        lines.append(f"Cw_{net} {net} 0 {{0.15f*cscale*wscale}}")
 
     lines.append("* CODES")
     lines += bit_sources("d", data, starts, vdd)
@@ -209,7 +222,7 @@ def deck(header, netlist, vdd, code_count=64, first=0):
     lines.append("* INTERPOLATORS AND CONVERTERS")
     load = f"{{{LOAD_PINS}*(4f+0.15f*wscale)*cscale}}"
     for path, prefix in (("data", "d"), ("edge", "e")):
-        lines.append(f"Xpi{path} {pi_pins(prefix)} {prefix}outp {prefix}outn vbn{path} "
+        lines.append(f"Xpi{path} {pi_pins(prefix)} {prefix}outp {prefix}outn {BIAS_OUTPUTS[path]} "
                      f"vddpi{path} 0 pi")
         lines.append(f"Xcmos{path} {prefix}outp {prefix}outn {prefix}ck {prefix}ckb "
                      f"vddcmos{path} 0 cml2cmos")
@@ -221,7 +234,7 @@ def deck(header, netlist, vdd, code_count=64, first=0):
         f"tran {STEP * 1e12:.2f}p {stop * 1e12:.3f}p 0 {STEP * 1e12:.2f}p",
         "wrdata pi_waves.txt v(cksrc0) v(ck0) v(dck) v(dckb) v(eck) "
         "v(doutp)-v(doutn) v(eoutp)-v(eoutn) "
-        "i(vddinbuf) i(vddpidata) i(vddcmosdata)",
+        "i(vddinbuf) i(vddpidata) i(vddpiedge) i(vddcmosdata)",
         "quit",
         ".endc",
         ".end",
@@ -237,7 +250,7 @@ def local_netlist():
 
 def measure(folder, vdd, data, edge, starts, stop):
     time, (source, buffered, out, outb, out_edge, swing_data, swing_edge,
-           i_inbuf, i_pi, i_cmos) = spice.wrdata_columns(folder / "pi_waves.txt", 10)
+           i_inbuf, i_pi, i_pi_edge, i_cmos) = spice.wrdata_columns(folder / "pi_waves.txt", 11)
     figures = {}
 
     delays = window_instants(time, out, source, vdd, starts)
@@ -258,10 +271,7 @@ def measure(folder, vdd, data, edge, starts, stop):
                                  else 0.0)
     figures["settle_ps"] = settle.max() * 1e12
 
-    swings = np.concatenate((window_swing(time, swing_data, starts),
-                             window_swing(time, swing_edge, starts)))
-    figures["swing_min_vppd"] = swings.min()
-    figures["swing_max_vppd"] = swings.max()
+    figures.update(swing_figures(time, swing_data, swing_edge, starts))
 
     duty = np.concatenate((duty_cycles(time, out, vdd / 2, starts),
                            duty_cycles(time, outb, vdd / 2, starts)))
@@ -276,21 +286,34 @@ def measure(folder, vdd, data, edge, starts, stop):
 
     span = (time >= starts[0]) & (time <= stop)
 
-    def power(current):
-        return -vdd * np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0]) * 1e3
+    def supply_ma(current):
+        return -np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0]) * 1e3
 
-    figures["power_inbuf_mw"] = power(i_inbuf)
-    figures["power_pi_mw"] = power(i_pi)
-    figures["power_cml2cmos_mw"] = power(i_cmos)
+    figures["current_pi_data_ma"] = supply_ma(i_pi)
+    figures["current_pi_edge_ma"] = supply_ma(i_pi_edge)
+    figures["power_inbuf_mw"] = vdd * supply_ma(i_inbuf)
+    figures["power_pi_mw"] = vdd * supply_ma(i_pi)
+    figures["power_cml2cmos_mw"] = vdd * supply_ma(i_cmos)
 
     table = np.column_stack((np.sort(data), phase / 360.0 * PERIOD * 1e12))
     return figures, table
 
 
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def run(folder, header, netlist, vdd, code_count):
+    if not re.search(r"(?im)^\.subckt\s+bias\s", netlist):
+        raise BenchError("the netlist holds no bias block, which feeds the interpolators as in the lane")
     text, data, edge, starts, stop = deck(header, netlist, vdd, code_count)
+    before = cpu_seconds()
     spice.run(text, folder, "pi")
-    return measure(folder, vdd, data, edge, starts, stop)
+    cpu = cpu_seconds() - before
+    figures, table = measure(folder, vdd, data, edge, starts, stop)
+    figures["cpu_s"] = cpu
+    return figures, table
 
 
 def main():

@@ -97,6 +97,87 @@ def test_swing():
     assert bench.window_swing(time, wave, bench.window_starts(1)) == pytest.approx([0.4], rel=1e-3)
 
 
+# SWING INTO CML2CMOS
+
+def differential(time, amplitudes, common=0.0):
+    """Sine of one amplitude in each code window, peak to peak twice the amplitude."""
+    starts = bench.window_starts(len(amplitudes))
+    amplitude = np.full_like(time, amplitudes[0])
+    for start, value in zip(starts, amplitudes):
+        amplitude[time >= start] = value
+    return common + amplitude * np.sin(2 * np.pi * time / PERIOD)
+
+
+def test_swing_is_peak_to_peak_of_each_code():
+    time = grid(3)
+    wave = differential(time, [0.15, 0.21, 0.18])
+    swings = bench.window_swing(time, wave, bench.window_starts(3))
+    assert swings == pytest.approx([0.30, 0.42, 0.36], rel=2e-3)
+
+
+def test_swing_ignores_sign_and_common_mode():
+    time = grid(2)
+    wave = differential(time, [0.15, 0.2])
+    starts = bench.window_starts(2)
+    swapped = bench.window_swing(time, -wave + 0.5, starts)
+    assert swapped == pytest.approx(bench.window_swing(time, wave, starts), abs=1e-9)
+
+
+def test_swing_excludes_the_code_change():
+    # A large first period after the change must not reach the figure
+    time = grid(2)
+    starts = bench.window_starts(2)
+    wave = differential(time, [0.2, 0.1])
+    wave[(time >= starts[1]) & (time < starts[1] + PERIOD)] *= 4
+    assert bench.window_swing(time, wave, starts) == pytest.approx([0.4, 0.2], rel=2e-3)
+
+
+@pytest.mark.parametrize("smaller", ["data", "edge"])
+def test_smallest_swing_of_either_interpolator(smaller):
+    time = grid(4)
+    low = differential(time, [0.2, 0.2, 0.14, 0.2])
+    high = differential(time, [0.22, 0.2, 0.21, 0.25])
+    data, edge = (low, high) if smaller == "data" else (high, low)
+    figures = bench.swing_figures(time, data, edge, bench.window_starts(4))
+    assert figures["swing_min_vppd"] == pytest.approx(0.28, rel=2e-3)
+    assert figures["swing_max_vppd"] == pytest.approx(0.50, rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["empty", "nan", "short", "cut"])
+def test_swing_of_a_missing_wave_fails(case):
+    time = grid(2)
+    wave = differential(time, [0.2, 0.2])
+    if case == "empty":
+        wave = np.array([])
+    elif case == "nan":
+        wave[len(wave) // 2] = np.nan
+    elif case == "short":
+        wave = wave[:-10]
+    else:
+        keep = time < bench.window_starts(2)[-1] + (bench.CODE_PERIODS - 0.5) * PERIOD
+        time, wave = time[keep], wave[keep]
+    with pytest.raises(bench.BenchError):
+        bench.swing_figures(time, wave, differential(time, [0.2, 0.2]) if case != "short" else wave,
+                            bench.window_starts(2))
+
+
+# DECK
+
+def test_interpolators_take_the_lane_bias():
+    text = bench.deck("* header\n", ".subckt bias\n.ends\n", VDD, code_count=2)[0]
+    assert "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias" in text
+    assert "iref vdd iref 2e-05" in text and "rref vdd iref 100000" in text
+    pi_lines = [line for line in text.splitlines() if line.startswith("Xpi")]
+    assert [line.split()[-4] for line in pi_lines] == ["vbn5", "vbn6"]
+    assert "nmos_lvt" not in text
+
+
+def test_netlist_without_bias_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run(tmp_path, "* header\n", ".subckt pi\n.ends\n", VDD, 2)
+    assert not (tmp_path / "pi.sp").exists()
+
+
 def test_flat_output_fails():
     time = grid(1)
     flat = np.zeros_like(time)
