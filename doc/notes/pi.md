@@ -16,17 +16,18 @@ We drive the select switches rail to rail and size them for deep triode (128 fin
 | Ntaila*, Ntailb* | 12 | 10 uA a fin from `vbn`, 120 uA a cell |
 | gate drivers, `wb` inverters | 1 | static, settle within a few hundred ps of a code change |
 
-Operating points from a DC run with ck0 and ck1 high:
+The tails take `vbn` from the lane's bias block, `vbn5` for the data interpolator and `vbn6` for the edge one, each a 2-fin diode carrying the mirrored 20 uA reference. Operating points from a DC run of one interpolator on `vbn5` of the bias block with the lane's reference, ck0 and ck1 high (own runs, transistors):
 
 | Corner | Code | vbn (V) | tail node (V) | pair source (V) | supply current (mA) |
 |---|---|---|---|---|---|
-| ss | 0 | 0.428 | 0.145 | 0.203 | 0.78 |
-| ss | 4 | 0.428 | 0.229 | 0.270 | 0.89 |
-| tt | 0 | 0.399 | 0.203 | 0.255 | 0.89 |
-| tt | 4 | 0.399 | 0.287 | 0.324 | 0.94 |
-| ff | 0 | 0.374 | 0.269 | 0.316 | 0.94 |
+| ss | 0 | 0.417 | 0.154 | 0.210 | 0.73 |
+| ss | 4 | 0.417 | 0.238 | 0.279 | 0.82 |
+| tt | 0 | 0.403 | 0.196 | 0.249 | 0.90 |
+| tt | 4 | 0.403 | 0.282 | 0.319 | 0.96 |
+| ff | 0 | 0.386 | 0.251 | 0.301 | 1.03 |
+| ff | 4 | 0.386 | 0.332 | 0.366 | 1.07 |
 
-At ss the tails lose about 13% of their current when one mux carries all eight cells, because the tail drain is then at 0.145 V, below where these tails saturate at 85 °C. The weight of a cell then varies a little with the code, which stays well inside the INL limit, so we kept it.
+At ss the tails lose about 11% of their current when one mux carries all eight cells, because the tail drain is then at 0.154 V, below where these tails saturate at 85 °C. The weight of a cell then varies a little with the code, which stays well inside the INL limit, so we kept it. The same loss sets the smallest output swing (see Results).
 
 ## Code map
 
@@ -40,44 +41,64 @@ At ss the tails lose about 13% of their current when one mux carries all eight c
 
 ## Testbench
 
-`benches/pi.py` simulates the whole clock path in one ngspice run. Eight bench phases (50 Ohm, 20 ps linear ramps) drive eight `clk_inbuf`, which drive two interpolators, one at the data code and one at the data code plus 16 as the edge interpolator does. Each interpolator has its own `vbn` diode and its own `cml2cmos`, and each converter output is loaded with six clock pins of 4 fF plus wire. All 64 codes are applied in turn through 1 kOhm, five clock periods each, after a lead of nine periods, with a largest step of 1 ps (0.5 ps in the runs that made the tables below). Three periods a code were tried to cut the bench's time for CI: the last two periods then differed by 0.46 ps at ss and the INL read 3.49° against 3.05°, so the windows stay at five periods. A code changes at the start of its window, and only the last two rising crossings of `out` before the window ends are used, so no crossing in the measurement sees a code change. The instant of a code is the rising crossing of `out` (vdd/2) after the latest rising crossing of ck0 at its source. The last two periods agree within 0.13 ps at every corner, which shows the window is long enough.
+`benches/pi.py` simulates the whole clock path in one ngspice run. Eight bench phases (50 Ohm, 20 ps linear ramps) drive eight `clk_inbuf`, which drive two interpolators, one at the data code and one at the data code plus 16 as the edge interpolator does. The lane's bias block, driven by the lane's reference (20 uA with 100 kOhm returned to vdd, as in every Python bench), feeds the data interpolator from `vbn5` and the edge interpolator from `vbn6`, as `rx_lane` does. Each interpolator has its own `cml2cmos`, and each converter output is loaded with six clock pins of 4 fF plus wire. All 64 codes are applied in turn through 1 kOhm, five clock periods each, after a lead of nine periods, with a largest step of 1 ps. Three periods a code were tried to cut the bench's time for CI: the last two periods then differed by 0.46 ps at ss and the INL read 3.49° against 3.05° (both with the earlier bench bias), so the windows stay at five periods. A code changes at the start of its window, and only the last two rising crossings of `out` before the window ends are used, so no crossing in the measurement sees a code change. The instant of a code is the rising crossing of `out` (vdd/2) after the latest rising crossing of ck0 at its source. The last two periods agree within 0.13 ps at every corner, which shows the window is long enough.
 
-The bench prints `codes_per_turn` (64 divided by the number of turns that one pass through the codes makes, including the step from code 63 back to 0), `inl_deg` (worst deviation from a line of slope 5.625 degrees with the best offset, worst of the two interpolators), DNL in LSB, the pi differential swing, the duty cycle of `out` and `outb`, the `clk_inbuf` edges and the power of each block. `tests/test_pi_bench.py` checks these measurements on waveforms with known answers. Run it with `python3 benches/pi.py --corner ss`. Under `signoff` it reads the corner header and netlist from the environment.
+The bench prints the following figures:
+
+| Figure | Meaning |
+|---|---|
+| `codes_per_turn` | 64 divided by the number of turns that one pass through the codes makes, including the step from code 63 back to 0, equal for both interpolators or else 0 |
+| `inl_deg` | worst deviation from a line of slope 5.625 degrees with the best offset, worst of the two interpolators |
+| `dnl_min_lsb`, `dnl_max_lsb`, `monotonic` | steps of the data interpolator |
+| `swing_min_vppd`, `swing_max_vppd` | differential peak-to-peak swing at the `cml2cmos` inputs over the last period of each code window, smallest and largest over both interpolators and every code |
+| `duty_min_pct`, `duty_max_pct` | duty cycle of `out` and `outb` of the data converter |
+| `inbuf_rise_ps`, `out_rise_ps` and falls | 10-90% edges of ck0 after `clk_inbuf` and of the data `out` |
+| `current_pi_data_ma`, `current_pi_edge_ma` | mean supply current of each interpolator over the sweep |
+| `power_*_mw` | mean power of the eight `clk_inbuf`, the data interpolator and the data `cml2cmos` |
+| `cpu_s` | CPU seconds of the ngspice run |
+
+`tests/test_pi_bench.py` checks these measurements on waveforms with known answers, and checks that a wave that is missing, cut short or not a number stops the bench. Run it with `python3 benches/pi.py --corner ss --folder DIR`. Under `signoff` it reads the corner header and netlist from the environment, and it stops when the netlist holds no bias block, so the bench's cells must include `bias`.
 
 ## Results
 
-All figures are from transistors (schematic with estimated wire loads, `wscale` = 1).
+All figures are from transistors (schematic with estimated wire loads), with the tails fed by the lane's bias block. They come from our own runs of `signoff sim CONFIG pi --corner ss` (which also runs `wscale` = 2), `--corner tt` and `--corner ff --at wscale=1`, each on one core, where CONFIG is a copy of `signoff/rxlane.toml` with `bias` added to the cells of the pi bench and the two swing rows added.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| codes_per_turn | 64 | 64 | 64 |
-| inl_deg | 0.72 | 3.05 | 2.02 |
-| DNL min / max (LSB) | -0.18 / 0.11 | -0.35 / 0.72 | -0.33 / 0.29 |
-| monotonic | yes | yes | yes |
-| pi swing, min over codes (Vppd) | 0.40 | 0.36 | 0.41 |
-| pi power (mW) | 0.66 | 0.53 | 0.76 |
-| code 0 instant (ps after ck0) | 59.3 | 80.5 | 46.4 |
+| Figure | tt | ss | ff | ss, `wscale` = 2 |
+|---|---|---|---|---|
+| codes_per_turn | 64 | 64 | 64 | 64 |
+| inl_deg | 0.62 | 2.70 | 2.00 | 3.20 |
+| DNL min / max (LSB) | -0.16 / 0.08 | -0.35 / 0.60 | -0.32 / 0.29 | -0.42 / 0.69 |
+| monotonic | yes | yes | yes | yes |
+| swing_min_vppd | 0.383 | 0.333 | 0.405 | 0.332 |
+| swing_max_vppd | 0.433 | 0.396 | 0.440 | 0.395 |
+| supply current of each interpolator (mA) | 0.879 | 0.711 | 1.011 | 0.705 |
+| pi power (mW) | 0.62 | 0.47 | 0.74 | 0.47 |
+| duty min / max (%) | 49.9 / 50.3 | 50.5 / 50.9 | 49.6 / 50.0 | 50.7 / 51.1 |
+| code 0 instant (ps after ck0) | 59.4 | 81.1 | 46.5 | |
+| cpu_s | 599 | 867 | 712 | 705 |
 
-The specification holds INL at most 15 degrees at ss, so the margin is large. At tt the fine steps follow a mild S shape (2.1 to 2.9 ps). At ss the steps grow from 1.7 ps at f = 0 to 4.5 ps at f = 7, in even and odd pairs alike, so the bend follows the early and late phase rather than mux A and B. We have not separated the cause further. At ff the steps run from 1.7 to 3.4 ps.
+The specification holds INL at most 15 degrees at ss, so the margin is large. At tt the fine steps follow a mild S shape (2.2 to 2.8 ps). At ss the steps grow from 1.7 ps at f = 1 to 4.1 ps at f = 7, in even and odd pairs alike, so the bend follows the early and late phase rather than mux A and B. We have not separated the cause further. At ff the steps run from 1.8 to 3.4 ps.
 
-With every wire load doubled (`wscale` = 2) at ss the bench gives 64 codes a turn, INL 3.56 degrees, DNL from -0.42 to 0.82 LSB, a swing of at least 0.36 Vppd and a duty cycle from 50.4 to 50.9%. The `clk_inbuf` rise grows to 29.2 ps.
+The project's rows hold the swing at the `cml2cmos` inputs to at least 0.3 Vppd at tt, ss and ff, and at ss with doubled wire loads. The smallest swing comes at f = 0, where one mux carries all eight cells and the tails lose current to the low tail node (see Sizing). At ss the smallest swing at each fine weight f runs from 0.333 Vppd at f = 0 through 0.357 at f = 7 to 0.394 at f = 3, and at tt from 0.383 to 0.431 Vppd, so the loss of current outweighs the smaller sum of two phases 45 degrees apart at f = 4. We read these from the waves of the same runs with the bench's own window measurement. The margin at ss is 11%. With the load resistors halved on a copy of the project the smallest swing at ss is 0.173 Vppd over data codes 0 to 7 and edge codes 16 to 23 (an 8-code run of the bench, `--codes 8`), so the row fails as it should.
 
-The sweep takes about 8 minutes of one core at each corner.
+The `clk_inbuf` rise is 28.0 ps at ss and 29.0 ps with doubled wire loads.
+
+At tt with doubled wire loads (the same tt run) the bench gives INL 0.74 degrees and a swing of at least 0.382 Vppd. The sweep costs 600 to 870 CPU seconds a corner, about 10 to 15 minutes of one core.
 
 ## Code instants at tt
 
-Time of the rising crossing of the data `out` after the rising crossing of ck0 at its source, in ps, unwrapped (subtract 166.67 ps for the same edge one period earlier).
+Time of the rising crossing of the data `out` after the rising crossing of ck0 at its source, in ps, unwrapped (subtract 166.67 ps for the same edge one period earlier), from the tt run of the Results section.
 
 | Pair | f=0 | f=1 | f=2 | f=3 | f=4 | f=5 | f=6 | f=7 |
 |---|---|---|---|---|---|---|---|---|
-| 0 (codes 0-7) | 59.25 | 61.45 | 63.86 | 66.47 | 69.21 | 71.97 | 74.64 | 77.24 |
-| 1 (codes 8-15) | 80.10 | 82.31 | 84.71 | 87.31 | 90.06 | 92.81 | 95.48 | 98.08 |
-| 2 (codes 16-23) | 100.94 | 103.14 | 105.55 | 108.14 | 110.89 | 113.64 | 116.32 | 118.91 |
-| 3 (codes 24-31) | 121.77 | 123.97 | 126.38 | 128.98 | 131.72 | 134.48 | 137.15 | 139.75 |
-| 4 (codes 32-39) | 142.63 | 144.80 | 147.21 | 149.81 | 152.56 | 155.31 | 157.99 | 160.60 |
-| 5 (codes 40-47) | 163.47 | 165.60 | 168.02 | 170.63 | 173.38 | 176.15 | 178.83 | 181.44 |
-| 6 (codes 48-55) | 184.31 | 186.44 | 188.86 | 191.47 | 194.22 | 196.99 | 199.67 | 202.26 |
-| 7 (codes 56-63) | 205.13 | 207.29 | 209.71 | 212.31 | 215.06 | 217.82 | 220.50 | 223.09 |
+| 0 (codes 0-7) | 59.43 | 61.66 | 64.13 | 66.75 | 69.50 | 72.26 | 74.92 | 77.49 |
+| 1 (codes 8-15) | 80.28 | 82.53 | 84.98 | 87.61 | 90.35 | 93.11 | 95.77 | 98.33 |
+| 2 (codes 16-23) | 101.12 | 103.37 | 105.82 | 108.45 | 111.19 | 113.94 | 116.60 | 119.16 |
+| 3 (codes 24-31) | 121.96 | 124.20 | 126.65 | 129.28 | 132.02 | 134.78 | 137.44 | 140.00 |
+| 4 (codes 32-39) | 142.81 | 145.03 | 147.48 | 150.11 | 152.85 | 155.61 | 158.28 | 160.84 |
+| 5 (codes 40-47) | 163.65 | 165.83 | 168.30 | 170.93 | 173.68 | 176.44 | 179.11 | 181.69 |
+| 6 (codes 48-55) | 184.49 | 186.67 | 189.13 | 191.77 | 194.53 | 197.28 | 199.95 | 202.51 |
+| 7 (codes 56-63) | 205.31 | 207.51 | 209.98 | 212.61 | 215.36 | 218.12 | 220.78 | 223.34 |
 
 The bench writes the same table for its corner to `code_instants_ps.txt` in its run folder. These instants end at the `cml2cmos` output with a 24.9 fF stand-in load, not at a slicer clock pin.
 
@@ -127,10 +148,11 @@ The glitches follow the crossing's delay after the word clock edge, not the code
 
 The sweep costs about 1,000 CPU seconds a corner (two transients of about 500 s each, 9 minutes on two cores). Mismatch, `wscale` = 2 and code pins driven by the logic's own output stage were not run.
 
-## Problems found
+## Design failures and fixes
 
 - The first ff sweep stopped with no output crossing in a measured period. The code sources switched 40 ps before each window, inside the last period of the previous window, and at ff a crossing fell after the switch. The code now changes at the start of its window and the measurement takes the last two crossings before the window ends.
 - The `clk_inbuf` edge spread too far over corners for the 20 to 30 ps window. The fix is in its own note.
+- The bench fed each interpolator from a 2-fin diode of its own with 20 uA and 100 kOhm from vdd. That diode carried 22.2 uA at ss where the lane's bias block gives 18.5 uA, so INL, swing and power came from tails about 20% hotter than in the lane (19% at ss, 9% at tt and 3% at ff in the current of a 12-fin tail at 0.3 V, own DC runs). The bench now takes the bias block and the lane's reference. At ss the swing fell from 0.362 to 0.335 Vppd over data codes 0 to 7 and edge codes 16 to 23 and the supply current of an interpolator from 0.758 to 0.713 mA (two 8-code runs of the bench at ss, before and after). The swing fell less than the tail current because at ss the tails already run short of headroom. The circuit needed no change.
 
 ## Not yet run
 
