@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PAIRS = (
     ("interpolator_codes", "interpolator_codes_wire2x", "Interpolator codes per turn (transistors)"),
     ("interpolator_inl", "interpolator_inl_wire2x", "Interpolator INL (transistors)"),
+    ("interpolator_swing", "interpolator_swing_wire2x", "Interpolator swing into cml2cmos (transistors)"),
     ("delay_step_min", "delay_step_min_wire2x", "Smallest delay step (transistors)"),
     ("delay_step_max", "delay_step_max_wire2x", "Largest delay step (transistors)"),
     ("summer_eye_height", "summer_eye_height_wire2x", "Summer eye height, 16 dB channel (transistors)"),
