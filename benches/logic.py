@@ -36,7 +36,7 @@ def case_names(path=CASES):
 # about three minutes, the others under one; they start first so that the run's
 # length is about the total over the processes rather than one long case at the end.
 LONGEST_FIRST = ("dr3_delay_step_3p0", "dr3_delay_step_3p8", "dr3_delay_step_6p0",
-                 "dr1_trained_twice")
+                 "dr1_trained_twice", "dr3_delay_loop_held_off")
 
 
 def run_order(names, first=LONGEST_FIRST):

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.characterise import CharacterisationError, characterise_channels  # noqa: E402
-from model.lane import Codes, describe  # noqa: E402
+from model.lane import WANDER_PERIOD_UI, WANDER_PS, Codes, describe  # noqa: E402
 from model.search import codes_for  # noqa: E402
 from model.stateye import statistical_eye  # noqa: E402
 from model.train import TrainingError, train  # noqa: E402
@@ -25,7 +25,7 @@ FIGURE_NAMES = {"long": "16db", "short": "5db"}
 BOTH_CHANNELS = ("ss",)   # corners whose rows include the short channel's eye
 TRAIN_SEED = 1
 LOCKED_UI = 1_000_000
-START_CODE = 24           # a coarse boundary
+START_CODE = 24           # first code of a pair, or one a UI away
 
 
 def main():
@@ -49,12 +49,15 @@ def main():
     channels = ("long", "short") if corner in BOTH_CHANNELS and nominal else ("long",)
     blocks = characterise_channels(corner, channels, args.cores, work, environment, args.wscale)
 
+    rate = next(iter(blocks.values())).rate
+    print(f"transmitter wander in every training: {WANDER_PS:.2f} ps peak, sinusoidal, period "
+          f"{WANDER_PERIOD_UI} UI ({rate / WANDER_PERIOD_UI / 1e3:.1f} kHz)")
     figures = {}
     for channel, data in blocks.items():
         name = FIGURE_NAMES[channel]
         data.save(work / f"blocks_{channel}.npz")
         # The long channel trains from reset, then again with its lock point moved
-        # onto a coarse boundary, and counts coarse-pair changes in the locked
+        # onto the first code of a pair, and counts coarse-pair changes in the locked
         # window after dil_done. The eye takes the first training's codes. A
         # training that fails gives trained = 0 and the eye at the codes the logic
         # was left holding; the coarse-change figures then stay unprinted.
@@ -88,8 +91,11 @@ def main():
                   f"model, not trained): {delayed_eye['height_mv']:.1f} mV, "
                   f"{delayed_eye['width_ui']:.3f} UI")
         if counted and result is not None:
-            print(f"coarse-change run: trained again with the lock point on the boundary below "
-                  f"code {START_CODE}; coarse changes before dil_done {result.coarse_before}")
+            seen = [int(code) for code in result.details["data_codes"]]
+            print(f"coarse-change run: trained again with the lock point before the delay loop at "
+                  f"{result.dil['start_mean']:.2f}, {result.codes.dly - 2:+d} delay notches to "
+                  f"{result.dil['mean']:.2f}; coarse changes before dil_done {result.coarse_before}; "
+                  f"data codes {min(seen)} to {max(seen)} in the window")
             figures["coarse_changes"] = result.coarse_changes
             figures["locked_ui"] = result.locked_ui
 

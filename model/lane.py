@@ -8,6 +8,13 @@ SLOTS = 4                   # data clock edges in one clk_1g5 cycle
 SYMBOLS_PER_CYCLE = 2 * SLOTS
 PHASE_WINDOW = 0.75         # clock periods the data phase may wander before it slips
 
+# TRANSMITTER WANDER
+# A slow sinusoidal phase of the transmitter, well inside the clock recovery's
+# bandwidth, that swings the locked code by about one code each way.
+WANDER_PS = 1.5             # peak
+WANDER_PERIOD_UI = 1 << 15  # one period in the shortest delay-loop measurement
+WANDER_GRID = 0.1e-12       # steps taken into the cursors; the rest to first order
+
 
 @dataclass
 class Codes:
@@ -98,9 +105,13 @@ class BitModel:
         y(t) = sum_n s_n * p(t - n*UI) - A(tap) * fb(t) + noise,
     and a slicer decides 1 when y exceeds threshold(code) + its raw offset.
     Output cycle j holds the data edges 4*(j - delay_cycles) .. +3.
+
+    With wander_ps the transmitter's edges lag their nominal instants by
+    wander_ps * sin(2 pi n / wander_period_ui) at symbol n, taken once a cycle.
     """
 
-    def __init__(self, blocks, offsets_mv=None, noise_mv=0.7, jitter_fs=300.0, seed=1):
+    def __init__(self, blocks, offsets_mv=None, noise_mv=0.7, jitter_fs=300.0, seed=1,
+                 wander_ps=0.0, wander_period_ui=WANDER_PERIOD_UI):
         self.blocks = blocks
         offsets_mv = offsets_mv or {}
         unknown = set(offsets_mv) - set(SLICERS)
@@ -109,6 +120,10 @@ class BitModel:
         self.offsets = {name: 1e-3 * float(offsets_mv.get(name, 0.0)) for name in SLICERS}
         self.noise = 1e-3 * float(noise_mv)
         self.jitter = 1e-15 * float(jitter_fs)
+        if wander_period_ui <= 0:
+            raise ValueError(f"wander period of {wander_period_ui} UI")
+        self.wander = 1e-12 * float(wander_ps)
+        self.wander_period = float(wander_period_ui)
         self.random = np.random.default_rng(seed)
         self.ui = blocks.ui
         self.period = blocks.period
@@ -157,16 +172,23 @@ class BitModel:
                 self.phase += self.period
         self.instant = instant
 
-    def prepare(self, codes):
-        """Cursors of every sample of a cycle for the present codes and phase.
+    def transmitter_lag(self):
+        """Seconds by which the transmitter's edges lag in this cycle."""
+        if not self.wander:
+            return 0.0
+        return self.wander * math.sin(2 * math.pi * SYMBOLS_PER_CYCLE * self.cycles / self.wander_period)
+
+    def prepare(self, codes, lag=0.0):
+        """Cursors of every sample of a cycle for the present codes, phase and
+        transmitter lag.
 
         The slicer with clock offset o samples at data edge m the sum over q of
-        s[2m - q] * p(q*UI + phase + o + aperture); its rows below hold those
-        cursors, and the slopes that a jittered instant adds, against the
+        s[2m - q] * p(q*UI + phase + o + aperture - lag); its rows below hold
+        those cursors, and the slopes that a jittered instant adds, against the
         offset of s[2m - q] from s[2m0], m0 being the cycle's first edge.
         """
         key = (codes.ctle, codes.dly, codes.tap, codes.pi_data, codes.pi_edge,
-               tuple(sorted(codes.thresholds.items())), self.phase)
+               tuple(sorted(codes.thresholds.items())), self.phase, lag)
         if key == self.state:
             return
         blocks = self.blocks
@@ -177,7 +199,7 @@ class BitModel:
         names = sorted(SLICERS, key=offsets.get)
         spans = {}
         for name in names:
-            instant = self.phase + offsets[name] + blocks.aperture
+            instant = self.phase + offsets[name] + blocks.aperture - lag
             spans[name] = (instant, math.ceil((time[0] - instant) / self.ui),
                            math.floor((time[-1] - instant) / self.ui))
         low = min(first for _, first, _ in spans.values())
@@ -211,7 +233,9 @@ class BitModel:
         history[-SYMBOLS_PER_CYCLE:] = symbols
         self.sent += SYMBOLS_PER_CYCLE
         self.follow(codes)
-        self.prepare(codes)
+        lag = self.transmitter_lag()
+        coarse = WANDER_GRID * round(lag / WANDER_GRID)
+        self.prepare(codes, coarse)
 
         # pulse part of every sample; symbols before the first cycle read as idle
         first_edge = SLOTS * (self.cycles - self.delay_cycles)
@@ -226,11 +250,12 @@ class BitModel:
         result = {name: [0] * SLOTS for name in SLICERS}
         start = first_edge * self.period + self.phase
         aperture, amplitude = self.blocks.aperture, self.amplitude
+        residue = coarse - lag
         for row, (name, slot, offset, tap, steers, trip) in enumerate(self.order):
             delta = self.jitter * draws[2 * row]
             crossing = start + offset + delta
-            summer = (levels[row] + slopes[row] * delta - amplitude * tap.level(crossing + aperture)
-                      + self.noise * draws[2 * row + 1])
+            summer = (levels[row] + slopes[row] * (delta + residue)
+                      - amplitude * tap.level(crossing + aperture) + self.noise * draws[2 * row + 1])
             decision = 1 if summer > trip else 0
             result[name][SLOTS - 1 - slot] = decision
             if steers is not None:
@@ -256,7 +281,7 @@ class BitModel:
     def latency_ui(self):
         if self.state is None:
             raise RuntimeError("latency_ui is known once a cycle has set the codes")
-        ctle, dly, _, pi_data, pi_edge, thresholds, _ = self.state
+        ctle, dly, _, pi_data, pi_edge, thresholds, _, _ = self.state
         return self.latency(Codes(ctle, dly, 0, dict(thresholds), pi_data, pi_edge))
 
 

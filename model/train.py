@@ -1,3 +1,4 @@
+import collections
 import fcntl
 import hashlib
 import json
@@ -13,6 +14,8 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, RisingEdge
+
+from model.lane import WANDER_PERIOD_UI, WANDER_PS
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "logic"
@@ -32,6 +35,9 @@ EYE_WIDTH_LO, EYE_WIDTH_HI = 0x11, 0x12
 DIL_MEAN, DIL_DITHER, DIL_DISTANCE, DIL_START_MEAN = 0x13, 0x14, 0x15, 0x1C
 MANUAL_CODES, MANUAL_PHASE = 0x16, 0x17
 MANUAL_THRESHOLD = {"de": 0x18, "do": 0x19, "ee": 0x1A, "eo": 0x1B}
+POLARITY = 0x1D
+DELAY_START = 2
+ROTATION_TRIES = 3
 
 START, FREEZE, MANUAL, PRBS_LOOPBACK, PRBS_ORDER31, CLEAR_COUNTERS = (1 << k for k in range(6))
 
@@ -120,14 +126,16 @@ def pack_feed(first, second):
 # TRANSMITTER
 
 class Transmitter:
-    """Symbols of +1 and -1 (PRBS7, PRBS31, constant) or 0 for no input, 8 at a time."""
+    """Symbols of +1 and -1 (PRBS7, PRBS31, constant) or 0 for no input, 8 at a time,
+    negated on an inverted line."""
 
     BLOCK = 1 << 16
 
-    def __init__(self, pattern="prbs7", seed=1):
+    def __init__(self, pattern="prbs7", seed=1, inverted=False):
         if pattern not in ("prbs7", "prbs31", "zeros", "ones", "none"):
             raise ValueError(f"unknown transmitter pattern {pattern!r}")
         self.pattern = pattern
+        self.sign = -1.0 if inverted else 1.0
         self.position = 0
         if pattern in ("prbs7", "prbs31"):
             from rxlane.prbs import prbs
@@ -137,7 +145,7 @@ class Transmitter:
             self.block = self._extend()
         else:
             level = {"zeros": -1.0, "ones": 1.0, "none": 0.0}[pattern]
-            self.block = np.full(self.BLOCK, level)
+            self.block = np.full(self.BLOCK, self.sign * level)
 
     def _extend(self):
         # b[n] = b[n-order] ^ b[n-tap]; chunks of tap bits depend only on older bits
@@ -150,7 +158,7 @@ class Transmitter:
             bits[n:n + size] = bits[n - order:n - order + size] ^ bits[n - tap:n - tap + size]
             n += size
         self.history = bits[-order:].copy()
-        return 2.0 * bits[order:] - 1.0
+        return self.sign * (2.0 * bits[order:] - 1.0)
 
     def next(self, count=8):
         if self.position + count > len(self.block):
@@ -188,6 +196,7 @@ class Loop:
         self.value = 0
         self.selects = None
         self.select_changes = 0
+        self.data_codes = None          # histogram of the data code while counting
         self.edge = RisingEdge(dut.clk_word)
         self.probe = dut.probe._handle
 
@@ -226,6 +235,8 @@ class Loop:
             except ValueError:
                 raise TrainingError(f"unknown value on the logic's pins: {text}") from None
             codes, row = decode(value & mask)
+            if self.data_codes is not None:
+                self.data_codes[row[0]] += 1
             first = model_cycle(codes, transmitter(8))
             second = model_cycle(codes, transmitter(8))
             feed.value = pack_feed(first, second)
@@ -314,7 +325,8 @@ def new_model(config):
     blocks = BlockData.load(config["blocks"])
     model = BitModel(blocks, offsets_mv=config.get("offsets_mv") or None,
                      noise_mv=config.get("noise_mv", 0.7), jitter_fs=config.get("jitter_fs", 300.0),
-                     seed=config.get("seed", 1))
+                     seed=config.get("seed", 1), wander_ps=config.get("wander_ps", 0.0),
+                     wander_period_ui=config.get("wander_period_ui", WANDER_PERIOD_UI))
     return model
 
 
@@ -335,7 +347,8 @@ async def train_in_simulator(dut, config):
 
     async def one_training(code_offset):
         loop = Loop(dut, new_model(config), Transmitter(config.get("pattern", "prbs7"),
-                                                        config.get("seed", 1)),
+                                                        config.get("seed", 1),
+                                                        config.get("inverted", False)),
                     Codes, pi_code, extra_delay=config.get("extra_delay", 0),
                     code_offset=code_offset, trace=config.get("trace", False))
         await loop.reset()
@@ -347,25 +360,55 @@ async def train_in_simulator(dut, config):
 
     loop, result = await one_training(0)
     if config.get("start_code") is not None and result["flags"]["trained"]:
-        # rotate the model's codes so that the lock point before the delay loop
-        # sits on the boundary below start_code
-        boundary = config["start_code"] - 0.5
-        offset = int(round(result["dil_start_mean"] - boundary)) % 64
+        # Rotate the model's codes so that the lock point before the delay loop
+        # sits within half a code of the first code of a pair. The loop can lock
+        # a UI (32 codes) from start_code, and a rotation can change what the
+        # training chooses on the way, so the miss from the nearest pair start
+        # corrects the rotation for another try.
+        offset = int(round(result["dil_start_mean"] - config["start_code"])) % 64
         first = result
-        loop, result = await one_training(offset)
+        for _ in range(ROTATION_TRIES):
+            loop, result = await one_training(offset)
+            miss = (result["dil_start_mean"] + 4) % 8 - 4
+            if not result["flags"]["trained"] or abs(miss) <= 0.5:
+                break
+            offset = (offset + int(round(miss))) % 64
         result["first"] = first
 
     locked_ui = config.get("locked_ui", 0)
     if locked_ui > 0 and result["flags"]["trained"]:
+        if not config.get("delay_loop", True):
+            await hold_delay_loop_off(loop, result)
         before = loop.select_changes
+        loop.data_codes = collections.Counter()
         await loop.run(-(-locked_ui // 16))
         result["coarse_changes_pins"] = loop.select_changes - before
-        result["coarse_changes"] = await loop.read(COARSE_AFTER)
+        result["data_codes"] = {str(code): count for code, count in sorted(loop.data_codes.items())}
+        loop.data_codes = None
+        result["coarse_changes"] = (await loop.read(COARSE_AFTER) if config.get("delay_loop", True)
+                                    else result["coarse_changes_pins"])
         result["locked_ui"] = 16 * (-(-locked_ui // 16))
         result["locked_end"] = flags_of(await loop.read(STATUS))["locked"]
     if config.get("trace"):
         np.save(config["trace_file"], np.array(loop.trace, dtype=np.int16))
     return result
+
+
+async def hold_delay_loop_off(loop, result, settle=4096):
+    """The trained codes with the delay back at its start code, held in manual
+    mode with the clock recovery running, as if the delay loop had never
+    stepped. The coarse-change register counts only after dil_done, so the
+    window is counted on the pins."""
+    codes = result["codes"]
+    for name in SLICERS:
+        await loop.write(MANUAL_THRESHOLD[name], threshold_bits_of(codes["thresholds"][name]))
+    await loop.write(MANUAL_CODES, codes["ctle"] | DELAY_START << 2 | codes["tap"] << 5)
+    await loop.write(CONTROL, MANUAL)
+    await loop.run(settle)
+
+
+def threshold_bits_of(code):
+    return (0x40 | -code) if code < 0 else code
 
 
 @cocotb.test()
@@ -467,11 +510,13 @@ def held_ctle(blocks, ctle):
 
 def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, start_code=None,
           trace=None, pattern="prbs7", extra_delay=0, noise_mv=0.7, jitter_fs=300.0, work=None,
-          ctle=None):
+          ctle=None, wander_ps=WANDER_PS, inverted=False, delay_loop=True):
     """Train the logic on the model of blocks; raises TrainingError on any failure.
 
     With ctle given the CTLE is held at that code (held_ctle) and the codes
-    returned carry it.
+    returned carry it. The transmitter wanders by wander_ps peak over
+    WANDER_PERIOD_UI. With delay_loop False the locked window runs with the
+    delay back at its start code in manual mode.
     """
     from model.lane import Codes
     if start_code is not None and start_code % 8:
@@ -486,6 +531,8 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
                   "max_word_clocks": max_word_clocks, "locked_ui": locked_ui,
                   "start_code": start_code, "trace": bool(trace), "pattern": pattern,
                   "extra_delay": extra_delay, "noise_mv": noise_mv, "jitter_fs": jitter_fs,
+                  "wander_ps": wander_ps, "wander_period_ui": WANDER_PERIOD_UI,
+                  "inverted": inverted, "delay_loop": delay_loop,
                   "trace_file": str(folder / "trace.npy"), "result_file": str(folder / "result.json")}
         (folder / "config.json").write_text(json.dumps(config))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -16,6 +16,7 @@ module rx_dil #(
 );
 
     logic        running, finishing;
+    logic [3:0]  measure_log2;           // lock interval taken at the start
     logic [19:0] count;
     logic [19:0] last;
     logic [5:0]  reference;
@@ -27,11 +28,13 @@ module rx_dil #(
     logic [6:0]  position;
     logic [9:0]  mean_next;
 
-    assign last  = 20'((32'd1 << (interval_log2 + 4'(INTERVALS_LOG2))) - 1);
+    // A new lock interval takes effect at the next measurement, so that the
+    // mean always divides by the number of codes summed.
+    assign last  = 20'((32'd1 << (measure_log2 + 4'(INTERVALS_LOG2))) - 1);
     assign delta = $signed(code - reference);
 
     // mean of the deltas in 1/16 code
-    assign mean_delta = 12'(sum >>> (interval_log2 + 4'(INTERVALS_LOG2) - 4'd4));
+    assign mean_delta = 12'(sum >>> (measure_log2 + 4'(INTERVALS_LOG2) - 4'd4));
     assign mean_next  = {reference, 4'b0000} + 10'(mean_delta);
     assign above      = 12'($signed({high, 4'b0000})) - 12'(mean_delta);
     assign below      = 12'(mean_delta) - 12'($signed({low, 4'b0000}));
@@ -41,8 +44,9 @@ module rx_dil #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            running   <= 1'b0;
-            finishing <= 1'b0;
+            running      <= 1'b0;
+            finishing    <= 1'b0;
+            measure_log2 <= 4'd10;
             count     <= '0;
             reference <= '0;
             low       <= '0;
@@ -55,8 +59,9 @@ module rx_dil #(
             done      <= 1'b0;
             finishing <= 1'b0;
             if (start && !running) begin
-                running   <= 1'b1;
-                count     <= '0;
+                running      <= 1'b1;
+                measure_log2 <= interval_log2;
+                count        <= '0;
                 reference <= code;
                 low       <= '0;
                 high      <= '0;
@@ -66,7 +71,7 @@ module rx_dil #(
                 if (delta < low)  low  <= delta;
                 if (delta > high) high <= delta;
                 count <= count + 20'd1;
-                if (count == last) begin
+                if (count >= last) begin
                     running   <= 1'b0;
                     finishing <= 1'b1;
                 end

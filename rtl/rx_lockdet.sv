@@ -31,7 +31,7 @@ module rx_lockdet #(
         if (!rst_n) begin
             count           <= '0;
             reference       <= '0;
-            in_window          <= 1'b0;
+            in_window       <= 1'b0;
             transition_sum  <= '0;
             interval_end    <= 1'b0;
             in_lock         <= 1'b0;
@@ -39,19 +39,19 @@ module rx_lockdet #(
         end else if (!run) begin
             count          <= '0;
             reference      <= code;
-            in_window         <= 1'b1;
+            in_window      <= 1'b1;
             transition_sum <= '0;
             interval_end   <= 1'b0;
             in_lock        <= 1'b0;
         end else begin
             interval_end <= 1'b0;
-            if (count == last) begin
+            if (count >= last) begin
                 interval_end    <= 1'b1;
                 in_lock         <= in_window && (transition_sum >= transition_floor);
                 few_transitions <= (transition_sum < transition_floor);
                 count           <= '0;
                 reference       <= code;
-                in_window          <= 1'b1;
+                in_window       <= 1'b1;
                 transition_sum  <= '0;
             end else begin
                 count          <= count + 16'd1;

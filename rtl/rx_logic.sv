@@ -58,8 +58,6 @@ module rx_logic (
             edge_word <= edge_word_fast;
         end
 
-    assign word = data_word;
-
     // REGISTERS
     logic        start, freeze, manual, prbs_loopback, prbs_order31, clear_counters;
     logic [3:0]  lock_interval_log2;
@@ -87,7 +85,7 @@ module rx_logic (
     logic [7:0]  dil_dither;
     logic [6:0]  dil_distance;
     logic        dil_move_up, dil_clear, dil_done, dil_start;
-    logic        checker_locked, checker_order31;
+    logic        checker_locked, checker_order31, checker_inverted, line_inverted;
     logic [4:0]  checker_errors;
 
     rx_regs regs (
@@ -97,7 +95,7 @@ module rx_logic (
         .lock_interval_log2, .squelch, .manual_ctle, .manual_delay, .manual_tap,
         .manual_phase, .manual_threshold, .manual_separation,
         .flags, .trim_flags, .state_code,
-        .prbs_locked(checker_locked), .prbs_locked_order31(checker_order31),
+        .prbs_locked(checker_locked), .prbs_locked_order31(checker_order31), .line_inverted,
         .ctle, .delay, .tap, .dlev, .trim_code, .data_code, .edge_code, .separation,
         .prbs_errors, .coarse_before, .coarse_after, .train_time, .eye_width,
         .dil_mean, .dil_start_mean, .dil_dither, .dil_distance, .dil_move_up
@@ -180,8 +178,9 @@ module rx_logic (
 
     rx_seq seq (
         .clk(clk_word), .rst_n(rst_word_n),
-        .start, .manual, .freeze, .squelch, .manual_ctle, .manual_delay, .manual_tap,
-        .manual_phase, .manual_threshold, .manual_separation,
+        .start, .manual, .freeze, .squelch, .interval_log2(lock_interval_log2),
+        .manual_ctle, .manual_delay, .manual_tap, .manual_phase, .manual_threshold,
+        .manual_separation,
         .trim_start, .trim_done, .trim_rotate, .trim_threshold, .trim_result,
         .trim_saturated, .trim_majority_vote,
         .detect_start, .detect_done, .detect_rotate, .detect_found,
@@ -226,8 +225,15 @@ module rx_logic (
     rx_prbs_chk prbs_checker (
         .clk(clk_word), .rst_n(rst_word_n), .resync(scan_resync), .word(checked),
         .hold(scan_busy), .locked(checker_locked), .order31(checker_order31),
-        .errors(checker_errors)
+        .inverted(checker_inverted), .errors(checker_errors)
     );
+
+    // line polarity found by the checker at its last lock on received data
+    always_ff @(posedge clk_word or negedge rst_word_n)
+        if (!rst_word_n) line_inverted <= 1'b0;
+        else if (checker_locked && !prbs_loopback) line_inverted <= checker_inverted;
+
+    assign word = data_word ^ {16{line_inverted}};
 
     // the count restarts with each scan and when training ends
     logic trained_before, trained_rise;

@@ -1,4 +1,4 @@
-// Self-locking PRBS7/PRBS31 checker that refuses a stream without transitions.
+// Self-locking PRBS7/PRBS31 checker of either polarity that refuses a stream without transitions.
 module rx_prbs_chk #(
     parameter int CLEAN_WORDS = 8,    // error-free words needed to lock
     parameter int RUN_LIMIT   = 64,   // longest run of equal bits accepted
@@ -11,6 +11,7 @@ module rx_prbs_chk #(
     input  logic [15:0] word,
     output logic        locked,
     output logic        order31,
+    output logic        inverted,      // locked to the complement of the sequence
     output logic [4:0]  errors         // against the free-running reference, while locked
 );
 
@@ -18,7 +19,8 @@ module rx_prbs_chk #(
     logic [30:0] reference;
     logic [46:0] stream, predicted;
     logic [15:0] fail7, fail31, mismatch;
-    logic [3:0]  clean7, clean31;
+    logic [3:0]  clean7, clean31, clean7_inverted, clean31_inverted;
+    logic        lock7, lock31;
     logic [6:0]  run;
     logic [6:0]  run_next;
     logic        last_bit;
@@ -36,12 +38,23 @@ module rx_prbs_chk #(
             fail31[m] = stream[m] ^ stream[m+31] ^ stream[m+28];
         end
 
+    // An inverted line fails every check of either recurrence, because each
+    // check takes three bits. The complement also obeys the recurrence with a
+    // constant one added, so the reference runs on the bits as received.
+    function automatic logic [3:0] counted(input logic [3:0] clean, input logic pass);
+        if (!pass) return 4'd0;
+        return (clean == 4'(CLEAN_WORDS)) ? clean : clean + 4'd1;
+    endfunction
+
+    assign lock7  = (clean7 == 4'(CLEAN_WORDS)) || (clean7_inverted == 4'(CLEAN_WORDS));
+    assign lock31 = (clean31 == 4'(CLEAN_WORDS)) || (clean31_inverted == 4'(CLEAN_WORDS));
+
     // free-running reference
     always_comb begin
         predicted = {reference, 16'd0};
         for (int m = 15; m >= 0; m--)
-            predicted[m] = order31 ? predicted[m+31] ^ predicted[m+28]
-                                   : predicted[m+7] ^ predicted[m+6];
+            predicted[m] = (order31 ? predicted[m+31] ^ predicted[m+28]
+                                    : predicted[m+7] ^ predicted[m+6]) ^ inverted;
         mismatch = predicted[15:0] ^ word;
     end
 
@@ -73,8 +86,11 @@ module rx_prbs_chk #(
             run          <= '0;
             clean7       <= '0;
             clean31      <= '0;
+            clean7_inverted  <= '0;
+            clean31_inverted <= '0;
             locked       <= 1'b0;
             order31      <= 1'b0;
+            inverted     <= 1'b0;
             errors       <= '0;
             loss_words   <= '0;
             loss_count   <= '0;
@@ -84,18 +100,24 @@ module rx_prbs_chk #(
             run          <= run_next;
             errors       <= '0;
             if (resync || no_transition) begin
-                locked  <= 1'b0;
-                clean7  <= '0;
-                clean31 <= '0;
+                locked           <= 1'b0;
+                clean7           <= '0;
+                clean31          <= '0;
+                clean7_inverted  <= '0;
+                clean31_inverted <= '0;
             end else if (!locked) begin
-                clean7  <= (fail7 == 0)  ? ((clean7 == 4'(CLEAN_WORDS)) ? clean7 : clean7 + 4'd1) : 4'd0;
-                clean31 <= (fail31 == 0) ? ((clean31 == 4'(CLEAN_WORDS)) ? clean31 : clean31 + 4'd1) : 4'd0;
-                if (clean7 == 4'(CLEAN_WORDS)) begin
-                    locked  <= 1'b1;
-                    order31 <= 1'b0;
-                end else if (clean31 == 4'(CLEAN_WORDS)) begin
-                    locked  <= 1'b1;
-                    order31 <= 1'b1;
+                clean7           <= counted(clean7, fail7 == '0);
+                clean31          <= counted(clean31, fail31 == '0);
+                clean7_inverted  <= counted(clean7_inverted, &fail7);
+                clean31_inverted <= counted(clean31_inverted, &fail31);
+                if (lock7) begin
+                    locked   <= 1'b1;
+                    order31  <= 1'b0;
+                    inverted <= (clean7 != 4'(CLEAN_WORDS));
+                end else if (lock31) begin
+                    locked   <= 1'b1;
+                    order31  <= 1'b1;
+                    inverted <= (clean31 != 4'(CLEAN_WORDS));
                 end
                 reference  <= stream[30:0];
                 loss_words <= '0;
@@ -108,9 +130,11 @@ module rx_prbs_chk #(
                 if (loss_words == 4'd15) begin
                     loss_count <= '0;
                     if (!hold && loss_count + 10'(mismatch_count) > 10'(LOSS_ERRORS)) begin
-                        locked  <= 1'b0;
-                        clean7  <= '0;
-                        clean31 <= '0;
+                        locked           <= 1'b0;
+                        clean7           <= '0;
+                        clean31          <= '0;
+                        clean7_inverted  <= '0;
+                        clean31_inverted <= '0;
                     end
                 end else loss_count <= loss_count + 10'(mismatch_count);
             end

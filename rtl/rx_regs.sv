@@ -31,6 +31,7 @@ module rx_regs (
     input  logic [3:0]  state_code,
     input  logic        prbs_locked,
     input  logic        prbs_locked_order31,
+    input  logic        line_inverted,
     input  logic [1:0]  ctle,
     input  logic [2:0]  delay,
     input  logic [4:0]  tap,
@@ -79,6 +80,11 @@ module rx_regs (
     localparam logic [5:0] MANUAL_TH_DE   = 6'h18;
     localparam logic [5:0] MANUAL_TH_EO   = 6'h1B;
     localparam logic [5:0] DIL_START_MEAN = 6'h1C;
+    localparam logic [5:0] POLARITY       = 6'h1D;
+
+    // Longer lock intervals would make a training last millions of word clocks.
+    localparam logic [3:0] INTERVAL_MIN   = 4'd8;
+    localparam logic [3:0] INTERVAL_MAX   = 4'd12;
 
     logic booted;
 
@@ -116,7 +122,9 @@ module rx_regs (
                         clear_counters <= write_data[5];
                     end
                     SEPARATION:    manual_separation  <= (write_data[5:0] == 6'd32) ? 6'd32 : 6'd16;
-                    LOCK_INTERVAL: lock_interval_log2 <= (write_data[3:0] < 4'd8) ? 4'd8 : write_data[3:0];
+                    LOCK_INTERVAL: lock_interval_log2 <= (write_data[3:0] < INTERVAL_MIN) ? INTERVAL_MIN
+                                                         : (write_data[3:0] > INTERVAL_MAX) ? INTERVAL_MAX
+                                                         : write_data[3:0];
                     SQUELCH:       squelch            <= write_data[5:0];
                     MANUAL_CODES: begin
                         manual_ctle  <= write_data[1:0];
@@ -156,6 +164,7 @@ module rx_regs (
                 EYE_WIDTH_HI:  read_data <= {2'd0, eye_width[3], 2'd0, eye_width[2]};
                 DIL_MEAN:      read_data <= {6'd0, dil_mean};
                 DIL_START_MEAN: read_data <= {6'd0, dil_start_mean};
+                POLARITY:      read_data <= {15'd0, line_inverted};
                 DIL_DITHER:    read_data <= {8'd0, dil_dither};
                 DIL_DISTANCE:  read_data <= {7'd0, dil_move_up, 1'b0, dil_distance};
                 MANUAL_CODES:  read_data <= {6'd0, manual_tap, manual_delay, manual_ctle};

@@ -1,10 +1,10 @@
 // Training sequencer: trim, signal detect, lock, CTLE search, tap adaptation and data-delay loop.
 module rx_seq #(
-    parameter int LOCK_TIMEOUT  = 16384,    // word clocks for one lock
+    parameter int LOCK_TIMEOUT  = 16384,    // word clocks for one lock, at intervals up to 2^10
     parameter int MOVE_TIMEOUT  = 256,      // word clocks for the edge interpolator to arrive
     parameter int MOVE_SETTLE   = 32,       // word clocks after it arrives
-    parameter int DIL_TIMEOUT   = 196608,   // word clocks for the whole data-delay loop
-    parameter int TRAIN_TIMEOUT = 300000,   // word clocks for the whole training
+    parameter int DIL_TIMEOUT   = 196608,   // word clocks for the whole data-delay loop, likewise
+    parameter int TRAIN_TIMEOUT = 300000,   // word clocks for the whole training, likewise
     parameter logic [1:0] CTLE_START = 2'd2,
     parameter logic [2:0] DELAY_START = 3'd2
 ) (
@@ -16,6 +16,7 @@ module rx_seq #(
     input  logic        manual,
     input  logic        freeze,
     input  logic [5:0]  squelch,
+    input  logic [3:0]  interval_log2,
     input  logic [1:0]  manual_ctle,
     input  logic [2:0]  manual_delay,
     input  logic [4:0]  manual_tap,
@@ -107,8 +108,13 @@ module rx_seq #(
     state_t      state;
     stage_t      stage;
     logic        adapted;
-    logic [17:0] timer;
-    logic [17:0] dil_timer;
+    logic        dil_reversed;          // the delay ran out one way and now moves the other
+    logic        dil_reversed_up;
+    logic [19:0] timer;
+    logic [19:0] dil_timer;
+    logic [1:0]  scale;
+    logic [19:0] lock_limit, dil_limit;
+    logic [31:0] train_limit;
     logic [1:0]  ctle_index;
     logic [1:0]  best_ctle;
     logic [5:0]  best_width;
@@ -148,6 +154,14 @@ module rx_seq #(
     assign adapt_tap_start  = tap;
     assign adapt_dlev_start = (dlev == 0) ? 6'd16 : dlev;
 
+    // TIME-OUTS
+    // Each time-out that waits on lock intervals doubles with every interval
+    // longer than 2^10 word clocks, so every legal interval has the same margin.
+    assign scale       = (interval_log2 > 4'd10) ? 2'(interval_log2 - 4'd10) : 2'd0;
+    assign lock_limit  = 20'(LOCK_TIMEOUT) << scale;
+    assign dil_limit   = 20'(DIL_TIMEOUT) << scale;
+    assign train_limit = 32'(TRAIN_TIMEOUT) << scale;
+
     // CODES ON THE PINS
     always_comb begin
         threshold = trim_code;
@@ -179,6 +193,8 @@ module rx_seq #(
             state          <= IDLE;
             stage          <= INITIAL;
             adapted        <= 1'b0;
+            dil_reversed   <= 1'b0;
+            dil_reversed_up <= 1'b0;
             timer          <= '0;
             dil_timer      <= '0;
             ctle           <= CTLE_START;
@@ -256,7 +272,7 @@ module rx_seq #(
             // training time and its limit
             if (state != IDLE && state != DONE && state != FAIL && state != MANUAL) begin
                 train_time <= train_time + 32'd1;
-                if (train_time == 32'(TRAIN_TIMEOUT - 1)) begin
+                if (train_time >= train_limit - 32'd1) begin
                     train_timeout <= 1'b1;
                     failed        <= 1'b1;
                     state         <= FAIL;
@@ -319,11 +335,11 @@ module rx_seq #(
                     // 2. LOCK, AND EVERY RE-LOCK
                     LOCK_MOVE: begin
                         separation <= 6'd16;
-                        timer      <= timer + 18'd1;
-                        if (edge_settled && data_settled && timer >= 18'(MOVE_SETTLE)) begin
+                        timer      <= timer + 20'd1;
+                        if (edge_settled && data_settled && timer >= 20'(MOVE_SETTLE)) begin
                             state <= LOCK_WAIT;
                             timer <= '0;
-                        end else if (timer == 18'(MOVE_TIMEOUT)) begin
+                        end else if (timer >= 20'(MOVE_TIMEOUT)) begin
                             move_timeout <= 1'b1;
                             failed        <= 1'b1;
                             state         <= FAIL;
@@ -331,7 +347,7 @@ module rx_seq #(
                     end
 
                     LOCK_WAIT: begin
-                        timer <= timer + 18'd1;
+                        timer <= timer + 20'd1;
                         if (lock_interval_end && lock_few_transitions) no_signal <= 1'b1;
                         if (lock_interval_end && lock_in && detected) begin
                             timer <= '0;
@@ -355,7 +371,7 @@ module rx_seq #(
                                     end else state <= ADAPT_MOVE;
                                 end
                             endcase
-                        end else if (timer == 18'(LOCK_TIMEOUT)) begin
+                        end else if (timer >= lock_limit) begin
                             lock_timeout <= 1'b1;
                             failed       <= 1'b1;
                             state        <= FAIL;
@@ -365,12 +381,12 @@ module rx_seq #(
                     // 4. TAP ADAPTATION, LOOP FROZEN AT SEPARATION 32
                     ADAPT_MOVE: begin
                         separation <= 6'd32;
-                        timer      <= timer + 18'd1;
-                        if (separation == 6'd32 && edge_settled && timer >= 18'(MOVE_SETTLE)) begin
+                        timer      <= timer + 20'd1;
+                        if (separation == 6'd32 && edge_settled && timer >= 20'(MOVE_SETTLE)) begin
                             state       <= ADAPT_RUN;
                             adapt_start <= 1'b1;
                             timer       <= '0;
-                        end else if (timer == 18'(MOVE_TIMEOUT)) begin
+                        end else if (timer >= 20'(MOVE_TIMEOUT)) begin
                             move_timeout <= 1'b1;
                             failed        <= 1'b1;
                             state         <= FAIL;
@@ -414,6 +430,7 @@ module rx_seq #(
                                 stage     <= FINAL;
                                 adapted   <= 1'b0;
                                 dil_timer <= '0;
+                                dil_reversed <= 1'b0;
                                 ctle      <= (scan_width > best_width) ? ctle_index : best_ctle;
                                 state     <= LOCK_MOVE;
                             end
@@ -423,17 +440,33 @@ module rx_seq #(
                     DIL_MEASURE:
                         if (dil_done) state <= DIL_DECIDE;
 
+                    // Where the interpolator's steps are long a notch can move the lock
+                    // point by well under a code, so a delay that runs out one way
+                    // jumps to the far side of its start and moves on from there.
                     DIL_DECIDE:
                         if (dil_clear) begin
                             dil_done_flag <= 1'b1;
                             trained       <= 1'b1;
                             state         <= DONE;
-                        end else if (dil_move_up ? delay == 3'd4 : delay == 3'd0) begin
-                            dil_fail <= 1'b1;
-                            failed   <= 1'b1;
-                            state    <= FAIL;
+                        end else if (dil_reversed ? (dil_reversed_up ? delay == 3'd4 : delay == 3'd0)
+                                                  : (dil_move_up ? delay == 3'd4 : delay == 3'd0)) begin
+                            if (dil_reversed) begin
+                                dil_fail <= 1'b1;
+                                failed   <= 1'b1;
+                                state    <= FAIL;
+                            end else begin
+                                dil_reversed    <= 1'b1;
+                                dil_reversed_up <= !dil_move_up;
+                                delay   <= dil_move_up ? DELAY_START - 3'd1 : DELAY_START + 3'd1;
+                                adapted <= 1'b0;
+                                state   <= LOCK_MOVE;
+                                timer   <= '0;
+                            end
                         end else begin
-                            delay   <= dil_move_up ? delay + 3'd1 : delay - 3'd1;
+                            if (dil_reversed)
+                                delay <= dil_reversed_up ? delay + 3'd1 : delay - 3'd1;
+                            else
+                                delay <= dil_move_up ? delay + 3'd1 : delay - 3'd1;
                             adapted <= 1'b0;
                             state   <= LOCK_MOVE;
                             timer   <= '0;
@@ -448,8 +481,8 @@ module rx_seq #(
                 endcase
 
                 if (stage == FINAL && state != DONE && state != FAIL && state != MANUAL) begin
-                    dil_timer <= dil_timer + 18'd1;
-                    if (dil_timer == 18'(DIL_TIMEOUT)) begin
+                    dil_timer <= dil_timer + 20'd1;
+                    if (dil_timer >= dil_limit) begin
                         dil_timeout <= 1'b1;
                         failed      <= 1'b1;
                         state       <= FAIL;

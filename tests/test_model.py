@@ -239,6 +239,35 @@ def test_phase_unwraps_across_the_last_code():
     assert model.phase - start == pytest.approx(3 * PERIOD / 64)
 
 
+
+@pytest.mark.parametrize("wander_ps", [2.0, 0.04])
+def test_transmitter_lag_moves_the_edge_sample_toward_the_older_bit(wander_ps):
+    # the edge slicer sits exactly between two alternating bits; a late
+    # transmitter gives it the older bit and an early one the newer bit
+    blocks = make_blocks({0: 0.05})
+    model = BitModel(blocks, noise_mv=0.0, jitter_fs=0.0, wander_ps=wander_ps, wander_period_ui=32)
+    symbols = np.tile([1.0, -1.0], 8 * 6)
+    outputs = [model.cycle(codes(pi_edge=16), symbols[8 * k:8 * k + 8]) for k in range(12)]
+    assert model.transmitter_lag() == pytest.approx(0.0, abs=1e-18)
+    for late, early in ((5, 7), (9, 11)):
+        assert np.array_equal(outputs[late]["e_even"], outputs[late]["d_even"])
+        assert np.array_equal(outputs[early]["e_even"], outputs[early]["d_odd"])
+        assert not np.array_equal(outputs[late]["d_even"], outputs[late]["d_odd"])
+
+
+def test_transmitter_lag_is_the_stated_sine():
+    model = BitModel(make_blocks({0: 0.05}), wander_ps=1.5, wander_period_ui=64)
+    lags = []
+    for _ in range(8):
+        lags.append(model.transmitter_lag())
+        model.cycles += 1
+    expected = 1.5e-12 * np.sin(2 * np.pi * 8 * np.arange(8) / 64)
+    assert np.allclose(lags, expected, atol=1e-18)
+    assert BitModel(make_blocks({0: 0.05})).transmitter_lag() == 0.0
+    with pytest.raises(ValueError):
+        BitModel(make_blocks({0: 0.05}), wander_ps=1.0, wander_period_ui=0)
+
+
 # BLOCK DATA FILES
 def test_block_data_round_trip(tmp_path):
     blocks = make_blocks({0: 0.1, 1: 0.02}, tap=0.05)

@@ -134,6 +134,22 @@ def test_transmitter_levels_and_unknown_pattern():
         train.Transmitter("prbs15")
 
 
+
+@pytest.mark.parametrize("pattern", ["prbs7", "prbs31", "ones"])
+def test_inverted_transmitter_negates_every_symbol(pattern):
+    true = train.Transmitter(pattern, seed=1)
+    inverted = train.Transmitter(pattern, seed=1, inverted=True)
+    for _ in range(3):
+        sent = true.next(8)
+        assert np.array_equal(inverted.next(8), -sent) and set(sent) <= {-1.0, 1.0}
+
+
+def test_manual_threshold_bits_decode_back():
+    for code in (-63, -7, 0, 7, 63):
+        assert train.threshold_code(train.threshold_bits_of(code)) == code
+    assert train.threshold_bits_of(-7) == 0b1000111
+
+
 # RESULTS
 
 def result(**raised):

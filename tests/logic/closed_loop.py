@@ -8,6 +8,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 import model.train as train
+from model.lane import WANDER_PS
 from rxlane.codes import pi_bits, threshold_bits
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,6 +19,7 @@ LOGIC_LATENCY = 4            # word clocks from the codes read to the codes move
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
 TRIM_WORD_CLOCKS = 7 * (16 + 64 * 64)   # seven votes, each a settle and one turn of 64 codes
+INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
 
@@ -76,24 +78,27 @@ class QuietModel:
         return {"d_even": zeros, "d_odd": zeros, "e_even": zeros, "e_odd": zeros}
 
 
-def bit_model(blocks, offsets=None, noise_mv=0.7, jitter_fs=300.0, seed=1):
+def bit_model(blocks, offsets=None, noise_mv=0.7, jitter_fs=300.0, seed=1, wander_ps=WANDER_PS):
     from model.lane import BitModel
-    return BitModel(blocks, offsets_mv=offsets, noise_mv=noise_mv, jitter_fs=jitter_fs, seed=seed)
+    return BitModel(blocks, offsets_mv=offsets, noise_mv=noise_mv, jitter_fs=jitter_fs, seed=seed,
+                    wander_ps=wander_ps)
 
 
-async def closed_loop(dut, model, pattern="prbs7", extra_delay=0, code_offset=0, trace=False):
+async def closed_loop(dut, model, pattern="prbs7", extra_delay=0, code_offset=0, trace=False,
+                      inverted=False):
     from model.lane import Codes
     await train.start_clock(dut)
-    loop = train.Loop(dut, model, train.Transmitter(pattern), Codes, train.pi_decoder(),
-                      extra_delay=extra_delay, code_offset=code_offset, trace=trace)
+    loop = train.Loop(dut, model, train.Transmitter(pattern, inverted=inverted), Codes,
+                      train.pi_decoder(), extra_delay=extra_delay, code_offset=code_offset,
+                      trace=trace)
     await loop.reset()
     return loop
 
 
 async def trained_lane(dut, blocks, offsets=None, pattern="prbs7", noise_mv=0.7, jitter_fs=300.0,
-                       extra_delay=0, code_offset=0, trace=False):
-    model = bit_model(blocks, offsets, noise_mv, jitter_fs)
-    loop = await closed_loop(dut, model, pattern, extra_delay, code_offset, trace)
+                       extra_delay=0, code_offset=0, trace=False, inverted=False, wander_ps=WANDER_PS):
+    model = bit_model(blocks, offsets, noise_mv, jitter_fs, wander_ps=wander_ps)
+    loop = await closed_loop(dut, model, pattern, extra_delay, code_offset, trace, inverted)
     finished = await loop.run(LIMIT, until=train.finished)
     result = await train.read_result(loop)
     result["stopped"] = not finished
@@ -214,6 +219,9 @@ async def registers_and_manual_codes(dut):
     assert await loop.read(train.LOCK_INTERVAL) == 8, "lock interval below 256 word clocks accepted"
     await loop.write(train.LOCK_INTERVAL, 12)
     assert await loop.read(train.LOCK_INTERVAL) == 12
+    await loop.write(train.LOCK_INTERVAL, 15)
+    assert await loop.read(train.LOCK_INTERVAL) == 12, "lock interval above 4096 word clocks accepted"
+    assert await loop.read(train.POLARITY) == 0
     await loop.write(train.CONTROL, train.MANUAL | train.FREEZE)
     await loop.write(train.MANUAL_CODES, 1 | 4 << 2 | 19 << 5)
     await loop.write(train.MANUAL_PHASE, 45)
@@ -297,10 +305,7 @@ async def dr2_calibration_beyond_reach(dut):
     assert abs(result["trims"]["do"]) == 63
 
 
-# DR3: DATA-DELAY LOOP FROM A COARSE BOUNDARY
-
-BOUNDARY = {}
-
+# DR3: DATA-DELAY LOOP FROM THE START OF A PAIR
 
 BOUNDARY_TRIES = 4
 
@@ -309,48 +314,61 @@ def wrapped(codes):
     return (codes + 32) % 64 - 32
 
 
-async def boundary_offset(dut, blocks, key):
-    """Code rotation that puts the lock point before the delay loop on a coarse boundary,
-    found by training on the same block data as the case itself.
+def nearest_pair_start(code):
+    return 8 * round(code / 8) % 64
+
+
+async def training_on_pair_start(dut, blocks):
+    """A training whose lock point before the delay loop lies within half a code
+    of the first code of a pair (8k), so that the dither of the locked code reaches
+    into both pairs.
 
     A rotation can change what the training chooses on the way (the CTLE code, say),
-    and so the lock point, so the rotation is corrected and tried again until the
-    lock point lies within half a code of the boundary.
+    and so the lock point, so the rotation is corrected and tried again.
     """
-    if key not in BOUNDARY:
-        loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY)
+    loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY)
+    check_trained(result)
+    natural = result["dil_start_mean"]
+    start_code = nearest_pair_start(natural)
+    offset = int(round(natural - start_code)) % 64
+    for _ in range(BOUNDARY_TRIES):
+        loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY, code_offset=offset)
         check_trained(result)
-        natural = result["dil_start_mean"]
-        start_code = 8 * round((natural + 0.5) / 8)
-        offset = int(round(natural - (start_code - 0.5))) % 64
-        for _ in range(BOUNDARY_TRIES):
-            loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY,
-                                              code_offset=offset)
-            check_trained(result)
-            miss = wrapped(result["dil_start_mean"] - (start_code - 0.5))
-            if abs(miss) <= 0.5:
-                break
-            offset = (offset + int(round(miss))) % 64
-        BOUNDARY[key] = (offset, start_code % 64)
-    return BOUNDARY[key]
+        miss = wrapped(result["dil_start_mean"] - start_code)
+        if abs(miss) <= 0.5:
+            break
+        offset = (offset + int(round(miss))) % 64
+    return loop, result, start_code
+
+
+def code_span(histogram, centre):
+    """Lowest and highest code of a histogram, relative to centre."""
+    codes = [wrapped(code - centre) for code, count in histogram.items() if count]
+    return min(codes), max(codes)
+
+
+async def count_window(loop, word_clocks):
+    import collections
+    before = loop.select_changes
+    loop.data_codes = collections.Counter()
+    await loop.run(word_clocks)
+    histogram, loop.data_codes = loop.data_codes, None
+    return loop.select_changes - before, histogram
 
 
 async def delay_loop_case(dut, step_ps):
-    nominal = blocks_for("tt", "long")
-    blocks = with_delay_step(nominal, step_ps * 1e-12)
-    offset, start_code = await boundary_offset(dut, blocks, ("tt", "long", step_ps))
-    loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY, code_offset=offset)
-    check_trained(result)
+    blocks = with_delay_step(blocks_for("tt", "long"), step_ps * 1e-12)
+    loop, result, start_code = await training_on_pair_start(dut, blocks)
     start = result["dil_start_mean"]
     notches = abs(result["delay"] - 2)
-    before = loop.select_changes
-    await loop.run(LOCKED_UI // 16)
-    changes = loop.select_changes - before
+    changes, histogram = await count_window(loop, LOCKED_UI // 16)
     register = await loop.read(train.COARSE_AFTER)
-    dut._log.info("step %.1f ps: lock point %.2f against the boundary at %.1f, %d notches, "
-                  "%d coarse changes in %d UI (register %d)", step_ps, start, start_code - 0.5,
-                  notches, changes, LOCKED_UI, register)
-    assert abs(((start - (start_code - 0.5)) + 32) % 64 - 32) <= 1.0, "the lock point missed the boundary"
+    low, high = code_span(histogram, start_code)
+    dut._log.info("step %.1f ps: lock point %.2f against code %d, %d notches to %.2f (dither %.2f), "
+                  "%d coarse changes in %d UI (register %d), codes %+d to %+d of %d",
+                  step_ps, start, start_code, notches, result["dil_mean"], result["dil_dither"],
+                  changes, LOCKED_UI, register, low, high, start_code)
+    assert abs(wrapped(start - start_code)) <= 0.5, "the lock point missed the start of the pair"
     assert result["flags"]["dil_done"] and notches <= 2
     assert changes == 0 and register == 0
 
@@ -371,10 +389,39 @@ async def dr3_delay_step_6p0(dut):
 
 
 @cocotb.test()
+async def dr3_delay_loop_held_off(dut):
+    """The DR3 start with the delay held at its start code changes pairs.
+
+    After one training at the worst latency the lane goes to manual mode with
+    the trained codes and the delay at code 2, and the model's codes are rotated
+    so that the lock point moves onto the first code of a pair.
+    """
+    blocks = blocks_for("tt", "long")
+    loop, result = await trained_lane(dut, blocks, extra_delay=WORST_DELAY)
+    check_trained(result)
+    natural = result["dil_start_mean"]
+    start_code = nearest_pair_start(natural)
+    await train.hold_delay_loop_off(loop, result, settle=0)
+    loop.code_offset = int(round(natural - start_code)) % 64
+    loop.cache.clear()
+    await loop.run(4096)
+    changes, histogram = await count_window(loop, LOCKED_UI // 16)
+    low, high = code_span(histogram, start_code)
+    mean = start_code + sum(wrapped(code - start_code) * count for code, count in histogram.items()) \
+        / sum(histogram.values())
+    dut._log.info("delay held at 2: lock point %.2f against code %d, codes %+d to %+d, "
+                  "%d coarse changes in %d UI", mean, start_code, low, high, changes, LOCKED_UI)
+    assert loop.codes().dly == 2
+    assert abs(wrapped(mean - start_code)) <= 0.5, "the lock point missed the start of the pair"
+    assert low <= -1 and high >= 1, "the locked code does not reach into both pairs"
+    assert changes > 0
+
+
+@cocotb.test()
 async def dr3_limit_cycle_noise_free(dut):
     """Without noise or jitter the locked code moves by exactly one code peak to peak."""
     blocks = blocks_for("tt", "long")
-    loop, result = await trained_lane(dut, blocks, noise_mv=0.0, jitter_fs=0.0,
+    loop, result = await trained_lane(dut, blocks, noise_mv=0.0, jitter_fs=0.0, wander_ps=0.0,
                                       extra_delay=WORST_DELAY, trace=True)
     check_trained(result)
     loop.trace.clear()
@@ -423,24 +470,102 @@ async def dr7_no_input(dut):
         assert abs(result["trims"][name] - ideal[name]) <= 1, (result["trims"], ideal)
 
 
+async def received_bits(loop, words=8):
+    """The word pin over consecutive word clocks, oldest bit first."""
+    bits = []
+    for _ in range(words):
+        await loop.run(1)
+        bits += train.bits_msb_first(int(loop.dut.word.value), 16)
+    return np.array(bits)
+
+
+def recurrence_failures(bits, order):
+    """Bits that break the PRBS recurrence in true polarity."""
+    tap = {7: 6, 31: 28}[order]
+    return int(np.sum(bits[order:] ^ bits[:-order] ^ bits[order - tap:len(bits) - tap]))
+
+
+async def prbs_case(dut, channel, pattern, inverted=False):
+    """Trained from reset; the checker names the sequence and the polarity, and
+    the word pin carries the sequence in true polarity."""
+    loop, result = await trained_lane(dut, blocks_for("tt", channel), pattern=pattern,
+                                      inverted=inverted)
+    check_trained(result)
+    order = 31 if pattern == "prbs31" else 7
+    polarity = await loop.read(train.POLARITY)
+    bits = await received_bits(loop)
+    failures = recurrence_failures(bits, order)
+    await loop.run(2048)
+    errors = await loop.read(train.PRBS_ERRORS)
+    dut._log.info("%s on the %s channel%s: polarity bit %d, %d of %d word bits off the recurrence, "
+                  "%d errors", pattern, channel, ", line inverted" if inverted else "", polarity,
+                  failures, len(bits) - order, errors)
+    assert result["flags"]["prbs_locked"] and result["flags"]["prbs31"] == (order == 31)
+    assert polarity == int(inverted)
+    assert failures == 0, "the word pin does not carry the sequence in true polarity"
+    assert errors == 0
+
+
 @cocotb.test()
 async def dr7_prbs31_long_channel(dut):
     """The 16 dB channel trained from reset on PRBS31, and the checker names PRBS31."""
-    loop, result = await trained_lane(dut, blocks_for("tt", "long"), pattern="prbs31")
-    check_trained(result)
-    assert result["flags"]["prbs_locked"] and result["flags"]["prbs31"]
-    await loop.run(2048)
-    assert await loop.read(train.PRBS_ERRORS) == 0
+    await prbs_case(dut, "long", "prbs31")
 
 
 @cocotb.test()
 async def dr7_prbs7_short_channel(dut):
     """The 5 dB channel trained from reset by the same logic, and the checker names PRBS7."""
-    loop, result = await trained_lane(dut, blocks_for("tt", "short"), pattern="prbs7")
+    await prbs_case(dut, "short", "prbs7")
+
+
+@cocotb.test()
+async def dr7_inverted_line_prbs7(dut):
+    await prbs_case(dut, "long", "prbs7", inverted=True)
+
+
+@cocotb.test()
+async def dr7_inverted_line_prbs31(dut):
+    await prbs_case(dut, "long", "prbs31", inverted=True)
+
+
+# LOCK INTERVAL
+
+async def run_until(loop, condition, limit, chunk=8):
+    for _ in range(0, limit, chunk):
+        if condition():
+            return True
+        await loop.run(chunk)
+    return condition()
+
+
+@cocotb.test()
+async def lock_interval_written_during_training(dut):
+    """The largest legal interval for the first locks, then the smallest written
+    in the middle of an interval, past its new end: the interval ends at once and
+    the training finishes."""
+    seq, lockdet = dut.dut.seq, dut.dut.lockdet
+    loop = await closed_loop(dut, bit_model(blocks_for("tt", "long")))
+    await loop.write(train.LOCK_INTERVAL, INTERVAL_RANGE[1])
+    largest = await loop.read(train.LOCK_INTERVAL)
+
+    # stage SEARCH, state LOCK_WAIT
+    searching = lambda: int(seq.stage.value) == 1 and int(seq.state.value) == 4  # noqa: E731
+    assert await run_until(loop, searching, LIMIT), "no lock at the largest interval"
+    locked_at = loop.word_clocks
+    assert await run_until(loop, lambda: int(lockdet.count.value) > 1000, 8192)
+    count = int(lockdet.count.value)
+    await loop.write(train.LOCK_INTERVAL, INTERVAL_RANGE[0])
+    smallest = await loop.read(train.LOCK_INTERVAL)
+    after = int(lockdet.count.value)
+
+    await loop.run(LIMIT, until=train.finished)
+    result = await train.read_result(loop)
+    dut._log.info("interval %d: first lock after %d word clocks; interval %d written at count %d, "
+                  "count %d after the read-back; %s", largest, locked_at, smallest, count, after,
+                  summary(result))
+    assert (smallest, largest) == INTERVAL_RANGE
+    assert count > (1 << smallest) and after < (1 << smallest), "the interval ran past its new end"
     check_trained(result)
-    assert result["flags"]["prbs_locked"] and not result["flags"]["prbs31"]
-    await loop.run(2048)
-    assert await loop.read(train.PRBS_ERRORS) == 0
 
 
 # DR8: DATA LEVEL AND TAP
