@@ -1,3 +1,4 @@
+import collections
 import dataclasses
 import os
 from pathlib import Path
@@ -348,7 +349,6 @@ def code_span(histogram, centre):
 
 
 async def count_window(loop, word_clocks):
-    import collections
     before = loop.select_changes
     loop.data_codes = collections.Counter()
     await loop.run(word_clocks)
@@ -407,8 +407,8 @@ async def dr3_delay_loop_held_off(dut):
     await loop.run(4096)
     changes, histogram = await count_window(loop, LOCKED_UI // 16)
     low, high = code_span(histogram, start_code)
-    mean = start_code + sum(wrapped(code - start_code) * count for code, count in histogram.items()) \
-        / sum(histogram.values())
+    total = sum(wrapped(code - start_code) * count for code, count in histogram.items())
+    mean = start_code + total / sum(histogram.values())
     dut._log.info("delay held at 2: lock point %.2f against code %d, codes %+d to %+d, "
                   "%d coarse changes in %d UI", mean, start_code, low, high, changes, LOCKED_UI)
     assert loop.codes().dly == 2

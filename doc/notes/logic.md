@@ -6,7 +6,7 @@ Only the input registers, the word-clock divider and the gearbox run on clk_1g5.
 
 | Module | Job |
 |---|---|
-| rx_logic | top level, PRBS error counter, delay thermometer |
+| rx_logic | top level, PRBS error counter, line polarity, delay thermometer |
 | rx_gearbox | input registers, clk_word divider, 8-to-16 gearbox for data and edges |
 | rx_cdr | Alexander votes and the second-order loop filter |
 | rx_pi | coarse-pair state machine and fine shift register of one interpolator (two instances) |
@@ -34,7 +34,7 @@ Only the input registers, the word-clock divider and the gearbox run on clk_1g5.
 | dsela, dselb, esela, eselb | out | 4 each | mux selects of the data and edge interpolators |
 | dwb, ewb | out | 8 each | cells on mux B, thermometer filled from bit 0 |
 | clk_word | out | 1 | 750 MHz word clock |
-| word | out | 16 | received bits on clk_word, oldest in bit 15 |
+| word | out | 16 | received bits on clk_word, oldest in bit 15, in true polarity once the PRBS checker has found it |
 | reg_addr, reg_write, reg_wdata | in | 6, 1, 16 | register write on rising clk_word |
 | reg_rdata | out | 16 | register at reg_addr, one word clock later |
 | locked, trained | out | 1 each | lock held over the last lock interval, training finished |
@@ -60,11 +60,13 @@ Sixteen Alexander votes a word clock (the last bit of the previous word supplies
 
 The hold is longer than the window plus the worst latency of 6 word clocks, so the votes that follow a step all see the new code. Without noise the loop then settles into a limit cycle of one code peak to peak.
 
-The lock detector declares lock when, over one lock interval (2^10 word clocks by default), the code stays within two codes of its first value and at least two transitions a word clock were voted. The `locked` pin also needs the signal detect to have passed.
+The lock detector declares lock when, over one lock interval (2^10 word clocks by default, 2^8 to 2^12 in LOCK_INTERVAL), the code stays within two codes of its first value and at least two transitions a word clock were voted. The `locked` pin also needs the signal detect to have passed. An interval shortened while it runs ends at once if it has already passed its new end.
 
 ## Data-delay loop
 
-This is the data interpolator loop of *A novel digital phase interpolation control for clock and data recovery circuit* (section 3.3), run on the lock point. After a lock has held for one interval, rx_dil averages the code over 8 intervals and records the largest distance of any code from that mean (the dither). The distance from the mean to the nearest coarse boundary (half a code below each multiple of 8) must be greater than the dither plus one code. Otherwise the delay moves one notch toward the centre of the pair (a higher code needs more delay), h1 is re-adapted, the loop re-locks and measures again. The delay starts at code 2. `dil_done` sets `trained`, and a delay that would leave 0..4 sets `dil_fail`.
+This is the data interpolator loop of *A novel digital phase interpolation control for clock and data recovery circuit* (section 3.3), run on the lock point. After a lock has held for one interval, rx_dil averages the code over 8 intervals and records the largest distance of any code from that mean (the dither). The distance from the mean to the nearest coarse boundary (half a code below each multiple of 8) must be greater than the dither plus one code. Otherwise the delay moves one notch toward the centre of the pair (a higher code needs more delay), h1 is re-adapted, the loop re-locks and measures again. The delay starts at code 2. `dil_done` sets `trained`. Where the interpolator's steps are long (4.4 ps from code 56 to 57 at ss) a notch of about 4 ps can move the lock point by a quarter of a code, so a delay that would leave 0..4 jumps to the far side of its start code (1 after 4, 3 after 0) and moves on that way. A delay that would leave 0..4 a second time sets `dil_fail`. A measurement keeps the lock interval it started with, so that the mean is always divided by the number of codes summed, and a new interval takes effect at the next one.
+
+A pair changes when the code moves from 8k-1 through 8k to 8k+1 (or back), since code 8k exists in both pairs. A lock point on 8k therefore needs a dither of about one code each way to change pairs, which the model's transmitter wander gives (model note).
 
 ## Training
 
@@ -74,11 +76,13 @@ Training starts on the first word clock after reset, and again on a write of `st
 |---|---|---|
 | Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits). Each vote covers one full turn of codes, and the whole trim is seven turns, so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Signal detect | One more turn with thee raised and theo lowered by the squelch level (10 codes). Both must see the signal beyond it. | `no_signal` |
-| Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks, `no_signal` on too few transitions |
+| Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
 | Tap adaptation | CDR frozen, separation 32, edge thresholds at trim plus dlev. 96 updates, each from 16 word clocks of error signs after a 12-word-clock hold; the result is the mean of the last 32. | `dlev_sat` when dlev ends at 0 or at the reach left above the higher edge trim |
-| Data-delay loop | As above, then `trained` | `dil_fail`, `dil_timeout` after 196608 word clocks |
-| Whole training | | `train_timeout` after 300000 word clocks |
+| Data-delay loop | As above, then `trained` | `dil_fail`, `dil_timeout` after 196608 word clocks (below) |
+| Whole training | | `train_timeout` after 300000 word clocks (below) |
+
+These three time-outs hold for lock intervals up to 2^10 word clocks and double with every step of the interval above it, so at 2^12 they are 65536, 786432 and 1200000 word clocks. Every time-out compares with `>=`, so a limit lowered under a running timer still ends the wait.
 
 A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. A lock time-out stops it too, and `fail` is set with any stop. The interpolators' walk to a new separation has its own time-out (`move_timeout`).
 
@@ -90,7 +94,9 @@ The eye scan freezes the CDR, resynchronises the PRBS checker at the lock point 
 
 ## PRBS
 
-The checker runs self-synchronising checks of x^7+x^6+1 and x^31+x^28+1 on the received bits and locks to the first that holds for 8 clean words, PRBS7 first. It refuses any stream with a run of 64 equal bits, which all zeros and all ones would otherwise pass. Once locked it counts errors against its own free-running copy of the sequence and drops the lock after more than 32 errors in 16 words. The generator makes either sequence for a loopback check of the checker.
+The checker runs self-synchronising checks of x^7+x^6+1 and x^31+x^28+1 on the received bits and locks to the first that holds for 8 clean words, PRBS7 first. Each check takes three bits, so on an inverted line every check fails, and 8 words in which every check fails lock the checker to the inverted sequence. It refuses any stream with a run of 64 equal bits, which all zeros and all ones would otherwise pass. Once locked it counts errors against its own free-running copy of the sequence, run in the polarity it found, and drops the lock after more than 32 errors in 16 words. The generator makes either sequence for a loopback check of the checker.
+
+The polarity found at each lock on received data (not in loopback) is held in POLARITY and kept through a loss of lock. The `word` pin is the received word exclusive-ORed with it, so the user sees true data on either polarity of the line, as a SerDes with automatic polarity correction would present it. The training itself needs no correction, because the clock recovery, the trim and the tap adaptation work alike on both polarities.
 
 ## Registers
 
@@ -105,7 +111,7 @@ Every register is 16 bits. Unlisted bits and addresses read 0.
 | 0x04..0x07 | TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO | r | 6:0 trimmed threshold, sign and magnitude |
 | 0x08 | PHASE | r | 5:0 data code, 13:8 edge code |
 | 0x09 | SEPARATION | rw | 5:0 separation in use; a write of 16 or 32 sets it in manual mode |
-| 0x0A | LOCK_INTERVAL | rw | 3:0 log2 of the lock interval in word clocks, 8 to 15, default 10 |
+| 0x0A | LOCK_INTERVAL | rw | 3:0 log2 of the lock interval in word clocks, 8 to 12 (a write outside is taken as the nearer end), default 10 |
 | 0x0B | SQUELCH | rw | 5:0 signal-detect level in threshold codes, default 10 |
 | 0x0C | PRBS_ERRORS | r | bit errors since the last scan, the end of training or a clear |
 | 0x0D | COARSE_BEFORE | r | coarse-pair changes made by the CDR from the end of the CTLE search to dil_done |
@@ -119,6 +125,7 @@ Every register is 16 bits. Unlisted bits and addresses read 0.
 | 0x17 | MANUAL_PHASE | rw | 5:0 data code, taken with freeze |
 | 0x18..0x1B | MANUAL_TH_DE..EO | rw | 6:0 thresholds in manual mode |
 | 0x1C | DIL_START_MEAN | r | 9:0 mean code before the first notch, 1/16 code |
+| 0x1D | POLARITY | r | 0 line inverted: the PRBS checker locked to the complement of the sequence, and `word` is corrected |
 
 In manual mode the pins take the manual registers and the sequencer stops. The CDR keeps running unless freeze is set, and with freeze the data code walks to MANUAL_PHASE. Freeze outside manual mode stops the CDR, so a training in progress will time out.
 
@@ -126,7 +133,7 @@ In manual mode the pins take the manual registers and the sequencer stops. The C
 
 The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5.046 (`-O3`), built by `model/train.py` into `build/logic`. Its harness `tests/logic/rx_harness.sv` takes the model's decisions of two clk_1g5 cycles a word clock and presents them one cycle at a time, optionally later by up to 15 clk_1g5 cycles, and packs the code pins and `reg_rdata` into one probe. Each word clock the bench reads the probe once, decodes the pins into `model.lane.Codes` and calls `model.lane.BitModel` once for each clk_1g5 cycle. The harness adds one clk_1g5 cycle, which stands for the deserialiser's output register, so the loop latency is 4 word clocks. The DR3 cases add 4 more cycles for 6.
 
-`benches/logic.py` is the signoff bench `logic`. It builds the bench, runs each case in a simulator process of its own, at most `--jobs` of them at once (4 in signoff, 2 by default) with the three delay-loop cases and the twice-trained case started first (about three minutes each against under one for the others), runs the reset test in Icarus (`tests/logic/reset_test.sv`: clocks held at 0, reset asserted, every output bit checked for X or Z and the interpolator preset checked) and lints the RTL with `verilator --lint-only -Wall`. It prints `failures`, `tests` and `reset_unknown_outputs`, and exits non-zero when a simulation cannot run. While designing, `python3 benches/logic.py --only CASE ...` runs a few cases,. In an own run with 4 processes the bench took 3 min 58 s and 14.8 CPU minutes, against 8 min 24 s and 15.1 CPU minutes in two processes of ten cases each.
+`benches/logic.py` is the signoff bench `logic`. It builds the bench, runs each case in a simulator process of its own, at most `--jobs` of them at once (4 in signoff, 2 by default) with the three delay-loop cases, the twice-trained case and the held-off delay loop started first (one to three minutes each against under one for the others), runs the reset test in Icarus (`tests/logic/reset_test.sv`: clocks held at 0, reset asserted, every output bit checked for X or Z and the interpolator preset checked) and lints the RTL with `verilator --lint-only -Wall`. It prints `failures`, `tests` and `reset_unknown_outputs`, and exits non-zero when a simulation cannot run. While designing, `python3 benches/logic.py --only CASE ...` runs a few cases. RUN_TIME_PLACEHOLDER
 
 | Case | What it checks |
 |---|---|
@@ -137,41 +144,63 @@ The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5
 | dr1_trained_twice | a second training gives trims within one step of the first |
 | dr2_offsets_trimmed | raw offsets of -37, 0, +12 and +25 mV end within one step of the best code, trim_sat clear |
 | dr2_calibration_beyond_reach | an offset 40 mV beyond the reach on do sets trim_sat on do alone and the training fails |
-| dr3_delay_step_3p0, _3p8, _6p0 | from a lock point on a coarse boundary, at 6 word clocks of latency: dil_done within two notches, no coarse change in 250000 UI |
+| dr3_delay_step_3p0, _3p8, _6p0 | from a lock point within half a code of the first code of a pair (8k), at 6 word clocks of latency: dil_done within two notches, no coarse change in 250000 UI |
+| dr3_delay_loop_held_off | the same start with the delay held at code 2 in manual mode (CONTROL bit 2 and MANUAL_CODES) and the clock recovery running: the locked code reaches 8k-1 and 8k+1, and the pairs change in 250000 UI |
 | dr3_limit_cycle_noise_free | one code peak to peak without noise or jitter |
 | dr7_constant_zero, _one, dr7_no_input | locked and trained low, no_signal and lock_timeout set, no PRBS lock; the silent input still trims each slicer |
-| dr7_prbs31_long_channel, dr7_prbs7_short_channel | both channels trained from reset by the same logic, and the checker names the sequence |
+| dr7_prbs31_long_channel, dr7_prbs7_short_channel | both channels trained from reset by the same logic, the checker names the sequence, POLARITY reads 0 and eight words on the `word` pin obey the recurrence |
+| dr7_inverted_line_prbs7, _prbs31 | the same on an inverted line (the model's symbols negated): trained, the sequence named, POLARITY reads 1 and the `word` pin carries true data |
+| lock_interval_written_during_training | LOCK_INTERVAL written to 15 at reset reads 12 and the first locks run at 2^12; 8 written at a count above 1000 in a lock interval ends that interval at once, and the training finishes |
 | dr8_short_channel_ff, dr8_long_channel_ss_edge_offset | dlev unsaturated and the tap within one code of the model's zero-forcing h1 at the trained instant |
 
-The DR3 cases rotate the codes that the model sees by a whole number of codes. This stands for another transmitter-to-clock alignment, and puts the lock point before the delay loop within one code of a boundary. The delay steps are pure shifts of the delay-code-2 pulses.
+The DR3 cases rotate the codes that the model sees by a whole number of codes. This stands for another transmitter-to-clock alignment, and puts the lock point before the delay loop within half a code of 8k, from where the wander carries the code into both pairs. The rotation is corrected and the training repeated when a rotation changes what the training chooses. The case counts over the training it accepted. The delay steps are pure shifts of the delay-code-2 pulses.
+
+Every case that trains on the bit model has the transmitter wander of the model note (1.5 ps peak, period 32768 UI), except dr3_limit_cycle_noise_free.
 
 ## Results
 
-These come from one run of `benches/logic.py` on block data that `model/characterise.py` wrote at tt, ss and ff for both channels, with the summers loaded by the slicers' measured capacitance (model note). Every figure is from the model, not from transistors. All 20 tests passed, with no unknown output bit in the Icarus reset test.
+These come from one run of `benches/logic.py --jobs 2` at commit ed036b0 on the block data in `tests/cases`, which `model/characterise.py` wrote at tt, ss and ff for both channels, with the summers loaded by the slicers' measured capacitance (model note). Every figure is from the model, not from transistors, and every case but the noise-free one has the transmitter wander. All 24 tests passed, with no unknown output bit in the Icarus reset test. Lock points are in codes, and the DR3 rotation puts the pair start at code 0.
 
 | Case | Result | Figures |
 |---|---|---|
 | loop_latency | pass | 4 word clocks (6 with the 4 added clk_1g5 cycles) |
-| dr1_trained_twice | pass | offsets +7, -11, +4, -18 mV: trims -2, 2, -1, 4 both times, tap pin 0 through the second trim after 31 was left on it |
+| dr1_trained_twice | pass | offsets +7, -11, +4, -18 mV: trims -1, 3, -1, 4, then -1, 2, -1, 4, tap pin 0 through the second trim after 31 was left on it |
 | dr2_offsets_trimmed | pass | trims 9, 0, -3, -6 against best codes 10, 0, -3, -6 |
 | dr2_calibration_beyond_reach | pass | -281.8 mV on do against a reach of 241.8 mV: do at 63 with trim_sat, the others clear, training stopped |
-| dr3_delay_step_3p0 | pass | lock point 63.44 (boundary 63.5), 1 notch to 61.44, dither 0.56, no coarse change in 250000 UI |
-| dr3_delay_step_3p8 | pass | 63.44, 1 notch to 61.50, dither 0.50, no coarse change |
-| dr3_delay_step_6p0 | pass | 63.44, 1 notch to 60.50, dither 0.50, no coarse change |
+| dr3_delay_step_3p0 | pass | lock point 0.38, 2 notches to 2.50, dither 1.50, no coarse change in 250000 UI, codes 2 to 4 |
+| dr3_delay_step_3p8 | pass | 0.38, 2 notches to 3.06, dither 1.06, no coarse change, codes 2 to 4 |
+| dr3_delay_step_6p0 | pass | 0.38, 1 notch to 2.50, dither 1.50, no coarse change, codes 2 to 4 |
+| dr3_delay_loop_held_off | pass | lock point 0.41 at delay 2, codes -1 to +2, 15 coarse changes in 250000 UI |
 | dr3_limit_cycle_noise_free | pass | 1 code peak to peak over 8192 word clocks |
 | dr7_constant_zero, _one, dr7_no_input | pass | no_signal and lock_timeout after 46358 word clocks; silent trims -3, 5, -1, 2 against best codes -3, 5, -1, 2 |
-| dr7_prbs31_long_channel | pass | tt, 71030 word clocks, CTLE 1, tap 3, eye widths 19, 27, 27, 25 codes, PRBS31 named, no errors |
-| dr7_prbs7_short_channel | pass | tt, 71206 word clocks, CTLE 0, tap 0, PRBS7 named, no errors |
-| dr8_short_channel_ff | pass | taps 2, 0, 0, 0 after the adaptations at CTLE 0 to 3 against optima 2, 0, 0, 0; trained CTLE 0, tap 2, dlev 33 of 63 |
-| dr8_long_channel_ss_edge_offset | pass | edge trims -8; taps 6, 3, 0, 0 against optima 6, 2, 0, 0; trained CTLE 2, tap 0, dlev 20 of 63 |
+| dr7_prbs31_long_channel | pass | tt, 87298 word clocks, CTLE 2, delay 3, tap 0, eye widths 22, 25, 28, 25 codes, PRBS31 named, POLARITY 0, no errors |
+| dr7_prbs7_short_channel | pass | tt, 70502 word clocks, CTLE 0, tap 0, PRBS7 named, POLARITY 0, no errors |
+| dr7_inverted_line_prbs7 | pass | tt long, 74342 word clocks, PRBS7 named, POLARITY 1, 0 of 121 recurrence checks failed on 8 words of the word pin, no errors |
+| dr7_inverted_line_prbs31 | pass | tt long, 85330 word clocks, PRBS31 named, POLARITY 1, 0 of 97 recurrence checks failed on 8 words of the word pin, no errors |
+| lock_interval_written_during_training | pass | 15 written, 12 read; search step reached after 38208 word clocks; 8 written at a count of 1007, count 6 at the read-back; trained after 65975 word clocks |
+| dr8_short_channel_ff | pass | taps 2, 0, 0, 0 after the adaptations at CTLE 0 to 3 against optima 2, 0, 0, 0; trained CTLE 1, tap 0, dlev 47 of 63 |
+| dr8_long_channel_ss_edge_offset | pass | edge trims -8; taps 6, 4, 0, 1 against optima 6, 3, 0, 0; trained CTLE 2, tap 0, dlev 20 of 63, delay 0 |
 
-h1 is negative at CTLE codes 2 and 3 on the long channel at ss and at 1 to 3 on the short one at ff, so the tap ends at 0 there. Where h1 is positive the sign-sign result lies up to one code above the zero-forcing optimum (3 against 2 at CTLE 1 on the long channel at ss), which uses up the one-code allowance.
+With the wander the delay loop measures a dither of 1.06 to 1.75 codes where it measured 0.50 to 0.56 without it, so it needs a distance of 2.1 to 2.8 codes from the boundary. Two of the three DR3 cases now take two notches where they took one.
+
+h1 is negative at CTLE codes 2 and 3 on the long channel at ss and at 1 to 3 on the short one at ff, so the tap ends at 0 or 1 there. Where h1 is positive the sign-sign result lies up to one code above the zero-forcing optimum (4 against 3 at CTLE 1 on the long channel at ss), which uses up the one-code allowance.
 
 ## Training runner
 
-`model/train.py` runs one training for the lane and model benches: `train(blocks, offsets_mv, seed, max_word_clocks, locked_ui, start_code, trace)`. It runs the same harness in one simulator process, raises `TrainingError` on any failure flag or a simulation that does not run, and returns the trained codes, flags, training time in word clocks, the trims, dlev, eye widths, delay-loop figures and, with `locked_ui`, the coarse-pair changes over that window after dil_done. With `start_code` it trains once, rotates the model's codes so that the lock point before the delay loop lies on the boundary below start_code, and trains again.
+`model/train.py` runs one training for the lane and model benches: `train(blocks, offsets_mv, seed, max_word_clocks, locked_ui, start_code, trace, ..., wander_ps, inverted, delay_loop)`. It runs the same harness in one simulator process, raises `TrainingError` on any failure flag or a simulation that does not run, and returns the trained codes, flags, training time in word clocks, the trims, dlev, eye widths, delay-loop figures and, with `locked_ui`, the coarse-pair changes over that window after dil_done. With `start_code` it trains once, rotates the model's codes so that the lock point before the delay loop lies within half a code of start_code (or of the first code of another pair, since the loop can lock a UI away), and trains again, correcting the rotation up to three times. Every training has the model's transmitter wander (`wander_ps`, 1.5 ps by default), `inverted` negates the transmitter's symbols, and with `delay_loop=False` the locked window runs in manual mode with the trained codes and the delay back at code 2, counted on the pins. The result also gives the histogram of data codes in the window.
 
-On tt block data of the long channel one training took 71974 word clocks and 18.4 CPU seconds. With `start_code=0` and `locked_ui=1000000` the call took 47.8 CPU seconds for the two trainings and the locked window, and counted no coarse-pair change in 10^6 UI (one before dil_done). The model takes about 77 µs a clk_1g5 cycle on these data, which is 11 of those 18 seconds, and cocotb with Verilator takes the rest.
+Each coarse-change run below is `train(blocks, start_code=24, locked_ui=1000000)` on the long channel's block data in `tests/cases` (the model bench's coarse run), once with the delay loop and once with `delay_loop=False`, at commit ed036b0 except the tt and ff runs with the delay loop, which ran just before the delay loop's reversal and the rotation's second try were added and use neither. The model produced every figure. The lock point is the mean code before the delay loop, and the span is that of the data code over the counted window.
+
+| Corner | Lock point | Delay loop | Changes in 10^6 UI | Codes in the window | Changes before dil_done | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 56.31 | 1 notch to 57.88, dither 1.13 | 0 | 57 to 59 | 10 | 140 |
+| tt | 56.31 | held at delay 2 | 62 | 55 to 58 | 10 | 111 |
+| ss | 55.88 | up to delay 4, then down to delay 0 at 51.56, dither 1.56 | 0 | 50 to 53 | 11 | 175 |
+| ss | 55.88 | held at delay 2 | 61 | 55 to 57 | 11 | 174 |
+| ff | 55.88 | 2 notches to 58.81, dither 1.19 | 0 | 58 to 60 | 12 | 153 |
+| ff | 55.88 | held at delay 2 | 60 | 55 to 57 | 12 | 105 |
+
+The loop locked a UI (32 codes) from code 24 at every corner, on 56, which is the first code of a pair all the same. The CPU seconds are those of the simulator process on a machine shared with other runs. The model takes about 77 µs a clk_1g5 cycle on these data, and cocotb with Verilator takes most of the rest.
 
 ## Design problems and fixes
 
@@ -180,3 +209,7 @@ On tt block data of the long channel one training took 71974 word clocks and 18.
 - With its reset from a synchronised copy of rst_n, the word-clock domain saw no edge in Verilator, where that copy starts at 0, and the interpolators were not preset. The word-clock domain now resets from rst_n directly.
 - Starting training from manual mode kept the manual codes, because the manual assignment came last in the same clock. It now follows the manual bit rather than the state.
 - The DR3 cases rotate the model's codes so that the lock point before the delay loop sits on a coarse boundary. The rotation was found by training on the nominal block data, while each case then trains on block data with its own delay step. With block data regenerated from the characterisation that loads the summers with the slicers' measured capacitance, the stepped data trained to CTLE 1 and delay 1 where the nominal trained to 2 and 2, and the lock point fell 1.06 codes from the boundary, past the case's own check of one code (3 of 20 cases failed; the coarse-change count was 0 in each). The rotation is now found on each case's own block data.
+- The coarse-change count could not fail. The DR3 cases and the model bench's coarse-change run started with the lock point half a code below a multiple of 8, and a pair changes only when the code passes from 8k-1 to 8k+1, which a dither of half a code each way never does. With rx_dil's `clear` forced to 1 the model bench still counted 0 changes in 10^6 UI, and so did the DR3 cases. The window now starts with the lock point on 8k and the model's transmitter wanders by 1.5 ps peak (model note). dr3_delay_loop_held_off shows that this start changes pairs without the delay loop, and the planted fault `dil_never_steps` (the same forced `clear`) must fail the DR3 cases.
+- With the model's symbols negated at tt the PRBS checker never locked, and the training ended with `fail` and `search_timeout` after 53,306 word clocks. Each check of either recurrence takes three bits, so an inverted line fails every check. The checker now also locks after 8 words in which every check fails, runs its reference with a constant one added, and reports the polarity in POLARITY. The `word` pin is corrected with it.
+- LOCK_INTERVAL accepted 8 to 15, but at 14 or 15 one interval is at least the lock time-out of 16384 word clocks, and a training with 15 ended in `lock_timeout` with the PRBS checker locked. An interval lowered while it ran also left `count` above its new end in rx_lockdet and rx_dil, where the equality compare would only end it once the counter wrapped. The register now takes 8 to 12, the three time-outs that wait on lock intervals double with every step above 2^10, every end and time-out compares with `>=`, and a delay-loop measurement keeps the interval it started with.
+- With the wander the coarse-change run at ss started at 55.88 and the delay loop moved up, to 56.79 at delay 3 and 57.03 at delay 4 (the interpolator's step from code 56 to 57 is 4.4 ps there), and stopped with `dil_fail` at a distance of 1.50 codes against a dither of 1.00. The loop now jumps to the far side of its start when the delay runs out, and the same run trained with 53.90 at delay 1 and 51.56 at delay 0 (dither 1.56) after 127190 word clocks (`train()` on the ss block data in `tests/cases`, model).

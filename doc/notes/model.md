@@ -97,15 +97,27 @@ The gain follows the input common mode (it moved by 7% over 8.5 mV at tt with an
 
 ## Bit-level model
 
-`model.lane.BitModel(blocks, offsets_mv, noise_mv, jitter_fs, seed)` takes 8 symbols a call with the codes of that cycle and returns `d_even`, `d_odd`, `e_even` and `e_odd`, index 3 the oldest. Noise (at the summer output) and jitter (on every sampling instant, to first order through the pulse's slope) are seeded Gaussians. The DFE acts on the model's own earlier decisions, so errors propagate as in the circuit.
+`model.lane.BitModel(blocks, offsets_mv, noise_mv, jitter_fs, seed, wander_ps, wander_period_ui)` takes 8 symbols a call with the codes of that cycle and returns `d_even`, `d_odd`, `e_even` and `e_odd`, index 3 the oldest. Noise (at the summer output) and jitter (on every sampling instant, to first order through the pulse's slope) are seeded Gaussians. The DFE acts on the model's own earlier decisions, so errors propagate as in the circuit.
 
 The data clock's phase follows its code unwrapped, so a code change of one step moves every sample by one step even across code 63 to 0. When the phase has wandered more than 0.75 of a period from where it started, it slips by a period, which repeats or drops two bits, as the lane does once a turn. Output cycle j holds the data edges 4(j - delay_cycles) to 4(j - delay_cycles) + 3. delay_cycles is 0 on the long channel and 1 on the short one, whose pulse starts too early for the last samples of a cycle otherwise. `latency_ui` is the number of UI from a symbol's launch to its place in the output stream (d_even[3] of cycle j at 8j) when the data clock samples within half a UI of the main cursor. It changes by one when the code moves the sample past the middle between two cursors.
 
-A cycle takes 50 to 100 µs. In an earlier run, with codes searched on the model (`model/search.py`) and the block data of that time, 24,000 bits of PRBS7 gave no error on either channel at any corner, with 0.7 mV of noise and 300 fs of jitter.
+### Transmitter wander
+
+The transmitter's bit edges lag their nominal instants by
+
+    w(n) = 1.5 ps · sin(2π n / 32768)
+
+at symbol n, so the sampling instants move by -w against the pulses while the receiver's clock crossings, and with them the tap, stay put. The wander is 3.0 ps peak to peak at 366 kHz (period 32768 UI, 2048 word clocks). This is about 0.58 code each way at the interpolator's mean step of 2.60 ps, which with the loop's one-code limit cycle fills the ±1 code that the locked code may move. The period is exactly the shortest delay-loop measurement (8 lock intervals of 2^8 word clocks), so every measurement spans whole periods, and its steepest slope of 0.0018 code a word clock is about 20 times below what the clock recovery can follow (one code in about 28 word clocks). The lag is taken once a cycle, its 0.1 ps steps into the cursors and the rest to first order through the slope, as jitter is.
+
+Every training has the wander, both through `model/train.py` (the lane, model and slicer benches) and in the logic bench, so the delay loop measures a dither that includes it. Only the logic bench's noise-free limit-cycle case and the model's own tests run without it. Without the wander the locked code at tt moved by one code peak to peak, and a lock point half a code from a coarse boundary never changed pairs, so the coarse-change count could not fail.
+
+### Speed
+
+A cycle takes 50 to 100 µs. The wander adds about 7%, since the cursors are formed again at every 0.1 ps of lag (213 against 199 µs a cycle over 20000 cycles of the tt long-channel data with the code moving every 20 cycles, on a machine shared with other runs). In an earlier run, with codes searched on the model (`model/search.py`) and the block data of that time, 24,000 bits of PRBS7 gave no error on either channel at any corner, with 0.7 mV of noise and 300 fs of jitter.
 
 ## Model bench
 
-`benches/model.py` is the `model` command bench. It characterises the long channel at its corner, and the short one too at ss, where the short channel's eye rows stand. On each channel it trains the logic from reset on the model (`model/train.py`) and prints the statistical eye at the codes the logic trained (eye_height_16db_mv, eye_width_16db_ui, and at ss eye_height_5db_mv, eye_width_5db_ui), the training time in word clocks and trained_16db (trained_5db), 1 when the training ended with `trained` and no failure flag. A failed training prints 0 and the eye at the codes the logic was left holding. It also prints the eye at every delay code for the trained CTLE code, with the tap and data sample chosen on the model at each (`model/search.py`, not trained; DR4). On the long channel the logic then trains again with its lock point moved onto a coarse boundary and runs 10^6 UI after `dil_done`, which gives coarse_changes and locked_ui. `python benches/model.py --corner ss` runs it without signoff.
+`benches/model.py` is the `model` command bench. It characterises the long channel at its corner, and the short one too at ss, where the short channel's eye rows stand. On each channel it trains the logic from reset on the model (`model/train.py`) and prints the statistical eye at the codes the logic trained (eye_height_16db_mv, eye_width_16db_ui, and at ss eye_height_5db_mv, eye_width_5db_ui), the training time in word clocks and trained_16db (trained_5db), 1 when the training ended with `trained` and no failure flag. A failed training prints 0 and the eye at the codes the logic was left holding. It also prints the eye at every delay code for the trained CTLE code, with the tap and data sample chosen on the model at each (`model/search.py`, not trained; DR4). On the long channel the logic then trains again with the model's codes rotated so that the lock point before the delay loop lies within half a code of the first code of a pair (8k, code 24 or the code a UI away), and runs 10^6 UI after `dil_done`, which gives coarse_changes and locked_ui. A code of 8k belongs to both pairs, so that start with the wander above would change pairs without the delay loop. The bench prints the wander, the lock point before and after the delay loop and the span of data codes in the window. `python benches/model.py --corner ss` runs it without signoff.
 
 ## Results
 
@@ -186,12 +198,13 @@ The CPU seconds are those of every ngspice run of the characterisation; the deck
 
 ## Tests
 
-`tests/test_model.py` checks the eye against heights computed by hand from known cursors with and without the tap, the move of the eye with a shifted pulse, a closed eye for an inverted pulse or a tap of the wrong sign, the worse summer in either order, the bit model against decisions computed by hand, the DFE on its own decisions, thresholds and offsets, the seeded noise, the fit, the formation and the other measurements on waveforms with known answers, and refuses missing or garbled block data. It also loads each generated block data file in `tests/cases`. `tests/test_codes.py` checks that `pi_code` inverts `pi_bits` for every code.
+`tests/test_model.py` checks the eye against heights computed by hand from known cursors with and without the tap, the move of the eye with a shifted pulse, a closed eye for an inverted pulse or a tap of the wrong sign, the worse summer in either order, the bit model against decisions computed by hand, the DFE on its own decisions, thresholds and offsets, the seeded noise, the transmitter wander's sine and its sign on an edge sample halfway between two bits (both in the cursors and to first order), the fit, the formation and the other measurements on waveforms with known answers, and refuses missing or garbled block data. It also loads each generated block data file in `tests/cases`. `tests/test_codes.py` checks that `pi_code` inverts `pi_bits` for every code.
 
 ## Design problems and fixes
 
 - Pulses formed from one fitted pulse by small-signal ratios missed the short channel's fit at ctle 3, dly 4 by 30% peak at tt. With every CTLE code fitted, the delay codes formed by small-signal ratios still missed at (3,0) by 11% peak. The summer compresses: its gain is 1.26 at ±90 mV and 0.98 at ±210 mV of input, and a notch less raises its input swing. The delay codes are now formed at the delay buffer output and passed through the summer's measured curve, which brings the check within 2% rms at every corner.
 - With windows of 1.5 periods the interpolator instants were up to 1.3 ps early at tt, because a fine step settles with a slow tail. The windows are now two periods. A lead of four periods left code 0 up to 0.59 ps late, and the lead is now eight periods.
+- The coarse-change count could not fail. The counted window started with the lock point half a code below a multiple of 8, and a pair only changes when the code passes from 8k-1 to 8k+1, which a dither of half a code each way never does. With the delay loop's decision forced to clear, the model bench still counted 0 changes in 10^6 UI. The window now starts with the lock point on 8k, and the transmitter wanders (above). With the delay loop held off the same start changes pairs (logic note).
 - With the slicer as it was when the model was first run, its threshold gain was 0.957 at the summer's output common mode at tt (0.554 V) against 1.03 at the slicer bench's 0.546 V. The model's trip points are therefore measured at the summer's output common mode.
 
 ## Not run
