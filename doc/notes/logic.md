@@ -133,7 +133,7 @@ In manual mode the pins take the manual registers and the sequencer stops. The C
 
 The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5.046 (`-O3`), built by `model/train.py` into `build/logic`. Its harness `tests/logic/rx_harness.sv` takes the model's decisions of two clk_1g5 cycles a word clock and presents them one cycle at a time, optionally later by up to 15 clk_1g5 cycles, and packs the code pins and `reg_rdata` into one probe. Each word clock the bench reads the probe once, decodes the pins into `model.lane.Codes` and calls `model.lane.BitModel` once for each clk_1g5 cycle. The harness adds one clk_1g5 cycle, which stands for the deserialiser's output register, so the loop latency is 4 word clocks. The DR3 cases add 4 more cycles for 6.
 
-`benches/logic.py` is the signoff bench `logic`. It builds the bench, runs each case in a simulator process of its own, at most `--jobs` of them at once (4 in signoff, 2 by default) with the three delay-loop cases, the twice-trained case and the held-off delay loop started first (one to three minutes each against under one for the others), runs the reset test in Icarus (`tests/logic/reset_test.sv`: clocks held at 0, reset asserted, every output bit checked for X or Z and the interpolator preset checked) and lints the RTL with `verilator --lint-only -Wall`. It prints `failures`, `tests` and `reset_unknown_outputs`, and exits non-zero when a simulation cannot run. While designing, `python3 benches/logic.py --only CASE ...` runs a few cases. RUN_TIME_PLACEHOLDER
+`benches/logic.py` is the signoff bench `logic`. It builds the bench, runs each case in a simulator process of its own, at most `--jobs` of them at once (4 in signoff, 2 by default) with the three delay-loop cases, the twice-trained case and the held-off delay loop started first (one to three minutes each against under one for the others), runs the reset test in Icarus (`tests/logic/reset_test.sv`: clocks held at 0, reset asserted, every output bit checked for X or Z and the interpolator preset checked) and lints the RTL with `verilator --lint-only -Wall`. It prints `failures`, `tests` and `reset_unknown_outputs`, and exits non-zero when a simulation cannot run. While designing, `python3 benches/logic.py --only CASE ...` runs a few cases. In own runs with 2 processes on a machine shared with other runs, the bench of 24 tests took 9 min 45 s and 944 CPU s, against 9 min 24 s and 956 CPU s for the 20 tests before the polarity, lock-interval and delay-loop changes (commit f3af35b). The four new cases cost about what the DR3 cases saved by counting over the training that found their rotation instead of training once more.
 
 | Case | What it checks |
 |---|---|
