@@ -1,4 +1,4 @@
-// Offset trim of the four slicers by successive approximation on balanced votes.
+// Offset trim of the four slicers by successive approximation on balanced votes, ending on the nearest code.
 module rx_trim #(
     parameter int DWELL_LOG2  = 6,     // word clocks on each interpolator code
     parameter int SETTLE      = 16,    // word clocks between a threshold change and its vote
@@ -24,7 +24,7 @@ module rx_trim #(
     state_t      state;
     logic [15:0] timer;
     logic [DWELL_LOG2-1:0] dwell;
-    logic [2:0]  step;                 // 0 decides the sign, 1..6 the magnitude bits
+    logic [2:0]  step;                 // 0 decides the sign, 1..6 the magnitude bits, 7 the half step
     logic        sign [4];
     logic [5:0]  magnitude [4];
     logic [5:0]  trial [4];
@@ -85,10 +85,19 @@ module rx_trim #(
                                   : all_ones[s] > 16'(COUNT_WC * 8 / 2);
         end
 
-    // thresholds under test, and the results
+    // THRESHOLDS UNDER TEST
+    // The successive approximation ends on the last code short of the trip. The
+    // half step then alternates the threshold between that code and the next one
+    // out, every half interpolator code, so its vote sees both at every phase and
+    // tells which of the two lies nearer the trip. Its vote can only add one.
     always_comb
         for (int s = 0; s < 4; s++) begin
-            trial[s]     = (step == 3'd0) ? 6'd0 : magnitude[s] | (6'd1 << (3'd6 - step));
+            if (step == 3'd0)
+                trial[s] = 6'd0;
+            else if (step == 3'd7)
+                trial[s] = (magnitude[s] == 6'd63) ? 6'd63 : magnitude[s] + {5'd0, dwell[DWELL_LOG2-1]};
+            else
+                trial[s] = magnitude[s] | (6'd1 << (3'd6 - step));
             threshold[s] = {sign[s] && trial[s] != 0, trial[s]};
             result[s]    = {sign[s] && magnitude[s] != 0, magnitude[s]};
         end
@@ -189,14 +198,17 @@ module rx_trim #(
                             if (!enough[s]) majority_vote <= 1'b1;
                             if (step == 3'd0)
                                 sign[s] <= !raise[s];
-                            else if (sign[s] ? !raise[s] : raise[s])
+                            else if (step == 3'd7) begin
+                                if ((sign[s] ? !raise[s] : raise[s]) && magnitude[s] != 6'd63)
+                                    magnitude[s] <= magnitude[s] + 6'd1;
+                            end else if (sign[s] ? !raise[s] : raise[s])
                                 magnitude[s] <= trial[s];
                         end
-                        if (step == 3'd6) begin
+                        if (step == 3'd7) begin
                             state <= IDLE;
                             done  <= 1'b1;
                             for (int s = 0; s < 4; s++)
-                                saturated[s] <= (trial[s] == 6'd63) && (sign[s] ? !raise[s] : raise[s]);
+                                saturated[s] <= (magnitude[s] == 6'd63) && (sign[s] ? !raise[s] : raise[s]);
                         end else begin
                             step  <= step + 3'd1;
                             state <= SETTLING;
