@@ -31,6 +31,10 @@ CHECK_DEVICE = "Nin1"         # the delvtrand check: this device alone moved by 
 CHECK_SHIFT = 50e-3
 CHECK_BAND = (0.5, 1.5)       # trip shift over CHECK_SHIFT that shows delvtrand acting
 RESIDUAL_LIMIT_MV = 10        # the locked row, to mark seeds in the printed table only
+# A seed's threshold gain against the table's is read from its trip at one more
+# code. Seeds range from 0.88 to 1.16 of the table; a ratio outside GAIN_BAND
+# is not a slicer's and fails the bench.
+GAIN_BAND = (0.5, 1.5)
 
 # SUCCESSIVE APPROXIMATION
 # From the first counted clock cycle the input moves, in every cycle, against
@@ -66,14 +70,14 @@ WINDOW = (0.55, 0.85)
 WINDOW_EDGE = 5e-12
 
 # TRAINING
-# The trim is the training's first step: seven votes (the sign, then six
-# magnitude bits), each a settle of 16 word clocks and one turn of the 64
-# interpolator codes at 64 word clocks a code (rtl/rx_trim.sv), 28,784 word
-# clocks from the start. A training stopped at TRIM_STOP has ended the trim and
-# costs 15 to 20 CPU s against 31 to 61 s for a whole one; whole trainings of
-# three groups of offsets gave the same trims (slicer note).
-TRIM_WORD_CLOCKS = 7 * (16 + 64 * 64)
-TRIM_STOP = 30000
+# The trim is the training's first step: eight votes (the sign, six magnitude
+# bits and the half step), each a settle of 16 word clocks, one turn of the 64
+# interpolator codes at 64 word clocks a code and 16 word clocks of weighing
+# (rtl/rx_trim.sv), 33,027 word clocks from the start. A training stopped at
+# TRIM_STOP has ended the trim and costs far less than a whole one; whole
+# trainings of three groups of offsets gave the same trims (slicer note).
+TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16)
+TRIM_STOP = 34000
 
 
 class BenchError(RuntimeError):
@@ -374,6 +378,52 @@ def threshold_figures(codes, thresholds):
             "trim_step_min_mv": float(steps.min()) * 1e3, "monotonic": int(np.all(steps > 0))}
 
 
+def nearest_code(trips):
+    """The code, -63..63, whose trip in a table of 127 lies nearest zero."""
+    trips = np.asarray(trips, dtype=float)
+    if trips.shape != (127,) or not np.all(np.isfinite(trips)):
+        raise measure.MeasurementError("a table of trips must hold 127 finite values")
+    return int(np.argmin(np.abs(trips))) - 63
+
+
+def own_table(raw, code, trip, thresholds):
+    """A seed's trip against code, and its gain over the table's: the table's
+    shape from code 0 scaled to pass through the seed's trips raw at code 0 and
+    trip at code. At code 0 there is no second point and the ratio is 1."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (127,) or not np.all(np.isfinite(thresholds)):
+        raise measure.MeasurementError("the threshold table must hold 127 finite values")
+    if not -63 <= code <= 63:
+        raise measure.MeasurementError(f"code {code} outside -63..63")
+    relative = thresholds - thresholds[63]
+    if code == 0:
+        ratio = 1.0
+    else:
+        ratio = (trip - raw) / relative[code + 63]
+        if not np.isfinite(ratio) or not GAIN_BAND[0] <= ratio <= GAIN_BAND[1]:
+            raise measure.MeasurementError(
+                f"trips of {raw * 1e3:.2f} mV at code 0 and {trip * 1e3:.2f} mV at code {code} "
+                f"give {ratio:.3f} times the table's gain")
+    return raw + ratio * relative, float(ratio)
+
+
+def steps_from_zero(table, code):
+    """A slicer's trip at code in its own table, in its mean steps."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (127,) or not np.all(np.isfinite(table)) or not -63 <= code <= 63:
+        raise measure.MeasurementError("a table of 127 finite trips and a code in -63..63 needed")
+    step = (table[-1] - table[0]) / 126
+    if step <= 0:
+        raise measure.MeasurementError("the table does not rise with the code")
+    return float(table[code + 63] / step)
+
+
+def residual_searches(trims, known):
+    """Seeds whose trip at their trim code is still to be searched, known
+    giving each seed's codes already searched."""
+    return [seed for seed, code in trims.items() if code not in known[seed]]
+
+
 def worst(values):
     """Index and value of the largest magnitude."""
     values = np.asarray(values, dtype=float)
@@ -400,9 +450,9 @@ def load_blocks(corner, cases=None):
     return BlockData.load(path)
 
 
-def train_group(blocks, group, offsets_mv, work, stop=None):
-    """Trim codes the logic finds on the model with each seed's raw offset on
-    its slicer, and a word on how the training ended.
+def train_group(blocks, group, tables_mv, work, stop=None):
+    """Trim codes the logic finds on the model with each seed's own table of
+    trip against code on its slicer, and a word on how the training ended.
 
     With stop, the training ends at that word clock, after the trim (the
     registers are written once, when the trim ends); the trim's end is checked
@@ -410,10 +460,10 @@ def train_group(blocks, group, offsets_mv, work, stop=None):
     from then on. A whole training that fails after the trim (trim_sat on a
     seed beyond the reach, say) still leaves the trims in its registers; they
     are taken and the failure is reported."""
-    offsets = {slicer: offsets_mv[seed] for slicer, seed in group.items()}
+    tables = {slicer: tables_mv[seed] for slicer, seed in group.items()}
     work.mkdir(parents=True, exist_ok=True)
     try:
-        result = train(blocks, offsets_mv=offsets, work=work,
+        result = train(blocks, thresholds_mv=tables, work=work,
                        **({} if stop is None else {"max_word_clocks": stop}))
         trims, status = result.trims, "trained"
     except TrainingError as failure:
@@ -443,11 +493,20 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def searches_in_parts(pool, setting, name, library, slicers, parts):
+    """sar_trips over slicers split into up to parts decks side by side; a
+    function that waits for them and returns the results in order."""
+    chunks = [chunk for chunk in np.array_split(np.arange(len(slicers)), max(1, parts)) if len(chunk)]
+    jobs = [pool.submit(sar_trips, setting, name if len(chunks) == 1 else f"{name}{k + 1}", library,
+                        [slicers[i] for i in chunk]) for k, chunk in enumerate(chunks)]
+    return lambda: [result for job in jobs for result in job.result()]
+
+
 def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=None,
                stop=None):
     before = cpu_seconds()
     blocks = load_blocks(corner, CASES if cases is None else cases)
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     subcircuit = extract_subcircuit(netlist)
     setting = ch.Setting(corner, vdd, header, netlist, largest_step(corner), work)
@@ -459,44 +518,73 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
     library = (setting.library() + "".join(text for text, _ in copies.values()) + check)
     (work / "seed_subcircuits.sp").write_text("".join(text for text, _ in copies.values()))
 
+    # RAW TRIPS AND THE TABLE
     raw_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": 0, "centre": 0.0,
                     "reach": RAW_REACH} for seed in seeds]
     # the delvtrand check: the nominal slicer with CHECK_SHIFT on one device alone
     raw_slicers.append({"label": f"{CHECK_DEVICE} {CHECK_SHIFT * 1e3:+.0f} mV",
                         "subckt": "slicer_check", "code": 0, "centre": 0.0, "reach": RAW_REACH})
-
     with ThreadPoolExecutor(max_workers=cores) as pool:
-        raw_job = pool.submit(sar_trips, fine, "raw", library, raw_slicers)
+        raw_job = searches_in_parts(pool, fine, "raw", library, raw_slicers, cores)
         table_job = pool.submit(ch.characterise_slicer, setting, common)
-        raw = raw_job.result()
-        raw_offsets = {seed: raw[k][0] for k, seed in enumerate(seeds)}
-        # the model's slicer trips at threshold(code) + offset
-        offsets_mv = {seed: (raw_offsets[seed] - float(blocks.threshold(0))) * 1e3
-                      for seed in seeds}
-        groups = training_groups(seeds)
-        training_jobs = [pool.submit(train_group, blocks, group, offsets_mv, work / f"train{k}",
-                                     stop) for k, group in enumerate(groups)]
+        raw = raw_job()
         thresholds, table = table_job.result()
+    raw_offsets = {seed: raw[k][0] for k, seed in enumerate(seeds)}
+    relative = thresholds - thresholds[63]
+
+    # against the nominal slicer's code 0 in the table, from ramps
+    shift = raw[len(seeds)][0] - thresholds[63]
+    if not CHECK_BAND[0] <= abs(shift) / CHECK_SHIFT <= CHECK_BAND[1]:
+        raise BenchError(f"delvtrand of {CHECK_DEVICE} {CHECK_SHIFT * 1e3:.0f} mV moved the "
+                         f"trip point by {shift * 1e3:.2f} mV")
+
+    # EACH SEED'S OWN TABLE
+    # Each seed is searched again at the code that the table names for it, which
+    # is the code its trim will land on or next to. A seed that the table leaves
+    # at code 0 keeps the table's gain.
+    gain_codes = {seed: nearest_code(raw_offsets[seed] + relative) for seed in seeds}
+    measured = [seed for seed in seeds if gain_codes[seed] != 0]
+    gain_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": gain_codes[seed],
+                     "centre": float(raw_offsets[seed] + relative[gain_codes[seed] + 63]),
+                     "reach": NEAR_REACH} for seed in measured]
+    known = {seed: {0: raw_offsets[seed]} for seed in seeds}
+    bands = [band for _, band in raw]
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        if gain_slicers:
+            for seed, (trip, band) in zip(measured, searches_in_parts(pool, fine, "gain", library,
+                                                                      gain_slicers, cores)()):
+                known[seed][gain_codes[seed]] = trip
+                bands.append(band)
+        tables, ratios = {}, {}
+        for seed in seeds:
+            code = gain_codes[seed]
+            tables[seed], ratios[seed] = own_table(raw_offsets[seed], code, known[seed][code],
+                                                   thresholds)
+
+        # TRIM CODES
+        groups = training_groups(seeds)
+        tables_mv = {seed: tables[seed] * 1e3 for seed in seeds}
+        training_jobs = [pool.submit(train_group, blocks, group, tables_mv, work / f"train{k}", stop)
+                         for k, group in enumerate(groups)]
         trims, statuses = {}, []
         for job in training_jobs:
             found, status = job.result()
             trims.update(found)
             statuses.append(status)
 
-    # against the nominal slicer's code 0 in the table, from ramps
-    shift = raw[len(seeds)][0] - thresholds[63]
-    if not CHECK_BAND[0] <= abs(shift) / CHECK_SHIFT <= CHECK_BAND[1]:
-        raise BenchError(f"delvtrand of {CHECK_SHIFT * 1e3:.0f} mV on {CHECK_DEVICE} moved the "
-                         f"trip point by {shift * 1e3:.2f} mV")
-
-    residual_slicers = []
-    for seed in seeds:
-        predicted = raw_offsets[seed] + thresholds[trims[seed] + 63] - thresholds[63]
-        residual_slicers.append({"label": f"seed {seed}", "subckt": seed_name(seed),
-                                 "code": trims[seed], "centre": float(predicted),
-                                 "reach": NEAR_REACH})
-    residual = sar_trips(fine, "residual", library, residual_slicers)
-    residuals = {seed: residual[k][0] for k, seed in enumerate(seeds)}
+        # RESIDUALS
+        # A trim on a code already searched takes that search's trip; the rest
+        # are searched at their trim codes.
+        again = residual_searches(trims, known)
+        residual_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": trims[seed],
+                             "centre": float(tables[seed][trims[seed] + 63]), "reach": NEAR_REACH}
+                            for seed in again]
+        if residual_slicers:
+            for seed, (trip, band) in zip(again, searches_in_parts(pool, fine, "residual", library,
+                                                                   residual_slicers, cores)()):
+                known[seed][trims[seed]] = trip
+                bands.append(band)
+    residuals = {seed: known[seed][trims[seed]] for seed in seeds}
 
     figures = threshold_figures(np.arange(-63, 64), thresholds)
     figures.update({
@@ -510,32 +598,46 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
     index, value = worst([residuals[s] for s in seeds])
     figures["residual_offset_mv"] = abs(value) * 1e3
     figures["residual_offset_seed"] = seeds[index]
+    index, value = worst([steps_from_zero(tables[s], trims[s]) for s in seeds])
+    figures["trim_miss_steps"] = abs(value)
+    figures["trim_miss_seed"] = seeds[index]
+    figures["own_gain_ratio_min"] = min(ratios.values())
+    figures["own_gain_ratio_max"] = max(ratios.values())
     figures["raw_offset_rms_mv"] = float(np.sqrt(np.mean(np.square(list(raw_offsets.values()))))) * 1e3
-    figures["decision_band_mv"] = max(band for _, band in raw + residual) * 1e3
+    figures["decision_band_mv"] = max(bands) * 1e3
+    figures["residual_searches"] = len(again)
     figures["seeds"] = len(seeds)
     figures["slicer_cpu_s"] = cpu_seconds() - before
-    per_seed = [(seed, raw_offsets[seed] * 1e3, trims[seed], residuals[seed] * 1e3)
+    per_seed = [{"seed": seed, "raw": raw_offsets[seed] * 1e3, "gain_code": gain_codes[seed],
+                 "ratio": ratios[seed], "gain": ratios[seed] * table["slicer_gain"],
+                 "trim": trims[seed], "miss": steps_from_zero(tables[seed], trims[seed]),
+                 "residual": residuals[seed] * 1e3,
+                 "searched": "residual" if seed in again else ("raw" if trims[seed] == 0 else "gain")}
                 for seed in seeds]
     return figures, per_seed, statuses, groups, setting.seconds
 
 
 def report(corner, figures, per_seed, statuses, groups, seconds):
-    print(f"{corner}: the slicer of each seed, transistors (raw and residual) and the logic on "
-          "the model (trim)")
-    print(f"{'seed':>4} {'slicer':>6} {'raw_mv':>9} {'trim':>5} {'residual_mv':>12}")
+    print(f"{corner}: the slicer of each seed; raw, gain and residual from transistors, trim from "
+          "the logic on the model with the seed's own table")
+    print(f"{'seed':>4} {'slicer':>6} {'raw_mv':>9} {'at':>4} {'ratio':>6} {'gain':>7} {'trim':>5} "
+          f"{'steps':>6} {'residual_mv':>12}  search")
     where = {seed: slicer for group in groups for slicer, seed in group.items()}
-    for seed, raw, trim, residual in per_seed:
-        flag = "" if abs(residual) <= RESIDUAL_LIMIT_MV else f"  over {RESIDUAL_LIMIT_MV} mV"
-        print(f"{seed:4d} {where[seed]:>6} {raw:9.3f} {trim:+5d} {residual:12.3f}{flag}")
+    for row in per_seed:
+        flag = "" if abs(row["residual"]) <= RESIDUAL_LIMIT_MV else f"  over {RESIDUAL_LIMIT_MV} mV"
+        print(f"{row['seed']:4d} {where[row['seed']]:>6} {row['raw']:9.3f} {row['gain_code']:+4d} "
+              f"{row['ratio']:6.3f} {row['gain']:7.4f} {row['trim']:+5d} {row['miss']:+6.2f} "
+              f"{row['residual']:12.3f}  {row['searched']}{flag}")
     for k, (group, status) in enumerate(zip(groups, statuses)):
         print(f"training {k} (seeds {', '.join(f'{s}:{seed}' for s, seed in group.items())}): "
               f"{status}")
     print("ngspice's own time of each deck: "
           + ", ".join(f"{name} {value:.0f} s" for name, value in sorted(seconds.items())))
-    for seed, raw, trim, residual in per_seed:
-        print(f"seed{seed:02d}_raw_offset_mv = {raw:.3f}")
-        print(f"seed{seed:02d}_trim_code = {trim:d}")
-        print(f"seed{seed:02d}_residual_mv = {residual:.3f}")
+    for row in per_seed:
+        print(f"seed{row['seed']:02d}_raw_offset_mv = {row['raw']:.3f}")
+        print(f"seed{row['seed']:02d}_own_gain = {row['gain']:.4f}")
+        print(f"seed{row['seed']:02d}_trim_code = {row['trim']:d}")
+        print(f"seed{row['seed']:02d}_residual_mv = {row['residual']:.3f}")
     for key, value in figures.items():
         if isinstance(value, (int, np.integer)):
             print(f"{key} = {value:d}")

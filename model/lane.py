@@ -100,13 +100,22 @@ class BitModel:
     Output cycle j holds the data edges 4*(j - delay_cycles) .. +3.
     """
 
-    def __init__(self, blocks, offsets_mv=None, noise_mv=0.7, jitter_fs=300.0, seed=1):
+    def __init__(self, blocks, offsets_mv=None, noise_mv=0.7, jitter_fs=300.0, seed=1,
+                 thresholds_mv=None):
         self.blocks = blocks
         offsets_mv = offsets_mv or {}
-        unknown = set(offsets_mv) - set(SLICERS)
+        thresholds_mv = thresholds_mv or {}
+        unknown = (set(offsets_mv) | set(thresholds_mv)) - set(SLICERS)
         if unknown:
             raise ValueError(f"unknown slicers {sorted(unknown)}")
         self.offsets = {name: 1e-3 * float(offsets_mv.get(name, 0.0)) for name in SLICERS}
+        # a slicer's own threshold table, codes -63..63, in place of the block data's
+        self.tables = {}
+        for name, values in thresholds_mv.items():
+            table = 1e-3 * np.asarray(values, dtype=float)
+            if table.shape != (127,) or not np.all(np.isfinite(table)):
+                raise ValueError(f"the threshold table of {name} must hold 127 finite values")
+            self.tables[name] = table
         self.noise = 1e-3 * float(noise_mv)
         self.jitter = 1e-15 * float(jitter_fs)
         self.random = np.random.default_rng(seed)
@@ -193,13 +202,21 @@ class BitModel:
                 steers = {"de": self.taps["odd"], "do": self.taps["even"]}.get(name)
                 order.append((name, slot, slot * self.period + offsets[name],
                               self.taps[SUMMER[name]], steers,
-                              float(blocks.threshold(codes.thresholds[name]) + self.offsets[name])))
+                              self.trip(name, codes.thresholds[name])))
         self.relative = np.array(relative)
         self.reach = (int(self.relative.min()), int(self.relative.max()))
         self.cursors = np.array([cursors, slopes])
         self.order = order
         self.amplitude = float(blocks.tap_amplitude[codes.tap])
         self.state = key
+
+    def trip(self, name, code):
+        """Input at which slicer name decides 1, at threshold code code."""
+        if name not in self.tables:
+            return float(self.blocks.threshold(code) + self.offsets[name])
+        if not -63 <= code <= 63:
+            raise ValueError(f"threshold code {code} outside -63..63")
+        return float(self.tables[name][code + 63] + self.offsets[name])
 
     # ONE CYCLE
     def cycle(self, codes, symbols):

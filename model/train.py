@@ -314,7 +314,7 @@ def new_model(config):
     blocks = BlockData.load(config["blocks"])
     model = BitModel(blocks, offsets_mv=config.get("offsets_mv") or None,
                      noise_mv=config.get("noise_mv", 0.7), jitter_fs=config.get("jitter_fs", 300.0),
-                     seed=config.get("seed", 1))
+                     seed=config.get("seed", 1), thresholds_mv=config.get("thresholds_mv") or None)
     return model
 
 
@@ -467,11 +467,12 @@ def held_ctle(blocks, ctle):
 
 def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, start_code=None,
           trace=None, pattern="prbs7", extra_delay=0, noise_mv=0.7, jitter_fs=300.0, work=None,
-          ctle=None):
+          ctle=None, thresholds_mv=None):
     """Train the logic on the model of blocks; raises TrainingError on any failure.
 
     With ctle given the CTLE is held at that code (held_ctle) and the codes
-    returned carry it.
+    returned carry it. thresholds_mv gives slicers their own tables of
+    threshold against code (BitModel).
     """
     from model.lane import Codes
     if start_code is not None and start_code % 8:
@@ -487,6 +488,9 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
                   "start_code": start_code, "trace": bool(trace), "pattern": pattern,
                   "extra_delay": extra_delay, "noise_mv": noise_mv, "jitter_fs": jitter_fs,
                   "trace_file": str(folder / "trace.npy"), "result_file": str(folder / "result.json")}
+        if thresholds_mv:
+            config["thresholds_mv"] = {name: [float(v) for v in values]
+                                       for name, values in thresholds_mv.items()}
         (folder / "config.json").write_text(json.dumps(config))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         tests, failed = simulate("model.train", folder,

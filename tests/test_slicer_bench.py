@@ -374,7 +374,8 @@ def test_bench_without_block_data_exits_non_zero(tmp_path, monkeypatch, capsys):
 
 
 GROUP = {"de": 11, "do": 12, "ee": 13, "eo": 14}
-OFFSETS = {11: 7.0, 12: -20.0, 13: 3.0, 14: 40.0}
+TABLES = {seed: np.arange(-63, 64) * 3.7 + offset
+          for seed, offset in {11: 7.0, 12: -20.0, 13: 3.0, 14: 40.0}.items()}
 
 
 def stopped(word_clocks, trims, pins, saturated=(0, 0, 0, 0)):
@@ -387,38 +388,46 @@ def test_training_stopped_after_the_trim(monkeypatch, tmp_path):
     trims = {"de": -2, "do": 5, "ee": -1, "eo": -10}
     seen = {}
 
-    def fake(blocks, offsets_mv, work, **options):
-        seen.update(offsets=offsets_mv, options=options)
-        raise stopped(30040, trims, dict(trims, ee=3), saturated=(0, 0, 0, 1))
+    def fake(blocks, thresholds_mv, work, **options):
+        seen.update(tables=thresholds_mv, options=options)
+        raise stopped(34040, trims, dict(trims, ee=3), saturated=(0, 0, 0, 1))
 
     monkeypatch.setattr(bench, "train", fake)
-    found, status = bench.train_group(None, GROUP, OFFSETS, tmp_path, stop=bench.TRIM_STOP)
+    found, status = bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP)
     assert found == {11: -2, 12: 5, 13: -1, 14: -10}
-    assert seen["offsets"] == {"de": 7.0, "do": -20.0, "ee": 3.0, "eo": 40.0}
+    assert {name: table[63] for name, table in seen["tables"].items()} == \
+        {"de": 7.0, "do": -20.0, "ee": 3.0, "eo": 40.0}
     assert seen["options"] == {"max_word_clocks": bench.TRIM_STOP}
     assert "trim_sat on eo" in status
 
 
 @pytest.mark.parametrize("word_clocks, pins", [
     (20000, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # stopped inside the trim
-    (30040, {"de": -7, "do": 11, "ee": 0, "eo": 0}),       # pins on trial codes
+    (30040, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # in the half step, pins as the trims
+    (34040, {"de": -7, "do": 11, "ee": 0, "eo": 0}),       # pins on trial codes
 ])
 def test_training_stopped_inside_the_trim_raises(monkeypatch, tmp_path, word_clocks, pins):
-    def fake(blocks, offsets_mv, work, **options):
+    def fake(blocks, thresholds_mv, work, **options):
         raise stopped(word_clocks, {"de": 0, "do": 0, "ee": 0, "eo": 0}, pins)
 
     monkeypatch.setattr(bench, "train", fake)
     with pytest.raises(bench.BenchError, match="had not ended"):
-        bench.train_group(None, GROUP, OFFSETS, tmp_path, stop=bench.TRIM_STOP)
+        bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP)
 
 
 def test_training_that_never_ran_raises(monkeypatch, tmp_path):
-    def fake(blocks, offsets_mv, work, **options):
+    def fake(blocks, thresholds_mv, work, **options):
         raise bench.TrainingError("the logic simulation did not run")
 
     monkeypatch.setattr(bench, "train", fake)
     with pytest.raises(bench.TrainingError):
-        bench.train_group(None, GROUP, OFFSETS, tmp_path, stop=bench.TRIM_STOP)
+        bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP)
+
+
+def test_stop_lies_after_the_eight_votes():
+    # start, then eight votes of 16 + 4096 + 16 word clocks, and the hand-over
+    assert bench.TRIM_WORD_CLOCKS == 33024
+    assert bench.TRIM_WORD_CLOCKS + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 2000
 
 
 # A SEED WITH NO TRIP
@@ -457,3 +466,175 @@ def test_search_again_finds_the_trip(monkeypatch):
 
     monkeypatch.setattr(bench, "sar_deck", fake)
     assert bench.sar_trips(None, "residual", "", slicers) == [(-8.6e-3, 0.0)]
+
+
+# EACH SEED'S OWN TABLE
+
+STEP = 3.6e-3
+NOMINAL = 0.03e-3 + STEP * np.arange(-63, 64)
+
+
+def test_nearest_code_of_a_table():
+    assert bench.nearest_code(NOMINAL + 78.6e-3) == -22
+    assert bench.nearest_code(NOMINAL - 5.0e-3) == 1
+    assert bench.nearest_code(NOMINAL + 2 * 78.6e-3) == -44
+
+
+@pytest.mark.parametrize("trips", [NOMINAL[:-1], np.where(np.arange(127) == 5, np.nan, NOMINAL)])
+def test_nearest_code_of_a_garbled_table_raises(trips):
+    with pytest.raises(measure.MeasurementError):
+        bench.nearest_code(trips)
+
+
+def test_own_table_passes_through_both_trips():
+    raw, code = 78.6e-3, -22
+    trip = raw + 1.145 * (NOMINAL[code + 63] - NOMINAL[63])
+    table, ratio = bench.own_table(raw, code, trip, NOMINAL)
+    assert ratio == pytest.approx(1.145)
+    assert table[63] == pytest.approx(raw)
+    assert table[code + 63] == pytest.approx(trip)
+    assert table[63 + 10] - table[63] == pytest.approx(1.145 * 10 * STEP)
+    # a seed of lower gain lands further out
+    low, ratio = bench.own_table(raw, code, raw + 0.88 * (NOMINAL[code + 63] - NOMINAL[63]), NOMINAL)
+    assert ratio == pytest.approx(0.88)
+    assert bench.nearest_code(low) < bench.nearest_code(table)
+
+
+def test_own_table_at_code_zero_keeps_the_table_gain():
+    table, ratio = bench.own_table(-1.2e-3, 0, -1.2e-3, NOMINAL)
+    assert ratio == 1.0
+    assert table == pytest.approx(NOMINAL - NOMINAL[63] - 1.2e-3)
+
+
+@pytest.mark.parametrize("gain", [2.0, 0.4, -1.0])
+def test_own_table_of_no_slicer_raises(gain):
+    # twice the table's gain, far too little, or the trip on the wrong side
+    raw, code = 40e-3, -11
+    with pytest.raises(measure.MeasurementError, match="times the table"):
+        bench.own_table(raw, code, raw + gain * (NOMINAL[code + 63] - NOMINAL[63]), NOMINAL)
+
+
+@pytest.mark.parametrize("code, trip, thresholds", [
+    (-5, np.nan, NOMINAL),
+    (64, 0.0, NOMINAL),
+    (-5, 1e-3, NOMINAL[1:]),
+])
+def test_own_table_with_a_missing_input_raises(code, trip, thresholds):
+    with pytest.raises(measure.MeasurementError):
+        bench.own_table(18e-3, code, trip, thresholds)
+
+
+def test_steps_from_zero_in_own_steps():
+    table = 1.2e-3 + 2 * STEP * np.arange(-63, 64)
+    assert bench.steps_from_zero(table, 0) == pytest.approx(1.2 / 7.2)
+    assert bench.steps_from_zero(table, -1) == pytest.approx((1.2 - 7.2) / 7.2)
+    assert bench.steps_from_zero(table - 2.4e-3, 0) == pytest.approx(-1.2 / 7.2)
+
+
+@pytest.mark.parametrize("table, code", [(NOMINAL[::-1], 0), (NOMINAL, 70), (NOMINAL[:100], 0)])
+def test_steps_from_zero_of_a_bad_table_raises(table, code):
+    with pytest.raises(measure.MeasurementError):
+        bench.steps_from_zero(table, code)
+
+
+def test_residual_searches_only_for_new_codes():
+    known = {1: {0: 1e-3, -3: 0.2e-3}, 2: {0: -2e-3}, 3: {0: 30e-3, -8: 1e-3}}
+    assert bench.residual_searches({1: -3, 2: 0, 3: -9}, known) == [3]
+    assert bench.residual_searches({1: -2, 2: 1, 3: -8}, known) == [1, 2]
+
+
+# THE CORNER'S FLOW ON A KNOWN SLICER
+
+OWN = {1: (5.6e-3, 0.97), 2: (-36.0e-3, 1.02), 3: (78.6e-3, 1.145), 4: (-1.0e-3, 1.0)}
+
+
+def fake_slicers(monkeypatch, short=False):
+    """Seeds that trip at offset + gain * table(code), the nominal table from
+    the characterisation, and a logic that lands on the nearest code of the
+    table it is given (one code short of the trip with short)."""
+    searched = []
+
+    def deck(setting, name, library, slicers):
+        searched.append((name, [(s["subckt"], s["code"]) for s in slicers]))
+        results = []
+        for s in slicers:
+            if s["subckt"] == "slicer_check":
+                results.append((NOMINAL[63] - 49.8e-3, 0.0))
+                continue
+            offset, gain = OWN[int(s["subckt"][-2:])]
+            results.append((offset + gain * (NOMINAL[s["code"] + 63] - NOMINAL[63]), 0.0))
+        return results
+
+    def logic(blocks, thresholds_mv, work, **options):
+        trims = {}
+        for name, table in thresholds_mv.items():
+            code = bench.nearest_code(np.asarray(table) * 1e-3)
+            if short and table[code + 63] * table[63] < 0:
+                code += 1 if code < 0 else -1
+            trims[name] = code
+        raise bench.TrainingError("training failed: stopped",
+                                  {"trims": trims, "codes": {"thresholds": trims},
+                                   "word_clocks": 34040, "trim_sat": [0, 0, 0, 0]})
+
+    monkeypatch.setattr(bench, "sar_deck", deck)
+    monkeypatch.setattr(bench, "train", logic)
+    monkeypatch.setattr(bench.ch, "characterise_slicer",
+                        lambda setting, common: (NOMINAL, {"slicer_gain": 1.03,
+                                                           "slicer_check_error_mv": 0.1}))
+    return searched
+
+
+def test_each_seed_trims_on_its_own_table(monkeypatch, tmp_path):
+    searched = fake_slicers(monkeypatch)
+    figures, per_seed, *_ = bench.run_corner("ss", "", SLICER, VDD, tmp_path, cores=2,
+                                             seeds=(1, 2, 3, 4), stop=bench.TRIM_STOP)
+    rows = {row["seed"]: row for row in per_seed}
+    for seed, (offset, gain) in OWN.items():
+        own = offset + gain * (NOMINAL - NOMINAL[63])
+        assert rows[seed]["trim"] == bench.nearest_code(own)
+        assert rows[seed]["residual"] == pytest.approx(own[rows[seed]["trim"] + 63] * 1e3)
+        assert abs(rows[seed]["residual"]) <= STEP * gain / 2 * 1e3 + 1e-9
+    # seed 3: the table names -22, its own gain lands it at -19
+    assert rows[3]["gain_code"] == -22 and rows[3]["trim"] == -19
+    assert rows[3]["ratio"] == pytest.approx(1.145)
+    assert rows[3]["gain"] == pytest.approx(1.145 * 1.03)
+    assert rows[4]["gain_code"] == 0 and rows[4]["ratio"] == 1.0
+    # code 0 is never searched twice, and only seed 3's trim needs a search of its own
+    gain_decks = [slicers for name, slicers in searched if name.startswith("gain")]
+    assert sorted(code for slicers in gain_decks for _, code in slicers) == [-22, -2, 10]
+    assert [slicers for name, slicers in searched if name == "residual"] == [[("slicer_s03", -19)]]
+    assert figures["residual_searches"] == 1
+    assert figures["residual_offset_seed"] == 1             # 5.6 mV less two steps of 3.49
+    assert figures["residual_offset_mv"] == pytest.approx(abs(5.6 - 2 * 0.97 * 3.6))
+    assert figures["offset_before_mv"] == pytest.approx(78.6)
+    assert figures["trim_miss_steps"] <= 0.5
+
+
+def test_a_trim_a_code_short_shows_in_the_residual(monkeypatch, tmp_path):
+    fake_slicers(monkeypatch, short=True)
+    figures, per_seed, *_ = bench.run_corner("ss", "", SLICER, VDD, tmp_path, cores=2,
+                                             seeds=(1, 2, 3, 4), stop=bench.TRIM_STOP)
+    assert figures["trim_miss_steps"] > 0.5
+    assert figures["residual_offset_mv"] > STEP * 1.145 / 2 * 1e3
+
+
+# THE MODEL'S OWN TABLES
+
+def test_model_trips_on_a_slicer_own_table():
+    from model.lane import BitModel
+    blocks = bench.load_blocks("ss")
+    own = 2.0 + 4.1 * np.arange(-63, 64)
+    model = BitModel(blocks, offsets_mv={"de": 1.5, "do": 7.0}, thresholds_mv={"de": own})
+    assert model.trip("de", -19) == pytest.approx((2.0 - 4.1 * 19 + 1.5) * 1e-3)
+    assert model.trip("do", -19) == pytest.approx(float(blocks.threshold(-19)) + 7.0e-3)
+    assert model.trip("ee", 5) == pytest.approx(float(blocks.threshold(5)))
+    with pytest.raises(ValueError):
+        model.trip("de", 64)
+
+
+@pytest.mark.parametrize("tables", [{"xx": np.zeros(127)}, {"de": np.zeros(126)},
+                                    {"de": np.full(127, np.nan)}])
+def test_model_refuses_a_garbled_table(tables):
+    from model.lane import BitModel
+    with pytest.raises(ValueError):
+        BitModel(bench.load_blocks("ss"), thresholds_mv=tables)
