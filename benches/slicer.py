@@ -35,6 +35,12 @@ RESIDUAL_LIMIT_MV = 10        # the locked row, to mark seeds in the printed tab
 # code. Seeds range from 0.88 to 1.16 of the table; a ratio outside GAIN_BAND
 # is not a slicer's and fails the bench.
 GAIN_BAND = (0.5, 1.5)
+# The gain ratio follows the mean delvtrand of the threshold pair less that of
+# the main pair, at about 0.85% a mV (slicer note). Only the code of the second
+# search is chosen with it, so that the trim lands on that code more often.
+REFERENCE_PAIR = ("Nref1", "Nref2")
+INPUT_PAIR = ("Nin1", "Nin2")
+RATIO_PER_VOLT = 8.5
 
 # SUCCESSIVE APPROXIMATION
 # From the first counted clock cycle the input moves, in every cycle, against
@@ -386,6 +392,15 @@ def nearest_code(trips):
     return int(np.argmin(np.abs(trips))) - 63
 
 
+def expected_ratio(shifts):
+    """A seed's threshold gain over the table's, as its draws suggest."""
+    missing = [name for name in REFERENCE_PAIR + INPUT_PAIR if name not in shifts]
+    if missing:
+        raise BenchError(f"no delvtrand drawn for {', '.join(missing)}")
+    pairs = [np.mean([shifts[name] for name in pair]) for pair in (REFERENCE_PAIR, INPUT_PAIR)]
+    return 1.0 + RATIO_PER_VOLT * float(pairs[0] - pairs[1])
+
+
 def own_table(raw, code, trip, thresholds):
     """A seed's trip against code, and its gain over the table's: the table's
     shape from code 0 scaled to pass through the seed's trips raw at code 0 and
@@ -539,13 +554,16 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
                          f"trip point by {shift * 1e3:.2f} mV")
 
     # EACH SEED'S OWN TABLE
-    # Each seed is searched again at the code that the table names for it, which
-    # is the code its trim will land on or next to. A seed that the table leaves
-    # at code 0 keeps the table's gain.
-    gain_codes = {seed: nearest_code(raw_offsets[seed] + relative) for seed in seeds}
+    # Each seed is searched again at the code that its draws and the table name
+    # for it, which is the code its trim will land on or next to. A seed left at
+    # code 0 keeps the table's gain.
+    expected = {seed: expected_ratio(copies[seed][1]) for seed in seeds}
+    gain_codes = {seed: nearest_code(raw_offsets[seed] + expected[seed] * relative)
+                  for seed in seeds}
     measured = [seed for seed in seeds if gain_codes[seed] != 0]
     gain_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": gain_codes[seed],
-                     "centre": float(raw_offsets[seed] + relative[gain_codes[seed] + 63]),
+                     "centre": float(raw_offsets[seed]
+                                     + expected[seed] * relative[gain_codes[seed] + 63]),
                      "reach": NEAR_REACH} for seed in measured]
     known = {seed: {0: raw_offsets[seed]} for seed in seeds}
     bands = [band for _, band in raw]

@@ -537,6 +537,15 @@ def test_steps_from_zero_of_a_bad_table_raises(table, code):
         bench.steps_from_zero(table, code)
 
 
+def test_expected_ratio_from_the_pairs():
+    shifts = {"Nin1": 4e-3, "Nin2": -2e-3, "Nref1": 12e-3, "Nref2": 6e-3, "Ntail": 50e-3}
+    assert bench.expected_ratio(shifts) == pytest.approx(1 + 8.5 * 8e-3)
+    swapped = dict(shifts, Nin1=12e-3, Nin2=6e-3, Nref1=4e-3, Nref2=-2e-3)
+    assert bench.expected_ratio(swapped) == pytest.approx(1 - 8.5 * 8e-3)
+    with pytest.raises(bench.BenchError, match="Nref2"):
+        bench.expected_ratio({"Nin1": 0.0, "Nin2": 0.0, "Nref1": 0.0})
+
+
 def test_residual_searches_only_for_new_codes():
     known = {1: {0: 1e-3, -3: 0.2e-3}, 2: {0: -2e-3}, 3: {0: 30e-3, -8: 1e-3}}
     assert bench.residual_searches({1: -3, 2: 0, 3: -9}, known) == [3]
@@ -548,11 +557,14 @@ def test_residual_searches_only_for_new_codes():
 OWN = {1: (5.6e-3, 0.97), 2: (-36.0e-3, 1.02), 3: (78.6e-3, 1.145), 4: (-1.0e-3, 1.0)}
 
 
-def fake_slicers(monkeypatch, short=False):
+def fake_slicers(monkeypatch, short=False, foresight=False):
     """Seeds that trip at offset + gain * table(code), the nominal table from
     the characterisation, and a logic that lands on the nearest code of the
-    table it is given (one code short of the trip with short)."""
+    table it is given (one code short of the trip with short). The draws
+    suggest the table's gain, or with foresight each seed's own."""
     searched = []
+    ratios = iter([gain for _, gain in OWN.values()] if foresight else [1.0] * len(OWN))
+    monkeypatch.setattr(bench, "expected_ratio", lambda shifts: next(ratios))
 
     def deck(setting, name, library, slicers):
         searched.append((name, [(s["subckt"], s["code"]) for s in slicers]))
@@ -608,6 +620,15 @@ def test_each_seed_trims_on_its_own_table(monkeypatch, tmp_path):
     assert figures["residual_offset_mv"] == pytest.approx(abs(5.6 - 2 * 0.97 * 3.6))
     assert figures["offset_before_mv"] == pytest.approx(78.6)
     assert figures["trim_miss_steps"] <= 0.5
+
+
+def test_a_second_search_where_the_trim_lands_leaves_none_to_do(monkeypatch, tmp_path):
+    searched = fake_slicers(monkeypatch, foresight=True)
+    figures, per_seed, *_ = bench.run_corner("ss", "", SLICER, VDD, tmp_path, cores=2,
+                                             seeds=(1, 2, 3, 4), stop=bench.TRIM_STOP)
+    assert [row["gain_code"] for row in per_seed] == [row["trim"] for row in per_seed]
+    assert figures["residual_searches"] == 0
+    assert not [name for name, _ in searched if name.startswith("residual")]
 
 
 def test_a_trim_a_code_short_shows_in_the_residual(monkeypatch, tmp_path):
