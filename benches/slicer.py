@@ -59,7 +59,7 @@ RATIO = 0.55
 FLOOR = 0.5e-3
 DITHER = 0
 RAW_REACH = 60e-3             # raw offsets, from zero
-NEAR_REACH = 10e-3            # trip points predicted from the table
+NEAR_REACH = 6e-3             # trip points predicted from a seed's draws or its own table
 RETRY_SCALE = 2
 # Largest step of the mismatch decks. With a seed's mismatch the trip moves
 # with the step where the nominal slicer's does not. Against 0.25 ps, four
@@ -508,15 +508,6 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def searches_in_parts(pool, setting, name, library, slicers, parts):
-    """sar_trips over slicers split into up to parts decks side by side; a
-    function that waits for them and returns the results in order."""
-    chunks = [chunk for chunk in np.array_split(np.arange(len(slicers)), max(1, parts)) if len(chunk)]
-    jobs = [pool.submit(sar_trips, setting, name if len(chunks) == 1 else f"{name}{k + 1}", library,
-                        [slicers[i] for i in chunk]) for k, chunk in enumerate(chunks)]
-    return lambda: [result for job in jobs for result in job.result()]
-
-
 def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=None,
                stop=None):
     before = cpu_seconds()
@@ -539,10 +530,11 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
     # the delvtrand check: the nominal slicer with CHECK_SHIFT on one device alone
     raw_slicers.append({"label": f"{CHECK_DEVICE} {CHECK_SHIFT * 1e3:+.0f} mV",
                         "subckt": "slicer_check", "code": 0, "centre": 0.0, "reach": RAW_REACH})
+    # A deck's cost grows by less than its slicers, so every search of a step is one deck.
     with ThreadPoolExecutor(max_workers=cores) as pool:
-        raw_job = searches_in_parts(pool, fine, "raw", library, raw_slicers, cores)
+        raw_job = pool.submit(sar_trips, fine, "raw", library, raw_slicers)
         table_job = pool.submit(ch.characterise_slicer, setting, common)
-        raw = raw_job()
+        raw = raw_job.result()
         thresholds, table = table_job.result()
     raw_offsets = {seed: raw[k][0] for k, seed in enumerate(seeds)}
     relative = thresholds - thresholds[63]
@@ -567,21 +559,20 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
                      "reach": NEAR_REACH} for seed in measured]
     known = {seed: {0: raw_offsets[seed]} for seed in seeds}
     bands = [band for _, band in raw]
-    with ThreadPoolExecutor(max_workers=cores) as pool:
-        if gain_slicers:
-            for seed, (trip, band) in zip(measured, searches_in_parts(pool, fine, "gain", library,
-                                                                      gain_slicers, cores)()):
-                known[seed][gain_codes[seed]] = trip
-                bands.append(band)
-        tables, ratios = {}, {}
-        for seed in seeds:
-            code = gain_codes[seed]
-            tables[seed], ratios[seed] = own_table(raw_offsets[seed], code, known[seed][code],
-                                                   thresholds)
+    if gain_slicers:
+        for seed, (trip, band) in zip(measured, sar_trips(fine, "gain", library, gain_slicers)):
+            known[seed][gain_codes[seed]] = trip
+            bands.append(band)
+    tables, ratios = {}, {}
+    for seed in seeds:
+        code = gain_codes[seed]
+        tables[seed], ratios[seed] = own_table(raw_offsets[seed], code, known[seed][code],
+                                               thresholds)
 
-        # TRIM CODES
-        groups = training_groups(seeds)
-        tables_mv = {seed: tables[seed] * 1e3 for seed in seeds}
+    # TRIM CODES
+    groups = training_groups(seeds)
+    tables_mv = {seed: tables[seed] * 1e3 for seed in seeds}
+    with ThreadPoolExecutor(max_workers=cores) as pool:
         training_jobs = [pool.submit(train_group, blocks, group, tables_mv, work / f"train{k}", stop)
                          for k, group in enumerate(groups)]
         trims, statuses = {}, []
@@ -590,18 +581,17 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
             trims.update(found)
             statuses.append(status)
 
-        # RESIDUALS
-        # A trim on a code already searched takes that search's trip; the rest
-        # are searched at their trim codes.
-        again = residual_searches(trims, known)
-        residual_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": trims[seed],
-                             "centre": float(tables[seed][trims[seed] + 63]), "reach": NEAR_REACH}
-                            for seed in again]
-        if residual_slicers:
-            for seed, (trip, band) in zip(again, searches_in_parts(pool, fine, "residual", library,
-                                                                   residual_slicers, cores)()):
-                known[seed][trims[seed]] = trip
-                bands.append(band)
+    # RESIDUALS
+    # A trim on a code already searched takes that search's trip; the rest
+    # are searched at their trim codes.
+    again = residual_searches(trims, known)
+    residual_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": trims[seed],
+                         "centre": float(tables[seed][trims[seed] + 63]), "reach": NEAR_REACH}
+                        for seed in again]
+    if residual_slicers:
+        for seed, (trip, band) in zip(again, sar_trips(fine, "residual", library, residual_slicers)):
+            known[seed][trims[seed]] = trip
+            bands.append(band)
     residuals = {seed: known[seed][trims[seed]] for seed in seeds}
 
     figures = threshold_figures(np.arange(-63, 64), thresholds)
