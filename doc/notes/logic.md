@@ -72,7 +72,7 @@ Training starts on the first word clock after reset, and again on a write of `st
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits). Each vote covers one full turn of codes, and the whole trim is seven turns, so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
+| Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim is eight turns (33,027 word clocks from start), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Signal detect | One more turn with thee raised and theo lowered by the squelch level (10 codes). Both must see the signal beyond it. | `no_signal` |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks, `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
@@ -83,6 +83,8 @@ Training starts on the first word clock after reset, and again on a write of `st
 A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. A lock time-out stops it too, and `fail` is set with any stop. The interpolators' walk to a new separation has its own time-out (`move_timeout`).
 
 The trim vote uses only the slicer's own samples, two UI apart. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Whether a sample counts depends on its neighbours, never on its own value, and the rising and falling sets are mirror images about the slicer's offset for any data and any setting of the other slicers. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 15 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
+
+The approximation ends on the last code short of the trip. The half-step vote alternates each slicer's threshold between that code and the next one out every 32 word clocks, so that every interpolator code sees both, and adds one where the vote says the trip lies beyond their midpoint. Without it the trim kept the raw offset's sign in 59 of 60 seed and corner pairs of the slicer bench, up to 0.97 of a step from zero. With it the model's trip at the trim code lies within 0.66 of a step of zero in all 60 (slicer note). On a silent input the half step takes the farther code. The samples then change with the noise only, and far more often at the code whose trip lies within the noise than at the other, so the nearer code outweighs the other in the pooled vote, and its vote sends the trim to the farther code. In `dr7_no_input` every slicer ended one code beyond its best code. The training stops with `no_signal` there, but a trim that must land on the nearest code without a signal needs the two codes' votes weighed separately.
 
 The sign-sign LMS counts error samples on bits decided one. At separation 32 edge bit i samples the centre of data bit i-1. The error sign times the previous bit votes on the tap and the error sign alone on dlev, each moving by one code an update.
 
@@ -147,23 +149,23 @@ The DR3 cases rotate the codes that the model sees by a whole number of codes. T
 
 ## Results
 
-These come from one run of `benches/logic.py` on block data that `model/characterise.py` wrote at tt, ss and ff for both channels, with the summers loaded by the slicers' measured capacitance (model note). Every figure is from the model, not from transistors. All 20 tests passed, with no unknown output bit in the Icarus reset test.
+These come from one run of `benches/logic.py --jobs 2` with the half-step trim, on block data that `model/characterise.py` wrote at tt, ss and ff for both channels, with the summers loaded by the slicers' measured capacitance (model note). Every figure is from the model, not from transistors. All 20 tests passed, with no unknown output bit in the Icarus reset test. The run took 7 min 48 s and 13.9 CPU minutes.
 
 | Case | Result | Figures |
 |---|---|---|
 | loop_latency | pass | 4 word clocks (6 with the 4 added clk_1g5 cycles) |
-| dr1_trained_twice | pass | offsets +7, -11, +4, -18 mV: trims -2, 2, -1, 4 both times, tap pin 0 through the second trim after 31 was left on it |
-| dr2_offsets_trimmed | pass | trims 9, 0, -3, -6 against best codes 10, 0, -3, -6 |
+| dr1_trained_twice | pass | offsets +7, -11, +4, -18 mV: trims -2, 3, -1, 5 both times, tap pin 0 through the second trim after 31 was left on it |
+| dr2_offsets_trimmed | pass | trims 10, 0, -3, -7 against best codes 10, 0, -3, -6 (+25 mV lies 1.928 mV from code -6 and 1.930 mV from -7) |
 | dr2_calibration_beyond_reach | pass | -281.8 mV on do against a reach of 241.8 mV: do at 63 with trim_sat, the others clear, training stopped |
 | dr3_delay_step_3p0 | pass | lock point 63.44 (boundary 63.5), 1 notch to 61.44, dither 0.56, no coarse change in 250000 UI |
-| dr3_delay_step_3p8 | pass | 63.44, 1 notch to 61.50, dither 0.50, no coarse change |
+| dr3_delay_step_3p8 | pass | 63.44, 1 notch to 61.44, dither 0.56, no coarse change |
 | dr3_delay_step_6p0 | pass | 63.44, 1 notch to 60.50, dither 0.50, no coarse change |
 | dr3_limit_cycle_noise_free | pass | 1 code peak to peak over 8192 word clocks |
-| dr7_constant_zero, _one, dr7_no_input | pass | no_signal and lock_timeout after 46358 word clocks; silent trims -3, 5, -1, 2 against best codes -3, 5, -1, 2 |
-| dr7_prbs31_long_channel | pass | tt, 71030 word clocks, CTLE 1, tap 3, eye widths 19, 27, 27, 25 codes, PRBS31 named, no errors |
-| dr7_prbs7_short_channel | pass | tt, 71206 word clocks, CTLE 0, tap 0, PRBS7 named, no errors |
+| dr7_constant_zero, _one, dr7_no_input | pass | no_signal and lock_timeout after 50486 word clocks; silent trims -4, 6, -2, 3 against best codes -3, 5, -1, 2 (the half step on a silent input, below) |
+| dr7_prbs31_long_channel | pass | tt, 77126 word clocks, CTLE 2, tap 0, eye widths 20, 25, 27, 25 codes, PRBS31 named, no errors |
+| dr7_prbs7_short_channel | pass | tt, 74470 word clocks, CTLE 0, tap 0, PRBS7 named, no errors |
 | dr8_short_channel_ff | pass | taps 2, 0, 0, 0 after the adaptations at CTLE 0 to 3 against optima 2, 0, 0, 0; trained CTLE 0, tap 2, dlev 33 of 63 |
-| dr8_long_channel_ss_edge_offset | pass | edge trims -8; taps 6, 3, 0, 0 against optima 6, 2, 0, 0; trained CTLE 2, tap 0, dlev 20 of 63 |
+| dr8_long_channel_ss_edge_offset | pass | edge trims -9; taps 6, 4, 0, 0 against optima 6, 3, 0, 0; trained CTLE 2, tap 0, dlev 21 of 63 |
 
 h1 is negative at CTLE codes 2 and 3 on the long channel at ss and at 1 to 3 on the short one at ff, so the tap ends at 0 there. Where h1 is positive the sign-sign result lies up to one code above the zero-forcing optimum (3 against 2 at CTLE 1 on the long channel at ss), which uses up the one-code allowance.
 

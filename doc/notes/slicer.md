@@ -185,6 +185,7 @@ The five stopped trainings took the rest. The second search replaces the residua
 ### Open items of this bench
 
 - The mismatch decks' step error of up to about 1 mV at 1 ps. 0.5 ps would bring it to about 0.25 mV at twice the transients' cost.
+- On a silent input the half step takes the farther of the two codes (logic note). The bench always has a signal, so it does not see this.
 - Not run: doubled wire loads (`--wscale 2` is accepted), whole trainings with the half step (`--full-training`), and the closed-loop trim on transistors.
 
 ## Design problems and fixes
