@@ -162,6 +162,15 @@ Each seed is listed below: raw offset, its gain over the table's and the code of
 
 The search places a trip to within about ±0.25 mV. Trips that share a search path land on the same value, for example +5.64 mV at ss for seeds 1 and 10, and −5.64 mV for seed 4.
 
+### Failing copies
+
+Two patched copies of the project ran the bench at ss (own runs, transistors with the trims from the logic on the model):
+
+- The model on the corner's nominal table, the second search's trip ignored: residual 10.48 mV (seed 13, trim −22), over the 10 mV limit.
+- `rtl/rx_trim.sv` without the half step (as in f3af35b), own tables kept: residual 3.20 mV (seed 14), `trim_miss_steps` 0.88 against 0.59 with the half step.
+
+The own tables alone bring the residual inside its limit, and the half step shows in `trim_miss_steps`.
+
 ### What sets the residual
 
 - **Quantisation.** With the half step the trim lands on the nearer of the two codes around the trip. On each seed's own table the model's trip at the trim code lies within 0.66 of a step of zero in all 60 seed and corner pairs, and more than half a step in 2 / 1 / 3 of the 20 seeds at tt / ss / ff. It keeps the raw offset's sign in 28 of the 60. The half-step vote sees the average of the two codes' votes, which is not exactly the vote of the midpoint, so near a tie it can take the farther code by up to about 0.16 of a step (seed 16 at ff: 0.35 of a step at code −5 against 0.65 at −6, where it landed).
