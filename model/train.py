@@ -326,7 +326,8 @@ def new_model(config):
     model = BitModel(blocks, offsets_mv=config.get("offsets_mv") or None,
                      noise_mv=config.get("noise_mv", 0.7), jitter_fs=config.get("jitter_fs", 300.0),
                      seed=config.get("seed", 1), wander_ps=config.get("wander_ps", 0.0),
-                     wander_period_ui=config.get("wander_period_ui", WANDER_PERIOD_UI))
+                     wander_period_ui=config.get("wander_period_ui", WANDER_PERIOD_UI),
+                     thresholds_mv=config.get("thresholds_mv") or None)
     return model
 
 
@@ -510,13 +511,14 @@ def held_ctle(blocks, ctle):
 
 def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, start_code=None,
           trace=None, pattern="prbs7", extra_delay=0, noise_mv=0.7, jitter_fs=300.0, work=None,
-          ctle=None, wander_ps=WANDER_PS, inverted=False, delay_loop=True):
+          ctle=None, wander_ps=WANDER_PS, inverted=False, delay_loop=True, thresholds_mv=None):
     """Train the logic on the model of blocks; raises TrainingError on any failure.
 
     With ctle given the CTLE is held at that code (held_ctle) and the codes
     returned carry it. The transmitter wanders by wander_ps peak over
     WANDER_PERIOD_UI. With delay_loop False the locked window runs with the
-    delay back at its start code in manual mode.
+    delay back at its start code in manual mode. thresholds_mv gives slicers
+    their own tables of threshold against code (BitModel).
     """
     from model.lane import Codes
     if start_code is not None and start_code % 8:
@@ -534,6 +536,9 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
                   "wander_ps": wander_ps, "wander_period_ui": WANDER_PERIOD_UI,
                   "inverted": inverted, "delay_loop": delay_loop,
                   "trace_file": str(folder / "trace.npy"), "result_file": str(folder / "result.json")}
+        if thresholds_mv:
+            config["thresholds_mv"] = {name: [float(v) for v in values]
+                                       for name, values in thresholds_mv.items()}
         (folder / "config.json").write_text(json.dumps(config))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         tests, failed = simulate("model.train", folder,

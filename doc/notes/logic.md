@@ -74,7 +74,7 @@ Training starts on the first word clock after reset, and again on a write of `st
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits). Each vote covers one full turn of codes, and the whole trim is seven turns, so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
+| Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim is eight turns (33,027 word clocks from start), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Signal detect | One more turn with thee raised and theo lowered by the squelch level (10 codes). Both must see the signal beyond it. | `no_signal` |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
@@ -87,6 +87,8 @@ These three time-outs hold for lock intervals up to 2^10 word clocks and double 
 A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. A lock time-out stops it too, and `fail` is set with any stop. The interpolators' walk to a new separation has its own time-out (`move_timeout`).
 
 The trim vote uses only the slicer's own samples, two UI apart. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Whether a sample counts depends on its neighbours, never on its own value, and the rising and falling sets are mirror images about the slicer's offset for any data and any setting of the other slicers. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 15 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
+
+The approximation ends on the last code short of the trip. The half-step vote alternates each slicer's threshold between that code and the next one out every 32 word clocks, so that every interpolator code sees both, and adds one where the vote says the trip lies beyond their midpoint. Without it the trim kept the raw offset's sign in 59 of 60 seed and corner pairs of the slicer bench, up to 0.97 of a step from zero. With it the model's trip at the trim code lies within 0.66 of a step of zero in all 60 (slicer note). On a silent input the half step takes the farther code. The samples then change with the noise only, and far more often at the code whose trip lies within the noise than at the other, so the nearer code outweighs the other in the pooled vote, and its vote sends the trim to the farther code. In `dr7_no_input` every slicer ended one code beyond its best code. The training stops with `no_signal` there, but a trim that must land on the nearest code without a signal needs the two codes' votes weighed separately.
 
 The sign-sign LMS counts error samples on bits decided one. At separation 32 edge bit i samples the centre of data bit i-1. The error sign times the previous bit votes on the tap and the error sign alone on dlev, each moving by one code an update.
 
