@@ -25,11 +25,11 @@ Ndiode2 vbn2 vbn2 vss vss nmos_lvt nfin=2
 Cdecouple2 vbn2 vss {1p*cscale}
 
 Nsource3 vbn3 mirror vdd vdd pmos_lvt nfin=3
-Ndiode3 vbn3 vbn3 vss vss nmos_lvt nfin=2
+Ndiode3 vbn3 vbn3 vss vss nmos_lvt nfin=6 $ 3.5 uA/fin, so the summer tails sit at a low vdssat
 Cdecouple3 vbn3 vss {1p*cscale}
 
 Nsource4 vbn4 mirror vdd vdd pmos_lvt nfin=3
-Ndiode4 vbn4 vbn4 vss vss nmos_lvt nfin=2
+Ndiode4 vbn4 vbn4 vss vss nmos_lvt nfin=6 $ 3.5 uA/fin, so the summer tails sit at a low vdssat
 Cdecouple4 vbn4 vss {1p*cscale}
 
 Nsource5 vbn5 mirror vdd vdd pmos_lvt nfin=3
