@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from model.characterise import (CharacterisationError, channel_delay, deck, front_end,  # noqa: E402
                                 make_setting, run, slicer_loads, switched_code_sources)
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, FRONT_END_STEP, TX_START, code_levels,  # noqa: E402
-                          code_sources, supplies, transmitter)
+from rxlane.bench import (CHANNELS, FRONT_END_STEP, SOURCE_OHMS, TX_START,  # noqa: E402
+                          code_levels, code_sources, supplies, transmitter)
 
 RATE = 12e9
 UI = 1 / RATE
@@ -39,6 +39,15 @@ WARM_UI = 8               # bits through the channel before the first window
 SETTLE_UI = 12            # after each code switch, before its window
 SMALL_RATIO = 10          # the reference copy runs at a tenth of the swing
 PHASES = 32               # sampling phases a UI searched for the eye centre
+
+# TAIL PROBES
+# Devices are named as in their cells; the drain and source nets are read from the netlist.
+DELAY_TAILS = ("ntailp1", "ntailn1", "ntailp2", "ntailn2")
+SUMMERS = {"even": "xsumeven", "odd": "xsumodd"}
+SUMMER_TAILS = {"main": ("ntail",), "dac": tuple(f"ntapcell{bit}" for bit in range(4, -1, -1))}
+TAP_CODE = 31             # every DAC cell carries its current into the tap pair
+FB_EDGE = 15e-12          # rail-to-rail decisions into the tap pairs, through 50 Ohm
+FB_LATENCY = 25e-12       # a decision follows the end of its bit by a slicer's clock to q
 
 
 class BenchError(RuntimeError):
@@ -262,27 +271,128 @@ def ac_and_op(setting, loads):
 
 
 def tail_probes(copy="xlarge"):
-    """Drain voltage and vdssat of every tail, keyed by (stage, side)."""
+    """Drain voltage and vdssat of every CTLE tail, keyed by (stage, side)."""
     return {(stage, side): (f"v({copy}.xctle{stage}.source{side})",
                             f"@n.{copy}.xctle{stage}.ntail{side}[vdssat]")
             for stage in STAGES for side in SIDES}
 
 
-def large_signal(setting, channel, loads, summers):
+def device_nets(netlist, cell, device):
+    """Drain and source nets of a device inside a subcircuit of the netlist.
+
+    The source is None where it is the cell's vss port, which the front end ties
+    to ground; any other port as a source is refused.
+    """
+    lines = []
+    for line in netlist.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, ports = False, []
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
+            inside, ports = True, tokens[2:]
+        elif inside and tokens[0] == ".ends":
+            break
+        elif inside and tokens[0] == device:
+            if len(tokens) < 5:
+                raise BenchError(f"{device} in {cell} has too few nets")
+            drain, source = tokens[1], tokens[3]
+            if drain in ports:
+                raise BenchError(f"the drain of {device} in {cell} is a port")
+            if source == "vss":
+                return drain, None
+            if source in ports:
+                raise BenchError(f"the source of {device} in {cell} is the port {source}")
+            return drain, source
+    raise BenchError(f"no device {device} in subcircuit {cell}")
+
+
+def block_probes(netlist, copy="xlarge"):
+    """Drain-source voltage, the nets to save and vdssat of the delay buffer's tails and of
+    both summers' main tails and DAC cells, keyed by (group, device)."""
+    found = {}
+    wanted = [("delay", "xdelay", "delay_buf", DELAY_TAILS)]
+    wanted += [(f"summer_{side}_{kind}", instance, "summer", devices)
+               for side, instance in SUMMERS.items() for kind, devices in SUMMER_TAILS.items()]
+    for group, instance, cell, devices in wanted:
+        for device in devices:
+            drain, source = device_nets(netlist, cell, device)
+            nets = [f"{copy}.{instance}.{drain}"]
+            vds = f"v({nets[0]})"
+            if source is not None:
+                nets.append(f"{copy}.{instance}.{source}")
+                vds += f"-v({nets[1]})"
+            found[(group, device)] = (vds, nets, f"@n.{copy}.{instance}.{device}[vdssat]")
+    return found
+
+
+def switched_summers(lines, nets):
+    """The front end's summer instances with their fb pins on nets[instance] (fbp, fbn)."""
+    switched, seen = [], set()
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0] in nets:
+            if tokens[-1] != "summer" or len(tokens) != 16:
+                raise BenchError(f"{tokens[0]} is no summer instance of the expected pins")
+            tokens[3:5] = nets[tokens[0]]
+            seen.add(tokens[0])
+            line = " ".join(tokens)
+        switched.append(line)
+    if seen != set(nets):
+        raise BenchError(f"the front end lacks {', '.join(sorted(set(nets) - seen))}")
+    return switched
+
+
+def decision_sources(symbols, vdd, delay):
+    """Each summer's fb pins, rail to rail through 50 Ohm, carrying the other path's
+    decisions: the even summer the odd bits, the odd summer the even bits, each held
+    for two UI from a slicer's clock to q after the end of its bit."""
+    lines, nets = [], {}
+    for parity, (side, instance) in enumerate((("even", "xsumeven"), ("odd", "xsumodd"))):
+        bits = symbols[1 - parity::2]
+        start = TX_START + delay + (2 - parity) * UI + FB_LATENCY
+        for pin, sign in (("p", 1), ("n", -1)):
+            net = f"fb{side}{pin}"
+            levels = [vdd if sign * bit > 0 else 0.0 for bit in bits]
+            lines.append(prbs.pwl_source(f"v{net}", f"s_{net}", "0",
+                                         prbs.pwl_points(levels, 2 * UI, FB_EDGE, start)))
+            lines.append(f"r{net} s_{net} {net} {SOURCE_OHMS}")
+        nets[instance] = (f"fb{side}p", f"fb{side}n")
+    return lines, nets
+
+
+def large_signal(setting, channel, loads, small_summers):
     """PRBS7 at 0.6 Vppd, and at a tenth of it in a second copy of the path,
-    through one channel while the code steps through CODES."""
+    through one channel while the code steps through CODES.
+
+    The large copy holds both summers as cells at tap code TAP_CODE with their fb
+    pins switching, so that its tails can be probed. The small copy holds them as
+    small_summers (their capacitance, or "cells" with static fb pins).
+    """
     vdd = setting.vdd
-    plan = window_plan(channel_delay(channel))
+    delay = channel_delay(channel)
+    plan = window_plan(delay)
     symbols = 2.0 * prbs.prbs(7, plan["count"], SEED) - 1
-    levels = [(start, code_levels(vdd, code, 0, 0)) for start, code in plan["schedule"]]
+    levels = [(start, code_levels(vdd, code, TAP_CODE, 0)) for start, code in plan["schedule"]]
+    feedback, fb_nets = decision_sources(symbols, vdd, delay)
 
     # the path from the transmitter's 50 Ohm on, with its own reference and code
     # sources; the transmitter's two sources stand outside, one pair a copy
-    path = [line for line in transmitter(symbols, UI, channel) if not line.startswith("vtx")]
-    path += (supplies(vdd)[1:] + front_end(loads, summers)
-             + code_sources(levels[0][1], ("tap", "dly"))
-             + switched_code_sources(levels, ("ctle",)))
-    body = [".subckt ctle_path txsp txsn vdd"] + path + [".ends ctle_path"] + supplies(vdd)[:1]
+    def path(summers):
+        lines = [line for line in transmitter(symbols, UI, channel) if not line.startswith("vtx")]
+        return (lines + supplies(vdd)[1:] + front_end(loads, summers)
+                + code_sources(levels[0][1], ("tap", "dly"))
+                + switched_code_sources(levels, ("ctle",)))
+
+    body = supplies(vdd)[:1]
+    body += ([".subckt ctle_path_large txsp txsn vdd"]
+             + switched_summers(path("cells"), fb_nets) + feedback + [".ends ctle_path_large"])
+    body += [".subckt ctle_path_small txsp txsn vdd"] + path(small_summers) + [".ends ctle_path_small"]
     for copy, scale in (("large", 1.0), ("small", 1.0 / SMALL_RATIO)):
         sources = [line for line in transmitter(scale * symbols, UI, channel)
                    if line.startswith("vtx")]
@@ -290,7 +400,7 @@ def large_signal(setting, channel, loads, summers):
             raise BenchError("the bench transmitter no longer has two sources named vtx")
         body += [line.replace(" txsp ", f" txsp_{copy} ", 1).replace(" txsn ", f" txsn_{copy} ", 1)
                  .replace("vtx", f"vtx{copy}_", 1) for line in sources]
-        body.append(f"x{copy} txsp_{copy} txsn_{copy} vdd ctle_path")
+        body.append(f"x{copy} txsp_{copy} txsn_{copy} vdd ctle_path_{copy}")
 
     probes = ["v(xlarge.c2p)-v(xlarge.c2n)", "v(xsmall.c2p)-v(xsmall.c2n)",
               "v(xlarge.c1p)-v(xlarge.c1n)", "v(xsmall.c1p)-v(xsmall.c1n)"]
@@ -299,6 +409,11 @@ def large_signal(setting, channel, loads, summers):
              for net in ("c1p", "c1n", "c2p", "c2n")]
     saved += [probe[2:-1] if probe.startswith("v(") else probe
               for pair in tail_probes().values() for probe in pair]
+    blocks = block_probes(setting.netlist)
+    for vds, nets, vdssat in blocks.values():
+        probes += [vds, vdssat]
+        saved += nets + [vdssat]
+    saved = list(dict.fromkeys(saved))
     control = "\n".join(["save " + " ".join(saved),
                          f"tran 0.5p {plan['stop']:.6e} 0 {FRONT_END_STEP}",
                          "wrdata tran.txt " + " ".join(probes)])
@@ -306,7 +421,9 @@ def large_signal(setting, channel, loads, summers):
     run(setting, name, deck(f"ctle large signal, {channel} channel", setting.library(channel),
                             "\n".join(body), control))
     time, waves = spice.wrdata_columns(setting.work / name / "tran.txt", len(probes))
-    return plan, time, waves
+    ctle = 4 + 2 * len(tail_probes())
+    tails = dict(zip(blocks, zip(waves[ctle::2], waves[ctle + 1::2])))
+    return plan, time, waves[:ctle], tails
 
 
 def large_signal_figures(channel, plan, time, waves):
@@ -332,6 +449,60 @@ def large_signal_figures(channel, plan, time, waves):
     return figures
 
 
+def block_figures(channel, plan, time, tails):
+    """Tail margins of the delay buffer and the summers in one channel's transient.
+
+    tails maps (group, device) to its Vds and vdssat waves. Prints the smallest
+    margin of every delay buffer tail and of every summer group over the codes,
+    and the smallest of each block at every code.
+    """
+    if not tails:
+        raise measure.MeasurementError("no tail of the delay buffer or the summers was probed")
+    expected = {"delay"} | {f"summer_{side}_{kind}" for side in SUMMERS for kind in SUMMER_TAILS}
+    missing = expected - {group for group, _ in tails}
+    if missing:
+        raise measure.MeasurementError(f"not probed: {', '.join(sorted(missing))}")
+    margins = {code: {key: tail_margin(time, vds, vdssat, window)[0]
+                      for key, (vds, vdssat) in tails.items()}
+               for code, window in plan["windows"].items()}
+    figures = {}
+    for device in sorted({device for group, device in tails if group == "delay"}):
+        figures[f"delay_tail_margin_{device[1:]}_{channel}_mv"] = 1e3 * worst(
+            {code: found[("delay", device)] for code, found in margins.items()})[1]
+    for side in SUMMERS:
+        for kind in SUMMER_TAILS:
+            group = f"summer_{side}_{kind}"
+            figures[f"summer_tail_margin_{side}_{kind}_{channel}_mv"] = 1e3 * worst(
+                {(code, key): value for code, found in margins.items()
+                 for key, value in found.items() if key[0] == group})[1]
+    for block in ("delay", "summer"):
+        for code, found in margins.items():
+            figures[f"{block}_tail_margin_{channel}_code{code}_mv"] = 1e3 * worst(
+                {key: value for key, value in found.items() if key[0].startswith(block)})[1]
+        figures[f"{block}_tail_margin_{channel}_mv"] = min(
+            figures[f"{block}_tail_margin_{channel}_code{code}_mv"] for code in margins)
+    return figures
+
+
+def smallest_over_channels(figures, channels):
+    """The rows' figures: the smallest tail margin of each block over the channels."""
+    picked = {}
+    for name, pattern in (("tail_margin_min_mv", "tail_margin_stage{stage}_{channel}_mv"),
+                          ("delay_tail_margin_min_mv", "delay_tail_margin_{channel}_mv"),
+                          ("summer_tail_margin_min_mv", "summer_tail_margin_{channel}_mv"),
+                          ("summer_main_margin_min_mv",
+                           "summer_tail_margin_{side}_main_{channel}_mv"),
+                          ("summer_dac_margin_min_mv",
+                           "summer_tail_margin_{side}_dac_{channel}_mv")):
+        keys = {pattern.format(stage=stage, side=side, channel=channel)
+                for stage in STAGES for side in SUMMERS for channel in channels}
+        absent = sorted(key for key in keys if key not in figures)
+        if absent:
+            raise measure.MeasurementError(f"not measured: {', '.join(absent)}")
+        picked[name] = worst({key: figures[key] for key in keys})[1]
+    return picked
+
+
 # RUN
 
 def cpu_seconds():
@@ -339,17 +510,18 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def measure_corner(setting, channels, cores, summers="capacitance"):
+def measure_corner(setting, channels, cores, small_summers="capacitance"):
     loads = slicer_loads(setting)
     figures, summer_load = ac_and_op(setting, loads)
-    load = summer_load if summers == "capacitance" else "sensed"
+    load = summer_load if small_summers == "capacitance" else "cells"
     with ThreadPoolExecutor(max_workers=cores) as pool:
         jobs = {channel: pool.submit(large_signal, setting, channel, loads, load)
                 for channel in channels}
         for channel, job in jobs.items():
-            figures.update(large_signal_figures(channel, *job.result()))
-    figures["tail_margin_min_mv"] = worst(
-        {(s, c): figures[f"tail_margin_stage{s}_{c}_mv"] for s in STAGES for c in channels})[1]
+            plan, time, waves, tails = job.result()
+            figures.update(large_signal_figures(channel, plan, time, waves))
+            figures.update(block_figures(channel, plan, time, tails))
+    figures.update(smallest_over_channels(figures, channels))
     figures["compression_max_pct"] = trained_compression(figures, channels)[1]
     figures["slicer_input_load_ff"] = loads["input"] * 1e15
     return figures
@@ -363,8 +535,9 @@ def main():
                         help="run folder outside signoff, one subfolder a corner")
     parser.add_argument("--channel", action="append", choices=sorted(CHANNELS),
                         help="once for each channel; default both")
-    parser.add_argument("--summers", choices=("capacitance", "cells"), default="capacitance",
-                        help="the summers in the transients")
+    parser.add_argument("--small-summers", choices=("capacitance", "cells"),
+                        default="capacitance",
+                        help="the summers in the tenth-swing copy; the full-swing copy holds cells")
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()
 
@@ -378,7 +551,7 @@ def main():
         raise BenchError(f"the netlist lacks {', '.join(missing)}")
     before = cpu_seconds()
     channels = tuple(dict.fromkeys(args.channel or ("long", "short")))
-    figures = measure_corner(setting, channels, args.cores, args.summers)
+    figures = measure_corner(setting, channels, args.cores, args.small_summers)
     figures["ctle_cpu_s"] = cpu_seconds() - before
     for key, value in figures.items():
         print(f"{key} = {value:.4g}", flush=True)

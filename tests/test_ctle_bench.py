@@ -367,3 +367,223 @@ def test_channel_figures_pick_the_worst_tail_and_code(worse):
             100 * 0.2 * loss / (0.2 * (1 - loss)), rel=1e-6)
         assert figures[f"compression_stage1_long_code{code}_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["compression_long_pct"] == pytest.approx(100 * 0.05 / 0.95, rel=1e-6)
+
+
+# DELAY BUFFER AND SUMMER TAILS
+
+NETLIST = """.subckt delay_buf inp inn outp outn vbn vdd vss
+Ntailp1 sp1 vbn vss vss nmos_lvt nfin=41
+Ntailn1 sn1 vbn vss vss nmos_lvt nfin=41
+Ntailp2 sp2 vbn
++ vss vss nmos_lvt nfin=52
+Ntailn2 sn2 vbn lown vss nmos_lvt nfin=52
+.ends delay_buf
+.subckt summer inp inn fbp fbn outp outn tap4 tap3 tap2 tap1 tap0 vbn vdd vss
+Ntail main vbn vss vss nmos_lvt nfin=148
+Ntapcell4 tap g4 vss vss nmos_lvt nfin=32
+Ntapcell3 tap g3 vss vss nmos_lvt nfin=16
+Ntapcell2 tap g2 vss vss nmos_lvt nfin=8
+Ntapcell1 tap g1 vss vss nmos_lvt nfin=4
+Ntapcell0 tap g0 vss vss nmos_lvt nfin=2
+.ends summer
+"""
+
+
+def test_device_nets_reads_drain_and_source():
+    assert bench.device_nets(NETLIST, "delay_buf", "ntailp1") == ("sp1", None)
+    assert bench.device_nets(NETLIST, "delay_buf", "ntailp2") == ("sp2", None)
+    assert bench.device_nets(NETLIST, "delay_buf", "ntailn2") == ("sn2", "lown")
+    assert bench.device_nets(NETLIST, "summer", "ntail") == ("main", None)
+
+
+def test_device_nets_looks_only_inside_its_cell():
+    with pytest.raises(bench.BenchError):
+        bench.device_nets(NETLIST, "summer", "ntailp1")
+
+
+@pytest.mark.parametrize("netlist", [
+    NETLIST.replace("Ntailp1", "Ntailq1"),
+    NETLIST.replace("Ntailp1 sp1 vbn vss vss", "Ntailp1 sp1 vbn vdd vss"),
+    NETLIST.replace("Ntailp1 sp1 vbn vss vss", "Ntailp1 outp vbn vss vss"),
+    NETLIST.replace("Ntailp1 sp1 vbn vss vss nmos_lvt nfin=41", "Ntailp1 sp1 vbn"),
+    ""])
+def test_device_nets_refuses_a_missing_or_miswired_tail(netlist):
+    with pytest.raises(bench.BenchError):
+        bench.device_nets(netlist, "delay_buf", "ntailp1")
+
+
+def test_block_probes_name_every_tail_of_both_summers():
+    probes = bench.block_probes(NETLIST)
+    assert len(probes) == 4 + 2 * 6
+    assert probes[("delay", "ntailp1")] == ("v(xlarge.xdelay.sp1)", ["xlarge.xdelay.sp1"],
+                                            "@n.xlarge.xdelay.ntailp1[vdssat]")
+    assert probes[("delay", "ntailn2")][0] == "v(xlarge.xdelay.sn2)-v(xlarge.xdelay.lown)"
+    assert probes[("summer_odd_main", "ntail")][0] == "v(xlarge.xsumodd.main)"
+    assert probes[("summer_even_dac", "ntapcell0")][2] == "@n.xlarge.xsumeven.ntapcell0[vdssat]"
+
+
+FRONT = ["xdelay c2p c2n dbp dbn dly3 dly2 dly1 dly0 vbn2 vdd 0 delay_buf",
+         "xsumeven dbp dbn 0 vdd sep sen tap4 tap3 tap2 tap1 tap0 vbn3 vdd 0 summer",
+         "xsumodd dbp dbn 0 vdd sop son tap4 tap3 tap2 tap1 tap0 vbn4 vdd 0 summer"]
+FB_NETS = {"xsumeven": ("fbevenp", "fbevenn"), "xsumodd": ("fboddp", "fboddn")}
+
+
+def test_switched_summers_puts_fb_on_its_nets():
+    lines = bench.switched_summers(FRONT, FB_NETS)
+    assert lines[0] == FRONT[0]
+    assert lines[1].split()[:6] == ["xsumeven", "dbp", "dbn", "fbevenp", "fbevenn", "sep"]
+    assert lines[2].split()[3:5] == ["fboddp", "fboddn"]
+
+
+@pytest.mark.parametrize("front", [FRONT[:2], [FRONT[0], FRONT[1], FRONT[2][:-7]]])
+def test_switched_summers_refuses_a_missing_summer(front):
+    with pytest.raises(bench.BenchError):
+        bench.switched_summers(front, FB_NETS)
+
+
+def pwl_values(line_block, time):
+    """The value of a pwl_source block of lines at the given instants."""
+    text = " ".join(line[1:] if line.startswith("+") else line
+                    for line in line_block.splitlines())
+    numbers = [float(x) for x in text.split("pwl(")[1].replace(")", " ").split()]
+    corners = np.array(numbers).reshape(-1, 2)
+    return np.interp(time, corners[:, 0], corners[:, 1])
+
+
+def test_decision_sources_carry_the_other_paths_bits():
+    symbols = np.array([1, -1, -1, 1, 1, 1, -1, -1, 1, -1], dtype=float)
+    vdd, delay = 0.7, 0.3e-9
+    lines, nets = bench.decision_sources(symbols, vdd, delay)
+    assert nets == FB_NETS
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert sorted(sources) == ["vfbevenn", "vfbevenp", "vfboddn", "vfboddp"]
+    assert "rfbevenp s_fbevenp fbevenp 50" in lines
+    for name, first, ends in (("even", 1, 2), ("odd", 0, 1)):
+        bits = symbols[first::2]
+        start = TX_START + delay + ends * UI + bench.FB_LATENCY
+        # the middle of each two-UI hold, well clear of the 15 ps edges
+        middle = start + (np.arange(len(bits)) * 2 + 1) * UI
+        high = pwl_values(sources[f"vfb{name}p"], middle)
+        low = pwl_values(sources[f"vfb{name}n"], middle)
+        assert high == pytest.approx(np.where(bits > 0, vdd, 0.0))
+        assert low == pytest.approx(np.where(bits > 0, 0.0, vdd))
+
+
+def block_tails(dips, time, level=0.20, vdssat=0.12):
+    """Tails of every group at `level` over vdssat, with Gaussian dips {(group, device): (at, depth)}."""
+    keys = [("delay", device) for device in bench.DELAY_TAILS]
+    keys += [(f"summer_{side}_{kind}", device) for side in bench.SUMMERS
+             for kind, devices in bench.SUMMER_TAILS.items() for device in devices]
+    tails = {}
+    for key in keys:
+        vds = np.full(len(time), level)
+        if key in dips:
+            at, depth = dips[key]
+            vds = vds - dip(time, at, depth)
+        tails[key] = (vds, np.full(len(time), vdssat))
+    return tails
+
+
+def two_codes():
+    plan = bench.window_plan(0.0, codes=(0, 3), bits=16, warm=0, settle=4)
+    return plan, grid(plan["count"] + 2)
+
+
+@pytest.mark.parametrize("order", [(0, 3), (3, 0)])
+def test_block_figures_known_margins_in_either_order(order):
+    plan, time = two_codes()
+    first, second = order
+    dips = {("delay", "ntailn2"): (plan["windows"][first][0] + 5.3 * UI, 0.05),
+            ("delay", "ntailp1"): (plan["windows"][second][0] + 7.1 * UI, 0.02),
+            ("summer_odd_dac", "ntapcell3"): (plan["windows"][second][0] + 3.2 * UI, 0.10),
+            ("summer_even_main", "ntail"): (plan["windows"][first][0] + 9.6 * UI, 0.04)}
+    figures = bench.block_figures("long", plan, time, block_tails(dips, time))
+    assert figures["delay_tail_margin_tailn2_long_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["delay_tail_margin_tailp1_long_mv"] == pytest.approx(60.0, abs=0.01)
+    assert figures["delay_tail_margin_tailp2_long_mv"] == pytest.approx(80.0, abs=0.01)
+    assert figures[f"delay_tail_margin_long_code{first}_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures[f"delay_tail_margin_long_code{second}_mv"] == pytest.approx(60.0, abs=0.01)
+    assert figures["delay_tail_margin_long_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["summer_tail_margin_odd_dac_long_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["summer_tail_margin_even_main_long_mv"] == pytest.approx(40.0, abs=0.01)
+    assert figures["summer_tail_margin_even_dac_long_mv"] == pytest.approx(80.0, abs=0.01)
+    assert figures["summer_tail_margin_odd_main_long_mv"] == pytest.approx(80.0, abs=0.01)
+    assert figures[f"summer_tail_margin_long_code{first}_mv"] == pytest.approx(40.0, abs=0.01)
+    assert figures[f"summer_tail_margin_long_code{second}_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["summer_tail_margin_long_mv"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_block_figures_follow_the_tail_level():
+    """Twice the level over vdssat gives twice the margin."""
+    plan, time = two_codes()
+    once = bench.block_figures("short", plan, time, block_tails({}, time, level=0.15))
+    twice = bench.block_figures("short", plan, time, block_tails({}, time, level=0.18))
+    assert once["summer_tail_margin_short_mv"] == pytest.approx(30.0, abs=0.01)
+    assert twice["summer_tail_margin_short_mv"] == pytest.approx(60.0, abs=0.01)
+    assert twice["delay_tail_margin_short_mv"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_block_figures_ignore_a_dip_outside_every_window():
+    plan, time = two_codes()
+    dips = {("summer_even_dac", "ntapcell4"): (plan["windows"][3][0] - 2 * UI, 0.2)}
+    figures = bench.block_figures("long", plan, time, block_tails(dips, time))
+    assert figures["summer_tail_margin_long_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["no_delay", "no_odd_dac", "empty", "nan", "vdssat_zero"])
+def test_block_figures_refuse_missing_or_garbled_tails(garble):
+    plan, time = two_codes()
+    tails = block_tails({}, time)
+    if garble == "no_delay":
+        tails = {key: value for key, value in tails.items() if key[0] != "delay"}
+    elif garble == "no_odd_dac":
+        tails = {key: value for key, value in tails.items() if key[0] != "summer_odd_dac"}
+    elif garble == "empty":
+        tails = {}
+    elif garble == "nan":
+        tails[("delay", "ntailp2")][0][40] = np.nan
+    elif garble == "vdssat_zero":
+        tails[("summer_even_main", "ntail")][1][40] = 0
+    with pytest.raises(MeasurementError):
+        bench.block_figures("long", plan, time, tails)
+
+
+def channel_figures(long, short):
+    """Every per-channel figure that smallest_over_channels reads, long and short
+    holding (ctle stage 1, stage 2, delay, summer even main, even dac, odd main, odd dac)."""
+    figures = {}
+    for channel, values in (("long", long), ("short", short)):
+        stage1, stage2, delay, even_main, even_dac, odd_main, odd_dac = values
+        figures[f"tail_margin_stage1_{channel}_mv"] = stage1
+        figures[f"tail_margin_stage2_{channel}_mv"] = stage2
+        figures[f"delay_tail_margin_{channel}_mv"] = delay
+        figures[f"summer_tail_margin_{channel}_mv"] = min(even_main, even_dac, odd_main, odd_dac)
+        for side, main, dac in (("even", even_main, even_dac), ("odd", odd_main, odd_dac)):
+            figures[f"summer_tail_margin_{side}_main_{channel}_mv"] = main
+            figures[f"summer_tail_margin_{side}_dac_{channel}_mv"] = dac
+    return figures
+
+
+@pytest.mark.parametrize("channels", [("long", "short"), ("short", "long")])
+def test_smallest_over_channels_in_either_order(channels):
+    figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
+    picked = bench.smallest_over_channels(figures, channels)
+    assert picked == {"tail_margin_min_mv": 35, "delay_tail_margin_min_mv": 12,
+                      "summer_tail_margin_min_mv": 45, "summer_main_margin_min_mv": 60,
+                      "summer_dac_margin_min_mv": 45}
+
+
+def test_smallest_over_channels_of_one_channel():
+    figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
+    picked = bench.smallest_over_channels(figures, ("long",))
+    assert picked["delay_tail_margin_min_mv"] == 12
+    assert picked["summer_tail_margin_min_mv"] == 50
+
+
+@pytest.mark.parametrize("drop", ["delay_tail_margin_short_mv", "summer_tail_margin_odd_dac_long_mv",
+                                  "tail_margin_stage2_long_mv"])
+def test_smallest_over_channels_refuses_a_missing_figure(drop):
+    figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
+    del figures[drop]
+    with pytest.raises(MeasurementError):
+        bench.smallest_over_channels(figures, ("long", "short"))
