@@ -1,15 +1,17 @@
-Summer tap settling, h1 against tap code, main-path gain and bandwidth
-.param incm=0.55
+Summer tap settling, h1 against tap code, main-path gain and bandwidth, tail margins
+* The delay buffer's output sits at 0.534, 0.517 and 0.555 V at tt, ss and ff. 0.77*vdd is within
+* 5 mV of that at tt and ss and on the low side at ss, where the main tail has least room.
+.param incm={0.77*vdd}
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
 Vsumsupply vdd vdd_sum 0
 
 * BIAS
-Ibias vdd vbn 20u
-Rbias vdd vbn 100k
-Nbias vbn vbn 0 0 nmos_lvt nfin=2
-Cbias vbn 0 1p
+* The lane's reference, 20 uA with 100 kOhm returned to vdd, into the bias block.
+Iref vdd iref 20u
+Rref vdd iref 100k
+Xbias iref vbn6 vbn5 vbn4 vbn vbn2 vbn1 vbn0 vdd 0 bias
 
 * MAIN INPUT
 Vdatap srcp 0 dc {incm} ac 0.5
@@ -56,6 +58,7 @@ Xedge outp outn clk thr thr thr thr thr thr thr qedge qbedge vdd 0 slicer
 * to the next travel in control variables.
 let h1 = vector(32)
 let cm = vector(32)
+let main_margin = vector(32)
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -84,12 +87,33 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   op
   let const.h1[$code] = ($low - (v(outp)-v(outn)))/2
   let const.cm[$code] = ($cm_low + (v(outp)+v(outn))/2)/2
+  let const.main_margin[$code] = v(xsummer.main) - @n.xsummer.ntail[vdssat]
+  if $code eq 0
+    let dump_margin = v(xsummer.dump) - vecmax(@n.xsummer.ndumpcell4[vdssat])
+    set dump_margin = $&dump_margin
+  end
+  if $code eq 31
+    let cell_margin = v(xsummer.tap) - vecmax(@n.xsummer.ntapcell4[vdssat])
+    set cell_margin = $&cell_margin
+  end
 end
 alter vfbp_state = 0
 alter vfbn_state = 0
 
 * settling at full scale
+* The tail probes are saved through the fb edges, where the tap node dips.
+save all @n.xsummer.ntail[vdssat] @n.xsummer.ntapcell4[vdssat] @n.xsummer.ntapcell0[vdssat]
 tran 0.1p 1000p
+let cell_swing = v(xsummer.tap) - @n.xsummer.ntapcell4[vdssat]
+let cell_swing0 = v(xsummer.tap) - @n.xsummer.ntapcell0[vdssat]
+let main_swing = v(xsummer.main) - @n.xsummer.ntail[vdssat]
+let cell_switching = vecmin(cell_swing)
+if vecmin(cell_swing0) lt cell_switching
+  let cell_switching = vecmin(cell_swing0)
+end
+let main_switching = vecmin(main_swing)
+set cell_switching = $&cell_switching
+set main_switching = $&main_switching
 let output = v(outp)-v(outn)
 let fbdiff = v(fbp)-v(fbn)
 meas tran fb_rise when fbdiff=0 rise=1
@@ -119,6 +143,10 @@ let outside_fall = vecmax(time * window_fall * (abs(fraction_fall - 1) gt 0.1))
 let outside_rise = vecmax(time * window_rise * (abs(fraction_rise - 1) gt 0.1))
 let band_fall = (outside_fall - fb_rise)*1e12
 let band_rise = (outside_rise - fb_fall)*1e12
+let outside2_fall = vecmax(time * window_fall * (abs(fraction_fall - 1) gt 0.02))
+let outside2_rise = vecmax(time * window_rise * (abs(fraction_rise - 1) gt 0.02))
+let band2_fall = (outside2_fall - fb_rise)*1e12
+let band2_rise = (outside2_rise - fb_fall)*1e12
 let overshoot_fall = (vecmax(fraction_fall * window_fall) - 1)*100
 let overshoot_rise = (vecmax(fraction_rise * window_rise) - 1)*100
 set settle_fall = $&settle_fall
@@ -127,6 +155,8 @@ set edge_fall = $&edge_fall
 set edge_rise = $&edge_rise
 set band_fall = $&band_fall
 set band_rise = $&band_rise
+set band2_fall = $&band2_fall
+set band2_rise = $&band2_rise
 set overshoot_fall = $&overshoot_fall
 set overshoot_rise = $&overshoot_rise
 wrdata tap_step.txt output fbdiff
@@ -167,18 +197,28 @@ let tap_band_ps = tap_band_fall_ps
 if tap_band_rise_ps gt tap_band_fall_ps
   let tap_band_ps = tap_band_rise_ps
 end
+let tap_band2_ps = $band2_fall
+if $band2_rise gt $band2_fall
+  let tap_band2_ps = $band2_rise
+end
 let tap_overshoot_pct = $overshoot_fall
 if $overshoot_rise gt $overshoot_fall
   let tap_overshoot_pct = $overshoot_rise
 end
 let tap_10_90_fall_ps = $edge_fall
 let tap_10_90_rise_ps = $edge_rise
+let main_margin_mv = vecmin(main_margin)*1e3
+let dac_margin_code31_mv = $cell_margin*1e3
+let dump_margin_code0_mv = $dump_margin*1e3
+let dac_margin_switching_mv = $cell_switching*1e3
+let main_margin_switching_mv = $main_switching*1e3
 let main_gain_db = $gain_db
 let main_bw_ghz = $bandwidth_ghz
 let summer_ma = $current
 print h1_lsb_mv h1_full_mv h1_monotonic h1_dnl_lsb cm_code0_v cm_code31_v
 print tap_settle_fall_ps tap_settle_rise_ps tap_settle_ps tap_10_90_fall_ps tap_10_90_rise_ps
-print tap_band_ps tap_overshoot_pct
+print tap_band_ps tap_band2_ps tap_overshoot_pct
 print main_gain_db main_bw_ghz summer_ma
+print main_margin_mv dac_margin_code31_mv dump_margin_code0_mv dac_margin_switching_mv main_margin_switching_mv
 .endc
 .end
