@@ -66,7 +66,7 @@ Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_sho
 
 The compression row, `compression_max_pct` (must be < 5), judges the codes each channel is trained to: codes 0 to 3 on the 16 dB channel and code 0 on the 5 dB channel. The logic trains code 0 on the 5 dB channel at every corner. Codes 1 to 3 over-equalise that channel and drive the stage 2 output to 1.6 to 2.4 times its code 0 swing (0.27 to 0.42 Vppd at ss against 0.17), where the superposition's peak stands 1.09 to 1.32 times above the output's at ss (1.3 to 1.7 in the previous design). Those figures describe the output against its current limit rather than a case the lane meets, so they are printed and not judged.
 
-The summers stand in the transients as their input capacitance at 6 GHz, which the ac deck measures at the operating point with the summer cells in (7.8 to 10.5 fF a side for both). For the previous design, `--summers cells` gave every printed figure the same to four digits at ss, and a 2 ps largest step moved every tail margin by at most 0.5 mV and every compression by at most 0.12 points. Neither was repeated for this design.
+The full-swing copy holds both summers as cells at tap code 31, each with its fb pins carrying the other path's decisions (below). The tenth-swing copy holds them as their input capacitance at 6 GHz, which the ac deck measures at the operating point with the summer cells in (7.5 to 9.8 fF a side for both with the present summer). With the summers as cells in the full-swing copy (and the summer of the summer note), own runs at ss and ff gave every CTLE figure of the tables below to the digits given. For the previous CTLE design a 2 ps largest step moved every tail margin by at most 0.5 mV and every compression by at most 0.12 points. That was not repeated for this design.
 
 Runs: `python3 benches/ctle.py --corner ss --folder /work/runs/ctlefix/final` and the same with `--corner ff`, transistors, both channels, 110.2 and 118.2 CPU s (`ctle_cpu_s`, the ac deck and slicer loads included).
 
@@ -94,6 +94,31 @@ Runs: `python3 benches/ctle.py --corner ss --folder /work/runs/ctlefix/final` an
 Both checks pass at ss and ff. tt (same command, 108.6 CPU s): tail margin 72.2 mV, compression 0.62 to 2.30% on the long channel and 1.77% on the short channel at code 0, `compression_max_pct` 2.30.
 
 The smallest stage 1 tail margin comes at the end of the run of seven ones, where the source on the low side follows its gate down by about 0.12 V. The stage 1 input pair on the high side then has 12 mV less Vds than its own vdssat at code 0 on the short channel at ss (21 mV at code 3), from an own run of the bench's large-signal deck with the pairs' drains and vdssat probed. The bench does not judge the pairs, and their share of the compression is in the figures above.
+
+### Delay buffer and summer tails
+
+The same transient probes the tails of the blocks behind the CTLE in the full-swing copy: the four tails of the delay buffer (`Ntailp1`, `Ntailn1`, `Ntailp2`, `Ntailn2`) and, in both summers, the main tail (`Ntail`) and the five DAC cells on the tap node (`Ntapcell4` to `Ntapcell0`). The bench finds each device by name in the netlist and reads its drain and source nets there, so the probes follow a redesign that keeps the device names. The margin is Vds less the kit model's vdssat at the simulator's own time points over the compared bits, as for the CTLE.
+
+The summers run at tap code 31, where every DAC cell carries its current into the tap pair. Each summer's fb pins are driven rail to rail through 50 Ω with 15 ps edges by the other path's decisions: the even summer takes the odd bits and the odd summer the even bits, each held for two UI from 25 ps after the end of its bit. The tap node dips at every crossing of the fb pins, and the DAC cells' figure is that dip.
+
+The bench prints the smallest margin of each delay buffer tail and of each summer group over the codes (`delay_tail_margin_tailp1_long_mv`, `summer_tail_margin_even_main_long_mv`, `summer_tail_margin_odd_dac_short_mv`, ...), the smallest of each block at every code (`delay_tail_margin_long_code0_mv`, `summer_tail_margin_long_code0_mv`, ...), and over both channels `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv` and `summer_tail_margin_min_mv` (the smaller of the last two). `tail_margin_min_mv` stays the CTLE's own.
+
+The summer cells and the fb edges cost CPU time: the bench took 353.6 CPU s at ss with two decks at once and 272.8 CPU s at ff with one at a time, against 110 to 118 CPU s with the summers as capacitance in both copies. The two large-signal transients took 197 and 204 s of ngspice time at ss, where the whole bench took 110 CPU s before. The option of summer cells in the tenth-swing copy as well (`--small-summers cells`) was not run. Its fb pins stay static.
+
+Own runs, transistors, both channels (summer and delay buffer as committed on this branch; delay buffer before its own repair):
+
+| Figure (mV) | ss | ff | tt | ss, 0 °C | ff, 85 °C, 0.665 V |
+|---|---|---|---|---|---|
+| `delay_tail_margin_min_mv` | −26.3 (short, code 3) | 67.2 (short) | 16.5 | −26.8 | 30.0 |
+| Delay buffer, first / second stage, long channel | −11.7 / −8.7 | 99.1 / 85.2 | | | |
+| Delay buffer, first / second stage, short channel | −26.3 / −18.2 | 74.0 / 67.2 | | | |
+| `summer_main_margin_min_mv` | 80.2 | 153.5 | 115.4 | 81.6 | 114.0 |
+| `summer_dac_margin_min_mv` | −57.7 (short) | −3.6 (short) | −31.3 | −54.9 | −28.0 |
+| DAC cells, long channel | −43.1 | 26.4 | | | |
+| `tail_margin_min_mv` (CTLE) | 32.0 | 115.7 | 72.2 | 23.4 | 75.8 |
+| `ctle_cpu_s` | 353.6 | 272.8 | 232.4 | 277.0 | 258.8 |
+
+The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V (own runs of the bench under the same environment signoff gives it). At ss 0 °C the CTLE's own margin is 23.4 mV (stage 1, short channel) and `compression_max_pct` 4.03%. The delay buffer's tails fall furthest on the short channel at code 3, where its input swings most. The even and odd summers agree within 0.05 mV. On a copy with the main pair written as 20 fins for 80 (ss, long channel only, 140.3 CPU s) `summer_main_margin_min_mv` was −27.6 mV. On a copy with the previous summer and its 2-fin diodes (ss, long channel only) the full-swing transient had not finished after 38 CPU minutes and was stopped, where this summer's took 197 s. The summer deck gives that summer −11.6 mV on its main tail and −117 mV on its DAC cells under switching at ss (summer note).
 
 ## Effect on the lane's model
 
@@ -139,12 +164,12 @@ Attempts on the large-signal check, each run with `python3 benches/ctle.py --cor
 ## Running the bench
 
 ```
-python3 benches/ctle.py --corner ss --folder /work/runs/ctle       # everything, both channels, about 110 CPU s
+python3 benches/ctle.py --corner ss --folder /work/runs/ctle       # everything, both channels, about 350 CPU s
 python3 benches/ctle.py --corner ss --channel long                 # one channel (default folder build/ctle)
-python3 benches/ctle.py --corner ss --summers cells                # the summer cells in the transients
+python3 benches/ctle.py --corner ss --small-summers cells          # summer cells in the tenth-swing copy too
 ```
 
-Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer and bias) and prints `peaking_db`, `tail_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the judged codes only, and refuses missing or garbled input.
+Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the judged codes only, checks that the tail probes find their devices in the netlist and that each summer's fb pins carry the other path's bits, and refuses missing or garbled input.
 
 ## Seen while choosing a planted fault
 

@@ -2,61 +2,115 @@
 
 ## Design
 
-The summer is a resistor-loaded main pair with a tap pair and a dump pair on the same two loads. The main pair (80 fins a side) takes `inp` and `inn` from the delay buffer and runs from a 100-fin tail, 1.0 mA with the bench reference. The tap pair (28 fins a side) takes `fbp` and `fbn`, the rail-to-rail outputs of the other path's data slicer. A high `fbp` steers the tap current into `outp`, so the summer subtracts h1 when the previous bit was a one. The 230 Ω loads put the output common mode at 0.545 V at tt.
+The summer is a resistor-loaded main pair with a tap pair and a dump pair on the same two loads. The main pair (80 fins a side) takes `inp` and `inn` from the delay buffer and runs from a 148-fin tail, 0.52 mA at tt from the bias block. The tap pair (28 fins a side) takes `fbp` and `fbn`, the rail-to-rail outputs of the other path's data slicer. A high `fbp` steers the tap current into `outp`, so the summer subtracts h1 when the previous bit was a one. The 320 Ω loads put the output common mode at 0.80·vdd, where the slicers' reference sits.
 
-The tap current comes from a 5-bit binary DAC of current cells on `vbn` with 16, 8, 4, 2 and 1 fins for `tap4` to `tap0`, about 10 uA a fin. Every bit has a second, equal cell on the dump node. The code switches the gates of the two cells between `vbn` and vss through transmission gates, so exactly one of them conducts. The dump pair splits the current of the bits that are off equally between the loads. The output common mode therefore moves by less than 0.2 mV over the 32 codes, and the supply current does not depend on the code.
+Every current source of the summer (the main tail and the DAC cells) runs at about 3.5 uA/fin from a 6-fin diode on its own bias output (`vbn3` for the even summer, `vbn4` for the odd one). At that density the kit model's vdssat is 0.12 V at ss, against 0.17 to 0.19 V at the 9.4 uA/fin of a 2-fin diode, so the main tail keeps about 80 mV over its vdssat at ss with the delay buffer's output at 0.517 V.
+
+A tail current from the bias block, times an ideal load, drops about the same voltage at ss as at tt, while vdd is 35 mV lower. Two bleed devices on the outputs, gated at 0.55·vdd from their own divider, sit near threshold and carry 42, 65 and 101 uA a side at ss, tt and ff. They hold the output within 0.7996 to 0.8004 of vdd over the three corners in the lane's front end. The same scheme holds the delay buffer's output.
+
+The tap current comes from a 5-bit binary DAC of current cells on `vbn` with 32, 16, 8, 4 and 2 fins for `tap4` to `tap0`, 7.3 uA a unit at tt. Every bit has a second, equal cell on the dump node. The code switches the gates of the two cells between `vbn` and vss through transmission gates, so exactly one of them conducts. The dump pair splits the current of the bits that are off equally between the loads. The output common mode therefore moves by less than 0.1 mV over the 32 codes, and the supply current does not depend on the code.
+
+When `fbp` and `fbn` cross at mid-rail, both tap devices are nearly off and the tap node dips by about 0.2 V. The dip couples into the cell gates through their drain capacitance. The switches that pass `vbn` to the gates of the upper three bits are sized with their cells (8, 4 and 2 fins), so the gates recover quickly, and 30 ps after the crossing the h1 error is 0.1% of the step at ss against 2.7% with 1-fin switches.
 
 We take h1 as half the differential output change between the two states of the fb inputs, so the output is the main cursor less h1 times the previous decision (±1).
 
 | Port | Direction | Use |
 |---|---|---|
-| inp, inn | in | delay buffer output, common mode 0.52 to 0.60 V over the corners |
-| fbp, fbn | in | rail-to-rail decision of the other path, about 0.6 fF each |
+| inp, inn | in | delay buffer output, common mode 0.517 to 0.555 V over the corners |
+| fbp, fbn | in | rail-to-rail decision of the other path, 28-fin gate each |
 | outp, outn | out | two slicer inputs |
 | tap4..tap0 | in | h1 code, binary, rail to rail |
-| vbn | in | vbn3 (even) or vbn4 (odd) |
+| vbn | in | vbn3 (even) or vbn4 (odd), each on a 6-fin diode in the bias block |
 | vdd, vss | supply | |
 
 | Device | Size | Reason |
 |---|---|---|
-| Load | 230 Ω | 0.67 mA a side, output at 0.545 V at tt |
-| Main pair | 80 fins | 6 uA/fin, gm/ID 13, gain 1.4 at tt |
-| Main tail | 100 fins | 1.0 mA |
-| Tap pair | 28 fins | 310 uA at Vgs 0.45 V leaves the DAC cells 0.21 V at ss |
+| Load | 320 Ω | main, tap and bleed currents drop 0.14 V at tt, output at 0.80·vdd |
+| Main pair | 80 fins | 3.2 uA/fin, gm/ID 17, gain 1.4 at tt |
+| Main tail | 148 fins | 0.52 mA at 3.5 uA/fin, vdssat 0.12 V at ss |
+| Bleed | 7 fins, gate at 0.55·vdd | output common mode follows vdd over the corners |
+| Bleed divider | 45 kΩ and 55 kΩ | 7 uA |
+| Tap pair | 28 fins | 8 uA/fin at full scale, tap node at 0.27 V at ss |
 | Dump pair | 14 fins | half the tap pair for half its current |
-| DAC cells | 16, 8, 4, 2, 1 fins, twice | 310 uA full scale, 2.5 mV of h1 a step |
-| Gate switches, inverters | 1 fin | static code |
+| DAC cells | 32, 16, 8, 4, 2 fins, twice | 0.23 mA full scale at tt, 2.35 mV of h1 a step |
+| Gate switches, upper three bits | 8, 4, 2 fins | cell gates held at `vbn` through the fb crossings |
+| Other gate switches, inverters | 1 fin | static code |
 
 ## Results
 
-`benches/summer_tap.sp` drives the main inputs at 0.55 V through 50 Ω and the fb inputs from two complementary 50 Ω sources with 15 ps ramps that cross at mid-rail. The tap code goes in through 1 kΩ. Two slicers load the output with their clocks held low. Settling is measured at code 31, from the crossing of `fbp` and `fbn` to the last crossing of 90% of the output step. The band figure is the last time the output is more than 10% away from its final value. Both fb directions give the same figures, and the tables show one.
+`benches/summer_tap.sp` feeds the bias block from the lane's reference (20 uA with 100 kΩ returned to vdd) and drives the main inputs at 0.77·vdd through 50 Ω, which is within 5 mV of the delay buffer's output at tt and ss. The fb inputs come from two complementary 50 Ω sources with 15 ps ramps that cross at mid-rail. The tap code goes in through 1 kΩ. Two slicers load the output with their clocks held low. Settling is measured at code 31 from the crossing of `fbp` and `fbn`. The band figures are the last time the output is more than 10% (or 2%) of the step away from its final value. The tail margins are Vds less the kit model's vdssat at the operating point of every code (main tail), at code 31 (DAC cells) and at code 0 (dump cells), and their smallest value over the settling transient ("under switching"). Both fb directions give the same figures, and the table shows the worse.
 
-| Figure | tt | ss | ff | ss, wscale 2 |
-|---|---|---|---|---|
-| h1, code 1 (mV) | 2.51 | 2.64 | 2.36 | 2.64 |
-| h1, code 31 (mV) | 73.8 | 73.5 | 70.7 | 73.5 |
-| h1 monotonic | 1 | 1 | 1 | 1 |
-| Largest step error (LSB) | 0.05 | 0.14 | 0.04 | 0.14 |
-| Output common mode, code 0 and 31 (V) | 0.545 | 0.507 | 0.587 | 0.507 |
-| Tap settled to 90% after the fb crossing (ps) | 4.6 | 5.6 | 3.7 | 5.6 |
-| Tap within 10% of final (ps) | 4.5 | 5.6 | 3.6 | 5.6 |
-| Tap overshoot (%) | 7.0 | 3.5 | 9.8 | 3.1 |
-| Tap 10 to 90% (ps) | 8.4 | 9.6 | 7.5 | 9.7 |
-| Main-path gain (dB) | 2.69 | 1.14 | 3.56 | 1.14 |
-| Supply current (mA) | 1.35 | 1.24 | 1.43 | 1.24 |
+Own runs of the deck with the corner header and the summer, slicer and bias cells in front of it (transistors, about 210 CPU s a run). The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V. The 2% band was computed from the deck's `tap_step.txt` where the deck did not yet print it.
 
-With a slicer clock-to-q of 20 to 25 ps the tap is 90% settled 25 to 30 ps after the data clock edge at tt, inside the 33 ps budget. At ss the 41.7 ps budget leaves 36 ps for the slicer's clock-to-q.
+| Figure | tt | ss | ff | ss, 0 °C | ff, 85 °C, 0.665 V | ss, wscale 2 |
+|---|---|---|---|---|---|---|
+| h1, code 1 (mV) | 2.35 | 2.36 | 2.31 | 2.31 | 2.21 | 2.36 |
+| h1, code 31 (mV) | 70.0 | 69.1 | 69.0 | 68.4 | 64.6 | 69.1 |
+| Largest step error (LSB) | 0.04 | 0.05 | 0.04 | 0.05 | 0.05 | 0.05 |
+| Output common mode, code 0 and 31 (V) | 0.560 | 0.532 | 0.588 | 0.536 | 0.532 | 0.532 |
+| Tap settled to 90% after the fb crossing (ps) | 3.4 | 4.1 | 2.8 | 4.0 | 3.3 | 4.2 |
+| Tap within 10% of final (ps) | 9.8 | 9.9 | 9.4 | 10.7 | 9.4 | 9.9 |
+| Tap within 2% of final (ps) | 14.3 | 16.0 | 13.0 | 17.2 | 13.5 | 16.4 |
+| Tap overshoot (%) | 15.8 | 13.7 | 16.0 | 16.6 | 14.1 | 13.7 |
+| Main-path gain (dB) | 2.89 | 1.43 | 3.64 | 2.79 | 1.82 | 1.43 |
+| Main-path bandwidth (GHz) | 292 | 310 | 298 | 282 | 334 | 268 |
+| Supply current (mA) | 0.88 | 0.76 | 1.03 | 0.74 | 0.93 | 0.76 |
+| Main tail margin, smallest over the codes (mV) | 121 | 77 | 164 | 76 | 119 | 77 |
+| DAC cell margin, code 31 (mV) | 208 | 144 | 266 | 156 | 196 | 144 |
+| Dump cell margin, code 0 (mV) | 210 | 147 | 268 | 158 | 199 | 147 |
+| DAC cell margin under switching (mV) | −37.7 | −62.1 | −11.6 | −59.6 | −34.0 | −62.1 |
 
-The main-path bandwidth printed by the bench is above 450 GHz at every corner, because each output carries only about 1.5 fF. It is measured from the input pins, so it leaves out the source, and the path bandwidth is set by the delay buffer ahead of the summer (39 GHz at code 0, 4.3 GHz at code 4).
+The design before this one, in the same deck at ss: h1 64.6 mV at code 31 and 2.25 mV at code 1, output common mode 0.534 V, settled to 90% in 5.3 ps, within 10% in 5.2 ps and within 2% in 19.6 ps, overshoot 5.4%, gain 0.74 dB, 578 GHz, 1.04 mA, main tail margin −11.6 mV, DAC cells 62.4 mV at code 31 and −117 mV under switching. At tt it gave h1 68.6 mV, settled to 90% in 4.4 ps, within 10% in 4.4 ps and within 2% in 19.9 ps, overshoot 8.1%, gain 2.48 dB, 481 GHz, 1.24 mA, main tail margin 34.7 mV, DAC cells −91.9 mV under switching. It was not run at ff in this deck.
+
+The tap now reaches 90% about 1 ps sooner and 2% about 4 to 6 ps sooner, but overshoots by 14 to 17% for about 5 ps, so the 10% band is 5 ps later. At the next sampling of the same summer, 30 ps or more after the crossing, the error is under 0.3% of the step at tt and ss (own runs of a shortened copy of the deck with the settling transient only).
+
+In the lane's front end (own operating-point and ac runs of the data path, pads to summers, with the bias block, the delay buffer at code 2, tap code 31 and the slicers as capacitance; transistors), the summer's figures against the design before this one are:
+
+| Figure | tt | ss | ff | ss, 0 °C | ff, 85 °C, 0.665 V |
+|---|---|---|---|---|---|
+| Delay buffer output common mode (V) | 0.534 | 0.517 | 0.555 | 0.519 | 0.508 |
+| Output common mode (V) | 0.560 (0.558) | 0.532 (0.533) | 0.588 (0.591) | 0.536 (0.532) | 0.532 (0.533) |
+| Output common mode over vdd | 0.800 (0.797) | 0.800 (0.802) | 0.800 (0.804) | 0.806 (0.800) | 0.800 (0.802) |
+| Main tail current (mA) | 0.52 (0.93) | 0.47 (0.78) | 0.57 (1.05) | 0.46 (0.79) | 0.54 (0.96) |
+| Main tail margin (mV) | 116 (30) | 81 (−8) | 154 (74) | 83 (−2) | 115 (34) |
+| DAC cell margin, code 31 (mV) | 208 (127) | 144 (62) | 266 (192) | 156 (75) | 196 (122) |
+| Main-path gain (dB) | 2.89 (2.47) | 1.43 (0.76) | 3.64 (3.48) | 2.80 (2.08) | 1.81 (1.70) |
+| Input capacitance, both summers, a side, 6 GHz (fF) | 8.7 (9.2) | 7.6 (7.9) | 9.8 (10.6) | 8.1 (8.3) | 8.9 (9.6) |
+
+The figures in brackets are the design before this one in the same deck.
+
+### Under the CTLE bench's full-swing PRBS
+
+The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at tap code 31 in its full-swing copy, with their fb pins carrying the other path's decisions, rail to rail through 50 Ω with 15 ps edges. Own runs of `python3 benches/ctle.py --corner CORNER` (transistors, both channels, CTLE codes 0 to 3; ss 0 °C and ff 85 °C with the ss and ff models at 0.665 V, given to the bench as signoff gives its corner):
+
+| Figure | ss | ff | tt | ss, 0 °C | ff, 85 °C, 0.665 V |
+|---|---|---|---|---|---|
+| `summer_main_margin_min_mv` | 80.2 | 153.5 | 115.4 | 81.6 | 114.0 |
+| `summer_dac_margin_min_mv` | −57.7 | −3.6 | −31.3 | −54.9 | −28.0 |
+
+The main tails move by less than 1 mV with the signal. With the fb inputs at rest the DAC cells keep 144 mV at ss (summer deck), and their smallest figure here is the dip at a crossing. On a copy with the main pair written as 20 fins for 80, `summer_main_margin_min_mv` was −27.6 mV at ss (long channel only).
 
 ## Open points
 
-- The output common mode at ff is 0.587 V, above the 0.50 to 0.55 V range. A fixed tail current through the load follows vdd (±35 mV) and rscale (±10%), so the range cannot hold at both ss and ff. We centred tt at 0.545 V and kept ss above 0.5 V.
-- The bench reference (20 uA with 100 kΩ across it) gives the tails about 10.3 uA/fin at tt. The bias block gives 9.44, so in the lane the currents are about 9% lower. That makes h1 full scale about 67 mV at tt and 67 mV at ss, and raises the output common mode by about 13 mV (0.558 V at tt, 0.600 V at ff).
+- The DAC cells fall below their vdssat for a few ps at every crossing of `fbp` and `fbn` (−62 mV at ss in the summer deck, −58 mV in the CTLE bench). At a mid-rail crossing both tap devices must pass the cell current with 0.33 V on their gates at ss, which leaves the tap node below 0.1 V for any tap pair that the slicer can drive. A crossing above mid-rail (make before break, for example a skewed inverter per side ahead of the tap pair) would keep the node up, but adds its delay to the DFE loop, which has 2.2 ps to spare at ss (slicer note). Not tried.
+- The tap overshoot rose from 5 to 8% to 14 to 17%, from the larger tap-node capacitance of cells at a lower current density. The error is below 3% of the step 15 ps after the crossing.
+- The main-path bandwidth fell from about 580 to 300 GHz with the larger load. It stays far above the delay buffer's, which sets the path's, and the input capacitance on the delay buffer fell by 0.3 to 0.8 fF a side.
+- At ff the output sits at 0.588 V. It follows the slicers' reference at 0.80·vdd, and stands on the pending list with the rest of the front end at ff.
 - The fb ramps cross at mid-rail, which is where the tap node dips most. The slicer's real output stage may cross elsewhere, and its edges are slower than 15 ps if it carries more than the 2.2 fF it was sized for.
-- We measured only small-signal main-path gain. Compression of the main pair at the full CTLE swing was not run.
 
 ## Design failures and fixes
 
 - The first DAC had series select switches of the cell's size in the cell drains and a 22-fin tap pair. At ss the cells sat at 0.13 V, h1 full scale fell to 60.7 mV and the largest step error was 0.25 LSB. A 28-fin tap pair and switches of twice the cell raised h1 to 69 mV at ss.
 - That DAC overshot. At tt the output step peaked at 118 to 120% and stayed more than 10% off its final value until 10 ps after the fb crossing. When `fbp` and `fbn` cross at mid-rail the tap node falls from 0.27 V to 0.07 V, and its recharge, including 60 fins of switch capacitance, flows through the side that has just turned on. Switching the cell gates instead of their drains removed that capacitance from the tap node. The overshoot fell to 7% and the band time to 4.5 ps.
+- The main tail ran in triode at ss. With a 100-fin tail at 9.3 uA/fin from a 2-fin diode, its vdssat was 0.174 V, while the main pair's source sat at 0.166 V with the delay buffer's output at 0.517 V. The tail carried 0.78 mA where its mirror gives 0.93 mA, and the main-path gain at ss was 0.76 dB in the lane's front end. The tail now runs at 3.5 uA/fin from 6-fin diodes on `vbn3` and `vbn4` (vdssat 0.12 V at ss), and margin over vdssat is 81 mV at ss in the front end and 80 mV under the CTLE bench's PRBS.
+- With only the diodes changed, a 300-fin tail and 3-fin DAC units gave 30 mV at ss, but the tail now delivered its full current at ss, and the output fell to 0.513 V (0.771·vdd), 20 mV below the slicers' reference. Bleed devices as in the delay buffer, with 230 Ω loads, held the output at 0.80·vdd, but the bleed takes a quarter of the load current from the main pair, and keeping the gain needed a 120-fin pair and 40% more input capacitance. With 320 Ω loads every current is 1.4 times smaller for the same drop, so the 80-fin pair keeps its input capacitance and gains 0.4 dB at tt.
+- The 62 fins of DAC cells doubled the tap overshoot (15% at tt), and the error was still 2.6% of the step 30 ps after the crossing. The dip kicked the cell gates 42 mV down through their drain capacitance, the 1-fin switches recharged them, and after the crossing the gates sat 12 mV above `vbn` for about 40 ps. Switches of 8, 4 and 2 fins on the upper three bits bring the error 30 ps after the crossing below 0.3%.
+
+DAC cells under switching, against the 30 mV asked of every tail (ss, summer deck unless named):
+
+1. 28-fin tap pair, 1-fin gate switches: −52 mV, overshoot 10.3%, band 9.3 ps.
+2. 40-fin tap pair: −35 mV, overshoot 11.8%, band 10.9 ps, and 40% more load on the slicer output. Dropped.
+3. 20-fin tap pair and 10-fin dump pair: −53 mV on the falling edge in the shortened deck, overshoot 8.4%. Dropped.
+4. Gate switches of 8, 4 and 2 fins (the design above): −62 mV, overshoot 13.7%, error 0.1% of the step 30 ps after the crossing (2.7% with 1-fin switches, shortened deck). Kept for the settling.
+
+A clamp device from vdd to the tap node was worked by hand and not built: to hold the node above 0.15 V at ss it must pass 0.2 mA at 0.31 V of gate drive, and 110 mV lower in normal operation it still leaks about 10% of h1 at code 31, unevenly over the codes. The best figure is −35 mV (attempt 2).
