@@ -6,8 +6,8 @@ Rlp vdd outp {rload*rscale} $ main, tap and bleed currents drop 0.14 V, output a
 Rln vdd outn {rload*rscale} $ main, tap and bleed currents drop 0.14 V, output at 0.80*vdd
 
 * MAIN PAIR
-Nmainp outn inp main vss nmos_lvt nfin=80 $ 3.3 uA/fin, gm/ID 16, gain 1.4 into 320 Ohm at tt
-Nmainn outp inn main vss nmos_lvt nfin=80 $ 3.3 uA/fin, gm/ID 16, gain 1.4 into 320 Ohm at tt
+Nmainp outn inp main vss nmos_lvt nfin=80 $ 3.2 uA/fin, gm/ID 17, gain 1.4 into 320 Ohm at tt
+Nmainn outp inn main vss nmos_lvt nfin=80 $ 3.2 uA/fin, gm/ID 17, gain 1.4 into 320 Ohm at tt
 Ntail main vbn vss vss nmos_lvt nfin=148 $ 0.52 mA at 3.5 uA/fin from the 6-fin diode, vdssat 0.12 V at ss
 
 * TAP PAIR
