@@ -90,6 +90,10 @@ The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at 
 
 The main tails move by less than 1 mV with the signal. With the fb inputs at rest the DAC cells keep 144 mV at ss (summer deck), and their smallest figure here is the dip at a crossing. On a copy with the main pair written as 20 fins for 80, `summer_main_margin_min_mv` was −27.6 mV at ss (long channel only).
 
+### Effect on the lane's model
+
+Own run of `python3 benches/model.py --corner ss --cores 2` on this summer (characterisation on transistors, the logic trained on the model from reset, long channel). The characterisation gave a tap full scale of 69.0 mV, within 10% from 31.2 ps after the data clock's crossing (27.3 ps for the design before this one, model note) against the 41.7 ps allowed at ss, and a slicer threshold gain of 1.028 at the summer's 0.532 V. The logic trained in 84226 word clocks to CTLE code 2, delay code 1, tap code 2 and data code 62 (2, 1, 1 and 61 before), and the statistical eye at those codes is 79.7 mV and 0.777 UI (81.3 mV and 0.770 UI before). The short channel and the coarse-change run were not repeated.
+
 ## Open points
 
 - The DAC cells fall below their vdssat for a few ps at every crossing of `fbp` and `fbn` (−62 mV at ss in the summer deck, −58 mV in the CTLE bench). At a mid-rail crossing both tap devices must pass the cell current with 0.33 V on their gates at ss, which leaves the tap node below 0.1 V for any tap pair that the slicer can drive. A crossing above mid-rail (make before break, for example a skewed inverter per side ahead of the tap pair) would keep the node up, but adds its delay to the DFE loop, which has 2.2 ps to spare at ss (slicer note). Not tried.
