@@ -92,7 +92,7 @@ The main tails move by less than 1 mV with the signal. With the fb inputs at res
 
 ### Effect on the lane's model
 
-Own run of `python3 benches/model.py --corner ss --cores 2` on this summer (characterisation on transistors). Its training step failed with a relative `--work` folder, so the logic was trained from reset on the long channel's block data that the run saved, with the bench's seed, and the statistical eye taken at its codes (`model/train.py`, `model/stateye.py`). The characterisation gave a tap full scale of 69.0 mV, within 10% from 31.2 ps after the data clock's crossing (27.3 ps for the design before this one, model note) against the 41.7 ps allowed at ss, and a slicer threshold gain of 1.028 at the summer's 0.532 V. The logic trained in 84226 word clocks to CTLE code 2, delay code 1, tap code 2 and data code 62 (2, 1, 1 and 61 before), and the statistical eye at those codes is 79.7 mV and 0.777 UI (81.3 mV and 0.770 UI before). The short channel and the coarse-change run were not repeated.
+Own run of `python3 benches/model.py --corner ss --cores 2` on this summer (characterisation on transistors). Its training step failed (the `--work` folder was given as a relative path, and the same training ran from an absolute one), so the logic was trained from reset on the long channel's block data that the run saved, with the bench's seed, and the statistical eye taken at its codes (`model/train.py`, `model/stateye.py`). The characterisation gave a tap full scale of 69.0 mV, within 10% from 31.2 ps after the data clock's crossing (27.3 ps for the design before this one, model note) against the 41.7 ps allowed at ss, and a slicer threshold gain of 1.028 at the summer's 0.532 V. The logic trained in 84226 word clocks to CTLE code 2, delay code 1, tap code 2 and data code 62 (2, 1, 1 and 61 before), and the statistical eye at those codes is 79.7 mV and 0.777 UI (81.3 mV and 0.770 UI before). The short channel and the coarse-change run were not repeated.
 
 ## Open points
 
