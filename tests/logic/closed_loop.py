@@ -19,7 +19,7 @@ WORST_DELAY = 4              # clk_1g5 cycles that bring the loop latency to 6 w
 LOGIC_LATENCY = 4            # word clocks from the codes read to the codes moved, harness included
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
-TRIM_WORD_CLOCKS = 7 * (16 + 64 * 64)   # seven votes, each a settle and one turn of 64 codes
+TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16)   # eight votes, each a settle, one turn of 64 codes and the weighing
 INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
