@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rxlane import corners, spice  # noqa: E402
+from rxlane import corners, prbs, spice  # noqa: E402
 from rxlane.bench import (BIAS, CHANNELS, TX_START, code_levels, code_sources,  # noqa: E402
                           largest_step, supplies, transmitter)
 from rxlane.measure import MeasurementError  # noqa: E402
@@ -17,6 +19,25 @@ DELAY_CODES = (0, 1, 2, 3, 4)
 BITS = 64
 PULSE_BIT = 8
 SETTLED_BITS = 6
+
+# Trapezoidal integration rings on a closed switch's node: the pulse at delay code 1
+# took 25 Newton iterations a step and did not reach 1 ns in 5 minutes. Gear takes 2.
+OPTIONS = ".option klu method=gear"
+
+# SMALL SIGNAL
+AC_SWEEP = "ac dec 40 100meg 100g"
+NYQUIST = 6e9
+
+# LARGE SIGNAL
+# PRBS7 at the transmitter's full swing through each channel at the CTLE code the
+# logic trains there. The short channel at code 0 puts the largest swing on the buffer.
+LARGE_CODES = {"long": 2, "short": 0}
+LARGE_DELAY_CODE = 4
+LARGE_BITS = 127
+LARGE_SEED = 0x5A
+WARM_BITS = 8
+TAILS = {"stage1": ("ntailp1", "ntailn1"), "stage2": ("ntailp2", "ntailn2")}
+TAIL_DRAINS = {"ntailp1": "sp1", "ntailn1": "sn1", "ntailp2": "sp2", "ntailn2": "sn2"}
 
 
 # MEASUREMENT
@@ -87,14 +108,93 @@ def step_figures(positions):
     return steps, float(steps.min()), float(steps.max()), bool(np.all(steps > 0))
 
 
-# DECK
-def front_end(levels):
+def ac_figures(frequency, gain, at=NYQUIST):
+    """Gain at the lowest frequency, the -3 dB bandwidth and the loss at `at` in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or len(frequency) < 2:
+        raise MeasurementError("gain and frequency must be equal one-dimensional vectors")
+    if not (np.all(np.isfinite(gain)) and np.all(gain > 0)):
+        raise MeasurementError("a gain is not finite and positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must increase")
+    if not frequency[0] < at <= frequency[-1]:
+        raise MeasurementError(f"{at / 1e9:g} GHz lies outside the sweep")
+    decibel = 20 * np.log10(gain)
+    logarithm = np.log(frequency)
+    corner = decibel[0] - 10 * np.log10(2)
+    below = np.nonzero(decibel < corner)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasurementError("the gain does not fall by 3 dB inside the sweep")
+    high = below[0]
+    bandwidth = np.exp(np.interp(corner, decibel[high - 1:high + 1][::-1],
+                                 logarithm[high - 1:high + 1][::-1]))
+    return {"gain_dc": float(gain[0]),
+            "bandwidth_ghz": float(bandwidth / 1e9),
+            "loss_db": float(decibel[0] - np.interp(np.log(at), logarithm, decibel))}
+
+
+def tail_margin(vds, vdsat):
+    """Smallest drain voltage over the saturation voltage, at the simulator's own points."""
+    vds = np.atleast_1d(np.asarray(vds, dtype=float))
+    vdsat = np.atleast_1d(np.asarray(vdsat, dtype=float))
+    if vds.ndim != 1 or vds.shape != vdsat.shape or len(vds) == 0:
+        raise MeasurementError("drain and saturation voltages must be equal vectors")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise MeasurementError("a drain or saturation voltage is not finite")
+    if np.any(vdsat <= 0):
+        raise MeasurementError("a saturation voltage is not positive")
+    return float(np.min(vds - vdsat))
+
+
+def read_printed(log, keys):
+    """The values that a deck echoed as `key = value`, every key exactly once."""
+    found = {}
+    for line in log.splitlines():
+        key, equals, value = line.partition(" = ")
+        key = key.strip()
+        if not equals or key not in keys:
+            continue
+        if key in found:
+            raise MeasurementError(f"{key} printed twice")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{key} printed as {value.strip()!r}") from None
+        if not np.isfinite(found[key]):
+            raise MeasurementError(f"{key} printed as {value.strip()!r}")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasurementError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+# DECKS
+def with_wire_scale(library, wscale):
+    """The library with its wire-load scale set to wscale.
+
+    signoff's header sets wscale as a parameter, and $SIGNOFF_WSCALE names it too.
+    A header without it gets one, and a header that disagrees is refused.
+    """
+    values = re.findall(r"(?im)^\s*\.param\s+wscale\s*=\s*(\S+)\s*$", library)
+    if not values:
+        return f"{library}\n.param wscale={wscale:g}\n"
+    try:
+        written = [float(value) for value in values]
+    except ValueError:
+        raise MeasurementError(f"wscale written as {values}") from None
+    if any(value != wscale for value in written):
+        raise MeasurementError(f"the header sets wscale to {values}, the environment {wscale:g}")
+    return library
+
+
+def front_end(levels, buffer_supply="vdd"):
     lines = [
         BIAS,
         "xterm inp inn vcm vdd 0 rx_term",
         "xctle1 inp inn c1p c1n ctle1 ctle0 vbn0 vdd 0 ctle_stage1",
         "xctle2 c1p c1n c2p c2n ctle1 ctle0 vbn1 vdd 0 ctle_stage2",
-        "xdelay c2p c2n dbp dbn dly3 dly2 dly1 dly0 vbn2 vdd 0 delay_buf",
+        f"xdelay c2p c2n dbp dbn dly3 dly2 dly1 dly0 vbn2 {buffer_supply} 0 delay_buf",
         "xsumeven dbp dbn 0 vdd sep sen tap4 tap3 tap2 tap1 tap0 vbn3 vdd 0 summer",
         "xsumodd dbp dbn vdd 0 sop son tap4 tap3 tap2 tap1 tap0 vbn4 vdd 0 summer",
     ]
@@ -109,25 +209,136 @@ def front_end(levels):
     return "\n".join(lines + code_sources(levels, ("ctle", "dly", "tap", "th")))
 
 
-def deck(library, vdd, ui, ctle, delay, step):
+def pulse_deck(library, vdd, ui, ctle, delay, step):
     symbols = np.zeros(BITS)
     symbols[PULSE_BIT] = 1
     stop = TX_START + BITS * ui
     body = "\n".join(transmitter(symbols, ui, "long") + supplies(vdd)) + "\n" + \
         front_end(code_levels(vdd, ctle, 0, 0, delay=delay))
-    return (f"* single-bit pulse, ctle {ctle}, delay {delay}\n{library}\n.option klu\n{body}\n"
+    return (f"* single-bit pulse, ctle {ctle}, delay {delay}\n{library}\n{OPTIONS}\n{body}\n"
             f".control\ntran 0.5p {stop:.6e} 0 {step}\n"
             f"wrdata pulse.txt v(sep)-v(sen) v(dbp)-v(dbn)\n.endc\n.end\n")
 
 
+def operating_values():
+    """Names and ngspice expressions of the quiescent figures."""
+    values = {"output_cm_v": "(v(dbp)+v(dbn))/2",
+              "input_cm_v": "(v(c2p)+v(c2n))/2",
+              "middle_cm_v": "(v(xdelay.midp)+v(xdelay.midn))/2",
+              "supply_ma": "1000*i(vbuffer)"}
+    for tail, drain in TAIL_DRAINS.items():
+        values[f"{tail}_vds_v"] = f"v(xdelay.{drain})"
+        values[f"{tail}_vdsat_v"] = f"@n.xdelay.{tail}[vdssat]"
+    return values
+
+
+def small_signal_deck(library, vdd, ctle):
+    """Operating point at code 0, then the gain of each stage at every code."""
+    sources = transmitter(np.zeros(1), 1e-10, "long")
+    sources[0] += " ac 0.5"
+    sources[1] += " ac -0.5"
+    body = sources + supplies(vdd) + ["vbuffer vdd vdd_buffer 0"]
+    body.append(front_end(code_levels(vdd, ctle, 0, 0, delay=0), "vdd_buffer"))
+    control = ["op"]
+    for key, expression in operating_values().items():
+        control += [f"let {key} = {expression}", f'echo "{key} = $&{key}"']
+    for delay in DELAY_CODES:
+        levels = code_levels(vdd, ctle, 0, 0, delay=delay)
+        control += [f"alter vc_{pin} dc {levels[pin]}" for pin in sorted(levels)
+                    if pin.startswith("dly")]
+        control += [AC_SWEEP,
+                    "let input = v(c2p)-v(c2n)",
+                    "let middle = v(xdelay.midp)-v(xdelay.midn)",
+                    "let output = v(dbp)-v(dbn)",
+                    "let buffer = mag(output/input)",
+                    "let first = mag(middle/input)",
+                    "let second = mag(output/middle)",
+                    f"wrdata ac{delay}.txt buffer first second"]
+    return (f"* delay buffer operating point and gain, ctle {ctle}\n{library}\n{OPTIONS}\n"
+            + "\n".join(body) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def large_signal_deck(library, vdd, ui, channel, step):
+    """PRBS7 at full swing through one channel, with every tail's drain and vdssat."""
+    from channel.channel import delay as channel_delay
+    warm = int(np.ceil(channel_delay(channel) / ui)) + WARM_BITS
+    symbols = 2.0 * prbs.prbs(7, warm + LARGE_BITS, LARGE_SEED) - 1
+    stop = TX_START + len(symbols) * ui
+    body = "\n".join(transmitter(symbols, ui, channel) + supplies(vdd)) + "\n" + \
+        front_end(code_levels(vdd, LARGE_CODES[channel], 0, 0, delay=LARGE_DELAY_CODE))
+    probes = []
+    for tail, drain in TAIL_DRAINS.items():
+        probes += [f"v(xdelay.{drain})", f"@n.xdelay.{tail}[vdssat]"]
+    saved = [f"xdelay.{drain}" for drain in TAIL_DRAINS.values()]
+    saved += [f"@n.xdelay.{tail}[vdssat]" for tail in TAIL_DRAINS]
+    return (f"* delay buffer tails under PRBS7, {channel} channel\n{library}\n{OPTIONS}\n"
+            f"{body}\n.control\nsave {' '.join(saved)}\n"
+            f"tran 0.5p {stop:.6e} 0 {step}\nwrdata tails.txt {' '.join(probes)}\n"
+            ".endc\n.end\n"), \
+        TX_START + warm * ui
+
+
+# MEASUREMENT RUNS
+def pulse_positions(library, vdd, ui, ctle, delay, step, folder):
+    where = Path(folder) / f"delay{delay}"
+    spice.run(pulse_deck(library, vdd, ui, ctle, delay, step), where, "pulse")
+    time, (summed, _) = spice.wrdata_columns(where / "pulse.txt", 2)
+    quiet = time < TX_START + SETTLED_BITS * ui
+    if not np.any(quiet):
+        raise MeasurementError(f"{where}: no waveform before the pulse")
+    pulse = summed - np.mean(summed[quiet])
+    centre, height = pulse_centre(time, pulse)
+    return centre, edge_crossing(time, pulse, ui), height
+
+
+def small_signal(library, vdd, ctle, folder):
+    where = Path(folder) / "small_signal"
+    log = spice.run(small_signal_deck(library, vdd, ctle), where, "small_signal")
+    values = read_printed(log, list(operating_values()))
+    figures = {key: values[key] for key in ("output_cm_v", "input_cm_v", "middle_cm_v")}
+    figures["supply_ma"] = values["supply_ma"]
+    if not 0 < figures["supply_ma"] < 100:
+        raise MeasurementError(f"buffer supply current of {figures['supply_ma']:g} mA")
+    for stage, tails in TAILS.items():
+        figures[f"tail_margin_{stage}_op_mv"] = 1e3 * min(
+            tail_margin(values[f"{tail}_vds_v"], values[f"{tail}_vdsat_v"]) for tail in tails)
+    for delay in DELAY_CODES:
+        frequency, gains = spice.wrdata_columns(where / f"ac{delay}.txt", 3)
+        for name, gain in zip(("buffer", "stage1", "stage2"), gains):
+            result = ac_figures(frequency, gain)
+            figures[f"{name}_bw_code{delay}_ghz"] = result["bandwidth_ghz"]
+            if name == "buffer":
+                figures[f"buffer_loss_6ghz_code{delay}_db"] = result["loss_db"]
+                if delay == 0:
+                    figures["buffer_gain_dc"] = result["gain_dc"]
+    return figures
+
+
+def large_signal(library, vdd, ui, channel, step, folder):
+    where = Path(folder) / f"large_{channel}"
+    text, start = large_signal_deck(library, vdd, ui, channel, step)
+    spice.run(text, where, "large")
+    time, waves = spice.wrdata_columns(where / "tails.txt", 2 * len(TAIL_DRAINS))
+    window = time >= start
+    if not np.any(window):
+        raise MeasurementError(f"{where}: the transient ends before its window")
+    drains = dict(zip(TAIL_DRAINS, zip(waves[0::2], waves[1::2])))
+    return {f"tail_margin_{stage}_{channel}_mv":
+            1e3 * min(tail_margin(drains[tail][0][window], drains[tail][1][window])
+                      for tail in tails)
+            for stage, tails in TAILS.items()}
+
+
 def main():
     parser = argparse.ArgumentParser(
-        description="Shift of the 12 Gb/s single-bit pulse against delay code, through the "
-                    "long channel, termination, CTLE, delay buffer and summer.")
+        description="Shift of the 12 Gb/s single-bit pulse's edge against delay code, through "
+                    "the long channel, termination, CTLE, delay buffer and summer, with the "
+                    "buffer's small-signal figures and tail margins.")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--wscale", type=float, default=None)
     parser.add_argument("--ctle", type=int, default=2)
     parser.add_argument("--rate", type=float, default=12.0, help="Gb/s")
+    parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--out", help="folder for decks, logs and waveforms")
     args = parser.parse_args()
 
@@ -135,6 +346,10 @@ def main():
     if environment is not None:
         library = environment["header"] + environment["netlist"]
         vdd, name, folder = environment["vdd"], environment["corner"], environment["dir"]
+        missing = [block for block in BLOCKS if f".subckt {block} " not in library.lower()]
+        if missing:
+            raise MeasurementError(f"the netlist lacks {', '.join(missing)}")
+        library = with_wire_scale(library, environment["wscale"])
     else:
         if not args.out:
             parser.error("--out is needed outside signoff")
@@ -143,34 +358,45 @@ def main():
             library += (ROOT / "circuits" / f"{block}.sp").read_text()
         vdd, name, folder = corners.corner(args.corner)["vdd"], args.corner, Path(args.out)
     library += (ROOT / "channel" / f"{CHANNELS['long']}.sp").read_text()
+    library += (ROOT / "channel" / f"{CHANNELS['short']}.sp").read_text()
     ui = 1e-9 / args.rate
     step = largest_step(name)
 
-    centres, edges, heights = {}, {}, {}
-    for delay in DELAY_CODES:
-        where = Path(folder) / f"delay{delay}"
-        spice.run(deck(library, vdd, ui, args.ctle, delay, step), where, "pulse")
-        time, (summed, _) = spice.wrdata_columns(where / "pulse.txt", 2)
-        quiet = time < TX_START + SETTLED_BITS * ui
-        if not np.any(quiet):
-            raise MeasurementError(f"{where}: no waveform before the pulse")
-        pulse = summed - np.mean(summed[quiet])
-        centres[delay], heights[delay] = pulse_centre(time, pulse)
-        edges[delay] = edge_crossing(time, pulse, ui)
-        print(f"delay {delay}: centre {centres[delay] * 1e12:8.2f} ps, "
-              f"edge {edges[delay] * 1e12:8.2f} ps, peak {heights[delay] * 1e3:6.1f} mV",
-              flush=True)
+    with ThreadPoolExecutor(max_workers=args.cores) as pool:
+        pulses = {delay: pool.submit(pulse_positions, library, vdd, ui, args.ctle, delay, step,
+                                     folder) for delay in DELAY_CODES}
+        quiescent = pool.submit(small_signal, library, vdd, args.ctle, folder)
+        large = [pool.submit(large_signal, library, vdd, ui, channel, step, folder)
+                 for channel in LARGE_CODES]
+        centres, edges, heights = {}, {}, {}
+        for delay, job in pulses.items():
+            centres[delay], edges[delay], heights[delay] = job.result()
+        figures = quiescent.result()
+        for job in large:
+            figures.update(job.result())
 
-    for label, positions in (("pulse", centres), ("edge", edges)):
+    for delay in DELAY_CODES:
+        print(f"delay {delay}: centre {centres[delay] * 1e12:8.2f} ps, "
+              f"edge {edges[delay] * 1e12:8.2f} ps, peak {heights[delay] * 1e3:6.1f} mV")
+    for label, positions in (("edge", edges), ("pulse", centres)):
         steps, smallest, largest, monotonic = step_figures(positions)
         for code, value in enumerate(steps, start=1):
             print(f"{label}_step_code{code}_ps = {value * 1e12:.3f}")
-        print(f"{label}_step_min_ps = {smallest * 1e12:.3f}")
-        print(f"{label}_step_max_ps = {largest * 1e12:.3f}")
-        print(f"{label}_monotonic = {int(monotonic)}")
+        # the lane's own step is the edge's, which the CDR locks to
+        prefix = "" if label == "edge" else "pulse_"
+        print(f"{prefix}step_min_ps = {smallest * 1e12:.3f}")
+        print(f"{prefix}step_max_ps = {largest * 1e12:.3f}")
+        print(f"{prefix}monotonic = {int(monotonic)}")
     for delay in DELAY_CODES:
         print(f"pulse_peak_code{delay}_mv = {heights[delay] * 1e3:.2f}")
     print(f"pulse_peak_loss_db = {20 * np.log10(heights[0] / heights[DELAY_CODES[-1]]):.3f}")
+
+    stages = [key for key in figures if key.startswith("tail_margin_stage")]
+    figures["tail_margin_op_mv"] = min(figures[key] for key in stages if key.endswith("_op_mv"))
+    figures["tail_margin_large_mv"] = min(figures[key] for key in stages
+                                          if not key.endswith("_op_mv"))
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -113,3 +113,108 @@ def test_garbled_waveforms_fail(time, pulse):
         bench.pulse_centre(time, pulse)
     with pytest.raises(bench.MeasurementError):
         bench.edge_crossing(time, pulse, UI)
+
+
+# SMALL SIGNAL
+FREQUENCY = np.logspace(8, 11, 241)
+
+
+def one_pole(corner_hz, gain=0.9):
+    return gain / np.abs(1 + 1j * FREQUENCY / corner_hz)
+
+
+def test_bandwidth_gain_and_loss_of_one_pole():
+    figures = bench.ac_figures(FREQUENCY, one_pole(8e9))
+    assert figures["bandwidth_ghz"] == pytest.approx(8.0, rel=0.005)
+    assert figures["gain_dc"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["loss_db"] == pytest.approx(10 * np.log10(1 + (6 / 8) ** 2), abs=0.01)
+
+
+def test_a_pole_twice_as_high_doubles_the_bandwidth():
+    low = bench.ac_figures(FREQUENCY, one_pole(6e9))["bandwidth_ghz"]
+    high = bench.ac_figures(FREQUENCY, one_pole(12e9))["bandwidth_ghz"]
+    assert high / low == pytest.approx(2.0, rel=0.01)
+
+
+def test_gain_that_never_falls_by_3_db_fails():
+    with pytest.raises(bench.MeasurementError):
+        bench.ac_figures(FREQUENCY, one_pole(1e12))
+
+
+@pytest.mark.parametrize("garble", ["nan", "zero", "backwards", "no_nyquist", "shape"])
+def test_garbled_gain_fails(garble):
+    frequency, gain = FREQUENCY.copy(), one_pole(8e9)
+    if garble == "nan":
+        gain[10] = np.nan
+    elif garble == "zero":
+        gain[10] = 0
+    elif garble == "backwards":
+        frequency = frequency[::-1]
+    elif garble == "no_nyquist":
+        frequency = np.logspace(8, 9.5, 241)
+    else:
+        gain = gain[:-1]
+    with pytest.raises(bench.MeasurementError):
+        bench.ac_figures(frequency, gain)
+
+
+# TAIL MARGIN
+def test_margin_is_the_smallest_difference_in_either_order():
+    vds = np.array([0.20, 0.15, 0.18])
+    vdsat = np.array([0.14, 0.13, 0.12])
+    assert bench.tail_margin(vds, vdsat) == pytest.approx(0.02)
+    assert bench.tail_margin(vds[::-1], vdsat[::-1]) == pytest.approx(0.02)
+
+
+def test_margin_at_one_point_and_in_triode():
+    assert bench.tail_margin(0.17, 0.14) == pytest.approx(0.03)
+    assert bench.tail_margin(0.12, 0.14) == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("vds, vdsat", [
+    (np.array([0.2, np.nan]), np.array([0.1, 0.1])),
+    (np.array([0.2, 0.2]), np.array([0.1, 0.0])),
+    (np.array([0.2, 0.2]), np.array([0.1])),
+    (np.array([]), np.array([])),
+])
+def test_garbled_tail_voltages_fail(vds, vdsat):
+    with pytest.raises(bench.MeasurementError):
+        bench.tail_margin(vds, vdsat)
+
+
+# PRINTED VALUES
+def test_printed_values_are_read_once_each():
+    log = "noise\noutput_cm_v = 0.534\nsupply_ma = 1.98\n"
+    assert bench.read_printed(log, ["output_cm_v", "supply_ma"]) == \
+        {"output_cm_v": pytest.approx(0.534), "supply_ma": pytest.approx(1.98)}
+
+
+@pytest.mark.parametrize("log", [
+    "output_cm_v = 0.534\n",
+    "output_cm_v = 0.534\nsupply_ma = 1.98\nsupply_ma = 1.98\n",
+    "output_cm_v = 0.534\nsupply_ma = nan\n",
+    "output_cm_v = 0.534\nsupply_ma = 1.98e\n",
+])
+def test_missing_or_garbled_printed_values_fail(log):
+    with pytest.raises(bench.MeasurementError):
+        bench.read_printed(log, ["output_cm_v", "supply_ma"])
+
+
+# WIRE SCALE
+HEADER = "* ss\n.temp 85\n.param vdd=0.665\n.param rscale=1.1\n"
+
+
+def test_header_wire_scale_is_kept_when_it_agrees():
+    library = HEADER + ".param wscale=2\n"
+    assert bench.with_wire_scale(library, 2.0) == library
+
+
+def test_missing_wire_scale_is_added():
+    assert bench.with_wire_scale(HEADER, 2.0).endswith(".param wscale=2\n")
+
+
+@pytest.mark.parametrize("written", [".param wscale=1\n", ".param wscale=2\n.param wscale=1\n",
+                                     ".param wscale=x\n"])
+def test_wire_scale_that_disagrees_fails(written):
+    with pytest.raises(bench.MeasurementError):
+        bench.with_wire_scale(HEADER + written, 2.0)
