@@ -1,23 +1,32 @@
 .subckt delay_buf inp inn outp outn dly3 dly2 dly1 dly0 vbn vdd vss
-.param rfirst=400 rsecond=280 rdegenfirst=390 rdegensecond=252
+.param rfirst=400 rsecond=276 rdegenfirst=390 rdegensecond=252
 
 * FIRST STAGE
-Rlp1 vdd midp {rfirst*rscale} $ 0.39 mA drops 0.155 V, so the second pair's tails keep 0.16 V at ss
-Rln1 vdd midn {rfirst*rscale} $ 0.39 mA drops 0.155 V, so the second pair's tails keep 0.16 V at ss
+Rlp1 vdd midp {rfirst*rscale} $ 0.38 mA drops 0.154 V at tt, second pair's tails at 0.19 V at ss
+Rln1 vdd midn {rfirst*rscale} $ 0.38 mA drops 0.154 V at tt, second pair's tails at 0.19 V at ss
 Ninp1 midn inp sp1 vss nmos_lvt nfin=80 $ gm/ID 13 at 5 uA/fin
 Ninn1 midp inn sn1 vss nmos_lvt nfin=80 $ gm/ID 13 at 5 uA/fin
 Rdegen1 sp1 sn1 {rdegenfirst*rscale} $ takes gm times rfirst from 2.0 to a stage gain near one
-Ntailp1 sp1 vbn vss vss nmos_lvt nfin=41 $ 0.39 mA at 9.4 uA/fin from the bias block
-Ntailn1 sn1 vbn vss vss nmos_lvt nfin=41 $ 0.39 mA at 9.4 uA/fin from the bias block
+Ntailp1 sp1 tailgate vss vss nmos_lvt nfin=164 $ 0.39 mA at 2.4 uA/fin, vdssat 0.11 V at ss
+Ntailn1 sn1 tailgate vss vss nmos_lvt nfin=164 $ 0.39 mA at 2.4 uA/fin, vdssat 0.11 V at ss
 
 * SECOND STAGE
-Rlp2 vdd outp {rsecond*rscale} $ tails and bleed drop 0.166 V, output at 0.534 V at tt
-Rln2 vdd outn {rsecond*rscale} $ tails and bleed drop 0.166 V, output at 0.534 V at tt
+Rlp2 vdd outp {rsecond*rscale} $ tails and bleed drop 0.162 V, output at 0.538 V at tt
+Rln2 vdd outn {rsecond*rscale} $ tails and bleed drop 0.162 V, output at 0.538 V at tt
 Ninp2 outn midp sp2 vss nmos_lvt nfin=100 $ gm/ID 13 at 5 uA/fin
 Ninn2 outp midn sn2 vss nmos_lvt nfin=100 $ gm/ID 13 at 5 uA/fin
 Rdegen2 sp2 sn2 {rdegensecond*rscale} $ takes gm times rsecond from 1.8 to a stage gain near one
-Ntailp2 sp2 vbn vss vss nmos_lvt nfin=52 $ 0.49 mA at 9.4 uA/fin from the bias block
-Ntailn2 sn2 vbn vss vss nmos_lvt nfin=52 $ 0.49 mA at 9.4 uA/fin from the bias block
+Ntailp2 sp2 tailgate vss vss nmos_lvt nfin=208 $ 0.49 mA at 2.4 uA/fin, vdssat 0.11 V at ss
+Ntailn2 sn2 tailgate vss vss nmos_lvt nfin=208 $ 0.49 mA at 2.4 uA/fin, vdssat 0.11 V at ss
+
+* TAIL BIAS
+* vbn comes from a 2-fin diode at 10 uA/fin. Tails at that density kept only 8 mV over vdssat
+* at ss, so they run at a quarter of it from a local diode fed with a copy of the diode's current.
+Ncopy copy vbn vss vss nmos_lvt nfin=2 $ copies the bias block's 20 uA
+Ncopydiode copy copy vdd vdd pmos_lvt nfin=2 $ 10 uA/fin
+Ncopymirror tailgate copy vdd vdd pmos_lvt nfin=2 $ 20 uA into the local diode
+Ntaildiode tailgate tailgate vss vss nmos_lvt nfin=8 $ 2.5 uA/fin, the tails' density
+Ctailgate tailgate vss {1p*cscale} $ holds the tail gates against kickback
 
 * COMMON-MODE BLEED
 * A tail current from the bias block times an ideal load gives the same drop at ss and ff, while
@@ -30,36 +39,35 @@ Nbleedn outn bleedgate vss vss nmos_lvt nfin=11 $ 0.1 mA at tt, 28 mV of the dro
 
 * SWITCHED LOAD CAPACITORS
 * Bits 0 and 2 load the first stage and bits 1 and 3 the second, so at code 4 each stage carries
-* two steps and each pole stays near 10 GHz at ss. Each step is about one third ideal
-* capacitor and two thirds gate capacitance, because an ideal capacitor times the load moves by
-* 1.21 at ss and 0.81 at ff, and gate capacitance moves the other way. Bit 0 is graded up because
-* the first notch on a light stage shows less delay at a fast crossing. It is half ideal, because
-* with a third its step at ff came out 8% above ss and the lane's pulse moved by more than 6 ps.
-Cp0 midp xp0 {7.9f*cscale} $ first notch, ideal part
-Cn0 midn xn0 {7.9f*cscale} $ first notch, ideal part
-Ncapp0 xp0 midp xp0 vss nmos_lvt nfin=121 $ first notch, 65 aF/fin at a 0.55 V gate
-Ncapn0 xn0 midn xn0 vss nmos_lvt nfin=121 $ first notch, 65 aF/fin at a 0.55 V gate
+* two steps. Each step is half ideal capacitor and half gate capacitance, because an ideal
+* capacitor times the load moves by 1.21 at ss and 0.81 at ff, and gate capacitance moves the
+* other way. Bit 0 is smaller than bit 2 because the channel's slow edge sees the first notch on
+* a stage in full, while it sees the second partly behind the first.
+Cp0 midp xp0 {6.25f*cscale} $ first notch, ideal part, 4.9 ps at ss
+Cn0 midn xn0 {6.25f*cscale} $ first notch, ideal part, 4.9 ps at ss
+Ncapp0 xp0 midp xp0 vss nmos_lvt nfin=96 $ first notch, gate part
+Ncapn0 xn0 midn xn0 vss nmos_lvt nfin=96 $ first notch, gate part
 Nswp0 xp0 dly0 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 Nswn0 xn0 dly0 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 
-Cp1 outp xp1 {6.7f*cscale} $ second notch, ideal part
-Cn1 outn xn1 {6.7f*cscale} $ second notch, ideal part
-Ncapp1 xp1 outp xp1 vss nmos_lvt nfin=193 $ second notch, 65 aF/fin at a 0.55 V gate
-Ncapn1 xn1 outn xn1 vss nmos_lvt nfin=193 $ second notch, 65 aF/fin at a 0.55 V gate
+Cp1 outp xp1 {9.3f*cscale} $ second notch, ideal part
+Cn1 outn xn1 {9.3f*cscale} $ second notch, ideal part
+Ncapp1 xp1 outp xp1 vss nmos_lvt nfin=143 $ second notch, gate part
+Ncapn1 xn1 outn xn1 vss nmos_lvt nfin=143 $ second notch, gate part
 Nswp1 xp1 dly1 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 Nswn1 xn1 dly1 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 
-Cp2 midp xp2 {4.9f*cscale} $ third notch, ideal part
-Cn2 midn xn2 {4.9f*cscale} $ third notch, ideal part
-Ncapp2 xp2 midp xp2 vss nmos_lvt nfin=141 $ third notch, 65 aF/fin at a 0.55 V gate
-Ncapn2 xn2 midn xn2 vss nmos_lvt nfin=141 $ third notch, 65 aF/fin at a 0.55 V gate
+Cp2 midp xp2 {6.85f*cscale} $ third notch, ideal part
+Cn2 midn xn2 {6.85f*cscale} $ third notch, ideal part
+Ncapp2 xp2 midp xp2 vss nmos_lvt nfin=105 $ third notch, gate part
+Ncapn2 xn2 midn xn2 vss nmos_lvt nfin=105 $ third notch, gate part
 Nswp2 xp2 dly2 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 Nswn2 xn2 dly2 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 
-Cp3 outp xp3 {6.6f*cscale} $ fourth notch, ideal part
-Cn3 outn xn3 {6.6f*cscale} $ fourth notch, ideal part
-Ncapp3 xp3 outp xp3 vss nmos_lvt nfin=188 $ fourth notch, 65 aF/fin at a 0.55 V gate
-Ncapn3 xn3 outn xn3 vss nmos_lvt nfin=188 $ fourth notch, 65 aF/fin at a 0.55 V gate
+Cp3 outp xp3 {9.1f*cscale} $ fourth notch, ideal part
+Cn3 outn xn3 {9.1f*cscale} $ fourth notch, ideal part
+Ncapp3 xp3 outp xp3 vss nmos_lvt nfin=140 $ fourth notch, gate part
+Ncapn3 xn3 outn xn3 vss nmos_lvt nfin=140 $ fourth notch, gate part
 Nswp3 xp3 dly3 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 Nswn3 xn3 dly3 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 
@@ -73,6 +81,8 @@ Cw_sn1 sn1 vss {0.15f*cscale*wscale}
 Cw_sp2 sp2 vss {0.15f*cscale*wscale}
 Cw_sn2 sn2 vss {0.15f*cscale*wscale}
 Cw_bleedgate bleedgate vss {0.15f*cscale*wscale}
+Cw_copy copy vss {0.15f*cscale*wscale}
+Cw_tailgate tailgate vss {0.15f*cscale*wscale}
 Cw_xp0 xp0 vss {0.15f*cscale*wscale}
 Cw_xn0 xn0 vss {0.15f*cscale*wscale}
 Cw_xp1 xp1 vss {0.15f*cscale*wscale}
