@@ -369,11 +369,15 @@ def main():
         large = [pool.submit(large_signal, library, vdd, ui, channel, step, folder)
                  for channel in LARGE_CODES]
         centres, edges, heights = {}, {}, {}
-        for delay, job in pulses.items():
-            centres[delay], edges[delay], heights[delay] = job.result()
-        figures = quiescent.result()
-        for job in large:
-            figures.update(job.result())
+        try:
+            for delay, job in pulses.items():
+                centres[delay], edges[delay], heights[delay] = job.result()
+            figures = quiescent.result()
+            for job in large:
+                figures.update(job.result())
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
     for delay in DELAY_CODES:
         print(f"delay {delay}: centre {centres[delay] * 1e12:8.2f} ps, "
@@ -395,6 +399,8 @@ def main():
     figures["tail_margin_op_mv"] = min(figures[key] for key in stages if key.endswith("_op_mv"))
     figures["tail_margin_large_mv"] = min(figures[key] for key in stages
                                           if not key.endswith("_op_mv"))
+    figures["tail_margin_min_mv"] = min(figures["tail_margin_op_mv"],
+                                        figures["tail_margin_large_mv"])
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 

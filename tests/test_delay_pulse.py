@@ -218,3 +218,40 @@ def test_missing_wire_scale_is_added():
 def test_wire_scale_that_disagrees_fails(written):
     with pytest.raises(bench.MeasurementError):
         bench.with_wire_scale(HEADER + written, 2.0)
+
+
+# WHOLE BENCH ON STAND-IN SIMULATIONS
+def stand_in(monkeypatch, tmp_path, small_signal):
+    edges = {0: 0.0, 1: 4.8e-12, 2: 9.9e-12, 3: 15.0e-12, 4: 19.7e-12}
+    monkeypatch.setattr(bench, "pulse_positions", lambda library, vdd, ui, ctle, delay, step,
+                        folder: (edges[delay] - 0.3e-12, edges[delay], 0.05))
+    monkeypatch.setattr(bench, "small_signal", small_signal)
+    monkeypatch.setattr(bench, "large_signal", lambda library, vdd, ui, channel, step, folder: {
+        f"tail_margin_stage1_{channel}_mv": 61.0 if channel == "long" else 58.0,
+        f"tail_margin_stage2_{channel}_mv": 69.0})
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr("sys.argv", ["delay_pulse.py", "--corner", "ss", "--out", str(tmp_path)])
+
+
+def test_bench_prints_the_rows_from_the_edge(monkeypatch, tmp_path, capsys):
+    stand_in(monkeypatch, tmp_path, lambda library, vdd, ctle, folder: {
+        "tail_margin_stage1_op_mv": 78.0, "tail_margin_stage2_op_mv": 83.0})
+    bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["step_min_ps"]) == pytest.approx(4.7)
+    assert float(printed["step_max_ps"]) == pytest.approx(5.1)
+    assert printed["monotonic"] == "1"
+    assert float(printed["tail_margin_op_mv"]) == pytest.approx(78.0)
+    assert float(printed["tail_margin_large_mv"]) == pytest.approx(58.0)
+    assert float(printed["tail_margin_min_mv"]) == pytest.approx(58.0)
+
+
+def test_bench_fails_when_a_simulation_fails(monkeypatch, tmp_path):
+    def broken(library, vdd, ctle, folder):
+        raise bench.spice.SimulationError("no operating point")
+
+    stand_in(monkeypatch, tmp_path, broken)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.main()

@@ -2,27 +2,33 @@
 
 ## Design
 
-`delay_buf` is two resistor-loaded NMOS pairs in series, each with split tails on `vbn` and a degeneration resistor between its sources. The first stage (400 Ω loads, 80-fin pair, 2 × 0.39 mA) drives the second (280 Ω loads, 100-fin pair, 2 × 0.49 mA), and the second drives both summers. Each stage has a gain near one, and the buffer's gain is 1.08 at tt, 0.89 at ss and 1.18 at ff.
+`delay_buf` is two resistor-loaded NMOS pairs in series, each with split tails and a degeneration resistor between its sources. The first stage (400 Ω loads, 80-fin pair, 2 × 0.38 mA at tt) drives the second (276 Ω loads, 100-fin pair, 2 × 0.47 mA at tt), and the second drives both summers. Each stage has a gain near one, and the buffer's gain is 1.04 at tt, 0.83 at ss and 1.16 at ff.
 
 Four switched capacitor pairs set the delay. The code is a thermometer that fills from `dly0`, so code n closes bits 0 to n−1. Bits 0 and 2 load the first stage's outputs and bits 1 and 3 the second's, so at code 4 each stage carries two steps. In each branch the step capacitor runs from the output to a node x, and an NMOS switch runs from x to vss with the full supply on its gate when closed. With the switch open, x floats and the step capacitor only sees the small capacitance of the switch drain.
 
-A notch delays the signal by adding a pole, so the delay it buys always costs bandwidth. Spreading the four steps over two stages halves the load that any one stage carries. At ss the buffer's bandwidth at code 4 is 6.7 GHz, where the single stage it replaces had 4.25 GHz, and the loss at 6 GHz grows by 2.3 dB from code 0 to code 4 instead of 4.7 dB.
+A notch delays the signal by adding a pole, so the delay it buys always costs bandwidth. Spreading the four steps over two stages halves the load that any one stage carries. At ss the buffer's bandwidth at code 4 is 7.1 GHz, and the loss at 6 GHz grows by 2.1 dB from code 0 to code 4.
+
+### Tail bias
+
+The bias block's `vbn2` comes from a 2-fin diode at 10 µA/fin. Tails copied from it at the same density have a vdssat of 174 mV at ss and kept only 8 mV over it. The buffer therefore makes its own tail gate voltage. A 2-fin copy of the diode feeds a 2-fin PMOS mirror, which puts the same current into a local 8-fin diode (`tailgate`, decoupled with 1 pF), and every tail runs at that quarter density with four times the fins. The tails' vdssat falls to 108 mV at ss and their quiescent margin rises to 78 mV. The local bias takes 40 µA.
+
+The copy through the PMOS mirror does not track the bias block exactly: the tail current is 4% lower at ss and 3.5% higher at ff than with the tails on `vbn2`. The second stage's load was therefore lowered from 280 to 276 Ω, so that the output common mode stays at or above its earlier value at every corner.
+
+Under signal the split tails' drains follow the inputs, so the margin is smallest on the large signal. With 0.6 Vppd PRBS7 through either channel it is 60 mV at ss (below).
 
 ### Step capacitors
 
-Each step capacitor is about one third ideal capacitor and two thirds NMOS gate capacitance, with the gate on the output and source and drain on x. An ideal capacitor follows `cscale`, so an all-ideal step moves with the RC product, 1.21 at ss and 0.81 at ff. Gate capacitance moves the other way (0.84 of its tt value at ss and 1.24 at ff, at a 0.55 V gate). With two thirds in the gate, each step stays within 5% over the three corners.
+Each step capacitor is half ideal capacitor and half NMOS gate capacitance, with the gate on the output and source and drain on x. An ideal capacitor follows `cscale`, so an all-ideal step moves with the RC product, 1.21 at ss and 0.81 at ff. Gate capacitance moves the other way (0.84 of its tt value at ss and 1.24 at ff, at a 0.55 V gate). With half of it in the gate, the pulse edge's steps stay within 8% between ss and ff.
 
-The first notch on a stage shows less delay at a fast crossing than the second, because the stage's pole is still partly hidden behind the input edge and the summer. Bit 0 is therefore graded up, and the second stage's bits, whose steps came out larger, down. The channel's slow edges see the first notch in full, so bit 0 is graded only as far as the pulse allows (below), and its capacitor is half ideal to keep its step at ff from growing past the one at ss.
+The steps are sized on the shift of the pulse's edge through the 16 dB channel and the CTLE, which is the step the CDR's delay loop sees. The channel's slow edge sees the whole RC product of the first notch on a stage, and the second partly behind the first. Bit 0 is therefore the smallest capacitor (12.5 fF at tt against 13.7 fF for bit 2), although a fast square edge shows it as the smallest step (below).
 
 ### Output common mode
 
-The second stage's output must stay between 0.50 and 0.57 V at every corner, the input range of the summer. A tail current from the bias block through an ideal load drops nearly the same voltage at ss (current 8% lower, resistance 10% higher) as at ff (current 6% higher, resistance 10% lower), while vdd moves by 70 mV between them. A tail-only design therefore cannot hold the window at both ends. Two bleed devices (11 fins, one on each output) take current to vss with their gates at 0.55·vdd from a resistive divider. They sit near threshold and carry 0.066 mA at ss, 0.100 mA at tt and 0.156 mA at ff, which adds 20, 28 and 39 mV to the drop. At ss and 0 °C the bleed carries less (0.057 mA) and at ff and 85 °C more (0.162 mA), so both temperature ends move the output toward the middle of the window.
-
-The first stage's output sits at 0.515 V at ss and 0.58 V at ff. That leaves the second stage's tails 0.16 V at ss and 0 °C, the worst case.
+The second stage's output must stay between 0.50 and 0.57 V at every corner, the input range of the summer. A tail current from the bias block through an ideal load drops nearly the same voltage at ss (current 8% lower, resistance 10% higher) as at ff (current 6% higher, resistance 10% lower), while vdd moves by 70 mV between them. A tail-only design therefore cannot hold the window at both ends. Two bleed devices (11 fins, one on each output) take current to vss with their gates at 0.55·vdd from a resistive divider. They sit near threshold and carry 0.066 mA at ss, 0.100 mA at tt and 0.156 mA at ff, which adds 20, 28 and 39 mV to the drop. At ss and 0 °C the bleed carries less and at ff and 85 °C more, so both temperature ends move the output toward the middle of the window.
 
 | Port | Direction | Use |
 |---|---|---|
-| inp, inn | in | CTLE stage 2 output, common mode 0.5 to 0.6 V |
+| inp, inn | in | CTLE stage 2 output, common mode 0.52 to 0.59 V |
 | outp, outn | out | main pairs of both summers |
 | dly3..dly0 | in | delay code, thermometer, rail to rail |
 | vbn | in | vbn2 |
@@ -30,73 +36,85 @@ The first stage's output sits at 0.515 V at ss and 0.58 V at ff. That leaves the
 
 | Device | Size | Reason |
 |---|---|---|
-| First stage load | 400 Ω | 0.155 V drop, second-stage tails at 0.16 V or more |
-| First stage pair | 80 fins | 5 uA/fin, gm/ID 13 |
+| First stage load | 400 Ω | 0.154 V drop at tt, second-stage tails 0.19 V at ss |
+| First stage pair | 80 fins | 5 µA/fin, gm/ID 13 |
 | First stage degeneration | 390 Ω | gm times the load of 2.0 down to a gain near one |
-| First stage tails | 2 × 41 fins | 0.78 mA |
-| Second stage load | 280 Ω | 0.166 V drop from tails and bleed, 0.534 V at tt |
-| Second stage pair | 100 fins | 5 uA/fin, gm/ID 13 |
+| First stage tails | 2 × 164 fins | 2.4 µA/fin, vdssat 108 mV at ss |
+| Second stage load | 276 Ω | 0.162 V drop from tails and bleed, 0.538 V at tt |
+| Second stage pair | 100 fins | 5 µA/fin, gm/ID 13 |
 | Second stage degeneration | 252 Ω | gm times the load of 1.8 down to a gain near one |
-| Second stage tails | 2 × 52 fins | 0.98 mA |
+| Second stage tails | 2 × 208 fins | 2.4 µA/fin, vdssat 108 mV at ss |
+| Tail bias | 2-fin copy of `vbn2`, 2-fin PMOS mirror, 8-fin diode, 1 pF | 20 µA at 2.5 µA/fin |
 | Bleed | 2 × 11 fins, gate at 0.55·vdd (45 kΩ over 55 kΩ) | 0.2 mA at tt, common mode held in the window at ss and ff |
-| Step capacitors, bits 0 and 2 (first stage) | 7.9 and 4.9 fF ideal with 121 and 141 gate fins | about 4.1 ps a notch |
-| Step capacitors, bits 1 and 3 (second stage) | 6.7 and 6.6 fF ideal with 193 and 188 gate fins | about 4.2 ps a notch |
+| Step capacitors, bits 0 and 2 (first stage) | 6.25 and 6.85 fF ideal with 96 and 105 gate fins | edge steps of 4.7 to 5.3 ps |
+| Step capacitors, bits 1 and 3 (second stage) | 9.3 and 9.1 fF ideal with 143 and 140 gate fins | edge steps of 4.7 to 5.3 ps |
 | Switches | 50 fins (first stage), 70 fins (second stage) | 108 and 77 Ω at tt, branch time constant under 2 ps |
 
-The buffer takes 1.98 mA at tt (1.65 mA at ss, 2.30 mA at ff), against about 1.0 mA for the single stage. The extra 1.0 mA costs 0.7 mW, or about 0.06 pJ/bit at 12 Gb/s, which takes the lane from 0.41 to about 0.47 pJ/bit against the 1.6 pJ/bit limit.
+The buffer takes 1.99 mA at tt (1.60 mA at ss, 2.40 mA at ff).
 
 ## Results
 
-### Square edge
+### Pulse edge through the channel
 
-`benches/delay.sp` is the signoff bench `delay`. It drives a 1 ns square wave of 0.3 Vppd differential at a 0.55 V common mode through 50 Ω a side with 15 ps edges. The reference is 20 µA with 100 kΩ to vdd into the bias block, as in the lane, and the buffer, both summers and their tap DACs run from its outputs. Each summer drives two slicers with their clocks held low. Delay runs from the differential crossing at the buffer input pins to the differential crossing at the even summer output, averaged over the rising and the falling edge. Bandwidth and loss are the buffer's own, from its input pins to its output, and the loss is the gain at 100 MHz over the gain at 6 GHz. Each code's transient has a largest step of 1 ps (ngspice took 0.2 ps, the print step, before; the tables below are from those runs).
+`benches/delay_pulse.py` is the signoff bench `delay`. It sends a single 12 Gb/s bit from the bench transmitter through `channel/channel_long.sp`, the termination and both CTLE stages at CTLE code 2, and takes it through the buffer and both summers into the four slicers, clocks held low, at each delay code. The bias block is fed as in the lane. The edge is where a lone rising transition, built from the pulse by superposition, crosses zero at the even summer output, which is the point the CDR locks to. `step_min_ps`, `step_max_ps` and `monotonic` are taken from the edge. The pulse centre, the midpoint of the two half-height crossings, is printed beside it under `pulse_` names. The pulse transients use Gear integration (see the failures below).
+
+The same bench gives the buffer's own figures. The operating point is taken with the transmitter idle. Gain, bandwidth and loss run from the buffer's input pins to its output (`buffer_`), and to and from the first stage's output (`stage1_`, `stage2_`), and the loss is the gain at 100 MHz over the gain at 6 GHz. The tail margin is each tail's drain voltage less the kit model's own vdssat, the smallest of the four, at the operating point (`tail_margin_op_mv`) and over 127 bits of 0.6 Vppd PRBS7 through each channel at delay code 4 (`tail_margin_large_mv`), with the CTLE at code 2 on the 16 dB channel and code 0 on the 5 dB channel, the codes the logic trains there.
+
+Figures below are transistor runs of `benches/delay_pulse.py --corner C --out build/runs/...` on this design (ss and ss with doubled wire loads also through `signoff sim signoff/rxlane.toml delay`).
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
-| Steps, codes 1 to 4 (ps) | 4.09, 4.14, 4.08, 4.13 | 4.11, 4.29, 4.09, 4.25 | 4.09, 4.15, 4.21, 4.16 | 4.06, 4.25, 4.04, 4.21 |
-| `step_min_ps` | 4.08 | 4.09 | 4.09 | 4.04 |
-| `step_max_ps` | 4.14 | 4.29 | 4.21 | 4.25 |
+| Edge steps, codes 1 to 4 (ps) | 4.74, 4.86, 5.08, 4.65 | 4.88, 5.00, 5.15, 4.72 | 4.82, 4.95, 5.31, 4.84 | 4.82, 4.96, 5.08, 4.67 |
+| `step_min_ps`, `step_max_ps` | 4.65, 5.08 | 4.72, 5.15 | 4.82, 5.31 | 4.67, 5.08 |
 | `monotonic` | 1 | 1 | 1 | 1 |
-| Delay, code 0 (ps) | 7.22 | 7.45 | 6.98 | 7.83 |
-| Bandwidth, codes 0 to 4 (GHz) | 32.7, 15.0, 10.9, 8.4, 7.0 | 33.2, 14.3, 10.4, 8.1, 6.7 | 33.1, 15.5, 11.1, 8.4, 7.0 | 31.3, 14.0, 10.3, 8.0, 6.7 |
-| Loss at 6 GHz, codes 0 to 4 (dB) | 0.13, 0.62, 1.06, 1.71, 2.32 | 0.13, 0.69, 1.15, 1.83, 2.47 | 0.13, 0.58, 1.02, 1.68, 2.30 | 0.15, 0.71, 1.17, 1.86, 2.49 |
-| DC gain | 1.08 | 0.89 | 1.18 | 0.89 |
-| Output common mode (V) | 0.534 | 0.517 | 0.555 | 0.517 |
-| Supply current (mA) | 1.98 | 1.65 | 2.30 | 1.65 |
+| Centre steps, codes 1 to 4 (ps) | 4.43, 4.48, 4.50, 4.08 | 4.66, 4.73, 4.70, 4.27 | 4.37, 4.41, 4.51, 4.07 | 4.59, 4.68, 4.64, 4.23 |
+| Pulse peak, code 0 (mV), and its loss from code 0 to 4 (dB) | 81.6, 0.75 | 56.6, 0.83 | 90.6, 0.69 | 56.5, 0.83 |
+| Buffer bandwidth, codes 0 and 4 (GHz) | 33.2, 7.54 | 33.6, 7.08 | 33.5, 7.82 | 31.6, 7.04 |
+| Stage bandwidth at code 4, first and second (GHz) | 12.0, 11.6 | 11.3, 11.0 | 12.5, 12.1 | 11.2, 10.9 |
+| Loss at 6 GHz, codes 0 to 4 (dB) | 0.13, 0.46, 0.87, 1.46, 2.04 | 0.13, 0.51, 0.97, 1.64, 2.27 | 0.13, 0.43, 0.82, 1.37, 1.91 | 0.14, 0.53, 1.00, 1.66, 2.30 |
+| DC gain | 1.035 | 0.832 | 1.164 | 0.832 |
+| Output common mode (V) | 0.538 | 0.524 | 0.555 | 0.524 |
+| Supply current (mA) | 1.99 | 1.60 | 2.40 | 1.60 |
+| Tail margin, quiescent and under PRBS7 (mV) | 113.5, 96.1 | 77.9, 60.4 | 152.0, 132.7 | 77.9, 60.3 |
 
-Every step is inside 3.8 to 6 ps at every corner, at least 0.24 ps above the lower end, and each step moves by at most 5% over the corners. The output common mode is 0.520 V at ss and 0 °C and 0.550 V at ff and 85 °C. The single-stage buffer in the same deck at ss gave a bandwidth of 40.1, 11.2, 7.1, 5.3 and 4.2 GHz and a loss at 6 GHz of 0.10, 1.11, 2.37, 3.61 and 4.80 dB at codes 0 to 4, with 0.83 mA.
+Every edge step lies between 4.65 and 5.31 ps, inside the 3 to 6 ps rows and the 3.8 to 6 ps that the CDR's delay loop was designed for. The largest (the third notch at ff) is 0.69 ps below 6 ps and the smallest (the fourth notch at tt) 0.85 ps above 3.8 ps. Doubled wire loads add delay at every code but make no step larger.
 
-### Pulse through the channel
+### Tail margins at the temperature ends
 
-`benches/delay_pulse.py` sends a single 12 Gb/s bit from the bench transmitter through `channel/channel_long.sp`, the termination and both CTLE stages at CTLE code 2, and takes it through the buffer and both summers into the four slicers, clocks held low, at each delay code. The bias block is fed as in the lane. The pulse centre is the midpoint of the two half-height crossings at the even summer output. The edge is where a lone rising transition, built from the pulse by superposition, crosses zero, which is the point the CDR locks to. The figures below were taken with the channel's macromodel netlist.
+The tails' quiescent and large-signal margins, from the bench's own operating point and PRBS7 transients (`build/runs/tails.py`, which calls them with the corner's temperature and supply moved):
 
-| Figure, CTLE code 2 | tt | ss | ff |
-|---|---|---|---|
-| Steps of the pulse centre, `pulse_step_code1_ps` to `code4` (ps) | 5.38, 4.54, 4.29, 4.06 | 5.74, 4.69, 4.40, 4.21 | 5.26, 4.61, 4.42, 4.12 |
-| Steps of the edge, `edge_step_code1_ps` to `code4` (ps) | 5.56, 4.71, 4.63, 4.40 | 5.87, 4.81, 4.67, 4.48 | 5.58, 4.94, 4.96, 4.66 |
-| Pulse peak, code 0 (mV) | 109.0 | 72.0 | 120.2 |
-| Peak lost from code 0 to code 4, `pulse_peak_loss_db` (dB) | 0.82 | 0.86 | 0.80 |
+| Corner | Quiescent, stage 1 / stage 2 (mV) | PRBS7, 16 dB / 5 dB channel (mV) |
+|---|---|---|
+| tt | 120.7 / 113.5 | 97.5 / 96.1 |
+| ss | 77.9 / 83.0 | 61.0 / 60.4 |
+| ff | 169.7 / 152.0 | 134.8 / 132.7 |
+| ss, 0 °C, 0.665 V | SS0_Q | SS0_L |
+| ff, 85 °C, 0.665 V | FF85_Q | FF85_L |
 
-Every step is inside 3.8 to 6 ps by both measures. At ss the single-stage buffer gave centre steps of 7.18, 5.52, 4.45 and 3.81 ps, edge steps of 7.38, 6.10, 5.32 and 4.92 ps, and lost 1.8 dB of peak (run with the earlier ladder netlist of the channel, which gives the new buffer's steps 0.2 to 0.35 ps smaller than the macromodel does). Its first step in the lane was therefore above 6 ps, although the square edge gave 4.79 ps.
+The output common mode is SS0_CM V at ss and 0 °C and FF85_CM V at ff and 85 °C with 0.665 V.
 
-The steps at low codes are larger in the lane than the square edge shows, because the channel's slow edges see nearly the whole RC product of a notch, while a fast edge crosses before the pole has charged. The first step is 1.4 times its square-edge value and the last about 1.05 times. The first notch therefore sets both ends of the window: 4.06 ps on the square edge at ss with doubled wire loads and 5.87 ps for the lane's edge at ss.
+### Square edge
+
+`benches/delay.sp` is kept as a reference deck. It drives a 1 ns square wave of 0.3 Vppd differential at a 0.55 V common mode through 50 Ω a side with 15 ps edges into the buffer, both summers and their slicers, and takes the delay from the input pins to the even summer output. On this design it gives steps of 3.39, 4.02, 4.22 and 4.15 ps at ss and 3.33, 3.98, 4.17 and 4.11 ps at ss with doubled wire loads (`signoff sim` with the deck as the `delay` bench, on a copy of the configuration). A fast edge crosses before a light stage's first pole has charged, so the square edge shows the first notch on a stage smaller than the channel's edge does. Bit 0 had been sized on the square edge, where its step was 4.11 ps at ss, and the pulse edge's first step came out at 6.18 ps. The rows are therefore taken from the pulse edge.
 
 ## Open points
 
-- The bandwidth at code 4 is 6.7 GHz at ss, above the 6 GHz Nyquist frequency but not far above it. A notch made by load capacitance adds its delay as a pole. Each stage needs about 12 ps of RC at ss for two steps of 4.2 ps, so with steps of 3.8 ps and no parasitic load at all two stages would still stop near 9.5 GHz at code 4. A first-order model scaled to these figures puts four stages of one step each near 8 GHz, at about twice this buffer's current.
-- The loss at 6 GHz still grows by 2.3 dB from code 0 to code 4 at ss, more than one CTLE code step at ss (1.3 dB from code 2 to 3). The lane's training re-adapts h1 after each notch, and DR4's eye at delay codes 0 and 4 is still to be run.
-- The gain moves from 0.89 at ss to 1.18 at ff. Two stages each spread like the single stage did (0.95 to 1.12), because their pairs run at gm/ID 13, where gm follows temperature.
-- The buffer's current is about twice the 1.0 mA budget (above).
-- The design is centred for tails fed from the bias block, as in the lane and in this bench. With a 2-fin bench diode in place of the bias block the output sits 4 to 11 mV lower (0.525, 0.506 and 0.551 V at tt, ss and ff), still inside the window.
+- The buffer's gain at ss fell from 0.90 to 0.83 with the tail bias. With the tails on `vbn2` they ran 8 mV from triode at ss, where their low output resistance shunted the degeneration and raised the gain. The lane's model is rebuilt from each corner's own simulations, so the lane trains on the new gain; the lane benches have not been run on this design.
+- The loss at 6 GHz still grows by 2.1 dB from code 0 to code 4 at ss, more than one CTLE code step at ss. The lane's training re-adapts h1 after each notch.
+- The gain moves from 0.83 at ss to 1.16 at ff.
+- The buffer's current is about twice the 1.0 mA budget.
 - The gate part of a step capacitor changes by about ±7% over ±70 mV of output swing, so large signals see a slightly different step than the crossing does.
-- Bit 0 is 0.13 ps from the 6 ps end in the lane at ss and 0.26 ps from the 3.8 ps end on the square edge. Making it about 2% smaller would even the two margins at about 0.2 ps, and was not run.
-- Not run: the pulse bench with doubled wire loads, at CTLE codes other than 2 and with the short channel, large-signal compression with the full CTLE swing, and kickback from clocked slicers.
+- Not run: the pulse bench at CTLE codes other than 2 and with the short channel, and kickback from clocked slicers.
 
 ## Design failures and fixes
 
 - A first cut with a 24 fF ideal capacitor behind a 20-fin switch (270 Ω at tt) gave steps of 2.9, 2.9, 4.4 and 4.5 ps at tt. The switch resistance hid part of the capacitor while the output was still fast. An 80-fin switch brought the steps to 3.8 to 4.3 ps.
 - With ideal capacitors only, the steps spread from 3.10 ps at ff to 5.17 ps at ss, as the RC product predicts. Putting part of each step into gate capacitance fixed it.
-- The single-stage buffer carried all four steps on one pole, which fell to 4.25 GHz at code 4 at ss and cost about 4.7 dB at 6 GHz from code 0 to code 4. Two stages of two steps each give 6.7 GHz and 2.3 dB.
-- Two stages of 0.5 and 1.2 mA with a bleed gated from vdd held the common mode (0.522 V at ss, 0.557 V at ff) but left the tails only about 0.1 V of drop, too little gm times load to degenerate, and the gain was 0.81 at ss. A bleed gated at 0.55·vdd is more sensitive to process, so a sixth of the drop is enough for it and the tails get 0.14 to 0.16 V. The gain became 0.89 to 1.18.
-- With 45% of each step in gate capacitance, as in the single stage, the steps were 7% larger at ss than at tt and 5% smaller at ff, and bit 0 was up to 15% short of the others (3.64 ps at ff). Two thirds in the gate and a graded bit 0 gave 4.04 to 4.45 ps over every corner.
-- That grading put the first step in the lane at 6.14 ps at ff (edge of the pulse), with 4.45 ps on the square edge. Bit 0 now has half of its capacitance ideal and 5% less in all, which brought the lane's first step to 5.58 ps at ff and the square edge to 4.09 ps, while ss stayed at 4.11 ps.
+- The single-stage buffer carried all four steps on one pole, which fell to 4.25 GHz at code 4 at ss and cost about 4.7 dB at 6 GHz from code 0 to code 4. Two stages of two steps each give 7.1 GHz and 2.1 dB.
+- Two stages of 0.5 and 1.2 mA with a bleed gated from vdd held the common mode (0.522 V at ss, 0.557 V at ff) but left the tails only about 0.1 V of drop, too little gm times load to degenerate, and the gain was 0.81 at ss. A bleed gated at 0.55·vdd is more sensitive to process, so a sixth of the drop is enough for it.
+- With 45% of each step in gate capacitance, as in the single stage, the steps were 7% larger at ss than at tt and 5% smaller at ff, and bit 0 was up to 15% short of the others on the square edge (3.64 ps at ff). Two thirds in the gate and a graded-up bit 0 gave 4.04 to 4.45 ps on the square edge at every corner.
+- That grading was made on the square edge. On the pulse edge through the 16 dB channel and the redesigned CTLE, the first notch gave 6.18 ps at ss, past the 6 ps row (`benches/delay_pulse.py --corner ss`, transistors, tails already on the local bias), where the square edge had given 4.11 ps. Bit 0 is now 21% smaller (6.25 fF with 96 fins), which gave 4.88 ps at ss.
+- With two thirds of bits 1 to 3 in gate capacitance, the pulse edge's steps at ff came out 9 to 14% above those at ss (5.41, 5.76 and 5.27 ps against 4.96, 5.07 and 4.68 ps), because the channel's edge sees the gate part grow at ff. Half in the gate, like bit 0, and 3% less in all brought ff to 4.82, 4.95, 5.31, 4.84 ps.
+- The tails on `vbn2` at 9.4 µA/fin kept 8 mV over vdssat at ss. The local diode at a quarter of that density gave 78 mV quiescent and 60 mV under PRBS7 at ss.
+- The local bias raised the tail current at ff by 3.5% and lowered the output common mode there from 0.555 to 0.553 V. The second stage's load went from 280 to 276 Ω, which gave 0.555 V at ff and raised tt and ss.
+- The pulse transient at delay code 1 stalled with trapezoidal integration, at 25 Newton iterations a step, and had not reached 1 ns after 5 minutes. The closed switch's node rang. Gear integration takes 2 iterations a step and runs a code in about a minute at ss.
