@@ -20,8 +20,8 @@ BITS = 64
 PULSE_BIT = 8
 SETTLED_BITS = 6
 
-# Trapezoidal integration rings on a closed switch's node: the pulse at delay code 1
-# took 25 Newton iterations a step and did not reach 1 ns in 5 minutes. Gear takes 2.
+# Trapezoidal integration stalled the pulse at delay code 1 (25 Newton iterations a
+# step, short of 1 ns after 5 minutes), so the decks use Gear, which takes 2.
 OPTIONS = ".option klu method=gear"
 
 # SMALL SIGNAL

@@ -2,7 +2,7 @@
 
 ## Design
 
-`delay_buf` is two resistor-loaded NMOS pairs in series, each with split tails and a degeneration resistor between its sources. The first stage (400 Ω loads, 80-fin pair, 2 × 0.38 mA at tt) drives the second (276 Ω loads, 100-fin pair, 2 × 0.47 mA at tt), and the second drives both summers. Each stage has a gain near one, and the buffer's gain is 1.04 at tt, 0.83 at ss and 1.16 at ff.
+`delay_buf` is two resistor-loaded NMOS pairs in series, each with split tails and a degeneration resistor between its sources. The first stage (400 Ω loads, 80-fin pair, 2 × 0.38 mA at tt) drives the second (276 Ω loads, 100-fin pair, 2 × 0.49 mA at tt), and the second drives both summers. Each stage has a gain near one, and the buffer's gain is 1.04 at tt, 0.83 at ss and 1.16 at ff.
 
 Four switched capacitor pairs set the delay. The code is a thermometer that fills from `dly0`, so code n closes bits 0 to n−1. Bits 0 and 2 load the first stage's outputs and bits 1 and 3 the second's, so at code 4 each stage carries two steps. In each branch the step capacitor runs from the output to a node x, and an NMOS switch runs from x to vss with the full supply on its gate when closed. With the switch open, x floats and the step capacitor only sees the small capacitance of the switch drain.
 
@@ -12,7 +12,7 @@ A notch delays the signal by adding a pole, so the delay it buys always costs ba
 
 The bias block's `vbn2` comes from a 2-fin diode at 10 µA/fin. Tails copied from it at the same density have a vdssat of 174 mV at ss and kept only 8 mV over it. The buffer therefore makes its own tail gate voltage. A 2-fin copy of the diode feeds a 2-fin PMOS mirror, which puts the same current into a local 8-fin diode (`tailgate`, decoupled with 1 pF), and every tail runs at that quarter density with four times the fins. The tails' vdssat falls to 108 mV at ss and their quiescent margin rises to 78 mV. The local bias takes 40 µA.
 
-The copy through the PMOS mirror does not track the bias block exactly: the tail current is 4% lower at ss and 3.5% higher at ff than with the tails on `vbn2`. The second stage's load was therefore lowered from 280 to 276 Ω, so that the output common mode stays at or above its earlier value at every corner.
+The copy through the PMOS mirror does not track the bias block exactly: the tails carry about 5% less at ss, 2% less at tt and 2% more at ff than they did on `vbn2`. The second stage's load was therefore lowered from 280 to 276 Ω, so that the output common mode stays at or above its earlier value at every corner.
 
 Under signal the split tails' drains follow the inputs, so the margin is smallest on the large signal. With 0.6 Vppd PRBS7 through either channel it is 60 mV at ss (below).
 
@@ -20,7 +20,7 @@ Under signal the split tails' drains follow the inputs, so the margin is smalles
 
 Each step capacitor is half ideal capacitor and half NMOS gate capacitance, with the gate on the output and source and drain on x. An ideal capacitor follows `cscale`, so an all-ideal step moves with the RC product, 1.21 at ss and 0.81 at ff. Gate capacitance moves the other way (0.84 of its tt value at ss and 1.24 at ff, at a 0.55 V gate). With half of it in the gate, the pulse edge's steps stay within 8% between ss and ff.
 
-The steps are sized on the shift of the pulse's edge through the 16 dB channel and the CTLE, which is the step the CDR's delay loop sees. The channel's slow edge sees the whole RC product of the first notch on a stage, and the second partly behind the first. Bit 0 is therefore the smallest capacitor (12.5 fF at tt against 13.7 fF for bit 2), although a fast square edge shows it as the smallest step (below).
+The steps are sized on the shift of the pulse's edge through the 16 dB channel and the CTLE, which is the step the CDR's delay loop sees. The channel's slow edge sees the whole RC product of the first notch on a stage, and the second partly behind the first. Bit 0 is therefore the smallest capacitor (12.5 fF at tt against 13.7 fF for bit 2), and a fast square edge shows its step well below the others (below).
 
 ### Output common mode
 
@@ -79,6 +79,8 @@ Figures below are transistor runs of `benches/delay_pulse.py --corner C --out bu
 
 Every edge step lies between 4.65 and 5.31 ps, inside the 3 to 6 ps rows and the 3.8 to 6 ps that the CDR's delay loop was designed for. The largest (the third notch at ff) is 0.69 ps below 6 ps and the smallest (the fourth notch at tt) 0.85 ps above 3.8 ps. Doubled wire loads add delay at every code but make no step larger.
 
+The rows can fail. With bit 0's capacitor doubled (12.5 fF ideal and 192 gate fins a side, on a copy of the project), the same bench at ss gives a first edge step of 9.67 ps and `step_max_ps` fails. `tail_margin_min_mv`, the smaller of the quiescent and large-signal margins, is printed for a tail row; with the tails on `vbn2`, as before this design, the quiescent margin alone is 8.0 mV at ss.
+
 ### Tail margins at the temperature ends
 
 The tails' quiescent and large-signal margins, from the bench's own operating point and PRBS7 transients (`build/runs/tails.py`, which calls them with the corner's temperature and supply moved):
@@ -88,10 +90,10 @@ The tails' quiescent and large-signal margins, from the bench's own operating po
 | tt | 120.7 / 113.5 | 97.5 / 96.1 |
 | ss | 77.9 / 83.0 | 61.0 / 60.4 |
 | ff | 169.7 / 152.0 | 134.8 / 132.7 |
-| ss, 0 °C, 0.665 V | SS0_Q | SS0_L |
+| ss, 0 °C, 0.665 V | 81.2 / 86.8 | 61.0 / 60.2 |
 | ff, 85 °C, 0.665 V | FF85_Q | FF85_L |
 
-The output common mode is SS0_CM V at ss and 0 °C and FF85_CM V at ff and 85 °C with 0.665 V.
+The output common mode is 0.528 V at ss and 0 °C and FF85_CM V at ff and 85 °C with 0.665 V.
 
 ### Square edge
 
@@ -99,7 +101,7 @@ The output common mode is SS0_CM V at ss and 0 °C and FF85_CM V at ff and 85 °
 
 ## Open points
 
-- The buffer's gain at ss fell from 0.90 to 0.83 with the tail bias. With the tails on `vbn2` they ran 8 mV from triode at ss, where their low output resistance shunted the degeneration and raised the gain. The lane's model is rebuilt from each corner's own simulations, so the lane trains on the new gain; the lane benches have not been run on this design.
+- The buffer's gain at ss fell from 0.90 to 0.83 with the tail bias. With the tails on `vbn2` they ran 8 mV from triode at ss. Their low output resistance there probably shunted the degeneration and raised the gain, which was not checked on its own. The lane's model is rebuilt from each corner's own simulations, so the lane trains on the new gain; the lane benches have not been run on this design.
 - The loss at 6 GHz still grows by 2.1 dB from code 0 to code 4 at ss, more than one CTLE code step at ss. The lane's training re-adapts h1 after each notch.
 - The gain moves from 0.83 at ss to 1.16 at ff.
 - The buffer's current is about twice the 1.0 mA budget.
@@ -116,5 +118,5 @@ The output common mode is SS0_CM V at ss and 0 °C and FF85_CM V at ff and 85 °
 - That grading was made on the square edge. On the pulse edge through the 16 dB channel and the redesigned CTLE, the first notch gave 6.18 ps at ss, past the 6 ps row (`benches/delay_pulse.py --corner ss`, transistors, tails already on the local bias), where the square edge had given 4.11 ps. Bit 0 is now 21% smaller (6.25 fF with 96 fins), which gave 4.88 ps at ss.
 - With two thirds of bits 1 to 3 in gate capacitance, the pulse edge's steps at ff came out 9 to 14% above those at ss (5.41, 5.76 and 5.27 ps against 4.96, 5.07 and 4.68 ps), because the channel's edge sees the gate part grow at ff. Half in the gate, like bit 0, and 3% less in all brought ff to 4.82, 4.95, 5.31, 4.84 ps.
 - The tails on `vbn2` at 9.4 µA/fin kept 8 mV over vdssat at ss. The local diode at a quarter of that density gave 78 mV quiescent and 60 mV under PRBS7 at ss.
-- The local bias raised the tail current at ff by 3.5% and lowered the output common mode there from 0.555 to 0.553 V. The second stage's load went from 280 to 276 Ω, which gave 0.555 V at ff and raised tt and ss.
-- The pulse transient at delay code 1 stalled with trapezoidal integration, at 25 Newton iterations a step, and had not reached 1 ns after 5 minutes. The closed switch's node rang. Gear integration takes 2 iterations a step and runs a code in about a minute at ss.
+- The local bias raised the tail current at ff by about 2% and lowered the output common mode there from 0.555 to 0.553 V. The second stage's load went from 280 to 276 Ω, which gave 0.555 V at ff and raised tt and ss.
+- The pulse transient at delay code 1 stalled with trapezoidal integration, at 25 Newton iterations a step, and had not reached 1 ns after 5 minutes (code 0 ran in about a minute). The node that held it back was not found. Gear integration takes 2 iterations a step and runs every code in about a minute at ss.
