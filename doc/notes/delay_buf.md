@@ -83,7 +83,7 @@ The rows can fail. With bit 0's capacitor doubled (12.5 fF ideal and 192 gate fi
 
 ### Tail margins at the temperature ends
 
-The tails' quiescent and large-signal margins, from the bench's own operating point and PRBS7 transients (`build/runs/tails.py`, which calls them with the corner's temperature and supply moved):
+The smallest tail margin of each stage at the operating point, and the smallest of all four tails under PRBS7, from the bench's own operating-point and PRBS7 decks (transistors). At the temperature ends they were run with the corner's temperature and supply moved, without the pulses.
 
 | Corner | Quiescent, stage 1 / stage 2 (mV) | PRBS7, 16 dB / 5 dB channel (mV) |
 |---|---|---|
@@ -91,9 +91,9 @@ The tails' quiescent and large-signal margins, from the bench's own operating po
 | ss | 77.9 / 83.0 | 61.0 / 60.4 |
 | ff | 169.7 / 152.0 | 134.8 / 132.7 |
 | ss, 0 °C, 0.665 V | 81.2 / 86.8 | 61.0 / 60.2 |
-| ff, 85 °C, 0.665 V | FF85_Q | FF85_L |
+| ff, 85 °C, 0.665 V | 116.5 / 106.3 | 94.2 / 92.7 |
 
-The output common mode is 0.528 V at ss and 0 °C and FF85_CM V at ff and 85 °C with 0.665 V.
+The output common mode is 0.528 V at ss and 0 °C and 0.509 V at ff and 85 °C with 0.665 V, against 0.519 and 0.508 V with the tails on `vbn2` (operating point of the same bench, own runs).
 
 ### Square edge
 
