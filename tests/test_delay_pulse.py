@@ -113,3 +113,145 @@ def test_garbled_waveforms_fail(time, pulse):
         bench.pulse_centre(time, pulse)
     with pytest.raises(bench.MeasurementError):
         bench.edge_crossing(time, pulse, UI)
+
+
+# SMALL SIGNAL
+FREQUENCY = np.logspace(8, 11, 241)
+
+
+def one_pole(corner_hz, gain=0.9):
+    return gain / np.abs(1 + 1j * FREQUENCY / corner_hz)
+
+
+def test_bandwidth_gain_and_loss_of_one_pole():
+    figures = bench.ac_figures(FREQUENCY, one_pole(8e9))
+    assert figures["bandwidth_ghz"] == pytest.approx(8.0, rel=0.005)
+    assert figures["gain_dc"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["loss_db"] == pytest.approx(10 * np.log10(1 + (6 / 8) ** 2), abs=0.01)
+
+
+def test_a_pole_twice_as_high_doubles_the_bandwidth():
+    low = bench.ac_figures(FREQUENCY, one_pole(6e9))["bandwidth_ghz"]
+    high = bench.ac_figures(FREQUENCY, one_pole(12e9))["bandwidth_ghz"]
+    assert high / low == pytest.approx(2.0, rel=0.01)
+
+
+def test_gain_that_never_falls_by_3_db_fails():
+    with pytest.raises(bench.MeasurementError):
+        bench.ac_figures(FREQUENCY, one_pole(1e12))
+
+
+@pytest.mark.parametrize("garble", ["nan", "zero", "backwards", "no_nyquist", "shape"])
+def test_garbled_gain_fails(garble):
+    frequency, gain = FREQUENCY.copy(), one_pole(8e9)
+    if garble == "nan":
+        gain[10] = np.nan
+    elif garble == "zero":
+        gain[10] = 0
+    elif garble == "backwards":
+        frequency = frequency[::-1]
+    elif garble == "no_nyquist":
+        frequency = np.logspace(8, 9.5, 241)
+    else:
+        gain = gain[:-1]
+    with pytest.raises(bench.MeasurementError):
+        bench.ac_figures(frequency, gain)
+
+
+# TAIL MARGIN
+def test_margin_is_the_smallest_difference_in_either_order():
+    vds = np.array([0.20, 0.15, 0.18])
+    vdsat = np.array([0.14, 0.13, 0.12])
+    assert bench.tail_margin(vds, vdsat) == pytest.approx(0.02)
+    assert bench.tail_margin(vds[::-1], vdsat[::-1]) == pytest.approx(0.02)
+
+
+def test_margin_at_one_point_and_in_triode():
+    assert bench.tail_margin(0.17, 0.14) == pytest.approx(0.03)
+    assert bench.tail_margin(0.12, 0.14) == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("vds, vdsat", [
+    (np.array([0.2, np.nan]), np.array([0.1, 0.1])),
+    (np.array([0.2, 0.2]), np.array([0.1, 0.0])),
+    (np.array([0.2, 0.2]), np.array([0.1])),
+    (np.array([]), np.array([])),
+])
+def test_garbled_tail_voltages_fail(vds, vdsat):
+    with pytest.raises(bench.MeasurementError):
+        bench.tail_margin(vds, vdsat)
+
+
+# PRINTED VALUES
+def test_printed_values_are_read_once_each():
+    log = "noise\noutput_cm_v = 0.534\nsupply_ma = 1.98\n"
+    assert bench.read_printed(log, ["output_cm_v", "supply_ma"]) == \
+        {"output_cm_v": pytest.approx(0.534), "supply_ma": pytest.approx(1.98)}
+
+
+@pytest.mark.parametrize("log", [
+    "output_cm_v = 0.534\n",
+    "output_cm_v = 0.534\nsupply_ma = 1.98\nsupply_ma = 1.98\n",
+    "output_cm_v = 0.534\nsupply_ma = nan\n",
+    "output_cm_v = 0.534\nsupply_ma = 1.98e\n",
+])
+def test_missing_or_garbled_printed_values_fail(log):
+    with pytest.raises(bench.MeasurementError):
+        bench.read_printed(log, ["output_cm_v", "supply_ma"])
+
+
+# WIRE SCALE
+HEADER = "* ss\n.temp 85\n.param vdd=0.665\n.param rscale=1.1\n"
+
+
+def test_header_wire_scale_is_kept_when_it_agrees():
+    library = HEADER + ".param wscale=2\n"
+    assert bench.with_wire_scale(library, 2.0) == library
+
+
+def test_missing_wire_scale_is_added():
+    assert bench.with_wire_scale(HEADER, 2.0).endswith(".param wscale=2\n")
+
+
+@pytest.mark.parametrize("written", [".param wscale=1\n", ".param wscale=2\n.param wscale=1\n",
+                                     ".param wscale=x\n"])
+def test_wire_scale_that_disagrees_fails(written):
+    with pytest.raises(bench.MeasurementError):
+        bench.with_wire_scale(HEADER + written, 2.0)
+
+
+# WHOLE BENCH ON STAND-IN SIMULATIONS
+def stand_in(monkeypatch, tmp_path, small_signal):
+    edges = {0: 0.0, 1: 4.8e-12, 2: 9.9e-12, 3: 15.0e-12, 4: 19.7e-12}
+    monkeypatch.setattr(bench, "pulse_positions", lambda library, vdd, ui, ctle, delay, step,
+                        folder: (edges[delay] - 0.3e-12, edges[delay], 0.05))
+    monkeypatch.setattr(bench, "small_signal", small_signal)
+    monkeypatch.setattr(bench, "large_signal", lambda library, vdd, ui, channel, step, folder: {
+        f"tail_margin_stage1_{channel}_mv": 61.0 if channel == "long" else 58.0,
+        f"tail_margin_stage2_{channel}_mv": 69.0})
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr("sys.argv", ["delay_pulse.py", "--corner", "ss", "--out", str(tmp_path)])
+
+
+def test_bench_prints_the_rows_from_the_edge(monkeypatch, tmp_path, capsys):
+    stand_in(monkeypatch, tmp_path, lambda library, vdd, ctle, folder: {
+        "tail_margin_stage1_op_mv": 78.0, "tail_margin_stage2_op_mv": 83.0})
+    bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(printed["step_min_ps"]) == pytest.approx(4.7)
+    assert float(printed["step_max_ps"]) == pytest.approx(5.1)
+    assert printed["monotonic"] == "1"
+    assert float(printed["tail_margin_op_mv"]) == pytest.approx(78.0)
+    assert float(printed["tail_margin_large_mv"]) == pytest.approx(58.0)
+    assert float(printed["tail_margin_min_mv"]) == pytest.approx(58.0)
+
+
+def test_bench_fails_when_a_simulation_fails(monkeypatch, tmp_path):
+    def broken(library, vdd, ctle, folder):
+        raise bench.spice.SimulationError("no operating point")
+
+    stand_in(monkeypatch, tmp_path, broken)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.main()
