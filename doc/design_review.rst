@@ -31,7 +31,8 @@ yet stands on the project's pending list under the key given.
        the corner.
      - Logic bench cases ``dr2_offsets_trimmed`` (−37, 0, +12, +25 mV, each within one step, trim_sat
        clear) and ``dr2_calibration_beyond_reach`` (trim_sat on that slicer only); the model takes the
-       threshold against code from the slicer's DAC weights at its corner.
+       threshold against code from the slicer's DAC weights at its corner, and in the ``slicer``
+       bench each mismatched slicer trims on its own table from two transistor trips.
    * - DR3
      - Eight word clocks of latency gave a three-code limit cycle, and two 3 ps notches could not clear
        a coarse boundary by the dither plus one code.
@@ -120,10 +121,15 @@ yet stands on the project's pending list under the key given.
      - medium
      - Vote on equal numbers of rising and falling transitions at each phase, and re-simulate each
        mismatched slicer's trip point at the trimmed code.
-     - The trim vote weighs samples at rising and falling transitions equally (logic note). The
-       ``slicer`` bench re-simulates each of its 20 mismatched slicers at the code the logic
-       trimmed it to on the model: worst residual 6.47 / 10.37 / 9.45 mV at tt / ss / ff against
-       10 mV, the ss miss standing on the pending list with its cause.
+     - The trim vote weighs samples at rising and falling transitions equally and ends with a
+       half-step vote that moves each slicer to the nearer of its two codes (logic note). The
+       ``slicer`` bench searches each of its 20 mismatched slicers a second time near its expected
+       trim code, trains the logic on a model with each seed's own threshold against code, and
+       takes every slicer's trip on transistors at the code the logic trimmed it to: worst residual
+       2.37 / 1.96 / 3.02 mV at tt / ss / ff against 10 mV (own runs, slicer note). The project's
+       row ``slicer_trim_nearest`` holds the model's trip at the trim code within 0.75 of a step;
+       the trim without its half step gives 0.88. On a silent input the half step takes the
+       farther code (pending: ``trim_silent_half_step``).
    * - R4
      - With every stream captured on rising ckd, edge_odd at separation 32 is sampled at the capturing
        edge and the deserialiser takes a bit two UI old, so h1 trains on the wrong data.
@@ -214,3 +220,73 @@ yet stands on the project's pending list under the key given.
      - low
      - The deck takes its corner from the header and was run at tt, ss and ff.
      - ``benches/slicer_timing.sp`` through ``signoff sim``.
+   * - L10
+     - The coarse-change row could not fail. Every counted window began with the lock point at
+       8k−0.5, and a pair changes only from 8k−1 to 8k+1, which a half-code dither never spans.
+       With the delay loop's ``clear`` forced to 1 the model bench still counted 0 changes.
+     - high
+     - The window starts with the lock point on code 8k, and the model's transmitter wanders
+       1.5 ps peak (about ±0.58 code) with a period of 32768 UI in every training. With the wander
+       the delay loop ran out of notches at ss, so it now turns round and carries on from the
+       other side of its start code when the delay runs out one way.
+     - Logic bench: ``dr3_delay_step_3p0``, ``3p8`` and ``6p0`` (no coarse change after
+       ``dil_done``) and ``dr3_delay_loop_held_off`` (delay held at 2 in manual mode, 15 changes in
+       250,000 UI). Planted fault ``dil_never_steps`` (the three DR3 cases fail with 15 changes
+       each). The model bench's ``coarse_changes`` row at every corner; ``train()`` on the block
+       data at tt, ss and ff gave 0 changes in 10^6 UI, and 62, 61 and 60 with the delay held
+       (model, logic note).
+   * - L11
+     - With the line inverted the PRBS checker never locked, and training ended in ``fail`` and
+       ``search_timeout`` after 53,306 word clocks.
+     - high
+     - The checker locks to either polarity and records it in POLARITY (bit 0 of register 0x1D).
+       The word pin is corrected to true data.
+     - Logic bench: ``dr7_inverted_line_prbs7`` and ``dr7_inverted_line_prbs31`` train, read
+       POLARITY 1 and find the recurrence on the word pin; the true-polarity cases read 0.
+   * - L12
+     - LOCK_INTERVAL accepted 14 and 15, where one interval reaches the 16,384-word-clock lock
+       time-out, and an interval lowered mid-run left the counters past their new end.
+     - medium
+     - The register takes 8 to 12 and clamps a write outside. The lock, delay-loop and training
+       time-outs double with each step of the interval above 2^10, every end compares with ``>=``,
+       and a delay-loop measurement keeps the interval it started with.
+     - Logic bench: ``registers_and_manual_codes`` (15 reads back 12) and
+       ``lock_interval_written_during_training`` (12, then 8 written while counting; trained).
+   * - L13
+     - The delay rows were measured on a 15 ps square edge (4.08 to 4.27 ps at ss), while the
+       lane's own step, the shift of the pulse's edge through the 16 dB channel and the CTLE at
+       code 2, was 6.18 ps for the first notch at ss with the redesigned CTLE.
+     - high
+     - The ``delay`` bench is ``benches/delay_pulse.py`` and takes ``step_min_ps``,
+       ``step_max_ps`` and ``monotonic`` from the pulse edge. Bit 0 is 21% smaller and every step
+       capacitor is half ideal and half gate capacitance, sized on the pulse edge.
+     - ``delay`` rows at ss and at ss with doubled wire loads: 4.72 to 5.15 ps and 4.67 to
+       5.08 ps (own runs, delay buffer note). With the first notch's capacitor doubled on a copy
+       the first step is 9.67 ps at ss.
+   * - L14
+     - At ss the summer's main tail sat 8 mV into triode (0.78 mA against its mirror's 0.93 mA),
+       the delay buffer's tails kept 8 to 9 mV over vdssat, and the large-signal check probed only
+       the CTLE tails.
+     - medium
+     - Summer tails at 3.5 µA/fin from 6-fin diodes on vbn3 and vbn4 (vdssat 0.12 V at ss),
+       320 Ω loads and a common-mode bleed (summer note). Delay buffer tails at 2.4 µA/fin from a
+       local diode fed with a copy of vbn2 (delay buffer note). The ``ctle`` bench probes the
+       delay buffer's four tails and both summers' main tails and DAC cells in its full-swing
+       transient, the summers at tap code 31 with their fb pins switching.
+     - Project rows ``summer_tail_margin``, ``delay_tail_margin`` and ``summer_dac_margin`` (at
+       least 30 mV at ss and ff). Own runs: summer main tails 80.2 / 153.5 mV at ss / ff; delay
+       buffer tails 60.3 mV at ss under PRBS7. The DAC cells dip 57.7 mV under vdssat at ss at each
+       fb crossing, where both tap devices are nearly off; four attempts are in the summer note
+       and the row stays pending (``summer_dac_margin``).
+   * - L15
+     - The interpolator bench fed each interpolator from a diode of its own (22.2 µA at ss against
+       the bias block's 18.5 µA), and no row held the swing into cml2cmos.
+     - medium
+     - The bench takes the lane's bias block and the one reference of the bench conventions, with
+       vbn5 on the data and vbn6 on the edge interpolator, and prints the smallest differential
+       swing at the cml2cmos inputs over both interpolators and every code. The circuit is
+       unchanged.
+     - Project rows ``interpolator_swing`` (at least 0.3 Vppd at tt, ss and ff) and
+       ``interpolator_swing_wire2x``: 0.383 / 0.333 / 0.405 Vppd and 0.332 Vppd with doubled wire
+       loads (own runs, interpolator note). With the loads halved on a copy the swing is 0.173 Vppd
+       at ss.
