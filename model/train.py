@@ -526,8 +526,9 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
     if ctle is not None:
         blocks = held_ctle(blocks, ctle)
     build()
-    with tempfile.TemporaryDirectory(dir=work) as folder:
-        folder = Path(folder)
+    # cocotb runs the simulation from its own folder, so every path it reads must be absolute
+    with tempfile.TemporaryDirectory(dir=Path(work).resolve() if work else None) as folder:
+        folder = Path(folder).resolve()
         blocks.save(folder / "blocks.npz")
         config = {"blocks": str(folder / "blocks.npz"), "offsets_mv": offsets_mv, "seed": seed,
                   "max_word_clocks": max_word_clocks, "locked_ui": locked_ui,
@@ -545,7 +546,10 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
                                  extra_env={CONFIG_VARIABLE: str(folder / "config.json")})
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         if tests != 1 or failed:
-            raise TrainingError(f"the training simulation failed; log in {folder / 'sim.log'}")
+            log = folder / "sim.log"
+            tail = log.read_text(errors="replace").splitlines()[-15:] if log.is_file() else []
+            raise TrainingError("the training simulation failed; the end of its log:\n"
+                                + "\n".join(tail))
         result = json.loads((folder / "result.json").read_text())
         trace_rows = np.load(folder / "trace.npy") if trace else None
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

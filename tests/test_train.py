@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -196,3 +197,29 @@ def test_held_ctle_passes_one_code_at_every_code():
     assert held.meta["held_ctle"] == 1 and "held_ctle" not in blocks.meta
     with pytest.raises(ValueError):
         train.held_ctle(blocks, 4)
+
+
+class Stop(Exception):
+    pass
+
+
+def test_training_paths_are_absolute_from_a_relative_folder(tmp_path, monkeypatch):
+    import json
+    from model.blocks import BlockData
+    blocks = BlockData.load(Path(__file__).resolve().parent / "cases" / "blocks_tt_long.npz")
+    seen = {}
+
+    def simulate(module, work, extra_env=None, **options):
+        seen["work"] = Path(work)
+        seen["config"] = json.loads(Path(extra_env[train.CONFIG_VARIABLE]).read_text())
+        raise Stop
+
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "runs").mkdir()
+    monkeypatch.setattr(train, "build", lambda *args, **options: None)
+    monkeypatch.setattr(train, "simulate", simulate)
+    with pytest.raises(Stop):
+        train.train(blocks, work="runs")
+    assert seen["work"].is_absolute()
+    assert Path(seen["config"]["blocks"]).is_absolute()
+    assert Path(seen["config"]["result_file"]).is_absolute()
