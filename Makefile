@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -53,6 +53,13 @@ lane-sep32: setup
 lane-op: setup
 	for corner in ss ff; do for temp in 0 85; do \
 		$(PY) benches/lane_op.py --corner $$corner --temp $$temp || exit 1; done; done
+
+# each block's shortest bench and lane_op at the four crossed corners, and their table;
+# the benches' own cores count against CORES
+crossed-corners: setup
+	$(PY) scripts/crossed_corners.py --out build/crossed_corners --cores $(CORES) \
+		--command "make crossed-corners" --commit "$$(git rev-parse --short HEAD)" \
+		--date "$$(date -u +%F)"
 
 # closed-loop logic bench on the committed block data, Icarus reset test, lint
 logic: setup
