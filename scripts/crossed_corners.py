@@ -399,8 +399,9 @@ def fault_of(outcome, text):
     return f"exited with {outcome.status}" if outcome.status else ""
 
 
-def run_all(jobs, out, cores, limits=LIMITS, report=print):
-    """Run (bench, crossing) jobs with at most cores busy, the benches' own cores counted."""
+def run_all(jobs, out, cores, limits=LIMITS, report=print, done=None):
+    """Run (bench, crossing) jobs with at most cores busy, the benches' own cores counted.
+    done, where given, is called with the outcomes so far after each run."""
     pending = list(jobs)
     outcomes = []
     lock = threading.Condition()
@@ -413,6 +414,8 @@ def run_all(jobs, out, cores, limits=LIMITS, report=print):
             outcome = Outcome(bench.name, crossing.name, fault=f"runner: {error}")
         with lock:
             outcomes.append(outcome)
+            if done is not None:
+                done(list(outcomes))
             busy[0] -= weight
             lock.notify_all()
         report(f"{crossing.name} {bench.name}: {outcome.fault or 'ran'}, "
@@ -542,8 +545,12 @@ def document(outcomes, benches, crossings, rows, run):
                 lines.append(f"| {bench.name} | {crossing.name} | {outcome.how} | "
                              f"{outcome.wall_s:.0f} | {outcome.cpu_s:.0f} |")
     total_cpu = sum(outcome.cpu_s for outcome in outcomes)
-    lines += ["", f"Together the runs took {total_cpu:.0f} CPU seconds, and the whole run "
-              f"{run['wall_s']:.0f} s of wall time on {run['cores']} cores."]
+    if math.isfinite(run["wall_s"]):
+        lines += ["", f"Together the runs took {total_cpu:.0f} CPU seconds, and the whole run "
+                  f"{run['wall_s']:.0f} s of wall time on {run['cores']} cores."]
+    else:
+        lines += ["", f"Together the runs took {total_cpu:.0f} CPU seconds. The run was stopped "
+                  "before its end, so its wall time was not recorded."]
     return "\n".join(lines) + "\n", failures
 
 
@@ -602,7 +609,9 @@ def main(argv=None):
             start = time.monotonic()
             # the longest benches first, so that the short ones fill the last gaps
             jobs = [(bench, crossing) for bench in benches for crossing in crossings]
-            outcomes = run_all(jobs, args.out, args.cores, report=lambda text: print(text, flush=True))
+            # results are saved after every run, so that a stopped run can still be tabled
+            outcomes = run_all(jobs, args.out, args.cores, report=lambda text: print(text, flush=True),
+                               done=lambda so_far: save(so_far, results))
             wall = {"wall_s": time.monotonic() - start, "cores": args.cores}
             save(outcomes, results)
             timing.write_text(json.dumps(wall) + "\n")

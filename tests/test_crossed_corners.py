@@ -170,8 +170,10 @@ def test_the_pool_never_takes_more_cores_than_given(monkeypatch, tmp_path):
     monkeypatch.setattr(crossed, "execute", fake)
     items = [crossed.Bench("wide", (), "signoff", cores=2), crossed.Bench("narrow", (), "signoff")]
     jobs = [(item, crossing) for item in items for crossing in crossed.CROSSINGS]
-    outcomes = crossed.run_all(jobs, tmp_path, 2, report=lambda text: None)
-    assert len(outcomes) == 8 and peak[0] == 2
+    counts = []
+    outcomes = crossed.run_all(jobs, tmp_path, 2, report=lambda text: None,
+                               done=lambda so_far: counts.append(len(so_far)))
+    assert len(outcomes) == 8 and peak[0] == 2 and counts == list(range(1, 9))
     assert crossed.run_all(jobs[4:], tmp_path, 1, report=lambda text: None) and peak[0] == 2
 
 
