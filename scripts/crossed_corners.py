@@ -334,7 +334,9 @@ def run_deck(deck_path, folder):
     try:
         log = spice.run(text, folder, "deck")
     except spice.SimulationError as error:
-        print(f"deck failed: {error}", file=sys.stderr)
+        # the figures printed before the error still go in the table, beside the failure
+        print((folder / "deck.log").read_text(errors="replace") if (folder / "deck.log").is_file() else "")
+        print(f"deck failed: {error}", flush=True)
         return 1
     print(log)
     return 0
@@ -396,7 +398,10 @@ def fault_of(outcome, text):
         if outcome.status not in (0, 1):
             return f"signoff sim exited with {outcome.status}"
         return ""
-    return f"exited with {outcome.status}" if outcome.status else ""
+    if not outcome.status:
+        return ""
+    said = [line.strip() for line in text.splitlines() if re.search(r"(?i)\bfailed\b", line)]
+    return f"exited with {outcome.status}" + (f": {said[-1][:300]}" if said else "")
 
 
 def run_all(jobs, out, cores, limits=LIMITS, report=print, done=None):

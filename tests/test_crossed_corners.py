@@ -243,3 +243,13 @@ def test_table_only_needs_the_results(tmp_path, capsys):
     code = crossed.main(["--out", str(tmp_path), "--table-only", "--command", "x", "--commit", "y",
                          "--date", "z", "--doc", str(tmp_path / "t.md")])
     assert code == 2 and "no results" in capsys.readouterr().err
+
+
+def test_a_bench_that_fails_late_keeps_its_figures_and_its_cause(tmp_path):
+    script = tmp_path / "bench.py"
+    script.write_text("import sys\nprint('h1_full_mv = 61.3')\n"
+                      "sys.exit('deck failed: measure bandwidth out of interval')\n")
+    item = crossed.Bench("summer_tap", ("summer",), "python", path=str(script))
+    outcome = crossed.execute(item, crossed.CROSSINGS[2], tmp_path / "out")
+    assert outcome.figures == {"h1_full_mv": [61.3]}
+    assert outcome.fault == "exited with 1: deck failed: measure bandwidth out of interval"
