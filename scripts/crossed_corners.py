@@ -508,7 +508,10 @@ def document(outcomes, benches, crossings, rows, run):
             for crossing in crossings:
                 outcome = by_key.get((bench.name, crossing.name))
                 judgement = judge([row], outcome.figures if outcome else {})[0]
-                cells.append(cell(outcome, judgement))
+                text = cell(outcome, judgement)
+                if outcome is not None and not judgement.missing and judgement.name != row.pattern:
+                    text += f" ({judgement.name})"
+                cells.append(text)
                 if outcome is not None and not judgement.missing:
                     taken.add(judgement.name)
                 if outcome is not None and (judgement.missing or not judgement.holds) \

@@ -253,3 +253,13 @@ def test_a_bench_that_fails_late_keeps_its_figures_and_its_cause(tmp_path):
     outcome = crossed.execute(item, crossed.CROSSINGS[2], tmp_path / "out")
     assert outcome.figures == {"h1_full_mv": [61.3]}
     assert outcome.fault == "exited with 1: deck failed: measure bandwidth out of interval"
+
+
+def test_a_row_over_several_figures_names_the_worst():
+    spread = crossed.Row("bias_supply_spread", "delay.tail?_spread_pct", "note", max=5, unit="%")
+    figures = {"tail0_spread_pct": [4.1], "tail6_spread_pct": [5.3]}
+    text, failures = crossed.document([outcome("ss_0c", figures)], [bench("delay")],
+                                      crossed.CROSSINGS[:1], [spread], RUN)
+    assert "| at most 5 % | 5.3 misses (tail6_spread_pct) |" in text
+    assert failures == ["delay at ss_0c misses with tail6_spread_pct = 5.3 against "
+                        "bias_supply_spread (at most 5 %)"]
