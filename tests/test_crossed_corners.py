@@ -95,14 +95,15 @@ def test_the_header_carries_the_crossing():
 
 
 def test_a_deck_that_never_reads_rscale_runs_with_the_corner_header():
-    delay = {b.name: b for b in crossed.BENCHES}["delay"]
+    square = crossed.Bench("square", ("delay_buf",), "signoff", path="benches/delay.sp")
     crossings = {c.name: c for c in crossed.CROSSINGS}
-    assert crossed.at_options(delay, crossings["ss_rc_low"]) is None
-    options = crossed.at_options(delay, crossings["ff_85c_0v665"])
+    assert crossed.at_options(square, crossings["ss_rc_low"]) is None
+    options = crossed.at_options(square, crossings["ff_85c_0v665"])
     assert "temp=85" in options and "vdd=0.665" in options
     assert not any(option.startswith("rscale") for option in options)
-    ctle = {b.name: b for b in crossed.BENCHES}["ctle"]
-    assert "rscale=0.9" in crossed.at_options(ctle, crossings["ss_rc_low"])
+    for name in ("ctle", "delay"):
+        bench = {b.name: b for b in crossed.BENCHES}[name]
+        assert "rscale=0.9" in crossed.at_options(bench, crossings["ss_rc_low"])
 
 
 def test_every_bench_and_row_exists():
