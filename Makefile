@@ -26,15 +26,15 @@ lane-ss: setup
 lane-ff: setup
 	$(PY) benches/lane.py --channel long --corner ff --cores $(CORES)
 
-# the CTLE held at code 0, so that h1 is large and the logic trains the tap to it
+# the CTLE held at code 0, so that h1 is large and the logic trains the tap to it; with
+# the transmitter on time the delay loop fails there (dil_fail), so it is launched 20 ps late
 lane-ctle0: setup
-	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --cores $(CORES) \
+	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --tx-offset 20 --cores $(CORES) \
 		--work build/lane/long_tt_ctle0
 
-# DR4: the transmitter launched 132 ps late, where the delay loop ended at code 4 with the
-# CTLE before its redesign; with the present CTLE it ends at code 2 there
+# DR4: the transmitter launched 108 ps late, where the delay loop ends at code 4 at ss
 lane-ss-dly4: setup
-	$(PY) benches/lane.py --channel long --corner ss --tx-offset 132 --segments 2 \
+	$(PY) benches/lane.py --channel long --corner ss --tx-offset 108 --segments 2 \
 		--cores $(CORES) --work build/lane/long_ss_dly4
 
 # DR6: the data interpolator moved up to 6 codes each way from its trained code at ss,
