@@ -77,7 +77,7 @@ The logic's flow and the lane14 bench are not built yet. Their rows stand in `si
 1. `model/characterise.py` simulates the blocks: PRBS7 pulses through the channel and front end for every CTLE code, the delay codes formed from small-signal ratios and checked against one direct fit, the interpolators' clock map over all 64 codes, the tap's step and amplitude, the slicer thresholds against code;
 2. `model/train.py` runs the logic in `rtl/` on Verilator with its loops closed around the bit-level model of that block data, from reset until `trained` (or a failure flag).
 
-The lane bench then runs the whole lane on transistors with every code the logic left on its pins (CTLE, delay, tap, both interpolators, four thresholds), counts the errors, and puts the model's summer eye on the same bits and codes beside the transistors' (`model_error_pct`) and the data clock's crossing beside the model's instant for the trained code (`clock_instant_miss_codes`). The model bench computes the statistical eyes at the trained codes and counts coarse-pair changes over 10^6 UI after `dil_done`. See the lane and model notes.
+The lane bench then runs the whole lane on transistors with every code the logic left on its pins (CTLE, delay, tap, both interpolators, four thresholds), counts the errors, and puts the model's summer eye on the same bits and codes beside the transistors' (`model_error_pct`) and the data clock's crossing beside the model's instant for the trained code (`clock_instant_miss_codes`). The model bench computes the statistical eyes at the trained codes and counts coarse-pair changes over 10^6 UI after `dil_done`, from a lock point on the first code of a pair. In every training the model's transmitter wanders 1.5 ps peak with a period of 32768 UI (366 kHz), which makes the locked code span a pair boundary when the delay loop is held off. See the lane and model notes.
 
 ## Set-up and commands
 
@@ -92,7 +92,7 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 
 Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. It runs past the 30 minutes aimed at (the Results section gives the last run's time).
 
-Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 132 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md` and the plots are generated files, committed with their generators. The block data in `tests/cases` were made before the CTLE redesign, and the logic and slicer benches take them as fixed inputs of the model.
+Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1, the transmitter 20 ps late), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
 
 ## Planted faults
 
@@ -103,6 +103,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | data_odd_inputs_crossed | the odd data slicer's inputs crossed in `rx_lane.sp` | lane16 errors at tt |
 | cdr_vote_reversed | the CDR compares each edge sample with the bit after its edge, so every vote points the wrong way | the logic bench's failures |
 | ctle_load_tenfold_low | the first CTLE stage's load resistors written as 19.5 Ω for 195 Ω | the model's statistical eye on the 16 dB channel at ss |
+| dil_never_steps | the data-delay loop takes every lock point as clear of the coarse boundary, so it never moves the delay | the logic bench's failures |
 
 In the CI run of cf4225f signoff caught all three: the crossed slicer gave 64 errors of 128 at tt (both of its lane transients failed their operating point with KLU and the 1 TOhm shunt and ran with the 1e10 Ohm shunt, see the lane note); with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 0.89 mV; the reversed vote failed 11 of the logic bench's 20 tests. In the run of 6edbb0f, before the lane deck solved a failed operating point again, the crossed-slicer run ended at its operating point and signoff did not count the fault as caught.
 
