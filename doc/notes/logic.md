@@ -161,6 +161,8 @@ Every case that trains on the bit model has the transmitter wander of the model 
 
 ## Results
 
+The bench was run again (`benches/logic.py --jobs 2`, model) after the half-step trim was merged and `make cases` had regenerated the block data from the present circuits, at the commit that added the lane-ctle0 and lane-ss-dly4 offsets. All 24 tests passed again with no unknown output bit. In that run the DR3 cases started from a lock point of 63.75 against code 0 and took two notches each, to 60.38, 1.81 and 3.81 (dithers 1.62, 1.19 and 1.19 codes), with no coarse change in 250,000 UI; with the delay held at 2 the lock point sat at −0.24 and the code ran from −1 to +1 with 15 coarse changes. `dr2_offsets_trimmed` trimmed to 10, 0, −3, −7 against best codes 10, 0, −3, −7, and `dr7_no_input` left −4, 6, −2, 3 against −3, 5, −1, 2 (the silent-input case of the half step, on the pending list). The table below is the earlier run on the earlier block data.
+
 These come from one run of `benches/logic.py --jobs 2` at commit ed036b0 on the block data in `tests/cases`, which `model/characterise.py` wrote at tt, ss and ff for both channels, with the summers loaded by the slicers' measured capacitance (model note). Every figure is from the model, not from transistors, and every case but the noise-free one has the transmitter wander. All 24 tests passed, with no unknown output bit in the Icarus reset test. Lock points are in codes, and the DR3 rotation puts the pair start at code 0.
 
 | Case | Result | Figures |
