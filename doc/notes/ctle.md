@@ -105,7 +105,7 @@ The bench prints the smallest margin of each delay buffer tail and of each summe
 
 The summer cells and the fb edges cost CPU time: the bench took 353.6 CPU s at ss with two decks at once and 272.8 CPU s at ff with one at a time, against 110 to 118 CPU s with the summers as capacitance in both copies. The two large-signal transients took 197 and 204 s of ngspice time at ss, where the whole bench took 110 CPU s before. The option of summer cells in the tenth-swing copy as well (`--small-summers cells`) was not run. Its fb pins stay static.
 
-Own runs, transistors, both channels (summer and delay buffer as committed on this branch; delay buffer before its own repair):
+Own runs, transistors, both channels, with the present summer and the delay buffer before its tails were redesigned (delay buffer note); the rows of the delay buffer are therefore its old tails:
 
 | Figure (mV) | ss | ff | tt | ss, 0 °C | ff, 85 °C, 0.665 V |
 |---|---|---|---|---|---|
