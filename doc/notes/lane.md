@@ -33,7 +33,8 @@ Three more options serve runs outside signoff:
 | lane16 tt, CTLE held at 0 (own run, earlier CTLE) | 0 | 1 | 11 | 61 | 80658 | 0 / 128 | 52.7 mV | 0.725 UI | 53.2 mV | 0.94% | 0.04 codes | 0.566 pJ/bit |
 | lane16 tt, CTLE held at 0, transmitter 20 ps late (own run, present circuits) | 0 | 0 | 10 | 5 | 129094 | 0 / 128 | 49.7 mV | 0.738 UI | 48.9 mV | 1.61% | 0.02 codes | 0.560 pJ/bit |
 | lane16 tt, characterisation of c829693 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 126.0 mV | 0.863 UI | 125.4 mV | 0.48% | 0.06 codes | 0.564 pJ/bit |
-| lane16 ss, transmitter 132 ps late (own run) | 1 | 4 | 4 | 19 | 100334 | 0 / 128 | 81.7 mV | 0.875 UI | 80.3 mV | 1.77% | 0.00 codes | 0.455 pJ/bit |
+| lane16 ss, transmitter 132 ps late (own run, earlier CTLE) | 1 | 4 | 4 | 19 | 100334 | 0 / 128 | 81.7 mV | 0.875 UI | 80.3 mV | 1.77% | 0.00 codes | 0.455 pJ/bit |
+| lane16 ss, transmitter 108 ps late (own run, present circuits) | 2 | 4 | 3 | 11 | 103518 | 0 / 128 | 88.0 mV | 0.875 UI | 88.1 mV | 0.09% | 0.02 codes | 0.453 pJ/bit |
 | lane16 tt, separation 32 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 120.4 mV | 0.875 UI | 125.4 mV | 4.09% | 0.27 codes | 0.564 pJ/bit |
 | lane16 tt, separation 32, redesigned CTLE (own run at b982bd5) | 2 | 2 | 2 | 3 | 70086 | 0 / 128 | 132.0 mV | 0.900 UI | 136.9 mV | 3.72% | 0.20 codes | 0.601 pJ/bit |
 
@@ -42,6 +43,7 @@ Each row is a transistor run of `benches/lane.py` on codes the logic trained on 
 The three rows after it are own runs with two segments each, of the bench as committed in c829693 (tt and the ss run) and in 9a49b0d (separation 32), whose block decks run as c829693 has them (pulse decks at 4 ps, the clock map without slicer transistors, the aperture deck). At tt the codes and the eye were those of the CI run, and the model came within 0.48%.
 
 - `make lane-ctle0` was run again on the present circuits (summer tails, delay buffer and trim of the corners work, block data regenerated). With the transmitter on time the logic's delay loop failed at CTLE code 0 (`dil_fail`): with the 1.5 ps transmitter wander the dither it measures leaves it no notch that clears the coarse boundary. The same training on the model passed without the wander and with the transmitter 20 or 40 ps late, so the target now launches it 20 ps late and the failure stands on the pending list (`dil_fail_ctle0_tt`). There the tap trained to code 10 of 31 and the lane ran 0 errors in 128 bits, with a summer eye of 49.7 mV and 0.738 UI on transistors against 48.9 mV from the model (1.61%), so the direct feedback closes at speed with a real h1 (L5).
+- `make lane-ss-dly4` on the present circuits: trainings on the regenerated ss block data with the transmitter 0 to 108 ps late in 12 ps steps ended at delay code 4 first at 108 ps (codes 0, 2, 0, 1, 3, 1, 2, 0, 2 before it; model), so the target now launches the transmitter 108 ps late. The lane's own training there ended at CTLE 2, delay 4, tap 3 and data code 11, and the transistor lane ran 0 errors in 128 bits with a summer eye of 88.0 mV and 0.875 UI, the model within 0.09% (DR4, R2). The earlier run below was made with the CTLE before its redesign.
 - With the transmitter 132 ps late at ss (`make lane-ss-dly4`), the logic's data-delay loop ended at delay code 4, the other end of its range, with the tap re-trained to code 4. The lane ran error-free there with a summer eye of 81.7 mV and 0.875 UI, against 113.5 mV at delay code 0 in the CI run, so the worse of the two ends is 81.7 mV against the 40 mV row (DR4, R2). The offset was found on the model alone: trainings on the committed ss block data with the transmitter 0 to 156 ps late in 12 ps steps ended at delay code 4 only at 132 ps.
 - The data code swept 6 codes each way at ss (`make lane-ss-sweep`, own run at a987319's bench): the logic trained ctle 2, dly 0, tap 0 and data code 59 on the run's own model, and each of the 13 codes from 53 to 1 (through 63 and 0) ran error-free on 32 compared bits, 416 in all. The error-free run reaches both ends of the sweep, so the trained code lies at its centre within the sweep's ±6 codes, ±15.6 ps (DR6). The transient at data code 0 took about 30 CPU minutes against about 5 for each other code; we have not looked into why.
 - At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant. Run again with the redesigned CTLE (the row after it), the edge words again matched with no error in 128 bits, 65 of 128 disagreed at shifts of 0 and 2, and the eye was 132.0 mV, 3.7% under the model.
