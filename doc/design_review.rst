@@ -50,9 +50,10 @@ yet stands on the project's pending list under the key given.
        budget held at codes 0 and 4.
      - The model bench prints the statistical eye at every delay code with the tap re-chosen; the
        transistor lane16 at ss trained to delay code 0 in CI and ran error-free there (113.5 mV).
-       ``make lane-ss-dly4`` (transmitter 132 ps late, own run at ss): the loop ended at delay
-       code 4, tap re-trained to 4, 0 errors in 128 bits, summer eye 81.7 mV and 0.875 UI, model
-       within 1.8% (lane note).
+       ``make lane-ss-dly4`` (own run at ss on the present circuits, transmitter 108 ps late): the
+       loop ended at delay code 4, tap re-trained to 3, 0 errors in 128 bits, summer eye 88.0 mV
+       and 0.875 UI, model within 0.09% (lane note). The run before the CTLE's redesign
+       (transmitter 132 ps late) gave 81.7 mV.
    * - DR5
      - With the termination common mode at 0.45 V the stage 1 tails fall into triode on a 0.6 Vppd
        PRBS and the stage compresses by 10% or more.
@@ -113,8 +114,9 @@ yet stands on the project's pending list under the key given.
      - At ss the transistor and statistical eyes are measured at delay codes 0 and 4 with h1
        re-adapted, and the worse figure is printed.
      - lane16 at ss ended at delay code 0 on the logic's own training (transistor eye 113.5 mV,
-       0.850 UI), and at delay code 4 with the transmitter 132 ps late (``make lane-ss-dly4``,
-       81.7 mV, 0.875 UI, 0 errors in 128 bits). The worse of the two is 81.7 mV.
+       0.850 UI, with the CTLE before its redesign), and at delay code 4 with the transmitter
+       108 ps late on the present circuits (``make lane-ss-dly4``, 88.0 mV, 0.875 UI, 0 errors in
+       128 bits).
    * - R3
      - A majority vote on PRBS7 is biased by the 64 to 63 imbalance (about 6.5 mV), and the residual
        row never simulates the code the logic found.
@@ -185,7 +187,10 @@ yet stands on the project's pending list under the key given.
      - medium
      - A lane16 run at tt with the CTLE held at code 0 and the tap trained by the logic on the
        model (``benches/lane.py --ctle 0``).
-     - ``make lane-ctle0`` (own run at tt, transistors: tap trained to code 11, 0 errors in 128 bits, summer eye 52.7 mV and 0.725 UI, model 53.2 mV); result in the README.
+     - ``make lane-ctle0`` (own run at tt on the present circuits, transistors, transmitter
+       20 ps late: tap trained to code 10, 0 errors in 128 bits, summer eye 49.7 mV and 0.738 UI,
+       model 48.9 mV). With the transmitter on time the delay loop fails there with the
+       transmitter wander (pending: ``dil_fail_ctle0_tt``).
    * - L6
      - A lane16 run cost about 2.7 CPU s a simulated bit.
      - medium
