@@ -77,9 +77,10 @@ yet stands on the project's pending list under the key given.
        the data clock's crossing at the slicers against the model's instant for the trained code;
        the project's rows ``clock_instant_model`` (lane16, every corner) and
        ``clock_instant_model_short`` (lane5, tt) hold it within one code. ``make lane-ss-sweep``
-       (own run at ss, transistors): every data code from 6 below to 6 above the trained code 59
-       was error-free on 32 bits each, so the trained code sits at the centre of at least
-       ±6 codes.
+       (own run at ss on the present circuits, transistors): every data code from 6 below to 6
+       above the trained code 60 was error-free on 32 bits each, 416 in all, so the trained code
+       sits at the centre of at least ±6 codes (the run before the CTLE's redesign gave the same
+       around code 59).
    * - DR7
      - With no input or a constant input the CDR declared lock and the PRBS checker locked on all
        zeros, so the sequence set trained with no signal.

@@ -45,6 +45,7 @@ The three rows after it are own runs with two segments each, of the bench as com
 - `make lane-ctle0` was run again on the present circuits (summer tails, delay buffer and trim of the corners work, block data regenerated). With the transmitter on time the logic's delay loop failed at CTLE code 0 (`dil_fail`): with the 1.5 ps transmitter wander the dither it measures leaves it no notch that clears the coarse boundary. The same training on the model passed without the wander and with the transmitter 20 or 40 ps late, so the target now launches it 20 ps late and the failure stands on the pending list (`dil_fail_ctle0_tt`). There the tap trained to code 10 of 31 and the lane ran 0 errors in 128 bits, with a summer eye of 49.7 mV and 0.738 UI on transistors against 48.9 mV from the model (1.61%), so the direct feedback closes at speed with a real h1 (L5).
 - `make lane-ss-dly4` on the present circuits: trainings on the regenerated ss block data with the transmitter 0 to 108 ps late in 12 ps steps ended at delay code 4 first at 108 ps (codes 0, 2, 0, 1, 3, 1, 2, 0, 2 before it; model), so the target now launches the transmitter 108 ps late. The lane's own training there ended at CTLE 2, delay 4, tap 3 and data code 11, and the transistor lane ran 0 errors in 128 bits with a summer eye of 88.0 mV and 0.875 UI, the model within 0.09% (DR4, R2). The earlier run below was made with the CTLE before its redesign.
 - With the transmitter 132 ps late at ss (`make lane-ss-dly4`), the logic's data-delay loop ended at delay code 4, the other end of its range, with the tap re-trained to code 4. The lane ran error-free there with a summer eye of 81.7 mV and 0.875 UI, against 113.5 mV at delay code 0 in the CI run, so the worse of the two ends is 81.7 mV against the 40 mV row (DR4, R2). The offset was found on the model alone: trainings on the committed ss block data with the transmitter 0 to 156 ps late in 12 ps steps ended at delay code 4 only at 132 ps.
+- `make lane-ss-sweep` on the present circuits (own run, transistors): the logic trained CTLE 2, delay 0, tap 1 and data code 60 on the run's own ss model, and each of the 13 data codes from 54 to 2 (through 63 and 0) ran error-free on 32 compared bits, 416 in all, with the edge interpolator left at code 12. The error-free run again reaches both ends of the sweep, so the trained code lies at its centre within ±6 codes (DR6). The earlier run below was made with the CTLE before its redesign.
 - The data code swept 6 codes each way at ss (`make lane-ss-sweep`, own run at a987319's bench): the logic trained ctle 2, dly 0, tap 0 and data code 59 on the run's own model, and each of the 13 codes from 53 to 1 (through 63 and 0) ran error-free on 32 compared bits, 416 in all. The error-free run reaches both ends of the sweep, so the trained code lies at its centre within the sweep's ±6 codes, ±15.6 ps (DR6). The transient at data code 0 took about 30 CPU minutes against about 5 for each other code; we have not looked into why.
 - At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant. Run again with the redesigned CTLE (the row after it), the edge words again matched with no error in 128 bits, 65 of 128 disagreed at shifts of 0 and 2, and the eye was 132.0 mV, 3.7% under the model.
 
