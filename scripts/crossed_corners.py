@@ -575,6 +575,16 @@ def write_csv(outcomes, path):
 
 # COMMAND LINE
 
+def joined(runs):
+    """Outcomes of several run folders, a later folder's run of a bench at a crossing in
+    place of an earlier one."""
+    table = {}
+    for outcomes in runs:
+        for outcome in outcomes:
+            table[(outcome.bench, outcome.crossing)] = outcome
+    return list(table.values())
+
+
 def chosen(items, names, kind):
     if not names:
         return list(items)
@@ -598,6 +608,8 @@ def main(argv=None):
     parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--table-only", action="store_true", help="write the table from the folder's results")
     parser.add_argument("--doc", type=Path, default=DOC)
+    parser.add_argument("--also", type=Path, action="append", default=[],
+                        help="with --table-only, more run folders whose results join the table")
     parser.add_argument("--command", required=True, help="the run's command, for the table")
     parser.add_argument("--commit", required=True, help="the run's commit, for the table")
     parser.add_argument("--date", required=True, help="the run's date, for the table")
@@ -611,8 +623,10 @@ def main(argv=None):
         results = args.out / "results.json"
         timing = args.out / "wall.json"
         if args.table_only:
-            outcomes = load(results)
+            outcomes = joined([load(results)] + [load(folder / "results.json") for folder in args.also])
             wall = json.loads(timing.read_text()) if timing.is_file() else {"wall_s": math.nan}
+            if args.also:
+                wall = {"wall_s": math.nan}
         else:
             args.out.mkdir(parents=True, exist_ok=True)
             start = time.monotonic()

@@ -264,3 +264,26 @@ def test_a_row_over_several_figures_names_the_worst():
     assert "| at most 5 % | 5.3 misses (tail6_spread_pct) |" in text
     assert failures == ["delay at ss_0c misses with tail6_spread_pct = 5.3 against "
                         "bias_supply_spread (at most 5 %)"]
+
+
+def test_joined_runs_keep_the_later_run_of_a_bench_at_a_crossing():
+    first = [crossed.Outcome("ctle", "ss_0c", status=1, figures={"peaking_db": [11.0]}),
+             crossed.Outcome("pi", "ss_0c", status=0, figures={"inl_deg": [2.0]})]
+    second = [crossed.Outcome("ctle", "ss_0c", status=0, figures={"peaking_db": [13.0]}),
+              crossed.Outcome("delay", "ff_rc_high", status=0, figures={"monotonic": [1.0]})]
+    table = {(o.bench, o.crossing): o for o in crossed.joined([first, second])}
+    assert len(table) == 3
+    assert table[("ctle", "ss_0c")].figures == {"peaking_db": [13.0]}
+    assert table[("pi", "ss_0c")].figures == {"inl_deg": [2.0]}
+    table = {(o.bench, o.crossing): o for o in crossed.joined([second, first])}
+    assert table[("ctle", "ss_0c")].figures == {"peaking_db": [11.0]}
+
+
+def test_table_only_with_a_missing_folder_fails(tmp_path):
+    (tmp_path / "run").mkdir()
+    crossed.save([crossed.Outcome("pi", "ss_0c", status=0, figures={"inl_deg": [2.0]})],
+                 tmp_path / "run" / "results.json")
+    status = crossed.main(["--out", str(tmp_path / "run"), "--table-only", "--also",
+                           str(tmp_path / "nothing"), "--doc", str(tmp_path / "table.md"),
+                           "--command", "x", "--commit", "y", "--date", "z"])
+    assert status == 2 and not (tmp_path / "table.md").exists()
