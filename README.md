@@ -22,49 +22,54 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit cf4225f with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 603f184 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| PRBS7 errors / bits compared, 16 dB channel, tt / ss / ff | 0 / 128 at each | 0 / at least 127 | lane16 at tt, ss, ff | transistors |
+| PRBS7 errors / bits compared, 16 dB channel, tt / ss / ff | 0 / 128, 0 / 128, 0 / 128 | 0 / at least 127 | lane16 at tt, ss, ff | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
-| Summer eye height and width, 16 dB channel, ss | 98.7 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 93.7 mVppd, 0.875 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
-| Summer eye height and width, 16 dB channel, tt / ff | 136.3 mVppd, 0.900 UI / 177.6 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
-| Summer eye height and width, 5 dB channel, tt | 188.2 mVppd, 0.963 UI | | lane5 at tt | transistors |
-| Summer eye at ss at delay code 4, the logic's loop ending there | 81.7 mVppd, 0.875 UI, 0 / 128 | at least 40 mVppd | `make lane-ss-dly4`, own run before the CTLE redesign | transistors |
-| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 0.45 / 0.14 / 0.10 / 0.21 / 0.74% | at most 20% | lane16, lane5 | model and transistors |
-| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.04 / 0.07 / 0.01 / 0.07 / 0.02 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
-| Data code moved 6 codes each way from the trained code, ss | error-free at all 13 codes, 32 bits each | centred (DR6) | `make lane-ss-sweep`, own run before the CTLE redesign | transistors |
-| Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run at b982bd5 | transistors |
-| Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 2, 2, 2, 3 / 2, 1, 1, 61 / 3, 2, 1, 4 / 2, 2, 3, 61 | | lane16 | logic on the model |
+| Summer eye height and width, 16 dB channel, ss | 101.55 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 110.24 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, tt / ff | 155.32 mVppd, 0.863 UI / 169.73 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
+| Summer eye height and width, 5 dB channel, tt | 182.20 mVppd, 0.963 UI | | lane5 at tt | transistors |
+| Summer eye at ss at delay code 4, the logic's loop ending there | 88.0 mVppd, 0.875 UI, 0 / 128 | at least 40 mVppd | `make lane-ss-dly4`, own run at 603f184's circuits | transistors |
+| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 2.00 / 0.24 / 0.49 / 0.36 / 0.92% | at most 20% | lane16, lane5 | model and transistors |
+| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.036 / 0.024 / 0.026 / 0.014 / 0.027 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
+| Data code moved 6 codes each way from the trained code, ss | error-free at all 13 codes, 32 bits each | centred (DR6) | `make lane-ss-sweep`, own run at 603f184's circuits | transistors |
+| Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run at b982bd5, before the corners work | transistors |
+| Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 3, 2, 0, 3 / 2, 0, 1, 60 / 3, 2, 0, 5 / 3, 1, 0, 60 | | lane16 | logic on the model |
 | Trained codes, 5 dB, tt | 0, 2, 1, 60 | | lane5 | logic on the model |
-| Training time from reset, 16 dB, tt / ss / ff / ss wscale 2; 5 dB tt, ss | 70086 / 84146 / 70246 / 70950; 70582, 99646 word clocks | | lane16, lane5, model at ss | logic on the model |
-| Energy per bit, whole lane with clock buffers, tt | 0.601 pJ/bit | at most 1.6 | lane16 at tt | transistors |
-| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 81.3 mV, 0.770 UI / 70.3 mV, 0.763 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
-| Statistical eye at 1e-12, 5 dB channel, ss | 113.4 mV, 0.895 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
-| Statistical eye at 1e-12, 16 dB channel, tt / ff | 109.9 mV, 0.778 UI / 150.3 mV, 0.801 UI | | model at tt, ff | model, same assumptions |
-| Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 10^6 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model |
-| Logic bench failures / tests, unknown outputs after reset | 0 / 20, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
+| Training time from reset, 16 dB, tt / ss / ff / ss wscale 2; 5 dB tt | 76422 / 101390 / 74694 / 91346; 75494 word clocks | | lane16, lane5 | logic on the model |
+| Energy per bit, whole lane with clock buffers, tt | 0.5605 pJ/bit | at most 1.6 | lane16 at tt | transistors |
+| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 79.647 mV, 0.781 UI / 90.555 mV, 0.757 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
+| Statistical eye at 1e-12, 5 dB channel, ss | 123.405 mV, 0.918 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
+| Statistical eye at 1e-12, 16 dB channel, tt / ff | 133.209 mV, 0.805 UI / 146.304 mV, 0.817 UI | | model at tt, ff | model, same assumptions |
+| Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 1000000 / 1000000 / 1000000 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model, 1.5 ps transmitter wander, window from a lock point on the first code of a pair |
+| Logic bench failures / tests, unknown outputs after reset | 0 / 24, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
 | Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
-| CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 32.0 / 115.7 mV | at least 0 (own row) | ctle at ss, ff | transistors |
-| CTLE compression against a tenth-swing copy, ss / ff | 3.77 / 1.47% | under 5% (own row) | ctle at ss, ff | transistors |
+| CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 32.02 / 115.7 mV | at least 0 (own row) | ctle at ss, ff | transistors |
+| Delay buffer tail margin over vdssat under the same PRBS, ss / ff | 42.01 / 113.8 mV | at least 30 (own row) | ctle at ss, ff | transistors |
+| Summer main tail margin over vdssat under the same PRBS, ss / ff | 86.73 / 153.6 mV | at least 30 (own row) | ctle at ss, ff | transistors |
+| Summer tap DAC cell margin over vdssat, tap code 31, fb pins switching, ss / ff | -57.7 / -3.6 mV | at least 30 (own row, pending) | ctle at ss, ff | transistors |
+| CTLE compression against a tenth-swing copy, ss / ff | 3.774 / 1.471% | under 5% (own row) | ctle at ss, ff | transistors |
 | CTLE peaking at 6 GHz over DC, top code, ss | 12.67 dB | stretch: at least 12 dB | ctle at ss | transistors |
-| Slicer trim range, smaller way, tt / ss / ff | 236.1 / 222.3 / 252.6 mV | at least 40 mV | slicer | transistors |
-| Slicer largest trim step, tt / ss / ff | 3.77 / 3.55 / 4.03 mV | at most 6 mV | slicer | transistors |
-| Slicer offset before trim, worst of 20 seeds, tt / ss / ff | 76.1 / 78.5 / 74.0 mV | stretch: reported | slicer | transistors, 10 mV delvtrand sigma |
-| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 6.47 / 10.37 / 9.45 mV | at most 10 mV (misses at ss, pending) | slicer | transistors, trim codes from the logic on the model |
+| Slicer trim range, smaller way, tt / ss / ff | 236.1015 / 222.2623 / 252.6257 mV | at least 40 mV | slicer | transistors |
+| Slicer largest trim step, tt / ss / ff | 3.7669 / 3.5506 / 4.0279 mV | at most 6 mV | slicer | transistors |
+| Slicer offset before trim, worst of 20 seeds, tt / ss / ff | 76.0600 / 78.5495 / 74.0251 mV | stretch: reported | slicer | transistors, 10 mV delvtrand sigma |
+| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.0695 / 1.9634 / 3.4027 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
+| Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5747 / 0.4972 / 0.7730 steps | at most 0.75 (own row, misses at ff, pending) | slicer | model on each seed's own table |
 | Interpolator codes per turn, ss / ss with doubled wire loads | 64 / 64 | 64 | pi at ss | transistors |
-| Interpolator INL, ss / ss with doubled wire loads | 3.05° / 3.55° | at most 15° | pi at ss | transistors |
-| Delay step, ss, smallest to largest | 4.08 to 4.27 ps, monotonic | 3 to 6 ps | delay at ss | transistors |
-| Delay step, ss with doubled wire loads | 4.04 to 4.24 ps, monotonic | 3 to 6 ps | delay at ss, wscale 2 | transistors |
-| Interpolator glitches while the logic steps every code up and down, tt / ss / ff | 17 / 40 / 15; no crossing lost, largest move against the step 0.39 code | none (pending) | `make pi-step`, own runs | transistors |
-| lane16 at tt, CTLE held at code 0: tap, errors, summer eye (model) | tap 11, 0 / 128, 52.7 mVppd and 0.725 UI (53.2 mV) | | `make lane-ctle0`, own run at tt before the CTLE redesign | transistors, logic on the model |
-| Lane transient CPU time a simulated bit, tt / ff | 3.40 / 6.13 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
+| Interpolator INL, ss / ss with doubled wire loads | 2.697° / 3.199° | at most 15° | pi at ss | transistors |
+| Interpolator swing into cml2cmos, smallest over both and every code, tt / ss / ff / ss wscale 2 | 0.3828 / 0.333 / 0.405 / 0.3316 Vppd | at least 0.3 (own row) | pi | transistors, the lane's bias block |
+| Delay step on the pulse edge, 16 dB channel, CTLE code 2, ss, smallest to largest | 4.731 to 5.152 ps, monotonic 1 | 3 to 6 ps | delay at ss | transistors |
+| Delay step on the pulse edge, ss with doubled wire loads | 4.685 to 5.087 ps, monotonic 1 | 3 to 6 ps | delay at ss, wscale 2 | transistors |
+| Interpolator glitches while the logic steps every code up and down, tt / ss / ff | 17 / 40 / 15; no crossing lost, largest move against the step 0.39 code | none (pending) | `make pi-step`, own runs before the corners work | transistors |
+| lane16 at tt, CTLE held at code 0, transmitter 20 ps late: tap, errors, summer eye (model) | tap 10, 0 / 128, 49.7 mVppd and 0.738 UI (48.9 mV) | | `make lane-ctle0`, own run at 603f184's circuits | transistors, logic on the model |
+| Lane transient CPU time a simulated bit, tt / ff | 3.677 / 6.849 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again from a coarse boundary. The rows marked as own runs before the CTLE redesign (commit 6edbb0f) were made with the earlier CTLE and are not repeated yet; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values. In this run pytest passed 404 tests, signoff's spec check took 1946 s (41 of 48 items passed, every failure on the pending list), the faults 877 s, and the whole `.ci/run` 2896 s (48 minutes) on eight cores; the run before it, of 6edbb0f, gave the same spec values to the last digit, against the 30 minutes aimed at (see the lane note on the lane transient's cost). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the committed block data, also from before the CTLE redesign).
+The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff on the circuits of 603f184 unless they say otherwise; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values, and `doc/crossed_corners.md` the crossed-corner table (below). CITIMING Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the block data from before the CTLE redesign); none was redrawn for the present circuits.
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
