@@ -69,7 +69,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 60
 | Lane transient CPU time a simulated bit, tt / ff | 3.677 / 6.849 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff on the circuits of 603f184 unless they say otherwise; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values, and `doc/crossed_corners.md` the crossed-corner table (below). CITIMING Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the block data from before the CTLE redesign); none was redrawn for the present circuits.
+The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff on the circuits of 603f184 unless they say otherwise; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values, and `doc/crossed_corners.md` the crossed-corner table (below). In this run pytest passed 526 tests, signoff's spec check took 3473 s (46 of 54 items passed; the six flow rows and `summer_dac_margin` were on the pending list, and `slicer_trim_nearest`, a row new in that commit, missed at ff with 0.773 of a step and was put on the list after the run, so that run's verdict was SIGNOFF FAIL), the faults 1066 s, and the whole `.ci/run` 4650 s of wall time (77.5 minutes) and 424 CPU minutes on eight cores. Other simulations shared the machine for most of the run (load average 12 to 19), so the wall time is longer than the run alone would take; the 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the block data from before the CTLE redesign); none was redrawn for the present circuits.
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
@@ -110,7 +110,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | ctle_load_tenfold_low | the first CTLE stage's load resistors written as 19.5 Ω for 195 Ω | the model's statistical eye on the 16 dB channel at ss |
 | dil_never_steps | the data-delay loop takes every lock point as clear of the coarse boundary, so it never moves the delay | the logic bench's failures |
 
-In the CI run of cf4225f signoff caught all three: the crossed slicer gave 64 errors of 128 at tt (both of its lane transients failed their operating point with KLU and the 1 TOhm shunt and ran with the 1e10 Ohm shunt, see the lane note); with the low CTLE load the logic could not train on the model at ss (`no_signal`, trained_16db = 0) and the statistical eye at the codes it was left with was 0.89 mV; the reversed vote failed 11 of the logic bench's 20 tests. In the run of 6edbb0f, before the lane deck solved a failed operating point again, the crossed-slicer run ended at its operating point and signoff did not count the fault as caught.
+In the CI run of 603f184 signoff caught all four in 1066 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the logic could not train on the model at ss (trained_16db = 0) and the statistical eye at the codes it was left with was 1.31 mV; the reversed vote failed 15 of the logic bench's 24 tests; with the delay loop that never steps the three DR3 cases failed (3 of 24).
 
 ## Bench conventions
 

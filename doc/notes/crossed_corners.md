@@ -15,16 +15,16 @@ Wire loads stay at `wscale` 1. `scripts/crossed_corners.py` runs every bench at 
 
 | Block | Bench | Run by | Rows judged |
 |---|---|---|---|
-| rx_term, ctle_stage1, ctle_stage2 | `ctle` | signoff sim | ctle_tail_margin, ctle_compression (project), ctle_peaking (locked, stretch) |
-| delay_buf | `delay` (`benches/delay.sp`) | signoff sim, or the corner header where R moves | delay_step_min, delay_step_max, delay_monotonic (locked) |
-| clk_inbuf, pi, cml2cmos | `pi`, all 64 codes | signoff sim | interpolator_codes, interpolator_inl (locked) |
-| slicer | `slicer`, threshold table, 20 seeds and the logic's trim | signoff sim | slicer_trim_range, slicer_trim_step, slicer_residual_offset (locked) |
+| rx_term, ctle_stage1, ctle_stage2, with the delay buffer's and summers' tails | `ctle` | signoff sim | ctle_tail_margin, ctle_compression, delay_tail_margin, summer_tail_margin, summer_dac_margin (project), ctle_peaking (locked, stretch) |
+| delay_buf | `delay` (`benches/delay_pulse.py`, the pulse edge through the 16 dB channel) | signoff sim | delay_step_min, delay_step_max, delay_monotonic (locked) |
+| clk_inbuf, pi, cml2cmos | `pi`, all 64 codes, tails from the lane's bias block | signoff sim | interpolator_codes, interpolator_inl (locked), interpolator_swing (project) |
+| slicer | `slicer`, threshold table, 20 seeds and the logic's trim | signoff sim | slicer_trim_range, slicer_trim_step, slicer_residual_offset (locked), slicer_trim_nearest (project) |
 | summer | `benches/summer_tap.sp` | corner header | h1 monotonic, tap settling (note rows) |
 | bias | `benches/bias_dc.sp` | corner header | supply spread of every replica tail (note row) |
 | deser4, div4 | `benches/deser4.py` | corner header | errors, bits, set-up and hold margins (note rows) |
 | whole lane | `lane_op` | signoff sim | lane_operating_point (project) |
 
-A bench that signoff runs goes through `signoff sim signoff/rxlane.toml BENCH --corner C`, with every condition of the crossing given as `--at` (`vdd`, `temp`, `rscale`, `cscale` and `wscale`), so that each bench sees the header that signoff writes. Giving every condition also overrides the rows that carry their own `at` (`wscale` 2, or `lane_op`'s two temperatures), so each bench runs once a crossing. signoff refuses a deck that never reads a condition the crossing moves, and the bench resistors of `benches/delay.sp` carry no `rscale`, so at ss_rc_low and ff_rc_high the delay deck runs behind the project's corner header instead. That header comes from `rxlane/corners.py` with the crossing's temperature, supply and scales written in. The decks that signoff does not run get the same header and every lane block between their title line and their body. `benches/deser4.py` gets the header and the blocks through `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and the other values that signoff hands a command, and so runs its signoff path (both separations, the clock load and the flip-flop window). At ss_0c, where both can run, `benches/delay.sp` behind the corner header gave the same smallest and largest step as signoff sim, 4.17825 and 4.34915 ps (own run).
+A bench that signoff runs goes through `signoff sim signoff/rxlane.toml BENCH --corner C`, with every condition of the crossing given as `--at` (`vdd`, `temp`, `rscale`, `cscale` and `wscale`), so that each bench sees the header that signoff writes. Giving every condition also overrides the rows that carry their own `at` (`wscale` 2, or `lane_op`'s two temperatures), so each bench runs once a crossing. signoff refuses a deck that never reads a condition the crossing moves, and the script then runs that deck behind the project's corner header instead (the square-edge `benches/delay.sp`, whose bench resistors carry no `rscale`, was the case in the first run). That header comes from `rxlane/corners.py` with the crossing's temperature, supply and scales written in. The decks that signoff does not run get the same header and every lane block between their title line and their body. `benches/deser4.py` gets the header and the blocks through `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and the other values that signoff hands a command, and so runs its signoff path (both separations, the clock load and the flip-flop window). At ss_0c, where both can run, `benches/delay.sp` behind the corner header gave the same smallest and largest step as signoff sim, 4.17825 and 4.34915 ps (own run).
 
 The slicer bench takes its trim codes from the logic trained on the committed block data of the process end (ss or ff), as in signoff's own run, while its threshold table and its 20 mismatched slicers are simulated at the crossing.
 
@@ -73,7 +73,6 @@ The slicer runs two decks side by side for only part of its time, so it took 1.1
 
 - The lane transients (`lane16`, `lane5`) and the model bench at the crossings, because a lane or model run costs tens of CPU minutes at each corner. `lane_op` stands in for the whole lane.
 - Doubled wire loads at the crossings.
-- `benches/delay_pulse.py`, which measures the steps on the single-bit pulse through the long channel, at a higher cost than `benches/delay.sp`.
 
 ## Design failures and fixes
 
