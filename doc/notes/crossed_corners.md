@@ -43,31 +43,17 @@ A row that takes several figures is judged on the worst of them, that is the one
 
 ## Results
 
-The first run was made on the circuits of commit f3af35b with two cores, in three invocations of the script (slicer and pi, then the other benches, then summer_tap at ss_rc_low and deser4 at ss_0c again), and tabled from their saved results with `--table-only`. Every figure comes from transistors. The Crossed corners table holds every figure and run time, and the main points are these:
+The table in `doc/crossed_corners.md` comes from the circuits of commit 603f184 (the corners work: summer and delay buffer tails, the delay buffer's notches, the interpolator bench on the lane's bias block and the trim's half step). It was assembled with `--table-only --also` from several invocations of the script into separate folders, because the first invocation was stopped by mistake after the slicer, the interpolators and the CTLE at ss_0c and the rest had to share the machine with a CI run. The deserialiser rows at ss_0c come from the first run on the circuits of f3af35b, because `deser4`, `div4`, `cml2cmos` and `slicer` and their bench are unchanged since. Every figure comes from transistors. The main points are these:
 
-- Every locked and project row that a bench answers holds at all four crossings. The whole lane has an operating point and runs 2 ns of transient at each, with 8.4 to 11.4 mA over the last nanosecond and two word-clock edges.
-- The smallest margins are the delay step at ss_rc_low (3.08 to 3.21 ps against at least 3 ps) and at ff_rc_high (5.30 to 5.39 ps against at most 6 ps). The step follows the product of R and C, which is 0.81 and 1.21 times its nominal value at these two crossings, while the process hardly moves it (4.18 to 4.35 ps at ss_0c, 3.80 to 3.96 ps at ff_85c_0v665). The delay-step rows are stated at ss only, but a buffer that keeps its steps inside 3 to 6 ps over the whole R and C range has about 3% left at the low end.
-- The slicer's residual offset after the logic's trim is 9.05 / 6.87 / 9.81 / 9.35 mV at ss_0c / ff_85c_0v665 / ss_rc_low / ff_rc_high against at most 10 mV, with the trim range at least 222 mV and the largest step at most 4.00 mV.
-- The CTLE keeps its large-signal rows, with its least tail margin at ss_0c (23.4 mV against 32.0 mV at ss) and its largest compression there (4.04% against 5%). The stretch peaking row (12 dB, stated at ss) reads 11.28 dB at ff_85c_0v665 and 11.05 dB at ss_rc_low. The ss_0c ctle run took 452 CPU s against 99 to 138 s at the other crossings, which we have not looked into.
-- The bias block's replica tails move by at most ±4.87% over supply (ss_rc_low) against the ±5% budget of the block alone, as at ss.
-- The interpolators give 64 codes a turn with at most 3.37° of INL. At ss_rc_low their smallest swing is 0.300 Vppd against 0.379 Vppd at ss_0c, since their load resistors follow rscale.
-- `benches/summer_tap.sp` stops at ss_rc_low at its ac measure ("measure bandwidth when(WHEN) : out of interval"), so the run is listed as failed. The main-path gain does not fall by 3 dB inside the sweep, which ends at 1 THz. It was 465 GHz at ss_0c, set by the outputs' 1.5 fF alone (summer note). Before the error the deck printed h1 monotonic, 61.3 mV at code 31 and a tap settled to 90% in 5.5 ps, inside the 12.4 ps row. The bench needs a wider sweep, or a bandwidth read as "above the sweep", for the row to be judged there.
-- `benches/deser4.py` ran at ss_0c only, in 1673 s of wall time (four transients of one core each). There it compared 240 bits at each separation with no error, its smallest set-up margin was 59.4 ps and its smallest hold margin 10.7 ps (shift register, ckd to ckd, 11.2 ps at ss). Runs at ss_0c and ff_85c_0v665 started earlier were stopped after about 11 minutes each, to let the shorter benches run first, and the other three crossings were not run for lack of time.
-
-Wall and CPU time by bench, summed over the crossings that ran:
-
-| Bench | Wall (s) | CPU (s) |
-|---|---|---|
-| slicer | 2218 | 2571 |
-| pi | 2816 | 2373 |
-| ctle | 602 | 789 |
-| lane_op | 512 | 513 |
-| delay | 591 | 589 |
-| summer_tap | 728 | 675 |
-| bias_dc | 2 | 1 |
-| deser4, ss_0c only | 1673 | 1671 |
-
-The slicer runs two decks side by side for only part of its time, so it took 1.16 CPU seconds for each second of wall time while it held two cores. The runs in the table took about 9,200 CPU seconds, and the stopped deser4 runs about 20 CPU minutes more, on a machine shared with other simulations (load average 7 to 10 on eight cores), which stretched the wall times.
+- The whole lane has an operating point and runs 2 ns of transient at all four crossings.
+- The delay steps on the pulse edge hold at every crossing that ran: 4.77 to 5.19 ps at ss_0c, 4.62 to 5.10 ps at ff_85c_0v665 and 3.86 to 4.26 ps at ss_rc_low, all monotonic. DELAYRCHIGH
+- The slicer's residual offset after the logic's trim is 2.3 to 3.0 mV at every crossing. The project's row `slicer_trim_nearest` misses at ff_rc_high (0.814 of a step), as it does at ff (0.773); both stand on the pending list.
+- The interpolators give 64 codes a turn with at most 2.9° of INL, but at ss_rc_low their smallest swing into cml2cmos is 0.276 Vppd against the project's 0.3 Vppd, because their load resistors follow rscale while the tail current does not. It stands on the pending list (`crossed_pi_swing_rc_low`); a mend (a larger load, or a tail that follows the load resistance) was not tried.
+- The tails behind the CTLE keep their margin over vdssat at every crossing that ran (delay buffer at least 40.9 mV, summer main tails at least 90.5 mV), while the summer's tap DAC cells dip below vdssat at every crossing, as at ss and ff (pending `summer_dac_margin`). The CTLE's own tail margin is smallest at ss_0c (23.4 mV) and its compression largest there (4.03%). CTLEFF85
+- The stretch peaking row (12 dB, stated at ss) reads 11.05 dB at ss_rc_low.
+- `benches/summer_tap.sp` runs at every crossing now: h1 is monotonic, the tap settles within 3.0 to 5.5 ps against 12.4 ps, and the summer's main-path gain falls to −0.17 dB at ss_rc_low (2.79 dB at ss_0c), since its loads follow rscale.
+- The bias block's replica tails move by at most ±4.87% over supply (ss_rc_low).
+- `benches/deser4.py` ran at ss_0c and ss_rc_low with no error in 240 bits at each separation; it was not run at ff_85c_0v665 and ff_rc_high (about 28 CPU minutes a crossing, stopped to leave the machine to CI), which stays on the pending list (`crossed_deser4`).
 
 ## Not run
 
