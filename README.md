@@ -71,7 +71,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 60
 
 The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff on the circuits of 603f184 unless they say otherwise; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values, and `doc/crossed_corners.md` the crossed-corner table (below). In this run pytest passed 526 tests, signoff's spec check took 3473 s (46 of 54 items passed; the six flow rows and `summer_dac_margin` were on the pending list, and `slicer_trim_nearest`, a row new in that commit, missed at ff with 0.773 of a step and was put on the list after the run, so that run's verdict was SIGNOFF FAIL), the faults 1066 s, and the whole `.ci/run` 4650 s of wall time (77.5 minutes) and 424 CPU minutes on eight cores. Other simulations shared the machine for most of the run (load average 12 to 19), so the wall time is longer than the run alone would take; the 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the block data from before the CTLE redesign); none was redrawn for the present circuits.
 
-`make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four. The crossings add three misses to the pending list: the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3), the trim-nearest row at ff with R and C high (0.814 of a step), and the deserialiser bench not run at the two ff crossings. The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
+`make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four. The crossings add four items to the pending list: the largest delay step at ff with R and C high (6.21 ps against 6), the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3), the trim-nearest row at ff with R and C high (0.814 of a step), and the deserialiser bench, not run at the two ff crossings. The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
