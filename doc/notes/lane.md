@@ -25,11 +25,13 @@ Three more options serve runs outside signoff:
 
 | Run | CTLE | dly | tap | pi | training (word clocks) | errors / bits | eye height | eye width | model eye height | model error | clock instant miss | energy |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lane16 tt | 2 | 2 | 2 | 3 | 70086 | 0 / 128 | 136.3 mV | 0.900 UI | 136.9 mV | 0.45% | 0.04 codes | 0.601 pJ/bit |
-| lane16 ss | 2 | 1 | 1 | 61 | 84146 | 0 / 128 | 98.7 mV | 0.888 UI | 98.8 mV | 0.14% | 0.07 codes | 0.485 pJ/bit |
-| lane16 ff | 3 | 2 | 1 | 4 | 70246 | 0 / 128 | 177.6 mV | 0.900 UI | 177.4 mV | 0.10% | 0.01 codes | 0.725 pJ/bit |
-| lane16 ss, wscale 2 | 2 | 2 | 3 | 61 | 70950 | 0 / 128 | 93.7 mV | 0.875 UI | 93.9 mV | 0.21% | 0.07 codes | 0.490 pJ/bit |
-| lane5 tt | 0 | 2 | 1 | 60 | 70582 | 0 / 128 | 188.2 mV | 0.963 UI | 189.5 mV | 0.74% | 0.02 codes | 0.602 pJ/bit |
+| lane16 tt | 3 | 2 | 0 | 3 | 76422 | 0 / 128 | 155.32 mV | 0.863 UI | 158.43 mV | 2.00% | 0.036 codes | 0.5605 pJ/bit |
+| lane16 ss | 2 | 0 | 1 | 60 | 101390 | 0 / 128 | 101.55 mV | 0.888 UI | 101.79 mV | 0.24% | 0.024 codes | 0.4541 pJ/bit |
+| lane16 ff | 3 | 2 | 0 | 5 | 74694 | 0 / 128 | 169.73 mV | 0.900 UI | 170.57 mV | 0.49% | 0.026 codes | 0.6840 pJ/bit |
+| lane16 ss, wscale 2 | 3 | 1 | 0 | 60 | 91346 | 0 / 128 | 110.24 mV | 0.838 UI | 109.85 mV | 0.36% | 0.014 codes | 0.4582 pJ/bit |
+| lane5 tt | 0 | 2 | 1 | 60 | 75494 | 0 / 128 | 182.20 mV | 0.963 UI | 183.87 mV | 0.92% | 0.027 codes | 0.5600 pJ/bit |
+| lane16 tt, CI run of cf4225f (earlier summer, delay buffer and trim) | 2 | 2 | 2 | 3 | 70086 | 0 / 128 | 136.3 mV | 0.900 UI | 136.9 mV | 0.45% | 0.04 codes | 0.601 pJ/bit |
+| lane16 ss, CI run of cf4225f | 2 | 1 | 1 | 61 | 84146 | 0 / 128 | 98.7 mV | 0.888 UI | 98.8 mV | 0.14% | 0.07 codes | 0.485 pJ/bit |
 | lane16 tt, CTLE held at 0 (own run, earlier CTLE) | 0 | 1 | 11 | 61 | 80658 | 0 / 128 | 52.7 mV | 0.725 UI | 53.2 mV | 0.94% | 0.04 codes | 0.566 pJ/bit |
 | lane16 tt, CTLE held at 0, transmitter 20 ps late (own run, present circuits) | 0 | 0 | 10 | 5 | 129094 | 0 / 128 | 49.7 mV | 0.738 UI | 48.9 mV | 1.61% | 0.02 codes | 0.560 pJ/bit |
 | lane16 tt, characterisation of c829693 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 126.0 mV | 0.863 UI | 125.4 mV | 0.48% | 0.06 codes | 0.564 pJ/bit |
@@ -38,7 +40,7 @@ Three more options serve runs outside signoff:
 | lane16 tt, separation 32 (own run) | 1 | 2 | 3 | 2 | 72294 | 0 / 128 | 120.4 mV | 0.875 UI | 125.4 mV | 4.09% | 0.27 codes | 0.564 pJ/bit |
 | lane16 tt, separation 32, redesigned CTLE (own run at b982bd5) | 2 | 2 | 2 | 3 | 70086 | 0 / 128 | 132.0 mV | 0.900 UI | 136.9 mV | 3.72% | 0.20 codes | 0.601 pJ/bit |
 
-Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model; every threshold trained to code 0 (the lane deck has no mismatch). The first five are signoff's runs in one `.ci/run` on a clean clone of commit cf4225f, each with two segments, with the redesigned CTLE (CTLE note). The CTLE's redesign cost the 16 dB channel's eye at ss about 15 mV (113.5 mV in the CI run of 633ffd2 with the earlier CTLE) and raised the energy per bit at tt from 0.564 to 0.601 pJ; every other row below was run with the earlier CTLE. The last is `make lane-ctle0` run outside signoff before the whole-lane decks ramped their phases (below), with the slicers loading the block decks as capacitance: with the CTLE at code 0 the long channel leaves h1 of about 20 mV, and the tap trained to code 11 of 31, so the direct feedback closes at speed with a real h1 (review case L5). At ss the logic's data-delay loop ended at delay code 0, the end of its range.
+Each row is a transistor run of `benches/lane.py` on codes the logic trained on that run's own model; every threshold trained to code 0 (the lane deck has no mismatch). The first five are signoff's runs in one `.ci/run` on a clean clone of commit 603f184, each with two segments, on the circuits of the corners work (summer and delay buffer tails, the delay buffer's notches) and the logic with the transmitter wander and the half-step trim. The two after them are the same runs at tt and ss in the CI run of cf4225f, before that work, with the redesigned CTLE (CTLE note). The CTLE's redesign cost the 16 dB channel's eye at ss about 15 mV (113.5 mV in the CI run of 633ffd2 with the earlier CTLE) and raised the energy per bit at tt from 0.564 to 0.601 pJ; every other row below was run with the earlier CTLE. The last is `make lane-ctle0` run outside signoff before the whole-lane decks ramped their phases (below), with the slicers loading the block decks as capacitance: with the CTLE at code 0 the long channel leaves h1 of about 20 mV, and the tap trained to code 11 of 31, so the direct feedback closes at speed with a real h1 (review case L5). At ss the logic's data-delay loop ended at delay code 0, the end of its range.
 
 The three rows after it are own runs with two segments each, of the bench as committed in c829693 (tt and the ss run) and in 9a49b0d (separation 32), whose block decks run as c829693 has them (pulse decks at 4 ps, the clock map without slicer transistors, the aperture deck). At tt the codes and the eye were those of the CI run, and the model came within 0.48%.
 
