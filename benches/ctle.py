@@ -110,9 +110,7 @@ def inside(time, window):
 def tail_margin(time, vds, vdsat, window):
     """Smallest Vds - vdsat in the window, at the simulator's own points, and its instant."""
     time, (vds, vdsat) = checked(time, vds, vdsat)
-    if np.any(vdsat <= 0):
-        raise measure.MeasurementError("a saturation voltage is not positive")
-    margin = np.where(inside(time, window), vds - vdsat, np.inf)
+    margin = np.where(inside(time, window), measure.saturation_margins(vds, vdsat), np.inf)
     worst = int(np.argmin(margin))
     return float(margin[worst]), float(time[worst])
 

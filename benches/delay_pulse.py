@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from rxlane import corners, prbs, spice  # noqa: E402
 from rxlane.bench import (BIAS, CHANNELS, TX_START, code_levels, code_sources,  # noqa: E402
                           largest_step, supplies, transmitter)
-from rxlane.measure import MeasurementError  # noqa: E402
+from rxlane.measure import MeasurementError, saturation_margins  # noqa: E402
 
 BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "bias")
 DELAY_CODES = (0, 1, 2, 3, 4)
@@ -136,15 +136,7 @@ def ac_figures(frequency, gain, at=NYQUIST):
 
 def tail_margin(vds, vdsat):
     """Smallest drain voltage over the saturation voltage, at the simulator's own points."""
-    vds = np.atleast_1d(np.asarray(vds, dtype=float))
-    vdsat = np.atleast_1d(np.asarray(vdsat, dtype=float))
-    if vds.ndim != 1 or vds.shape != vdsat.shape or len(vds) == 0:
-        raise MeasurementError("drain and saturation voltages must be equal vectors")
-    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
-        raise MeasurementError("a drain or saturation voltage is not finite")
-    if np.any(vdsat <= 0):
-        raise MeasurementError("a saturation voltage is not positive")
-    return float(np.min(vds - vdsat))
+    return float(np.min(saturation_margins(vds, vdsat)))
 
 
 def read_printed(log, keys):

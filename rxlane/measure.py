@@ -148,3 +148,16 @@ def energy_per_bit(time, supply_current, vdd, start, stop, bits):
     if energy < 0:
         raise MeasurementError("supply delivered negative energy; check the sign")
     return energy / bits * 1e12
+
+
+def saturation_margins(vds, vdsat):
+    """Drain voltage over the saturation voltage at every point, refused if garbled."""
+    vds = np.atleast_1d(np.asarray(vds, dtype=float))
+    vdsat = np.atleast_1d(np.asarray(vdsat, dtype=float))
+    if vds.ndim != 1 or vds.shape != vdsat.shape or len(vds) == 0:
+        raise MeasurementError("drain and saturation voltages must be equal vectors")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat))):
+        raise MeasurementError("a drain or saturation voltage is not finite")
+    if np.any(vdsat <= 0):
+        raise MeasurementError("a saturation voltage is not positive")
+    return vds - vdsat

@@ -235,3 +235,11 @@ def test_energy_wrong_sign_or_window_fails():
         measure.energy_per_bit(time, np.ones_like(time), 0.7, 0, 30e-9, 10)
     with pytest.raises(measure.MeasurementError):
         measure.energy_per_bit(time, np.ones_like(time), 0.7, 0, 10e-9, 0)
+
+
+def test_saturation_margins_point_by_point_and_refusals():
+    margins = measure.saturation_margins([0.20, 0.12], [0.14, 0.14])
+    assert margins == pytest.approx([0.06, -0.02])
+    for vds, vdsat in (([0.2], [0.0]), ([0.2, 0.2], [0.1]), ([], []), ([float("nan")], [0.1])):
+        with pytest.raises(measure.MeasurementError):
+            measure.saturation_margins(vds, vdsat)

@@ -206,6 +206,7 @@ The CPU seconds are those of every ngspice run of the characterisation; the deck
 - With windows of 1.5 periods the interpolator instants were up to 1.3 ps early at tt, because a fine step settles with a slow tail. The windows are now two periods. A lead of four periods left code 0 up to 0.59 ps late, and the lead is now eight periods.
 - The coarse-change count could not fail. The counted window started with the lock point half a code below a multiple of 8, and a pair only changes when the code passes from 8k-1 to 8k+1, which a dither of half a code each way never does. With the delay loop's decision forced to clear, the model bench still counted 0 changes in 10^6 UI. The window now starts with the lock point on 8k, and the transmitter wanders (above). With the delay loop held off the same start changes pairs (logic note).
 - With the slicer as it was when the model was first run, its threshold gain was 0.957 at the summer's output common mode at tt (0.554 V) against 1.03 at the slicer bench's 0.546 V. The model's trip points are therefore measured at the summer's output common mode.
+- `make lane-ctle0` and `make lane-ss-sweep` failed in training with no log left behind. They pass a relative `--work` folder, the training runner made its temporary folder there, and cocotb ran the simulation from that folder, so the relative paths in its configuration pointed nowhere; the temporary folder then took the log with it. The runner now resolves the folder to an absolute path and puts the end of the simulation log in the error (`tests/test_train.py`).
 
 ## Not run
 
