@@ -1,14 +1,16 @@
 """The model bench: block simulations at the corner, the logic trained on their
-model, the statistical eyes at the trained codes and the coarse-pair changes
-after the data-delay loop has finished.
+model for both channels, the statistical eyes at the trained codes, the PRBS
+checker's count after training and the coarse-pair changes after the
+data-delay loop has finished.
 
-The statistical eye rows stand at the slow corner for both channels, so the
-short channel is simulated there; at the other corners the bench simulates the
-long channel, on which the coarse-change run trains. With doubled wire loads
-only the long channel's eye is asked for, so the short channel and the
-coarse-change run are left out there.
+One logic with no strap must train on both channels at every corner, so both
+are characterised and trained at nominal wire load. The coarse-change run
+trains on the long channel only. With doubled wire loads only the long
+channel's eye is asked for, so the short channel and the coarse-change run are
+left out there.
 """
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -18,12 +20,12 @@ from model.characterise import CharacterisationError, characterise_channels  # n
 from model.lane import WANDER_PERIOD_UI, WANDER_PS, Codes, describe  # noqa: E402
 from model.search import codes_for  # noqa: E402
 from model.stateye import statistical_eye  # noqa: E402
-from model.train import TrainingError, train  # noqa: E402
+from model.train import TrainingError, prbs_count, train  # noqa: E402
 from rxlane import corners, measure, spice  # noqa: E402
 
 FIGURE_NAMES = {"long": "16db", "short": "5db"}
-BOTH_CHANNELS = ("ss",)   # corners whose rows include the short channel's eye
 TRAIN_SEED = 1
+PRBS_WORDS = 65536        # word clocks counted by the PRBS checker after training, 16 bits each
 LOCKED_UI = 1_000_000
 START_CODE = 24           # first code of a pair, or one a UI away
 
@@ -46,7 +48,7 @@ def main():
         corner = args.corner
         wscale = args.wscale or 1
     nominal = wscale == 1
-    channels = ("long", "short") if corner in BOTH_CHANNELS and nominal else ("long",)
+    channels = ("long", "short") if nominal else ("long",)
     blocks = characterise_channels(corner, channels, args.cores, work, environment, args.wscale)
 
     rate = next(iter(blocks.values())).rate
@@ -66,9 +68,10 @@ def main():
         try:
             result = train(data, seed=TRAIN_SEED, work=work,
                            locked_ui=LOCKED_UI if counted else 0,
-                           start_code=START_CODE if counted else None)
+                           start_code=START_CODE if counted else None, prbs_words=PRBS_WORDS)
             first = result.details.get("first", result.details)
             figures[f"trained_{name}"] = 1
+            figures[f"errors_{name}"], figures[f"bits_{name}"] = prbs_count(first)
         except TrainingError as failure:
             if failure.details is None:
                 raise
@@ -77,6 +80,7 @@ def main():
             result = None
             first = failure.details.get("first", failure.details)
             figures[f"trained_{name}"] = 0
+            figures[f"bits_{name}"] = 0
         codes = Codes(**first["codes"])
         print(f"{channel} channel: {first['word_clocks']} word clocks of training from reset: "
               f"{describe(codes)}")
@@ -101,6 +105,11 @@ def main():
 
     print("statistical eye at 1e-12 on the summer output, model, assuming 0.7 mV rms noise "
           "and 300 fs rms jitter, at the codes the logic trained")
+    print(f"errors and bits: the logic's PRBS7 checker over {PRBS_WORDS} word clocks on the "
+          "trained codes right after training, bits of the words it held lock, on the bit-level "
+          "model with the same noise, jitter and transmitter wander")
+    times = os.times()
+    figures["model_cpu_s"] = times.user + times.system + times.children_user + times.children_system
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 

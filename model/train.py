@@ -47,6 +47,7 @@ STATUS_BITS = ("locked", "trained", "no_signal", "dil_done", "dil_fail", "dlev_s
 FAILURE_FLAGS = ("no_signal", "dil_fail", "dlev_sat", "trim_sat", "fail", "lock_timeout",
                  "search_timeout", "move_timeout", "dil_timeout", "train_timeout")
 SLICERS = ("de", "do", "ee", "eo")
+PRBS_LOCKED_BIT = STATUS_BITS.index("prbs_locked")
 
 # PROBE FIELDS, (lowest bit, width)
 PROBE = {"theo": (0, 7), "thee": (7, 7), "thdo": (14, 7), "thde": (21, 7), "tap": (28, 5),
@@ -197,6 +198,7 @@ class Loop:
         self.selects = None
         self.select_changes = 0
         self.data_codes = None          # histogram of the data code while counting
+        self.prbs_locked_words = None   # words with the checker locked while counting
         self.edge = RisingEdge(dut.clk_word)
         self.probe = dut.probe._handle
 
@@ -237,6 +239,8 @@ class Loop:
             codes, row = decode(value & mask)
             if self.data_codes is not None:
                 self.data_codes[row[0]] += 1
+            if self.prbs_locked_words is not None and field_of(value, "rdata") >> PRBS_LOCKED_BIT & 1:
+                self.prbs_locked_words += 1
             first = model_cycle(codes, transmitter(8))
             second = model_cycle(codes, transmitter(8))
             feed.value = pack_feed(first, second)
@@ -331,6 +335,32 @@ def new_model(config):
     return model
 
 
+async def check_prbs(loop, words):
+    """Clear the counters and run words word clocks on the trained codes; the
+    checker's error count over them and the words it held lock, read from the
+    status register that the harness leaves on the probe."""
+    await loop.write(CONTROL, CLEAR_COUNTERS)
+    await loop.run(2)
+    loop.prbs_locked_words = 0
+    await loop.run(words)
+    locked_words = loop.prbs_locked_words
+    loop.prbs_locked_words = None
+    errors = await loop.read(PRBS_ERRORS)
+    return {"words": words, "locked_words": locked_words, "errors": errors}
+
+
+def prbs_count(result):
+    """Errors and bits of a training's PRBS window. Bits are those of the words
+    the checker held lock, because it counts nothing while it searches again."""
+    window = result.get("prbs")
+    if not window:
+        raise TrainingError("the training ran no PRBS window")
+    words, locked, errors = window["words"], window["locked_words"], window["errors"]
+    if not 0 <= locked <= words or errors < 0:
+        raise TrainingError(f"garbled PRBS window: {window}")
+    return errors, 16 * locked
+
+
 def pi_decoder():
     try:
         from rxlane.codes import pi_code
@@ -346,7 +376,7 @@ async def train_in_simulator(dut, config):
     pi_code = pi_decoder()
     limit = config["max_word_clocks"]
 
-    async def one_training(code_offset):
+    async def one_training(code_offset, check=False):
         loop = Loop(dut, new_model(config), Transmitter(config.get("pattern", "prbs7"),
                                                         config.get("seed", 1),
                                                         config.get("inverted", False)),
@@ -357,9 +387,11 @@ async def train_in_simulator(dut, config):
         result = await read_result(loop)
         result["stopped"] = not done
         result["code_offset"] = code_offset
+        if check and config.get("prbs_words", 0) > 0 and result["flags"]["trained"]:
+            result["prbs"] = await check_prbs(loop, config["prbs_words"])
         return loop, result
 
-    loop, result = await one_training(0)
+    loop, result = await one_training(0, check=True)
     if config.get("start_code") is not None and result["flags"]["trained"]:
         # Rotate the model's codes so that the lock point before the delay loop
         # sits within half a code of the first code of a pair. The loop can lock
@@ -511,14 +543,17 @@ def held_ctle(blocks, ctle):
 
 def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, start_code=None,
           trace=None, pattern="prbs7", extra_delay=0, noise_mv=0.7, jitter_fs=300.0, work=None,
-          ctle=None, wander_ps=WANDER_PS, inverted=False, delay_loop=True, thresholds_mv=None):
+          ctle=None, wander_ps=WANDER_PS, inverted=False, delay_loop=True, thresholds_mv=None,
+          prbs_words=0):
     """Train the logic on the model of blocks; raises TrainingError on any failure.
 
     With ctle given the CTLE is held at that code (held_ctle) and the codes
     returned carry it. The transmitter wanders by wander_ps peak over
     WANDER_PERIOD_UI. With delay_loop False the locked window runs with the
     delay back at its start code in manual mode. thresholds_mv gives slicers
-    their own tables of threshold against code (BitModel).
+    their own tables of threshold against code (BitModel). With prbs_words the
+    first training runs that many word clocks more on its codes and counts the
+    PRBS checker's errors (details["prbs"], prbs_count).
     """
     from model.lane import Codes
     if start_code is not None and start_code % 8:
@@ -535,7 +570,7 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
                   "start_code": start_code, "trace": bool(trace), "pattern": pattern,
                   "extra_delay": extra_delay, "noise_mv": noise_mv, "jitter_fs": jitter_fs,
                   "wander_ps": wander_ps, "wander_period_ui": WANDER_PERIOD_UI,
-                  "inverted": inverted, "delay_loop": delay_loop,
+                  "inverted": inverted, "delay_loop": delay_loop, "prbs_words": prbs_words,
                   "trace_file": str(folder / "trace.npy"), "result_file": str(folder / "result.json")}
         if thresholds_mv:
             config["thresholds_mv"] = {name: [float(v) for v in values]

@@ -223,3 +223,33 @@ def test_training_paths_are_absolute_from_a_relative_folder(tmp_path, monkeypatc
     assert seen["work"].is_absolute()
     assert Path(seen["config"]["blocks"]).is_absolute()
     assert Path(seen["config"]["result_file"]).is_absolute()
+
+
+# PRBS WINDOW
+
+def test_prbs_count_gives_sixteen_bits_a_locked_word():
+    window = {"words": 4096, "locked_words": 4096, "errors": 3}
+    assert train.prbs_count({"prbs": window}) == (3, 65536)
+
+
+def test_prbs_count_takes_only_the_locked_words():
+    window = {"words": 4096, "locked_words": 1000, "errors": 40}
+    assert train.prbs_count({"prbs": window}) == (40, 16000)
+
+
+@pytest.mark.parametrize("result", [
+    {},
+    {"prbs": None},
+    {"prbs": {"words": 10, "locked_words": 11, "errors": 0}},
+    {"prbs": {"words": 10, "locked_words": -1, "errors": 0}},
+    {"prbs": {"words": 10, "locked_words": 10, "errors": -2}},
+])
+def test_prbs_count_refuses_a_missing_or_garbled_window(result):
+    with pytest.raises(train.TrainingError):
+        train.prbs_count(result)
+
+
+def test_prbs_locked_bit_is_the_status_flag():
+    assert train.flags_of(1 << train.PRBS_LOCKED_BIT)["prbs_locked"]
+    assert not any(flag for name, flag in train.flags_of(1 << train.PRBS_LOCKED_BIT).items()
+                   if name != "prbs_locked")
