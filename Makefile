@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners dr1-path-offset logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -60,6 +60,12 @@ crossed-corners: setup
 	$(PY) scripts/crossed_corners.py --out build/crossed_corners --cores $(CORES) \
 		--command "make crossed-corners" --commit "$$(git rev-parse --short HEAD)" \
 		--date "$$(date -u +%F)"
+
+# DR1: ten lane seeds of delvtrand on every front-end and slicer device, the path's
+# offset at each slicer trimmed by the logic on the model, at ss and tt
+dr1-path-offset: setup
+	for corner in ss tt; do \
+		$(PY) benches/path_offset.py --corner $$corner --cores 1 --out build/path_offset || exit 1; done
 
 # closed-loop logic bench on the committed block data, Icarus reset test, lint
 logic: setup

@@ -466,9 +466,11 @@ def load_blocks(corner, cases=None):
     return BlockData.load(path)
 
 
-def train_group(blocks, group, tables_mv, work, stop=None):
+def train_group(blocks, group, tables_mv, work, stop=None, offsets_mv=None):
     """Trim codes the logic finds on the model with each seed's own table of
     trip against code on its slicer, and a word on how the training ended.
+    offsets_mv moves a seed's trip by that much more (the model's slicer
+    offset), as the front end's offset at the summer output does.
 
     With stop, the training ends at that word clock, after the trim (the
     registers are written once, when the trim ends); the trim's end is checked
@@ -477,10 +479,12 @@ def train_group(blocks, group, tables_mv, work, stop=None):
     seed beyond the reach, say) still leaves the trims in its registers; they
     are taken and the failure is reported."""
     tables = {slicer: tables_mv[seed] for slicer, seed in group.items()}
+    options = {} if stop is None else {"max_word_clocks": stop}
+    if offsets_mv:
+        options["offsets_mv"] = {slicer: float(offsets_mv[seed]) for slicer, seed in group.items()}
     work.mkdir(parents=True, exist_ok=True)
     try:
-        result = train(blocks, thresholds_mv=tables, work=work,
-                       **({} if stop is None else {"max_word_clocks": stop}))
+        result = train(blocks, thresholds_mv=tables, work=work, **options)
         trims, status = result.trims, "trained"
     except TrainingError as failure:
         details = failure.details
@@ -510,8 +514,13 @@ def cpu_seconds():
 
 
 def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=None,
-               stop=None):
+               stop=None, path_offsets=None):
+    """The mismatch run of one corner. path_offsets gives, by seed, the front
+    end's offset (V) at the input of that seed's slicer; the trim then cancels
+    the path's offset, the slicer's trip less the front end's, and the offsets
+    before and after the trim are the path's."""
     before = cpu_seconds()
+    front = {seed: float((path_offsets or {}).get(seed, 0.0)) for seed in seeds}
     blocks = load_blocks(corner, CASES if cases is None else cases)
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -551,7 +560,7 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
     # for it, which is the code its trim will land on or next to. A seed left at
     # code 0 keeps the table's gain.
     expected = {seed: expected_ratio(copies[seed][1]) for seed in seeds}
-    gain_codes = {seed: nearest_code(raw_offsets[seed] + expected[seed] * relative)
+    gain_codes = {seed: nearest_code(raw_offsets[seed] - front[seed] + expected[seed] * relative)
                   for seed in seeds}
     measured = [seed for seed in seeds if gain_codes[seed] != 0]
     gain_slicers = [{"label": f"seed {seed}", "subckt": seed_name(seed), "code": gain_codes[seed],
@@ -574,7 +583,11 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
     groups = training_groups(seeds)
     tables_mv = {seed: tables[seed] * 1e3 for seed in seeds}
     with ThreadPoolExecutor(max_workers=cores) as pool:
-        training_jobs = [pool.submit(train_group, blocks, group, tables_mv, work / f"train{k}", stop)
+        # The model's slicer decides 1 above its table plus its offset, and a
+        # front-end offset at the summer output moves the path's trip the other way.
+        offsets_mv = {seed: -front[seed] * 1e3 for seed in seeds} if path_offsets else None
+        training_jobs = [pool.submit(train_group, blocks, group, tables_mv, work / f"train{k}", stop,
+                                     offsets_mv)
                          for k, group in enumerate(groups)]
         trims, statuses = {}, []
         for job in training_jobs:
@@ -593,7 +606,8 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
         for seed, (trip, band) in zip(again, sar_trips(fine, "residual", library, residual_slicers)):
             known[seed][trims[seed]] = trip
             bands.append(band)
-    residuals = {seed: known[seed][trims[seed]] for seed in seeds}
+    residuals = {seed: known[seed][trims[seed]] - front[seed] for seed in seeds}
+    paths = {seed: tables[seed] - front[seed] for seed in seeds}
 
     figures = threshold_figures(np.arange(-63, 64), thresholds)
     figures.update({
@@ -601,25 +615,27 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
         "table_offset_mv": thresholds[63] * 1e3,
         "delvtrand_check_shift_mv": shift * 1e3,
     })
-    index, value = worst([raw_offsets[s] for s in seeds])
+    index, value = worst([raw_offsets[s] - front[s] for s in seeds])
     figures["offset_before_mv"] = abs(value) * 1e3
     figures["offset_before_seed"] = seeds[index]
     index, value = worst([residuals[s] for s in seeds])
     figures["residual_offset_mv"] = abs(value) * 1e3
     figures["residual_offset_seed"] = seeds[index]
-    index, value = worst([steps_from_zero(tables[s], trims[s]) for s in seeds])
+    index, value = worst([steps_from_zero(paths[s], trims[s]) for s in seeds])
     figures["trim_miss_steps"] = abs(value)
     figures["trim_miss_seed"] = seeds[index]
     figures["own_gain_ratio_min"] = min(ratios.values())
     figures["own_gain_ratio_max"] = max(ratios.values())
-    figures["raw_offset_rms_mv"] = float(np.sqrt(np.mean(np.square(list(raw_offsets.values()))))) * 1e3
+    figures["raw_offset_rms_mv"] = float(np.sqrt(np.mean(np.square(
+        [raw_offsets[s] - front[s] for s in seeds])))) * 1e3
     figures["decision_band_mv"] = max(bands) * 1e3
     figures["residual_searches"] = len(again)
     figures["seeds"] = len(seeds)
     figures["slicer_cpu_s"] = cpu_seconds() - before
     per_seed = [{"seed": seed, "raw": raw_offsets[seed] * 1e3, "gain_code": gain_codes[seed],
                  "ratio": ratios[seed], "gain": ratios[seed] * table["slicer_gain"],
-                 "trim": trims[seed], "miss": steps_from_zero(tables[seed], trims[seed]),
+                 "front": front[seed] * 1e3,
+                 "trim": trims[seed], "miss": steps_from_zero(paths[seed], trims[seed]),
                  "residual": residuals[seed] * 1e3,
                  "searched": "residual" if seed in again else ("raw" if trims[seed] == 0 else "gain")}
                 for seed in seeds]

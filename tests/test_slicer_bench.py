@@ -401,6 +401,27 @@ def test_training_stopped_after_the_trim(monkeypatch, tmp_path):
     assert "trim_sat on eo" in status
 
 
+def test_training_takes_each_seed_offset_on_its_own_slicer(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake(blocks, thresholds_mv, work, **options):
+        seen.update(options)
+        raise stopped(34040, {"de": 1, "do": 2, "ee": 3, "eo": 4},
+                      {"de": 1, "do": 2, "ee": 3, "eo": 4})
+
+    monkeypatch.setattr(bench, "train", fake)
+    bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP,
+                      offsets_mv={11: 1.5, 12: -2.5, 13: 0.0, 14: 9.0})
+    assert seen["offsets_mv"] == {"de": 1.5, "do": -2.5, "ee": 0.0, "eo": 9.0}
+
+
+def test_training_refuses_a_seed_without_its_offset(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "train", lambda *args, **options: None)
+    with pytest.raises(KeyError):
+        bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP,
+                          offsets_mv={11: 1.5, 12: -2.5, 13: 0.0})
+
+
 @pytest.mark.parametrize("word_clocks, pins", [
     (20000, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # stopped inside the trim
     (30040, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # in the half step, pins as the trims
