@@ -117,7 +117,9 @@ A cycle takes 50 to 100 µs. The wander adds about 7%, since the cursors are for
 
 ## Model bench
 
-`benches/model.py` is the `model` command bench. It characterises the long channel at its corner, and the short one too at ss, where the short channel's eye rows stand. On each channel it trains the logic from reset on the model (`model/train.py`) and prints the statistical eye at the codes the logic trained (eye_height_16db_mv, eye_width_16db_ui, and at ss eye_height_5db_mv, eye_width_5db_ui), the training time in word clocks and trained_16db (trained_5db), 1 when the training ended with `trained` and no failure flag. A failed training prints 0 and the eye at the codes the logic was left holding. It also prints the eye at every delay code for the trained CTLE code, with the tap and data sample chosen on the model at each (`model/search.py`, not trained; DR4). On the long channel the logic then trains again with the model's codes rotated so that the lock point before the delay loop lies within half a code of the first code of a pair (8k, code 24 or the code a UI away), and runs 10^6 UI after `dil_done`, which gives coarse_changes and locked_ui. A code of 8k belongs to both pairs, so that start with the wander above would change pairs without the delay loop. The bench prints the wander, the lock point before and after the delay loop and the span of data codes in the window. `python benches/model.py --corner ss` runs it without signoff.
+`benches/model.py` is the `model` command bench. One logic, with no strap and no setting for the channel, must train on both channels at every corner, so the bench characterises the 16 dB and the 5 dB channel at its corner and trains the logic from reset on the model of each (`model/train.py`). For each channel it prints the statistical eye at the codes the logic trained (eye_height_16db_mv, eye_width_16db_ui, eye_height_5db_mv, eye_width_5db_ui), the training time in word clocks and trained_16db (trained_5db), 1 when the training ended with `trained` and no failure flag. A failed training prints 0 and the eye at the codes the logic was left holding.
+
+Right after `trained` the same training runs 65,536 more word clocks on its codes, and the logic's own PRBS7 checker counts the errors (errors_16db, errors_5db). The bits (bits_16db, bits_5db) are 16 for each word clock in which the status register showed the checker locked, so a window of 65,536 locked words gives 1,048,576 bits. The counters are cleared by a write to the control register when the window opens, and the error register is read when it closes. This is a model count. The bits come from the bit-level model with the same 0.7 mV rms noise, 300 fs rms jitter and 1.5 ps transmitter wander as the training, and the DFE acts on the model's own decisions. A window of 65,536 word clocks costs about 18 CPU s on Verilator and cocotb. It also prints the eye at every delay code for the trained CTLE code, with the tap and data sample chosen on the model at each (`model/search.py`, not trained; DR4). On the long channel the logic then trains again with the model's codes rotated so that the lock point before the delay loop lies within half a code of the first code of a pair (8k, code 24 or the code a UI away), and runs 10^6 UI after `dil_done`, which gives coarse_changes and locked_ui. A code of 8k belongs to both pairs, so that start with the wander above would change pairs without the delay loop. The bench prints the wander, the lock point before and after the delay loop and the span of data codes in the window. `python benches/model.py --corner ss` runs it without signoff.
 
 ## Results
 
@@ -181,6 +183,23 @@ At the codes the logic trained on the model from reset, in the model bench of th
 | ff | long | 3, 2, 1, 4 | 70246 | 150.3 | 0.801 | 160.2 / 155.6 / 151.4 / 144.7 / 135.4 |
 
 The specification's rows at ss ask for at least 25 mV and 0.20 UI on both channels. With the earlier CTLE the same bench gave 98.4, 93.7, 127.2 and 173.3 mV for tt long, ss long, ss short and ff long (CI runs of a40d516 and 633ffd2); the redesign moved the DC loss into stage 1 and lowered the peaking at code 3 by 2 to 3 dB at tt and ff, which costs eye height on the 16 dB channel, in exchange for tails that stay saturated and a stage 2 output within 5% of linear (CTLE note). At ss with doubled wire loads the bench trains and gives its eye only on the long channel (the project's rows `stat_eye_height_long_wire2x` and `stat_eye_width_long_wire2x`).
+
+### Both channels at every corner
+
+One logic with no strap, trained from reset on each channel's model at each corner, in own runs of `build/venv/bin/python benches/model.py --corner C --cores 1 --work <run folder>/model_C` at commit d77d38c, one corner after another on one core. The block data come from transistor simulations at the corner and the figures from the logic on the model. The eyes are statistical estimates at 1e-12 at the summer output, the worse summer, assuming 0.7 mV rms noise and 300 fs rms jitter. Errors and bits are the logic's PRBS7 checker over 65,536 word clocks right after `trained`, on the bit-level model with the same noise, jitter and transmitter wander.
+
+| Corner | Channel | Trained | Codes (ctle, dly, tap, pi) | Training (word clocks) | Errors / bits | Height (mV) | Width (UI) |
+|---|---|---|---|---|---|---|---|
+| tt | 16 dB | 1 | 3, 2, 0, 3 | 76422 | 0 / 1048576 | 133.2 | 0.805 |
+| tt | 5 dB | 1 | 0, 2, 1, 60 | 75494 | 0 / 1048576 | 173.2 | 0.919 |
+| ss | 16 dB | 1 | 2, 0, 1, 60 | 101390 | 0 / 1048576 | 79.6 | 0.781 |
+| ss | 5 dB | 1 | 0, 0, 0, 53 | 100782 | 0 / 1048576 | 123.4 | 0.918 |
+| ff | 16 dB | 1 | 3, 2, 0, 5 | 74694 | 0 / 1048576 | 146.3 | 0.817 |
+| ff | 5 dB | 1 | 1, 1, 0, 61 | 91138 | 0 / 1048576 | 214.9 | 0.934 |
+
+The long channel's coarse-change run gave 0 changes in 10^6 UI at every corner in the same runs. The 16 dB codes and training times equal those of the lane16 runs in the CI run of 603f184, and the 5 dB codes at tt those of its lane5 run, as the same netlists and seeds should give.
+
+The whole bench took 474 / 524 / 572 CPU s at tt / ss / ff (`model_cpu_s`, ngspice, Verilator and Python together). The characterisation of both channels took 309 / 319 / 407 CPU s of it, the short channel adding its pulse and ac decks (55 to 60 s and 8 to 21 s) to the decks the channels share. The two trainings with their PRBS windows, the statistical eyes and the long channel's coarse-change run took the remaining 165 / 205 / 165 CPU s. A training of the short channel with its window took 43 CPU s at ff in an own run on the committed block data.
 
 ### Cost
 
