@@ -85,6 +85,8 @@ The loop runs from the data clock edge through the slicer to the summer's tap, w
 
 The mismatch run sets `delvtrand` on each device. The devices that set the offset are marked `offset-sensitive` in the netlist: `Nin1`, `Nin2`, `Nref1`, `Nref2`, `Ncrossn1`, `Ncrossn2`, `Ncrossp1` and `Ncrossp2`. Since the threshold pair is as large as the main pair, it adds its own offset, and we expect the input-referred sigma to be about √2 times that of a single pair. The trim reach leaves ample room for it.
 
+The trim also cancels the front end's offset at the summer output. The path-offset note gives the run with `delvtrand` on every front-end and slicer device (`make dr1-path-offset`).
+
 ## Signoff bench: trim table and mismatch run
 
 `benches/slicer.py` is the command bench for the rows `slicer.trim_range_mv`, `trim_step_mv`, `offset_before_mv` and `residual_offset_mv`. It runs at one corner, from signoff's header and netlist or standalone with `--corner`, and prints `name = value` lines. Trip points come from transistors, and the trim codes from the logic on the model with each slicer on its seed's own table.
