@@ -440,6 +440,17 @@ def residual_searches(trims, known):
     return [seed for seed, code in trims.items() if code not in known[seed]]
 
 
+def path_residuals(known, trims, front):
+    """Each seed's residual (V) on its path: its slicer's trip at its trim code,
+    from known (seed's searched codes and trips), less the front end's offset
+    at the slicer's input."""
+    missing = [seed for seed in trims if trims[seed] not in known.get(seed, {}) or seed not in front]
+    if missing:
+        raise measure.MeasurementError(f"no trip at the trim code or no front-end offset for seeds "
+                                       f"{', '.join(map(str, missing))}")
+    return {seed: known[seed][code] - front[seed] for seed, code in trims.items()}
+
+
 def worst(values):
     """Index and value of the largest magnitude."""
     values = np.asarray(values, dtype=float)
@@ -606,7 +617,7 @@ def run_corner(corner, header, netlist, vdd, work, cores=2, seeds=SEEDS, cases=N
         for seed, (trip, band) in zip(again, sar_trips(fine, "residual", library, residual_slicers)):
             known[seed][trims[seed]] = trip
             bands.append(band)
-    residuals = {seed: known[seed][trims[seed]] - front[seed] for seed in seeds}
+    residuals = path_residuals(known, trims, front)
     paths = {seed: tables[seed] - front[seed] for seed in seeds}
 
     figures = threshold_figures(np.arange(-63, 64), thresholds)

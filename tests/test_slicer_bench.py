@@ -680,3 +680,24 @@ def test_model_refuses_a_garbled_table(tables):
     from model.lane import BitModel
     with pytest.raises(ValueError):
         BitModel(bench.load_blocks("ss"), thresholds_mv=tables)
+
+
+# RESIDUAL ON THE PATH
+
+def test_path_residual_is_the_trip_less_the_front_end():
+    known = {1: {0: 4e-3, -3: 1.5e-3}, 2: {0: -2e-3, 5: 12e-3}}
+    residuals = bench.path_residuals(known, {1: -3, 2: 5}, {1: 0.5e-3, 2: 10e-3})
+    assert residuals == pytest.approx({1: 1.0e-3, 2: 2.0e-3})
+    # no front end leaves the slicer's own trip
+    assert bench.path_residuals(known, {1: 0, 2: 0}, {1: 0.0, 2: 0.0}) == \
+        pytest.approx({1: 4e-3, 2: -2e-3})
+
+
+@pytest.mark.parametrize("trims, front", [
+    ({1: 7}, {1: 0.0}),            # trim code never searched
+    ({1: 0}, {}),                  # no front-end offset
+    ({3: 0}, {3: 0.0}),            # seed never searched
+])
+def test_path_residual_refuses_a_missing_trip_or_offset(trims, front):
+    with pytest.raises(measure.MeasurementError):
+        bench.path_residuals({1: {0: 4e-3}}, trims, front)
