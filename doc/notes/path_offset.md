@@ -14,20 +14,23 @@ The trim runs at the mission operating point with the tap held at zero, so each 
 
 ## Results
 
-Own runs of `build/venv/bin/python benches/path_offset.py --corner C --cores 1 --out <run folder>/path_offset` at commit 9b4ce21, one corner after another on one core. Front-end offsets and trips come from transistors, and trim codes from the logic on the model (the committed long-channel block data of the corner) with each slicer's own table and its front-end offset.
+Own runs of `build/venv/bin/python benches/path_offset.py --corner C --cores 1 --out <run folder>/path_offset` with the bench as committed in 9b4ce21 (the worktree at 2f1724f), ss, tt and ff one after another on one core. The later commits moved the residual's arithmetic into a function of its own without changing it. Front-end offsets and trips come from transistors, and trim codes from the logic on the model (the committed long-channel block data of the corner) with each slicer's own table and its front-end offset.
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| Front-end offset at the summer output, rms / worst of 20 summers | 40.7 / 95.3 mV | 29.7 / 71.6 mV | |
-| Path offset before the trim, worst of 40 slicers | 114.2 mV (lane seed 4, de) | 113.9 mV (lane seed 4, de) | |
-| Path residual after the trim, worst | 2.21 mV (lane seed 2, do) | 2.14 mV (lane seed 9, eo) | at most 10 mV |
-| Path residual at any CTLE code, the trim held, worst | 2.31 mV | 2.14 mV | |
-| Model's path trip at the trim code, worst | 0.53 of a step | 0.57 of a step | |
-| Output shift of the +10 mV `Nmainp` check | 13.7 mV | 11.7 mV | 5 to 30 |
-| Move of the summer offset between fb states, worst | 0.007 mV | 0.040 mV | |
-| CPU time of the bench | 667 s | 653 s | |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Front-end offset at the summer output, rms / worst of 20 summers | 40.7 / 95.3 mV | 29.7 / 71.6 mV | 48.0 / 108.2 mV | |
+| Slicers' own raw offset, rms of 40 | 30.2 mV | 31.9 mV | 28.9 mV | |
+| Path offset before the trim, worst of 40 slicers | 114.2 mV (lane seed 4, de) | 113.9 mV (lane seed 4, de) | 112.1 mV (lane seed 4, de) | |
+| Path residual after the trim, worst | 2.21 mV (lane seed 2, do) | 2.14 mV (lane seed 9, eo) | 3.40 mV (lane seed 9, ee) | at most 10 mV |
+| Path residual at any CTLE code, the trim held, worst | 2.31 mV | 2.14 mV | 3.43 mV | |
+| Model's path trip at the trim code, worst | 0.53 of a step | 0.57 of a step | 0.81 of a step | |
+| Output shift of the +10 mV `Nmainp` check | 13.7 mV | 11.7 mV | 14.9 mV | 5 to 30 |
+| Move of the summer offset between fb states, worst | 0.007 mV | 0.040 mV | 0.004 mV | |
+| CPU time of the bench | 667 s | 653 s | 624 s | |
 
-Every one of the 40 paths at both corners ended within 2.31 mV of zero. The front end's offset is as large as the slicer's own (29.7 mV rms at ss against 31.9 mV for the 40 slicers' own raw trips, 40.7 against 30.2 mV at tt), which is the size the review estimated, and the trim reach of about ±220 mV covers the largest path offset with room to spare. The offset barely moves with the CTLE code, because the code switches capacitors and leaves the DC gain alone, so the residual changes by at most 0.19 mV between codes 0 and 3. Three slicers lay outside the ±60 mV raw search at both corners and were searched again over ±120 mV, as the slicer bench does.
+Every one of the 40 paths ended within 2.31 mV of zero at tt and ss and within 3.43 mV at ff. The front end's offset is as large as the slicer's own or larger, which is the size the review estimated, and it grows with the front end's gain from ss to ff. The trim reach of about ±220 mV covers the largest path offset with room to spare. The offset barely moves with the CTLE code, because the code switches capacitors and leaves the DC gain alone, so the residual changes by at most 0.25 mV between codes 0 and 3. Three slicers at tt and ss and one at ff lay outside the ±60 mV raw search and were searched again over ±120 mV, as the slicer bench does.
+
+At ff the trim landed 0.81 of a step from zero on the model for lane seed 9's edge even slicer, the farther of its two codes. This is the slicer bench's `slicer_trim_nearest` miss at ff (0.773 of a step), which the pending list gives to the half-step vote pooling both codes' samples. It costs about a third of a step here, and the residual stays at 3.40 mV.
 
 ## What the run leaves out
 
@@ -35,4 +38,4 @@ Every one of the 40 paths at both corners ended within 2.31 mV of zero. The fron
 - The offset is taken at delay code 2 and tap code 0. The trained delay code and tap are not applied to the front-end decks.
 - 10 mV on every device is pessimistic for the large CTLE devices (384 and 672 fins), as it is in the slicer bench.
 - The trim runs on the model, not on transistors, and on the long channel's block data only. The slicer bench's open items (step error of the mismatch decks, whole trainings with the half step) hold here too.
-- ff is not in the make target.
+- The make target runs ss and tt. ff ran once with the same command.
