@@ -28,9 +28,9 @@ Own runs of `build/venv/bin/python benches/path_offset.py --corner C --cores 1 -
 | Move of the summer offset between fb states, worst | 0.007 mV | 0.040 mV | 0.004 mV | |
 | CPU time of the bench | 667 s | 653 s | 624 s | |
 
-Every one of the 40 paths ended within 2.31 mV of zero at tt and ss and within 3.43 mV at ff. The front end's offset is as large as the slicer's own or larger, which is the size the review estimated, and it grows with the front end's gain from ss to ff. The trim reach of about ±220 mV covers the largest path offset with room to spare. The offset barely moves with the CTLE code, because the code switches capacitors and leaves the DC gain alone, so the residual changes by at most 0.25 mV between codes 0 and 3. Three slicers at tt and ss and one at ff lay outside the ±60 mV raw search and were searched again over ±120 mV, as the slicer bench does.
+Every one of the 40 paths ended within 2.31 mV of zero at tt and ss and within 3.43 mV at ff. The front end's offset is as large as the slicer's own or larger, above the 20 to 25 mV sigma that the review estimated, and it grows with the front end's gain from ss to ff (the `Nmainp` check shows the summer's share). The trim reach of about ±220 mV covers the largest path offset with room to spare. The offset barely moves with the CTLE code, because the code switches capacitors and leaves the DC gain alone, so the residual changes by at most 0.25 mV between codes 0 and 3. Three slicers at tt and ss and one at ff lay outside the ±60 mV raw search and were searched again over ±120 mV, as the slicer bench does.
 
-At ff the trim landed 0.81 of a step from zero on the model for lane seed 9's edge even slicer, the farther of its two codes. This is the slicer bench's `slicer_trim_nearest` miss at ff (0.773 of a step), which the pending list gives to the half-step vote pooling both codes' samples. It costs about a third of a step here, and the residual stays at 3.40 mV.
+At ff the model's path trip at the trim code lay 0.81 of a step from zero for one slicer, so the trim took the farther of its two codes there. The slicer bench misses in the same way at ff (`slicer_trim_nearest`, 0.773 of a step, on the pending list with the half-step vote as its cause). The worst residual stays at 3.40 mV.
 
 ## What the run leaves out
 
