@@ -228,6 +228,7 @@ def report(corner, result, lane_seeds):
         "path_residual_seed": figures["residual_offset_seed"],
         "path_residual_any_ctle_mv": abs(codes_worst),
         "path_trim_miss_steps": figures["trim_miss_steps"],
+        "path_trim_miss_seed": figures["trim_miss_seed"],
         "path_cpu_s": slicer_bench.cpu_seconds(),
     }
     for key, value in values.items():
