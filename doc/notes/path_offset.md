@@ -10,7 +10,9 @@ The trim runs at the mission operating point with the tap held at zero, so each 
 - **Residual.** The path's residual is the slicer's transistor trip at its trim code less the front end's offset at its input. The residual at the other CTLE codes keeps the trim and moves by the front end's change of offset with the code.
 - **Checks.** The nominal front end must give no offset, and a copy with +10 mV on the even summer's `Nmainp` alone must move that summer's output by 5 to 30 mV, or the bench fails. The slicer bench's own checks (its `Nin1` copy, the table's check code, the trim's end) run as in that bench.
 
-`tests/test_path_offset.py` checks the summer offsets from printed operating points (known answer, the mean over the fb states, even and odd kept apart), the map from summers to slicers, the residual at the other CTLE codes and its sign, the draws and the seeded copies, and refuses a short or garbled print and a missing seed.
+The bench prints a table of every slicer (front-end offset, own raw offset, path offset, trim code, residual, worst residual over the CTLE codes) and the figures below. The seeds it names in `path_offset_before_seed`, `path_residual_seed` and `path_trim_miss_seed` are slicer seeds, lane seed k holding 4k−3 to 4k.
+
+`tests/test_path_offset.py` checks the summer offsets from printed operating points (known answer, the mean over the fb states, even and odd kept apart), the map from summers to slicers, the residual at the other CTLE codes and its sign, the draws and the seeded copies, and refuses a short or garbled print and a missing seed. `tests/test_slicer_bench.py` checks the path residual (the trip less the front end's offset, and the slicer's own trip without one) and the offsets handed to each slicer of a training.
 
 ## Results
 
