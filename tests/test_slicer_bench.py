@@ -401,6 +401,27 @@ def test_training_stopped_after_the_trim(monkeypatch, tmp_path):
     assert "trim_sat on eo" in status
 
 
+def test_training_takes_each_seed_offset_on_its_own_slicer(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake(blocks, thresholds_mv, work, **options):
+        seen.update(options)
+        raise stopped(34040, {"de": 1, "do": 2, "ee": 3, "eo": 4},
+                      {"de": 1, "do": 2, "ee": 3, "eo": 4})
+
+    monkeypatch.setattr(bench, "train", fake)
+    bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP,
+                      offsets_mv={11: 1.5, 12: -2.5, 13: 0.0, 14: 9.0})
+    assert seen["offsets_mv"] == {"de": 1.5, "do": -2.5, "ee": 0.0, "eo": 9.0}
+
+
+def test_training_refuses_a_seed_without_its_offset(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "train", lambda *args, **options: None)
+    with pytest.raises(KeyError):
+        bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP,
+                          offsets_mv={11: 1.5, 12: -2.5, 13: 0.0})
+
+
 @pytest.mark.parametrize("word_clocks, pins", [
     (20000, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # stopped inside the trim
     (30040, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # in the half step, pins as the trims
@@ -659,3 +680,24 @@ def test_model_refuses_a_garbled_table(tables):
     from model.lane import BitModel
     with pytest.raises(ValueError):
         BitModel(bench.load_blocks("ss"), thresholds_mv=tables)
+
+
+# RESIDUAL ON THE PATH
+
+def test_path_residual_is_the_trip_less_the_front_end():
+    known = {1: {0: 4e-3, -3: 1.5e-3}, 2: {0: -2e-3, 5: 12e-3}}
+    residuals = bench.path_residuals(known, {1: -3, 2: 5}, {1: 0.5e-3, 2: 10e-3})
+    assert residuals == pytest.approx({1: 1.0e-3, 2: 2.0e-3})
+    # no front end leaves the slicer's own trip
+    assert bench.path_residuals(known, {1: 0, 2: 0}, {1: 0.0, 2: 0.0}) == \
+        pytest.approx({1: 4e-3, 2: -2e-3})
+
+
+@pytest.mark.parametrize("trims, front", [
+    ({1: 7}, {1: 0.0}),            # trim code never searched
+    ({1: 0}, {}),                  # no front-end offset
+    ({3: 0}, {3: 0.0}),            # seed never searched
+])
+def test_path_residual_refuses_a_missing_trip_or_offset(trims, front):
+    with pytest.raises(measure.MeasurementError):
+        bench.path_residuals({1: {0: 4e-3}}, trims, front)
