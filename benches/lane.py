@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import lane as lane_model  # noqa: E402
 from model.lane import describe  # noqa: E402
-from model.characterise import CharacterisationError, characterise  # noqa: E402
+from model.characterise import RATE, CharacterisationError, characterise, check_rate  # noqa: E402
 from model.train import TrainingError, train  # noqa: E402
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane import bench  # noqa: E402
@@ -303,6 +303,8 @@ def main():
     parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wscale", type=float, default=None)
+    parser.add_argument("--rate", type=float, default=RATE,
+                        help="bit rate in b/s; the bench phases run at half of it")
     parser.add_argument("--ctle", type=int, choices=range(4), default=None,
                         help="hold the CTLE at this code while the logic trains the rest")
     parser.add_argument("--tx-offset", type=float, default=0.0,
@@ -321,6 +323,7 @@ def main():
                         help="compared words split over this many lane transients side by side")
     parser.add_argument("--work", default=None)
     ARGS = parser.parse_args()
+    rate = check_rate(ARGS.rate)
 
     environment = corners.from_environment()
     if environment is not None:
@@ -330,14 +333,15 @@ def main():
     else:
         vdd = corners.corner(ARGS.corner)["vdd"]
         corner_name = ARGS.corner
-        WORK = Path(ARGS.work or ROOT / "build" / "lane" / f"{ARGS.channel}_{ARGS.corner}")
+        suffix = "" if rate == RATE else f"_{rate / 1e9:g}g"
+        WORK = Path(ARGS.work or ROOT / "build" / "lane" / f"{ARGS.channel}_{ARGS.corner}{suffix}")
     WORK.mkdir(parents=True, exist_ok=True)
     LARGEST_STEP = largest_step(corner_name)
     LIBRARY = library(environment, ARGS.channel)
 
     # BLOCKS AND TRAINING
     blocks = characterise(corner_name, ARGS.channel, ARGS.cores, WORK / "characterise",
-                          environment, ARGS.wscale)
+                          environment, ARGS.wscale, rate)
     ui, period = blocks.ui, blocks.period
     if not 0 <= ARGS.tx_offset * 1e-12 < period:
         raise measure.MeasurementError(f"a transmitter offset of {ARGS.tx_offset} ps is outside "
@@ -431,6 +435,7 @@ def main():
     print(f"data clock at the slicers: {measured * 1e12:.2f} ps after ck0, model "
           f"{blocks.instant('ckd', codes.pi_data) * 1e12:.2f} ps for code {codes.pi_data}")
 
+    print(f"bit_rate_gbps = {rate / 1e9:g}")
     print(f"ctle_code = {codes.ctle}")
     print(f"delay_code = {codes.dly}")
     print(f"tap_code = {codes.tap}")

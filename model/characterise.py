@@ -23,6 +23,10 @@ from rxlane.bench import (BIAS, CHANNELS, CODE_OHMS, FRONT_END_STEP, LANE_BLOCKS
                           largest_step, supplies, transmitter)
 
 RATE = 12e9
+# The lane's bit rates that the decks are drawn for: the clock is half the rate and
+# the word clock an eighth of it, so the interpolators, dividers and slicers run at
+# 7 GHz and 1.75 GHz at 14 Gb/s.
+RATES = (12e9, 14e9)
 SEED = 0x5A
 CODE_EDGE = 10e-12
 
@@ -117,7 +121,20 @@ class Setting:
         return text
 
 
+def check_rate(rate):
+    """The rate as a float, or CharacterisationError where the decks are not drawn for it."""
+    try:
+        value = float(rate)
+    except (TypeError, ValueError):
+        raise CharacterisationError(f"bit rate {rate!r} is not a number") from None
+    if not any(abs(value - known) < 1e3 for known in RATES):
+        raise CharacterisationError(f"bit rate {value:g} b/s: the decks are drawn for "
+                                    + " and ".join(f"{known:g}" for known in RATES))
+    return value
+
+
 def make_setting(corner="tt", wscale=None, work=None, environment=None, rate=RATE):
+    rate = check_rate(rate)
     if environment is not None:
         name = environment["corner"]
         setting = Setting(name, environment["vdd"], environment["header"],
@@ -254,7 +271,6 @@ def front_end(loads, summers="cells"):
 
 
 # SLICER LOADS
-SLICER_LOAD_FREQUENCY = 6e9
 SLICER_LOAD_PERIODS = 8
 
 
@@ -263,23 +279,25 @@ def slicer_loads(setting):
 
     Input: the slicer held in reset (clock low, as in the pulse decks), its
     inputs at the summer's common mode of 0.8 vdd and driven differentially by
-    +-0.5 V of small signal; C = Im(I) / (2 pi f 0.5 V) on one side at 6 GHz.
+    +-0.5 V of small signal; C = Im(I) / (2 pi f 0.5 V) on one side at the
+    clock frequency, half the bit rate.
     Clock: the slicer clocked by a bench phase through 50 Ohm with 20 mV on its
     inputs; the charge its clock pin draws over a rising edge, over the swing.
     """
     vdd, ui = setting.vdd, setting.ui
+    frequency = setting.rate / 2
     common = 0.8 * vdd
     thresholds = " ".join(["0"] * 7)
     ac_lines = [f"vdd_lane vdd 0 {vdd}",
                 f"vinp inp 0 dc {common} ac 0.5", f"vinn inn 0 dc {common} ac -0.5",
                 f"xslicer inp inn 0 {thresholds} q qb vdd 0 slicer",
                 "cl_q q 0 1f", "cl_qb qb 0 1f"]
-    ac_control = (f"ac lin 1 {SLICER_LOAD_FREQUENCY:g} {SLICER_LOAD_FREQUENCY:g}\n"
+    ac_control = (f"ac lin 1 {frequency:g} {frequency:g}\n"
                   "print imag(i(vinp)) > input.txt")
     run(setting, "slicer_input", deck("slicer input load in reset", setting.library(),
                                       "\n".join(ac_lines), ac_control))
     current = printed_values(setting.work / "slicer_input" / "input.txt", 1)[0]
-    capacitance = abs(current) / (2 * np.pi * SLICER_LOAD_FREQUENCY * 0.5)
+    capacitance = abs(current) / (2 * np.pi * frequency * 0.5)
 
     stop = TX_START + SLICER_LOAD_PERIODS * setting.period
     clock_lines = supplies(vdd)[:1] + phase_sources(vdd, ui, (0,)) + [
@@ -1038,10 +1056,10 @@ def netlist_sources(setting, environment, channel):
 
 
 def characterise_channels(corner="tt", channels=("long", "short"), cores=2, work=None,
-                          environment=None, wscale=None, command=None):
-    """Block data of each channel at one corner; the clock, tap and slicer decks,
-    which no channel bears on, are run once for all."""
-    setting = make_setting(corner, wscale, work, environment)
+                          environment=None, wscale=None, command=None, rate=RATE):
+    """Block data of each channel at one corner and bit rate; the clock, tap and
+    slicer decks, which no channel bears on, are run once for all."""
+    setting = make_setting(corner, wscale, work, environment, rate)
     before = cpu_seconds()
     loads = slicer_loads(setting)
     print(f"{setting.corner} slicer loads: input {loads['input'] * 1e15:.3f} fF a side in reset, "
@@ -1100,9 +1118,11 @@ def characterise_channels(corner="tt", channels=("long", "short"), cores=2, work
     return results
 
 
-def characterise(corner="tt", channel="long", cores=2, work=None, environment=None, wscale=None):
+def characterise(corner="tt", channel="long", cores=2, work=None, environment=None, wscale=None,
+                 rate=RATE):
     """Block data of one corner and one channel from the corner's own block simulations."""
-    return characterise_channels(corner, (channel,), cores, work, environment, wscale)[channel]
+    return characterise_channels(corner, (channel,), cores, work, environment, wscale,
+                                 rate=rate)[channel]
 
 
 def main():
@@ -1111,6 +1131,7 @@ def main():
     parser.add_argument("--channel", action="append", choices=sorted(CHANNELS))
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--wscale", type=float)
+    parser.add_argument("--rate", type=float, default=RATE, help="bit rate, b/s")
     parser.add_argument("--out", type=Path, default=ROOT / "tests" / "cases",
                         help="folder for blocks_<corner>_<channel>.npz")
     parser.add_argument("--work", type=Path)
@@ -1118,11 +1139,13 @@ def main():
     channels = tuple(args.channel or ("long", "short"))
     command = " ".join(["python model/characterise.py", "--corner", shlex.quote(args.corner)]
                        + [f"--channel {channel}" for channel in channels]
-                       + ([f"--wscale {args.wscale:g}"] if args.wscale else []))
+                       + ([f"--wscale {args.wscale:g}"] if args.wscale else [])
+                       + ([f"--rate {args.rate:g}"] if args.rate != RATE else []))
     results = characterise_channels(args.corner, channels, args.cores, args.work, None,
-                                    args.wscale, command)
+                                    args.wscale, command, args.rate)
     for channel, blocks in results.items():
-        path = args.out / f"blocks_{args.corner}_{channel}.npz"
+        suffix = "" if args.rate == RATE else f"_{args.rate / 1e9:g}g"
+        path = args.out / f"blocks_{args.corner}_{channel}{suffix}.npz"
         blocks.save(path)
         print(f"wrote {path} ({path.stat().st_size / 1024:.0f} kB)")
 
