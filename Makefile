@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
+.PHONY: setup lane lane14 lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -16,6 +16,10 @@ $(VENV)/.installed: requirements.txt scripts/setup.sh
 # trained on their model, the whole lane on transistors on the trained codes
 lane: setup
 	$(PY) benches/lane.py --channel long --corner tt --cores $(CORES)
+
+# the stretch rate: the same bench with the transmitter at 14 Gb/s and the phases at 7 GHz
+lane14: setup
+	$(PY) benches/lane.py --channel long --corner tt --rate 14e9 --segments 2 --cores $(CORES)
 
 lane-short: setup
 	$(PY) benches/lane.py --channel short --corner tt --cores $(CORES)
