@@ -1,6 +1,6 @@
 # Lane bench
 
-`benches/lane.py` is the lane16 and lane5 bench. At its corner it simulates the blocks, builds the model from them, trains the logic on that model from reset, runs the whole transistor lane through the channel on the codes the logic found, and compares the deserialised bits with those sent. It then puts the model beside the transistors on the same bits and codes.
+`benches/lane.py` is the lane16, lane5 and lane14 bench. At its corner and bit rate it simulates the blocks, builds the model from them, trains the logic on that model from reset, runs the whole transistor lane through the channel on the codes the logic found, and compares the deserialised bits with those sent. It then puts the model beside the transistors on the same bits and codes.
 
 | Step | What runs | What it gives |
 |---|---|---|
@@ -50,6 +50,34 @@ The three rows after it are own runs with two segments each, of the bench as com
 - `make lane-ss-sweep` on the present circuits (own run, transistors): the logic trained CTLE 2, delay 0, tap 1 and data code 60 on the run's own ss model, and each of the 13 data codes from 54 to 2 (through 63 and 0) ran error-free on 32 compared bits, 416 in all, with the edge interpolator left at code 12. The error-free run again reaches both ends of the sweep, so the trained code lies at its centre within ±6 codes (DR6). The earlier run below was made with the CTLE before its redesign.
 - The data code swept 6 codes each way at ss (`make lane-ss-sweep`, own run at a987319's bench): the logic trained ctle 2, dly 0, tap 0 and data code 59 on the run's own model, and each of the 13 codes from 53 to 1 (through 63 and 0) ran error-free on 32 compared bits, 416 in all. The error-free run reaches both ends of the sweep, so the trained code lies at its centre within the sweep's ±6 codes, ±15.6 ps (DR6). The transient at data code 0 took about 30 CPU minutes against about 5 for each other code; we have not looked into why.
 - At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant. Run again with the redesigned CTLE (the row after it), the edge words again matched with no error in 128 bits, 65 of 128 disagreed at shifts of 0 and 2, and the eye was 132.0 mV, 3.7% under the model.
+
+## 14 Gb/s
+
+The lane14 bench is the lane16 bench with `--rate 14e9`. The rate sets the bit time of everything the bench simulates or models, so the block decks, the model and the lane deck all run at 14 Gb/s:
+
+| Item | 12 Gb/s | 14 Gb/s |
+|---|---|---|
+| UI, transmitter bit time | 83.33 ps | 71.43 ps |
+| bench phases into clk_inbuf (ck0 to ck7) | 6 GHz | 7 GHz |
+| phase edge, 10% to 90% of the swing | 29.4 ps | 25.2 ps |
+| word clock (`clk_1g5`, one edge every 8 UI) | 1.5 GHz | 1.75 GHz |
+| slicer input load taken at | 6 GHz | 7 GHz |
+
+The phases keep their 50 Ω sources and their shape (a fundamental and a sixth of its third harmonic, rail to rail), so their edges are 6/7 as long as at 6 GHz. The interpolators' map, the aperture, the tap step and the deserialisers' clock load are measured on those phases, and the pulses are fitted on the 14 Gb/s PRBS. The transmitter's 15 ps edges, the largest step (2 ps, 1 ps at ff), the 16-bit preamble, the 128 compared bits and the 0.9 ns allowed for the deserialisers' latency (8.5 UI is 607 ps at 14 Gb/s) stay as they are. The bench takes 12 or 14 Gb/s and refuses any other rate before it runs a deck, because the decks' fixed times (aperture span, code edges, reset release, latency allowance) have been checked at those two only.
+
+The 12 Gb/s decks are unchanged. A script in our run folder wrote the text of each kind of deck that the characterisation runs and of the lane deck (twelve for each channel) with ngspice stubbed out, on the tree before the rate was added and on the tree after it, with the rate left out and given as 12e9. All three sets were identical for both channels, and so is the bit count that `bits_to_send` gives. lane16 at tt, run by hand after the change (`benches/lane.py --channel long --corner tt --cores 2 --segments 2`, transistors), trained ctle 3, delay 2, tap 0 and data code 3 in 76422 word clocks and ran 0 errors in 128 bits with a summer eye of 155.32 mV and 0.863 UI (model 158.43 mV, 2.00%), 0.5605 pJ/bit, every figure as in the CI run of 603f184.
+
+| Run | CTLE | dly | tap | pi | training (word clocks) | errors / bits | eye height | eye width | model eye height | model error | clock instant miss | energy | CPU s a bit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lane14 tt | 2 | 2 | 4 | 5 | 73814 | 0 / 128 | 121.22 mV | 0.888 UI | 121.47 mV | 0.21% | 0.029 codes | 0.4857 pJ/bit | 2.051 |
+| lane14 ss (own run) | 2 | 4 | 5 | 5 | 103038 | 0 / 128 | 73.06 mV | 0.900 UI | 72.04 mV | 1.39% | 0.012 codes | 0.3926 pJ/bit | 1.785 |
+| lane14 ff (own run) | 3 | 0 | 1 | 5 | 102958 | 0 / 128 | 163.97 mV | 0.888 UI | 164.10 mV | 0.07% | 0.035 codes | 0.5935 pJ/bit | 14.758 |
+
+The tt row is `signoff sim signoff/rxlane.toml lane14 --corner tt` on the tree of 54fc35c (transistors, codes from the logic on that run's own model, two segments). It took 8.3 minutes of wall time and 13.3 CPU minutes, 213 CPU s of them the characterisation, with other simulations on the machine (load average about 9). The odd summer's eye was 124.5 mV and 0.900 UI (model 123.9 mV), and the data clock crossed the slicers 65.85 ps after ck0 against the model's 65.79 ps. At 14 Gb/s the logic trained one CTLE code lower than at 12 Gb/s and set the tap to code 4, where the 12 Gb/s run left it at 0. The tap deck gave a step of 69.8 mV, within 10% from 25.7 ps after the clock and 100.1% of it at 1 UI, so the feedback settles well inside the 71.4 ps bit. The interpolators' INL at 7 GHz was 1.78 to 1.92° against 1.28 to 1.38° at 6 GHz.
+
+The ss and ff rows are own runs of `benches/lane.py --channel long --corner ss --rate 14e9 --cores 2 --segments 2` (and `--corner ff`) on the same tree (transistors), outside signoff, to see the margin at the process ends, where no row stands. At ss the lane ran error-free with a summer eye of 73.06 mV and 0.900 UI, against 101.55 mV and 0.888 UI for lane16 at ss in the CI run of 603f184. The delay loop ended at code 4, the end of its range, and the tap deck settled within 10% from 31.3 ps after the clock. The interpolators' INL at 7 GHz was 5.04 to 5.22° in the characterisation's clock map.
+
+At ff the lane ran error-free with a summer eye of 163.97 mV and 0.888 UI, against 169.73 mV and 0.900 UI for lane16 at ff in the CI run of 603f184. Its lane transients cost 14.76 CPU s a bit at the 1 ps largest step, against 6.85 for lane16 at ff, and the run took 36 minutes of wall time (70.6 CPU minutes). We have not looked into why the cost a bit doubled at ff, while at tt it fell from 2.45 (lane16 run by hand, above) to 2.05.
 
 ## Simulation cost
 

@@ -215,4 +215,4 @@ The CPU seconds are those of every ngspice run of the characterisation; the deck
 - The aperture of the edge slicers, taken equal to the data slicer's.
 - The tap deck clocks its slicer from a bench phase with edges of about 25 ps, where ckdb from cml2cmos has 20 ps at tt, 32 ps at ss and 13.5 ps at ff.
 - The deserialisers and the four slicers load the clock deck as their measured charge (the aperture deck holds the data even slicer), and the slicers load the pulse and ac decks as their measured input capacitance in reset, not as transistors; the lane bench's comparison (`model_error_pct`, `clock_instant_miss_codes`) is the check on both.
-- 14 Gb/s. The rate is a parameter of the characterisation, but no block data was made at it.
+- The model bench at 14 Gb/s (statistical eyes, coarse-change count). The characterisation takes the rate (`--rate 14e9`), and the lane14 bench builds its own block data at 14 Gb/s at tt (lane note); no 14 Gb/s block data is kept in `tests/cases`.
