@@ -83,7 +83,7 @@ WINDOW_EDGE = 5e-12
 # TRIM_STOP has ended the trim and costs far less than a whole one; with the
 # seven-vote trim, whole trainings of three groups of offsets gave the same
 # trims (slicer note).
-TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16)
+TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 31
 TRIM_STOP = 34000
 
 

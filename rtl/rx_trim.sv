@@ -2,7 +2,8 @@
 module rx_trim #(
     parameter int DWELL_LOG2  = 6,     // word clocks on each interpolator code
     parameter int SETTLE      = 16,    // word clocks between a threshold change and its vote
-    parameter int MIN_PAIRS   = 64     // fewer rising or falling samples than this falls back to a plain majority
+    parameter int MIN_PAIRS   = 64,    // fewer rising or falling samples than this falls back to a plain majority
+    parameter int BLANK       = 8      // word clocks left out of the half step's counts after each change of code
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,9 +18,11 @@ module rx_trim #(
     output logic        majority_vote       // a vote fell back to the plain majority
 );
 
-    localparam int COUNT_WC = 64 << DWELL_LOG2;   // one whole turn of codes
+    localparam int COUNT_WC     = 64 << DWELL_LOG2;                         // one whole turn of codes
+    localparam int HALF_DWELL   = 1 << (DWELL_LOG2 - 1);
+    localparam int HALF_SAMPLES = 64 * (HALF_DWELL - BLANK) * 8;            // counted at each code of the half step
 
-    typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, WEIGHING} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, WEIGHING, COMPARING} state_t;
 
     state_t      state;
     logic [15:0] timer;
@@ -28,15 +31,22 @@ module rx_trim #(
     logic        sign [4];
     logic [5:0]  magnitude [4];
     logic [5:0]  trial [4];
-    logic [14:0] rise_count [4], rise_ones [4], fall_count [4], fall_ones [4];
-    logic [29:0] weighed_ones [4], weighed_all [4];
-    logic [15:0] all_ones [4];
+    logic [14:0] rise_count [4][2], rise_ones [4][2], fall_count [4][2], fall_ones [4][2];
+    logic [29:0] weighed_ones [4][2], weighed_all [4][2];
+    logic [15:0] all_ones [4][2];
+    logic [29:0] deviation [4][2];     // distance of each code's vote from a tie
+    logic [29:0] scale [4][2];         // and the count it is a fraction of
+    logic [59:0] cross_low [4], cross_high [4];
     logic [3:0]  bit_index;
+    logic [4:0]  product_bit;
+    logic        side;                 // code of the half step the samples belong to, 1 the outer one
+    logic        counted;
     logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
     logic [7:0]  own [4];              // each slicer's samples of this word, oldest in bit 7
     logic [3:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
-    logic [3:0]  raise;
-    logic [3:0]  enough;
+    logic        raise [4][2];
+    logic        enough [4][2];
+    logic [15:0] majority [2];
 
     // every slicer's own samples, two UI apart
     always_comb
@@ -78,18 +88,33 @@ module rx_trim #(
     // rise_ones*fall_count + fall_ones*rise_count > rise_count*fall_count.
     // A trial far outside the signal leaves few transitions, and a silent input
     // none; the plain majority of all samples then gives the direction.
+    assign majority[0] = (step == 3'd7) ? 16'(HALF_SAMPLES / 2) : 16'(COUNT_WC * 8 / 2);
+    assign majority[1] = 16'(HALF_SAMPLES / 2);
+
     always_comb
-        for (int s = 0; s < 4; s++) begin
-            enough[s] = rise_count[s] >= 15'(MIN_PAIRS) && fall_count[s] >= 15'(MIN_PAIRS);
-            raise[s]  = enough[s] ? weighed_ones[s] > weighed_all[s]
-                                  : all_ones[s] > 16'(COUNT_WC * 8 / 2);
-        end
+        for (int s = 0; s < 4; s++)
+            for (int c = 0; c < 2; c++) begin
+                enough[s][c] = rise_count[s][c] >= 15'(MIN_PAIRS) && fall_count[s][c] >= 15'(MIN_PAIRS);
+                raise[s][c]  = enough[s][c] ? weighed_ones[s][c] > weighed_all[s][c]
+                                            : all_ones[s][c] > majority[c];
+            end
+
+    // HALF-STEP SAMPLES
+    // Samples taken just after the threshold moved between the two codes would
+    // be counted against the wrong one, so a few word clocks after each change
+    // are left out.
+    assign side    = (step == 3'd7) && dwell[DWELL_LOG2-1];
+    assign counted = (step != 3'd7) || (dwell[DWELL_LOG2-2:0] >= (DWELL_LOG2-1)'(BLANK));
 
     // THRESHOLDS UNDER TEST
     // The successive approximation ends on the last code short of the trip. The
     // half step then alternates the threshold between that code and the next one
-    // out, every half interpolator code, so its vote sees both at every phase and
-    // tells which of the two lies nearer the trip. Its vote can only add one.
+    // out, every half interpolator code, so that each code is counted at every
+    // phase. Each code's balanced vote is kept apart and the code whose vote lies
+    // nearer a tie is taken, since the rising and falling sets mirror about the
+    // offset and make that the code whose threshold lies nearer the trip. A
+    // pooled vote would weigh the codes by their counts of transitions, which on
+    // a silent input come almost all from the code inside the noise.
     always_comb
         for (int s = 0; s < 4; s++) begin
             if (step == 3'd0)
@@ -126,17 +151,24 @@ module rx_trim #(
             saturated  <= '0;
             majority_vote <= 1'b0;
             bit_index  <= '0;
+            product_bit <= '0;
             for (int s = 0; s < 4; s++) begin
                 sign[s]         <= 1'b0;
                 magnitude[s]    <= '0;
-                all_ones[s]     <= '0;
-                rise_count[s]   <= '0;
-                rise_ones[s]    <= '0;
-                fall_count[s]   <= '0;
-                fall_ones[s]    <= '0;
-                weighed_ones[s] <= '0;
-                weighed_all[s]  <= '0;
                 previous[s]     <= '0;
+                cross_low[s]    <= '0;
+                cross_high[s]   <= '0;
+                for (int c = 0; c < 2; c++) begin
+                    all_ones[s][c]     <= '0;
+                    rise_count[s][c]   <= '0;
+                    rise_ones[s][c]    <= '0;
+                    fall_count[s][c]   <= '0;
+                    fall_ones[s][c]    <= '0;
+                    weighed_ones[s][c] <= '0;
+                    weighed_all[s][c]  <= '0;
+                    deviation[s][c]    <= '0;
+                    scale[s][c]        <= '0;
+                end
             end
         end else begin
             done <= 1'b0;
@@ -155,13 +187,14 @@ module rx_trim #(
                         end
                     end
                 SETTLING: begin
-                    for (int s = 0; s < 4; s++) begin
-                        rise_count[s] <= '0;
-                        rise_ones[s]  <= '0;
-                        fall_count[s] <= '0;
-                        fall_ones[s]  <= '0;
-                        all_ones[s]   <= '0;
-                    end
+                    for (int s = 0; s < 4; s++)
+                        for (int c = 0; c < 2; c++) begin
+                            rise_count[s][c] <= '0;
+                            rise_ones[s][c]  <= '0;
+                            fall_count[s][c] <= '0;
+                            fall_ones[s][c]  <= '0;
+                            all_ones[s][c]   <= '0;
+                        end
                     if (timer == 0) begin
                         state <= COUNTING;
                         timer <= 16'(COUNT_WC - 1);
@@ -169,13 +202,17 @@ module rx_trim #(
                 end
                 COUNTING: begin
                     for (int s = 0; s < 4; s++) begin
-                        rise_count[s] <= rise_count[s] + 15'(word_rise[s]);
-                        rise_ones[s]  <= rise_ones[s] + 15'(word_rise_ones[s]);
-                        fall_count[s] <= fall_count[s] + 15'(word_fall[s]);
-                        fall_ones[s]  <= fall_ones[s] + 15'(word_fall_ones[s]);
-                        all_ones[s]   <= all_ones[s] + 16'($countones(own[s]));
-                        weighed_ones[s] <= '0;
-                        weighed_all[s]  <= '0;
+                        if (counted) begin
+                            rise_count[s][side] <= rise_count[s][side] + 15'(word_rise[s]);
+                            rise_ones[s][side]  <= rise_ones[s][side] + 15'(word_rise_ones[s]);
+                            fall_count[s][side] <= fall_count[s][side] + 15'(word_fall[s]);
+                            fall_ones[s][side]  <= fall_ones[s][side] + 15'(word_fall_ones[s]);
+                            all_ones[s][side]   <= all_ones[s][side] + 16'($countones(own[s]));
+                        end
+                        for (int c = 0; c < 2; c++) begin
+                            weighed_ones[s][c] <= '0;
+                            weighed_all[s][c]  <= '0;
+                        end
                     end
                     bit_index <= '0;
                     if (timer != 0) timer <= timer - 16'd1;
@@ -184,36 +221,67 @@ module rx_trim #(
                 WEIGHING:
                     // shift-and-add products, one bit of each count a word clock
                     if (bit_index != 4'd15) begin
-                        for (int s = 0; s < 4; s++) begin
-                            if (fall_count[s][bit_index]) begin
-                                weighed_ones[s] <= weighed_ones[s] + 30'({15'd0, rise_ones[s]} << bit_index)
-                                                   + (rise_count[s][bit_index] ? 30'({15'd0, fall_ones[s]} << bit_index) : 30'd0);
-                                weighed_all[s]  <= weighed_all[s] + 30'({15'd0, rise_count[s]} << bit_index);
-                            end else if (rise_count[s][bit_index])
-                                weighed_ones[s] <= weighed_ones[s] + 30'({15'd0, fall_ones[s]} << bit_index);
-                        end
+                        for (int s = 0; s < 4; s++)
+                            for (int c = 0; c < 2; c++) begin
+                                if (fall_count[s][c][bit_index]) begin
+                                    weighed_ones[s][c] <= weighed_ones[s][c] + 30'({15'd0, rise_ones[s][c]} << bit_index)
+                                                          + (rise_count[s][c][bit_index] ? 30'({15'd0, fall_ones[s][c]} << bit_index) : 30'd0);
+                                    weighed_all[s][c]  <= weighed_all[s][c] + 30'({15'd0, rise_count[s][c]} << bit_index);
+                                end else if (rise_count[s][c][bit_index])
+                                    weighed_ones[s][c] <= weighed_ones[s][c] + 30'({15'd0, fall_ones[s][c]} << bit_index);
+                            end
                         bit_index <= bit_index + 4'd1;
+                    end else if (step == 3'd7) begin
+                        // each code's distance from a tie as a fraction, deviation / scale
+                        for (int s = 0; s < 4; s++) begin
+                            cross_low[s]  <= '0;
+                            cross_high[s] <= '0;
+                            for (int c = 0; c < 2; c++) begin
+                                if (!enough[s][c]) majority_vote <= 1'b1;
+                                if (enough[s][c]) begin
+                                    deviation[s][c] <= raise[s][c] ? weighed_ones[s][c] - weighed_all[s][c]
+                                                                   : weighed_all[s][c] - weighed_ones[s][c];
+                                    scale[s][c]     <= weighed_all[s][c];
+                                end else begin
+                                    deviation[s][c] <= raise[s][c] ? 30'({all_ones[s][c], 1'b0}) - 30'(HALF_SAMPLES)
+                                                                   : 30'(HALF_SAMPLES) - 30'({all_ones[s][c], 1'b0});
+                                    scale[s][c]     <= 30'(HALF_SAMPLES);
+                                end
+                            end
+                        end
+                        product_bit <= '0;
+                        state       <= COMPARING;
                     end else begin
                         for (int s = 0; s < 4; s++) begin
-                            if (!enough[s]) majority_vote <= 1'b1;
+                            if (!enough[s][0]) majority_vote <= 1'b1;
                             if (step == 3'd0)
-                                sign[s] <= !raise[s];
-                            else if (step == 3'd7) begin
-                                if ((sign[s] ? !raise[s] : raise[s]) && magnitude[s] != 6'd63)
-                                    magnitude[s] <= magnitude[s] + 6'd1;
-                            end else if (sign[s] ? !raise[s] : raise[s])
+                                sign[s] <= !raise[s][0];
+                            else if (sign[s] ? !raise[s][0] : raise[s][0])
                                 magnitude[s] <= trial[s];
                         end
-                        if (step == 3'd7) begin
-                            state <= IDLE;
-                            done  <= 1'b1;
-                            for (int s = 0; s < 4; s++)
-                                saturated[s] <= (magnitude[s] == 6'd63) && (sign[s] ? !raise[s] : raise[s]);
-                        end else begin
-                            step  <= step + 3'd1;
-                            state <= SETTLING;
-                            timer <= 16'(SETTLE - 1);
+                        step  <= step + 3'd1;
+                        state <= SETTLING;
+                        timer <= 16'(SETTLE - 1);
+                    end
+                COMPARING:
+                    // The outer code is taken when its deviation is the smaller
+                    // fraction, deviation[1] * scale[0] < deviation[0] * scale[1].
+                    if (product_bit != 5'd30) begin
+                        for (int s = 0; s < 4; s++) begin
+                            if (scale[s][1][product_bit])
+                                cross_low[s]  <= cross_low[s] + (60'(deviation[s][0]) << product_bit);
+                            if (scale[s][0][product_bit])
+                                cross_high[s] <= cross_high[s] + (60'(deviation[s][1]) << product_bit);
                         end
+                        product_bit <= product_bit + 5'd1;
+                    end else begin
+                        for (int s = 0; s < 4; s++) begin
+                            if (magnitude[s] != 6'd63 && cross_high[s] < cross_low[s])
+                                magnitude[s] <= magnitude[s] + 6'd1;
+                            saturated[s] <= (magnitude[s] == 6'd63) && (sign[s] ? !raise[s][0] : raise[s][0]);
+                        end
+                        state <= IDLE;
+                        done  <= 1'b1;
                     end
                 default: state <= IDLE;
             endcase

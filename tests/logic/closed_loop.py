@@ -19,7 +19,7 @@ WORST_DELAY = 4              # clk_1g5 cycles that bring the loop latency to 6 w
 LOGIC_LATENCY = 4            # word clocks from the codes read to the codes moved, harness included
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
-TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16)   # eight votes, each a settle, one turn of 64 codes and the weighing
+TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 31   # eight votes of a settle, a turn and the weighing; the half step's comparison
 INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
@@ -418,6 +418,29 @@ async def dr3_delay_loop_held_off(dut):
 
 
 @cocotb.test()
+async def dr3_ctle0_transmitter_on_time(dut):
+    """CTLE held at code 0 on the long channel at tt, the transmitter on time and
+    wandering: the delay loop finds a clear lock point and the pairs hold after it.
+
+    The lock point before the delay loop falls on the first code of a pair, and
+    the delay codes move it by about 4.5 codes in all, so a clearance of the
+    dither plus one code from half a code below the pair could not be met.
+    """
+    blocks = train.held_ctle(blocks_for("tt", "long"), 0)
+    loop, result = await trained_lane(dut, blocks)
+    check_trained(result)
+    changes, histogram = await count_window(loop, LOCKED_UI // 16)
+    register = await loop.read(train.COARSE_AFTER)
+    low, high = code_span(histogram, int(round(result["dil_mean"])))
+    dut._log.info("CTLE 0, on time: lock point %.2f, delay %d, %.2f (dither %.2f, distance %.2f), "
+                  "%d coarse changes in %d UI (register %d), codes %+d to %+d of %.0f",
+                  result["dil_start_mean"], result["delay"], result["dil_mean"], result["dil_dither"],
+                  result["dil_distance"], changes, LOCKED_UI, register, low, high, result["dil_mean"])
+    assert result["flags"]["dil_done"] and not result["flags"]["dil_fail"]
+    assert changes == 0 and register == 0
+
+
+@cocotb.test()
 async def dr3_limit_cycle_noise_free(dut):
     """Without noise or jitter the locked code moves by exactly one code peak to peak."""
     blocks = blocks_for("tt", "long")
@@ -461,13 +484,16 @@ async def dr7_constant_one(dut):
 
 @cocotb.test()
 async def dr7_no_input(dut):
-    """No input: no lock, and the trim on the silent input still finds each slicer's offset."""
+    """No input: no lock, and the trim on the silent input ends on each slicer's nearest code.
+
+    Each offset lies 0.1 to 0.45 of a step from its nearest code at tt, so a half step
+    that took the farther code would miss.
+    """
     offsets = {"de": 12.0, "do": -20.0, "ee": 5.0, "eo": -9.0}
     blocks, result = await no_signal_case(dut, "none", offsets)
     ideal = {name: ideal_trim(blocks, offset) for name, offset in offsets.items()}
     dut._log.info("silent trims %s, ideal %s", result["trims"], ideal)
-    for name in train.SLICERS:
-        assert abs(result["trims"][name] - ideal[name]) <= 1, (result["trims"], ideal)
+    assert result["trims"] == ideal, (result["trims"], ideal)
 
 
 async def received_bits(loop, words=8):
