@@ -12,7 +12,7 @@ module rx_dil #(
     output logic [7:0] dither,           // peak deviation from the mean, 1/16 code
     output logic [6:0] distance,         // mean to the nearest coarse boundary, 1/16 code
     output logic       move_up,          // the centre of the pair lies at higher codes
-    output logic       clear             // distance beyond the dither plus one code
+    output logic       clear             // distance beyond the dither plus half a code
 );
 
     logic        running, finishing;
@@ -39,8 +39,12 @@ module rx_dil #(
     assign above      = 12'($signed({high, 4'b0000})) - 12'(mean_delta);
     assign below      = 12'(mean_delta) - 12'($signed({low, 4'b0000}));
 
-    // position from the boundary half a code below the pair, 0..127
-    assign position = 7'(mean + 10'd8);
+    // Position from the pair's first code, 0..127. Code 8k lies in both pairs,
+    // so a pair changes only when the code passes from 8k-1 to 8k+1, and the
+    // distance is taken from 8k itself. Clear then means that no code of the
+    // measurement reached 8k, which leaves two codes before a change on either
+    // side.
+    assign position = mean[6:0];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -85,6 +89,6 @@ module rx_dil #(
 
     assign distance = (position < 7'd64) ? position : 7'd0 - position;
     assign move_up  = (position < 7'd64);
-    assign clear    = {1'b0, distance} > 8'(dither) + 8'd16;
+    assign clear    = {1'b0, distance} > 8'(dither) + 8'd8;
 
 endmodule
