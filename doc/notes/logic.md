@@ -64,7 +64,7 @@ The lock detector declares lock when, over one lock interval (2^10 word clocks b
 
 ## Data-delay loop
 
-This is the data interpolator loop of *A novel digital phase interpolation control for clock and data recovery circuit* (section 3.3), run on the lock point. After a lock has held for one interval, rx_dil averages the code over 8 intervals and records the largest distance of any code from that mean (the dither). The distance from the mean to the nearest coarse boundary (half a code below each multiple of 8) must be greater than the dither plus one code. Otherwise the delay moves one notch toward the centre of the pair (a higher code needs more delay), h1 is re-adapted, the loop re-locks and measures again. The delay starts at code 2. `dil_done` sets `trained`. Where the interpolator's steps are long (4.4 ps from code 56 to 57 at ss) a notch of about 4 ps can move the lock point by a quarter of a code, so a delay that would leave 0..4 jumps to the far side of its start code (1 after 4, 3 after 0) and moves on that way. A delay that would leave 0..4 a second time sets `dil_fail`. A measurement keeps the lock interval it started with, so that the mean is always divided by the number of codes summed, and a new interval takes effect at the next one.
+This is the data interpolator loop of *A novel digital phase interpolation control for clock and data recovery circuit* (section 3.3), run on the lock point. After a lock has held for one interval, rx_dil averages the code over 8 intervals and records the largest distance of any code from that mean (the dither). The distance from the mean to the nearest coarse boundary must be greater than the dither plus half a code. The boundary is taken at the multiple of 8 itself, the code that lies in both pairs, so a measurement that clears it never reached that code, and the code must then move two codes beyond its measured extreme to change pairs, on either side. Otherwise the delay moves one notch toward the centre of the pair (a higher code needs more delay), h1 is re-adapted, the loop re-locks and measures again. The delay starts at code 2. `dil_done` sets `trained`. Where the interpolator's steps are long (4.4 ps from code 56 to 57 at ss) a notch of about 4 ps can move the lock point by a quarter of a code, so a delay that would leave 0..4 jumps to the far side of its start code (1 after 4, 3 after 0) and moves on that way. A delay that would leave 0..4 a second time sets `dil_fail`. A measurement keeps the lock interval it started with, so that the mean is always divided by the number of codes summed, and a new interval takes effect at the next one.
 
 A pair changes when the code moves from 8k-1 through 8k to 8k+1 (or back), since code 8k exists in both pairs. A lock point on 8k therefore needs a dither of about one code each way to change pairs, which the model's transmitter wander gives (model note).
 
@@ -74,7 +74,7 @@ Training starts on the first word clock after reset, and again on a write of `st
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim is eight turns (33,027 word clocks from start), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
+| Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim is eight turns (33,058 word clocks from start), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Signal detect | One more turn with thee raised and theo lowered by the squelch level (10 codes). Both must see the signal beyond it. | `no_signal` |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
@@ -88,7 +88,7 @@ A saturated trim lets the lock step run, so that `no_signal` still tells a missi
 
 The trim vote uses only the slicer's own samples, two UI apart. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Whether a sample counts depends on its neighbours, never on its own value, and the rising and falling sets are mirror images about the slicer's offset for any data and any setting of the other slicers. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 15 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
 
-The approximation ends on the last code short of the trip. The half-step vote alternates each slicer's threshold between that code and the next one out every 32 word clocks, so that every interpolator code sees both, and adds one where the vote says the trip lies beyond their midpoint. Without it the trim kept the raw offset's sign in 59 of 60 seed and corner pairs of the slicer bench, up to 0.97 of a step from zero. With it the model's trip at the trim code lies within 0.66 of a step of zero in all 60 (slicer note). On a silent input the half step takes the farther code. The samples then change with the noise only, and far more often at the code whose trip lies within the noise than at the other, so the nearer code outweighs the other in the pooled vote, and its vote sends the trim to the farther code. In `dr7_no_input` every slicer ended one code beyond its best code. The training stops with `no_signal` there, but a trim that must land on the nearest code without a signal needs the two codes' votes weighed separately.
+The approximation ends on the last code short of the trip. The half step alternates each slicer's threshold between that code and the next one out every 32 word clocks, so that every interpolator code sees both, and counts the two codes apart. The first 8 word clocks after each change are left out, because their samples were taken at the other code, which leaves 12,288 samples a code. Each code's balanced vote gives a fraction, the ones among its rising samples over their count plus the ones among its falling samples over theirs, less one. The rising and falling sets mirror about the offset, so this fraction grows in size with the distance of the code's threshold from the trip on either side, and the outer code is taken when its fraction is the smaller in size. The comparison multiplies each code's numerator by the other code's denominator, by shift and add in 30 word clocks after the weighing. A code with fewer than 64 rising or falling samples uses its plain majority instead, twice its ones less its samples over its samples. With a signal both codes have about the same count of transitions, and the rule gives what the pooled vote gave. On a silent input it differs (below).
 
 The sign-sign LMS counts error samples on bits decided one. At separation 32 edge bit i samples the centre of data bit i-1. The error sign times the previous bit votes on the tap and the error sign alone on dlev, each moving by one code an update.
 
@@ -148,8 +148,9 @@ The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5
 | dr2_calibration_beyond_reach | an offset 40 mV beyond the reach on do sets trim_sat on do alone and the training fails |
 | dr3_delay_step_3p0, _3p8, _6p0 | from a lock point within half a code of the first code of a pair (8k), at 6 word clocks of latency: dil_done within two notches, no coarse change in 250000 UI |
 | dr3_delay_loop_held_off | the same start with the delay held at code 2 in manual mode (CONTROL bit 2 and MANUAL_CODES) and the clock recovery running: the locked code reaches 8k-1 and 8k+1, and the pairs change in 250000 UI |
+| dr3_ctle0_transmitter_on_time | CTLE held at code 0 on the long channel at tt, transmitter on time with its wander: dil_done, no coarse change in 250000 UI |
 | dr3_limit_cycle_noise_free | one code peak to peak without noise or jitter |
-| dr7_constant_zero, _one, dr7_no_input | locked and trained low, no_signal and lock_timeout set, no PRBS lock; the silent input still trims each slicer |
+| dr7_constant_zero, _one, dr7_no_input | locked and trained low, no_signal and lock_timeout set, no PRBS lock; the silent input trims each slicer to its nearest code |
 | dr7_prbs31_long_channel, dr7_prbs7_short_channel | both channels trained from reset by the same logic, the checker names the sequence, POLARITY reads 0 and eight words on the `word` pin obey the recurrence |
 | dr7_inverted_line_prbs7, _prbs31 | the same on an inverted line (the model's symbols negated): trained, the sequence named, POLARITY reads 1 and the `word` pin carries true data |
 | lock_interval_written_during_training | LOCK_INTERVAL written to 15 at reset reads 12 and the first locks run at 2^12; 8 written at a count above 1000 in a lock interval ends that interval at once, and the training finishes |
@@ -160,6 +161,27 @@ The DR3 cases rotate the codes that the model sees by a whole number of codes. T
 Every case that trains on the bit model has the transmitter wander of the model note (1.5 ps peak, period 32768 UI), except dr3_limit_cycle_noise_free.
 
 ## Results
+
+We ran the bench (`benches/logic.py --jobs 1`, model, the block data in `tests/cases`) after the half step was split by code and the delay loop's clearance was taken from code 8k, at the commit that made those two changes. All 25 tests passed with no unknown output bit, and lint was clean. The figures that moved:
+
+| Case | Figures |
+|---|---|
+| dr2_offsets_trimmed | trims 10, 0, −3, −6 against best codes 10, 0, −3, −7; eo's offset of +25 mV lies 0.45 of a step beyond −7 at tt, so −6 is 0.55 of a step off |
+| dr7_no_input | trims −3, 5, −1, 2, the best codes |
+| dr1_trained_twice | trims −2, 3, −1, 5 in both trainings |
+| dr3_ctle0_transmitter_on_time | lock point 0.12, delay up to 4, turned round to 1 and 0, cleared at 61.00 (dither 2.00, distance 3.00) after 131173 word clocks; codes 60 to 62 and no coarse change in 250000 UI |
+| dr3_delay_step_3p0, _3p8, _6p0 | from 63.62, 2 / 1 / 1 notches to 61.12 / 62.06 / 61.12 (dithers 1.12 / 1.06 / 1.88), no coarse change in 250000 UI; the codes stayed within 60 to 63 |
+| dr3_delay_loop_held_off | lock point −0.42 at delay 2, codes −1 to +1, 15 coarse changes in 250000 UI |
+| the trainings of the DR3 rotation | the natural lock point 2.62 at delay 2 cleared at once (dither 1.38, distance 2.62) |
+
+Both fault patches that touch the RTL still apply to this tree. The context of `dil_never_steps` was refreshed for the new clearance line, and it still forces `clear` to 1. We ran part of the bench on a patched copy of each (`benches/logic.py --jobs 1 --only ...`, model):
+
+| Fault | Cases run | Result |
+|---|---|---|
+| dil_never_steps | dr3_delay_step_3p0, _3p8, _6p0, dr3_ctle0_transmitter_on_time | all four fail: no notch, 15, 15, 15 and 16 coarse changes in 250000 UI |
+| cdr_vote_reversed | loop_latency, dr7_prbs7_short_channel, dr3_ctle0_transmitter_on_time | all three fail: the code never moved, and `search_timeout` in both trainings |
+
+The earlier runs below are kept for comparison.
 
 The bench was run again (`benches/logic.py --jobs 2`, model) after the half-step trim was merged and `make cases` had regenerated the block data from the present circuits, at the commit that added the lane-ctle0 and lane-ss-dly4 offsets. All 24 tests passed again with no unknown output bit. In that run the DR3 cases started from a lock point of 63.75 against code 0 and took two notches each, to 60.38, 1.81 and 3.81 (dithers 1.62, 1.19 and 1.19 codes), with no coarse change in 250,000 UI; with the delay held at 2 the lock point sat at −0.24 and the code ran from −1 to +1 with 15 coarse changes. `dr2_offsets_trimmed` trimmed to 10, 0, −3, −7 against best codes 10, 0, −3, −7, and `dr7_no_input` left −4, 6, −2, 3 against −3, 5, −1, 2 (the silent-input case of the half step, on the pending list). The table below is the earlier run on the earlier block data.
 
@@ -206,6 +228,8 @@ Each coarse-change run below is `train(blocks, start_code=24, locked_ui=1000000)
 
 The loop locked a UI (32 codes) from code 24 at every corner, on 56, which is the first code of a pair all the same. The CPU seconds are those of the simulator process on a machine shared with other runs. The model takes about 77 µs a clk_1g5 cycle on these data, and cocotb with Verilator takes most of the rest.
 
+With the clearance taken from code 8k (commit 3d423fa) we repeated the runs with the delay loop (`train(blocks, start_code=24, locked_ui=1000000)`, one process, model). The lock point started at 55.56 / 55.88 / 56.19 at tt / ss / ff, and the loop ended at delay 1 / 1 / 4 with a mean of 53.75 / 54.06 / 59.00, dithers of 1.25 / 1.06 / 1.00 and distances of 2.25 / 1.94 / 3.00 codes. Each corner counted 0 coarse changes in 10^6 UI after dil_done (13 / 12 / 13 before it), in 60 / 60 / 67 CPU s.
+
 ## Design problems and fixes
 
 - The first trim vote classified each sample by its neighbours half a UI away, which belong to the other slicers. While those slicers were still far from their own trims the classification favoured one polarity, and the trims ended 3 to 5 codes off. The vote now uses only the slicer's own samples.
@@ -217,3 +241,6 @@ The loop locked a UI (32 codes) from code 24 at every corner, on 56, which is th
 - With the model's symbols negated at tt the PRBS checker never locked, and the training ended with `fail` and `search_timeout` after 53,306 word clocks. Each check of either recurrence takes three bits, so an inverted line fails every check. The checker now also locks after 8 words in which every check fails, runs its reference with a constant one added, and reports the polarity in POLARITY. The `word` pin is corrected with it.
 - LOCK_INTERVAL accepted 8 to 15, but at 14 or 15 one interval is at least the lock time-out of 16384 word clocks, and a training with 15 ended in `lock_timeout` with the PRBS checker locked. An interval lowered while it ran also left `count` above its new end in rx_lockdet and rx_dil, where the equality compare would only end it once the counter wrapped. The register now takes 8 to 12, the three time-outs that wait on lock intervals double with every step above 2^10, every end and time-out compares with `>=`, and a delay-loop measurement keeps the interval it started with.
 - With the wander the coarse-change run at ss started at 55.88 and the delay loop moved up, to 56.79 at delay 3 and 57.03 at delay 4 (the interpolator's step from code 56 to 57 is 4.4 ps there), and stopped with `dil_fail` at a distance of 1.50 codes against a dither of 1.00. The loop now jumps to the far side of its start when the delay runs out, and the same run trained with 53.90 at delay 1 and 51.56 at delay 0 (dither 1.56) after 127190 word clocks (`train()` on the ss block data in `tests/cases`, model).
+- On a silent input the half-step vote took the farther of its two codes, and `dr7_no_input` left −4, 6, −2, 3 against best codes −3, 5, −1, 2 (logic bench, model). The samples then change with the noise only, far more often at the code whose threshold lies within the noise. That code held nearly all the rising and falling samples of the pooled vote, and its own vote, which points past it, sent the trim to the other code. The half step now counts the two codes apart and takes the code whose vote lies nearer a tie. The case ended on −3, 5, −1, 2 and now asks for the best codes exactly.
+- With a signal the split changes little, because both codes see about the same count of transitions. The trim's remaining error there comes from the data. Trims of 16 offsets placed 0.35 to 0.65 of a step between two codes, at ff on the long channel (`train()` stopped after the trim, model), landed on the more positive of their two codes in 15 of 16 with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). On an inverted line all 16 landed on the more negative code (mean miss −0.50), so the vote's centre follows the data's polarity rather than the slicer's trip. We take this to come from PRBS7, which is not the mirror image of its complement once the ISI reaches past seven bits, so the rising and falling sets do not mirror exactly. The bias was −0.13 of a step with the CTLE held at code 0 and −0.38 at code 3. It is left as it is (slicer note).
+- With the CTLE held at code 0 at tt and the transmitter on time, training ended in `dil_fail` (`train(blocks, ctle=0)` on the long channel's block data, model, 1.5 ps wander). The lock point before the delay loop was 0.13, on the first code of a pair. Delay codes 3 and 4 moved it to 1.07 and 1.59, and after the turn round codes 1 and 0 moved it to 61.92 and 61.05, with dithers of 1.6 to 2.1 codes. The clearance was measured from half a code below the pair and asked for the dither plus one code. Below a boundary that left three codes between the measured extreme and a pair change, and above it two, and no delay code gave that much. At code 0 the mean lay 2.95 codes below code 64 with a dither of 2.05. The boundary is now code 8k itself with the dither plus half a code, which keeps the room above a boundary as it was and gives the same room below it. The same training then cleared at delay 0 (mean 61.00, dither 2.00, distance 3.00), and `dr3_ctle0_transmitter_on_time` covers it.

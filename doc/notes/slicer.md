@@ -100,7 +100,7 @@ The mismatch run sets `delvtrand` on each device. The devices that set the offse
 
   While the clock is low (0.55 to 0.85 of a period after the phase rises), a bench controller moves each input against the decision held on q/qb. The controller is a B-source current into a 1 F capacitor, which reads only q and qb. The step starts at 0.45 × reach and shrinks by 0.55 each cycle down to 0.5 mV, and stops once the steps add up to the reach. That is 10 decisions for ±60 mV (raw offsets) and 6 for ±6 mV around a predicted trip (the second search and the residuals). Two lead cycles come first. The trip is the input at the sources that splits the recorded decisions with the fewest on the wrong side. If a slicer's trip lies outside its search, it is searched again once with twice the reach. If that search also finds no trip, the bench fails. Each step's searches share one transient, because a deck of 10 slicers cost about 1.3 CPU s a slicer and cycle against 0.9 s in a deck of 20.
 - **Each seed's own table.** A seed's gain from reference to threshold differs from the nominal slicer's by up to 16%, so each seed is searched a second time, at the code where its trip is expected nearest zero. The expectation is the table scaled by 1 + 8.5 V⁻¹ × (mean `delvtrand` of `Nref1`, `Nref2` less that of `Nin1`, `Nin2`), a fit to the ss seeds with an rms error of 1.5%. It only picks the code, and the trip found there sets the gain. The seed's table is then its raw trip plus the nominal table's rise from code 0, scaled by the ratio that passes it through both trips. A seed expected at code 0 is not searched again and keeps ratio 1. A ratio outside 0.5 to 1.5 fails the bench.
-- **Trim codes.** `model/train.py` trains the logic on `tests/cases/blocks_<corner>_long.npz`, four seeds a training: seeds 1–4, 5–8, … on the slicers de, do, ee and eo. Each slicer of the model trips on its seed's own table in place of the block data's (`thresholds_mv` of `BitModel`). The training stops at word clock 34,000. The trim ends at 33,027 (eight votes of 4,128 word clocks and three word clocks of hand-over) and its registers are written only then. The bench checks that the trim has ended, from the word clocks and from the data slicers' pins, which carry the trims from then on. With the seven-vote trim, whole trainings of three groups (own runs; tt groups 4 and a trial group, ss group 3) trained and gave the same trims as stopped ones. That has not been repeated with the half step.
+- **Trim codes.** `model/train.py` trains the logic on `tests/cases/blocks_<corner>_long.npz`, four seeds a training: seeds 1–4, 5–8, … on the slicers de, do, ee and eo. Each slicer of the model trips on its seed's own table in place of the block data's (`thresholds_mv` of `BitModel`). The training stops at word clock 34,000. The trim ends at 33,058 (eight votes of 4,128 word clocks, 31 word clocks in which the half step compares its two codes, and three of hand-over) and its registers are written only then. The bench checks that the trim has ended, from the word clocks and from the data slicers' pins, which carry the trims from then on. With the seven-vote trim, whole trainings of three groups (own runs; tt groups 4 and a trial group, ss group 3) trained and gave the same trims as stopped ones. That has not been repeated with the half step.
 - **Residual.** The residual is the seed's trip at its trim code. Where the trim is code 0 or the code of the second search, that search has already found it. The other seeds are searched at their trim codes in one more transient, centred on their own tables.
 - **delvtrand check.** The `Nin1` +50 mV copy must trip 25 to 75 mV from the table's code 0, or the bench fails. It moved the trip by −49.86 / −49.84 / −49.66 mV at tt / ss / ff. In this OSDI BSIM-CMG a positive `delvtrand` lowers |Vt|. A single nmos_lvt fin at 0.45 V gate with +50 mV carries exactly the current of 0.50 V without it (21.44 µA), and a pmos_lvt behaves the same way. So `Nin1` +50 mV gives the inp side more current and a negative trip shift.
 
@@ -162,6 +162,22 @@ Each seed is listed below: raw offset, its gain over the table's and the code of
 
 The search places a trip to within about ±0.25 mV. Trips that share a search path land on the same value, for example +5.64 mV at ss for seeds 1 and 10, and −5.64 mV for seed 4.
 
+### Half step counted per code
+
+The half step now counts its two codes apart and takes the code whose own vote lies nearer a tie (logic note). We ran `benches/slicer.py --corner C --cores 1` at ff, tt and ss, one after another on one core, with `rtl/rx_trim.sv` as in f8c1867. The trips come from transistors and the trims from the logic on the model with each seed's own table. The CI run of 603f184 had the pooled vote on the same circuits and block data.
+
+| Figure | tt | ss | ff | CI run of 603f184, tt / ss / ff |
+|---|---|---|---|---|
+| trim_miss_steps (seed) | 0.575 (4) | 0.497 (6) | 0.734 (1) | 0.575 / 0.497 / 0.773 |
+| residual_offset_mv (seed) | 2.12 (13) | 1.96 (6) | 2.93 (4) | 2.07 / 1.96 / 3.40 |
+| Seeds more than half a step from zero | 2 | 0 | 4 | |
+| Residual searches | 2 | 3 | 4 | |
+| slicer_cpu_s | 365.7 | 330.2 | 340.6 | |
+
+At tt and ss the worst figures are those of the CI run. At ff seed 12, which missed with 0.773 of a step at −4, now lands on −5 (0.23 of a step). Seeds 1, 4, 7 and 17 took the farther code instead, by 0.73, 0.67, 0.52 and 0.61 of a step, and every one of them landed on the more positive code. The row passes at ff in this run by 0.016 of a step, which is chance rather than margin.
+
+The cause lies in the data and not in the rule. We trimmed 16 offsets placed 0.35 to 0.65 of a step between two codes on the ff block data of the long channel (`train()` stopped after the trim, model, nominal table). Half of them lie nearer the lower code, but the trim took the more positive of the two codes in 15 of 16, with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). With the line inverted it took the more negative code in all 16 (mean miss −0.50). With the CTLE held at code 0 during the whole training the mean miss was −0.13, and at code 3 it was −0.38. The vote's centre therefore follows the data's polarity and the pulse, by up to about half a step, rather than the slicer's trip at zero input. PRBS7 is not the mirror image of its complement once the ISI reaches past seven bits, so the rising and falling sets are not exact mirrors about the offset. Under that bias the worst miss approaches half a step plus the bias. The crossed corner at ff with R and C at +10% (0.814 of a step before) was not run again.
+
 ### Failing copies
 
 Two patched copies of the project ran the bench at ss (own runs, transistors with the trims from the logic on the model):
@@ -194,7 +210,7 @@ The five stopped trainings took the rest. The second search replaces the residua
 ### Open items of this bench
 
 - The mismatch decks' step error of up to about 1 mV at 1 ps. 0.5 ps would bring it to about 0.25 mV at twice the transients' cost.
-- On a silent input the half step takes the farther of the two codes (logic note). The bench always has a signal, so it does not see this.
+- The trim's vote is centred on the data rather than on the slicer's trip, by about 0.4 of a step at ff with PRBS7 on the long channel at CTLE code 2 (above). A seed whose trip lies near the middle of two codes can therefore land 0.9 of a step from zero.
 - Not run: doubled wire loads (`--wscale 2` is accepted), whole trainings with the half step (`--full-training`), and the closed-loop trim on transistors.
 
 ## Design problems and fixes
