@@ -242,5 +242,5 @@ With the clearance taken from code 8k (commit 3d423fa) we repeated the runs with
 - LOCK_INTERVAL accepted 8 to 15, but at 14 or 15 one interval is at least the lock time-out of 16384 word clocks, and a training with 15 ended in `lock_timeout` with the PRBS checker locked. An interval lowered while it ran also left `count` above its new end in rx_lockdet and rx_dil, where the equality compare would only end it once the counter wrapped. The register now takes 8 to 12, the three time-outs that wait on lock intervals double with every step above 2^10, every end and time-out compares with `>=`, and a delay-loop measurement keeps the interval it started with.
 - With the wander the coarse-change run at ss started at 55.88 and the delay loop moved up, to 56.79 at delay 3 and 57.03 at delay 4 (the interpolator's step from code 56 to 57 is 4.4 ps there), and stopped with `dil_fail` at a distance of 1.50 codes against a dither of 1.00. The loop now jumps to the far side of its start when the delay runs out, and the same run trained with 53.90 at delay 1 and 51.56 at delay 0 (dither 1.56) after 127190 word clocks (`train()` on the ss block data in `tests/cases`, model).
 - On a silent input the half-step vote took the farther of its two codes, and `dr7_no_input` left −4, 6, −2, 3 against best codes −3, 5, −1, 2 (logic bench, model). The samples then change with the noise only, far more often at the code whose threshold lies within the noise. That code held nearly all the rising and falling samples of the pooled vote, and its own vote, which points past it, sent the trim to the other code. The half step now counts the two codes apart and takes the code whose vote lies nearer a tie. The case ended on −3, 5, −1, 2 and now asks for the best codes exactly.
-- With a signal the split changes little, because both codes see about the same count of transitions. The trim's remaining error there comes from the data. Trims of 16 offsets placed 0.35 to 0.65 of a step between two codes, at ff on the long channel (`train()` stopped after the trim, model), landed on the more positive of their two codes in 15 of 16 with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). On an inverted line all 16 landed on the more negative code (mean miss −0.50), so the vote's centre follows the data's polarity rather than the slicer's trip. We take this to come from PRBS7, which is not the mirror image of its complement once the ISI reaches past seven bits, so the rising and falling sets do not mirror exactly. The bias was −0.13 of a step with the CTLE held at code 0 and −0.38 at code 3. It is left as it is (slicer note).
+- With a signal the split changes little, because both codes see about the same count of transitions. The trim's remaining error there comes from the data. Trims of 16 offsets placed 0.35 to 0.65 of a step between two codes, at ff on the long channel (`train()` stopped after the trim, model), landed on the more positive of their two codes in 15 of 16 with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). On an inverted line all 16 landed on the more negative code (mean miss −0.50), so the vote's centre follows the data's polarity rather than the slicer's trip. The rising and falling sets mirror about the offset only for data that is its own complement in distribution, and PRBS7 through these pulses is not. The bias was −0.13 of a step with the CTLE held at code 0, −0.38 at code 3 and −0.19 on the short channel, and it differs from slicer to slicer. It is left as it is (slicer note). The same runs with PRBS31 missed by up to 5.35 steps, and `dr7_prbs31_long_channel` trims all four slicers to −1 with no offset, so a trim on PRBS31 is worse still.
 - With the CTLE held at code 0 at tt and the transmitter on time, training ended in `dil_fail` (`train(blocks, ctle=0)` on the long channel's block data, model, 1.5 ps wander). The lock point before the delay loop was 0.13, on the first code of a pair. Delay codes 3 and 4 moved it to 1.07 and 1.59, and after the turn round codes 1 and 0 moved it to 61.92 and 61.05, with dithers of 1.6 to 2.1 codes. The clearance was measured from half a code below the pair and asked for the dither plus one code. Below a boundary that left three codes between the measured extreme and a pair change, and above it two, and no delay code gave that much. At code 0 the mean lay 2.95 codes below code 64 with a dither of 2.05. The boundary is now code 8k itself with the dither plus half a code, which keeps the room above a boundary as it was and gives the same room below it. The same training then cleared at delay 0 (mean 61.00, dither 2.00, distance 3.00), and `dr3_ctle0_transmitter_on_time` covers it.
