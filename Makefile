@@ -26,10 +26,9 @@ lane-ss: setup
 lane-ff: setup
 	$(PY) benches/lane.py --channel long --corner ff --cores $(CORES)
 
-# the CTLE held at code 0, so that h1 is large and the logic trains the tap to it; with
-# the transmitter on time the delay loop fails there (dil_fail), so it is launched 20 ps late
+# the CTLE held at code 0, so that h1 is large and the logic trains the tap to it
 lane-ctle0: setup
-	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --tx-offset 20 --cores $(CORES) \
+	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --cores $(CORES) \
 		--work build/lane/long_tt_ctle0
 
 # DR4: the transmitter launched 108 ps late, where the delay loop ends at code 4 at ss

@@ -45,6 +45,7 @@ Each row is a transistor run of `benches/lane.py` on codes the logic trained on 
 The three rows after it are own runs with two segments each, of the bench as committed in c829693 (tt and the ss run) and in 9a49b0d (separation 32), whose block decks run as c829693 has them (pulse decks at 4 ps, the clock map without slicer transistors, the aperture deck). At tt the codes and the eye were those of the CI run, and the model came within 0.48%.
 
 - `make lane-ctle0` was run again on the present circuits (summer tails, delay buffer and trim of the corners work, block data regenerated). With the transmitter on time the logic's delay loop failed at CTLE code 0 (`dil_fail`): with the 1.5 ps transmitter wander the dither it measures leaves it no notch that clears the coarse boundary. The same training on the model passed without the wander and with the transmitter 20 or 40 ps late, so the target now launches it 20 ps late and the failure stands on the pending list (`dil_fail_ctle0_tt`). There the tap trained to code 10 of 31 and the lane ran 0 errors in 128 bits, with a summer eye of 49.7 mV and 0.738 UI on transistors against 48.9 mV from the model (1.61%), so the direct feedback closes at speed with a real h1 (L5).
+- With the delay loop's clearance taken from code 8k (logic note), `make lane-ctle0` runs with the transmitter on time again. Own run of `benches/lane.py --channel long --corner tt --ctle 0 --cores 1` at 3d423fa on the present circuits: the logic trained on the run's own model in 131173 word clocks to delay 0, tap 10 and data code 61, and the lane ran 0 errors in 128 bits on transistors. The summer eye was 49.78 mV and 0.738 UI against 48.62 mV from the model (2.33%), the data clock missed the model's instant by 0.037 code, and the run took 0.5595 pJ/bit and 1.559 CPU s a bit.
 - `make lane-ss-dly4` on the present circuits: trainings on the regenerated ss block data with the transmitter 0 to 108 ps late in 12 ps steps ended at delay code 4 first at 108 ps (codes 0, 2, 0, 1, 3, 1, 2, 0, 2 before it; model), so the target now launches the transmitter 108 ps late. The lane's own training there ended at CTLE 2, delay 4, tap 3 and data code 11, and the transistor lane ran 0 errors in 128 bits with a summer eye of 88.0 mV and 0.875 UI, the model within 0.09% (DR4, R2). The earlier run below was made with the CTLE before its redesign.
 - With the transmitter 132 ps late at ss (`make lane-ss-dly4`), the logic's data-delay loop ended at delay code 4, the other end of its range, with the tap re-trained to code 4. The lane ran error-free there with a summer eye of 81.7 mV and 0.875 UI, against 113.5 mV at delay code 0 in the CI run, so the worse of the two ends is 81.7 mV against the 40 mV row (DR4, R2). The offset was found on the model alone: trainings on the committed ss block data with the transmitter 0 to 156 ps late in 12 ps steps ended at delay code 4 only at 132 ps.
 - `make lane-ss-sweep` on the present circuits (own run, transistors): the logic trained CTLE 2, delay 0, tap 1 and data code 60 on the run's own ss model, and each of the 13 data codes from 54 to 2 (through 63 and 0) ran error-free on 32 compared bits, 416 in all, with the edge interpolator left at code 12. The error-free run again reaches both ends of the sweep, so the trained code lies at its centre within ±6 codes (DR6). The earlier run below was made with the CTLE before its redesign.
