@@ -176,7 +176,7 @@ The half step now counts its two codes apart and takes the code whose own vote l
 
 At tt and ss the worst figures are those of the CI run. At ff seed 12, which missed with 0.773 of a step at −4, now lands on −5 (0.23 of a step). Seeds 1, 4, 7 and 17 took the farther code instead, by 0.73, 0.67, 0.52 and 0.61 of a step, and every one of them landed on the more positive code. The row passes at ff in this run by 0.016 of a step, which is chance rather than margin.
 
-The cause lies in the data and not in the rule. We trimmed 16 offsets placed 0.35 to 0.65 of a step between two codes on the ff block data of the long channel (`train()` stopped after the trim, model, nominal table). Half of them lie nearer the lower code, but the trim took the more positive of the two codes in 15 of 16, with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). With the line inverted it took the more negative code in all 16 (mean miss −0.50). With the CTLE held at code 0 during the whole training the mean miss was −0.13, and at code 3 it was −0.38. On the short channel's ff block data it was −0.19, with do taking the more positive code in all four of its offsets and eo the more negative in all four. The vote's centre therefore follows the data's polarity, the pulse and the slicer's phase, by up to about half a step, rather than the slicer's trip at zero input. The rising and falling sets mirror about the offset only for data that is its own complement in distribution, and PRBS7 through these pulses is not, but we have not found which part of the pattern sets the bias. Under it the worst miss approaches half a step plus the bias.
+The cause lies in the data and not in the rule. We trimmed 16 offsets placed 0.35 to 0.65 of a step between two codes on the ff block data of the long channel (`train()` stopped after the trim, model, nominal table). Half of them lie nearer the lower code, but the trim took the more positive of the two codes in 15 of 16, with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). With the line inverted it took the more negative code in all 16 (mean miss −0.50). With the CTLE held at code 0 during the whole training the mean miss was −0.13, and at code 3 it was −0.38. On the short channel's ff block data it was −0.19, with do taking the more positive code in all four of its offsets and eo the more negative in all four. The vote's centre therefore follows the data's polarity, the pulse and the slicer's phase, by up to about half a step, rather than the slicer's trip at zero input. The rising and falling sets mirror about the offset only for data that is its own complement in distribution, and PRBS7 through these pulses is not, but we have not found which part of the pattern sets the bias. A vote that counted only samples with two equal neighbours on each side (0, 0, x, 1, 1 and its mirror), tried on a copy of the RTL with the same 16 offsets, made it worse, with a mean miss of +1.31 of a step and 15 of 16 beyond the nearer code. Under the bias the worst miss approaches half a step plus the bias.
 
 The crossed corner at ff with R and C at +10% still misses. The same bench run with the crossing's header and netlist (as `make crossed-corners` hands them to it, `--cores 1`) gave `trim_miss_steps` 0.760 (seed 4, +2 where +1 lies nearer) against 0.814 before, and a residual of 2.96 mV (seed 1). Seeds 1, 4, 7 and 12 took the farther code, again each time the more positive one.
 
