@@ -110,10 +110,7 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
     stop = TX_START + len(bits) * ui
     body = bench_sources(vdd, 2.0 * np.asarray(bits) - 1, ui) + "\n" + \
         lane_instance(lane_levels(vdd, codes), vdd)
-    streams = [f"q{s}{k}" for s in ("de", "do", "ee", "eo") for k in range(3, -1, -1)]
-    vectors = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)",
-               "v(xlane.ckd)", "v(xlane.ckdb)", "v(cks0)", "v(clk_1g5)"] + \
-        [f"v({name})" for name in streams] + ["i(vdd_lane)"]
+    vectors = bench.LANE_VECTORS
     control = (f"save {' '.join(vectors)}\n"
                f"tran 0.5p {stop:.6e} 0 {LARGEST_STEP}\n"
                f"wrdata lane.txt {' '.join(vectors)}")

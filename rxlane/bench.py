@@ -29,6 +29,12 @@ LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
 # Every leaf block of rx_lane, one subcircuit file each in circuits/
 LANE_BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer",
                "clk_inbuf", "pi", "cml2cmos", "deser4", "div4", "bias")
+# wrdata columns of a whole-lane transient, in the order lane.txt holds them
+LANE_VECTORS = tuple(["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)",
+                      "v(xlane.ckd)", "v(xlane.ckdb)", "v(cks0)", "v(clk_1g5)"]
+                     + [f"v(q{stream}{bit})" for stream in ("de", "do", "ee", "eo")
+                        for bit in range(3, -1, -1)]
+                     + ["i(vdd_lane)"])
 # Largest transient step of a deck that holds clocked slicers. At ff the kit's models
 # stall such decks at 2 ps ("timestep too small" at a clock node, see the lane note);
 # 1 ps runs through.
