@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
+.PHONY: setup datasheet datasheet-sample lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -95,6 +95,29 @@ model-plots: setup
 # the doubled-wire-load table from the spec values of the last signoff run; name the run
 wire2x: setup
 	$(PY) scripts/wire2x_report.py --run "$(RUN)"
+
+# plots and the datasheet from the last signoff run in build/signoff/rxlane; RUN names
+# that run with its commit and date, e.g. RUN="CI run of abc1234 on 2026-12-21"
+SPEC_RUN := build/signoff/rxlane/spec
+datasheet: setup
+	@test -n "$(RUN)" || { echo 'make datasheet: name the run, RUN="CI run of COMMIT on DATE"'; exit 1; }
+	$(PY) channel/plot.py
+	$(PY) model/plots.py
+	for corner in tt ss ff; do \
+		$(PY) benches/plot_eye.py $(SPEC_RUN)/lane16/$$corner/runs/lane_0 \
+			$(SPEC_RUN)/lane16/$$corner/runs/lane_1 doc/plots/eye_lane16_$$corner.png \
+			--corner $$corner --title "lane16 at $$corner, $(RUN), transistors (blue even, red odd)" \
+			|| exit 1; done
+	$(PY) benches/plot_inl.py $(SPEC_RUN)/pi/ss doc/plots/pi_inl_ss.png \
+		--title "data interpolator at ss, $(RUN), transistors,"
+	$(PY) scripts/datasheet.py --run "$(RUN)"
+
+# the datasheet of the made-up test report, beside it in tests/cases/datasheet
+datasheet-sample: setup
+	$(PY) scripts/datasheet.py --run "test report, no run of the lane (commit 0000000 on 2000-01-01)" \
+		--report tests/cases/datasheet/report.json --spec tests/cases/datasheet/spec \
+		--config tests/cases/datasheet/rows.toml --plots tests/cases/datasheet/plots \
+		--out tests/cases/datasheet/sample.md
 
 sizing: setup
 	$(PY) sizing/sweep.py
