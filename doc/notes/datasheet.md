@@ -21,4 +21,4 @@ The tests in `tests/test_datasheet.py` run on a made-up report in `tests/cases/d
 
 ## Failures met
 
-- `benches/plot_eye.py` read `lane.txt` as 17 vectors, while the lane bench has written 25 since the edge words were added, so the eye plot stopped with "expected 34 columns, found 50". The column list now lives once in `rxlane/bench.py` (`LANE_VECTORS`) and both scripts use it. The plot also takes several transients (lane16 runs two in signoff) and the corner's supply for the clock threshold.
+- `benches/plot_eye.py` read `lane.txt` as 17 vectors, while the lane bench has written 25 since the edge words were added. On a `lane.txt` laid out as the lane bench writes it, the old plot stopped with "expected 34 columns, found 50". The column list now lives once in `rxlane/bench.py` (`LANE_VECTORS`) and both scripts use it. The plot also takes several transients (lane16 runs two in signoff) and the corner's supply for the clock threshold.
