@@ -260,6 +260,29 @@ def flow_energy(spec_folder):
     return ["The logic's energy per bit from the flow bench at tt:", ""] + lines
 
 
+# figure of the pi bench, block, instances it stands for
+CLOCK_POWERS = (("power_inbuf_mw", "clk_inbuf", "all eight"),
+                ("power_pi_mw", "pi", "data"),
+                ("current_pi_edge_ma", "pi", "edge"),
+                ("power_cml2cmos_mw", "cml2cmos", "data"))
+
+
+def clock_path_table(spec_folder, lane_energy, vdd=0.70):
+    """Energy per bit of the clock path's blocks from the pi bench's own supplies at tt."""
+    log = Path(spec_folder) / "pi" / "tt" / "command.log"
+    figures = printed_figures(read_text(log, "pi bench log at tt"), log)
+    lines = ["| Block | Instances | Power (mW) | Energy (pJ/bit) | Against the lane's |",
+             "|---|---|---|---|---|"]
+    for name, block, instances in CLOCK_POWERS:
+        if name not in figures:
+            raise DatasheetError(f"{log}: no {name}")
+        power = figures[name] * (vdd if name.endswith("_ma") else 1.0)
+        energy = power * 1e-3 / LINE_RATE * 1e12
+        lines.append(f"| {block} | {instances} | {number_text(power)} | {energy:.4f} | "
+                     f"{100 * energy / lane_energy:.1f}% |")
+    return "\n".join(lines)
+
+
 def energy_section(values, spec_folder):
     try:
         value, unit = values[("energy", "tt")]
@@ -269,7 +292,12 @@ def energy_section(values, spec_folder):
         f"The whole lane on transistors takes {number_text(value)} {unit} at tt (lane16, clock "
         "buffers included, the row `energy`). `rx_lane` feeds every block from one supply pin, "
         "so the lane bench measures one supply current and no share per block. A share per "
-        "block needs a supply of its own for each block in `rx_lane`.", ""] + flow_energy(spec_folder))
+        "block needs a supply of its own for each block in `rx_lane`.", "",
+        "The interpolator bench feeds the clock path's blocks from supplies of their own. Its "
+        "figures at tt in the same run (transistors) are below, at 12 Gb/s. Its loads are stand-ins for the "
+        "lane's (each cml2cmos output drives six pin loads), and its edge cml2cmos is not "
+        "metered, so the last column only compares them with the lane's energy.", "",
+        clock_path_table(spec_folder, value), ""] + flow_energy(spec_folder))
 
 
 # PINS AND REGISTERS

@@ -149,6 +149,19 @@ def test_a_missing_plot_fails(case):
 
 # ENERGY
 
+def test_clock_path_energy_from_the_pi_bench(case):
+    text = render(case)
+    assert "| clk_inbuf | all eight | 0.6 | 0.0500 | 8.9% |" in text
+    assert "| pi | edge | 0.49 | 0.0408 | 7.3% |" in text
+    log = case / "spec" / "pi" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("power_cml2cmos_mw = 0.12\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no power_cml2cmos_mw"):
+        render(case)
+    log.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no pi bench log"):
+        render(case)
+
+
 def test_flow_energy_not_run_printed_or_garbled(tmp_path):
     assert "not run" in datasheet.flow_energy(tmp_path)[0]
     log = tmp_path / "flow" / "tt" / "command.log"

@@ -7,7 +7,7 @@
 - Every `[[spec]]` row of the locked limits and of `signoff/rxlane.toml`, with the worst figure over its corners, the corner, the margin inside the limit (negative outside), every corner's figure, the source and the status. The source follows the bench: lane16, lane5, lane14, ctle, delay, slicer, pi and lane_op are transistors, model is the model, logic is the logic on the model and flow is the flow. The status is pass, miss or pending from the report, and a stretch row is met, missed or reported.
 - The pins and the register map, parsed from `rtl/rx_logic.sv`, `rtl/rx_regs.sv` and the flag word of `rtl/rx_seq.sv`. The uses are hand-written in `doc/datasheet/descriptions.toml`, and a port or register without a use (or a use without a port) stops the generator.
 - The training section, hand-written in `doc/datasheet/training.md`, with the time-outs, start codes and state encoding filled in from the parameters of `rtl/rx_seq.sv`.
-- The energy per bit at tt, and the logic's energy per bit from the flow bench when that bench ran.
+- The energy per bit at tt, the clock path's blocks from the interpolator bench's own supplies at tt (`spec/pi/tt/command.log`), and the logic's energy per bit from the flow bench when that bench ran.
 - The doubled-wire-load table, made by the table code of `scripts/wire2x_report.py` from the same spec values, the crossed-corner table from `doc/crossed_corners.md`, the status of each row of the design review and the pending list.
 - The plots, each with its generator. The summer eyes at tt, ss and ff come from `lane.txt` in the run's `spec/lane16/CORNER/runs/lane_0` and `lane_1` (`benches/plot_eye.py`), and the interpolator's phase error from `spec/pi/ss/code_instants_ps.txt` (`benches/plot_inl.py`). `doc/plots/flow_routed.png` is linked when the flow has made it.
 
@@ -17,7 +17,7 @@ The tests in `tests/test_datasheet.py` run on a made-up report in `tests/cases/d
 
 ## Energy per block
 
-`rx_lane` takes every block's supply from its one `vdd` port, and the lane bench measures the current of that one source (`i(vdd_lane)`). The lane bench therefore cannot give each block's share of the 0.5605 pJ/bit. A share per block needs a supply port for each block (or group of blocks) on `rx_lane`, each with its own source in the bench. Note that the supply ports must stay at the front of the port list (lane supply port note).
+`rx_lane` takes every block's supply from its one `vdd` port, and the lane bench measures the current of that one source (`i(vdd_lane)`). The lane bench therefore cannot give each block's share of the 0.5605 pJ/bit (CI run of 603f184). The datasheet shows the clock path's blocks from the interpolator bench instead, which meters `clk_inbuf`, both interpolators and the data `cml2cmos` apart, with stand-in loads. The front end, slicers, deserialisers, divider and bias block have no meter in any bench. A share per block needs a supply port for each block (or group of blocks) on `rx_lane`, each with its own source in the bench. Note that the supply ports must stay at the front of the port list (lane supply port note).
 
 ## Failures met
 

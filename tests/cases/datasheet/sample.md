@@ -27,6 +27,15 @@ Each row is judged at every corner it names. Worst is the figure nearest its lim
 
 The whole lane on transistors takes 0.5605 pJ/bit at tt (lane16, clock buffers included, the row `energy`). `rx_lane` feeds every block from one supply pin, so the lane bench measures one supply current and no share per block. A share per block needs a supply of its own for each block in `rx_lane`.
 
+The interpolator bench feeds the clock path's blocks from supplies of their own. Its figures at tt in the same run (transistors) are below, at 12 Gb/s. Its loads are stand-ins for the lane's (each cml2cmos output drives six pin loads), and its edge cml2cmos is not metered, so the last column only compares them with the lane's energy.
+
+| Block | Instances | Power (mW) | Energy (pJ/bit) | Against the lane's |
+|---|---|---|---|---|
+| clk_inbuf | all eight | 0.6 | 0.0500 | 8.9% |
+| pi | data | 0.48 | 0.0400 | 7.1% |
+| pi | edge | 0.49 | 0.0408 | 7.3% |
+| cml2cmos | data | 0.12 | 0.0100 | 1.8% |
+
 The logic's energy per bit: not run (no flow bench in this run).
 
 ## Pins
