@@ -294,8 +294,9 @@ def energy_section(values, spec_folder):
         "so the lane bench measures one supply current and no share per block. A share per "
         "block needs a supply of its own for each block in `rx_lane`.", "",
         "The interpolator bench feeds the clock path's blocks from supplies of their own. Its "
-        "figures at tt in the same run (transistors) are below, at 12 Gb/s. Its loads are stand-ins for the "
-        "lane's (each cml2cmos output drives six pin loads), and its edge cml2cmos is not "
+        "figures at tt in the same run (transistors) are below, at 12 Gb/s. Its loads are "
+        "stand-ins for the lane's (each cml2cmos output drives six pin loads), and its edge "
+        "cml2cmos is not "
         "metered, so the last column only compares them with the lane's energy.", "",
         clock_path_table(spec_folder, value), ""] + flow_energy(spec_folder))
 
@@ -625,12 +626,13 @@ def relative(path, document):
 
 # DOCUMENT
 
-RUN_NAME = re.compile(r"\b[0-9a-f]{7,40}\b.*\b\d{4}-\d{2}-\d{2}\b|\b\d{4}-\d{2}-\d{2}\b.*\b[0-9a-f]{7,40}\b")
+COMMIT = re.compile(r"\b[0-9a-f]{7,40}\b")
+DATE = re.compile(r"\b\d{4}-\d{2}-\d{2}\b")
 
 
 def render(run, report, spec_folder, out, root=ROOT, configs=CONFIGS, plots=PLOTS,
            descriptions_path=DESCRIPTIONS, training_path=TRAINING):
-    if not RUN_NAME.search(run):
+    if not COMMIT.search(run) or not DATE.search(run):
         raise DatasheetError(f"the run {run!r} must name its commit and its date (YYYY-MM-DD)")
     verdict, items, stretch_notes = read_report(report)
     values = read_values(Path(spec_folder) / "values.csv")
