@@ -229,7 +229,7 @@ def printed_figures(text, path):
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
-        if match:
+        if match and match[1] != "corner":
             try:
                 value = float(match[2])
             except ValueError:
