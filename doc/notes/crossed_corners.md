@@ -53,7 +53,25 @@ The table in `doc/crossed_corners.md` comes from the circuits of commit 603f184 
 - The stretch peaking row (12 dB, stated at ss) reads 11.05 dB at ss_rc_low and 11.29 dB at ff_85c_0v665.
 - `benches/summer_tap.sp` runs at every crossing now: h1 is monotonic, the tap settles within 3.0 to 5.5 ps against 12.4 ps, and the summer's main-path gain falls to −0.17 dB at ss_rc_low (2.79 dB at ss_0c), since its loads follow rscale.
 - The bias block's replica tails move by at most ±4.87% over supply (ss_rc_low).
-- `benches/deser4.py` ran at ss_0c and ss_rc_low with no error in 240 bits at each separation; it was not run at ff_85c_0v665 and ff_rc_high (about 28 CPU minutes a crossing, stopped to leave the machine to CI), which stays on the pending list (`crossed_deser4`).
+- `benches/deser4.py` ran at ss_0c and ss_rc_low with no error in 240 bits at each separation. The first invocation stopped before ff_85c_0v665 and ff_rc_high to leave the machine to CI, and those two crossings were run later on their own (below).
+
+### Deserialiser at the two fast crossings
+
+`scripts/crossed_corners.py --bench deser4 --crossing ff_85c_0v665 --crossing ff_rc_high --cores 1`, own run on the circuits of 213f259 (transistors), one crossing after the other, each through `benches/deser4.py` behind the crossing's corner header as in the first invocation. The deserialiser, divider, cml2cmos and slicer cells and their bench are those of 603f184. Both ran with no error in 240 bits at each separation:
+
+| Figure | ff_85c_0v665 | ff_rc_high |
+|---|---|---|
+| bit errors, separation 16 and 32 | 0 and 0 | 0 and 0 |
+| bits compared, each separation | 240 | 240 |
+| smallest set-up, every flip-flop and separation (ps) | 66.0 (first stage, data odd, separation 32) | 67.97 (the same) |
+| smallest hold, every flip-flop and separation (ps) | 7.823 (shift register, data odd, separation 16) | 6.821 (the same) |
+| first stage, data even, hold (ps) | 14.78 | 13.12 |
+| q set-up and hold to rising clk_1g5, separation 16 (ps) | 324.2 and 334.0 | 325.3 and 334.1 |
+| flip-flop cell set-up, hold, clock-to-q (ps) | 9, 0, 9.583 | 8, 0, 8.831 |
+| divider and four deserialisers, supply power, separation 16 (mW) | 0.0697 | 0.0901 |
+| CPU time (s) | 971 | 1001 |
+
+The smallest hold is the shift register's own, set by the flip-flop's clock-to-q, and lies 6.8 ps clear of a cell that needs no hold, against 6.5 ps at ff (deserialiser note). Each crossing took about 16 CPU minutes on one core, not the 28 estimated. The run folders of the first invocations are not on the machine where these ran, so `doc/crossed_corners.md` could not be regenerated whole with `--table-only --also` and still shows these two crossings as not run. The table of this run alone was written to the run folder, not to `doc/`.
 
 ## Not run
 
