@@ -679,6 +679,8 @@ def render(run, report, spec_folder, out, root=ROOT, configs=CONFIGS, plots=PLOT
         "one, so above 1 is met.",
         wire2x_section(values, configs),
         "## Crossed corners",
+        "The table below is `doc/crossed_corners.md` as committed. Benches run at a crossing "
+        "after it was written stand in the crossed-corner note.",
         crossed_section(read_text(root / "doc" / "crossed_corners.md", "crossed-corner table")),
         "## Design review",
         "Status of each row of the design review. A row is open while a key that its covering "
