@@ -11,7 +11,7 @@
 - The doubled-wire-load table, made by the table code of `scripts/wire2x_report.py` from the same spec values, the crossed-corner table from `doc/crossed_corners.md`, the status of each row of the design review and the pending list.
 - The plots, each with its generator. The summer eyes at tt, ss and ff come from `lane.txt` in the run's `spec/lane16/CORNER/runs/lane_0` and `lane_1` (`benches/plot_eye.py`), and the interpolator's phase error from `spec/pi/ss/code_instants_ps.txt` (`benches/plot_inl.py`). `doc/plots/flow_routed.png` is linked when the flow has made it.
 
-`doc/plots/pi_inl_ss.png` was drawn from an own run, `signoff sim signoff/rxlane.toml pi --corner ss -j 1` on the circuits of 603f184 (transistors, 844 s of wall time on one core for ss and ss with doubled wire loads). It gave the CI run's figures again: 64 codes a turn, 2.697° of INL (3.199° with doubled wire loads) and 0.333 Vppd of swing. The phase error repeats every 8 codes, from +2.7° at the first code of a pair to −2.7° four codes later. `make datasheet` redraws it from the CI run. The summer eyes at ss and ff are not drawn yet, because no lane16 run folder of the present circuits is on this machine.
+`doc/plots/pi_inl_ss.png` was drawn from an own run, `signoff sim signoff/rxlane.toml pi --corner ss -j 1` on the circuits of 603f184 (transistors, 844 s of wall time on one core for ss and ss with doubled wire loads). It gave the CI run's figures again: 64 codes a turn, 2.697° of INL (3.199° with doubled wire loads) and 0.333 Vppd of swing. The phase error repeats every 8 codes, from +2.4 to +2.7° at the first code of each pair to −2.6 to −2.7° five codes later. `make datasheet` redraws it from the CI run. The summer eyes at ss and ff are not drawn yet, because no lane16 run folder of the present circuits is on this machine.
 
 The generator exits non-zero with the reason when the report, the values, a section's source or a plot is missing, when a value or a line cannot be read, when a row is not in the report, or when a row passed with no value. A pending row that did not run prints "not run".
 
