@@ -10,6 +10,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rxlane import corners  # noqa: E402
 
 
 def load_script(name, path):
@@ -267,8 +269,9 @@ CLOCK_POWERS = (("power_inbuf_mw", "clk_inbuf", "all eight"),
                 ("power_cml2cmos_mw", "cml2cmos", "data"))
 
 
-def clock_path_table(spec_folder, lane_energy, vdd=0.70):
+def clock_path_table(spec_folder, lane_energy):
     """Energy per bit of the clock path's blocks from the pi bench's own supplies at tt."""
+    vdd = corners.corner("tt")["vdd"]
     log = Path(spec_folder) / "pi" / "tt" / "command.log"
     figures = printed_figures(read_text(log, "pi bench log at tt"), log)
     lines = ["| Block | Instances | Power (mW) | Energy (pJ/bit) | Against the lane's |",
