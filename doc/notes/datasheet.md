@@ -25,7 +25,7 @@ The summer-eye plots at tt, ss and ff were drawn from own runs of `benches/lane.
 | lane transient CPU time a bit | 1.761 s | 1.617 s | 3.003 s |
 | wall time of the whole bench | 562 s | 499 s | 910 s |
 
-The CPU time a bit is about half the CI run's 3.677 s at tt. These runs sent one transient with one preamble where CI sends two side by side, and the machine was less loaded.
+The CPU time a bit is about half the CI run's 3.677 s at tt. These runs sent one transient with one preamble where CI sends two side by side, and the load on the machine differed.
 
 The generator exits non-zero with the reason when the report, the values, a section's source or a plot is missing, when a value or a line cannot be read, when a row is not in the report, or when a row passed with no value. A pending row that did not run prints "not run".
 
