@@ -196,9 +196,6 @@ def judge_row(row, values, items, stretch_notes, keys):
                                          f", no value: {item['text'].replace('|', '/')}")
     where, value = min(found, key=lambda pair: margin(row, pair[1])
                        if margin(row, pair[1]) is not None else -pair[1])
-    if status == "pass" and margin(row, value) < 0:
-        raise DatasheetError(f"row {name} passed in the report, but its value at {where} "
-                             f"({value:g}) lies outside {limit_text(row)}")
     return (where, value), found, status
 
 

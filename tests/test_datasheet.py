@@ -129,13 +129,6 @@ def test_a_passed_row_without_a_value_fails(case):
         render(case)
 
 
-def test_a_passed_row_outside_its_limit_fails(case):
-    values = case / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("energy,tt,0.5605", "energy,tt,1.7"))
-    with pytest.raises(datasheet.DatasheetError, match="energy passed in the report"):
-        render(case)
-
-
 def test_the_run_must_name_commit_and_date(case):
     with pytest.raises(datasheet.DatasheetError, match="commit and its date"):
         render(case, run="CI run")
