@@ -41,33 +41,36 @@ Nbleedn outn bleedgate vss vss nmos_lvt nfin=11 $ 0.1 mA at tt, 28 mV of the dro
 * Bits 0 and 2 load the first stage and bits 1 and 3 the second, so at code 4 each stage carries
 * two steps. Each step is half ideal capacitor and half gate capacitance, because an ideal
 * capacitor times the load moves by 1.21 at ss and 0.81 at ff, and gate capacitance moves the
-* other way. Bit 0 is smaller than bit 2 because the channel's slow edge sees the first notch on
-* a stage in full, while it sees the second partly behind the first.
-Cp0 midp xp0 {6.25f*cscale} $ first notch, ideal part, 4.9 ps at ss
-Cn0 midn xn0 {6.25f*cscale} $ first notch, ideal part, 4.9 ps at ss
-Ncapp0 xp0 midp xp0 vss nmos_lvt nfin=96 $ first notch, gate part
-Ncapn0 xn0 midn xn0 vss nmos_lvt nfin=96 $ first notch, gate part
+* other way. The channel's slow edge sees the first notch on a stage in full and the second
+* partly behind the first, so bit 0 is smaller than the second-stage bits.
+* The steps sit in the middle of 3 to 6 ps over the crossings, where ff with R and C at +10%
+* gives the largest and ss with R and C at -10% the smallest. Bit 2, the largest step at ff, is
+* trimmed 4% further than the others and sits 5% above bit 0.
+Cp0 midp xp0 {5.94f*cscale} $ first notch, ideal part, 4.6 ps at ss
+Cn0 midn xn0 {5.94f*cscale} $ first notch, ideal part, 4.6 ps at ss
+Ncapp0 xp0 midp xp0 vss nmos_lvt nfin=91 $ first notch, gate part
+Ncapn0 xn0 midn xn0 vss nmos_lvt nfin=91 $ first notch, gate part
 Nswp0 xp0 dly0 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 Nswn0 xn0 dly0 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 
-Cp1 outp xp1 {9.3f*cscale} $ second notch, ideal part
-Cn1 outn xn1 {9.3f*cscale} $ second notch, ideal part
-Ncapp1 xp1 outp xp1 vss nmos_lvt nfin=143 $ second notch, gate part
-Ncapn1 xn1 outn xn1 vss nmos_lvt nfin=143 $ second notch, gate part
+Cp1 outp xp1 {8.84f*cscale} $ second notch, ideal part
+Cn1 outn xn1 {8.84f*cscale} $ second notch, ideal part
+Ncapp1 xp1 outp xp1 vss nmos_lvt nfin=136 $ second notch, gate part
+Ncapn1 xn1 outn xn1 vss nmos_lvt nfin=136 $ second notch, gate part
 Nswp1 xp1 dly1 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 Nswn1 xn1 dly1 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 
-Cp2 midp xp2 {6.85f*cscale} $ third notch, ideal part
-Cn2 midn xn2 {6.85f*cscale} $ third notch, ideal part
-Ncapp2 xp2 midp xp2 vss nmos_lvt nfin=105 $ third notch, gate part
-Ncapn2 xn2 midn xn2 vss nmos_lvt nfin=105 $ third notch, gate part
+Cp2 midp xp2 {6.25f*cscale} $ third notch, ideal part
+Cn2 midn xn2 {6.25f*cscale} $ third notch, ideal part
+Ncapp2 xp2 midp xp2 vss nmos_lvt nfin=96 $ third notch, gate part
+Ncapn2 xn2 midn xn2 vss nmos_lvt nfin=96 $ third notch, gate part
 Nswp2 xp2 dly2 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 Nswn2 xn2 dly2 vss vss nmos_lvt nfin=50 $ 108 Ohm, branch time constant under 2 ps
 
-Cp3 outp xp3 {9.1f*cscale} $ fourth notch, ideal part
-Cn3 outn xn3 {9.1f*cscale} $ fourth notch, ideal part
-Ncapp3 xp3 outp xp3 vss nmos_lvt nfin=140 $ fourth notch, gate part
-Ncapn3 xn3 outn xn3 vss nmos_lvt nfin=140 $ fourth notch, gate part
+Cp3 outp xp3 {8.65f*cscale} $ fourth notch, ideal part
+Cn3 outn xn3 {8.65f*cscale} $ fourth notch, ideal part
+Ncapp3 xp3 outp xp3 vss nmos_lvt nfin=133 $ fourth notch, gate part
+Ncapn3 xn3 outn xn3 vss nmos_lvt nfin=133 $ fourth notch, gate part
 Nswp3 xp3 dly3 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 Nswn3 xn3 dly3 vss vss nmos_lvt nfin=70 $ 77 Ohm, branch time constant under 2 ps
 

@@ -6,7 +6,7 @@
 
 Four switched capacitor pairs set the delay. The code is a thermometer that fills from `dly0`, so code n closes bits 0 to n−1. Bits 0 and 2 load the first stage's outputs and bits 1 and 3 the second's, so at code 4 each stage carries two steps. In each branch the step capacitor runs from the output to a node x, and an NMOS switch runs from x to vss with the full supply on its gate when closed. With the switch open, x floats and the step capacitor only sees the small capacitance of the switch drain.
 
-A notch delays the signal by adding a pole, so the delay it buys always costs bandwidth. Spreading the four steps over two stages halves the load that any one stage carries. At ss the buffer's bandwidth at code 4 is 7.1 GHz, and the loss at 6 GHz grows by 2.1 dB from code 0 to code 4.
+A notch delays the signal by adding a pole, so the delay it buys always costs bandwidth. Spreading the four steps over two stages halves the load that any one stage carries. At ss the buffer's bandwidth at code 4 is 7.5 GHz, and the loss at 6 GHz grows by 1.9 dB from code 0 to code 4.
 
 ### Tail bias
 
@@ -20,7 +20,9 @@ Under signal the split tails' drains follow the inputs, so the margin is smalles
 
 Each step capacitor is half ideal capacitor and half NMOS gate capacitance, with the gate on the output and source and drain on x. An ideal capacitor follows `cscale`, so an all-ideal step moves with the RC product, 1.21 at ss and 0.81 at ff. Gate capacitance moves the other way (0.84 of its tt value at ss and 1.24 at ff, at a 0.55 V gate). With half of it in the gate, the pulse edge's steps stay within 8% between ss and ff.
 
-The steps are sized on the shift of the pulse's edge through the 16 dB channel and the CTLE, which is the step the CDR's delay loop sees. The channel's slow edge sees the whole RC product of the first notch on a stage, and the second partly behind the first. Bit 0 is therefore the smallest capacitor (12.5 fF at tt against 13.7 fF for bit 2), and a fast square edge shows its step well below the others (below).
+The steps are sized on the shift of the pulse's edge through the 16 dB channel and the CTLE, which is the step the CDR's delay loop sees. The channel's slow edge sees the whole RC product of the first notch on a stage, and the second partly behind the first. Bit 0 is therefore the smallest capacitor (11.9 fF at tt against 12.5 fF for bit 2), and a fast square edge shows its step well below the others (below).
+
+The crossings of the specified ranges spread the steps further than the process corners do. The step follows R·C for its ideal half, and the gate half grows on the fast process, so ff with R and C at +10% gives the largest steps and ss with R and C at −10% the smallest. The capacitors are sized so that both ends sit inside 3 to 6 ps with similar room: every notch is 5% smaller than the sizes that were centred on ss and ff alone, and bit 2, the largest step at ff, a further 4%.
 
 ### Output common mode
 
@@ -46,8 +48,8 @@ The second stage's output must stay between 0.50 and 0.57 V at every corner, the
 | Second stage tails | 2 × 208 fins | 2.4 µA/fin, vdssat 108 mV at ss |
 | Tail bias | 2-fin copy of `vbn2`, 2-fin PMOS mirror, 8-fin diode, 1 pF | 20 µA at 2.5 µA/fin |
 | Bleed | 2 × 11 fins, gate at 0.55·vdd (45 kΩ over 55 kΩ) | 0.2 mA at tt, common mode held in the window at ss and ff |
-| Step capacitors, bits 0 and 2 (first stage) | 6.25 and 6.85 fF ideal with 96 and 105 gate fins | edge steps of 4.7 to 5.3 ps |
-| Step capacitors, bits 1 and 3 (second stage) | 9.3 and 9.1 fF ideal with 143 and 140 gate fins | edge steps of 4.7 to 5.3 ps |
+| Step capacitors, bits 0 and 2 (first stage) | 5.94 and 6.25 fF ideal with 91 and 96 gate fins | edge steps of 4.4 to 4.9 ps at the corners, 3.6 to 5.7 ps over the crossings |
+| Step capacitors, bits 1 and 3 (second stage) | 8.84 and 8.65 fF ideal with 136 and 133 gate fins | as bits 0 and 2 |
 | Switches | 50 fins (first stage), 70 fins (second stage) | 108 and 77 Ω at tt, branch time constant under 2 ps |
 
 The buffer takes 1.99 mA at tt (1.60 mA at ss, 2.40 mA at ff).
@@ -60,24 +62,37 @@ The buffer takes 1.99 mA at tt (1.60 mA at ss, 2.40 mA at ff).
 
 The same bench gives the buffer's own figures. The operating point is taken with the transmitter idle. Gain, bandwidth and loss run from the buffer's input pins to its output (`buffer_`), and to and from the first stage's output (`stage1_`, `stage2_`), and the loss is the gain at 100 MHz over the gain at 6 GHz. The tail margin is each tail's drain voltage less the kit model's own vdssat, the smallest of the four, at the operating point (`tail_margin_op_mv`) and over 127 bits of 0.6 Vppd PRBS7 through each channel at delay code 4 (`tail_margin_large_mv`), with the CTLE at code 2 on the 16 dB channel and code 0 on the 5 dB channel, the codes the logic trains there.
 
-Figures below are transistor runs of `benches/delay_pulse.py --corner C --out build/runs/...` on this design (ss and ss with doubled wire loads also through `signoff sim signoff/rxlane.toml delay`).
+Figures below are transistor runs on this design, one core each. At ss and ss with doubled wire loads the whole bench ran (`python3 benches/delay_pulse.py --corner ss [--wscale 2] --cores 1 --out ...`). At tt and ff only the bench's pulse decks ran (its `pulse_positions` and `step_figures` behind the corner header of `rxlane/corners.py`), so the small-signal rows there are not rerun. The DC rows at tt and ff come from the bench on the earlier step capacitors, which do not enter the operating point.
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
-| Edge steps, codes 1 to 4 (ps) | 4.74, 4.86, 5.08, 4.65 | 4.88, 5.00, 5.15, 4.72 | 4.82, 4.95, 5.31, 4.84 | 4.82, 4.96, 5.08, 4.67 |
-| `step_min_ps`, `step_max_ps` | 4.65, 5.08 | 4.72, 5.15 | 4.82, 5.31 | 4.67, 5.08 |
+| Edge steps, codes 1 to 4 (ps) | 4.50, 4.62, 4.65, 4.43 | 4.63, 4.76, 4.71, 4.49 | 4.58, 4.71, 4.86, 4.62 | 4.57, 4.71, 4.65, 4.45 |
+| `step_min_ps`, `step_max_ps` | 4.43, 4.65 | 4.49, 4.76 | 4.58, 4.86 | 4.45, 4.71 |
 | `monotonic` | 1 | 1 | 1 | 1 |
-| Centre steps, codes 1 to 4 (ps) | 4.43, 4.48, 4.50, 4.08 | 4.66, 4.73, 4.70, 4.27 | 4.37, 4.41, 4.51, 4.07 | 4.59, 4.68, 4.64, 4.23 |
-| Pulse peak, code 0 (mV), and its loss from code 0 to 4 (dB) | 81.6, 0.75 | 56.6, 0.83 | 90.6, 0.69 | 56.5, 0.83 |
-| Buffer bandwidth, codes 0 and 4 (GHz) | 33.2, 7.54 | 33.6, 7.08 | 33.5, 7.82 | 31.6, 7.04 |
-| Stage bandwidth at code 4, first and second (GHz) | 12.0, 11.6 | 11.3, 11.0 | 12.5, 12.1 | 11.2, 10.9 |
-| Loss at 6 GHz, codes 0 to 4 (dB) | 0.13, 0.46, 0.87, 1.46, 2.04 | 0.13, 0.51, 0.97, 1.64, 2.27 | 0.13, 0.43, 0.82, 1.37, 1.91 | 0.14, 0.53, 1.00, 1.66, 2.30 |
+| Centre steps, codes 1 to 4 (ps) | not rerun | 4.42, 4.51, 4.32, 4.09 | not rerun | 4.36, 4.45, 4.26, 4.04 |
+| Pulse peak, code 0 (mV), and its loss from code 0 to 4 (dB) | 82.9, 0.63 | 60.1, 0.74 | 88.8, 0.58 | 60.0, 0.74 |
+| Buffer bandwidth, codes 0 and 4 (GHz) | not rerun | 33.9, 7.47 | not rerun | 31.9, 7.43 |
+| Stage bandwidth at code 4, first and second (GHz) | not rerun | 12.0, 11.5 | not rerun | 11.9, 11.4 |
+| Loss at 6 GHz, codes 0 to 4 (dB) | not rerun | 0.12, 0.48, 0.90, 1.48, 2.07 | not rerun | 0.14, 0.50, 0.93, 1.51, 2.09 |
 | DC gain | 1.035 | 0.832 | 1.164 | 0.832 |
 | Output common mode (V) | 0.538 | 0.524 | 0.555 | 0.524 |
 | Supply current (mA) | 1.99 | 1.60 | 2.40 | 1.60 |
 | Tail margin, quiescent and under PRBS7 (mV) | 113.5, 96.1 | 77.9, 60.4 | 152.0, 132.7 | 77.9, 60.3 |
 
-Every edge step lies between 4.65 and 5.31 ps, inside the 3 to 6 ps rows and the 3.8 to 6 ps that the CDR's delay loop was designed for. The largest (the third notch at ff) is 0.69 ps below 6 ps and the smallest (the fourth notch at tt) 0.85 ps above 3.8 ps. Doubled wire loads add delay at every code but make no step larger.
+Every edge step at the process corners lies between 4.43 and 4.86 ps, inside the 3 to 6 ps rows and the 3.8 to 6 ps that the CDR's delay loop was designed for. Doubled wire loads add delay at every code but make no step larger. The smaller capacitors also cut the loss at 6 GHz at code 4 from 2.27 to 2.07 dB at ss and raise the buffer's bandwidth there from 7.08 to 7.47 GHz.
+
+### Crossings
+
+The same pulse decks ran at the four crossings of `scripts/crossed_corners.py`, behind the header that its `header()` writes (own runs, transistors, one core, about 50 s a delay code at ff and 25 s at ss).
+
+| Crossing | Edge steps, codes 1 to 4 (ps) | Smallest, largest (ps) | Monotonic |
+|---|---|---|---|
+| ss_0c | 4.68, 4.81, 4.75, 4.53 | 4.53, 4.81 | 1 |
+| ff_85c_0v665 | 4.36, 4.50, 4.64, 4.41 | 4.36, 4.64 | 1 |
+| ss_rc_low | 3.65, 3.79, 3.87, 3.71 | 3.65, 3.87 | 1 |
+| ff_rc_high | 5.59, 5.66, 5.68, 5.38 | 5.38, 5.68 | 1 |
+
+Over the corners and the crossings the steps run from 3.65 to 5.68 ps, 0.65 ps above 3 ps and 0.32 ps below 6 ps. Only ss_rc_low falls below the 3.8 ps that the delay loop was designed for. The logic bench's DR3 cases cover steps down to 3.0 ps. With the earlier capacitors the same decks gave 5.90, 5.97, 6.21 and 5.67 ps at ff_rc_high, as in the crossed-corner table.
 
 The rows can fail. With bit 0's capacitor doubled (12.5 fF ideal and 192 gate fins a side, on a copy of the project), the same bench at ss gives a first edge step of 9.67 ps and `step_max_ps` fails. `tail_margin_min_mv`, the smaller of the quiescent and large-signal margins, is printed for a tail row; with the tails on `vbn2`, as before this design, the quiescent margin alone is 8.0 mV at ss.
 
@@ -102,7 +117,7 @@ The output common mode is 0.528 V at ss and 0 °C and 0.509 V at ff and 85 °C w
 ## Open points
 
 - The buffer's gain at ss fell from 0.90 to 0.83 with the tail bias. With the tails on `vbn2` they ran 8 mV from triode at ss. Their low output resistance there probably shunted the degeneration and raised the gain, which was not checked on its own. The lane's model is rebuilt from each corner's own simulations, so the lane trains on the new gain; the lane benches have not been run on this design.
-- The loss at 6 GHz still grows by 2.1 dB from code 0 to code 4 at ss, more than one CTLE code step at ss. The lane's training re-adapts h1 after each notch.
+- The loss at 6 GHz still grows by 1.9 dB from code 0 to code 4 at ss, more than one CTLE code step at ss. The lane's training re-adapts h1 after each notch.
 - The gain moves from 0.83 at ss to 1.16 at ff.
 - The buffer's current is about twice the 1.0 mA budget.
 - The gate part of a step capacitor changes by about ±7% over ±70 mV of output swing, so large signals see a slightly different step than the crossing does.
@@ -120,3 +135,4 @@ The output common mode is 0.528 V at ss and 0 °C and 0.509 V at ff and 85 °C w
 - The tails on `vbn2` at 9.4 µA/fin kept 8 mV over vdssat at ss. The local diode at a quarter of that density gave 78 mV quiescent and 60 mV under PRBS7 at ss.
 - The local bias raised the tail current at ff by about 2% and lowered the output common mode there from 0.555 to 0.553 V. The second stage's load went from 280 to 276 Ω, which gave 0.555 V at ff and raised tt and ss.
 - The pulse transient at delay code 1 stalled with trapezoidal integration, at 25 Newton iterations a step, and had not reached 1 ns after 5 minutes (code 0 ran in about a minute). The node that held it back was not found. Gear integration takes 2 iterations a step and runs every code in about a minute at ss.
+- At ff with R and C at +10%, a crossing of the specified ranges, the largest edge step was 6.21 ps against the 6 ps row (5.90, 5.97, 6.21 and 5.67 ps from the pulse decks behind the crossing's header, own run, transistors, the same as the crossed-corner table), while ss with R and C at −10% gave 3.86 to 4.26 ps. The ideal half of a step follows R·C (1.21 there) and the gate half the fast process, so no split between the two moves both ends inward: more gate capacitance raises the steps at ff with R and C high, and more ideal capacitance widens ss against ff. The spread of the two ends, a factor of 1.61, fits inside 3 to 6 ps, so every notch was made 5% smaller and bit 2, the largest there, 4% more. The first attempt gave 5.38 to 5.68 ps at ff with R and C high and 3.65 to 3.87 ps at ss with R and C low, and every locked delay row holds at tt, ss, ff, ss with doubled wire loads and the four crossings (Results).
