@@ -221,5 +221,30 @@ The five stopped trainings took the rest. The second search replaces the residua
 
 ## Threshold reach against the plan
 
-The plan asks for a reach of at least ±250 mV in steps of at most 4 mV at every corner, so that the edge slicers can serve as error slicers (DR8). With a sign and six bits of magnitude the reach is 63 steps, so those two figures together need every corner's step between 3.97 and 4.00 mV. The step moves with the corner, 3.55 mV at ss to 4.03 mV at ff (the table above), about 13%, so no single DAC scale meets both at every corner: scaled up for 250 mV at ss, the ff step would be 4.5 mV. Meeting both takes a seventh magnitude bit or a reference that tracks the corner. We keep the present scale. The logic bench's DR8 cases (dlev unsaturated on the 5 dB channel at ff and on the 16 dB channel at ss with 30 mV of edge-slicer offset) pass with it, and the reach stays on the pending list (`dr8_slicer_reach`) with its best figure, 222.3 mV at ss.
+The plan asks for a reach of at least ±250 mV in steps of at most 4 mV at every corner, so that the edge slicers can serve as error slicers (DR8). With a sign and six bits of magnitude the reach is 63 steps, so those two figures together need every corner's step between 3.97 and 4.00 mV. The step moves with the corner, 3.55 mV at ss to 4.03 mV at ff (the table above), about 13%, so no single DAC scale meets both at every corner: scaled up for 250 mV at ss, the ff step would be 4.5 mV. We keep the present scale, and the reach stays on the pending list (`dr8_slicer_reach`) with its best figure, 222.3 mV at ss.
+
+### What the error slicers need
+
+An edge slicer used as an error slicer trips at its trim code plus dlev, so the code it needs is the data level over the step plus its own offset over the step. The data level that sign-sign LMS settles dlev on is the median of the summer output on bits decided one, which is the main cursor once the tap cancels h1. We took it from the committed block data in `tests/cases` (model, pulses fitted to transistor PRBS7 runs): the main cursor at the sampling instant is the pulse's peak, and a seeded ±1 sequence through the pulse gives the median with and without h1.
+
+| Figure (mV) | tt | ss | ff |
+|---|---|---|---|
+| Main cursor at the trained codes, 16 dB channel | 94.1 (CTLE 3, delay 2) | 60.1 (CTLE 2, delay 0) | 99.7 (CTLE 3, delay 2) |
+| Main cursor at the trained codes, 5 dB channel | 99.9 (CTLE 0, delay 2) | 71.1 at CTLE 0, not trained here | 128.5 (CTLE 1, delay 2, as in the logic's DR8 case) |
+| Largest data level over every CTLE and delay code, 16 dB / 5 dB | 97.0 / 135.7 | 70.7 / 110.4 | 102.6 / 140.2 |
+| Worst offset before trim, 20 seeds (Results) | 76.1 | 78.5 | 74.0 |
+| Largest level plus worst offset | 211.7 | 188.9 | 214.2 |
+| Reach of the present DAC, `trim_range_mv` | 236.1 | 222.3 | 252.6 |
+| Room left | 24.4 | 33.4 | 38.4 |
+
+The largest level comes at CTLE code 3 and delay code 0 on the 5 dB channel, a code the logic does not train there; it bounds every trained code. In codes the worst case is 36 codes of level and 20 codes of trim at tt, 56 of the 63. The present DAC therefore covers the data level that the model gives at every corner, with the worst of the 20 seeds' offsets on top, with 24 mV to spare at tt. The review's 93 to 178 mV at ss came from the reviewers' own model, while the committed block data give at most 110 mV at ss. The 250 mV of the plan is more than the model's data levels need. An offset beyond about 100 mV (3.9σ of the 26 mV rms above) would use up the room at tt.
+
+### Attempts on the threshold DAC
+
+Two DAC changes were tried on copies of the cell. The DAC figures come from operating points of the cell with its clock low (differential reference at codes 0, 1, the major carries and the ends), and the threshold figures from `benches/slicer_trip.py`, copied to take another netlist and the wider code, at fewer codes than the bench's own list (own runs, transistors). The reference common mode sets a bound on both. The legs sit at vdd/2 and the node must sit at 0.80·vdd, so the pull-up to vdd needs at least 1.5 times the legs' conductance. With n magnitude bits and no pull-down the DAC step is then at most vdd/(5·(2^n − 1)), 4.44 mV at 0.70 V for six bits and 2.20 mV for seven.
+
+1. A seventh magnitude bit. Bit 6 has half legs of 50 kΩ with 16-fin switches, the sign moves to a new pin `thr7`, and the divider becomes 8.40 kΩ to vdd alone, so the common mode stays at 0.80·vdd and the node at 5.04 kΩ. The DAC step is 2.21 / 2.10 / 2.32 mV at tt / ss / ff. Thresholds at codes 0, ±1, 63, 64 and ±127 give a reach of 287.4 / 270.9 / 304.4 mV and a largest step of 2.271 / 2.135 / 2.415 mV (1 to 63 averaged, 63 to 64 measured), monotonic, with the step from 63 to 64 at most 1.4% under its neighbours. On these codes it meets DR8 at every corner. The static DAC current rises from about 20 µW to about 31 µW a slicer. It needs an eighth threshold pin on every slicer and in `rx_lane.sp`, a sign and seven bits through the logic (trim, dlev, `dlev_max`, the CODES register), 255 codes in the model's threshold table and in the slicer benches, and new block data, so it is not landed.
+2. A reference that tracks the corner, with six bits. A stack of 1-fin PMOS devices, gates at vss, joins `refp` and `refn`. In triode it passes a current in proportion to the differential voltage, since the two nodes sit symmetrically about the common mode, and its conductance at the reference's common mode is 0.67 / 1.40 of its tt value at ss / ff, so it shunts more of the DAC at ff. The divider becomes 16.93 kΩ to vdd alone. Stacks of 6, 8 and 12 devices gave DAC steps (average over 63 codes) of 3.23 / 3.30 / 3.18, 3.47 / 3.49 / 3.45 and 3.74 / 3.70 / 3.78 mV at tt / ss / ff, against 3.62 / 3.44 / 3.81 mV for the present DAC. The spread falls from 11% to under 3%, but the shunt spends the step: the 12-device stack reaches 243.4 / 238.7 / 249.0 mV at tt / ss / ff with a largest step of 3.864 / 3.793 / 3.956 mV (thresholds at codes 0, 31, 32 and ±63, spans averaged; the major carry gives 3.864 / 3.689 / 3.950 mV). That is a 4% spread in place of 13%, 11 to 16 mV more reach at tt and ss, and still under 250 mV at every corner. A gate above vss does not help, since at the ss corner's 85 °C the device's conductance rises near threshold (0.30·vdd on the gate gave 0.71 / 1.45 of tt). Within six bits the bound above and the 1.4% of step spread that 3.97 to 4.00 mV allow cannot both be met by this cell.
+
+A third attempt, a larger six-bit step with the pull-down removed, follows from the bound without a run: 4.44 mV of DAC step at tt gives about 4.6 mV at tt and 4.9 mV at ff of threshold step, past 4 mV.
 

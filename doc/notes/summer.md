@@ -99,7 +99,7 @@ Own run of `python3 benches/model.py --corner ss --cores 2` on this summer (char
 - The DAC cells fall below their vdssat for a few ps at every crossing of `fbp` and `fbn` (−62 mV at ss in the summer deck, −58 mV in the CTLE bench). At a mid-rail crossing both tap devices must pass the cell current with 0.33 V on their gates at ss, which leaves the tap node below 0.1 V for any tap pair that the slicer can drive. A crossing above mid-rail (make before break, for example a skewed inverter per side ahead of the tap pair) would keep the node up, but adds its delay to the DFE loop, which has 2.2 ps to spare at ss (slicer note). Not tried.
 - The tap overshoot rose from 5 to 8% to 14 to 17%, from the larger tap-node capacitance of cells at a lower current density. The error is below 3% of the step 15 ps after the crossing.
 - The main-path bandwidth fell from about 580 to 300 GHz with the larger load. It stays far above the delay buffer's, which sets the path's, and the input capacitance on the delay buffer fell by 0.3 to 0.8 fF a side.
-- At ff the output sits at 0.588 V. It follows the slicers' reference at 0.80·vdd, and stands on the pending list with the rest of the front end at ff.
+- At ff the output sits at 0.588 V, above the 0.57 V that the plan gives every front-end stage as the input range of the summer and the StrongARM. The slicers' reference sits at 0.80·vdd, 0.588 V at ff, and their trip bench drives them at that common mode, where they keep their reach, step and clock to q (252.6 mV, 4.03 mV and 16.7 ps at 10 mV, slicer note). The main tail keeps 153.6 mV over vdssat under the CTLE bench's PRBS at ff, and the main pair's input, the delay buffer output, sits at 0.555 V, inside the window. Moving the output under 0.57 V at ff would have to move the slicers' reference with it, since the threshold gain moves by about 0.6% for each mV between the two, so we keep it at 0.80·vdd (CTLE note, output common mode at ff).
 - The fb ramps cross at mid-rail, which is where the tap node dips most. The slicer's real output stage may cross elsewhere, and its edges are slower than 15 ps if it carries more than the 2.2 fF it was sized for.
 
 ## Design failures and fixes
