@@ -120,6 +120,52 @@ Own runs, transistors, both channels, with the present summer and the delay buff
 
 The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V (own runs of the bench under the same environment signoff gives it). At ss 0 °C the CTLE's own margin is 23.4 mV (stage 1, short channel) and `compression_max_pct` 4.03%. The delay buffer's tails fall furthest on the short channel at code 3, where its input swings most. The even and odd summers agree within 0.05 mV. On a copy with the main pair written as 20 fins for 80 (ss, long channel only, 140.3 CPU s) `summer_main_margin_min_mv` was −27.6 mV. On a copy with the previous summer and its 2-fin diodes (ss, long channel only) the full-swing transient had not finished after 38 CPU minutes and was stopped, where this summer's took 197 s. The summer deck gives that summer −11.6 mV on its main tail and −117 mV on its DAC cells under switching at ss (summer note).
 
+### Output common mode at ff
+
+The 0.50 to 0.57 V window for the stage outputs comes from the plan, which gives it to every front-end stage as the input range of the next pair, the summer and the StrongARM. Its lower end keeps the next pair's tails out of triode at ss (DR5). The stage 2 output sits at 0.520 V at ss and 0.590 V at ff, 70 mV apart, which is the whole window, because the tail current through the load drops about the same voltage at both ends while vdd moves by 70 mV.
+
+At ff nothing behind stage 2 is short of margin. An operating point of the pulse decks' front end (termination to summers and slicers, bias block, CTLE code 2, delay code 2, tap code 0; own run, transistors) gives:
+
+| Figure | ss | ff |
+|---|---|---|
+| Stage 2 output common mode (V) | 0.520 | 0.590 |
+| Delay buffer first-stage pair, Vds over vdssat (mV) | 212 | 207 |
+| Delay buffer first-stage tails, Vds over vdssat (mV) | 78 | 170 |
+| Delay buffer output common mode (V) | 0.524 | 0.555 |
+| Summer output common mode (V) | 0.531 | 0.588 |
+
+The summer output follows the slicers' reference at 0.80·vdd, and the slicers are characterised at that common mode (summer and slicer notes).
+
+We tried a bleed on the stage 2 outputs, as on stage 1: two NMOS devices from the outputs to vss with their gates on a 100 kΩ divider. A sweep of the same operating point over size and gate voltage (own runs, transistors) gave:
+
+| Bleed, each side | Stage 2 output, ss / ff (V) | Delay buffer first-stage tails at ss (mV over vdssat) |
+|---|---|---|
+| none | 0.520 / 0.590 | 78 |
+| 8 fins, gate 0.55·vdd | 0.507 / 0.565 | 66 |
+| 16 fins, gate 0.55·vdd | 0.494 / 0.539 | 54 |
+| 8 fins, gate 0.50·vdd | 0.511 / 0.572 | 70 |
+| 16 fins, gate 0.50·vdd | 0.502 / 0.555 | 62 |
+| 8 fins, gate 0.45·vdd | 0.514 / 0.579 | 73 |
+| 16 fins, gate 0.45·vdd | 0.509 / 0.568 | 68 |
+| 32 fins, gate 0.45·vdd | 0.498 / 0.547 | 58 |
+
+Every bleed lowers the output at ss by about half what it takes off at ff, whatever its gate voltage, so bringing ff under 0.57 V takes 10 to 13 mV off the ss output and as much off the delay buffer's first-stage tails, whose sources follow their inputs. With 8 fins at 0.55·vdd the CTLE bench (`python3 benches/ctle.py --corner ss|ff --cores 1` on a copy of the project, transistors) gave:
+
+| Row figure | ss, bleed | ss, without | ff, bleed | ff, without |
+|---|---|---|---|---|
+| Stage 2 output common mode (V) | 0.507 | 0.520 | 0.565 | 0.590 |
+| `tail_margin_min_mv` | 32.0 | 32.0 | 115.7 | 115.7 |
+| `compression_max_pct` | 3.80 | 3.77 | 1.49 | 1.47 |
+| `delay_tail_margin_min_mv` (at least 30) | 31.3 | 42.0 | 101.4 | 113.8 |
+| `summer_main_margin_min_mv` | 86.6 | 86.7 | 153.5 | 153.6 |
+| DC gain, code 3 (dB) | −11.13 | −11.08 | −10.24 | −10.2 |
+| Gain at 6 GHz, code 3 (dB) | 1.56 | 1.59 | 1.55 | 1.6 |
+| `peaking_db` | 12.68 | 12.67 | 11.80 | 11.8 |
+
+The ss column without the bleed is the same bench on the present circuits, and the ff column without it the CI run of 603f184 for the rows and this note's Results table for the gains. `lane_op` at ff on the same copy has an operating point and runs its 2 ns (11.18 mA). The delay bench at ss on the copy keeps its steps (4.49 to 4.76 ps) and gives tail margins of 65.9 mV quiescent and 48.7 mV under PRBS7, against 77.9 and 60.4 mV without the bleed.
+
+The bleed costs 0.05 dB of DC gain and 0.04 dB at 6 GHz at ss, because the bleed devices' output resistance is far above the 250 Ω load. It spends 11 mV of the delay buffer's tail margin at ss, though, which leaves 1.3 mV over the project's 30 mV row, and the ss 0 °C crossing takes another 1.1 mV (40.9 mV there without the bleed, crossed-corner table). We did not land it. The stage 2 output stays at 0.590 V at ff, where the pair it drives keeps 207 mV over vdssat.
+
 ## Effect on the lane's model
 
 Own run of `python3 benches/model.py --corner ss --cores 2 --work /work/runs/ctlefix/model_ss` on this design (model, logic trained on the model from reset). The previous design's figures are those of the model note (Statistical eye), from the CI runs of a40d516 and 633ffd2.
@@ -140,7 +186,7 @@ The eyes are 13% and 11% smaller, which follows the lower gain at the trained co
 ## Open points
 
 - The 0.1 V budget for the stage 1 load drop and the 0.50 to 0.57 V window for the stage 1 output cannot both hold at ff, where vdd is 0.735 V and the window asks for 0.165 V or more. We kept the window: the drop is 0.15 V at ss and 0.17 V at ff, and the input pair's Vds on the largest bits falls just below its vdssat at ss (large-signal check).
-- The stage 2 output is at 0.590 V at ff, above the 0.57 V window (0.605 V before). A bleed would hold it, but its share of the drop would come out of the tail current that sets the stage's linear range, and stage 2 carries most of the compression on the long channel at code 3. We did not try it. The stage 2 output at ss is 0.520 V, 21 mV below the previous design, which leaves the delay buffer's first-stage tails 5 to 12 mV below their vdssat under signal on the long channel at ss (12 to 1 mV above before), from the same one-off run as the delay buffer compression above.
+- The stage 2 output is at 0.590 V at ff, above the plan's 0.57 V window (0.605 V before). No block behind it loses margin there, and a bleed that brings it to 0.565 V leaves the delay buffer's tails 1.3 mV over their 30 mV row at ss (Output common mode at ff). The stage 2 output at ss is 0.520 V, 21 mV below the previous design.
 - The code 3 peaking at ss (12.7 dB) clears the 12 dB stretch row by 0.7 dB. At tt and ff the peaking is 2.3 and 3.3 dB lower than before, so the logic may train a higher code there than in the committed lane runs.
 - With the bias block in place the stage current moves ±5.3% and ±5.6% over supply at ss (Results), against a ±5% budget (bias note).
 - Peaking at code 0 is 2.8 to 3.7 dB, which suits the 5 dB channel. The step from code 0 to code 1 (about 4 dB) is larger than the steps above it, because peaking saturates as the degeneration capacitance grows.
