@@ -156,15 +156,15 @@ Every bleed lowers the output at ss by about half what it takes off at ff, whate
 | Stage 2 output common mode (V) | 0.507 | 0.520 | 0.565 | 0.590 |
 | `tail_margin_min_mv` | 32.0 | 32.0 | 115.7 | 115.7 |
 | `compression_max_pct` | 3.80 | 3.77 | 1.49 | 1.47 |
-| `delay_tail_margin_min_mv` (at least 30) | 31.3 | 42.0 | 101.4 | 113.8 |
+| `delay_tail_margin_min_mv` (at least 30) | 31.3 | 42.0 | 101.4 | 113.7 |
 | `summer_main_margin_min_mv` | 86.6 | 86.7 | 153.5 | 153.6 |
-| DC gain, code 3 (dB) | −11.13 | −11.08 | −10.24 | −10.2 |
-| Gain at 6 GHz, code 3 (dB) | 1.56 | 1.59 | 1.55 | 1.6 |
-| `peaking_db` | 12.68 | 12.67 | 11.80 | 11.8 |
+| DC gain, code 3 (dB) | −11.13 | −11.08 | −10.24 | −10.17 |
+| Gain at 6 GHz, code 3 (dB) | 1.56 | 1.59 | 1.55 | 1.61 |
+| `peaking_db` | 12.68 | 12.67 | 11.80 | 11.78 |
 
-The ss column without the bleed is the same bench on the present circuits, and the ff column without it the CI run of 603f184 for the rows and this note's Results table for the gains. `lane_op` at ff on the same copy has an operating point and runs its 2 ns (11.18 mA). The delay bench at ss on the copy keeps its steps (4.49 to 4.76 ps) and gives tail margins of 65.9 mV quiescent and 48.7 mV under PRBS7, against 77.9 and 60.4 mV without the bleed.
+The columns without the bleed are the same bench on the present circuits. `lane_op` at ff on the same copy has an operating point and runs its 2 ns (11.18 mA). The delay bench at ss on the copy keeps its steps (4.49 to 4.76 ps) and gives tail margins of 65.9 mV quiescent and 48.7 mV under PRBS7, against 77.9 and 60.4 mV without the bleed.
 
-The bleed costs 0.05 dB of DC gain and 0.04 dB at 6 GHz at ss, because the bleed devices' output resistance is far above the 250 Ω load. It spends 11 mV of the delay buffer's tail margin at ss, though, which leaves 1.3 mV over the project's 30 mV row, and the ss 0 °C crossing takes another 1.1 mV (40.9 mV there without the bleed, crossed-corner table). We did not land it. The stage 2 output stays at 0.590 V at ff, where the pair it drives keeps 207 mV over vdssat.
+The bleed costs 0.05 dB of DC gain and 0.04 dB at 6 GHz at ss (0.07 and 0.06 dB at ff), because the bleed devices' output resistance is far above the 250 Ω load. It spends 11 mV of the delay buffer's tail margin at ss, though, which leaves 1.3 mV over the project's 30 mV row, and the ss 0 °C crossing takes another 1.1 mV (40.9 mV there without the bleed, crossed-corner table). We did not land it. The stage 2 output stays at 0.590 V at ff, where the pair it drives keeps 207 mV over vdssat.
 
 ## Effect on the lane's model
 
