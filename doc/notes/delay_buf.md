@@ -62,18 +62,18 @@ The buffer takes 1.99 mA at tt (1.60 mA at ss, 2.40 mA at ff).
 
 The same bench gives the buffer's own figures. The operating point is taken with the transmitter idle. Gain, bandwidth and loss run from the buffer's input pins to its output (`buffer_`), and to and from the first stage's output (`stage1_`, `stage2_`), and the loss is the gain at 100 MHz over the gain at 6 GHz. The tail margin is each tail's drain voltage less the kit model's own vdssat, the smallest of the four, at the operating point (`tail_margin_op_mv`) and over 127 bits of 0.6 Vppd PRBS7 through each channel at delay code 4 (`tail_margin_large_mv`), with the CTLE at code 2 on the 16 dB channel and code 0 on the 5 dB channel, the codes the logic trains there.
 
-Figures below are transistor runs on this design, one core each. At ss and ss with doubled wire loads the whole bench ran (`python3 benches/delay_pulse.py --corner ss [--wscale 2] --cores 1 --out ...`). At tt and ff only the bench's pulse decks ran (its `pulse_positions` and `step_figures` behind the corner header of `rxlane/corners.py`), so the small-signal rows there are not rerun. The DC rows at tt and ff come from the bench on the earlier step capacitors, which do not enter the operating point.
+Figures below are transistor runs of the whole bench on this design, one core each (`python3 benches/delay_pulse.py --corner C [--wscale 2] --cores 1 --out ...`).
 
 | Figure | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|
 | Edge steps, codes 1 to 4 (ps) | 4.50, 4.62, 4.65, 4.43 | 4.63, 4.76, 4.71, 4.49 | 4.58, 4.71, 4.86, 4.62 | 4.57, 4.71, 4.65, 4.45 |
 | `step_min_ps`, `step_max_ps` | 4.43, 4.65 | 4.49, 4.76 | 4.58, 4.86 | 4.45, 4.71 |
 | `monotonic` | 1 | 1 | 1 | 1 |
-| Centre steps, codes 1 to 4 (ps) | not rerun | 4.42, 4.51, 4.32, 4.09 | not rerun | 4.36, 4.45, 4.26, 4.04 |
-| Pulse peak, code 0 (mV), and its loss from code 0 to 4 (dB) | 82.9, 0.63 | 60.1, 0.74 | 88.8, 0.58 | 60.0, 0.74 |
-| Buffer bandwidth, codes 0 and 4 (GHz) | not rerun | 33.9, 7.47 | not rerun | 31.9, 7.43 |
-| Stage bandwidth at code 4, first and second (GHz) | not rerun | 12.0, 11.5 | not rerun | 11.9, 11.4 |
-| Loss at 6 GHz, codes 0 to 4 (dB) | not rerun | 0.12, 0.48, 0.90, 1.48, 2.07 | not rerun | 0.14, 0.50, 0.93, 1.51, 2.09 |
+| Centre steps, codes 1 to 4 (ps) | 4.20, 4.27, 4.14, 3.90 | 4.42, 4.51, 4.32, 4.09 | 4.15, 4.20, 4.15, 3.90 | 4.36, 4.45, 4.26, 4.04 |
+| Pulse peak, code 0 (mV), and its loss from code 0 to 4 (dB) | 82.9, 0.64 | 60.1, 0.74 | 88.8, 0.57 | 60.0, 0.74 |
+| Buffer bandwidth, codes 0 and 4 (GHz) | 33.7, 7.97 | 33.9, 7.47 | 34.4, 8.28 | 31.9, 7.43 |
+| Stage bandwidth at code 4, first and second (GHz) | 12.8, 12.2 | 12.0, 11.5 | 13.3, 12.7 | 11.9, 11.4 |
+| Loss at 6 GHz, codes 0 to 4 (dB) | 0.13, 0.43, 0.81, 1.32, 1.85 | 0.12, 0.48, 0.90, 1.48, 2.07 | 0.12, 0.40, 0.75, 1.23, 1.72 | 0.14, 0.50, 0.93, 1.51, 2.09 |
 | DC gain | 1.035 | 0.832 | 1.164 | 0.832 |
 | Output common mode (V) | 0.538 | 0.524 | 0.555 | 0.524 |
 | Supply current (mA) | 1.99 | 1.60 | 2.40 | 1.60 |
@@ -83,7 +83,7 @@ Every edge step at the process corners lies between 4.43 and 4.86 ps, inside the
 
 ### Crossings
 
-The same pulse decks ran at the four crossings of `scripts/crossed_corners.py`, behind the header that its `header()` writes (own runs, transistors, one core, about 50 s a delay code at ff and 25 s at ss).
+At the four crossings of `scripts/crossed_corners.py` only the bench's pulse decks ran (its `pulse_positions` and `step_figures`), behind the header that the script's `header()` writes (own runs, transistors, one core, about 50 s a delay code at ff and 25 s at ss). The same decks behind the corner header gave exactly the whole bench's steps at tt and ff. The step capacitors do not enter the operating point, so the tail margins at the crossings are those of the crossed-corner table.
 
 | Crossing | Edge steps, codes 1 to 4 (ps) | Smallest, largest (ps) | Monotonic |
 |---|---|---|---|
