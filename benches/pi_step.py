@@ -132,6 +132,17 @@ def sweeps(words):
     return [("up", words[:turn]), ("down", words[turn - 1:])]
 
 
+def downward_only(parts, count):
+    """The downward sweep alone, cut to its first count word clocks after the state it
+    starts from, for a short run at a fixed cost."""
+    if count < 1:
+        raise BenchError(f"a short run needs at least one word clock, not {count}")
+    down = dict(parts)["down"]
+    if count >= len(down):
+        raise BenchError(f"the downward sweep has only {len(down) - 1} word clocks")
+    return [("down", down[:count + 1])]
+
+
 # DECK
 def pin_levels(word, vdd):
     levels = {}
@@ -287,12 +298,14 @@ TABLE_HEAD = ("sweep period  time_ns ckd cke  ckd_ps   cke_ps  ckd_move cke_move
               "ckd_n cke_n")
 
 
-def run_corner(setting, cores, words):
+def run_corner(setting, cores, words, down_words=None):
     with ThreadPoolExecutor(max_workers=max(1, cores)) as pool:
         loads = pool.submit(slicer_loads, setting)
         deserialisers = pool.submit(deserialiser_clock_load, setting)
         loads, deserialisers = loads.result(), deserialisers.result()
         parts = sweeps(words)
+        if down_words is not None:
+            parts = downward_only(parts, down_words)
         transients = [pool.submit(step_transient, setting, f"pi_step_{sweep}", part,
                                   deserialisers, loads) for sweep, part in parts]
         waves = [transient.result() for transient in transients]
@@ -320,7 +333,8 @@ def run_corner(setting, cores, words):
                "glitches": totals["ckd"] + totals["cke"],
                "largest_move_up_codes": later, "largest_move_down_codes": earlier,
                "largest_backward_codes": against,
-               "pi_step_words": len(words) - 1, "pi_step_periods": index}
+               "pi_step_words": sum(len(part) - 1 for _, part in parts),
+               "pi_step_periods": index}
     return figures, table, notes
 
 
@@ -330,6 +344,8 @@ def main():
     parser.add_argument("--wscale", type=float)
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--folder", type=Path, help="run folder, one subfolder a corner")
+    parser.add_argument("--down-words", type=int,
+                        help="run only the first N word clocks of the downward sweep")
     args = parser.parse_args()
 
     environment = corners.from_environment()
@@ -346,7 +362,7 @@ def main():
             words = rtl_trace(folder / "rtl")
             check_one_change(words)
             setting = make_setting(name, args.wscale, folder, environment)
-            figures, table, notes = run_corner(setting, args.cores, words)
+            figures, table, notes = run_corner(setting, args.cores, words, args.down_words)
         except (spice.SimulationError, measure.MeasurementError, BenchError, OSError) as error:
             print(f"pi step bench failed at {name}: {error}", file=sys.stderr)
             return 1

@@ -201,6 +201,21 @@ def test_rtl_sweeps_every_code_both_ways(rtl_words):
     assert len(rtl_words) - 1 == 142
 
 
+def test_short_run_takes_the_start_of_the_downward_sweep(rtl_words):
+    parts = bench.sweeps(rtl_words)
+    short = bench.downward_only(parts, 5)
+    assert [name for name, _ in short] == ["down"]
+    assert short[0][1] == parts[1][1][:6]
+    assert bench.state_code(short[0][1][0].data) == 0
+    assert all(word.direction == -1 for word in short[0][1][1:])
+
+
+@pytest.mark.parametrize("count", [0, 200])
+def test_short_run_out_of_range_fails(rtl_words, count):
+    with pytest.raises(bench.BenchError):
+        bench.downward_only(bench.sweeps(rtl_words), count)
+
+
 def test_schedule_has_one_change_a_word_clock(rtl_words):
     bench.check_one_change(rtl_words)
     plan = bench.schedule(rtl_words, 0.7, PERIOD)
