@@ -11,12 +11,28 @@ Nmirror mirror mirror vdd vdd pmos_lvt nfin=3 $ 7 uA/fin at Vsg 0.4 V
 Cmirror mirror vdd {0.5p*cscale}
 Creference iref vss {0.5p*cscale}
 
+* REGULATED MIRROR FOR THE CTLE
+* The amplifier sets the CTLE mirror's gate so that a copy of the reference stack
+* carries the reference current. That copy's PMOS sits under vdd as the output
+* devices do, so the CTLE currents no longer follow vdd.
+Nregulated replica regulated vdd vdd pmos_lvt nfin=3
+Nreplica replica replica replicalow vss nmos_lvt nfin=4 $ same stack as the reference
+Nreplicalow replicalow replica vss vss nmos_lvt nfin=4
+Namplifierp amplifierload replica amplifiertail vss nmos_lvt nfin=2
+Namplifiern regulated iref amplifiertail vss nmos_lvt nfin=2
+Nloadp amplifierload amplifierload vdd vdd pmos_lvt nfin=2
+Nloadn regulated amplifierload vdd vdd pmos_lvt nfin=2
+Namplifiertail amplifiertail iref vss vss nmos_lvt nfin=1 $ about 10 uA
+Cregulated regulated vdd {0.5p*cscale} $ dominant pole of the loop
+
 * OUTPUTS
-Nsource0 vbn0 mirror vdd vdd pmos_lvt nfin=3 $ 20 uA into its own diode
+Rsource0 vdd source0 {150*rscale} $ brings the tt current back within 1% of the plain mirror
+Nsource0 vbn0 regulated source0 vdd pmos_lvt nfin=3 $ 20 uA into its own diode
 Ndiode0 vbn0 vbn0 vss vss nmos_lvt nfin=24 $ 0.83 uA/fin, so the CTLE stage 1 tails sit at a low vdssat
 Cdecouple0 vbn0 vss {1p*cscale} $ holds vbn against tail kickback
 
-Nsource1 vbn1 mirror vdd vdd pmos_lvt nfin=3
+Rsource1 vdd source1 {150*rscale}
+Nsource1 vbn1 regulated source1 vdd pmos_lvt nfin=3
 Ndiode1 vbn1 vbn1 vss vss nmos_lvt nfin=4 $ tails of nfin N carry N times 5 uA, twice that on the 2-fin diodes
 Cdecouple1 vbn1 vss {1p*cscale}
 
@@ -45,6 +61,13 @@ Cw_iref iref vss {0.15f*cscale*wscale}
 Cw_mirror mirror vss {0.15f*cscale*wscale}
 Cw_referencelow referencelow vss {0.15f*cscale*wscale}
 Cw_sinklow sinklow vss {0.15f*cscale*wscale}
+Cw_source0 source0 vss {0.15f*cscale*wscale}
+Cw_source1 source1 vss {0.15f*cscale*wscale}
+Cw_regulated regulated vss {0.15f*cscale*wscale}
+Cw_replica replica vss {0.15f*cscale*wscale}
+Cw_replicalow replicalow vss {0.15f*cscale*wscale}
+Cw_amplifierload amplifierload vss {0.15f*cscale*wscale}
+Cw_amplifiertail amplifiertail vss {0.15f*cscale*wscale}
 Cw_vbn0 vbn0 vss {0.15f*cscale*wscale}
 Cw_vbn1 vbn1 vss {0.15f*cscale*wscale}
 Cw_vbn2 vbn2 vss {0.15f*cscale*wscale}
