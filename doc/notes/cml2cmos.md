@@ -25,6 +25,6 @@ Measured by `benches/pi.py`, both converters, every code. Each output is loaded 
 | out fall, 10-90 (ps) | 20.9 | 31.4 | 14.7 |
 | power (mW) | 0.21 | 0.20 | 0.22 |
 
-With the interpolator at 0.66 mW, one interpolator and its converter draw 1.24 mA at tt against the 1.5 mA budget.
+With the interpolator at 0.65 mW (0.935 mA with its bleed tails) and the converter at 0.21 mW, one interpolator and its converter draw 1.23 mA at tt against the 1.5 mA budget (the tt run of the interpolator note).
 
 The output edge is 32 ps at ss. If the slicer needs a sharper clock at ss, the drivers can grow to about 32/44 fins for roughly 0.05 mW more, within the budget. We have not run that change.

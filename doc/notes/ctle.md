@@ -53,7 +53,7 @@ All figures come from own runs of `python3 benches/ctle.py --corner CORNER --fol
 | Tail current, stage 1 / stage 2 (mA) | 1.29 / 1.18 | 1.18 / 1.05 | 1.41 / 1.29 |
 | Summers' input capacitance a side, both together, 6 GHz (fF) | 9.1 | 7.8 | 10.5 |
 
-The bleed currents above come from an own operating-point deck of the same front end. The stage currents over supply at ss (own runs of the bench's ac deck at 0.665, 0.70 and 0.735 V) move ±5.3% (stage 1) and ±5.6% (stage 2), against ±6.8% and ±6.3% for the previous design in the same deck.
+The bleed currents above come from an own operating-point deck of the same front end. The stage currents over supply at ss (own runs of the bench's ac deck at 0.665, 0.70 and 0.735 V) moved ±5.3% (stage 1) and ±5.6% (stage 2) with the bias block's plain mirror, against ±6.8% and ±6.3% for the previous design in the same deck. The bias block now feeds the CTLE from a regulated mirror, and they move ±3.0% and ±3.7% (bias note). The table above is from before that change.
 
 Against the previous design (157 Ω and 230 Ω loads, 192-fin pairs, 56-fin tails, 480 Ω degeneration in both stages) the peaking at ss is 0.8 to 2.0 dB lower at codes 1 to 3 and the DC gain 0.5 dB lower. At tt and ff the code 3 peaking fell from 15.1 dB to 12.8 and 11.8 dB. A strongly degenerated stage peaks where its degeneration zero sits, which follows the RC product (1.21 at ss, 0.81 at ff), while the previous stages were limited by their output poles, which are faster at ff.
 
@@ -142,7 +142,7 @@ The eyes are 13% and 11% smaller, which follows the lower gain at the trained co
 - The 0.1 V budget for the stage 1 load drop and the 0.50 to 0.57 V window for the stage 1 output cannot both hold at ff, where vdd is 0.735 V and the window asks for 0.165 V or more. We kept the window: the drop is 0.15 V at ss and 0.17 V at ff, and the input pair's Vds on the largest bits falls just below its vdssat at ss (large-signal check).
 - The stage 2 output is at 0.590 V at ff, above the 0.57 V window (0.605 V before). A bleed would hold it, but its share of the drop would come out of the tail current that sets the stage's linear range, and stage 2 carries most of the compression on the long channel at code 3. We did not try it. The stage 2 output at ss is 0.520 V, 21 mV below the previous design, which leaves the delay buffer's first-stage tails 5 to 12 mV below their vdssat under signal on the long channel at ss (12 to 1 mV above before), from the same one-off run as the delay buffer compression above.
 - The code 3 peaking at ss (12.7 dB) clears the 12 dB stretch row by 0.7 dB. At tt and ff the peaking is 2.3 and 3.3 dB lower than before, so the logic may train a higher code there than in the committed lane runs.
-- With the bias block in place the stage current moves ±5.3% and ±5.6% over supply at ss (Results), against a ±5% budget (bias note).
+- With the regulated mirror the stage currents at ss are about 5% higher at 0.665 V than in the table above. An own run of `python3 benches/ctle.py --corner ss --cores 1` on that bias block (transistors, 191 CPU s) gave a CTLE tail margin of 27.65 mV (32.02 before), a delay buffer tail margin of 34.95 mV (42.01), a summer main tail margin of 86.71 mV (86.73), a compression of 3.652% (3.774) and the same peaking of 12.67 dB. The delay buffer's margin is the one that shrank toward its 30 mV row, because the stage 2 output sits lower. The ff corner and the table above were not run again.
 - Peaking at code 0 is 2.8 to 3.7 dB, which suits the 5 dB channel. The step from code 0 to code 1 (about 4 dB) is larger than the steps above it, because peaking saturates as the degeneration capacitance grows.
 
 ## Design failures and fixes
