@@ -25,7 +25,7 @@ Measured by `benches/pi.py`, both converters, every code, in the runs of the int
 | out fall, 10-90 (ps) | 20.8 | 31.2 | 14.7 |
 | power (mW) | 0.21 | 0.19 | 0.22 |
 
-With the earlier 210 Ohm loads the duty cycle ran from 49.8 to 50.3% at tt, 50.3 to 50.8% at ss and 49.5 to 50.0% at ff, with the same edges within 0.1 ps.
+With the earlier 210 Ohm loads the duty cycle ran from 49.8 to 50.3% at tt, 50.3 to 50.8% at ss and 49.5 to 50.0% at ff, with the same edges within 0.2 ps.
 
 With the interpolator at 0.65 mW (0.935 mA with its bleed tails) and the converter at 0.21 mW, one interpolator and its converter draw 1.23 mA at tt against the 1.5 mA budget (the tt run of the interpolator note).
 
