@@ -183,7 +183,20 @@ The pass devices removed the fine-step glitches but for those next to a coarse s
 
 Retiming the code change in `rtl/rx_pi.sv` was not tried. Both edges of clk_word come from rising edges of ckd, so the RTL alone cannot move a change to another place in the ckd period.
 
-FULLRUN
+### Results after the mend
+
+An own run of `python3 benches/pi_step.py --corner ss --cores 1` on the design in `circuits/pi.sp` (both sweeps, 142 word clocks, 1138 periods, transistors, `wscale` = 1, 575 CPU s) found no glitch in either clock.
+
+| Figure | ss |
+|---|---|
+| glitches_data (ckd) / glitches_edge (cke) | 0 / 0 |
+| missing or extra crossings | 0 |
+| moves of more than 2 codes | 0 |
+| largest move later in one period (codes) | 1.38 |
+| largest move earlier in one period (codes) | 1.42 |
+| largest move against the step (codes) | 0.088 |
+
+Short runs of `python3 benches/pi_step.py --corner tt --down-words 40 --cores 1` and the same with `--corner ff` (own runs, transistors, 175 and 200 CPU s) found no glitch either, with the largest move against the step 0.074 code at tt and 0.090 code at ff. Both sweeps at tt and ff, mismatch, `wscale` = 2 and code pins driven by the logic's own output stage were not run on the mended design.
 
 ## Design failures and fixes
 
