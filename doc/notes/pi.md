@@ -2,7 +2,7 @@
 
 The interpolator is a current-mode design with resistor loads. Mux A holds four NMOS pairs, one for each even phase, and mux B four pairs for the odd phases. Because ck(k) and ck(k+4) are complementary, a pair for phase k has ck(k) on the device that pulls outn and ck(k+4) on the one that pulls outp, so outp follows the selected phase. The pair for ck4 is the same pair as for ck0 with its gates swapped, which keeps the polarity switch out of the output.
 
-Each mux has one select switch under every pair (`sela`/`selb` on its gate, through 20 kOhm), and the selected pair's sources reach the mux tail node through it. Eight unit cells feed the two tail nodes. A cell has one tail on each mux, 12 fins each, and the gate of the idle one is pulled to vss. The gate drivers are inverters whose high supply is `vbn`, so a cell is steered without a switch in series with its tail, and an NMOS pass device from `vbn` on each gate speeds its rise. A cell whose `wb` bit is 1 feeds mux B. A 4-fin bleed tail on `vbn` under each mux keeps an empty mux's tail node near its working level. The stack from vdd is load, pair, select switch and tail, the shortest stack that still selects the phase at the pair. The last three items serve code changes only (Code steps).
+Each mux has one select switch under every pair (`sela`/`selb` on its gate, through 20 kOhm), and the selected pair's sources reach the mux tail node through it. Eight unit cells feed the two tail nodes. A cell has one tail on each mux, 12 fins each, and the gate of the idle one is pulled to vss. The gate drivers are inverters whose high supply is `vbn`, so a cell is steered without a switch in series with its tail, and an NMOS pass device from `vbn` on each gate speeds its rise. A cell whose `wb` bit is 1 feeds mux B. A 4-fin bleed tail on `vbn` under each mux keeps an empty mux's tail node near its working level. The stack from vdd is load, pair, select switch and tail, the shortest stack that still selects the phase at the pair. The select resistors, the pass devices and the bleed tails are there for code changes (Code steps).
 
 We drive the select switches rail to rail and size them for deep triode (128 fins, 50 to 60 mV at the full current). The input pairs are 64 fins so that the pair source stays high enough for the tail at ss. The loads are 250 Ohm, which leaves swing margin at ss with R and C at -10%, and a 16.8 fF cap on each output keeps the output pole near 8 ps, which smooths the residual steps between phases.
 
@@ -179,7 +179,7 @@ Each attempt changed `circuits/pi.sp` only and was measured with `python3 benche
 | 4 | run 1 and the 2-fin bleed, no select resistors | 2 / 3 | 0.149 | 1.78 |
 | 5 | 2-fin pass devices, 20 kOhm select gates, 4-fin bleed | 0 / 0 | 0.088 | 1.42 |
 
-The pass devices removed the fine-step glitches but for those next to a coarse step. The select resistors removed the select-change glitch, but they let the tail ripple reach the select gates, and three fine steps came back at 0.11 code. The bleed halved the first-cell glitch. Run 5 is the design now in `circuits/pi.sp`. The bleed carries about 40 uA on each tail, so the idle mux holds about 4% of the current on its phase, which adds about half a code to the step at each pair boundary in the plain weight picture (Results give the measured DNL).
+The pass devices removed the fine-step glitches but for those next to a coarse step. The select resistors removed the select-change glitch, but three fine steps came back at 0.11 code, probably because the tail ripple now reaches the select gates through their own capacitance. The bleed halved the first-cell glitch. Run 5 is the design now in `circuits/pi.sp`. The bleed carries about 40 uA on each tail, so the idle mux holds about 4% of the current on its phase, which adds about half a code to the step at each pair boundary in the plain weight picture (Results give the measured DNL).
 
 Retiming the code change in `rtl/rx_pi.sv` was not tried. Both edges of clk_word come from rising edges of ckd, so the RTL alone cannot move a change to another place in the ckd period.
 
