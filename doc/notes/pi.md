@@ -89,7 +89,7 @@ The project's rows hold the swing at the `cml2cmos` inputs to at least 0.3 Vppd 
 
 The `clk_inbuf` rise is 27.9 ps at ss and 28.9 ps with doubled wire loads.
 
-At tt with doubled wire loads (the same tt run) the bench gives INL 1.32 degrees and a swing of at least 0.475 Vppd. The sweep costs 360 to 520 CPU seconds a corner on this machine.
+At ff with R and C at +10% (the other crossed corner of R and C, same command with `--at rscale=1.1 --at cscale=1.1 --at wscale=1`, own run, 64 codes a turn) the swing runs from 0.588 to 0.613 Vppd, with INL 1.58 degrees and a duty cycle of 49.9 to 50.3%. At tt with doubled wire loads (the same tt run) the bench gives INL 1.32 degrees and a swing of at least 0.475 Vppd. The sweep costs 360 to 520 CPU seconds a corner on this machine.
 
 ## Code instants at tt
 
