@@ -1,0 +1,21 @@
+// Sequential cells for the activity simulation, with a clock-to-output delay so that a zero-delay clock tree cannot race the data.
+`timescale 1ps/1fs
+
+module DFFASRHQNx1_ASAP7_75t_R (output reg QN, input D, input RESETN, input SETN, input CLK);
+    always @(posedge CLK or negedge RESETN or negedge SETN)
+        if (!RESETN)    QN <= #5 1'b1;
+        else if (!SETN) QN <= #5 1'b0;
+        else            QN <= #5 ~D;
+endmodule
+
+module DFFHQNx1_ASAP7_75t_R (output reg QN, input D, input CLK);
+    always @(posedge CLK) QN <= #5 ~D;
+endmodule
+
+module DFFHQNx2_ASAP7_75t_R (output reg QN, input D, input CLK);
+    always @(posedge CLK) QN <= #5 ~D;
+endmodule
+
+module DFFHQNx3_ASAP7_75t_R (output reg QN, input D, input CLK);
+    always @(posedge CLK) QN <= #5 ~D;
+endmodule

@@ -1,0 +1,2 @@
+set_timing_derate -early
+set_timing_derate -late 1.0500
