@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step plots wire2x sizing channel cases test signoff pending clean
+.PHONY: setup lane lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners logic model model-plots slicer slicer-bench pi-step flow flow-plot plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -81,6 +81,19 @@ slicer-bench: setup
 # both interpolators on transistors while rx_pi steps their codes; about 1,000 CPU s a corner
 pi-step: setup
 	$(PY) benches/pi_step.py --corner ss --corner tt --cores 2 --folder build/pi_step
+
+# the logic through the stock OpenROAD flow on asap7 into build/flow, its slow and
+# fast timing and its power in both modes, then the plot of the routed layout
+flow: setup
+	$(PY) benches/flow.py --work build/flow
+	$(MAKE) flow-plot
+
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= python3
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py build/flow/results/asap7/rx_logic/base/6_final.gds \
+		$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/flow_routed.png
 
 # channel loss and the tt summer eye, from a fresh lane run
 plots: lane
