@@ -87,6 +87,10 @@ The worst setup slack of each module's registers, on the same layout:
 - The logic does not meet the 750 MHz word clock at the slow corner, and at the fast corner rx_prbs_chk and rx_adapt still miss by about 0.55 ns (table above). Both build a sum with a chain of 16 dependent steps in one word clock: rx_adapt adds its 16 signed votes one after another, and rx_prbs_chk counts the run length bit by bit. A parallel form (population counts of the agreeing and the edge-high bits, and a count of the equal bits at the newest end of the word) would shorten both to an adder tree. The slow corner needs more, in rx_trim, rx_cdr, rx_seq and rx_dil too, by a register stage or a second word clock for the sums. The flow cannot repair this, so the setup rows stay open. Note that the slow libraries are characterised at 0.63 V and 100 °C, below and above the lane's 0.665 V and 85 °C.
 - Detailed routing of the 19,355 cells at 50% utilisation did not converge in time: the first pass left 3,772 violations and took 19 minutes, and the second pass had taken 8.5 minutes for 30% of the die. The next step is a lower utilisation (30 to 35%), which costs die area but eases routing.
 
+## Planted fault
+
+`early_derate_above_one` writes the early derate as 1.05, the late value. In a patched copy of the project the flow was run through the floorplan (`flow/run.sh RUN floorplan`, 176 s). The SDC that the flow wrote (`2_floorplan.sdc`) carries `set_timing_derate -early 1.0500`, and the bench's parser reads −5% from it, against the row's minimum of 5%. The clean run's SDC gives 5%. The faulty flow was not run to the end, because the clean one does not finish detailed routing yet.
+
 ## Layout checks
 
 The flow's `make lvs` is known to fail as installed. It was not run here, because the run never reached `6_final` and the target would have started detailed routing again. The flow's own DRC (the detailed router's report, which the bench counts) and the routed netlist (`6_final.v`, which the bench simulates for power) stand instead.
