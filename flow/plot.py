@@ -14,7 +14,7 @@ def main():
     args = parser.parse_args()
 
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(args.gds, True)
@@ -22,10 +22,10 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    # cell outlines and the lower layers are hidden, so the routing stays readable
+    # only the metals are drawn, so the routing stays readable
+    metals = [f"M{level} drawing" for level in range(1, 8)]
     for layer in view.each_layer():
-        name = layer.source_name if hasattr(layer, "source_name") else ""
-        layer.visible = any(name.startswith(metal) for metal in ("M2", "M3", "M4", "M5", "M6", "M7"))
+        layer.visible = any(metal in layer.name for metal in metals)
 
     view.save_image_with_options(args.png, args.pixels, args.pixels, 0, 0, 0, db.DBox(), False)
     return 0
