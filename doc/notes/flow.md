@@ -89,7 +89,7 @@ The worst setup slack of each module's registers, on the same layout:
 
 ## Planted fault
 
-`early_derate_above_one` writes the early derate as 1.05, the late value. In a patched copy of the project the flow was run through the floorplan (`flow/run.sh RUN floorplan`, 176 s). The SDC that the flow wrote (`2_floorplan.sdc`) carries `set_timing_derate -early 1.0500`, and the bench's parser reads −5% from it, against the row's minimum of 5%. The clean run's SDC gives 5%. The faulty flow was not run to the end, because the clean one does not finish detailed routing yet.
+The planted layout fault, `early_derate_above_one`, writes the early derate as 1.05, the late value. Its patch is kept out of `tests/faults` until the flow bench enters signoff (it was made on the flow's branch). In a patched copy of the project the flow was run through the floorplan (`flow/run.sh RUN floorplan`, 176 s). The SDC that the flow wrote (`2_floorplan.sdc`) carries `set_timing_derate -early 1.0500`, and the bench's parser reads −5% from it, against the row's minimum of 5%. The clean run's SDC gives 5%. The faulty flow was not run to the end, because the clean one does not finish detailed routing yet.
 
 ## Layout checks
 
