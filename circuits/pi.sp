@@ -2,10 +2,10 @@
 + wb7 wb6 wb5 wb4 wb3 wb2 wb1 wb0 outp outn vbn vdd vss
 
 * LOADS
-Rloadp vdd outp {250*rscale}   $ 0.96 mA full steer gives 0.24 V a side, 0.48 Vppd
-Rloadn vdd outn {250*rscale}
-Cshapep outp vss {16.8f*cscale}  $ keeps the output pole near 8 ps
-Cshapen outn vss {16.8f*cscale}
+Rloadp vdd outp {210*rscale}   $ 0.96 mA full steer gives 0.2 V a side, 0.4 Vppd
+Rloadn vdd outn {210*rscale}
+Cshapep outp vss {20f*cscale}  $ output pole near 8 ps smooths the steps between phases
+Cshapen outn vss {20f*cscale}
 
 * MUX A
 * A pair pulls outn when its own phase is high, so outp follows the selected phase.
