@@ -15,18 +15,16 @@ The coupling corner is far below 6 GHz. After power-up the coupled nodes settle 
 
 ## Results
 
-Measured by `benches/pi.py`, both converters, every code, in the runs of the interpolator note's Results (250 Ohm interpolator loads, own runs, transistors). Each output is loaded with six clock pins of 4 fF plus 0.15 fF of wire each. Duty cycle is over `out` and `outb` of both converters.
+Measured by `benches/pi.py`, both converters, every code. Each output is loaded with six clock pins of 4 fF plus 0.15 fF of wire each. Duty cycle is over `out` and `outb` of both converters.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| duty min (%) | 49.9 | 50.2 | 49.8 |
-| duty max (%) | 50.4 | 50.7 | 50.2 |
-| out rise, 10-90 (ps) | 20.1 | 31.9 | 13.5 |
-| out fall, 10-90 (ps) | 20.8 | 31.2 | 14.7 |
-| power (mW) | 0.21 | 0.19 | 0.22 |
+| duty min (%) | 49.8 | 50.3 | 49.5 |
+| duty max (%) | 50.3 | 50.8 | 50.0 |
+| out rise, 10-90 (ps) | 20.1 | 32.0 | 13.5 |
+| out fall, 10-90 (ps) | 20.9 | 31.4 | 14.7 |
+| power (mW) | 0.21 | 0.20 | 0.22 |
 
-With the earlier 210 Ohm loads the duty cycle ran from 49.8 to 50.3% at tt, 50.3 to 50.8% at ss and 49.5 to 50.0% at ff, with the same edges within 0.2 ps.
-
-With the interpolator at 0.65 mW (0.935 mA with its bleed tails) and the converter at 0.21 mW, one interpolator and its converter draw 1.23 mA at tt against the 1.5 mA budget (the tt run of the interpolator note).
+With the interpolator at 0.66 mW, one interpolator and its converter draw 1.24 mA at tt against the 1.5 mA budget.
 
 The output edge is 32 ps at ss. If the slicer needs a sharper clock at ss, the drivers can grow to about 32/44 fins for roughly 0.05 mW more, within the budget. We have not run that change.
