@@ -150,6 +150,19 @@ def energy_per_bit(time, supply_current, vdd, start, stop, bits):
     return energy / bits * 1e12
 
 
+def group_energies(time, currents, meters, vdd, start, stop, bits):
+    """Energy per bit of each supply group, in pJ, over one window and bit count.
+
+    meters names each group's meter; currents holds the current into the lane
+    through each meter, as i(meter).
+    """
+    missing = [meter for meter in meters.values() if f"i({meter})" not in currents]
+    if missing:
+        raise MeasurementError("no current for the meters " + ", ".join(missing))
+    return {group: energy_per_bit(time, currents[f"i({meter})"], vdd, start, stop, bits)
+            for group, meter in meters.items()}
+
+
 def saturation_margins(vds, vdsat):
     """Drain voltage over the saturation voltage at every point, refused if garbled."""
     vds = np.atleast_1d(np.asarray(vds, dtype=float))

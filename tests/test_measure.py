@@ -237,6 +237,31 @@ def test_energy_wrong_sign_or_window_fails():
         measure.energy_per_bit(time, np.ones_like(time), 0.7, 0, 10e-9, 0)
 
 
+def test_group_energies_of_known_currents():
+    time = np.linspace(0, 20e-9, 2001)
+    meters = {"frontend": "vmeter_frontend", "slicers": "vmeter_slicers"}
+    slicers = np.full_like(time, 0.5e-3)
+    slicers[time > 10e-9] = 2e-3
+    currents = {"i(vmeter_frontend)": np.full_like(time, 3e-3), "i(vmeter_slicers)": slicers,
+                "i(vdd_lane)": -np.full_like(time, 9e-3)}
+    found = measure.group_energies(time, currents, meters, 0.7, 2e-9, 12e-9, 120)
+    assert list(found) == ["frontend", "slicers"]
+    assert found["frontend"] == pytest.approx(0.7 * 3e-3 * 10e-9 / 120 * 1e12, rel=1e-3)
+    assert found["slicers"] == pytest.approx(0.7 * (8e-9 * 0.5e-3 + 2e-9 * 2e-3) / 120 * 1e12,
+                                             rel=1e-3)
+
+
+def test_group_energies_refuse_a_missing_or_reversed_meter():
+    time = np.linspace(0, 20e-9, 2001)
+    meters = {"frontend": "vmeter_frontend", "bias": "vmeter_bias"}
+    with pytest.raises(measure.MeasurementError, match="vmeter_bias"):
+        measure.group_energies(time, {"i(vmeter_frontend)": np.ones_like(time)}, meters,
+                               0.7, 0, 10e-9, 10)
+    reversed_bias = {"i(vmeter_frontend)": np.ones_like(time), "i(vmeter_bias)": -np.ones_like(time)}
+    with pytest.raises(measure.MeasurementError):
+        measure.group_energies(time, reversed_bias, meters, 0.7, 0, 10e-9, 10)
+
+
 def test_saturation_margins_point_by_point_and_refusals():
     margins = measure.saturation_margins([0.20, 0.12], [0.14, 0.14])
     assert margins == pytest.approx([0.06, -0.02])
