@@ -30,7 +30,7 @@ from model.train import TrainingError, train  # noqa: E402
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane import bench  # noqa: E402
 from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, RESET_RELEASE,  # noqa: E402
-                          TX_START, clock_sources, code_levels, largest_step, supplies,
+                          TX_START, clock_sources, code_levels, lane_supplies, largest_step,
                           transmitter)
 
 
@@ -74,7 +74,7 @@ def lane_instance(levels, vdd):
 def bench_sources(vdd, symbols, ui):
     """Transmitter through the channel, supply, reference and the eight bench phases."""
     lines = (transmitter(symbols, ui, ARGS.channel, start=TX_START + ARGS.tx_offset * 1e-12)
-             + supplies(vdd)
+             + lane_supplies(vdd)
              + clock_sources(vdd, ui, ramp=CLOCK_RAMP))
     return "\n".join(lines)
 
@@ -106,14 +106,17 @@ def lane_levels(vdd, codes):
 
 
 def lane_run(vdd, ui, codes, bits, name="lane"):
-    """The whole lane on the codes, in the run folder name; returns the waveforms."""
+    """The whole lane on the codes, in the run folder name; returns the waveforms,
+    the block groups' supply currents among them by meter name."""
     stop = TX_START + len(bits) * ui
     body = bench_sources(vdd, 2.0 * np.asarray(bits) - 1, ui) + "\n" + \
         lane_instance(lane_levels(vdd, codes), vdd)
     vectors = bench.LANE_VECTORS
-    control = (f"save {' '.join(vectors)}\n"
+    meters = [f"i({meter})" for meter in bench.LANE_METERS.values()]
+    control = (f"save {' '.join(vectors + tuple(meters))}\n"
                f"tran 0.5p {stop:.6e} 0 {LARGEST_STEP}\n"
-               f"wrdata lane.txt {' '.join(vectors)}")
+               f"wrdata lane.txt {' '.join(vectors)}\n"
+               f"wrdata supplies.txt {' '.join(meters)}")
     # The phases start at vdd/2 (CLOCK_RAMP): with them at their t = 0 levels the
     # transient's operating point failed at tt, and again with the odd slicer's
     # inputs crossed. A 1 TOhm shunt on every node, drawing under a picoampere,
@@ -130,7 +133,12 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
             print(f"{name}: the transient's operating point failed with .option {options}; "
                   "the same deck runs again with the next solver settings", file=sys.stderr)
     time, columns = spice.wrdata_columns(WORK / folder / "lane.txt", len(vectors))
-    return time, dict(zip(vectors, columns))
+    waves = dict(zip(vectors, columns))
+    metered, currents = spice.wrdata_columns(WORK / folder / "supplies.txt", len(meters))
+    if len(metered) != len(time) or np.any(metered != time):
+        raise spice.SimulationError(f"{folder}: supplies.txt and lane.txt differ in time")
+    waves.update(zip(meters, currents))
+    return time, waves
 
 
 def deserialised(time, waves, vdd, ui, streams=("de", "do")):
@@ -389,6 +397,7 @@ def main():
     parts = {"even": [], "odd": []}
     model_parts = {"even": [], "odd": []}
     energy_pj = energy_bits = 0.0
+    group_pj = dict.fromkeys(bench.LANE_METERS, 0.0)
     instants_measured = []
     for (time, waves), sent, name in zip(runs, sents, names):
         offset, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival, per_segment)
@@ -413,6 +422,10 @@ def main():
         energy_pj += measure.energy_per_bit(time, -waves["i(vdd_lane)"], vdd, window[0],
                                                 window[1], carried) * carried
         energy_bits += carried
+        groups = measure.group_energies(time, waves, bench.LANE_METERS, vdd, window[0],
+                                        window[1], carried)
+        for group, value in groups.items():
+            group_pj[group] += value * carried
         instants_measured.append(clock_instant(time, waves["v(xlane.ckd)"], waves["v(cks0)"],
                                                vdd, period, window))
     energy = energy_pj / energy_bits
@@ -447,6 +460,8 @@ def main():
     print(f"clock_instant_miss_ps = {miss * 1e12:.3f}")
     print(f"clock_instant_miss_codes = {abs(miss) / (period / 64):.3f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
+    for group, value in group_pj.items():
+        print(f"energy_{group}_pj_per_bit = {value / energy_bits:.4f}")
     print(f"lane_cpu_s_per_bit = {cpu / sum(len(sent) for sent in sents):.3f}")
     if ARGS.separation == 32:
         for shift, (wrong, compared) in edge_errors.items():

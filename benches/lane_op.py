@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, TX_START,  # noqa: E402
-                          clock_sources, code_levels, lane_instance, largest_step, supplies,
+                          clock_sources, code_levels, lane_instance, lane_supplies, largest_step,
                           transmitter)
 
 UI = 1 / 12e9
@@ -47,7 +47,7 @@ def lane_deck(text, vdd, channel, step=largest_step("tt")):
     """The whole lane with the reset held low through the operating point."""
     bits = prbs.prbs(7, int(np.ceil((STOP - TX_START) / UI)) + 2, SEED)
     levels = code_levels(vdd, CTLE, TAP, PI_CODE)
-    lines = (transmitter(2.0 * bits - 1, UI, channel) + supplies(vdd)
+    lines = (transmitter(2.0 * bits - 1, UI, channel) + lane_supplies(vdd)
              + clock_sources(vdd, UI, ramp=CLOCK_RAMP))
     lines += lane_instance(levels, vdd)
     control = ("op\n"

@@ -19,8 +19,8 @@ from model.blocks import CLOCKS, BlockData  # noqa: E402
 from rxlane import corners, measure, prbs, spice  # noqa: E402
 from rxlane.codes import threshold_bits  # noqa: E402
 from rxlane.bench import (BIAS, CHANNELS, CODE_OHMS, FRONT_END_STEP, LANE_BLOCKS,  # noqa: E402
-                          SOURCE_OHMS, TX_START, clock_sources, code_levels, code_sources,
-                          largest_step, supplies, transmitter)
+                          LANE_SUPPLIES, SOURCE_OHMS, TX_START, clock_sources, code_levels,
+                          code_sources, largest_step, supplies, transmitter)
 
 RATE = 12e9
 # The lane's bit rates that the decks are drawn for: the clock is half the rate and
@@ -217,8 +217,8 @@ def differential_source(name, plus, minus, points, common):
 
 def lane_instances(lane, prefixes, nets):
     """Instance lines of the rx_lane netlist lane whose names start with
-    prefixes, each net renamed through nets (vss to ground), so that a deck
-    wires those cells as the lane does."""
+    prefixes, each net renamed through nets (vss to ground, every group supply
+    to vdd), so that a deck wires those cells as the lane does."""
     lines, current = [], ""
     for raw in lane.splitlines():
         if raw.startswith("+"):
@@ -228,7 +228,7 @@ def lane_instances(lane, prefixes, nets):
             lines.append(current)
         current = raw.strip()
     lines.append(current)
-    nets = dict(nets, vss="0")
+    nets = dict({port: "vdd" for port in LANE_SUPPLIES.values()}, **nets, vss="0")
     found = []
     for line in lines:
         words = line.split()

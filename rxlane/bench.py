@@ -16,7 +16,12 @@ CHANNELS = {"long": "channel_long", "short": "channel_short"}
 DELAY_CODE = 2
 PI_SEPARATION = 16
 BIAS = "xbias iref vbn6 vbn5 vbn4 vbn3 vbn2 vbn1 vbn0 vdd 0 bias"
-LANE_PINS = ("vdd 0 inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
+# rx_lane's supply port of each block group, by group name
+LANE_SUPPLIES = {"frontend": "vdd_frontend", "summers": "vdd_summers", "slicers": "vdd_slicers",
+                 "clkin": "vdd_clkin", "pi": "vdd_pi", "deser": "vdd_deser", "bias": "vdd_bias"}
+# zero-volt meter of each group, between the bench's vdd and the group's port
+LANE_METERS = {group: f"vmeter_{group}" for group in LANE_SUPPLIES}
+LANE_PINS = ("0 " + " ".join(LANE_SUPPLIES.values()) + " inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
              "dly3 dly2 dly1 dly0 tap4 tap3 tap2 tap1 tap0 "
              + " ".join(f"{p}{k}" for p in ("thde", "thdo", "thee", "theo")
                         for k in range(6, -1, -1)) + " "
@@ -65,6 +70,16 @@ def supplies(vdd):
     return [f"vdd_lane vdd 0 {vdd}",
             f"iref vdd iref {IREF}",
             f"rref vdd iref {REF_OHMS:g}"]
+
+
+def lane_supplies(vdd):
+    """The lane supply with a meter for each block group of rx_lane. The bias
+    reference draws through the bias group's meter, so that the groups add up to
+    the lane supply."""
+    lines = [f"vdd_lane vdd 0 {vdd}"]
+    lines += [f"{LANE_METERS[group]} vdd {port} 0" for group, port in LANE_SUPPLIES.items()]
+    return lines + [f"iref {LANE_SUPPLIES['bias']} iref {IREF}",
+                    f"rref {LANE_SUPPLIES['bias']} iref {REF_OHMS:g}"]
 
 
 def transmitter(symbols, ui, channel, start=TX_START):

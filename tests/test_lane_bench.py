@@ -157,7 +157,23 @@ def test_worse_eye_in_either_order():
 def test_lane_pins_follow_the_lane_ports():
     text = (ROOT / "circuits" / "rx_lane.sp").read_text()
     ports = re.search(r"(?s)\.subckt rx_lane (.*?)\n\n", text).group(1).replace("\n+", " ").split()
-    assert ports == ["vdd", "vss"] + bench.LANE_PINS[2:]
+    supplies = list(bench.LANE_SUPPLIES.values())
+    assert ports[:len(supplies) + 1] == ["vss"] + supplies
+    assert bench.LANE_PINS[:len(supplies) + 1] == ["0", *supplies]
+    assert ports[len(supplies) + 1:] == bench.LANE_PINS[len(supplies) + 1:]
+
+
+def test_every_lane_block_takes_its_group_supply():
+    text = (ROOT / "circuits" / "rx_lane.sp").read_text().replace("\n+", " ")
+    groups = {"rx_term": "frontend", "ctle_stage1": "frontend", "ctle_stage2": "frontend",
+              "delay_buf": "frontend", "summer": "summers", "slicer": "slicers",
+              "clk_inbuf": "clkin", "pi": "pi", "cml2cmos": "pi", "deser4": "deser",
+              "div4": "deser", "bias": "bias"}
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == 28
+    for words in instances:
+        assert words[-3:-1] == [bench.LANE_SUPPLIES[groups[words[-1]]], "vss"], words[0]
+    assert not re.search(r"(?m)\bvdd\b(?!_)", text.split("\n", 3)[3])
 
 
 def test_words_compare_a_segment_of_eight_words():
@@ -219,12 +235,37 @@ def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch,
     monkeypatch.setattr(lane, "LARGEST_STEP", "2p", raising=False)
     monkeypatch.setattr(lane, "ARGS", type("Args", (), {"channel": "long", "tx_offset": 0.0})(),
                         raising=False)
-    monkeypatch.setattr(lane.spice, "wrdata_columns", lambda path, count: (path, [None] * count))
+    read = []
+
+    def fake_columns(path, count):
+        read.append(path)
+        return np.arange(3.0), [np.full(3, 1e-3)] * count
+
+    monkeypatch.setattr(lane.spice, "wrdata_columns", fake_columns)
     codes = lane.lane_model.Codes(ctle=1, dly=2, tap=3, thresholds=dict(de=0, do=0, ee=0, eo=0),
                                   pi_data=2, pi_edge=18)
-    time, _ = lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
+    _, waves = lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
     assert [folder for folder, _ in folders] == ["lane_0", "lane_0_shunt"]
-    assert folders[1][1] == 1 and time == tmp_path / "lane_0_shunt" / "lane.txt"
+    assert folders[1][1] == 1
+    assert read == [tmp_path / "lane_0_shunt" / name for name in ("lane.txt", "supplies.txt")]
+    assert set(waves) == set(bench.LANE_VECTORS) | {f"i({meter})"
+                                                    for meter in bench.LANE_METERS.values()}
+
+
+def test_supply_currents_on_another_time_axis_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane, "run", lambda text, folder: None)
+    monkeypatch.setattr(lane, "WORK", tmp_path, raising=False)
+    monkeypatch.setattr(lane, "LIBRARY", "", raising=False)
+    monkeypatch.setattr(lane, "LARGEST_STEP", "2p", raising=False)
+    monkeypatch.setattr(lane, "ARGS", type("Args", (), {"channel": "long", "tx_offset": 0.0})(),
+                        raising=False)
+    monkeypatch.setattr(lane.spice, "wrdata_columns",
+                        lambda path, count: (np.arange(3.0 if path.name == "lane.txt" else 4.0),
+                                             [np.zeros(3)] * count))
+    codes = lane.lane_model.Codes(ctle=1, dly=2, tap=3, thresholds=dict(de=0, do=0, ee=0, eo=0),
+                                  pi_data=2, pi_edge=18)
+    with pytest.raises(lane.spice.SimulationError, match="differ in time"):
+        lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
 
 
 def test_bits_to_send_cover_preamble_words_arrival_and_latency():

@@ -53,6 +53,19 @@ def test_deck_holds_reset_low_through_the_operating_point():
     assert control.index("op") < control.index("tran")
 
 
+def test_every_group_supply_is_metered_from_the_lane_supply():
+    deck = lane_op.lane_deck(lane_op.library(None, "tt", None, None, "long"), 0.7, "long")
+    bench_lines = deck[deck.index(".ends channel_long"):].splitlines()
+    assert "vdd_lane vdd 0 0.7" in bench_lines
+    for group, port in bench.LANE_SUPPLIES.items():
+        assert f"vmeter_{group} vdd {port} 0" in bench_lines
+        on_port = [line.split()[0] for line in bench_lines
+                   if port in line.split()[1:3] and not line.startswith("xlane ")]
+        expected = ["vmeter_bias", "iref", "rref"] if group == "bias" else [f"vmeter_{group}"]
+        assert on_port == expected, group
+    assert "print i(vdd_lane) > op.txt" in deck
+
+
 def test_operating_point_current_read_or_refused(tmp_path):
     good = tmp_path / "op.txt"
     good.write_text("i(vdd_lane) = -1.10789e-02\n")
@@ -66,7 +79,10 @@ def test_operating_point_current_read_or_refused(tmp_path):
 def test_pins_follow_the_lane_ports():
     text = (ROOT / "circuits" / "rx_lane.sp").read_text()
     ports = re.search(r"(?s)\.subckt rx_lane (.*?)\n\n", text).group(1).replace("\n+", " ").split()
-    assert ports == ["vdd", "vss"] + bench.LANE_PINS[2:]
+    supplies = list(bench.LANE_SUPPLIES.values())
+    assert ports[:len(supplies) + 1] == ["vss"] + supplies
+    assert bench.LANE_PINS[:len(supplies) + 1] == ["0", *supplies]
+    assert ports[len(supplies) + 1:] == bench.LANE_PINS[len(supplies) + 1:]
 
 
 def test_fast_process_takes_the_shorter_step():

@@ -546,6 +546,9 @@ def test_lane_instances_follow_the_lane():
     assert found == ["xdesde deven ck4 ckdb held q3 vdd 0 deser4"]
     with pytest.raises(characterise.CharacterisationError):
         characterise.lane_instances(lane, ("xabsent",), {})
+    grouped = lane.replace("vdd vss deser4", "vdd_deser vss deser4")
+    assert characterise.lane_instances(grouped, ("xdes",), {}) == [
+        "xdesde deven ckd ckdb load q3 vdd 0 deser4"]
 
 
 def test_front_end_loads_each_summer_output_with_two_slicers():
