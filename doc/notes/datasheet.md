@@ -32,8 +32,7 @@ The generator exits non-zero with the reason when the report, the values, a sect
 The tests in `tests/test_datasheet.py` run on a made-up report in `tests/cases/datasheet`, whose figures come from no run of the lane. `make datasheet-sample` renders it into `tests/cases/datasheet/sample.md`. No datasheet of the lane is committed until one is made from a whole CI run.
 
 ## Energy per block
-
-`rx_lane` takes every block's supply from its one `vdd` port, and the lane bench measures the current of that one source (`i(vdd_lane)`). The lane bench therefore cannot give each block's share of the 0.5605 pJ/bit (CI run of 603f184). The datasheet shows the clock path's blocks from the interpolator bench instead, which meters `clk_inbuf`, both interpolators and the data `cml2cmos` apart, with stand-in loads. The front end, slicers, deserialisers, divider and bias block have no meter in any bench. A share per block needs a supply port for each block (or group of blocks) on `rx_lane`, each with its own source in the bench. Note that the supply ports must stay at the front of the port list (lane supply port note).
+`rx_lane` has one supply port for each block group, and the lane bench meters each through its own 0 V source (lane supply port note). Beside `energy_pj_per_bit` it prints each group's energy per bit over the same window and bits: `energy_frontend_pj_per_bit`, `energy_summers_pj_per_bit`, `energy_slicers_pj_per_bit`, `energy_clkin_pj_per_bit`, `energy_pi_pj_per_bit`, `energy_deser_pj_per_bit` and `energy_bias_pj_per_bit`. These are printed in the lane16 bench's log but are no `[[spec]]` rows, so they are not in `spec/values.csv`. The shares at tt are in the lane note. The datasheet still shows the clock path's blocks from the interpolator bench.
 
 ## Failures met
 

@@ -7,14 +7,21 @@ The first front-end pulse through the whole lane deck gave 70 nV at the summer o
 The corner header defines a global parameter named `vdd`, and `rx_lane` then had `vdd` as its 103rd port. We cut the deck down to `rx_term` alone inside `rx_lane` and the fault stayed. Removing the global parameter cured it, and so did moving the supplies to the front of the port list. With `vdd` late in the long port list, ngspice did not join the port to the bench's supply net. The leaf blocks, with `vdd` late in short port lists, were not affected.
 
 ## Fix
-`rx_lane` takes `vdd vss` as its first two ports. The leaf blocks keep the plan's port order.
+`rx_lane` took `vdd vss` as its first two ports. Its ground and the group supplies that replaced `vdd` now take the same place, at the front. The leaf blocks keep the plan's port order.
 
 ## Port order
-The supplies stay first. The lane has 102 ports in this order:
+The supplies stay first. The lane has one supply port for each block group, so that a testbench can meter each group through its own 0 V source, and no port named `vdd`, because every block belongs to a group. The lane has 108 ports in this order:
 
 | ports | direction | use |
 |---|---|---|
-| vdd, vss | supply | |
+| vss | supply | ground of every block |
+| vdd_frontend | supply | rx_term, ctle_stage1, ctle_stage2, delay_buf |
+| vdd_summers | supply | both summers with their tap DACs |
+| vdd_slicers | supply | the four slicers |
+| vdd_clkin | supply | the eight clk_inbuf |
+| vdd_pi | supply | both interpolators and both cml2cmos |
+| vdd_deser | supply | the four deser4 and div4 |
+| vdd_bias | supply | bias |
 | inp, inn | in | channel end, with the pads in the channel model |
 | iref | in | 20 uA bias reference |
 | ck7..ck0 | in | the eight bench phases |
@@ -27,3 +34,6 @@ The supplies stay first. The lane has 102 ports in this order:
 | clk_1g5 | out | word clock, the logic samples the words on its rising edge |
 
 Every bench holds rst_n low through the operating point and releases it afterwards (see the deser4 and div4 note).
+
+## Supply meters
+The lane and lane_op testbenches feed every group port from the one bench supply (`vdd_lane`) through a 0 V source named `vmeter_` and the group (`vmeter_frontend` for example). The 20 uA reference and its 100 kOhm source resistance return to `vdd_bias`, behind the bias meter, so the seven meters add up to `i(vdd_lane)`. The block decks of the characterisation take the lane's instances with every group port on the one supply.
