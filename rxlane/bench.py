@@ -21,7 +21,8 @@ LANE_SUPPLIES = {"frontend": "vdd_frontend", "summers": "vdd_summers", "slicers"
                  "clkin": "vdd_clkin", "pi": "vdd_pi", "deser": "vdd_deser", "bias": "vdd_bias"}
 # zero-volt meter of each group, between the bench's vdd and the group's port
 LANE_METERS = {group: f"vmeter_{group}" for group in LANE_SUPPLIES}
-LANE_PINS = ("0 " + " ".join(LANE_SUPPLIES.values()) + " inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
+LANE_PINS = ("0 " + " ".join(LANE_SUPPLIES.values())
+             + " inp inn iref ck7 ck6 ck5 ck4 ck3 ck2 ck1 ck0 ctle1 ctle0 "
              "dly3 dly2 dly1 dly0 tap4 tap3 tap2 tap1 tap0 "
              + " ".join(f"{p}{k}" for p in ("thde", "thdo", "thee", "theo")
                         for k in range(6, -1, -1)) + " "
