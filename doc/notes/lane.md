@@ -52,6 +52,25 @@ The three rows after it are own runs with two segments each, of the bench as com
 - The data code swept 6 codes each way at ss (`make lane-ss-sweep`, own run at a987319's bench): the logic trained ctle 2, dly 0, tap 0 and data code 59 on the run's own model, and each of the 13 codes from 53 to 1 (through 63 and 0) ran error-free on 32 compared bits, 416 in all. The error-free run reaches both ends of the sweep, so the trained code lies at its centre within the sweep's ±6 codes, ±15.6 ps (DR6). The transient at data code 0 took about 30 CPU minutes against about 5 for each other code; we have not looked into why.
 - At separation 32 at tt (`make lane-sep32`) the edge words held the data bits one bit later with no error in 128 bits, and at shifts of 0 and 2 bits 65 of 128 disagreed, as an unrelated stream does (R4). The data words were error-free. The summer eye fell to 120.4 mV, 4.1% under the model, which leaves out the edge slicers' kickback at their new instant. Run again with the redesigned CTLE (the row after it), the edge words again matched with no error in 128 bits, 65 of 128 disagreed at shifts of 0 and 2, and the eye was 132.0 mV, 3.7% under the model.
 
+## Energy per block group
+
+`rx_lane` has a supply port for each block group, and the lane bench feeds each from the bench supply through its own 0 V meter (lane supply port note). Every group's energy is taken over the same window and bits as `energy_pj_per_bit`, which is still the whole lane's supply, and the bias group also carries the bench's 20 uA reference (about 0.0012 pJ/bit of its share). At tt on the 16 dB channel:
+
+| Block group | Blocks | Figure | pJ/bit | Share |
+|---|---|---|---|---|
+| front end | rx_term, ctle_stage1, ctle_stage2, delay_buf | `energy_frontend_pj_per_bit` | 0.2844 | 50.7% |
+| summers | both summers with their tap DACs | `energy_summers_pj_per_bit` | 0.1033 | 18.4% |
+| slicers | four slicers | `energy_slicers_pj_per_bit` | 0.0138 | 2.5% |
+| clock input buffers | eight clk_inbuf | `energy_clkin_pj_per_bit` | 0.0186 | 3.3% |
+| interpolators | both pi and both cml2cmos | `energy_pi_pj_per_bit` | 0.1222 | 21.8% |
+| deserialisers | four deser4 and div4 | `energy_deser_pj_per_bit` | 0.0067 | 1.2% |
+| bias | bias and the reference | `energy_bias_pj_per_bit` | 0.0115 | 2.1% |
+| whole lane | | `energy_pj_per_bit` | 0.5605 | 100% |
+
+These figures come from an own run of `benches/lane.py --channel long --corner tt --cores 2 --segments 2` at d62f7f3, whose circuits are those of 603f184 with the group supplies added (transistors, codes from the logic trained on the run's own model). The run gave the CI run's lane figures again: 0 errors in 128 bits, codes 3, 2, 0 and 3, a summer eye of 155.32 mV and 0.863 UI, the model within 2.00%, and 0.5605 pJ/bit. The seven meters' charge after the first 2 ns of each transient matched the lane supply's within one part in 10^9. The training took 76373 word clocks against 76422 in the CI run. An own run of the bench at 7729c2e without the group supplies also took 76373, so the difference does not come from the meters.
+
+Apart from the lane's ports, the meters, the reference's return and the saved vectors, the lane deck at 12 Gb/s is the same text as before. The meters' currents go to `supplies.txt` beside `lane.txt`, whose columns are unchanged. lane_op at ss printed the same supply figures with and without the meters (7.861 mA running, 8.180 mA at the operating point, 2 word clock edges; own runs of `benches/lane_op.py --corner ss`, transistors).
+
 ## 14 Gb/s
 
 The lane14 bench is the lane16 bench with `--rate 14e9`. The rate sets the bit time of everything the bench simulates or models, so the block decks, the model and the lane deck all run at 14 Gb/s:
