@@ -67,7 +67,7 @@ The three rows after it are own runs with two segments each, of the bench as com
 | bias | bias and the reference | `energy_bias_pj_per_bit` | 0.0115 | 2.1% |
 | whole lane | | `energy_pj_per_bit` | 0.5605 | 100% |
 
-These figures come from an own run of `benches/lane.py --channel long --corner tt --cores 2 --segments 2` at d62f7f3, whose circuits are those of 603f184 with the group supplies added (transistors, codes from the logic trained on the run's own model). The run gave the CI run's lane figures again: 0 errors in 128 bits, codes 3, 2, 0 and 3, a summer eye of 155.32 mV and 0.863 UI, the model within 2.00%, and 0.5605 pJ/bit. The seven meters' charge after the first 2 ns of each transient matched the lane supply's within one part in 10^9. The training took 76373 word clocks against 76422 in the CI run. An own run of the bench at 7729c2e without the group supplies also took 76373, so the difference does not come from the meters.
+These figures come from an own run of `benches/lane.py --channel long --corner tt --cores 2 --segments 2` at d62f7f3, whose circuits are those of 603f184 with the group supplies added (transistors, codes from the logic trained on the run's own model). The run gave the CI run's lane figures again: 0 errors in 128 bits, codes 3, 2, 0 and 3, a summer eye of 155.32 mV and 0.863 UI, the model within 2.00%, and 0.5605 pJ/bit. The seven meters' charge after the first 2 ns of each transient matched the lane supply's within one part in 10^9. The training took 76373 word clocks against 76422 in the CI run. An own run of the bench at 7729c2e without the group supplies also took 76373, so the difference does not come from the meters. With one transient (`--cores 1 --segments 1`) the bench gave the same figures with and without the group supplies: 0 errors in 128 bits, 155.24 mV and 0.863 UI, the model within 2.05%, 0.5604 pJ/bit (own runs at 7729c2e and d62f7f3, transistors).
 
 Apart from the lane's ports, the meters, the reference's return and the saved vectors, the lane deck at 12 Gb/s is the same text as before. The meters' currents go to `supplies.txt` beside `lane.txt`, whose columns are unchanged. lane_op at ss printed the same supply figures with and without the meters (7.861 mA running, 8.180 mA at the operating point, 2 word clock edges; own runs of `benches/lane_op.py --corner ss`, transistors).
 
