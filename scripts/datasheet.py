@@ -242,7 +242,8 @@ def flow_energy(spec_folder):
     reason there are none."""
     logs = sorted(Path(spec_folder).glob("flow/*/command.log"))
     if not logs:
-        return ["The logic's energy per bit: not run (no flow bench in this run)."]
+        return ["The logic's energy per bit: not in this run, because the flow bench is not yet in "
+                "signoff. The flow note gives the power of an own flow run."]
     figures = printed_figures(logs[0].read_text(errors="replace"), logs[0])
     lines = []
     for name, value in sorted(figures.items()):
@@ -259,27 +260,26 @@ def flow_energy(spec_folder):
     return ["The logic's energy per bit from the flow bench at tt:", ""] + lines
 
 
-# figure of the pi bench, block, instances it stands for
-CLOCK_POWERS = (("power_inbuf_mw", "clk_inbuf", "all eight"),
-                ("power_pi_mw", "pi", "data"),
-                ("current_pi_edge_ma", "pi", "edge"),
-                ("power_cml2cmos_mw", "cml2cmos", "data"))
+# lane16's meter of each supply group, and the blocks behind it
+ENERGY_GROUPS = (("energy_frontend_pj_per_bit", "front end", "rx_term, ctle_stage1, ctle_stage2, delay_buf"),
+                 ("energy_summers_pj_per_bit", "summers", "both summers with their tap DACs"),
+                 ("energy_slicers_pj_per_bit", "slicers", "the four slicers"),
+                 ("energy_clkin_pj_per_bit", "clock input buffers", "the eight clk_inbuf"),
+                 ("energy_pi_pj_per_bit", "interpolators", "both pi and both cml2cmos"),
+                 ("energy_deser_pj_per_bit", "deserialisers", "the four deser4 and div4"),
+                 ("energy_bias_pj_per_bit", "bias", "bias and the 20 uA reference"))
 
 
-def clock_path_table(spec_folder, lane_energy):
-    """Energy per bit of the clock path's blocks from the pi bench's own supplies at tt."""
-    vdd = corners.corner("tt")["vdd"]
-    log = Path(spec_folder) / "pi" / "tt" / "command.log"
-    figures = printed_figures(read_text(log, "pi bench log at tt"), log)
-    lines = ["| Block | Instances | Power (mW) | Energy (pJ/bit) | Against the lane's |",
-             "|---|---|---|---|---|"]
-    for name, block, instances in CLOCK_POWERS:
+def energy_groups_table(spec_folder, lane_energy):
+    """Each supply group's energy per bit from lane16's own meters at tt."""
+    log = Path(spec_folder) / "lane16" / "tt" / "command.log"
+    figures = printed_figures(read_text(log, "lane16 log at tt"), log)
+    lines = ["| Group | Blocks | Energy (pJ/bit) | Share |", "|---|---|---|---|"]
+    for name, group, blocks in ENERGY_GROUPS:
         if name not in figures:
             raise DatasheetError(f"{log}: no {name}")
-        power = figures[name] * (vdd if name.endswith("_ma") else 1.0)
-        energy = power * 1e-3 / LINE_RATE * 1e12
-        lines.append(f"| {block} | {instances} | {number_text(power)} | {energy:.4f} | "
-                     f"{100 * energy / lane_energy:.1f}% |")
+        energy = figures[name]
+        lines.append(f"| {group} | {blocks} | {energy:.4f} | {100 * energy / lane_energy:.1f}% |")
     return "\n".join(lines)
 
 
@@ -290,15 +290,9 @@ def energy_section(values, spec_folder):
         raise DatasheetError("the run has no value of the energy row at tt") from None
     return "\n".join([
         f"The whole lane on transistors takes {number_text(value)} {unit} at tt (lane16, clock "
-        "buffers included, the row `energy`). `rx_lane` feeds every block from one supply pin, "
-        "so the lane bench measures one supply current and no share per block. A share per "
-        "block needs a supply of its own for each block in `rx_lane`.", "",
-        "The interpolator bench feeds the clock path's blocks from supplies of their own. Its "
-        "figures at tt in the same run (transistors) are below, at 12 Gb/s. Its loads are "
-        "stand-ins for the lane's (each cml2cmos output drives six pin loads), and its edge "
-        "cml2cmos is not "
-        "metered, so the last column only compares them with the lane's energy.", "",
-        clock_path_table(spec_folder, value), ""] + flow_energy(spec_folder))
+        "buffers included, the row `energy`). Each block group of `rx_lane` has its own supply "
+        "port, which the lane bench meters apart over the same bits (transistors):", "",
+        energy_groups_table(spec_folder, value), ""] + flow_energy(spec_folder))
 
 
 # PINS AND REGISTERS

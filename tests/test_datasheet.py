@@ -142,21 +142,21 @@ def test_a_missing_plot_fails(case):
 
 # ENERGY
 
-def test_clock_path_energy_from_the_pi_bench(case):
+def test_energy_groups_from_the_lane_meters(case):
     text = render(case)
-    assert "| clk_inbuf | all eight | 0.6 | 0.0500 | 8.9% |" in text
-    assert "| pi | edge | 0.49 | 0.0408 | 7.3% |" in text
-    log = case / "spec" / "pi" / "tt" / "command.log"
-    log.write_text(log.read_text().replace("power_cml2cmos_mw = 0.12\n", ""))
-    with pytest.raises(datasheet.DatasheetError, match="no power_cml2cmos_mw"):
+    assert "| front end | rx_term, ctle_stage1, ctle_stage2, delay_buf | 0.2800 | 50.0% |" in text
+    assert "| bias | bias and the 20 uA reference | 0.0105 | 1.9% |" in text
+    log = case / "spec" / "lane16" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("energy_pi_pj_per_bit = 0.12\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no energy_pi_pj_per_bit"):
         render(case)
     log.unlink()
-    with pytest.raises(datasheet.DatasheetError, match="no pi bench log"):
+    with pytest.raises(datasheet.DatasheetError, match="no lane16 log"):
         render(case)
 
 
 def test_flow_energy_not_run_printed_or_garbled(tmp_path):
-    assert "not run" in datasheet.flow_energy(tmp_path)[0]
+    assert "not in this run" in datasheet.flow_energy(tmp_path)[0]
     log = tmp_path / "flow" / "tt" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text("route_violations = 0\npower_locked_mw = 1.2\n")
