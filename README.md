@@ -18,7 +18,7 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
  iref ─ bias ─ vbn0..vbn6: CTLE, delay buffer, summers and tap DACs, interpolators
 ```
 
-`circuits/rx_lane.sp` joins the blocks as drawn. An edge slicer samples the summer of the bit after its edge. Even data, odd data and even edge enter their deserialisers on rising ckd and odd edge on rising ckdb. One divider, `div4`, held in reset by the logic's `rst_n`, loads all four deserialisers on the same edge and gives the logic one `clk_1g5`, so the four words line up by construction.
+`circuits/rx_lane.sp` joins the blocks as drawn. An edge slicer samples the summer of the bit after its edge. Even data, odd data and even edge enter their deserialisers on rising ckd and odd edge on rising ckdb. One divider, `div4`, held in reset by the logic's `rst_n`, loads all four deserialisers on the same edge and gives the logic one `clk_1g5`, so the four words line up by construction. Each block group (front end, summers, slicers, clock input buffers, interpolators with cml2cmos, deserialisers with div4, bias) has its own supply port on `rx_lane`, which the lane benches meter apart.
 
 ## Results
 
@@ -75,7 +75,11 @@ The lane figures are transistor runs of `benches/lane.py`: about 250 bits of see
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
 
-The logic's flow and the lane14 bench are not built yet. Their rows stand in `signoff/pending` with the reason.
+## Logic flow
+
+`make flow` runs the logic through the stock OpenROAD flow for ASAP7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`. `benches/flow.py` then times the layout at the slow and fast libraries one corner at a time with a 5% derate, counts the detailed router's violations, and takes the power at tt in the training and locked modes from a simulation of the routed netlist. The constraints and the flow's settings are in the flow note.
+
+The flow does not close yet, so its bench is not in signoff and its six rows stay on the pending list. In an own run to global routing (gate-level, parasitics estimated from the global routes) the logic has 19,355 cells in 2,288 µm², misses the 750 MHz word clock by 2.58 ns at the slow libraries and 0.56 ns at the fast ones, and meets hold at both (+0.057 and +0.024 ns). The misses come from 16-step vote sums and counters that finish in one word clock, above all in the tap adaptation and the PRBS checker. Detailed routing on one thread did not finish (3,772 violations after its first pass). The logic's power at tt is 4.03 mW in training and 4.18 mW locked, 0.336 and 0.348 pJ/bit at 12 Gb/s, beside the transistor lane's energy per bit in the table above. The flow's `make lvs` fails as installed, so the flow's DRC and the routed netlist would stand for it. The layout fault (an early derate written as 1.05) waits for the bench to enter signoff.
 
 ## How a lane bench gets its codes
 
@@ -88,7 +92,7 @@ The lane bench then runs the whole lane on transistors with every code the logic
 
 ## Set-up and commands
 
-The project needs the `signoff` command on the machine's PATH, ngspice, Verilator, Icarus Verilog, a C++ compiler and the ASAP7 kit under `$PDK_ROOT`. Only a run whose last line says SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command on the machine's PATH, ngspice, Verilator, Icarus Verilog, a C++ compiler and the ASAP7 kit under `$PDK_ROOT`. The logic flow also needs the OpenROAD flow scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout. Only a run whose last line says SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine:
 
@@ -99,7 +103,7 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 
 Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. It runs past the 30 minutes aimed at (the Results section gives the last run's time).
 
-Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1, the transmitter 20 ps late), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
+Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane14` (lane16's run at 14 Gb/s at tt, the phases at 7 GHz), `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make datasheet RUN="CI run of COMMIT on DATE"` (redraws the plots from the signoff run in `build/signoff/rxlane` and writes `doc/datasheet.md` from its report), `make datasheet-sample` (the datasheet of the made-up test report in `tests/cases/datasheet`), `make dr1-path-offset` (fixed seeds with `delvtrand` on every front-end and slicer device, trimmed by the logic, the residual at each slicer), `make flow` and `make flow-plot` (the logic flow above), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md`, `doc/datasheet.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
 
 ## Planted faults
 
@@ -132,6 +136,7 @@ In the CI run of 603f184 signoff caught all four in 1066 s: the crossed slicer g
 | rxlane | corner headers, bench conventions, the ngspice runner, PRBS and the lane's measurements |
 | model | the block characterisation, the statistical and bit-level model, and the training runner |
 | rtl | the lane's SystemVerilog logic, one module a file |
+| flow | the OpenROAD flow script for the logic, its configuration, constraints and hooks |
 | signoff | rxlane.toml, the locked rxlane.limits.toml, pending |
 | tests | pytest, the cocotb bench in tests/logic, planted faults in tests/faults, generated block data in tests/cases |
-| doc | design review table, design notes, plots |
+| doc | datasheet, design review table, design notes, plots |
