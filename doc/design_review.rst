@@ -22,7 +22,10 @@ yet stands on the project's pending list under the key given.
      - high
      - Trim at the mission operating point with the tap at zero while both interpolators rotate
        through all 64 codes. No calibration switch in the signal path.
-     - Logic bench case ``dr1_trained_twice`` (trims equal both times). Pending: ``dr1_path_offset_run``.
+     - Logic bench case ``dr1_trained_twice`` (trims equal both times) and ``make dr1-path-offset``:
+       ten seeds with ``delvtrand`` on every front-end and slicer device, trimmed by the logic on
+       the model, worst path residual 2.21 / 2.14 / 3.40 mV at tt / ss / ff against 10 mV (own
+       runs, transistors, path-offset note).
    * - DR2
      - The model carried a fixed residual offset and no map from trim code to threshold, so the trim
        search on the model ran to the rail and the failing-calibration case looked normal.
@@ -40,8 +43,12 @@ yet stands on the project's pending list under the key given.
      - Latency at most 6 word clocks, proportional step at most 1/4 code, updates spaced past the
        vote window plus latency, delay steps designed for 3.8 to 6 ps, tap 90% settled in 0.4 UI at tt.
      - Logic bench cases ``dr3_delay_step_3p0``, ``3p8``, ``6p0`` (dil_done within two notches, no
-       coarse change) and ``dr3_limit_cycle_noise_free`` (one code peak to peak); the model bench's
-       ``coarse_changes`` row at every corner.
+       coarse change), ``dr3_limit_cycle_noise_free`` (one code peak to peak) and
+       ``dr3_ctle0_transmitter_on_time`` (CTLE held at 0, transmitter on time: cleared at delay 0,
+       no coarse change); the model bench's ``coarse_changes`` row at every corner. Pulse-edge delay
+       steps 3.65 to 5.68 ps over tt, ss, ff, ss with doubled wire loads and the four crossings
+       (own runs, delay buffer note); only ss with R and C at −10% falls below 3.8 ps, inside the
+       3.0 ps case.
    * - DR4
      - Each delay notch adds load and cuts bandwidth, so the eye at delay codes 0 and 4 is smaller than
        at code 2, and a model that treats a notch as a pure shift misses the transistors.
@@ -97,9 +104,11 @@ yet stands on the project's pending list under the key given.
        most 4 mV.
      - Logic bench cases ``dr8_short_channel_ff`` and ``dr8_long_channel_ss_edge_offset``. The
        ``slicer`` bench prints the reach each way: 236.1 / 222.3 / 252.6 mV at tt / ss / ff.
-       With six magnitude bits, 250 mV in steps of at most 4 mV would need every corner's step
-       within 3.97 to 4.00 mV against a spread of 3.55 to 4.03 mV, so it stays pending
-       (``dr8_slicer_reach``, slicer note).
+       The model's largest data level plus the worst seed's offset needs 211.7 / 188.9 / 214.2 mV.
+       Six bits cannot give 250 mV in steps of at most 4 mV under the 0.80·vdd reference; a
+       seventh magnitude bit gives 270.9 mV at ss in steps of at most 2.42 mV on a copy of the
+       cell, but widens the code in the lane, the logic and the model, so it stays pending
+       (``dr8_slicer_reach``, three attempts in the slicer note).
    * - R1
      - The logic's clock is divided from the data interpolator's output, so a synchronous reset with
        no phase selected leaves the clock stopped and the lane dead.
@@ -131,8 +140,11 @@ yet stands on the project's pending list under the key given.
        takes every slicer's trip on transistors at the code the logic trimmed it to: worst residual
        2.37 / 1.96 / 3.02 mV at tt / ss / ff against 10 mV (own runs, slicer note). The project's
        row ``slicer_trim_nearest`` holds the model's trip at the trim code within 0.75 of a step;
-       the trim without its half step gives 0.88. On a silent input the half step takes the
-       farther code (pending: ``trim_silent_half_step``).
+       the trim without its half step gives 0.88. The half step counts its two codes apart and
+       takes the code whose own vote lies nearer a tie, so a silent input ends on the nearest
+       code (``dr7_no_input``). Own runs: 0.575 / 0.497 / 0.734 of a step and 2.12 / 1.96 /
+       2.93 mV at tt / ss / ff, and 0.760 at ff with R and C at +10%, where the vote's centre
+       follows the data (pending: ``crossed_trim_nearest_ff_rc_high``).
    * - R4
      - With every stream captured on rising ckd, edge_odd at separation 32 is sampled at the capturing
        edge and the deserialiser takes a bit two UI old, so h1 trains on the wrong data.
@@ -188,10 +200,10 @@ yet stands on the project's pending list under the key given.
      - medium
      - A lane16 run at tt with the CTLE held at code 0 and the tap trained by the logic on the
        model (``benches/lane.py --ctle 0``).
-     - ``make lane-ctle0`` (own run at tt on the present circuits, transistors, transmitter
-       20 ps late: tap trained to code 10, 0 errors in 128 bits, summer eye 49.7 mV and 0.738 UI,
-       model 48.9 mV). With the transmitter on time the delay loop fails there with the
-       transmitter wander (pending: ``dil_fail_ctle0_tt``).
+     - ``make lane-ctle0`` (own run at tt, transistors, transmitter on time: tap trained to code
+       10, 0 errors in 128 bits, summer eye 49.78 mV and 0.738 UI, model 48.62 mV). The delay loop
+       clears at CTLE 0 since its clearance is taken from code 8k
+       (``dr3_ctle0_transmitter_on_time``).
    * - L6
      - A lane16 run cost about 2.7 CPU s a simulated bit.
      - medium
@@ -234,13 +246,15 @@ yet stands on the project's pending list under the key given.
      - The window starts with the lock point on code 8k, and the model's transmitter wanders
        1.5 ps peak (about ±0.58 code) with a period of 32768 UI in every training. With the wander
        the delay loop ran out of notches at ss, so it now turns round and carries on from the
-       other side of its start code when the delay runs out one way.
+       other side of its start code when the delay runs out one way. The clearance is taken from
+       code 8k itself with the dither plus half a code, which leaves two codes between the
+       measured extreme and a pair change on either side.
      - Logic bench: ``dr3_delay_step_3p0``, ``3p8`` and ``6p0`` (no coarse change after
        ``dil_done``) and ``dr3_delay_loop_held_off`` (delay held at 2 in manual mode, 15 changes in
        250,000 UI). Planted fault ``dil_never_steps`` (the three DR3 cases fail with 15 changes
        each). The model bench's ``coarse_changes`` row at every corner; ``train()`` on the block
        data at tt, ss and ff gave 0 changes in 10^6 UI, and 62, 61 and 60 with the delay held
-       (model, logic note).
+       (model, logic note); with the clearance from 8k, 0 again at all three.
    * - L11
      - With the line inverted the PRBS checker never locked, and training ended in ``fail`` and
        ``search_timeout`` after 53,306 word clocks.
@@ -296,4 +310,6 @@ yet stands on the project's pending list under the key given.
      - Project rows ``interpolator_swing`` (at least 0.3 Vppd at tt, ss and ff) and
        ``interpolator_swing_wire2x``: 0.383 / 0.333 / 0.405 Vppd and 0.332 Vppd with doubled wire
        loads (own runs, interpolator note). With the loads halved on a copy the swing is 0.173 Vppd
-       at ss.
+       at ss. At ss with R and C at −10% the swing is 0.276 Vppd; 250 Ω loads gave 0.326 Vppd
+       there, but the tt clock map of the characterisation then lost a crossing, so the loads
+       stayed at 210 Ω (pending: ``crossed_pi_swing_rc_low``, interpolator note).
