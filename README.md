@@ -22,58 +22,78 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 603f184 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8381875 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | PRBS7 errors / bits compared, 16 dB channel, tt / ss / ff | 0 / 128, 0 / 128, 0 / 128 | 0 / at least 127 | lane16 at tt, ss, ff | transistors |
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
-| Summer eye height and width, 16 dB channel, ss | 101.55 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 110.24 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
-| Summer eye height and width, 16 dB channel, tt / ff | 155.32 mVppd, 0.863 UI / 169.73 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
-| Summer eye height and width, 5 dB channel, tt | 182.20 mVppd, 0.963 UI | | lane5 at tt | transistors |
-| Summer eye at ss at delay code 4, the logic's loop ending there | 88.0 mVppd, 0.875 UI, 0 / 128 | at least 40 mVppd | `make lane-ss-dly4`, own run at 603f184's circuits | transistors |
-| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt | 2.00 / 0.24 / 0.49 / 0.36 / 0.92% | at most 20% | lane16, lane5 | model and transistors |
-| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.036 / 0.024 / 0.026 / 0.014 / 0.027 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
-| Data code moved 6 codes each way from the trained code, ss | error-free at all 13 codes, 32 bits each | centred (DR6) | `make lane-ss-sweep`, own run at 603f184's circuits | transistors |
-| Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run at b982bd5, before the corners work | transistors |
-| Trained codes (CTLE, delay, tap, data interpolator), 16 dB, tt / ss / ff / ss wscale 2 | 3, 2, 0, 3 / 2, 0, 1, 60 / 3, 2, 0, 5 / 3, 1, 0, 60 | | lane16 | logic on the model |
-| Trained codes, 5 dB, tt | 0, 2, 1, 60 | | lane5 | logic on the model |
-| Training time from reset, 16 dB, tt / ss / ff / ss wscale 2; 5 dB tt | 76422 / 101390 / 74694 / 91346; 75494 word clocks | | lane16, lane5 | logic on the model |
-| Energy per bit, whole lane with clock buffers, tt | 0.5605 pJ/bit | at most 1.6 | lane16 at tt | transistors |
-| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 79.647 mV, 0.781 UI / 90.555 mV, 0.757 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
-| Statistical eye at 1e-12, 5 dB channel, ss | 123.405 mV, 0.918 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
-| Statistical eye at 1e-12, 16 dB channel, tt / ff | 133.209 mV, 0.805 UI / 146.304 mV, 0.817 UI | | model at tt, ff | model, same assumptions |
+| PRBS7 errors / bits compared at 14 Gb/s, 16 dB channel, tt | 0 / 128 | 0 (stretch) | lane14 at tt | transistors |
+| Summer eye height and width, 16 dB channel, ss | 102.17 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 98.44 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, tt / ff | 136.96 mVppd, 0.900 UI / 167.21 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
+| Summer eye height and width, 5 dB channel, tt | 182.42 mVppd, 0.950 UI | | lane5 at tt | transistors |
+| Summer eye height and width at 14 Gb/s, 16 dB channel, tt | 121.89 mVppd, 0.900 UI | | lane14 at tt | transistors |
+| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt / lane14 tt | 0.06 / 0.06 / 0.50 / 0.26 / 0.93 / 0.21% | at most 20% | lane16, lane5, lane14 | model and transistors |
+| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.056 / 0.066 / 0.026 / 0.013 / 0.011 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
+| Energy per bit, whole lane with clock buffers, tt | 0.5604 pJ/bit | at most 1.6 | lane16 at tt | transistors |
+| Energy per bit by supply group, tt: front end / summers / slicers / clock input buffers / interpolators with cml2cmos / deserialisers with div4 / bias | 0.2851 / 0.1034 / 0.0139 / 0.0186 / 0.1202 / 0.0060 / 0.0132 pJ/bit | | lane16 at tt | transistors |
+| Energy per bit of the logic at tt, training / locked | 0.336 / 0.348 pJ/bit (4.03 / 4.18 mW) | | flow, own run to global routing (logic flow below) | gate-level netlist, activities from an Icarus simulation |
+| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 82.364 mV, 0.777 UI / 80.451 mV, 0.771 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
+| Statistical eye at 1e-12, 5 dB channel, ss | 127.299 mV, 0.913 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
 | Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 1000000 / 1000000 / 1000000 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model, 1.5 ps transmitter wander, window from a lock point on the first code of a pair |
-| Logic bench failures / tests, unknown outputs after reset | 0 / 24, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
-| Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
-| CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 32.02 / 115.7 mV | at least 0 (own row) | ctle at ss, ff | transistors |
-| Delay buffer tail margin over vdssat under the same PRBS, ss / ff | 42.01 / 113.8 mV | at least 30 (own row) | ctle at ss, ff | transistors |
-| Summer main tail margin over vdssat under the same PRBS, ss / ff | 86.73 / 153.6 mV | at least 30 (own row) | ctle at ss, ff | transistors |
-| Summer tap DAC cell margin over vdssat, tap code 31, fb pins switching, ss / ff | -57.7 / -3.6 mV | at least 30 (own row, pending) | ctle at ss, ff | transistors |
-| CTLE compression against a tenth-swing copy, ss / ff | 3.774 / 1.471% | under 5% (own row) | ctle at ss, ff | transistors |
+| Logic bench failures / tests, unknown outputs after reset | 0 / 25, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
+| CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 27.65 / 118.6 mV | at least 0 (own row) | ctle at ss, ff | transistors |
+| Delay buffer tail margin over vdssat under the same PRBS, ss / ff | 34.94 / 114 mV | at least 30 (own row) | ctle at ss, ff | transistors |
+| Summer main tail margin over vdssat under the same PRBS, ss / ff | 86.69 / 153.7 mV | at least 30 (own row) | ctle at ss, ff | transistors |
+| Summer tap DAC cell margin over vdssat, tap code 31, fb pins switching, ss / ff | -57.71 / -3.596 mV | at least 30 (own row, pending) | ctle at ss, ff | transistors |
+| CTLE compression against a tenth-swing copy, ss / ff | 3.652 / 1.579% | under 5% (own row) | ctle at ss, ff | transistors |
 | CTLE peaking at 6 GHz over DC, top code, ss | 12.67 dB | stretch: at least 12 dB | ctle at ss | transistors |
 | Slicer trim range, smaller way, tt / ss / ff | 236.1015 / 222.2623 / 252.6257 mV | at least 40 mV | slicer | transistors |
 | Slicer largest trim step, tt / ss / ff | 3.7669 / 3.5506 / 4.0279 mV | at most 6 mV | slicer | transistors |
 | Slicer offset before trim, worst of 20 seeds, tt / ss / ff | 76.0600 / 78.5495 / 74.0251 mV | stretch: reported | slicer | transistors, 10 mV delvtrand sigma |
-| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.0695 / 1.9634 / 3.4027 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
-| Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5747 / 0.4972 / 0.7730 steps | at most 0.75 (own row, misses at ff, pending) | slicer | model on each seed's own table |
+| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.1189 / 1.9634 / 2.9283 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
+| Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5647 / 0.5854 / 0.7344 steps | at most 0.75 (own row) | slicer | model on each seed's own table |
+| Path residual at the slicers after the trim, worst of 40 slicers of 10 seeds, tt / ss / ff | 2.21 / 2.14 / 3.40 mV | at most 10 mV (DR1) | `make dr1-path-offset`, own runs before the last delay-buffer and bias changes | transistors, 10 mV delvtrand sigma on every front-end and slicer device, trims from the logic on the model |
 | Interpolator codes per turn, ss / ss with doubled wire loads | 64 / 64 | 64 | pi at ss | transistors |
 | Interpolator INL, ss / ss with doubled wire loads | 2.697° / 3.199° | at most 15° | pi at ss | transistors |
 | Interpolator swing into cml2cmos, smallest over both and every code, tt / ss / ff / ss wscale 2 | 0.3828 / 0.333 / 0.405 / 0.3316 Vppd | at least 0.3 (own row) | pi | transistors, the lane's bias block |
-| Delay step on the pulse edge, 16 dB channel, CTLE code 2, ss, smallest to largest | 4.731 to 5.152 ps, monotonic 1 | 3 to 6 ps | delay at ss | transistors |
-| Delay step on the pulse edge, ss with doubled wire loads | 4.685 to 5.087 ps, monotonic 1 | 3 to 6 ps | delay at ss, wscale 2 | transistors |
+| Delay step on the pulse edge, 16 dB channel, CTLE code 2, ss, smallest to largest | 4.512 to 4.771 ps, monotonic 1 | 3 to 6 ps | delay at ss | transistors |
+| Delay step on the pulse edge, ss with doubled wire loads | 4.465 to 4.725 ps, monotonic 1 | 3 to 6 ps | delay at ss, wscale 2 | transistors |
+| Summer eye at ss at delay code 4, the logic's loop ending there | 88.0 mVppd, 0.875 UI, 0 / 128 | at least 40 mVppd | `make lane-ss-dly4`, own run at 603f184's circuits | transistors |
+| Data code moved 6 codes each way from the trained code, ss | error-free at all 13 codes, 32 bits each | centred (DR6) | `make lane-ss-sweep`, own run at 603f184's circuits | transistors |
+| Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run at b982bd5, before the corners work | transistors |
+| lane16 at tt, CTLE held at code 0, transmitter on time: tap, errors, summer eye (model) | tap 10, 0 / 128, 49.78 mVppd and 0.738 UI (48.62 mV) | | `make lane-ctle0`, own run at 3d423fa, before the last delay-buffer and bias changes | transistors, logic on the model |
+| Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
 | Interpolator glitches while the logic steps every code up and down, tt / ss / ff | 17 / 40 / 15; no crossing lost, largest move against the step 0.39 code | none (pending) | `make pi-step`, own runs before the corners work | transistors |
-| lane16 at tt, CTLE held at code 0, transmitter 20 ps late: tap, errors, summer eye (model) | tap 10, 0 / 128, 49.7 mVppd and 0.738 UI (48.9 mV) | | `make lane-ctle0`, own run at 603f184's circuits | transistors, logic on the model |
-| Lane transient CPU time a simulated bit, tt / ff | 3.677 / 6.849 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
+| Deserialiser bench at the four crossed corners, errors / bits at each separation | 0 / 240 at every crossing, smallest hold 6.821 ps (ff, R and C +10%) | 0 | `make crossed-corners` and an own run of the two ff crossings at 213f259's circuits | transistors |
+| Lane transient CPU time a simulated bit, tt / ff | 2.155 / 3.549 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff on the circuits of 603f184 unless they say otherwise; the lane note gives them. `doc/wire2x.md` is the doubled-wire-load table, generated from this run's spec values, and `doc/crossed_corners.md` the crossed-corner table (below). In this run pytest passed 526 tests, signoff's spec check took 3473 s (46 of 54 items passed; the six flow rows and `summer_dac_margin` were on the pending list, and `slicer_trim_nearest`, a row new in that commit, missed at ff with 0.773 of a step and was put on the list after the run, so that run's verdict was SIGNOFF FAIL), the faults 1066 s, and the whole `.ci/run` 4650 s of wall time (77.5 minutes) and 424 CPU minutes on eight cores. Other simulations shared the machine for most of the run (load average 12 to 19), so the wall time is longer than the run alone would take; the 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots: `doc/plots/eye_lane16_tt.png` (summer eyes of lane16 at tt in the CI run of a40d516, before the CTLE redesign), `doc/plots/channel_loss.png`, `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (from `make model-plots` on the block data from before the CTLE redesign); none was redrawn for the present circuits.
+The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 630 tests, signoff's spec check took 1610 s (51 of 58 items passed; the six flow rows and `summer_dac_margin` failed and are on the pending list), the faults 441 s, and the whole `.ci/run` 35.2 minutes of wall time and 203 CPU minutes on eight cores, with an own flow run sharing the machine at low priority. The 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
 
-`make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four. The crossings add four items to the pending list: the largest delay step at ff with R and C high (6.21 ps against 6), the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3), the trim-nearest row at ff with R and C high (0.814 of a step), and the deserialiser bench, not run at the two ff crossings. The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
+`make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four, and the deserialisers run error-free at all four. Two items stay on the pending list from them: the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3) and the trim-nearest row at ff with R and C high (0.760 of a step in an own run with the half step's two codes counted apart). The largest delay step at ff with R and C high, 6.21 ps in the table, is 5.68 ps with the re-centred step capacitors (own runs, delay buffer note). The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
 
-The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel.
+The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel. `doc/notes/quarter_rate.md` gives what a quarter-rate variant would change, block by block.
+
+### Both channels from one reset
+
+The same logic, with no strap and no per-channel setting, trains from reset on the model of each channel at every corner (model bench, same CI run). The lane benches train again on their own corner's model and run the transistor lane on those codes. The errors and bits of the model rows are the logic's own PRBS7 checker over 65,536 word clocks right after training, on the bit-level model with 0.7 mV rms noise, 300 fs rms jitter and the 1.5 ps transmitter wander. The eyes of the model rows are statistical estimates at 1e-12 with the same noise and jitter.
+
+| Channel, corner | Trained codes (CTLE, delay, tap, data interpolator) | Training time (word clocks) | Errors / bits | Summer eye | Run | Source |
+|---|---|---|---|---|---|---|
+| 16 dB, tt | 2, 2, 2, 2 | 76693 | 0 / 1048576 | 111.868 mV, 0.790 UI | model at tt | logic on the model |
+| 16 dB, ss | 2, 1, 1, 61 | 90513 | 0 / 1048576 | 82.364 mV, 0.777 UI | model at ss | logic on the model |
+| 16 dB, ff | 3, 2, 0, 5 | 74645 | 0 / 1048576 | 144.068 mV, 0.817 UI | model at ff | logic on the model |
+| 5 dB, tt | 0, 2, 1, 59 | 75525 | 0 / 1048576 | 173.536 mV, 0.920 UI | model at tt | logic on the model |
+| 5 dB, ss | 0, 1, 0, 53 | 87857 | 0 / 1048576 | 127.299 mV, 0.913 UI | model at ss | logic on the model |
+| 5 dB, ff | 3, 2, 0, 61 | 76005 | 0 / 1048576 | 221.443 mV, 0.901 UI | model at ff | logic on the model |
+| 16 dB, tt | 2, 2, 2, 2 | 76693 | 0 / 128 | 136.96 mVppd, 0.900 UI | lane16 at tt | transistors, codes from the logic on the model |
+| 16 dB, ss | 2, 1, 1, 61 | 90513 | 0 / 128 | 102.17 mVppd, 0.888 UI | lane16 at ss | transistors, codes from the logic on the model |
+| 16 dB, ff | 3, 2, 0, 5 | 74645 | 0 / 128 | 167.21 mVppd, 0.900 UI | lane16 at ff | transistors, codes from the logic on the model |
+| 5 dB, tt | 0, 2, 1, 59 | 75525 | 0 / 128 | 182.42 mVppd, 0.950 UI | lane5 at tt | transistors, codes from the logic on the model |
+| 16 dB at 14 Gb/s, tt | 2, 2, 4, 5 | 74165 | 0 / 128 | 121.89 mVppd, 0.900 UI | lane14 at tt | transistors, codes from the logic on the model at 14 Gb/s |
 
 ## Logic flow
 
@@ -83,12 +103,12 @@ The flow does not close yet, so its bench is not in signoff and its six rows sta
 
 ## How a lane bench gets its codes
 
-`benches/lane.py` (lane16 and lane5) and `benches/model.py` do the same first two steps at their own corner, each from its own simulations:
+`benches/lane.py` (lane16, lane5, and lane14 at 14 Gb/s with the phases at 7 GHz) and `benches/model.py` do the same first two steps at their own corner, each from its own simulations:
 
 1. `model/characterise.py` simulates the blocks: PRBS7 pulses through the channel and front end for every CTLE code, the delay codes formed from small-signal ratios and checked against one direct fit, the interpolators' clock map over all 64 codes, the tap's step and amplitude, the slicer thresholds against code;
 2. `model/train.py` runs the logic in `rtl/` on Verilator with its loops closed around the bit-level model of that block data, from reset until `trained` (or a failure flag).
 
-The lane bench then runs the whole lane on transistors with every code the logic left on its pins (CTLE, delay, tap, both interpolators, four thresholds), counts the errors, and puts the model's summer eye on the same bits and codes beside the transistors' (`model_error_pct`) and the data clock's crossing beside the model's instant for the trained code (`clock_instant_miss_codes`). The model bench computes the statistical eyes at the trained codes and counts coarse-pair changes over 10^6 UI after `dil_done`, from a lock point on the first code of a pair. In every training the model's transmitter wanders 1.5 ps peak with a period of 32768 UI (366 kHz), which makes the locked code span a pair boundary when the delay loop is held off. See the lane and model notes.
+The lane bench then runs the whole lane on transistors with every code the logic left on its pins (CTLE, delay, tap, both interpolators, four thresholds), counts the errors, and puts the model's summer eye on the same bits and codes beside the transistors' (`model_error_pct`) and the data clock's crossing beside the model's instant for the trained code (`clock_instant_miss_codes`). The model bench characterises and trains both channels at every corner at nominal wire load, lets the logic's PRBS checker count errors over 65,536 word clocks after each training (`errors_16db`, `bits_16db`, `errors_5db`, `bits_5db`), computes the statistical eyes at the trained codes and counts coarse-pair changes over 10^6 UI after `dil_done`, from a lock point on the first code of a pair. In every training the model's transmitter wanders 1.5 ps peak with a period of 32768 UI (366 kHz), which makes the locked code span a pair boundary when the delay loop is held off. See the lane and model notes.
 
 ## Set-up and commands
 
