@@ -136,7 +136,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | ctle_load_tenfold_low | the first CTLE stage's load resistors written as 19.5 Ω for 195 Ω | the model's statistical eye on the 16 dB channel at ss |
 | dil_never_steps | the data-delay loop takes every lock point as clear of the coarse boundary, so it never moves the delay | the logic bench's failures |
 
-In the CI run of 603f184 signoff caught all four in 1066 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the logic could not train on the model at ss (trained_16db = 0) and the statistical eye at the codes it was left with was 1.31 mV; the reversed vote failed 15 of the logic bench's 24 tests; with the delay loop that never steps the three DR3 cases failed (3 of 24).
+In the CI run of 8381875 signoff caught all four in 441 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the statistical eye on the 16 dB channel at ss was 1.448 mV; the reversed vote failed 15 of the logic bench's 25 tests; with the delay loop that never steps four tests failed (the three DR3 cases and the CTLE 0 case). The layout fault waits for the flow bench (logic flow above).
 
 ## Bench conventions
 
