@@ -363,9 +363,8 @@ Status of each row of the design review. A row is open while a key that its cove
 | `rxlane:spec:flow_hold_slow` | no routed layout yet; +0.057 ns on the global-routed layout (own run) |
 | `rxlane:spec:flow_setup_fast` | -0.559 ns at the fast libraries on the global-routed layout (own run), from rx_prbs_chk (-0.559), rx_adapt (-0.525) and rx_cdr (-0.015) |
 | `rxlane:spec:flow_hold_fast` | no routed layout yet; +0.024 ns on the global-routed layout (own run) |
-| `lane_cost_per_bit` | the lane transient costs about 3.5 CPU s a bit at tt (3.39 to 3.68 in CI runs, 3.68 in the run of 603f184) and 6.2 to 6.8 at ff, against 1.2; the step stays at 2 ps, above which the solver stalls, and the deserialisers and the slicers' DAC gates take 86% of the load time (four attempts in the lane note) |
+| `lane_cost_per_bit` | the whole .ci/run took 35.2 minutes of wall time in the run of 8381875 against the 30 aimed at; the lane transient costs 2.16 CPU s a bit at tt and 3.55 at ff there (1.2 aimed at in the review), the step stays at 2 ps, above which the solver stalls, and the deserialisers and the slicers' DAC gates take 86% of the load time (four attempts in the lane note) |
 | `fault_layout` | the layout fault (the early derate written as 1.05, which the bench reads back as -5%) waits for the flow bench to enter signoff; shown through floorplan only on a patched copy (flow note) |
-| `datasheet` | Python-generated datasheet tables not written yet |
 | `quarter_rate_variant` | a quarter-rate variant follows later and is not started; the quarter-rate note lists what it would change, block by block |
 | `frontend_common_mode_ff` | at ff the CTLE stage 2 output sits at 0.590 V, above the plan's 0.57 V window, while the delay buffer pair it drives keeps 207 mV over vdssat; a stage 2 bleed that brings it to 0.565 V leaves delay_tail_margin at 31.3 mV against 30 at ss, and the summer output at 0.588 V follows the slicers' 0.80 vdd reference by design; three bleed sizes tried (CTLE and summer notes) |
 | `pi_code_step_glitches` | while rx_pi steps the codes (make pi-step) the clock crossings move against the step by up to 0.29 / 0.39 / 0.22 code at tt / ss / ff (17 / 40 / 15 glitches); cause found (slow tail hand-over, an empty mux's floating tail node, the select gate's kick); a mend with pass pull-ups, 20 kOhm select gates and bleed tails gave 0 glitches at ss but broke the tt clock map of the characterisation and was taken out; five attempts in the interpolator note |
