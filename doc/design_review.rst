@@ -294,9 +294,9 @@ yet stands on the project's pending list under the key given.
        delay buffer's four tails and both summers' main tails and DAC cells in its full-swing
        transient, the summers at tap code 31 with their fb pins switching.
      - Project rows ``summer_tail_margin``, ``delay_tail_margin`` and ``summer_dac_margin`` (at
-       least 30 mV at ss and ff). In the CI run of 603f184: summer main tails 86.7 / 153.6 mV and
-       delay buffer tails 42.0 / 113.8 mV at ss / ff (the delay bench's own PRBS gives 60.3 mV at
-       ss). The DAC cells dip 57.7 mV under vdssat at ss at each
+       least 30 mV at ss and ff). In the CI run of 8381875: summer main tails 86.7 / 153.7 mV and
+       delay buffer tails 34.9 / 114.0 mV at ss / ff (42.0 mV at ss before the CTLE's regulated
+       bias mirror, which runs the CTLE a few percent hotter at ss). The DAC cells dip 57.7 mV under vdssat at ss at each
        fb crossing, where both tap devices are nearly off; four attempts are in the summer note
        and the row stays pending (``summer_dac_margin``).
    * - L15
