@@ -7,7 +7,7 @@
 - Every `[[spec]]` row of the locked limits and of `signoff/rxlane.toml`, with the worst figure over its corners, the corner, the margin inside the limit (negative outside), every corner's figure, the source and the status. The source follows the bench: lane16, lane5, lane14, ctle, delay, slicer, pi and lane_op are transistors, model is the model, logic is the logic on the model and flow is the flow. The status is pass, miss or pending from the report, and a stretch row is met, missed or reported.
 - The pins and the register map, parsed from `rtl/rx_logic.sv`, `rtl/rx_regs.sv` and the flag word of `rtl/rx_seq.sv`. The uses are hand-written in `doc/datasheet/descriptions.toml`, and a port or register without a use (or a use without a port) stops the generator.
 - The training section, hand-written in `doc/datasheet/training.md`, with the time-outs, start codes and state encoding filled in from the parameters of `rtl/rx_seq.sv`.
-- The energy per bit at tt, the clock path's blocks from the interpolator bench's own supplies at tt (`spec/pi/tt/command.log`), and the logic's energy per bit from the flow bench when that bench ran.
+- The energy per bit at tt with each supply group's share, from lane16's own meters at tt (`spec/lane16/tt/command.log`), and the logic's energy per bit from the flow bench when that bench ran.
 - The doubled-wire-load table, made by the table code of `scripts/wire2x_report.py` from the same spec values, the crossed-corner table from `doc/crossed_corners.md`, the status of each row of the design review and the pending list.
 - The plots, each with its generator. The summer eyes at tt, ss and ff come from `lane.txt` in the run's `spec/lane16/CORNER/runs/lane_0` and `lane_1` (`benches/plot_eye.py`), and the interpolator's phase error from `spec/pi/ss/code_instants_ps.txt` (`benches/plot_inl.py`). `doc/plots/flow_routed.png` is linked when the flow has made it.
 
@@ -29,7 +29,7 @@ The CPU time a bit is about half the CI run's 3.677 s at tt. These runs sent one
 
 The generator exits non-zero with the reason when the report, the values, a section's source or a plot is missing, when a value or a line cannot be read, when a row is not in the report, or when a row passed with no value. A pending row that did not run prints "not run".
 
-The tests in `tests/test_datasheet.py` run on a made-up report in `tests/cases/datasheet`, whose figures come from no run of the lane. `make datasheet-sample` renders it into `tests/cases/datasheet/sample.md`. No datasheet of the lane is committed until one is made from a whole CI run.
+The tests in `tests/test_datasheet.py` run on a made-up report in `tests/cases/datasheet`, whose figures come from no run of the lane. `make datasheet-sample` renders it into `tests/cases/datasheet/sample.md`. `doc/datasheet.md` was made by `make datasheet` from the CI run of 8381875, whose run folder was on this machine.
 
 ## Energy per block
 `rx_lane` has one supply port for each block group, and the lane bench meters each through its own 0 V source (lane supply port note). Beside `energy_pj_per_bit` it prints each group's energy per bit over the same window and bits: `energy_frontend_pj_per_bit`, `energy_summers_pj_per_bit`, `energy_slicers_pj_per_bit`, `energy_clkin_pj_per_bit`, `energy_pi_pj_per_bit`, `energy_deser_pj_per_bit` and `energy_bias_pj_per_bit`. These are printed in the lane16 bench's log but are no `[[spec]]` rows, so they are not in `spec/values.csv`. The shares at tt are in the lane note. The datasheet still shows the clock path's blocks from the interpolator bench.
