@@ -11,9 +11,9 @@
 - The doubled-wire-load table, made by the table code of `scripts/wire2x_report.py` from the same spec values, the crossed-corner table from `doc/crossed_corners.md`, the status of each row of the design review and the pending list.
 - The plots, each with its generator. The summer eyes at tt, ss and ff come from `lane.txt` in the run's `spec/lane16/CORNER/runs/lane_0` and `lane_1` (`benches/plot_eye.py`), and the interpolator's phase error from `spec/pi/ss/code_instants_ps.txt` (`benches/plot_inl.py`). `doc/plots/flow_routed.png` is linked when the flow has made it.
 
-`doc/plots/pi_inl_ss.png` was drawn from an own run, `signoff sim signoff/rxlane.toml pi --corner ss -j 1` on the circuits of 603f184 (transistors, 844 s of wall time on one core for ss and ss with doubled wire loads). It gave the CI run's figures again: 64 codes a turn, 2.697° of INL (3.199° with doubled wire loads) and 0.333 Vppd of swing. The phase error repeats every 8 codes, from +2.4 to +2.7° at the first code of each pair to −2.6 to −2.7° five codes later. `make datasheet` redraws it from the CI run.
+`doc/plots/pi_inl_ss.png` was first drawn from an own run, `signoff sim signoff/rxlane.toml pi --corner ss -j 1` on the circuits of 603f184 (transistors, 844 s of wall time on one core for ss and ss with doubled wire loads). It gave the CI run's figures again: 64 codes a turn, 2.697° of INL (3.199° with doubled wire loads) and 0.333 Vppd of swing. The phase error repeats every 8 codes, from +2.4 to +2.7° at the first code of each pair to −2.6 to −2.7° five codes later. `make datasheet` redraws it from the CI run.
 
-The summer-eye plots at tt, ss and ff were drawn from own runs of `benches/lane.py --channel long --corner C --cores 1 --segments 1` on the circuits of 603f184 (transistors, the logic trained on each corner's own model, one transient of 128 compared bits), because no CI run folder was on this machine. Their figures agree with the CI run of 603f184 within 0.1 mV of eye height:
+The summer-eye plots at tt, ss and ff were first drawn from own runs of `benches/lane.py --channel long --corner C --cores 1 --segments 1` on the circuits of 603f184 (transistors, the logic trained on each corner's own model, one transient of 128 compared bits), because no CI run folder was on this machine. Their figures agree with the CI run of 603f184 within 0.1 mV of eye height:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -25,7 +25,7 @@ The summer-eye plots at tt, ss and ff were drawn from own runs of `benches/lane.
 | lane transient CPU time a bit | 1.761 s | 1.617 s | 3.003 s |
 | wall time of the whole bench | 562 s | 499 s | 910 s |
 
-The CPU time a bit is about half the CI run's 3.677 s at tt. These runs sent one transient with one preamble where CI sends two side by side, and the load on the machine differed.
+Every plot was redrawn from the CI run of 8381875 by `make datasheet`. The CPU time a bit in these own runs is about half the 3.677 s at tt of the CI run of 603f184. These runs sent one transient with one preamble where CI sends two side by side, and the load on the machine differed.
 
 The generator exits non-zero with the reason when the report, the values, a section's source or a plot is missing, when a value or a line cannot be read, when a row is not in the report, or when a row passed with no value. A pending row that did not run prints "not run".
 
