@@ -78,7 +78,7 @@ The worst setup slack of each module's registers, on the same layout:
 
 ## Failures met
 
-- Timing-driven global placement aborted in OpenSTA's required-time search (an assertion in `RequiredCmp::requiredsSave`, called from the resizer's rebuffering). This is an open OpenSTA issue in this release. Placement is run wirelength-driven (GPL_TIMING_DRIVEN = 0).
+- Timing-driven global placement aborted in OpenSTA's required-time search (an assertion in `RequiredCmp::requiredsSave`, called from the resizer's rebuffering). This is an open OpenSTA bug in this release. Placement is run wirelength-driven (GPL_TIMING_DRIVEN = 0).
 - The tree builder crashed (signal 11 in `checkFanoutPreamble`) after `repair_clock_inverters` cloned the inverter that carries the generated word clock, which left the clock on a deleted pin. The PRE_CTS hook sets dont_touch on that inverter.
 - Synthesis left four buffers after the word-clock inverter, and with timing-driven placement off the flow no longer removes them. The tree builder then treated each buffer's net as a separate tree and balanced them with up to 26 delay buffers in series, about 750 ps, which gave 1 ns hold misses into the word-clock domain. The PRE_CTS hook removes them (one, driving the clk_word port, must stay).
 - The port buffer on the clk_word output made the tree builder skip the whole word-clock net (CTS-0105), so 1,500 registers were fed by an unbuffered net. Only inputs are buffered now.
