@@ -99,7 +99,7 @@ The same logic, with no strap and no per-channel setting, trains from reset on t
 
 `make flow` runs the logic through the stock OpenROAD flow for ASAP7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`. `benches/flow.py` then times the layout at the slow and fast libraries one corner at a time with a 5% derate, counts the detailed router's violations, and takes the power at tt in the training and locked modes from a simulation of the routed netlist. The constraints and the flow's settings are in the flow note.
 
-The flow does not close yet, so its bench is not in signoff and its six rows stay on the pending list. In an own run to global routing (gate-level, parasitics estimated from the global routes) the logic has 19,355 cells in 2,288 µm², misses the 750 MHz word clock by 2.58 ns at the slow libraries and 0.56 ns at the fast ones, and meets hold at both (+0.057 and +0.024 ns). The misses come from 16-step vote sums and counters that finish in one word clock, above all in the tap adaptation and the PRBS checker. Detailed routing on one thread did not finish (3,772 violations after its first pass). The logic's power at tt is 4.03 mW in training and 4.18 mW locked, 0.336 and 0.348 pJ/bit at 12 Gb/s, beside the transistor lane's energy per bit in the table above. The flow's `make lvs` fails as installed, so the flow's DRC and the routed netlist would stand for it. The layout fault (an early derate written as 1.05) waits for the bench to enter signoff.
+The flow does not close yet, so its bench is not in signoff and its six rows stay on the pending list. In an own run to global routing of the logic before the trim's half step counted its two codes apart (gate-level, parasitics estimated from the global routes) the logic had 19,355 cells in 2,288 µm², missed the 750 MHz word clock by 2.58 ns at the slow libraries and 0.56 ns at the fast ones, and met hold at both (+0.057 and +0.024 ns). The misses come from vote sums, products and counters that finish in one word clock. On a copy of the present RTL with the tap adaptation's sums, the PRBS checker's counts and the trim's products reworked, the misses fell to 1.18 and 0.14 ns (31,366 cells), with the logic bench still passing; these changes are not in `rtl/` yet. Detailed routing did not finish in any run (1,366 violations after the first optimisation iteration on the present RTL). The logic's power at tt is 4.03 mW in training and 4.18 mW locked, 0.336 and 0.348 pJ/bit at 12 Gb/s, beside the transistor lane's energy per bit in the table above. The flow's `make lvs` fails as installed, so the flow's DRC and the routed netlist would stand for it. The layout fault (an early derate written as 1.05) waits for the bench to enter signoff.
 
 ## How a lane bench gets its codes
 

@@ -350,18 +350,18 @@ Status of each row of the design review. A row is open while a key that its cove
 | L11 | high | covered | Logic bench: `dr7_inverted_line_prbs7` and `dr7_inverted_line_prbs31` train, read POLARITY 1 and find the recurrence on the word pin; the true-polarity cases read 0. |
 | L12 | medium | covered | Logic bench: `registers_and_manual_codes` (15 reads back 12) and `lock_interval_written_during_training` (12, then 8 written while counting; trained). |
 | L13 | high | covered | `delay` rows at ss and at ss with doubled wire loads: 4.72 to 5.15 ps and 4.67 to 5.08 ps (own runs, delay buffer note). With the first notch's capacitor doubled on a copy the first step is 9.67 ps at ss. |
-| L14 | medium | open: `summer_dac_margin`, `summer_dac_margin` | Project rows `summer_tail_margin`, `delay_tail_margin` and `summer_dac_margin` (at least 30 mV at ss and ff). In the CI run of 603f184: summer main tails 86.7 / 153.6 mV and delay buffer tails 42.0 / 113.8 mV at ss / ff (the delay bench's own PRBS gives 60.3 mV at ss). The DAC cells dip 57.7 mV under vdssat at ss at each fb crossing, where both tap devices are nearly off; four attempts are in the summer note and the row stays pending (`summer_dac_margin`). |
+| L14 | medium | open: `summer_dac_margin`, `summer_dac_margin` | Project rows `summer_tail_margin`, `delay_tail_margin` and `summer_dac_margin` (at least 30 mV at ss and ff). In the CI run of 8381875: summer main tails 86.7 / 153.7 mV and delay buffer tails 34.9 / 114.0 mV at ss / ff (42.0 mV at ss before the CTLE's regulated bias mirror, which runs the CTLE a few percent hotter at ss). The DAC cells dip 57.7 mV under vdssat at ss at each fb crossing, where both tap devices are nearly off; four attempts are in the summer note and the row stays pending (`summer_dac_margin`). |
 | L15 | medium | open: `crossed_pi_swing_rc_low` | Project rows `interpolator_swing` (at least 0.3 Vppd at tt, ss and ff) and `interpolator_swing_wire2x`: 0.383 / 0.333 / 0.405 Vppd and 0.332 Vppd with doubled wire loads (own runs, interpolator note). With the loads halved on a copy the swing is 0.173 Vppd at ss. At ss with R and C at −10% the swing is 0.276 Vppd; 250 Ω loads gave 0.326 Vppd there, but the tt clock map of the characterisation then lost a crossing, so the loads stayed at 210 Ω (pending: `crossed_pi_swing_rc_low`, interpolator note). |
 
 ## Open items
 
 | Key | Reason |
 |---|---|
-| `rxlane:spec:flow_route` | the flow bench is built (benches/flow.py, flow/run.sh) but not yet in signoff: detailed routing of the logic's 19,355 cells did not finish on one thread, 3,772 violations after the first pass (19 minutes) at 50% utilisation and no faster at 35% (flow note) |
+| `rxlane:spec:flow_route` | the flow bench is built (benches/flow.py, flow/run.sh) but not yet in signoff: detailed routing did not finish in any run, 3,772 violations after the first pass on one thread for the earlier logic, 10,584 after the first pass and 1,366 after the first optimisation iteration on two threads for the present RTL (flow note) |
 | `rxlane:spec:flow_derate` | the flow bench is not yet in signoff; 5% read back from the global-routed layout's SDC (own run) |
-| `rxlane:spec:flow_setup_slow` | -2.579 ns at the slow libraries on the global-routed layout (own run): rx_adapt and rx_prbs_chk by 2.6 ns (16-step sums in one word clock), rx_trim 1.28, rx_cdr 0.79, rx_seq 0.74, rx_dil 0.70, rx_gearbox 0.47 ns; the logic needs its vote sums and counters pipelined (flow note) |
+| `rxlane:spec:flow_setup_slow` | -2.579 ns at the slow libraries on the global-routed layout of the logic before the trim's per-code half step (own run); on a copy of the present RTL with the vote sums, PRBS counts and trim products reworked, -1.175 ns, worst in the trim's cross products, then the PRBS lock counters, rx_seq, rx_cdr, rx_gearbox and rx_dil, and reset release misses its 600 ps by 0.47 ns (two attempts, flow note) |
 | `rxlane:spec:flow_hold_slow` | no routed layout yet; +0.057 ns on the global-routed layout (own run) |
-| `rxlane:spec:flow_setup_fast` | -0.559 ns at the fast libraries on the global-routed layout (own run), from rx_prbs_chk (-0.559), rx_adapt (-0.525) and rx_cdr (-0.015) |
+| `rxlane:spec:flow_setup_fast` | -0.559 ns at the fast libraries on the global-routed layout of the earlier logic (own run); -0.140 ns on the reworked copy of the present RTL, from reset release into rx_prbs_gen, with rx_cdr the only data endpoint short (-0.012 ns) (flow note) |
 | `rxlane:spec:flow_hold_fast` | no routed layout yet; +0.024 ns on the global-routed layout (own run) |
 | `lane_cost_per_bit` | the whole .ci/run took 35.2 minutes of wall time in the run of 8381875 against the 30 aimed at; the lane transient costs 2.16 CPU s a bit at tt and 3.55 at ff there (1.2 aimed at in the review), the step stays at 2 ps, above which the solver stalls, and the deserialisers and the slicers' DAC gates take 86% of the load time (four attempts in the lane note) |
 | `fault_layout` | the layout fault (the early derate written as 1.05, which the bench reads back as -5%) waits for the flow bench to enter signoff; shown through floorplan only on a patched copy (flow note) |

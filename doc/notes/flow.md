@@ -94,3 +94,69 @@ The planted layout fault, `early_derate_above_one`, writes the early derate as 1
 ## Layout checks
 
 The flow's `make lvs` is known to fail as installed. It was not run here, because the run never reached `6_final` and the target would have started detailed routing again. The flow's own DRC (the detailed router's report, which the bench counts) and the routed netlist (`6_final.v`, which the bench simulates for power) stand instead.
+
+## Routing the present RTL
+
+An own run of the present RTL (`benches/flow.py --work RUN` with NUM_CORES = 2, at low priority beside the CI run of 8381875) synthesised to 4,604 µm² of cells (`synth_stat.txt`) and reached detailed routing. The router reported 10,584 violations after its first pass and 1,366 after its first optimisation iteration, and was in its second iteration, about 70 minutes into detailed routing, when this was written. The run had not ended, so it gave no route-violation count, no timing of the routed layout and no plot.
+
+## Timing attempts
+
+We shortened the longest sums in the RTL and ran the flow again to global routing to see how far the slack moves. The attempts were made on a copy of the project and are not in `rtl/` or `flow/`, because the lane's whole CI has not run on them. The logic bench (`benches/logic.py --jobs 2`, closed loop on the model) and lint ran on it, and the flow ran beside the bench as `NUM_CORES=2 flow/run.sh RUN grt`, so that the two used four cores together. The figures are read as in the results above: the global-routed layout (`5_1_grt.odb`, parasitics estimated from the global routes, `5_1_grt.sdc`), one corner's libraries in each OpenSTA session, and the bench's own parsers. They come from the gate-level netlist, not from transistors.
+
+| attempt | change |
+|---|---|
+| 1 | rx_adapt's two vote sums from balanced adder trees with a register stage, rx_prbs_chk's run length and error count in parallel form |
+| 2 | rx_trim's shift-and-add products taken from the highest bit down |
+
+In rx_adapt each word's vote is now twice a population count (the agreeing bits, or the bits with the edge sample high, among the bits decided one) less the count of ones, each count a tree of pairs, fours and eights. The vote is registered, so the sum of a window covers the 16 words before the update, one word earlier than before. The states and their word clocks are unchanged, and the window opens on the last word of the hold, 11 word clocks after a step, which is still more than the worst loop latency of 6. The tap-adaptation cases, which read the codes on the word clock after an adaptation ends, therefore see the same timing. rx_cdr was not touched, so the clock recovery's latency stays at 4 word clocks (6 at the worst deserialiser).
+
+In rx_prbs_chk the run at the newest end of the word is one more than the count of equal neighbours from bit 0 up, found by halving (8, 4, 2, 1), and a word of one value adds 16 to the run, saturating at 127. The error count uses the same adder tree. In an own Icarus run of 200,000 words (PRBS7 with errors, inverted stretches, constant words, random and partly constant words) the new checker matched the old one on every word clock, in the run length, the lock, the order, the polarity and the error count.
+
+rx_trim's products of the counts were formed by shifting the multiplicand by the bit index, a barrel shifter in front of 30- and 60-bit adders. They now take the bits from the highest down and shift the sum by one place each word clock, so the number of word clocks and the products are unchanged. In an own Icarus run of six complete trims on random biased samples the new block matched the old one on every word clock.
+
+Both attempts were synthesised from the present RTL, in which rx_trim holds 2,130 of the 3,103 registers because its half step counts the two codes apart. The run of record above was synthesised before that change (1,586 registers, 620 in rx_trim), so its figures are not a like-for-like baseline. The two attempts are given on their global-routed layouts, and after the clock tree (`4_cts.odb`, parasitics estimated from placement) as well.
+
+| figure | attempt 1, tree | attempt 1, global routes | attempt 2, tree | attempt 2, global routes |
+|---|---|---|---|---|
+| flow run | `/work/runs/timing/try1` | 50.3 minutes | `/work/runs/timing/try2` | 22.4 minutes |
+| setup slack, slow | −1.420 ns | −1.444 ns | −1.191 ns | −1.175 ns |
+| hold slack, slow | +0.025 ns | +0.062 ns | +0.050 ns | +0.055 ns |
+| setup slack, fast | −0.041 ns | −0.106 ns | +0.046 ns | −0.140 ns |
+| hold slack, fast | −0.035 ns | +0.025 ns | +0.020 ns | +0.021 ns |
+| worst endpoint, slow | rx_trim | rx_trim (`weighed_ones`) | rx_trim | rx_trim (`cross_low`) |
+| cells, without taps and fill | 42,759 | 42,791 | 31,317 | 31,366 |
+| area (cells) | 4,995 µm² | 4,999 µm² | 3,891 µm² | 3,895 µm² |
+| logic bench | 25 tests, 0 failures, lint clean | | 25 tests, 0 failures, lint clean | |
+
+The flow of attempt 1 spent 13 minutes in the setup repair after the tree and about as long after global routing, on a machine shared with other runs. In attempt 1 on the global routes the worst data endpoints at the slow libraries were rx_trim −1.444, rx_seq −1.075, rx_cdr −0.968, rx_prbs_chk −0.924, rx_gearbox −0.691, rx_dil −0.493 and rx_adapt −0.128 ns, and at the fast libraries only rx_trim missed (−0.049 ns), the worst fast figure being reset release.
+
+The worst setup slack of each module's registers at the slow libraries, attempt 2 on the global routes. Data endpoints and the reset recovery checks (the rst_n max delay of 600 ps) are given apart.
+
+| module | data, slow (ns) | reset recovery, slow (ns) | fast (ns) |
+|---|---|---|---|
+| rx_trim | −1.175 | −0.366 | −0.052, reset |
+| rx_prbs_chk | −0.910 | −0.437 | −0.109, reset |
+| rx_seq | −0.841 | −0.208 | met |
+| rx_cdr | −0.826 | −0.332 | −0.012 data, −0.034 reset |
+| rx_gearbox | −0.596 | −0.433 | −0.105, reset |
+| rx_dil | −0.564 | −0.003 | met |
+| rx_detect | −0.237 | −0.317 | −0.020, reset |
+| rx_pi (data, edge) | −0.170, −0.101 | −0.216, −0.005 | met |
+| rx_lockdet | −0.067 | −0.218 | met |
+| rx_adapt | −0.060 | −0.322 | −0.026, reset |
+| rx_prbs_gen | met | −0.474 | −0.140, reset |
+| rx_regs | met | −0.283 | met |
+
+rx_adapt's vote sums no longer limit the clock: its worst data endpoint is the registered vote itself, 60 ps short at the slow libraries. rx_prbs_chk's run length is off its worst path, which now ends in the lock counters (`clean31`, `clean7`) behind the 16 parallel recurrence checks. In rx_trim the barrel shifters are gone and the cells fall by 11,400 (a fifth of the area), but the 60-bit accumulation of the half step's cross products (`cross_low`, `cross_high`) still misses by 1.17 ns. Its worst path runs from the bit counter `product_bit` through the select of one scale bit, buffered out to all eight products, and then through a 60-bit carry chain of about 40 gates. At the fast libraries every data endpoint but one in rx_cdr (−12 ps) now meets the word clock, and the worst fast figure is the reset release into rx_prbs_gen's registers, whose fan-out has grown with the register count.
+
+The bench of attempt 1 built its simulator from the copy before the rx_trim change, but its reset test and lint read the working tree, which by then already held the rx_trim change. The bench of attempt 2 covers both changes in full (4.2 minutes with 2 processes).
+
+Synthesis of attempt 2 put a buffer between the divider's QN and the word-clock inverter, and reading the constraints stopped with "no inverter after the word clock divider". On the copy the search for that inverter follows buffers, and on the netlist of attempt 1 it finds the same inverter as before; the flow scripts here do not follow buffers yet.
+
+The logic still misses the word clock at the slow libraries by 1.17 ns, and at the fast ones by 0.14 ns on reset release. What is left:
+
+- rx_trim: the half step's cross products. The scale bit can be taken from a copy of `scale` shifted one place a word clock, and the 60-bit sums split into halves with a registered carry, without changing the number of word clocks.
+- rx_prbs_chk: the lock counters behind the recurrence checks (−0.91 ns). Registering the two check words would delay the lock by a word clock, which the checker's cases would have to allow.
+- rx_seq (−0.84 ns, into the data code), rx_cdr's vote (−0.83 ns, with no word clock of latency to spare), rx_gearbox (−0.60 ns, from the word clock's source into `data_word`) and rx_dil (−0.56 ns).
+- Reset release: the rst_n budget of 600 ps is missed by up to 0.47 ns at the slow libraries and 0.14 ns at the fast ones, worst in rx_prbs_gen, now that twice as many registers hang on it.
+- A flow run of the present RTL without these changes, as a like-for-like baseline.
