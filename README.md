@@ -39,7 +39,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 83
 | Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.056 / 0.066 / 0.026 / 0.013 / 0.011 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
 | Energy per bit, whole lane with clock buffers, tt | 0.5604 pJ/bit | at most 1.6 | lane16 at tt | transistors |
 | Energy per bit by supply group, tt: front end / summers / slicers / clock input buffers / interpolators with cml2cmos / deserialisers with div4 / bias | 0.2851 / 0.1034 / 0.0139 / 0.0186 / 0.1202 / 0.0060 / 0.0132 pJ/bit | | lane16 at tt | transistors |
-| Energy per bit of the logic at tt, training / locked | 0.336 / 0.348 pJ/bit (4.03 / 4.18 mW) | | flow, own run to global routing (logic flow below) | gate-level netlist, activities from an Icarus simulation |
+| Energy per bit of the logic at tt, training / locked | 0.336 / 0.348 pJ/bit (4.03 / 4.18 mW) | | flow, own run to global routing of the earlier logic (logic flow below) | gate-level netlist, activities from an Icarus simulation |
 | Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 82.364 mV, 0.777 UI / 80.451 mV, 0.771 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
 | Statistical eye at 1e-12, 5 dB channel, ss | 127.299 mV, 0.913 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
 | Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 1000000 / 1000000 / 1000000 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model, 1.5 ps transmitter wander, window from a lock point on the first code of a pair |
@@ -99,7 +99,7 @@ The same logic, with no strap and no per-channel setting, trains from reset on t
 
 `make flow` runs the logic through the stock OpenROAD flow for ASAP7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`. `benches/flow.py` then times the layout at the slow and fast libraries one corner at a time with a 5% derate, counts the detailed router's violations, and takes the power at tt in the training and locked modes from a simulation of the routed netlist. The constraints and the flow's settings are in the flow note.
 
-The flow does not close yet, so its bench is not in signoff and its six rows stay on the pending list. In an own run to global routing of the logic before the trim's half step counted its two codes apart (gate-level, parasitics estimated from the global routes) the logic had 19,355 cells in 2,288 µm², missed the 750 MHz word clock by 2.58 ns at the slow libraries and 0.56 ns at the fast ones, and met hold at both (+0.057 and +0.024 ns). The misses come from vote sums, products and counters that finish in one word clock. On a copy of the present RTL with the tap adaptation's sums, the PRBS checker's counts and the trim's products reworked, the misses fell to 1.18 and 0.14 ns (31,366 cells), with the logic bench still passing; these changes are not in `rtl/` yet. Detailed routing did not finish in any run (1,366 violations after the first optimisation iteration on the present RTL). The logic's power at tt is 4.03 mW in training and 4.18 mW locked, 0.336 and 0.348 pJ/bit at 12 Gb/s, beside the transistor lane's energy per bit in the table above. The flow's `make lvs` fails as installed, so the flow's DRC and the routed netlist would stand for it. The layout fault (an early derate written as 1.05) waits for the bench to enter signoff.
+The flow does not close yet, so its bench is not in signoff and its six rows stay on the pending list. In an own run to global routing of the logic before the trim's half step counted its two codes apart (gate-level, parasitics estimated from the global routes) the logic had 19,355 cells in 2,288 µm², missed the 750 MHz word clock by 2.58 ns at the slow libraries and 0.56 ns at the fast ones, and met hold at both (+0.057 and +0.024 ns). The misses come from vote sums, products and counters that finish in one word clock. On a copy of the present RTL with the tap adaptation's sums, the PRBS checker's counts and the trim's products reworked, the misses fell to 1.18 and 0.14 ns (31,366 cells), with the logic bench still passing; these changes are not in `rtl/` yet. Detailed routing did not finish in any run (1,366 violations after the first optimisation iteration on the present RTL). The earlier logic's power at tt was 4.03 mW in training and 4.18 mW locked, 0.336 and 0.348 pJ/bit at 12 Gb/s, beside the transistor lane's energy per bit in the table above. The flow's `make lvs` fails as installed, so the flow's DRC and the routed netlist would stand for it. The layout fault (an early derate written as 1.05) waits for the bench to enter signoff.
 
 ## How a lane bench gets its codes
 
