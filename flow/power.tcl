@@ -1,12 +1,5 @@
 # Power at the typical libraries from one mode's switching activity.
-source $::env(PLATFORM_DIR)/liberty_suppressions.tcl
-foreach lib $::env(RX_LIBS) {
-    read_liberty $lib
-}
-read_db $::env(RX_RESULTS)/6_final.odb
-read_spef $::env(RX_RESULTS)/6_final.spef
-read_sdc $::env(RX_RESULTS)/6_final.sdc
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] read_routed.tcl]
 read_vcd -scope $::env(RX_SCOPE) $::env(RX_VCD)
 
 report_units

@@ -1,12 +1,5 @@
 # One corner's libraries only, so that no clock latency mixes corners.
-source $::env(PLATFORM_DIR)/liberty_suppressions.tcl
-foreach lib $::env(RX_LIBS) {
-    read_liberty $lib
-}
-read_db $::env(RX_RESULTS)/6_final.odb
-read_spef $::env(RX_RESULTS)/6_final.spef
-read_sdc $::env(RX_RESULTS)/6_final.sdc
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] read_routed.tcl]
 
 report_units
 puts "== setup"

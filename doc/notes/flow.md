@@ -86,6 +86,7 @@ The worst setup slack of each module's registers, on the same layout:
 - Setup repair over every failing endpoint ran 450 iterations in 8 minutes without moving the worst slack, so it is bounded (settings above).
 - The logic does not meet the 750 MHz word clock at the slow corner, and at the fast corner rx_prbs_chk and rx_adapt still miss by about 0.55 ns (table above). Both build a sum with a chain of 16 dependent steps in one word clock: rx_adapt adds its 16 signed votes one after another, and rx_prbs_chk counts the run length bit by bit. A parallel form (population counts of the agreeing and the edge-high bits, and a count of the equal bits at the newest end of the word) would shorten both to an adder tree. The slow corner needs more, in rx_trim, rx_cdr, rx_seq and rx_dil too, by a register stage or a second word clock for the sums. The flow cannot repair this, so the setup rows stay open. Note that the slow libraries are characterised at 0.63 V and 100 °C, below and above the lane's 0.665 V and 85 °C.
 - Detailed routing of the 19,355 cells at 50% utilisation did not converge in time: the first pass left 3,772 violations and took 19 minutes, and the second pass had taken 8.5 minutes for 30% of the die. A second run at 35% utilisation and a placement density of 0.45 (`flow/run.sh /work/runs/flow/try2 CORE_UTILIZATION=35 PLACE_DENSITY=0.45 finish`) reached global routing in 13.3 minutes, and its first detailed-routing pass was no faster (30% done after 5.2 minutes with 603 violations, against 2.9 minutes and 829 in the first run), so it was stopped. Routing time, not congestion alone, is what keeps the flow from finishing on one thread.
+- The parsers' test cases for the router log (`tests/cases/flow/route_*.log`) were left out of the first commit, because the project's ignore list drops every `*.log`, so a clean clone failed `tests/test_flow_bench.py` with a missing report. The ignore list now keeps `tests/cases/flow/*.log`.
 
 ## Planted fault
 
