@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners  # noqa: E402
+from rxlane.bench import LANE_SUPPLIES  # noqa: E402
 
 
 def load_script(name, path):
@@ -260,22 +261,26 @@ def flow_energy(spec_folder):
     return ["The logic's energy per bit from the flow bench at tt:", ""] + lines
 
 
-# lane16's meter of each supply group, and the blocks behind it
-ENERGY_GROUPS = (("energy_frontend_pj_per_bit", "front end", "rx_term, ctle_stage1, ctle_stage2, delay_buf"),
-                 ("energy_summers_pj_per_bit", "summers", "both summers with their tap DACs"),
-                 ("energy_slicers_pj_per_bit", "slicers", "the four slicers"),
-                 ("energy_clkin_pj_per_bit", "clock input buffers", "the eight clk_inbuf"),
-                 ("energy_pi_pj_per_bit", "interpolators", "both pi and both cml2cmos"),
-                 ("energy_deser_pj_per_bit", "deserialisers", "the four deser4 and div4"),
-                 ("energy_bias_pj_per_bit", "bias", "bias and the 20 uA reference"))
+# the blocks behind each of rx_lane's supply groups (rxlane.bench.LANE_SUPPLIES)
+GROUP_BLOCKS = {"frontend": ("front end", "rx_term, ctle_stage1, ctle_stage2, delay_buf"),
+                "summers": ("summers", "both summers with their tap DACs"),
+                "slicers": ("slicers", "the four slicers"),
+                "clkin": ("clock input buffers", "the eight clk_inbuf"),
+                "pi": ("interpolators", "both pi and both cml2cmos"),
+                "deser": ("deserialisers", "the four deser4 and div4"),
+                "bias": ("bias", "bias and the 20 uA reference")}
 
 
 def energy_groups_table(spec_folder, lane_energy):
     """Each supply group's energy per bit from lane16's own meters at tt."""
     log = Path(spec_folder) / "lane16" / "tt" / "command.log"
     figures = printed_figures(read_text(log, "lane16 log at tt"), log)
+    if set(GROUP_BLOCKS) != set(LANE_SUPPLIES):
+        raise DatasheetError("the datasheet's supply groups differ from rx_lane's")
     lines = ["| Group | Blocks | Energy (pJ/bit) | Share |", "|---|---|---|---|"]
-    for name, group, blocks in ENERGY_GROUPS:
+    for key in LANE_SUPPLIES:
+        group, blocks = GROUP_BLOCKS[key]
+        name = f"energy_{key}_pj_per_bit"
         if name not in figures:
             raise DatasheetError(f"{log}: no {name}")
         energy = figures[name]
