@@ -27,8 +27,10 @@ module rx_adapt #(
     logic [4:0]  timer;
     logic [7:0]  updates;
     logic        data_last, edge_last;
-    logic [16:0] data_ext, edge_ext;
-    logic signed [5:0]  tap_vote, level_vote;
+    logic [16:0] data_ext;
+    logic [16:1] edge_ext;
+    logic [15:0] agree, edge_high;
+    logic signed [6:0]  tap_vote, level_vote;  // registered, one word clock behind the words
     logic signed [10:0] tap_sum, level_sum;
     logic signed [10:0] tap_window, level_window;
     logic [10:0] tap_total;
@@ -37,20 +39,24 @@ module rx_adapt #(
     logic [5:0]  level_mean;
 
     assign data_ext = {data_last, data_word};
-    assign edge_ext = {edge_last, edge_word};
+    assign edge_ext = {edge_last, edge_word[15:1]};
+
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [1:0] pairs [8];
+        logic [2:0] quads [4];
+        logic [3:0] octets [2];
+        for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
+        for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+        for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
+        return 5'(octets[0]) + 5'(octets[1]);
+    endfunction
 
     // ERROR SIGNS
     // On a bit decided one, the error sign times the previous bit votes on h1
-    // and the error sign alone votes on the data level.
-    always_comb begin
-        tap_vote   = '0;
-        level_vote = '0;
-        for (int k = 16; k >= 1; k--)
-            if (data_ext[k-1]) begin
-                tap_vote   = tap_vote   + ((edge_ext[k] == data_ext[k]) ? 6'sd1 : -6'sd1);
-                level_vote = level_vote + (edge_ext[k] ? 6'sd1 : -6'sd1);
-            end
-    end
+    // and the error sign alone votes on the data level. Each vote sum is the
+    // agreeing count twice less the count of ones, from balanced adder trees.
+    assign agree     = data_ext[15:0] & ~(edge_ext[16:1] ^ data_ext[16:1]);
+    assign edge_high = data_ext[15:0] & edge_ext[16:1];
 
     assign tap_window   = tap_sum + 11'(tap_vote);
     assign level_window = level_sum + 11'(level_vote);
@@ -64,6 +70,8 @@ module rx_adapt #(
             updates     <= '0;
             data_last   <= 1'b0;
             edge_last   <= 1'b0;
+            tap_vote    <= '0;
+            level_vote  <= '0;
             tap         <= '0;
             dlev        <= '0;
             tap_sum     <= '0;
@@ -76,6 +84,13 @@ module rx_adapt #(
             done      <= 1'b0;
             data_last <= data_word[0];
             edge_last <= edge_word[0];
+
+            // The votes are registered to keep the adder trees out of the window sum.
+            // The window therefore closes on the word before the update and opens on
+            // the last word of the hold, which is still 11 word clocks after a step.
+            tap_vote   <= 7'({ones(agree), 1'b0}) - 7'(ones(data_word));
+            level_vote <= 7'({ones(edge_high), 1'b0}) - 7'(ones(data_word));
+
             case (state)
                 IDLE:
                     if (start) begin

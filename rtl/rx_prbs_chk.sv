@@ -23,6 +23,9 @@ module rx_prbs_chk #(
     logic        lock7, lock31;
     logic [6:0]  run;
     logic [6:0]  run_next;
+    logic [7:0]  run_longer;
+    logic [14:0] same;               // bit m: word bits m and m+1 equal
+    logic [3:0]  ending;
     logic        last_bit;
     logic [3:0]  loss_words;
     logic [9:0]  loss_count;
@@ -58,23 +61,39 @@ module rx_prbs_chk #(
         mismatch = predicted[15:0] ^ word;
     end
 
-    always_comb begin
-        mismatch_count = '0;
-        for (int m = 0; m < 16; m++) mismatch_count = mismatch_count + {4'd0, mismatch[m]};
-    end
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [1:0] pairs [8];
+        logic [2:0] quads [4];
+        logic [3:0] octets [2];
+        for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
+        for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+        for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
+        return 5'(octets[0]) + 5'(octets[1]);
+    endfunction
+
+    assign mismatch_count = ones(mismatch);
 
     // RUN LENGTH
+    // The run at the newest end of the word is one more than the count of equal
+    // neighbours from bit 0 up, found by halving. A word of one value continues
+    // the run from the previous word, saturating at 127.
+    assign same = ~(word[15:1] ^ word[14:0]);
+
     always_comb begin
-        logic previous;
-        run_next = run;
-        previous = last_bit;
-        for (int m = 15; m >= 0; m--) begin
-            if (word[m] == previous) begin
-                if (run_next != 7'd127) run_next = run_next + 7'd1;
-            end else run_next = 7'd1;
-            previous = word[m];
-        end
+        logic [15:0] rest;
+        rest   = {1'b0, same};
+        ending = '0;
+        if (&rest[7:0]) begin ending[3] = 1'b1; rest = rest >> 8; end
+        if (&rest[3:0]) begin ending[2] = 1'b1; rest = rest >> 4; end
+        if (&rest[1:0]) begin ending[1] = 1'b1; rest = rest >> 2; end
+        if (rest[0])    ending[0] = 1'b1;
     end
+
+    assign run_longer = {1'b0, run} + 8'd16;
+    always_comb
+        if (ending == 4'd15 && word[0] == last_bit)
+            run_next = run_longer[7] ? 7'd127 : run_longer[6:0];
+        else run_next = 7'(ending) + 7'd1;
 
     assign no_transition = (run_next >= 7'(RUN_LIMIT));
 
