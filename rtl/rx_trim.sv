@@ -39,6 +39,8 @@ module rx_trim #(
     logic [59:0] cross_low [4], cross_high [4];
     logic [3:0]  bit_index;
     logic [4:0]  product_bit;
+    logic [3:0]  weight_bit;           // count bits from the highest down
+    logic [4:0]  scale_bit;
     logic        side;                 // code of the half step the samples belong to, 1 the outer one
     logic        counted;
     logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
@@ -126,6 +128,9 @@ module rx_trim #(
             threshold[s] = {sign[s] && trial[s] != 0, trial[s]};
             result[s]    = {sign[s] && magnitude[s] != 0, magnitude[s]};
         end
+
+    assign weight_bit = 4'd14 - bit_index;
+    assign scale_bit  = 5'd29 - product_bit;
 
     // ROTATION
     always_ff @(posedge clk or negedge rst_n)
@@ -219,16 +224,17 @@ module rx_trim #(
                     else state <= WEIGHING;
                 end
                 WEIGHING:
-                    // shift-and-add products, one bit of each count a word clock
+                    // shift-and-add products, one bit of each count a word clock, the
+                    // highest first so that the sums shift by one place and no barrel
+                    // shifter sits in front of the adders
                     if (bit_index != 4'd15) begin
                         for (int s = 0; s < 4; s++)
                             for (int c = 0; c < 2; c++) begin
-                                if (fall_count[s][c][bit_index]) begin
-                                    weighed_ones[s][c] <= weighed_ones[s][c] + 30'({15'd0, rise_ones[s][c]} << bit_index)
-                                                          + (rise_count[s][c][bit_index] ? 30'({15'd0, fall_ones[s][c]} << bit_index) : 30'd0);
-                                    weighed_all[s][c]  <= weighed_all[s][c] + 30'({15'd0, rise_count[s][c]} << bit_index);
-                                end else if (rise_count[s][c][bit_index])
-                                    weighed_ones[s][c] <= weighed_ones[s][c] + 30'({15'd0, fall_ones[s][c]} << bit_index);
+                                weighed_ones[s][c] <= {weighed_ones[s][c][28:0], 1'b0}
+                                                      + (fall_count[s][c][weight_bit] ? 30'(rise_ones[s][c]) : 30'd0)
+                                                      + (rise_count[s][c][weight_bit] ? 30'(fall_ones[s][c]) : 30'd0);
+                                weighed_all[s][c]  <= {weighed_all[s][c][28:0], 1'b0}
+                                                      + (fall_count[s][c][weight_bit] ? 30'(rise_count[s][c]) : 30'd0);
                             end
                         bit_index <= bit_index + 4'd1;
                     end else if (step == 3'd7) begin
@@ -268,10 +274,10 @@ module rx_trim #(
                     // fraction, deviation[1] * scale[0] < deviation[0] * scale[1].
                     if (product_bit != 5'd30) begin
                         for (int s = 0; s < 4; s++) begin
-                            if (scale[s][1][product_bit])
-                                cross_low[s]  <= cross_low[s] + (60'(deviation[s][0]) << product_bit);
-                            if (scale[s][0][product_bit])
-                                cross_high[s] <= cross_high[s] + (60'(deviation[s][1]) << product_bit);
+                            cross_low[s]  <= {cross_low[s][58:0], 1'b0}
+                                             + (scale[s][1][scale_bit] ? 60'(deviation[s][0]) : 60'd0);
+                            cross_high[s] <= {cross_high[s][58:0], 1'b0}
+                                             + (scale[s][0][scale_bit] ? 60'(deviation[s][1]) : 60'd0);
                         end
                         product_bit <= product_bit + 5'd1;
                     end else begin
