@@ -3,14 +3,25 @@ create_clock -name clk_1g5 -period 666.667 [get_ports clk_1g5]
 
 # The word clock is defined on the inverter that the divider's QN output drives,
 # because a generated clock on the divider register's own pin stops the tree builder.
+# Synthesis sometimes puts a buffer between QN and that inverter, so buffers are followed.
 proc rx_word_clock_pin {} {
     set divider [get_cells {gearbox.clk_word$_DFF_PN0_}]
-    set qn [get_pins -of_objects $divider -filter "direction == output"]
-    foreach load [get_pins -of_objects [get_nets -of_objects $qn] -filter "direction == input"] {
-        set cell [get_cells -of_objects $load]
-        if {[string match "INV*" [get_property [get_lib_cells -of_objects $cell] name]]} {
-            return [get_pins -of_objects $cell -filter "direction == output"]
+    set drivers [get_pins -of_objects $divider -filter "direction == output"]
+    while {[llength $drivers]} {
+        set buffered {}
+        foreach driver $drivers {
+            foreach load [get_pins -of_objects [get_nets -of_objects $driver] -filter "direction == input"] {
+                set cell [get_cells -of_objects $load]
+                set master [get_lib_cells -of_objects $cell]
+                if {[string match "INV*" [get_property $master name]]} {
+                    return [get_pins -of_objects $cell -filter "direction == output"]
+                }
+                if {[get_property $master is_buffer]} {
+                    lappend buffered {*}[get_pins -of_objects $cell -filter "direction == output"]
+                }
+            }
         }
+        set drivers $buffered
     }
     error "no inverter after the word clock divider"
 }
