@@ -205,8 +205,13 @@ def activity(work, mode, settle, window):
     cells = [next(models.glob(f"asap7sc7p5t_{group}_RVT_TT_*.v")) for group in STDCELL_MODELS]
     binary = work / "power_tb.vvp"
     if not binary.exists():
+        # The platform has functional models of its RVT cells only, and a cell's
+        # function does not depend on its threshold, so the LVT netlist is
+        # simulated under the RVT names.
+        netlist = work / "6_final_rvt_names.v"
+        netlist.write_text(read_text(work / RESULTS / "6_final.v").replace("_ASAP7_75t_L", "_ASAP7_75t_R"))
         run(["iverilog", "-g2012", "-o", str(binary), str(FLOW / "power_tb.sv"), str(FLOW / "power_cells.v"),
-             str(work / RESULTS / "6_final.v"), *map(str, cells)], work / "power_tb_build.log")
+             str(netlist), *map(str, cells)], work / "power_tb_build.log")
     vcd = work / f"activity_{mode}.vcd"
     run(["vvp", "-n", str(binary), f"+mode={mode}", f"+settle={settle}", f"+window={window}", f"+vcd={vcd}"],
         work / f"power_tb_{mode}.log")
@@ -219,6 +224,7 @@ def main():
     parser = argparse.ArgumentParser(description="the logic's stock OpenROAD flow on asap7, its timing and power")
     parser.add_argument("--work", type=Path, help="run folder (default $SIGNOFF_DIR or build/flow)")
     parser.add_argument("--reuse", action="store_true", help="judge the flow already in the run folder")
+    parser.add_argument("--cores", type=int, default=1, help="threads of the flow's placement and routing")
     parser.add_argument("--settle", type=int, default=200, help="word clocks before the activity window")
     parser.add_argument("--window", type=int, default=1000, help="word clocks of activity in each mode")
     args = parser.parse_args()
@@ -231,7 +237,8 @@ def main():
                 shutil.rmtree(work / folder, ignore_errors=True)
             (work / "power_tb.vvp").unlink(missing_ok=True)
             start = time.monotonic()
-            run(["bash", str(FLOW / "run.sh"), str(work)], work / "flow_run.log")
+            run(["bash", str(FLOW / "run.sh"), str(work)], work / "flow_run.log",
+                env=dict(os.environ, NUM_CORES=str(args.cores)))
             seconds = round(time.monotonic() - start)
         else:
             seconds = flow_seconds(read_text(work / "flow_time.txt"))

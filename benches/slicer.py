@@ -79,11 +79,11 @@ WINDOW_EDGE = 5e-12
 # The trim is the training's first step: eight votes (the sign, six magnitude
 # bits and the half step), each a settle of 16 word clocks, one turn of the 64
 # interpolator codes at 64 word clocks a code and 16 word clocks of weighing
-# (rtl/rx_trim.sv), 33,027 word clocks from the start. A training stopped at
-# TRIM_STOP has ended the trim and costs far less than a whole one; with the
+# (rtl/rx_trim.sv), then the half step's comparison of 61 word clocks. A
+# training stopped at TRIM_STOP has ended the trim and costs far less than a whole one; with the
 # seven-vote trim, whole trainings of three groups of offsets gave the same
 # trims (slicer note).
-TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 31
+TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 61
 TRIM_STOP = 34000
 
 

@@ -13,6 +13,8 @@ export SDC_FILE         = $(RX_FLOW_DIR)constraint.sdc
 export RX_SDC_FILE      = $(RX_FLOW_DIR)constraint.sdc
 
 # LIBRARY CORNERS
+# The lane is built on low-threshold devices, so the logic takes the LVT cells.
+export ASAP7_USE_VT     = LVT
 export CORNER           = WC
 export CORNERS          = slow fast
 export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)

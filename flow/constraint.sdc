@@ -42,6 +42,21 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # hold check assumes.
 set_multicycle_path -hold 1 -start -from [get_clocks clk_1g5] -to [get_clocks clk_word]
 
+# CLOCK RECOVERY VOTE
+# The gearbox loads a word on every second clk_1g5 edge, and the clock recovery
+# takes that word's vote on the next load, so the vote has two clk_1g5 periods.
+proc rx_cells {patterns} {
+    set cells [get_cells $patterns]
+    if {[llength $cells] == 0} {
+        error "no cells match $patterns"
+    }
+    return $cells
+}
+set vote_sources [rx_cells {gearbox.data_word* gearbox.edge_word* cdr.data_last* cdr.edge_last*}]
+set vote_registers [rx_cells {cdr.total* cdr.transitions* cdr.data_last* cdr.edge_last*}]
+set_multicycle_path -setup 2 -from $vote_sources -to $vote_registers
+set_multicycle_path -hold 1 -from $vote_sources -to $vote_registers
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -75,6 +90,9 @@ set_load 2 [all_outputs]
 # RESET
 # div4 holds clk_1g5 high while rst_n is low and gives its first rising edge
 # 0.81 ns after the release, so the release needs only a bound, not a hold check.
+# The word clock rises first on the third clk_1g5 edge, once the divider has left
+# its two-stage synchroniser, so the word-clock registers get two periods more.
 set_max_delay 600 -ignore_clock_latency -from [get_ports rst_n]
+set_max_delay 1933 -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks clk_word]
 set_false_path -hold -from [get_ports rst_n]
 set_input_transition 30 [get_ports rst_n]

@@ -30,6 +30,7 @@ module rx_adapt #(
     logic [16:0] data_ext;
     logic [16:1] edge_ext;
     logic [15:0] agree, edge_high;
+    logic [4:0]  agree_count, edge_high_count, data_count;
     logic signed [6:0]  tap_vote, level_vote;  // registered, one word clock behind the words
     logic signed [10:0] tap_sum, level_sum;
     logic signed [10:0] tap_window, level_window;
@@ -41,22 +42,16 @@ module rx_adapt #(
     assign data_ext = {data_last, data_word};
     assign edge_ext = {edge_last, edge_word[15:1]};
 
-    function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [1:0] pairs [8];
-        logic [2:0] quads [4];
-        logic [3:0] octets [2];
-        for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
-        for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
-        for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
-        return 5'(octets[0]) + 5'(octets[1]);
-    endfunction
-
     // ERROR SIGNS
     // On a bit decided one, the error sign times the previous bit votes on h1
     // and the error sign alone votes on the data level. Each vote sum is the
     // agreeing count twice less the count of ones, from balanced adder trees.
     assign agree     = data_ext[15:0] & ~(edge_ext[16:1] ^ data_ext[16:1]);
     assign edge_high = data_ext[15:0] & edge_ext[16:1];
+
+    rx_ones agree_ones     (.bits(agree),     .count(agree_count));
+    rx_ones edge_high_ones (.bits(edge_high), .count(edge_high_count));
+    rx_ones data_ones      (.bits(data_word), .count(data_count));
 
     assign tap_window   = tap_sum + 11'(tap_vote);
     assign level_window = level_sum + 11'(level_vote);
@@ -88,8 +83,8 @@ module rx_adapt #(
             // The votes are registered to keep the adder trees out of the window sum.
             // The window therefore closes on the word before the update and opens on
             // the last word of the hold, which is still 11 word clocks after a step.
-            tap_vote   <= 7'({ones(agree), 1'b0}) - 7'(ones(data_word));
-            level_vote <= 7'({ones(edge_high), 1'b0}) - 7'(ones(data_word));
+            tap_vote   <= 7'({agree_count, 1'b0}) - 7'(data_count);
+            level_vote <= 7'({edge_high_count, 1'b0}) - 7'(data_count);
 
             case (state)
                 IDLE:

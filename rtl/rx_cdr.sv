@@ -7,10 +7,12 @@ module rx_cdr #(
     parameter int IMAX   = 256     // integral clamp, 1/4096 code
 ) (
     input  logic        clk,
+    input  logic        clk_fast,      // clk_1g5, on which the gearbox loads the word
+    input  logic        load,          // high before each clk_fast edge that loads a word
     input  logic        rst_n,
     input  logic        run,
     input  logic        clear,
-    input  logic [15:0] data_word,
+    input  logic [15:0] data_word,     // the gearbox's word, before the word clock captures it
     input  logic [15:0] edge_word,
     output logic        step_up,
     output logic        step_down,
@@ -24,15 +26,18 @@ module rx_cdr #(
 
     logic        data_last, edge_last;
     logic [16:0] data_ext, edge_ext;
-    logic [4:0]  early_count, late_count, change_count;
+    logic [15:0] change, early, late;
+    logic [5:0]  balance;
+    logic [4:0]  change_count;
     logic signed [5:0]  net;
-    logic signed [5:0]  vote;
     logic signed [8:0]  sum, total;
     logic [3:0]  window_count;
     logic [4:0]  hold_count;
     logic signed [13:0] phase;
     logic signed [13:0] phase_next;
     logic signed [10:0] integral, integral_next;
+    logic signed [10:0] integral_up, integral_down;
+    logic signed [13:0] phase_up, phase_down;
     logic signed [1:0]  direction;
     logic        closing;
 
@@ -41,46 +46,53 @@ module rx_cdr #(
 
     // VOTES
     // a transition from a to b with edge sample e: e == a is early (code up)
-    always_comb begin
-        early_count  = '0;
-        late_count   = '0;
-        change_count = '0;
+    always_comb
         for (int k = 16; k >= 1; k--) begin
-            if (data_ext[k] != data_ext[k-1]) begin
-                change_count = change_count + 5'd1;
-                if (edge_ext[k] == data_ext[k]) early_count = early_count + 5'd1;
-                else                            late_count  = late_count + 5'd1;
-            end
+            change[k-1] = data_ext[k] != data_ext[k-1];
+            early[k-1]  = change[k-1] && edge_ext[k] == data_ext[k];
+            late[k-1]   = change[k-1] && edge_ext[k] != data_ext[k];
         end
-    end
 
-    assign net = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
+    // The early count less the late one is the count of ones in early and in the
+    // complement of late, less 16, which is one tree instead of two and a subtraction.
+    rx_ones #(.WIDTH(32)) balance_ones (.bits({early, ~late}), .count(balance));
+    rx_ones change_ones (.bits(change), .count(change_count));
 
-    always_ff @(posedge clk or negedge rst_n)
+    assign net = 6'(balance) - 6'sd16;
+
+    // The word's vote is added to the window's sum on the clk_fast edge that
+    // loads the next word, half a word clock before the filter takes it. The word
+    // therefore has two clk_fast periods for its counts (a multicycle path in the
+    // constraints), and the filter the half word clock after them for its decision.
+    always_ff @(posedge clk_fast or negedge rst_n)
         if (!rst_n) begin
             data_last   <= 1'b0;
             edge_last   <= 1'b0;
-            vote        <= '0;
+            total       <= '0;
             transitions <= '0;
-        end else begin
+        end else if (load) begin
             data_last   <= data_word[0];
             edge_last   <= edge_word[0];
-            vote        <= net;
+            total       <= sum + 9'(net);
             transitions <= change_count;
         end
 
     // FILTER
-    assign total     = sum + 9'(vote);
     assign direction = (total > 0) ? 2'sd1 : (total < 0) ? -2'sd1 : 2'sd0;
 
-    always_comb begin
-        integral_next = integral;
-        if (direction > 0 && integral < LIMIT)  integral_next = integral + STEP;
-        if (direction < 0 && integral > -LIMIT) integral_next = integral - STEP;
-        phase_next = phase;
-        if (direction != 0)
-            phase_next = phase + ((direction > 0) ? GAIN : -GAIN) + 14'(integral_next);
-    end
+    // Both outcomes of the vote are formed from the registers alone, so that the
+    // window's sum only selects one of them.
+    assign integral_up   = (integral < LIMIT)  ? integral + STEP : integral;
+    assign integral_down = (integral > -LIMIT) ? integral - STEP : integral;
+    assign phase_up      = phase + GAIN + 14'(integral_up);
+    assign phase_down    = phase - GAIN + 14'(integral_down);
+
+    always_comb
+        case (direction)
+            2'sd1:   begin integral_next = integral_up;   phase_next = phase_up;   end
+            -2'sd1:  begin integral_next = integral_down; phase_next = phase_down; end
+            default: begin integral_next = integral;      phase_next = phase;      end
+        endcase
 
     // the step leaves in the word clock that closes the window
     assign closing   = run && !clear && hold_count == 0 && window_count == 4'(WINDOW - 1);

@@ -7,6 +7,7 @@ module rx_gearbox (
     input  logic [3:0]  e_even,
     input  logic [3:0]  e_odd,
     output logic        clk_word,
+    output logic        word_load,   // high before each clk_1g5 edge that loads a word
     output logic [15:0] data_word,   // bit 15 oldest, stable around the rising clk_word
     output logic [15:0] edge_word    // edge_word[i] follows data_word[i] by half a UI
 );
@@ -16,6 +17,7 @@ module rx_gearbox (
     logic [1:0] reset_sync;
     /* verilator lint_on SYNCASYNCNET */
     logic       div;
+    logic       phase;         // a copy of div for the gearbox, so the word clock's net has no data loads
     logic [7:0] data_first, edge_first;
     logic [7:0] data_cycle, edge_cycle;
 
@@ -32,10 +34,16 @@ module rx_gearbox (
 
     // DIVIDER
     always_ff @(posedge clk_1g5 or negedge reset_sync[1])
-        if (!reset_sync[1]) div <= 1'b0;
-        else                div <= ~div;
+        if (!reset_sync[1]) begin
+            div   <= 1'b0;
+            phase <= 1'b0;
+        end else begin
+            div   <= ~div;
+            phase <= ~phase;
+        end
 
-    assign clk_word = div;
+    assign clk_word  = div;
+    assign word_load = phase;
 
     // GEARBOX
     // The word is loaded on the edge where clk_word falls, so the word clock
@@ -46,7 +54,7 @@ module rx_gearbox (
             edge_first <= '0;
             data_word  <= '0;
             edge_word  <= '0;
-        end else if (!div) begin
+        end else if (!phase) begin
             data_first <= data_cycle;
             edge_first <= edge_cycle;
         end else begin

@@ -6,7 +6,7 @@ module rx_lockdet #(
     input  logic       rst_n,
     input  logic       run,                // low restarts the interval and clears the lock
     input  logic [5:0] code,
-    input  logic [4:0] transitions,
+    input  logic [4:0] transitions,       // from clk_1g5, half a word clock before
     input  logic [3:0] interval_log2,
     output logic       interval_end,
     output logic       in_lock,
@@ -19,6 +19,7 @@ module rx_lockdet #(
     logic [15:0] last;
     logic [5:0]  reference;
     logic        in_window;
+    logic [4:0]  transitions_held;        // keeps the wide sum off the half-clock path
     logic [20:0] transition_sum;
     logic [20:0] transition_floor;
     logic signed [5:0] delta;
@@ -26,6 +27,10 @@ module rx_lockdet #(
     assign last             = 16'((32'd1 << interval_log2) - 1);
     assign transition_floor = 21'(32'd2 << interval_log2);   // two a word on average
     assign delta            = $signed(code - reference);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) transitions_held <= '0;
+        else        transitions_held <= transitions;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -55,7 +60,7 @@ module rx_lockdet #(
                 transition_sum  <= '0;
             end else begin
                 count          <= count + 16'd1;
-                transition_sum <= transition_sum + 21'(transitions);
+                transition_sum <= transition_sum + 21'(transitions_held);
                 if (delta > LIMIT || delta < -LIMIT) in_window <= 1'b0;
             end
         end

@@ -26,9 +26,12 @@ module rx_prbs_chk #(
     logic [7:0]  run_longer;
     logic [14:0] same;               // bit m: word bits m and m+1 equal
     logic [3:0]  ending;
+    logic        whole_word;
     logic        last_bit;
     logic [3:0]  loss_words;
     logic [9:0]  loss_count;
+    logic [9:0]  loss_margin;
+    logic        burst;
     logic [4:0]  mismatch_count;
     logic        no_transition;
 
@@ -61,17 +64,7 @@ module rx_prbs_chk #(
         mismatch = predicted[15:0] ^ word;
     end
 
-    function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [1:0] pairs [8];
-        logic [2:0] quads [4];
-        logic [3:0] octets [2];
-        for (int i = 0; i < 8; i++) pairs[i] = 2'(bits[2*i]) + 2'(bits[2*i+1]);
-        for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
-        for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
-        return 5'(octets[0]) + 5'(octets[1]);
-    endfunction
-
-    assign mismatch_count = ones(mismatch);
+    rx_ones mismatch_ones (.bits(mismatch), .count(mismatch_count));
 
     // RUN LENGTH
     // The run at the newest end of the word is one more than the count of equal
@@ -91,11 +84,20 @@ module rx_prbs_chk #(
 
     assign run_longer = {1'b0, run} + 8'd16;
     always_comb
-        if (ending == 4'd15 && word[0] == last_bit)
+        if (whole_word)
             run_next = run_longer[7] ? 7'd127 : run_longer[6:0];
         else run_next = 7'(ending) + 7'd1;
 
-    assign no_transition = (run_next >= 7'(RUN_LIMIT));
+    // The limit is judged from the held run and the word's own run in parallel,
+    // because a run reaches it only through words of one value.
+    assign whole_word    = (&same) && (word[0] == last_bit);
+    assign no_transition = whole_word ? (run_longer[7] || run_longer[6:0] >= 7'(RUN_LIMIT))
+                                      : (7'(ending) + 7'd1 >= 7'(RUN_LIMIT));
+
+    // The margin left to the loss limit comes from the registers alone, so the
+    // word's error count meets only a comparison.
+    assign loss_margin = 10'(LOSS_ERRORS) - loss_count;
+    assign burst       = loss_count > 10'(LOSS_ERRORS) || 10'(mismatch_count) > loss_margin;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -148,7 +150,7 @@ module rx_prbs_chk #(
                 loss_words <= loss_words + 4'd1;
                 if (loss_words == 4'd15) begin
                     loss_count <= '0;
-                    if (!hold && loss_count + 10'(mismatch_count) > 10'(LOSS_ERRORS)) begin
+                    if (!hold && burst) begin
                         locked           <= 1'b0;
                         clean7           <= '0;
                         clean31          <= '0;

@@ -32,15 +32,17 @@ module rx_trim #(
     logic [5:0]  magnitude [4];
     logic [5:0]  trial [4];
     logic [14:0] rise_count [4][2], rise_ones [4][2], fall_count [4][2], fall_ones [4][2];
-    logic [29:0] weighed_ones [4][2], weighed_all [4][2];
+    logic [30:0] weighed_ones [4][2], weighed_all [4][2];   // high part shifts down a place a word clock
+    logic [16:0] ones_sum [4][2], all_sum [4][2];
     logic [15:0] all_ones [4][2];
     logic [29:0] deviation [4][2];     // distance of each code's vote from a tie
     logic [29:0] scale [4][2];         // and the count it is a fraction of
-    logic [59:0] cross_low [4], cross_high [4];
+    logic [29:0] low_sum [4], low_carry [4], high_sum [4], high_carry [4];   // cross products, carry-save
+    logic [29:0] low_total [4], low_next [4], high_total [4], high_next [4];
+    logic [29:0] low_addend [4], high_addend [4];
+    logic        high_below [4];       // the outer code's cross product is the smaller, over the bits so far
     logic [3:0]  bit_index;
-    logic [4:0]  product_bit;
-    logic [3:0]  weight_bit;           // count bits from the highest down
-    logic [4:0]  scale_bit;
+    logic [5:0]  product_bit;
     logic        side;                 // code of the half step the samples belong to, 1 the outer one
     logic        counted;
     logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
@@ -97,7 +99,7 @@ module rx_trim #(
         for (int s = 0; s < 4; s++)
             for (int c = 0; c < 2; c++) begin
                 enough[s][c] = rise_count[s][c] >= 15'(MIN_PAIRS) && fall_count[s][c] >= 15'(MIN_PAIRS);
-                raise[s][c]  = enough[s][c] ? weighed_ones[s][c] > weighed_all[s][c]
+                raise[s][c]  = enough[s][c] ? weighed_ones[s][c][29:0] > weighed_all[s][c][29:0]
                                             : all_ones[s][c] > majority[c];
             end
 
@@ -129,8 +131,30 @@ module rx_trim #(
             result[s]    = {sign[s] && magnitude[s] != 0, magnitude[s]};
         end
 
-    assign weight_bit = 4'd14 - bit_index;
-    assign scale_bit  = 5'd29 - product_bit;
+    // PRODUCTS OF THE COUNTS
+    always_comb
+        for (int s = 0; s < 4; s++)
+            for (int c = 0; c < 2; c++) begin
+                ones_sum[s][c] = 17'(weighed_ones[s][c][30:15])
+                                 + (fall_count[s][c][0] ? 17'(rise_ones[s][c]) : 17'd0)
+                                 + (fall_ones[s][c][0] ? 17'(rise_count[s][c]) : 17'd0);
+                all_sum[s][c]  = 17'(weighed_all[s][c][30:15])
+                                 + (fall_count[s][c][0] ? 17'(rise_count[s][c]) : 17'd0);
+            end
+
+    // CROSS PRODUCTS
+    // Each product is formed a bit of the scale at a time, least significant
+    // first, in carry-save form, so a word clock costs one full adder. The
+    // product bits leave at the bottom and are compared as they leave.
+    always_comb
+        for (int s = 0; s < 4; s++) begin
+            low_addend[s]  = (product_bit < 6'd30 && scale[s][1][0]) ? deviation[s][0] : 30'd0;
+            high_addend[s] = (product_bit < 6'd30 && scale[s][0][0]) ? deviation[s][1] : 30'd0;
+            low_total[s]   = low_sum[s] ^ low_carry[s] ^ low_addend[s];
+            low_next[s]    = (low_sum[s] & low_carry[s]) | (low_addend[s] & (low_sum[s] | low_carry[s]));
+            high_total[s]  = high_sum[s] ^ high_carry[s] ^ high_addend[s];
+            high_next[s]   = (high_sum[s] & high_carry[s]) | (high_addend[s] & (high_sum[s] | high_carry[s]));
+        end
 
     // ROTATION
     always_ff @(posedge clk or negedge rst_n)
@@ -161,8 +185,11 @@ module rx_trim #(
                 sign[s]         <= 1'b0;
                 magnitude[s]    <= '0;
                 previous[s]     <= '0;
-                cross_low[s]    <= '0;
-                cross_high[s]   <= '0;
+                low_sum[s]      <= '0;
+                low_carry[s]    <= '0;
+                high_sum[s]     <= '0;
+                high_carry[s]   <= '0;
+                high_below[s]   <= 1'b0;
                 for (int c = 0; c < 2; c++) begin
                     all_ones[s][c]     <= '0;
                     rise_count[s][c]   <= '0;
@@ -224,30 +251,32 @@ module rx_trim #(
                     else state <= WEIGHING;
                 end
                 WEIGHING:
-                    // shift-and-add products, one bit of each count a word clock, the
-                    // highest first so that the sums shift by one place and no barrel
-                    // shifter sits in front of the adders
+                    // shift-and-add products, one bit of each falling count a word
+                    // clock, lowest first, so that the adders are as wide as the
+                    // counts; the falling counts rotate once round and are whole again
                     if (bit_index != 4'd15) begin
                         for (int s = 0; s < 4; s++)
                             for (int c = 0; c < 2; c++) begin
-                                weighed_ones[s][c] <= {weighed_ones[s][c][28:0], 1'b0}
-                                                      + (fall_count[s][c][weight_bit] ? 30'(rise_ones[s][c]) : 30'd0)
-                                                      + (rise_count[s][c][weight_bit] ? 30'(fall_ones[s][c]) : 30'd0);
-                                weighed_all[s][c]  <= {weighed_all[s][c][28:0], 1'b0}
-                                                      + (fall_count[s][c][weight_bit] ? 30'(rise_count[s][c]) : 30'd0);
+                                weighed_ones[s][c] <= {ones_sum[s][c], weighed_ones[s][c][14:1]};
+                                weighed_all[s][c]  <= {all_sum[s][c], weighed_all[s][c][14:1]};
+                                fall_count[s][c]   <= {fall_count[s][c][0], fall_count[s][c][14:1]};
+                                fall_ones[s][c]    <= {fall_ones[s][c][0], fall_ones[s][c][14:1]};
                             end
                         bit_index <= bit_index + 4'd1;
                     end else if (step == 3'd7) begin
                         // each code's distance from a tie as a fraction, deviation / scale
                         for (int s = 0; s < 4; s++) begin
-                            cross_low[s]  <= '0;
-                            cross_high[s] <= '0;
+                            low_sum[s]    <= '0;
+                            low_carry[s]  <= '0;
+                            high_sum[s]   <= '0;
+                            high_carry[s] <= '0;
+                            high_below[s] <= 1'b0;
                             for (int c = 0; c < 2; c++) begin
                                 if (!enough[s][c]) majority_vote <= 1'b1;
                                 if (enough[s][c]) begin
-                                    deviation[s][c] <= raise[s][c] ? weighed_ones[s][c] - weighed_all[s][c]
-                                                                   : weighed_all[s][c] - weighed_ones[s][c];
-                                    scale[s][c]     <= weighed_all[s][c];
+                                    deviation[s][c] <= raise[s][c] ? weighed_ones[s][c][29:0] - weighed_all[s][c][29:0]
+                                                                   : weighed_all[s][c][29:0] - weighed_ones[s][c][29:0];
+                                    scale[s][c]     <= weighed_all[s][c][29:0];
                                 end else begin
                                     deviation[s][c] <= raise[s][c] ? 30'({all_ones[s][c], 1'b0}) - 30'(HALF_SAMPLES)
                                                                    : 30'(HALF_SAMPLES) - 30'({all_ones[s][c], 1'b0});
@@ -272,17 +301,23 @@ module rx_trim #(
                 COMPARING:
                     // The outer code is taken when its deviation is the smaller
                     // fraction, deviation[1] * scale[0] < deviation[0] * scale[1].
-                    if (product_bit != 5'd30) begin
+                    // Thirty word clocks take in the scale, thirty more let the
+                    // upper half of each product out.
+                    if (product_bit != 6'd60) begin
                         for (int s = 0; s < 4; s++) begin
-                            cross_low[s]  <= {cross_low[s][58:0], 1'b0}
-                                             + (scale[s][1][scale_bit] ? 60'(deviation[s][0]) : 60'd0);
-                            cross_high[s] <= {cross_high[s][58:0], 1'b0}
-                                             + (scale[s][0][scale_bit] ? 60'(deviation[s][1]) : 60'd0);
+                            low_sum[s]    <= {1'b0, low_total[s][29:1]};
+                            low_carry[s]  <= low_next[s];
+                            high_sum[s]   <= {1'b0, high_total[s][29:1]};
+                            high_carry[s] <= high_next[s];
+                            high_below[s] <= (!high_total[s][0] && low_total[s][0])
+                                             || (high_total[s][0] == low_total[s][0] && high_below[s]);
+                            if (product_bit < 6'd30)
+                                for (int c = 0; c < 2; c++) scale[s][c] <= {scale[s][c][0], scale[s][c][29:1]};
                         end
-                        product_bit <= product_bit + 5'd1;
+                        product_bit <= product_bit + 6'd1;
                     end else begin
                         for (int s = 0; s < 4; s++) begin
-                            if (magnitude[s] != 6'd63 && cross_high[s] < cross_low[s])
+                            if (magnitude[s] != 6'd63 && high_below[s])
                                 magnitude[s] <= magnitude[s] + 6'd1;
                             saturated[s] <= (magnitude[s] == 6'd63) && (sign[s] ? !raise[s][0] : raise[s][0]);
                         end

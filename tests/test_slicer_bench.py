@@ -447,7 +447,7 @@ def test_training_that_never_ran_raises(monkeypatch, tmp_path):
 
 def test_stop_lies_after_the_eight_votes():
     # start, then eight votes of 16 + 4096 + 16 word clocks, and the hand-over
-    assert bench.TRIM_WORD_CLOCKS == 33055
+    assert bench.TRIM_WORD_CLOCKS == 33085
     assert bench.TRIM_WORD_CLOCKS + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 2000
 
 

@@ -19,7 +19,7 @@ WORST_DELAY = 4              # clk_1g5 cycles that bring the loop latency to 6 w
 LOGIC_LATENCY = 4            # word clocks from the codes read to the codes moved, harness included
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
-TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 31   # eight votes of a settle, a turn and the weighing; the half step's comparison
+TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 61   # eight votes of a settle, a turn and the weighing; the half step's comparison
 INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
@@ -158,7 +158,7 @@ async def loop_latency(dut):
     loop = await closed_loop(dut, QuietModel())
     await loop.write(train.CONTROL, train.MANUAL)
     await loop.run(64)
-    vote = dut.dut.cdr.vote
+    vote = dut.dut.cdr.total      # the window sum with the newest vote, as the filter takes it
     # from here every transition votes early: alternating data, each edge equal to its older bit
     loop.model = type("EarlyModel", (), {"cycle": staticmethod(
         lambda codes, symbols: {"d_even": np.array([1, 1, 1, 1]), "d_odd": np.zeros(4, int),
@@ -181,9 +181,11 @@ async def loop_latency(dut):
         if loop.codes().pi_data != code:
             moved = loop.word_clocks
     assert stepped is not None and moved is not None, "the code never moved"
-    # the feed carrying the votes was written one word clock after start, and the
-    # filter decides in the word clock that holds the vote
-    latency = (seen - 1) + (moved - stepped)
+    # The feed carrying the votes was written one word clock after start, and the
+    # filter decides in the word clock that holds the vote. The window sum takes
+    # the vote on the clk_1g5 edge half a word clock after that, so the probe
+    # sees it a word clock late.
+    latency = (seen - 2) + (moved - stepped)
     dut._log.info("loop latency %d word clocks (votes after %d, pins %d after the step), "
                   "%d at the worst deserialiser", latency, seen, moved - stepped,
                   latency + WORST_DELAY // 2)
