@@ -53,7 +53,7 @@ proc rx_cells {patterns} {
     return $cells
 }
 set vote_sources [rx_cells {gearbox.data_word* gearbox.edge_word* cdr.data_last* cdr.edge_last*}]
-set vote_registers [rx_cells {cdr.total* cdr.transitions* cdr.data_last* cdr.edge_last*}]
+set vote_registers [rx_cells {cdr.vote* cdr.transitions* cdr.data_last* cdr.edge_last*}]
 set_multicycle_path -setup 2 -from $vote_sources -to $vote_registers
 set_multicycle_path -hold 1 -from $vote_sources -to $vote_registers
 

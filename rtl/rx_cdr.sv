@@ -10,6 +10,7 @@ module rx_cdr #(
     input  logic        clk_fast,      // clk_1g5, on which the gearbox loads the word
     input  logic        load,          // high before each clk_fast edge that loads a word
     input  logic        rst_n,
+    input  logic        rst_fast_n,    // rst_n released on clk_fast
     input  logic        run,
     input  logic        clear,
     input  logic [15:0] data_word,     // the gearbox's word, before the word clock captures it
@@ -30,6 +31,7 @@ module rx_cdr #(
     logic [5:0]  balance;
     logic [4:0]  change_count;
     logic signed [5:0]  net;
+    logic signed [5:0]  vote;
     logic signed [8:0]  sum, total;
     logic [3:0]  window_count;
     logic [4:0]  hold_count;
@@ -60,24 +62,24 @@ module rx_cdr #(
 
     assign net = 6'(balance) - 6'sd16;
 
-    // The word's vote is added to the window's sum on the clk_fast edge that
-    // loads the next word, half a word clock before the filter takes it. The word
-    // therefore has two clk_fast periods for its counts (a multicycle path in the
-    // constraints), and the filter the half word clock after them for its decision.
-    always_ff @(posedge clk_fast or negedge rst_n)
-        if (!rst_n) begin
+    // The word's vote is registered on the clk_fast edge that loads the next
+    // word, half a word clock before the filter takes it. The word therefore has
+    // two clk_fast periods for its counts (a multicycle path in the constraints).
+    always_ff @(posedge clk_fast or negedge rst_fast_n)
+        if (!rst_fast_n) begin
             data_last   <= 1'b0;
             edge_last   <= 1'b0;
-            total       <= '0;
+            vote        <= '0;
             transitions <= '0;
         end else if (load) begin
             data_last   <= data_word[0];
             edge_last   <= edge_word[0];
-            total       <= sum + 9'(net);
+            vote        <= net;
             transitions <= change_count;
         end
 
     // FILTER
+    assign total     = sum + 9'(vote);
     assign direction = (total > 0) ? 2'sd1 : (total < 0) ? -2'sd1 : 2'sd0;
 
     // Both outcomes of the vote are formed from the registers alone, so that the

@@ -8,6 +8,7 @@ module rx_gearbox (
     input  logic [3:0]  e_odd,
     output logic        clk_word,
     output logic        word_load,   // high before each clk_1g5 edge that loads a word
+    output logic        rst_fast_n,  // rst_n released on clk_1g5
     output logic [15:0] data_word,   // bit 15 oldest, stable around the rising clk_word
     output logic [15:0] edge_word    // edge_word[i] follows data_word[i] by half a UI
 );
@@ -42,8 +43,9 @@ module rx_gearbox (
             phase <= ~phase;
         end
 
-    assign clk_word  = div;
-    assign word_load = phase;
+    assign clk_word   = div;
+    assign word_load  = phase;
+    assign rst_fast_n = reset_sync[1];
 
     // GEARBOX
     // The word is loaded on the edge where clk_word falls, so the word clock

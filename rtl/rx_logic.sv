@@ -36,11 +36,11 @@ module rx_logic (
     // interpolators before any clock runs.
     logic [15:0] data_word_fast, edge_word_fast;
     logic        rst_word_n;
-    logic        word_load;
+    logic        word_load, rst_fast_n;
 
     rx_gearbox gearbox (
         .clk_1g5, .rst_n, .d_even, .d_odd, .e_even, .e_odd,
-        .clk_word, .word_load,
+        .clk_word, .word_load, .rst_fast_n,
         .data_word(data_word_fast),
         .edge_word(edge_word_fast)
     );
@@ -108,7 +108,7 @@ module rx_logic (
     logic       lock_run, interval_end, lock_in, few_transitions;
 
     rx_cdr cdr (
-        .clk(clk_word), .clk_fast(clk_1g5), .load(word_load), .rst_n(rst_word_n),
+        .clk(clk_word), .clk_fast(clk_1g5), .load(word_load), .rst_n(rst_word_n), .rst_fast_n,
         .run(cdr_run), .clear(cdr_clear),
         .data_word(data_word_fast), .edge_word(edge_word_fast),
         .step_up, .step_down, .transitions

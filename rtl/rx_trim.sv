@@ -234,14 +234,16 @@ module rx_trim #(
                 end
                 COUNTING: begin
                     for (int s = 0; s < 4; s++) begin
-                        if (counted) begin
-                            rise_count[s][side] <= rise_count[s][side] + 15'(word_rise[s]);
-                            rise_ones[s][side]  <= rise_ones[s][side] + 15'(word_rise_ones[s]);
-                            fall_count[s][side] <= fall_count[s][side] + 15'(word_fall[s]);
-                            fall_ones[s][side]  <= fall_ones[s][side] + 15'(word_fall_ones[s]);
-                            all_ones[s][side]   <= all_ones[s][side] + 16'($countones(own[s]));
-                        end
+                        // each code's counts add up on their own registers, so that the
+                        // code only enables them and no select sits before the adders
                         for (int c = 0; c < 2; c++) begin
+                            if (counted && side == 1'(c)) begin
+                                rise_count[s][c] <= rise_count[s][c] + 15'(word_rise[s]);
+                                rise_ones[s][c]  <= rise_ones[s][c] + 15'(word_rise_ones[s]);
+                                fall_count[s][c] <= fall_count[s][c] + 15'(word_fall[s]);
+                                fall_ones[s][c]  <= fall_ones[s][c] + 15'(word_fall_ones[s]);
+                                all_ones[s][c]   <= all_ones[s][c] + 16'($countones(own[s]));
+                            end
                             weighed_ones[s][c] <= '0;
                             weighed_all[s][c]  <= '0;
                         end

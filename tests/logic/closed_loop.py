@@ -158,7 +158,7 @@ async def loop_latency(dut):
     loop = await closed_loop(dut, QuietModel())
     await loop.write(train.CONTROL, train.MANUAL)
     await loop.run(64)
-    vote = dut.dut.cdr.total      # the window sum with the newest vote, as the filter takes it
+    vote = dut.dut.cdr.vote
     # from here every transition votes early: alternating data, each edge equal to its older bit
     loop.model = type("EarlyModel", (), {"cycle": staticmethod(
         lambda codes, symbols: {"d_even": np.array([1, 1, 1, 1]), "d_odd": np.zeros(4, int),
@@ -182,8 +182,8 @@ async def loop_latency(dut):
             moved = loop.word_clocks
     assert stepped is not None and moved is not None, "the code never moved"
     # The feed carrying the votes was written one word clock after start, and the
-    # filter decides in the word clock that holds the vote. The window sum takes
-    # the vote on the clk_1g5 edge half a word clock after that, so the probe
+    # filter decides in the word clock that holds the vote. The vote register is
+    # loaded on the clk_1g5 edge in the middle of that word clock, so the probe
     # sees it a word clock late.
     latency = (seen - 2) + (moved - stepped)
     dut._log.info("loop latency %d word clocks (votes after %d, pins %d after the step), "
