@@ -25,6 +25,8 @@ module rx_dil #(
     logic signed [25:0] sum;
     logic signed [11:0] mean_delta;
     logic signed [11:0] above, below;
+    logic        above_wider;
+    logic [3:0]  mean_shift;             // measure_log2 + INTERVALS_LOG2 - 4, set with it
     logic [6:0]  position;
     logic [9:0]  mean_next;
 
@@ -34,10 +36,14 @@ module rx_dil #(
     assign delta = $signed(code - reference);
 
     // mean of the deltas in 1/16 code
-    assign mean_delta = 12'(sum >>> (measure_log2 + 4'(INTERVALS_LOG2) - 4'd4));
+    assign mean_delta = 12'(sum >>> mean_shift);
     assign mean_next  = {reference, 4'b0000} + 10'(mean_delta);
     assign above      = 12'($signed({high, 4'b0000})) - 12'(mean_delta);
     assign below      = 12'(mean_delta) - 12'($signed({low, 4'b0000}));
+
+    // above > below, compared without waiting for the two differences
+    assign above_wider = 13'($signed({high, 4'b0000})) + 13'($signed({low, 4'b0000}))
+                         > 13'($signed({mean_delta, 1'b0}));
 
     // Position from the pair's first code, 0..127. Code 8k lies in both pairs,
     // so a pair changes only when the code passes from 8k-1 to 8k+1, and the
@@ -51,6 +57,7 @@ module rx_dil #(
             running      <= 1'b0;
             finishing    <= 1'b0;
             measure_log2 <= 4'd10;
+            mean_shift   <= 4'(10 + INTERVALS_LOG2 - 4);
             count     <= '0;
             reference <= '0;
             low       <= '0;
@@ -65,6 +72,7 @@ module rx_dil #(
             if (start && !running) begin
                 running      <= 1'b1;
                 measure_log2 <= interval_log2;
+                mean_shift   <= interval_log2 + 4'(INTERVALS_LOG2) - 4'd4;
                 count        <= '0;
                 reference <= code;
                 low       <= '0;
@@ -82,7 +90,7 @@ module rx_dil #(
             end
             if (finishing) begin
                 mean   <= mean_next;
-                dither <= 8'((above > below) ? above : below);
+                dither <= 8'(above_wider ? above : below);
                 done   <= 1'b1;
             end
         end

@@ -9,6 +9,7 @@ module rx_gearbox (
     output logic        clk_word,
     output logic        word_load,   // high before each clk_1g5 edge that loads a word
     output logic        rst_fast_n,  // rst_n released on clk_1g5
+    output logic        rst_word_n,  // the same release for the word-clock domain, on a net of its own
     output logic [15:0] data_word,   // bit 15 oldest, stable around the rising clk_word
     output logic [15:0] edge_word    // edge_word[i] follows data_word[i] by half a UI
 );
@@ -16,6 +17,7 @@ module rx_gearbox (
     // reset synchroniser: asserted asynchronously, released on the clock
     /* verilator lint_off SYNCASYNCNET */
     logic [1:0] reset_sync;
+    logic       word_reset;    // active high, so that synthesis keeps it apart from reset_sync[1]
     /* verilator lint_on SYNCASYNCNET */
     logic       div;
     logic       phase;         // a copy of div for the gearbox, so the word clock's net has no data loads
@@ -32,6 +34,14 @@ module rx_gearbox (
     always_ff @(posedge clk_1g5 or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
+
+    // The word-clock domain leaves reset on the same clk_1g5 edge as the divider,
+    // a clk_1g5 period before the word clock's first rising edge.
+    always_ff @(posedge clk_1g5 or negedge rst_n)
+        if (!rst_n) word_reset <= 1'b1;
+        else        word_reset <= !reset_sync[0];
+
+    assign rst_word_n = !word_reset;
 
     // DIVIDER
     always_ff @(posedge clk_1g5 or negedge reset_sync[1])

@@ -30,22 +30,20 @@ module rx_logic (
 );
 
     // CLOCKS AND RESET
-    // The word clock only starts two clk_1g5 cycles after rst_n rises, when the
-    // divider leaves its own synchronised reset, so rst_n resets the word-clock
-    // domain directly. Its assertion needs no clock, which presets the
-    // interpolators before any clock runs.
+    // The gearbox's synchroniser releases the word-clock domain a clk_1g5 period
+    // before the word clock's first rising edge. Its assertion needs no clock,
+    // which presets the interpolators before any clock runs.
     logic [15:0] data_word_fast, edge_word_fast;
     logic        rst_word_n;
     logic        word_load, rst_fast_n;
 
     rx_gearbox gearbox (
         .clk_1g5, .rst_n, .d_even, .d_odd, .e_even, .e_odd,
-        .clk_word, .word_load, .rst_fast_n,
+        .clk_word, .word_load, .rst_fast_n, .rst_word_n,
         .data_word(data_word_fast),
         .edge_word(edge_word_fast)
     );
 
-    assign rst_word_n = rst_n;
 
     // WORD CAPTURE
     logic [15:0] data_word, edge_word;

@@ -94,10 +94,11 @@ module rx_prbs_chk #(
     assign no_transition = whole_word ? (run_longer[7] || run_longer[6:0] >= 7'(RUN_LIMIT))
                                       : (7'(ending) + 7'd1 >= 7'(RUN_LIMIT));
 
-    // The margin left to the loss limit comes from the registers alone, so the
-    // word's error count meets only a comparison.
+    // The loss window counts the registered errors, a word behind the words
+    // themselves, so that the error count of a word meets no adder in its own
+    // word clock.
     assign loss_margin = 10'(LOSS_ERRORS) - loss_count;
-    assign burst       = loss_count > 10'(LOSS_ERRORS) || 10'(mismatch_count) > loss_margin;
+    assign burst       = loss_count > 10'(LOSS_ERRORS) || 10'(errors) > loss_margin;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -157,7 +158,7 @@ module rx_prbs_chk #(
                         clean7_inverted  <= '0;
                         clean31_inverted <= '0;
                     end
-                end else loss_count <= loss_count + 10'(mismatch_count);
+                end else loss_count <= loss_count + 10'(errors);
             end
         end
 

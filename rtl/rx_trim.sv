@@ -43,8 +43,8 @@ module rx_trim #(
     logic        high_below [4];       // the outer code's cross product is the smaller, over the bits so far
     logic [3:0]  bit_index;
     logic [5:0]  product_bit;
-    logic        side;                 // code of the half step the samples belong to, 1 the outer one
-    logic        counted;
+    logic [DWELL_LOG2-1:0] dwell_next;
+    logic [1:0]  count_enable;         // the codes of the half step whose counts take this word, 1 the outer one
     logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
     logic [7:0]  own [4];              // each slicer's samples of this word, oldest in bit 7
     logic [3:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
@@ -107,8 +107,18 @@ module rx_trim #(
     // Samples taken just after the threshold moved between the two codes would
     // be counted against the wrong one, so a few word clocks after each change
     // are left out.
-    assign side    = (step == 3'd7) && dwell[DWELL_LOG2-1];
-    assign counted = (step != 3'd7) || (dwell[DWELL_LOG2-2:0] >= (DWELL_LOG2-1)'(BLANK));
+    // The enables are registered from the next dwell, because they fan out to
+    // every count. The step only changes on the way to SETTLING, where no count
+    // is enabled.
+    assign dwell_next = (state == IDLE) ? '0 : dwell + 1'b1;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) count_enable <= '0;
+        else if (step == 3'd7)
+            for (int c = 0; c < 2; c++)
+                count_enable[c] <= dwell_next[DWELL_LOG2-1] == 1'(c)
+                                   && dwell_next[DWELL_LOG2-2:0] >= (DWELL_LOG2-1)'(BLANK);
+        else count_enable <= 2'b01;
 
     // THRESHOLDS UNDER TEST
     // The successive approximation ends on the last code short of the trip. The
@@ -237,7 +247,7 @@ module rx_trim #(
                         // each code's counts add up on their own registers, so that the
                         // code only enables them and no select sits before the adders
                         for (int c = 0; c < 2; c++) begin
-                            if (counted && side == 1'(c)) begin
+                            if (count_enable[c]) begin
                                 rise_count[s][c] <= rise_count[s][c] + 15'(word_rise[s]);
                                 rise_ones[s][c]  <= rise_ones[s][c] + 15'(word_rise_ones[s]);
                                 fall_count[s][c] <= fall_count[s][c] + 15'(word_fall[s]);
