@@ -37,9 +37,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # CLOCK CROSSING
-# The gearbox words change only on the clk_1g5 edge where clk_word falls, so after
-# a rising clk_word they hold for a clk_1g5 period, not the zero that the default
-# hold check assumes.
+# The gearbox words and the clock recovery's vote change only on the clk_1g5 edge
+# where clk_word falls, so after a rising clk_word they hold for a clk_1g5 period,
+# not the zero that the default hold check assumes. The word domain's reset is
+# released a clk_1g5 period before the word clock's first edge.
 set_multicycle_path -hold 1 -start -from [get_clocks clk_1g5] -to [get_clocks clk_word]
 
 # CLOCK RECOVERY VOTE
@@ -90,9 +91,8 @@ set_load 2 [all_outputs]
 # RESET
 # div4 holds clk_1g5 high while rst_n is low and gives its first rising edge
 # 0.81 ns after the release, so the release needs only a bound, not a hold check.
-# The word clock rises first on the third clk_1g5 edge, once the divider has left
-# its two-stage synchroniser, so the word-clock registers get two periods more.
+# rst_n reaches the gearbox's synchroniser alone; every other register is
+# released from it on clk_1g5.
 set_max_delay 600 -ignore_clock_latency -from [get_ports rst_n]
-set_max_delay 1933 -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks clk_word]
 set_false_path -hold -from [get_ports rst_n]
 set_input_transition 30 [get_ports rst_n]
