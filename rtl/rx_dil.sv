@@ -16,6 +16,8 @@ module rx_dil #(
 );
 
     logic        running, finishing;
+    logic        summing;                // delta_held belongs to the measurement
+    logic signed [5:0] delta_held;       // a word clock behind the code, to keep the code's fan-out off the sum
     logic [3:0]  measure_log2;           // lock interval taken at the start
     logic [19:0] count;
     logic [19:0] last;
@@ -55,7 +57,9 @@ module rx_dil #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             running      <= 1'b0;
+            summing      <= 1'b0;
             finishing    <= 1'b0;
+            delta_held   <= '0;
             measure_log2 <= 4'd10;
             mean_shift   <= 4'(10 + INTERVALS_LOG2 - 4);
             count     <= '0;
@@ -67,8 +71,10 @@ module rx_dil #(
             dither    <= '0;
             done      <= 1'b0;
         end else begin
-            done      <= 1'b0;
-            finishing <= 1'b0;
+            done       <= 1'b0;
+            finishing  <= 1'b0;
+            delta_held <= delta;
+            summing    <= running;
             if (start && !running) begin
                 running      <= 1'b1;
                 measure_log2 <= interval_log2;
@@ -78,15 +84,17 @@ module rx_dil #(
                 low       <= '0;
                 high      <= '0;
                 sum       <= '0;
-            end else if (running) begin
-                sum <= sum + 26'(delta);
-                if (delta < low)  low  <= delta;
-                if (delta > high) high <= delta;
-                count <= count + 20'd1;
-                if (count >= last) begin
-                    running   <= 1'b0;
-                    finishing <= 1'b1;
+            end else begin
+                if (running) begin
+                    count <= count + 20'd1;
+                    if (count >= last) running <= 1'b0;
                 end
+                if (summing) begin
+                    sum <= sum + 26'(delta_held);
+                    if (delta_held < low)  low  <= delta_held;
+                    if (delta_held > high) high <= delta_held;
+                end
+                if (summing && !running) finishing <= 1'b1;
             end
             if (finishing) begin
                 mean   <= mean_next;

@@ -47,7 +47,8 @@ module rx_trim #(
     logic [1:0]  count_enable;         // the codes of the half step whose counts take this word, 1 the outer one
     logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
     logic [7:0]  own [4];              // each slicer's samples of this word, oldest in bit 7
-    logic [3:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
+    logic [7:0]  rising [4], rising_ones [4], falling [4], falling_ones [4];
+    logic [3:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4], own_ones [4];
     logic        raise [4][2];
     logic        enough [4][2];
     logic [15:0] majority [2];
@@ -70,22 +71,22 @@ module rx_trim #(
     always_comb
         for (int s = 0; s < 4; s++) begin
             logic [9:0] stream;
-            stream            = {previous[s], own[s]};
-            word_rise[s]      = '0;
-            word_rise_ones[s] = '0;
-            word_fall[s]      = '0;
-            word_fall_ones[s] = '0;
+            stream = {previous[s], own[s]};
             for (int p = 8; p >= 1; p--) begin
-                if (!stream[p+1] && stream[p-1]) begin
-                    word_rise[s]      = word_rise[s] + 4'd1;
-                    word_rise_ones[s] = word_rise_ones[s] + {3'd0, stream[p]};
-                end
-                if (stream[p+1] && !stream[p-1]) begin
-                    word_fall[s]      = word_fall[s] + 4'd1;
-                    word_fall_ones[s] = word_fall_ones[s] + {3'd0, stream[p]};
-                end
+                rising[s][p-1]       = !stream[p+1] && stream[p-1];
+                falling[s][p-1]      = stream[p+1] && !stream[p-1];
+                rising_ones[s][p-1]  = rising[s][p-1] && stream[p];
+                falling_ones[s][p-1] = falling[s][p-1] && stream[p];
             end
         end
+
+    for (genvar s = 0; s < 4; s++) begin : counts
+        rx_ones #(.WIDTH(8)) rise_tree      (.bits(rising[s]),       .count(word_rise[s]));
+        rx_ones #(.WIDTH(8)) rise_ones_tree (.bits(rising_ones[s]),  .count(word_rise_ones[s]));
+        rx_ones #(.WIDTH(8)) fall_tree      (.bits(falling[s]),      .count(word_fall[s]));
+        rx_ones #(.WIDTH(8)) fall_ones_tree (.bits(falling_ones[s]), .count(word_fall_ones[s]));
+        rx_ones #(.WIDTH(8)) own_tree       (.bits(own[s]),          .count(own_ones[s]));
+    end
 
     // Rising and falling samples weigh equally: the code goes up when
     // rise_ones/rise_count + fall_ones/fall_count exceeds one, that is when
@@ -252,7 +253,7 @@ module rx_trim #(
                                 rise_ones[s][c]  <= rise_ones[s][c] + 15'(word_rise_ones[s]);
                                 fall_count[s][c] <= fall_count[s][c] + 15'(word_fall[s]);
                                 fall_ones[s][c]  <= fall_ones[s][c] + 15'(word_fall_ones[s]);
-                                all_ones[s][c]   <= all_ones[s][c] + 16'($countones(own[s]));
+                                all_ones[s][c]   <= all_ones[s][c] + 16'(own_ones[s]);
                             end
                             weighed_ones[s][c] <= '0;
                             weighed_all[s][c]  <= '0;
