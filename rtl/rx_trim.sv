@@ -35,8 +35,9 @@ module rx_trim #(
     logic [30:0] weighed_ones [4][2], weighed_all [4][2];   // high part shifts down a place a word clock
     logic [16:0] ones_sum [4][2], all_sum [4][2];
     logic [15:0] all_ones [4][2];
-    logic [29:0] deviation [4][2];     // distance of each code's vote from a tie
-    logic [29:0] scale [4][2];         // and the count it is a fraction of
+    logic [29:0] deviation [4][2];     // distance of each code's vote from a tie, held in weighed_ones
+    logic [29:0] scale [4][2];         // and the count it is a fraction of, held in weighed_all
+    logic        trial_raise [4];      // the inner code's vote, kept for the saturation flag
     logic [29:0] low_sum [4], low_carry [4], high_sum [4], high_carry [4];   // cross products, carry-save
     logic [29:0] low_total [4], low_next [4], high_total [4], high_next [4];
     logic [29:0] low_addend [4], high_addend [4];
@@ -153,6 +154,13 @@ module rx_trim #(
                                  + (fall_count[s][c][0] ? 17'(rise_count[s][c]) : 17'd0);
             end
 
+    always_comb
+        for (int s = 0; s < 4; s++)
+            for (int c = 0; c < 2; c++) begin
+                deviation[s][c] = weighed_ones[s][c][29:0];
+                scale[s][c]     = weighed_all[s][c][29:0];
+            end
+
     // CROSS PRODUCTS
     // Each product is formed a bit of the scale at a time, least significant
     // first, in carry-save form, so a word clock costs one full adder. The
@@ -197,6 +205,7 @@ module rx_trim #(
                 magnitude[s]    <= '0;
                 previous[s]     <= '0;
                 low_sum[s]      <= '0;
+                trial_raise[s]  <= 1'b0;
                 low_carry[s]    <= '0;
                 high_sum[s]     <= '0;
                 high_carry[s]   <= '0;
@@ -209,8 +218,6 @@ module rx_trim #(
                     fall_ones[s][c]    <= '0;
                     weighed_ones[s][c] <= '0;
                     weighed_all[s][c]  <= '0;
-                    deviation[s][c]    <= '0;
-                    scale[s][c]        <= '0;
                 end
             end
         end else begin
@@ -284,16 +291,17 @@ module rx_trim #(
                             high_sum[s]   <= '0;
                             high_carry[s] <= '0;
                             high_below[s] <= 1'b0;
+                            trial_raise[s] <= raise[s][0];
                             for (int c = 0; c < 2; c++) begin
                                 if (!enough[s][c]) majority_vote <= 1'b1;
                                 if (enough[s][c]) begin
-                                    deviation[s][c] <= raise[s][c] ? weighed_ones[s][c][29:0] - weighed_all[s][c][29:0]
-                                                                   : weighed_all[s][c][29:0] - weighed_ones[s][c][29:0];
-                                    scale[s][c]     <= weighed_all[s][c][29:0];
+                                    weighed_ones[s][c] <= {1'b0, raise[s][c] ? weighed_ones[s][c][29:0] - weighed_all[s][c][29:0]
+                                                                             : weighed_all[s][c][29:0] - weighed_ones[s][c][29:0]};
+                                    weighed_all[s][c]  <= {1'b0, weighed_all[s][c][29:0]};
                                 end else begin
-                                    deviation[s][c] <= raise[s][c] ? 30'({all_ones[s][c], 1'b0}) - 30'(HALF_SAMPLES)
-                                                                   : 30'(HALF_SAMPLES) - 30'({all_ones[s][c], 1'b0});
-                                    scale[s][c]     <= 30'(HALF_SAMPLES);
+                                    weighed_ones[s][c] <= {1'b0, raise[s][c] ? 30'({all_ones[s][c], 1'b0}) - 30'(HALF_SAMPLES)
+                                                                             : 30'(HALF_SAMPLES) - 30'({all_ones[s][c], 1'b0})};
+                                    weighed_all[s][c]  <= {1'b0, 30'(HALF_SAMPLES)};
                                 end
                             end
                         end
@@ -325,14 +333,15 @@ module rx_trim #(
                             high_below[s] <= (!high_total[s][0] && low_total[s][0])
                                              || (high_total[s][0] == low_total[s][0] && high_below[s]);
                             if (product_bit < 6'd30)
-                                for (int c = 0; c < 2; c++) scale[s][c] <= {scale[s][c][0], scale[s][c][29:1]};
+                                for (int c = 0; c < 2; c++)
+                                    weighed_all[s][c] <= {1'b0, weighed_all[s][c][0], weighed_all[s][c][29:1]};
                         end
                         product_bit <= product_bit + 6'd1;
                     end else begin
                         for (int s = 0; s < 4; s++) begin
                             if (magnitude[s] != 6'd63 && high_below[s])
                                 magnitude[s] <= magnitude[s] + 6'd1;
-                            saturated[s] <= (magnitude[s] == 6'd63) && (sign[s] ? !raise[s][0] : raise[s][0]);
+                            saturated[s] <= (magnitude[s] == 6'd63) && (sign[s] ? !trial_raise[s] : trial_raise[s]);
                         end
                         state <= IDLE;
                         done  <= 1'b1;
