@@ -49,7 +49,7 @@ AC_SWEEP = "ac dec 20 1e8 1e11"
 
 # CLOCK MAP
 LEAD_PERIODS = 8       # bias and the cml2cmos coupling settle first
-WINDOW_PERIODS = 2        # a code is measured in the last period of its window
+WINDOW_PERIODS = 2        # a code is measured at the last crossing of its window
 DESER_LOAD_PERIODS = 8
 # The map deck holds no slicer transistor, only the slicers' measured clock load:
 # 2 ps runs through at ff too, and the map moved by at most 0.21 ps at tt and
@@ -693,19 +693,27 @@ def crossing_phase(time, wave, vdd, period, start, stop):
 
 def clock_map(time, source, clocks, vdd, period, schedule):
     """Rising crossing of each clock after ck0's latest rising crossing at its
-    source, in the last period of each code's window."""
+    source, the last one in each code's window."""
+    waves = [np.asarray(source)] + [np.asarray(wave) for wave in clocks]
+    if any(len(wave) != len(time) or not np.all(np.isfinite(wave)) for wave in waves):
+        raise measure.MeasurementError("clock map: a wave is short or not a number")
+    if len(time) == 0 or time[-1] < schedule[-1][0] + WINDOW_PERIODS * period - 1e-12:
+        raise measure.MeasurementError("clock map: the transient ends before the last window")
     references = measure.crossings(time, source, vdd / 2, rising=True)
     instants = np.zeros((len(clocks), 64))
     for row, wave in enumerate(clocks):
         rising = measure.crossings(time, wave, vdd / 2, rising=True)
         for start, code in schedule[1:]:
-            inside = rising[(rising > start + (WINDOW_PERIODS - 1) * period)
+            # The window's last crossing, not the one in a fixed period slot. A slot
+            # starts on a ck0 crossing, so a code whose clock crosses with ck0 sits on
+            # its edge, and a settling tail of 0.1 ps then leaves the slot empty.
+            inside = rising[(rising > start + period / 2)
                             & (rising <= start + WINDOW_PERIODS * period)]
-            earlier = references[references <= inside[0]] if len(inside) == 1 else []
-            if len(inside) != 1 or len(earlier) == 0:
+            earlier = references[references <= inside[-1]] if len(inside) in (1, 2) else []
+            if len(earlier) == 0:
                 raise measure.MeasurementError(f"{CLOCKS[row]} code {code}: "
                                                f"{len(inside)} rising crossings in its window")
-            instants[row, code] = (inside[0] - earlier[-1]) % period
+            instants[row, code] = (inside[-1] - earlier[-1]) % period
     return instants
 
 

@@ -438,6 +438,74 @@ def test_clock_map_reads_each_window():
         characterise.clock_map(time, source, [np.zeros_like(time)], vdd, PERIOD, schedule)
 
 
+def clock_from_edges(time, edges, vdd):
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + PERIOD / 2)] = vdd
+    return clock
+
+
+def settling_clock(time, schedule, delays, drift):
+    """Rising edges at each code's delay after ck0, drifting late by drift a period
+    from the code's switch on."""
+    edges = []
+    for (start, code), (stop, _) in zip(schedule[1:], schedule[2:] + [(np.inf, 0)]):
+        stop = min(stop, start + characterise.WINDOW_PERIODS * PERIOD)
+        first = int(np.ceil((start - TX_START - delays[code]) / PERIOD))
+        for count in range(4):
+            edge = TX_START + (first + count) * PERIOD + delays[code] + count * drift
+            if start <= edge < stop:
+                edges.append(edge)
+    return np.array(edges)
+
+
+def test_clock_map_takes_a_crossing_that_sits_on_ck0s_crossing():
+    vdd = 0.7
+    window = characterise.WINDOW_PERIODS * PERIOD
+    schedule = [(0.0, 0)] + [(TX_START + 4 * PERIOD + k * window, k) for k in range(64)]
+    time = np.arange(0, schedule[-1][0] + window, 0.02e-12)
+    source = vdd * (((time - TX_START) % PERIOD) < PERIOD / 2)
+    # code 28 crosses 0.1 ps before ck0 and settles 0.12 ps a period, as the
+    # edge interpolator did at tt with 250 Ohm loads
+    delays = (np.arange(64) - 28) * PERIOD / 64 - 0.1e-12
+    edges = settling_clock(time, schedule, delays, 0.12e-12)
+    starts = np.array([start for start, _ in schedule[1:]])
+    assert np.any(np.abs(edges - starts[28] - PERIOD) < 0.2e-12)
+    clock = clock_from_edges(time, edges, vdd)
+    instants = characterise.clock_map(time, source, [clock], vdd, PERIOD, schedule)
+    assert instants[0, 28] == pytest.approx(PERIOD - 0.1e-12, abs=0.1e-12)
+    assert instants[0, 29] == pytest.approx(PERIOD / 64 - 0.1e-12, abs=0.3e-12)
+    expected = delays % PERIOD
+    assert np.allclose(instants[0], expected, atol=0.3e-12)
+
+    # a clock that stops after code 40's switch, and one with an extra pulse in a window
+    stopped = clock_from_edges(time, edges[edges < starts[40] + PERIOD / 2], vdd)
+    with pytest.raises(measure.MeasurementError, match="code 40"):
+        characterise.clock_map(time, source, [stopped], vdd, PERIOD, schedule)
+    extra = clock.copy()
+    extra[(time > starts[12] + 1.4 * PERIOD) & (time < starts[12] + 1.45 * PERIOD)] = vdd
+    with pytest.raises(measure.MeasurementError, match="code 12"):
+        characterise.clock_map(time, source, [extra], vdd, PERIOD, schedule)
+
+
+def test_clock_map_refuses_a_wave_cut_short_or_not_a_number():
+    vdd = 0.7
+    schedule = [(0.0, 0)] + [(TX_START + 4 * PERIOD + k * 2 * PERIOD, k) for k in range(64)]
+    time = np.arange(0, schedule[-1][0] + 2 * PERIOD, 0.25e-12)
+    source = vdd * (((time - TX_START) % PERIOD) < PERIOD / 2)
+    clock = vdd * (((time - TX_START - 40e-12) % PERIOD) < PERIOD / 2)
+    assert characterise.clock_map(time, source, [clock], vdd, PERIOD, schedule).shape == (1, 64)
+    cut = time < schedule[-1][0] + PERIOD
+    with pytest.raises(measure.MeasurementError):
+        characterise.clock_map(time[cut], source[cut], [clock[cut]], vdd, PERIOD, schedule)
+    garbled = clock.copy()
+    garbled[len(time) // 2] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        characterise.clock_map(time, source, [garbled], vdd, PERIOD, schedule)
+    with pytest.raises(measure.MeasurementError):
+        characterise.clock_map(time, source[:-1], [clock], vdd, PERIOD, schedule)
+
+
 def test_linearity_of_an_ideal_and_a_bent_map():
     ideal = (30e-12 + np.arange(64) * PERIOD / 64) % PERIOD
     assert characterise.linearity_deg(ideal, PERIOD) == pytest.approx(0.0, abs=1e-9)
