@@ -704,9 +704,9 @@ def clock_map(time, source, clocks, vdd, period, schedule):
     for row, wave in enumerate(clocks):
         rising = measure.crossings(time, wave, vdd / 2, rising=True)
         for start, code in schedule[1:]:
-            # The window's last crossing, not the one in a fixed period slot. A slot
-            # starts on a ck0 crossing, so a code whose clock crosses with ck0 sits on
-            # its edge, and a settling tail of 0.1 ps then leaves the slot empty.
+            # Take the window's last crossing, not the one in a fixed one-period slot.
+            # A slot would start on a ck0 crossing, so a clock that crosses with ck0
+            # would sit on its edge, and a settling tail of 0.1 ps could leave it empty.
             inside = rising[(rising > start + period / 2)
                             & (rising <= start + WINDOW_PERIODS * period)]
             earlier = references[references <= inside[-1]] if len(inside) in (1, 2) else []
