@@ -240,3 +240,4 @@ Run 5 is the present design. It first gave no glitch over both sweeps at ss (575
 
 - Mismatch, since the bench has no seeded `delvtrand`.
 - The load of a real slicer and `deser4`, which were not in `circuits/` when this was run.
+- The lane benches on the present design. The block data in `tests/cases`, which holds each corner's clock map, still comes from the earlier design.
