@@ -71,7 +71,7 @@ Every CTLE code is fitted, because the CTLE's compression changes with its code.
 
 ### Interpolator instants and aperture
 
-The codes step once every two clock periods and each instant is taken in the second period. A fine step settles with a slow tail: at ss, 0.59 ps of a 2.15 ps step was left one period after the change and 0.32 ps two periods after it, so the map lags the settled instants (figures below). A window of 1.5 periods lagged by up to 1.3 ps at tt, half a code, and a window of five periods would cost 2.5 times as much.
+The codes step once every two clock periods, and each instant is the last rising crossing in the code's window that lies more than half a period after the switch, one to two periods after the change. A fine step settles with a slow tail: at ss, 0.59 ps of a 2.15 ps step was left one period after the change and 0.32 ps two periods after it, so the map lags the settled instants (figures below). A window of 1.5 periods lagged by up to 1.3 ps at tt, half a code, and a window of five periods would cost 2.5 times as much.
 
 The aperture deck holds the same clock path at data code 0 and the data even slicer on ckd. Its input is a ±50 mV square wave whose edges come 1 ps later each period against the clock: after the eight lead periods they step from 16 ps before ckd's crossing (its phase read from the clock deck at code 0) to 16 ps after it. Each decision shows whether the input's edge came before or after the slicer decided, and the aperture is the offset that splits them with the fewest decisions on the wrong side, read to 1 ps. The same aperture is used for all four slicers.
 
