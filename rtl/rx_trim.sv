@@ -31,7 +31,7 @@ module rx_trim #(
     logic        sign [4];
     logic [5:0]  magnitude [4];
     logic [5:0]  trial [4];
-    logic [14:0] rise_count [4][2], rise_ones [4][2], fall_count [4][2], fall_ones [4][2];
+    logic [14:0] rise_count [4][2], rise_ones [4][2], fall_count [4][2], fall_ones [4][2];   // at most 30,720 a vote
     logic [30:0] weighed_ones [4][2], weighed_all [4][2];   // high part shifts down a place a word clock
     logic [16:0] ones_sum [4][2], all_sum [4][2];
     logic [15:0] all_ones [4][2];
@@ -45,9 +45,9 @@ module rx_trim #(
     logic [5:0]  product_bit;
     logic        side;                 // code of the half step the samples belong to, 1 the outer one
     logic        counted;
-    logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
+    logic [11:0] previous [4];         // each slicer's last twelve samples before this word
     logic [7:0]  own [4];              // each slicer's samples of this word, oldest in bit 7
-    logic [3:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
+    logic [4:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
     logic        raise [4][2];
     logic        enough [4][2];
     logic [15:0] majority [2];
@@ -62,14 +62,18 @@ module rx_trim #(
         end
 
     // TRANSITION SAMPLES
-    // A sample whose own neighbours, two UI either side, go from 0 to 1 sits on
-    // a rising transition, and from 1 to 0 on a falling one. Whether a sample
-    // counts depends on its neighbours only, never on its own value, and only
-    // the slicer's own threshold takes part, so the two sets are mirror images
-    // about its offset whatever the other slicers are set to.
+    // A sample whose own neighbours go from 0 to 1 sits on a rising transition,
+    // and from 1 to 0 on a falling one. Whether a sample counts depends on its
+    // neighbours only, never on its own value, and only the slicer's own
+    // threshold takes part, so the two sets are mirror images about its offset
+    // whatever the other slicers are set to.
+    // Every sample is counted twice, with its neighbours two UI away and with
+    // them twelve UI away. PRBS7 is not its own complement beyond seven bits,
+    // and with one spacing the sets' centre moved off the offset by up to 0.6
+    // of a step on the committed block data, by at most 0.17 with both.
     always_comb
         for (int s = 0; s < 4; s++) begin
-            logic [9:0] stream;
+            logic [19:0] stream;
             stream            = {previous[s], own[s]};
             word_rise[s]      = '0;
             word_rise_ones[s] = '0;
@@ -77,12 +81,22 @@ module rx_trim #(
             word_fall_ones[s] = '0;
             for (int p = 8; p >= 1; p--) begin
                 if (!stream[p+1] && stream[p-1]) begin
-                    word_rise[s]      = word_rise[s] + 4'd1;
-                    word_rise_ones[s] = word_rise_ones[s] + {3'd0, stream[p]};
+                    word_rise[s]      = word_rise[s] + 5'd1;
+                    word_rise_ones[s] = word_rise_ones[s] + {4'd0, stream[p]};
                 end
                 if (stream[p+1] && !stream[p-1]) begin
-                    word_fall[s]      = word_fall[s] + 4'd1;
-                    word_fall_ones[s] = word_fall_ones[s] + {3'd0, stream[p]};
+                    word_fall[s]      = word_fall[s] + 5'd1;
+                    word_fall_ones[s] = word_fall_ones[s] + {4'd0, stream[p]};
+                end
+            end
+            for (int p = 13; p >= 6; p--) begin
+                if (!stream[p+6] && stream[p-6]) begin
+                    word_rise[s]      = word_rise[s] + 5'd1;
+                    word_rise_ones[s] = word_rise_ones[s] + {4'd0, stream[p]};
+                end
+                if (stream[p+6] && !stream[p-6]) begin
+                    word_fall[s]      = word_fall[s] + 5'd1;
+                    word_fall_ones[s] = word_fall_ones[s] + {4'd0, stream[p]};
                 end
             end
         end
@@ -99,7 +113,7 @@ module rx_trim #(
         for (int s = 0; s < 4; s++)
             for (int c = 0; c < 2; c++) begin
                 enough[s][c] = rise_count[s][c] >= 15'(MIN_PAIRS) && fall_count[s][c] >= 15'(MIN_PAIRS);
-                raise[s][c]  = enough[s][c] ? weighed_ones[s][c][29:0] > weighed_all[s][c][29:0]
+                raise[s][c]  = enough[s][c] ? weighed_ones[s][c] > weighed_all[s][c]
                                             : all_ones[s][c] > majority[c];
             end
 
@@ -204,7 +218,7 @@ module rx_trim #(
             end
         end else begin
             done <= 1'b0;
-            for (int s = 0; s < 4; s++) previous[s] <= own[s][1:0];
+            for (int s = 0; s < 4; s++) previous[s] <= {previous[s][3:0], own[s]};
             case (state)
                 IDLE:
                     if (start) begin
