@@ -69,8 +69,8 @@ module rx_trim #(
     // whatever the other slicers are set to.
     // Every sample is counted twice, with its neighbours two UI away and with
     // them twelve UI away. PRBS7 is not its own complement beyond seven bits,
-    // and with one spacing the sets' centre moved off the offset by up to 0.6
-    // of a step on the committed block data, by at most 0.17 with both.
+    // and with one spacing the sets' centre moved off the offset by up to half
+    // a step on the committed block data, by at most a sixth with both.
     always_comb
         for (int s = 0; s < 4; s++) begin
             logic [19:0] stream;

@@ -180,7 +180,46 @@ At tt and ss the worst figures are those of the CI run. At ff seed 12, which mis
 
 The cause lies in the data and not in the rule. We trimmed 16 offsets placed 0.35 to 0.65 of a step between two codes on the ff block data of the long channel (`train()` stopped after the trim, model, nominal table). Half of them lie nearer the lower code, but the trim took the more positive of the two codes in 15 of 16, with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). With the line inverted it took the more negative code in all 16 (mean miss −0.50). With the CTLE held at code 0 during the whole training the mean miss was −0.13, and at code 3 it was −0.38. On the short channel's ff block data it was −0.19, with do taking the more positive code in all four of its offsets and eo the more negative in all four. The vote's centre therefore follows the data's polarity, the pulse and the slicer's phase, by up to about half a step, rather than the slicer's trip at zero input. The rising and falling sets mirror about the offset only for data that is its own complement in distribution, and PRBS7 through these pulses is not, but we have not found which part of the pattern sets the bias. A vote that counted only samples with two equal neighbours on each side (0, 0, x, 1, 1 and its mirror), tried on a copy of the RTL with the same 16 offsets, made it worse, with a mean miss of +1.31 of a step and 15 of 16 beyond the nearer code. Under the bias the worst miss approaches half a step plus the bias.
 
-The crossed corner at ff with R and C at +10% still misses. The same bench run with the crossing's header and netlist (as `make crossed-corners` hands them to it, `--cores 1`) gave `trim_miss_steps` 0.760 (seed 4, +2 where +1 lies nearer) against 0.814 before, and a residual of 2.96 mV (seed 1). Seeds 1, 4, 7 and 12 took the farther code, again each time the more positive one.
+The crossed corner at ff with R and C at +10% still missed with this trim. The same bench run with the crossing's header and netlist (as `make crossed-corners` hands them to it, `--cores 1`) gave `trim_miss_steps` 0.760 (seed 4, +2 where +1 lies nearer) against 0.814 before, and a residual of 2.96 mV (seed 1). Seeds 1, 4, 7 and 12 took the farther code, again each time the more positive one.
+
+### Transition samples at two spacings
+
+The bias comes from the pattern. In PRBS7 every bit is the sum modulo 2 of the bits 6 and 7 UI before it, so no window of more than seven bits is the complement of another. Fixing a sample's two neighbours therefore fixes pairs of other bits as well. With the neighbours 2 UI either side, the bits 4 and 5 UI before the sample are unequal in every rising sample and equal in every falling one, and the bits 8 and 9 UI before it the other way round. Where the pulse has post-cursors at those places the two sets spread by different amounts about the data, and their balance point leaves the slicer's trip by an amount that the pulse and the sampling phase set. An inverted line swaps the two sets, which matches the change of sign above. Neighbours 12 UI either side tie other pairs (5 and 11, 6 and 13, 18 and 19 UI before the sample) and shift the balance point by a different amount, at ff on the long channel with the other sign.
+
+We looked for a choice of neighbours with a small shift on all six sets of committed block data before changing the logic. A script of our own (not in the project) ran `BitModel` at CTLE code 2, delay code 2 and tap code 0 through one turn of both interpolators, as the trim does, with the training's noise, jitter and wander. It kept each slicer's summer samples and found the threshold at which each vote is balanced. The table gives that balance point against the slicer's trip in steps of the corner's table, the worst of the four slicers over both polarities of the line, each slicer's figure the mean of four noise seeds (model):
+
+| Neighbours | tt long | tt short | ss long | ss short | ff long | ff short |
+|---|---|---|---|---|---|---|
+| 2 UI either side (before) | 0.11 | 0.52 | 0.16 | 0.11 | 0.34 | 0.17 |
+| 2 and 12 UI, both counted for every sample | 0.16 | 0.13 | 0.05 | 0.05 | 0.06 | 0.12 |
+
+At ff on the long channel the mean over the four slicers moved from +0.22 to −0.02 of a step, and on the inverted line from −0.22 to +0.02. The spread between noise seeds is 0.12 of a step or less for every slicer except on the short channel at tt, where one slicer's balance point moves by 0.44 of a step (standard deviation) from seed to seed, so that column says little. Every single spacing from 2 to 16 UI on either side (64 pairs, two noise seeds), the present one included, left at least 0.29 of a step on one of the twelve sets, 4 UI either side up to 2.6 steps. Counting the two spacings on alternate words, or on alternate interpolator codes, keeps the counters as they are but left up to 1.38 and 0.94 of a step, because each spacing then sees a part of the pattern tied to the word or to the phase. Holding the CTLE at code 0 during the trim with one spacing gave 0.08 of a step at ff on the long channel but 0.57 on the short one (three noise seeds).
+
+`rtl/rx_trim.sv` now counts every sample twice, once with its neighbours 2 UI away and once 12 UI away, into the same rising and falling counts. The word's counts grow to five bits and each slicer keeps its last twelve samples. The counters stay at 15 bits. A sample cannot be rising at 2 UI when the sample 2 UI before it is, nor at 12 UI when the one 12 UI before it is, and with the exclusions between the two spacings a vote of 32,768 samples can hold at most about 30,720 rising (or falling) ones, 15/16 of them, against about 16,400 with PRBS7. The weighed sums can then pass 2^30, so they are compared over all 31 bits. The trim's word clocks, its decisions from the counts and its half step are unchanged.
+
+Own runs with this trim, transistors with the trims from the logic on the model with each seed's own table: the crossing at ff with R and C at +10% as above (`--cores 1`, the crossing's header and netlist), then `benches/slicer.py --corner C --cores 1` at ff, tt and ss, one after another on one core. The earlier figures are those of the half step counted per code (above).
+
+| Figure | ff, R and C +10% | tt | ss | ff |
+|---|---|---|---|---|
+| trim_miss_steps (seed) | 0.447 (17) | 0.575 (4) | 0.523 (11) | 0.566 (14) |
+| Before | 0.760 (4) | 0.575 (4) | 0.497 (6) | 0.734 (1) |
+| residual_offset_mv (seed) | 1.65 (2) | 2.12 (13) | 1.96 (6) | 2.20 (7) |
+| Before | 2.96 (1) | 2.12 (13) | 1.96 (6) | 2.93 (4) |
+| Seeds more than half a step from zero, now / before | 0 / 4 | 1 / 2 | 1 / 0 | 2 / 4 |
+| Residual searches | 1 | 1 | 4 | 2 |
+| slicer_cpu_s | 327.1 | 219.3 | 225.0 | 263.8 |
+
+At the crossing seeds 1, 4, 7 and 12 now land on the nearer code, and the worst, seed 17, lies 0.45 of a step from zero. At ff the two seeds past half a step took codes on both sides (seed 7 at +0.52, seed 14 at −0.57), where before all four took the more positive code. At tt seed 4 lands as before, at −0.57. At ss seed 11 took the farther code by 0.52 of a step, where before no seed was past half a step. The row's figure at the crossing is now 0.30 of a step inside the project's 0.75.
+
+We also trimmed 16 offsets placed 0.35 to 0.65 of a step between codes −9 and −8, −3 and −2, 2 and 3, and 7 and 8 of the nominal table, four a training (`train()` stopped at word clock 34,040, model, nominal table), with `rtl/rx_trim.sv` as in b19c327 (before) and with both spacings (now):
+
+| Block data | Mean miss, before / now (steps) | Worst miss, before / now | Past half a step, before / now | More positive code, before / now |
+|---|---|---|---|---|
+| ff, long channel | +0.38 / −0.00 | 0.65 / 0.45 | 6 / 0 of 16 | 14 / 8 of 16 |
+| ff, long channel, inverted line | −0.50 / +0.06 | 0.65 / 0.55 | 8 / 1 of 16 | 0 / 9 of 16 |
+| tt, short channel | +0.13 / +0.19 | 0.65 / 0.65 | 6 / 5 of 16 | 10 / 11 of 16 |
+
+On the short channel at tt the trims barely moved (13 of 16 codes the same), which fits the scatter of the balance point there.
 
 ### Failing copies
 
@@ -214,7 +253,7 @@ The five stopped trainings took the rest. The second search replaces the residua
 ### Open items of this bench
 
 - The mismatch decks' step error of up to about 1 mV at 1 ps. 0.5 ps would bring it to about 0.25 mV at twice the transients' cost.
-- The trim's vote is centred on the data rather than on the slicer's trip, by about 0.4 of a step at ff with PRBS7 on the long channel at CTLE code 2 (above). A seed whose trip lies near the middle of two codes can therefore land 0.9 of a step from zero.
+- The trim's vote is still centred a little off the slicer's trip with PRBS7, by up to 0.16 of a step on the committed block data with both spacings (model, above). The trim on PRBS31, which missed by up to 5.35 steps with one spacing (logic note), has not been tried with two.
 - Not run: doubled wire loads (`--wscale 2` is accepted), whole trainings with the half step (`--full-training`), and the closed-loop trim on transistors.
 
 ## Design problems and fixes
@@ -231,6 +270,7 @@ The five stopped trainings took the rest. The second search replaces the residua
   1. Second search at the code the nominal table names, each step of searches split over two transients: 2.46 mV (seed 13), 678.5 CPU s, 9 residual searches.
   2. Second search at the code that the seed's pair draws suggest: 2.21 mV (seed 6), 653.0 CPU s, 4 residual searches.
   3. Each step of searches in one transient, and ±6 mV around predicted trips: 1.96 mV (seed 6), 432.6 CPU s, 4 residual searches. This is the bench described above.
+- At ff with R and C at +10% `trim_miss_steps` missed the project's 0.75 (0.814, then 0.760 with the half step counted per code), because four seeds took the farther of their two codes, each time the more positive one. The vote's neighbours 2 UI either side fix pairs of PRBS7 bits that the pulse's post-cursors weigh, so the rising and falling sets do not mirror about the trip. The vote now also counts every sample with its neighbours 12 UI away, and the crossing gave 0.447 of a step (Transition samples at two spacings).
 
 ## Open items
 
