@@ -211,6 +211,14 @@ Own runs with this trim, transistors with the trims from the logic on the model 
 
 At the crossing seeds 1, 4, 7 and 12 now land on the nearer code, and the worst, seed 17, lies 0.45 of a step from zero. At ff the two seeds past half a step took codes on both sides (seed 7 at +0.52, seed 14 at −0.57), where before all four took the more positive code. At tt seed 4 lands as before, at −0.57. At ss seed 11 took the farther code by 0.52 of a step, where before no seed was past half a step. The row's figure at the crossing is now 0.30 of a step inside the project's 0.75.
 
+The other three crossings ran the same way afterwards (own runs, `--cores 1`, transistors with the trims from the logic on the model). The earlier figures are those of the crossed-corner table, from the pooled half step on the circuits of 603f184.
+
+| Crossing | ss, 0 °C | ff, 85 °C, 0.665 V | ss, R and C −10% |
+|---|---|---|---|
+| trim_miss_steps (seed), now / before | 0.530 (1) / 0.608 | 0.496 (4) / 0.560 | 0.519 (2) / 0.620 |
+| residual_offset_mv (seed), now / before | 1.88 (3) / 2.32 | 1.60 (15) / 2.21 | 1.94 (6) / 2.52 |
+| slicer_cpu_s | 289.4 | 259.5 | 234.3 |
+
 We also trimmed 16 offsets placed 0.35 to 0.65 of a step between codes −9 and −8, −3 and −2, 2 and 3, and 7 and 8 of the nominal table, four a training (`train()` stopped at word clock 34,040, model, nominal table), with `rtl/rx_trim.sv` as in b19c327 (before) and with both spacings (now):
 
 | Block data | Mean miss, before / now (steps) | Worst miss, before / now | Past half a step, before / now | More positive code, before / now |
