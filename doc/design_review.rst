@@ -142,9 +142,11 @@ yet stands on the project's pending list under the key given.
        row ``slicer_trim_nearest`` holds the model's trip at the trim code within 0.75 of a step;
        the trim without its half step gives 0.88. The half step counts its two codes apart and
        takes the code whose own vote lies nearer a tie, so a silent input ends on the nearest
-       code (``dr7_no_input``). Own runs: 0.575 / 0.497 / 0.734 of a step and 2.12 / 1.96 /
-       2.93 mV at tt / ss / ff, and 0.760 at ff with R and C at +10%, where the vote's centre
-       follows the data (pending: ``crossed_trim_nearest_ff_rc_high``).
+       code (``dr7_no_input``). The vote counts every sample with its neighbours 2 UI and 12 UI
+       away, because either spacing alone fixes pairs of PRBS7 bits that the post-cursors weigh
+       and moved the vote's centre with the data (slicer note). Own runs at 31a37c3: 0.575 /
+       0.523 / 0.566 of a step and 2.12 / 1.96 / 2.20 mV at tt / ss / ff, and 0.447 of a step
+       and 1.65 mV at ff with R and C at +10%.
    * - R4
      - With every stream captured on rising ckd, edge_odd at separation 32 is sampled at the capturing
        edge and the deserialiser takes a bit two UI old, so h1 trains on the wrong data.

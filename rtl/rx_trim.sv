@@ -31,7 +31,7 @@ module rx_trim #(
     logic        sign [4];
     logic [5:0]  magnitude [4];
     logic [5:0]  trial [4];
-    logic [14:0] rise_count [4][2], rise_ones [4][2], fall_count [4][2], fall_ones [4][2];
+    logic [14:0] rise_count [4][2], rise_ones [4][2], fall_count [4][2], fall_ones [4][2];   // at most 30,720 a vote
     logic [30:0] weighed_ones [4][2], weighed_all [4][2];   // high part shifts down a place a word clock
     logic [16:0] ones_sum [4][2], all_sum [4][2];
     logic [15:0] all_ones [4][2];
@@ -46,10 +46,11 @@ module rx_trim #(
     logic [5:0]  product_bit;
     logic [DWELL_LOG2-1:0] dwell_next;
     logic [1:0]  count_enable;         // the codes of the half step whose counts take this word, 1 the outer one
-    logic [1:0]  previous [4];         // each slicer's last two samples of the previous word
+    logic [11:0] previous [4];         // each slicer's last twelve samples before this word
     logic [7:0]  own [4];              // each slicer's samples of this word, oldest in bit 7
-    logic [7:0]  rising [4], rising_ones [4], falling [4], falling_ones [4];
-    logic [3:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4], own_ones [4];
+    logic [15:0] rising [4], rising_ones [4], falling [4], falling_ones [4];
+    logic [4:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
+    logic [3:0]  own_ones [4];
     logic        raise [4][2];
     logic        enough [4][2];
     logic [15:0] majority [2];
@@ -64,14 +65,18 @@ module rx_trim #(
         end
 
     // TRANSITION SAMPLES
-    // A sample whose own neighbours, two UI either side, go from 0 to 1 sits on
-    // a rising transition, and from 1 to 0 on a falling one. Whether a sample
-    // counts depends on its neighbours only, never on its own value, and only
-    // the slicer's own threshold takes part, so the two sets are mirror images
-    // about its offset whatever the other slicers are set to.
+    // A sample whose own neighbours go from 0 to 1 sits on a rising transition,
+    // and from 1 to 0 on a falling one. Whether a sample counts depends on its
+    // neighbours only, never on its own value, and only the slicer's own
+    // threshold takes part, so the two sets are mirror images about its offset
+    // whatever the other slicers are set to.
+    // Every sample is counted twice, with its neighbours two UI away and with
+    // them twelve UI away. PRBS7 is not its own complement beyond seven bits,
+    // and with one spacing the sets' centre moved off the offset by up to half
+    // a step on the committed block data, by at most a sixth with both.
     always_comb
         for (int s = 0; s < 4; s++) begin
-            logic [9:0] stream;
+            logic [19:0] stream;
             stream = {previous[s], own[s]};
             for (int p = 8; p >= 1; p--) begin
                 rising[s][p-1]       = !stream[p+1] && stream[p-1];
@@ -79,13 +84,19 @@ module rx_trim #(
                 rising_ones[s][p-1]  = rising[s][p-1] && stream[p];
                 falling_ones[s][p-1] = falling[s][p-1] && stream[p];
             end
+            for (int p = 13; p >= 6; p--) begin
+                rising[s][p+2]       = !stream[p+6] && stream[p-6];
+                falling[s][p+2]      = stream[p+6] && !stream[p-6];
+                rising_ones[s][p+2]  = rising[s][p+2] && stream[p];
+                falling_ones[s][p+2] = falling[s][p+2] && stream[p];
+            end
         end
 
     for (genvar s = 0; s < 4; s++) begin : counts
-        rx_ones #(.WIDTH(8)) rise_tree      (.bits(rising[s]),       .count(word_rise[s]));
-        rx_ones #(.WIDTH(8)) rise_ones_tree (.bits(rising_ones[s]),  .count(word_rise_ones[s]));
-        rx_ones #(.WIDTH(8)) fall_tree      (.bits(falling[s]),      .count(word_fall[s]));
-        rx_ones #(.WIDTH(8)) fall_ones_tree (.bits(falling_ones[s]), .count(word_fall_ones[s]));
+        rx_ones #(.WIDTH(16)) rise_tree      (.bits(rising[s]),       .count(word_rise[s]));
+        rx_ones #(.WIDTH(16)) rise_ones_tree (.bits(rising_ones[s]),  .count(word_rise_ones[s]));
+        rx_ones #(.WIDTH(16)) fall_tree      (.bits(falling[s]),      .count(word_fall[s]));
+        rx_ones #(.WIDTH(16)) fall_ones_tree (.bits(falling_ones[s]), .count(word_fall_ones[s]));
         rx_ones #(.WIDTH(8)) own_tree       (.bits(own[s]),          .count(own_ones[s]));
     end
 
@@ -101,7 +112,7 @@ module rx_trim #(
         for (int s = 0; s < 4; s++)
             for (int c = 0; c < 2; c++) begin
                 enough[s][c] = rise_count[s][c] >= 15'(MIN_PAIRS) && fall_count[s][c] >= 15'(MIN_PAIRS);
-                raise[s][c]  = enough[s][c] ? weighed_ones[s][c][29:0] > weighed_all[s][c][29:0]
+                raise[s][c]  = enough[s][c] ? weighed_ones[s][c] > weighed_all[s][c]
                                             : all_ones[s][c] > majority[c];
             end
 
@@ -222,7 +233,7 @@ module rx_trim #(
             end
         end else begin
             done <= 1'b0;
-            for (int s = 0; s < 4; s++) previous[s] <= own[s][1:0];
+            for (int s = 0; s < 4; s++) previous[s] <= {previous[s][3:0], own[s]};
             case (state)
                 IDLE:
                     if (start) begin
