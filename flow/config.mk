@@ -35,6 +35,9 @@ export BUFFER_PORTS_ARGS = -inputs
 # (RequiredCmp::requiredsSave) on this design, so placement is wirelength-driven.
 export GPL_TIMING_DRIVEN = 0
 
+# ROUTING
+export FASTROUTE_TCL    = $(RX_FLOW_DIR)fastroute.tcl
+
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 0
