@@ -147,7 +147,7 @@ module rx_logic (
 
     rx_trim trim (
         .clk(clk_word), .rst_n(rst_word_n), .start(trim_start), .data_word, .edge_word,
-        .rotate(trim_rotate), .threshold(trim_threshold), .result(trim_result),
+        .next_data_word(data_word_fast), .next_edge_word(edge_word_fast), .rotate(trim_rotate), .threshold(trim_threshold), .result(trim_result),
         .done(trim_done), .saturated(trim_saturated), .majority_vote(trim_majority_vote)
     );
 

@@ -10,6 +10,8 @@ module rx_trim #(
     input  logic        start,
     input  logic [15:0] data_word,
     input  logic [15:0] edge_word,
+    input  logic [15:0] next_data_word,    // the next words, from the gearbox half a word clock early
+    input  logic [15:0] next_edge_word,
     output logic        rotate,             // advance both interpolators by one code
     output logic [3:0][6:0] threshold,    // de, do, ee, eo under test, sign and magnitude
     output logic [3:0][6:0] result,       // trimmed codes
@@ -48,9 +50,11 @@ module rx_trim #(
     logic [1:0]  count_enable;         // the codes of the half step whose counts take this word, 1 the outer one
     logic [11:0] previous [4];         // each slicer's last twelve samples before this word
     logic [7:0]  own [4];              // each slicer's samples of this word, oldest in bit 7
+    logic [7:0]  own_next [4];         // and of the next word
     logic [15:0] rising [4], rising_ones [4], falling [4], falling_ones [4];
     logic [4:0]  word_rise [4], word_rise_ones [4], word_fall [4], word_fall_ones [4];
-    logic [3:0]  own_ones [4];
+    logic [4:0]  next_rise [4], next_rise_ones [4], next_fall [4], next_fall_ones [4];
+    logic [3:0]  own_ones [4], next_own_ones [4];
     logic        raise [4][2];
     logic        enough [4][2];
     logic [15:0] majority [2];
@@ -62,6 +66,10 @@ module rx_trim #(
             own[1][k] = data_word[2*k];
             own[2][k] = edge_word[2*k+1];
             own[3][k] = edge_word[2*k];
+            own_next[0][k] = next_data_word[2*k+1];
+            own_next[1][k] = next_data_word[2*k];
+            own_next[2][k] = next_edge_word[2*k+1];
+            own_next[3][k] = next_edge_word[2*k];
         end
 
     // TRANSITION SAMPLES
@@ -74,10 +82,12 @@ module rx_trim #(
     // them twelve UI away. PRBS7 is not its own complement beyond seven bits,
     // and with one spacing the sets' centre moved off the offset by up to half
     // a step on the committed block data, by at most a sixth with both.
+    // The next word's counts are formed from the gearbox's word while this word
+    // is held, and registered, so that the counters see only a register.
     always_comb
         for (int s = 0; s < 4; s++) begin
             logic [19:0] stream;
-            stream = {previous[s], own[s]};
+            stream = {previous[s][3:0], own[s], own_next[s]};
             for (int p = 8; p >= 1; p--) begin
                 rising[s][p-1]       = !stream[p+1] && stream[p-1];
                 falling[s][p-1]      = stream[p+1] && !stream[p-1];
@@ -93,12 +103,30 @@ module rx_trim #(
         end
 
     for (genvar s = 0; s < 4; s++) begin : counts
-        rx_ones #(.WIDTH(16)) rise_tree      (.bits(rising[s]),       .count(word_rise[s]));
-        rx_ones #(.WIDTH(16)) rise_ones_tree (.bits(rising_ones[s]),  .count(word_rise_ones[s]));
-        rx_ones #(.WIDTH(16)) fall_tree      (.bits(falling[s]),      .count(word_fall[s]));
-        rx_ones #(.WIDTH(16)) fall_ones_tree (.bits(falling_ones[s]), .count(word_fall_ones[s]));
-        rx_ones #(.WIDTH(8)) own_tree       (.bits(own[s]),          .count(own_ones[s]));
+        rx_ones #(.WIDTH(16)) rise_tree      (.bits(rising[s]),       .count(next_rise[s]));
+        rx_ones #(.WIDTH(16)) rise_ones_tree (.bits(rising_ones[s]),  .count(next_rise_ones[s]));
+        rx_ones #(.WIDTH(16)) fall_tree      (.bits(falling[s]),      .count(next_fall[s]));
+        rx_ones #(.WIDTH(16)) fall_ones_tree (.bits(falling_ones[s]), .count(next_fall_ones[s]));
+        rx_ones #(.WIDTH(8))  own_tree       (.bits(own_next[s]),     .count(next_own_ones[s]));
     end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            for (int s = 0; s < 4; s++) begin
+                word_rise[s]      <= '0;
+                word_rise_ones[s] <= '0;
+                word_fall[s]      <= '0;
+                word_fall_ones[s] <= '0;
+                own_ones[s]       <= '0;
+            end
+        else
+            for (int s = 0; s < 4; s++) begin
+                word_rise[s]      <= next_rise[s];
+                word_rise_ones[s] <= next_rise_ones[s];
+                word_fall[s]      <= next_fall[s];
+                word_fall_ones[s] <= next_fall_ones[s];
+                own_ones[s]       <= next_own_ones[s];
+            end
 
     // Rising and falling samples weigh equally: the code goes up when
     // rise_ones/rise_count + fall_ones/fall_count exceeds one, that is when
