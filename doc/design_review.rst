@@ -310,8 +310,9 @@ yet stands on the project's pending list under the key given.
        swing at the cml2cmos inputs over both interpolators and every code. The circuit is
        unchanged.
      - Project rows ``interpolator_swing`` (at least 0.3 Vppd at tt, ss and ff) and
-       ``interpolator_swing_wire2x``: 0.475 / 0.422 / 0.488 Vppd and 0.422 Vppd with doubled wire
-       loads, with 250 Ω loads (own runs, interpolator note). At ss with R and C at −10% the swing
-       is 0.351 Vppd, against 0.276 Vppd with the earlier 210 Ω loads. The 250 Ω loads had been
-       taken out once because the characterisation's clock map lost a crossing that sat on the
-       edge of its fixed slot. The map now takes each code's last crossing in its window.
+       ``interpolator_swing_wire2x``: 0.383 / 0.333 / 0.405 Vppd and 0.332 Vppd with doubled wire
+       loads (own runs, interpolator note). With the loads halved on a copy the swing is 0.173 Vppd
+       at ss. At ss with R and C at −10% the swing is 0.276 Vppd; 250 Ω loads gave 0.351 Vppd
+       there with the glitch mend, but with that design the whole lane's operating point at ss and
+       0 °C did not converge in CI, so the loads stayed at 210 Ω (pending:
+       ``crossed_pi_swing_rc_low``, interpolator note).

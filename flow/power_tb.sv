@@ -60,7 +60,7 @@ module power_tb;
 
     // MODE AND DUMP WINDOW
     integer settle, window;
-    reg [8*64-1:0] vcd_file;
+    reg [8*1024-1:0] vcd_file;     // long enough for any run folder
     reg [8*16-1:0] mode;
 
     task automatic write_register(input logic [5:0] address, input logic [15:0] data);

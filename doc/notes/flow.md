@@ -17,7 +17,7 @@ The logic in `rtl/` (top `rx_logic`) goes through the stock OpenROAD flow for as
 | FASTROUTE_TCL | `flow/fastroute.tcl`: M2 0.65, M3 0.50, M4 to M7 0.25 | with the platform's 0.25 on every layer M2 and M3 carried nearly all wiring, and the detailed router's first pass left 6,075 violations, mostly end-of-line keep-outs on M2; with M2 and M3 kept freer it left 4,792 (own runs on the same RTL) |
 | BUFFER_PORTS_ARGS | -inputs | an output buffer on the word clock hid its whole domain from the tree builder |
 | setup repair bound | worst endpoint only, 100 iterations, after the tree and after global routing | repair over every endpoint once ran 450 iterations in 8 minutes without moving the worst slack |
-| NUM_CORES | 1 by hand, 4 under signoff | |
+| NUM_CORES | 1 by hand, 8 under signoff | the flow bench runs first in signoff and shares the machine with the other benches |
 
 ## Constraints
 

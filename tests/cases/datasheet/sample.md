@@ -277,7 +277,7 @@ Status of each row of the design review. A row is open while a key that its cove
 | DR8 | high | open: `dr8_slicer_reach` | Logic bench cases `dr8_short_channel_ff` and `dr8_long_channel_ss_edge_offset`. The `slicer` bench prints the reach each way: 236.1 / 222.3 / 252.6 mV at tt / ss / ff. The model's largest data level plus the worst seed's offset needs 211.7 / 188.9 / 214.2 mV. Six bits cannot give 250 mV in steps of at most 4 mV under the 0.80·vdd reference; a seventh magnitude bit gives 270.9 mV at ss in steps of at most 2.42 mV on a copy of the cell, but widens the code in the lane, the logic and the model, so it stays pending (`dr8_slicer_reach`, three attempts in the slicer note). |
 | R1 | high | covered | Icarus reset test in the logic bench (clocks stopped, preset checked, no unknown output) and the Verilator case `reset_with_clocks_stopped`. |
 | R2 | medium | covered | lane16 at ss ended at delay code 0 on the logic's own training (transistor eye 113.5 mV, 0.850 UI, with the CTLE before its redesign), and at delay code 4 with the transmitter 108 ps late on the present circuits (`make lane-ss-dly4`, 88.0 mV, 0.875 UI, 0 errors in 128 bits). |
-| R3 | medium | open: `crossed_trim_nearest_ff_rc_high` | The trim vote weighs samples at rising and falling transitions equally and ends with a half-step vote that moves each slicer to the nearer of its two codes (logic note). The `slicer` bench searches each of its 20 mismatched slicers a second time near its expected trim code, trains the logic on a model with each seed's own threshold against code, and takes every slicer's trip on transistors at the code the logic trimmed it to: worst residual 2.37 / 1.96 / 3.02 mV at tt / ss / ff against 10 mV (own runs, slicer note). The project's row `slicer_trim_nearest` holds the model's trip at the trim code within 0.75 of a step; the trim without its half step gives 0.88. The half step counts its two codes apart and takes the code whose own vote lies nearer a tie, so a silent input ends on the nearest code (`dr7_no_input`). Own runs: 0.575 / 0.497 / 0.734 of a step and 2.12 / 1.96 / 2.93 mV at tt / ss / ff, and 0.760 at ff with R and C at +10%, where the vote's centre follows the data (pending: `crossed_trim_nearest_ff_rc_high`). |
+| R3 | medium | covered | The trim vote weighs samples at rising and falling transitions equally and ends with a half-step vote that moves each slicer to the nearer of its two codes (logic note). The `slicer` bench searches each of its 20 mismatched slicers a second time near its expected trim code, trains the logic on a model with each seed's own threshold against code, and takes every slicer's trip on transistors at the code the logic trimmed it to: worst residual 2.37 / 1.96 / 3.02 mV at tt / ss / ff against 10 mV (own runs, slicer note). The project's row `slicer_trim_nearest` holds the model's trip at the trim code within 0.75 of a step; the trim without its half step gives 0.88. The half step counts its two codes apart and takes the code whose own vote lies nearer a tie, so a silent input ends on the nearest code (`dr7_no_input`). The vote counts every sample with its neighbours 2 UI and 12 UI away, because either spacing alone fixes pairs of PRBS7 bits that the post-cursors weigh and moved the vote's centre with the data (slicer note). Own runs at 31a37c3: 0.575 / 0.523 / 0.566 of a step and 2.12 / 1.96 / 2.20 mV at tt / ss / ff, and 0.447 of a step and 1.65 mV at ff with R and C at +10%. |
 | R4 | high | covered | `make lane-sep32` (own run at tt, transistors): with the edge interpolator 32 codes from the data one, the edge words held the data bits one bit later with 0 errors in 128 bits, and 65 of 128 disagreed at shifts of 0 and 2 bits, with the CTLE before and after its redesign. |
 | R5 | high | covered | lane16 runs with the transmitter at 0.35 V common mode through the coupled channel. |
 | L1 | high | covered | `tests/test_channel.py`; `.ci/run` on a clean clone with an empty HOME. |
@@ -294,25 +294,19 @@ Status of each row of the design review. A row is open while a key that its cove
 | L12 | medium | covered | Logic bench: `registers_and_manual_codes` (15 reads back 12) and `lock_interval_written_during_training` (12, then 8 written while counting; trained). |
 | L13 | high | covered | `delay` rows at ss and at ss with doubled wire loads: 4.72 to 5.15 ps and 4.67 to 5.08 ps (own runs, delay buffer note). With the first notch's capacitor doubled on a copy the first step is 9.67 ps at ss. |
 | L14 | medium | open: `summer_dac_margin`, `summer_dac_margin` | Project rows `summer_tail_margin`, `delay_tail_margin` and `summer_dac_margin` (at least 30 mV at ss and ff). In the CI run of 8381875: summer main tails 86.7 / 153.7 mV and delay buffer tails 34.9 / 114.0 mV at ss / ff (42.0 mV at ss before the CTLE's regulated bias mirror, which runs the CTLE a few percent hotter at ss). The DAC cells dip 57.7 mV under vdssat at ss at each fb crossing, where both tap devices are nearly off; four attempts are in the summer note and the row stays pending (`summer_dac_margin`). |
-| L15 | medium | covered | Project rows `interpolator_swing` (at least 0.3 Vppd at tt, ss and ff) and `interpolator_swing_wire2x`: 0.475 / 0.422 / 0.488 Vppd and 0.422 Vppd with doubled wire loads, with 250 Ω loads (own runs, interpolator note). At ss with R and C at −10% the swing is 0.351 Vppd, against 0.276 Vppd with the earlier 210 Ω loads. The 250 Ω loads had been taken out once because the characterisation's clock map lost a crossing that sat on the edge of its fixed slot. The map now takes each code's last crossing in its window. |
+| L15 | medium | open: `crossed_pi_swing_rc_low` | Project rows `interpolator_swing` (at least 0.3 Vppd at tt, ss and ff) and `interpolator_swing_wire2x`: 0.383 / 0.333 / 0.405 Vppd and 0.332 Vppd with doubled wire loads (own runs, interpolator note). With the loads halved on a copy the swing is 0.173 Vppd at ss. At ss with R and C at −10% the swing is 0.276 Vppd; 250 Ω loads gave 0.351 Vppd there with the glitch mend, but with that design the whole lane's operating point at ss and 0 °C did not converge in CI, so the loads stayed at 210 Ω (pending: `crossed_pi_swing_rc_low`, interpolator note). |
 
 ## Open items
 
 | Key | Reason |
 |---|---|
-| `rxlane:spec:flow_route` | the flow bench is built (benches/flow.py, flow/run.sh) but not yet in signoff: detailed routing did not finish in any run, 3,772 violations after the first pass on one thread for the earlier logic, 10,584 after the first pass and 1,366 after the first optimisation iteration on two threads for the present RTL (flow note) |
-| `rxlane:spec:flow_derate` | the flow bench is not yet in signoff; 5% read back from the global-routed layout's SDC (own run) |
-| `rxlane:spec:flow_setup_slow` | -2.579 ns at the slow libraries on the global-routed layout of the logic before the trim's per-code half step (own run); on a copy of the present RTL with the vote sums, PRBS counts and trim products reworked, -1.175 ns, worst in the trim's cross products, then the PRBS lock counters, rx_seq, rx_cdr, rx_gearbox and rx_dil, and reset release misses its 600 ps by 0.47 ns (two attempts, flow note) |
-| `rxlane:spec:flow_hold_slow` | no routed layout yet; +0.057 ns on the global-routed layout (own run) |
-| `rxlane:spec:flow_setup_fast` | -0.559 ns at the fast libraries on the global-routed layout of the earlier logic (own run); -0.140 ns on the reworked copy of the present RTL, from reset release into rx_prbs_gen, with rx_cdr the only data endpoint short (-0.012 ns) (flow note) |
-| `rxlane:spec:flow_hold_fast` | no routed layout yet; +0.024 ns on the global-routed layout (own run) |
 | `lane_cost_per_bit` | the whole .ci/run took 35.2 minutes of wall time in the run of 8381875 against the 30 aimed at; the lane transient costs 2.16 CPU s a bit at tt and 3.55 at ff there (1.2 aimed at in the review), the step stays at 2 ps, above which the solver stalls, and the deserialisers and the slicers' DAC gates take 86% of the load time (four attempts in the lane note) |
-| `fault_layout` | the layout fault (the early derate written as 1.05, which the bench reads back as -5%) waits for the flow bench to enter signoff; shown through floorplan only on a patched copy (flow note) |
 | `quarter_rate_variant` | a quarter-rate variant follows later and is not started; the quarter-rate note lists what it would change, block by block |
 | `frontend_common_mode_ff` | at ff the CTLE stage 2 output sits at 0.590 V, above the plan's 0.57 V window, while the delay buffer pair it drives keeps 207 mV over vdssat; a stage 2 bleed that brings it to 0.565 V leaves delay_tail_margin at 31.3 mV against 30 at ss, and the summer output at 0.588 V follows the slicers' 0.80 vdd reference by design; three bleed sizes tried (CTLE and summer notes) |
+| `pi_code_step_glitches` | while rx_pi steps the codes (make pi-step) the clock crossings move against the step by up to 0.29 / 0.39 / 0.22 code at tt / ss / ff (17 / 40 / 15 glitches); cause found (slow tail hand-over, an empty mux's floating tail node, the select gate's kick); the mend with pass pull-ups, 20 kOhm select gates and bleed tails gives 0 glitches at tt, ss and ff (largest move 0.090 code) and its clock map now passes, but with it the whole lane's operating point at ss and 0 C did not converge in CI (lane_op), so the interpolator is back at its former design; six attempts in the interpolator note |
+| `crossed_pi_swing_rc_low` | at ss with R and C at -10% the interpolators' smallest swing into cml2cmos is 0.276 Vppd against the project's 0.3 Vppd row; 250 Ohm loads give 0.351 Vppd there with the glitch mend, but that design's whole-lane operating point at ss and 0 C did not converge in CI (lane_op), so the loads are back at 210 Ohm (two attempts, interpolator note) |
 | `dr8_slicer_reach` | the threshold reach is 236.1 / 222.3 / 252.6 mV at tt / ss / ff against the plan's 250 mV, where the model's largest data level plus the worst seed's offset needs 211.7 / 188.9 / 214.2 mV; six bits under the 0.80 vdd reference cannot give 250 mV in steps of at most 4 mV; a seventh magnitude bit gives 287.4 / 270.9 / 304.4 mV in steps of at most 2.42 mV on a copy of the cell but widens the threshold code in rx_lane, the logic and the model; a corner-tracking shunt gave 238.7 mV at ss (three attempts, slicer note) |
 | `rxlane:spec:summer_dac_margin` | the tap DAC cells fall 57.7 mV under their vdssat at ss (3.6 mV at ff) for a few ps at each crossing of the fb pins, where both tap devices are nearly off, against 144 mV at rest; four attempts in the summer note, best -35 mV |
-| `crossed_trim_nearest_ff_rc_high` | at ff with R and C at +10% the model's trip at the trim code is 0.760 of a step against the project's 0.75 (seed 4, slicer bench with the crossing's header, per-code half step), while tt / ss / ff give 0.575 / 0.497 / 0.734; the trim's vote centres on the data rather than on the slicer's trip, +0.44 of a step at ff on the long channel with PRBS7 and -0.50 on an inverted line; the cause in the pattern is not found (slicer note) |
 
 ## Plots
 
