@@ -30,18 +30,22 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 83
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
 | PRBS7 errors / bits compared at 14 Gb/s, 16 dB channel, tt | 0 / 128 | 0 (stretch) | lane14 at tt | transistors |
-| Summer eye height and width, 16 dB channel, ss | 102.17 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 98.44 mVppd, 0.888 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
-| Summer eye height and width, 16 dB channel, tt / ff | 136.96 mVppd, 0.900 UI / 167.21 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
+| Summer eye height and width, 16 dB channel, ss | 115.84 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 109.25 mVppd, 0.825 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, tt / ff | 160.15 mVppd, 0.863 UI / 167.21 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
 | Summer eye height and width, 5 dB channel, tt | 182.42 mVppd, 0.950 UI | | lane5 at tt | transistors |
-| Summer eye height and width at 14 Gb/s, 16 dB channel, tt | 121.89 mVppd, 0.900 UI | | lane14 at tt | transistors |
-| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt / lane14 tt | 0.06 / 0.06 / 0.50 / 0.26 / 0.93 / 0.21% | at most 20% | lane16, lane5, lane14 | model and transistors |
-| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.056 / 0.066 / 0.026 / 0.013 / 0.011 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
-| Energy per bit, whole lane with clock buffers, tt | 0.5604 pJ/bit | at most 1.6 | lane16 at tt | transistors |
-| Energy per bit by supply group, tt: front end / summers / slicers / clock input buffers / interpolators with cml2cmos / deserialisers with div4 / bias | 0.2851 / 0.1034 / 0.0139 / 0.0186 / 0.1202 / 0.0060 / 0.0132 pJ/bit | | lane16 at tt | transistors |
-| Energy per bit of the logic at tt, training / locked | 0.336 / 0.348 pJ/bit (4.03 / 4.18 mW) | | flow, own run to global routing of the earlier logic (logic flow below) | gate-level netlist, activities from an Icarus simulation |
-| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 82.364 mV, 0.777 UI / 80.451 mV, 0.771 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
-| Statistical eye at 1e-12, 5 dB channel, ss | 127.299 mV, 0.913 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
+| Summer eye height and width at 14 Gb/s, 16 dB channel, tt | 143.69 mVppd, 0.838 UI | | lane14 at tt | transistors |
+| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt / lane14 tt | 1.30 / 0.06 / 0.50 / 0.39 / 0.93 / 0.57% | at most 20% | lane16, lane5, lane14 | model and transistors |
+| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.057 / 0.066 / 0.026 / 0.124 / 0.011 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
+| Energy per bit, whole lane with clock buffers, tt | 0.5609 pJ/bit | at most 1.6 | lane16 at tt | transistors |
+| Energy per bit by supply group, tt: front end / summers / slicers / clock input buffers / interpolators with cml2cmos / deserialisers with div4 / bias | 0.2851 / 0.1033 / 0.0138 / 0.0186 / 0.1202 / 0.0067 / 0.0132 pJ/bit | | lane16 at tt | transistors |
+| Energy per bit of the logic at tt, training / locked | 0.58588 / 0.58826 pJ/bit (7.0305 / 7.0591 mW) | | flow | gate-level routed netlist at the typical libraries, activities from an Icarus simulation |
+| Logic flow: route violations, derate read back | 0, 5% | 0, at least 5% | flow | the flow's detailed router and its SDC |
+| Logic setup / hold slack, slow libraries | 0.1008 / 0.0339 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
+| Logic setup / hold slack, fast libraries | 0.2978 / 0.0185 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
+| Logic area, cells, flow time | 3425.00 µm², 27967 cells, 1057 s | | flow | the flow's reports |
+| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 96.640 mV, 0.763 UI / 87.806 mV, 0.754 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
+| Statistical eye at 1e-12, 5 dB channel, ss | 127.249 mV, 0.913 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
 | Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 1000000 / 1000000 / 1000000 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model, 1.5 ps transmitter wander, window from a lock point on the first code of a pair |
 | Logic bench failures / tests, unknown outputs after reset | 0 / 25, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
 | CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 27.65 / 118.6 mV | at least 0 (own row) | ctle at ss, ff | transistors |
@@ -53,8 +57,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 83
 | Slicer trim range, smaller way, tt / ss / ff | 236.1015 / 222.2623 / 252.6257 mV | at least 40 mV | slicer | transistors |
 | Slicer largest trim step, tt / ss / ff | 3.7669 / 3.5506 / 4.0279 mV | at most 6 mV | slicer | transistors |
 | Slicer offset before trim, worst of 20 seeds, tt / ss / ff | 76.0600 / 78.5495 / 74.0251 mV | stretch: reported | slicer | transistors, 10 mV delvtrand sigma |
-| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.1189 / 1.9634 / 2.9283 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
-| Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5647 / 0.5854 / 0.7344 steps | at most 0.75 (own row) | slicer | model on each seed's own table |
+| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.1189 / 1.9634 / 2.2009 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
+| Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5747 / 0.5226 / 0.5660 steps | at most 0.75 (own row) | slicer | model on each seed's own table |
 | Path residual at the slicers after the trim, worst of 40 slicers of 10 seeds, tt / ss / ff | 2.21 / 2.14 / 3.40 mV | at most 10 mV (DR1) | `make dr1-path-offset`, own runs before the last delay-buffer and bias changes | transistors, 10 mV delvtrand sigma on every front-end and slicer device, trims from the logic on the model |
 | Interpolator codes per turn, ss / ss with doubled wire loads | 64 / 64 | 64 | pi at ss | transistors |
 | Interpolator INL, ss / ss with doubled wire loads | 2.697° / 3.199° | at most 15° | pi at ss | transistors |
@@ -68,12 +72,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 83
 | Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
 | Interpolator glitches while the logic steps every code up and down, tt / ss / ff | 17 / 40 / 15; no crossing lost, largest move against the step 0.39 code | none (pending) | `make pi-step`, own runs before the corners work | transistors |
 | Deserialiser bench at the four crossed corners, errors / bits at each separation | 0 / 240 at every crossing, smallest hold 6.821 ps (ff, R and C +10%) | 0 | `make crossed-corners` and an own run of the two ff crossings at 213f259's circuits | transistors |
-| Lane transient CPU time a simulated bit, tt / ff | 2.155 / 3.549 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
+| Lane transient CPU time a simulated bit, tt / ff | 1.425 / 2.433 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
 The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 630 tests, signoff's spec check took 1610 s (51 of 58 items passed; the six flow rows and `summer_dac_margin` failed and are on the pending list), the faults 441 s, and the whole `.ci/run` 35.2 minutes of wall time and 203 CPU minutes on eight cores, with an own flow run sharing the machine at low priority. The 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
 
-`make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four, and the deserialisers run error-free at all four. Two items stay on the pending list from them: the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3) and the trim-nearest row at ff with R and C high (0.760 of a step in an own run with the half step's two codes counted apart). The largest delay step at ff with R and C high, 6.21 ps in the table, is 5.68 ps with the re-centred step capacitors (own runs, delay buffer note). The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
+`make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four, and the deserialisers run error-free at all four. One item stays on the pending list from them: the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3; 250 Ω loads gave 0.351 Vppd, but with that design the whole lane's operating point at ss and 0 °C failed, interpolator note). The trim-nearest row at ff with R and C high, 0.814 of a step in the table, is 0.447 with the trim's vote counting every sample at two spacings (own run at 31a37c3, slicer note). The largest delay step at ff with R and C high, 6.21 ps in the table, is 5.68 ps with the re-centred step capacitors (own runs, delay buffer note). The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel. `doc/notes/quarter_rate.md` gives what a quarter-rate variant would change, block by block.
 
@@ -83,23 +87,23 @@ The same logic, with no strap and no per-channel setting, trains from reset on t
 
 | Channel, corner | Trained codes (CTLE, delay, tap, data interpolator) | Training time (word clocks) | Errors / bits | Summer eye | Run | Source |
 |---|---|---|---|---|---|---|
-| 16 dB, tt | 2, 2, 2, 2 | 76693 | 0 / 1048576 | 111.868 mV, 0.790 UI | model at tt | logic on the model |
-| 16 dB, ss | 2, 1, 1, 61 | 90513 | 0 / 1048576 | 82.364 mV, 0.777 UI | model at ss | logic on the model |
-| 16 dB, ff | 3, 2, 0, 5 | 74645 | 0 / 1048576 | 144.068 mV, 0.817 UI | model at ff | logic on the model |
-| 5 dB, tt | 0, 2, 1, 59 | 75525 | 0 / 1048576 | 173.536 mV, 0.920 UI | model at tt | logic on the model |
-| 5 dB, ss | 0, 1, 0, 53 | 87857 | 0 / 1048576 | 127.299 mV, 0.913 UI | model at ss | logic on the model |
-| 5 dB, ff | 3, 2, 0, 61 | 76005 | 0 / 1048576 | 221.443 mV, 0.901 UI | model at ff | logic on the model |
-| 16 dB, tt | 2, 2, 2, 2 | 76693 | 0 / 128 | 136.96 mVppd, 0.900 UI | lane16 at tt | transistors, codes from the logic on the model |
-| 16 dB, ss | 2, 1, 1, 61 | 90513 | 0 / 128 | 102.17 mVppd, 0.888 UI | lane16 at ss | transistors, codes from the logic on the model |
-| 16 dB, ff | 3, 2, 0, 5 | 74645 | 0 / 128 | 167.21 mVppd, 0.900 UI | lane16 at ff | transistors, codes from the logic on the model |
-| 5 dB, tt | 0, 2, 1, 59 | 75525 | 0 / 128 | 182.42 mVppd, 0.950 UI | lane5 at tt | transistors, codes from the logic on the model |
-| 16 dB at 14 Gb/s, tt | 2, 2, 4, 5 | 74165 | 0 / 128 | 121.89 mVppd, 0.900 UI | lane14 at tt | transistors, codes from the logic on the model at 14 Gb/s |
+| 16 dB, tt | 3, 2, 0, 2 | 75300 | 0 / 1048576 | 137.511 mV, 0.806 UI | model at tt | logic on the model |
+| 16 dB, ss | 3, 1, 0, 61 | 89441 | 0 / 1048576 | 96.640 mV, 0.763 UI | model at ss | logic on the model |
+| 16 dB, ff | 3, 2, 0, 5 | 74676 | 0 / 1048576 | 144.068 mV, 0.817 UI | model at ff | logic on the model |
+| 5 dB, tt | 0, 2, 1, 59 | 75476 | 0 / 1048576 | 173.536 mV, 0.920 UI | model at tt | logic on the model |
+| 5 dB, ss | 0, 1, 0, 54 | 87889 | 0 / 1048576 | 127.249 mV, 0.913 UI | model at ss | logic on the model |
+| 5 dB, ff | 2, 2, 0, 62 | 76116 | 0 / 1048576 | 216.891 mV, 0.917 UI | model at ff | logic on the model |
+| 16 dB, tt | 3, 2, 0, 2 | 75300 | 0 / 128 | 160.15 mVppd, 0.863 UI | lane16 at tt | transistors, codes from the logic on the model |
+| 16 dB, ss | 3, 1, 0, 61 | 89441 | 0 / 128 | 115.84 mVppd, 0.838 UI | lane16 at ss | transistors, codes from the logic on the model |
+| 16 dB, ff | 3, 2, 0, 5 | 74676 | 0 / 128 | 167.21 mVppd, 0.900 UI | lane16 at ff | transistors, codes from the logic on the model |
+| 5 dB, tt | 0, 2, 1, 59 | 75476 | 0 / 128 | 182.42 mVppd, 0.950 UI | lane5 at tt | transistors, codes from the logic on the model |
+| 16 dB at 14 Gb/s, tt | 3, 2, 1, 5 | 75764 | 0 / 128 | 143.69 mVppd, 0.838 UI | lane14 at tt | transistors, codes from the logic on the model at 14 Gb/s |
 
 ## Logic flow
 
 `make flow` runs the logic through the stock OpenROAD flow for ASAP7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`. `benches/flow.py` then times the layout at the slow and fast libraries one corner at a time with a 5% derate, counts the detailed router's violations, and takes the power at tt in the training and locked modes from a simulation of the routed netlist. The constraints and the flow's settings are in the flow note.
 
-The flow does not close yet, so its bench is not in signoff and its six rows stay on the pending list. In an own run to global routing of the logic before the trim's half step counted its two codes apart (gate-level, parasitics estimated from the global routes) the logic had 19,355 cells in 2,288 µm², missed the 750 MHz word clock by 2.58 ns at the slow libraries and 0.56 ns at the fast ones, and met hold at both (+0.057 and +0.024 ns). The misses come from vote sums, products and counters that finish in one word clock. On a copy of the present RTL with the tap adaptation's sums, the PRBS checker's counts and the trim's products reworked, the misses fell to 1.18 and 0.14 ns (31,366 cells), with the logic bench still passing; these changes are not in `rtl/` yet. Detailed routing did not finish in any run (1,366 violations after the first optimisation iteration on the present RTL). The earlier logic's power at tt was 4.03 mW in training and 4.18 mW locked, 0.336 and 0.348 pJ/bit at 12 Gb/s, beside the transistor lane's energy per bit in the table above. The flow's `make lvs` fails as installed, so the flow's DRC and the routed netlist would stand for it. The layout fault (an early derate written as 1.05) waits for the bench to enter signoff.
+The flow bench is in signoff (`flow`, on eight threads) and its rows are met in the CI run of 952b3b8: no route violation, a derate of 5% read back from the routed layout's constraints, setup slack +0.1008 / +0.2978 ns and hold slack +0.0339 / +0.0185 ns at the slow / fast libraries, with 27,967 cells in 3,425 µm² and 1,057 s of flow time on eight threads (gate-level netlist of the routed layout, not transistors). The logic takes the kit's LVT cells, like the lane's devices, and its longest sums are built for one word clock at the slow libraries (the flow note lists each structure and why). The logic's power at tt in that run is 7.03 mW in training and 7.06 mW locked, 0.586 and 0.588 pJ/bit at 12 Gb/s, beside the transistor lane's 0.56 pJ/bit; most of it is the clocking of about 3,100 registers, two thirds of them in the offset trim, which stay clocked after training. The flow's `make lvs` fails as installed, so the flow's DRC (the detailed router's count) and the routed netlist, which the bench simulates for power, stand for it. The routed logic is drawn in `doc/plots/flow_routed.png` (`make flow-plot`).
 
 ## How a lane bench gets its codes
 
@@ -135,6 +139,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | cdr_vote_reversed | the CDR compares each edge sample with the bit after its edge, so every vote points the wrong way | the logic bench's failures |
 | ctle_load_tenfold_low | the first CTLE stage's load resistors written as 19.5 Ω for 195 Ω | the model's statistical eye on the 16 dB channel at ss |
 | dil_never_steps | the data-delay loop takes every lock point as clear of the coarse boundary, so it never moves the delay | the logic bench's failures |
+| early_derate_above_one | the early derate in the flow's constraints written as 1.05, the late value | the flow's derate row |
 
 In the CI run of 8381875 signoff caught all four in 441 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the statistical eye on the 16 dB channel at ss was 1.448 mV; the reversed vote failed 15 of the logic bench's 25 tests; with the delay loop that never steps four tests failed (the three DR3 cases and the CTLE 0 case). The layout fault waits for the flow bench (logic flow above).
 

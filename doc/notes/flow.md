@@ -17,7 +17,7 @@ The logic in `rtl/` (top `rx_logic`) goes through the stock OpenROAD flow for as
 | FASTROUTE_TCL | `flow/fastroute.tcl`: M2 0.65, M3 0.50, M4 to M7 0.25 | with the platform's 0.25 on every layer M2 and M3 carried nearly all wiring, and the detailed router's first pass left 6,075 violations, mostly end-of-line keep-outs on M2; with M2 and M3 kept freer it left 4,792 (own runs on the same RTL) |
 | BUFFER_PORTS_ARGS | -inputs | an output buffer on the word clock hid its whole domain from the tree builder |
 | setup repair bound | worst endpoint only, 100 iterations, after the tree and after global routing | repair over every endpoint once ran 450 iterations in 8 minutes without moving the worst slack |
-| NUM_CORES | 1 by hand, 8 under signoff | the flow bench runs first in signoff and shares the machine with the other benches |
+| NUM_CORES | 1 by hand, 8 under signoff | the flow bench shares the machine with the other benches; signoff starts it after the runs of the rows ahead of it in the limits file |
 
 ## Constraints
 
@@ -62,7 +62,21 @@ Each change to rx_trim and rx_cdr was compared with the RTL before it in an own 
 
 ## Results
 
-Results are filled in from the CI run that closes this work.
+The run of record is the flow bench in the CI run of 952b3b8 (`python3 benches/flow.py --cores 8` under signoff). Timing and power come from the gate-level netlist of the routed layout with the parasitics the flow extracted (`6_final.spef`), one corner's libraries in each OpenSTA session, not from transistors.
+
+| figure | value |
+|---|---|
+| detailed-router violations | 0 (4,914 after the first pass, 0 after the third optimisation iteration) |
+| derate read back from the routed layout's SDC | 5% |
+| setup / hold slack, slow libraries (0.63 V, 100 °C) | +0.1008 / +0.0339 ns |
+| setup / hold slack, fast libraries | +0.2978 / +0.0185 ns |
+| area (cells) | 3,425 µm² |
+| cells, without taps and fill | 27,967 |
+| flow time, eight threads | 1,057 s |
+| power at tt, training | 7.0305 mW (0.586 pJ/bit at 12 Gb/s) |
+| power at tt, locked | 7.0591 mW (0.588 pJ/bit) |
+
+Power is OpenSTA's report_power with the typical libraries and every pin's activity from a VCD of the routed netlist simulated in Icarus (`flow/power_tb.sv`), as described above for the earlier logic. In an own run of the same flow on the RTL before the trim's second spacing, 45% of the power was in the registers' internal power and 41% in the clock trees, and 0.5% was leakage. The offset trim holds about two thirds of the 3,100 registers and stays clocked after training, so gating its clock is the first step to take the logic's power down. The plot `doc/plots/flow_routed.png` is drawn from this run's GDS.
 
 ## Failures met
 
@@ -95,6 +109,6 @@ All figures here are from the gate-level netlist, read by the bench's own parser
 | first logic, RVT cells | 19,355 cells, 1,586 registers | −2.579 ns | −0.559 ns | global routes |
 | 1: rx_adapt's sums as registered adder trees, rx_prbs_chk's run length in parallel form | 42,791 cells | −1.444 ns | −0.106 ns | global routes |
 | 2: attempt 1 and rx_trim's products without barrel shifters | 31,366 cells | −1.175 ns | −0.140 ns | global routes |
-| 3: attempt 2, LVT cells and the timing design above | see results | | | routed |
+| 3: attempt 2, LVT cells and the timing design above | 27,967 cells | +0.1008 ns | +0.2978 ns | routed (results above) |
 
 In attempts 1 and 2 (RVT cells) the worst paths were the trim's 60-bit cross products, the PRBS lock counters behind the recurrence checks, rx_seq, rx_cdr's vote, the gearbox and rx_dil, and reset release missed its 600 ps by 0.47 ns. A synthesis of attempt 2 timed without wires gave −5.2 ns with RVT cells and −3.7 ns with LVT cells, most of it in the gearbox, whose load enable hung on the word clock's net; the LVT cells alone took 40% to 60% off every module's miss. On the way to attempt 3 the global-routed layouts of own runs gave, at the slow libraries, −343 ps (the clock recovery's sum on clk_1g5), −63 ps (reset release, the PRBS loss count, the delay loop's dither), −2.5 ps (the delay loop's sum) and then +59.8 ps with hold +29.7 ps, and +293 / +20.7 ps at the fast libraries, before the trim's vote took its second spacing (slicer note).
