@@ -22,7 +22,7 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8381875 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 952b3b8 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 83
 | Lane transient CPU time a simulated bit, tt / ff | 1.425 / 2.433 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 630 tests, signoff's spec check took 1610 s (51 of 58 items passed; the six flow rows and `summer_dac_margin` failed and are on the pending list), the faults 441 s, and the whole `.ci/run` 35.2 minutes of wall time and 203 CPU minutes on eight cores, with an own flow run sharing the machine at low priority. The 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
+The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 632 tests, signoff's spec check took 1848 s (57 of 58 items passed; `summer_dac_margin` failed and is on the pending list), the faults 1372 s (the layout fault runs the whole flow again), and the whole `.ci/run` 54.3 minutes of wall time on eight cores. The 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
 
 `make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four, and the deserialisers run error-free at all four. One item stays on the pending list from them: the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3; 250 Ω loads gave 0.351 Vppd, but with that design the whole lane's operating point at ss and 0 °C failed, interpolator note). The trim-nearest row at ff with R and C high, 0.814 of a step in the table, is 0.447 with the trim's vote counting every sample at two spacings (own run at 31a37c3, slicer note). The largest delay step at ff with R and C high, 6.21 ps in the table, is 5.68 ps with the re-centred step capacitors (own runs, delay buffer note). The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
 
@@ -141,7 +141,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | dil_never_steps | the data-delay loop takes every lock point as clear of the coarse boundary, so it never moves the delay | the logic bench's failures |
 | early_derate_above_one | the early derate in the flow's constraints written as 1.05, the late value | the flow's derate row |
 
-In the CI run of 8381875 signoff caught all four in 441 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the statistical eye on the 16 dB channel at ss was 1.448 mV; the reversed vote failed 15 of the logic bench's 25 tests; with the delay loop that never steps four tests failed (the three DR3 cases and the CTLE 0 case). The layout fault waits for the flow bench (logic flow above).
+In the CI run of 952b3b8 signoff caught all five in 1372 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the statistical eye on the 16 dB channel at ss was 1.036 mV; the reversed vote failed 15 of the logic bench's 25 tests; with the delay loop that never steps four tests failed; with the early derate written as 1.05 the flow bench read back a derate of −5%.
 
 ## Bench conventions
 

@@ -202,3 +202,5 @@ Run 5 gave no glitch over both sweeps at ss (`benches/pi_step.py --corner ss --c
 
 With the clock map fixed, the 250 Ohm loads and attempt 5's glitch mend were taken into `circuits/pi.sp` and the block data made again. On that design the pi bench held every row at tt, ss and ff (INL 1.09 / 2.88 / 2.02 degrees, smallest swing 0.475 / 0.422 / 0.488 Vppd, 0.422 Vppd at ss with doubled wire loads), the crossing at ss with R and C at -10% gave 0.351 Vppd, `benches/pi_step.py --cores 1` found no glitch at tt, ss or ff (largest move against the step 0.090 code), the model bench held every row at all three corners, and lane16 at ss gave 0 errors in 128 bits and a summer eye of 100.51 mVppd (own runs, transistors). In the CI run of a9553be, however, `lane_op` at ss and 0 °C stopped with "Transient op failed, timestep too small", after gmin and source stepping had failed with singular-matrix warnings at deserialiser, cml2cmos and bias nodes; the same bench had converged there with the former interpolator. We had no time left to find which of the pass devices, bleed tails or select resistors the whole lane's operating point trips on, so `circuits/pi.sp` and the block data are back at the 210 Ohm design and both items stay pending. The model bench at ss with doubled wire loads also trained CTLE code 1 instead of 2 on the mended design, with a statistical eye of 51.43 mV against 80.45 mV; its cause was not found either.
 
+A third attempt on the swing took the 250 Ohm loads and 16.8 fF caps alone, without the glitch mend, on a copy of 90979c4. The whole lane then found its operating point at ss at 0 and 85 °C (`signoff sim signoff/rxlane.toml lane_op --corner ss`, op_ok 1 at both, supply 7.868 and 8.003 mA, transistors), and the same loads gave 0.326 Vppd at ss with R and C at -10% in the first attempt above. So the mend's pass devices, bleed tails or select resistors, not the loads, trip the lane's operating point at ss and 0 °C. The loads alone were not landed, because that needs the block data made again and a whole CI run, which did not fit in the time left.
+
