@@ -91,6 +91,9 @@ Power is OpenSTA's report_power with the typical libraries and every pin's activ
 - The reset release first failed its 600 ps bound by 92 ps: the resizer had chained the rst_n net through ten large buffers to its 3,000 registers, with the gearbox's synchroniser at the far end. rst_n now drives only the synchroniser, and the word domain's reset comes from a register of its own in the gearbox.
 - The clock recovery's vote was first registered on the clk_1g5 load edge as the window's running sum. The word clock's tree adds about 450 ps more insertion delay than clk_1g5's, so the path from the word-clock sum register into that clk_1g5 register had about 200 ps and missed by 340 ps. The sum is now added on the word clock, after the vote register.
 - The parsers' test cases for the router log (`tests/cases/flow/route_*.log`) were left out of the first commit, because the project's ignore list drops every `*.log`, so a clean clone failed `tests/test_flow_bench.py` with a missing report. The ignore list now keeps `tests/cases/flow/*.log`.
+- A synchroniser on the word clock for the word domain's reset (two registers, released on the second word-clock edge) failed five cases of the logic bench, among them the reset with the clocks stopped and the register writes made right after reset, because the word domain left reset two word clocks later than the harness expects. The word domain's reset now comes from a register of its own on clk_1g5, released on the same edge as the divider, so the logic leaves reset on the same word clock as before.
+- The vote was once taken on the falling word clock instead of on clk_1g5 with an enable. In Icarus that register took the new word on the edge that loads it (the gearbox and the falling word clock switch in the same time step), and in the layout the word clock's fall comes after the gearbox's load by the divider's delay and the tree, while the constraints' hold exception for clk_1g5 to clk_word would have hidden the race. The enabled clk_1g5 register has neither problem.
+- In the first CI run with the flow bench the power simulation stopped with "Unable to open /ci/main/build/..." for its VCD: `flow/power_tb.sv` held the plusarg path in 64 characters and cut the front of the CI run folder's longer path. The register now holds 1,024 characters. The routed layout of that run, judged again by the fixed bench, gave the figures in the results above.
 
 ## Planted fault
 
