@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rxlane import corners, prbs, spice  # noqa: E402
+from rxlane import bench, corners, prbs, spice  # noqa: E402
 from rxlane.bench import (BIAS, CHANNELS, TX_START, code_levels, code_sources,  # noqa: E402
                           largest_step, supplies, transmitter)
 from rxlane.measure import MeasurementError, saturation_margins  # noqa: E402
@@ -395,6 +395,7 @@ def main():
                                         figures["tail_margin_large_mv"])
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
+    print(f"delay_cpu_s = {bench.process_cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -463,6 +463,7 @@ def main():
     for group, value in group_pj.items():
         print(f"energy_{group}_pj_per_bit = {value / energy_bits:.4f}")
     print(f"lane_cpu_s_per_bit = {cpu / sum(len(sent) for sent in sents):.3f}")
+    print(f"lane_bench_cpu_s = {bench.process_cpu_seconds():.0f}")
     if ARGS.separation == 32:
         for shift, (wrong, compared) in edge_errors.items():
             print(f"edge_errors_shift_{shift} = {wrong}")

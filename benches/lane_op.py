@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, TX_START,  # noqa: E402
+from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, TX_START, process_cpu_seconds,  # noqa: E402
                           clock_sources, code_levels, lane_instance, lane_supplies, largest_step,
                           transmitter)
 
@@ -107,6 +107,7 @@ def main():
     print(f"supply_ma = {supply * 1e3:.3f}")
     print(f"op_supply_ma = {op_supply * 1e3:.3f}")
     print(f"word_clock_edges = {len(edges)}")
+    print(f"lane_op_cpu_s = {process_cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -98,6 +98,7 @@ class Setting:
     rate: float = RATE
     seconds: dict = field(default_factory=dict)   # ngspice's own time of each deck
     files: dict = field(default_factory=dict)     # text of every file read, taken once
+    shared: list = field(default_factory=list)    # decks whose outputs another run made
 
     @property
     def ui(self):
@@ -163,11 +164,17 @@ def deck(title, library, body, control):
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)")
 
 
+# The lane and model benches at one corner share their block decks through this store.
+DECK_STORE = Path(os.environ.get("RXLANE_DECK_STORE", ROOT / "build" / "decks"))
+
+
 def run(setting, name, text):
     folder = setting.work / name
     if folder.exists():
         shutil.rmtree(folder)
-    log = spice.run(text, folder, name)
+    log, simulated = spice.run_shared(text, folder, name, DECK_STORE)
+    if not simulated:
+        setting.shared.append(name)
     found = ELAPSED.findall(log)
     if found:
         setting.seconds[name] = float(found[-1])
@@ -1095,6 +1102,7 @@ def characterise_channels(corner="tt", channels=("long", "short"), cores=2, work
         time = pulse_start + step * np.arange(pulse_array.shape[2])
         figures = dict(pulse_figures, **clock_figures, **tap_figures, **slicer_figures)
         figures["cpu_seconds_all_channels"] = seconds
+        figures["decks_taken_from_store"] = len(setting.shared)
         figures["slicer_input_load_ff"] = loads["input"] * 1e15
         figures["slicer_clock_load_ff"] = loads["clock"] * 1e15
         figures.update({f"deck_seconds_{name}": value for name, value in setting.seconds.items()})
@@ -1120,7 +1128,8 @@ def characterise_channels(corner="tt", channels=("long", "short"), cores=2, work
             tap_amplitude=tap_amplitude, pi_instants=instants, aperture=delay,
             threshold_volts=thresholds, meta=meta)
     print(f"{setting.corner}: characterisation of {', '.join(channels)} took {seconds:.0f} CPU "
-          "seconds; ngspice's own time of each deck: "
+          f"seconds; {len(setting.shared)} decks taken from {DECK_STORE} "
+          f"({', '.join(sorted(setting.shared)) or 'none'}); ngspice's own time of each deck: "
           + ", ".join(f"{name} {value:.0f} s" for name, value in sorted(setting.seconds.items())),
           flush=True)
     return results

@@ -1,4 +1,6 @@
 """Bench conventions shared by every Python bench: supplies, reference, transmitter, phases, codes."""
+import os
+
 import numpy as np
 
 from rxlane import codes, prbs
@@ -193,3 +195,8 @@ def print_figures(figures, corner=None):
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 
+
+def process_cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system

@@ -90,3 +90,64 @@ def test_ramped_phases_start_at_mid_rail_and_join_the_plain_ones(tmp_path):
         middle = np.argmin(np.abs(time - ramp / 2))
         assert ramped_wave[middle] - ramped_wave[0] == pytest.approx(
             (plain_wave[middle] - ramped_wave[0]) / 2, abs=2e-3)
+
+
+# SHARED DECKS
+
+def test_shared_deck_runs_once_and_gives_the_same_outputs(tmp_path):
+    store = tmp_path / "store"
+    first, simulated = spice.run_shared(GOOD, tmp_path / "a", "good", store)
+    assert simulated
+    retitled = GOOD.replace("* divider", "* the same divider of another bench")
+    second, simulated = spice.run_shared(retitled, tmp_path / "b", "good", store)
+    assert not simulated
+    assert second == first
+    _, (b, a) = spice.wrdata_columns(tmp_path / "b" / "out.txt", 2)
+    assert b[0] == pytest.approx(0.75)
+    assert a[0] == pytest.approx(1.0)
+
+
+def test_shared_deck_with_another_value_is_simulated(tmp_path):
+    store = tmp_path / "store"
+    spice.run_shared(GOOD, tmp_path / "a", "good", store)
+    changed = GOOD.replace("r2 b 0 3k", "r2 b 0 1k")
+    _, simulated = spice.run_shared(changed, tmp_path / "b", "good", store)
+    assert simulated
+    _, (b, _) = spice.wrdata_columns(tmp_path / "b" / "out.txt", 2)
+    assert b[0] == pytest.approx(0.5)
+
+
+def test_shared_deck_follows_an_included_file(tmp_path):
+    store = tmp_path / "store"
+    part = tmp_path / "part.sp"
+    part.write_text("r2 b 0 3k\n")
+    deck = GOOD.replace("r2 b 0 3k", f".include {part}")
+    spice.run_shared(deck, tmp_path / "a", "good", store)
+    part.write_text("r2 b 0 1k\n")
+    _, simulated = spice.run_shared(deck, tmp_path / "b", "good", store)
+    assert simulated
+    _, (b, _) = spice.wrdata_columns(tmp_path / "b" / "out.txt", 2)
+    assert b[0] == pytest.approx(0.5)
+
+
+def test_failed_shared_deck_is_not_kept(tmp_path):
+    store = tmp_path / "store"
+    deck = GOOD.replace("r2 b 0 3k", "n1 b b 0 0 nokit_nmos nfin=1")
+    for folder in ("a", "b"):
+        with pytest.raises(spice.SimulationError):
+            spice.run_shared(deck, tmp_path / folder, "bad_model", store)
+
+
+def test_stored_deck_without_its_log_fails(tmp_path):
+    store = tmp_path / "store"
+    spice.run_shared(GOOD, tmp_path / "a", "good", store)
+    for log in store.rglob("good.log"):
+        log.unlink()
+    with pytest.raises(spice.SimulationError):
+        spice.run_shared(GOOD, tmp_path / "b", "good", store)
+
+
+def test_relative_include_in_shared_deck_fails(tmp_path):
+    deck = GOOD.replace("r2 b 0 3k", ".include part.sp")
+    with pytest.raises(spice.SimulationError):
+        spice.run_shared(deck, tmp_path / "a", "good", tmp_path / "store")

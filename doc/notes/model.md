@@ -215,6 +215,12 @@ In the CI run of a40d516, with the pulse decks at 2 ps (1 ps at ff) and the data
 
 The CPU seconds are those of every ngspice run of the characterisation; the deck figures are ngspice's own elapsed time, which the machine's load (up to 14 simulations on eight cores) stretches past the CPU time. Before the slicers were replaced by their loads, one channel took 1298 CPU s at tt in a run beside the 501 CPU s of the present decks. The block data files are 92 to 93 kB each.
 
+### Shared decks
+
+The lane bench and the model bench at one corner run the same block decks, because both characterise the long channel (and lane5 the short one) from the same netlists and header. Each deck's outputs are therefore kept in `build/decks` under the SHA-256 of its simulated lines (comments and title left out), the text of every file it includes and the ngspice version. A bench that asks for a deck already run takes its files from there, and one that asks while the deck is running waits on the deck's lock. A failed deck is never kept. A changed netlist, corner or option gives another digest, so a planted fault's copy simulates its own decks. The characterisation prints how many decks it took from the store (`decks_taken_from_store` in the block data), and its CPU seconds are then those of the decks it ran itself. `RXLANE_DECK_STORE` moves the store.
+
+In an own run of `model/characterise.py --corner tt --channel long --cores 2` (transistors) and then the same for both channels into another folder, the first took 179 CPU s and the second 71 CPU s, with all 12 decks of the long channel taken from the store; the long channel's block data of the two runs were identical, and equal to the committed tt block data.
+
 ## Tests
 
 `tests/test_model.py` checks the eye against heights computed by hand from known cursors with and without the tap, the move of the eye with a shifted pulse, a closed eye for an inverted pulse or a tap of the wrong sign, the worse summer in either order, the bit model against decisions computed by hand, the DFE on its own decisions, thresholds and offsets, the seeded noise, the transmitter wander's sine and its sign on an edge sample halfway between two bits (both in the cursors and to first order), the fit, the formation and the other measurements on waveforms with known answers, and refuses missing or garbled block data. It also loads each generated block data file in `tests/cases`. `tests/test_codes.py` checks that `pi_code` inverts `pi_bits` for every code.
