@@ -126,8 +126,8 @@ datasheet: setup
 	$(PY) channel/plot.py
 	$(PY) model/plots.py
 	for corner in tt ss ff; do \
-		$(PY) benches/plot_eye.py $(SPEC_RUN)/lane16/$$corner/runs/lane_0 \
-			$(SPEC_RUN)/lane16/$$corner/runs/lane_1 doc/plots/eye_lane16_$$corner.png \
+		$(PY) benches/plot_eye.py $$(ls -d $(SPEC_RUN)/lane16/$$corner/runs/lane \
+			$(SPEC_RUN)/lane16/$$corner/runs/lane_[0-9] 2>/dev/null) doc/plots/eye_lane16_$$corner.png \
 			--corner $$corner --title "lane16 at $$corner, $(RUN), transistors (blue even, red odd)" \
 			|| exit 1; done
 	$(PY) benches/plot_inl.py $(SPEC_RUN)/pi/ss doc/plots/pi_inl_ss.png \

@@ -9,7 +9,7 @@
 | lane | channel and `rx_lane` with every block, on the trained codes | errors, bits, summer eyes, energy per bit, ngspice's CPU seconds a bit |
 | model beside the lane | `model.lane.summer_wave` on the bits sent, at the trained codes | the model's summer eyes (`model_error_pct`), and the data clock's crossing at the slicers against the model's instant for the trained code (`clock_instant_miss_codes`, DR6) |
 
-With `--segments N` (2 in signoff) the 16 compared words are split over N lane transients that run side by side, each sending the PRBS from where the one before left its compared bits, with a preamble of its own, so that together they compare one run of the sequence; their errors and bits add up, and their summer eyes are taken as one eye over all their samples. Each segment repeats the preamble, the channel's delay and the deserialisers' latency, about 55 bits, so two segments cost about 30% more CPU than one transient and take about two thirds of its time.
+With `--segments N` the 16 compared words are split over N lane transients that run side by side, each sending the PRBS from where the one before left its compared bits, with a preamble of its own, so that together they compare one run of the sequence; their errors and bits add up, and their summer eyes are taken as one eye over all their samples. Each segment repeats the preamble, the channel's delay and the deserialisers' latency, about 55 bits, so two segments cost about 30% more CPU than one transient and take about two thirds of its time. Signoff runs one segment, because CI's budget is set in CPU minutes for a machine that may have only two cores.
 
 The error count takes its offset from the model: the data clock's crossing for the trained code, moved by whole UIs to within half a UI of the pulse's peak less the aperture, names the sent bit that each decision holds. The summer eyes label each clock crossing the same way, so a bit slip shows as errors and a shut eye rather than being aligned away. The model's eye is sampled at its own clock crossings, with no noise or jitter, the other path's decisions taken as right.
 
