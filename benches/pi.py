@@ -22,7 +22,7 @@ LEAD_PERIODS = 9
 CODE_PERIODS = 5
 EDGE_SEPARATION = 16
 LOAD_PINS = 6
-STEP = 1e-12
+STEP = 2e-12
 BLOCKS = ("clk_inbuf", "pi", "cml2cmos", "bias")
 BIAS_OUTPUTS = {"data": "vbn5", "edge": "vbn6"}   # as rx_lane feeds the interpolators
 

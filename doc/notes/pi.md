@@ -41,7 +41,7 @@ At ss the tails lose about 11% of their current when one mux carries all eight c
 
 ## Testbench
 
-`benches/pi.py` simulates the whole clock path in one ngspice run. Eight bench phases (50 Ohm, 20 ps linear ramps) drive eight `clk_inbuf`, which drive two interpolators, one at the data code and one at the data code plus 16 as the edge interpolator does. The lane's bias block, driven by the lane's reference (20 uA with 100 kOhm returned to vdd, as in every Python bench), feeds the data interpolator from `vbn5` and the edge interpolator from `vbn6`, as `rx_lane` does. Each interpolator has its own `cml2cmos`, and each converter output is loaded with six clock pins of 4 fF plus wire. All 64 codes are applied in turn through 1 kOhm, five clock periods each, after a lead of nine periods, with a largest step of 1 ps. Three periods a code were tried to cut the bench's time for CI: the last two periods then differed by 0.46 ps at ss and the INL read 3.49° against 3.05° (both with the earlier bench bias), so the windows stay at five periods. A code changes at the start of its window, and only the last two rising crossings of `out` before the window ends are used, so no crossing in the measurement sees a code change. The instant of a code is the rising crossing of `out` (vdd/2) after the latest rising crossing of ck0 at its source. The last two periods agree within 0.13 ps at every corner, which shows the window is long enough.
+`benches/pi.py` simulates the whole clock path in one ngspice run. Eight bench phases (50 Ohm, 20 ps linear ramps) drive eight `clk_inbuf`, which drive two interpolators, one at the data code and one at the data code plus 16 as the edge interpolator does. The lane's bias block, driven by the lane's reference (20 uA with 100 kOhm returned to vdd, as in every Python bench), feeds the data interpolator from `vbn5` and the edge interpolator from `vbn6`, as `rx_lane` does. Each interpolator has its own `cml2cmos`, and each converter output is loaded with six clock pins of 4 fF plus wire. All 64 codes are applied in turn through 1 kOhm, five clock periods each, after a lead of nine periods, with a largest step of 2 ps. At ss the bench gave the same figures at 1 ps and 2 ps within 0.01° of INL, 0.0003 LSB of DNL, 0.1 mV of swing and 0.1 ps of every edge, and took 264 against 175 CPU s (own runs of `benches/pi.py --corner ss` side by side, transistors), so the bench runs at 2 ps. Three periods a code were tried to cut the bench's time for CI: the last two periods then differed by 0.46 ps at ss and the INL read 3.49° against 3.05° (both with the earlier bench bias), so the windows stay at five periods. A code changes at the start of its window, and only the last two rising crossings of `out` before the window ends are used, so no crossing in the measurement sees a code change. The instant of a code is the rising crossing of `out` (vdd/2) after the latest rising crossing of ck0 at its source. The last two periods agree within 0.13 ps at every corner, which shows the window is long enough.
 
 The bench prints the following figures:
 
