@@ -17,6 +17,7 @@ from rxlane import icarus  # noqa: E402
 CASES = ROOT / "tests" / "logic" / "closed_loop.py"
 CASES_MODULE = "tests.logic.closed_loop"
 RESET_TEST = ROOT / "tests" / "logic" / "reset_test.sv"
+KNOWN_MISSES = ROOT / "tests" / "logic" / "known_misses.txt"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
 
@@ -45,6 +46,41 @@ def run_order(names, first=LONGEST_FIRST):
     if missing:
         raise BenchError(f"no such case to start first: {', '.join(missing)}")
     return list(first) + [name for name in names if name not in first]
+
+
+def known_misses(path=KNOWN_MISSES):
+    """Cases that fail for a stated reason, by name. Each line holds a case name
+    and its reason; blank lines and lines from # on are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no list of known misses at {path}")
+    misses = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise BenchError(f"{path}:{number}: a known miss needs a case name and a reason")
+        if parts[0] in misses:
+            raise BenchError(f"{path}:{number}: {parts[0]} is listed twice")
+        misses[parts[0]] = parts[1]
+    return misses
+
+
+def verdicts(rows, misses):
+    """(name, verdict, note) of every row and the count of failures: a listed
+    case that fails is a miss and no failure, and one that passes is a pass."""
+    lines, failed = [], 0
+    for name, passed in rows:
+        if passed:
+            lines.append((name, "pass", "listed as a known miss" if name in misses else ""))
+        elif name in misses:
+            lines.append((name, "miss", misses[name]))
+        else:
+            lines.append((name, "FAIL", ""))
+            failed += 1
+    return lines, failed
 
 
 def case_results(results_xml):
@@ -107,6 +143,10 @@ def main():
     try:
         train.build(jobs=args.jobs)
         defined = case_names()
+        misses = known_misses()
+        strays = set(misses) - set(defined)
+        if strays:
+            raise BenchError(f"known misses that are no case: {', '.join(sorted(strays))}")
         names = args.only or defined
         unknown = set(names) - set(defined)
         if unknown:
@@ -126,10 +166,12 @@ def main():
         return 1
     rows.append(("icarus_reset_test", unknown_bits == 0 and preset_errors == 0))
     rows.append(("verilator_lint", lint_clean))
+    lines, failed = verdicts(rows, misses)
     width = max(len(name) for name, _ in rows)
-    for name, passed in rows:
-        print(f"  {name:<{width}}  {'pass' if passed else 'FAIL'}")
-    print(f"failures = {sum(not passed for _, passed in rows)}")
+    for name, verdict, note in lines:
+        print(f"  {name:<{width}}  {verdict}" + (f"  ({note})" if note else ""))
+    print(f"failures = {failed}")
+    print(f"misses = {sum(verdict == 'miss' for _, verdict, _ in lines)}")
     print(f"tests = {len(rows)}")
     print(f"reset_unknown_outputs = {unknown_bits}")
     return 0

@@ -36,6 +36,7 @@ DIL_MEAN, DIL_DITHER, DIL_DISTANCE, DIL_START_MEAN = 0x13, 0x14, 0x15, 0x1C
 MANUAL_CODES, MANUAL_PHASE = 0x16, 0x17
 MANUAL_THRESHOLD = {"de": 0x18, "do": 0x19, "ee": 0x1A, "eo": 0x1B}
 POLARITY = 0x1D
+EVENTS, UNLOCKED_TIME = 0x1E, 0x1F
 DELAY_START = 2
 ROTATION_TRIES = 3
 
@@ -47,6 +48,7 @@ STATUS_BITS = ("locked", "trained", "no_signal", "dil_done", "dil_fail", "dlev_s
 FAILURE_FLAGS = ("no_signal", "dil_fail", "dlev_sat", "trim_sat", "fail", "lock_timeout",
                  "search_timeout", "move_timeout", "dil_timeout", "train_timeout")
 SLICERS = ("de", "do", "ee", "eo")
+EVENT_BITS = ("lost_lock", "lost_signal", "prbs_unlocked")
 PRBS_LOCKED_BIT = STATUS_BITS.index("prbs_locked")
 
 # PROBE FIELDS, (lowest bit, width)
@@ -96,6 +98,13 @@ def flags_of(status):
     return {name: bool((status >> bit) & 1) for bit, name in enumerate(STATUS_BITS)}
 
 
+def events_of(value):
+    """Sticky bits after training and the retry count of the EVENTS register."""
+    events = {name: bool((value >> bit) & 1) for bit, name in enumerate(EVENT_BITS)}
+    events["retries"] = value >> 4 & 0xF
+    return events
+
+
 def decode_pins(value, codes_class, pi_code, code_offset=0):
     """Codes on the logic's pins, as the model takes them, and a trace row.
 
@@ -126,18 +135,35 @@ def pack_feed(first, second):
 
 # TRANSMITTER
 
+PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "none")
+LEVELS = {"zeros": -1.0, "ones": 1.0, "none": 0.0}
+SYMBOLS_PER_WORD_CLOCK = 16
+
+
 class Transmitter:
     """Symbols of +1 and -1 (PRBS7, PRBS31, constant) or 0 for no input, 8 at a time,
-    negated on an inverted line."""
+    negated on an inverted line.
+
+    The line carries idle_pattern (a constant or "none") until word clock
+    idle_until, and again in each outage; the pattern pauses meanwhile and
+    resumes where it stopped.
+    """
 
     BLOCK = 1 << 16
 
-    def __init__(self, pattern="prbs7", seed=1, inverted=False):
-        if pattern not in ("prbs7", "prbs31", "zeros", "ones", "none"):
+    def __init__(self, pattern="prbs7", seed=1, inverted=False, idle_until=0, idle_pattern="none"):
+        if pattern not in PATTERNS:
             raise ValueError(f"unknown transmitter pattern {pattern!r}")
+        if idle_pattern not in LEVELS:
+            raise ValueError(f"an idle line carries a constant or nothing, not {idle_pattern!r}")
+        if idle_until < 0:
+            raise ValueError(f"idle until word clock {idle_until}")
         self.pattern = pattern
         self.sign = -1.0 if inverted else 1.0
         self.position = 0
+        self.sent = 0                               # symbols on the line so far
+        self.idle_level = self.sign * LEVELS[idle_pattern]
+        self.idle = [(0, idle_until * SYMBOLS_PER_WORD_CLOCK)] if idle_until else []
         if pattern in ("prbs7", "prbs31"):
             from rxlane.prbs import prbs
             order = 7 if pattern == "prbs7" else 31
@@ -145,8 +171,7 @@ class Transmitter:
             self.history = prbs(order, order, seed=seed).astype(np.int8)
             self.block = self._extend()
         else:
-            level = {"zeros": -1.0, "ones": 1.0, "none": 0.0}[pattern]
-            self.block = np.full(self.BLOCK, self.sign * level)
+            self.block = np.full(self.BLOCK, self.sign * LEVELS[pattern])
 
     def _extend(self):
         # b[n] = b[n-order] ^ b[n-tap]; chunks of tap bits depend only on older bits
@@ -161,7 +186,24 @@ class Transmitter:
         self.history = bits[-order:].copy()
         return self.sign * (2.0 * bits[order:] - 1.0)
 
+    def outage(self, start, length, pattern="none"):
+        """The line idle (or constant) for length word clocks from word clock start."""
+        if pattern not in LEVELS:
+            raise ValueError(f"an outage carries a constant or nothing, not {pattern!r}")
+        if start * SYMBOLS_PER_WORD_CLOCK < self.sent or length <= 0:
+            raise ValueError(f"an outage of {length} word clocks from word clock {start} "
+                             f"is not ahead of the line at {self.sent // SYMBOLS_PER_WORD_CLOCK}")
+        self.idle_level = self.sign * LEVELS[pattern]
+        self.idle.append((start * SYMBOLS_PER_WORD_CLOCK, (start + length) * SYMBOLS_PER_WORD_CLOCK))
+
     def next(self, count=8):
+        first = self.sent
+        self.sent += count
+        for begin, end in self.idle:
+            if begin <= first and first + count <= end:
+                return np.full(count, self.idle_level)
+            if begin < first + count and first < end:
+                raise ValueError(f"an idle span from symbol {begin} to {end} splits a group of {count}")
         if self.position + count > len(self.block):
             if self.pattern in ("prbs7", "prbs31"):
                 self.block = np.concatenate([self.block[self.position:], self._extend()])
@@ -295,8 +337,13 @@ async def read_result(loop):
     time_low = await loop.read(TRAIN_TIME_LO)
     time_high = await loop.read(TRAIN_TIME_HI)
     distance = await loop.read(DIL_DISTANCE)
+    events = events_of(await loop.read(EVENTS))
+    unlocked = await loop.read(UNLOCKED_TIME)
     codes = loop.codes()
     return {
+        "since_reset": loop.word_clocks,
+        "events": events,
+        "unlocked_time": unlocked,
         "flags": flags_of(status),
         "trim_sat": bits_msb_first((await loop.read(STEP)) >> 4 & 0xF, 4)[::-1],
         "trims": trims,
@@ -379,7 +426,9 @@ async def train_in_simulator(dut, config):
     async def one_training(code_offset, check=False):
         loop = Loop(dut, new_model(config), Transmitter(config.get("pattern", "prbs7"),
                                                         config.get("seed", 1),
-                                                        config.get("inverted", False)),
+                                                        config.get("inverted", False),
+                                                        config.get("idle_until", 0),
+                                                        config.get("idle_pattern", "none")),
                     Codes, pi_code, extra_delay=config.get("extra_delay", 0),
                     code_offset=code_offset, trace=config.get("trace", False))
         await loop.reset()
@@ -392,6 +441,9 @@ async def train_in_simulator(dut, config):
         return loop, result
 
     loop, result = await one_training(0, check=True)
+    outage = config.get("outage")
+    if outage and result["flags"]["trained"]:
+        result["outage"] = await run_outage(loop, *outage, limit=limit)
     if config.get("start_code") is not None and result["flags"]["trained"]:
         # Rotate the model's codes so that the lock point before the delay loop
         # sits within half a code of the first code of a pair. The loop can lock
@@ -425,6 +477,23 @@ async def train_in_simulator(dut, config):
     if config.get("trace"):
         np.save(config["trace_file"], np.array(loop.trace, dtype=np.int16))
     return result
+
+
+async def run_outage(loop, after, length, limit):
+    """The line idle for length word clocks from after word clocks on, then
+    back; runs until the lane is trained again or limit more word clocks, and
+    returns what the registers say then."""
+    loop.transmitter.outage(loop.word_clocks + after, length)
+    await loop.run(after + length)
+    back = loop.word_clocks
+    status = flags_of(await loop.read(STATUS))
+    again = status["trained"] or await loop.run(limit, until=finished)
+    flags = flags_of(await loop.read(STATUS))
+    return {"after": after, "length": length, "flags_at_return": status, "flags": flags,
+            "events": events_of(await loop.read(EVENTS)),
+            "unlocked_time": await loop.read(UNLOCKED_TIME),
+            "prbs_errors": await loop.read(PRBS_ERRORS),
+            "word_clocks_to_trained": loop.word_clocks - back if again else None}
 
 
 async def hold_delay_loop_off(loop, result, settle=4096):
@@ -544,7 +613,7 @@ def held_ctle(blocks, ctle):
 def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, start_code=None,
           trace=None, pattern="prbs7", extra_delay=0, noise_mv=0.7, jitter_fs=300.0, work=None,
           ctle=None, wander_ps=WANDER_PS, inverted=False, delay_loop=True, thresholds_mv=None,
-          prbs_words=0):
+          prbs_words=0, idle_until=0, idle_pattern="none", outage=None):
     """Train the logic on the model of blocks; raises TrainingError on any failure.
 
     With ctle given the CTLE is held at that code (held_ctle) and the codes
@@ -553,7 +622,11 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
     delay back at its start code in manual mode. thresholds_mv gives slicers
     their own tables of threshold against code (BitModel). With prbs_words the
     first training runs that many word clocks more on its codes and counts the
-    PRBS checker's errors (details["prbs"], prbs_count).
+    PRBS checker's errors (details["prbs"], prbs_count). The line is idle
+    (idle_pattern, "none" or a constant) until word clock idle_until, and with
+    outage=(after, length) idle again for length word clocks from after word
+    clocks past trained, and the result's details["outage"] tells how the lane
+    came back.
     """
     from model.lane import Codes
     if start_code is not None and start_code % 8:
@@ -571,6 +644,8 @@ def train(blocks, offsets_mv=None, seed=1, max_word_clocks=300000, locked_ui=0, 
                   "extra_delay": extra_delay, "noise_mv": noise_mv, "jitter_fs": jitter_fs,
                   "wander_ps": wander_ps, "wander_period_ui": WANDER_PERIOD_UI,
                   "inverted": inverted, "delay_loop": delay_loop, "prbs_words": prbs_words,
+                  "idle_until": idle_until, "idle_pattern": idle_pattern,
+                  "outage": list(outage) if outage else None,
                   "trace_file": str(folder / "trace.npy"), "result_file": str(folder / "result.json")}
         if thresholds_mv:
             config["thresholds_mv"] = {name: [float(v) for v in values]

@@ -1,4 +1,4 @@
-// Signal detect: swing past the squelch level on both edge slicers over one turn.
+// Signal detect: swing past the squelch level on a pair of slicers over one turn.
 module rx_detect #(
     parameter int DWELL_LOG2 = 4,      // word clocks on each interpolator code
     parameter int SETTLE     = 16,
@@ -7,7 +7,7 @@ module rx_detect #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [15:0] edge_word,      // ee raised by the squelch level, eo lowered
+    input  logic [15:0] word,           // ee (or de) raised by the squelch level, eo (or do) lowered
     output logic        rotate,
     output logic        done,
     output logic        detected
@@ -23,13 +23,13 @@ module rx_detect #(
     logic [4:0]  above, below;
     logic [15:0] above_sum, below_sum;
 
-    // ee on odd positions above its raised threshold, eo on even ones below its lowered one
+    // the raised slicer on odd positions above its threshold, the lowered one on even ones below
     always_comb begin
         above = '0;
         below = '0;
         for (int i = 0; i < 16; i++)
-            if (i % 2 == 1) above = above + {4'd0, edge_word[i]};
-            else            below = below + {4'd0, !edge_word[i]};
+            if (i % 2 == 1) above = above + {4'd0, word[i]};
+            else            below = below + {4'd0, !word[i]};
     end
 
     always_ff @(posedge clk or negedge rst_n)

@@ -86,6 +86,9 @@ module rx_logic (
     logic        dil_move_up, dil_clear, dil_done, dil_start;
     logic        checker_locked, checker_order31, checker_inverted, line_inverted;
     logic [4:0]  checker_errors;
+    logic        holding, lost_lock, lost_signal, prbs_unlocked;
+    logic [15:0] unlocked_time;
+    logic [3:0]  retries;
 
     rx_regs regs (
         .clk(clk_word), .rst_n(rst_word_n),
@@ -97,7 +100,8 @@ module rx_logic (
         .prbs_locked(checker_locked), .prbs_locked_order31(checker_order31), .line_inverted,
         .ctle, .delay, .tap, .dlev, .trim_code, .data_code, .edge_code, .separation,
         .prbs_errors, .coarse_before, .coarse_after, .train_time, .eye_width,
-        .dil_mean, .dil_start_mean, .dil_dither, .dil_distance, .dil_move_up
+        .dil_mean, .dil_start_mean, .dil_dither, .dil_distance, .dil_move_up,
+        .lost_lock, .lost_signal, .prbs_unlocked, .unlocked_time, .retries
     );
 
     // CLOCK RECOVERY
@@ -137,7 +141,8 @@ module rx_logic (
     logic [3:0][6:0] trim_threshold;
     logic [3:0][6:0] trim_result;
     logic [3:0] trim_saturated;
-    logic       detect_start, detect_done, detect_rotate, detect_found;
+    logic [3:0] under_trim;
+    logic       detect_start, detect_done, detect_rotate, detect_found, detect_on_data;
     logic       adapt_start, adapt_done, adapt_saturated;
     logic [4:0] adapt_tap_start, adapt_tap;
     logic [5:0] adapt_dlev_start, adapt_dlev_max, adapt_dlev;
@@ -148,11 +153,13 @@ module rx_logic (
     rx_trim trim (
         .clk(clk_word), .rst_n(rst_word_n), .start(trim_start), .data_word, .edge_word,
         .next_data_word(data_word_fast), .next_edge_word(edge_word_fast), .rotate(trim_rotate), .threshold(trim_threshold), .result(trim_result),
-        .done(trim_done), .saturated(trim_saturated), .majority_vote(trim_majority_vote)
+        .done(trim_done), .saturated(trim_saturated), .majority_vote(trim_majority_vote),
+        .under_trim
     );
 
     rx_detect detect (
-        .clk(clk_word), .rst_n(rst_word_n), .start(detect_start), .edge_word,
+        .clk(clk_word), .rst_n(rst_word_n), .start(detect_start),
+        .word(detect_on_data ? data_word : edge_word),
         .rotate(detect_rotate), .done(detect_done), .detected(detect_found)
     );
 
@@ -178,12 +185,12 @@ module rx_logic (
 
     rx_seq seq (
         .clk(clk_word), .rst_n(rst_word_n),
-        .start, .manual, .freeze, .squelch, .interval_log2(lock_interval_log2),
+        .start, .manual, .clear_counters, .freeze, .squelch, .interval_log2(lock_interval_log2),
         .manual_ctle, .manual_delay, .manual_tap, .manual_phase, .manual_threshold,
         .manual_separation,
         .trim_start, .trim_done, .trim_rotate, .trim_threshold, .trim_result,
-        .trim_saturated, .trim_majority_vote,
-        .detect_start, .detect_done, .detect_rotate, .detect_found,
+        .trim_saturated, .trim_majority_vote, .under_trim,
+        .detect_start, .detect_done, .detect_rotate, .detect_found, .detect_on_data,
         .cdr_run, .cdr_clear, .cdr_step_up(step_up), .cdr_step_down(step_down),
         .lock_run, .lock_interval_end(interval_end), .lock_in, .lock_few_transitions(few_transitions),
         .data_settled, .edge_settled, .coarse_step(data_coarse_step || edge_coarse_step),
@@ -191,9 +198,11 @@ module rx_logic (
         .adapt_done, .adapt_tap, .adapt_dlev, .adapt_saturated,
         .scan_start, .scan_done, .scan_offset, .scan_width, .scan_no_sync,
         .dil_start, .dil_done, .dil_clear, .dil_move_up,
+        .checker_locked, .prbs_loopback,
         .ctle, .delay, .tap, .threshold, .data_code, .edge_code,
         .locked, .trained, .flags, .trim_flags, .state_code, .trim_code, .dlev, .separation,
-        .eye_width, .coarse_before, .coarse_after, .train_time
+        .eye_width, .coarse_before, .coarse_after, .train_time,
+        .holding, .lost_lock, .lost_signal, .prbs_unlocked, .unlocked_time, .retries
     );
 
     assign thde = threshold[0];
@@ -235,18 +244,19 @@ module rx_logic (
 
     assign word = data_word ^ {16{line_inverted}};
 
-    // the count restarts with each scan and when training ends
-    logic trained_before, trained_rise;
+    // The count restarts with each scan and when training ends, but not at a
+    // re-lock, so that the errors of an outage stay in it.
+    logic holding_before, holding_rise;
 
     always_ff @(posedge clk_word or negedge rst_word_n)
-        if (!rst_word_n) trained_before <= 1'b0;
-        else             trained_before <= trained;
+        if (!rst_word_n) holding_before <= 1'b0;
+        else             holding_before <= holding;
 
-    assign trained_rise = trained && !trained_before;
+    assign holding_rise = holding && !holding_before;
 
     always_ff @(posedge clk_word or negedge rst_word_n)
         if (!rst_word_n) prbs_errors <= '0;
-        else if (clear_counters || scan_resync || trained_rise) prbs_errors <= '0;
+        else if (clear_counters || scan_resync || holding_rise) prbs_errors <= '0;
         else if (prbs_errors < 16'hFFE0) prbs_errors <= prbs_errors + 16'(checker_errors);
 
 endmodule

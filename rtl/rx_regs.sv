@@ -49,7 +49,12 @@ module rx_regs (
     input  logic [9:0]  dil_start_mean,
     input  logic [7:0]  dil_dither,
     input  logic [6:0]  dil_distance,
-    input  logic        dil_move_up
+    input  logic        dil_move_up,
+    input  logic        lost_lock,
+    input  logic        lost_signal,
+    input  logic        prbs_unlocked,
+    input  logic [15:0] unlocked_time,
+    input  logic [3:0]  retries
 );
 
     // ADDRESSES
@@ -81,6 +86,8 @@ module rx_regs (
     localparam logic [5:0] MANUAL_TH_EO   = 6'h1B;
     localparam logic [5:0] DIL_START_MEAN = 6'h1C;
     localparam logic [5:0] POLARITY       = 6'h1D;
+    localparam logic [5:0] EVENTS         = 6'h1E;
+    localparam logic [5:0] UNLOCKED_TIME  = 6'h1F;
 
     // Longer lock intervals would make a training last millions of word clocks.
     localparam logic [3:0] INTERVAL_MIN   = 4'd8;
@@ -165,6 +172,8 @@ module rx_regs (
                 DIL_MEAN:      read_data <= {6'd0, dil_mean};
                 DIL_START_MEAN: read_data <= {6'd0, dil_start_mean};
                 POLARITY:      read_data <= {15'd0, line_inverted};
+                EVENTS:        read_data <= {8'd0, retries, 1'b0, prbs_unlocked, lost_signal, lost_lock};
+                UNLOCKED_TIME: read_data <= unlocked_time;
                 DIL_DITHER:    read_data <= {8'd0, dil_dither};
                 DIL_DISTANCE:  read_data <= {7'd0, dil_move_up, 1'b0, dil_distance};
                 MANUAL_CODES:  read_data <= {6'd0, manual_tap, manual_delay, manual_ctle};

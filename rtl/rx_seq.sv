@@ -1,10 +1,12 @@
-// Training sequencer: trim, signal detect, lock, CTLE search, tap adaptation and data-delay loop.
+// Training sequencer: signal detect, trim, lock, CTLE search, tap adaptation, data-delay loop and the watch after it.
 module rx_seq #(
     parameter int LOCK_TIMEOUT  = 16384,    // word clocks for one lock, at intervals up to 2^10
     parameter int MOVE_TIMEOUT  = 256,      // word clocks for the edge interpolator to arrive
     parameter int MOVE_SETTLE   = 32,       // word clocks after it arrives
     parameter int DIL_TIMEOUT   = 196608,   // word clocks for the whole data-delay loop, likewise
     parameter int TRAIN_TIMEOUT = 300000,   // word clocks for the whole training, likewise
+    parameter int RETRY_WAIT    = 16384,    // word clocks in FAIL before the next try
+    parameter int TURN_WINDOWS  = 4,        // detect windows in one turn of the trim's rotation
     parameter logic [1:0] CTLE_START = 2'd2,
     parameter logic [2:0] DELAY_START = 3'd2
 ) (
@@ -14,6 +16,7 @@ module rx_seq #(
     // control
     input  logic        start,
     input  logic        manual,
+    input  logic        clear_counters,
     input  logic        freeze,
     input  logic [5:0]  squelch,
     input  logic [3:0]  interval_log2,
@@ -32,12 +35,14 @@ module rx_seq #(
     input  logic [3:0][6:0] trim_result,
     input  logic [3:0]  trim_saturated,
     input  logic        trim_majority_vote,
+    input  logic [3:0]  under_trim,         // de, do, ee, eo driven by the trim engine
 
     // signal detect
     output logic        detect_start,
     input  logic        detect_done,
     input  logic        detect_rotate,
     input  logic        detect_found,
+    output logic        detect_on_data,     // the detect counts the data word, not the edge word
 
     // clock recovery and lock
     output logic        cdr_run,
@@ -75,6 +80,10 @@ module rx_seq #(
     input  logic        dil_clear,
     input  logic        dil_move_up,
 
+    // PRBS checker
+    input  logic        checker_locked,
+    input  logic        prbs_loopback,
+
     // codes
     output logic [1:0]  ctle,
     output logic [2:0]  delay,
@@ -95,7 +104,13 @@ module rx_seq #(
     output logic [3:0][5:0] eye_width,
     output logic [15:0] coarse_before,
     output logic [15:0] coarse_after,
-    output logic [31:0] train_time
+    output logic [31:0] train_time,
+    output logic        holding,            // trained once and holding the trained codes
+    output logic        lost_lock,
+    output logic        lost_signal,
+    output logic        prbs_unlocked,
+    output logic [15:0] unlocked_time,
+    output logic [3:0]  retries
 );
 
     typedef enum logic [3:0] {
@@ -103,7 +118,7 @@ module rx_seq #(
         SCAN, DIL_MEASURE, DIL_DECIDE, DONE, FAIL, MANUAL
     } state_t;
 
-    typedef enum logic [1:0] {INITIAL, SEARCH, FINAL} stage_t;
+    typedef enum logic [1:0] {INITIAL, SEARCH, FINAL, RELOCK} stage_t;
 
     state_t      state;
     stage_t      stage;
@@ -121,6 +136,16 @@ module rx_seq #(
     logic [5:0]  scan_base;
     logic        detected;
     logic [4:0]  trained_tap;
+    logic [19:0] retry_timer;
+    logic        retry;
+    logic        begin_try;             // a start or a retry this word clock
+    logic        detect_busy, detect_stale;
+    logic        trim_busy, trim_void;
+    logic        unlocked_once;
+    logic        edge_free, data_free;
+    logic        monitor_busy, monitor_data, monitor_disturbed, monitor_found;
+    logic [2:0]  monitor_windows;
+    logic        failure;               // a failure flag other than no_signal
 
     // flags
     logic        no_signal, dil_done_flag, dil_fail, dlev_sat, failed;
@@ -131,6 +156,8 @@ module rx_seq #(
                     trim_majority, failed, |trim_sat, dlev_sat, dil_fail, dil_done_flag, no_signal,
                     trained, locked};
     assign trim_flags = trim_sat;
+    assign failure    = dil_fail || dlev_sat || |trim_sat || lock_timeout || search_timeout
+                        || move_timeout || dil_timeout || train_timeout;
     assign state_code = state;
 
     // SIGN AND MAGNITUDE
@@ -163,10 +190,26 @@ module rx_seq #(
     assign train_limit = 32'(TRAIN_TIMEOUT) << scale;
 
     // CODES ON THE PINS
+    // Slicers the trim engine leaves alone watch the signal about their
+    // trimmed codes, the edge pair when it can, the data pair otherwise, in
+    // the same layout (raised slicer on odd word bits, lowered on even).
+    assign edge_free      = !under_trim[2] && !under_trim[3];
+    assign data_free      = !under_trim[0] && !under_trim[1];
+    assign detect_on_data = state == TRIM && monitor_data;
+
     always_comb begin
         threshold = trim_code;
         case (state)
-            TRIM:   threshold = trim_threshold;
+            TRIM: begin
+                threshold = trim_threshold;
+                if (monitor_busy && !monitor_data && edge_free) begin
+                    threshold[2] = to_code(to_signed(trim_result[2]) + $signed({2'b00, squelch}));
+                    threshold[3] = to_code(to_signed(trim_result[3]) - $signed({2'b00, squelch}));
+                end else if (monitor_busy && monitor_data && data_free) begin
+                    threshold[0] = to_code(to_signed(trim_result[0]) + $signed({2'b00, squelch}));
+                    threshold[1] = to_code(to_signed(trim_result[1]) - $signed({2'b00, squelch}));
+                end
+            end
             DETECT: begin
                 threshold[2] = to_code(to_signed(trim_code[2]) + $signed({2'b00, squelch}));
                 threshold[3] = to_code(to_signed(trim_code[3]) - $signed({2'b00, squelch}));
@@ -187,6 +230,12 @@ module rx_seq #(
                                   || state == DONE || state == FAIL || state == MANUAL);
     assign lock_run = cdr_run && state != MANUAL;
 
+    // RETRIES
+    // A failed training waits RETRY_WAIT word clocks in FAIL and starts again
+    // from the signal detect, until a start write or manual mode.
+    assign retry     = state == FAIL && retry_timer >= 20'(RETRY_WAIT - 1);
+    assign begin_try = !manual && (start || retry);
+
     // MAIN SEQUENCE
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -203,6 +252,21 @@ module rx_seq #(
             dlev           <= '0;
             separation     <= 6'd16;
             data_code      <= '0;
+            retry_timer    <= '0;
+            detect_busy    <= 1'b0;
+            detect_stale   <= 1'b0;
+            trim_busy      <= 1'b0;
+            trim_void      <= 1'b0;
+            unlocked_once  <= 1'b0;
+            monitor_busy   <= 1'b0;
+            monitor_data   <= 1'b0;
+            monitor_disturbed <= 1'b0;
+            monitor_found  <= 1'b0;
+            monitor_windows <= '0;
+            holding        <= 1'b0;
+            lost_lock      <= 1'b0;
+            lost_signal    <= 1'b0;
+            retries        <= '0;
             scan_base      <= '0;
             ctle_index     <= '0;
             best_ctle      <= CTLE_START;
@@ -243,8 +307,17 @@ module rx_seq #(
             dil_start    <= 1'b0;
             cdr_clear    <= 1'b0;
 
-            // data interpolator code
-            if (trim_rotate || detect_rotate)
+            // engines in flight
+            if (detect_start)     detect_busy <= 1'b1;
+            else if (detect_done) detect_busy <= 1'b0;
+            if (trim_start)       trim_busy <= 1'b1;
+            else if (trim_done)   trim_busy <= 1'b0;
+            if (detect_done)      monitor_busy <= 1'b0;
+
+            retry_timer <= (state == FAIL) ? retry_timer + 20'd1 : '0;
+
+            // data interpolator code; during the trim only the trim engine turns it
+            if ((trim_rotate && state == TRIM) || (detect_rotate && state == DETECT))
                 data_code <= data_code + 6'd1;
             else if (state == SCAN)
                 data_code <= scan_base + 6'(scan_offset);
@@ -270,7 +343,7 @@ module rx_seq #(
             end
 
             // training time and its limit
-            if (state != IDLE && state != DONE && state != FAIL && state != MANUAL) begin
+            if (!holding && state != IDLE && state != DONE && state != FAIL && state != MANUAL) begin
                 train_time <= train_time + 32'd1;
                 if (train_time >= train_limit - 32'd1) begin
                     train_timeout <= 1'b1;
@@ -280,11 +353,18 @@ module rx_seq #(
             end
 
             if (manual) begin
-                state <= MANUAL;
-            end else if (start) begin
-                state          <= TRIM;
-                trim_start     <= 1'b1;
+                state   <= MANUAL;
+                holding <= 1'b0;
+            end else if (begin_try) begin
+                state          <= DETECT;
+                detect_start   <= !detect_busy;
+                detect_stale   <= detect_busy;
                 cdr_clear      <= 1'b1;
+                holding        <= 1'b0;
+                lost_lock      <= 1'b0;
+                lost_signal    <= 1'b0;
+                unlocked_once  <= 1'b0;
+                retries        <= start ? 4'd0 : (retries == 4'hF) ? retries : retries + 4'd1;
                 stage          <= INITIAL;
                 adapted        <= 1'b0;
                 ctle           <= CTLE_START;
@@ -313,24 +393,80 @@ module rx_seq #(
                 case (state)
                     IDLE: ;
 
-                    // 1. OFFSET TRIM
-                    TRIM:
-                        if (trim_done) begin
-                            trim_code    <= trim_result;
-                            trim_sat     <= trim_saturated;
-                            trim_majority <= trim_majority_vote;
-                            state        <= DETECT;
-                            detect_start <= 1'b1;
-                        end
-
-                    // SIGNAL DETECT
+                    // 1. SIGNAL DETECT, BEFORE THE TRIM AND AFTER A LOSS OF LOCK
+                    // With no signal it runs again, a turn at a time. A detect still
+                    // running from an earlier step is let finish and then started again.
                     DETECT:
                         if (detect_done) begin
-                            detected  <= detect_found;
-                            no_signal <= !detect_found;
-                            state     <= LOCK_MOVE;
-                            timer     <= '0;
+                            if (detect_stale) begin
+                                detect_stale <= 1'b0;
+                                detect_start <= 1'b1;
+                            end else begin
+                                detected  <= detect_found;
+                                no_signal <= !detect_found;
+                                if (!detect_found) begin
+                                    detect_start <= 1'b1;
+                                    if (holding) lost_signal <= 1'b1;
+                                    else         train_time  <= '0;
+                                end else if (holding) begin
+                                    state <= LOCK_MOVE;
+                                    timer <= '0;
+                                end else begin
+                                    state             <= TRIM;
+                                    trim_start        <= !trim_busy;
+                                    trim_void         <= trim_busy;
+                                    monitor_windows   <= '0;
+                                    monitor_found     <= 1'b0;
+                                end
+                            end
                         end
+
+                    // 2. OFFSET TRIM, WATCHED BY THE DETECT
+                    // The trim engine has no abort, so a trim that lost its signal
+                    // runs to its end, is dropped and the detect waits for the signal.
+                    TRIM: begin
+                        if (trim_done) begin
+                            if (trim_void) begin
+                                trim_void    <= 1'b0;
+                                state        <= DETECT;
+                                detect_start <= !detect_busy;
+                                detect_stale <= detect_busy;
+                            end else begin
+                                trim_code     <= trim_result;
+                                trim_sat      <= trim_saturated;
+                                trim_majority <= trim_majority_vote;
+                                state         <= LOCK_MOVE;
+                                timer         <= '0;
+                            end
+                        end
+
+                        // a whole turn of the rotation without the signal on free slicers voids the trim
+                        if (!monitor_busy && !detect_busy && !trim_void && (edge_free || data_free)) begin
+                            detect_start      <= 1'b1;
+                            monitor_busy      <= 1'b1;
+                            monitor_data      <= !edge_free;
+                            monitor_disturbed <= 1'b0;
+                            if (monitor_data != !edge_free) begin
+                                monitor_windows <= '0;
+                                monitor_found   <= 1'b0;
+                            end
+                        end
+                        if (monitor_busy && (monitor_data ? !data_free : !edge_free))
+                            monitor_disturbed <= 1'b1;
+                        if (monitor_busy && detect_done) begin
+                            if (monitor_disturbed || (monitor_data ? !data_free : !edge_free)) begin
+                                monitor_windows <= '0;
+                                monitor_found   <= 1'b0;
+                            end else if (monitor_windows == 3'(TURN_WINDOWS - 1)) begin
+                                monitor_windows <= '0;
+                                monitor_found   <= 1'b0;
+                                if (!(monitor_found || detect_found)) trim_void <= 1'b1;
+                            end else begin
+                                monitor_windows <= monitor_windows + 3'd1;
+                                monitor_found   <= monitor_found || detect_found;
+                            end
+                        end
+                    end
 
                     // 2. LOCK, AND EVERY RE-LOCK
                     LOCK_MOVE: begin
@@ -350,7 +486,8 @@ module rx_seq #(
                         timer <= timer + 20'd1;
                         if (lock_interval_end && lock_few_transitions) no_signal <= 1'b1;
                         if (lock_interval_end && lock_in && detected) begin
-                            timer <= '0;
+                            timer     <= '0;
+                            no_signal <= 1'b0;
                             case (stage)
                                 // a saturated trim stops here, after the lock has shown whether there is a signal
                                 INITIAL: if (|trim_sat) begin
@@ -364,6 +501,14 @@ module rx_seq #(
                                     state      <= LOCK_MOVE;
                                 end
                                 SEARCH:  state <= ADAPT_MOVE;
+                                // back on the held codes after a loss of lock
+                                RELOCK: if (failure) begin
+                                    failed <= 1'b1;
+                                    state  <= FAIL;
+                                end else begin
+                                    trained <= 1'b1;
+                                    state   <= DONE;
+                                end
                                 default: begin
                                     if (adapted) begin
                                         state     <= DIL_MEASURE;
@@ -446,8 +591,14 @@ module rx_seq #(
                     DIL_DECIDE:
                         if (dil_clear) begin
                             dil_done_flag <= 1'b1;
-                            trained       <= 1'b1;
-                            state         <= DONE;
+                            if (failure || no_signal) begin
+                                failed <= 1'b1;
+                                state  <= FAIL;
+                            end else begin
+                                trained <= 1'b1;
+                                holding <= 1'b1;
+                                state   <= DONE;
+                            end
                         end else if (dil_reversed ? (dil_reversed_up ? delay == 3'd4 : delay == 3'd0)
                                                   : (dil_move_up ? delay == 3'd4 : delay == 3'd0)) begin
                             if (dil_reversed) begin
@@ -472,7 +623,22 @@ module rx_seq #(
                             timer   <= '0;
                         end
 
-                    DONE: ;
+                    // 6. WATCH: two lock intervals in a row out of lock send the lane
+                    // to the detect, and on to a re-lock on the held codes
+                    DONE:
+                        if (lock_interval_end) begin
+                            unlocked_once <= !lock_in;
+                            if (!lock_in) lost_lock <= 1'b1;
+                            if (!lock_in && unlocked_once) begin
+                                trained      <= 1'b0;
+                                stage        <= RELOCK;
+                                cdr_clear    <= 1'b1;
+                                state        <= DETECT;
+                                detect_start <= !detect_busy;
+                                detect_stale <= detect_busy;
+                            end
+                        end
+
                     FAIL: ;
 
                     MANUAL: state <= IDLE;
@@ -490,12 +656,30 @@ module rx_seq #(
                 end
             end
 
+            if (clear_counters) begin
+                lost_lock   <= 1'b0;
+                lost_signal <= 1'b0;
+            end
+
             if (manual) begin
                 ctle        <= manual_ctle;
                 delay       <= manual_delay;
                 trained_tap <= manual_tap;
                 separation  <= manual_separation;
             end
+        end
+
+    // CHECKER AFTER TRAINING
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            prbs_unlocked <= 1'b0;
+            unlocked_time <= '0;
+        end else if (clear_counters || begin_try) begin
+            prbs_unlocked <= 1'b0;
+            unlocked_time <= '0;
+        end else if (holding && !checker_locked && !prbs_loopback) begin
+            prbs_unlocked <= 1'b1;
+            if (unlocked_time != 16'hFFFF) unlocked_time <= unlocked_time + 16'd1;
         end
 
 endmodule

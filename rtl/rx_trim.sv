@@ -17,8 +17,11 @@ module rx_trim #(
     output logic [3:0][6:0] result,       // trimmed codes
     output logic        done,
     output logic [3:0]  saturated,
-    output logic        majority_vote       // a vote fell back to the plain majority
+    output logic        majority_vote,      // a vote fell back to the plain majority
+    output logic [3:0]  under_trim          // de, do, ee, eo driven by the trim
 );
+
+    assign under_trim = 4'b1111;
 
     localparam int COUNT_WC     = 64 << DWELL_LOG2;                         // one whole turn of codes
     localparam int HALF_DWELL   = 1 << (DWELL_LOG2 - 1);

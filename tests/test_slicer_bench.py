@@ -390,7 +390,7 @@ def test_training_stopped_after_the_trim(monkeypatch, tmp_path):
 
     def fake(blocks, thresholds_mv, work, **options):
         seen.update(tables=thresholds_mv, options=options)
-        raise stopped(34040, trims, dict(trims, ee=3), saturated=(0, 0, 0, 1))
+        raise stopped(35082, trims, dict(trims, ee=3), saturated=(0, 0, 0, 1))
 
     monkeypatch.setattr(bench, "train", fake)
     found, status = bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP)
@@ -406,7 +406,7 @@ def test_training_takes_each_seed_offset_on_its_own_slicer(monkeypatch, tmp_path
 
     def fake(blocks, thresholds_mv, work, **options):
         seen.update(options)
-        raise stopped(34040, {"de": 1, "do": 2, "ee": 3, "eo": 4},
+        raise stopped(35082, {"de": 1, "do": 2, "ee": 3, "eo": 4},
                       {"de": 1, "do": 2, "ee": 3, "eo": 4})
 
     monkeypatch.setattr(bench, "train", fake)
@@ -424,8 +424,8 @@ def test_training_refuses_a_seed_without_its_offset(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("word_clocks, pins", [
     (20000, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # stopped inside the trim
-    (30040, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # in the half step, pins as the trims
-    (34040, {"de": -7, "do": 11, "ee": 0, "eo": 0}),       # pins on trial codes
+    (31082, {"de": 0, "do": 0, "ee": 0, "eo": 0}),         # in the half step, pins as the trims
+    (35082, {"de": -7, "do": 11, "ee": 0, "eo": 0}),       # pins on trial codes
 ])
 def test_training_stopped_inside_the_trim_raises(monkeypatch, tmp_path, word_clocks, pins):
     def fake(blocks, thresholds_mv, work, **options):
@@ -445,9 +445,11 @@ def test_training_that_never_ran_raises(monkeypatch, tmp_path):
         bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP)
 
 
-def test_stop_lies_after_the_eight_votes():
-    # start, then eight votes of 16 + 4096 + 16 word clocks, and the hand-over
-    assert bench.TRIM_WORD_CLOCKS == 33085
+def test_stop_lies_after_the_detect_and_the_eight_votes():
+    # start, the detect of 16 + 1024 word clocks and its hand-over, then eight
+    # votes of 16 + 4096 + 16 word clocks, the comparison and the hand-over
+    assert bench.DETECT_WORD_CLOCKS == 1042
+    assert bench.TRIM_WORD_CLOCKS == 34127
     assert bench.TRIM_WORD_CLOCKS + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 2000
 
 
@@ -607,7 +609,7 @@ def fake_slicers(monkeypatch, short=False, foresight=False):
             trims[name] = code
         raise bench.TrainingError("training failed: stopped",
                                   {"trims": trims, "codes": {"thresholds": trims},
-                                   "word_clocks": 34040, "trim_sat": [0, 0, 0, 0]})
+                                   "word_clocks": 35082, "trim_sat": [0, 0, 0, 0]})
 
     monkeypatch.setattr(bench, "sar_deck", deck)
     monkeypatch.setattr(bench, "train", logic)

@@ -135,6 +135,40 @@ def test_transmitter_levels_and_unknown_pattern():
         train.Transmitter("prbs15")
 
 
+def test_transmitter_idle_until_a_word_clock_then_the_sequence_from_its_start():
+    source = train.Transmitter("prbs7", seed=1, idle_until=3, idle_pattern="zeros")
+    idle = np.concatenate([source.next(8) for _ in range(6)])
+    assert set(idle) == {-1.0} and len(idle) == 3 * 16
+    sent = np.concatenate([source.next(8) for _ in range(20)])
+    assert np.array_equal(sent, 2.0 * prbs(7, 7 + 160, seed=1)[7:] - 1.0)
+
+
+def test_transmitter_outage_pauses_the_sequence():
+    source = train.Transmitter("prbs7", seed=1)
+    reference = 2.0 * prbs(7, 7 + 64, seed=1)[7:] - 1.0
+    first = np.concatenate([source.next(8) for _ in range(2)])          # word clock 0
+    source.outage(2, 1)
+    second = np.concatenate([source.next(8) for _ in range(2)])         # word clock 1
+    gap = np.concatenate([source.next(8) for _ in range(2)])            # word clock 2
+    rest = np.concatenate([source.next(8) for _ in range(2)])
+    assert set(gap) == {0.0}
+    assert np.array_equal(np.concatenate([first, second, rest]), reference[:48])
+
+
+def test_transmitter_refuses_a_bad_idle_or_outage():
+    with pytest.raises(ValueError):
+        train.Transmitter("prbs7", idle_pattern="prbs31")
+    with pytest.raises(ValueError):
+        train.Transmitter("prbs7", idle_until=-1)
+    source = train.Transmitter("prbs7")
+    for _ in range(4):
+        source.next(8)
+    with pytest.raises(ValueError):
+        source.outage(1, 10)            # already on the line
+    with pytest.raises(ValueError):
+        source.outage(5, 0)
+
+
 
 @pytest.mark.parametrize("pattern", ["prbs7", "prbs31", "ones"])
 def test_inverted_transmitter_negates_every_symbol(pattern):

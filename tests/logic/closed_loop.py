@@ -19,7 +19,9 @@ WORST_DELAY = 4              # clk_1g5 cycles that bring the loop latency to 6 w
 LOGIC_LATENCY = 4            # word clocks from the codes read to the codes moved, harness included
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
-TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 61   # eight votes of a settle, a turn and the weighing; the half step's comparison
+DETECT_WORD_CLOCKS = 16 + 64 * 16 + 2             # a settle, a turn at 16 word clocks a code, the result and the next start
+TRIM_WORD_CLOCKS = DETECT_WORD_CLOCKS + 8 * (16 + 64 * 64 + 16) + 61   # then eight votes of a settle, a turn and the weighing; the half step's comparison
+RETRY_WAIT = 16384                                # rx_seq's wait in FAIL before the next try
 INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
@@ -86,30 +88,52 @@ def bit_model(blocks, offsets=None, noise_mv=0.7, jitter_fs=300.0, seed=1, wande
 
 
 async def closed_loop(dut, model, pattern="prbs7", extra_delay=0, code_offset=0, trace=False,
-                      inverted=False):
+                      inverted=False, idle_until=0, idle_pattern="none", started=False):
     from model.lane import Codes
-    await train.start_clock(dut)
-    loop = train.Loop(dut, model, train.Transmitter(pattern, inverted=inverted), Codes,
-                      train.pi_decoder(), extra_delay=extra_delay, code_offset=code_offset,
+    if not started:
+        await train.start_clock(dut)
+    loop = train.Loop(dut, model, train.Transmitter(pattern, inverted=inverted, idle_until=idle_until,
+                                                    idle_pattern=idle_pattern),
+                      Codes, train.pi_decoder(), extra_delay=extra_delay, code_offset=code_offset,
                       trace=trace)
     await loop.reset()
     return loop
 
 
+class FlagWatch:
+    """Stop condition for Loop.run that also records every word clock on which
+    STATUS showed trained beside a failure flag."""
+
+    def __init__(self, until=train.finished):
+        self.until = until
+        self.clashes = 0
+
+    def __call__(self, status):
+        flags = train.flags_of(status)
+        if flags["trained"] and any(flags[name] for name in train.FAILURE_FLAGS):
+            self.clashes += 1
+        return self.until(status)
+
+
 async def trained_lane(dut, blocks, offsets=None, pattern="prbs7", noise_mv=0.7, jitter_fs=300.0,
-                       extra_delay=0, code_offset=0, trace=False, inverted=False, wander_ps=WANDER_PS):
+                       extra_delay=0, code_offset=0, trace=False, inverted=False, wander_ps=WANDER_PS,
+                       idle_until=0, idle_pattern="none", started=False):
     model = bit_model(blocks, offsets, noise_mv, jitter_fs, wander_ps=wander_ps)
-    loop = await closed_loop(dut, model, pattern, extra_delay, code_offset, trace, inverted)
-    finished = await loop.run(LIMIT, until=train.finished)
+    loop = await closed_loop(dut, model, pattern, extra_delay, code_offset, trace, inverted,
+                             idle_until, idle_pattern, started)
+    watch = FlagWatch()
+    finished = await loop.run(LIMIT, until=watch)
     result = await train.read_result(loop)
     result["stopped"] = not finished
+    result["clashes"] = watch.clashes
     dut._log.info("training: %s", summary(result))
     return loop, result
 
 
 def summary(result):
     raised = [name for name, value in result["flags"].items() if value]
-    return (f"{result['word_clocks']} word clocks, flags {raised}, trims {result['trims']}, "
+    return (f"{result['word_clocks']} word clocks ({result['since_reset']} since reset), flags {raised}, "
+            f"trims {result['trims']}, "
             f"ctle {result['ctle']} delay {result['delay']} tap {result['tap']} dlev {result['dlev']}, "
             f"eye widths {result['eye_widths']}, lock point {result['dil_start_mean']:.2f} -> "
             f"{result['dil_mean']:.2f} (dither {result['dil_dither']:.2f}, distance "
@@ -119,6 +143,7 @@ def summary(result):
 def check_trained(result):
     reasons = train.failures(result)
     assert not reasons, f"training failed: {reasons}"
+    assert not result.get("clashes"), f"trained beside a failure flag on {result['clashes']} word clocks"
 
 
 # RESET AND PORTS
@@ -298,7 +323,8 @@ async def dr2_calibration_beyond_reach(dut):
     offsets = {"de": 0.0, "do": -(reach + 40.0), "ee": 0.0, "eo": 0.0}
     model = bit_model(blocks, offsets)
     loop = await closed_loop(dut, model)
-    await loop.run(LIMIT, until=train.finished)
+    watch = FlagWatch()
+    await loop.run(LIMIT, until=watch)
     result = await train.read_result(loop)
     dut._log.info("offset %.1f mV on do against a reach of %.1f mV: %s", offsets["do"], reach,
                   summary(result))
@@ -306,6 +332,21 @@ async def dr2_calibration_beyond_reach(dut):
     assert result["flags"]["trim_sat"] and result["flags"]["fail"]
     assert not result["flags"]["trained"], "a failed calibration reported as a trained lane"
     assert abs(result["trims"]["do"]) == 63
+    assert result["events"]["retries"] == 0
+
+    # the retry after RETRY_WAIT fails the same way, and the count says so
+    failed_at = loop.word_clocks
+    retried = FlagWatch(until=lambda status: not train.flags_of(status)["fail"])
+    assert await loop.run(RETRY_WAIT + 64, until=retried), "no retry after the wait"
+    waited = loop.word_clocks - failed_at
+    again = FlagWatch()
+    await loop.run(LIMIT, until=again)
+    second = await train.read_result(loop)
+    dut._log.info("retry after %d word clocks in FAIL: %s, retries %d", waited, summary(second),
+                  second["events"]["retries"])
+    assert second["trim_sat"] == [0, 1, 0, 0] and second["flags"]["fail"]
+    assert not second["flags"]["trained"] and second["events"]["retries"] == 1
+    assert watch.clashes == retried.clashes == again.clashes == 0
 
 
 # DR3: DATA-DELAY LOOP FROM THE START OF A PAIR
@@ -460,17 +501,28 @@ async def dr3_limit_cycle_noise_free(dut):
 
 # DR7: NO SIGNAL AND THE PRBS CHECKER
 
+NO_SIGNAL_TURNS = 3          # detect turns a case without a signal waits through
+
+
 async def no_signal_case(dut, pattern, offsets=None):
+    """The lane waits in the signal detect with no_signal set, trims nothing and never locks."""
+    seq = dut.dut.seq
     blocks = blocks_for("tt", "long")
     loop = await closed_loop(dut, bit_model(blocks, offsets), pattern)
-    await loop.run(LIMIT, until=train.finished)
+    watch = FlagWatch()
+    locked_words = 0
+    for _ in range(NO_SIGNAL_TURNS * DETECT_WORD_CLOCKS // 64 + 1):
+        assert not await loop.run(64, until=watch), "a training finished without a signal"
+        locked_words += train.field_of(loop.value, "locked")
     result = await train.read_result(loop)
-    locked_pin = train.field_of(loop.value, "locked")
-    dut._log.info("%s: %s", pattern, summary(result))
+    state = int(seq.state.value)
+    dut._log.info("%s: %s, sequencer state %d", pattern, summary(result), state)
     flags = result["flags"]
-    assert not flags["trained"] and not flags["locked"] and not locked_pin
-    assert flags["no_signal"] and flags["lock_timeout"]
+    assert state == 2, "the sequencer left the detect"
+    assert not flags["trained"] and not flags["locked"] and not locked_words
+    assert flags["no_signal"] and not flags["fail"]
     assert not flags["prbs_locked"]
+    assert all(code == 0 for code in result["trims"].values()), "a trim ran without a signal"
     return blocks, result
 
 
@@ -486,16 +538,129 @@ async def dr7_constant_one(dut):
 
 @cocotb.test()
 async def dr7_no_input(dut):
-    """No input: no lock, and the trim on the silent input ends on each slicer's nearest code.
+    """No input: the lane waits in the detect. With a signal for the first detect
+    only, the trim runs on the silent input and ends on each slicer's nearest code,
+    and the lock times out.
 
     Each offset lies 0.1 to 0.45 of a step from its nearest code at tt, so a half step
     that took the farther code would miss.
     """
     offsets = {"de": 12.0, "do": -20.0, "ee": 5.0, "eo": -9.0}
-    blocks, result = await no_signal_case(dut, "none", offsets)
+    blocks, _ = await no_signal_case(dut, "none", offsets)
+
+    seq = dut.dut.seq
+    loop = await closed_loop(dut, bit_model(blocks, offsets), started=True)
+    while int(seq.state.value) != 1:
+        await loop.run(1)
+        assert loop.word_clocks < 2 * DETECT_WORD_CLOCKS, "no trim after a detect with the signal"
+    loop.transmitter.outage(loop.word_clocks + 1, LIMIT)
+    trim_start = loop.word_clocks
+    watch = FlagWatch()
+    await loop.run(LIMIT, until=watch)
+    result = await train.read_result(loop)
     ideal = {name: ideal_trim(blocks, offset) for name, offset in offsets.items()}
+    dut._log.info("signal gone from word clock %d: %s", trim_start, summary(result))
     dut._log.info("silent trims %s, ideal %s", result["trims"], ideal)
+    flags = result["flags"]
+    assert flags["fail"] and flags["lock_timeout"] and not flags["trained"]
+    assert not flags["prbs_locked"] and watch.clashes == 0
     assert result["trims"] == ideal, (result["trims"], ideal)
+
+
+# L20 AND L21: A LATE TRANSMITTER AND AN OUTAGE
+
+OUTAGE_AFTER = 1024          # word clocks from trained to the outage
+OUTAGE_LENGTH = 10000        # word clocks of idle line
+RELOCK_LIMIT = 16384         # word clocks for the lane to be trained again after it
+LATE_OFFSETS = {"de": 7.0, "do": -11.0, "ee": 4.0, "eo": -18.0}
+
+
+async def reference_trims(dut, blocks, offsets=None):
+    """Trims of a training with the transmitter on from reset, stopped once the trim has ended."""
+    seq = dut.dut.seq
+    loop = await closed_loop(dut, bit_model(blocks, offsets))
+    await loop.run(TRIM_WORD_CLOCKS - 64)
+    while int(seq.state.value) in (1, 2):
+        await loop.run(1)
+        # the start follows reset by two word clocks and the state the trim's end by two more
+        assert loop.word_clocks <= TRIM_WORD_CLOCKS + 4, "the reference trim had not ended"
+    dut._log.info("reference trim ended %d word clocks after reset", loop.word_clocks)
+    return {name: train.threshold_code(await loop.read(address)) for name, address in train.TRIM.items()}
+
+
+async def late_start_case(dut, corner, idle_until, idle_pattern="none"):
+    """The line idle (or constant) until word clock idle_until, then PRBS7: the
+    lane trains with the trims of a transmitter on from reset, within one code."""
+    blocks = blocks_for(corner, "long")
+    reference = await reference_trims(dut, blocks, LATE_OFFSETS)
+    loop, result = await trained_lane(dut, blocks, LATE_OFFSETS, idle_until=idle_until,
+                                      idle_pattern=idle_pattern, started=True)
+    misses = {name: result["trims"][name] - reference[name] for name in train.SLICERS}
+    dut._log.info("%s line until word clock %d at %s: trims %s against %s from reset, trained after "
+                  "%d word clocks since reset (TRAIN_TIME %d), retries %d, eye widths %s",
+                  idle_pattern, idle_until, corner, result["trims"], reference, result["since_reset"],
+                  result["word_clocks"], result["events"]["retries"], result["eye_widths"])
+    check_trained(result)
+    assert result["events"]["retries"] == 0
+    assert all(abs(miss) <= 1 for miss in misses.values()), f"trims off those from reset: {misses}"
+
+
+@cocotb.test()
+async def l20_idle_until_4k(dut):
+    await late_start_case(dut, "tt", 4096)
+
+
+@cocotb.test()
+async def l20_idle_until_16k(dut):
+    await late_start_case(dut, "tt", 16384)
+
+
+@cocotb.test()
+async def l20_idle_until_28k(dut):
+    await late_start_case(dut, "tt", 28672)
+
+
+@cocotb.test()
+async def l20_zeros_until_20k(dut):
+    await late_start_case(dut, "tt", 20480, "zeros")
+
+
+@cocotb.test()
+async def l20_idle_until_16k_ss(dut):
+    await late_start_case(dut, "ss", 16384)
+
+
+@cocotb.test()
+async def l21_outage_after_trained(dut):
+    """The line idle for 10,000 word clocks after trained: the lane drops trained,
+    waits in the detect, sets the sticky bits and counts the checker's time out
+    of lock, and re-locks on its held codes when the signal returns."""
+    loop, result = await trained_lane(dut, blocks_for("tt", "long"))
+    check_trained(result)
+    assert not any(result["events"][name] for name in train.EVENT_BITS) and result["unlocked_time"] == 0
+    held = (result["ctle"], result["delay"], result["tap"], result["trims"])
+    outage = await train.run_outage(loop, OUTAGE_AFTER, OUTAGE_LENGTH, RELOCK_LIMIT)
+    after = await train.read_result(loop)
+    dut._log.info("outage of %d word clocks from %d after trained at %d since reset: at its end %s; "
+                  "events %s, checker out of lock %d word clocks, PRBS errors %d; trained again "
+                  "%s word clocks after the signal returned, %s", OUTAGE_LENGTH, OUTAGE_AFTER,
+                  result["since_reset"], [name for name, on in outage["flags_at_return"].items() if on],
+                  outage["events"], outage["unlocked_time"], outage["prbs_errors"],
+                  outage["word_clocks_to_trained"], summary(after))
+    at_return = outage["flags_at_return"]
+    assert not at_return["trained"] and at_return["no_signal"], "no trace of the outage at its end"
+    assert all(outage["events"][name] for name in train.EVENT_BITS), outage["events"]
+    assert outage["unlocked_time"] >= OUTAGE_LENGTH - 1024
+    assert outage["word_clocks_to_trained"] is not None, "the lane did not come back"
+    assert outage["flags"]["trained"] and outage["flags"]["locked"]
+    assert not any(outage["flags"][name] for name in train.FAILURE_FLAGS)
+    assert after["events"]["retries"] == 0
+    assert (after["ctle"], after["delay"], after["tap"], after["trims"]) == held, "the codes moved"
+
+    await loop.write(train.CONTROL, train.CLEAR_COUNTERS)
+    events = train.events_of(await loop.read(train.EVENTS))
+    assert not any(events[name] for name in train.EVENT_BITS), events
+    assert await loop.read(train.UNLOCKED_TIME) == 0
 
 
 async def received_bits(loop, words=8):

@@ -125,3 +125,37 @@ def test_case_names_are_found_in_order(tmp_path):
     source.write_text("def helper():\n    pass\n")
     with pytest.raises(bench.BenchError):
         bench.case_names(source)
+
+
+# KNOWN MISSES
+
+def test_known_misses_are_read_with_their_reasons(tmp_path):
+    listed = tmp_path / "misses.txt"
+    listed.write_text("# case and reason\n\ncase_a   the trim ends two codes off\ncase_b why  # note\n")
+    assert bench.known_misses(listed) == {"case_a": "the trim ends two codes off", "case_b": "why"}
+
+
+@pytest.mark.parametrize("text", ["case_a\n", "case_a one\ncase_a two\n"])
+def test_a_known_miss_without_a_reason_or_twice_fails(tmp_path, text):
+    listed = tmp_path / "misses.txt"
+    listed.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.known_misses(listed)
+
+
+def test_a_missing_list_of_misses_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.known_misses(tmp_path / "none.txt")
+
+
+def test_a_listed_miss_is_no_failure_and_a_listed_pass_passes():
+    rows = [("a", True), ("b", False), ("c", False), ("d", True)]
+    lines, failed = bench.verdicts(rows, {"b": "known", "d": "was known"})
+    assert [(name, verdict) for name, verdict, _ in lines] == \
+        [("a", "pass"), ("b", "miss"), ("c", "FAIL"), ("d", "pass")]
+    assert failed == 1
+    assert lines[1][2] == "known" and lines[3][2] == "listed as a known miss"
+
+
+def test_every_known_miss_is_a_case_of_the_bench():
+    assert set(bench.known_misses()) <= set(bench.case_names())
