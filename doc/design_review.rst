@@ -93,7 +93,8 @@ yet stands on the project's pending list under the key given.
        zeros, so the sequence set trained with no signal.
      - medium
      - Lock needs a minimum count of transitions, the checker refuses a stream with no transition in
-       64 bits, and no_signal holds the sequence until its time-out.
+       64 bits, and the signal detect before the trim holds the sequence with no_signal until a
+       signal comes (L20).
      - Logic bench cases ``dr7_constant_zero``, ``dr7_constant_one``, ``dr7_no_input``,
        ``dr7_prbs31_long_channel`` and ``dr7_prbs7_short_channel``.
    * - DR8
@@ -316,3 +317,36 @@ yet stands on the project's pending list under the key given.
        there with the glitch mend, but with that design the whole lane's operating point at ss and
        0 °C did not converge in CI, so the loads stayed at 210 Ω (pending:
        ``crossed_pi_swing_rc_low``, interpolator note).
+   * - L20
+     - A transmitter that started during the offset trim corrupted it. Idle until word clock 16k,
+       20k, 24k or 28k, the ``do`` trim ended at +8, +4, +2 and +1 codes with ``trim_sat`` clear and
+       ``trained`` set; at ss with 16k the eye widths fell to 0, 7, 16, 16 codes with
+       ``search_timeout`` set beside ``trained``. Constant zeros for the first 20k word clocks left
+       every trim at −24 and the training in FAIL for good, with PRBS7 present.
+     - high
+     - The signal detect runs over a whole turn before the trim and again, a turn at a time, until
+       a signal comes (``no_signal`` while it waits). During the trim it keeps running on slicers
+       the trim engine does not drive (rx_trim's ``under_trim``, all four driven at present), and
+       a turn without the signal drops the trim. A failed training retries from the detect after
+       2^14 word clocks, counted in EVENTS, and a training that ends with a failure flag set
+       fails rather than raise ``trained``.
+     - Logic bench: ``l20_idle_until_4k``, ``l20_idle_until_16k``, ``l20_idle_until_28k``,
+       ``l20_zeros_until_20k`` and ``l20_idle_until_16k_ss`` (trims equal to those of a training
+       with the transmitter on from reset, no retry, no failure flag); ``dr2_calibration_beyond_reach``
+       (fails again on its retry); ``dr7_constant_zero``, ``dr7_constant_one`` and
+       ``dr7_no_input`` (waiting in the detect, nothing trimmed). Logic note.
+   * - L21
+     - A loss of signal after training left no trace. Idle for 10,000 word clocks after
+       ``trained``, the sequencer stayed in DONE with ``no_signal`` clear, ``locked`` was high for
+       about 900 of them, the data code wandered ±31 codes and PRBS_ERRORS read 120, and once PRBS7
+       returned the status read as if nothing had happened.
+     - medium
+     - Two lock intervals in a row out of lock after training drop ``trained`` and send the lane
+       to the signal detect, which waits with ``no_signal`` and then re-locks on the held codes.
+       Sticky ``lost_lock``, ``lost_signal`` and ``prbs_unlocked`` in EVENTS (0x1E) and the
+       checker's word clocks out of lock in UNLOCKED_TIME (0x1F), cleared by the clear-counters
+       write or a new training. The policy (hold the codes, re-lock, retrain only through a
+       retry) is in the logic note.
+     - Logic bench: ``l21_outage_after_trained`` (sticky bits set, UNLOCKED_TIME at least the
+       outage less a lock interval, trained and locked again on the same codes, all cleared by
+       the clear-counters write).

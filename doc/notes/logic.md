@@ -12,7 +12,7 @@ Only the input registers, the word-clock divider and the gearbox run on clk_1g5.
 | rx_pi | coarse-pair state machine and fine shift register of one interpolator (two instances) |
 | rx_lockdet | lock detector over one lock interval |
 | rx_trim | offset trim of the four slicers |
-| rx_detect | signal detect on the edge slicers |
+| rx_detect | signal detect on a pair of slicers |
 | rx_adapt | sign-sign LMS of the tap and the data level |
 | rx_scan | eye width by stepping the data phase |
 | rx_dil | data-delay loop measurement |
@@ -64,27 +64,45 @@ The lock detector declares lock when, over one lock interval (2^10 word clocks b
 
 ## Data-delay loop
 
-This is the data interpolator loop of *A novel digital phase interpolation control for clock and data recovery circuit* (section 3.3), run on the lock point. After a lock has held for one interval, rx_dil averages the code over 8 intervals and records the largest distance of any code from that mean (the dither). The distance from the mean to the nearest coarse boundary must be greater than the dither plus half a code. The boundary is taken at the multiple of 8 itself, the code that lies in both pairs, so a measurement that clears it never reached that code, and the code must then move two codes beyond its measured extreme to change pairs, on either side. Otherwise the delay moves one notch toward the centre of the pair (a higher code needs more delay), h1 is re-adapted, the loop re-locks and measures again. The delay starts at code 2. `dil_done` sets `trained`. Where the interpolator's steps are long (4.4 ps from code 56 to 57 at ss) a notch of about 4 ps can move the lock point by a quarter of a code, so a delay that would leave 0..4 jumps to the far side of its start code (1 after 4, 3 after 0) and moves on that way. A delay that would leave 0..4 a second time sets `dil_fail`. A measurement keeps the lock interval it started with, so that the mean is always divided by the number of codes summed, and a new interval takes effect at the next one.
+This is the data interpolator loop of *A novel digital phase interpolation control for clock and data recovery circuit* (section 3.3), run on the lock point. After a lock has held for one interval, rx_dil averages the code over 8 intervals and records the largest distance of any code from that mean (the dither). The distance from the mean to the nearest coarse boundary must be greater than the dither plus half a code. The boundary is taken at the multiple of 8 itself, the code that lies in both pairs, so a measurement that clears it never reached that code, and the code must then move two codes beyond its measured extreme to change pairs, on either side. Otherwise the delay moves one notch toward the centre of the pair (a higher code needs more delay), h1 is re-adapted, the loop re-locks and measures again. The delay starts at code 2. `dil_done` sets `trained` when no failure flag is set. Where the interpolator's steps are long (4.4 ps from code 56 to 57 at ss) a notch of about 4 ps can move the lock point by a quarter of a code, so a delay that would leave 0..4 jumps to the far side of its start code (1 after 4, 3 after 0) and moves on that way. A delay that would leave 0..4 a second time sets `dil_fail`. A measurement keeps the lock interval it started with, so that the mean is always divided by the number of codes summed, and a new interval takes effect at the next one.
 
 A pair changes when the code moves from 8k-1 through 8k to 8k+1 (or back), since code 8k exists in both pairs. A lock point on 8k therefore needs a dither of about one code each way to change pairs, which the model's transmitter wander gives (model note).
 
 ## Training
 
-Training starts on the first word clock after reset, and again on a write of `start`. Every step has a flag and a time-out.
+Training starts on the first word clock after reset, again on a write of `start`, and by itself after a failed training (below). Every step has a flag and a time-out.
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Offset trim | CTLE code 2, delay code 2, tap 0. Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim is eight turns (33,058 word clocks from start), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
-| Signal detect | One more turn with thee raised and theo lowered by the squelch level (10 codes). Both must see the signal beyond it. | `no_signal` |
+| Signal detect | CTLE code 2, delay code 2, tap 0. One turn of codes (16 word clocks a code) with thee raised and theo lowered by the squelch level (10 codes) about their present trims, which are 0 after reset. Both must see the signal beyond it. Without a signal the detect runs again at once, a turn at a time, until one comes. | `no_signal` while it waits; no stop |
+| Offset trim | Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim is eight turns. With the signal there from reset it ends 34,127 word clocks after the start (1,042 of detect and 33,085 of trim), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
 | Tap adaptation | CDR frozen, separation 32, edge thresholds at trim plus dlev. 96 updates, each from 16 word clocks of error signs after a 12-word-clock hold; the result is the mean of the last 32. | `dlev_sat` when dlev ends at 0 or at the reach left above the higher edge trim |
 | Data-delay loop | As above, then `trained` | `dil_fail`, `dil_timeout` after 196608 word clocks (below) |
 | Whole training | | `train_timeout` after 300000 word clocks (below) |
 
-These three time-outs hold for lock intervals up to 2^10 word clocks and double with every step of the interval above it, so at 2^12 they are 65536, 786432 and 1200000 word clocks. Every time-out compares with `>=`, so a limit lowered under a running timer still ends the wait.
+TRAIN_TIME counts from the start, or from the end of the last detect that found no signal, so a wait for the signal never reaches the training time-out. These three time-outs hold for lock intervals up to 2^10 word clocks and double with every step of the interval above it, so at 2^12 they are 65536, 786432 and 1200000 word clocks. Every time-out compares with `>=`, so a limit lowered under a running timer still ends the wait.
 
-A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. A lock time-out stops it too, and `fail` is set with any stop. The interpolators' walk to a new separation has its own time-out (`move_timeout`).
+A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. A lock time-out stops it too, and `fail` is set with any stop. The interpolators' walk to a new separation has its own time-out (`move_timeout`). `search_timeout` and `dlev_sat` do not stop the training at once, but a training that reaches `dil_done` with any failure flag set ends in FAIL rather than DONE, so `trained` is never high beside a failure flag. A lock interval that locks clears `no_signal`, since it counted enough transitions.
+
+### Watch during the trim
+
+The trim is only as good as the signal under it. A transmitter that starts part way through a vote biases that vote, and a slicer's trim ended up to 8 codes off, or at −24 on constant zeros (L20 in the design review). While the trim runs, the detect therefore keeps running on slicers that the trim engine does not drive, named by rx_trim's `under_trim` (de, do, ee, eo). The edge pair is watched when neither edge slicer is under trim, otherwise the data pair when neither data slicer is, with thde raised and thdo lowered by the squelch level about their trimmed codes (the engine's result). The data word has the edge word's layout, de on odd bits and do on even ones, so rx_detect takes either word. The trim engine turns the interpolators, so the detect's own rotation is ignored during the trim, and four detect windows make up one turn of the trim's rotation. A turn without the signal drops the trim. rx_trim has no abort, so the dropped trim runs to its end, its result is discarded, and the sequencer returns to the detect, which waits for the signal and trims again. A window during which its pair came under trim is discarded.
+
+The present rx_trim drives `under_trim` at 4'b1111, because it trims all four slicers at once, so the watch never runs. It is written for an engine that trims the data pair and the edge pair at separate times, and then needs no change here. The detect before the trim is what closes L20 on the present engine.
+
+### Retries
+
+A failed training waits 2^14 word clocks (RETRY_WAIT) in FAIL with its flags standing, so that software can read why it failed, and then starts again from the signal detect with the flags cleared and the trims kept. EVENTS counts the retries, saturating at 15. A write of `start` begins a training with the count at 0, and manual mode stops the retries. A slicer beyond its reach therefore fails once every 52,000 word clocks or so, each time with `trim_sat` and `fail`.
+
+### After training
+
+Once trained the lane holds its codes (CTLE, delay, tap, trims) and the clock recovery keeps running. Every lock interval that ends out of lock sets the sticky bit `lost_lock`. Two in a row drop `trained`, clear the loop filter and send the sequencer to the signal detect on the held codes. With no signal the detect waits as before the trim, with `no_signal` set, and sets the sticky bit `lost_signal`. When the signal returns the lane locks again on the held codes (separation 16, one lock interval) and raises `trained`. A lock time-out there ends in FAIL and a retry, which trains from the start.
+
+We hold the codes rather than retrain. The codes follow from the channel, the corner and the slicers' offsets, and an outage changes none of them, while the lock point keeps its place within the UI and so its clearance from the coarse boundaries. A re-lock takes about 2,400 word clocks against about 75,000 for a training, and the errors that reach the user are those of the outage alone. A lane that cannot lock on its held codes still retrains through the retry.
+
+While the lane holds its codes (from `dil_done` to the next training), the sticky bit `prbs_unlocked` is set and UNLOCKED_TIME counts every word clock in which the PRBS checker is out of lock, outside loopback. Traffic that is not PRBS therefore raises it too. PRBS_ERRORS restarts at the end of a training but not at a re-lock, so the errors of an outage stay in it. The clear-counters write and every new training clear all three.
 
 The trim vote uses only the slicer's own samples. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Every sample is classed twice, with its neighbours 2 UI either side and with them 12 UI either side, into the same counts (slicer note). Whether a sample counts depends on its neighbours, never on its own value, so for data that is its own complement the rising and falling sets mirror about the slicer's offset whatever the other slicers are set to. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 15 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
 
@@ -115,10 +133,10 @@ Every register is 16 bits. Unlisted bits and addresses read 0.
 | 0x09 | SEPARATION | rw | 5:0 separation in use; a write of 16 or 32 sets it in manual mode |
 | 0x0A | LOCK_INTERVAL | rw | 3:0 log2 of the lock interval in word clocks, 8 to 12 (a write outside is taken as the nearer end), default 10 |
 | 0x0B | SQUELCH | rw | 5:0 signal-detect level in threshold codes, default 10 |
-| 0x0C | PRBS_ERRORS | r | bit errors since the last scan, the end of training or a clear |
+| 0x0C | PRBS_ERRORS | r | bit errors since the last scan, the end of training or a clear; a re-lock leaves it |
 | 0x0D | COARSE_BEFORE | r | coarse-pair changes made by the CDR from the end of the CTLE search to dil_done |
 | 0x0E | COARSE_AFTER | r | coarse-pair changes made by the CDR after dil_done |
-| 0x0F, 0x10 | TRAIN_TIME_LO, _HI | r | word clocks from start to the end of training |
+| 0x0F, 0x10 | TRAIN_TIME_LO, _HI | r | word clocks from start, or from the end of the last detect that found no signal, to the end of training |
 | 0x11, 0x12 | EYE_WIDTH_LO, _HI | r | eye width in codes for CTLE codes 0 and 1 (5:0, 13:8), 2 and 3 |
 | 0x13 | DIL_MEAN | r | 9:0 mean code of the last measurement, 1/16 code |
 | 0x14 | DIL_DITHER | r | 7:0 peak dither, 1/16 code |
@@ -128,6 +146,8 @@ Every register is 16 bits. Unlisted bits and addresses read 0.
 | 0x18..0x1B | MANUAL_TH_DE..EO | rw | 6:0 thresholds in manual mode |
 | 0x1C | DIL_START_MEAN | r | 9:0 mean code before the first notch, 1/16 code |
 | 0x1D | POLARITY | r | 0 line inverted: the PRBS checker locked to the complement of the sequence, and `word` is corrected |
+| 0x1E | EVENTS | r | 0 lost_lock, 1 lost_signal, 2 prbs_unlocked, sticky after training; 7:4 retries, saturating at 15 |
+| 0x1F | UNLOCKED_TIME | r | word clocks the PRBS checker was out of lock after training, saturating at 65535 |
 
 In manual mode the pins take the manual registers and the sequencer stops. The CDR keeps running unless freeze is set, and with freeze the data code walks to MANUAL_PHASE. Freeze outside manual mode stops the CDR, so a training in progress will time out.
 
@@ -135,7 +155,7 @@ In manual mode the pins take the manual registers and the sequencer stops. The C
 
 The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5.046 (`-O3`), built by `model/train.py` into `build/logic`. Its harness `tests/logic/rx_harness.sv` takes the model's decisions of two clk_1g5 cycles a word clock and presents them one cycle at a time, optionally later by up to 15 clk_1g5 cycles, and packs the code pins and `reg_rdata` into one probe. Each word clock the bench reads the probe once, decodes the pins into `model.lane.Codes` and calls `model.lane.BitModel` once for each clk_1g5 cycle. The harness adds one clk_1g5 cycle, which stands for the deserialiser's output register, so the loop latency is 4 word clocks. The DR3 cases add 4 more cycles for 6.
 
-`benches/logic.py` is the signoff bench `logic`. It builds the bench, runs each case in a simulator process of its own, at most `--jobs` of them at once (4 in signoff, 2 by default) with the three delay-loop cases, the twice-trained case and the held-off delay loop started first (one to three minutes each against under one for the others), runs the reset test in Icarus (`tests/logic/reset_test.sv`: clocks held at 0, reset asserted, every output bit checked for X or Z and the interpolator preset checked) and lints the RTL with `verilator --lint-only -Wall`. It prints `failures`, `tests` and `reset_unknown_outputs`, and exits non-zero when a simulation cannot run. While designing, `python3 benches/logic.py --only CASE ...` runs a few cases. In own runs with 2 processes on a machine shared with other runs, the bench of 24 tests took 9 min 45 s and 944 CPU s, against 9 min 24 s and 956 CPU s for the 20 tests before the polarity, lock-interval and delay-loop changes (commit f3af35b). The four new cases cost about what the DR3 cases saved by counting over the training that found their rotation instead of training once more.
+`benches/logic.py` is the signoff bench `logic`. It builds the bench, runs each case in a simulator process of its own, at most `--jobs` of them at once (4 in signoff, 2 by default) with the three delay-loop cases, the twice-trained case and the held-off delay loop started first (one to three minutes each against under one for the others), runs the reset test in Icarus (`tests/logic/reset_test.sv`: clocks held at 0, reset asserted, every output bit checked for X or Z and the interpolator preset checked) and lints the RTL with `verilator --lint-only -Wall`. It prints `failures`, `misses`, `tests` and `reset_unknown_outputs`, and exits non-zero when a simulation cannot run. A case that fails for a known reason is listed with that reason in `tests/logic/known_misses.txt`. It is printed as `miss` with its reason and not counted in `failures`, and a listed case that passes is printed as `pass`, with a note that it is still listed. A missing list, a line without a reason or a listed name that is no case stops the bench. The list is empty at present. While designing, `python3 benches/logic.py --only CASE ...` runs a few cases. In own runs with 2 processes on a machine shared with other runs, the bench of 24 tests took 9 min 45 s and 944 CPU s, against 9 min 24 s and 956 CPU s for the 20 tests before the polarity, lock-interval and delay-loop changes (commit f3af35b). The four new cases cost about what the DR3 cases saved by counting over the training that found their rotation instead of training once more. On the present machine, with 2 processes and `/usr/bin/time`, the bench of 25 tests took 3 min 28 s and 414 CPU s before the L20 and L21 changes and 4 min 18 s and 521 CPU s after them with 31 tests. Each new case trains once, and each late start also runs a reference trim of 34,131 word clocks with the transmitter on from reset.
 
 | Case | What it checks |
 |---|---|
@@ -145,12 +165,15 @@ The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5
 | registers_and_manual_codes | register defaults, limits and manual codes on the pins |
 | dr1_trained_twice | a second training gives trims within one step of the first |
 | dr2_offsets_trimmed | raw offsets of -37, 0, +12 and +25 mV end within one step of the best code, trim_sat clear |
-| dr2_calibration_beyond_reach | an offset 40 mV beyond the reach on do sets trim_sat on do alone and the training fails |
+| dr2_calibration_beyond_reach | an offset 40 mV beyond the reach on do sets trim_sat on do alone and the training fails; after the retry wait it fails the same way with a retry count of 1, and `trained` is never high |
 | dr3_delay_step_3p0, _3p8, _6p0 | from a lock point within half a code of the first code of a pair (8k), at 6 word clocks of latency: dil_done within two notches, no coarse change in 250000 UI |
 | dr3_delay_loop_held_off | the same start with the delay held at code 2 in manual mode (CONTROL bit 2 and MANUAL_CODES) and the clock recovery running: the locked code reaches 8k-1 and 8k+1, and the pairs change in 250000 UI |
 | dr3_ctle0_transmitter_on_time | CTLE held at code 0 on the long channel at tt, transmitter on time with its wander: dil_done, no coarse change in 250000 UI |
 | dr3_limit_cycle_noise_free | one code peak to peak without noise or jitter |
-| dr7_constant_zero, _one, dr7_no_input | locked and trained low, no_signal and lock_timeout set, no PRBS lock; the silent input trims each slicer to its nearest code |
+| dr7_constant_zero, _one, dr7_no_input | three detect turns with no signal: the sequencer waits in the detect with no_signal set, `fail` clear, nothing trimmed, never locked, no PRBS lock. dr7_no_input then gives a signal to the first detect only, so that the trim runs on the silent input: each slicer ends on its nearest code and the lock times out |
+| l20_idle_until_4k, _16k, _28k, l20_zeros_until_20k | the line idle (or at constant zeros) until that word clock, then PRBS7, at tt: trained with no retry and no failure flag, trims within one code of a trim with the transmitter on from reset (offsets +7, −11, +4, −18 mV) |
+| l20_idle_until_16k_ss | the same at ss with the line idle until word clock 16384 |
+| l21_outage_after_trained | the line idle for 10,000 word clocks from 1,024 after `trained`: at its end `trained` is low and `no_signal` set, EVENTS holds all three sticky bits and UNLOCKED_TIME at least 8,976; the lane is trained and locked again within 16,384 word clocks on the same codes with no retry, and the clear-counters write clears EVENTS and UNLOCKED_TIME |
 | dr7_prbs31_long_channel, dr7_prbs7_short_channel | both channels trained from reset by the same logic, the checker names the sequence, POLARITY reads 0 and eight words on the `word` pin obey the recurrence |
 | dr7_inverted_line_prbs7, _prbs31 | the same on an inverted line (the model's symbols negated): trained, the sequence named, POLARITY reads 1 and the `word` pin carries true data |
 | lock_interval_written_during_training | LOCK_INTERVAL written to 15 at reset reads 12 and the first locks run at 2^12; 8 written at a count above 1000 in a lock interval ends that interval at once, and the training finishes |
@@ -158,9 +181,25 @@ The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5
 
 The DR3 cases rotate the codes that the model sees by a whole number of codes. This stands for another transmitter-to-clock alignment, and puts the lock point before the delay loop within half a code of 8k, from where the wander carries the code into both pairs. The rotation is corrected and the training repeated when a rotation changes what the training chooses. The case counts over the training it accepted. The delay steps are pure shifts of the delay-code-2 pulses.
 
-Every case that trains on the bit model has the transmitter wander of the model note (1.5 ps peak, period 32768 UI), except dr3_limit_cycle_noise_free.
+Every case that trains on the bit model has the transmitter wander of the model note (1.5 ps peak, period 32768 UI), except dr3_limit_cycle_noise_free. The model's transmitter (`model/train.py`) holds the line idle ("none") or constant until a given word clock (`idle_until`, `idle_pattern`) and can schedule an outage ahead of the line (`Transmitter.outage`, or `train(outage=(after, length))` from `trained`). The sequence pauses while the line is idle and resumes where it stopped.
 
 ## Results
+
+We ran the bench (`SIGNOFF_DIR=... /usr/bin/time build/venv/bin/python benches/logic.py --jobs 2`, model, the block data in `tests/cases`) after the detect was moved before the trim and the retries and the watch after training were added. All 31 tests passed with no unknown output bit and no known miss, and lint was clean.
+
+| Case | Word clocks | Figures |
+|---|---|---|
+| l20_idle_until_4k | 79,678 since reset, TRAIN_TIME 76,484 | trims −2, 3, −1, 5, equal to those from reset; eye widths 19, 27, 28, 27 |
+| l20_idle_until_16k | 90,038, TRAIN_TIME 74,340 | the same trims; eye widths 19, 26, 28, 14 (the training took CTLE 2) |
+| l20_idle_until_28k | 104,606, TRAIN_TIME 76,404 | the same trims; eye widths 21, 24, 28, 27 |
+| l20_zeros_until_20k | 96,270, TRAIN_TIME 76,404 | the same trims; eye widths 20, 25, 28, 27 |
+| l20_idle_until_16k_ss | 105,219, TRAIN_TIME 89,521 | the same trims as from reset at ss; eye widths 19, 27, 28, 27, delay 1 |
+| l21_outage_after_trained | trained at 75,368 since reset, outage from 76,392 to 86,392, trained again 2,381 later | at the outage's end `no_signal` set and `trained` low; lost_lock, lost_signal and prbs_unlocked set, 10,041 word clocks out of lock, 115 PRBS errors; the same CTLE 3, delay 2, tap 0 and trims after it |
+| dr2_calibration_beyond_reach | first failure at about 36,200, retry 16,284 word clocks after the status was read, second failure after 36,211 more (88,874 since reset) | do at 63 with trim_sat both times, retry count 1 |
+| dr7_no_input | 50,615 since reset | trims −3, 5, −1, 2 on the silent input, the best codes; fail and lock_timeout |
+| dr2_offsets_trimmed | 75,380 | trims 10, 0, −3, −7, as before the change; the training takes as long, since the detect only moved ahead of the trim |
+
+Each late start trained with exactly the trims of its reference, and none needed a retry. The four DR3 cases counted no coarse change in their 250,000 UI after `dil_done`, which also shows that no false loss of lock sent them to the detect there, since the detect turns both interpolators through every code.
 
 We ran the bench (`benches/logic.py --jobs 1`, model, the block data in `tests/cases`) after the half step was split by code and the delay loop's clearance was taken from code 8k, at the commit that made those two changes. All 25 tests passed with no unknown output bit, and lint was clean. The figures that moved:
 
@@ -244,3 +283,5 @@ With the clearance taken from code 8k (commit 3d423fa) we repeated the runs with
 - On a silent input the half-step vote took the farther of its two codes, and `dr7_no_input` left −4, 6, −2, 3 against best codes −3, 5, −1, 2 (logic bench, model). The samples then change with the noise only, far more often at the code whose threshold lies within the noise. That code held nearly all the rising and falling samples of the pooled vote, and its own vote, which points past it, sent the trim to the other code. The half step now counts the two codes apart and takes the code whose vote lies nearer a tie. The case ended on −3, 5, −1, 2 and now asks for the best codes exactly.
 - With a signal the split changes little, because both codes see about the same count of transitions. The trim's remaining error there comes from the data. Trims of 16 offsets placed 0.35 to 0.65 of a step between two codes, at ff on the long channel (`train()` stopped after the trim, model), landed on the more positive of their two codes in 15 of 16 with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). On an inverted line all 16 landed on the more negative code (mean miss −0.50), so the vote's centre follows the data's polarity rather than the slicer's trip. The rising and falling sets mirror about the offset only for data that is its own complement in distribution, and PRBS7 through these pulses is not. The bias was −0.13 of a step with the CTLE held at code 0, −0.38 at code 3 and −0.19 on the short channel, and it differs from slicer to slicer. The vote now also counts every sample with its neighbours 12 UI away. The same kind of trial at ff on the long channel then gave a mean miss of −0.00 of a step (+0.06 on an inverted line), with no trim past half a step (slicer note). The same runs with PRBS31 missed by up to 5.35 steps, and `dr7_prbs31_long_channel` trims all four slicers to −1 with no offset, so a trim on PRBS31 is worse still.
 - With the CTLE held at code 0 at tt and the transmitter on time, training ended in `dil_fail` (`train(blocks, ctle=0)` on the long channel's block data, model, 1.5 ps wander). The lock point before the delay loop was 0.13, on the first code of a pair. Delay codes 3 and 4 moved it to 1.07 and 1.59, and after the turn round codes 1 and 0 moved it to 61.92 and 61.05, with dithers of 1.6 to 2.1 codes. The clearance was measured from half a code below the pair and asked for the dither plus one code. Below a boundary that left three codes between the measured extreme and a pair change, and above it two, and no delay code gave that much. At code 0 the mean lay 2.95 codes below code 64 with a dither of 2.05. The boundary is now code 8k itself with the dither plus half a code, which keeps the room above a boundary as it was and gives the same room below it. The same training then cleared at delay 0 (mean 61.00, dither 2.00, distance 3.00), and `dr3_ctle0_transmitter_on_time` covers it.
+- A transmitter that started during the offset trim biased the votes it fell into. Idle until word clock 16k to 28k the trims ended 1 to 8 codes off with `trained` set, at ss the CTLE search then ran into `search_timeout` beside `trained`, and constant zeros for 20k word clocks left every trim at −24 and the lane in FAIL for good (L20 in the design review). The detect now runs before the trim and waits for the signal, a failed training retries, and a training that ends with a failure flag fails. The five `l20_` cases train to the trims of a transmitter on from reset.
+- A loss of signal after training left the lane in DONE with no flag, and PRBS_ERRORS and the status read as if nothing had happened once the signal was back (L21). The lane now drops `trained` after two lock intervals out of lock, waits in the detect and re-locks on its held codes, with the sticky bits in EVENTS and the checker's time out of lock in UNLOCKED_TIME (`l21_outage_after_trained`).
