@@ -76,15 +76,18 @@ WINDOW = (0.55, 0.85)
 WINDOW_EDGE = 5e-12
 
 # TRAINING
-# The trim is the training's first step: eight votes (the sign, six magnitude
-# bits and the half step), each a settle of 16 word clocks, one turn of the 64
-# interpolator codes at 64 word clocks a code and 16 word clocks of weighing
-# (rtl/rx_trim.sv), then the half step's comparison of 61 word clocks. A
-# training stopped at TRIM_STOP has ended the trim and costs far less than a whole one; with the
-# seven-vote trim, whole trainings of three groups of offsets gave the same
-# trims (slicer note).
-TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 61
-TRIM_STOP = 34000
+# The trim is the training's first step, TRIM_START word clocks after the start.
+# It takes the slicers one at a time (de, do, ee, eo) with eight votes each (the
+# sign, six magnitude bits and the half step), each a settle of 16 word clocks,
+# one turn of the 64 interpolator codes at 16 word clocks a code and 14 word
+# clocks of weighing (rtl/rx_trim.sv), then the half step's comparison of 53
+# word clocks. A training stopped at TRIM_STOP has ended the trim and costs far
+# less than a whole one; with the seven-vote trim, whole trainings of three
+# groups of offsets gave the same trims (slicer note).
+TRIM_START = 0
+TRIM_VOTE = 16 + 64 * 16 + 14
+TRIM_WORD_CLOCKS = TRIM_START + 4 * (8 * TRIM_VOTE + 53)
+TRIM_STOP = TRIM_WORD_CLOCKS + 60         # the hand-over and some margin
 
 
 class BenchError(RuntimeError):

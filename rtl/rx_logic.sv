@@ -137,6 +137,9 @@ module rx_logic (
     logic [3:0][6:0] trim_threshold;
     logic [3:0][6:0] trim_result;
     logic [3:0] trim_saturated;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [3:0] trim_under;        // the other pair is free while one slicer is under trim
+    /* verilator lint_on UNUSEDSIGNAL */
     logic       detect_start, detect_done, detect_rotate, detect_found;
     logic       adapt_start, adapt_done, adapt_saturated;
     logic [4:0] adapt_tap_start, adapt_tap;
@@ -148,7 +151,7 @@ module rx_logic (
     rx_trim trim (
         .clk(clk_word), .rst_n(rst_word_n), .start(trim_start), .data_word, .edge_word,
         .next_data_word(data_word_fast), .next_edge_word(edge_word_fast), .rotate(trim_rotate), .threshold(trim_threshold), .result(trim_result),
-        .done(trim_done), .saturated(trim_saturated), .majority_vote(trim_majority_vote)
+        .under_trim(trim_under), .done(trim_done), .saturated(trim_saturated), .majority_vote(trim_majority_vote)
     );
 
     rx_detect detect (

@@ -446,8 +446,8 @@ def test_training_that_never_ran_raises(monkeypatch, tmp_path):
 
 
 def test_stop_lies_after_the_eight_votes():
-    # start, then eight votes of 16 + 4096 + 16 word clocks, and the hand-over
-    assert bench.TRIM_WORD_CLOCKS == 33085
+    # four slicers of eight votes of 16 + 1024 + 14 word clocks and a comparison of 53
+    assert bench.TRIM_WORD_CLOCKS == 33940
     assert bench.TRIM_WORD_CLOCKS + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 2000
 
 

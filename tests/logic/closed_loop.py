@@ -19,7 +19,9 @@ WORST_DELAY = 4              # clk_1g5 cycles that bring the loop latency to 6 w
 LOGIC_LATENCY = 4            # word clocks from the codes read to the codes moved, harness included
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
-TRIM_WORD_CLOCKS = 8 * (16 + 64 * 64 + 16) + 61   # eight votes of a settle, a turn and the weighing; the half step's comparison
+TRIM_START = 0                           # word clocks from the start to the trim
+TRIM_VOTE = 16 + 64 * 16 + 14            # a settle, a turn and the weighing
+TRIM_WORD_CLOCKS = TRIM_START + 4 * (8 * TRIM_VOTE + 53)   # four slicers of eight votes and the half step's comparison
 INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
