@@ -77,16 +77,17 @@ WINDOW_EDGE = 5e-12
 
 # TRAINING
 # The trim is the training's first step, TRIM_START word clocks after the start.
-# It takes the slicers one at a time (de, do, ee, eo) with eight votes each (the
-# sign, six magnitude bits and the half step), each a settle of 16 word clocks,
-# one turn of the 64 interpolator codes at 16 word clocks a code and 14 word
-# clocks of weighing (rtl/rx_trim.sv), then the half step's comparison of 53
-# word clocks. A training stopped at TRIM_STOP has ended the trim and costs far
-# less than a whole one; with the seven-vote trim, whole trainings of three
-# groups of offsets gave the same trims (slicer note).
+# It takes the slicers one at a time (de, do, ee, eo) with eight votes each, each
+# a settle of 16 word clocks, one turn of the 64 interpolator codes and 15 word
+# clocks of weighing (rtl/rx_trim.sv). The sign and the six magnitude bits turn
+# at 8 word clocks a code and the half step at 64, and the half step's
+# comparison takes 57 word clocks. A training stopped at TRIM_STOP has ended the
+# trim and costs far less than a whole one; with the seven-vote trim, whole
+# trainings of three groups of offsets gave the same trims (slicer note).
 TRIM_START = 0
-TRIM_VOTE = 16 + 64 * 16 + 14
-TRIM_WORD_CLOCKS = TRIM_START + 4 * (8 * TRIM_VOTE + 53)
+TRIM_VOTE = 16 + 64 * 8 + 15
+TRIM_HALF_VOTE = 16 + 64 * 64 + 15
+TRIM_WORD_CLOCKS = TRIM_START + 4 * (7 * TRIM_VOTE + TRIM_HALF_VOTE + 57)
 TRIM_STOP = TRIM_WORD_CLOCKS + 60         # the hand-over and some margin
 
 

@@ -1,8 +1,10 @@
 // Offset trim of the four slicers in turn, by successive approximation on balanced votes, ending on the nearest code.
 module rx_trim #(
-    parameter int DWELL_LOG2  = 4,     // word clocks on each interpolator code
+    parameter int DWELL_LOG2  = 3,     // word clocks on each interpolator code in the search
+    parameter int HALF_DWELL_LOG2 = 6, // and in the half step
     parameter int SETTLE      = 16,    // word clocks between a threshold change and its vote
-    parameter int MIN_PAIRS   = 64     // fewer rising or falling samples than this falls back to a plain majority
+    parameter int MIN_PAIRS   = 64,    // fewer rising or falling samples than this falls back to a plain majority
+    parameter int BLANK       = 8      // word clocks left out of the half step's counts after each change of code
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,24 +22,26 @@ module rx_trim #(
     output logic        majority_vote       // a vote fell back to the plain majority
 );
 
-    localparam int COUNT_WC = 64 << DWELL_LOG2;        // one whole turn of codes
-    localparam int SAMPLES  = COUNT_WC * 8;            // one slicer's samples in a vote
-    localparam int WIDTH    = $clog2(SAMPLES);         // rising or falling counts, at most 15/16 of SAMPLES
-    localparam int PRODUCT  = 2 * WIDTH;
-    localparam int TIMER    = $clog2(COUNT_WC);
+    localparam int COUNT_WC      = 64 << DWELL_LOG2;                    // one whole turn of codes
+    localparam int HALF_COUNT_WC = 64 << HALF_DWELL_LOG2;
+    localparam int HALF_DWELL    = 1 << (HALF_DWELL_LOG2 - 1);
+    localparam int SAMPLES       = COUNT_WC * 8;                        // one slicer's samples in a vote
+    localparam int HALF_SAMPLES  = 64 * (HALF_DWELL - BLANK) * 8;       // counted at each code of the half step
+    localparam int WIDTH         = $clog2(HALF_SAMPLES > SAMPLES ? HALF_SAMPLES : SAMPLES);  // counts of at most 15/16 of them
+    localparam int PRODUCT       = 2 * WIDTH;
+    localparam int TIMER         = $clog2(HALF_COUNT_WC);
 
     typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, WEIGHING, COMPARING} state_t;
 
     state_t      state;
     logic [TIMER-1:0] timer;
-    logic [DWELL_LOG2-1:0] dwell;
+    logic [HALF_DWELL_LOG2-1:0] dwell, dwell_next;
     logic [1:0]  slicer;               // de, do, ee, eo in this order
     logic [2:0]  step;                 // 0 decides the sign, 1..6 the magnitude bits, 7 the half step
     logic        sign [4];
     logic [5:0]  magnitude [4];
     logic [5:0]  trial;
     logic        beyond;               // the trip lies beyond the trial code
-    logic        outer_counted;        // the sixth bit's vote was at the outer code of the half step
     logic [WIDTH-1:0] rise_count [2], rise_ones [2], fall_count [2], fall_ones [2];
     logic [WIDTH:0]   all_ones [2];
     logic [PRODUCT:0] weighed_ones [2], weighed_all [2];   // high part shifts down a place a word clock
@@ -136,21 +140,43 @@ module rx_trim #(
         for (int c = 0; c < 2; c++) begin
             enough[c] = rise_count[c] >= WIDTH'(MIN_PAIRS) && fall_count[c] >= WIDTH'(MIN_PAIRS);
             raise[c]  = enough[c] ? weighed_ones[c] > weighed_all[c]
-                                  : all_ones[c] > (WIDTH+1)'(SAMPLES / 2);
+                                  : all_ones[c] > ((step == 3'd7) ? (WIDTH+1)'(HALF_SAMPLES / 2) : (WIDTH+1)'(SAMPLES / 2));
         end
 
+    // HALF-STEP SAMPLES
+    // Samples taken just after the threshold moved between the two codes would
+    // be counted against the wrong one, so a few word clocks after each change
+    // are left out.
+    // The enables are registered from the next dwell, because they fan out to
+    // every count. The step only changes on the way to SETTLING, where no count
+    // is enabled.
+    assign dwell_next = (state == IDLE || start) ? '0 : dwell + 1'b1;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) count_enable <= '0;
+        else if (step == 3'd7)
+            for (int c = 0; c < 2; c++)
+                count_enable[c] <= dwell_next[HALF_DWELL_LOG2-1] == 1'(c)
+                                   && dwell_next[HALF_DWELL_LOG2-2:0] >= (HALF_DWELL_LOG2-1)'(BLANK);
+        else count_enable <= 2'b01;
+
     // THRESHOLDS UNDER TEST
-    // The successive approximation ends on the last code short of the trip, and
-    // the half step takes that code or the next one out, whichever has its own
-    // balanced vote nearer a tie. The rising and falling sets mirror about the
-    // offset, so that is the code whose threshold lies nearer the trip. The
-    // sixth bit's vote was taken at one of the two codes, so the half step only
-    // counts the other one.
+    // The successive approximation ends on the last code short of the trip. The
+    // half step then alternates the threshold between that code and the next one
+    // out, every half interpolator code, so that each code is counted at every
+    // phase and both see the same slow drift of the phase. Each code's balanced
+    // vote is kept apart and the code whose vote lies nearer a tie is taken,
+    // since the rising and falling sets mirror about the offset and make that the
+    // code whose threshold lies nearer the trip.
+    // A search vote that errs near its trial code is mended by the half step:
+    // the bits below it then end one code either side of it, and the half step
+    // weighs that code against its neighbour. The search therefore turns four
+    // times faster than the half step.
     always_comb begin
         if (step == 3'd0)
             trial = 6'd0;
         else if (step == 3'd7)
-            trial = (outer_counted || magnitude[slicer] == 6'd63) ? magnitude[slicer] : magnitude[slicer] + 6'd1;
+            trial = (magnitude[slicer] == 6'd63) ? 6'd63 : magnitude[slicer] + {5'd0, dwell[HALF_DWELL_LOG2-1]};
         else
             trial = magnitude[slicer] | (6'd1 << (3'd6 - step));
         beyond = sign[slicer] ? !raise[0] : raise[0];
@@ -162,8 +188,6 @@ module rx_trim #(
             under_trim[s] = state != IDLE && slicer == 2'(s);
             threshold[s]  = under_trim[s] ? {sign[s] && trial != 0, trial} : result[s];
         end
-
-    assign count_enable = (step == 3'd7 && !outer_counted) ? 2'b10 : 2'b01;
 
     // PRODUCTS OF THE COUNTS
     always_comb
@@ -197,11 +221,9 @@ module rx_trim #(
             rotate <= 1'b0;
         end else begin
             rotate <= 1'b0;
-            if (state == IDLE || start) dwell <= '0;
-            else begin
-                dwell  <= dwell + 1'b1;
-                rotate <= &dwell;
-            end
+            dwell  <= dwell_next;
+            if (state != IDLE && !start)
+                rotate <= (step == 3'd7) ? &dwell : &dwell[DWELL_LOG2-1:0];
         end
 
     // SEARCH
@@ -216,7 +238,6 @@ module rx_trim #(
             majority_vote <= 1'b0;
             bit_index     <= '0;
             product_bit   <= '0;
-            outer_counted <= 1'b0;
             previous      <= '0;
             trial_raise   <= 1'b0;
             low_sum       <= '0;
@@ -247,7 +268,6 @@ module rx_trim #(
                 step          <= '0;
                 saturated     <= '0;
                 majority_vote <= 1'b0;
-                outer_counted <= 1'b0;
                 for (int s = 0; s < 4; s++) begin
                     sign[s]      <= 1'b0;
                     magnitude[s] <= '0;
@@ -255,18 +275,16 @@ module rx_trim #(
             end else case (state)
                 IDLE: ;
                 SETTLING: begin
-                    // the sixth bit's counts stay for the half step
-                    for (int c = 0; c < 2; c++)
-                        if (count_enable[c]) begin
-                            rise_count[c] <= '0;
-                            rise_ones[c]  <= '0;
-                            fall_count[c] <= '0;
-                            fall_ones[c]  <= '0;
-                            all_ones[c]   <= '0;
-                        end
+                    for (int c = 0; c < 2; c++) begin
+                        rise_count[c] <= '0;
+                        rise_ones[c]  <= '0;
+                        fall_count[c] <= '0;
+                        fall_ones[c]  <= '0;
+                        all_ones[c]   <= '0;
+                    end
                     if (timer == 0) begin
                         state <= COUNTING;
-                        timer <= TIMER'(COUNT_WC - 1);
+                        timer <= (step == 3'd7) ? TIMER'(HALF_COUNT_WC - 1) : TIMER'(COUNT_WC - 1);
                     end else timer <= timer - 1'b1;
                 end
                 COUNTING: begin
@@ -311,9 +329,9 @@ module rx_trim #(
                                 weighed_ones[c] <= {1'b0, raise[c] ? deviation[c] - scale[c] : scale[c] - deviation[c]};
                                 weighed_all[c]  <= {1'b0, scale[c]};
                             end else begin
-                                weighed_ones[c] <= {1'b0, raise[c] ? PRODUCT'({all_ones[c], 1'b0}) - PRODUCT'(SAMPLES)
-                                                                   : PRODUCT'(SAMPLES) - PRODUCT'({all_ones[c], 1'b0})};
-                                weighed_all[c]  <= {1'b0, PRODUCT'(SAMPLES)};
+                                weighed_ones[c] <= {1'b0, raise[c] ? PRODUCT'({all_ones[c], 1'b0}) - PRODUCT'(HALF_SAMPLES)
+                                                                   : PRODUCT'(HALF_SAMPLES) - PRODUCT'({all_ones[c], 1'b0})};
+                                weighed_all[c]  <= {1'b0, PRODUCT'(HALF_SAMPLES)};
                             end
                         end
                         product_bit <= '0;
@@ -324,18 +342,6 @@ module rx_trim #(
                             sign[slicer] <= !raise[0];
                         else if (beyond)
                             magnitude[slicer] <= trial;
-
-                        // a sixth bit's vote short of the trip was at the outer code
-                        if (step == 3'd6) begin
-                            outer_counted <= !beyond;
-                            if (!beyond) begin
-                                rise_count[1] <= rise_count[0];
-                                rise_ones[1]  <= rise_ones[0];
-                                fall_count[1] <= fall_count[0];
-                                fall_ones[1]  <= fall_ones[0];
-                                all_ones[1]   <= all_ones[0];
-                            end
-                        end
                         step  <= step + 3'd1;
                         state <= SETTLING;
                         timer <= TIMER'(SETTLE - 1);
@@ -360,7 +366,6 @@ module rx_trim #(
                         if (magnitude[slicer] != 6'd63 && high_below)
                             magnitude[slicer] <= magnitude[slicer] + 6'd1;
                         saturated[slicer] <= (magnitude[slicer] == 6'd63) && (sign[slicer] ? !trial_raise : trial_raise);
-                        outer_counted     <= 1'b0;
                         step              <= '0;
                         if (slicer == 2'd3) begin
                             state <= IDLE;

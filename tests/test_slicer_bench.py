@@ -446,8 +446,8 @@ def test_training_that_never_ran_raises(monkeypatch, tmp_path):
 
 
 def test_stop_lies_after_the_eight_votes():
-    # four slicers of eight votes of 16 + 1024 + 14 word clocks and a comparison of 53
-    assert bench.TRIM_WORD_CLOCKS == 33940
+    # four slicers of seven votes of 16 + 512 + 15 word clocks, one of 16 + 4096 + 15 and a comparison of 57
+    assert bench.TRIM_WORD_CLOCKS == 31940
     assert bench.TRIM_WORD_CLOCKS + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 2000
 
 

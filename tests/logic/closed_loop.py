@@ -20,8 +20,9 @@ LOGIC_LATENCY = 4            # word clocks from the codes read to the codes move
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
 TRIM_START = 0                           # word clocks from the start to the trim
-TRIM_VOTE = 16 + 64 * 16 + 14            # a settle, a turn and the weighing
-TRIM_WORD_CLOCKS = TRIM_START + 4 * (8 * TRIM_VOTE + 53)   # four slicers of eight votes and the half step's comparison
+TRIM_VOTE = 16 + 64 * 8 + 15             # a settle, a turn and the weighing
+TRIM_HALF_VOTE = 16 + 64 * 64 + 15       # the same for the half step
+TRIM_WORD_CLOCKS = TRIM_START + 4 * (7 * TRIM_VOTE + TRIM_HALF_VOTE + 57)   # four slicers and the half step's comparisons
 INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
