@@ -316,3 +316,16 @@ yet stands on the project's pending list under the key given.
        there with the glitch mend, but with that design the whole lane's operating point at ss and
        0 °C did not converge in CI, so the loads stayed at 210 Ω (pending:
        ``crossed_pi_swing_rc_low``, interpolator note).
+   * - L23
+     - No register is clock-gated. Synthesis gives 2,742 flip-flops, 1,749 of them in the offset
+       trim, which runs at 750 MHz once after each start and is idle after training.
+     - medium
+     - The trim part: one engine trims the slicers in turn (de, do, ee, eo) and drives
+       ``under_trim`` for the slicer under trim, so the other pair is free. Its search votes turn
+       at 8 word clocks a code and its half step at 64 with the two codes interleaved, as before,
+       so the trim takes 31,940 word clocks against 33,085. Clock gating is a change of its own.
+     - Yosys synthesis of ``rx_logic``: 1,460 flip-flops, 465 of them in the trim (slicer note).
+       ``slicer`` bench at tt / ss / ff (own runs, transistors with the trims from the logic on
+       the model): ``residual_offset_mv`` 2.37 / 1.96 / 2.08 and ``trim_miss_steps`` 0.579 /
+       0.585 / 0.577. ``tests/test_trim.py`` (the engine alone in Icarus: order, pairs, codes on
+       the other slicers, restart, length) and the logic bench's trimming cases.

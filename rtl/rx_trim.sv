@@ -1,10 +1,10 @@
 // Offset trim of the four slicers in turn, by successive approximation on balanced votes, ending on the nearest code.
 module rx_trim #(
-    parameter int DWELL_LOG2  = 3,     // word clocks on each interpolator code in the search
-    parameter int HALF_DWELL_LOG2 = 6, // and in the half step
-    parameter int SETTLE      = 16,    // word clocks between a threshold change and its vote
-    parameter int MIN_PAIRS   = 64,    // fewer rising or falling samples than this falls back to a plain majority
-    parameter int BLANK       = 8      // word clocks left out of the half step's counts after each change of code
+    parameter int DWELL_LOG2      = 3,     // word clocks on each interpolator code in the search
+    parameter int HALF_DWELL_LOG2 = 6,     // and in the half step
+    parameter int SETTLE          = 16,    // word clocks between a threshold change and its vote
+    parameter int MIN_PAIRS       = 64,    // fewer rising or falling samples than this falls back to a plain majority
+    parameter int BLANK           = 8      // word clocks left out of the half step's counts after each change of code
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -170,8 +170,8 @@ module rx_trim #(
     // code whose threshold lies nearer the trip.
     // A search vote that errs near its trial code is mended by the half step:
     // the bits below it then end one code either side of it, and the half step
-    // weighs that code against its neighbour. The search therefore turns four
-    // times faster than the half step.
+    // weighs that code against its neighbour. The search can therefore turn
+    // eight times faster than the half step.
     always_comb begin
         if (step == 3'd0)
             trial = 6'd0;

@@ -2,7 +2,7 @@ Training starts on the first word clock after reset, and again on a write of `st
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Offset trim | The slicers are trimmed one at a time (de, do, ee, eo). Both interpolators advance one code every 16 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each slicer takes eight turns of codes and the whole trim 33,940 word clocks from the start, so it has no time-out of its own. | `trim_sat` for each slicer; `trim_majority` (no failure) when a vote fell back to the plain majority |
+| Offset trim | The slicers are trimmed one at a time (de, do, ee, eo). Both interpolators advance one code every 8 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and every 64 word clocks while a half-step vote moves it to the nearer of its two codes. The whole trim takes 31,940 word clocks from the start, so it has no time-out of its own. | `trim_sat` for each slicer; `trim_majority` (no failure) when a vote fell back to the plain majority |
 | Signal detect | One more turn with thee raised and theo lowered by SQUELCH (10 codes). Both must see the signal beyond it. | `no_signal` |
 | Lock | Clock recovery on at separation 16, waiting for lock over one lock interval. | `lock_timeout` after {LOCK_TIMEOUT} word clocks, `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: lock again, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |

@@ -47,10 +47,10 @@ The logic runs on two clocks: clk_1g5 (666.7 ps) for the gearbox and the clock r
 
 | block | structure | why |
 |---|---|---|
-| rx_trim | counts of each code of the half step on their own adders, enabled from the step and one flag | no select in front of the adders; each enable drives the 66 registers of one code |
-| rx_trim | products of the counts formed a bit a word clock, least significant first, with the falling counts rotating once round | adders as wide as the counts (15 bits) instead of the products (26 bits), and no bit select in front of them |
-| rx_trim | the half step's cross products in carry-save form, compared bit by bit as they leave (53 word clocks instead of 27) | no 52-bit carry chain; each slicer's trim ends 26 word clocks later, the whole trim 33,940 word clocks from its start |
-| rx_trim | the half step's deviation and scale held in the weighed sums' registers | 104 registers fewer |
+| rx_trim | counts of each code on their own adders, count enables registered from the next dwell | the code of the half step used to select the adders' operands through a 600-register fan-out, 142 registers with one engine |
+| rx_trim | products of the counts formed a bit a word clock, least significant first, with the falling counts rotating once round | adders as wide as the counts (16 bits) instead of the products (28 bits), and no bit select in front of them |
+| rx_trim | the half step's cross products in carry-save form, compared bit by bit as they leave (57 word clocks instead of 29) | no 56-bit carry chain; each slicer's trim ends 28 word clocks later, the whole trim 31,940 word clocks from its start |
+| rx_trim | the half step's deviation and scale held in the weighed sums' registers | 112 registers fewer |
 | rx_ones | counts of ones as one sum of single bits, which synthesis builds as a carry-save tree | used by the clock recovery, the tap adaptation, the PRBS checker and the trim |
 | rx_cdr | the vote registered on the clk_1g5 edge that loads the next word (a two-period path), then added to the sum on the word clock | the word had half a word clock for its counts before; the loop's latency is unchanged (4 word clocks, logic bench) |
 | rx_lockdet | the vote's transition count registered once more on the word clock | keeps the 21-bit interval sum off the half-clock path |

@@ -74,7 +74,7 @@ Training starts on the first word clock after reset, and again on a write of `st
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Offset trim | CTLE code 2, delay code 2, tap 0. One engine trims de, do, ee and eo in turn. Both interpolators advance one code every 16 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, a slicer takes eight turns and the whole trim 33,940 word clocks from start, so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
+| Offset trim | CTLE code 2, delay code 2, tap 0. One engine trims de, do, ee and eo in turn. Both interpolators advance one code every 8 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and every 64 word clocks while a half-step vote moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim takes 31,940 word clocks from start, so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Signal detect | One more turn with thee raised and theo lowered by the squelch level (10 codes). Both must see the signal beyond it. | `no_signal` |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
@@ -86,7 +86,7 @@ These three time-outs hold for lock intervals up to 2^10 word clocks and double 
 
 A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. A lock time-out stops it too, and `fail` is set with any stop. The interpolators' walk to a new separation has its own time-out (`move_timeout`).
 
-The trim vote uses only the slicer's own samples. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Every sample is classed twice, with its neighbours 2 UI either side and with them 12 UI either side, into the same counts (slicer note). Whether a sample counts depends on its neighbours, never on its own value, so for data that is its own complement the rising and falling sets mirror about the slicer's offset whatever the other slicers are set to. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 13 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
+The trim vote uses only the slicer's own samples. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Every sample is classed twice, with its neighbours 2 UI either side and with them 12 UI either side, into the same counts (slicer note). Whether a sample counts depends on its neighbours, never on its own value, so for data that is its own complement the rising and falling sets mirror about the slicer's offset whatever the other slicers are set to. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 14 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
 
 The approximation ends on the last code short of the trip. The half step alternates each slicer's threshold between that code and the next one out every 32 word clocks, so that every interpolator code sees both, and counts the two codes apart. The first 8 word clocks after each change are left out, because their samples were taken at the other code, which leaves 12,288 samples a code. Each code's balanced vote gives a fraction, the ones among its rising samples over their count plus the ones among its falling samples over theirs, less one. The rising and falling sets mirror about the offset, so this fraction grows in size with the distance of the code's threshold from the trip on either side, and the outer code is taken when its fraction is the smaller in size. The comparison multiplies each code's numerator by the other code's denominator, by shift and add in 30 word clocks after the weighing. A code with fewer than 64 rising or falling samples uses its plain majority instead, twice its ones less its samples over its samples. With a signal both codes have about the same count of transitions, and the rule gives what the pooled vote gave. On a silent input it differs (below).
 

@@ -6,7 +6,7 @@ The trim runs at the mission operating point with the tap held at zero, so each 
 
 - **Seeds.** Lane seed k (1 to 10) draws `numpy.random.default_rng([k, i]).normal(0, 10 mV)` once for each transistor of copy i of the front end, in netlist order: ctle_stage1, ctle_stage2, delay_buf, the even summer and the odd summer. Its four slicers are the slicer bench's seeds 4k−3 to 4k on the data even, data odd, edge even and edge odd slicers, which is how the slicer bench groups its seeds into trainings. rx_term has no transistors, and the bias block is left nominal. The sigma is the slicer bench's 10 mV on every device, whatever its size.
 - **Front-end offset.** One deck a lane seed holds the bias block, rx_term and the seed's copies, wired as in rx_lane with their wire loads, tap code 0 and delay code 2. The pads are left open at DC, as they are behind the channel's coupling capacitors. Operating points at CTLE codes 0 to 3, with the fb pins held each way through 1 kΩ, give v(sep) − v(sen) and v(sop) − v(son). The offset of each summer is the mean of the two fb states, and the largest move between the states is printed (`front_end_fb_move_mv`).
-- **Slicer trips and trim.** The bench calls the slicer bench's `run_corner` with all 40 slicer seeds and the front end's offset at each slicer's input, at CTLE code 2, the code the sequencer holds through the trim. The slicer's raw trip, its second search and its own table come from transistors exactly as in the slicer bench (slicer note). The training then gives the model's slicer an offset equal to minus the front end's, so the logic trims the path, and it stops after the trim at word clock 34,000.
+- **Slicer trips and trim.** The bench calls the slicer bench's `run_corner` with all 40 slicer seeds and the front end's offset at each slicer's input, at CTLE code 2, the code the sequencer holds through the trim. The slicer's raw trip, its second search and its own table come from transistors exactly as in the slicer bench (slicer note). The training then gives the model's slicer an offset equal to minus the front end's, so the logic trims the path, and it stops after the trim at word clock 32,000 (the slicer bench's `TRIM_STOP`).
 - **Residual.** The path's residual is the slicer's transistor trip at its trim code less the front end's offset at its input. The residual at the other CTLE codes keeps the trim and moves by the front end's change of offset with the code.
 - **Checks.** The nominal front end must give no offset, and a copy with +10 mV on the even summer's `Nmainp` alone must move that summer's output by 5 to 30 mV, or the bench fails. The slicer bench's own checks (its `Nin1` copy, the table's check code, the trim's end) run as in that bench.
 

@@ -102,7 +102,7 @@ The trim also cancels the front end's offset at the summer output. The path-offs
 
   While the clock is low (0.55 to 0.85 of a period after the phase rises), a bench controller moves each input against the decision held on q/qb. The controller is a B-source current into a 1 F capacitor, which reads only q and qb. The step starts at 0.45 × reach and shrinks by 0.55 each cycle down to 0.5 mV, and stops once the steps add up to the reach. That is 10 decisions for ±60 mV (raw offsets) and 6 for ±6 mV around a predicted trip (the second search and the residuals). Two lead cycles come first. The trip is the input at the sources that splits the recorded decisions with the fewest on the wrong side. If a slicer's trip lies outside its search, it is searched again once with twice the reach. If that search also finds no trip, the bench fails. Each step's searches share one transient, because a deck of 10 slicers cost about 1.3 CPU s a slicer and cycle against 0.9 s in a deck of 20.
 - **Each seed's own table.** A seed's gain from reference to threshold differs from the nominal slicer's by up to 16%, so each seed is searched a second time, at the code where its trip is expected nearest zero. The expectation is the table scaled by 1 + 8.5 V⁻¹ × (mean `delvtrand` of `Nref1`, `Nref2` less that of `Nin1`, `Nin2`), a fit to the ss seeds with an rms error of 1.5%. It only picks the code, and the trip found there sets the gain. The seed's table is then its raw trip plus the nominal table's rise from code 0, scaled by the ratio that passes it through both trips. A seed expected at code 0 is not searched again and keeps ratio 1. A ratio outside 0.5 to 1.5 fails the bench.
-- **Trim codes.** `model/train.py` trains the logic on `tests/cases/blocks_<corner>_long.npz`, four seeds a training: seeds 1–4, 5–8, … on the slicers de, do, ee and eo. Each slicer of the model trips on its seed's own table in place of the block data's (`thresholds_mv` of `BitModel`). The training stops at word clock 34,000. The trim ends at 33,058 (eight votes of 4,128 word clocks, 31 word clocks in which the half step compares its two codes, and three of hand-over) and its registers are written only then. The bench checks that the trim has ended, from the word clocks and from the data slicers' pins, which carry the trims from then on. With the seven-vote trim, whole trainings of three groups (own runs; tt groups 4 and a trial group, ss group 3) trained and gave the same trims as stopped ones. That has not been repeated with the half step.
+- **Trim codes.** `model/train.py` trains the logic on `tests/cases/blocks_<corner>_long.npz`, four seeds a training: seeds 1–4, 5–8, … on the slicers de, do, ee and eo. Each slicer of the model trips on its seed's own table in place of the block data's (`thresholds_mv` of `BitModel`). The training stops at word clock 32,000 (`TRIM_STOP`, 60 word clocks after the trim). The trim takes the slicers one at a time and ends 31,940 word clocks after its start (One trim engine, below), and the sequencer's trim registers are written only then. The bench checks that the trim has ended from the word clocks, and that the data slicers' pins carry the trims read from those registers. With the seven-vote trim, whole trainings of three groups (own runs; tt groups 4 and a trial group, ss group 3) trained and gave the same trims as stopped ones. That has not been repeated with the half step.
 - **Residual.** The residual is the seed's trip at its trim code. Where the trim is code 0 or the code of the second search, that search has already found it. The other seeds are searched at their trim codes in one more transient, centred on their own tables.
 - **delvtrand check.** The `Nin1` +50 mV copy must trip 25 to 75 mV from the table's code 0, or the bench fails. It moved the trip by −49.86 / −49.84 / −49.66 mV at tt / ss / ff. In this OSDI BSIM-CMG a positive `delvtrand` lowers |Vt|. A single nmos_lvt fin at 0.45 V gate with +50 mV carries exactly the current of 0.50 V without it (21.44 µA), and a pmos_lvt behaves the same way. So `Nin1` +50 mV gives the inp side more current and a negative trip shift.
 
@@ -228,6 +228,69 @@ We also trimmed 16 offsets placed 0.35 to 0.65 of a step between codes −9 and 
 | tt, short channel | +0.13 / +0.19 | 0.65 / 0.65 | 6 / 5 of 16 | 10 / 11 of 16 |
 
 On the short channel at tt the trims barely moved (13 of 16 codes the same), which fits the scatter of the balance point there.
+
+### One trim engine
+
+`rtl/rx_trim.sv` is one engine that trims the slicers in turn (de, do, ee, eo) with one set of counters, products and comparison. The four engines before it held 1,749 of the logic's 2,742 flip-flops and ran side by side once after each start. Each slicer still gets the sign, six magnitude bits and the half step, and every vote still covers one whole turn of the interpolators, so the vote and its rising and falling sets are as described above. What changed is the dwell:
+
+- The sign and the six bits turn at 8 word clocks a code, so each vote takes 4,096 samples of the slicer, an eighth of a vote before.
+- The half step is as before. It turns at 64 word clocks a code and alternates its two codes every half code, with 8 word clocks blanked after each change, so each code is counted on 12,288 samples.
+
+A search vote can be that coarse because the half step mends its errors. A vote that errs near its trial code leaves the lower bits to end on that code or the one below it, and the half step then weighs that code against its neighbour, so the trim still ends on the nearer code when the trip lies within half a step of the trial. Only the half step has to be precise.
+
+| Part of one slicer's trim | Word clocks |
+|---|---|
+| Sign and six bits, each a settle, one turn at 8 a code and the weighing | 7 × (16 + 512 + 15) |
+| Half step: a settle, one turn at 64 a code and the weighing | 16 + 4,096 + 15 |
+| Half step's comparison | 57 |
+| One slicer | 7,985 |
+| Whole trim | 31,940 |
+
+The done pulse comes on the word clock after the last of these. The benches keep the trim's length as a formula (`TRIM_WORD_CLOCKS` in `benches/slicer.py` and `tests/logic/closed_loop.py`), with a separate `TRIM_START` for the word clocks from the training's start to the trim's, 0 today. The engine's outputs behave as follows:
+
+| Output | Behaviour |
+|---|---|
+| under_trim[3:0] | the one slicer (de, do, ee, eo) whose threshold the engine drives, 0 when idle; the data pair and the edge pair are never under trim together |
+| threshold | the slicer under trim on its trial code, a finished slicer on its result and a slicer not yet started on code 0 |
+| result, saturated | each slicer's code and flag from the end of its own half step |
+| done | one pulse when eo is done |
+| start | restarts the trim from de with every code at 0, in any state |
+
+`tests/test_trim.py` runs the engine alone in Icarus (`tests/logic/trim_tb.sv`, four offsets on a noisy two-level signal, a second start 9,000 word clocks after the first). It checks the order, one slicer at a time, the codes on the other slicers, a single done pulse, the length from the second start and the nearest code for each offset.
+
+Yosys 0.69 with slang (`read_slang rtl/*.sv --top rx_logic; synth -top rx_logic -flatten; stat`, counting the `$_DFF*` and `$_SDFF*` cells) gives these counts:
+
+| Synthesis | Flip-flops before | Flip-flops now | Cells before | Cells now |
+|---|---|---|---|---|
+| rx_logic | 2,742 | 1,460 | 24,469 | 11,818 |
+| rx_trim alone | 1,749 | 465 | 17,249 | 4,538 |
+
+We tried the structures below before this one. The column for the model comes from a script of our own (not in the project) that rebuilt each of the 20 seeds' own tables from the tt run's raw trips and gain ratios on the block data's table, ran the bench's five trainings stopped after the trim, and repeated that with other seeds of the model's noise (model). The five trainings of a run share their noise draws, so one slicer position can miss in several seeds at once.
+
+| Structure | Trim (word clocks) | Worst `trim_miss_steps` at tt, model seeds 1, 2, … | Slicer bench, tt / ss / ff |
+|---|---|---|---|
+| Four engines, all votes at 64 a code (before) | 33,085 | 0.563, 0.636, 0.636, 0.582 | 0.575 / 0.523 / 0.566 (above) |
+| One engine, all votes at 16 a code; the sixth bit's vote reused as one code of the half step and the other counted in a turn of its own | 33,940 | 0.714, 0.582, 0.582, 0.563, 0.636, 0.582 | 0.712 / 0.505 / 0.577 |
+| The same at 32 a code | 66,756 | 0.582, 0.714, 0.714, 0.636 | not run |
+| Search at 16 a code, the sixth bit and the half step at 32, with the sixth bit's vote reused as in the second row | 42,180 | 0.563, 0.582, 0.582 | not run |
+| Search at 8, the sixth bit and the half step at 32 | 29,892 | 0.694, 0.582, 0.582 | not run |
+| Search at 4, the sixth bit and the half step at 32 | 23,748 | 0.995, 0.708, 0.708 | not run |
+| Search at 8, half step as before (the engine) | 31,940 | 0.636 at all of seeds 1 to 6 | 0.579 / 0.585 / 0.577 |
+
+With the half step's two codes counted in turns of their own, a slow drift of the sampling phase between the two turns counts against one of them. The model's transmitter wanders by 1.5 ps with a period of 32,768 UI. A turn at 64 word clocks a code spans two periods, and a turn at 16 half of one. In the second row at model seed 1, eo took the more negative code at seeds 8, 12 and 20, and with the wander off the same run missed by at most 0.582. The codes of the half step as before alternate every 32 word clocks, so both see the same drift. The search at 4 word clocks a code errs by more than half a step (seed 14 missed by 0.995).
+
+The slicer bench with this engine was run as `benches/slicer.py --corner C --cores 1 --out /work/runs/trim/final/slicer` at tt, ss and ff side by side (own runs, transistors with the trims from the logic on the model with each seed's own table). The earlier figures are those of both spacings (Transition samples at two spacings), and the second row of the table above was the same command on that row's engine (`--out /work/runs/trim/slicer`).
+
+| Figure | tt | ss | ff | Before, tt / ss / ff |
+|---|---|---|---|---|
+| residual_offset_mv (seed) | 2.37 (15) | 1.96 (6) | 2.08 (2) | 2.12 / 1.96 / 2.20 |
+| trim_miss_steps (seed) | 0.579 (15) | 0.585 (17) | 0.577 (2) | 0.575 / 0.523 / 0.566 |
+| offset_before_mv (seed) | 76.06 (13) | 78.55 (13) | 74.03 (13) | the same |
+| Seeds more than half a step from zero | 2 | 2 | 2 | 1 / 1 / 2 |
+| Residual searches | 2 | 3 | 2 | 1 / 4 / 2 |
+| slicer_cpu_s | 222.5 | 256.4 | 244.8 | 219.3 / 225.0 / 263.8 |
+
+The rows hold at every corner with about 0.17 of a step to spare on `trim_miss_steps`. At ss seed 17 took code +5 where +6 lies 0.41 of a step from zero, and seed 8 now lies 0.52 of a step from zero. The logic bench's trimming cases (`benches/logic.py --jobs 2 --only dr1_trained_twice dr2_offsets_trimmed dr2_calibration_beyond_reach dr7_no_input`, model) passed with the best codes in `dr2_offsets_trimmed` (10, 0, −3, −7) and `dr7_no_input` (−3, 5, −1, 2), and a whole training took 74,475 word clocks in `dr2_offsets_trimmed`.
 
 ### Failing copies
 
