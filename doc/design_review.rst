@@ -326,8 +326,8 @@ yet stands on the project's pending list under the key given.
      - high
      - The signal detect runs over a whole turn before the trim and again, a turn at a time, until
        a signal comes (``no_signal`` while it waits). During the trim it keeps running on slicers
-       the trim engine does not drive (rx_trim's ``under_trim``, all four driven at present), and
-       a turn without the signal drops the trim. A failed training retries from the detect after
+       the trim engine does not drive (rx_trim's ``under_trim``; the engine trims one slicer at
+       a time, so one pair is always free), and a turn without the signal drops the trim. A failed training retries from the detect after
        2^14 word clocks, counted in EVENTS, and a training that ends with a failure flag set
        fails rather than raise ``trained``.
      - Logic bench: ``l20_idle_until_4k``, ``l20_idle_until_16k``, ``l20_idle_until_28k``,
@@ -350,3 +350,16 @@ yet stands on the project's pending list under the key given.
      - Logic bench: ``l21_outage_after_trained`` (sticky bits set, UNLOCKED_TIME at least the
        outage less a lock interval, trained and locked again on the same codes, all cleared by
        the clear-counters write).
+   * - L23
+     - No register is clock-gated. Synthesis gives 2,742 flip-flops, 1,749 of them in the offset
+       trim, which runs at 750 MHz once after each start and is idle after training.
+     - medium
+     - The trim part: one engine trims the slicers in turn (de, do, ee, eo) and drives
+       ``under_trim`` for the slicer under trim, so the other pair is free. Its search votes turn
+       at 8 word clocks a code and its half step at 64 with the two codes interleaved, as before,
+       so the trim takes 31,940 word clocks against 33,085. Clock gating is a change of its own.
+     - Yosys synthesis of ``rx_logic``: 1,460 flip-flops, 465 of them in the trim (slicer note).
+       ``slicer`` bench at tt / ss / ff (own runs, transistors with the trims from the logic on
+       the model): ``residual_offset_mv`` 2.37 / 1.96 / 2.08 and ``trim_miss_steps`` 0.579 /
+       0.585 / 0.577. ``tests/test_trim.py`` (the engine alone in Icarus: order, pairs, codes on
+       the other slicers, restart, length) and the logic bench's trimming cases.

@@ -445,11 +445,11 @@ def test_training_that_never_ran_raises(monkeypatch, tmp_path):
         bench.train_group(None, GROUP, TABLES, tmp_path, stop=bench.TRIM_STOP)
 
 
-def test_stop_lies_after_the_detect_and_the_eight_votes():
-    # start, the detect of 16 + 1024 word clocks and its hand-over, then eight
-    # votes of 16 + 4096 + 16 word clocks, the comparison and the hand-over
+def test_stop_lies_after_the_detect_and_the_four_slicers():
+    # the detect of 16 + 1024 word clocks and its hand-over, then four slicers of
+    # seven votes of 16 + 512 + 15 word clocks, one of 16 + 4096 + 15 and a comparison of 57
     assert bench.DETECT_WORD_CLOCKS == 1042
-    assert bench.TRIM_WORD_CLOCKS == 34127
+    assert bench.TRIM_WORD_CLOCKS == 1042 + 31940
     assert bench.TRIM_WORD_CLOCKS + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 2000
 
 

@@ -19,9 +19,12 @@ WORST_DELAY = 4              # clk_1g5 cycles that bring the loop latency to 6 w
 LOGIC_LATENCY = 4            # word clocks from the codes read to the codes moved, harness included
 LOCKED_UI = 250000           # locked window of the bench; the model bench counts over 10^6 UI
 DR3_STEPS_PS = (3.0, 3.8, 6.0)
-DETECT_WORD_CLOCKS = 16 + 64 * 16 + 2             # a settle, a turn at 16 word clocks a code, the result and the next start
-TRIM_WORD_CLOCKS = DETECT_WORD_CLOCKS + 8 * (16 + 64 * 64 + 16) + 61   # then eight votes of a settle, a turn and the weighing; the half step's comparison
-RETRY_WAIT = 16384                                # rx_seq's wait in FAIL before the next try
+DETECT_WORD_CLOCKS = 16 + 64 * 16 + 2    # a settle, a turn at 16 word clocks a code, the result and the next start
+TRIM_START = DETECT_WORD_CLOCKS          # word clocks from the start to the trim
+TRIM_VOTE = 16 + 64 * 8 + 15             # a settle, a turn and the weighing
+TRIM_HALF_VOTE = 16 + 64 * 64 + 15       # the same for the half step
+TRIM_WORD_CLOCKS = TRIM_START + 4 * (7 * TRIM_VOTE + TRIM_HALF_VOTE + 57)   # four slicers and the half step's comparisons
+RETRY_WAIT = 16384                       # rx_seq's wait in FAIL before the next try
 INTERVAL_RANGE = (8, 12)                 # legal log2 of the lock interval
 PROBE_PINS = ("dsela", "dselb", "dwb", "esela", "eselb", "ewb", "ctle", "dly", "tap",
               "thde", "thdo", "thee", "theo", "locked", "trained")
@@ -539,11 +542,10 @@ async def dr7_constant_one(dut):
 @cocotb.test()
 async def dr7_no_input(dut):
     """No input: the lane waits in the detect. With a signal for the first detect
-    only, the trim runs on the silent input and ends on each slicer's nearest code,
-    and the lock times out.
-
-    Each offset lies 0.1 to 0.45 of a step from its nearest code at tt, so a half step
-    that took the farther code would miss.
+    only, the pair the trim engine leaves free sees no signal through the trim, so
+    the trim is dropped: no trim code is written, and the lane is back in the
+    detect with no_signal and no failure flag. The engine's codes on a silent
+    input are checked on the engine alone (tests/test_trim.py).
     """
     offsets = {"de": 12.0, "do": -20.0, "ee": 5.0, "eo": -9.0}
     blocks, _ = await no_signal_case(dut, "none", offsets)
@@ -556,15 +558,18 @@ async def dr7_no_input(dut):
     loop.transmitter.outage(loop.word_clocks + 1, LIMIT)
     trim_start = loop.word_clocks
     watch = FlagWatch()
-    await loop.run(LIMIT, until=watch)
+    while int(seq.state.value) == 1:
+        assert not await loop.run(64, until=watch), "a training finished without a signal"
+        assert loop.word_clocks - trim_start < TRIM_WORD_CLOCKS, "the trim did not end"
     result = await train.read_result(loop)
-    ideal = {name: ideal_trim(blocks, offset) for name, offset in offsets.items()}
-    dut._log.info("signal gone from word clock %d: %s", trim_start, summary(result))
-    dut._log.info("silent trims %s, ideal %s", result["trims"], ideal)
+    state = int(seq.state.value)
+    dut._log.info("signal gone from word clock %d, trim left at %d: %s, sequencer state %d",
+                  trim_start, loop.word_clocks, summary(result), state)
     flags = result["flags"]
-    assert flags["fail"] and flags["lock_timeout"] and not flags["trained"]
-    assert not flags["prbs_locked"] and watch.clashes == 0
-    assert result["trims"] == ideal, (result["trims"], ideal)
+    assert state == 2, "the sequencer did not go back to the detect"
+    assert flags["no_signal"] and not flags["fail"] and not flags["trained"]
+    assert not flags["locked"] and not flags["prbs_locked"] and watch.clashes == 0
+    assert all(code == 0 for code in result["trims"].values()), result["trims"]
 
 
 # L20 AND L21: A LATE TRANSMITTER AND AN OUTAGE

@@ -11,7 +11,7 @@ Only the input registers, the word-clock divider and the gearbox run on clk_1g5.
 | rx_cdr | Alexander votes and the second-order loop filter |
 | rx_pi | coarse-pair state machine and fine shift register of one interpolator (two instances) |
 | rx_lockdet | lock detector over one lock interval |
-| rx_trim | offset trim of the four slicers |
+| rx_trim | offset trim of the four slicers, one at a time |
 | rx_detect | signal detect on a pair of slicers |
 | rx_adapt | sign-sign LMS of the tap and the data level |
 | rx_scan | eye width by stepping the data phase |
@@ -75,7 +75,7 @@ Training starts on the first word clock after reset, again on a write of `start`
 | Step | What it does | Flag on failure |
 |---|---|---|
 | Signal detect | CTLE code 2, delay code 2, tap 0. One turn of codes (16 word clocks a code) with thee raised and theo lowered by the squelch level (10 codes) about their present trims, which are 0 after reset. Both must see the signal beyond it. Without a signal the detect runs again at once, a turn at a time, until one comes. | `no_signal` while it waits; no stop |
-| Offset trim | Both interpolators advance one code every 64 word clocks while each slicer's threshold is found by successive approximation (sign, then six magnitude bits), and a half-step vote then moves it to the nearer of its two codes. Each vote covers one full turn of codes, and the whole trim is eight turns. With the signal there from reset it ends 34,127 word clocks after the start (1,042 of detect and 33,085 of trim), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
+| Offset trim | One engine trims de, do, ee and eo in turn. Both interpolators advance one code every 8 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and every 64 word clocks while a half-step vote moves it to the nearer of its two codes. Each vote covers one full turn of codes. With the signal there from reset the trim ends 32,982 word clocks after the start (1,042 of detect and 31,940 of trim), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
 | Tap adaptation | CDR frozen, separation 32, edge thresholds at trim plus dlev. 96 updates, each from 16 word clocks of error signs after a 12-word-clock hold; the result is the mean of the last 32. | `dlev_sat` when dlev ends at 0 or at the reach left above the higher edge trim |
@@ -104,7 +104,7 @@ We hold the codes rather than retrain. The codes follow from the channel, the co
 
 While the lane holds its codes (from `dil_done` to the next training), the sticky bit `prbs_unlocked` is set and UNLOCKED_TIME counts every word clock in which the PRBS checker is out of lock, outside loopback. Traffic that is not PRBS therefore raises it too. PRBS_ERRORS restarts at the end of a training but not at a re-lock, so the errors of an outage stay in it. The clear-counters write and every new training clear all three.
 
-The trim vote uses only the slicer's own samples. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Every sample is classed twice, with its neighbours 2 UI either side and with them 12 UI either side, into the same counts (slicer note). Whether a sample counts depends on its neighbours, never on its own value, so for data that is its own complement the rising and falling sets mirror about the slicer's offset whatever the other slicers are set to. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 15 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
+The trim vote uses only the slicer's own samples. A sample whose neighbours go from 0 to 1 sits on a rising transition of that stream, and one whose neighbours go from 1 to 0 on a falling transition. Every sample is classed twice, with its neighbours 2 UI either side and with them 12 UI either side, into the same counts (slicer note). Whether a sample counts depends on its neighbours, never on its own value, so for data that is its own complement the rising and falling sets mirror about the slicer's offset whatever the other slicers are set to. The two sets carry equal weight: the code goes up when the fraction of ones among rising samples plus that among falling samples exceeds one. The products are formed by shift and add in 14 word clocks after each turn. A vote with fewer than 64 rising or falling samples (a trial far outside the signal, or a silent input) falls back to the majority of all samples, so a silent input still gives each slicer its offset.
 
 The approximation ends on the last code short of the trip. The half step alternates each slicer's threshold between that code and the next one out every 32 word clocks, so that every interpolator code sees both, and counts the two codes apart. The first 8 word clocks after each change are left out, because their samples were taken at the other code, which leaves 12,288 samples a code. Each code's balanced vote gives a fraction, the ones among its rising samples over their count plus the ones among its falling samples over theirs, less one. The rising and falling sets mirror about the offset, so this fraction grows in size with the distance of the code's threshold from the trip on either side, and the outer code is taken when its fraction is the smaller in size. The comparison multiplies each code's numerator by the other code's denominator, by shift and add in 30 word clocks after the weighing. A code with fewer than 64 rising or falling samples uses its plain majority instead, twice its ones less its samples over its samples. With a signal both codes have about the same count of transitions, and the rule gives what the pooled vote gave. On a silent input it differs (below).
 
