@@ -544,8 +544,7 @@ async def dr7_no_input(dut):
     """No input: the lane waits in the detect. With a signal for the first detect
     only, the pair the trim engine leaves free sees no signal through the trim, so
     the trim is dropped: no trim code is written, and the lane is back in the
-    detect with no_signal and no failure flag. The engine's codes on a silent
-    input are checked on the engine alone (tests/test_trim.py).
+    detect with no_signal and no failure flag.
     """
     offsets = {"de": 12.0, "do": -20.0, "ee": 5.0, "eo": -9.0}
     blocks, _ = await no_signal_case(dut, "none", offsets)
