@@ -543,8 +543,8 @@ async def dr7_constant_one(dut):
 async def dr7_no_input(dut):
     """No input: the lane waits in the detect. With a signal for the first detect
     only, the pair the trim engine leaves free sees no signal through the trim, so
-    the trim is dropped: no trim code is written, and the lane is back in the
-    detect with no_signal and no failure flag.
+    the trim is dropped: no trim code is written, and after one more detect the
+    lane waits there with no_signal and no failure flag.
     """
     offsets = {"de": 12.0, "do": -20.0, "ee": 5.0, "eo": -9.0}
     blocks, _ = await no_signal_case(dut, "none", offsets)
@@ -560,10 +560,12 @@ async def dr7_no_input(dut):
     while int(seq.state.value) == 1:
         assert not await loop.run(64, until=watch), "a training finished without a signal"
         assert loop.word_clocks - trim_start < TRIM_WORD_CLOCKS, "the trim did not end"
+    trim_end = loop.word_clocks
+    assert not await loop.run(DETECT_WORD_CLOCKS + 64, until=watch), "a training finished"
     result = await train.read_result(loop)
     state = int(seq.state.value)
     dut._log.info("signal gone from word clock %d, trim left at %d: %s, sequencer state %d",
-                  trim_start, loop.word_clocks, summary(result), state)
+                  trim_start, trim_end, summary(result), state)
     flags = result["flags"]
     assert state == 2, "the sequencer did not go back to the detect"
     assert flags["no_signal"] and not flags["fail"] and not flags["trained"]
