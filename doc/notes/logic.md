@@ -88,9 +88,9 @@ A saturated trim lets the lock step run, so that `no_signal` still tells a missi
 
 ### Watch during the trim
 
-The trim is only as good as the signal under it. A transmitter that starts part way through a vote biases that vote, and a slicer's trim ended up to 8 codes off, or at −24 on constant zeros (L20 in the design review). While the trim runs, the detect therefore keeps running on slicers that the trim engine does not drive, named by rx_trim's `under_trim` (de, do, ee, eo). The edge pair is watched when neither edge slicer is under trim, otherwise the data pair when neither data slicer is, with thde raised and thdo lowered by the squelch level about their trimmed codes (the engine's result). The data word has the edge word's layout, de on odd bits and do on even ones, so rx_detect takes either word. The trim engine turns the interpolators, so the detect's own rotation is ignored during the trim, and four detect windows make up one turn of the trim's rotation. A turn without the signal drops the trim. rx_trim has no abort, so the dropped trim runs to its end, its result is discarded, and the sequencer returns to the detect, which waits for the signal and trims again. A window during which its pair came under trim is discarded.
+The trim is only as good as the signal under it. A transmitter that starts part way through a vote biases that vote, and a slicer's trim ended up to 8 codes off, or at −24 on constant zeros (L20 in the design review). While the trim runs, the detect therefore keeps running on slicers that the trim engine does not drive, named by rx_trim's `under_trim` (de, do, ee, eo). The edge pair is watched when neither edge slicer is under trim, otherwise the data pair when neither data slicer is, with thde raised and thdo lowered by the squelch level about their trimmed codes (the engine's result). The data word has the edge word's layout, de on odd bits and do on even ones, so rx_detect takes either word. The trim engine turns the interpolators, so the detect's own rotation is ignored during the trim. Four detect windows (4,096 word clocks) must pass without the signal before the trim is dropped, which is a whole turn of the half step (64 word clocks a code) and eight turns of the search votes (8 a code). rx_trim has no abort, so the dropped trim runs to its end, its result is discarded, and the sequencer returns to the detect, which waits for the signal and trims again. A window during which its pair came under trim is discarded.
 
-The present rx_trim drives `under_trim` at 4'b1111, because it trims all four slicers at once, so the watch never runs. It is written for an engine that trims the data pair and the edge pair at separate times, and then needs no change here. The detect before the trim is what closes L20 on the present engine.
+rx_trim trims one slicer at a time (de, do, ee, eo), so the edge pair is watched through the data slicers' trims and the data pair, about their finished codes, through the edge slicers' trims. `dr7_no_input` runs it: the signal is there for the first detect and gone from the trim's first word clock, the trim was dropped at its end (word clock 33,044) and the lane waited in the detect with `no_signal` set and every trim code still 0 (own run of `benches/logic.py --only dr7_no_input`, logic on the model).
 
 ### Retries
 
