@@ -2,7 +2,7 @@
 
 The lane logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `rx_logic` at the top. It takes the four deserialiser buses on clk_1g5, builds the 16-bit word at 750 MHz, closes the clock-recovery and data-delay loops on the two interpolators, trains the lane from reset and holds everything in a register block.
 
-Only the input registers, the word-clock divider and the gearbox run on clk_1g5. Everything else runs on clk_word, which is clk_1g5 divided by two. The gearbox loads its word on the clk_1g5 edge where clk_word falls, so the word clock samples it a whole clk_1g5 period later. rst_n is asynchronous. It resets the divider through a two-flop synchroniser and the word-clock domain directly, which is safe because clk_word only starts two clk_1g5 cycles after rst_n rises. Its assertion needs no clock, so the interpolators sit at a valid pair and weight (data code 0, edge code 16) before any clock runs.
+Only the input registers, the word-clock divider and the gearbox run on clk_1g5. Everything else runs on clk_word, which is clk_1g5 divided by two. The gearbox loads its word on the clk_1g5 edge where clk_word falls, so the word clock samples it a whole clk_1g5 period later. rst_n is asynchronous and reaches only the gearbox's two-flop synchroniser. The divider is released from its second flop, and the word-clock domain from a register of its own that follows the first flop, so the word-clock domain leaves reset a clk_1g5 period before the word clock's first rising edge (rtl/rx_gearbox.sv). Its assertion needs no clock, so the interpolators sit at a valid pair and weight (data code 0, edge code 16) before any clock runs.
 
 | Module | Job |
 |---|---|
