@@ -20,6 +20,14 @@ STDCELL_MODELS = ("AO", "INVBUF", "OA", "SIMPLE")
 # 12 Gb/s over the two half-rate streams
 BIT_RATE_GBPS = 12.0
 
+# The constraints may be no easier than these (ps and %).
+REQUIRED_DERATE_PCT = 5.0
+REQUIRED_PERIOD_PS = {"clk_1g5": 666.667}
+REQUIRED_UNCERTAINTY_PS = {"setup": 10.0, "hold": 5.0}
+
+# Pins annotated from the VCD, as a fraction of every pin, below which the power is not taken.
+ANNOTATED_FLOOR = 0.90
+
 
 class BenchError(RuntimeError):
     pass
@@ -73,6 +81,88 @@ def derate_pct(sdc_text):
     if not early or not late:
         raise BenchError("the SDC sets no early and late derate")
     return round(100.0 * min(early + late), 6)
+
+
+def sdc_commands(sdc_text, command):
+    """The words of every line that starts with command, continuation lines joined."""
+    found = []
+    for line in sdc_text.replace("\\\n", " ").splitlines():
+        words = line.split()
+        if words and words[0] == command:
+            found.append(words)
+    return found
+
+
+OPTIONS_WITH_ARGUMENT = {"-from", "-to", "-rise_from", "-fall_from", "-rise_to", "-fall_to"}
+
+
+def sdc_number(words):
+    """The first value of a command that is not an option, an option's argument or an object."""
+    values = [word for before, word in zip(words, words[1:])
+              if before not in OPTIONS_WITH_ARGUMENT and not word.startswith(("-", "[", "{"))]
+    try:
+        value = float(values[0])
+    except (IndexError, ValueError):
+        raise BenchError(f"unreadable line: {' '.join(words)}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"unreadable line: {' '.join(words)}")
+    return value
+
+
+def clock_periods_ps(sdc_text):
+    """Period of every clock the SDC creates, by name."""
+    periods = {}
+    for words in sdc_commands(sdc_text, "create_clock"):
+        try:
+            name = words[words.index("-name") + 1]
+            period = float(words[words.index("-period") + 1])
+        except (ValueError, IndexError):
+            raise BenchError(f"unreadable clock line: {' '.join(words)}") from None
+        if not math.isfinite(period) or period <= 0:
+            raise BenchError(f"unreadable clock line: {' '.join(words)}")
+        periods[name.strip("{}")] = period
+    return periods
+
+
+def clock_uncertainty_ps(sdc_text):
+    """The smallest setup and hold uncertainty the SDC sets; 0 where it sets none."""
+    found = {"setup": [], "hold": []}
+    for words in sdc_commands(sdc_text, "set_clock_uncertainty"):
+        value = sdc_number(words)
+        checks = [check for check in found if f"-{check}" in words] or list(found)
+        for check in checks:
+            found[check].append(value)
+    return {check: min(values, default=0.0) for check, values in found.items()}
+
+
+def constraint_figures(sdc_text):
+    """Derate, clock periods and uncertainties of a constraint file."""
+    periods = clock_periods_ps(sdc_text)
+    uncertainty = clock_uncertainty_ps(sdc_text)
+    figures = {"derate_pct": derate_pct(sdc_text)}
+    for name in REQUIRED_PERIOD_PS:
+        if name not in periods:
+            raise BenchError(f"the SDC creates no clock {name}")
+        figures[f"period_{name}_ps"] = periods[name]
+    for check in REQUIRED_UNCERTAINTY_PS:
+        figures[f"uncertainty_{check}_ps"] = uncertainty[check]
+    return figures
+
+
+def easier_than_required(figures):
+    """Every figure of the constraints that is easier than the specification's."""
+    easier = []
+    if figures["derate_pct"] < REQUIRED_DERATE_PCT:
+        easier.append(f"derate {figures['derate_pct']:g}% is under {REQUIRED_DERATE_PCT:g}%")
+    for name, required in REQUIRED_PERIOD_PS.items():
+        period = figures[f"period_{name}_ps"]
+        if period > required + 1e-6:
+            easier.append(f"{name} period {period:g} ps is longer than {required:g} ps")
+    for check, required in REQUIRED_UNCERTAINTY_PS.items():
+        value = figures[f"uncertainty_{check}_ps"]
+        if value < required:
+            easier.append(f"{check} uncertainty {value:g} ps is under {required:g} ps")
+    return easier
 
 
 UNIT_SCALE = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
@@ -164,6 +254,16 @@ def annotated_fraction(text):
     return int(rows["vcd"]) / pins
 
 
+def register_count(netlist):
+    """Flip-flops and latches of a netlist, and its clock gates."""
+    masters = re.findall(r"^\s*([A-Za-z]\w*_ASAP7_75t_\w+)\s+\S+\s*\(", netlist, re.MULTILINE)
+    if not masters:
+        raise BenchError("the netlist has no cell instances")
+    registers = sum(1 for master in masters if re.match(r"(ASYNC_)?DFF|DHL|DLL|SDF", master))
+    gates = sum(1 for master in masters if master.startswith("ICG"))
+    return registers, gates
+
+
 def flow_seconds(text):
     match = re.search(r"^flow_seconds = (\d+)\s*$", text, re.MULTILINE)
     if not match:
@@ -232,6 +332,15 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     try:
+        # The constraints are judged before anything is placed, so that easier ones
+        # fail in seconds instead of after a whole flow.
+        constraints = constraint_figures(read_text(FLOW / "constraint.sdc"))
+        easier = easier_than_required(constraints)
+        if easier:
+            for name, value in constraints.items():
+                print(f"{name} = {value:g}")
+            raise BenchError("flow/constraint.sdc is easier than the specification: " + "; ".join(easier))
+
         if not args.reuse:
             for folder in ("results", "reports", "logs", "objects"):
                 shutil.rmtree(work / folder, ignore_errors=True)
@@ -247,7 +356,8 @@ def main():
         for name in ("6_final.odb", "6_final.spef", "6_final.sdc", "6_final.v"):
             read_text(results / name)
         violations = route_violations(work / REPORTS / "5_route_drc.rpt", work / LOGS / "5_2_route.log")
-        derate = derate_pct(read_text(results / "6_final.sdc"))
+        routed = constraint_figures(read_text(results / "6_final.sdc"))
+        registers, clock_gates = register_count(read_text(results / "6_final.v"))
 
         slacks = {}
         for corner, libraries in (("slow", "SLOW_LIB_FILES"), ("fast", "FAST_LIB_FILES")):
@@ -266,17 +376,23 @@ def main():
                                "RX_VCD": str(vcd), "RX_SCOPE": "power_tb/dut"})
             power[mode] = (total_power_mw(report), annotated_fraction(report))
             vcd.unlink()
+            if power[mode][1] < ANNOTATED_FLOOR:
+                raise BenchError(f"the {mode} VCD annotates {100 * power[mode][1]:.1f}% of the pins, "
+                                 f"under the {100 * ANNOTATED_FLOOR:g}% floor")
     except BenchError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
     print(f"route_violations = {violations}")
-    print(f"derate_pct = {derate:g}")
+    for name, value in routed.items():
+        print(f"{name} = {value:g}")
     for corner in ("slow", "fast"):
         print(f"setup_slack_{corner}_ns = {slacks[corner][0]:.4f}")
         print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
     print(f"area_um2 = {area:.2f}")
     print(f"cell_count = {cells}")
+    print(f"register_count = {registers}")
+    print(f"clock_gate_count = {clock_gates}")
     print(f"flow_seconds = {seconds}")
     for mode in ("training", "locked"):
         milliwatts, annotated = power[mode]

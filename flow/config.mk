@@ -9,6 +9,13 @@ export VERILOG_FILES    = $(sort $(wildcard $(RX_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE         = $(RX_FLOW_DIR)constraint.sdc
 
+# CLOCK GATES
+# rx_clock_gate takes the kit's integrated clock gate under this define. The
+# platform lists ICG* as don't-use and sets its list after this file is read, so
+# the list is overridden here with the platform's other entries kept.
+export VERILOG_DEFINES  = -D RX_CLOCK_GATE_CELL
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF*
+
 # ORFS unsets SDC_FILE after synthesis, so the post-CTS repair reads it under this name
 export RX_SDC_FILE      = $(RX_FLOW_DIR)constraint.sdc
 

@@ -19,3 +19,75 @@ endmodule
 module DFFHQNx3_ASAP7_75t_R (output reg QN, input D, input CLK);
     always @(posedge CLK) QN <= #5 ~D;
 endmodule
+
+// Clock gates: the enable passes while the clock is low and is held while it is high.
+
+module ICGx1_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx2_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx2p67DC_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx3_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx4DC_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx4_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx5_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx5p33DC_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx6p67DC_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule
+
+module ICGx8DC_ASAP7_75t_R (output GCLK, output IQ, input ENA, input SE, input CLK);
+    reg enable;
+    always @(CLK or ENA or SE) if (!CLK) enable <= ENA | SE;
+    assign IQ = enable;
+    assign GCLK = CLK & enable;
+endmodule

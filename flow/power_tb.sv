@@ -63,22 +63,25 @@ module power_tb;
     reg [8*1024-1:0] vcd_file;     // long enough for any run folder
     reg [8*16-1:0] mode;
 
-    task automatic write_register(input logic [5:0] address, input logic [15:0] data);
-        @(negedge clk_word);
-        reg_addr  = address;
-        reg_wdata = data;
-        reg_write = 1'b1;
-        @(negedge clk_word);
-        reg_write = 1'b0;
-    endtask
-
     initial begin
         if (!$value$plusargs("mode=%s", mode)) mode = "training";
         if (!$value$plusargs("settle=%d", settle)) settle = 200;
         if (!$value$plusargs("window=%d", window)) window = 2000;
         if (!$value$plusargs("vcd=%s", vcd_file)) vcd_file = "activity.vcd";
+
+        // The locked mode's manual write is held across the reset release, so that
+        // it replaces the start pulse after reset and no training engine ever runs.
+        if (mode == "locked") begin
+            reg_addr  = 6'h00;
+            reg_wdata = 16'h0004;
+            reg_write = 1'b1;
+        end
         #(10 * HALF_PERIOD) rst_n = 1'b1;
-        if (mode == "locked") write_register(6'h00, 16'h0004);
+        if (mode == "locked") begin
+            repeat (4) @(posedge clk_word);
+            @(negedge clk_word);
+            reg_write = 1'b0;
+        end
         repeat (settle) @(posedge clk_word);
         $dumpfile(vcd_file);
         $dumpvars(2, dut);

@@ -145,32 +145,60 @@ module rx_logic (
     logic signed [5:0] scan_offset;
     logic [5:0] scan_width;
 
+    // ENGINE CLOCK GATES
+    // Each engine's clock runs from its start pulse to the word clock after its done
+    // pulse, which clears done and any rotate, so its outputs hold idle values while
+    // gated. Every engine reads its start only in its idle state.
+    logic trim_busy, detect_busy, adapt_busy, scan_running, dil_busy;
+    logic clk_trim, clk_detect, clk_adapt, clk_scan, clk_dil, clk_generator;
+
+    always_ff @(posedge clk_word or negedge rst_word_n)
+        if (!rst_word_n) begin
+            trim_busy    <= 1'b0;
+            detect_busy  <= 1'b0;
+            adapt_busy   <= 1'b0;
+            scan_running <= 1'b0;
+            dil_busy     <= 1'b0;
+        end else begin
+            trim_busy    <= trim_start   || (trim_busy    && !trim_done);
+            detect_busy  <= detect_start || (detect_busy  && !detect_done);
+            adapt_busy   <= adapt_start  || (adapt_busy   && !adapt_done);
+            scan_running <= scan_start   || (scan_running && !scan_done);
+            dil_busy     <= dil_start    || (dil_busy     && !dil_done);
+        end
+
+    rx_clock_gate trim_gate   (.clk(clk_word), .enable(trim_start || trim_busy),      .gated_clk(clk_trim));
+    rx_clock_gate detect_gate (.clk(clk_word), .enable(detect_start || detect_busy),  .gated_clk(clk_detect));
+    rx_clock_gate adapt_gate  (.clk(clk_word), .enable(adapt_start || adapt_busy),    .gated_clk(clk_adapt));
+    rx_clock_gate scan_gate   (.clk(clk_word), .enable(scan_start || scan_running),   .gated_clk(clk_scan));
+    rx_clock_gate dil_gate    (.clk(clk_word), .enable(dil_start || dil_busy),        .gated_clk(clk_dil));
+
     rx_trim trim (
-        .clk(clk_word), .rst_n(rst_word_n), .start(trim_start), .data_word, .edge_word,
+        .clk(clk_trim), .rst_n(rst_word_n), .start(trim_start), .data_word, .edge_word,
         .next_data_word(data_word_fast), .next_edge_word(edge_word_fast), .rotate(trim_rotate), .threshold(trim_threshold), .result(trim_result),
         .done(trim_done), .saturated(trim_saturated), .majority_vote(trim_majority_vote)
     );
 
     rx_detect detect (
-        .clk(clk_word), .rst_n(rst_word_n), .start(detect_start), .edge_word,
+        .clk(clk_detect), .rst_n(rst_word_n), .start(detect_start), .edge_word,
         .rotate(detect_rotate), .done(detect_done), .detected(detect_found)
     );
 
     rx_adapt adapt (
-        .clk(clk_word), .rst_n(rst_word_n), .start(adapt_start),
+        .clk(clk_adapt), .rst_n(rst_word_n), .start(adapt_start),
         .tap_start(adapt_tap_start), .dlev_start(adapt_dlev_start), .dlev_max(adapt_dlev_max),
         .data_word, .edge_word, .tap(adapt_tap), .dlev(adapt_dlev),
         .done(adapt_done), .saturated(adapt_saturated)
     );
 
     rx_scan scan (
-        .clk(clk_word), .rst_n(rst_word_n), .start(scan_start),
+        .clk(clk_scan), .rst_n(rst_word_n), .start(scan_start),
         .checker_locked, .errors(checker_errors), .resync(scan_resync), .offset(scan_offset),
         .width(scan_width), .busy(scan_busy), .done(scan_done), .no_sync(scan_no_sync)
     );
 
     rx_dil dil (
-        .clk(clk_word), .rst_n(rst_word_n), .start(dil_start), .code(data_code),
+        .clk(clk_dil), .rst_n(rst_word_n), .start(dil_start), .code(data_code),
         .interval_log2(lock_interval_log2), .done(dil_done),
         .mean(dil_mean), .dither(dil_dither), .distance(dil_distance),
         .move_up(dil_move_up), .clear(dil_clear)
@@ -216,8 +244,11 @@ module rx_logic (
     // PRBS
     logic [15:0] generated, checked;
 
+    // The generator only feeds the checker in loopback, so it stops outside it.
+    rx_clock_gate generator_gate (.clk(clk_word), .enable(prbs_loopback), .gated_clk(clk_generator));
+
     rx_prbs_gen generator (
-        .clk(clk_word), .rst_n(rst_word_n), .order31(prbs_order31), .word(generated)
+        .clk(clk_generator), .rst_n(rst_word_n), .order31(prbs_order31), .word(generated)
     );
 
     assign checked = prbs_loopback ? generated : data_word;

@@ -115,3 +115,114 @@ def test_flow_seconds():
     assert flow.flow_seconds("make finished\nflow_seconds = 1234\n") == 1234
     with pytest.raises(flow.BenchError):
         flow.flow_seconds("flow_seconds = soon\n")
+
+
+# CONSTRAINTS BEFORE THE FLOW
+
+CONSTRAINTS = """create_clock -name clk_1g5 -period 666.667 [get_ports clk_1g5]
+create_generated_clock -name clk_word -source [get_ports clk_1g5] -divide_by 2 [rx_word_clock_pin]
+set_clock_uncertainty -setup 10 [all_clocks]
+set_clock_uncertainty -hold 5 [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+"""
+
+
+def test_constraints_known_answer():
+    figures = flow.constraint_figures(CONSTRAINTS)
+    assert figures == pytest.approx({"derate_pct": 5.0, "period_clk_1g5_ps": 666.667,
+                                     "uncertainty_setup_ps": 10.0, "uncertainty_hold_ps": 5.0})
+    assert flow.easier_than_required(figures) == []
+
+
+def test_constraints_of_the_flow_meet_the_specification():
+    figures = flow.constraint_figures((flow.FLOW / "constraint.sdc").read_text())
+    assert flow.easier_than_required(figures) == []
+
+
+def test_constraints_as_written_back_by_the_flow():
+    sdc = ("create_clock -name clk_1g5 -period 666.6670 [get_ports {clk_1g5}]\n"
+           "set_clock_uncertainty -setup 10.0000 [get_clocks {clk_1g5}]\n"
+           "set_clock_uncertainty -setup 12.0000 [get_clocks {clk_word}]\n"
+           "set_clock_uncertainty -hold 5.0000 [get_clocks {clk_1g5 clk_word}]\n"
+           "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
+    figures = flow.constraint_figures(sdc)
+    assert figures["period_clk_1g5_ps"] == pytest.approx(666.667)
+    assert figures["uncertainty_setup_ps"] == pytest.approx(10.0)
+    assert flow.easier_than_required(figures) == []
+
+
+def test_constraints_swapped_early_and_late():
+    sdc = CONSTRAINTS.replace("-early 0.95", "-early 1.05").replace("-late 1.05", "-late 0.95")
+    figures = flow.constraint_figures(sdc)
+    assert figures["derate_pct"] == pytest.approx(-5.0)
+    assert any("derate -5%" in reason for reason in flow.easier_than_required(figures))
+
+
+def test_constraints_planted_early_derate():
+    figures = flow.constraint_figures(CONSTRAINTS.replace("-early 0.95", "-early 1.05"))
+    assert figures["derate_pct"] == pytest.approx(-5.0)
+    assert len(flow.easier_than_required(figures)) == 1
+
+
+def test_constraints_easier_period_and_uncertainty():
+    sdc = CONSTRAINTS.replace("666.667", "700").replace("-hold 5", "-hold 2.5")
+    reasons = flow.easier_than_required(flow.constraint_figures(sdc))
+    assert len(reasons) == 2
+    assert "clk_1g5 period 700 ps" in reasons[0]
+    assert "hold uncertainty 2.5 ps" in reasons[1]
+
+
+def test_constraints_without_uncertainty_are_easier():
+    sdc = "\n".join(line for line in CONSTRAINTS.splitlines() if "uncertainty" not in line)
+    reasons = flow.easier_than_required(flow.constraint_figures(sdc))
+    assert [reason.split()[0] for reason in reasons] == ["setup", "hold"]
+
+
+@pytest.mark.parametrize("line, match", [
+    ("set_timing_derate -early 0,95", "unreadable derate"),
+    ("set_clock_uncertainty -setup ten [all_clocks]", "unreadable line"),
+    ("create_clock -name clk_1g5 -period [get_ports clk_1g5]", "unreadable clock"),
+])
+def test_constraints_garbled_line_fails(line, match):
+    with pytest.raises(flow.BenchError, match=match):
+        flow.constraint_figures(CONSTRAINTS + line + "\n")
+
+
+def test_constraints_missing_derate_fails():
+    sdc = "\n".join(line for line in CONSTRAINTS.splitlines() if "derate" not in line)
+    with pytest.raises(flow.BenchError, match="no early and late"):
+        flow.constraint_figures(sdc)
+
+
+def test_constraints_missing_clock_fails():
+    with pytest.raises(flow.BenchError, match="no clock clk_1g5"):
+        flow.constraint_figures(CONSTRAINTS.replace("-name clk_1g5", "-name clk_fast"))
+
+
+# REGISTERS
+
+NETLIST = """module rx_logic (clk_1g5);
+ DFFASRHQNx1_ASAP7_75t_L \\trim.step[0]$_DFF_PN0_  (.CLK(clknet_0_clk_trim),
+    .D(_01_),
+    .QN(_02_));
+ DFFHQNx2_ASAP7_75t_L \\cdr.vote[1]$_DFF_P_  (.CLK(clknet_1_clk),
+    .QN(_03_));
+ ICGx2_ASAP7_75t_L \\trim_gate.gate  (.CLK(clknet_0_clk_word),
+    .ENA(_04_),
+    .GCLK(clk_trim));
+ AND2x2_ASAP7_75t_L _05_ (.A(_01_),
+    .B(_02_),
+    .Y(_06_));
+ TAPCELL_ASAP7_75t_L TAP_1 ();
+endmodule
+"""
+
+
+def test_register_count_known_answer():
+    assert flow.register_count(NETLIST) == (2, 1)
+
+
+def test_register_count_empty_netlist_fails():
+    with pytest.raises(flow.BenchError, match="no cell instances"):
+        flow.register_count("module rx_logic (clk_1g5);\nendmodule\n")
