@@ -148,9 +148,14 @@ module rx_logic (
     // ENGINE CLOCK GATES
     // Each engine's clock runs from its start pulse to the word clock after its done
     // pulse, which clears done and any rotate, so its outputs hold idle values while
-    // gated. Every engine reads its start only in its idle state.
+    // gated. Every engine reads its start only in its idle state. The words into an
+    // engine are held at zero while its clock is off, so its adder trees stop
+    // switching with the line. An engine sees the words on every edge it is clocked.
     logic trim_busy, detect_busy, adapt_busy, scan_running, dil_busy;
+    logic trim_enable, detect_enable, adapt_enable, scan_enable, dil_enable;
     logic clk_trim, clk_detect, clk_adapt, clk_scan, clk_dil, clk_generator;
+    logic [15:0] trim_data_word, trim_edge_word, trim_next_data_word, trim_next_edge_word;
+    logic [15:0] detect_edge_word, adapt_data_word, adapt_edge_word;
 
     always_ff @(posedge clk_word or negedge rst_word_n)
         if (!rst_word_n) begin
@@ -167,27 +172,43 @@ module rx_logic (
             dil_busy     <= dil_start    || (dil_busy     && !dil_done);
         end
 
-    rx_clock_gate trim_gate   (.clk(clk_word), .enable(trim_start || trim_busy),      .gated_clk(clk_trim));
-    rx_clock_gate detect_gate (.clk(clk_word), .enable(detect_start || detect_busy),  .gated_clk(clk_detect));
-    rx_clock_gate adapt_gate  (.clk(clk_word), .enable(adapt_start || adapt_busy),    .gated_clk(clk_adapt));
-    rx_clock_gate scan_gate   (.clk(clk_word), .enable(scan_start || scan_running),   .gated_clk(clk_scan));
-    rx_clock_gate dil_gate    (.clk(clk_word), .enable(dil_start || dil_busy),        .gated_clk(clk_dil));
+    assign trim_enable   = trim_start   || trim_busy;
+    assign detect_enable = detect_start || detect_busy;
+    assign adapt_enable  = adapt_start  || adapt_busy;
+    assign scan_enable   = scan_start   || scan_running;
+    assign dil_enable    = dil_start    || dil_busy;
+
+    rx_clock_gate trim_gate   (.clk(clk_word), .enable(trim_enable),   .gated_clk(clk_trim));
+    rx_clock_gate detect_gate (.clk(clk_word), .enable(detect_enable), .gated_clk(clk_detect));
+    rx_clock_gate adapt_gate  (.clk(clk_word), .enable(adapt_enable),  .gated_clk(clk_adapt));
+    rx_clock_gate scan_gate   (.clk(clk_word), .enable(scan_enable),   .gated_clk(clk_scan));
+    rx_clock_gate dil_gate    (.clk(clk_word), .enable(dil_enable),    .gated_clk(clk_dil));
+
+    assign trim_data_word      = data_word      & {16{trim_enable}};
+    assign trim_edge_word      = edge_word      & {16{trim_enable}};
+    assign trim_next_data_word = data_word_fast & {16{trim_enable}};
+    assign trim_next_edge_word = edge_word_fast & {16{trim_enable}};
+    assign detect_edge_word    = edge_word      & {16{detect_enable}};
+    assign adapt_data_word     = data_word      & {16{adapt_enable}};
+    assign adapt_edge_word     = edge_word      & {16{adapt_enable}};
 
     rx_trim trim (
-        .clk(clk_trim), .rst_n(rst_word_n), .start(trim_start), .data_word, .edge_word,
-        .next_data_word(data_word_fast), .next_edge_word(edge_word_fast), .rotate(trim_rotate), .threshold(trim_threshold), .result(trim_result),
+        .clk(clk_trim), .rst_n(rst_word_n), .start(trim_start),
+        .data_word(trim_data_word), .edge_word(trim_edge_word),
+        .next_data_word(trim_next_data_word), .next_edge_word(trim_next_edge_word),
+        .rotate(trim_rotate), .threshold(trim_threshold), .result(trim_result),
         .done(trim_done), .saturated(trim_saturated), .majority_vote(trim_majority_vote)
     );
 
     rx_detect detect (
-        .clk(clk_detect), .rst_n(rst_word_n), .start(detect_start), .edge_word,
+        .clk(clk_detect), .rst_n(rst_word_n), .start(detect_start), .edge_word(detect_edge_word),
         .rotate(detect_rotate), .done(detect_done), .detected(detect_found)
     );
 
     rx_adapt adapt (
         .clk(clk_adapt), .rst_n(rst_word_n), .start(adapt_start),
         .tap_start(adapt_tap_start), .dlev_start(adapt_dlev_start), .dlev_max(adapt_dlev_max),
-        .data_word, .edge_word, .tap(adapt_tap), .dlev(adapt_dlev),
+        .data_word(adapt_data_word), .edge_word(adapt_edge_word), .tap(adapt_tap), .dlev(adapt_dlev),
         .done(adapt_done), .saturated(adapt_saturated)
     );
 

@@ -142,14 +142,16 @@ def test_constraints_of_the_flow_meet_the_specification():
 
 def test_constraints_as_written_back_by_the_flow():
     sdc = ("create_clock -name clk_1g5 -period 666.6670 [get_ports {clk_1g5}]\n"
-           "set_clock_uncertainty -setup 10.0000 [get_clocks {clk_1g5}]\n"
-           "set_clock_uncertainty -setup 12.0000 [get_clocks {clk_word}]\n"
-           "set_clock_uncertainty -hold 5.0000 [get_clocks {clk_1g5 clk_word}]\n"
+           "set_clock_uncertainty -setup 10.0000 clk_1g5\n"
+           "set_clock_uncertainty -hold 5.0000 clk_1g5\n"
+           "set_clock_uncertainty -setup 12.0000 clk_word\n"
+           "set_clock_uncertainty -hold 4.0000 [get_clocks {clk_word}]\n"
            "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
     figures = flow.constraint_figures(sdc)
     assert figures["period_clk_1g5_ps"] == pytest.approx(666.667)
     assert figures["uncertainty_setup_ps"] == pytest.approx(10.0)
-    assert flow.easier_than_required(figures) == []
+    assert figures["uncertainty_hold_ps"] == pytest.approx(4.0)
+    assert flow.easier_than_required(figures) == ["hold uncertainty 4 ps is under 5 ps"]
 
 
 def test_constraints_swapped_early_and_late():
