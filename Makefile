@@ -97,12 +97,10 @@ flow: setup
 	$(PY) benches/flow.py --work build/flow
 	$(MAKE) flow-plot
 
-FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 
 flow-plot:
-	$(PYTHON_EXE) flow/plot.py build/flow/results/asap7/rx_logic/base/6_final.gds \
-		$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/flow_routed.png
+	$(PYTHON_EXE) flow/plot.py build/flow/results/asap7/rx_logic/base/6_final.gds doc/plots/flow_routed.png
 
 # channel loss and the tt summer eye, from a fresh lane run
 plots: lane

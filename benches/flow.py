@@ -26,7 +26,7 @@ REQUIRED_PERIOD_PS = {"clk_1g5": 666.667}
 REQUIRED_UNCERTAINTY_PS = {"setup": 10.0, "hold": 5.0}
 
 # Pins annotated from the VCD, as a fraction of every pin, below which the power is not taken.
-ANNOTATED_FLOOR = 0.90
+ANNOTATED_FLOOR = 0.95
 
 
 class BenchError(RuntimeError):
