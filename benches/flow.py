@@ -264,6 +264,15 @@ def register_count(netlist):
     return registers, gates
 
 
+def annotated_floor(text, mode):
+    """The annotated fraction, which must reach the floor for the power to count."""
+    fraction = annotated_fraction(text)
+    if fraction < ANNOTATED_FLOOR:
+        raise BenchError(f"the {mode} VCD annotates {100 * fraction:.1f}% of the pins, "
+                         f"under the {100 * ANNOTATED_FLOOR:g}% floor")
+    return fraction
+
+
 def flow_seconds(text):
     match = re.search(r"^flow_seconds = (\d+)\s*$", text, re.MULTILINE)
     if not match:
@@ -374,11 +383,8 @@ def main():
             report = openroad(FLOW / "power.tcl", work, f"power_{mode}",
                               {"RX_LIBS": typical, "RX_RESULTS": str(results),
                                "RX_VCD": str(vcd), "RX_SCOPE": "power_tb/dut"})
-            power[mode] = (total_power_mw(report), annotated_fraction(report))
+            power[mode] = (total_power_mw(report), annotated_floor(report, mode))
             vcd.unlink()
-            if power[mode][1] < ANNOTATED_FLOOR:
-                raise BenchError(f"the {mode} VCD annotates {100 * power[mode][1]:.1f}% of the pins, "
-                                 f"under the {100 * ANNOTATED_FLOOR:g}% floor")
     except BenchError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1

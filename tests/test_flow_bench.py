@@ -101,6 +101,12 @@ def test_partial_annotation_fraction():
     assert flow.annotated_fraction(text("power_partial.rpt")) == pytest.approx(147 / 60871)
 
 
+def test_annotation_floor():
+    assert flow.annotated_floor(text("power_training.rpt"), "training") == pytest.approx(1.0)
+    with pytest.raises(flow.BenchError, match="0.2% of the pins, under the 95% floor"):
+        flow.annotated_floor(text("power_partial.rpt"), "locked")
+
+
 def test_garbled_power_fails():
     with pytest.raises(flow.BenchError, match="unreadable power total"):
         flow.total_power_mw(text("power_garbled.rpt"))
