@@ -316,3 +316,41 @@ yet stands on the project's pending list under the key given.
        there with the glitch mend, but with that design the whole lane's operating point at ss and
        0 °C did not converge in CI, so the loads stayed at 210 Ω (pending:
        ``crossed_pi_swing_rc_low``, interpolator note).
+   * - L22
+     - The flow bench's locked-mode power was taken with the offset trim still counting. The manual
+       write landed a word clock after the start that follows reset, so the trim counted from word
+       clock 200 to 1,200 in both modes (7.133 mW locked as the bench ran it and 6.779 mW with the
+       trim idle, on the clock-tree netlist of a copy).
+     - medium
+     - The power testbench writes the manual mode while reset is asserted and holds the write
+       across the release, so no training engine starts in the locked mode. The bench fails when
+       fewer than 95% of the pins take their activity from the VCD, and prints the routed
+       netlist's registers and clock gates beside the cells and area.
+     - An own Icarus run of the RTL under the testbench: no engine clocked in the locked mode,
+       1,198 trim clocks in training. Own flow runs flow1 and flow2 (routed netlist): 100% of the
+       pins annotated in both modes, 2,749 registers and 6 clock gates. Tests
+       ``test_annotation_floor`` and ``test_register_count_*``.
+   * - L23
+     - No register was clock-gated. Of the 2,742 registers, 2,029 (74%) in the trim, the delay
+       loop, the adaptation, the signal detect and the eye scan stayed clocked at 750 MHz once
+       trained, and the logic's 7.06 mW locked exceeded the transistor lane's 6.73 mW.
+     - medium
+     - Each of those engines and the PRBS generator takes its clock through the kit's ICG cell in
+       ``rx_logic``, on from its start pulse to the word clock after its done pulse (loopback for
+       the generator), and its input words are held at zero while it is off. The engines' RTL is
+       unchanged and the flow allows the ICG cells. Sharing one trim among the four slicers is
+       separate work.
+     - Logic bench 25 of 25 with the gates (own runs, logic on the model). Own flow run flow2
+       (routed netlist at tt): 2.356 mW locked and 6.532 mW in training, no route violation,
+       setup and hold slack positive at the slow and fast libraries. The aims of 2.0 mW locked and
+       4 mW in training are not met by the gates alone (flow note).
+   * - L25
+     - The CI run took 336 CPU minutes, and the logic flow ran twice in it (its bench and the layout
+       fault ``early_derate_above_one``), about 40% of the whole.
+     - high
+     - The flow bench reads the constraints it is given before the flow and stops, printing the
+       figures it found, where the derate, the clk_1g5 period or the clock uncertainty is easier
+       than the specification's. The layout fault then fails before synthesis.
+     - Tests of the constraint reader in ``tests/test_flow_bench.py`` (known answer, swapped early
+       and late derates, garbled lines, missing derate and clock). The fault's patch on a copy:
+       ``derate_pct = -5`` and exit status 1 after 0.14 s (own run).

@@ -103,7 +103,7 @@ The same logic, with no strap and no per-channel setting, trains from reset on t
 
 `make flow` runs the logic through the stock OpenROAD flow for ASAP7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`. `benches/flow.py` then times the layout at the slow and fast libraries one corner at a time with a 5% derate, counts the detailed router's violations, and takes the power at tt in the training and locked modes from a simulation of the routed netlist. The constraints and the flow's settings are in the flow note.
 
-The flow bench is in signoff (`flow`, on eight threads) and its rows are met in the CI run of 952b3b8: no route violation, a derate of 5% read back from the routed layout's constraints, setup slack +0.1008 / +0.2978 ns and hold slack +0.0339 / +0.0185 ns at the slow / fast libraries, with 27,967 cells in 3,425 µm² and 1,057 s of flow time on eight threads (gate-level netlist of the routed layout, not transistors). The logic takes the kit's LVT cells, like the lane's devices, and its longest sums are built for one word clock at the slow libraries (the flow note lists each structure and why). The logic's power at tt in that run is 7.03 mW in training and 7.06 mW locked, 0.586 and 0.588 pJ/bit at 12 Gb/s, beside the transistor lane's 0.56 pJ/bit; most of it is the clocking of about 3,100 registers, two thirds of them in the offset trim, which stay clocked after training. The flow's `make lvs` fails as installed, so the flow's DRC (the detailed router's count) and the routed netlist, which the bench simulates for power, stand for it. The routed logic is drawn in `doc/plots/flow_routed.png` (`make flow-plot`).
+The flow bench is in signoff (`flow`, on eight threads) and its rows are met in the CI run of 952b3b8: no route violation, a derate of 5% read back from the routed layout's constraints, setup slack +0.1008 / +0.2978 ns and hold slack +0.0339 / +0.0185 ns at the slow / fast libraries, with 27,967 cells in 3,425 µm² and 1,057 s of flow time on eight threads (gate-level netlist of the routed layout, not transistors). The logic takes the kit's LVT cells, like the lane's devices, and its longest sums are built for one word clock at the slow libraries (the flow note lists each structure and why). The logic's power at tt in that run is 7.03 mW in training and 7.06 mW locked, 0.586 and 0.588 pJ/bit at 12 Gb/s, beside the transistor lane's 0.56 pJ/bit; most of it was the clocking of about 2,700 registers, two thirds of them in the offset trim, which stayed clocked after training. The training engines and the PRBS generator now take their clocks through the kit's clock gates, and the bench's locked mode keeps every engine idle from reset. In an own run of the flow and its bench (flow2 in the flow note, not yet under signoff) the locked logic takes 2.36 mW (0.196 pJ/bit) and training 6.53 mW, with no route violation and positive slack at both corners. The flow bench reads the constraints before the flow and stops at once where they are easier than the specification's, so the layout fault no longer runs a whole flow. The flow's `make lvs` fails as installed, so the flow's DRC (the detailed router's count) and the routed netlist, which the bench simulates for power, stand for it. The routed logic is drawn in `doc/plots/flow_routed.png` (`make flow-plot`).
 
 ## How a lane bench gets its codes
 

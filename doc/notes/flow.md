@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic in `rtl/` (top `rx_logic`) goes through the stock OpenROAD flow for asap7 from RTL to a routed layout. `flow/run.sh RUN_FOLDER` calls the flow's own Makefile with `flow/config.mk`, the constraints in `flow/constraint.sdc` and three small hooks, and writes everything into the run folder (WORK_HOME), never into the source tree. `benches/flow.py` runs it in `$SIGNOFF_DIR` under signoff (or `--work FOLDER` by hand), then times the routed layout at each corner alone, simulates the routed netlist in two modes for power, and prints the figures. `make flow` does the same into `build/flow` and redraws `doc/plots/flow_routed.png`.
+The logic in `rtl/` (top `rx_logic`) goes through the stock OpenROAD flow for asap7 from RTL to a routed layout. `flow/run.sh RUN_FOLDER` calls the flow's own Makefile with `flow/config.mk`, the constraints in `flow/constraint.sdc` and three small hooks, and writes everything into the run folder (WORK_HOME), never into the source tree. `benches/flow.py` first checks the constraints it will hand to the flow, then runs the flow in `$SIGNOFF_DIR` under signoff (or `--work FOLDER` by hand), times the routed layout at each corner alone, simulates the routed netlist in two modes for power, and prints the figures. `make flow` does the same into `build/flow` and redraws `doc/plots/flow_routed.png`.
 
 ## Flow settings
 
@@ -17,6 +17,7 @@ The logic in `rtl/` (top `rx_logic`) goes through the stock OpenROAD flow for as
 | FASTROUTE_TCL | `flow/fastroute.tcl`: M2 0.65, M3 0.50, M4 to M7 0.25 | with the platform's 0.25 on every layer M2 and M3 carried nearly all wiring, and the detailed router's first pass left 6,075 violations, mostly end-of-line keep-outs on M2; with M2 and M3 kept freer it left 4,792 (own runs on the same RTL) |
 | BUFFER_PORTS_ARGS | -inputs | an output buffer on the word clock hid its whole domain from the tree builder |
 | setup repair bound | worst endpoint only, 100 iterations, after the tree and after global routing | repair over every endpoint once ran 450 iterations in 8 minutes without moving the worst slack |
+| clock gates | VERILOG_DEFINES = -D RX_CLOCK_GATE_CELL, and DONT_USE_CELLS overridden as `*x1p*_ASAP7* *xp*_ASAP7* SDF*` | `rx_clock_gate` takes the kit's ICGx1_ASAP7_75t_L under the define. The platform lists `ICG*` as don't-use and sets its list after the design's configuration is read, so a plain export is lost and the list is set with `override`, the platform's other entries kept |
 | NUM_CORES | 1 by hand, 8 under signoff | the flow bench shares the machine with the other benches; signoff starts it after the runs of the rows ahead of it in the limits file |
 
 ## Constraints
@@ -60,23 +61,76 @@ The logic runs on two clocks: clk_1g5 (666.7 ps) for the gearbox and the clock r
 
 Each change to rx_trim and rx_cdr was compared with the RTL before it in an own Icarus run: six to eight complete trims on random biased samples (saturating, majority and silent cases among them) gave the same thresholds on every word clock and the same results, and 200,000 word clocks of random words and edge biases gave the same steps and transition counts on every word clock. The logic bench (25 cases) passed after each change. The PRBS checker's loss window and the delay loop's sum move by one word clock, so those two are not equivalent to the RTL before them; the logic bench passed on them.
 
+## Clock gates
+
+The training engines work only while the lane trains, yet every one of their registers used to take every word clock, and the offset trim alone holds 1,749 of the logic's 2,749 registers. Each engine now has a clock gate of its own in `rx_logic`, and the engines' RTL is unchanged.
+
+| engine | registers | clock on |
+|---|---|---|
+| rx_trim | 1,749 | from trim_start to the word clock after trim_done |
+| rx_dil | 98 | from dil_start to the word clock after dil_done |
+| rx_adapt | 86 | from adapt_start to the word clock after adapt_done |
+| rx_detect | 57 | from detect_start to the word clock after detect_done |
+| rx_prbs_gen | 47 | while PRBS loopback is set |
+| rx_scan | 41 | from scan_start to the word clock after scan_done |
+
+- A tracker register per engine, on the ungated word clock, holds the enable from the start pulse until the done pulse. The enable is the start pulse or the tracker, so the edge that takes the start is clocked, and so is the edge after done, which clears done and any rotate output. A gated engine's outputs therefore rest at their idle values.
+- Every engine reads its start only in its idle state, so a start while it runs is ignored as before, and a start on the word clock of a done keeps the clock on.
+- The words into a gated engine (data and edge words, and the trim's next words from the gearbox) are ANDed with its enable, so its adder trees stop switching with the line. An engine is clocked only while its enable is on, so it sees the true words on every edge it takes.
+- `rtl/rx_clock_gate.sv` is a latch that is transparent while the clock is low, followed by an AND gate, in Verilator and Icarus, and the kit's ICGx1_ASAP7_75t_L in the flow, which defines RX_CLOCK_GATE_CELL. The activity simulation models the ICG cells the same way (`flow/power_cells.v`).
+
+The logic bench (`build/venv/bin/python benches/logic.py --jobs 1`, own runs, logic on the model) passed 25 of 25 with the gates alone and again with the input isolation, with no unknown output after reset in Icarus and a clean Verilator lint.
+
+The tree builder takes the six gates as sinks of the word clock's tree, builds a tree below each gate, and then balanced the gated trees' latency against the ungated registers' with 15 delay buffers. The delayed ungated tree left hold misses of up to 135 ps after the tree was built, on the register port's inputs into the manual code registers, which the repair after the tree could not clear. The repair after global routing cleared them (own run flow1).
+
+## Flow bench
+
+The bench reads `flow/constraint.sdc` before the flow starts. The constraints must be no easier than these:
+
+| figure | required |
+|---|---|
+| derate, smaller of early and late | at least 5% |
+| clk_1g5 period | at most 666.667 ps |
+| clock uncertainty, setup / hold | at least 10 / 5 ps, the constraints' own values |
+
+If any is easier, the bench prints the figures it found (`derate_pct`, `period_clk_1g5_ps`, `uncertainty_setup_ps`, `uncertainty_hold_ps`) and stops with an error before anything is synthesised or placed. After a whole flow the same figures are read back from the routed layout's SDC (`6_final.sdc`), and the registers and clock gates are counted in the routed netlist (`6_final.v`).
+
+The power is taken in two modes, each from reset:
+
+- In the training mode the logic starts training on its own after reset. The activity window covers word clocks 200 to 1,200, inside the offset trim (33,085 word clocks).
+- In the locked mode the manual mode is written while reset is still asserted, and the write is held for four word clocks past the release. The write replaces the start pulse that follows reset, so no engine ever starts, and the clock recovery runs in the manual state. Before this the write landed a word clock after that start, and the trim counted in both modes.
+
+An own Icarus run of the RTL under `flow/power_tb.sv` counted no word clock with any engine's tracker set and no edge of the trim's gated clock in the locked mode, against 1,198 in training. At least 95% of the pins must be annotated from the VCD in each mode, or the bench fails. Every run below annotated 100%.
+
 ## Results
 
-The run of record is the flow bench in the CI run of 952b3b8 (`python3 benches/flow.py --cores 8` under signoff). Timing and power come from the gate-level netlist of the routed layout with the parasitics the flow extracted (`6_final.spef`), one corner's libraries in each OpenSTA session, not from transistors.
+The run of record for the gated logic is flow2 below, an own run of the flow and the bench outside signoff. The column before it is the CI run of 952b3b8 (`python3 benches/flow.py --cores 8` under signoff), with no clock gate and the earlier locked mode, in which the trim still counted. Timing and power come from the gate-level netlist of the routed layout with the parasitics the flow extracted (`6_final.spef`), one corner's libraries in each OpenSTA session, not from transistors.
 
-| figure | value |
-|---|---|
-| detailed-router violations | 0 (4,914 after the first pass, 0 after the third optimisation iteration) |
-| derate read back from the routed layout's SDC | 5% |
-| setup / hold slack, slow libraries (0.63 V, 100 °C) | +0.1008 / +0.0339 ns |
-| setup / hold slack, fast libraries | +0.2978 / +0.0185 ns |
-| area (cells) | 3,425 µm² |
-| cells, without taps and fill | 27,967 |
-| flow time, eight threads | 1,057 s |
-| power at tt, training | 7.0305 mW (0.586 pJ/bit at 12 Gb/s) |
-| power at tt, locked | 7.0591 mW (0.588 pJ/bit) |
+| figure | CI run of 952b3b8 | flow1: gates | flow2: gates, inputs held |
+|---|---|---|---|
+| detailed-router violations | 0 | 0 | 0 |
+| router violations after the first pass and each optimisation iteration | 4,914 to 0 in three | 4,477, 446, 205, 1, 0 | 4,529, 436, 154, 1, 1, 0 |
+| derate read back from the routed layout's SDC | 5% | 5% | 5% |
+| setup / hold slack, slow libraries (0.63 V, 100 °C) | +0.1008 / +0.0339 ns | +0.0644 / +0.0397 ns | +0.0573 / +0.0422 ns |
+| setup / hold slack, fast libraries | +0.2978 / +0.0185 ns | +0.2897 / +0.0136 ns | +0.2935 / +0.0184 ns |
+| area (cells) | 3,425 µm² | 3,480 µm² | 3,464 µm² |
+| cells, without taps and fill | 27,967 | 28,407 | 28,396 |
+| registers / clock gates in the routed netlist | | 2,749 / 6 | 2,749 / 6 |
+| power at tt, training | 7.0305 mW | 6.5864 mW | 6.5324 mW (0.544 pJ/bit at 12 Gb/s) |
+| power at tt, locked | 7.0591 mW | 2.6804 mW | 2.3558 mW (0.196 pJ/bit) |
 
-Power is OpenSTA's report_power with the typical libraries and every pin's activity from a VCD of the routed netlist simulated in Icarus (`flow/power_tb.sv`), as described above for the earlier logic. In an own run of the same flow on the RTL before the trim's second spacing, 45% of the power was in the registers' internal power and 41% in the clock trees, and 0.5% was leakage. The offset trim holds about two thirds of the 3,100 registers and stays clocked after training, so gating its clock is the first step to take the logic's power down. The plot `doc/plots/flow_routed.png` is drawn from this run's GDS.
+Power is OpenSTA's report_power with the typical libraries and every pin's activity from a VCD of the routed netlist simulated in Icarus (`flow/power_tb.sv`). In flow2 the locked power is 0.99 mW in the clock trees, 0.88 mW in the registers and 0.48 mW in the other logic. The 2.0 mW aimed at for the locked logic is not reached with the gates alone. The ungated registers (the sequencer, PRBS checker, gearbox, clock recovery, lock detector, register port and interpolators, 671 in all) and their tree stay, and the tree builder's BUFx16f and BUFx24 buffers are large for leaves of at most 15 sinks. Training is the trim running with all of its 1,749 registers clocked, so the gates do not reach it (4 mW aimed at). The trim shared among the four slicers is the next step there. The plot `doc/plots/flow_routed.png` (`make flow-plot`) draws every standard cell of flow2's GDS as its outline, coloured by kind (registers blue, clock gates red, buffers and inverters yellow, other logic grey, fill and taps dark), since at the whole block's scale the metals and supply straps hide the cells.
+
+## Runs
+
+Every run was started by hand in a run folder of its own on two threads (NUM_CORES=2), with `/usr/bin/time -v` around `flow/run.sh`, and judged afterwards by `python3 benches/flow.py --work RUN_FOLDER --reuse`. The CPU time is user plus system time of the whole flow.
+
+| run | sources | flow wall time | flow CPU time | bench after the flow |
+|---|---|---|---|---|
+| flow1 | c8723c2 (gates) | 2,492 s | 4,630 s | 94 s |
+| flow2 | 9134824 (gates, inputs held) | 2,731 s | 5,096 s | 72 s |
+
+Detailed routing took about 30 minutes of each run's wall time. flow2 shared the machine with another run on one thread.
 
 ## Failures met
 
@@ -93,11 +147,13 @@ Power is OpenSTA's report_power with the typical libraries and every pin's activ
 - The parsers' test cases for the router log (`tests/cases/flow/route_*.log`) were left out of the first commit, because the project's ignore list drops every `*.log`, so a clean clone failed `tests/test_flow_bench.py` with a missing report. The ignore list now keeps `tests/cases/flow/*.log`.
 - A synchroniser on the word clock for the word domain's reset (two registers, released on the second word-clock edge) failed five cases of the logic bench, among them the reset with the clocks stopped and the register writes made right after reset, because the word domain left reset two word clocks later than the harness expects. The word domain's reset now comes from a register of its own on clk_1g5, released on the same edge as the divider, so the logic leaves reset on the same word clock as before.
 - The vote was once taken on the falling word clock instead of on clk_1g5 with an enable. In Icarus that register took the new word on the edge that loads it (the gearbox and the falling word clock switch in the same time step), and in the layout the word clock's fall comes after the gearbox's load by the divider's delay and the tree, while the constraints' hold exception for clk_1g5 to clk_word would have hidden the race. The enabled clk_1g5 register has neither problem.
+- A plain `export DONT_USE_CELLS` in `flow/config.mk` left `ICG*` in the list, because the platform's configuration is read after the design's and sets the list again. The design's list is now set with `override`.
+- After the tree was built, hold misses of up to 135 ps on the register port's inputs were left by the repair after the tree, in both gated runs. The ungated registers' tree had been delayed by 15 delay buffers to meet the gated trees' latency. The repair after global routing cleared them with 32 to 36 buffers.
 - In the first CI run with the flow bench the power simulation stopped with "Unable to open /ci/main/build/..." for its VCD: `flow/power_tb.sv` held the plusarg path in 64 characters and cut the front of the CI run folder's longer path. The register now holds 1,024 characters. The routed layout of that run, judged again by the fixed bench, gave the figures in the results above.
 
 ## Planted fault
 
-The planted layout fault, `early_derate_above_one` (`tests/faults/early_derate_above_one.patch`), writes the early derate in the constraints as 1.05, the late value. The flow then slows the early paths instead of speeding them up, and the derate that the bench reads back from the routed layout's SDC is −5%, which fails `flow_derate` (at least 5%). On a copy patched by hand the flow was run through the floorplan earlier: the SDC it wrote carried `set_timing_derate -early 1.0500`, and the bench's parser read −5% from it.
+The planted layout fault, `early_derate_above_one` (`tests/faults/early_derate_above_one.patch`), writes the early derate in the constraints as 1.05, the late value. The flow would then slow the early paths instead of speeding them up. The bench reads the constraints before the flow and stops there. On a copy of the tree with the patch applied, `python3 benches/flow.py --work RUN_FOLDER --cores 1` printed `derate_pct = -5` with the other figures and stopped with exit status 1 after 0.14 s of wall time, before synthesis, which fails `flow_derate` (at least 5%). The fault used to run a whole flow, which was about 40% of the CI run's CPU time together with the flow bench itself.
 
 ## Layout checks
 
