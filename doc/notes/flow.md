@@ -121,16 +121,19 @@ The run of record for the gated logic is flow2 below, an own run of the flow and
 
 Power is OpenSTA's report_power with the typical libraries and every pin's activity from a VCD of the routed netlist simulated in Icarus (`flow/power_tb.sv`). In flow2 the locked power is 0.99 mW in the clock trees, 0.88 mW in the registers and 0.48 mW in the other logic. The 2.0 mW aimed at for the locked logic is not reached with the gates alone. The ungated registers (the sequencer, PRBS checker, gearbox, clock recovery, lock detector, register port and interpolators, 671 in all) and their tree stay, and the tree builder's BUFx16f and BUFx24 buffers are large for leaves of at most 15 sinks. Training is the trim running with all of its 1,749 registers clocked, so the gates do not reach it (4 mW aimed at). The trim shared among the four slicers is the next step there. The plot `doc/plots/flow_routed.png` (`make flow-plot`) draws every standard cell of flow2's GDS as its outline, coloured by kind (registers blue, clock gates red, buffers and inverters yellow, other logic grey, fill and taps dark), since at the whole block's scale the metals and supply straps hide the cells.
 
+The tree is the largest part left. In an own run (flow3) with CTS_BUF_LIST set to BUFx4f, BUFx6f, BUFx8 and BUFx12f, the tree builder took BUFx8 at the root and the leaves, and the setup and hold repair after global routing ended clean. Its locked power at that stage, from the global-routed netlist with placement parasitics (OpenSTA's estimate_parasitics, not the routed SPEF), was 2.154 mW, with 0.78 mW in the trees. The same estimate gave 2.732 mW for flow1 against its routed 2.680 mW. flow3 ran on one thread and was stopped after 65 minutes, in the detailed router's second optimisation iteration (459 violations after the first), so the buffer list stays out of `flow/config.mk` until a routed run confirms it.
+
 ## Runs
 
-Every run was started by hand in a run folder of its own on two threads (NUM_CORES=2), with `/usr/bin/time -v` around `flow/run.sh`, and judged afterwards by `python3 benches/flow.py --work RUN_FOLDER --reuse`. The CPU time is user plus system time of the whole flow.
+Every run was started by hand in a run folder of its own, flow1 and flow2 on two threads (NUM_CORES=2) and flow3 on one, with `/usr/bin/time -v` around `flow/run.sh`, and judged afterwards by `python3 benches/flow.py --work RUN_FOLDER --reuse`. The CPU time is user plus system time of the whole flow.
 
 | run | sources | flow wall time | flow CPU time | bench after the flow |
 |---|---|---|---|---|
 | flow1 | c8723c2 (gates) | 2,492 s | 4,630 s | 94 s |
 | flow2 | 9134824 (gates, inputs held) | 2,731 s | 5,096 s | 72 s |
+| flow3 | flow2 and CTS_BUF_LIST | stopped in detailed routing after 3,895 s | | |
 
-Detailed routing took about 30 minutes of each run's wall time. flow2 shared the machine with another run on one thread.
+Detailed routing took about 30 minutes of the wall time of flow1 and flow2. flow2 shared the machine with flow3.
 
 ## Failures met
 
