@@ -334,7 +334,9 @@ def main():
     parser.add_argument("--work", type=Path, help="run folder (default $SIGNOFF_DIR or build/flow)")
     parser.add_argument("--reuse", action="store_true", help="judge the flow already in the run folder")
     parser.add_argument("--cores", type=int, default=1, help="threads of the flow's placement and routing")
-    parser.add_argument("--settle", type=int, default=200, help="word clocks before the activity window")
+    # The training opens with a signal detect of 1,042 word clocks, so the window
+    # starts in the trim, the busiest engine, on the first slicer's search votes.
+    parser.add_argument("--settle", type=int, default=2000, help="word clocks before the activity window")
     parser.add_argument("--window", type=int, default=1000, help="word clocks of activity in each mode")
     args = parser.parse_args()
     work = (args.work or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))).resolve()

@@ -65,7 +65,7 @@ module power_tb;
 
     initial begin
         if (!$value$plusargs("mode=%s", mode)) mode = "training";
-        if (!$value$plusargs("settle=%d", settle)) settle = 200;
+        if (!$value$plusargs("settle=%d", settle)) settle = 2000;
         if (!$value$plusargs("window=%d", window)) window = 2000;
         if (!$value$plusargs("vcd=%s", vcd_file)) vcd_file = "activity.vcd";
 
