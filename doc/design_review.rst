@@ -317,7 +317,6 @@ yet stands on the project's pending list under the key given.
        there with the glitch mend, but with that design the whole lane's operating point at ss and
        0 °C did not converge in CI, so the loads stayed at 210 Ω (pending:
        ``crossed_pi_swing_rc_low``, interpolator note).
-<<<<<<< HEAD
    * - L20
      - A transmitter that started during the offset trim corrupted it. Idle until word clock 16k,
        20k, 24k or 28k, the ``do`` trim ended at +8, +4, +2 and +1 codes with ``trim_sat`` clear and
@@ -364,7 +363,6 @@ yet stands on the project's pending list under the key given.
        the model): ``residual_offset_mv`` 2.37 / 1.96 / 2.08 and ``trim_miss_steps`` 0.579 /
        0.585 / 0.577. ``tests/test_trim.py`` (the engine alone in Icarus: order, pairs, codes on
        the other slicers, restart, length) and the logic bench's trimming cases.
-=======
    * - L22
      - The flow bench's locked-mode power was taken with the offset trim still counting. The manual
        write landed a word clock after the start that follows reset, so the trim counted from word
@@ -403,4 +401,3 @@ yet stands on the project's pending list under the key given.
      - Tests of the constraint reader in ``tests/test_flow_bench.py`` (known answer, swapped early
        and late derates, garbled lines, missing derate and clock). The fault's patch on a copy:
        ``derate_pct = -5`` and exit status 1 after 0.14 s (own run).
->>>>>>> wip-power
