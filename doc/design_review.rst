@@ -391,6 +391,18 @@ yet stands on the project's pending list under the key given.
        (routed netlist at tt): 2.356 mW locked and 6.532 mW in training, no route violation,
        setup and hold slack positive at the slow and fast libraries. The aims of 2.0 mW locked and
        4 mW in training are not met by the gates alone (flow note).
+   * - L24
+     - The documents had drifted from the RTL: 3,100 registers quoted against 2,742 synthesised,
+       the word domain's reset described as released two clk_1g5 cycles after reset where the RTL
+       releases it a period before the first rising word clock, and the trim's length given as
+       33,058 word clocks against the bench's 33,085.
+     - low
+     - The figures were taken again from the runs that make them: the register count from the
+       routed netlist (printed by the flow bench), the reset release from ``rx_gearbox`` (logic
+       note), and the trim's length from the constants that the slicer and logic benches compute
+       and test (slicer note, logic note).
+     - ``tests/test_slicer_bench.py`` (the detect and trim lengths), the flow bench's
+       ``register_count``, the CI run named in the README.
    * - L25
      - The CI run took 336 CPU minutes, and the logic flow ran twice in it (its bench and the layout
        fault ``early_derate_above_one``), about 40% of the whole.
