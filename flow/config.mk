@@ -45,6 +45,11 @@ export GPL_TIMING_DRIVEN = 0
 # ROUTING
 export FASTROUTE_TCL    = $(RX_FLOW_DIR)fastroute.tcl
 
+# CLOCK TREE
+# The tree builder's own choice, BUFx16f at the root and BUFx24 at the leaves, put
+# a third of the locked power into the tree. Leaves of at most 15 sinks need far less.
+export CTS_BUF_LIST     = BUFx4f_ASAP7_75t_L BUFx6f_ASAP7_75t_L BUFx8_ASAP7_75t_L BUFx12f_ASAP7_75t_L
+
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 0
