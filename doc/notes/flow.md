@@ -63,11 +63,11 @@ Each change to rx_trim and rx_cdr was compared with the RTL before it in an own 
 
 ## Clock gates
 
-The training engines work only while the lane trains, yet every one of their registers used to take every word clock, and the offset trim alone holds 1,749 of the logic's 2,749 registers. Each engine now has a clock gate of its own in `rx_logic`, and the engines' RTL is unchanged.
+The training engines work only while the lane trains, yet every one of their registers used to take every word clock, and the offset trim alone held 1,749 of the logic's 2,749 registers. Each engine now has a clock gate of its own in `rx_logic`, and the engines' RTL is unchanged by the gating. The trim has since become one engine that takes the four slicers in turn (slicer note), with 465 registers in Yosys's count.
 
 | engine | registers | clock on |
 |---|---|---|
-| rx_trim | 1,749 | from trim_start to the word clock after trim_done |
+| rx_trim | 1,749 (465 as one engine) | from trim_start to the word clock after trim_done |
 | rx_dil | 98 | from dil_start to the word clock after dil_done |
 | rx_adapt | 86 | from adapt_start to the word clock after adapt_done |
 | rx_detect | 57 | from detect_start to the word clock after detect_done |
@@ -97,41 +97,43 @@ If any is easier, the bench prints the figures it found (`derate_pct`, `period_c
 
 The power is taken in two modes, each from reset:
 
-- In the training mode the logic starts training on its own after reset. The activity window covers word clocks 200 to 1,200, inside the offset trim (33,085 word clocks).
+- In the training mode the logic starts training on its own after reset. The training opens with a signal detect of 1,042 word clocks, so the activity window covers word clocks 2,000 to 3,000, inside the offset trim (the first slicer's search votes).
 - In the locked mode the manual mode is written while reset is still asserted, and the write is held for four word clocks past the release. The write replaces the start pulse that follows reset, so no engine ever starts, and the clock recovery runs in the manual state. Before this the write landed a word clock after that start, and the trim counted in both modes.
 
 An own Icarus run of the RTL under `flow/power_tb.sv` counted no word clock with any engine's tracker set and no edge of the trim's gated clock in the locked mode, against 1,198 in training. At least 95% of the pins must be annotated from the VCD in each mode, or the bench fails. Every run below annotated 100%.
 
 ## Results
 
-The run of record for the gated logic is flow2 below, an own run of the flow and the bench outside signoff. The column before it is the CI run of 952b3b8 (`python3 benches/flow.py --cores 8` under signoff), with no clock gate and the earlier locked mode, in which the trim still counted. Timing and power come from the gate-level netlist of the routed layout with the parasitics the flow extracted (`6_final.spef`), one corner's libraries in each OpenSTA session, not from transistors.
+The runs of record are flowA and flowB below, own runs of `benches/flow.py --cores 4` on the logic with the clock gates, the one trim engine and the signal detect before the trim, flowB with the clock-tree buffers now in `flow/config.mk`. flow1 and flow2 ran on the earlier logic of four trim engines. The column before it is the CI run of 952b3b8 (`python3 benches/flow.py --cores 8` under signoff), with no clock gate and the earlier locked mode, in which the trim still counted. Timing and power come from the gate-level netlist of the routed layout with the parasitics the flow extracted (`6_final.spef`), one corner's libraries in each OpenSTA session, not from transistors.
 
-| figure | CI run of 952b3b8 | flow1: gates | flow2: gates, inputs held |
-|---|---|---|---|
-| detailed-router violations | 0 | 0 | 0 |
-| router violations after the first pass and each optimisation iteration | 4,914 to 0 in three | 4,477, 446, 205, 1, 0 | 4,529, 436, 154, 1, 1, 0 |
-| derate read back from the routed layout's SDC | 5% | 5% | 5% |
-| setup / hold slack, slow libraries (0.63 V, 100 °C) | +0.1008 / +0.0339 ns | +0.0644 / +0.0397 ns | +0.0573 / +0.0422 ns |
-| setup / hold slack, fast libraries | +0.2978 / +0.0185 ns | +0.2897 / +0.0136 ns | +0.2935 / +0.0184 ns |
-| area (cells) | 3,425 µm² | 3,480 µm² | 3,464 µm² |
-| cells, without taps and fill | 27,967 | 28,407 | 28,396 |
-| registers / clock gates in the routed netlist | | 2,749 / 6 | 2,749 / 6 |
-| power at tt, training | 7.0305 mW | 6.5864 mW | 6.5324 mW (0.544 pJ/bit at 12 Gb/s) |
-| power at tt, locked | 7.0591 mW | 2.6804 mW | 2.3558 mW (0.196 pJ/bit) |
+| figure | CI run of 952b3b8 | flow1: gates | flow2: gates, inputs held | flowA: one trim engine | flowB: and small tree buffers |
+|---|---|---|---|---|---|
+| detailed-router violations | 0 | 0 | 0 | 0 | 0 |
+| router violations after the first pass and each optimisation iteration | 4,914 to 0 in three | 4,477, 446, 205, 1, 0 | 4,529, 436, 154, 1, 1, 0 | | |
+| derate read back from the routed layout's SDC | 5% | 5% | 5% | 5% | 5% |
+| setup / hold slack, slow libraries (0.63 V, 100 °C) | +0.1008 / +0.0339 ns | +0.0644 / +0.0397 ns | +0.0573 / +0.0422 ns | +0.0356 / +0.0366 ns | +0.0587 / +0.0343 ns |
+| setup / hold slack, fast libraries | +0.2978 / +0.0185 ns | +0.2897 / +0.0136 ns | +0.2935 / +0.0184 ns | +0.2985 / +0.0195 ns | +0.3007 / +0.0178 ns |
+| area (cells) | 3,425 µm² | 3,480 µm² | 3,464 µm² | 1,841 µm² | 1,833 µm² |
+| cells, without taps and fill | 27,967 | 28,407 | 28,396 | 14,914 | 15,040 |
+| registers / clock gates in the routed netlist | | 2,749 / 6 | 2,749 / 6 | 1,524 / 6 | 1,524 / 6 |
+| power at tt, training | 7.0305 mW | 6.5864 mW | 6.5324 mW (0.544 pJ/bit at 12 Gb/s) | 3.4570 mW | 3.2450 mW (0.270 pJ/bit) |
+| power at tt, locked | 7.0591 mW | 2.6804 mW | 2.3558 mW (0.196 pJ/bit) | 2.2433 mW | 2.0770 mW (0.173 pJ/bit) |
 
 Power is OpenSTA's report_power with the typical libraries and every pin's activity from a VCD of the routed netlist simulated in Icarus (`flow/power_tb.sv`). In flow2 the locked power is 0.99 mW in the clock trees, 0.88 mW in the registers and 0.48 mW in the other logic. The 2.0 mW aimed at for the locked logic is not reached with the gates alone. The ungated registers (the sequencer, PRBS checker, gearbox, clock recovery, lock detector, register port and interpolators, 671 in all) and their tree stay, and the tree builder's BUFx16f and BUFx24 buffers are large for leaves of at most 15 sinks. Training is the trim running with all of its 1,749 registers clocked, so the gates do not reach it (4 mW aimed at). The trim shared among the four slicers is the next step there. The plot `doc/plots/flow_routed.png` (`make flow-plot`) draws every standard cell of flow2's GDS as its outline, coloured by kind (registers blue, clock gates red, buffers and inverters yellow, other logic grey, fill and taps dark), since at the whole block's scale the metals and supply straps hide the cells.
 
-The tree is the largest part left. In an own run (flow3) with CTS_BUF_LIST set to BUFx4f, BUFx6f, BUFx8 and BUFx12f, the tree builder took BUFx8 at the root and the leaves, and the setup and hold repair after global routing ended clean. Its locked power at that stage, from the global-routed netlist with placement parasitics (OpenSTA's estimate_parasitics, not the routed SPEF), was 2.154 mW, with 0.78 mW in the trees. The same estimate gave 2.732 mW for flow1 against its routed 2.680 mW. flow3 ran on one thread and was stopped after 65 minutes, in the detailed router's second optimisation iteration (459 violations after the first), so the buffer list stays out of `flow/config.mk` until a routed run confirms it.
+The tree was the largest part left. In an own run (flow3) on flow2's sources with CTS_BUF_LIST set to BUFx4f, BUFx6f, BUFx8 and BUFx12f, the tree builder took BUFx8 at the root and the leaves, and the setup and hold repair after global routing ended clean. Its locked power at that stage, from the global-routed netlist with placement parasitics (OpenSTA's estimate_parasitics, not the routed SPEF), was 2.154 mW, with 0.78 mW in the trees, and flow3 was stopped in detailed routing. flowA and flowB then ran side by side on the present logic, without and with the buffer list, and both routed clean. The list took the locked power from 2.243 to 2.077 mW and the training power from 3.457 to 3.245 mW, with positive slack at both libraries, so it is in `flow/config.mk`. The training power is within the 4 mW aimed at. The locked power misses the 2.0 mW aimed at by 0.077 mW after four attempts (gates, inputs held, one trim engine, small tree buffers), and stays on the pending list (`logic_power_locked`). The registers still clocked when locked are the sequencer, PRBS checker, gearbox, clock recovery, lock detector, register port and interpolators.
 
 ## Runs
 
-Every run was started by hand in a run folder of its own, flow1 and flow2 on two threads (NUM_CORES=2) and flow3 on one, with `/usr/bin/time -v` around `flow/run.sh`, and judged afterwards by `python3 benches/flow.py --work RUN_FOLDER --reuse`. The CPU time is user plus system time of the whole flow.
+Every run was started by hand in a run folder of its own. flow1 and flow2 ran on two threads (NUM_CORES=2) and flow3 on one, with `/usr/bin/time -v` around `flow/run.sh`, and were judged afterwards by `python3 benches/flow.py --work RUN_FOLDER --reuse`. flowA and flowB ran the whole bench (`python3 benches/flow.py --cores 4`) side by side under `/usr/bin/time`. The CPU time is user plus system time of the whole flow.
 
 | run | sources | flow wall time | flow CPU time | bench after the flow |
 |---|---|---|---|---|
 | flow1 | c8723c2 (gates) | 2,492 s | 4,630 s | 94 s |
 | flow2 | 9134824 (gates, inputs held) | 2,731 s | 5,096 s | 72 s |
 | flow3 | flow2 and CTS_BUF_LIST | stopped in detailed routing after 3,895 s | | |
+| flowA | 3f96efc (one trim engine, detect before the trim, gates) | 1,113 s on 4 threads | 3,267 s for flow and bench | included |
+| flowB | flowA and CTS_BUF_LIST | 1,123 s on 4 threads | 3,250 s for flow and bench | included |
 
 Detailed routing took about 30 minutes of the wall time of flow1 and flow2. flow2 shared the machine with flow3.
 
