@@ -350,19 +350,6 @@ yet stands on the project's pending list under the key given.
      - Logic bench: ``l21_outage_after_trained`` (sticky bits set, UNLOCKED_TIME at least the
        outage less a lock interval, trained and locked again on the same codes, all cleared by
        the clear-counters write).
-   * - L23
-     - No register is clock-gated. Synthesis gives 2,742 flip-flops, 1,749 of them in the offset
-       trim, which runs at 750 MHz once after each start and is idle after training.
-     - medium
-     - The trim part: one engine trims the slicers in turn (de, do, ee, eo) and drives
-       ``under_trim`` for the slicer under trim, so the other pair is free. Its search votes turn
-       at 8 word clocks a code and its half step at 64 with the two codes interleaved, as before,
-       so the trim takes 31,940 word clocks against 33,085. Clock gating is a change of its own.
-     - Yosys synthesis of ``rx_logic``: 1,460 flip-flops, 465 of them in the trim (slicer note).
-       ``slicer`` bench at tt / ss / ff (own runs, transistors with the trims from the logic on
-       the model): ``residual_offset_mv`` 2.37 / 1.96 / 2.08 and ``trim_miss_steps`` 0.579 /
-       0.585 / 0.577. ``tests/test_trim.py`` (the engine alone in Icarus: order, pairs, codes on
-       the other slicers, restart, length) and the logic bench's trimming cases.
    * - L22
      - The flow bench's locked-mode power was taken with the offset trim still counting. The manual
        write landed a word clock after the start that follows reset, so the trim counted from word
@@ -378,19 +365,25 @@ yet stands on the project's pending list under the key given.
        pins annotated in both modes, 2,749 registers and 6 clock gates. Tests
        ``test_annotation_floor`` and ``test_register_count_*``.
    * - L23
-     - No register was clock-gated. Of the 2,742 registers, 2,029 (74%) in the trim, the delay
-       loop, the adaptation, the signal detect and the eye scan stayed clocked at 750 MHz once
-       trained, and the logic's 7.06 mW locked exceeded the transistor lane's 6.73 mW.
+     - No register was clock-gated. Synthesis gave 2,742 flip-flops, 1,749 of them in the offset
+       trim; 2,029 (74%) in the trim, the delay loop, the adaptation, the signal detect and the
+       eye scan stayed clocked at 750 MHz once trained, and the logic's 7.06 mW locked exceeded
+       the transistor lane's 6.73 mW.
      - medium
      - Each of those engines and the PRBS generator takes its clock through the kit's ICG cell in
        ``rx_logic``, on from its start pulse to the word clock after its done pulse (loopback for
-       the generator), and its input words are held at zero while it is off. The engines' RTL is
-       unchanged and the flow allows the ICG cells. Sharing one trim among the four slicers is
-       separate work.
-     - Logic bench 25 of 25 with the gates (own runs, logic on the model). Own flow run flow2
-       (routed netlist at tt): 2.356 mW locked and 6.532 mW in training, no route violation,
-       setup and hold slack positive at the slow and fast libraries. The aims of 2.0 mW locked and
-       4 mW in training are not met by the gates alone (flow note).
+       the generator), with its input words held at zero while it is off; the flow allows the ICG
+       cells. One trim engine trims the slicers in turn (de, do, ee, eo) and drives
+       ``under_trim``, so the other pair is free for the signal detect; its search votes turn at
+       8 word clocks a code and its half step at 64, so the trim takes 31,940 word clocks. The
+       clock tree is built from BUFx4f to BUFx12f.
+     - Yosys: 1,460 flip-flops, 465 in the trim. Own flow run flowB (routed netlist at tt):
+       3.245 mW in training and 2.077 mW locked, 1,524 registers, 6 clock gates, no route
+       violation, positive slack at both libraries; the 2.0 mW locked aim is missed after four
+       attempts (pending ``logic_power_locked``, flow note). ``slicer`` bench at tt / ss / ff (own
+       runs, transistors, trims from the logic on the model): ``residual_offset_mv`` 2.37 / 1.96 /
+       2.08, ``trim_miss_steps`` 0.579 / 0.585 / 0.577; at ss again after the detect went before
+       the trim, 1.96 mV and 0.497. ``tests/test_trim.py``; logic bench 31 of 31.
    * - L24
      - The documents had drifted from the RTL: 3,100 registers quoted against 2,742 synthesised,
        the word domain's reset described as released two clk_1g5 cycles after reset where the RTL
