@@ -347,10 +347,15 @@ def main():
         # fail in seconds instead of after a whole flow.
         constraints = constraint_figures(read_text(FLOW / "constraint.sdc"))
         easier = easier_than_required(constraints)
+        # The bench then stops with exit status 0, because signoff reads no figure of a
+        # command that fails. The easier figure fails its own row, and every figure
+        # of the flow is missing, so those rows fail as not measured.
         if easier:
             for name, value in constraints.items():
                 print(f"{name} = {value:g}")
-            raise BenchError("flow/constraint.sdc is easier than the specification: " + "; ".join(easier))
+            print("flow bench: flow/constraint.sdc is easier than the specification, so no flow "
+                  "was run: " + "; ".join(easier), file=sys.stderr)
+            return 0
 
         if not args.reuse:
             for folder in ("results", "reports", "logs", "objects"):

@@ -234,3 +234,29 @@ def test_register_count_known_answer():
 def test_register_count_empty_netlist_fails():
     with pytest.raises(flow.BenchError, match="no cell instances"):
         flow.register_count("module rx_logic (clk_1g5);\nendmodule\n")
+
+
+def test_easier_constraints_stop_before_the_flow_with_their_figures(tmp_path, monkeypatch, capsys):
+    sdc = (flow.FLOW / "constraint.sdc").read_text().replace(
+        "set_timing_derate -early 0.95", "set_timing_derate -early 1.05")
+    folder = tmp_path / "flow"
+    folder.mkdir()
+    (folder / "constraint.sdc").write_text(sdc)
+    monkeypatch.setattr(flow, "FLOW", folder)
+
+    def no_flow(*_, **__):
+        raise AssertionError("the flow ran on easier constraints")
+
+    monkeypatch.setattr(flow, "run", no_flow)
+    monkeypatch.setattr("sys.argv", ["flow.py", "--work", str(tmp_path / "work")])
+    assert flow.main() == 0
+    printed = capsys.readouterr()
+    assert "derate_pct = -5" in printed.out.splitlines()
+    assert "route_violations" not in printed.out
+    assert "easier than the specification" in printed.err
+
+
+def test_missing_constraints_fail_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "FLOW", tmp_path)
+    monkeypatch.setattr("sys.argv", ["flow.py", "--work", str(tmp_path / "work")])
+    assert flow.main() == 1

@@ -22,7 +22,7 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 952b3b8 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits split over two transients side by side. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d4872eb with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits in one transient. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -30,24 +30,24 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 95
 | PRBS7 errors / bits compared, 16 dB channel, ss with doubled wire loads | 0 / 128 | 0 / at least 127 | lane16 at ss, wscale 2 | transistors |
 | PRBS7 errors / bits compared, 5 dB channel, tt | 0 / 128 | 0 / at least 127 | lane5 at tt | transistors |
 | PRBS7 errors / bits compared at 14 Gb/s, 16 dB channel, tt | 0 / 128 | 0 (stretch) | lane14 at tt | transistors |
-| Summer eye height and width, 16 dB channel, ss | 115.84 mVppd, 0.838 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
-| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 109.25 mVppd, 0.825 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
-| Summer eye height and width, 16 dB channel, tt / ff | 160.15 mVppd, 0.863 UI / 167.21 mVppd, 0.900 UI | | lane16 at tt, ff | transistors |
-| Summer eye height and width, 5 dB channel, tt | 182.42 mVppd, 0.950 UI | | lane5 at tt | transistors |
-| Summer eye height and width at 14 Gb/s, 16 dB channel, tt | 143.69 mVppd, 0.838 UI | | lane14 at tt | transistors |
-| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt / lane14 tt | 1.30 / 0.06 / 0.50 / 0.39 / 0.93 / 0.57% | at most 20% | lane16, lane5, lane14 | model and transistors |
-| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.057 / 0.066 / 0.026 / 0.124 / 0.011 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
-| Energy per bit, whole lane with clock buffers, tt | 0.5609 pJ/bit | at most 1.6 | lane16 at tt | transistors |
-| Energy per bit by supply group, tt: front end / summers / slicers / clock input buffers / interpolators with cml2cmos / deserialisers with div4 / bias | 0.2851 / 0.1033 / 0.0138 / 0.0186 / 0.1202 / 0.0067 / 0.0132 pJ/bit | | lane16 at tt | transistors |
-| Energy per bit of the logic at tt, training / locked | 0.58588 / 0.58826 pJ/bit (7.0305 / 7.0591 mW) | | flow | gate-level routed netlist at the typical libraries, activities from an Icarus simulation |
+| Summer eye height and width, 16 dB channel, ss | 101.64 mVppd, 0.875 UI | at least 40 mVppd, 0.30 UI | lane16 at ss | transistors |
+| Summer eye height and width, 16 dB channel, ss with doubled wire loads | 72.91 mVppd, 0.863 UI | at least 40 mVppd, 0.30 UI | lane16 at ss, wscale 2 | transistors |
+| Summer eye height and width, 16 dB channel, tt / ff | 136.99 mVppd, 0.900 UI / 168.68 mVppd, 0.900 UI |  | lane16 at tt, ff | transistors |
+| Summer eye height and width, 5 dB channel, tt | 182.65 mVppd, 0.963 UI |  | lane5 at tt | transistors |
+| Summer eye height and width at 14 Gb/s, 16 dB channel, tt | 122.44 mVppd, 0.888 UI |  | lane14 at tt | transistors |
+| Model against transistors, summer eye height, same bits and codes, tt / ss / ff / ss wscale 2 / lane5 tt / lane14 tt | 0.05 / 0.44 / 0.05 / 0.04 / 0.92 / 0.33% | at most 20% | lane16, lane5, lane14 | model and transistors |
+| Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.056 / 0.115 / 0.030 / 0.038 / 0.018 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
+| Energy per bit, whole lane with clock buffers, tt | 0.5603 pJ/bit | at most 1.6 | lane16 at tt | transistors |
+| Energy per bit by supply group, tt: front end / summers / slicers / clock input buffers / interpolators with cml2cmos / deserialisers with div4 / bias | 0.2851 / 0.1034 / 0.0139 / 0.0186 / 0.1201 / 0.0060 / 0.0132 pJ/bit |  | lane16 at tt | transistors |
+| Energy per bit of the logic at tt, training / locked | 0.27041 / 0.17308 pJ/bit (3.2450 / 2.0770 mW) | aimed at 4 mW / 2.0 mW (pending `logic_power_locked`) | flow | gate-level routed netlist at the typical libraries, activities from an Icarus simulation |
 | Logic flow: route violations, derate read back | 0, 5% | 0, at least 5% | flow | the flow's detailed router and its SDC |
-| Logic setup / hold slack, slow libraries | 0.1008 / 0.0339 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
-| Logic setup / hold slack, fast libraries | 0.2978 / 0.0185 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
-| Logic area, cells, flow time | 3425.00 µm², 27967 cells, 1057 s | | flow | the flow's reports |
-| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 96.640 mV, 0.763 UI / 87.806 mV, 0.754 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
+| Logic setup / hold slack, slow libraries | 0.0587 / 0.0343 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
+| Logic setup / hold slack, fast libraries | 0.3007 / 0.0178 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
+| Logic area, cells, flow time | 1833.00 µm², 15040 cells with 1524 registers and 6 clock gates, 1037 s |  | flow | the flow's reports and the routed netlist |
+| Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 78.197 mV, 0.777 UI / 51.963 mV, 0.685 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
 | Statistical eye at 1e-12, 5 dB channel, ss | 127.249 mV, 0.913 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
 | Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 1000000 / 1000000 / 1000000 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model, 1.5 ps transmitter wander, window from a lock point on the first code of a pair |
-| Logic bench failures / tests, unknown outputs after reset | 0 / 25, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
+| Logic bench failures / tests, unknown outputs after reset | 0 / 31, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
 | CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 27.65 / 118.6 mV | at least 0 (own row) | ctle at ss, ff | transistors |
 | Delay buffer tail margin over vdssat under the same PRBS, ss / ff | 34.94 / 114 mV | at least 30 (own row) | ctle at ss, ff | transistors |
 | Summer main tail margin over vdssat under the same PRBS, ss / ff | 86.69 / 153.7 mV | at least 30 (own row) | ctle at ss, ff | transistors |
@@ -57,12 +57,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 95
 | Slicer trim range, smaller way, tt / ss / ff | 236.1015 / 222.2623 / 252.6257 mV | at least 40 mV | slicer | transistors |
 | Slicer largest trim step, tt / ss / ff | 3.7669 / 3.5506 / 4.0279 mV | at most 6 mV | slicer | transistors |
 | Slicer offset before trim, worst of 20 seeds, tt / ss / ff | 76.0600 / 78.5495 / 74.0251 mV | stretch: reported | slicer | transistors, 10 mV delvtrand sigma |
-| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.1189 / 1.9634 / 2.2009 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
-| Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5747 / 0.5226 / 0.5660 steps | at most 0.75 (own row) | slicer | model on each seed's own table |
+| Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.1189 / 1.9634 / 2.8220 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
+| Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5747 / 0.4972 / 0.6931 steps | at most 0.75 (own row) | slicer | model on each seed's own table |
 | Path residual at the slicers after the trim, worst of 40 slicers of 10 seeds, tt / ss / ff | 2.21 / 2.14 / 3.40 mV | at most 10 mV (DR1) | `make dr1-path-offset`, own runs before the last delay-buffer and bias changes | transistors, 10 mV delvtrand sigma on every front-end and slicer device, trims from the logic on the model |
 | Interpolator codes per turn, ss / ss with doubled wire loads | 64 / 64 | 64 | pi at ss | transistors |
-| Interpolator INL, ss / ss with doubled wire loads | 2.697° / 3.199° | at most 15° | pi at ss | transistors |
-| Interpolator swing into cml2cmos, smallest over both and every code, tt / ss / ff / ss wscale 2 | 0.3828 / 0.333 / 0.405 / 0.3316 Vppd | at least 0.3 (own row) | pi | transistors, the lane's bias block |
+| Interpolator INL, ss / ss with doubled wire loads | 2.687° / 3.176° | at most 15° | pi at ss | transistors |
+| Interpolator swing into cml2cmos, smallest over both and every code, tt / ss / ff / ss wscale 2 | 0.3828 / 0.333 / 0.4052 / 0.3317 Vppd | at least 0.3 (own row) | pi | transistors, the lane's bias block |
 | Delay step on the pulse edge, 16 dB channel, CTLE code 2, ss, smallest to largest | 4.512 to 4.771 ps, monotonic 1 | 3 to 6 ps | delay at ss | transistors |
 | Delay step on the pulse edge, ss with doubled wire loads | 4.465 to 4.725 ps, monotonic 1 | 3 to 6 ps | delay at ss, wscale 2 | transistors |
 | Summer eye at ss at delay code 4, the logic's loop ending there | 88.0 mVppd, 0.875 UI, 0 / 128 | at least 40 mVppd | `make lane-ss-dly4`, own run at 603f184's circuits | transistors |
@@ -72,7 +72,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 95
 | Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
 | Interpolator glitches while the logic steps every code up and down, tt / ss / ff | 17 / 40 / 15; no crossing lost, largest move against the step 0.39 code | none (pending) | `make pi-step`, own runs before the corners work | transistors |
 | Deserialiser bench at the four crossed corners, errors / bits at each separation | 0 / 240 at every crossing, smallest hold 6.821 ps (ff, R and C +10%) | 0 | `make crossed-corners` and an own run of the two ff crossings at 213f259's circuits | transistors |
-| Lane transient CPU time a simulated bit, tt / ff | 1.425 / 2.433 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
+| Lane transient CPU time a simulated bit, tt / ff | 1.940 / 3.602 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
 The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 632 tests, signoff's spec check took 1848 s (57 of 58 items passed; `summer_dac_margin` failed and is on the pending list), the faults 1372 s (the layout fault runs the whole flow again), and the whole `.ci/run` 54.3 minutes of wall time on eight cores. The 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
