@@ -398,11 +398,17 @@ yet stands on the project's pending list under the key given.
        ``register_count``, the CI run named in the README.
    * - L25
      - The CI run took 336 CPU minutes, and the logic flow ran twice in it (its bench and the layout
-       fault ``early_derate_above_one``), about 40% of the whole.
+       fault ``early_derate_above_one``), about 40% of the whole. A two-core machine would need at
+       least 168 minutes, past CI's 120.
      - high
-     - The flow bench reads the constraints it is given before the flow and stops, printing the
-       figures it found, where the derate, the clk_1g5 period or the clock uncertainty is easier
-       than the specification's. The layout fault then fails before synthesis.
-     - Tests of the constraint reader in ``tests/test_flow_bench.py`` (known answer, swapped early
-       and late derates, garbled lines, missing derate and clock). The fault's patch on a copy:
-       ``derate_pct = -5`` and exit status 1 after 0.14 s (own run).
+     - The flow bench reads the constraints it is given before the flow and stops with the figures
+       it found, where the derate, the clk_1g5 period or the clock uncertainty is easier than the
+       specification's, so the layout fault fails before synthesis. One trim engine halves the
+       logic's cells, and the flow runs on four threads. The lane and model benches at one corner
+       share their block decks through a store keyed by the decks' text, the lane benches run one
+       transient and the interpolator bench a largest step of 2 ps. The run is still 4.7 CPU
+       minutes over 200, which stays pending (``ci_cpu_minutes``).
+     - ``tests/test_flow_bench.py`` (the constraint reader and the early stop) and
+       ``tests/test_spice.py`` (the deck store). ``.ci/run`` on a clean clone of 44da1b2 under
+       ``time``: 204.7 CPU minutes and 36.2 minutes of wall time on eight cores, the layout fault
+       caught in the faults' 381 s (README).

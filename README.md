@@ -2,7 +2,7 @@
 
 A 12 Gb/s NRZ receiver lane for the host side of an optical module, on ASAP7 low-threshold FinFETs at 0.70 V (0.665 to 0.735 V, 0 to 85 °C). It takes the host ASIC's signal through a 5 dB or 16 dB channel, equalises it with a two-stage CTLE and a half-rate one-tap DFE, recovers the clock with two current-mode interpolators fed by eight bench phases at 6 GHz, and deserialises each half-rate stream 1:4 in transistors. Every analog block is a hand-written SPICE subcircuit sized from gm/ID and delay tables swept from the kit's models.
 
-The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay loop, PRBS, registers, gearbox) trains itself on a NumPy model of the lane built from the corner's own block simulations, in a cocotb bench on Verilator. Each transistor lane bench simulates the blocks at its corner, trains the logic on their model from reset, and runs the whole lane on the codes the logic found. Every part still open is listed in `signoff/pending`.
+The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay loop, PRBS, registers, gearbox) trains itself on a NumPy model of the lane built from the corner's own block simulations, in a cocotb bench on Verilator. Each transistor lane bench simulates the blocks at its corner, trains the logic on their model from reset, and runs the whole lane on the codes the logic found. The logic waits for a signal before it trims, retries a failed training by itself, and after an outage holds its codes and locks again, with sticky status bits that tell what happened (logic note). Every part still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -22,7 +22,7 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit d4872eb with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits in one transient. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 44da1b2 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits in one transient. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit d4
 | Lane transient CPU time a simulated bit, tt / ff | 1.940 / 3.602 | at most 1.2 at tt (review) | lane16 at tt, ff | ngspice |
 | SDD21 at 6 GHz, short / long channel | 5.00 / 16.00 dB | 5.0 / 16.0 | tests/test_channel.py | scikit-rf model and its ngspice macromodel |
 
-The lane figures are transistor runs of `benches/lane.py`: about 250 bits of seeded PRBS7 sent over two transients, a 16-bit preamble in each, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 632 tests, signoff's spec check took 1848 s (57 of 58 items passed; `summer_dac_margin` failed and is on the pending list), the faults 1372 s (the layout fault runs the whole flow again), and the whole `.ci/run` 54.3 minutes of wall time on eight cores. The 30 minutes aimed at are not met (pending: `lane_cost_per_bit`). Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
+The lane figures are transistor runs of `benches/lane.py`: about 190 bits of seeded PRBS7 sent in one transient after a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 669 tests, signoff's spec check took 1726 s (57 of 58 items passed; `summer_dac_margin` failed and is on the pending list), the faults 381 s, and the whole `.ci/run` 36.2 minutes of wall time and 204.7 CPU minutes (201.0 user, 3.7 system, from `time bash .ci/run`) on eight cores. The 30 minutes of wall time aimed at and the 200 CPU minutes that a two-core machine allows are both missed (pending: `lane_cost_per_bit`, `ci_cpu_minutes`). In this run the CTLE search chose code 2 on the 16 dB channel at tt and ss, where the CI run of 952b3b8 chose code 3, and the tap trained to 2 and 1 there; the lane ran error-free at both, with smaller summer and statistical eyes than in that run. We have not looked into which change of the logic moved the choice. Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
 
 `make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four, and the deserialisers run error-free at all four. One item stays on the pending list from them: the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3; 250 Ω loads gave 0.351 Vppd, but with that design the whole lane's operating point at ss and 0 °C failed, interpolator note). The trim-nearest row at ff with R and C high, 0.814 of a step in the table, is 0.447 with the trim's vote counting every sample at two spacings (own run at 31a37c3, slicer note). The largest delay step at ff with R and C high, 6.21 ps in the table, is 5.68 ps with the re-centred step capacitors (own runs, delay buffer note). The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
 
@@ -87,23 +87,23 @@ The same logic, with no strap and no per-channel setting, trains from reset on t
 
 | Channel, corner | Trained codes (CTLE, delay, tap, data interpolator) | Training time (word clocks) | Errors / bits | Summer eye | Run | Source |
 |---|---|---|---|---|---|---|
-| 16 dB, tt | 3, 2, 0, 2 | 75300 | 0 / 1048576 | 137.511 mV, 0.806 UI | model at tt | logic on the model |
-| 16 dB, ss | 3, 1, 0, 61 | 89441 | 0 / 1048576 | 96.640 mV, 0.763 UI | model at ss | logic on the model |
-| 16 dB, ff | 3, 2, 0, 5 | 74676 | 0 / 1048576 | 144.068 mV, 0.817 UI | model at ff | logic on the model |
-| 5 dB, tt | 0, 2, 1, 59 | 75476 | 0 / 1048576 | 173.536 mV, 0.920 UI | model at tt | logic on the model |
-| 5 dB, ss | 0, 1, 0, 54 | 87889 | 0 / 1048576 | 127.249 mV, 0.913 UI | model at ss | logic on the model |
-| 5 dB, ff | 2, 2, 0, 62 | 76116 | 0 / 1048576 | 216.891 mV, 0.917 UI | model at ff | logic on the model |
-| 16 dB, tt | 3, 2, 0, 2 | 75300 | 0 / 128 | 160.15 mVppd, 0.863 UI | lane16 at tt | transistors, codes from the logic on the model |
-| 16 dB, ss | 3, 1, 0, 61 | 89441 | 0 / 128 | 115.84 mVppd, 0.838 UI | lane16 at ss | transistors, codes from the logic on the model |
-| 16 dB, ff | 3, 2, 0, 5 | 74676 | 0 / 128 | 167.21 mVppd, 0.900 UI | lane16 at ff | transistors, codes from the logic on the model |
-| 5 dB, tt | 0, 2, 1, 59 | 75476 | 0 / 128 | 182.42 mVppd, 0.950 UI | lane5 at tt | transistors, codes from the logic on the model |
-| 16 dB at 14 Gb/s, tt | 3, 2, 1, 5 | 75764 | 0 / 128 | 143.69 mVppd, 0.838 UI | lane14 at tt | transistors, codes from the logic on the model at 14 Gb/s |
+| 16 dB, tt | 2, 2, 2, 2 | 74475 | 0 / 1048576 | 111.868 mV, 0.790 UI | model at tt | logic on the model |
+| 16 dB, ss | 2, 1, 1, 62 | 88616 | 0 / 1048576 | 78.197 mV, 0.777 UI | model at ss | logic on the model |
+| 16 dB, ff | 3, 2, 0, 37 | 74555 | 0 / 1048576 | 143.914 mV, 0.817 UI | model at ff | logic on the model |
+| 5 dB, tt | 0, 2, 1, 60 | 73307 | 0 / 1048576 | 173.683 mV, 0.919 UI | model at tt | logic on the model |
+| 5 dB, ss | 0, 1, 0, 54 | 86344 | 0 / 1048576 | 127.249 mV, 0.913 UI | model at ss | logic on the model |
+| 5 dB, ff | 0, 1, 1, 61 | 90056 | 0 / 1048576 | 194.865 mV, 0.918 UI | model at ff | logic on the model |
+| 16 dB, tt | 2, 2, 2, 2 | 74475 | 0 / 128 | 136.99 mVppd, 0.900 UI | lane16 at tt | transistors, codes from the logic on the model |
+| 16 dB, ss | 2, 1, 1, 62 | 88616 | 0 / 128 | 101.64 mVppd, 0.875 UI | lane16 at ss | transistors, codes from the logic on the model |
+| 16 dB, ff | 3, 2, 0, 37 | 74555 | 0 / 128 | 168.68 mVppd, 0.900 UI | lane16 at ff | transistors, codes from the logic on the model |
+| 5 dB, tt | 0, 2, 1, 60 | 73307 | 0 / 128 | 182.65 mVppd, 0.963 UI | lane5 at tt | transistors, codes from the logic on the model |
+| 16 dB at 14 Gb/s, tt | 2, 2, 4, 36 | 76747 | 0 / 128 | 122.44 mVppd, 0.888 UI | lane14 at tt | transistors, codes from the logic on the model at 14 Gb/s |
 
 ## Logic flow
 
 `make flow` runs the logic through the stock OpenROAD flow for ASAP7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`. `benches/flow.py` then times the layout at the slow and fast libraries one corner at a time with a 5% derate, counts the detailed router's violations, and takes the power at tt in the training and locked modes from a simulation of the routed netlist. The constraints and the flow's settings are in the flow note.
 
-The flow bench is in signoff (`flow`, on eight threads) and its rows are met in the CI run of 952b3b8: no route violation, a derate of 5% read back from the routed layout's constraints, setup slack +0.1008 / +0.2978 ns and hold slack +0.0339 / +0.0185 ns at the slow / fast libraries, with 27,967 cells in 3,425 µm² and 1,057 s of flow time on eight threads (gate-level netlist of the routed layout, not transistors). The logic takes the kit's LVT cells, like the lane's devices, and its longest sums are built for one word clock at the slow libraries (the flow note lists each structure and why). The logic's power at tt in that run is 7.03 mW in training and 7.06 mW locked, 0.586 and 0.588 pJ/bit at 12 Gb/s, beside the transistor lane's 0.56 pJ/bit; most of it was the clocking of about 2,700 registers, two thirds of them in the offset trim, which stayed clocked after training. The training engines and the PRBS generator now take their clocks through the kit's clock gates, and the bench's locked mode keeps every engine idle from reset. In an own run of the flow and its bench (flow2 in the flow note, not yet under signoff) the locked logic takes 2.36 mW (0.196 pJ/bit) and training 6.53 mW, with no route violation and positive slack at both corners. The flow bench reads the constraints before the flow and stops at once where they are easier than the specification's, so the layout fault no longer runs a whole flow. The flow's `make lvs` fails as installed, so the flow's DRC (the detailed router's count) and the routed netlist, which the bench simulates for power, stand for it. The routed logic is drawn in `doc/plots/flow_routed.png` (`make flow-plot`).
+The flow bench is in signoff (`flow`, on four threads) and its rows are met in the CI run of 44da1b2: no route violation, a derate of 5% read back from the routed layout's constraints, setup slack +0.0587 / +0.3007 ns and hold slack +0.0343 / +0.0178 ns at the slow / fast libraries, with 15,040 cells (1,524 registers and 6 clock gates) in 1,833 µm² and 1,051 s of flow time (gate-level netlist of the routed layout, not transistors). The logic takes the kit's LVT cells, like the lane's devices, and its longest sums are built for one word clock at the slow libraries (the flow note lists each structure and why). The training engines and the PRBS generator take their clocks through the kit's clock gates, one trim engine takes the four slicers in turn, and the clock tree is built from BUFx4f to BUFx12f. The logic's power at tt in that run is 3.245 mW in training (the trim running) and 2.077 mW locked, 0.270 and 0.173 pJ/bit at 12 Gb/s, beside the transistor lane's 0.56 pJ/bit; the 2.0 mW aimed at for the locked logic is missed after four attempts (pending: `logic_power_locked`, flow note). In the locked mode the manual write is held across the reset release, so no engine starts, and the bench fails if fewer than 95% of the pins take their activity from the simulation (100% in both modes). The bench reads the constraints before the flow and stops at once, with the figures it found, where they are easier than the specification's, so the layout fault no longer runs a whole flow. The flow's `make lvs` fails as installed, so the flow's DRC (the detailed router's count) and the routed netlist, which the bench simulates for power, stand for it. The routed logic is drawn in `doc/plots/flow_routed.png` (`make flow-plot`), each cell coloured by kind.
 
 ## How a lane bench gets its codes
 
@@ -125,7 +125,7 @@ make lane     # the whole lane on transistors at tt, 16 dB channel; prints its f
 make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. It runs past the 30 minutes aimed at (the Results section gives the last run's time).
+Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 44da1b2 with an empty HOME it took 36.2 minutes of wall time and 204.7 CPU minutes (`time bash .ci/run`, eight cores). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
 
 Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane14` (lane16's run at 14 Gb/s at tt, the phases at 7 GHz), `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make datasheet RUN="CI run of COMMIT on DATE"` (redraws the plots from the signoff run in `build/signoff/rxlane` and writes `doc/datasheet.md` from its report), `make datasheet-sample` (the datasheet of the made-up test report in `tests/cases/datasheet`), `make dr1-path-offset` (fixed seeds with `delvtrand` on every front-end and slicer device, trimmed by the logic, the residual at each slicer), `make flow` and `make flow-plot` (the logic flow above), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md`, `doc/datasheet.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
 
@@ -141,7 +141,7 @@ Each is a patch in `tests/faults` that signoff applies to a copy of the project;
 | dil_never_steps | the data-delay loop takes every lock point as clear of the coarse boundary, so it never moves the delay | the logic bench's failures |
 | early_derate_above_one | the early derate in the flow's constraints written as 1.05, the late value | the flow's derate row |
 
-In the CI run of 952b3b8 signoff caught all five in 1372 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the statistical eye on the 16 dB channel at ss was 1.036 mV; the reversed vote failed 15 of the logic bench's 25 tests; with the delay loop that never steps four tests failed; with the early derate written as 1.05 the flow bench read back a derate of −5%.
+In the CI run of 44da1b2 signoff caught all five in 381 s: the crossed slicer gave 64 errors of 128 at tt; with the low CTLE load the statistical eye on the 16 dB channel at ss was −0.862 mV; the reversed vote failed 21 of the logic bench's 31 tests; with the delay loop that never steps four tests failed; with the early derate written as 1.05 the flow bench read a derate of −5% from the constraints and stopped before synthesis.
 
 ## Bench conventions
 

@@ -93,7 +93,7 @@ The bench reads `flow/constraint.sdc` before the flow starts. The constraints mu
 | clk_1g5 period | at most 666.667 ps |
 | clock uncertainty, setup / hold | at least 10 / 5 ps, the constraints' own values |
 
-If any is easier, the bench prints the figures it found (`derate_pct`, `period_clk_1g5_ps`, `uncertainty_setup_ps`, `uncertainty_hold_ps`) and stops with an error before anything is synthesised or placed. After a whole flow the same figures are read back from the routed layout's SDC (`6_final.sdc`), and the registers and clock gates are counted in the routed netlist (`6_final.v`).
+If any is easier, the bench prints the figures it found (`derate_pct`, `period_clk_1g5_ps`, `uncertainty_setup_ps`, `uncertainty_hold_ps`) and stops with exit status 0 before anything is synthesised or placed. After a whole flow the same figures are read back from the routed layout's SDC (`6_final.sdc`), and the registers and clock gates are counted in the routed netlist (`6_final.v`).
 
 The power is taken in two modes, each from reset:
 
@@ -135,7 +135,7 @@ Every run was started by hand in a run folder of its own. flow1 and flow2 ran on
 | flowA | 3f96efc (one trim engine, detect before the trim, gates) | 1,113 s on 4 threads | 3,267 s for flow and bench | included |
 | flowB | flowA and CTS_BUF_LIST | 1,123 s on 4 threads | 3,250 s for flow and bench | included |
 
-Detailed routing took about 30 minutes of the wall time of flow1 and flow2. flow2 shared the machine with flow3.
+Detailed routing took about 30 minutes of the wall time of flow1 and flow2. Under signoff the same layout as flowB took 3,920 CPU s in the flow's steps on eight threads (CI run of d4872eb, 505 s of it in global placement) and 2,829 s on four (CI run of 44da1b2, 1,051 s of wall time), as the steps' logs count it, so the flow bench runs on four threads. flow2 shared the machine with flow3.
 
 ## Failures met
 
@@ -155,6 +155,7 @@ Detailed routing took about 30 minutes of the wall time of flow1 and flow2. flow
 - A plain `export DONT_USE_CELLS` in `flow/config.mk` left `ICG*` in the list, because the platform's configuration is read after the design's and sets the list again. The design's list is now set with `override`.
 - After the tree was built, hold misses of up to 135 ps on the register port's inputs were left by the repair after the tree, in both gated runs. The ungated registers' tree had been delayed by 15 delay buffers to meet the gated trees' latency. The repair after global routing cleared them with 32 to 36 buffers.
 - In the first CI run with the flow bench the power simulation stopped with "Unable to open /ci/main/build/..." for its VCD: `flow/power_tb.sv` held the plusarg path in 64 characters and cut the front of the CI run folder's longer path. The register now holds 1,024 characters. The routed layout of that run, judged again by the fixed bench, gave the figures in the results above.
+- The early check first stopped the bench with exit status 1 after printing the figures. Signoff reads no figure of a command that fails, so in the CI run of d4872eb the layout fault's derate row had no value, and the fault counted as not caught (4 of 5 faults, SIGNOFF FAIL). The bench now prints the figures, says on stderr why no flow ran, and exits 0, so the derate row fails on its value and every figure of the flow is missing, which fails those rows as not measured. A test runs the bench on easier constraints and checks that no flow starts, and the CI run of 44da1b2 caught the fault with the derate read as −5%.
 
 ## Planted fault
 
