@@ -327,7 +327,7 @@ The five stopped trainings took the rest. The second search replaces the residua
 - The trim's vote is still centred a little off the slicer's trip with PRBS7, by up to 0.16 of a step on the committed block data with both spacings (model, above). The trim on PRBS31, which missed by up to 5.35 steps with one spacing (logic note), has not been tried with two.
 - Not run: doubled wire loads (`--wscale 2` is accepted), whole trainings with the half step (`--full-training`), and the closed-loop trim on transistors.
 
-In the CI runs of d4872eb and 44da1b2, with the trim after the signal detect, the slicer bench gave `residual_offset_mv` 2.12 / 1.96 / 2.82 mV and `trim_miss_steps` 0.575 / 0.497 / 0.693 at tt / ss / ff (transistors, trims from the logic on the model). The ff figure lies 0.057 of a step under the row's 0.75, against 0.577 in the own run before the detect went ahead of the trim, which moved the trim's votes against the model's transmitter wander. It is the row with the least margin in the slicer bench.
+In the CI runs of d4872eb and 44da1b2, with the trim after the signal detect, the slicer bench gave `residual_offset_mv` 2.12 / 1.96 / 2.82 mV and `trim_miss_steps` 0.575 / 0.497 / 0.693 at tt / ss / ff (transistors, trims from the logic on the model). The ff figure lies 0.057 of a step under the row's 0.75, against 0.577 in the own run before the detect went ahead of the trim. The detect moves the trim's votes by 1,042 word clocks against the model's transmitter wander, but we have not checked that this accounts for the change. It is the row with the least margin in the slicer bench.
 
 ## Design problems and fixes
 
