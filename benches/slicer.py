@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import characterise as ch  # noqa: E402
 from model.blocks import BlockData, BlockDataError  # noqa: E402
-from model.train import TrainingError, train  # noqa: E402
+from model.train import (DETECT_WORD_CLOCKS, TRIM_START, TRIM_WORD_CLOCKS,  # noqa: E402, F401
+                         TrainingError, train)
 from rxlane import corners, measure, spice  # noqa: E402
 from rxlane.bench import SOURCE_OHMS, TX_START, code_sources, largest_step, supplies  # noqa: E402
 
@@ -76,21 +77,9 @@ WINDOW = (0.55, 0.85)
 WINDOW_EDGE = 5e-12
 
 # TRAINING
-# The training opens with a signal detect of a settle of 16 word clocks and one
-# turn at 16 word clocks a code, whose result starts the trim two word clocks
-# later (rtl/rx_detect.sv). The trim takes the slicers one at a time (de, do, ee,
-# eo) with eight votes each, each a settle of 16 word clocks, one turn of the 64
-# interpolator codes and 15 word clocks of weighing (rtl/rx_trim.sv). The sign
-# and the six magnitude bits turn at 8 word clocks a code and the half step at
-# 64, and the half step's comparison takes 57 word clocks. A training stopped at
-# TRIM_STOP has ended the trim and costs far less than a whole one; with the
-# seven-vote trim, whole trainings of three groups of offsets gave the same
-# trims (slicer note).
-DETECT_WORD_CLOCKS = 16 + 64 * 16 + 2
-TRIM_START = DETECT_WORD_CLOCKS
-TRIM_VOTE = 16 + 64 * 8 + 15
-TRIM_HALF_VOTE = 16 + 64 * 64 + 15
-TRIM_WORD_CLOCKS = TRIM_START + 4 * (7 * TRIM_VOTE + TRIM_HALF_VOTE + 57)
+# A training stopped at TRIM_STOP has ended the trim (model/train.py gives its
+# length) and costs far less than a whole one; with the seven-vote trim, whole
+# trainings of three groups of offsets gave the same trims (slicer note).
 TRIM_STOP = TRIM_WORD_CLOCKS + 60         # the hand-over and some margin
 
 

@@ -25,6 +25,20 @@ CONFIG_VARIABLE = "RXLANE_TRAIN_CONFIG"
 CLOCK_NS = 2                      # clk_1g5 period in simulation time; only the order of events matters
 VERILATOR_ARGS = ["-O3", "-CFLAGS", "-O3", "-Wno-fatal"]
 
+# TRAINING TIMES
+# The training opens with a signal detect of a settle of 16 word clocks and one
+# turn at 16 word clocks a code, whose result starts the trim two word clocks
+# later (rtl/rx_detect.sv). The trim takes the slicers one at a time (de, do, ee,
+# eo) with eight votes each, each a settle of 16 word clocks, one turn of the 64
+# interpolator codes and 15 word clocks of weighing (rtl/rx_trim.sv). The sign
+# and the six magnitude bits turn at 8 word clocks a code and the half step at
+# 64, and the half step's comparison takes 57 word clocks.
+DETECT_WORD_CLOCKS = 16 + 64 * 16 + 2
+TRIM_START = DETECT_WORD_CLOCKS
+TRIM_VOTE = 16 + 64 * 8 + 15
+TRIM_HALF_VOTE = 16 + 64 * 64 + 15
+TRIM_WORD_CLOCKS = TRIM_START + 4 * (7 * TRIM_VOTE + TRIM_HALF_VOTE + 57)
+
 # REGISTERS
 CONTROL, STATUS, STEP, CODES = 0x00, 0x01, 0x02, 0x03
 TRIM = {"de": 0x04, "do": 0x05, "ee": 0x06, "eo": 0x07}
