@@ -406,9 +406,10 @@ yet stands on the project's pending list under the key given.
        specification's, so the layout fault fails before synthesis. One trim engine halves the
        logic's cells, and the flow runs on four threads. The lane and model benches at one corner
        share their block decks through a store keyed by the decks' text, the lane benches run one
-       transient and the interpolator bench a largest step of 2 ps. The run is still 4.7 CPU
+       transient and the interpolator bench a largest step of 2 ps. The run is still 3.3 CPU
        minutes over 200, which stays pending (``ci_cpu_minutes``).
      - ``tests/test_flow_bench.py`` (the constraint reader and the early stop) and
        ``tests/test_spice.py`` (the deck store). ``.ci/run`` on a clean clone of 44da1b2 under
        ``time``: 204.7 CPU minutes and 36.2 minutes of wall time on eight cores, the layout fault
-       caught in the faults' 381 s (README).
+       caught in the faults' 381 s; on cc3be59, with the flow on two threads, 203.3 CPU minutes
+       and 45.3 minutes of wall time (README).

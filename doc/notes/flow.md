@@ -135,7 +135,7 @@ Every run was started by hand in a run folder of its own. flow1 and flow2 ran on
 | flowA | 3f96efc (one trim engine, detect before the trim, gates) | 1,113 s on 4 threads | 3,267 s for flow and bench | included |
 | flowB | flowA and CTS_BUF_LIST | 1,123 s on 4 threads | 3,250 s for flow and bench | included |
 
-Detailed routing took about 30 minutes of the wall time of flow1 and flow2. Under signoff the same layout as flowB took 3,920 CPU s in the flow's steps on eight threads (CI run of d4872eb, 505 s of it in global placement) and 2,829 s on four (CI run of 44da1b2, 1,051 s of wall time), as the steps' logs count it, so the flow bench runs on four threads. flow2 shared the machine with flow3.
+Detailed routing took about 30 minutes of the wall time of flow1 and flow2. Under signoff the same layout as flowB took 3,920 CPU s in the flow's steps on eight threads (CI run of d4872eb, 505 s of it in global placement) 2,829 s on four (CI run of 44da1b2, 1,051 s of wall time) and 2,704 s on two (CI run of cc3be59, 1,575 s), as the steps' logs count it, so the flow bench runs on two threads. flow2 shared the machine with flow3.
 
 ## Failures met
 
