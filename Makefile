@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup datasheet datasheet-sample lane lane14 lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners dr1-path-offset logic model model-plots slicer slicer-bench pi-step flow flow-plot plots wire2x sizing channel cases test signoff pending clean
+.PHONY: setup datasheet datasheet-sample lane lane14 lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners dr1-path-offset logic model model-plots tap-sign slicer slicer-bench pi-step flow flow-plot plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -30,10 +30,11 @@ lane-ss: setup
 lane-ff: setup
 	$(PY) benches/lane.py --channel long --corner ff --cores $(CORES)
 
-# the CTLE held at code 0, so that h1 is large and the logic trains the tap to it
+# the DFE bench of signoff: the CTLE held at code 0 at ss, so that h1 is large and the
+# logic trains the tap to it
 lane-ctle0: setup
-	$(PY) benches/lane.py --channel long --corner tt --ctle 0 --cores $(CORES) \
-		--work build/lane/long_tt_ctle0
+	$(PY) benches/lane.py --channel long --corner ss --ctle 0 --cores $(CORES) \
+		--work build/lane/long_ss_ctle0
 
 # DR4: the transmitter launched 108 ps late, where the delay loop ends at code 4 at ss
 lane-ss-dly4: setup
@@ -72,7 +73,7 @@ dr1-path-offset: setup
 
 # closed-loop logic bench on the committed block data, Icarus reset test, lint
 logic: setup
-	$(PY) benches/logic.py
+	$(PY) benches/logic.py --keep-going
 
 # block simulations, statistical eyes and the coarse-change run at tt
 model: setup
@@ -107,6 +108,11 @@ plots: lane
 	$(PY) channel/plot.py
 	$(PY) benches/plot_eye.py build/lane/long_tt/lane doc/plots/eye_lane16_tt.png \
 		--title "lane16 at tt, trained codes, transistors (blue even, red odd)"
+
+# the statistical eye at each CTLE code with the lane's tap and with its sign reversed,
+# from the committed block data at ss
+tap-sign: setup
+	$(PY) model/tap_sign.py --corner ss
 
 # training trace and bathtub from the committed block data
 model-plots: setup

@@ -52,6 +52,10 @@ MODEL_GRID = 32          # points a UI of the model's summer waveform
 SOLVER_OPTIONS = ("klu rshunt=1e12", "klu rshunt=1e10", "rshunt=1e12")
 OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
 EDGE_SHIFTS = (0, 1, 2)  # bits from the data words' offset at which the edge words are compared
+# DFE loop: each summer's tap follows the other path's data slicer, and its edge
+# slicer samples it next, then its own data slicer
+DFE_CLOCKS = {"even": ("ckdb", "ckeb", "ckd"), "odd": ("ckd", "cke", "ckdb")}
+DFE_SETTLE_FRACTION = 0.05  # of the tap current's step, left at the edge sample
 
 
 # NETLIST
@@ -399,6 +403,7 @@ def main():
     energy_pj = energy_bits = 0.0
     group_pj = dict.fromkeys(bench.LANE_METERS, 0.0)
     instants_measured = []
+    spares = []
     for (time, waves), sent, name in zip(runs, sents, names):
         offset, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival, per_segment)
         print(f"{name}: first compared bit {offset} of its own stream, errors {wrong} of {compared}")
@@ -428,6 +433,13 @@ def main():
             group_pj[group] += value * carried
         instants_measured.append(clock_instant(time, waves["v(xlane.ckd)"], waves["v(cks0)"],
                                                vdd, period, window))
+        if codes.tap:
+            for summer, clocks in DFE_CLOCKS.items():
+                current = (waves[f"@n.xlane.xsum{summer}.ntapp[ids]"]
+                           - waves[f"@n.xlane.xsum{summer}.ntapn[ids]"])
+                spares += measure.tap_spares(time, current,
+                                             *(waves[f"v(xlane.{clock})"] for clock in clocks),
+                                             vdd, window, DFE_SETTLE_FRACTION)
     energy = energy_pj / energy_bits
     eyes = {side: measure.joined_eye(parts[side], ui) for side in parts}
     modelled = {side: measure.joined_eye(model_parts[side], ui) for side in model_parts}
@@ -459,6 +471,16 @@ def main():
     print(f"model_error_pct = {model_error:.2f}")
     print(f"clock_instant_miss_ps = {miss * 1e12:.3f}")
     print(f"clock_instant_miss_codes = {abs(miss) / (period / 64):.3f}")
+    if spares:
+        settle = max(settled - start for start, settled, _ in spares)
+        print(f"DFE loop: {len(spares)} changes of the tap; its current settles within "
+              f"{DFE_SETTLE_FRACTION:.0%} of its step at most {settle * 1e12:.1f} ps after the "
+              "decision's clock crossing")
+        print(f"dfe_changes = {len(spares)}")
+        print(f"dfe_settle_ps = {settle * 1e12:.2f}")
+        print(f"dfe_spare_ps = {min(edge - settled for _, settled, edge in spares) * 1e12:.2f}")
+    else:
+        print("DFE loop: the tap trained to code 0, so no spare is measured")
     print(f"energy_pj_per_bit = {energy:.4f}")
     for group, value in group_pj.items():
         print(f"energy_{group}_pj_per_bit = {value / energy_bits:.4f}")

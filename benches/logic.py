@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from xml.etree import ElementTree
@@ -33,19 +34,44 @@ def case_names(path=CASES):
     return names
 
 
-# The delay-loop cases each count coarse changes over 250,000 locked UI and take
-# about three minutes, the others under one; they start first so that the run's
-# length is about the total over the processes rather than one long case at the end.
-LONGEST_FIRST = ("dr3_delay_step_3p0", "dr3_delay_step_3p8", "dr3_delay_step_6p0",
-                 "dr1_trained_twice", "dr3_delay_loop_held_off")
+# The cases that end within two seconds start first, because a fault in the loops'
+# plumbing fails them at once and the run then stops. The delay-loop cases each
+# count coarse changes over 250,000 locked UI and take about a minute, the others
+# under one; they start next so that the run's length is about the total over the
+# processes rather than one long case at the end.
+QUICKEST_FIRST = ("reset_with_clocks_stopped", "loop_latency", "registers_and_manual_codes",
+                  "prbs_generator_into_checker", "dr7_constant_zero", "dr7_constant_one")
+LONGEST_FIRST = QUICKEST_FIRST + ("dr3_delay_step_3p0", "dr3_delay_step_3p8", "dr3_delay_step_6p0",
+                                  "dr1_trained_twice", "dr3_delay_loop_held_off")
 
 
 def run_order(names, first=LONGEST_FIRST):
-    """The cases in the order they start: the named long ones, then the rest as defined."""
+    """The cases in the order they start: the named ones, then the rest as defined."""
     missing = [name for name in first if name not in names]
     if missing:
         raise BenchError(f"no such case to start first: {', '.join(missing)}")
     return list(first) + [name for name in names if name not in first]
+
+
+def run_cases(order, run, jobs, misses, keep_going):
+    """Rows of the cases by name, run jobs at a time. Unless keep_going, a case
+    that fails and is not a known miss stops every case not yet started; those
+    are returned by name, not run."""
+    stop = threading.Event()
+
+    def guarded(name):
+        if stop.is_set():
+            return None
+        rows = run(name)
+        if not keep_going and any(not passed and row not in misses for row, passed in rows):
+            stop.set()
+        return rows
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(guarded, name) for name in order}
+        found = {name: future.result() for name, future in futures.items()}
+    return ({name: rows for name, rows in found.items() if rows is not None},
+            [name for name, rows in found.items() if rows is None])
 
 
 def known_misses(path=KNOWN_MISSES):
@@ -137,6 +163,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOGIC_JOBS", "2")),
                         help="simulator processes at once")
     parser.add_argument("--only", nargs="*", help="run only these closed-loop cases")
+    parser.add_argument("--keep-going", action="store_true",
+                        help="run every case after a failure too")
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
 
@@ -152,17 +180,18 @@ def main():
         if unknown:
             raise BenchError(f"no such case: {', '.join(sorted(unknown))}")
         order = names if args.only else run_order(names)
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = {name: pool.submit(run_case, name, work / "cases" / name) for name in order}
-            rows = [row for name in names for row in futures[name].result()]
+        found, not_run = run_cases(order, lambda name: run_case(name, work / "cases" / name),
+                                   args.jobs, misses, args.keep_going)
+        rows = [row for name in names if name in found for row in found[name]]
         unknown_bits, preset_errors = icarus_reset(work / "reset")
         lint_clean = lint(work / "lint")
     except (BenchError, train.TrainingError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    if len(rows) != len(names):
-        print(f"logic bench: {len(names)} cases asked, {len(rows)} reported", file=sys.stderr)
+    if len(rows) + len(not_run) != len(names):
+        print(f"logic bench: {len(names)} cases asked, {len(rows)} reported and "
+              f"{len(not_run)} not run", file=sys.stderr)
         return 1
     rows.append(("icarus_reset_test", unknown_bits == 0 and preset_errors == 0))
     rows.append(("verilator_lint", lint_clean))
@@ -170,6 +199,9 @@ def main():
     width = max(len(name) for name, _ in rows)
     for name, verdict, note in lines:
         print(f"  {name:<{width}}  {verdict}" + (f"  ({note})" if note else ""))
+    if not_run:
+        print(f"stopped after the first failure: {len(not_run)} cases not run "
+              f"({', '.join(not_run)}); --keep-going runs them")
     print(f"failures = {failed}")
     print(f"misses = {sum(verdict == 'miss' for _, verdict, _ in lines)}")
     print(f"tests = {len(rows)}")

@@ -42,6 +42,9 @@ LANE_VECTORS = tuple(["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.s
                       "v(xlane.ckd)", "v(xlane.ckdb)", "v(cks0)", "v(clk_1g5)"]
                      + [f"v(q{stream}{bit})" for stream in ("de", "do", "ee", "eo")
                         for bit in range(3, -1, -1)]
+                     + ["v(xlane.cke)", "v(xlane.ckeb)"]
+                     + [f"@n.xlane.xsum{side}.ntap{pin}[ids]" for side in ("even", "odd")
+                        for pin in ("p", "n")]
                      + ["i(vdd_lane)"])
 # Largest transient step of a deck that holds clocked slicers. At ff the kit's models
 # stall such decks at 2 ps ("timestep too small" at a clock node, see the lane note);

@@ -174,3 +174,57 @@ def saturation_margins(vds, vdsat):
     if np.any(vdsat <= 0):
         raise MeasurementError("a saturation voltage is not positive")
     return vds - vdsat
+
+
+def tap_spares(time, tap_current, decision_clock, edge_clock, data_clock, vdd, window,
+               fraction):
+    """The DFE loop's spare for each change of the tap: the edge slicer's clock
+    crossing less the instant at which the summer's differential tap current has
+    settled within fraction of its step.
+
+    Each rising crossing of decision_clock in the window is the other path's
+    decision; the step runs from the current there to the current at the first
+    rising crossing of data_clock after the next edge_clock crossing, and only
+    steps of at least half the largest count as changes. Returns a list of
+    (decision crossing, settled instant, edge crossing) for every change.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(tap_current, dtype=float)
+    if time.ndim != 1 or current.shape != time.shape or len(time) < 2:
+        raise MeasurementError("tap current and time differ in shape")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("tap current holds values that are not numbers")
+    decisions = crossings(time, decision_clock, vdd / 2)
+    edges = crossings(time, edge_clock, vdd / 2)
+    datas = crossings(time, data_clock, vdd / 2)
+    steps = []
+    for start in decisions[(decisions >= window[0]) & (decisions <= window[1])]:
+        edge = edges[edges > start]
+        if not len(edge):
+            continue
+        end = datas[datas > edge[0]]
+        if not len(end):
+            continue
+        before, after = np.interp([start, end[0]], time, current)
+        steps.append((start, edge[0], end[0], before, after))
+    if not steps:
+        raise MeasurementError("no decision with an edge and a data crossing after it in the window")
+    largest = max(abs(after - before) for *_, before, after in steps)
+    if largest <= 0:
+        raise MeasurementError("the tap current never changes: no spare to measure")
+    found = []
+    for start, edge, end, before, after in steps:
+        step = after - before
+        if abs(step) < largest / 2:
+            continue
+        inside = (time > start) & (time < end)
+        span_time = np.concatenate(([start], time[inside], [end]))
+        span = np.interp(span_time, time, current)
+        outside = np.nonzero(np.abs(span - after) > fraction * abs(step))[0]
+        last = outside[-1]
+        # the band is left for the last time between samples last and last + 1
+        band = after + np.sign(span[last] - after) * fraction * abs(step)
+        share = (span[last] - band) / (span[last] - span[last + 1])
+        settled = span_time[last] + share * (span_time[last + 1] - span_time[last])
+        found.append((start, settled, edge))
+    return found

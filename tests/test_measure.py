@@ -268,3 +268,76 @@ def test_saturation_margins_point_by_point_and_refusals():
     for vds, vdsat in (([0.2], [0.0]), ([0.2, 0.2], [0.1]), ([], []), ([float("nan")], [0.1])):
         with pytest.raises(measure.MeasurementError):
             measure.saturation_margins(vds, vdsat)
+
+
+# DFE LOOP SPARE
+
+def clock(time, first, period, vdd, ramp=2e-12):
+    """A clock of the period rising through vdd/2 at first + k*period."""
+    phase = np.mod(time - first + ramp / 2, period)
+    rising = np.clip(phase / ramp, 0, 1)
+    falling = np.clip((phase - period / 2) / ramp, 0, 1)
+    return vdd * (rising - falling)
+
+
+def tap_current(time, starts, signs, delay, tau, amplitude=100e-6):
+    current = np.full_like(time, -amplitude)
+    level = -amplitude
+    for start, sign in zip(starts, signs):
+        target = sign * amplitude
+        after = time >= start + delay
+        current[after] = target + (level - target) * np.exp(-(time[after] - start - delay) / tau)
+        level = target
+    return current
+
+
+@pytest.mark.parametrize("tau, spare", [(3e-12, 40e-12 - 20e-12 - 3e-12 * np.log(20)),
+                                        (6e-12, 40e-12 - 20e-12 - 6e-12 * np.log(20))])
+def test_tap_spare_has_its_known_value_for_rising_and_falling_steps(tau, spare):
+    vdd, period = 0.7, 166.7e-12
+    time = np.arange(0, 2e-9, 0.25e-12)
+    decision = clock(time, 100e-12, period, vdd)
+    edge = clock(time, 140e-12, period, vdd)
+    data = clock(time, 183.3e-12, period, vdd)
+    starts = 100e-12 + period * np.arange(10)
+    signs = [1, -1, -1, 1, 1, -1, 1, -1, -1, 1]
+    current = tap_current(time, starts, signs, 20e-12, tau)
+    found = measure.tap_spares(time, current, decision, edge, data, vdd, (50e-12, 1.8e-9),
+                               0.05)
+    changes = sum(1 for a, b in zip([-1] + signs, signs) if a != b)
+    assert len(found) == changes
+    for start, settled, edge_at in found:
+        assert edge_at - settled == pytest.approx(spare, abs=0.1e-12)
+
+
+def test_tap_spare_follows_the_edge_clock_not_the_data_clock():
+    vdd, period = 0.7, 166.7e-12
+    time = np.arange(0, 1e-9, 0.25e-12)
+    decision = clock(time, 100e-12, period, vdd)
+    edge = clock(time, 130e-12, period, vdd)
+    data = clock(time, 183.3e-12, period, vdd)
+    starts = 100e-12 + period * np.arange(5)
+    current = tap_current(time, starts, [1, -1, 1, -1, 1], 20e-12, 3e-12)
+    found = measure.tap_spares(time, current, decision, edge, data, vdd, (50e-12, 0.9e-9), 0.05)
+    assert all(edge_at - settled == pytest.approx(30e-12 - 20e-12 - 3e-12 * np.log(20),
+                                                  abs=0.1e-12) for _, settled, edge_at in found)
+
+
+def test_tap_spare_without_a_change_or_with_garbled_input_fails():
+    vdd, period = 0.7, 166.7e-12
+    time = np.arange(0, 1e-9, 0.25e-12)
+    decision = clock(time, 100e-12, period, vdd)
+    edge = clock(time, 140e-12, period, vdd)
+    data = clock(time, 183.3e-12, period, vdd)
+    with pytest.raises(measure.MeasurementError):
+        measure.tap_spares(time, np.full_like(time, 1e-5), decision, edge, data, vdd,
+                           (50e-12, 0.9e-9), 0.05)
+    broken = tap_current(time, [100e-12], [1], 20e-12, 3e-12)
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.tap_spares(time, broken, decision, edge, data, vdd, (50e-12, 0.9e-9), 0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.tap_spares(time, broken[:-1], decision, edge, data, vdd, (50e-12, 0.9e-9), 0.05)
+    with pytest.raises(measure.MeasurementError):
+        measure.tap_spares(time, broken, np.zeros_like(time), edge, data, vdd,
+                           (50e-12, 0.9e-9), 0.05)

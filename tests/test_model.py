@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 from pathlib import Path
 
@@ -684,3 +685,23 @@ def test_front_end_with_summer_cells_plain_and_sensed():
     assert "vsump dbp sump 0" in sensed and "vsumn dbn sumn 0" in sensed
     assert not any(line.startswith("vsump") for line in plain)
 
+
+
+# TAP SIGN
+
+def test_reversed_tap_adds_what_the_lane_tap_subtracts():
+    from model import tap_sign
+    from model.blocks import BlockData
+    from model.search import codes_for
+    from model.stateye import cursor_table
+    blocks = BlockData.load(CASES / "blocks_ss_long.npz")
+    codes, _ = codes_for(blocks, 2, 2)
+    codes = dataclasses.replace(codes, tap=8)
+    offsets = np.array([0.0])
+    plain, ks, _ = cursor_table(blocks, dataclasses.replace(codes, tap=0), "even", offsets)
+    lane, _, _ = cursor_table(blocks, codes, "even", offsets)
+    reversed_table, _, _ = cursor_table(tap_sign.negative_tap(blocks), codes, "even", offsets)
+    # the tap at code 0 is 12 uV, not zero
+    assert np.allclose(reversed_table - plain, plain - lane, atol=1e-4)
+    h1 = int(np.nonzero(ks == 1)[0][0])
+    assert (plain - lane)[0, h1] == pytest.approx(blocks.tap_amplitude[8], rel=0.1)

@@ -159,3 +159,32 @@ def test_a_listed_miss_is_no_failure_and_a_listed_pass_passes():
 
 def test_every_known_miss_is_a_case_of_the_bench():
     assert set(bench.known_misses()) <= set(bench.case_names())
+
+
+# STOP AT THE FIRST FAILURE
+
+def fake_case(results):
+    return lambda name: [(name, results[name])]
+
+
+def test_a_failure_stops_the_cases_not_yet_started():
+    results = {"a": True, "b": False, "c": True, "d": True}
+    rows, not_run = bench.run_cases(list(results), fake_case(results), 1, {}, keep_going=False)
+    assert rows == {"a": [("a", True)], "b": [("b", False)]}
+    assert not_run == ["c", "d"]
+
+
+def test_keep_going_and_known_misses_run_every_case():
+    results = {"a": True, "b": False, "c": True}
+    rows, not_run = bench.run_cases(list(results), fake_case(results), 1, {}, keep_going=True)
+    assert set(rows) == {"a", "b", "c"} and not_run == []
+    rows, not_run = bench.run_cases(list(results), fake_case(results), 1, {"b": "known"},
+                                    keep_going=False)
+    assert set(rows) == {"a", "b", "c"} and not_run == []
+
+
+def test_a_case_that_cannot_run_still_fails_the_bench():
+    def broken(name):
+        raise bench.BenchError(f"{name}: no results")
+    with pytest.raises(bench.BenchError):
+        bench.run_cases(["a", "b"], broken, 2, {}, keep_going=False)
