@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup datasheet datasheet-sample lane lane14 lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op crossed-corners dr1-path-offset logic model model-plots slicer slicer-bench pi-step flow flow-plot plots wire2x sizing channel cases test signoff pending clean
+.PHONY: setup datasheet datasheet-sample lane lane14 lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op bias-loop crossed-corners dr1-path-offset logic model model-plots slicer slicer-bench pi-step flow flow-plot plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -56,6 +56,11 @@ lane-sep32: setup
 lane-op: setup
 	for corner in ss ff; do for temp in 0 85; do \
 		$(PY) benches/lane_op.py --corner $$corner --temp $$temp || exit 1; done; done
+
+# the bias block's regulation loop: loop gain, amplifier headroom and a supply step
+bias-loop: setup
+	for corner in tt ss ff; do for temp in 0 85; do \
+		$(PY) benches/bias_loop.py --corner $$corner --temp $$temp || exit 1; done; done
 
 # each block's shortest bench and lane_op at the four crossed corners, and their table;
 # the benches' own cores count against CORES
