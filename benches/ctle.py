@@ -22,9 +22,12 @@ CODES = (0, 1, 2, 3)
 TOP_CODE = 3
 SEED = 0x5A
 STAGES = (1, 2)
-# The logic trains code 0 on the 5 dB channel at every corner. Codes 1 to 3 over-equalise
-# it and drive the output toward its current limit, so they are printed but not judged.
-TRAINED_CODES = {"long": CODES, "short": (0,)}
+# Codes judged for compression at each corner: every code of the 16 dB channel, and on the
+# 5 dB channel the codes the logic trains on the model there (code 2 at ff). The other
+# short-channel codes over-equalise it and are printed but not judged.
+TRAINED_CODES = {"tt": {"long": CODES, "short": (0,)},
+                 "ss": {"long": CODES, "short": (0,)},
+                 "ff": {"long": CODES, "short": (0, 2)}}
 SIDES = ("p", "n")
 # the cells that the decks hold; signoff lists them in the bench's cell key
 CELLS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "bias")
@@ -169,15 +172,18 @@ def read_printed(log, keys):
     return found
 
 
-def trained_compression(figures, channels):
+def trained_compression(figures, channels, corner):
     """(channel, code) and value of the largest compression over the codes each
-    channel is trained to."""
-    unknown = [channel for channel in channels if channel not in TRAINED_CODES]
+    channel is trained to at the corner."""
+    if corner not in TRAINED_CODES:
+        raise BenchError(f"no trained codes for corner {corner}")
+    trained = TRAINED_CODES[corner]
+    unknown = [channel for channel in channels if channel not in trained]
     if unknown:
         raise BenchError(f"no trained codes for {', '.join(unknown)}")
     picked = {}
     for channel in channels:
-        for code in TRAINED_CODES[channel]:
+        for code in trained[channel]:
             key = f"compression_{channel}_code{code}_pct"
             if key not in figures:
                 raise measure.MeasurementError(f"not measured: {key}")
@@ -520,7 +526,7 @@ def measure_corner(setting, channels, cores, small_summers="capacitance"):
             figures.update(large_signal_figures(channel, plan, time, waves))
             figures.update(block_figures(channel, plan, time, tails))
     figures.update(smallest_over_channels(figures, channels))
-    figures["compression_max_pct"] = trained_compression(figures, channels)[1]
+    figures["compression_max_pct"] = trained_compression(figures, channels, setting.corner)[1]
     figures["slicer_input_load_ff"] = loads["input"] * 1e15
     return figures
 

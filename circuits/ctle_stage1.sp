@@ -7,8 +7,8 @@ Cloadp outp vss {70f*cscale} $ with the load resistor, puts the peak near 6 GHz 
 Cloadn outn vss {70f*cscale}
 
 * INPUT PAIR
-Ninputp outn inp sourcep vss nmos_lvt nfin=384 $ 1.5 uA/fin, Vgs 0.28 V, gm/ID 19 at ss
-Ninputn outp inn sourcen vss nmos_lvt nfin=384
+Ninputp outn inp sourcep vss nmos_lvt nfin=640 $ 1.0 uA/fin at ss, which lifts the sources and gives the tails their headroom
+Ninputn outp inn sourcen vss nmos_lvt nfin=640
 
 * SPLIT TAILS
 Ntailp sourcep vbn vss vss nmos_lvt nfin=672 $ 0.9 uA/fin from the 24-fin vbn0 diode, vdssat 0.094 V at ss

@@ -231,42 +231,56 @@ def compressions(long, short):
     return figures
 
 
-def test_trained_compression_leaves_out_the_over_equalised_short_codes():
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_trained_compression_leaves_out_the_over_equalised_short_codes(corner):
     figures = compressions([3.1, 2.0, 4.2, 2.5], [3.9, 29.0, 48.0, 67.0])
-    assert bench.trained_compression(figures, ("long", "short")) == (("long", 2), 4.2)
+    assert bench.trained_compression(figures, ("long", "short"), corner) == (("long", 2), 4.2)
+
+
+def test_trained_compression_takes_short_code2_at_ff():
+    figures = compressions([3.1, 2.0, 4.2, 2.5], [3.9, 29.0, 13.2, 67.0])
+    assert bench.trained_compression(figures, ("long", "short"), "ff") == (("short", 2), 13.2)
+    figures = compressions([3.1, 2.0, 4.2, 2.5], [4.6, 29.0, 1.0, 67.0])
+    assert bench.trained_compression(figures, ("long", "short"), "ff") == (("short", 0), 4.6)
 
 
 @pytest.mark.parametrize("channels", [("long", "short"), ("short", "long")])
 def test_trained_compression_takes_short_code0_when_it_is_larger(channels):
     figures = compressions([3.1, 2.0, 4.2, 2.5], [4.6, 1.0, 1.0, 1.0])
-    assert bench.trained_compression(figures, channels) == (("short", 0), 4.6)
+    assert bench.trained_compression(figures, channels, "ss") == (("short", 0), 4.6)
 
 
 @pytest.mark.parametrize("long", [[4.9, 1.0, 1.0, 1.0], [1.0, 1.0, 1.0, 4.9]])
-def test_trained_compression_takes_every_long_code(long):
-    figures = compressions(long, [2.0, 9.0, 9.0, 9.0])
-    assert bench.trained_compression(figures, ("long", "short"))[1] == 4.9
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_trained_compression_takes_every_long_code(long, corner):
+    figures = compressions(long, [2.0, 9.0, 2.0, 9.0])
+    assert bench.trained_compression(figures, ("long", "short"), corner)[1] == 4.9
 
 
 def test_trained_compression_of_one_channel():
     figures = compressions([3.1, 2.0, 4.2, 2.5], [3.9, 29.0, 48.0, 67.0])
-    assert bench.trained_compression(figures, ("short",)) == (("short", 0), 3.9)
+    assert bench.trained_compression(figures, ("short",), "ss") == (("short", 0), 3.9)
 
 
-@pytest.mark.parametrize("garble", ["missing", "nan", "unknown_channel", "no_channel"])
+@pytest.mark.parametrize("garble", ["missing", "missing_ff_code", "nan", "unknown_channel",
+                                    "no_channel", "unknown_corner"])
 def test_trained_compression_refuses_missing_input(garble):
     figures = compressions([3.1, 2.0, 4.2, 2.5], [3.9, 29.0, 48.0, 67.0])
-    channels = ("long", "short")
+    channels, corner = ("long", "short"), "ff"
     if garble == "missing":
         del figures["compression_long_code3_pct"]
+    elif garble == "missing_ff_code":
+        del figures["compression_short_code2_pct"]
     elif garble == "nan":
         figures["compression_short_code0_pct"] = np.nan
     elif garble == "unknown_channel":
         channels = ("long", "medium")
     elif garble == "no_channel":
         channels = ()
+    elif garble == "unknown_corner":
+        corner = "sf"
     with pytest.raises((MeasurementError, bench.BenchError)):
-        bench.trained_compression(figures, channels)
+        bench.trained_compression(figures, channels, corner)
 
 
 # PRINTED VALUES

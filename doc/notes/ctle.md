@@ -10,7 +10,7 @@ The CTLE is two source-degenerated NMOS pairs in series, `ctle_stage1` and `ctle
 
 The branch nodes between capacitor and switch rest at the source voltage through 100 kΩ resistors. An open switch then keeps a negative gate-source voltage however far the sources swing, and a closed one has vdd less the source voltage on its gate (about 0.42 V at ss, 130 Ω on for bit 0). The series pole of each branch stays near 50 GHz. The code steps are binary weighted.
 
-Stage 1 sees the input at its full low-frequency swing, most of the 0.6 Vppd at the end of PRBS7's run of seven ones on either channel, so it takes most of the DC loss. Its 1.5 kΩ degeneration makes 1 + gm·R/2 about 10, the signal steers only a small part of the tail current, and the DC gain from the pins to its output is 0.28 at ss. Stage 2 has a DC gain near one and the larger share of the gain at 6 GHz (1.24 against 0.97 for stage 1 at code 3 and ss). Both pairs run in weak inversion (gm/ID 19 and 20 at ss), so their sources sit high enough to leave the tails 0.25 V and 0.24 V at ss. The stage 1 tails run at 0.9 uA/fin from a 24-fin diode on `vbn0`, where the kit model's vdssat is 0.094 V at ss, and the stage 2 tails at 4.7 uA/fin from a 4-fin diode on `vbn1`.
+Stage 1 sees the input at its full low-frequency swing, most of the 0.6 Vppd at the end of PRBS7's run of seven ones on either channel, so it takes most of the DC loss. Its 1.5 kΩ degeneration makes 1 + gm·R/2 about 10, the signal steers only a small part of the tail current, and the DC gain from the pins to its output is 0.28 at ss. Stage 2 has a DC gain near one and the larger share of the gain at 6 GHz (1.24 against 0.97 for stage 1 at code 3 and ss). Both pairs run in weak inversion, so their sources sit high enough to leave the tails 0.27 V and 0.23 V at ss. The stage 1 pair has 640 fins at 1.0 uA/fin, which lifts its sources by about 16 mV over a 384-fin pair (Tail headroom at ss and 0 °C). The stage 1 tails run at 0.9 uA/fin from a 24-fin diode on `vbn0`, where the kit model's vdssat is 0.094 V at ss, and the stage 2 tails at 4.7 uA/fin from a 4-fin diode on `vbn1`.
 
 The stage 1 output, which is the stage 2 input, must stay between 0.50 and 0.57 V. The tail current through the loads drops about the same voltage at ss as at ff while vdd moves by 70 mV. Two bleed devices on the stage 1 outputs, gated at 0.55·vdd as in the delay buffer, sit near threshold and carry 0.12 mA a side at ss, 0.18 mA at tt and 0.28 mA at ff, which holds the output at 0.512 to 0.562 V. Stage 2 has no bleed, because a bleed's share of the drop comes out of the tail current that sets the stage's linear range (Open points).
 
@@ -20,7 +20,7 @@ A fixed capacitor on each output, together with the load resistor, places the co
 |---|---|---|---|
 | Load resistor | 195 Ω | 250 Ω | 0.15 V drop at ss (tails and bleed), stage 2 output near 0.52 V at ss |
 | Load capacitor | 70 fF | 90 fF | code 3 peak near 6 GHz at ss |
-| Input pair | 384 fins | 384 fins | 1.5 and 1.4 uA/fin, Vgs 0.28 and 0.27 V, gm/ID 19 and 20 at ss |
+| Input pair | 640 fins | 384 fins | 1.0 and 1.5 uA/fin at ss, weak inversion |
 | Tail, each side | 672 fins on `vbn0` | 112 fins on `vbn1` | 0.59 and 0.53 mA a side at ss, vdssat 0.094 and 0.138 V |
 | Degeneration | 1.5 kΩ, 30 fF | 330 Ω, 85 fF | 1 + gm·R/2 near 10 and near 3, code 0 zeros near 3.5 and 5.7 GHz |
 | Bit 0 capacitors, each side | 45 fF | 46 fF | binary steps |
@@ -64,7 +64,7 @@ Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_sho
 - Tail margin: for each tail (`ntailp`, `ntailn` of each stage), the smallest Vds − vdssat over the compared bits at the simulator's own time points, with vdssat the kit model's own `vdssat` saved at every time point of the transient (`@n.xlarge.xctle1.ntailp[vdssat]`). The bench prints it per stage, channel and code (`tail_margin_stage1_long_code0_mv`, ...), the smallest over codes and both sides (`tail_margin_stage1_long_mv`, ...) and the smallest of all (`tail_margin_min_mv`, must be ≥ 0). Every code of both channels counts.
 - Compression: the largest difference between the large-signal stage 2 output and the superposition over one window's bits, each bit sampled at the superposition's eye centre (the phase, in 1/32 UI, of the largest mean magnitude), as a percentage of the large-signal output's peak in that window. Expansion counts as well. The bench prints it per channel and code (`compression_long_code0_pct`, ...), the same at the stage 1 output (`compression_stage1_long_code0_pct`) and the largest over all four codes of each channel (`compression_long_pct`, `compression_short_pct`).
 
-The compression row, `compression_max_pct` (must be < 5), judges the codes each channel is trained to: codes 0 to 3 on the 16 dB channel and code 0 on the 5 dB channel. The logic trains code 0 on the 5 dB channel at every corner. Codes 1 to 3 over-equalise that channel and drive the stage 2 output to 1.6 to 2.4 times its code 0 swing (0.27 to 0.42 Vppd at ss against 0.17), where the superposition's peak stands 1.09 to 1.32 times above the output's at ss (1.3 to 1.7 in the previous design). Those figures describe the output against its current limit rather than a case the lane meets, so they are printed and not judged.
+The compression row, `compression_max_pct` (must be < 5), judges the codes the logic trains at the corner: codes 0 to 3 on the 16 dB channel at every corner, code 0 on the 5 dB channel at tt and ss, and codes 0 and 2 on the 5 dB channel at ff, where the logic trains code 2 on the model. The bench holds these codes in `TRAINED_CODES` and refuses a corner it has no entry for. Codes 1 to 3 over-equalise the 5 dB channel and drive the stage 2 output to 1.6 to 2.4 times its code 0 swing (0.27 to 0.42 Vppd at ss against 0.17), where the superposition's peak stands 1.09 to 1.32 times above the output's at ss (1.3 to 1.7 in the previous design). Where the logic does not train them they are printed and not judged. At ff the judged code 2 fails the row (Compression at the trained codes).
 
 The full-swing copy holds both summers as cells at tap code 31, each with its fb pins carrying the other path's decisions (below). The tenth-swing copy holds them as their input capacitance at 6 GHz, which the ac deck measures at the operating point with the summer cells in (7.5 to 9.8 fF a side for both with the present summer). With the summers as cells in the full-swing copy (and the summer of the summer note), own runs at ss and ff gave every CTLE figure of the tables below to the digits given. For the previous CTLE design a 2 ps largest step moved every tail margin by at most 0.5 mV and every compression by at most 0.12 points. That was not repeated for this design.
 
@@ -119,6 +119,34 @@ Own runs, transistors, both channels, with the present summer and the delay buff
 | `ctle_cpu_s` | 353.6 | 272.8 | 232.4 | 277.0 | 258.8 |
 
 The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V (own runs of the bench under the same environment signoff gives it). At ss 0 °C the CTLE's own margin is 23.4 mV (stage 1, short channel) and `compression_max_pct` 4.03%. The delay buffer's tails fall furthest on the short channel at code 3, where its input swings most. The even and odd summers agree within 0.05 mV. On a copy with the main pair written as 20 fins for 80 (ss, long channel only, 140.3 CPU s) `summer_main_margin_min_mv` was −27.6 mV. On a copy with the previous summer and its 2-fin diodes (ss, long channel only) the full-swing transient had not finished after 38 CPU minutes and was stopped, where this summer's took 197 s. The summer deck gives that summer −11.6 mV on its main tail and −117 mV on its DAC cells under switching at ss (summer note).
+
+### Tail headroom at ss and 0 °C
+
+Every tail of the signal path must keep 30 mV over its vdssat under the large-signal check. The rows `ctle_tail_margin` (ss at 85 °C and ff) and `ctle_tail_margin_cold` (ss at 0 °C) hold the CTLE's own `tail_margin_min_mv` to it. The cold row is a row of its own, so that the bench runs once more at ss rather than twice. That run costs about 156 CPU s (`ctle_cpu_s` of the run below).
+
+With the 384-fin stage 1 pair and the regulated mirror the CTLE tails kept 27.65 mV at ss in CI, and the stage 1 tails 18.55 mV at ss and 0 °C on the short channel at code 0 (`signoff sim signoff/rxlane.toml ctle --corner ss --at temp=0` on bac80de, transistors). At the end of the run of seven ones the low-side source follows its gate down by about 0.12 V, and at 0 °C the pair needs more gate voltage, so its source sits lower. A wider pair in weak inversion needs less gate voltage for the same current, which lifts both sources. The cost is the pair's own drain headroom on the high side, which shows as a little more compression in stage 1.
+
+Runs, each `signoff sim signoff/rxlane.toml ctle` on a copy of the project (transistors, figures in mV and %):
+
+| Stage 1 pair, bias block | ss, tail margin | ss 0 °C, tail margin | ff, tail margin | ss, compression | ss 0 °C, compression | ff, compression |
+|---|---|---|---|---|---|---|
+| 384 fins, bac80de | 27.65 (CI) | 18.55 | 118.6 (CI) | 3.652 (CI) | 3.560 | 1.579 (CI, code 2 of the 5 dB channel not judged) |
+| 640 fins, bac80de | | 35.02 | | | 3.742 | |
+| 768 fins, bac80de | | 38.13 | | | 3.763 | |
+| 768 fins, new amplifier | 42.68 | | 140.9 | 4.034 | | 12.22 |
+| 640 fins, new amplifier | 42.93 | 36.86 | 135.6 | 3.878 | 3.870 | 12.22 |
+
+The last row is the design (own runs in the worktree, `--corner ss` and `--corner ff`). The new amplifier is the bias block's redesign (bias note), which holds the CTLE currents at ss within 2.5% of what they were and lowers them by 1.7 to 3.2% at ss and 0 °C. With 768 fins the smallest margin at ss and 0 °C moved to stage 2 on the 5 dB channel at code 3. We took 640 fins, which keeps 6.9 mV over the row at 0 °C for 0.16 points less compression at ss than 768 fins.
+
+An operating-point sweep of the two stages with a DC differential input (ss, 0 °C, 0.3 V) gave 3.7 mV more margin for stage 1 tails of 1,008 fins on a 36-fin diode at the same current, because vdssat falls only from 0.097 to 0.091 V between 1.0 and 0.65 uA/fin at ss. That was not taken further.
+
+The design moves other figures a little. At ss the stage 1 output sits at 0.503 V (0.50 V is the window's lower end), the peaking at code 3 is 12.87 dB, and `delay_tail_margin_min_mv` is 32.0 mV (34.94 in CI), because the stage 2 current at ss rose 2.2% with the regulation. At ff the stage 2 output is at 0.600 V (0.590 V before), since the regulation takes the ff current down by 2%.
+
+### Compression at the trained codes
+
+The logic trains code 2 on the 5 dB channel at ff, and there the stage 2 output compresses by 12.22% (0.321 Vppd, stage 1 alone 4.00%). The row now judges that code, so it fails at ff. The 16 dB channel's codes stay under 1.7% at ff.
+
+We scaled stage 2 by 1.5 in current and width on a copy of the design (576-fin pair, 168-fin tails, 167 Ω loads, 220 Ω degeneration, every capacitor and switch 1.5 times, stage 1 load capacitor 64 fF for the larger input). `signoff sim signoff/rxlane.toml ctle --corner ff` on that copy gave 12.14% at the same code with 1.81 mA in stage 2 (1.20 mA before). The current is therefore not what limits the stage. At code 2 the degeneration capacitors bypass most of the resistor at the frequencies that carry the swing, and a pair in weak inversion has a linear input range of a few times n·kT/q whatever its current. A wider range needs a higher overdrive, which at the same gm takes more current and lowers the sources, and the stage 2 tails keep only 42.93 mV at ss (5 dB channel, code 3), the design's smallest CTLE margin there. We did not land the scaled stage and list the miss.
 
 ### Output common mode at ff
 
@@ -186,10 +214,11 @@ The eyes are 13% and 11% smaller, which follows the lower gain at the trained co
 ## Open points
 
 - The 0.1 V budget for the stage 1 load drop and the 0.50 to 0.57 V window for the stage 1 output cannot both hold at ff, where vdd is 0.735 V and the window asks for 0.165 V or more. We kept the window: the drop is 0.15 V at ss and 0.17 V at ff, and the input pair's Vds on the largest bits falls just below its vdssat at ss (large-signal check).
-- The stage 2 output is at 0.590 V at ff, above the plan's 0.57 V window (0.605 V before). No block behind it loses margin there, and a bleed that brings it to 0.565 V leaves the delay buffer's tails 1.3 mV over their 30 mV row at ss (Output common mode at ff). The stage 2 output at ss is 0.520 V, 21 mV below the previous design.
+- The stage 2 output is at 0.600 V at ff, above the plan's 0.57 V window (0.590 V before the bias block's amplifier was redesigned, 0.605 V with the previous CTLE). No block behind it loses margin there, and a bleed that brings it to 0.565 V leaves the delay buffer's tails 1.3 mV over their 30 mV row at ss (Output common mode at ff). The stage 2 output at ss is 0.520 V, 21 mV below the previous design.
 - The code 3 peaking at ss (12.7 dB) clears the 12 dB stretch row by 0.7 dB. At tt and ff the peaking is 2.3 and 3.3 dB lower than before, so the logic may train a higher code there than in the committed lane runs.
-- With the regulated mirror the stage currents at ss are about 5% higher at 0.665 V than in the table above. An own run of `python3 benches/ctle.py --corner ss --cores 1` on that bias block (transistors, 191 CPU s) gave a CTLE tail margin of 27.65 mV (32.02 before), a delay buffer tail margin of 34.95 mV (42.01), a summer main tail margin of 86.71 mV (86.73), a compression of 3.652% (3.774) and the same peaking of 12.67 dB. The delay buffer's margin is the one that shrank toward its 30 mV row, because the stage 2 output sits lower. The ff corner and the table above were not run again.
+- With the regulated mirror the stage currents at ss are about 5% higher at 0.665 V than in the table above. An own run of `python3 benches/ctle.py --corner ss --cores 1` on that bias block (transistors, 191 CPU s) gave a CTLE tail margin of 27.65 mV (32.02 before), a delay buffer tail margin of 34.95 mV (42.01), a summer main tail margin of 86.71 mV (86.73), a compression of 3.652% (3.774) and the same peaking of 12.67 dB. The delay buffer's margin is the one that shrank toward its 30 mV row, because the stage 2 output sits lower. The ff corner and the table above were not run again. The wider stage 1 pair now leaves 42.93 mV at ss and 36.86 mV at ss and 0 °C (Tail headroom at ss and 0 °C).
 - Peaking at code 0 is 2.8 to 3.7 dB, which suits the 5 dB channel. The step from code 0 to code 1 (about 4 dB) is larger than the steps above it, because peaking saturates as the degeneration capacitance grows.
+- The 5 dB channel at code 2, which the logic trains at ff, compresses by 12.22% there against the 5% row (Compression at the trained codes).
 
 ## Design failures and fixes
 
@@ -197,6 +226,8 @@ The eyes are 13% and 11% smaller, which follows the lower gain at the trained co
 - With 360 Ω and 40 fF of fixed degeneration, code 0 gave 0.6 dB and code 3 only 10.8 dB at ss. Raising the resistor to 480 Ω and the fixed capacitor to 60 fF, with 65 fF units, gave 4.3 to 13.6 dB.
 - The first transient started with the coupling capacitors charged to the first bit, which offset the whole run by half the swing. The transmitter now rests at its common mode for the operating point and ramps into the first bit.
 - A transient took more than ten times the Newton iterations when the 100 nF coupling capacitors met the pad and termination at one node. A 1 mΩ resistor between pad and termination in the stand-in brings a 151-bit run down from several minutes to about 20 s.
+- The CTLE tails kept 27.65 mV at ss and 18.55 mV at ss and 0 °C, under the 30 mV asked of every tail of the signal path, while their own row asked for 0 mV. The stage 1 pair at 640 fins lifts the sources (Tail headroom at ss and 0 °C), and the row now asks for 30 mV at ss, at ss and 0 °C and at ff.
+- The compression row judged the 5 dB channel at code 0 only, while the logic trains code 2 there at ff, where the output compresses by 12.22%. The row now judges that code and fails. Stage 2 scaled by 1.5 in current and width gave 12.14%, so the limit is the pair's linear range with the degeneration bypassed, not its current (Compression at the trained codes).
 - The previous design failed the large-signal check at ss: the stage 1 tails fell 26 mV below vdssat (quiescent Vds 0.225 V against 0.174 V) and the stage 2 output compressed by 6.1 to 10.2% at the judged codes. Stage 1 alone compressed by 5.0 to 7.9%.
 
 Attempts on the large-signal check, each run with `python3 benches/ctle.py --corner CORNER` on a copy of the circuits under `/work/runs/ctlefix` (transistors; compression figures under the judged-codes rule):
@@ -215,7 +246,7 @@ python3 benches/ctle.py --corner ss --channel long                 # one channel
 python3 benches/ctle.py --corner ss --small-summers cells          # summer cells in the tenth-swing copy too
 ```
 
-Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the judged codes only, checks that the tail probes find their devices in the netlist and that each summer's fb pins carry the other path's bits, and refuses missing or garbled input.
+Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the codes trained at each corner and refuses an unknown corner, checks that the tail probes find their devices in the netlist and that each summer's fb pins carry the other path's bits, and refuses missing or garbled input.
 
 ## Seen while choosing a planted fault
 
