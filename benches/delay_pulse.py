@@ -16,6 +16,9 @@ from rxlane.measure import MeasurementError, saturation_margins  # noqa: E402
 
 BLOCKS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "bias")
 DELAY_CODES = (0, 1, 2, 3, 4)
+# The logic trains CTLE code 2 or 3 on the 16 dB channel, so the pulses run at both and
+# the rows take the worse.
+CTLE_CODES = (2, 3)
 BITS = 64
 PULSE_BIT = 8
 SETTLED_BITS = 6
@@ -106,6 +109,22 @@ def step_figures(positions):
         raise MeasurementError(f"need positions for codes 0 to N, got {codes}")
     steps = np.diff([positions[code] for code in codes])
     return steps, float(steps.min()), float(steps.max()), bool(np.all(steps > 0))
+
+
+def worst_steps(positions):
+    """Smallest and largest step and monotonicity over several CTLE codes.
+
+    positions maps each CTLE code to the positions of its delay codes, all of one set.
+    """
+    if not positions:
+        raise MeasurementError("no CTLE code to judge")
+    sets = {ctle: sorted(found) for ctle, found in positions.items()}
+    if len({tuple(codes) for codes in sets.values()}) != 1:
+        raise MeasurementError(f"the CTLE codes hold different delay codes: {sets}")
+    figures = {ctle: step_figures(found)[1:] for ctle, found in positions.items()}
+    return (min(found[0] for found in figures.values()),
+            max(found[1] for found in figures.values()),
+            all(found[2] for found in figures.values()))
 
 
 def ac_figures(frequency, gain, at=NYQUIST):
@@ -272,7 +291,7 @@ def large_signal_deck(library, vdd, ui, channel, step):
 
 # MEASUREMENT RUNS
 def pulse_positions(library, vdd, ui, ctle, delay, step, folder):
-    where = Path(folder) / f"delay{delay}"
+    where = Path(folder) / f"ctle{ctle}" / f"delay{delay}"
     spice.run(pulse_deck(library, vdd, ui, ctle, delay, step), where, "pulse")
     time, (summed, _) = spice.wrdata_columns(where / "pulse.txt", 2)
     quiet = time < TX_START + SETTLED_BITS * ui
@@ -328,7 +347,8 @@ def main():
                     "buffer's small-signal figures and tail margins.")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--wscale", type=float, default=None)
-    parser.add_argument("--ctle", type=int, default=2)
+    parser.add_argument("--ctle", type=int, action="append", choices=range(4),
+                        help="CTLE code of the pulses, once for each; default 2 and 3")
     parser.add_argument("--rate", type=float, default=12.0, help="Gb/s")
     parser.add_argument("--cores", type=int, default=2)
     parser.add_argument("--out", help="folder for decks, logs and waveforms")
@@ -353,17 +373,19 @@ def main():
     library += (ROOT / "channel" / f"{CHANNELS['short']}.sp").read_text()
     ui = 1e-9 / args.rate
     step = largest_step(name)
+    ctle_codes = tuple(dict.fromkeys(args.ctle or CTLE_CODES))
 
     with ThreadPoolExecutor(max_workers=args.cores) as pool:
-        pulses = {delay: pool.submit(pulse_positions, library, vdd, ui, args.ctle, delay, step,
-                                     folder) for delay in DELAY_CODES}
-        quiescent = pool.submit(small_signal, library, vdd, args.ctle, folder)
+        pulses = {(ctle, delay): pool.submit(pulse_positions, library, vdd, ui, ctle, delay,
+                                             step, folder)
+                  for ctle in ctle_codes for delay in DELAY_CODES}
+        quiescent = pool.submit(small_signal, library, vdd, ctle_codes[0], folder)
         large = [pool.submit(large_signal, library, vdd, ui, channel, step, folder)
                  for channel in LARGE_CODES]
-        centres, edges, heights = {}, {}, {}
+        centres, edges, heights = ({ctle: {} for ctle in ctle_codes} for _ in range(3))
         try:
-            for delay, job in pulses.items():
-                centres[delay], edges[delay], heights[delay] = job.result()
+            for (ctle, delay), job in pulses.items():
+                centres[ctle][delay], edges[ctle][delay], heights[ctle][delay] = job.result()
             figures = quiescent.result()
             for job in large:
                 figures.update(job.result())
@@ -371,21 +393,29 @@ def main():
             pool.shutdown(wait=False, cancel_futures=True)
             raise
 
-    for delay in DELAY_CODES:
-        print(f"delay {delay}: centre {centres[delay] * 1e12:8.2f} ps, "
-              f"edge {edges[delay] * 1e12:8.2f} ps, peak {heights[delay] * 1e3:6.1f} mV")
+    for ctle in ctle_codes:
+        for delay in DELAY_CODES:
+            print(f"ctle {ctle}, delay {delay}: centre {centres[ctle][delay] * 1e12:8.2f} ps, "
+                  f"edge {edges[ctle][delay] * 1e12:8.2f} ps, "
+                  f"peak {heights[ctle][delay] * 1e3:6.1f} mV")
     for label, positions in (("edge", edges), ("pulse", centres)):
-        steps, smallest, largest, monotonic = step_figures(positions)
-        for code, value in enumerate(steps, start=1):
-            print(f"{label}_step_code{code}_ps = {value * 1e12:.3f}")
         # the lane's own step is the edge's, which the CDR locks to
         prefix = "" if label == "edge" else "pulse_"
+        for ctle in ctle_codes:
+            steps, smallest, largest, monotonic = step_figures(positions[ctle])
+            for code, value in enumerate(steps, start=1):
+                print(f"{label}_step_ctle{ctle}_code{code}_ps = {value * 1e12:.3f}")
+            print(f"{prefix}step_min_ctle{ctle}_ps = {smallest * 1e12:.3f}")
+            print(f"{prefix}step_max_ctle{ctle}_ps = {largest * 1e12:.3f}")
+        smallest, largest, monotonic = worst_steps(positions)
         print(f"{prefix}step_min_ps = {smallest * 1e12:.3f}")
         print(f"{prefix}step_max_ps = {largest * 1e12:.3f}")
         print(f"{prefix}monotonic = {int(monotonic)}")
-    for delay in DELAY_CODES:
-        print(f"pulse_peak_code{delay}_mv = {heights[delay] * 1e3:.2f}")
-    print(f"pulse_peak_loss_db = {20 * np.log10(heights[0] / heights[DELAY_CODES[-1]]):.3f}")
+    for ctle in ctle_codes:
+        for delay in DELAY_CODES:
+            print(f"pulse_peak_ctle{ctle}_code{delay}_mv = {heights[ctle][delay] * 1e3:.2f}")
+        loss = 20 * np.log10(heights[ctle][0] / heights[ctle][DELAY_CODES[-1]])
+        print(f"pulse_peak_loss_ctle{ctle}_db = {loss:.3f}")
 
     stages = [key for key in figures if key.startswith("tail_margin_stage")]
     figures["tail_margin_op_mv"] = min(figures[key] for key in stages if key.endswith("_op_mv"))

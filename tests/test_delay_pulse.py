@@ -100,6 +100,33 @@ def test_missing_code_fails():
         bench.step_figures({0: 0.0})
 
 
+def test_worst_steps_take_the_smaller_and_larger_over_ctle_codes():
+    two = {0: 0.0, 1: 4.5e-12, 2: 10e-12, 3: 14e-12}
+    three = {0: 1e-12, 1: 4.8e-12, 2: 10.3e-12, 3: 16e-12}
+    smallest, largest, monotonic = bench.worst_steps({2: two, 3: three})
+    assert (smallest, largest, monotonic) == pytest.approx((3.7e-12, 5.7e-12, True))
+    assert bench.worst_steps({2: two}) == pytest.approx((4e-12, 5.5e-12, True))
+
+
+def test_worst_steps_are_not_monotonic_when_one_code_steps_back():
+    two = {0: 0.0, 1: 4.5e-12, 2: 10e-12}
+    three = {0: 0.0, 1: 5e-12, 2: 3e-12}
+    smallest, _, monotonic = bench.worst_steps({2: two, 3: three})
+    assert smallest == pytest.approx(-2e-12)
+    assert not monotonic
+
+
+@pytest.mark.parametrize("positions", [
+    {},
+    {2: {0: 0.0, 1: 5e-12, 2: 10e-12}, 3: {0: 0.0, 1: 5e-12}},
+    {2: {0: 0.0, 1: 5e-12, 2: 10e-12}, 3: {0: 0.0, 2: 10e-12, 3: 15e-12}},
+    {2: {0: 0.0, 1: 5e-12}, 3: {}},
+])
+def test_worst_steps_refuse_missing_codes(positions):
+    with pytest.raises(bench.MeasurementError):
+        bench.worst_steps(positions)
+
+
 # GARBLED INPUT
 @pytest.mark.parametrize("time, pulse", [
     (TIME, np.full_like(TIME, np.nan)),
@@ -222,9 +249,10 @@ def test_wire_scale_that_disagrees_fails(written):
 
 # WHOLE BENCH ON STAND-IN SIMULATIONS
 def stand_in(monkeypatch, tmp_path, small_signal):
-    edges = {0: 0.0, 1: 4.8e-12, 2: 9.9e-12, 3: 15.0e-12, 4: 19.7e-12}
+    edges = {2: {0: 0.0, 1: 4.8e-12, 2: 9.9e-12, 3: 15.0e-12, 4: 19.7e-12},
+             3: {0: 0.5e-12, 1: 4.9e-12, 2: 10.4e-12, 3: 15.6e-12, 4: 20.7e-12}}
     monkeypatch.setattr(bench, "pulse_positions", lambda library, vdd, ui, ctle, delay, step,
-                        folder: (edges[delay] - 0.3e-12, edges[delay], 0.05))
+                        folder: (edges[ctle][delay] - 0.3e-12, edges[ctle][delay], 0.05))
     monkeypatch.setattr(bench, "small_signal", small_signal)
     monkeypatch.setattr(bench, "large_signal", lambda library, vdd, ui, channel, step, folder: {
         f"tail_margin_stage1_{channel}_mv": 61.0 if channel == "long" else 58.0,
@@ -240,8 +268,12 @@ def test_bench_prints_the_rows_from_the_edge(monkeypatch, tmp_path, capsys):
     bench.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
-    assert float(printed["step_min_ps"]) == pytest.approx(4.7)
-    assert float(printed["step_max_ps"]) == pytest.approx(5.1)
+    assert float(printed["step_min_ctle2_ps"]) == pytest.approx(4.7)
+    assert float(printed["step_max_ctle2_ps"]) == pytest.approx(5.1)
+    assert float(printed["step_min_ctle3_ps"]) == pytest.approx(4.4)
+    assert float(printed["step_max_ctle3_ps"]) == pytest.approx(5.5)
+    assert float(printed["step_min_ps"]) == pytest.approx(4.4)
+    assert float(printed["step_max_ps"]) == pytest.approx(5.5)
     assert printed["monotonic"] == "1"
     assert float(printed["tail_margin_op_mv"]) == pytest.approx(78.0)
     assert float(printed["tail_margin_large_mv"]) == pytest.approx(58.0)

@@ -58,7 +58,7 @@ The buffer takes 1.99 mA at tt (1.60 mA at ss, 2.40 mA at ff).
 
 ### Pulse edge through the channel
 
-`benches/delay_pulse.py` is the signoff bench `delay`. It sends a single 12 Gb/s bit from the bench transmitter through `channel/channel_long.sp`, the termination and both CTLE stages at CTLE code 2, and takes it through the buffer and both summers into the four slicers, clocks held low, at each delay code. The bias block is fed as in the lane. The edge is where a lone rising transition, built from the pulse by superposition, crosses zero at the even summer output, which is the point the CDR locks to. `step_min_ps`, `step_max_ps` and `monotonic` are taken from the edge. The pulse centre, the midpoint of the two half-height crossings, is printed beside it under `pulse_` names. The pulse transients use Gear integration (see the failures below).
+`benches/delay_pulse.py` is the signoff bench `delay`. It sends a single 12 Gb/s bit from the bench transmitter through `channel/channel_long.sp`, the termination and both CTLE stages at CTLE codes 2 and 3, the codes the logic trains on that channel, and takes it through the buffer and both summers into the four slicers, clocks held low, at each delay code. The bias block is fed as in the lane. The edge is where a lone rising transition, built from the pulse by superposition, crosses zero at the even summer output, which is the point the CDR locks to. `step_min_ps`, `step_max_ps` and `monotonic` are taken from the edge, the smaller and larger step over both CTLE codes, and each code's own figures are printed beside them (`step_min_ctle3_ps`, ...). The pulse centre, the midpoint of the two half-height crossings, is printed beside it under `pulse_` names. The pulse transients use Gear integration (see the failures below).
 
 The same bench gives the buffer's own figures. The operating point is taken with the transmitter idle. Gain, bandwidth and loss run from the buffer's input pins to its output (`buffer_`), and to and from the first stage's output (`stage1_`, `stage2_`), and the loss is the gain at 100 MHz over the gain at 6 GHz. The tail margin is each tail's drain voltage less the kit model's own vdssat, the smallest of the four, at the operating point (`tail_margin_op_mv`) and over 127 bits of 0.6 Vppd PRBS7 through each channel at delay code 4 (`tail_margin_large_mv`), with the CTLE at code 2 on the 16 dB channel and code 0 on the 5 dB channel, the codes the logic trains there.
 
@@ -112,6 +112,8 @@ The output common mode is 0.528 V at ss and 0 °C and 0.509 V at ff and 85 °C w
 
 ### Square edge
 
+At CTLE code 3 the steps are smaller than at code 2, because the sharper edge crosses before the step capacitors have charged as far. On the present CTLE (CTLE note, 640-fin stage 1 pair and the redesigned bias amplifier) `signoff sim signoff/rxlane.toml delay --corner ss` gave edge steps of 4.51 to 4.77 ps at code 2 and 4.14 to 4.48 ps at code 3, so `step_min_ps` is 4.14 ps and `step_max_ps` 4.77 ps, both monotonic, and 4.10 and 4.72 ps with doubled wire loads (transistors). The pulse centres gave 3.95 to 4.50 ps. The bench took 397 and 410 CPU s (`delay_cpu_s`) for the two runs.
+
 `benches/delay.sp` is kept as a reference deck. It drives a 1 ns square wave of 0.3 Vppd differential at a 0.55 V common mode through 50 Ω a side with 15 ps edges into the buffer, both summers and their slicers, and takes the delay from the input pins to the even summer output. On this design it gives steps of 3.39, 4.02, 4.22 and 4.15 ps at ss and 3.33, 3.98, 4.17 and 4.11 ps at ss with doubled wire loads (`signoff sim` with the deck as the `delay` bench, on a copy of the configuration). A fast edge crosses before a light stage's first pole has charged, so the square edge shows the first notch on a stage smaller than the channel's edge does. Bit 0 had been sized on the square edge, where its step was 4.11 ps at ss, and the pulse edge's first step came out at 6.18 ps. The rows are therefore taken from the pulse edge.
 
 ## Open points
@@ -121,7 +123,7 @@ The output common mode is 0.528 V at ss and 0 °C and 0.509 V at ff and 85 °C w
 - The gain moves from 0.83 at ss to 1.16 at ff.
 - The buffer's current is about twice the 1.0 mA budget.
 - The gate part of a step capacitor changes by about ±7% over ±70 mV of output swing, so large signals see a slightly different step than the crossing does.
-- Not run: the pulse bench at CTLE codes other than 2 and with the short channel, and kickback from clocked slicers.
+- Not run: the pulse bench at CTLE codes 0 and 1 and with the short channel, and kickback from clocked slicers.
 
 ## Design failures and fixes
 
