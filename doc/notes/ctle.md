@@ -192,7 +192,14 @@ Every bleed lowers the output at ss by about half what it takes off at ff, whate
 
 The columns without the bleed are the same bench on the present circuits. `lane_op` at ff on the same copy has an operating point and runs its 2 ns (11.18 mA). The delay bench at ss on the copy keeps its steps (4.49 to 4.76 ps) and gives tail margins of 65.9 mV quiescent and 48.7 mV under PRBS7, against 77.9 and 60.4 mV without the bleed.
 
-The bleed costs 0.05 dB of DC gain and 0.04 dB at 6 GHz at ss (0.07 and 0.06 dB at ff), because the bleed devices' output resistance is far above the 250 Ω load. It spends 11 mV of the delay buffer's tail margin at ss, though, which leaves 1.3 mV over the project's 30 mV row, and the ss 0 °C crossing takes another 1.1 mV (40.9 mV there without the bleed, crossed-corner table). We did not land it. The stage 2 output stays at 0.590 V at ff, where the pair it drives keeps 207 mV over vdssat.
+The bleed costs 0.05 dB of DC gain and 0.04 dB at 6 GHz at ss (0.07 and 0.06 dB at ff), because the bleed devices' output resistance is far above the 250 Ω load. It spends 11 mV of the delay buffer's tail margin at ss, though, which leaves 1.3 mV over the project's 30 mV row, and the ss 0 °C crossing takes another 1.1 mV (40.9 mV there without the bleed, crossed-corner table). We did not land it. The stage 2 output stayed at 0.590 V at ff, where the pair it drives kept 207 mV over vdssat. With the present bias block it sits at 0.600 V at ff.
+
+Attempts on the stage 2 output at ff, with the window's reasoning:
+
+1. to 3. A bleed on the stage 2 outputs of 8, 16 or 32 fins, gates at 0.45 to 0.55·vdd (tables above). Each takes off the ss output about half of what it takes off at ff.
+4. A stage 2 current that follows vdd and the load resistor's spread. In an own operating point of the front end (termination, both stages, delay buffer, bias block; transistors) `vbn1` was fed through a 14 kΩ resistor of the load's kind from vdd in place of its regulated PMOS. The stage 2 output then sat at 0.518 V at ss, 0.549 V at ff, 0.558 V at ss with 0.735 V and 0.509 V at ff with 0.665 V, all inside the window (0.509, 0.600, 0.572 and 0.536 V with the present bias). The stage 2 current, though, moved by ±9% over supply at ss and ff against the ±5% budget (bias note), and at ff it rose from 1.20 to 1.66 mA, which in weak inversion raises the gain at 6 GHz by about 2.8 dB where the 5 dB channel already compresses by 12%. Dropped.
+
+The window asks the output to stay within 0.50 to 0.57 V while vdd spans 0.665 to 0.735 V at any corner. The load drop must then be at most 0.165 V at 0.665 V and at least 0.165 V at 0.735 V, so a margin of m on each side needs the drop to grow by 2m over the supply range, which is 2m/0.165 of the stage current. The ±5% supply budget allows 0.10 of the current, which is 8 mV of margin at the most, and only with a current that also follows 1/R exactly over the ±10% resistor spread and holds over process and temperature. A fixed current, as now, spreads the output over the 70 mV of supply plus 0.2 of the drop from the resistor spread, about 100 mV against the 70 mV window. We take the window to be out of reach for stage 2 with a supply-stable current and keep the output where it is. At ff the delay buffer's tails keep 114.1 mV over vdssat with it (`signoff sim signoff/rxlane.toml ctle --corner ff`, transistors).
 
 ## Effect on the lane's model
 
