@@ -25,7 +25,7 @@ Namplifiern regulated iref amplifiertail vss nmos_lvt nfin=2
 Nloadp amplifierload amplifierload vdd vdd pmos_lvt nfin=2
 Nloadn regulated amplifierload vdd vdd pmos_lvt nfin=2
 Namplifiertail amplifiertail amplifierbias vss vss nmos_lvt nfin=6 $ about 9 uA at 1.5 uA/fin, vdssat near 0.1 V
-Cregulated regulated vdd {0.5p*cscale} $ dominant pole of the loop
+Cregulated regulated vdd {0.25p*cscale} $ dominant pole of the loop
 
 * AMPLIFIER TAIL BIAS
 * A diode of its own, because a tail on iref had a vdssat of 0.19 V at ss and sat in triode.

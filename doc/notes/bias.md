@@ -16,7 +16,7 @@ The bench reference of 20 uA enters `iref` into a diode made of two stacked 4-fi
 
 The reference and sink are stacked because the sink drain follows vdd. A stack of two moves less with its drain than a single device and costs no headroom there, since the sink has about 0.28 V.
 
-The two CTLE outputs (`vbn0`, `vbn1`) take their PMOS gate from a regulated mirror instead of the diode. A copy of the reference stack (two 4-fin NMOS devices) is fed by an 8-fin PMOS on the node `regulated`, and a five-transistor amplifier (2-fin NMOS pair, 2-fin PMOS loads, a 6-fin tail of about 9 uA) drives `regulated` until the copy sits at the voltage of `iref`. That PMOS then carries the reference current with its drain at a fixed voltage and its source on vdd, as the output PMOS devices do, so the supply no longer changes their ratio. The copy also takes the reference current as it is, so the sink's drain, which follows vdd, drops out as well. The output PMOS devices have 8 fins too, each with 300 Ohm in its source, which holds the CTLE currents at ss within 2.5% of those of the earlier 3-fin mirror with 150 Ohm. The loop's dominant pole is 0.5 pF on `regulated`.
+The two CTLE outputs (`vbn0`, `vbn1`) take their PMOS gate from a regulated mirror instead of the diode. A copy of the reference stack (two 4-fin NMOS devices) is fed by an 8-fin PMOS on the node `regulated`, and a five-transistor amplifier (2-fin NMOS pair, 2-fin PMOS loads, a 6-fin tail of about 9 uA) drives `regulated` until the copy sits at the voltage of `iref`. That PMOS then carries the reference current with its drain at a fixed voltage and its source on vdd, as the output PMOS devices do, so the supply no longer changes their ratio. The copy also takes the reference current as it is, so the sink's drain, which follows vdd, drops out as well. The output PMOS devices have 8 fins too, each with 300 Ohm in its source, which holds the CTLE currents at ss within 2.5% of those of the earlier 3-fin mirror with 150 Ohm. The loop's dominant pole is 0.25 pF on `regulated` (Regulation loop).
 
 The amplifier has room to work only if `regulated` sits well above its tail. The 8-fin PMOS devices need about 0.33 V of Vsg at ss, which puts `regulated` near 0.34 V, and the amplifier's tail takes its gate from a 4-fin diode of its own, fed by a 1-fin PMOS on `mirror` (about 6 uA), so that it runs at 1.5 uA/fin with a vdssat near 0.1 V.
 
@@ -62,20 +62,20 @@ Own runs of `python3 benches/bias_loop.py --corner CORNER [--temp T]` (transisto
 | Figure | tt | ss | ss, 0 °C | ff | ff, 85 °C |
 |---|---|---|---|---|---|
 | Loop gain at DC (dB) | 28.4 | 24.3 | 27.4 | 29.3 | 27.0 |
-| Unity-gain frequency (MHz) | 43.8 | 26.5 | 35.1 | 59.7 | 47.8 |
-| Phase margin (degrees) | 92.1 | 93.5 | 92.4 | 91.9 | 92.5 |
+| Unity-gain frequency (MHz) | 87.3 | 52.9 | 70.1 | 119.1 | 95.2 |
+| Phase margin (degrees) | 92.0 | 93.4 | 92.3 | 91.8 | 92.4 |
 | Offset, `iref` less the replica (mV) | 0.59 | 1.44 | 1.09 | 0.30 | 0.14 |
 | Amplifier tail, Vds over vdssat (mV) | 23.7 | 30.6 | 31.1 | 18.1 | 15.1 |
 | Amplifier output device, Vds over vdssat (mV) | 164.7 | 92.1 | 96.4 | 228.8 | 233.1 |
 | `vbn0` tail, step up (%) | 2.29 | 1.09 | 1.64 | 2.62 | 2.50 |
-| `vbn0` tail, crossings of the final value | 0 | 2 | 0 | 0 | 0 |
-| `vbn1` tail, step up (%) | 2.50 | 1.78 | 2.09 | 2.70 | 2.63 |
-| `vbn1` tail, crossings of the final value | 0 | 0 | 0 | 0 | 0 |
-| Settling within 10% of the step, `vbn0` / `vbn1` (ns) | 10.9 / 12.7 | 18.0 / 16.6 | 14.4 / 15.6 | 7.4 / 8.9 | 9.2 / 10.8 |
+| `vbn1` tail, step up (%) | 2.50 | 1.79 | 2.09 | 2.70 | 2.63 |
+| Overshoot, both tails, both steps (% of the step) | 0.00 | 0 | 0 | 0.00 | 0.00 |
+| Crossings of the final value, both tails, both steps | 0 | 0 | 0 | 0 | 0 |
+| Settling within 10% of the step, `vbn0` / `vbn1`, step up (ns) | 9.8 / 12.0 | 16.6 / 17.6 | 12.8 / 15.1 | 7.0 / 8.8 | 8.4 / 10.3 |
 
 The earlier amplifier gave a loop gain of 22.5, 10.0, 14.7, 25.3 and 23.5 dB in the same columns, phase margins of 93 to 108 degrees and offsets of 4.1 to 13.9 mV, with its tail 38 to 53 mV under vdssat and its output device 9.8 mV under vdssat at ss.
 
-At ss the `vbn0` tail rises by 1.09%, overshoots its final value by 10% of the step at 3 ns, dips 24% of the step under it at 10 ns and then settles from below without another crossing (0.36% of the tail current from top to bottom). The supply reaches the output PMOS at once, through its source and through 0.5 pF on `regulated`, while the loop and the reference resistor follow over several nanoseconds. With 1 pF on `regulated` (a slower loop, own run) the overshoot grew to 46% of the step, so it comes from that early path and not from the loop's own poles, whose phase margin stays above 91 degrees. The downward step behaves the same way.
+The dominant pole is 0.25 pF on `regulated`. With 0.5 pF (own runs of the same bench) the phase margin was the same, but at ss the `vbn0` tail overshot its final value by 10% of its 1.09% step at 3 ns, dipped 24% of the step under it at 10 ns and then settled from below (0.36% of the tail current from top to bottom). The supply reaches the output PMOS at once, through its source and through the capacitor on `regulated`, while the loop and the reference resistor follow. With 1 pF the overshoot grew to 46% of the step, and with 0.25 pF it is gone at every corner, so it came from that early path and not from the loop's own poles.
 
 ## Open points
 
@@ -85,6 +85,7 @@ At ss the `vbn0` tail rises by 1.09%, overshoots its final value by 10% of the s
 ## Design failures and fixes
 
 - The amplifier's 1-fin tail on `iref` sat 38 to 53 mV under its vdssat at every corner (Vds 0.13 V against a vdssat of 0.19 V at ss), and at ss its output device was 9.8 mV under vdssat too, because the 3-fin PMOS on `regulated` needed 0.43 V of Vsg and pulled the output down to 0.24 V. The loop gain was 10 dB at ss and the replica sat 13.9 mV under `iref`. The tail alone on a diode of its own (6 fins at 1.5 uA/fin) left triode, but the output device stayed in it at ss and the gain stayed low. With 6-fin PMOS devices on `regulated` the output device kept 67 mV at ss and the offset fell to 3.6 mV, with 8 fins 92 mV and 1.4 mV, with 12 fins 123 mV and −1.0 mV (own operating points of the bias block). We took 8 fins. The regulation then gave the CTLE about 4.5% more current at ss than before, which the 300 Ohm source resistors take back (Design).
+- With the faster amplifier and 0.5 pF on `regulated`, the `vbn0` tail overshot and then dipped under its final value once on a 70 mV supply step at ss, because the supply's direct path through the output PMOS arrived before the loop's correction. 0.25 pF removed it at every corner with the phase margin unchanged (Regulation loop).
 - The CTLE stage currents moved ±5.3% and ±5.6% over supply at ss against the ±5% budget, with the plain mirror (about ±1.5% from the 100 kΩ across the bench reference, ±3.4% from the mirrors and ±2% from the CTLE tail Vds). Two cascoded mirrors for `vbn0` and `vbn1` did not help (own runs of the bias deck at tt and ss, transistors). With a cascode gate one Vsg and 5 or 10 kΩ times about 10 uA below vdd, the reference PMOS went into triode and its stacked sink down to 0.17 V, and the replica moved ±6.7% and ±7.0% (5 kΩ) or ±6.3% and ±6.7% (10 kΩ) at ss, 14 to 9% below its current. With the cascode gates on vss the cascodes sit too close to their drains (the `vbn1` one at 0.13 V at ss), and the replica moved ±4.4% and ±5.3% at ss. The regulated mirror (Design) fixed it: ±3.0% and ±3.7% on the CTLE stages at ss.
 
 - A first cut with single devices everywhere gave ±4.6% (tt) and ±5.2% (ss) on the replica. Stacking the reference and sink brought this to ±4.2% and ±4.9%.
