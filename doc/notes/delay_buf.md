@@ -112,7 +112,7 @@ The output common mode is 0.528 V at ss and 0 °C and 0.509 V at ff and 85 °C w
 
 ### Square edge
 
-At CTLE code 3 the steps are smaller than at code 2, because the sharper edge crosses before the step capacitors have charged as far. On the present CTLE (CTLE note, 640-fin stage 1 pair and the redesigned bias amplifier) `signoff sim signoff/rxlane.toml delay --corner ss` gave edge steps of 4.51 to 4.77 ps at code 2 and 4.14 to 4.48 ps at code 3, so `step_min_ps` is 4.14 ps and `step_max_ps` 4.77 ps, both monotonic, and 4.10 and 4.72 ps with doubled wire loads (transistors). The pulse centres gave 3.95 to 4.50 ps. The bench took 414 and 375 CPU s (`delay_cpu_s`) for the two runs, where `--ctle 2` alone took 246 CPU s at ss (own run outside signoff). Each pulse deck takes 20 to 33 s, and the two large-signal decks 69 and 73 s.
+At CTLE code 3 the steps are smaller than at code 2, because the sharper edge crosses before the step capacitors have charged as far. On the present CTLE (CTLE note, 640-fin stage 1 pair and the redesigned bias amplifier) `signoff sim signoff/rxlane.toml delay --corner ss` gave edge steps of 4.51 to 4.77 ps at code 2 and 4.14 to 4.48 ps at code 3, so `step_min_ps` is 4.14 ps and `step_max_ps` 4.77 ps, both monotonic, and 4.10 and 4.72 ps with doubled wire loads (transistors). The pulse centres gave 3.95 to 4.50 ps. The bench took 414 and 375 CPU s (`delay_cpu_s`) for the two runs, where `--ctle 2` alone took 246 CPU s at ss (own run outside signoff). Each pulse deck ran 20 to 33 s of wall time on its own core, and the two large-signal decks 69 and 73 s.
 
 `benches/delay.sp` is kept as a reference deck. It drives a 1 ns square wave of 0.3 Vppd differential at a 0.55 V common mode through 50 Ω a side with 15 ps edges into the buffer, both summers and their slicers, and takes the delay from the input pins to the even summer output. On this design it gives steps of 3.39, 4.02, 4.22 and 4.15 ps at ss and 3.33, 3.98, 4.17 and 4.11 ps at ss with doubled wire loads (`signoff sim` with the deck as the `delay` bench, on a copy of the configuration). A fast edge crosses before a light stage's first pole has charged, so the square edge shows the first notch on a stage smaller than the channel's edge does. Bit 0 had been sized on the square edge, where its step was 4.11 ps at ss, and the pulse edge's first step came out at 6.18 ps. The rows are therefore taken from the pulse edge.
 
