@@ -122,7 +122,7 @@ The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V (own runs
 
 ### Tail headroom at ss and 0 °C
 
-Every tail of the signal path must keep 30 mV over its vdssat under the large-signal check. The rows `ctle_tail_margin` (ss at 85 °C and ff) and `ctle_tail_margin_cold` (ss at 0 °C) hold the CTLE's own `tail_margin_min_mv` to it. The cold row is a row of its own, so that the bench runs once more at ss rather than twice. That run costs about 156 CPU s (`ctle_cpu_s` of the run below).
+Every tail of the signal path must keep 30 mV over its vdssat under the large-signal check. The rows `ctle_tail_margin` (ss at 85 °C and ff) and `ctle_tail_margin_cold` (ss at 0 °C) hold the CTLE's own `tail_margin_min_mv` to it. The cold row is a row of its own, so that the bench runs once more at ss rather than twice. That run costs 145 to 156 CPU s (`ctle_cpu_s` of the runs below).
 
 With the 384-fin stage 1 pair and the regulated mirror the CTLE tails kept 27.65 mV at ss in CI, and the stage 1 tails 18.55 mV at ss and 0 °C on the short channel at code 0 (`signoff sim signoff/rxlane.toml ctle --corner ss --at temp=0` on bac80de, transistors). At the end of the run of seven ones the low-side source follows its gate down by about 0.12 V, and at 0 °C the pair needs more gate voltage, so its source sits lower. A wider pair in weak inversion needs less gate voltage for the same current, which lifts both sources. The cost is the pair's own drain headroom on the high side, which shows as a little more compression in stage 1.
 
@@ -136,7 +136,7 @@ Runs, each `signoff sim signoff/rxlane.toml ctle` on a copy of the project (tran
 | 768 fins, new amplifier | 42.68 | | 140.9 | 4.034 | | 12.22 |
 | 640 fins, new amplifier | 42.93 | 36.86 | 135.6 | 3.878 | 3.870 | 12.22 |
 
-The last row is the design (own runs in the worktree, `--corner ss` and `--corner ff`). The new amplifier is the bias block's redesign (bias note), which holds the CTLE currents at ss within 2.5% of what they were and lowers them by 1.7 to 3.2% at ss and 0 °C. With 768 fins the smallest margin at ss and 0 °C moved to stage 2 on the 5 dB channel at code 3. We took 640 fins, which keeps 6.9 mV over the row at 0 °C for 0.16 points less compression at ss than 768 fins.
+The last row is the design (own runs with `--corner ss`, which runs the cold row too, and `--corner ff`). The new amplifier is the bias block's redesign (bias note), which holds the CTLE currents at ss within 2.5% of what they were and lowers them by 1.7 to 3.2% at ss and 0 °C. With 768 fins the smallest margin at ss and 0 °C moved to stage 2 on the 5 dB channel at code 3. We took 640 fins, which keeps 6.9 mV over the row at 0 °C for 0.16 points less compression at ss than 768 fins.
 
 An operating-point sweep of the two stages with a DC differential input (ss, 0 °C, 0.3 V) gave 3.7 mV more margin for stage 1 tails of 1,008 fins on a 36-fin diode at the same current, because vdssat falls only from 0.097 to 0.091 V between 1.0 and 0.65 uA/fin at ss. That was not taken further.
 
