@@ -124,15 +124,15 @@ The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V (own runs
 
 Every tail of the signal path must keep 30 mV over its vdssat under the large-signal check. The rows `ctle_tail_margin` (ss at 85 °C and ff) and `ctle_tail_margin_cold` (ss at 0 °C) hold the CTLE's own `tail_margin_min_mv` to it. The cold row is a row of its own, so that the bench runs once more at ss rather than twice. That run costs 145 to 156 CPU s (`ctle_cpu_s` of the runs below).
 
-With the 384-fin stage 1 pair and the regulated mirror the CTLE tails kept 27.65 mV at ss in CI, and the stage 1 tails 18.55 mV at ss and 0 °C on the short channel at code 0 (`signoff sim signoff/rxlane.toml ctle --corner ss --at temp=0` on bac80de, transistors). At the end of the run of seven ones the low-side source follows its gate down by about 0.12 V, and at 0 °C the pair needs more gate voltage, so its source sits lower. A wider pair in weak inversion needs less gate voltage for the same current, which lifts both sources. The cost is the pair's own drain headroom on the high side, which shows as a little more compression in stage 1.
+With the 384-fin stage 1 pair and the regulated mirror the CTLE tails kept 27.65 mV at ss in the CI run of 44da1b2, and the stage 1 tails 18.55 mV at ss and 0 °C on the short channel at code 0 (`signoff sim signoff/rxlane.toml ctle --corner ss --at temp=0` on bac80de, transistors). At the end of the run of seven ones the low-side source follows its gate down by about 0.12 V, and at 0 °C the pair needs more gate voltage, so its source sits lower. A wider pair in weak inversion needs less gate voltage for the same current, which lifts both sources. The cost is the pair's own drain headroom on the high side, which shows as a little more compression in stage 1.
 
-Runs, each `signoff sim signoff/rxlane.toml ctle` on a copy of the project (transistors, figures in mV and %):
+Runs, each `signoff sim signoff/rxlane.toml ctle` on a copy of the project (transistors, figures in mV and %; CI is the run of 44da1b2):
 
 | Stage 1 pair, bias block | ss, tail margin | ss 0 °C, tail margin | ff, tail margin | ss, compression | ss 0 °C, compression | ff, compression |
 |---|---|---|---|---|---|---|
 | 384 fins, bac80de | 27.65 (CI) | 18.55 | 118.6 (CI) | 3.652 (CI) | 3.560 | 1.579 (CI, code 2 of the 5 dB channel not judged) |
-| 640 fins, bac80de | | 35.02 | | | 3.742 | |
-| 768 fins, bac80de | | 38.13 | | | 3.763 | |
+| 640 fins, bac80de bias | | 35.02 | | | 3.742 | |
+| 768 fins, bac80de bias | | 38.13 | | | 3.763 | |
 | 768 fins, new amplifier | 42.68 | | 140.9 | 4.034 | | 12.22 |
 | 640 fins, new amplifier | 42.93 | 36.86 | 135.6 | 3.878 | 3.870 | 12.22 |
 
@@ -140,7 +140,7 @@ The last row is the design (own runs with `--corner ss`, which runs the cold row
 
 An operating-point sweep of the two stages with a DC differential input (ss, 0 °C, 0.3 V) gave 3.7 mV more margin for stage 1 tails of 1,008 fins on a 36-fin diode at the same current, because vdssat falls only from 0.097 to 0.091 V between 1.0 and 0.65 uA/fin at ss. That was not taken further.
 
-The design moves other figures a little. At ss the stage 1 output sits at 0.503 V (0.50 V is the window's lower end), the peaking at code 3 is 12.87 dB, and `delay_tail_margin_min_mv` is 32.0 mV (34.94 in CI), because the stage 2 current at ss rose 2.2% with the regulation. At ff the stage 2 output is at 0.600 V (0.590 V before), since the regulation takes the ff current down by 2%.
+The design moves other figures a little. At ss the stage 1 output sits at 0.503 V (0.50 V is the window's lower end), the peaking at code 3 is 12.87 dB, and `delay_tail_margin_min_mv` is 32.0 mV (34.94 in the CI run), because the stage 2 current at ss rose 2.2% with the regulation. At ff the stage 2 output is at 0.600 V (0.590 V before), since the regulation takes the ff current down by 2%.
 
 ### Compression at the trained codes
 
