@@ -13,7 +13,7 @@ Cshapen outn vss {16.8f*cscale}
 * source low enough to draw current from the outputs. A select settles in about 0.55 ns.
 Nck0n outn ck0 sourcea0 vss nmos_lvt nfin=64   $ full steer of 0.96 mA at a Vgs near 0.46 V at ss
 Nck0p outp ck4 sourcea0 vss nmos_lvt nfin=64
-Rsel0 sela0 selgate0 {20k*rscale}
+Rsel0 sela0 selgate0 {20k*rscale}   $ slow enough not to kick the pair's source
 Nsel0 sourcea0 selgate0 taila vss nmos_lvt nfin=128   $ deep triode, 50 to 60 mV at the full current
 Nck2n outn ck2 sourcea2 vss nmos_lvt nfin=64
 Nck2p outp ck6 sourcea2 vss nmos_lvt nfin=64
@@ -49,7 +49,7 @@ Nsel7 sourceb7 selgate7 tailb vss nmos_lvt nfin=128
 * BLEED
 * A standing 40 uA on each tail keeps an empty mux's tail node near its working level,
 * so the first cell moved into it does not dip the output current.
-Nbleeda taila vbn vss vss nmos_lvt nfin=4
+Nbleeda taila vbn vss vss nmos_lvt nfin=4   $ 40 uA at 10 uA a fin
 Nbleedb tailb vbn vss vss nmos_lvt nfin=4
 
 * UNIT CELLS

@@ -281,8 +281,9 @@ At tt every interpolator, the former design among them, needed source stepping, 
 | ss, 85 °C | 1 | 8.106 | 7.139 | 2 | 66 |
 | ff, 0 °C | 1 | 10.993 | 15.694 | 2 | 105 |
 | ff, 85 °C | 1 | 11.381 | 13.534 | 2 | 103 |
+| tt, 25 °C | 1 | 9.498 | 8.729 | 2 | 41 |
 
-The running supply at ss and 0 °C is 0.10 mA above the former design's, as with the bleed tails alone (7.976 mA).
+The running supply at ss and 0 °C is 0.10 mA above the former design's, as with the bleed tails alone (7.976 mA). Every one of these runs reached its operating point by dynamic gmin stepping. The tt row, and a repeat at ss and 0 °C that gave the same figures, ran after comments were added to `circuits/pi.sp`.
 
 ## Design failures and fixes
 
