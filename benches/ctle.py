@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from model.characterise import (CharacterisationError, channel_delay, deck, front_end,  # noqa: E402
                                 make_setting, run, slicer_loads, switched_code_sources)
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, FRONT_END_STEP, SOURCE_OHMS, TX_START,  # noqa: E402
-                          code_levels, code_sources, supplies, transmitter)
+from rxlane.bench import (CHANNELS, CLOCK_PEAK, FRONT_END_STEP, SOURCE_OHMS,  # noqa: E402
+                          TX_START, code_levels, code_sources, supplies, transmitter)
 
 RATE = 12e9
 UI = 1 / RATE
@@ -27,7 +27,7 @@ STAGES = (1, 2)
 TRAINED_CODES = {"long": CODES, "short": (0,)}
 SIDES = ("p", "n")
 # the cells that the decks hold; signoff lists them in the bench's cell key
-CELLS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "bias")
+CELLS = ("rx_term", "ctle_stage1", "ctle_stage2", "delay_buf", "summer", "slicer", "deser4", "bias")
 
 # AC
 AC_SWEEP = "ac dec 40 10meg 40g"
@@ -46,8 +46,14 @@ DELAY_TAILS = ("ntailp1", "ntailn1", "ntailp2", "ntailn2")
 SUMMERS = {"even": "xsumeven", "odd": "xsumodd"}
 SUMMER_TAILS = {"main": ("ntail",), "dac": tuple(f"ntapcell{bit}" for bit in range(4, -1, -1))}
 TAP_CODE = 31             # every DAC cell carries its current into the tap pair
-FB_EDGE = 15e-12          # rail-to-rail decisions into the tap pairs, through 50 Ohm
-FB_LATENCY = 25e-12       # a decision follows the end of its bit by a slicer's clock to q
+# Each summer's fb pins are driven by a data slicer cell of the other path, clocked as the bit
+# ends at the pins, so its decision follows by the slicer's own clock to q as in the lane.
+DECISION_VPPD = 0.01      # at the decision slicers' inputs, the amplitude of the loop budget
+DECISION_EDGE = 15e-12
+# the deciding slicer, its clock and its deserialiser's first-stage clocks, as rx_lane wires them
+DECIDERS = {"xsumeven": ("dodd", "ckdb", ("ckd", "ckdb", "ckd", "ckdb")),
+            "xsumodd": ("deven", "ckd", ("ckd", "ckdb", "ckd", "ckdb"))}
+WIRE = "{0.15f*cscale*wscale}"
 
 
 class BenchError(RuntimeError):
@@ -346,22 +352,49 @@ def switched_summers(lines, nets):
     return switched
 
 
+def decision_clocks(vdd, rising):
+    """ckd rising through vdd/2 at `rising` and ckdb half a period later, each a bench
+    phase (fundamental and a sixth of its third harmonic) through 50 Ohm."""
+    period = 2 * UI
+    amplitude = vdd / 2 / CLOCK_PEAK
+    lines = []
+    for name, at in (("ckd", rising), ("ckdb", rising + UI)):
+        phase = (-at / period * 360) % 360
+        lines += [f"v{name} {name}_s {name}_h sin({vdd / 2} {amplitude:.5f} {1 / period:.6e} 0 0 {phase:.4f})",
+                  f"v{name}h {name}_h 0 sin(0 {amplitude / 6:.5f} {3 / period:.6e} 0 0 "
+                  f"{(3 * phase) % 360:.4f})",
+                  f"r{name} {name}_s {name} {SOURCE_OHMS}",
+                  f"cw_{name} {name} 0 {WIRE}"]
+    return lines
+
+
 def decision_sources(symbols, vdd, delay):
-    """Each summer's fb pins, rail to rail through 50 Ohm, carrying the other path's
-    decisions: the even summer the odd bits, the odd summer the even bits, each held
-    for two UI from a slicer's clock to q after the end of its bit."""
-    lines, nets = [], {}
-    for parity, (side, instance) in enumerate((("even", "xsumeven"), ("odd", "xsumodd"))):
-        bits = symbols[1 - parity::2]
-        start = TX_START + delay + (2 - parity) * UI + FB_LATENCY
+    """Each summer's fb pins on the outputs of the other path's data slicer: the even
+    summer's on the odd bits' slicer (clocked by ckdb), the odd summer's on the even bits'
+    (ckd). A slicer's clock rises as its bit ends at the pins, and its input carries the
+    bit from the falling edge before, at DECISION_VPPD about 0.8 vdd through 50 Ohm. q
+    also drives a deser4 and both outputs a wire, as in the lane."""
+    first_end = TX_START + delay + UI
+    lines = decision_clocks(vdd, first_end)
+    nets = {}
+    common = 0.8 * vdd
+    for parity, instance in enumerate(("xsumodd", "xsumeven")):
+        decision, clock, deser_clocks = DECIDERS[instance]
+        bits = symbols[parity::2]
+        start = first_end + parity * UI - UI
         for pin, sign in (("p", 1), ("n", -1)):
-            net = f"fb{side}{pin}"
-            levels = [vdd if sign * bit > 0 else 0.0 for bit in bits]
-            lines.append(prbs.pwl_source(f"v{net}", f"s_{net}", "0",
-                                         prbs.pwl_points(levels, 2 * UI, FB_EDGE, start)))
-            lines.append(f"r{net} s_{net} {net} {SOURCE_OHMS}")
-        nets[instance] = (f"fb{side}p", f"fb{side}n")
-    return lines, nets
+            levels = [common + sign * bit * DECISION_VPPD / 2 for bit in bits]
+            lines.append(prbs.pwl_source(f"v{decision}{pin}", f"s_{decision}{pin}", "0",
+                                         prbs.pwl_points(levels, 2 * UI, DECISION_EDGE,
+                                                         start - DECISION_EDGE)))
+            lines.append(f"r{decision}{pin} s_{decision}{pin} in_{decision}{pin} {SOURCE_OHMS}")
+        lines.append(f"x{decision} in_{decision}p in_{decision}n {clock} {' '.join(['0'] * 7)} "
+                     f"{decision} {decision}b vdd 0 slicer")
+        lines.append(f"xdes{decision} {decision} {' '.join(deser_clocks)} 0 "
+                     f"{' '.join(f'{decision}_word{k}' for k in range(3, -1, -1))} vdd 0 deser4")
+        lines += [f"cw_{decision} {decision} 0 {WIRE}", f"cw_{decision}b {decision}b 0 {WIRE}"]
+        nets[instance] = (decision, f"{decision}b")
+    return lines, dict(sorted(nets.items()))
 
 
 def large_signal(setting, channel, loads, small_summers):

@@ -52,6 +52,9 @@ MODEL_GRID = 32          # points a UI of the model's summer waveform
 SOLVER_OPTIONS = ("klu rshunt=1e12", "klu rshunt=1e10", "rshunt=1e12")
 OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
 EDGE_SHIFTS = (0, 1, 2)  # bits from the data words' offset at which the edge words are compared
+# the odd data slicer's loop into the even summer, written beside lane.txt
+DFE_VECTORS = ("v(xlane.dodd)", "v(xlane.doddb)", "v(xlane.xsumeven.tap)")
+DFE_BAND = 0.1           # of the tap node's largest excursion in the period after a decision
 
 
 # NETLIST
@@ -113,10 +116,11 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
         lane_instance(lane_levels(vdd, codes), vdd)
     vectors = bench.LANE_VECTORS
     meters = [f"i({meter})" for meter in bench.LANE_METERS.values()]
-    control = (f"save {' '.join(vectors + tuple(meters))}\n"
+    control = (f"save {' '.join(vectors + tuple(meters) + DFE_VECTORS)}\n"
                f"tran 0.5p {stop:.6e} 0 {LARGEST_STEP}\n"
                f"wrdata lane.txt {' '.join(vectors)}\n"
-               f"wrdata supplies.txt {' '.join(meters)}")
+               f"wrdata supplies.txt {' '.join(meters)}\n"
+               f"wrdata dfe.txt {' '.join(DFE_VECTORS)}")
     # The phases start at vdd/2 (CLOCK_RAMP): with them at their t = 0 levels the
     # transient's operating point failed at tt, and again with the odd slicer's
     # inputs crossed. A 1 TOhm shunt on every node, drawing under a picoampere,
@@ -138,7 +142,42 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
     if len(metered) != len(time) or np.any(metered != time):
         raise spice.SimulationError(f"{folder}: supplies.txt and lane.txt differ in time")
     waves.update(zip(meters, currents))
+    probed, loop = spice.wrdata_columns(WORK / folder / "dfe.txt", len(DFE_VECTORS))
+    if len(probed) != len(time) or np.any(probed != time):
+        raise spice.SimulationError(f"{folder}: dfe.txt and lane.txt differ in time")
+    waves.update(zip(DFE_VECTORS, loop))
     return time, waves
+
+
+def dfe_timing(time, clock, decision, decisionb, tap, vdd, period, window, band=DFE_BAND):
+    """After every rising clock crossing in the window that changes the decision: when
+    decision and decisionb cross, and the last instant before the next rising crossing
+    at which the tap node lies more than band of its largest excursion from its level
+    there, both from the clock crossing. Returns their means and largest values."""
+    edges = crossings_in(time, clock, vdd, window)
+    edges = edges[edges + period <= time[-1]]
+    difference = np.asarray(decision) - np.asarray(decisionb)
+    changes = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, rising)
+                                      for rising in (True, False)]))
+    delays, settles = [], []
+    for edge in edges:
+        found = changes[(changes > edge) & (changes < edge + period / 2)]
+        if len(found) == 0:
+            continue
+        inside = (time >= found[0]) & (time <= edge + period)
+        final = np.interp(edge + period, time, tap)
+        excursion = np.abs(tap[inside] - final)
+        if not np.all(np.isfinite(excursion)) or excursion.max() <= 0:
+            raise measure.MeasurementError("the tap node has no finite excursion after a decision")
+        delays.append(found[0] - edge)
+        settles.append(time[inside][excursion > band * excursion.max()].max() - edge)
+    if not delays:
+        raise measure.MeasurementError("no decision changed after a clock crossing in the window")
+    return {"dfe_decision_ps": 1e12 * float(np.mean(delays)),
+            "dfe_decision_max_ps": 1e12 * float(np.max(delays)),
+            "dfe_tap_settle_ps": 1e12 * float(np.mean(settles)),
+            "dfe_tap_settle_max_ps": 1e12 * float(np.max(settles)),
+            "dfe_changes": len(delays)}
 
 
 def deserialised(time, waves, vdd, ui, streams=("de", "do")):
@@ -399,6 +438,7 @@ def main():
     energy_pj = energy_bits = 0.0
     group_pj = dict.fromkeys(bench.LANE_METERS, 0.0)
     instants_measured = []
+    loop = []
     for (time, waves), sent, name in zip(runs, sents, names):
         offset, wrong, compared = compare_words(time, waves, sent, vdd, ui, arrival, per_segment)
         print(f"{name}: first compared bit {offset} of its own stream, errors {wrong} of {compared}")
@@ -428,6 +468,8 @@ def main():
             group_pj[group] += value * carried
         instants_measured.append(clock_instant(time, waves["v(xlane.ckd)"], waves["v(cks0)"],
                                                vdd, period, window))
+        loop.append(dfe_timing(time, waves["v(xlane.ckdb)"], *(waves[name] for name in DFE_VECTORS),
+                               vdd, period, window))
     energy = energy_pj / energy_bits
     eyes = {side: measure.joined_eye(parts[side], ui) for side in parts}
     modelled = {side: measure.joined_eye(model_parts[side], ui) for side in model_parts}
@@ -460,6 +502,10 @@ def main():
     print(f"clock_instant_miss_ps = {miss * 1e12:.3f}")
     print(f"clock_instant_miss_codes = {abs(miss) / (period / 64):.3f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"dfe_decision_ps = {np.mean([found['dfe_decision_ps'] for found in loop]):.2f}")
+    print(f"dfe_decision_max_ps = {max(found['dfe_decision_max_ps'] for found in loop):.2f}")
+    print(f"dfe_tap_settle_ps = {np.mean([found['dfe_tap_settle_ps'] for found in loop]):.2f}")
+    print(f"dfe_tap_settle_max_ps = {max(found['dfe_tap_settle_max_ps'] for found in loop):.2f}")
     for group, value in group_pj.items():
         print(f"energy_{group}_pj_per_bit = {value / energy_bits:.4f}")
     print(f"lane_cpu_s_per_bit = {cpu / sum(len(sent) for sent in sents):.3f}")

@@ -20,14 +20,37 @@ Rdatap srcp inp 50
 Rdatan srcn inn 50
 
 * FEEDBACK
-* Both edges come from one source pair so that fbp and fbn cross at mid-rail, as at a latch output.
-* The series sources set the static state for the operating points and are zero in the transient.
-Vfbp fbp_edge 0 pwl(0 0 100p 0 115p {vdd} 600p {vdd} 615p 0)
-Vfbn fbn_edge 0 pwl(0 {vdd} 100p {vdd} 115p 0 600p 0 615p {vdd})
-Vfbp_state fbp_src fbp_edge 0
-Vfbn_state fbn_src fbn_edge 0
-Rfbp fbp_src fbp 50
-Rfbn fbn_src fbn 50
+* The fb pins are driven as the odd data slicer drives the even summer in the lane: the slicer
+* cell clocked on ckdb by a bench phase through 50 Ohm, with a deser4 on q and wire loads on both
+* outputs. Its input steps the decision from 0 to 1 on the edge at 100 ps and back to 0 on the
+* edge at 600 ps. Two B-source clamps of v(hold) siemens hold fb at the fb_force levels for the
+* operating points, where the keepers alone would leave the latch undecided, and let go at 60 ps.
+.param clock_amp={vdd/2/0.866} decision=10m
+Vckdb ckdb_s ckdb_h sin({vdd/2} {clock_amp} 6g 0 0 144)
+Vckdbh ckdb_h 0 sin(0 {clock_amp/6} 18g 0 0 72)
+Rckdb ckdb_s ckdb 50
+Vckd ckd_s ckd_h sin({vdd/2} {clock_amp} 6g 0 0 324)
+Vckdh ckd_h 0 sin(0 {clock_amp/6} 18g 0 0 252)
+Rckd ckd_s ckd 50
+Vdecidep decide_sp 0 pwl(0 {0.8*vdd-decision/2} 10p {0.8*vdd-decision/2} 25p {0.8*vdd+decision/2}
++ 510p {0.8*vdd+decision/2} 525p {0.8*vdd-decision/2})
+Vdeciden decide_sn 0 pwl(0 {0.8*vdd+decision/2} 10p {0.8*vdd+decision/2} 25p {0.8*vdd-decision/2}
++ 510p {0.8*vdd-decision/2} 525p {0.8*vdd+decision/2})
+Rdecidep decide_sp decidep 50
+Rdeciden decide_sn deciden 50
+Rdecidethr decidethr 0 1k
+Xdecide decidep deciden ckdb decidethr decidethr decidethr decidethr decidethr decidethr decidethr
++ fbp fbn vdd 0 slicer
+Xdeser fbp ckd ckdb ckd ckdb 0 deser3 deser2 deser1 deser0 vdd 0 deser4
+Cw_fbp fbp 0 {0.15f*cscale*wscale}
+Cw_fbn fbn 0 {0.15f*cscale*wscale}
+Cw_ckd ckd 0 {0.15f*cscale*wscale}
+Cw_ckdb ckdb 0 {0.15f*cscale*wscale}
+Vhold hold 0 pwl(0 1 40p 1 60p 0)
+Vfbp_force fbp_force 0 0
+Vfbn_force fbn_force 0 {vdd}
+Bfbp_force fbp_force fbp i=v(hold)*(v(fbp_force)-v(fbp))
+Bfbn_force fbn_force fbn i=v(hold)*(v(fbn_force)-v(fbn))
 
 * TAP CODE
 Vtap4 tap4_src 0 0
@@ -75,15 +98,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vtap2 = bit2*$supply
   alter vtap1 = bit1*$supply
   alter vtap0 = bit0*$supply
-  alter vfbp_state = 0
-  alter vfbn_state = 0
+  alter vfbp_force = 0
+  alter vfbn_force = $supply
   op
   let low = v(outp)-v(outn)
   let cm_low = (v(outp)+v(outn))/2
   set low = $&low
   set cm_low = $&cm_low
-  alter vfbp_state = $supply
-  alter vfbn_state = -$supply
+  alter vfbp_force = $supply
+  alter vfbn_force = 0
   op
   let const.h1[$code] = ($low - (v(outp)-v(outn)))/2
   let const.cm[$code] = ($cm_low + (v(outp)+v(outn))/2)/2
@@ -97,8 +120,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     set cell_margin = $&cell_margin
   end
 end
-alter vfbp_state = 0
-alter vfbn_state = 0
+alter vfbp_force = 0
+alter vfbn_force = $supply
 
 * settling at full scale
 * The tail probes are saved through the fb edges, where the tap node dips.
@@ -118,6 +141,11 @@ let output = v(outp)-v(outn)
 let fbdiff = v(fbp)-v(fbn)
 meas tran fb_rise when fbdiff=0 rise=1
 meas tran fb_fall when fbdiff=0 fall=1
+meas tran fb_rise_level find v(fbp) at=fb_rise
+meas tran fb_fall_level find v(fbp) at=fb_fall
+let clock_offset = v(ckdb) - $supply/2
+meas tran clock_first when clock_offset=0 rise=1 td=90p
+meas tran clock_second when clock_offset=0 rise=1 td=590p
 meas tran start_high find output at=95p
 meas tran end_low find output at=595p
 meas tran end_high find output at=995p
@@ -132,6 +160,10 @@ meas tran rise_settled when output=rise90 rise=last
 let settle_fall = (fall_settled - fb_rise)*1e12
 let settle_rise = (rise_settled - fb_fall)*1e12
 let edge_fall = (fall_settled - fall_first)*1e12
+let clock_fall = (fall_settled - clock_first)*1e12
+let clock_rise = (rise_settled - clock_second)*1e12
+let cross_rise = fb_rise_level/$supply
+let cross_fall = fb_fall_level/$supply
 let edge_rise = (rise_settled - rise_first)*1e12
 
 * last time outside 10% of the final value, and the overshoot
@@ -143,6 +175,8 @@ let outside_fall = vecmax(time * window_fall * (abs(fraction_fall - 1) gt 0.1))
 let outside_rise = vecmax(time * window_rise * (abs(fraction_rise - 1) gt 0.1))
 let band_fall = (outside_fall - fb_rise)*1e12
 let band_rise = (outside_rise - fb_fall)*1e12
+let band_clock_fall = (outside_fall - clock_first)*1e12
+let band_clock_rise = (outside_rise - clock_second)*1e12
 let outside2_fall = vecmax(time * window_fall * (abs(fraction_fall - 1) gt 0.02))
 let outside2_rise = vecmax(time * window_rise * (abs(fraction_rise - 1) gt 0.02))
 let band2_fall = (outside2_fall - fb_rise)*1e12
@@ -152,14 +186,20 @@ let overshoot_rise = (vecmax(fraction_rise * window_rise) - 1)*100
 set settle_fall = $&settle_fall
 set settle_rise = $&settle_rise
 set edge_fall = $&edge_fall
+set clock_fall = $&clock_fall
+set clock_rise = $&clock_rise
+set cross_rise = $&cross_rise
+set cross_fall = $&cross_fall
 set edge_rise = $&edge_rise
 set band_fall = $&band_fall
 set band_rise = $&band_rise
+set band_clock_fall = $&band_clock_fall
+set band_clock_rise = $&band_clock_rise
 set band2_fall = $&band2_fall
 set band2_rise = $&band2_rise
 set overshoot_fall = $&overshoot_fall
 set overshoot_rise = $&overshoot_rise
-wrdata tap_step.txt output fbdiff
+wrdata tap_step.txt output fbdiff v(fbp) v(fbn) v(ckdb) v(xsummer.tap)
 
 * main path
 ac dec 40 100meg 1t
@@ -205,6 +245,18 @@ let tap_overshoot_pct = $overshoot_fall
 if $overshoot_rise gt $overshoot_fall
   let tap_overshoot_pct = $overshoot_rise
 end
+let tap_clock_fall_ps = $clock_fall
+let tap_clock_rise_ps = $clock_rise
+let tap_clock_ps = tap_clock_fall_ps
+if tap_clock_rise_ps gt tap_clock_fall_ps
+  let tap_clock_ps = tap_clock_rise_ps
+end
+let tap_band_clock_ps = $band_clock_fall
+if $band_clock_rise gt $band_clock_fall
+  let tap_band_clock_ps = $band_clock_rise
+end
+let fb_cross_rise_frac = $cross_rise
+let fb_cross_fall_frac = $cross_fall
 let tap_10_90_fall_ps = $edge_fall
 let tap_10_90_rise_ps = $edge_rise
 let main_margin_mv = vecmin(main_margin)*1e3
@@ -218,6 +270,7 @@ let summer_ma = $current
 print h1_lsb_mv h1_full_mv h1_monotonic h1_dnl_lsb cm_code0_v cm_code31_v
 print tap_settle_fall_ps tap_settle_rise_ps tap_settle_ps tap_10_90_fall_ps tap_10_90_rise_ps
 print tap_band_ps tap_band2_ps tap_overshoot_pct
+print tap_clock_fall_ps tap_clock_rise_ps tap_clock_ps tap_band_clock_ps fb_cross_rise_frac fb_cross_fall_frac
 print main_gain_db main_bw_ghz summer_ma
 print main_margin_mv dac_margin_code31_mv dump_margin_code0_mv dac_margin_switching_mv main_margin_switching_mv
 .endc

@@ -21,6 +21,10 @@ Nprediff2 diffn clk vdd vdd pmos_lvt nfin=4 $ clears the last decision from the 
 * latp and latn drive only inverters, whose input capacitance does not depend on the output state.
 * A NAND latch loaded them unequally and held a 10 mV input to the previous decision. Pull-ups gated
 * straight from latp and latn made the decisions alternate over a 2 mV band.
+* The drivers break before they make. The 1-fin pull-down only starts the falling output, the other
+* output's pull-up overtakes it one inverter later, and the keeper finishes the fall, so q and qb
+* cross near 0.75 of vdd. Equal drivers crossed at 0.23 to 0.32 of vdd, where both tap devices of
+* the summer fed from q and qb are nearly off and its DAC cells fell 108 mV under vdssat at ss.
 Nsetinvp set latp vdd vdd pmos_lvt nfin=6 $ skewed high so set fires early
 Nsetinvn set latp vss vss nmos_lvt nfin=1 $ skewed high so set fires early
 Nresetinvp reset latn vdd vdd pmos_lvt nfin=6 $ skewed high so reset fires early
@@ -29,16 +33,17 @@ Nsetbufp setb set vdd vdd pmos_lvt nfin=1 $ skewed low for a fast pull-up
 Nsetbufn setb set vss vss nmos_lvt nfin=3 $ skewed low for a fast pull-up
 Nresetbufp resetb reset vdd vdd pmos_lvt nfin=1 $ skewed low for a fast pull-up
 Nresetbufn resetb reset vss vss nmos_lvt nfin=3 $ skewed low for a fast pull-up
-Nqup q setb vdd vdd pmos_lvt nfin=8 $ 2.2 fF load, about 30 uA/fin
-Nqdown q reset vss vss nmos_lvt nfin=6 $ 2.2 fF load, about 37 uA/fin
-Nqbup qb resetb vdd vdd pmos_lvt nfin=8 $ 2.2 fF load, about 30 uA/fin
-Nqbdown qb set vss vss nmos_lvt nfin=6 $ 2.2 fF load, about 37 uA/fin
+Nqup q setb vdd vdd pmos_lvt nfin=12 $ 3 fF to mid-rail in about 5 ps at 19 uA/fin (ss)
+Nqdown q reset vss vss nmos_lvt nfin=1 $ 25 uA at ss against the keeper's 19 uA, trails the pull-up
+Nqbup qb resetb vdd vdd pmos_lvt nfin=12 $ 3 fF to mid-rail in about 5 ps at 19 uA/fin (ss)
+Nqbdown qb set vss vss nmos_lvt nfin=1 $ 25 uA at ss against the keeper's 19 uA, trails the pull-up
 
 * KEEPER
-Nkeepqp q qb vdd vdd pmos_lvt nfin=1 $ holds q while both strongarm outputs are high
-Nkeepqn q qb vss vss nmos_lvt nfin=1 $ holds q while both strongarm outputs are high
-Nkeepqbp qb q vdd vdd pmos_lvt nfin=1 $ holds qb while both strongarm outputs are high
-Nkeepqbn qb q vss vss nmos_lvt nfin=1 $ holds qb while both strongarm outputs are high
+* The keepers also end each fall. A 2-fin nmos ended it 7 ps sooner but held the crossing lower.
+Nkeepqp q qb vdd vdd pmos_lvt nfin=1 $ must stay under the 1-fin pull-down
+Nkeepqn q qb vss vss nmos_lvt nfin=1 $ pulls q down once qb is up
+Nkeepqbp qb q vdd vdd pmos_lvt nfin=1 $ must stay under the 1-fin pull-down
+Nkeepqbn qb q vss vss nmos_lvt nfin=1 $ pulls qb down once q is up
 
 * THRESHOLD DAC SWITCHES
 * Each bit has two NAND2 gates followed by two inverters. pos is high for a positive threshold and

@@ -101,7 +101,8 @@ BENCHES = (
           shown=("step_min_ps", "step_max_ps", "monotonic", "pulse_step_min_ps",
                  "pulse_step_max_ps", "output_cm_v", "tail_margin_op_mv", "tail_margin_large_mv")),
     Bench("summer_tap", ("summer",), "deck", path="benches/summer_tap.sp",
-          shown=("h1_full_mv", "h1_monotonic", "tap_settle_ps", "cm_code0_v", "main_gain_db")),
+          shown=("h1_full_mv", "h1_monotonic", "tap_settle_ps", "tap_clock_ps", "cm_code0_v",
+                 "main_gain_db", "dac_margin_switching_mv", "fb_cross_rise_frac")),
     Bench("bias_dc", ("bias",), "deck", path="benches/bias_dc.sp",
           shown=("supply_ua", "tail0_spread_pct", "tail1_spread_pct", "tail2_spread_pct")),
 )
@@ -164,6 +165,8 @@ NOTE_ROWS = (
         source="Summer note, Results"),
     Row("summer_tap_settle", "summer_tap.tap_settle_ps", "note", max=12.4, unit="ps",
         source="Slicer note, loop timing: 41.7 ps less the slicer's 29.3 ps clock to q at ss"),
+    Row("summer_dac_switching", "summer_tap.dac_margin_switching_mv", "note", min=30, unit="mV",
+        source="Summer note, Results: the summer_dac_margin row's 30 mV, fb from the slicer cell"),
     Row("bias_supply_spread", "bias_dc.tail?_spread_pct", "note", max=5, unit="%",
         source="Bias note, Open points: the ±5% budget of the block alone"),
 )

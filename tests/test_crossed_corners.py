@@ -70,6 +70,18 @@ def test_holds_and_misses_on_both_sides_of_a_limit():
     assert absent.missing and not absent.holds and absent.cell() == "missing"
 
 
+def test_the_dac_margin_rows_judge_the_deck_and_the_ctle_figures():
+    rows = {row.name: row for row in crossed.rows_for(crossed.BENCHES)}
+    deck = crossed.parse_figures("dac_margin_code31_mv = 1.44e+02\n"
+                                 "dac_margin_switching_mv = -6.21e+01\n")
+    switching, = crossed.judge([rows["summer_dac_switching"]], deck)
+    assert switching.name == "dac_margin_switching_mv" and switching.cell() == "-62.1 misses"
+    held, = crossed.judge([rows["summer_dac_margin"]], {"summer_dac_margin_min_mv": [45.2]})
+    assert held.holds and held.cell() == "45.2"
+    absent, = crossed.judge([rows["summer_dac_switching"]], crossed.parse_figures("h1_full_mv = 69\n"))
+    assert absent.missing
+
+
 # CROSSINGS
 
 def test_each_crossing_moves_only_its_own_conditions():
@@ -111,6 +123,10 @@ def test_every_bench_and_row_exists():
     for name in ("delay", "pi", "slicer", "ctle", "lane_op", "deser4", "summer_tap", "bias_dc"):
         assert any(row.bench == name for row in rows), name
     assert not any(row.name.endswith("_wire2x") for row in rows)
+    dac = {row.name: row for row in rows if row.name.startswith("summer_dac")}
+    assert dac["summer_dac_margin"].figure == "ctle.summer_dac_margin_min_mv"
+    assert dac["summer_dac_switching"].figure == "summer_tap.dac_margin_switching_mv"
+    assert all(row.min == 30 and row.max is None for row in dac.values())
     for item in crossed.BENCHES:
         if item.path:
             assert (crossed.ROOT / item.path).is_file()

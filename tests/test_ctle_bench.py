@@ -450,23 +450,43 @@ def pwl_values(line_block, time):
     return np.interp(time, corners[:, 0], corners[:, 1])
 
 
+FB_DECISIONS = {"xsumeven": ("dodd", "doddb"), "xsumodd": ("deven", "devenb")}
+
+
+def sine_clock(lines, name, time):
+    """The value of a decision clock's two sin sources at the given instants."""
+    total = np.zeros(len(time))
+    for line in lines:
+        if line.split()[0] in (f"v{name}", f"v{name}h"):
+            offset, amplitude, frequency, _, _, phase = (
+                float(x) for x in line.split("sin(")[1].rstrip(")").split())
+            total += offset + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    return total
+
+
 def test_decision_sources_carry_the_other_paths_bits():
     symbols = np.array([1, -1, -1, 1, 1, 1, -1, -1, 1, -1], dtype=float)
     vdd, delay = 0.7, 0.3e-9
     lines, nets = bench.decision_sources(symbols, vdd, delay)
-    assert nets == FB_NETS
-    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
-    assert sorted(sources) == ["vfbevenn", "vfbevenp", "vfboddn", "vfboddp"]
-    assert "rfbevenp s_fbevenp fbevenp 50" in lines
-    for name, first, ends in (("even", 1, 2), ("odd", 0, 1)):
+    assert nets == FB_DECISIONS
+    assert "xdodd in_doddp in_doddn ckdb 0 0 0 0 0 0 0 dodd doddb vdd 0 slicer" in lines
+    assert "xdeven in_devenp in_devenn ckd 0 0 0 0 0 0 0 deven devenb vdd 0 slicer" in lines
+    assert ("xdesdodd dodd ckd ckdb ckd ckdb 0 dodd_word3 dodd_word2 dodd_word1 dodd_word0 "
+            "vdd 0 deser4") in lines
+    sources = {line.split()[0]: line for line in lines if line.startswith("v") and "pwl(" in line}
+    assert sorted(sources) == ["vdevenn", "vdevenp", "vdoddn", "vdoddp"]
+    for name, first, clock in (("dodd", 1, "ckdb"), ("deven", 0, "ckd")):
         bits = symbols[first::2]
-        start = TX_START + delay + ends * UI + bench.FB_LATENCY
-        # the middle of each two-UI hold, well clear of the 15 ps edges
-        middle = start + (np.arange(len(bits)) * 2 + 1) * UI
-        high = pwl_values(sources[f"vfb{name}p"], middle)
-        low = pwl_values(sources[f"vfb{name}n"], middle)
-        assert high == pytest.approx(np.where(bits > 0, vdd, 0.0))
-        assert low == pytest.approx(np.where(bits > 0, 0.0, vdd))
+        # each clock rises through vdd/2 as its bit ends at the pins
+        rising = TX_START + delay + (first + 1 + 2 * np.arange(len(bits))) * UI
+        assert sine_clock(lines, clock, rising) == pytest.approx(vdd / 2, abs=1e-3)
+        assert np.all(sine_clock(lines, clock, rising + 5e-12) > vdd / 2)
+        # the slicer's input holds the bit over the low phase before its edge
+        for before in (UI - 20e-12, 20e-12):
+            high = pwl_values(sources[f"v{name}p"], rising - before)
+            low = pwl_values(sources[f"v{name}n"], rising - before)
+            assert high - low == pytest.approx(bits * bench.DECISION_VPPD)
+            assert (high + low) / 2 == pytest.approx(np.full(len(bits), 0.8 * vdd))
 
 
 def block_tails(dips, time, level=0.20, vdssat=0.12):

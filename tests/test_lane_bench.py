@@ -247,9 +247,10 @@ def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch,
     _, waves = lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
     assert [folder for folder, _ in folders] == ["lane_0", "lane_0_shunt"]
     assert folders[1][1] == 1
-    assert read == [tmp_path / "lane_0_shunt" / name for name in ("lane.txt", "supplies.txt")]
-    assert set(waves) == set(bench.LANE_VECTORS) | {f"i({meter})"
-                                                    for meter in bench.LANE_METERS.values()}
+    assert read == [tmp_path / "lane_0_shunt" / name
+                    for name in ("lane.txt", "supplies.txt", "dfe.txt")]
+    assert set(waves) == (set(bench.LANE_VECTORS) | set(lane.DFE_VECTORS)
+                          | {f"i({meter})" for meter in bench.LANE_METERS.values()})
 
 
 def test_supply_currents_on_another_time_axis_fail(monkeypatch, tmp_path):
@@ -266,6 +267,66 @@ def test_supply_currents_on_another_time_axis_fail(monkeypatch, tmp_path):
                                   pi_data=2, pi_edge=18)
     with pytest.raises(lane.spice.SimulationError, match="differ in time"):
         lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
+
+
+def _loop(time, period, delay, settle, changes=(1, 3, 4)):
+    """A clock square wave, a decision pair that swaps delay after the rising edges
+    named in changes, and a tap node that dips 0.2 V at each swap and is back within
+    a tenth of the dip settle after the clock edge."""
+    clock = _square(time, period, 0.0)
+    level = np.zeros(len(time))
+    tap = np.full(len(time), 0.3)
+    state = 0.0
+    for k in range(1, 8):
+        edge = k * period
+        if k in changes:
+            state = VDD - state
+            swap = edge + delay
+            level = np.where(time >= swap, state, level)
+            # a dip of 0.2 V that decays to 0.1 of itself at edge + settle
+            rate = np.log(10) / (settle - delay)
+            tap -= np.where(time >= swap, 0.2 * np.exp(-rate * (time - swap)), 0.0)
+    return clock, level, VDD - level, tap
+
+
+def test_dfe_timing_known_answer():
+    period = 2 * UI
+    time = np.arange(0, 8 * period, 0.05e-12)
+    clock, decision, decisionb, tap = _loop(time, period, 25e-12, 33e-12)
+    found = lane.dfe_timing(time, clock, decision, decisionb, tap, VDD, period,
+                            (0.5 * period, 7.5 * period))
+    assert found["dfe_changes"] == 3
+    assert found["dfe_decision_ps"] == pytest.approx(25.0, abs=0.2)
+    assert found["dfe_decision_max_ps"] == pytest.approx(25.0, abs=0.2)
+    assert found["dfe_tap_settle_ps"] == pytest.approx(33.0, abs=0.3)
+    assert found["dfe_tap_settle_max_ps"] == pytest.approx(33.0, abs=0.3)
+
+
+def test_dfe_timing_sees_a_later_decision_and_settling():
+    period = 2 * UI
+    time = np.arange(0, 8 * period, 0.05e-12)
+    clock, decision, decisionb, tap = _loop(time, period, 12e-12, 40e-12, changes=(2,))
+    found = lane.dfe_timing(time, clock, decision, decisionb, tap, VDD, period,
+                            (0.5 * period, 7.5 * period))
+    assert found["dfe_changes"] == 1
+    assert found["dfe_decision_ps"] == pytest.approx(12.0, abs=0.2)
+    assert found["dfe_tap_settle_ps"] == pytest.approx(40.0, abs=0.3)
+
+
+@pytest.mark.parametrize("garble", ["still", "nan", "flat"])
+def test_dfe_timing_refuses_garbled_input(garble):
+    period = 2 * UI
+    time = np.arange(0, 8 * period, 0.05e-12)
+    clock, decision, decisionb, tap = _loop(time, period, 25e-12, 33e-12)
+    if garble == "still":
+        decision = decisionb = np.zeros(len(time))
+    elif garble == "nan":
+        tap = np.where(time > 3 * period, np.nan, tap)
+    else:
+        tap = np.full(len(time), 0.3)
+    with pytest.raises(measure.MeasurementError):
+        lane.dfe_timing(time, clock, decision, decisionb, tap, VDD, period,
+                        (0.5 * period, 7.5 * period))
 
 
 def test_bits_to_send_cover_preamble_words_arrival_and_latency():
