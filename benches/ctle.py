@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from model.characterise import (CharacterisationError, channel_delay, deck, front_end,  # noqa: E402
                                 make_setting, run, slicer_loads, switched_code_sources)
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, CLOCK_PEAK, FRONT_END_STEP, SOURCE_OHMS,  # noqa: E402
-                          TX_START, code_levels, code_sources, supplies, transmitter)
+from rxlane.bench import (CHANNELS, CLOCK_PEAK, SOURCE_OHMS, TX_START,  # noqa: E402
+                          code_levels, code_sources, supplies, transmitter)
 
 RATE = 12e9
 UI = 1 / RATE
@@ -408,6 +408,9 @@ def large_signal(setting, channel, loads, small_summers):
     vdd = setting.vdd
     delay = channel_delay(channel)
     plan = window_plan(delay)
+    # The deciding slicers are clocked, so the deck runs at the corner's largest step for
+    # such decks (1 ps at ff, where 4 ps stopped with a timestep too small), not at
+    # FRONT_END_STEP.
     symbols = 2.0 * prbs.prbs(7, plan["count"], SEED) - 1
     levels = [(start, code_levels(vdd, code, TAP_CODE, 0)) for start, code in plan["schedule"]]
     feedback, fb_nets = decision_sources(symbols, vdd, delay)
@@ -446,7 +449,7 @@ def large_signal(setting, channel, loads, small_summers):
         saved += nets + [vdssat]
     saved = list(dict.fromkeys(saved))
     control = "\n".join(["save " + " ".join(saved),
-                         f"tran 0.5p {plan['stop']:.6e} 0 {FRONT_END_STEP}",
+                         f"tran 0.5p {plan['stop']:.6e} 0 {setting.step}",
                          "wrdata tran.txt " + " ".join(probes)])
     name = f"large_{channel}"
     run(setting, name, deck(f"ctle large signal, {channel} channel", setting.library(channel),

@@ -99,7 +99,7 @@ The smallest stage 1 tail margin comes at the end of the run of seven ones, wher
 
 The same transient probes the tails of the blocks behind the CTLE in the full-swing copy: the four tails of the delay buffer (`Ntailp1`, `Ntailn1`, `Ntailp2`, `Ntailn2`) and, in both summers, the main tail (`Ntail`) and the five DAC cells on the tap node (`Ntapcell4` to `Ntapcell0`). The bench finds each device by name in the netlist and reads its drain and source nets there, so the probes follow a redesign that keeps the device names. The margin is Vds less the kit model's vdssat at the simulator's own time points over the compared bits, as for the CTLE.
 
-The summers run at tap code 31, where every DAC cell carries its current into the tap pair. Each summer's fb pins are driven rail to rail through 50 Ω with 15 ps edges by the other path's decisions: the even summer takes the odd bits and the odd summer the even bits, each held for two UI from 25 ps after the end of its bit. The tap node dips at every crossing of the fb pins, and the DAC cells' figure is that dip.
+The summers run at tap code 31, where every DAC cell carries its current into the tap pair. Each summer's fb pins sit on the outputs of a slicer cell that decides the other path's bits, as in the lane: the even summer's on the odd data slicer (`dodd`, `doddb`, clocked by `ckdb`) and the odd summer's on the even one (`deven`, `devenb`, clocked by `ckd`). The two clocks are bench phases (a fundamental and a sixth of its third harmonic, about 25 ps edges) through 50 Ω, and each rises as its slicer's bit ends at the pins. The slicer's input carries that bit at 10 mVppd about 0.8·vdd through 50 Ω, set while its clock is low, and its code pins are at 0. `q` also drives a deser4 clocked as in the lane, and each output and clock has the lane's 0.15 fF wire load. The tap node dips at every crossing of the fb pins, and the DAC cells' figure is that dip. Until the slicer's output stage was redesigned (slicer note) the fb pins were ideal sources, rail to rail through 50 Ω with 15 ps edges that crossed at mid-rail, 25 ps after the end of each bit.
 
 The bench prints the smallest margin of each delay buffer tail and of each summer group over the codes (`delay_tail_margin_tailp1_long_mv`, `summer_tail_margin_even_main_long_mv`, `summer_tail_margin_odd_dac_short_mv`, ...), the smallest of each block at every code (`delay_tail_margin_long_code0_mv`, `summer_tail_margin_long_code0_mv`, ...), and over both channels `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv` and `summer_tail_margin_min_mv` (the smaller of the last two). `tail_margin_min_mv` stays the CTLE's own.
 
@@ -215,7 +215,7 @@ python3 benches/ctle.py --corner ss --channel long                 # one channel
 python3 benches/ctle.py --corner ss --small-summers cells          # summer cells in the tenth-swing copy too
 ```
 
-Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the judged codes only, checks that the tail probes find their devices in the netlist and that each summer's fb pins carry the other path's bits, and refuses missing or garbled input.
+Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer, deser4 and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the judged codes only, checks that the tail probes find their devices in the netlist, that each summer's fb pins sit on the slicer of the other path's bits and that its clock rises as each bit ends, and refuses missing or garbled input.
 
 ## Seen while choosing a planted fault
 
