@@ -54,7 +54,7 @@ OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated
 EDGE_SHIFTS = (0, 1, 2)  # bits from the data words' offset at which the edge words are compared
 # the odd data slicer's loop into the even summer, written beside lane.txt
 DFE_VECTORS = ("v(xlane.dodd)", "v(xlane.doddb)", "v(xlane.xsumeven.tap)")
-DFE_BAND = 0.1           # of the tap node's largest excursion in the period after a decision
+DFE_BAND = 0.1           # of the tap node's largest excursion after a decision
 
 
 # NETLIST
@@ -151,21 +151,27 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
 
 def dfe_timing(time, clock, decision, decisionb, tap, vdd, period, window, band=DFE_BAND):
     """After every rising clock crossing in the window that changes the decision: when
-    decision and decisionb cross, and the last instant before the next rising crossing
-    at which the tap node lies more than band of its largest excursion from its level
-    there, both from the clock crossing. Returns their means and largest values."""
+    decision and decisionb cross, and the last instant before the other path's sample,
+    half a period after the crossing, at which the tap node lies more than band of its
+    largest excursion from its level there, both from the clock crossing. Returns their
+    means and largest values.
+
+    The horizon is the other path's sample and not the next clock edge, because the
+    precharge kicks the held output and the tap node once the clock falls.
+    """
     edges = crossings_in(time, clock, vdd, window)
-    edges = edges[edges + period <= time[-1]]
+    edges = edges[edges + period / 2 <= time[-1]]
     difference = np.asarray(decision) - np.asarray(decisionb)
     changes = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, rising)
                                       for rising in (True, False)]))
     delays, settles = [], []
     for edge in edges:
-        found = changes[(changes > edge) & (changes < edge + period / 2)]
+        horizon = edge + period / 2
+        found = changes[(changes > edge) & (changes < horizon)]
         if len(found) == 0:
             continue
-        inside = (time >= found[0]) & (time <= edge + period)
-        final = np.interp(edge + period, time, tap)
+        inside = (time >= found[0]) & (time <= horizon)
+        final = np.interp(horizon, time, tap)
         excursion = np.abs(tap[inside] - final)
         if not np.all(np.isfinite(excursion)) or excursion.max() <= 0:
             raise measure.MeasurementError("the tap node has no finite excursion after a decision")

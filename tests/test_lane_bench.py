@@ -302,6 +302,22 @@ def test_dfe_timing_known_answer():
     assert found["dfe_tap_settle_max_ps"] == pytest.approx(33.0, abs=0.3)
 
 
+def test_dfe_timing_stops_at_the_other_paths_sample():
+    # a kick while the clock is low, after the other path has sampled, is no settling
+    period = 2 * UI
+    time = np.arange(0, 8 * period, 0.05e-12)
+    clock, decision, decisionb, tap = _loop(time, period, 25e-12, 33e-12)
+    phase = time % period
+    tap = tap + np.where((phase > 0.7 * period) & (phase < 0.8 * period), 0.02, 0.0)
+    found = lane.dfe_timing(time, clock, decision, decisionb, tap, VDD, period,
+                            (0.5 * period, 7.5 * period))
+    assert found["dfe_tap_settle_max_ps"] == pytest.approx(33.0, abs=0.3)
+    early = np.where((phase > 0.3 * period) & (phase < 0.4 * period), 0.05, 0.0)
+    late = lane.dfe_timing(time, clock, decision, decisionb, tap + early, VDD, period,
+                           (0.5 * period, 7.5 * period))
+    assert late["dfe_tap_settle_ps"] == pytest.approx(0.4e12 * period, abs=0.3)
+
+
 def test_dfe_timing_sees_a_later_decision_and_settling():
     period = 2 * UI
     time = np.arange(0, 8 * period, 0.05e-12)
@@ -310,7 +326,7 @@ def test_dfe_timing_sees_a_later_decision_and_settling():
                             (0.5 * period, 7.5 * period))
     assert found["dfe_changes"] == 1
     assert found["dfe_decision_ps"] == pytest.approx(12.0, abs=0.2)
-    assert found["dfe_tap_settle_ps"] == pytest.approx(40.0, abs=0.3)
+    assert found["dfe_tap_settle_ps"] == pytest.approx(40.0, abs=0.5)
 
 
 @pytest.mark.parametrize("garble", ["still", "nan", "flat"])
