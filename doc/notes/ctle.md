@@ -59,7 +59,7 @@ Against the previous design (157 Ω and 230 Ω loads, 192-fin pairs, 56-fin tail
 
 ## Large-signal check (DR5)
 
-Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_short.sp`, the lane's macromodels with the coupling capacitors and pads in them) sends seeded PRBS7 from the bench transmitter (`rxlane.bench.transmitter`: 0.6 Vppd into a matched load, 50 Ω a side, 15 ps edges, common mode 0.35 V) into the front end above. The CTLE code steps 0, 1, 2, 3 through switched code sources (as in `model/characterise.py`). The first window opens 8 bits after the channel's delay and each later one 12 bits after its code switched, and each window compares one whole PRBS7 period (127 bits, the run of seven ones included). The same deck holds a second copy of the whole path, transmitter resistors, channel, reference and bias block included, driven by the same bits at a tenth of the swing and solved on the same time points. Ten times its output is the superposition of the small-signal pulse response for those bits, so no interpolation or pulse fit stands between the two. The largest step is `rxlane.bench.FRONT_END_STEP` (4 ps). Nothing stalled at any corner.
+Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_short.sp`, the lane's macromodels with the coupling capacitors and pads in them) sends seeded PRBS7 from the bench transmitter (`rxlane.bench.transmitter`: 0.6 Vppd into a matched load, 50 Ω a side, 15 ps edges, common mode 0.35 V) into the front end above. The CTLE code steps 0, 1, 2, 3 through switched code sources (as in `model/characterise.py`). The first window opens 8 bits after the channel's delay and each later one 12 bits after its code switched, and each window compares one whole PRBS7 period (127 bits, the run of seven ones included). The same deck holds a second copy of the whole path, transmitter resistors, channel, reference and bias block included, driven by the same bits at a tenth of the swing and solved on the same time points. Ten times its output is the superposition of the small-signal pulse response for those bits, so no interpolation or pulse fit stands between the two. The deck holds the two clocked slicers that drive the summers' fb pins (below), so its largest step is that of the lane's decks with clocked slicers, `rxlane.bench.largest_step` (2 ps, 1 ps at ff). With `FRONT_END_STEP` (4 ps) the ff deck stopped with a timestep too small 10 ps after the first bit, on a node of the channel. Figures in this note from before that change were made at 4 ps with ideal fb sources.
 
 - Tail margin: for each tail (`ntailp`, `ntailn` of each stage), the smallest Vds − vdssat over the compared bits at the simulator's own time points, with vdssat the kit model's own `vdssat` saved at every time point of the transient (`@n.xlarge.xctle1.ntailp[vdssat]`). The bench prints it per stage, channel and code (`tail_margin_stage1_long_code0_mv`, ...), the smallest over codes and both sides (`tail_margin_stage1_long_mv`, ...) and the smallest of all (`tail_margin_min_mv`, must be ≥ 0). Every code of both channels counts.
 - Compression: the largest difference between the large-signal stage 2 output and the superposition over one window's bits, each bit sampled at the superposition's eye centre (the phase, in 1/32 UI, of the largest mean magnitude), as a percentage of the large-signal output's peak in that window. Expansion counts as well. The bench prints it per channel and code (`compression_long_code0_pct`, ...), the same at the stage 1 output (`compression_stage1_long_code0_pct`) and the largest over all four codes of each channel (`compression_long_pct`, `compression_short_pct`).

@@ -4,7 +4,7 @@
 
 The slicer is a StrongARM comparator that evaluates on the rising edge of `clk`, followed by a static set-reset stage. A second input pair (`Nref1`, `Nref2`) sits in parallel with the main pair (`Nin1`, `Nin2`). It shares the tail and the drain nodes, and its gates see a differential reference `refp`/`refn` that a resistor DAC inside the cell makes from the code. The two pairs have equal size. When the reference and the input have the same common mode, the comparator trips where v(inp) − v(inn) = v(refn) − v(refp), and the large-signal curvature of the two pairs cancels. This keeps the threshold linear out to ±250 mV, where a smaller auxiliary pair would compress.
 
-The output stage was chosen for state-independent loading. `latp` and `latn` drive only inverters (`set`, `reset`), which are skewed high so that they fire early in the regeneration. `reset` pulls `q` down and a second inverter (`setb`) drives the `q` pull-up, and the `qb` side is the mirror image. A 1-fin keeper holds the outputs while both StrongARM outputs are precharged. `q` goes high when v(inp) − v(inn) is above the threshold.
+The output stage was chosen for state-independent loading. `latp` and `latn` drive only inverters (`set`, `reset`), which are skewed high so that they fire early in the regeneration. `reset` pulls `q` down and a second inverter (`setb`) drives the `q` pull-up, and the `qb` side is the mirror image. The drivers break before they make. Each pull-down has 1 fin and each pull-up 12, so the rising output overtakes the falling one although its gate comes one inverter later, and `q` and `qb` cross at 0.75 to 0.81 of vdd. The tap pair of the summer that they drive then never has both gates low at once (summer note). A 1-fin keeper holds the outputs while both StrongARM outputs are precharged, and its nmos ends each fall once the other output is up. `q` goes high when v(inp) − v(inn) is above the threshold.
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
@@ -26,7 +26,8 @@ Sizes in fins:
 | Precharge | Nprelat1/2, Nprediff1/2 | 6, 4 | reset within the 83 ps low phase at ss |
 | Set and reset inverters | Nsetinv, Nresetinv | 6 p, 1 n | switch early while latp or latn falls |
 | Pull-up buffers | Nsetbuf, Nresetbuf | 1 p, 3 n | fast falling edge into the pull-up gate |
-| Output drivers | Nqup, Nqbup / Nqdown, Nqbdown | 8 / 6 | 2.3 fF output load |
+| Output drivers | Nqup, Nqbup / Nqdown, Nqbdown | 12 / 1 | the pull-up reaches mid-rail of about 3 fF in 5 ps at ss (19 µA/fin), the pull-down only starts the fall (25 µA at ss against the keeper's 19 µA) |
+| Keepers | Nkeepqp/n, Nkeepqbp/n | 1, 1 | the pmos must stay under the 1-fin pull-down |
 
 ### Threshold DAC
 
@@ -79,7 +80,18 @@ The ramp bench sweeps the codes −63, −62, −48, −32, −31, −16, −8, 
 
 ### DFE loop at ss
 
-The loop runs from the data clock edge through the slicer to the summer's tap, which must be 90% settled within 0.5 UI (41.7 ps) at ss. The slicer's clock to q at ss is 29.3 ps at 10 mV and 33.9 ps at 1 mV. `benches/summer_tap.sp`, run at ss with the corner header, gives 5.6 ps from the crossing of the fb inputs to 90% of the tap step. The loop therefore takes 34.9 ps at 10 mV and 39.5 ps at 1 mV, leaving 6.8 and 2.2 ps of the 41.7 ps. The summer bench drives fb with 15 ps ramps, and the slicer's output edges into the tap gates are not part of either figure.
+The loop runs from the data clock edge through the slicer to the summer's tap, which must be 90% settled within 0.5 UI (41.7 ps) at ss. The tap pair steers on the difference of `q` and `qb`, which the rising output sets, so the loop follows the rising output's clock to q. The falling output ends later and reaches only the deserialiser, which samples it a UI after the decision.
+
+| Figure at ss | Former output stage | Present output stage | Run |
+|---|---|---|---|
+| Clock to rising q at 10 mV (ps) | 29.3 | 27.4 | `benches/slicer_timing.sp` |
+| Clock to falling q at 10 mV (ps) | 26.4 | 42.5 | `benches/slicer_timing.sp` |
+| Clock to the tap 90% settled, 10 mV input (ps) | 30.2 | 31.8 | `benches/summer_tap.sp` |
+| Clock to the tap within 10% of final, 10 mV input (ps) | 35.0 | 31.8 | `benches/summer_tap.sp` |
+| Odd data slicer decision (`dodd`, `doddb` crossing) after `ckdb` in the lane (ps) | | 23.8 (at most 24.3) | `benches/lane.py` |
+| Even summer's tap node within 10% of its excursion after `ckdb` in the lane (ps) | | 49.0 (at most 56.3) | `benches/lane.py` |
+
+The two decks ran with the corner header (transistors). The summer deck drives the fb pins from the slicer cell, clocked by a bench phase with about 25 ps edges, and measures from that clock's crossing of vdd/2. At 10 mV the loop therefore leaves 9.9 ps of the 41.7 ps, and at 1 mV, where the rising output comes 3.9 ps later, about 6 ps. The lane figures come from an own run of `benches/lane.py --channel long --corner ss --cores 2` (transistors), recomputed from its `dfe.txt` with the bench's present measurement over the 39 decisions after 1.5 ns that changed the odd data slicer's output (mean and largest). The run itself printed a tap figure of 154.2 ps, because the bench then judged the node up to the next `ckdb` edge. The logic trained tap code 2 there, where the tap node carries only four units of current and recovers slowly after the dip, so its figure says little about h1, which is 4.7 mV at that code. It is judged up to the even data slicer's sample, 83.3 ps after `ckdb`, because the precharge kicks the held output and the tap node once `ckdb` falls.
 
 ## Mismatch
 
@@ -329,6 +341,21 @@ The five stopped trainings took the rest. The second search replaces the residua
 
 In the CI runs of d4872eb and 44da1b2, with the trim after the signal detect, the slicer bench gave `residual_offset_mv` 2.12 / 1.96 / 2.82 mV and `trim_miss_steps` 0.575 / 0.497 / 0.693 at tt / ss / ff (transistors, trims from the logic on the model). The ff figure lies 0.057 of a step under the row's 0.75, against 0.577 in the own run before the detect went ahead of the trim. The detect moves the trim's votes by 1,042 word clocks against the model's transmitter wander, but we have not checked that this accounts for the change. It is the row with the least margin in the slicer bench.
 
+With the break-before-make output stage (Design problems and fixes) the rows hold at every corner. Own runs of `signoff sim signoff/rxlane.toml slicer --corner C` for C = tt, ss and ff, one after another with two ngspice runs at most (transistors, trims from the logic on the model):
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| trim_range_mv | 236.10 | 222.26 | 252.63 | at least 40 |
+| trim_step_mv | 3.767 | 3.551 | 4.028 | at most 6 |
+| residual_offset_mv (seed) | 2.12 (13) | 1.94 (8) | 2.82 (10) | at most 10 |
+| trim_miss_steps (seed) | 0.575 (4) | 0.536 (17) | 0.693 (10) | at most 0.75 |
+| offset_before_mv (seed) | 76.47 (13) | 79.05 (13) | 74.03 (13) | reported |
+| Gain, reference to threshold; check at −42 | 1.0340; −0.48 mV | 1.0257; −0.06 mV | 1.0532; +0.60 mV | check within 1 mV |
+| delvtrand_check_shift_mv | −49.86 | −49.84 | −49.66 | 25 to 75 in size |
+| slicer_cpu_s | 330.2 | 289.8 | 311.4 | |
+
+Reach, step, gain, check and the delvtrand shift are those of the former output stage to the digits given (Results), since the trip does not depend on the stage behind the latch. The worst raw offsets moved by up to 0.5 mV, about the search's ±0.25 mV placement plus the mismatch now drawn on smaller output devices. Against the CI runs above, the ss residual moved by 0.02 mV and the ss miss by 0.04 of a step, and tt and ff are unchanged.
+
 ## Design problems and fixes
 
 - A NAND set-reset latch on `latp`/`latn` loaded them differently with the latch state. A ±10 mV alternating input left `q` stuck at the old decision. We moved the latch behind inverters, whose input capacitance does not depend on the state.
@@ -344,6 +371,16 @@ In the CI runs of d4872eb and 44da1b2, with the trim after the signal detect, th
   2. Second search at the code that the seed's pair draws suggest: 2.21 mV (seed 6), 653.0 CPU s, 4 residual searches.
   3. Each step of searches in one transient, and ±6 mV around predicted trips: 1.96 mV (seed 6), 432.6 CPU s, 4 residual searches. This is the bench described above.
 - At ff with R and C at +10% `trim_miss_steps` missed the project's 0.75 (0.814, then 0.760 with the half step counted per code), because four seeds took the farther of their two codes, each time the more positive one. The vote's neighbours 2 UI either side fix pairs of PRBS7 bits that the pulse's post-cursors weigh, so the rising and falling sets do not mirror about the trip. The vote now also counts every sample with its neighbours 12 UI away, and the crossing gave 0.447 of a step (Transition samples at two spacings).
+- With equal drivers (8-fin pull-ups, 6-fin pull-downs) the falling output led by about 4 ps, because the pull-up's gate comes one inverter later, and `q` and `qb` crossed at 0.23 to 0.32 of vdd. The tap pair of the summer, gated from them, was then nearly off on both sides at each crossing, and with its fb pins on the slicer cell its DAC cells fell 108.1 mV under vdssat at ss. The drivers now break before they make, with 12-fin pull-ups and 1-fin pull-downs. The outputs cross at 0.75 to 0.81 of vdd and the cells keep 56.0 mV at ss. The fall is slower, which the deserialiser sees (DFE loop at ss, below). Own runs of `benches/summer_tap.sp` at ss with copies of the cell (transistors):
+
+| Output stage | Crossing (fraction of vdd) | DAC cell margin under switching (mV) | Tap overshoot (%) | Rising q at vdd/2 after clk (ps) | Falling q at vdd/2 after clk (ps) |
+|---|---|---|---|---|---|
+| 8-fin pull-ups, 6-fin pull-downs (before) | 0.23 / 0.32 | −108.1 | 12.6 | 27.5 | 23.9 |
+| 12-fin pull-ups, 2-fin pull-downs | 0.58 / 0.67 | −24.6 | 6.7 | 26.4 | 30.2 |
+| 12-fin pull-ups, 1-fin pull-downs, 2-fin keeper nmos | 0.73 / 0.78 | 48.3 | 3.4 | 26.4 | 33.3 |
+| 12-fin pull-ups, 1-fin pull-downs (now) | 0.75 / 0.81 | 56.0 | 2.6 | 26.0 | 35.2 |
+
+The crossing is the level of `fbp` where `fbp` and `fbn` cross, for the rising and the falling decision. The edge times are taken on the deck's `q` with the summer's tap gate, a deser4 and the wire loads on it, and the deck's clock has about 25 ps edges.
 
 ## Open items
 
@@ -374,9 +411,10 @@ The largest level comes at CTLE code 3 and delay code 0 on the 5 dB channel, a c
 
 ### Attempts on the threshold DAC
 
-Three DAC changes were tried on copies of the cell. The DAC figures come from operating points of the cell with its clock low (differential reference at codes 0, 1, the major carries and the ends), and the threshold figures from `benches/slicer_trip.py`, copied to take another netlist and the wider code, at fewer codes than the bench's own list (own runs, transistors). The reference common mode sets a bound on both. The legs sit at vdd/2 and the node must sit at 0.80·vdd, so the pull-up to vdd needs at least 1.5 times the legs' conductance. With n magnitude bits and no pull-down the DAC step is then at most vdd/(5·(2^n − 1)), 4.44 mV at 0.70 V for six bits and 2.20 mV for seven.
+Three DAC changes were tried on copies of the cell, and a fourth worked from their figures. The DAC figures come from operating points of the cell with its clock low (differential reference at codes 0, 1, the major carries and the ends), and the threshold figures from `benches/slicer_trip.py`, copied to take another netlist and the wider code, at fewer codes than the bench's own list (own runs, transistors). The reference common mode sets a bound on both. The legs sit at vdd/2 and the node must sit at 0.80·vdd, so the pull-up to vdd needs at least 1.5 times the legs' conductance. With n magnitude bits and no pull-down the DAC step is then at most vdd/(5·(2^n − 1)), 4.44 mV at 0.70 V for six bits and 2.20 mV for seven.
 
 1. A seventh magnitude bit. Bit 6 has half legs of 50 kΩ with 16-fin switches, the sign moves to a new pin `thr7`, and the divider becomes 8.40 kΩ to vdd alone, so the common mode stays at 0.80·vdd and the node at 5.04 kΩ. The DAC step is 2.21 / 2.10 / 2.32 mV at tt / ss / ff. Thresholds at codes 0, ±1, 63, 64 and ±127 give a reach of 287.4 / 270.9 / 304.4 mV and a largest step of 2.271 / 2.135 / 2.415 mV (1 to 63 averaged, 63 to 64 measured), monotonic, with the step from 63 to 64 at most 1.4% under its neighbours. On these codes it meets DR8 at every corner. By hand, the DAC's static power rises from about 20 µW to about 31 µW a slicer. It needs an eighth threshold pin on every slicer and in `rx_lane.sp`, a sign and seven bits through the logic (trim, dlev, `dlev_max`, the CODES register), 255 codes in the model's threshold table and in the slicer benches, and new block data, so it is not landed.
 2. A reference that tracks the corner, with six bits. A stack of 1-fin PMOS devices, gates at vss, joins `refp` and `refn`. In triode it passes a current in proportion to the differential voltage, since the two nodes sit symmetrically about the common mode, and its conductance at the reference's common mode is 0.67 / 1.40 of its tt value at ss / ff, so it shunts more of the DAC at ff. The divider becomes 16.93 kΩ to vdd alone. Stacks of 6, 8 and 12 devices gave DAC steps (average over 63 codes) of 3.23 / 3.30 / 3.18, 3.47 / 3.49 / 3.45 and 3.74 / 3.70 / 3.78 mV at tt / ss / ff, against 3.62 / 3.44 / 3.81 mV for the present DAC. The spread of the DAC step falls from 11% to 1 to 4%, but the shunt spends the step: the 12-device stack reaches 243.4 / 238.7 / 249.0 mV at tt / ss / ff with a largest step of 3.864 / 3.793 / 3.956 mV (thresholds at codes 0, 31, 32 and ±63, spans averaged; the major carry gives 3.864 / 3.689 / 3.950 mV). That is a 4% spread in place of 13%, 7 and 16 mV more reach at tt and ss, and still under 250 mV at every corner. A gate above vss does not help, since at the ss corner's 85 °C the device's conductance rises near threshold (0.30·vdd on the gate gave 0.71 / 1.45 of tt). Within six bits the bound above and the 0.8% of step spread that 3.97 to 4.00 mV allow were not both met by this cell.
 3. The present six bits at their largest step, with the pull-down removed and 16.93 kΩ to vdd. The DAC step is 4.43 / 4.20 / 4.65 mV at tt / ss / ff (operating points only), and with the present table's comparator gain the threshold step is about 4.58 / 4.31 / 4.90 mV for a reach of about 288 / 272 / 309 mV. The reach is met and the step is past 4 mV at every corner.
+4. A tracking shunt sized to equalise the threshold step, worked from the figures of attempts 2 and 3 (no new simulation). With the largest DAC of attempt 3 and a shunt of N devices, the DAC step of attempt 2 fits 4.43 / 4.20 / 4.65 mV divided by 1 + a·s, with a = 2.22/N at tt and s = 0.733 / 1 / 1.250 at ss / tt / ff. The fit holds all nine DAC steps of attempt 2 to within 0.01 mV. Times the comparator gains of the Results (1.0257 / 1.0340 / 1.0532 at ss / tt / ff), the threshold step is the same at ss and ff for a = 0.328 (N = 6.8), and it is then 3.47 / 3.45 / 3.47 mV, a reach of 217 to 219 mV. The measured stacks bracket that point: 6 devices give threshold steps of 3.39 / 3.34 / 3.35 mV and 8 give 3.58 / 3.59 / 3.63 mV at ss / tt / ff. The shunt removes the spread by taking 19 to 29% of the step, and the largest DAC is set by the 0.80·vdd common mode, so a step between 3.97 and 4.00 mV at every corner needs 15% more gain from reference to threshold. Only a threshold pair larger than the main pair gives that (about 14 fins against 12), which gives up the cancelled curvature that keeps the threshold linear to ±250 mV. With the step held to 4 mV at ff and no shunt, the reach at ss is at most 63 × 4.00 × 4.308/4.897 = 222 mV, which is where the present DAC stands. With six bits under the 0.80·vdd reference the plan's 250 mV is therefore out of reach at ss by about 28 mV. The seventh bit (attempt 1) or a reference that does not follow vdd and the process is needed.
 

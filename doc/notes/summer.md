@@ -10,7 +10,7 @@ A tail current from the bias block, times an ideal load, drops about the same vo
 
 The tap current comes from a 5-bit binary DAC of current cells on `vbn` with 32, 16, 8, 4 and 2 fins for `tap4` to `tap0`, 7.3 uA a unit at tt. Every bit has a second, equal cell on the dump node. The code switches the gates of the two cells between `vbn` and vss through transmission gates, so exactly one of them conducts. The dump pair splits the current of the bits that are off equally between the loads. The output common mode therefore moves by less than 0.1 mV over the 32 codes, and the supply current does not depend on the code.
 
-When `fbp` and `fbn` cross at mid-rail, both tap devices are nearly off and the tap node dips by about 0.2 V. The dip couples into the cell gates through their drain capacitance. The switches that pass `vbn` to the gates of the upper three bits are sized with their cells (8, 4 and 2 fins), so the gates recover quickly, and 30 ps after the crossing the h1 error is 0.1% of the step at ss against 2.7% with 1-fin switches.
+The fb pins come from the slicer's outputs, which break before they make and cross at 0.75 to 0.81 of vdd (slicer note). One tap device is then well on before the other lets go, and the tap node stays above the cells' vdssat. Where `fbp` and `fbn` cross at mid-rail or below, both tap devices are nearly off and the tap node dips by about 0.2 V. The dip couples into the cell gates through their drain capacitance. The switches that pass `vbn` to the gates of the upper three bits are sized with their cells (8, 4 and 2 fins), so the gates recover quickly, and 30 ps after the crossing the h1 error is 0.1% of the step at ss against 2.7% with 1-fin switches.
 
 We take h1 as half the differential output change between the two states of the fb inputs, so the output is the main cursor less h1 times the previous decision (±1).
 
@@ -38,9 +38,9 @@ We take h1 as half the differential output change between the two states of the 
 
 ## Results
 
-`benches/summer_tap.sp` feeds the bias block from the lane's reference (20 uA with 100 kΩ returned to vdd) and drives the main inputs at 0.77·vdd through 50 Ω, which is within 5 mV of the delay buffer's output at tt and ss. The fb inputs come from two complementary 50 Ω sources with 15 ps ramps that cross at mid-rail. The tap code goes in through 1 kΩ. Two slicers load the output with their clocks held low. Settling is measured at code 31 from the crossing of `fbp` and `fbn`. The band figures are the last time the output is more than 10% (or 2%) of the step away from its final value. The tail margins are Vds less the kit model's vdssat at the operating point of every code (main tail), at code 31 (DAC cells) and at code 0 (dump cells), and their smallest value over the settling transient ("under switching"). Both fb directions give the same figures, and the table shows the worse.
+`benches/summer_tap.sp` feeds the bias block from the lane's reference (20 uA with 100 kΩ returned to vdd) and drives the main inputs at 0.77·vdd through 50 Ω, which is within 5 mV of the delay buffer's output at tt and ss. The fb inputs sit on the outputs of a slicer cell, clocked and loaded as the odd data slicer is in the lane. Its clock `ckdb` is a bench phase through 50 Ω (a fundamental and a sixth of its third harmonic, about 25 ps edges), `q` also drives a deser4 clocked by `ckd` and `ckdb`, and `q`, `qb` and both clocks carry the lane's 0.15 fF wire load. Its input is ±5 mV about 0.8·vdd through 50 Ω, set while its clock is low, so that it decides a one on the edge at 100 ps and a zero on the edge at 600 ps, and repeats each decision twice in between. For the operating points, two clamps hold fb at the wanted levels, and they let go at 40 to 60 ps. The tap code goes in through 1 kΩ. Two slicers load the output with their clocks held low. Settling is measured at code 31 from the crossing of `fbp` and `fbn`, and again from the slicer's clock crossing vdd/2. The band figures are the last time the output is more than 10% (or 2%) of the step away from its final value. The tail margins are Vds less the kit model's vdssat at the operating point of every code (main tail), at code 31 (DAC cells) and at code 0 (dump cells), and their smallest value over the settling transient ("under switching"). Both fb directions give the same figures, and the table shows the worse.
 
-Own runs of the deck with the corner header and the summer, slicer and bias cells in front of it (transistors, about 210 CPU s a run). The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V. The 2% band was computed from the deck's `tap_step.txt` where the deck did not yet print it.
+The table below comes from the deck as it was before its fb pins moved onto the slicer cell, when two complementary 50 Ω sources drove them with 15 ps ramps that crossed at mid-rail, and from the slicer's output stage before its redesign. Own runs of the deck with the corner header and the summer, slicer and bias cells in front of it (transistors, about 210 CPU s a run). The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V. The 2% band was computed from the deck's `tap_step.txt` where the deck did not yet print it.
 
 | Figure | tt | ss | ff | ss, 0 °C | ff, 85 °C, 0.665 V | ss, wscale 2 |
 |---|---|---|---|---|---|---|
@@ -79,9 +79,39 @@ In the lane's front end (own operating-point and ac runs of the data path, pads 
 
 The figures in brackets are the design before this one in the same deck.
 
+### With the fb pins on the slicer cell
+
+Own runs of the deck as described above, with the corner header and every lane cell in front of it (transistors, about 240 CPU s a run). The columns marked before hold the slicer's former output stage (8-fin pull-ups, 6-fin pull-downs), and the others the present one (12-fin pull-ups, 1-fin pull-downs, slicer note). The figures from the clock run from the slicer's clock crossing vdd/2.
+
+| Figure | ss, before | ss | ff |
+|---|---|---|---|
+| fb crossing, rising and falling decision (fraction of vdd) | 0.23 / 0.32 | 0.75 / 0.81 | 0.75 / 0.81 |
+| h1, code 31 (mV) | 69.1 | 69.1 | 69.0 |
+| Tap settled to 90% after the fb crossing (ps) | 4.6 | 3.9 | 2.3 |
+| Tap within 10% of final after the fb crossing (ps) | 9.2 | 3.8 | 2.3 |
+| Tap settled to 90% after the clock (ps) | 30.2 | 31.8 | 18.7 |
+| Tap within 10% of final after the clock (ps) | 35.0 | 31.8 | 18.6 |
+| Tap overshoot (%) | 12.6 | 2.6 | 4.1 |
+| Lowest tap node voltage (V) | 0.010 | 0.177 | 0.254 |
+| DAC cell margin under switching (mV) | −108.1 | 56.0 | 159.2 |
+| Main tail margin under switching (mV) | 76.7 | 76.7 | 164.1 |
+| DAC cell margin, code 31, at rest (mV) | 144.3 | 144.4 | 265.7 |
+
+The tap's 90% point comes 1.6 ps later from the clock than before, because the rising output now has to pass 0.75·vdd before the tap pair switches, but the overshoot is gone, so the tap is within 10% of its final value 3.2 ps sooner. The 2% band is not in the table. It ends at the last repeated decision in every run (Open points).
+
 ### Under the CTLE bench's full-swing PRBS
 
-The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at tap code 31 in its full-swing copy, with their fb pins carrying the other path's decisions, rail to rail through 50 Ω with 15 ps edges. Own runs of `python3 benches/ctle.py --corner CORNER` (transistors, both channels, CTLE codes 0 to 3; ss 0 °C and ff 85 °C with the ss and ff models at 0.665 V, given to the bench as signoff gives its corner):
+The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at tap code 31 in its full-swing copy. The fb pins of each sit on a data slicer cell of the other path, clocked by a bench phase as its bit ends at the pins and loaded with a deser4 and the lane's wire loads, and the deck runs at the largest step of decks with clocked slicers (2 ps, 1 ps at ff). Own runs of `signoff sim signoff/rxlane.toml ctle --corner C` (transistors, both channels, CTLE codes 0 to 3, the present output stage of the slicer):
+
+| Figure (mV) | ss | ff |
+|---|---|---|
+| `summer_dac_margin_min_mv` | SSCTLE | 160.0 |
+| DAC cells, even summer (fb from `dodd`), long / short channel | SSEVEN | 160.0 / 161.6 |
+| DAC cells, odd summer (fb from `deven`), long / short channel | SSODD | 181.5 / 182.9 |
+| `summer_main_margin_min_mv` | SSMAIN | 153.6 |
+| `ctle_cpu_s` (s) | SSCPU | 1484 |
+
+The table below is from before, with the former output stage and the fb pins on ideal sources, rail to rail through 50 Ω with 15 ps edges that crossed at mid-rail 25 ps after the end of each bit. Own runs of `python3 benches/ctle.py --corner CORNER` (transistors, both channels, CTLE codes 0 to 3; ss 0 °C and ff 85 °C with the ss and ff models at 0.665 V, given to the bench as signoff gives its corner):
 
 | Figure | ss | ff | tt | ss, 0 °C | ff, 85 °C, 0.665 V |
 |---|---|---|---|---|---|
@@ -96,11 +126,10 @@ Own run of `python3 benches/model.py --corner ss --cores 2` on this summer (char
 
 ## Open points
 
-- The DAC cells fall below their vdssat for a few ps at every crossing of `fbp` and `fbn` (−62 mV at ss in the summer deck, −58 mV in the CTLE bench). At a mid-rail crossing both tap devices must pass the cell current with 0.33 V on their gates at ss, which leaves the tap node below 0.1 V for any tap pair that the slicer can drive. A crossing above mid-rail (make before break, for example a skewed inverter per side ahead of the tap pair) would keep the node up, but adds its delay to the DFE loop, which has 2.2 ps to spare at ss (slicer note). Not tried.
-- The tap overshoot rose from 5 to 8% to 14 to 17%, from the larger tap-node capacitance of cells at a lower current density. The error is below 3% of the step 15 ps after the crossing.
+- With the fb pins on the slicer cell, every repeated decision dips the high output by about 35 mV for a few ps, about 24 ps after the clock edge, with either output stage. It moves the summer output by up to 3.6% of the tap step at ss and 4.8% at ff (summer deck), so the 2% band of the deck now ends at the last repeated decision, near 330 ps after the fb crossing.
+- The tap overshoot rose from 5 to 8% to 14 to 17% with ideal fb ramps, from the larger tap-node capacitance of cells at a lower current density. With the fb pins on the slicer cell and its present output stage it is 2.6% at ss and 4.1% at ff (summer deck).
 - The main-path bandwidth fell from about 580 to 300 GHz with the larger load. It stays far above the delay buffer's, which sets the path's, and the input capacitance on the delay buffer fell by 0.3 to 0.8 fF a side.
 - At ff the output sits at 0.588 V, above the 0.57 V that the plan gives every front-end stage as the input range of the summer and the StrongARM. The slicers' reference sits at 0.80·vdd, 0.588 V at ff, and their trip bench drives them at that common mode, where they keep their reach, step and clock to q (252.6 mV, 4.03 mV and 16.7 ps at 10 mV, slicer note). The main tail keeps 153.6 mV over vdssat under the CTLE bench's PRBS at ff, and the main pair's input, the delay buffer output, sits at 0.555 V, inside the window. Moving the output under 0.57 V at ff would have to move the slicers' reference with it, since the threshold gain moves by about 0.6% for each mV between the two, so we keep it at 0.80·vdd (CTLE note, output common mode at ff).
-- The fb ramps cross at mid-rail, which is where the tap node dips most. The slicer's real output stage may cross elsewhere, and its edges are slower than 15 ps if it carries more than the 2.2 fF it was sized for.
 
 ## Design failures and fixes
 
@@ -110,11 +139,12 @@ Own run of `python3 benches/model.py --corner ss --cores 2` on this summer (char
 - With only the diodes changed, a 300-fin tail and 3-fin DAC units gave 30 mV at ss, but the tail now delivered its full current at ss, and the output fell to 0.513 V (0.771·vdd), 20 mV below the slicers' reference. Bleed devices as in the delay buffer, with 230 Ω loads, held the output at 0.80·vdd, but the bleed takes a quarter of the load current from the main pair, and keeping the gain needed a 120-fin pair and 40% more input capacitance. With 320 Ω loads every current is 1.4 times smaller for the same drop, so the 80-fin pair keeps its input capacitance and gains 0.4 dB at tt.
 - The 62 fins of DAC cells doubled the tap overshoot (15% at tt), and the error was still 2.6% of the step 30 ps after the crossing. The dip kicked the cell gates 42 mV down through their drain capacitance, the 1-fin switches recharged them, and after the crossing the gates sat 12 mV above `vbn` for about 40 ps. Switches of 8, 4 and 2 fins on the upper three bits bring the error 30 ps after the crossing below 0.3%.
 
-DAC cells under switching, against the 30 mV asked of every tail (ss, summer deck unless named):
+DAC cells under switching, against the 30 mV asked of every tail (ss, summer deck unless named, with the ideal fb ramps for attempts 1 to 4):
 
 1. 28-fin tap pair, 1-fin gate switches: −52 mV, overshoot 10.3%, band 9.3 ps.
 2. 40-fin tap pair: −35 mV, overshoot 11.8%, band 10.9 ps, and 40% more load on the slicer output. Dropped.
 3. 20-fin tap pair and 10-fin dump pair: −53 mV on the falling edge in the shortened deck, overshoot 8.4%. Dropped.
 4. Gate switches of 8, 4 and 2 fins (the design above): −62 mV, overshoot 13.7%, error 0.1% of the step 30 ps after the crossing (2.7% with 1-fin switches, shortened deck). Kept for the settling.
+5. The slicer's output stage breaks before it makes (12-fin pull-ups, 1-fin pull-downs, slicer note), and the deck's fb pins sit on the slicer cell: 56.0 mV at ss and 159.2 mV at ff, overshoot 2.6% and 4.1%. With the former output stage on the slicer cell the same deck gave −108.1 mV at ss, below the −62 mV of the ideal ramps, because its outputs crossed at 0.23 to 0.32 of vdd. In the ctle bench, whose fb pins now sit on slicer cells too, `summer_dac_margin_min_mv` is SSCTLE mV at ss and 160.0 mV at ff. Kept, and nothing was changed in the summer.
 
-A clamp device from vdd to the tap node was worked by hand and not built: to hold the node above 0.15 V at ss it must pass 0.2 mA at 0.31 V of gate drive, and 110 mV lower in normal operation it still leaks about 10% of h1 at code 31, unevenly over the codes. The best figure is −35 mV (attempt 2).
+A clamp device from vdd to the tap node was worked by hand and not built: to hold the node above 0.15 V at ss it must pass 0.2 mA at 0.31 V of gate drive, and 110 mV lower in normal operation it still leaks about 10% of h1 at code 31, unevenly over the codes. Before attempt 5 the best figure was −35 mV (attempt 2).
