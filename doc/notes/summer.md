@@ -105,11 +105,13 @@ The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at 
 
 | Figure (mV) | ss | ff |
 |---|---|---|
-| `summer_dac_margin_min_mv` | SSCTLE | 160.0 |
-| DAC cells, even summer (fb from `dodd`), long / short channel | SSEVEN | 160.0 / 161.6 |
-| DAC cells, odd summer (fb from `deven`), long / short channel | SSODD | 181.5 / 182.9 |
-| `summer_main_margin_min_mv` | SSMAIN | 153.6 |
-| `ctle_cpu_s` (s) | SSCPU | 1484 |
+| `summer_dac_margin_min_mv` | 57.7 | 160.0 |
+| DAC cells, even summer (fb from `dodd`), long / short channel | 57.7 / 57.8 | 160.0 / 161.6 |
+| DAC cells, odd summer (fb from `deven`), long / short channel | 70.6 / 71.5 | 181.5 / 182.9 |
+| `summer_main_margin_min_mv` | 87.0 | 153.6 |
+| `ctle_cpu_s` (s) | 841 | 1484 |
+
+At the 4 ps step of the front-end decks the ss run gave 55.4 mV (57.7 mV at 2 ps), and the ff run stopped with a timestep too small, so the bench now takes the clocked decks' step (CTLE note). The even summer, fed from the odd data slicer, has the smaller margin at both corners.
 
 The table below is from before, with the former output stage and the fb pins on ideal sources, rail to rail through 50 Ω with 15 ps edges that crossed at mid-rail 25 ps after the end of each bit. Own runs of `python3 benches/ctle.py --corner CORNER` (transistors, both channels, CTLE codes 0 to 3; ss 0 °C and ff 85 °C with the ss and ff models at 0.665 V, given to the bench as signoff gives its corner):
 
@@ -145,6 +147,6 @@ DAC cells under switching, against the 30 mV asked of every tail (ss, summer dec
 2. 40-fin tap pair: −35 mV, overshoot 11.8%, band 10.9 ps, and 40% more load on the slicer output. Dropped.
 3. 20-fin tap pair and 10-fin dump pair: −53 mV on the falling edge in the shortened deck, overshoot 8.4%. Dropped.
 4. Gate switches of 8, 4 and 2 fins (the design above): −62 mV, overshoot 13.7%, error 0.1% of the step 30 ps after the crossing (2.7% with 1-fin switches, shortened deck). Kept for the settling.
-5. The slicer's output stage breaks before it makes (12-fin pull-ups, 1-fin pull-downs, slicer note), and the deck's fb pins sit on the slicer cell: 56.0 mV at ss and 159.2 mV at ff, overshoot 2.6% and 4.1%. With the former output stage on the slicer cell the same deck gave −108.1 mV at ss, below the −62 mV of the ideal ramps, because its outputs crossed at 0.23 to 0.32 of vdd. In the ctle bench, whose fb pins now sit on slicer cells too, `summer_dac_margin_min_mv` is SSCTLE mV at ss and 160.0 mV at ff. Kept, and nothing was changed in the summer.
+5. The slicer's output stage breaks before it makes (12-fin pull-ups, 1-fin pull-downs, slicer note), and the deck's fb pins sit on the slicer cell: 56.0 mV at ss and 159.2 mV at ff, overshoot 2.6% and 4.1%. With the former output stage on the slicer cell the same deck gave −108.1 mV at ss, below the −62 mV of the ideal ramps, because its outputs crossed at 0.23 to 0.32 of vdd. In the ctle bench, whose fb pins now sit on slicer cells too, `summer_dac_margin_min_mv` is 57.7 mV at ss and 160.0 mV at ff. Kept, and nothing was changed in the summer.
 
 A clamp device from vdd to the tap node was worked by hand and not built: to hold the node above 0.15 V at ss it must pass 0.2 mA at 0.31 V of gate drive, and 110 mV lower in normal operation it still leaks about 10% of h1 at code 31, unevenly over the codes. Before attempt 5 the best figure was −35 mV (attempt 2).
