@@ -62,13 +62,14 @@ Threshold figures come from `benches/slicer_trip.py` (`make slicer`), and timing
 | Step between codes 62 and 63 (mV) | 3.73 | 3.53 | 3.94 |
 | Trip at code 0 (mV) | 0.00 | 0.00 | 0.00 |
 | Monotonic | yes | yes | yes |
-| Clock to q at 1 mV (ps) | 25.3 | 33.9 | 19.5 |
-| Clock to q at 5 mV (ps) | 22.9 | 30.7 | 17.6 |
-| Clock to q at 10 mV (ps) | 21.8 | 29.3 | 16.7 |
-| Clock to q at 50 mV (ps) | 19.2 | 26.0 | 14.7 |
-| Power at 6 GHz (mW) | 0.047 | 0.040 | 0.057 |
+| Clock to q at 1 mV, falling q (ps) | 33.8 | 46.6 | 25.2 |
+| Clock to q at 5 mV, falling q (ps) | 31.6 | 43.8 | 23.5 |
+| Clock to q at 10 mV, falling q (ps) | 30.6 | 42.5 | 22.7 |
+| Clock to q at 50 mV, falling q (ps) | 28.1 | 39.3 | 20.8 |
+| Clock to rising q at 1 / 10 mV (ps) | 23.7 / 20.5 | 31.2 / 27.4 | 18.2 / 15.8 |
+| Power at 6 GHz (mW) | 0.048 | 0.041 | 0.057 |
 
-Clock to q runs from `clk` crossing vdd/2 to `q` crossing vdd/2, and the table gives the slower of the rising and falling output. The falling output is 1.5 to 2.9 ps faster. Power is the slicer supply alone with data that alternates every cycle, and it includes the static current of the DAC, which is about 20 µW by hand calculation. The clock pin presents 24 NMOS and 20 PMOS fins, which the clock driver pays for.
+Clock to q runs from `clk` crossing vdd/2 to `q` crossing vdd/2. The falling output is the slower one, by 6.9 to 15.4 ps, because the 1-fin pull-down only starts the fall and the keeper ends it once the other output is up. The tap pair and the DFE loop follow the rising output (DFE loop at ss). The timing figures are from own runs of the deck at tt, ss and ff with the present output stage (transistors). With the former stage (8-fin pull-ups, 6-fin pull-downs) the slower output, the rising one, took 25.3 / 22.9 / 21.8 / 19.2 ps at tt and 33.9 / 30.7 / 29.3 / 26.0 ps at ss at 1 / 5 / 10 / 50 mV, 19.5 / 17.6 / 16.7 / 14.7 ps at ff, and the power was 0.047 / 0.040 / 0.057 mW. Power is the slicer supply alone with data that alternates every cycle, and it includes the static current of the DAC, which is about 20 µW by hand calculation. The clock pin presents 24 NMOS and 20 PMOS fins, which the clock driver pays for.
 
 ### How the step is found
 
@@ -92,6 +93,8 @@ The loop runs from the data clock edge through the slicer to the summer's tap, w
 | Even summer's tap node within 10% of its excursion after `ckdb` in the lane (ps) | | 49.0 (at most 56.3) | `benches/lane.py` |
 
 The two decks ran with the corner header (transistors). The summer deck drives the fb pins from the slicer cell, clocked by a bench phase with about 25 ps edges, and measures from that clock's crossing of vdd/2. At 10 mV the loop therefore leaves 9.9 ps of the 41.7 ps, and at 1 mV, where the rising output comes 3.9 ps later, about 6 ps. The lane figures come from an own run of `benches/lane.py --channel long --corner ss --cores 2` (transistors), recomputed from its `dfe.txt` with the bench's present measurement over the 39 decisions after 1.5 ns that changed the odd data slicer's output (mean and largest). The run itself printed a tap figure of 154.2 ps, because the bench then judged the node up to the next `ckdb` edge. The logic trained tap code 2 there, where the tap node carries only four units of current and recovers slowly after the dip, so its figure says little about h1, which is 4.7 mV at that code. It is judged up to the even data slicer's sample, 83.3 ps after `ckdb`, because the precharge kicks the held output and the tap node once `ckdb` falls.
+
+The slower fall reaches the deserialisers. Own run of `benches/deser4.py --corner ss --window ss --jobs 2` (transistors, the four slicers clocked from two cml2cmos, as in the deserialiser note): 0 errors in 240 bits at separations 16 and 32, and the first stage of the odd data stream, which takes `dodd` on the rising `ckd` a UI after its slicer fired, keeps 42.7 ps of set-up (58 ps with the former output stage). The even data stream's hold, which the slicer's faster edge sets, is 23.0 ps (21.8 ps before), and every other set-up and hold of that note moved by less than 15 ps and stays above 11 ps.
 
 ## Mismatch
 
