@@ -127,6 +127,8 @@ def test_every_bench_and_row_exists():
     assert dac["summer_dac_margin"].figure == "ctle.summer_dac_margin_min_mv"
     assert dac["summer_dac_switching"].figure == "summer_tap.dac_margin_switching_mv"
     assert all(row.min == 30 and row.max is None for row in dac.values())
+    settle = next(row for row in rows if row.name == "summer_tap_settle")
+    assert settle.figure == "summer_tap.tap_clock_ps" and settle.max == 41.7
     for item in crossed.BENCHES:
         if item.path:
             assert (crossed.ROOT / item.path).is_file()

@@ -36,7 +36,7 @@ The note rows stand for targets given in the block notes, which signoff does not
 | deser4_bits | `bits_sep16`, `bits_sep32` | at least 240 | deserialiser note, Results |
 | deser4_setup, deser4_hold | every `*_setup_ps_sep*` and `*_hold_ps_sep*` | at least 0 ps | deserialiser note, Results |
 | summer_h1_monotonic | `h1_monotonic` | at least 1 | summer note, Results |
-| summer_tap_settle | `tap_settle_ps` | at most 12.4 ps | the loop's 41.7 ps at ss less the slicer's 29.3 ps clock to q at 10 mV (slicer note) |
+| summer_tap_settle | `tap_clock_ps` | at most 41.7 ps | the loop's 0.5 UI at ss, from the clock of the slicer cell that drives the deck's fb pins at 10 mV (slicer note, DFE loop at ss). It was `tap_settle_ps`, from the fb crossing, at most 12.4 ps, while ideal ramps drove fb |
 | summer_dac_switching | `dac_margin_switching_mv` | at least 30 mV | the `summer_dac_margin` row's limit, judged in the summer deck (summer note, Results) |
 | bias_supply_spread | every `tail?_spread_pct` | at most 5% | bias note, Open points |
 
