@@ -83,21 +83,21 @@ The figures in brackets are the design before this one in the same deck.
 
 Own runs of the deck as described above, with the corner header and every lane cell in front of it (transistors, about 240 CPU s a run). The columns marked before hold the slicer's former output stage (8-fin pull-ups, 6-fin pull-downs), and the others the present one (12-fin pull-ups, 1-fin pull-downs, slicer note). The figures from the clock run from the slicer's clock crossing vdd/2.
 
-| Figure | ss, before | ss | ff |
-|---|---|---|---|
-| fb crossing, rising and falling decision (fraction of vdd) | 0.23 / 0.32 | 0.75 / 0.81 | 0.75 / 0.81 |
-| h1, code 31 (mV) | 69.1 | 69.1 | 69.0 |
-| Tap settled to 90% after the fb crossing (ps) | 4.6 | 3.9 | 2.3 |
-| Tap within 10% of final after the fb crossing (ps) | 9.2 | 3.8 | 2.3 |
-| Tap settled to 90% after the clock (ps) | 30.2 | 31.8 | 18.7 |
-| Tap within 10% of final after the clock (ps) | 35.0 | 31.8 | 18.6 |
-| Tap overshoot (%) | 12.6 | 2.6 | 4.1 |
-| Lowest tap node voltage (V) | 0.010 | 0.177 | 0.254 |
-| DAC cell margin under switching (mV) | −108.1 | 56.0 | 159.2 |
-| Main tail margin under switching (mV) | 76.7 | 76.7 | 164.1 |
-| DAC cell margin, code 31, at rest (mV) | 144.3 | 144.4 | 265.7 |
+| Figure | ss, before | ss | ff, before | ff |
+|---|---|---|---|---|
+| fb crossing, rising and falling decision (fraction of vdd) | 0.23 / 0.32 | 0.75 / 0.81 | 0.23 / 0.31 | 0.75 / 0.81 |
+| h1, code 31 (mV) | 69.1 | 69.1 | 69.0 | 69.0 |
+| Tap settled to 90% after the fb crossing (ps) | 4.6 | 3.9 | 2.5 | 2.3 |
+| Tap within 10% of final after the fb crossing (ps) | 9.2 | 3.8 | 7.4 | 2.3 |
+| Tap settled to 90% after the clock (ps) | 30.2 | 31.8 | 17.3 | 18.7 |
+| Tap within 10% of final after the clock (ps) | 35.0 | 31.8 | 22.2 | 18.6 |
+| Tap overshoot (%) | 12.6 | 2.6 | 20.0 | 4.1 |
+| Lowest tap node voltage (V) | 0.010 | 0.177 | 0.030 | 0.254 |
+| DAC cell margin under switching (mV) | −108.1 | 56.0 | −61.5 | 159.2 |
+| Main tail margin under switching (mV) | 76.7 | 76.7 | 163.7 | 164.1 |
+| DAC cell margin, code 31, at rest (mV) | 144.3 | 144.4 | 265.5 | 265.7 |
 
-The tap's 90% point comes 1.6 ps later from the clock than before, because the rising output now has to pass 0.75·vdd before the tap pair switches, but the overshoot is gone, so the tap is within 10% of its final value 3.2 ps sooner. The 2% band is not in the table. It ends at the last repeated decision in every run (Open points).
+The tap's 90% point comes 1.6 ps (ss) and 1.4 ps (ff) later from the clock than before, because the rising output now has to pass 0.75·vdd before the tap pair switches, but the overshoot is gone, so the tap is within 10% of its final value 3.2 ps sooner at ss and 3.6 ps sooner at ff. The 2% band is not in the table. It ends at the last repeated decision in every run (Open points).
 
 ### Under the CTLE bench's full-swing PRBS
 
