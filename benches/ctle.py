@@ -360,7 +360,8 @@ def decision_clocks(vdd, rising):
     lines = []
     for name, at in (("ckd", rising), ("ckdb", rising + UI)):
         phase = (-at / period * 360) % 360
-        lines += [f"v{name} {name}_s {name}_h sin({vdd / 2} {amplitude:.5f} {1 / period:.6e} 0 0 {phase:.4f})",
+        lines += [f"v{name} {name}_s {name}_h sin({vdd / 2} {amplitude:.5f} {1 / period:.6e} 0 0 "
+                  f"{phase:.4f})",
                   f"v{name}h {name}_h 0 sin(0 {amplitude / 6:.5f} {3 / period:.6e} 0 0 "
                   f"{(3 * phase) % 360:.4f})",
                   f"r{name} {name}_s {name} {SOURCE_OHMS}",
@@ -408,9 +409,6 @@ def large_signal(setting, channel, loads, small_summers):
     vdd = setting.vdd
     delay = channel_delay(channel)
     plan = window_plan(delay)
-    # The deciding slicers are clocked, so the deck runs at the corner's largest step for
-    # such decks (1 ps at ff, where 4 ps stopped with a timestep too small), not at
-    # FRONT_END_STEP.
     symbols = 2.0 * prbs.prbs(7, plan["count"], SEED) - 1
     levels = [(start, code_levels(vdd, code, TAP_CODE, 0)) for start, code in plan["schedule"]]
     feedback, fb_nets = decision_sources(symbols, vdd, delay)
@@ -448,6 +446,8 @@ def large_signal(setting, channel, loads, small_summers):
         probes += [vds, vdssat]
         saved += nets + [vdssat]
     saved = list(dict.fromkeys(saved))
+    # The deciding slicers are clocked, so the deck takes the corner's largest step for such
+    # decks (1 ps at ff, where FRONT_END_STEP stopped with a timestep too small).
     control = "\n".join(["save " + " ".join(saved),
                          f"tran 0.5p {plan['stop']:.6e} 0 {setting.step}",
                          "wrdata tran.txt " + " ".join(probes)])

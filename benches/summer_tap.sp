@@ -20,11 +20,10 @@ Rdatap srcp inp 50
 Rdatan srcn inn 50
 
 * FEEDBACK
-* The fb pins are driven as the odd data slicer drives the even summer in the lane: the slicer
-* cell clocked on ckdb by a bench phase through 50 Ohm, with a deser4 on q and wire loads on both
-* outputs. Its input steps the decision from 0 to 1 on the edge at 100 ps and back to 0 on the
-* edge at 600 ps. Two B-source clamps of v(hold) siemens hold fb at the fb_force levels for the
-* operating points, where the keepers alone would leave the latch undecided, and let go at 60 ps.
+* The odd data slicer as the lane wires it, clocked on ckdb by a bench phase, with a deser4 on q.
+* It decides a one on the edge at 100 ps and a zero on the edge at 600 ps.
+* The clamps of v(hold) siemens set fb for the operating points, where the keepers alone would
+* leave the latch undecided, and let go at 40 to 60 ps.
 .param clock_amp={vdd/2/0.866} decision=10m
 Vckdb ckdb_s ckdb_h sin({vdd/2} {clock_amp} 6g 0 0 144)
 Vckdbh ckdb_h 0 sin(0 {clock_amp/6} 18g 0 0 72)
