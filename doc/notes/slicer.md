@@ -94,7 +94,7 @@ The loop runs from the data clock edge through the slicer to the summer's tap, w
 
 The two decks ran with the corner header (transistors). The summer deck drives the fb pins from the slicer cell, clocked by a bench phase with about 25 ps edges, and measures from that clock's crossing of vdd/2. At 10 mV the loop therefore leaves 9.9 ps of the 41.7 ps, and at 1 mV, where the rising output comes 3.9 ps later, about 6 ps. The lane figures come from an own run of `benches/lane.py --channel long --corner ss --cores 2` (transistors), recomputed from its `dfe.txt` with the bench's present measurement over the 39 decisions after 1.5 ns that changed the odd data slicer's output (mean and largest). The run itself printed a tap figure of 154.2 ps, because the bench then judged the node up to the next `ckdb` edge. The logic trained tap code 2 there, where the tap node carries only four units of current and recovers slowly after the dip, so its figure says little about h1, which is 4.7 mV at that code. It is judged up to the even data slicer's sample, 83.3 ps after `ckdb`, because the precharge kicks the held output and the tap node once `ckdb` falls.
 
-The slower fall reaches the deserialisers. Own run of `benches/deser4.py --corner ss --window ss --jobs 2` (transistors, the four slicers clocked from two cml2cmos, as in the deserialiser note): 0 errors in 240 bits at separations 16 and 32, and the first stage of the odd data stream, which takes `dodd` on the rising `ckd` a UI after its slicer fired, keeps 42.7 ps of set-up (58 ps with the former output stage). The even data stream's hold, which the slicer's faster edge sets, is 23.0 ps (21.8 ps before), and every other set-up and hold of that note moved by less than 15 ps and stays above 11 ps. The same bench at ff (`--corner ff --window`, no flip-flop run) gave 0 errors in 240 bits at both separations, 61.5 ps of set-up on the odd data stream (69 ps before) and 13.3 ps of hold on the even one (12.5 ps before), the tightest margin of the deserialiser note.
+The slower fall reaches the deserialisers. Own run of `benches/deser4.py --corner ss --window ss --jobs 2` (transistors, the four slicers clocked from two cml2cmos, as in the deserialiser note): 0 errors in 240 bits at separations 16 and 32, and the first stage of the odd data stream, which takes `dodd` on the rising `ckd` a UI after its slicer fired, keeps 42.7 ps of set-up (58 ps with the former output stage). The even data stream's hold, which the slicer's faster edge sets, is 23.0 ps (21.8 ps before), and every other set-up and hold of that note moved by less than 15 ps and stays above 11 ps. The same bench at ff (`--corner ff --window`, no flip-flop run) gave 0 errors in 240 bits at both separations, 61.5 ps of set-up on the odd data stream (69 ps before) and 13.3 ps of hold on the even one (12.5 ps before), the margin that the deserialiser note names its tightest.
 
 ## Mismatch
 
