@@ -99,6 +99,8 @@ Own runs of the deck as described above, with the corner header and every lane c
 
 The tap's 90% point comes 1.6 ps (ss) and 1.4 ps (ff) later from the clock than before, because the rising output now has to pass 0.75·vdd before the tap pair switches, but the overshoot is gone, so the tap is within 10% of its final value 3.2 ps sooner at ss and 3.6 ps sooner at ff. The 2% band is not in the table. It ends at the last repeated decision in every run (Open points).
 
+The same deck at two crossings of the corner table, the ss models at 0 °C and the ff models at 85 °C and 0.665 V (own runs, the corner header with its temperature and supply moved, transistors), gave DAC cell margins under switching of 65.4 and 103.0 mV, fb crossings at 0.75 / 0.81 and 0.74 / 0.80 of vdd, overshoots of 3.5 and 3.2%, and the tap within 10% of its final value 30.7 and 22.6 ps after the clock.
+
 ### Under the CTLE bench's full-swing PRBS
 
 The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at tap code 31 in its full-swing copy. The fb pins of each sit on a data slicer cell of the other path, clocked by a bench phase as its bit ends at the pins and loaded with a deser4 and the lane's wire loads, and the deck runs at the largest step of decks with clocked slicers (2 ps, 1 ps at ff). Own runs of `signoff sim signoff/rxlane.toml ctle --corner C` (transistors, both channels, CTLE codes 0 to 3, the present output stage of the slicer):
