@@ -387,6 +387,7 @@ The crossing is the level of `fbp` where `fbp` and `fbn` cross, for the rising a
 
 ## Open items
 
+- At every decision that repeats the last one, the high output dips by about 35 mV for a few ps, about 24 ps after the clock edge, and rises 20 mV above vdd once the clock falls, with either output stage (summer deck at ss, transistors). The summer output moves by up to 3.6% of the tap step at ss and 4.8% at ff (summer note). We have not traced which device causes the dip. The overshoot comes with the precharge.
 - The reach misses ±250 mV at tt (236.1 mV) and ss (222.0 mV). The DAC is referenced to vdd, so its step and its reach both follow the ±5% supply. With 63 steps of at most 4 mV the reach cannot exceed 252 mV, which leaves less than 1% for the supply and the comparator gain together. We kept the step limit at every corner, which protects the residual offset, and gave up reach at the low supply. The reach at ss still covers the 178 mV data level that the review expects there plus 40 mV of offset. Meeting both needs a supply-independent reference, for example a current DAC from a bias port, which changes the port list.
 - The largest step at ff is 4.010 mV. It is an average over codes 16 to 31 and −31 to −16, within the ±0.007 mV uncertainty of that estimate. Every directly measured step at ff is 3.98 mV or less.
 - The reference follows the summer only while the summer's tails come from the bias block. With a 2-fin bench diode in place of the bias block the delay deck puts the summer output 9.5, 16 and 4 mV lower at tt, ss and ff, which would raise the threshold gain by up to about 10% at ss.
