@@ -157,7 +157,7 @@ def dfe_timing(time, clock, decision, decisionb, tap, vdd, period, window, band=
     means and largest values.
 
     The horizon is the other path's sample and not the next clock edge, because the
-    precharge kicks the held output and the tap node once the clock falls.
+    held output and the tap node are kicked once the clock has fallen.
     """
     edges = crossings_in(time, clock, vdd, window)
     edges = edges[edges + period / 2 <= time[-1]]

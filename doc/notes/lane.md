@@ -11,7 +11,7 @@
 
 With `--segments N` the 16 compared words are split over N lane transients that run side by side, each sending the PRBS from where the one before left its compared bits, with a preamble of its own, so that together they compare one run of the sequence; their errors and bits add up, and their summer eyes are taken as one eye over all their samples. Each segment repeats the preamble, the channel's delay and the deserialisers' latency, about 55 bits, so two segments cost about 30% more CPU than one transient and take about two thirds of its time. Signoff runs one segment, because CI's budget is set in CPU minutes for a machine that may have only two cores.
 
-The DFE figures are taken after every rising `ckdb` crossing in the eye window that changes the odd data slicer's decision. `dfe_decision_ps` runs to the crossing of `dodd` and `doddb`, and `dfe_tap_settle_ps` to the last instant at which the even summer's tap node (`xlane.xsumeven.tap`) lies more than 10% of its largest excursion from its level at the even data slicer's sample, half a period after the `ckdb` crossing. The window ends at that sample because the precharge kicks the held output and the tap node once `ckdb` falls.
+The DFE figures are taken after every rising `ckdb` crossing in the eye window that changes the odd data slicer's decision. `dfe_decision_ps` runs to the crossing of `dodd` and `doddb`, and `dfe_tap_settle_ps` to the last instant at which the even summer's tap node (`xlane.xsumeven.tap`) lies more than 10% of its largest excursion from its level at the even data slicer's sample, half a period after the `ckdb` crossing. The window ends at that sample because the held output and the tap node are kicked by about 20 mV once `ckdb` has fallen.
 
 The error count takes its offset from the model: the data clock's crossing for the trained code, moved by whole UIs to within half a UI of the pulse's peak less the aperture, names the sent bit that each decision holds. The summer eyes label each clock crossing the same way, so a bit slip shows as errors and a shut eye rather than being aligned away. The model's eye is sampled at its own clock crossings, with no noise or jitter, the other path's decisions taken as right.
 

@@ -92,7 +92,7 @@ The loop runs from the data clock edge through the slicer to the summer's tap, w
 | Odd data slicer decision (`dodd`, `doddb` crossing) after `ckdb` in the lane (ps) | | 23.8 (at most 24.3) | `benches/lane.py` |
 | Even summer's tap node within 10% of its excursion after `ckdb` in the lane (ps) | | 49.0 (at most 56.3) | `benches/lane.py` |
 
-The two decks ran with the corner header (transistors). The summer deck drives the fb pins from the slicer cell, clocked by a bench phase with about 25 ps edges, and measures from that clock's crossing of vdd/2. At 10 mV the loop therefore leaves 9.9 ps of the 41.7 ps, and at 1 mV, where the rising output comes 3.9 ps later, about 6 ps. The lane figures come from an own run of `benches/lane.py --channel long --corner ss --cores 2` (transistors), recomputed from its `dfe.txt` with the bench's present measurement over the 39 decisions after 1.5 ns that changed the odd data slicer's output (mean and largest). The run itself printed a tap figure of 154.2 ps, because the bench then judged the node up to the next `ckdb` edge. The logic trained tap code 2 there, where the tap node carries only four units of current and recovers slowly after the dip, so its figure says little about h1, which is 4.7 mV at that code. It is judged up to the even data slicer's sample, 83.3 ps after `ckdb`, because the precharge kicks the held output and the tap node once `ckdb` falls.
+The two decks ran with the corner header (transistors). The summer deck drives the fb pins from the slicer cell, clocked by a bench phase with about 25 ps edges, and measures from that clock's crossing of vdd/2. At 10 mV the loop therefore leaves 9.9 ps of the 41.7 ps, and at 1 mV, where the rising output comes 3.9 ps later, about 6 ps. The lane figures come from an own run of `benches/lane.py --channel long --corner ss --cores 2` (transistors), recomputed from its `dfe.txt` with the bench's present measurement over the 39 decisions after 1.5 ns that changed the odd data slicer's output (mean and largest). The run itself printed a tap figure of 154.2 ps, because the bench then judged the node up to the next `ckdb` edge. The logic trained tap code 2 there, where the tap node carries only four units of current and recovers slowly after the dip, so its figure says little about h1, which is 4.7 mV at that code. It is judged up to the even data slicer's sample, 83.3 ps after `ckdb`, because the held output and the tap node are kicked by about 20 mV once `ckdb` has fallen.
 
 The slower fall reaches the deserialisers. Own run of `benches/deser4.py --corner ss --window ss --jobs 2` (transistors, the four slicers clocked from two cml2cmos, as in the deserialiser note): 0 errors in 240 bits at separations 16 and 32, and the first stage of the odd data stream, which takes `dodd` on the rising `ckd` a UI after its slicer fired, keeps 42.7 ps of set-up (58 ps with the former output stage). The even data stream's hold, which the slicer's faster edge sets, is 23.0 ps (21.8 ps before), and every other set-up and hold of that note moved by less than 15 ps and stays above 11 ps. The same bench at ff (`--corner ff --window`, no flip-flop run) gave 0 errors in 240 bits at both separations, 61.5 ps of set-up on the odd data stream (69 ps before) and 13.3 ps of hold on the even one (12.5 ps before), the margin that the deserialiser note names its tightest.
 
@@ -387,7 +387,7 @@ The crossing is the level of `fbp` where `fbp` and `fbn` cross, for the rising a
 
 ## Open items
 
-- At every decision that repeats the last one, the high output dips by about 35 mV for a few ps, about 24 ps after the clock edge, and rises 20 mV above vdd once the clock falls, with either output stage (summer deck at ss, transistors). The summer output moves by up to 3.6% of the tap step at ss and 4.8% at ff (summer note). We have not traced which device causes the dip. The overshoot comes with the precharge.
+- At every decision that repeats the last one, the high output dips by about 35 mV for a few ps, about 24 ps after the clock edge, and rises 20 mV above vdd once the clock falls, with either output stage (summer deck at ss, transistors). The summer output moves by up to 3.6% of the tap step at ss and 4.8% at ff (summer note). We have not traced which devices cause the dip and the rise.
 - The reach misses ±250 mV at tt (236.1 mV) and ss (222.0 mV). The DAC is referenced to vdd, so its step and its reach both follow the ±5% supply. With 63 steps of at most 4 mV the reach cannot exceed 252 mV, which leaves less than 1% for the supply and the comparator gain together. We kept the step limit at every corner, which protects the residual offset, and gave up reach at the low supply. The reach at ss still covers the 178 mV data level that the review expects there plus 40 mV of offset. Meeting both needs a supply-independent reference, for example a current DAC from a bias port, which changes the port list.
 - The largest step at ff is 4.010 mV. It is an average over codes 16 to 31 and −31 to −16, within the ±0.007 mV uncertainty of that estimate. Every directly measured step at ff is 3.98 mV or less.
 - The reference follows the summer only while the summer's tails come from the bias block. With a 2-fin bench diode in place of the bias block the delay deck puts the summer output 9.5, 16 and 4 mV lower at tt, ss and ff, which would raise the threshold gain by up to about 10% at ss.
