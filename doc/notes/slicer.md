@@ -415,7 +415,7 @@ The largest level comes at CTLE code 3 and delay code 0 on the 5 dB channel, a c
 
 ### Attempts on the threshold DAC
 
-Four DAC changes were tried on copies of the cell, the fourth worked out from the figures of the second and third first. The DAC figures come from operating points of the cell with its clock low (differential reference at codes 0, 1, the major carries and the ends), and the threshold figures from `benches/slicer_trip.py`, copied to take another netlist and the wider code, at fewer codes than the bench's own list (own runs, transistors). The reference common mode sets a bound on both. The legs sit at vdd/2 and the node must sit at 0.80·vdd, so the pull-up to vdd needs at least 1.5 times the legs' conductance. With n magnitude bits and no pull-down the DAC step is then at most vdd/(5·(2^n − 1)), 4.44 mV at 0.70 V for six bits and 2.20 mV for seven.
+Four DAC changes were tried on copies of the cell. The fourth was first worked out from the figures of the second and third. The DAC figures come from operating points of the cell with its clock low (differential reference at codes 0, 1, the major carries and the ends), and the threshold figures from `benches/slicer_trip.py`, copied to take another netlist and the wider code, at fewer codes than the bench's own list (own runs, transistors). The reference common mode sets a bound on both. The legs sit at vdd/2 and the node must sit at 0.80·vdd, so the pull-up to vdd needs at least 1.5 times the legs' conductance. With n magnitude bits and no pull-down the DAC step is then at most vdd/(5·(2^n − 1)), 4.44 mV at 0.70 V for six bits and 2.20 mV for seven.
 
 1. A seventh magnitude bit. Bit 6 has half legs of 50 kΩ with 16-fin switches, the sign moves to a new pin `thr7`, and the divider becomes 8.40 kΩ to vdd alone, so the common mode stays at 0.80·vdd and the node at 5.04 kΩ. The DAC step is 2.21 / 2.10 / 2.32 mV at tt / ss / ff. Thresholds at codes 0, ±1, 63, 64 and ±127 give a reach of 287.4 / 270.9 / 304.4 mV and a largest step of 2.271 / 2.135 / 2.415 mV (1 to 63 averaged, 63 to 64 measured), monotonic, with the step from 63 to 64 at most 1.4% under its neighbours. On these codes it meets DR8 at every corner. By hand, the DAC's static power rises from about 20 µW to about 31 µW a slicer. It needs an eighth threshold pin on every slicer and in `rx_lane.sp`, a sign and seven bits through the logic (trim, dlev, `dlev_max`, the CODES register), 255 codes in the model's threshold table and in the slicer benches, and new block data, so it is not landed.
 2. A reference that tracks the corner, with six bits. A stack of 1-fin PMOS devices, gates at vss, joins `refp` and `refn`. In triode it passes a current in proportion to the differential voltage, since the two nodes sit symmetrically about the common mode, and its conductance at the reference's common mode is 0.67 / 1.40 of its tt value at ss / ff, so it shunts more of the DAC at ff. The divider becomes 16.93 kΩ to vdd alone. Stacks of 6, 8 and 12 devices gave DAC steps (average over 63 codes) of 3.23 / 3.30 / 3.18, 3.47 / 3.49 / 3.45 and 3.74 / 3.70 / 3.78 mV at tt / ss / ff, against 3.62 / 3.44 / 3.81 mV for the present DAC. The spread of the DAC step falls from 11% to 1 to 4%, but the shunt spends the step: the 12-device stack reaches 243.4 / 238.7 / 249.0 mV at tt / ss / ff with a largest step of 3.864 / 3.793 / 3.956 mV (thresholds at codes 0, 31, 32 and ±63, spans averaged; the major carry gives 3.864 / 3.689 / 3.950 mV). That is a 4% spread in place of 13%, 7 and 16 mV more reach at tt and ss, and still under 250 mV at every corner. A gate above vss does not help, since at the ss corner's 85 °C the device's conductance rises near threshold (0.30·vdd on the gate gave 0.71 / 1.45 of tt). Within six bits the bound above and the 0.8% of step spread that 3.97 to 4.00 mV allow were not both met by this cell.
