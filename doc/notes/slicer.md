@@ -420,5 +420,5 @@ Four DAC changes were tried on copies of the cell. The fourth was first worked o
 1. A seventh magnitude bit. Bit 6 has half legs of 50 kΩ with 16-fin switches, the sign moves to a new pin `thr7`, and the divider becomes 8.40 kΩ to vdd alone, so the common mode stays at 0.80·vdd and the node at 5.04 kΩ. The DAC step is 2.21 / 2.10 / 2.32 mV at tt / ss / ff. Thresholds at codes 0, ±1, 63, 64 and ±127 give a reach of 287.4 / 270.9 / 304.4 mV and a largest step of 2.271 / 2.135 / 2.415 mV (1 to 63 averaged, 63 to 64 measured), monotonic, with the step from 63 to 64 at most 1.4% under its neighbours. On these codes it meets DR8 at every corner. By hand, the DAC's static power rises from about 20 µW to about 31 µW a slicer. It needs an eighth threshold pin on every slicer and in `rx_lane.sp`, a sign and seven bits through the logic (trim, dlev, `dlev_max`, the CODES register), 255 codes in the model's threshold table and in the slicer benches, and new block data, so it is not landed.
 2. A reference that tracks the corner, with six bits. A stack of 1-fin PMOS devices, gates at vss, joins `refp` and `refn`. In triode it passes a current in proportion to the differential voltage, since the two nodes sit symmetrically about the common mode, and its conductance at the reference's common mode is 0.67 / 1.40 of its tt value at ss / ff, so it shunts more of the DAC at ff. The divider becomes 16.93 kΩ to vdd alone. Stacks of 6, 8 and 12 devices gave DAC steps (average over 63 codes) of 3.23 / 3.30 / 3.18, 3.47 / 3.49 / 3.45 and 3.74 / 3.70 / 3.78 mV at tt / ss / ff, against 3.62 / 3.44 / 3.81 mV for the present DAC. The spread of the DAC step falls from 11% to 1 to 4%, but the shunt spends the step: the 12-device stack reaches 243.4 / 238.7 / 249.0 mV at tt / ss / ff with a largest step of 3.864 / 3.793 / 3.956 mV (thresholds at codes 0, 31, 32 and ±63, spans averaged; the major carry gives 3.864 / 3.689 / 3.950 mV). That is a 4% spread in place of 13%, 7 and 16 mV more reach at tt and ss, and still under 250 mV at every corner. A gate above vss does not help, since at the ss corner's 85 °C the device's conductance rises near threshold (0.30·vdd on the gate gave 0.71 / 1.45 of tt). Within six bits the bound above and the 0.8% of step spread that 3.97 to 4.00 mV allow were not both met by this cell.
 3. The present six bits at their largest step, with the pull-down removed and 16.93 kΩ to vdd. The DAC step is 4.43 / 4.20 / 4.65 mV at tt / ss / ff (operating points only), and with the present table's comparator gain the threshold step is about 4.58 / 4.31 / 4.90 mV for a reach of about 288 / 272 / 309 mV. The reach is met and the step is past 4 mV at every corner.
-4. A tracking shunt sized to equalise the threshold step, worked from the figures of attempts 2 and 3 and then checked on a copy of the cell. With the largest DAC of attempt 3 and a shunt of N devices, the DAC step of attempt 2 fits 4.43 / 4.20 / 4.65 mV divided by 1 + a·s, with a = 2.22/N at tt and s = 0.733 / 1 / 1.250 at ss / tt / ff. The fit holds all nine DAC steps of attempt 2 to within 0.01 mV. Times the comparator gains of the Results (1.0257 / 1.0340 / 1.0532 at ss / tt / ff), the threshold step is the same at ss and ff for a = 0.328 (N = 6.8), and it is then 3.47 / 3.45 / 3.47 mV, a reach of 217 to 219 mV. The measured stacks bracket that point: 6 devices give threshold steps of 3.39 / 3.34 / 3.35 mV and 8 give 3.58 / 3.59 / 3.63 mV at ss / tt / ff. A copy with a stack of 7 (own runs of `benches/slicer_trip.py --codes 0,31,32,63,-63` at tt, ss and ff through the signoff environment with the copy as netlist, transistors) reaches 219.2 / 220.0 / 220.1 mV at tt / ss / ff with a largest step of 3.489 / 3.500 / 3.502 mV, monotonic, so the step now moves by 0.4% over the corners, against 13% for the present DAC. The shunt removes the spread by taking 19 to 29% of the step, and the largest DAC is set by the 0.80·vdd common mode, so a step between 3.97 and 4.00 mV at every corner needs 15% more gain from reference to threshold. Only a threshold pair larger than the main pair gives that (about 14 fins against 12), which gives up the cancelled curvature that keeps the threshold linear to ±250 mV. With the step held to 4 mV at ff and no shunt, the reach at ss is at most 63 × 4.00 × 4.308/4.897 = 222 mV, which is where the present DAC stands. With six bits under the 0.80·vdd reference the plan's 250 mV is therefore out of reach at ss by about 28 mV. The seventh bit (attempt 1) or a reference that does not follow vdd and the process is needed.
+4. A tracking shunt sized to equalise the threshold step, worked from the figures of attempts 2 and 3 and then checked on a copy of the cell. With the largest DAC of attempt 3 and a shunt of N devices, the DAC step of attempt 2 fits 4.43 / 4.20 / 4.65 mV divided by 1 + a·s, with a = 2.22/N at tt and s = 0.733 / 1 / 1.250 at ss / tt / ff. The fit holds all nine DAC steps of attempt 2 to within 0.01 mV. Times the comparator gains of the Results (1.0257 / 1.0340 / 1.0532 at ss / tt / ff), the threshold step is the same at ss and ff for a = 0.328 (N = 6.8), and it is then 3.47 / 3.45 / 3.47 mV, a reach of 217 to 219 mV. The measured stacks bracket that point: 6 devices give threshold steps of 3.39 / 3.34 / 3.35 mV and 8 give 3.58 / 3.59 / 3.63 mV at ss / tt / ff. A copy with a stack of 7 (1-fin pmos in series from `refp` to `refn`, gates at vss, with the divider of attempt 3; own runs of `benches/slicer_trip.py --codes 0,31,32,63,-63` at tt, ss and ff through the signoff environment with the copy as netlist, transistors) reaches 219.2 / 220.0 / 220.1 mV at tt / ss / ff with a largest step of 3.489 / 3.500 / 3.502 mV, monotonic, so the step now moves by 0.4% over the corners, against 13% for the present DAC. The shunt removes the spread by taking 19 to 29% of the step, and the largest DAC is set by the 0.80·vdd common mode, so a step between 3.97 and 4.00 mV at every corner needs about 14% more gain from reference to threshold. Only a threshold pair larger than the main pair gives that (about 14 fins against 12), which gives up the cancelled curvature that keeps the threshold linear to ±250 mV. With the step held to 4 mV at ff and no shunt, the reach at ss is at most 63 × 4.00 × 4.308/4.897 = 222 mV, which is where the present DAC stands. With six bits under the 0.80·vdd reference the plan's 250 mV is therefore out of reach at ss by about 28 mV. The seventh bit (attempt 1) or a reference that does not follow vdd and the process is needed.
 
