@@ -248,8 +248,8 @@ def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch,
     assert [folder for folder, _ in folders] == ["lane_0", "lane_0_shunt"]
     assert folders[1][1] == 1
     assert read == [tmp_path / "lane_0_shunt" / name for name in ("lane.txt", "supplies.txt")]
-    assert set(waves) == set(bench.LANE_VECTORS) | {f"i({meter})"
-                                                    for meter in bench.LANE_METERS.values()}
+    assert set(waves) == (set(bench.LANE_VECTORS)
+                          | {f"i({meter})" for meter in bench.LANE_METERS.values()})
 
 
 def test_supply_currents_on_another_time_axis_fail(monkeypatch, tmp_path):

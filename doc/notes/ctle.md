@@ -59,7 +59,7 @@ Against the previous design (157 Ω and 230 Ω loads, 192-fin pairs, 56-fin tail
 
 ## Large-signal check (DR5)
 
-Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_short.sp`, the lane's macromodels with the coupling capacitors and pads in them) sends seeded PRBS7 from the bench transmitter (`rxlane.bench.transmitter`: 0.6 Vppd into a matched load, 50 Ω a side, 15 ps edges, common mode 0.35 V) into the front end above. The CTLE code steps 0, 1, 2, 3 through switched code sources (as in `model/characterise.py`). The first window opens 8 bits after the channel's delay and each later one 12 bits after its code switched, and each window compares one whole PRBS7 period (127 bits, the run of seven ones included). The same deck holds a second copy of the whole path, transmitter resistors, channel, reference and bias block included, driven by the same bits at a tenth of the swing and solved on the same time points. Ten times its output is the superposition of the small-signal pulse response for those bits, so no interpolation or pulse fit stands between the two. The largest step is `rxlane.bench.FRONT_END_STEP` (4 ps). Nothing stalled at any corner.
+Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_short.sp`, the lane's macromodels with the coupling capacitors and pads in them) sends seeded PRBS7 from the bench transmitter (`rxlane.bench.transmitter`: 0.6 Vppd into a matched load, 50 Ω a side, 15 ps edges, common mode 0.35 V) into the front end above. The CTLE code steps 0, 1, 2, 3 through switched code sources (as in `model/characterise.py`). The first window opens 8 bits after the channel's delay and each later one 12 bits after its code switched, and each window compares one whole PRBS7 period (127 bits, the run of seven ones included). The same deck holds a second copy of the whole path, transmitter resistors, channel, reference and bias block included, driven by the same bits at a tenth of the swing and solved on the same time points. Ten times its output is the superposition of the small-signal pulse response for those bits, so no interpolation or pulse fit stands between the two. The deck holds the two clocked slicers that drive the summers' fb pins (below), so its largest step is that of the lane's decks with clocked slicers, `rxlane.bench.largest_step` (2 ps, 1 ps at ff). With `FRONT_END_STEP` (4 ps) the ff deck stopped with a timestep too small 10 ps after the first bit, on a node of the channel. Figures in this note from before that change were made at 4 ps with ideal fb sources.
 
 - Tail margin: for each tail (`ntailp`, `ntailn` of each stage), the smallest Vds − vdssat over the compared bits at the simulator's own time points, with vdssat the kit model's own `vdssat` saved at every time point of the transient (`@n.xlarge.xctle1.ntailp[vdssat]`). The bench prints it per stage, channel and code (`tail_margin_stage1_long_code0_mv`, ...), the smallest over codes and both sides (`tail_margin_stage1_long_mv`, ...) and the smallest of all (`tail_margin_min_mv`, must be ≥ 0). Every code of both channels counts.
 - Compression: the largest difference between the large-signal stage 2 output and the superposition over one window's bits, each bit sampled at the superposition's eye centre (the phase, in 1/32 UI, of the largest mean magnitude), as a percentage of the large-signal output's peak in that window. Expansion counts as well. The bench prints it per channel and code (`compression_long_code0_pct`, ...), the same at the stage 1 output (`compression_stage1_long_code0_pct`) and the largest over all four codes of each channel (`compression_long_pct`, `compression_short_pct`).
@@ -99,7 +99,7 @@ The smallest stage 1 tail margin comes at the end of the run of seven ones, wher
 
 The same transient probes the tails of the blocks behind the CTLE in the full-swing copy: the four tails of the delay buffer (`Ntailp1`, `Ntailn1`, `Ntailp2`, `Ntailn2`) and, in both summers, the main tail (`Ntail`) and the five DAC cells on the tap node (`Ntapcell4` to `Ntapcell0`). The bench finds each device by name in the netlist and reads its drain and source nets there, so the probes follow a redesign that keeps the device names. The margin is Vds less the kit model's vdssat at the simulator's own time points over the compared bits, as for the CTLE.
 
-The summers run at tap code 31, where every DAC cell carries its current into the tap pair. Each summer's fb pins are driven rail to rail through 50 Ω with 15 ps edges by the other path's decisions: the even summer takes the odd bits and the odd summer the even bits, each held for two UI from 25 ps after the end of its bit. The tap node dips at every crossing of the fb pins, and the DAC cells' figure is that dip.
+The summers run at tap code 31, where every DAC cell carries its current into the tap pair. Each summer's fb pins sit on the outputs of a slicer cell that decides the other path's bits, as in the lane: the even summer's on the odd data slicer (`dodd`, `doddb`, clocked by `ckdb`) and the odd summer's on the even one (`deven`, `devenb`, clocked by `ckd`). The two clocks are bench phases (a fundamental and a sixth of its third harmonic, about 25 ps edges) through 50 Ω, and each rises as its slicer's bit ends at the pins. The slicer's input carries that bit at 10 mVppd about 0.8·vdd through 50 Ω, set while its clock is low, and its code pins are at 0. `q` also drives a deser4 clocked as in the lane, and each output and clock has the lane's 0.15 fF wire load. The tap node dips at every crossing of the fb pins, and the DAC cells' figure is that dip. Until the slicer's output stage was redesigned (slicer note) the fb pins were ideal sources, rail to rail through 50 Ω with 15 ps edges that crossed at mid-rail, 25 ps after the end of each bit.
 
 The bench prints the smallest margin of each delay buffer tail and of each summer group over the codes (`delay_tail_margin_tailp1_long_mv`, `summer_tail_margin_even_main_long_mv`, `summer_tail_margin_odd_dac_short_mv`, ...), the smallest of each block at every code (`delay_tail_margin_long_code0_mv`, `summer_tail_margin_long_code0_mv`, ...), and over both channels `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv` and `summer_tail_margin_min_mv` (the smaller of the last two). `tail_margin_min_mv` stays the CTLE's own.
 
@@ -253,7 +253,7 @@ python3 benches/ctle.py --corner ss --channel long                 # one channel
 python3 benches/ctle.py --corner ss --small-summers cells          # summer cells in the tenth-swing copy too
 ```
 
-Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the codes trained at each corner and refuses an unknown corner, checks that the tail probes find their devices in the netlist and that each summer's fb pins carry the other path's bits, and refuses missing or garbled input.
+Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer, deser4 and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the codes trained at each corner and refuses an unknown corner, checks that the tail probes find their devices in the netlist, that each summer's fb pins sit on the slicer of the other path's bits and that its clock rises as each bit ends, and refuses missing or garbled input.
 
 ## Seen while choosing a planted fault
 
