@@ -26,11 +26,6 @@ Nkeeppup secondp secondn vdd vdd pmos_lvt nfin=3
 Nkeepndown secondn secondp vss vss nmos_lvt nfin=2
 Nkeepnup secondn secondp vdd vdd pmos_lvt nfin=3
 
-* IDLE STATE
-* With no clock the keeper makes a latch, and the lane's operating point could settle on its
-* balance point with the drivers at mid-rail, or fail to converge near it. The resistor sets out low.
-Ridle secondp vss {200k*rscale}   $ 3 to 4 uA while secondp is high
-
 * OUTPUT DRIVERS
 Noutdown out secondn vss vss nmos_lvt nfin=24    $ 10-90 edge near 20 ps into 25 fF of clock pins at tt
 Noutup out secondn vdd vdd pmos_lvt nfin=32

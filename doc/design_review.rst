@@ -299,9 +299,9 @@ yet stands on the project's pending list under the key given.
      - Project rows ``summer_tail_margin``, ``delay_tail_margin`` and ``summer_dac_margin`` (at
        least 30 mV at ss and ff). In the CI run of 8381875: summer main tails 86.7 / 153.7 mV and
        delay buffer tails 34.9 / 114.0 mV at ss / ff (42.0 mV at ss before the CTLE's regulated
-       bias mirror, which runs the CTLE a few percent hotter at ss). The DAC cells dip 57.7 mV under vdssat at ss at each
-       fb crossing, where both tap devices are nearly off; four attempts are in the summer note
-       and the row stays pending (``summer_dac_margin``).
+       bias mirror, which runs the CTLE a few percent hotter at ss). The DAC cells dipped 57.7 mV under vdssat at ss at each
+       fb crossing, where both tap devices were nearly off; after four attempts on the summer the
+       cause was found in the slicer's output stage and mended there (L16).
    * - L15
      - The interpolator bench fed each interpolator from a diode of its own (22.2 µA at ss against
        the bias block's 18.5 µA), and no row held the swing into cml2cmos.
@@ -313,10 +313,67 @@ yet stands on the project's pending list under the key given.
      - Project rows ``interpolator_swing`` (at least 0.3 Vppd at tt, ss and ff) and
        ``interpolator_swing_wire2x``: 0.383 / 0.333 / 0.405 Vppd and 0.332 Vppd with doubled wire
        loads (own runs, interpolator note). With the loads halved on a copy the swing is 0.173 Vppd
-       at ss. At ss with R and C at −10% the swing is 0.276 Vppd; 250 Ω loads gave 0.351 Vppd
-       there with the glitch mend, but with that design the whole lane's operating point at ss and
-       0 °C did not converge in CI, so the loads stayed at 210 Ω (pending:
-       ``crossed_pi_swing_rc_low``, interpolator note).
+       at ss. At ss with R and C at −10% the swing was 0.276 Vppd. The interpolators now have
+       250 Ω loads with the glitch mend, and cml2cmos an idle resistor that keeps the whole lane's
+       operating point off its keeper's balance point; the crossing gives 0.351 Vppd (own run of
+       ``scripts/crossed_corners.py --bench pi --crossing ss_rc_low``), and the crossed-corner table
+       is to be run again (pending: ``crossed_pi_swing_rc_low``, interpolator note).
+   * - L16
+     - The tap DAC cells were judged on fb pins driven by ideal ramps that crossed at mid-rail, while
+       the slicer's outputs crossed at 0.21 to 0.30 of vdd, the falling side leading. Driven by the
+       odd data slicer at tap code 31 the cells fell 107 mV under vdssat at ss and h1 overshot by
+       10 to 17.5%.
+     - high
+     - The slicer's output stage breaks before it makes (12-fin pull-ups, 1-fin pull-downs, 1-fin
+       keepers), so q and qb cross at 0.75 to 0.81 of vdd. ``benches/summer_tap.sp`` and the
+       ``ctle`` bench's DAC probe drive the fb pins from a data slicer cell of the other path,
+       clocked by a bench phase through 50 Ω and loaded with a deser4 and the lane's wire loads.
+       The falling output is now 6.9 to 15.4 ps slower than the rising one, which only the
+       deserialiser sees (slicer note).
+     - Project row ``summer_dac_margin`` at ss and ff, also in the crossed-corner table's code;
+       summer deck at ss / ff: 56.0 / 159.2 mV against −108.1 / −61.5 mV with the former stage,
+       overshoot 2.6 / 4.1% against 12.6 / 20.0% (own runs, summer note). Slicer rows at tt, ss
+       and ff, deser4 bench at ss and ff (0 errors), block data made again (``make cases``).
+       Figures of the CI run in the README.
+   * - L17
+     - No CI run exercised the DFE loop at a real h1, since lane16 trains the tap to 0 to 2 codes.
+       The tap only subtracts, and at the CTLE codes where h1 is negative it stays at 0 while its
+       current flows through the dump pair.
+     - medium
+     - A signoff bench ``dfe16`` runs lane16 at ss with the CTLE held at code 0, where the logic
+       trains the tap to 8, and prints the DFE loop's spare: the edge slicer's clock crossing less
+       the instant at which the summer's differential tap current has settled within 5% of its
+       step, the smallest over every change of the tap (``measure.tap_spares``). The tap stays
+       unsigned: the logic's CTLE choice leaves h1 positive or within 1 mV of zero on both
+       channels, and a signed tap would add 1.3 mV of statistical eye at ss on the 16 dB channel
+       while loading the DFE loop (summer note, ``make tap-sign``).
+     - Project rows ``dfe_errors``, ``dfe_bits``, ``dfe_model_agreement``, ``dfe_tap_trained`` and
+       ``dfe_loop_spare`` at ss; ``tests/test_measure.py`` (the spare on stepped currents).
+       Own run at b7b0b76 (transistors): 0 errors in 128 bits, tap 8, summer eye 30.81 mVppd,
+       model 2.12% off, spare −4.43 ps (−2.18 ps with the former output stage), so
+       ``dfe_loop_spare`` is pending with its attempts (summer note).
+   * - L18
+     - The CTLE compression row judged the 5 dB channel at code 0 only, while the logic trains code
+       2 there at ff, where stage 2 compresses 13.18%. The delay bench took its pulse at CTLE code
+       2 only.
+     - low
+     - ``ctle_compression`` judges every code of the 16 dB channel and the 5 dB channel's trained
+       codes at each corner (code 0, and code 2 at ff). The delay bench takes its pulses at CTLE
+       codes 2 and 3 and its rows the worse of the two.
+     - At ff the row fails at 12.22% (5 dB channel, code 2, stage 1 alone 4.00%); stage 2 scaled
+       by 1.5 gave 12.14%, since the pairs' linear range limits it (pending
+       ``rxlane:spec:ctle_compression``, CTLE note). Delay steps at ss 4.139 to 4.769 ps (own run).
+   * - L19
+     - The CTLE tails kept 27.65 mV over vdssat at ss and 23.4 mV at ss and 0 °C, and their row
+       held them to 0 mV. The bias block's regulation amplifier tail sat 38 to 53 mV in triode.
+     - low
+     - Stage 1's input pair at 640 fins lifts the tails' drains. The amplifier's tail has a diode of
+       its own, and the mirror's PMOS devices have 8 fins with 300 Ω in their sources, so the
+       amplifier's output device also leaves triode; 0.25 pF on the regulated gate.
+     - Project rows ``ctle_tail_margin`` (ss, ff) and ``ctle_tail_margin_cold`` (ss at 0 °C), at
+       least 30 mV: 42.93 / 36.86 / 135.6 mV (own runs). ``make bias-loop``: loop gain 24.3 to
+       29.3 dB, phase margin 91.8 to 93.4°, amplifier tail 15 to 31 mV over vdssat, no overshoot
+       on a 70 mV supply step (bias note).
    * - L20
      - A transmitter that started during the offset trim corrupted it. Idle until word clock 16k,
        20k, 24k or 28k, the ``do`` trim ended at +8, +4, +2 and +1 codes with ``trim_sat`` clear and

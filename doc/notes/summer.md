@@ -128,6 +128,30 @@ The main tails move by less than 1 mV with the signal. With the fb inputs at res
 
 Own run of `python3 benches/model.py --corner ss --cores 2` on this summer (characterisation on transistors). Its training step failed (the `--work` folder was given as a relative path, and the same training ran from an absolute one), so the logic was trained from reset on the long channel's block data that the run saved, with the bench's seed, and the statistical eye taken at its codes (`model/train.py`, `model/stateye.py`). The characterisation gave a tap full scale of 69.0 mV, within 10% from 31.2 ps after the data clock's crossing (27.3 ps for the design before this one, model note) against the 41.7 ps allowed at ss, and a slicer threshold gain of 1.028 at the summer's 0.532 V. The logic trained in 84226 word clocks to CTLE code 2, delay code 1, tap code 2 and data code 62 (2, 1, 1 and 61 before), and the statistical eye at those codes is 79.7 mV and 0.777 UI (81.3 mV and 0.770 UI before). The short channel and the coarse-change run were not repeated.
 
+## Tap sign
+
+The tap only subtracts h1, and at tap code 0 its full-scale current (31 units of 7.3 uA a summer at tt) still flows, through the dump pair. We weighed three ways to give the DFE its use where h1 is negative: a signed tap, steering the current to either output by a static sign bit outside the loop's path; CTLE codes that leave h1 positive; and the DAC current cut at tap code 0. We keep the unsigned tap and rely on the logic's CTLE choice, for the reasons below.
+
+`make tap-sign` (model, the block data in `tests/cases` made by `make cases` at b7b0b76) prints the statistical eye at ss for each CTLE code, at delay code 2 with the tap and data codes chosen on the model, beside the tallest eye that a tap of the other sign would give:
+
+| Channel | CTLE | Main cursor (mV) | h1 (mV) | Tap | Eye (mV) | Eye (UI) | Reversed tap | Its eye (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 16 dB | 0 | 36.5 | +14.39 | 6 | 14.0 | 0.392 | 0 | −13.7 |
+| 16 dB | 1 | 48.3 | +8.92 | 4 | 51.7 | 0.684 | 0 | 34.5 |
+| 16 dB | 2 | 60.2 | +3.03 | 1 | 82.7 | 0.773 | 0 | 77.9 |
+| 16 dB | 3 | 71.4 | −1.55 | 0 | 100.0 | 0.756 | 1 | 101.3 |
+| 5 dB | 0 | 72.2 | +0.51 | 0 | 124.4 | 0.906 | 0 | 124.4 |
+| 5 dB | 1 | 91.5 | −14.74 | 0 | 137.0 | 0.884 | 6 | 164.5 |
+| 5 dB | 2 | 103.8 | −22.56 | 0 | 141.0 | 0.847 | 10 | 184.2 |
+| 5 dB | 3 | 111.5 | −24.69 | 0 | 145.5 | 0.806 | 11 | 193.3 |
+
+The eyes assume 0.7 mV rms noise and 300 fs rms jitter at 1e-12, as the model bench does.
+
+- On the 16 dB channel the logic trains CTLE code 2 at tt and ss, where h1 is positive and the tap carries it (codes 1 to 2), and code 3 at ff, where h1 is −0.76 mV. A signed tap would add 1.3 mV at ss at code 3 and nothing at code 2.
+- On the 5 dB channel the logic trains code 0, where h1 is +0.51 mV. A signed tap would open codes 1 to 3 to 164 to 193 mV against 124 mV, where the floor is 25 mV.
+- A signed tap needs a second tap pair on each summer's outputs (28 fins a side) and doubles the gate load on the deciding slicer's outputs. Both sit in the DFE loop, whose spare is the lane's tightest timing (lane note).
+- The energy per bit does not move with the sign. The DAC's current is 2 × 226 uA at tt, 0.026 pJ/bit of the lane's 0.56 pJ/bit. Cutting it at tap code 0 would save that only where the tap trains to 0, and would lift the summer outputs by about 36 mV from the slicers' 0.80·vdd reference unless the bleed took the current over.
+
 ## Open points
 
 - With the fb pins on the slicer cell, every repeated decision dips the high output by about 35 mV for a few ps, about 24 ps after the clock edge, with either output stage. It moves the summer output by up to 3.6% of the tap step at ss and 4.8% at ff (summer deck), so the 2% band of the deck now ends at the last repeated decision, near 330 ps after the fb crossing.
