@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from model.characterise import (CharacterisationError, channel_delay, deck, front_end,  # noqa: E402
                                 make_setting, run, slicer_loads, switched_code_sources)
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, CLOCK_PEAK, SOURCE_OHMS, TX_START,  # noqa: E402
-                          code_levels, code_sources, supplies, transmitter)
+from rxlane.bench import (CHANNELS, CLOCK_PEAK, FRONT_END_STEP, SOURCE_OHMS,  # noqa: E402
+                          TX_START, code_levels, code_sources, supplies, transmitter)
 
 RATE = 12e9
 UI = 1 / RATE
@@ -49,6 +49,10 @@ DELAY_TAILS = ("ntailp1", "ntailn1", "ntailp2", "ntailn2")
 SUMMERS = {"even": "xsumeven", "odd": "xsumodd"}
 SUMMER_TAILS = {"main": ("ntail",), "dac": tuple(f"ntapcell{bit}" for bit in range(4, -1, -1))}
 TAP_CODE = 31             # every DAC cell carries its current into the tap pair
+# In the large-signal decks the fb pins carry the other path's decisions from ideal sources,
+# rail to rail through 50 Ohm, a slicer's clock to q after the end of each bit.
+FB_EDGE = 15e-12
+FB_LATENCY = 25e-12
 # Each summer's fb pins are driven by a data slicer cell of the other path, clocked as the bit
 # ends at the pins, so its decision follows by the slicer's own clock to q as in the lane.
 DECISION_VPPD = 0.01      # at the decision slicers' inputs, the amplitude of the loop budget
@@ -57,6 +61,13 @@ DECISION_EDGE = 15e-12
 DECIDERS = {"xsumeven": ("dodd", "ckdb", ("ckd", "ckdb", "ckd", "ckdb")),
             "xsumodd": ("deven", "ckd", ("ckd", "ckdb", "ckd", "ckdb"))}
 WIRE = "{0.15f*cscale*wscale}"
+
+# DAC DECK
+# The DAC cells are judged with the fb pins on clocked slicer cells, which hold the deck to
+# the clocked step, so this deck runs one channel, the end codes and a quarter of PRBS7 at each.
+DAC_CHANNEL = "long"
+DAC_CODES = (0, TOP_CODE)
+DAC_BITS = 31
 
 
 class BenchError(RuntimeError):
@@ -322,13 +333,24 @@ def device_nets(netlist, cell, device):
     raise BenchError(f"no device {device} in subcircuit {cell}")
 
 
-def block_probes(netlist, copy="xlarge"):
-    """Drain-source voltage, the nets to save and vdssat of the delay buffer's tails and of
-    both summers' main tails and DAC cells, keyed by (group, device)."""
+def block_groups(kinds):
+    """The probed groups: the delay buffer's tails if "delay" is in kinds, and each summer's
+    main tail ("main") or DAC cells ("dac")."""
+    groups = ["delay"] if "delay" in kinds else []
+    groups += [f"summer_{side}_{kind}" for side in SUMMERS for kind in SUMMER_TAILS if kind in kinds]
+    if not groups or set(kinds) - {"delay", *SUMMER_TAILS}:
+        raise BenchError(f"no such group of tails among {', '.join(kinds)}")
+    return groups
+
+
+def block_probes(netlist, groups, copy="xlarge"):
+    """Drain-source voltage, the nets to save and vdssat of the tails in groups (from
+    block_groups), keyed by (group, device)."""
     found = {}
     wanted = [("delay", "xdelay", "delay_buf", DELAY_TAILS)]
     wanted += [(f"summer_{side}_{kind}", instance, "summer", devices)
                for side, instance in SUMMERS.items() for kind, devices in SUMMER_TAILS.items()]
+    wanted = [entry for entry in wanted if entry[0] in groups]
     for group, instance, cell, devices in wanted:
         for device in devices:
             drain, source = device_nets(netlist, cell, device)
@@ -356,6 +378,24 @@ def switched_summers(lines, nets):
     if seen != set(nets):
         raise BenchError(f"the front end lacks {', '.join(sorted(set(nets) - seen))}")
     return switched
+
+
+def ideal_decisions(symbols, vdd, delay):
+    """Each summer's fb pins, rail to rail through 50 Ohm, carrying the other path's
+    decisions: the even summer the odd bits, the odd summer the even bits, each held
+    for two UI from FB_LATENCY after the end of its bit."""
+    lines, nets = [], {}
+    for parity, (side, instance) in enumerate((("even", "xsumeven"), ("odd", "xsumodd"))):
+        bits = symbols[1 - parity::2]
+        start = TX_START + delay + (2 - parity) * UI + FB_LATENCY
+        for pin, sign in (("p", 1), ("n", -1)):
+            net = f"fb{side}{pin}"
+            levels = [vdd if sign * bit > 0 else 0.0 for bit in bits]
+            lines.append(prbs.pwl_source(f"v{net}", f"s_{net}", "0",
+                                         prbs.pwl_points(levels, 2 * UI, FB_EDGE, start)))
+            lines.append(f"r{net} s_{net} {net} {SOURCE_OHMS}")
+        nets[instance] = (f"fb{side}p", f"fb{side}n")
+    return lines, nets
 
 
 def decision_clocks(vdd, rising):
@@ -404,41 +444,59 @@ def decision_sources(symbols, vdd, delay):
     return lines, dict(sorted(nets.items()))
 
 
+def path_lines(symbols, vdd, channel, loads, summers, levels):
+    """The path from the transmitter's 50 Ohm on, with its own reference and code
+    sources; the transmitter's two sources stand outside."""
+    lines = [line for line in transmitter(symbols, UI, channel) if not line.startswith("vtx")]
+    return (lines + supplies(vdd)[1:] + front_end(loads, summers)
+            + code_sources(levels[0][1], ("tap", "dly"))
+            + switched_code_sources(levels, ("ctle",)))
+
+
+def driven_copy(copy, symbols, channel):
+    """The transmitter's two sources, renamed for one copy of the path, and the copy."""
+    sources = [line for line in transmitter(symbols, UI, channel) if line.startswith("vtx")]
+    if len(sources) != 2:
+        raise BenchError("the bench transmitter no longer has two sources named vtx")
+    lines = [line.replace(" txsp ", f" txsp_{copy} ", 1).replace(" txsn ", f" txsn_{copy} ", 1)
+             .replace("vtx", f"vtx{copy}_", 1) for line in sources]
+    return lines + [f"x{copy} txsp_{copy} txsn_{copy} vdd ctle_path_{copy}"]
+
+
+def saved_blocks(netlist, groups):
+    """The block probes of groups, their waves to write and the nets to save."""
+    blocks = block_probes(netlist, groups)
+    probes, saved = [], []
+    for vds, nets, vdssat in blocks.values():
+        probes += [vds, vdssat]
+        saved += nets + [vdssat]
+    return blocks, probes, saved
+
+
 def large_signal(setting, channel, loads, small_summers):
     """PRBS7 at 0.6 Vppd, and at a tenth of it in a second copy of the path,
     through one channel while the code steps through CODES.
 
     The large copy holds both summers as cells at tap code TAP_CODE with their fb
-    pins switching, so that its tails can be probed. The small copy holds them as
-    small_summers (their capacitance, or "cells" with static fb pins).
+    pins on ideal_decisions, so that the delay buffer's and the summers' main tails
+    can be probed. The small copy holds them as small_summers (their capacitance,
+    or "cells" with static fb pins).
     """
     vdd = setting.vdd
     delay = channel_delay(channel)
     plan = window_plan(delay)
     symbols = 2.0 * prbs.prbs(7, plan["count"], SEED) - 1
     levels = [(start, code_levels(vdd, code, TAP_CODE, 0)) for start, code in plan["schedule"]]
-    feedback, fb_nets = decision_sources(symbols, vdd, delay)
+    feedback, fb_nets = ideal_decisions(symbols, vdd, delay)
 
-    # the path from the transmitter's 50 Ohm on, with its own reference and code
-    # sources; the transmitter's two sources stand outside, one pair a copy
-    def path(summers):
-        lines = [line for line in transmitter(symbols, UI, channel) if not line.startswith("vtx")]
-        return (lines + supplies(vdd)[1:] + front_end(loads, summers)
-                + code_sources(levels[0][1], ("tap", "dly"))
-                + switched_code_sources(levels, ("ctle",)))
-
+    large = path_lines(symbols, vdd, channel, loads, "cells", levels)
+    small = path_lines(symbols, vdd, channel, loads, small_summers, levels)
     body = supplies(vdd)[:1]
     body += ([".subckt ctle_path_large txsp txsn vdd"]
-             + switched_summers(path("cells"), fb_nets) + feedback + [".ends ctle_path_large"])
-    body += [".subckt ctle_path_small txsp txsn vdd"] + path(small_summers) + [".ends ctle_path_small"]
-    for copy, scale in (("large", 1.0), ("small", 1.0 / SMALL_RATIO)):
-        sources = [line for line in transmitter(scale * symbols, UI, channel)
-                   if line.startswith("vtx")]
-        if len(sources) != 2:
-            raise BenchError("the bench transmitter no longer has two sources named vtx")
-        body += [line.replace(" txsp ", f" txsp_{copy} ", 1).replace(" txsn ", f" txsn_{copy} ", 1)
-                 .replace("vtx", f"vtx{copy}_", 1) for line in sources]
-        body.append(f"x{copy} txsp_{copy} txsn_{copy} vdd ctle_path_{copy}")
+             + switched_summers(large, fb_nets) + feedback + [".ends ctle_path_large"])
+    body += [".subckt ctle_path_small txsp txsn vdd"] + small + [".ends ctle_path_small"]
+    body += driven_copy("large", symbols, channel)
+    body += driven_copy("small", symbols / SMALL_RATIO, channel)
 
     probes = ["v(xlarge.c2p)-v(xlarge.c2n)", "v(xsmall.c2p)-v(xsmall.c2n)",
               "v(xlarge.c1p)-v(xlarge.c1n)", "v(xsmall.c1p)-v(xsmall.c1n)"]
@@ -447,15 +505,11 @@ def large_signal(setting, channel, loads, small_summers):
              for net in ("c1p", "c1n", "c2p", "c2n")]
     saved += [probe[2:-1] if probe.startswith("v(") else probe
               for pair in tail_probes().values() for probe in pair]
-    blocks = block_probes(setting.netlist)
-    for vds, nets, vdssat in blocks.values():
-        probes += [vds, vdssat]
-        saved += nets + [vdssat]
-    saved = list(dict.fromkeys(saved))
-    # The deciding slicers are clocked, so the deck takes the corner's largest step for such
-    # decks (1 ps at ff, where FRONT_END_STEP stopped with a timestep too small).
+    blocks, block_waves, block_nets = saved_blocks(setting.netlist, block_groups(("delay", "main")))
+    probes += block_waves
+    saved = list(dict.fromkeys(saved + block_nets))
     control = "\n".join(["save " + " ".join(saved),
-                         f"tran 0.5p {plan['stop']:.6e} 0 {setting.step}",
+                         f"tran 0.5p {plan['stop']:.6e} 0 {FRONT_END_STEP}",
                          "wrdata tran.txt " + " ".join(probes)])
     name = f"large_{channel}"
     run(setting, name, deck(f"ctle large signal, {channel} channel", setting.library(channel),
@@ -464,6 +518,36 @@ def large_signal(setting, channel, loads, small_summers):
     ctle = 4 + 2 * len(tail_probes())
     tails = dict(zip(blocks, zip(waves[ctle::2], waves[ctle + 1::2])))
     return plan, time, waves[:ctle], tails
+
+
+def dac_signal(setting, channel, loads, bits=DAC_BITS, codes=DAC_CODES):
+    """The large copy alone, PRBS7 at 0.6 Vppd through one channel while the code steps
+    through codes, bits at each, with both summers at tap code TAP_CODE and their fb pins
+    on decision_sources. Returns the plan, the time and the DAC cells' waves."""
+    vdd = setting.vdd
+    delay = channel_delay(channel)
+    plan = window_plan(delay, codes=codes, bits=bits)
+    symbols = 2.0 * prbs.prbs(7, plan["count"], SEED) - 1
+    levels = [(start, code_levels(vdd, code, TAP_CODE, 0)) for start, code in plan["schedule"]]
+    feedback, fb_nets = decision_sources(symbols, vdd, delay)
+
+    large = path_lines(symbols, vdd, channel, loads, "cells", levels)
+    body = supplies(vdd)[:1]
+    body += ([".subckt ctle_path_large txsp txsn vdd"]
+             + switched_summers(large, fb_nets) + feedback + [".ends ctle_path_large"])
+    body += driven_copy("large", symbols, channel)
+
+    blocks, probes, saved = saved_blocks(setting.netlist, block_groups(("dac",)))
+    # The deciding slicers are clocked, so the deck takes the corner's largest step for such
+    # decks (1 ps at ff, where FRONT_END_STEP stopped with a timestep too small).
+    control = "\n".join(["save " + " ".join(dict.fromkeys(saved)),
+                         f"tran 0.5p {plan['stop']:.6e} 0 {setting.step}",
+                         "wrdata tran.txt " + " ".join(probes)])
+    name = f"dac_{channel}"
+    run(setting, name, deck(f"ctle tap dac, {channel} channel", setting.library(channel),
+                            "\n".join(body), control))
+    time, waves = spice.wrdata_columns(setting.work / name / "tran.txt", len(probes))
+    return plan, time, dict(zip(blocks, zip(waves[::2], waves[1::2])))
 
 
 def large_signal_figures(channel, plan, time, waves):
@@ -489,19 +573,22 @@ def large_signal_figures(channel, plan, time, waves):
     return figures
 
 
-def block_figures(channel, plan, time, tails):
+def block_figures(channel, plan, time, tails, groups):
     """Tail margins of the delay buffer and the summers in one channel's transient.
 
-    tails maps (group, device) to its Vds and vdssat waves. Prints the smallest
-    margin of every delay buffer tail and of every summer group over the codes,
-    and the smallest of each block at every code.
+    tails maps (group, device) to its Vds and vdssat waves, and groups (from
+    block_groups) are those the deck probed. Prints the smallest margin of every
+    delay buffer tail and of every summer group over the codes, and the smallest of
+    each block (delay, summer main tails, summer DAC cells) at every code.
     """
     if not tails:
         raise measure.MeasurementError("no tail of the delay buffer or the summers was probed")
-    expected = {"delay"} | {f"summer_{side}_{kind}" for side in SUMMERS for kind in SUMMER_TAILS}
-    missing = expected - {group for group, _ in tails}
+    missing = set(groups) - {group for group, _ in tails}
     if missing:
         raise measure.MeasurementError(f"not probed: {', '.join(sorted(missing))}")
+    stray = {group for group, _ in tails} - set(groups)
+    if stray:
+        raise measure.MeasurementError(f"not of this deck: {', '.join(sorted(stray))}")
     margins = {code: {key: tail_margin(time, vds, vdssat, window)[0]
                       for key, (vds, vdssat) in tails.items()}
                for code, window in plan["windows"].items()}
@@ -509,37 +596,44 @@ def block_figures(channel, plan, time, tails):
     for device in sorted({device for group, device in tails if group == "delay"}):
         figures[f"delay_tail_margin_{device[1:]}_{channel}_mv"] = 1e3 * worst(
             {code: found[("delay", device)] for code, found in margins.items()})[1]
-    for side in SUMMERS:
-        for kind in SUMMER_TAILS:
-            group = f"summer_{side}_{kind}"
-            figures[f"summer_tail_margin_{side}_{kind}_{channel}_mv"] = 1e3 * worst(
+    for group in groups:
+        if group.startswith("summer_"):
+            figures[f"summer_tail_margin_{group[7:]}_{channel}_mv"] = 1e3 * worst(
                 {(code, key): value for code, found in margins.items()
                  for key, value in found.items() if key[0] == group})[1]
-    for block in ("delay", "summer"):
+    blocks = {"delay_tail_margin": "delay", "summer_tail_margin": "_main",
+              "summer_dac_margin": "_dac"}
+    for block, mark in blocks.items():
+        if not any(mark in group for group in groups):
+            continue
         for code, found in margins.items():
-            figures[f"{block}_tail_margin_{channel}_code{code}_mv"] = 1e3 * worst(
-                {key: value for key, value in found.items() if key[0].startswith(block)})[1]
-        figures[f"{block}_tail_margin_{channel}_mv"] = min(
-            figures[f"{block}_tail_margin_{channel}_code{code}_mv"] for code in margins)
+            figures[f"{block}_{channel}_code{code}_mv"] = 1e3 * worst(
+                {key: value for key, value in found.items() if mark in key[0]})[1]
+        figures[f"{block}_{channel}_mv"] = min(
+            figures[f"{block}_{channel}_code{code}_mv"] for code in margins)
     return figures
 
 
-def smallest_over_channels(figures, channels):
-    """The rows' figures: the smallest tail margin of each block over the channels."""
+def smallest_over_channels(figures, channels, dac_channels):
+    """The rows' figures: the smallest tail margin of each block over the channels,
+    and of the DAC cells over the channels their own deck ran."""
     picked = {}
-    for name, pattern in (("tail_margin_min_mv", "tail_margin_stage{stage}_{channel}_mv"),
-                          ("delay_tail_margin_min_mv", "delay_tail_margin_{channel}_mv"),
-                          ("summer_tail_margin_min_mv", "summer_tail_margin_{channel}_mv"),
-                          ("summer_main_margin_min_mv",
-                           "summer_tail_margin_{side}_main_{channel}_mv"),
-                          ("summer_dac_margin_min_mv",
-                           "summer_tail_margin_{side}_dac_{channel}_mv")):
+    for name, pattern, over in (
+            ("tail_margin_min_mv", "tail_margin_stage{stage}_{channel}_mv", channels),
+            ("delay_tail_margin_min_mv", "delay_tail_margin_{channel}_mv", channels),
+            ("summer_main_margin_min_mv", "summer_tail_margin_{side}_main_{channel}_mv", channels),
+            ("summer_dac_margin_min_mv", "summer_tail_margin_{side}_dac_{channel}_mv",
+             dac_channels)):
+        if not over:
+            raise measure.MeasurementError(f"no channel for {name}")
         keys = {pattern.format(stage=stage, side=side, channel=channel)
-                for stage in STAGES for side in SUMMERS for channel in channels}
+                for stage in STAGES for side in SUMMERS for channel in over}
         absent = sorted(key for key in keys if key not in figures)
         if absent:
             raise measure.MeasurementError(f"not measured: {', '.join(absent)}")
         picked[name] = worst({key: figures[key] for key in keys})[1]
+    picked["summer_tail_margin_min_mv"] = min(picked["summer_main_margin_min_mv"],
+                                              picked["summer_dac_margin_min_mv"])
     return picked
 
 
@@ -550,18 +644,27 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def measure_corner(setting, channels, cores, small_summers="capacitance"):
+def measure_corner(setting, channels, cores, small_summers="capacitance",
+                   dac_channels=(DAC_CHANNEL,), dac_bits=DAC_BITS):
     loads = slicer_loads(setting)
     figures, summer_load = ac_and_op(setting, loads)
     load = summer_load if small_summers == "capacitance" else "cells"
+    main_groups = block_groups(("delay", "main"))
+    dac_groups = block_groups(("dac",))
     with ThreadPoolExecutor(max_workers=cores) as pool:
+        # the clocked DAC decks first, since they take longest
+        dac_jobs = {channel: pool.submit(dac_signal, setting, channel, loads, dac_bits)
+                    for channel in dac_channels}
         jobs = {channel: pool.submit(large_signal, setting, channel, loads, load)
                 for channel in channels}
         for channel, job in jobs.items():
             plan, time, waves, tails = job.result()
             figures.update(large_signal_figures(channel, plan, time, waves))
-            figures.update(block_figures(channel, plan, time, tails))
-    figures.update(smallest_over_channels(figures, channels))
+            figures.update(block_figures(channel, plan, time, tails, main_groups))
+        for channel, job in dac_jobs.items():
+            plan, time, tails = job.result()
+            figures.update(block_figures(channel, plan, time, tails, dac_groups))
+    figures.update(smallest_over_channels(figures, channels, dac_channels))
     figures["compression_max_pct"] = trained_compression(figures, channels, setting.corner)[1]
     figures["slicer_input_load_ff"] = loads["input"] * 1e15
     return figures
@@ -578,6 +681,10 @@ def main():
     parser.add_argument("--small-summers", choices=("capacitance", "cells"),
                         default="capacitance",
                         help="the summers in the tenth-swing copy; the full-swing copy holds cells")
+    parser.add_argument("--dac-channel", action="append", choices=sorted(CHANNELS),
+                        help="once for each channel of the DAC deck; default the 16 dB one")
+    parser.add_argument("--dac-bits", type=int, default=DAC_BITS,
+                        help="bits a code in the DAC deck")
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()
 
@@ -591,7 +698,9 @@ def main():
         raise BenchError(f"the netlist lacks {', '.join(missing)}")
     before = cpu_seconds()
     channels = tuple(dict.fromkeys(args.channel or ("long", "short")))
-    figures = measure_corner(setting, channels, args.cores, args.small_summers)
+    dac_channels = tuple(dict.fromkeys(args.dac_channel or (DAC_CHANNEL,)))
+    figures = measure_corner(setting, channels, args.cores, args.small_summers, dac_channels,
+                             args.dac_bits)
     figures["ctle_cpu_s"] = cpu_seconds() - before
     for key, value in figures.items():
         print(f"{key} = {value:.4g}", flush=True)

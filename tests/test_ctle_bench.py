@@ -426,14 +426,38 @@ def test_device_nets_refuses_a_missing_or_miswired_tail(netlist):
         bench.device_nets(netlist, "delay_buf", "ntailp1")
 
 
+MAIN_GROUPS = ["delay", "summer_even_main", "summer_odd_main"]
+DAC_GROUPS = ["summer_even_dac", "summer_odd_dac"]
+
+
+def test_block_groups_of_each_deck():
+    assert bench.block_groups(("delay", "main")) == MAIN_GROUPS
+    assert bench.block_groups(("dac",)) == DAC_GROUPS
+
+
+@pytest.mark.parametrize("kinds", [(), ("tap",), ("main", "dacs")])
+def test_block_groups_refuses_an_unknown_kind(kinds):
+    with pytest.raises(bench.BenchError):
+        bench.block_groups(kinds)
+
+
 def test_block_probes_name_every_tail_of_both_summers():
-    probes = bench.block_probes(NETLIST)
+    probes = bench.block_probes(NETLIST, MAIN_GROUPS + DAC_GROUPS)
     assert len(probes) == 4 + 2 * 6
     assert probes[("delay", "ntailp1")] == ("v(xlarge.xdelay.sp1)", ["xlarge.xdelay.sp1"],
                                             "@n.xlarge.xdelay.ntailp1[vdssat]")
     assert probes[("delay", "ntailn2")][0] == "v(xlarge.xdelay.sn2)-v(xlarge.xdelay.lown)"
     assert probes[("summer_odd_main", "ntail")][0] == "v(xlarge.xsumodd.main)"
     assert probes[("summer_even_dac", "ntapcell0")][2] == "@n.xlarge.xsumeven.ntapcell0[vdssat]"
+
+
+def test_block_probes_of_the_dac_deck_are_the_dac_cells_alone():
+    probes = bench.block_probes(NETLIST, DAC_GROUPS)
+    assert sorted(probes) == sorted((f"summer_{side}_dac", f"ntapcell{bit}")
+                                    for side in ("even", "odd") for bit in range(5))
+    assert sorted(bench.block_probes(NETLIST, MAIN_GROUPS)) == sorted(
+        [("delay", device) for device in bench.DELAY_TAILS]
+        + [("summer_even_main", "ntail"), ("summer_odd_main", "ntail")])
 
 
 FRONT = ["xdelay c2p c2n dbp dbn dly3 dly2 dly1 dly0 vbn2 vdd 0 delay_buf",
@@ -462,6 +486,25 @@ def pwl_values(line_block, time):
     numbers = [float(x) for x in text.split("pwl(")[1].replace(")", " ").split()]
     corners = np.array(numbers).reshape(-1, 2)
     return np.interp(time, corners[:, 0], corners[:, 1])
+
+
+def test_ideal_decisions_carry_the_other_paths_bits():
+    symbols = np.array([1, -1, -1, 1, 1, 1, -1, -1, 1, -1], dtype=float)
+    vdd, delay = 0.7, 0.3e-9
+    lines, nets = bench.ideal_decisions(symbols, vdd, delay)
+    assert nets == FB_NETS
+    sources = {line.split()[0]: line for line in lines if line.startswith("v")}
+    assert sorted(sources) == ["vfbevenn", "vfbevenp", "vfboddn", "vfboddp"]
+    assert "rfbevenp s_fbevenp fbevenp 50" in lines
+    for name, first, ends in (("even", 1, 2), ("odd", 0, 1)):
+        bits = symbols[first::2]
+        start = TX_START + delay + ends * UI + bench.FB_LATENCY
+        # the middle of each two-UI hold, well clear of the 15 ps edges
+        middle = start + (np.arange(len(bits)) * 2 + 1) * UI
+        high = pwl_values(sources[f"vfb{name}p"], middle)
+        low = pwl_values(sources[f"vfb{name}n"], middle)
+        assert high == pytest.approx(np.where(bits > 0, vdd, 0.0))
+        assert low == pytest.approx(np.where(bits > 0, 0.0, vdd))
 
 
 FB_DECISIONS = {"xsumeven": ("dodd", "doddb"), "xsumodd": ("deven", "devenb")}
@@ -503,11 +546,12 @@ def test_decision_sources_carry_the_other_paths_bits():
             assert (high + low) / 2 == pytest.approx(np.full(len(bits), 0.8 * vdd))
 
 
-def block_tails(dips, time, level=0.20, vdssat=0.12):
-    """Tails of every group at `level` over vdssat, with Gaussian dips {(group, device): (at, depth)}."""
+def block_tails(dips, time, level=0.20, vdssat=0.12, groups=MAIN_GROUPS):
+    """Tails of the groups at `level` over vdssat, with Gaussian dips {(group, device): (at, depth)}."""
     keys = [("delay", device) for device in bench.DELAY_TAILS]
     keys += [(f"summer_{side}_{kind}", device) for side in bench.SUMMERS
              for kind, devices in bench.SUMMER_TAILS.items() for device in devices]
+    keys = [key for key in keys if key[0] in groups]
     tails = {}
     for key in keys:
         vds = np.full(len(time), level)
@@ -529,57 +573,92 @@ def test_block_figures_known_margins_in_either_order(order):
     first, second = order
     dips = {("delay", "ntailn2"): (plan["windows"][first][0] + 5.3 * UI, 0.05),
             ("delay", "ntailp1"): (plan["windows"][second][0] + 7.1 * UI, 0.02),
-            ("summer_odd_dac", "ntapcell3"): (plan["windows"][second][0] + 3.2 * UI, 0.10),
+            ("summer_odd_main", "ntail"): (plan["windows"][second][0] + 3.2 * UI, 0.10),
             ("summer_even_main", "ntail"): (plan["windows"][first][0] + 9.6 * UI, 0.04)}
-    figures = bench.block_figures("long", plan, time, block_tails(dips, time))
+    figures = bench.block_figures("long", plan, time, block_tails(dips, time), MAIN_GROUPS)
     assert figures["delay_tail_margin_tailn2_long_mv"] == pytest.approx(30.0, abs=0.01)
     assert figures["delay_tail_margin_tailp1_long_mv"] == pytest.approx(60.0, abs=0.01)
     assert figures["delay_tail_margin_tailp2_long_mv"] == pytest.approx(80.0, abs=0.01)
     assert figures[f"delay_tail_margin_long_code{first}_mv"] == pytest.approx(30.0, abs=0.01)
     assert figures[f"delay_tail_margin_long_code{second}_mv"] == pytest.approx(60.0, abs=0.01)
     assert figures["delay_tail_margin_long_mv"] == pytest.approx(30.0, abs=0.01)
-    assert figures["summer_tail_margin_odd_dac_long_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["summer_tail_margin_odd_main_long_mv"] == pytest.approx(-20.0, abs=0.01)
     assert figures["summer_tail_margin_even_main_long_mv"] == pytest.approx(40.0, abs=0.01)
-    assert figures["summer_tail_margin_even_dac_long_mv"] == pytest.approx(80.0, abs=0.01)
-    assert figures["summer_tail_margin_odd_main_long_mv"] == pytest.approx(80.0, abs=0.01)
     assert figures[f"summer_tail_margin_long_code{first}_mv"] == pytest.approx(40.0, abs=0.01)
     assert figures[f"summer_tail_margin_long_code{second}_mv"] == pytest.approx(-20.0, abs=0.01)
     assert figures["summer_tail_margin_long_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert not any("dac" in key for key in figures)
+
+
+@pytest.mark.parametrize("order", [(0, 3), (3, 0)])
+def test_block_figures_of_the_dac_deck_in_either_order(order):
+    plan, time = two_codes()
+    first, second = order
+    dips = {("summer_odd_dac", "ntapcell3"): (plan["windows"][second][0] + 3.2 * UI, 0.10),
+            ("summer_even_dac", "ntapcell0"): (plan["windows"][first][0] + 11.4 * UI, 0.03)}
+    tails = block_tails(dips, time, groups=DAC_GROUPS)
+    figures = bench.block_figures("short", plan, time, tails, DAC_GROUPS)
+    assert figures["summer_tail_margin_odd_dac_short_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["summer_tail_margin_even_dac_short_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures[f"summer_dac_margin_short_code{first}_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures[f"summer_dac_margin_short_code{second}_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert figures["summer_dac_margin_short_mv"] == pytest.approx(-20.0, abs=0.01)
+    assert not any(key.startswith(("delay", "summer_tail_margin_short")) or "main" in key
+                   for key in figures)
 
 
 def test_block_figures_follow_the_tail_level():
     """Twice the level over vdssat gives twice the margin."""
     plan, time = two_codes()
-    once = bench.block_figures("short", plan, time, block_tails({}, time, level=0.15))
-    twice = bench.block_figures("short", plan, time, block_tails({}, time, level=0.18))
+    once = bench.block_figures("short", plan, time, block_tails({}, time, level=0.15), MAIN_GROUPS)
+    twice = bench.block_figures("short", plan, time, block_tails({}, time, level=0.18), MAIN_GROUPS)
     assert once["summer_tail_margin_short_mv"] == pytest.approx(30.0, abs=0.01)
     assert twice["summer_tail_margin_short_mv"] == pytest.approx(60.0, abs=0.01)
     assert twice["delay_tail_margin_short_mv"] == pytest.approx(60.0, abs=0.01)
+    dac = bench.block_figures("long", plan, time,
+                              block_tails({}, time, level=0.18, groups=DAC_GROUPS), DAC_GROUPS)
+    assert dac["summer_dac_margin_long_mv"] == pytest.approx(60.0, abs=0.01)
 
 
 def test_block_figures_ignore_a_dip_outside_every_window():
     plan, time = two_codes()
     dips = {("summer_even_dac", "ntapcell4"): (plan["windows"][3][0] - 2 * UI, 0.2)}
-    figures = bench.block_figures("long", plan, time, block_tails(dips, time))
-    assert figures["summer_tail_margin_long_mv"] == pytest.approx(80.0, abs=0.01)
+    tails = block_tails(dips, time, groups=DAC_GROUPS)
+    figures = bench.block_figures("long", plan, time, tails, DAC_GROUPS)
+    assert figures["summer_dac_margin_long_mv"] == pytest.approx(80.0, abs=0.01)
 
 
-@pytest.mark.parametrize("garble", ["no_delay", "no_odd_dac", "empty", "nan", "vdssat_zero"])
+@pytest.mark.parametrize("garble", ["no_delay", "no_odd_main", "empty", "nan", "vdssat_zero",
+                                    "dac_in_main_deck"])
 def test_block_figures_refuse_missing_or_garbled_tails(garble):
     plan, time = two_codes()
     tails = block_tails({}, time)
     if garble == "no_delay":
         tails = {key: value for key, value in tails.items() if key[0] != "delay"}
-    elif garble == "no_odd_dac":
-        tails = {key: value for key, value in tails.items() if key[0] != "summer_odd_dac"}
+    elif garble == "no_odd_main":
+        tails = {key: value for key, value in tails.items() if key[0] != "summer_odd_main"}
     elif garble == "empty":
         tails = {}
     elif garble == "nan":
         tails[("delay", "ntailp2")][0][40] = np.nan
     elif garble == "vdssat_zero":
         tails[("summer_even_main", "ntail")][1][40] = 0
+    elif garble == "dac_in_main_deck":
+        tails.update(block_tails({}, time, groups=DAC_GROUPS))
     with pytest.raises(MeasurementError):
-        bench.block_figures("long", plan, time, tails)
+        bench.block_figures("long", plan, time, tails, MAIN_GROUPS)
+
+
+@pytest.mark.parametrize("garble", ["no_odd_dac", "nan"])
+def test_block_figures_of_the_dac_deck_refuse_missing_or_garbled_tails(garble):
+    plan, time = two_codes()
+    tails = block_tails({}, time, groups=DAC_GROUPS)
+    if garble == "no_odd_dac":
+        tails = {key: value for key, value in tails.items() if key[0] != "summer_odd_dac"}
+    else:
+        tails[("summer_odd_dac", "ntapcell2")][1][40] = np.inf
+    with pytest.raises(MeasurementError):
+        bench.block_figures("long", plan, time, tails, DAC_GROUPS)
 
 
 def channel_figures(long, short):
@@ -601,7 +680,7 @@ def channel_figures(long, short):
 @pytest.mark.parametrize("channels", [("long", "short"), ("short", "long")])
 def test_smallest_over_channels_in_either_order(channels):
     figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
-    picked = bench.smallest_over_channels(figures, channels)
+    picked = bench.smallest_over_channels(figures, channels, channels)
     assert picked == {"tail_margin_min_mv": 35, "delay_tail_margin_min_mv": 12,
                       "summer_tail_margin_min_mv": 45, "summer_main_margin_min_mv": 60,
                       "summer_dac_margin_min_mv": 45}
@@ -609,8 +688,18 @@ def test_smallest_over_channels_in_either_order(channels):
 
 def test_smallest_over_channels_of_one_channel():
     figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
-    picked = bench.smallest_over_channels(figures, ("long",))
+    picked = bench.smallest_over_channels(figures, ("long",), ("long",))
     assert picked["delay_tail_margin_min_mv"] == 12
+    assert picked["summer_tail_margin_min_mv"] == 50
+
+
+def test_smallest_over_channels_takes_the_dac_over_its_own_channels():
+    figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
+    for side in ("even", "odd"):
+        del figures[f"summer_tail_margin_{side}_dac_short_mv"]
+    picked = bench.smallest_over_channels(figures, ("long", "short"), ("long",))
+    assert picked["summer_dac_margin_min_mv"] == 50
+    assert picked["summer_main_margin_min_mv"] == 60
     assert picked["summer_tail_margin_min_mv"] == 50
 
 
@@ -620,4 +709,58 @@ def test_smallest_over_channels_refuses_a_missing_figure(drop):
     figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
     del figures[drop]
     with pytest.raises(MeasurementError):
-        bench.smallest_over_channels(figures, ("long", "short"))
+        bench.smallest_over_channels(figures, ("long", "short"), ("long", "short"))
+
+
+def test_smallest_over_channels_refuses_no_dac_channel():
+    figures = channel_figures((40, 90, 12, 70, 50, 65, 80), (35, 95, 20, 75, 45, 60, 85))
+    with pytest.raises(MeasurementError):
+        bench.smallest_over_channels(figures, ("long", "short"), ())
+
+
+def fake_decks(monkeypatch, tmp_path, vds=0.20, vdssat=0.12):
+    """A setting whose decks are kept as text and whose waves are flat at vds and vdssat."""
+    from types import SimpleNamespace
+    decks = {}
+    setting = SimpleNamespace(vdd=0.665, step="2p", netlist=NETLIST, work=tmp_path,
+                              library=lambda channel=None: "")
+
+    def run(setting, name, text):
+        decks[name] = text
+        return ""
+
+    def columns(path, count):
+        stop = float(decks[Path(path).parent.name].split("tran 0.5p ")[1].split()[0])
+        time = np.linspace(0, stop, 4001)
+        return time, [np.full(len(time), vds if k % 2 == 0 else vdssat) for k in range(count)]
+
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench.spice, "wrdata_columns", columns)
+    return setting, decks
+
+
+def test_dac_deck_holds_the_slicers_at_the_clocked_step(monkeypatch, tmp_path):
+    setting, decks = fake_decks(monkeypatch, tmp_path)
+    plan, time, tails = bench.dac_signal(setting, "long", {"input": 1e-15}, bits=31)
+    text = decks["dac_long"]
+    assert "tran 0.5p" in text and text.split("tran 0.5p ")[1].split()[2] == "2p"
+    assert "xdodd in_doddp in_doddn ckdb" in text and "xdesdeven deven" in text
+    assert "ctle_path_small" not in text and "xsmall" not in text
+    assert text.count("ctle_path_large") == 3
+    assert [code for _, code in plan["schedule"]] == [0, 3]
+    assert all(stop - start == pytest.approx(31 * UI) for start, stop in plan["windows"].values())
+    figures = bench.block_figures("long", plan, time, tails, DAC_GROUPS)
+    assert figures["summer_dac_margin_long_mv"] == pytest.approx(80.0, abs=0.01)
+    assert sorted({group for group, _ in tails}) == DAC_GROUPS
+
+
+def test_large_signal_deck_runs_at_the_front_end_step_on_ideal_decisions(monkeypatch, tmp_path):
+    setting, decks = fake_decks(monkeypatch, tmp_path, vds=0.15)
+    plan, time, waves, tails = bench.large_signal(setting, "short", {"input": 1e-15}, 2e-15)
+    text = decks["large_short"]
+    assert text.split("tran 0.5p ")[1].split()[2] == str(bench.FRONT_END_STEP)
+    assert " slicer\n" not in text and " deser4\n" not in text
+    assert "vfbevenp s_fbevenp" in text and "xsmall" in text
+    assert sorted({group for group, _ in tails}) == MAIN_GROUPS
+    figures = bench.block_figures("short", plan, time, tails, MAIN_GROUPS)
+    assert figures["summer_tail_margin_short_mv"] == pytest.approx(30.0, abs=0.01)
