@@ -59,14 +59,14 @@ Against the previous design (157 Ω and 230 Ω loads, 192-fin pairs, 56-fin tail
 
 ## Large-signal check (DR5)
 
-Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_short.sp`, the lane's macromodels with the coupling capacitors and pads in them) sends seeded PRBS7 from the bench transmitter (`rxlane.bench.transmitter`: 0.6 Vppd into a matched load, 50 Ω a side, 15 ps edges, common mode 0.35 V) into the front end above. The CTLE code steps 0, 1, 2, 3 through switched code sources (as in `model/characterise.py`). The first window opens 8 bits after the channel's delay and each later one 12 bits after its code switched, and each window compares one whole PRBS7 period (127 bits, the run of seven ones included). The same deck holds a second copy of the whole path, transmitter resistors, channel, reference and bias block included, driven by the same bits at a tenth of the swing and solved on the same time points. Ten times its output is the superposition of the small-signal pulse response for those bits, so no interpolation or pulse fit stands between the two. The deck holds the two clocked slicers that drive the summers' fb pins (below), so its largest step is that of the lane's decks with clocked slicers, `rxlane.bench.largest_step` (2 ps, 1 ps at ff). With `FRONT_END_STEP` (4 ps) the ff deck stopped with a timestep too small 10 ps after the first bit, on a node of the channel. Figures in this note from before that change were made at 4 ps with ideal fb sources.
+Method. One transient a channel (`channel/channel_long.sp`, `channel/channel_short.sp`, the lane's macromodels with the coupling capacitors and pads in them) sends seeded PRBS7 from the bench transmitter (`rxlane.bench.transmitter`: 0.6 Vppd into a matched load, 50 Ω a side, 15 ps edges, common mode 0.35 V) into the front end above. The CTLE code steps 0, 1, 2, 3 through switched code sources (as in `model/characterise.py`). The first window opens 8 bits after the channel's delay and each later one 12 bits after its code switched, and each window compares one whole PRBS7 period (127 bits, the run of seven ones included). The same deck holds a second copy of the whole path, transmitter resistors, channel, reference and bias block included, driven by the same bits at a tenth of the swing and solved on the same time points. Ten times its output is the superposition of the small-signal pulse response for those bits, so no interpolation or pulse fit stands between the two. The deck holds no clocked cell and runs at `FRONT_END_STEP` (4 ps). The summers' DAC cells are judged in a DAC deck of their own with clocked slicers on the fb pins (Delay buffer and summer tails).
 
 - Tail margin: for each tail (`ntailp`, `ntailn` of each stage), the smallest Vds − vdssat over the compared bits at the simulator's own time points, with vdssat the kit model's own `vdssat` saved at every time point of the transient (`@n.xlarge.xctle1.ntailp[vdssat]`). The bench prints it per stage, channel and code (`tail_margin_stage1_long_code0_mv`, ...), the smallest over codes and both sides (`tail_margin_stage1_long_mv`, ...) and the smallest of all (`tail_margin_min_mv`, must be ≥ 0). Every code of both channels counts.
 - Compression: the largest difference between the large-signal stage 2 output and the superposition over one window's bits, each bit sampled at the superposition's eye centre (the phase, in 1/32 UI, of the largest mean magnitude), as a percentage of the large-signal output's peak in that window. Expansion counts as well. The bench prints it per channel and code (`compression_long_code0_pct`, ...), the same at the stage 1 output (`compression_stage1_long_code0_pct`) and the largest over all four codes of each channel (`compression_long_pct`, `compression_short_pct`).
 
 The compression row, `compression_max_pct` (must be < 5), judges the codes the logic trains at the corner: codes 0 to 3 on the 16 dB channel at every corner, code 0 on the 5 dB channel at tt and ss, and codes 0 and 2 on the 5 dB channel at ff, where the logic trains code 2 on the model. The bench holds these codes in `TRAINED_CODES` and refuses a corner it has no entry for. Codes 1 to 3 over-equalise the 5 dB channel and drive the stage 2 output to 1.6 to 2.4 times its code 0 swing (0.27 to 0.42 Vppd at ss against 0.17), where the superposition's peak stands 1.09 to 1.32 times above the output's at ss (1.3 to 1.7 in the previous design). Where the logic does not train them they are printed and not judged. At ff the judged code 2 fails the row (Compression at the trained codes).
 
-The full-swing copy holds both summers as cells at tap code 31, each with its fb pins carrying the other path's decisions (below). The tenth-swing copy holds them as their input capacitance at 6 GHz, which the ac deck measures at the operating point with the summer cells in (7.5 to 9.8 fF a side for both with the present summer). With the summers as cells in the full-swing copy (and the summer of the summer note), own runs at ss and ff gave every CTLE figure of the tables below to the digits given. For the previous CTLE design a 2 ps largest step moved every tail margin by at most 0.5 mV and every compression by at most 0.12 points. That was not repeated for this design.
+The full-swing copy holds both summers as cells at tap code 31, each with its fb pins carrying the other path's decisions from ideal sources (below). The tenth-swing copy holds them as their input capacitance at 6 GHz, which the ac deck measures at the operating point with the summer cells in (7.5 to 9.8 fF a side for both with the present summer). With the summers as cells in the full-swing copy (and the summer of the summer note), own runs at ss and ff gave every CTLE figure of the tables below to the digits given. For the previous CTLE design a 2 ps largest step moved every tail margin by at most 0.5 mV and every compression by at most 0.12 points. That was not repeated for this design.
 
 Runs: `python3 benches/ctle.py --corner ss --folder /work/runs/ctlefix/final` and the same with `--corner ff`, transistors, both channels, 110.2 and 118.2 CPU s (`ctle_cpu_s`, the ac deck and slicer loads included).
 
@@ -97,13 +97,40 @@ The smallest stage 1 tail margin comes at the end of the run of seven ones, wher
 
 ### Delay buffer and summer tails
 
-The same transient probes the tails of the blocks behind the CTLE in the full-swing copy: the four tails of the delay buffer (`Ntailp1`, `Ntailn1`, `Ntailp2`, `Ntailn2`) and, in both summers, the main tail (`Ntail`) and the five DAC cells on the tap node (`Ntapcell4` to `Ntapcell0`). The bench finds each device by name in the netlist and reads its drain and source nets there, so the probes follow a redesign that keeps the device names. The margin is Vds less the kit model's vdssat at the simulator's own time points over the compared bits, as for the CTLE.
+The same transient probes the tails of the blocks behind the CTLE in the full-swing copy: the four tails of the delay buffer (`Ntailp1`, `Ntailn1`, `Ntailp2`, `Ntailn2`) and the main tail (`Ntail`) of both summers. The five DAC cells on each summer's tap node (`Ntapcell4` to `Ntapcell0`) are probed in the DAC deck below. The bench finds each device by name in the netlist and reads its drain and source nets there, so the probes follow a redesign that keeps the device names. The margin is Vds less the kit model's vdssat at the simulator's own time points over the compared bits, as for the CTLE.
 
-The summers run at tap code 31, where every DAC cell carries its current into the tap pair. Each summer's fb pins sit on the outputs of a slicer cell that decides the other path's bits, as in the lane: the even summer's on the odd data slicer (`dodd`, `doddb`, clocked by `ckdb`) and the odd summer's on the even one (`deven`, `devenb`, clocked by `ckd`). The two clocks are bench phases (a fundamental and a sixth of its third harmonic, about 25 ps edges) through 50 Ω, and each rises as its slicer's bit ends at the pins. The slicer's input carries that bit at 10 mVppd about 0.8·vdd through 50 Ω, set while its clock is low, and its code pins are at 0. `q` also drives a deser4 clocked as in the lane, and each output and clock has the lane's 0.15 fF wire load. The tap node dips at every crossing of the fb pins, and the DAC cells' figure is that dip. Until the slicer's output stage was redesigned (slicer note) the fb pins were ideal sources, rail to rail through 50 Ω with 15 ps edges that crossed at mid-rail, 25 ps after the end of each bit.
+The summers run at tap code 31, where every DAC cell carries its current into the tap pair. In the large-signal decks each summer's fb pins carry the other path's decisions from ideal sources, rail to rail through 50 Ω with 15 ps edges that cross at mid-rail 25 ps after the end of each bit: the even summer takes the odd bits and the odd summer the even bits. The tap pairs therefore switch with the data as in the lane, at no cost in step size. We kept these sources rather than static fb pins because they keep the tap current's steps on the summer outputs that the main tails see. The CTLE and the delay buffer see the fb pins only through the summers' input capacitance, and the main tail sits below the main pair, so these figures depend on the tap current stepping at each decision and not on the shape of the fb edges. They stay where the clocked slicers had them (table below).
 
-The bench prints the smallest margin of each delay buffer tail and of each summer group over the codes (`delay_tail_margin_tailp1_long_mv`, `summer_tail_margin_even_main_long_mv`, `summer_tail_margin_odd_dac_short_mv`, ...), the smallest of each block at every code (`delay_tail_margin_long_code0_mv`, `summer_tail_margin_long_code0_mv`, ...), and over both channels `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv` and `summer_tail_margin_min_mv` (the smaller of the last two). `tail_margin_min_mv` stays the CTLE's own.
+The DAC deck judges the DAC cells with each summer's fb pins on the outputs of a slicer cell that decides the other path's bits, as in the lane: the even summer's on the odd data slicer (`dodd`, `doddb`, clocked by `ckdb`) and the odd summer's on the even one (`deven`, `devenb`, clocked by `ckd`). The two clocks are bench phases (a fundamental and a sixth of its third harmonic, about 25 ps edges) through 50 Ω, and each rises as its slicer's bit ends at the pins. The slicer's input carries that bit at 10 mVppd about 0.8·vdd through 50 Ω, set while its clock is low, and its code pins are at 0. `q` also drives a deser4 clocked as in the lane, and each output and clock has the lane's 0.15 fF wire load. The tap node dips at every crossing of the fb pins, and the DAC cells' figure is that dip. The deck holds the full-swing copy alone on the 16 dB channel, with 0.6 Vppd PRBS7, CTLE codes 0 and 3 and 31 bits a code (`DAC_CHANNEL`, `DAC_CODES`, `DAC_BITS`). Its clocked slicers hold it to the largest step of the lane's clocked decks, `rxlane.bench.largest_step` (2 ps, 1 ps at ff). At 4 ps the ff deck stopped with a timestep too small, and at ss it gave 55.4 mV for 57.7 mV (summer note).
 
-The summer cells and the fb edges cost CPU time: the bench took 353.6 CPU s at ss with two decks at once and 272.8 CPU s at ff with one at a time, against 110 to 118 CPU s with the summers as capacitance in both copies. The two large-signal transients took 197 and 204 s of ngspice time at ss, where the whole bench took 110 CPU s before. The option of summer cells in the tenth-swing copy as well (`--small-summers cells`) was not run. Its fb pins stay static.
+The bench prints the smallest margin of each delay buffer tail and of each summer group over the codes (`delay_tail_margin_tailp1_long_mv`, `summer_tail_margin_even_main_long_mv`, `summer_tail_margin_odd_dac_long_mv`, ...), the smallest of each block at every code (`delay_tail_margin_long_code0_mv`, `summer_tail_margin_long_code0_mv` for the main tails, `summer_dac_margin_long_code0_mv`, ...), and `delay_tail_margin_min_mv`, `summer_main_margin_min_mv` (both channels), `summer_dac_margin_min_mv` (the DAC deck's channel) and `summer_tail_margin_min_mv` (the smaller of the last two). `tail_margin_min_mv` stays the CTLE's own.
+
+The DAC deck's shortcuts were checked against the full deck (own runs, transistors, ss at 85 °C and ff at its 0 °C, the DAC cells' smallest margin in mV):
+
+| DAC deck | ss | ff |
+|---|---|---|
+| 16 and 5 dB channels, codes 0 to 3, 127 bits a code, with the large-signal decks (before) | 57.7 | 160.0 |
+| 16 dB channel, codes 0 to 3, 127 bits a code | 57.72 | |
+| 16 dB channel, codes 0 to 3, 31 bits a code | 57.92 | 160.1 |
+| 5 dB channel, codes 0 to 3, 31 bits a code | 58.41 | |
+| 16 dB channel, codes 0 and 3, 31 bits a code (the bench) | 57.92 | 160.1 |
+| 5 dB channel, codes 0 and 3, 31 bits a code | | 163.2 |
+
+The smallest margin is the even summer's (fb from `dodd`) in every run, and it comes at code 0. The other codes lie 0.1 to 1.1 mV (ss) and 0.4 to 1.9 mV (ff) above it, and the 5 dB channel lies 0.5 mV (ss) and 3.1 mV (ff) above the 16 dB channel, so one channel and the two end codes are enough.
+
+The large-signal decks and the DAC deck run side by side. Against the bench that held the clocked slicers in both large-signal decks, the figures of every other row are unchanged and the CPU time falls to about a quarter at ss and a sixth at ff (`signoff sim signoff/rxlane.toml ctle --corner ss --at temp=85`, the same with `--at temp=0`, and `--corner ff`, each on an empty deck store, transistors):
+
+| Figure | ss, before | ss | ss 0 °C, before | ss 0 °C | ff, before | ff |
+|---|---|---|---|---|---|---|
+| `tail_margin_min_mv` | 42.93 | 42.93 | 36.86 | 36.86 | | 135.6 |
+| `compression_max_pct` | 3.878 | 3.878 | 3.870 | 3.870 | 12.22 | 12.22 |
+| `delay_tail_margin_min_mv` | 32.0 | 32.0 | | 33.74 | | 114.1 |
+| `summer_main_margin_min_mv` | 86.67 | 86.67 | | 90.49 | 153.6 | 153.7 |
+| `summer_dac_margin_min_mv` | 57.7 | 57.92 | | 67.12 | 160.0 | 160.1 |
+| `peaking_db` | 12.87 | 12.87 | | 13.52 | | 11.74 |
+| `ctle_cpu_s` | 841 | 229 | | 193 | 1484 | 246 |
+
+The ss 0 °C figures before are those of the 640-fin row in the Tail headroom section, and the ff main tail figure before is from the summer note. The large-signal decks take 55 to 80 s of ngspice time each and the DAC deck 67 to 71 s at ss and 116 to 137 s at ff, and these times varied with the machine's load between runs.
 
 Own runs, transistors, both channels, with the present summer and the delay buffer before its tails were redesigned (delay buffer note); the rows of the delay buffer are therefore its old tails:
 
@@ -122,7 +149,7 @@ The ss 0 °C and ff 85 °C columns use the ss and ff models at 0.665 V (own runs
 
 ### Tail headroom at ss and 0 °C
 
-Every tail of the signal path must keep 30 mV over its vdssat under the large-signal check. The rows `ctle_tail_margin` (ss at 85 °C and ff) and `ctle_tail_margin_cold` (ss at 0 °C) hold the CTLE's own `tail_margin_min_mv` to it. The cold row is a row of its own, so that the bench runs once more at ss rather than twice. That run costs 145 to 156 CPU s (`ctle_cpu_s` of the runs below).
+Every tail of the signal path must keep 30 mV over its vdssat under the large-signal check. The rows `ctle_tail_margin` (ss at 85 °C and ff) and `ctle_tail_margin_cold` (ss at 0 °C) hold the CTLE's own `tail_margin_min_mv` to it. The cold row is a row of its own, so that the bench runs once more at ss rather than twice. That run costs 193 CPU s (Delay buffer and summer tails).
 
 With the 384-fin stage 1 pair and the regulated mirror the CTLE tails kept 27.65 mV at ss in the CI run of 44da1b2, and the stage 1 tails 18.55 mV at ss and 0 °C on the short channel at code 0 (`signoff sim signoff/rxlane.toml ctle --corner ss --at temp=0` on bac80de, transistors). At the end of the run of seven ones the low-side source follows its gate down by about 0.12 V, and at 0 °C the pair needs more gate voltage, so its source sits lower. A wider pair in weak inversion needs less gate voltage for the same current, which lifts both sources. The cost is the pair's own drain headroom on the high side, which shows as a little more compression in stage 1.
 
@@ -248,12 +275,13 @@ Attempts on the large-signal check, each run with `python3 benches/ctle.py --cor
 ## Running the bench
 
 ```
-python3 benches/ctle.py --corner ss --folder /work/runs/ctle       # everything, both channels, about 350 CPU s
+python3 benches/ctle.py --corner ss --folder /work/runs/ctle       # everything, both channels, about 200 CPU s
 python3 benches/ctle.py --corner ss --channel long                 # one channel (default folder build/ctle)
+python3 benches/ctle.py --corner ss --dac-channel short --dac-bits 127   # the DAC deck on the 5 dB channel, 127 bits a code
 python3 benches/ctle.py --corner ss --small-summers cells          # summer cells in the tenth-swing copy too
 ```
 
-Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer, deser4 and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`). `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the codes trained at each corner and refuses an unknown corner, checks that the tail probes find their devices in the netlist, that each summer's fb pins sit on the slicer of the other path's bits and that its clock rises as each bit ends, and refuses missing or garbled input.
+Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` (the netlist must hold rx_term, ctle_stage1, ctle_stage2, delay_buf, summer, slicer, deser4 and bias) and prints `peaking_db`, `tail_margin_min_mv`, `delay_tail_margin_min_mv`, `summer_main_margin_min_mv`, `summer_dac_margin_min_mv`, `compression_max_pct` and `ctle_cpu_s` with the other figures. It runs two ngspice decks at once (`--cores`), the DAC deck first because it takes longest. `tests/test_ctle_bench.py` checks its measurements on waveforms with known answers, checks that the compression row takes the codes trained at each corner and refuses an unknown corner, checks that the tail probes find their devices in the netlist, that the large-signal decks' ideal fb sources carry the other path's bits, that in the DAC deck each summer's fb pins sit on the slicer of the other path's bits and that its clock rises as each bit ends, that the large-signal decks run at `FRONT_END_STEP` without a clocked cell and the DAC deck at the corner's clocked step without the tenth-swing copy, and refuses missing or garbled input.
 
 ## Seen while choosing a planted fault
 

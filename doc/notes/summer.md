@@ -103,7 +103,7 @@ The same deck at two crossings of the corner table, the ss models at 0 °C and t
 
 ### Under the CTLE bench's full-swing PRBS
 
-The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at tap code 31 in its full-swing copy. The fb pins of each sit on a data slicer cell of the other path, clocked by a bench phase as its bit ends at the pins and loaded with a deser4 and the lane's wire loads, and the deck runs at the largest step of decks with clocked slicers (2 ps, 1 ps at ff). Own runs of `signoff sim signoff/rxlane.toml ctle --corner C` (transistors, both channels, CTLE codes 0 to 3, the present output stage of the slicer):
+The `ctle` bench (CTLE note, large-signal check) judges the DAC cells in a DAC deck of its own, the full-swing copy of the front end with both summers as cells at tap code 31. The fb pins of each sit on a data slicer cell of the other path, clocked by a bench phase as its bit ends at the pins and loaded with a deser4 and the lane's wire loads, and the deck runs at the largest step of decks with clocked slicers (2 ps, 1 ps at ff). The bench's DAC deck runs the 16 dB channel at CTLE codes 0 and 3 with 31 bits a code, and gave 57.92 mV at ss and 160.1 mV at ff (CTLE note). The table is from before, when the large-signal decks held the slicers on both channels at codes 0 to 3 with 127 bits a code. Own runs of `signoff sim signoff/rxlane.toml ctle --corner C` (transistors, the present output stage of the slicer):
 
 | Figure (mV) | ss | ff |
 |---|---|---|
@@ -113,7 +113,7 @@ The `ctle` bench (CTLE note, large-signal check) holds both summers as cells at 
 | `summer_main_margin_min_mv` | 87.0 | 153.6 |
 | `ctle_cpu_s` (s) | 841 | 1484 |
 
-At the 4 ps step of the front-end decks the ss run gave 55.4 mV (57.7 mV at 2 ps), and the ff run stopped with a timestep too small, so the bench now takes the clocked decks' step (CTLE note). The even summer, fed from the odd data slicer, has the smaller margin at both corners.
+At the 4 ps step of the front-end decks the ss run gave 55.4 mV (57.7 mV at 2 ps), and the ff run stopped with a timestep too small, so the DAC deck takes the clocked decks' step (CTLE note). The even summer, fed from the odd data slicer, has the smaller margin at both corners.
 
 The table below is from before, with the former output stage and the fb pins on ideal sources, rail to rail through 50 Ω with 15 ps edges that crossed at mid-rail 25 ps after the end of each bit. Own runs of `python3 benches/ctle.py --corner CORNER` (transistors, both channels, CTLE codes 0 to 3; ss 0 °C and ff 85 °C with the ss and ff models at 0.665 V, given to the bench as signoff gives its corner):
 
