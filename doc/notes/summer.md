@@ -152,3 +152,31 @@ DAC cells under switching, against the 30 mV asked of every tail (ss, summer dec
 5. The slicer's output stage breaks before it makes (12-fin pull-ups, 1-fin pull-downs, slicer note), and the deck's fb pins sit on the slicer cell: 56.0 mV at ss and 159.2 mV at ff, overshoot 2.6% and 4.1%. With the former output stage on the slicer cell the same deck gave −108.1 mV at ss, below the −62 mV of the ideal ramps, because its outputs crossed at 0.23 to 0.32 of vdd. In the ctle bench, whose fb pins now sit on slicer cells too, `summer_dac_margin_min_mv` is 57.7 mV at ss and 160.0 mV at ff. Kept, and nothing was changed in the summer.
 
 A clamp device from vdd to the tap node was worked by hand and not built: to hold the node above 0.15 V at ss it must pass 0.2 mA at 0.31 V of gate drive, and 110 mV lower in normal operation it still leaks about 10% of h1 at code 31, unevenly over the codes. Before attempt 5 the best figure was −35 mV (attempt 2).
+
+## DFE loop spare
+
+The lane's `dfe_loop_spare` row takes the edge slicer's clock crossing, about 38.6 ps after the decision's clock at ss, less the instant at which the differential tap current (`Ntapp` less `Ntapn`) settles within 5% of its step. With the output stage of attempt 5 the lane at ss with the CTLE held at code 0 trained tap code 8 and gave −4.43 ps. The current settled within 5% at most 43.1 ps after the decision's clock, overshot its 55 uA by about 24 uA and decayed with a time constant near 7 ps.
+
+At code 8 the tap node sits at 0.37 V. The old fb side starts to fall before the new one rises, so at the crossing (0.73 to 0.80 of vdd) the tap node follows it down by about 100 mV. The node then recovers through the new side, and the charge of its capacitance flows as the overshoot. A probe on a copy of the deck gives about 3.2 fF against 0.8 mS for the conducting device, and the fb pin itself takes about 10 ps more to reach vdd. The cell gates are kicked by about 2 mV, which accounts for only 1% of the step. At code 31 the current is four times larger and the spare is positive, so the loop is tightest at the low codes that the logic trains.
+
+### Runs
+
+We iterated on a shortened copy of `benches/summer_tap.sp` with only the settling transient, at a fixed tap code (own runs, ss, transistors). The figures are measured from the slicer cell's clock crossing vdd/2, with the final value taken 83.3 ps later, as the lane bench does. The spare assumes the edge clock 38.6 ps after the decision's clock. The deck reads about 1 ps slower than the lane on the design as it was (44.2 against 43.1 ps). The margin is the smallest DAC cell Vds less vdssat over the transient at code 31.
+
+| Attempt | Settled within 5%, rising / falling decision (ps) | Spare in the deck (ps) | Overshoot (%) | fb crossing (vdd) | DAC cell margin, code 31 (mV) |
+|---|---|---|---|---|---|
+| Design as it was | 44.2 / 43.7 | −5.6 | 21.8 | 0.73 / 0.80 | 56.0 |
+| 1. Slicer pull-ups 20 fins, pull-up gate drivers 5 fins | 42.9 / 42.9 | −4.3 | 16.0 | 0.80 / 0.85 | |
+| 2. Tap pair 20 fins | 41.7 / 40.5 | −3.1 | 20.1 | 0.71 / 0.80 | |
+| 3. Attempts 1 and 2 together | 40.2 / 39.3 | −1.6 | 14.7 | 0.79 / 0.84 | 60.3 |
+| 4. As 3, with the slicer pull-downs as two stacked 1-fin devices | 42.4 / 39.4 | −3.8 | 9.4 | 0.86 / 0.90 | |
+| 5. As 3, without pull-downs and with 2-fin keeper nmos | 43.2 / 42.3 | −4.6 | 10.2 | 0.89 / 0.91 | |
+| 6. As 4, with a 16-fin tap pair | 40.6 / 36.1 | −2.0 | 8.5 | 0.86 / 0.90 | |
+| 7. As 3, with a 16-fin tap pair and an 8-fin dump pair | 38.8 / 37.4 | −0.2 | 13.6 | 0.79 / 0.84 | 34.2 |
+| 8. Slicer pull-ups 28 fins, gate drivers 7 fins, tap pair 20 fins | 39.9 / 38.8 | −1.3 | 11.9 | 0.82 / 0.87 | |
+| 9. Slicer of 8, tap pair 16 fins, dump pair 8 fins | 38.4 / 36.6 | +0.2 | 10.9 | 0.81 / 0.87 | 39.4 |
+| 10. Slicer of 8, tap pair 18 fins, dump pair 9 fins | | | | | 54.4 |
+
+A later crossing alone (attempts 4 and 5) does not help. The tap current then starts to move later, and the old side, which falls more slowly, keeps part of the current. Stronger pull-ups help because the new side reaches vdd sooner, and a smaller tap pair helps because its source capacitance is a large part of the tap node's, while its gm at code 8 barely depends on its size. The smaller pair lowers the tap node at full scale, which costs DAC cell margin at code 31 and about 4% of h1 full scale. Attempt 10 was not run at code 8.
+
+Attempt 9 is the candidate. The whole deck with it (own runs of `benches/summer_tap.sp` with the corner header and the lane cells, transistors) gave at ss h1 66.5 mV at code 31 (69.1 mV before), a largest step error of 0.09 LSB, monotonic, the DAC cells 39.4 mV over vdssat under switching and 76.3 mV at rest at code 31, and the tap within 10% of final 31.1 ps after the clock. At ff the same deck gave 159.5 mV under switching, h1 67.5 mV and 0.06 LSB. The lane run to confirm it (`benches/lane.py --channel long --corner ss --ctle 0 --cores 1`, transistors) trained tap code 7 on the model and characterised the tap at 66.4 mV full scale, but its lane transient ran past the bench's 3600 s limit on a loaded machine and gave no figures. The slicer's signoff bench and the ctle bench were not run on it. The circuits are therefore left as they were, and the candidate's spare in the lane is still open.
