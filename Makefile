@@ -33,7 +33,7 @@ lane-ff: setup
 # the DFE bench of signoff: the CTLE held at code 0 at ss, so that h1 is large and the
 # logic trains the tap to it
 lane-ctle0: setup
-	$(PY) benches/lane.py --channel long --corner ss --ctle 0 --cores $(CORES) \
+	$(PY) benches/lane.py --channel long --corner ss --ctle 0 --dfe --cores $(CORES) \
 		--work build/lane/long_ss_ctle0
 
 # DR4: the transmitter launched 108 ps late, where the delay loop ends at code 4 at ss

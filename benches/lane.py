@@ -330,6 +330,8 @@ def main():
     parser.add_argument("--cores", type=int, default=3, help="block decks run side by side")
     parser.add_argument("--segments", type=int, default=1,
                         help="compared words split over this many lane transients side by side")
+    parser.add_argument("--dfe", action="store_true",
+                        help="print the DFE loop's spare from the summers' tap currents")
     parser.add_argument("--work", default=None)
     ARGS = parser.parse_args()
     rate = check_rate(ARGS.rate)
@@ -433,7 +435,7 @@ def main():
             group_pj[group] += value * carried
         instants_measured.append(clock_instant(time, waves["v(xlane.ckd)"], waves["v(cks0)"],
                                                vdd, period, window))
-        if codes.tap:
+        if ARGS.dfe and codes.tap:
             for summer, clocks in DFE_CLOCKS.items():
                 current = (waves[f"@n.xlane.xsum{summer}.ntapp[ids]"]
                            - waves[f"@n.xlane.xsum{summer}.ntapn[ids]"])
@@ -479,7 +481,7 @@ def main():
         print(f"dfe_changes = {len(spares)}")
         print(f"dfe_settle_ps = {settle * 1e12:.2f}")
         print(f"dfe_spare_ps = {min(edge - settled for _, settled, edge in spares) * 1e12:.2f}")
-    else:
+    elif ARGS.dfe:
         print("DFE loop: the tap trained to code 0, so no spare is measured")
     print(f"energy_pj_per_bit = {energy:.4f}")
     for group, value in group_pj.items():

@@ -11,7 +11,7 @@
 
 With `--segments N` the 16 compared words are split over N lane transients that run side by side, each sending the PRBS from where the one before left its compared bits, with a preamble of its own, so that together they compare one run of the sequence; their errors and bits add up, and their summer eyes are taken as one eye over all their samples. Each segment repeats the preamble, the channel's delay and the deserialisers' latency, about 55 bits, so two segments cost about 30% more CPU than one transient and take about two thirds of its time. Signoff runs one segment, because CI's budget is set in CPU minutes for a machine that may have only two cores.
 
-The DFE figures come from each summer's differential tap current, the drain current of `Ntapp` less that of `Ntapn`. After every rising crossing of the other path's data clock in the eye window (`ckdb` for the even summer, `ckd` for the odd one), the current's step runs from its value there to its value at the summer's own data sample after the next edge sample. Steps of at least half the largest are changes of the tap. For each change, the settled instant is the last one at which the current lies more than 5% of its step from its final value, and the spare is the edge slicer's clock crossing (`ckeb` for the even summer, `cke` for the odd one) less that instant. `dfe_spare_ps` is the smallest spare over both summers, `dfe_settle_ps` the longest settling after the decision's clock crossing, and `dfe_changes` the count. The current is taken rather than the summer output, because the output also carries the data, and rather than the tap node, whose dip says nothing about the steering. With the tap at code 0 the bench prints no spare. `measure.tap_spares` is tested on stepped currents with known settling in `tests/test_measure.py`.
+The DFE figures come from each summer's differential tap current, the drain current of `Ntapp` less that of `Ntapn`. After every rising crossing of the other path's data clock in the eye window (`ckdb` for the even summer, `ckd` for the odd one), the current's step runs from its value there to its value at the summer's own data sample after the next edge sample. Steps of at least half the largest are changes of the tap. For each change, the settled instant is the last one at which the current lies more than 5% of its step from its final value, and the spare is the edge slicer's clock crossing (`ckeb` for the even summer, `cke` for the odd one) less that instant. `dfe_spare_ps` is the smallest spare over both summers, `dfe_settle_ps` the longest settling after the decision's clock crossing, and `dfe_changes` the count. The current is taken rather than the summer output, because the output also carries the data, and rather than the tap node, whose dip says nothing about the steering. The bench prints the spare only with `--dfe` (the `dfe16` bench), and not at tap code 0. At the tap codes of 1 to 4 that lane16 trains, the summer output's own swing moves the tap devices' drain currents by more than 5% of the small step, so the figure there says nothing about the loop (−42.06 ps at tt in a clean-clone run of b7b0b76, transistors). `measure.tap_spares` is tested on stepped currents with known settling in `tests/test_measure.py`.
 
 The error count takes its offset from the model: the data clock's crossing for the trained code, moved by whole UIs to within half a UI of the pulse's peak less the aperture, names the sent bit that each decision holds. The summer eyes label each clock crossing the same way, so a bit slip shows as errors and a shut eye rather than being aligned away. The model's eye is sampled at its own clock crossings, with no noise or jitter, the other path's decisions taken as right.
 
