@@ -473,6 +473,14 @@ def saved_blocks(netlist, groups):
     return blocks, probes, saved
 
 
+def transient(setting, name, title, channel, body, saved, probes, stop, step):
+    """One transient deck in the run folder name; returns the time and the probes' waves."""
+    control = "\n".join(["save " + " ".join(saved), f"tran 0.5p {stop:.6e} 0 {step}",
+                         "wrdata tran.txt " + " ".join(probes)])
+    run(setting, name, deck(title, setting.library(channel), "\n".join(body), control))
+    return spice.wrdata_columns(setting.work / name / "tran.txt", len(probes))
+
+
 def large_signal(setting, channel, loads, small_summers):
     """PRBS7 at 0.6 Vppd, and at a tenth of it in a second copy of the path,
     through one channel while the code steps through CODES.
@@ -508,13 +516,8 @@ def large_signal(setting, channel, loads, small_summers):
     blocks, block_waves, block_nets = saved_blocks(setting.netlist, block_groups(("delay", "main")))
     probes += block_waves
     saved = list(dict.fromkeys(saved + block_nets))
-    control = "\n".join(["save " + " ".join(saved),
-                         f"tran 0.5p {plan['stop']:.6e} 0 {FRONT_END_STEP}",
-                         "wrdata tran.txt " + " ".join(probes)])
-    name = f"large_{channel}"
-    run(setting, name, deck(f"ctle large signal, {channel} channel", setting.library(channel),
-                            "\n".join(body), control))
-    time, waves = spice.wrdata_columns(setting.work / name / "tran.txt", len(probes))
+    time, waves = transient(setting, f"large_{channel}", f"ctle large signal, {channel} channel",
+                            channel, body, saved, probes, plan["stop"], FRONT_END_STEP)
     ctle = 4 + 2 * len(tail_probes())
     tails = dict(zip(blocks, zip(waves[ctle::2], waves[ctle + 1::2])))
     return plan, time, waves[:ctle], tails
@@ -540,13 +543,8 @@ def dac_signal(setting, channel, loads, bits=DAC_BITS, codes=DAC_CODES):
     blocks, probes, saved = saved_blocks(setting.netlist, block_groups(("dac",)))
     # The deciding slicers are clocked, so the deck takes the corner's largest step for such
     # decks (1 ps at ff, where FRONT_END_STEP stopped with a timestep too small).
-    control = "\n".join(["save " + " ".join(dict.fromkeys(saved)),
-                         f"tran 0.5p {plan['stop']:.6e} 0 {setting.step}",
-                         "wrdata tran.txt " + " ".join(probes)])
-    name = f"dac_{channel}"
-    run(setting, name, deck(f"ctle tap dac, {channel} channel", setting.library(channel),
-                            "\n".join(body), control))
-    time, waves = spice.wrdata_columns(setting.work / name / "tran.txt", len(probes))
+    time, waves = transient(setting, f"dac_{channel}", f"ctle tap dac, {channel} channel",
+                            channel, body, dict.fromkeys(saved), probes, plan["stop"], setting.step)
     return plan, time, dict(zip(blocks, zip(waves[::2], waves[1::2])))
 
 
