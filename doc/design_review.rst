@@ -313,11 +313,12 @@ yet stands on the project's pending list under the key given.
      - Project rows ``interpolator_swing`` (at least 0.3 Vppd at tt, ss and ff) and
        ``interpolator_swing_wire2x``: 0.383 / 0.333 / 0.405 Vppd and 0.332 Vppd with doubled wire
        loads (own runs, interpolator note). With the loads halved on a copy the swing is 0.173 Vppd
-       at ss. At ss with R and C at −10% the swing was 0.276 Vppd. The interpolators now have
-       250 Ω loads with the glitch mend, and cml2cmos an idle resistor that keeps the whole lane's
-       operating point off its keeper's balance point; the crossing gives 0.351 Vppd (own run of
-       ``scripts/crossed_corners.py --bench pi --crossing ss_rc_low``), and the crossed-corner table
-       is to be run again (pending: ``crossed_pi_swing_rc_low``, interpolator note).
+       at ss. At ss with R and C at −10% the swing is 0.276 Vppd. 250 Ω loads with the glitch mend,
+       and an idle resistor in cml2cmos that kept the whole lane's operating point off its keeper's
+       balance point, gave 0.351 Vppd there (own run of
+       ``scripts/crossed_corners.py --bench pi --crossing ss_rc_low``). The mend's clock map made
+       the model count 124 errors at tt, so the mend and the resistor were taken out and the loads
+       stay at 210 Ω (pending: ``crossed_pi_swing_rc_low``, interpolator note).
    * - L16
      - The tap DAC cells were judged on fb pins driven by ideal ramps that crossed at mid-rail, while
        the slicer's outputs crossed at 0.21 to 0.30 of vdd, the falling side leading. Driven by the

@@ -49,7 +49,7 @@ The table in `doc/crossed_corners.md` comes from the circuits of commit 603f184 
 - The whole lane has an operating point and runs 2 ns of transient at all four crossings.
 - The delay steps on the pulse edge are 4.77 to 5.19 ps at ss_0c, 4.62 to 5.10 ps at ff_85c_0v665 and 3.86 to 4.26 ps at ss_rc_low, all monotonic, but at ff_rc_high the largest is 6.21 ps against the 6 ps limit (5.67 to 6.21 ps). The step follows the R·C product of its ideal half and the gate half follows the fast process, so R and C at +10% on the fast process make the largest step. The delay rows are stated at ss only, so this stands on the pending list (`crossed_delay_ff_rc_high`); a mend (a smaller ideal part with more gate capacitance, which moves the other way over R and C) was not tried. With the step capacitors re-centred after this run (every notch 5% smaller, bit 2 a further 4%, delay buffer note) the pulse decks give 3.65 to 3.87 ps at ss_rc_low and 5.38 to 5.68 ps at ff_rc_high, 4.36 to 4.81 ps at the two temperature crossings (own runs, transistors).
 - The slicer's residual offset after the logic's trim is 2.3 to 3.0 mV at every crossing. The project's row `slicer_trim_nearest` missed at ff_rc_high (0.814 of a step) and at ff (0.773) in the table's run. With the half step's two codes counted apart the row gave 0.760 of a step at ff_rc_high. With the vote counting every sample at two spacings it gives 0.447 there and 0.496 to 0.530 at the other three crossings, with residuals of 1.60 to 1.94 mV (own runs at 31a37c3, slicer note).
-- The interpolators give 64 codes a turn with at most 2.9° of INL, but at ss_rc_low their smallest swing into cml2cmos is 0.276 Vppd against the project's 0.3 Vppd, because their load resistors follow rscale while the tail current does not. It stood on the pending list (`crossed_pi_swing_rc_low`). The interpolators now have 250 Ω loads, and on the circuits of a1afb03 the same crossing gives 0.351 Vppd and 2.88° of INL (own run of `scripts/crossed_corners.py --bench pi --crossing ss_rc_low --cores 1`, transistors), while the table still holds the earlier design (interpolator note).
+- The interpolators give 64 codes a turn with at most 2.9° of INL, but at ss_rc_low their smallest swing into cml2cmos is 0.276 Vppd against the project's 0.3 Vppd, because their load resistors follow rscale while the tail current does not. It stands on the pending list (`crossed_pi_swing_rc_low`). On the circuits of a1afb03, with 250 Ω loads, the same crossing gave 0.351 Vppd and 2.88° of INL (own run of `scripts/crossed_corners.py --bench pi --crossing ss_rc_low --cores 1`, transistors). Those loads came with the interpolator's glitch mend, which was taken out because its clock map made the model fail at tt, so the lane keeps its 210 Ω loads and the table's figure stands (interpolator note).
 - The tails behind the CTLE keep their margin over vdssat at every crossing that ran (delay buffer at least 40.9 mV, summer main tails at least 90.5 mV, under the CTLE bench's PRBS), while the summer's tap DAC cells dip below vdssat at every crossing, as at ss and ff (pending `summer_dac_margin`). The CTLE's own tail margin is smallest at ss_0c (23.4 mV) and its compression largest there (4.03%).  The CTLE runs at ff_85c_0v665 and ss_rc_low took 1,148 to 1,268 CPU s against 266 s at ss_0c, which we have not looked into. Those runs drove the fb pins from ideal sources. Since then the slicer's outputs break before they make and both the ctle bench and the summer deck drive fb from slicer cells, which gave 56.0 and 57.7 mV at ss and 159.2 and 160.0 mV at ff (summer note), and the crossings have not been run again.
 - The stretch peaking row (12 dB, stated at ss) reads 11.05 dB at ss_rc_low and 11.29 dB at ff_85c_0v665.
 - `benches/summer_tap.sp` runs at every crossing now: h1 is monotonic, the tap settles within 3.0 to 5.5 ps against 12.4 ps, and the summer's main-path gain falls to −0.17 dB at ss_rc_low (2.79 dB at ss_0c), since its loads follow rscale.
