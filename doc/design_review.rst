@@ -351,7 +351,8 @@ yet stands on the project's pending list under the key given.
      - Project rows ``dfe_errors``, ``dfe_bits``, ``dfe_model_agreement``, ``dfe_tap_trained`` and
        ``dfe_loop_spare`` at ss; ``tests/test_measure.py`` (the spare on stepped currents).
        Own run at b7b0b76 (transistors): 0 errors in 128 bits, tap 8, summer eye 30.81 mVppd,
-       model 2.12% off, spare −4.43 ps (−2.18 ps with the former output stage), so
+       model 2.12% off, spare −4.43 ps (−2.18 ps with the former output stage). CI run of
+       894f438: 0 / 128, tap 8, 30.16 mVppd, model 1.95% off, spare −4.58 ps, so
        ``dfe_loop_spare`` is pending with its attempts (summer note).
    * - L18
      - The CTLE compression row judged the 5 dB channel at code 0 only, while the logic trains code
@@ -364,6 +365,7 @@ yet stands on the project's pending list under the key given.
      - At ff the row fails at 12.22% (5 dB channel, code 2, stage 1 alone 4.00%); stage 2 scaled
        by 1.5 gave 12.14%, since the pairs' linear range limits it (pending
        ``rxlane:spec:ctle_compression``, CTLE note). Delay steps at ss 4.139 to 4.769 ps (own run).
+       CI run of 894f438: 12.22% at ff, 3.878% at ss.
    * - L19
      - The CTLE tails kept 27.65 mV over vdssat at ss and 23.4 mV at ss and 0 °C, and their row
        held them to 0 mV. The bias block's regulation amplifier tail sat 38 to 53 mV in triode.
@@ -470,4 +472,5 @@ yet stands on the project's pending list under the key given.
        ``tests/test_spice.py`` (the deck store). ``.ci/run`` on a clean clone of 44da1b2 under
        ``time``: 204.7 CPU minutes and 36.2 minutes of wall time on eight cores, the layout fault
        caught in the faults' 381 s; on cc3be59, with the flow on two threads, 203.3 CPU minutes
-       and 45.3 minutes of wall time (README).
+       and 45.3 minutes of wall time; on 894f438, with the DFE bench added and other simulations
+       running beside it, 204.6 CPU minutes and 51.5 minutes of wall time, SIGNOFF OPEN (README).

@@ -298,3 +298,10 @@ def test_inl_error_of_a_known_bow(tmp_path):
     (tmp_path / "code_instants_ps.txt").write_text("# code instant_ps\n0 1.0\n1 x\n")
     with pytest.raises(plot_inl.pi_bench.BenchError):
         plot_inl.read_instants(tmp_path)
+
+
+def test_every_signoff_bench_has_a_source():
+    import tomllib
+    with open(datasheet.ROOT / "signoff" / "rxlane.toml", "rb") as handle:
+        benches = [bench["name"] for bench in tomllib.load(handle)["bench"]]
+    assert benches and not [name for name in benches if name not in datasheet.SOURCES]
