@@ -63,7 +63,8 @@ bias-loop: setup
 	for corner in tt ss ff; do for temp in 0 85; do \
 		$(PY) benches/bias_loop.py --corner $$corner --temp $$temp || exit 1; done; done
 
-# each block's shortest bench and lane_op at the four crossed corners, and their table;
+# each block's shortest bench, lane_op, the whole lane on the 16 dB channel and the model
+# bench at the four crossed corners, and their table;
 # the benches' own cores count against CORES
 crossed-corners: setup
 	$(PY) scripts/crossed_corners.py --out build/crossed_corners --cores $(CORES) \

@@ -105,6 +105,12 @@ BENCHES = (
                  "main_gain_db", "dac_margin_switching_mv", "fb_cross_rise_frac")),
     Bench("bias_dc", ("bias",), "deck", path="benches/bias_dc.sp",
           shown=("supply_ua", "tail0_spread_pct", "tail1_spread_pct", "tail2_spread_pct")),
+    Bench("lane16", LANE_BLOCKS, "signoff", cores=3,
+          shown=("errors", "bits", "eye_height_mv", "eye_width_ui", "model_error_pct",
+                 "energy_pj_per_bit")),
+    Bench("model", LANE_BLOCKS, "signoff", cores=4,
+          shown=("eye_height_16db_mv", "eye_width_16db_ui", "eye_height_5db_mv",
+                 "eye_width_5db_ui", "errors_16db", "bits_16db", "errors_5db", "bits_5db")),
 )
 
 

@@ -120,7 +120,8 @@ def test_a_deck_that_never_reads_rscale_runs_with_the_corner_header():
 
 def test_every_bench_and_row_exists():
     rows = crossed.rows_for(crossed.BENCHES)
-    for name in ("delay", "pi", "slicer", "ctle", "lane_op", "deser4", "summer_tap", "bias_dc"):
+    for name in ("delay", "pi", "slicer", "ctle", "lane_op", "deser4", "summer_tap", "bias_dc",
+                 "lane16", "model"):
         assert any(row.bench == name for row in rows), name
     assert not any(row.name.endswith("_wire2x") for row in rows)
     dac = {row.name: row for row in rows if row.name.startswith("summer_dac")}

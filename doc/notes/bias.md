@@ -2,56 +2,44 @@
 
 ## Design
 
-The bench reference of 20 uA enters `iref` into a diode made of two stacked 4-fin NMOS devices. A matching stacked sink copies it into a 3-fin PMOS diode, and 3-fin PMOS devices mirror that current into seven diode-connected NMOS devices, one for each `vbn` output (the two of the CTLE through the regulated mirror below). The diodes have 2 fins, except those of the CTLE (24 fins on `vbn0` and 4 fins on `vbn1`) and the summers (6 fins on `vbn3` and `vbn4`). The CTLE's stage 1 tails then run at about 0.9 uA/fin, where their vdssat is low enough for the large-signal check (CTLE note), the stage 2 tails at about 5 uA/fin, and the summer tails at about 3.5 uA/fin, where their vdssat is 0.12 V at ss (summer note). The delay buffer takes a 2-fin copy of `vbn2` into a local diode of its own (delay buffer note). Every output has 1 pF to vss, and the PMOS gate has 0.5 pF to vdd.
+Every tail current is set by a voltage across a resistor of the loads' kind, so that the I·R of each resistor-loaded stage holds over `rscale`. The bench reference of 20 uA enters `iref` into a diode made of two stacked 4-fin NMOS devices. At 5 uA/fin that diode's voltage moves by less than 1% over 0 to 85 °C and over supply, and by about 6% over process (0.438 V at ss, 0.412 V at tt, 0.390 V at ff). A five-transistor amplifier (2-fin NMOS pair, 2-fin PMOS loads, a 6-fin tail of about 9 uA) drives the node `regulated` until `replica`, the drain of an 8-fin PMOS on `regulated`, sits at that voltage across Rset (19.9 kOhm). The PMOS then carries V(iref)/Rset, 20 uA at ss, and every output PMOS sits on `regulated` under vdd as it does, so the outputs carry the same current whatever the supply. The loop's dominant pole is 0.25 pF on `regulated` (Regulation loop).
 
-| Output | Tails fed | Diode |
-|---|---|---|
-| vbn0 | ctle_stage1 | 24 fins |
-| vbn1 | ctle_stage2 | 4 fins |
-| vbn2 | delay_buf | 2 fins |
-| vbn3 | summer, even | 6 fins |
-| vbn4 | summer, odd | 6 fins |
-| vbn5 | pi, data | 2 fins |
-| vbn6 | pi, edge | 2 fins |
+Each output is an 8-fin PMOS into a diode-connected NMOS device. The diodes have 2 fins, except those of the CTLE (24 fins on `vbn0` and 4 fins on `vbn1`) and the summers (6 fins on `vbn3` and `vbn4`). The CTLE's stage 1 tails then run at about 0.9 uA/fin, where their vdssat is low enough for the large-signal check (CTLE note), the stage 2 tails at about 5 uA/fin, and the summer tails at about 3.5 uA/fin, where their vdssat is 0.12 V at ss (summer note). The delay buffer takes a 2-fin copy of `vbn2` into a local diode of its own (delay buffer note). The `vbn2` output has 360 Ohm in its source, which holds the delay buffer's current at ss to that of the former plain mirror (Results). Every output has 1 pF to vss.
 
-The reference and sink are stacked because the sink drain follows vdd. A stack of two moves less with its drain than a single device and costs no headroom there, since the sink has about 0.28 V.
+| Output | Tails fed | Diode | Source resistor |
+|---|---|---|---|
+| vbn0 | ctle_stage1 | 24 fins | none |
+| vbn1 | ctle_stage2 | 4 fins | none |
+| vbn2 | delay_buf | 2 fins | 360 Ohm |
+| vbn3 | summer, even | 6 fins | none |
+| vbn4 | summer, odd | 6 fins | none |
+| vbn5 | pi, data | 2 fins | none |
+| vbn6 | pi, edge | 2 fins | none |
 
-The two CTLE outputs (`vbn0`, `vbn1`) take their PMOS gate from a regulated mirror instead of the diode. A copy of the reference stack (two 4-fin NMOS devices) is fed by an 8-fin PMOS on the node `regulated`, and a five-transistor amplifier (2-fin NMOS pair, 2-fin PMOS loads, a 6-fin tail of about 9 uA) drives `regulated` until the copy sits at the voltage of `iref`. That PMOS then carries the reference current with its drain at a fixed voltage and its source on vdd, as the output PMOS devices do, so the supply no longer changes their ratio. The copy also takes the reference current as it is, so the sink's drain, which follows vdd, drops out as well. The output PMOS devices have 8 fins too, each with 300 Ohm in its source, which holds the CTLE currents at ss within 2.5% of those of the earlier 3-fin mirror with 150 Ohm. The loop's dominant pole is 0.25 pF on `regulated` (Regulation loop).
+The amplifier keeps its own bias from the bench reference, through a stacked sink, a 3-fin PMOS diode on `mirror` and a 1-fin PMOS into a 4-fin diode (about 6 uA), so that its tail runs at 1.5 uA/fin with a vdssat near 0.1 V. Biased from the loop's own output, the loop would have a second state with no current at all. The amplifier has room to work only if `regulated` sits well above its tail. The 8-fin PMOS devices need about 0.33 V of Vsg at ss, which puts `regulated` near 0.34 V.
 
-The amplifier has room to work only if `regulated` sits well above its tail. The 8-fin PMOS devices need about 0.33 V of Vsg at ss, which puts `regulated` near 0.34 V, and the amplifier's tail takes its gate from a 4-fin diode of its own, fed by a 1-fin PMOS on `mirror` (about 6 uA), so that it runs at 1.5 uA/fin with a vdssat near 0.1 V.
-
-The other outputs keep the plain diode mirror, so the delay buffer, the summers and the interpolators see exactly the bias they saw before (`bias_dc.sp` gives the same currents on `vbn2` to `vbn6` as before the amplifier's redesign, to 0.02%).
+Rset is the only resistor that sets a current, and it follows `rscale` as the loads do. With R and C at −10% at ss the tails carry about 19 to 22% more than at ss, and at ff with R and C at +10% about 13 to 15% less than at ff (Results), so the swing and gain of each stage stay near those of the corner. Process still moves V(iref) by about 6% each way, which raises I·R at ss and lowers it at ff.
 
 ## Results
 
-`benches/bias_dc.sp` sweeps the supply over 0.665, 0.70 and 0.735 V at each corner. Each output drives a 10-fin replica tail held at 0.2 V, near the quiescent tail Vds of the CTLE at ss. The reference includes the 100 kΩ across the bench source. The figures come from own runs of that deck with the corner header and the bias block in front of it (transistors).
+`benches/bias_dc.sp` sweeps the supply over 0.665, 0.70 and 0.735 V at each corner. Each output drives a 10-fin replica tail held at 0.2 V, near the quiescent tail Vds of the CTLE at ss. The reference includes the 100 kΩ across the bench source. The operating point of the same deck gives each output device's current into its diode. The figures come from own runs of that deck with the corner header, or the crossing's header of `scripts/crossed_corners.py`, and the bias block in front of it (transistors).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Supply current at 0.70 V (uA) | 236.0 | 229.2 | 241.7 |
-| Replica tail current at 0.70 V, vbn2, vbn5 and vbn6 (uA/fin) | 9.44 | 8.66 | 9.98 |
-| Replica tail current over supply, vbn2, vbn5 and vbn6 | ±4.2% | ±4.9% | ±4.0% |
-| Replica tail current at 0.70 V, vbn1 (uA/fin) | 4.99 | 4.98 | 5.03 |
-| Replica tail current over supply, vbn1 | ±1.2% | ±0.9% | ±1.3% |
-| Replica tail current at 0.70 V, vbn3 and vbn4 (uA/fin) | 3.47 | 3.31 | 3.59 |
-| Replica tail current over supply, vbn3 and vbn4 | ±3.9% | ±4.4% | ±3.9% |
-| Replica tail current at 0.70 V, vbn0 (uA/fin) | 0.898 | 0.915 | 0.902 |
-| Replica tail current over supply, vbn0 | ±1.1% | ±0.5% | ±1.2% |
-
-With the earlier amplifier (3-fin mirror PMOS devices, 150 Ohm, a 1-fin tail on `iref`) the same deck gave 0.922, 0.930 and 0.921 uA/fin on `vbn0` (±1.1%, ±1.8%, ±1.2%), 5.10, 4.98 and 5.15 uA/fin on `vbn1` (±1.4%, ±2.4%, ±1.4%) and a supply current of 227.1, 219.3 and 232.6 uA. The new amplifier's bias branch adds about 9 uA.
-
-With the plain mirror on the CTLE outputs the deck gave 0.917, 0.893 and 0.946 uA/fin on `vbn0` (±3.7%, ±4.1%, ±3.8%), 5.07, 4.80 and 5.27 uA/fin on `vbn1` (±4.0%, ±4.5%, ±3.9%) and a supply current of 196.7, 188.4 and 203.1 uA. The regulated mirror adds about 30 uA. Its currents also spread less over the corners, so at ss the CTLE runs about 5% hotter at 0.665 V than before and at ff about 2.5% cooler.
-
-In the CTLE bench's ac deck (own runs at 0.665, 0.70 and 0.735 V, the CTLE note's front end with the bias block and the earlier amplifier, transistors) the stage currents move as follows.
-
-| Stage current | tt at 0.70 V (mA) | over supply, tt | ss at 0.70 V (mA) | ss at 0.665 V (mA) | over supply, ss |
+| Figure | tt | ss | ff | ss, R and C −10% | ff, R and C +10% |
 |---|---|---|---|---|---|
-| Stage 1, regulated mirror | 1.295 | ±2.5% | 1.301 | 1.255 | ±3.0% |
-| Stage 1, plain mirror | 1.288 | ±5.1% | 1.251 | 1.183 | ±5.3% |
-| Stage 2, regulated mirror | 1.185 | ±2.6% | 1.159 | 1.109 | ±3.7% |
-| Stage 2, plain mirror | 1.178 | ±5.0% | 1.120 | 1.055 | ±5.6% |
+| V(iref) (V) | 0.4123 | 0.4376 | 0.3901 | 0.4376 | 0.3901 |
+| Supply current at 0.70 V (uA) | 231.4 | 226.5 | 240.0 | 260.9 | 209.2 |
+| Output current into its diode, vbn0 (uA) | 22.53 | 22.30 | 23.65 | 27.20 | 19.54 |
+| Output current into its diode, vbn1 (uA) | 21.54 | 21.14 | 22.59 | 25.54 | 18.68 |
+| Output current into its diode, vbn2 (uA) | 18.78 | 18.49 | 19.53 | 22.20 | 16.03 |
+| Output current into its diode, vbn3 and vbn4 (uA) | 21.84 | 21.51 | 22.89 | 26.10 | 18.92 |
+| Output current into its diode, vbn5 and vbn6 (uA) | 20.82 | 20.11 | 21.88 | 23.86 | 18.14 |
+| Replica tail current at 0.70 V, vbn0 (uA/fin) | 0.907 | 0.895 | 0.949 | 1.085 | 0.786 |
+| Replica tail current at 0.70 V, vbn2 (uA/fin) | 8.53 | 8.24 | 8.94 | 9.75 | 7.40 |
+| Replica tail current over supply, every output | ±0.02 to ±0.33% | ±0.11 to ±0.50% | ±0.21 to ±0.33% | ±0.07 to ±0.61% | ±0.24 to ±0.31% |
 
-The spread is half the difference between the currents at 0.735 and 0.665 V over the current at 0.70 V. The tt currents moved by 0.5% (stage 1) and 0.6% (stage 2). What is left at ss is mostly the 100 kΩ across the bench reference and the tail Vds, which follows the termination common mode (0.8·vdd).
+The spread is half the difference between the currents at 0.735 and 0.665 V over the current at 0.70 V. At ss with R and C at −10% the outputs carry 19 to 22% more than at ss, against the 22% that holds I·R, and at ff with R and C at +10% 17 to 18% less than at ff. At ss at 0 °C the outputs stay within 1.3% of ss, and at ff at 85 °C and 0.665 V within 2.6% of ff. `vbn2` and the interpolators' outputs track a little less than `vbn0`, because their 2-fin diodes run at 10 uA/fin and leave their output PMOS less Vds.
+
+The former design took the bench reference through a stacked sink and a 3-fin PMOS diode on `mirror` into 3-fin PMOS output devices, and only the CTLE outputs through a regulated mirror with a copy of the reference stack in place of Rset. Its currents did not follow `rscale`, and its plain outputs moved ±4.0 to ±4.9% over supply. At ss the output currents were 22.55, 21.44, 18.48, 20.21 and 18.48 uA in the order of the table. On `vbn0`, `vbn2`, `vbn3` and `vbn5` they were 22.31, 20.93, 22.09 and 20.93 uA at tt and 22.70, 22.75, 23.72 and 22.75 uA at ff (own operating points of the same deck on the circuits of 894f438). The new block therefore gives the delay buffer its former current at ss and 10% and 14% less at tt and ff, the summers 6% more at ss and 1% and 3% less at tt and ff, and the interpolators 9% more at ss, 0.5% less at tt and 4% less at ff. Without the 360 Ohm source resistor the delay buffer's current at ss rose by 8.8%, and the `ctle` bench at ss gave `delay_tail_margin` 26.34 mV against its 30 mV row (own run, transistors, 389 CPU s).
 
 ### Regulation loop
 
@@ -61,32 +49,34 @@ Own runs of `python3 benches/bias_loop.py --corner CORNER [--temp T]` (transisto
 
 | Figure | tt | ss | ss, 0 °C | ff | ff, 85 °C |
 |---|---|---|---|---|---|
-| Loop gain at DC (dB) | 28.4 | 24.3 | 27.4 | 29.3 | 27.0 |
-| Unity-gain frequency (MHz) | 87.3 | 52.9 | 70.1 | 119.1 | 95.2 |
-| Phase margin (degrees) | 92.0 | 93.4 | 92.3 | 91.8 | 92.4 |
-| Offset, `iref` less the replica (mV) | 0.59 | 1.44 | 1.09 | 0.30 | 0.14 |
-| Amplifier tail, Vds over vdssat (mV) | 23.7 | 30.6 | 31.1 | 18.1 | 15.1 |
-| Amplifier output device, Vds over vdssat (mV) | 164.7 | 92.1 | 96.4 | 228.8 | 233.1 |
-| `vbn0` tail, step up (%) | 2.29 | 1.09 | 1.64 | 2.62 | 2.50 |
-| `vbn1` tail, step up (%) | 2.50 | 1.79 | 2.09 | 2.70 | 2.63 |
-| Overshoot, both tails, both steps (% of the step) | 0.00 | 0 | 0 | 0.00 | 0.00 |
-| Crossings of the final value, both tails, both steps | 0 | 0 | 0 | 0 | 0 |
-| Settling within 10% of the step, `vbn0` / `vbn1`, step up (ns) | 9.8 / 12.0 | 16.6 / 17.6 | 12.8 / 15.1 | 7.0 / 8.8 | 8.4 / 10.3 |
+| Loop gain at DC (dB) | 39.0 | 33.5 | 37.8 | 40.6 | 37.2 |
+| Unity-gain frequency (MHz) | 293 | 149 | 225 | 433 | 305 |
+| Phase margin (degrees) | 89.9 | 90.8 | 90.2 | 89.6 | 90.1 |
+| Offset, `iref` less the replica (mV) | 0.24 | 0.77 | 0.70 | 0.10 | −0.28 |
+| Amplifier tail, Vds over vdssat (mV) | 23.9 | 31.0 | 31.4 | 18.2 | 15.4 |
+| Amplifier output device, Vds over vdssat (mV) | 170.8 | 100.5 | 102.6 | 232.6 | 239.5 |
+| `vbn0` tail, step up (%) | 0.30 | −0.99 | −0.47 | 0.62 | 0.61 |
+| `vbn1` tail, step up (%) | 0.56 | −0.21 | 0.07 | 0.73 | 0.77 |
+| Largest overshoot past the final value, step up (% of the tail current) | 0.26 | 0.15 | 0.24 | 0.10 | 0.05 |
+| Settling within 10% of the step, `vbn0` / `vbn1`, step up (ns) | 10.5 / 11.3 | 10.4 / 18.4 | 11.3 / 21.5 | 6.4 / 7.7 | 7.9 / 9.2 |
 
-The earlier amplifier gave a loop gain of 22.5, 10.0, 14.7, 25.3 and 23.5 dB in the same columns, phase margins of 93 to 108 degrees and offsets of 4.1 to 13.9 mV, with its tail 38 to 53 mV under vdssat and its output device 9.8 mV under vdssat at ss.
+Rset in place of the replica stack raises the loop gain by 9 to 11 dB, since `replica` now has 22 kOhm to vss instead of the stack's 1/gm, and the unity-gain frequency rises with it, with no loss of phase margin. The supply steps now move the tails by less than 1%, so the bench's overshoot, which it gives as a share of the step, reaches 85% of a 0.30% step at tt. The table gives it as a share of the tail current instead.
+
+The former design (replica stack) gave a loop gain of 28.4, 24.3, 27.4, 29.3 and 27.0 dB in the same columns, 53 to 119 MHz, phase margins of 92 to 93 degrees, offsets of 0.14 to 1.44 mV and tail steps of 1.1 to 2.7%. The amplifier before that gave a loop gain of 22.5, 10.0, 14.7, 25.3 and 23.5 dB, phase margins of 93 to 108 degrees and offsets of 4.1 to 13.9 mV, with its tail 38 to 53 mV under vdssat and its output device 9.8 mV under vdssat at ss.
 
 The dominant pole is 0.25 pF on `regulated`. With 0.5 pF (own runs of the same bench) the phase margin was the same, but at ss the `vbn0` tail overshot its final value by 10% of its 1.09% step at 3 ns, dipped 24% of the step under it at 10 ns and then settled from below (0.36% of the tail current from top to bottom). The supply reaches the output PMOS at once, through its source and through the capacitor on `regulated`, while the loop and the reference resistor follow. With 1 pF the overshoot grew to 46% of the step, and with 0.25 pF it is gone at every corner, so it came from that early path and not from the loop's own poles.
 
 ## Open points
 
-- The replica tail at 0.2 V carries about 8% less than 10 uA/fin because the 2-fin output diodes sit at a Vds near 0.42 V. Tail sizes in the blocks on those outputs should count on about 9.4 uA/fin at tt.
-- The delay buffer, summer and interpolator outputs still move ±4.0 to ±4.9% over supply on the replica. The regulated mirror could feed them too, but their currents at tt would move by about 4% unless each output gets its own source resistor, and their blocks' data would change with them. We have not done it.
+- The replica tail at 0.2 V carries about 15% less than 10 uA/fin on `vbn2` and about 9% less on `vbn5` and `vbn6`, because the 2-fin output diodes sit at a Vds near 0.42 V. Tail sizes in the blocks on those outputs should count on that.
+- V(iref) still moves about 6% each way over process, so I·R is about 6% higher at ss and 5% lower at ff than at tt. A reference with no process term would need a bandgap, which the lane does not have.
 
 ## Design failures and fixes
 
-- The amplifier's 1-fin tail on `iref` sat 38 to 53 mV under its vdssat at every corner (Vds 0.13 V against a vdssat of 0.19 V at ss), and at ss its output device was 9.8 mV under vdssat too, because the 3-fin PMOS on `regulated` needed 0.43 V of Vsg and pulled the output down to 0.24 V. The loop gain was 10 dB at ss and the replica sat 13.9 mV under `iref`. The tail alone on a diode of its own (6 fins at 1.5 uA/fin) left triode, but the output device stayed in it at ss and the gain stayed low. With 6-fin PMOS devices on `regulated` the output device kept 67 mV at ss and the offset fell to 3.6 mV, with 8 fins 92 mV and 1.4 mV, with 12 fins 123 mV and −1.0 mV (own operating points of the bias block). We took 8 fins. The regulation then gave the CTLE about 4.5% more current at ss than before, which the 300 Ohm source resistors take back (Design).
+- The amplifier's 1-fin tail on `iref` sat 38 to 53 mV under its vdssat at every corner (Vds 0.13 V against a vdssat of 0.19 V at ss), and at ss its output device was 9.8 mV under vdssat too, because the 3-fin PMOS on `regulated` needed 0.43 V of Vsg and pulled the output down to 0.24 V. The loop gain was 10 dB at ss and the replica sat 13.9 mV under `iref`. The tail alone on a diode of its own (6 fins at 1.5 uA/fin) left triode, but the output device stayed in it at ss and the gain stayed low. With 6-fin PMOS devices on `regulated` the output device kept 67 mV at ss and the offset fell to 3.6 mV, with 8 fins 92 mV and 1.4 mV, with 12 fins 123 mV and −1.0 mV (own operating points of the bias block). We took 8 fins. The regulation then gave the CTLE about 4.5% more current at ss than before, which 300 Ohm source resistors took back, until Rset replaced the replica stack (Design).
 - With the faster amplifier and 0.5 pF on `regulated`, the `vbn0` tail overshot and then dipped under its final value once on a 70 mV supply step at ss, because the supply's direct path through the output PMOS arrived before the loop's correction. 0.25 pF removed it at every corner with the phase margin unchanged (Regulation loop).
 - The CTLE stage currents moved ±5.3% and ±5.6% over supply at ss against the ±5% budget, with the plain mirror (about ±1.5% from the 100 kΩ across the bench reference, ±3.4% from the mirrors and ±2% from the CTLE tail Vds). Two cascoded mirrors for `vbn0` and `vbn1` did not help (own runs of the bias deck at tt and ss, transistors). With a cascode gate one Vsg and 5 or 10 kΩ times about 10 uA below vdd, the reference PMOS went into triode and its stacked sink down to 0.17 V, and the replica moved ±6.7% and ±7.0% (5 kΩ) or ±6.3% and ±6.7% (10 kΩ) at ss, 14 to 9% below its current. With the cascode gates on vss the cascodes sit too close to their drains (the `vbn1` one at 0.13 V at ss), and the replica moved ±4.4% and ±5.3% at ss. The regulated mirror (Design) fixed it: ±3.0% and ±3.7% on the CTLE stages at ss.
 
+- At ss with R and C at −10% and doubled wire loads the summer eye fell to 42.32 mVppd against 109.25 at ss (design review), and the interpolators' swing there was 0.276 Vppd against the 0.3 Vppd row, because the loads followed `rscale` while the tails followed the bench reference. Rset now sets every tail (Design). With it, `scripts/crossed_corners.py --bench pi --crossing ss_rc_low --cores 1` gave 0.308 Vppd, 64 codes a turn and 3.52° of INL (own run, transistors, 195 CPU s), and `signoff sim signoff/rxlane.toml pi --corner ss` gave 0.346 Vppd and 2.87° at ss (0.345 Vppd with doubled wire loads).
 - A first cut with single devices everywhere gave ±4.6% (tt) and ±5.2% (ss) on the replica. Stacking the reference and sink brought this to ±4.2% and ±4.9%.
 - Stacking the PMOS devices as well, or adding 2 to 6 kΩ of source degeneration to every mirror device, made things worse (±5.8 to ±7.6% at ss), because the PMOS outputs lose headroom at 0.665 V.
