@@ -89,6 +89,7 @@ The power is a small part of the 1.2 mW budget for the four deserialisers. The c
 
 - **No operating point for the whole lane at the slow process at 0 °C or the fast process at 85 °C.** The earlier deserialisers each had their own divider with no reset. At the operating point both clocks sit near 0.5 V (see above), and the divider flip-flops then form loops of three inversions through half-open latches. At tt the operating point took 8 minutes of gmin stepping and ended with a divider slave node at 0.17 V, held between its pass gate and its keeper. At ss 0 °C and ff 85 °C every stepping method failed and the solution diverged. Cutting the lane showed it: the data path alone and the clock path with the deserialisers each converged, and the whole lane converged in 2 to 4 s at both corners once the divider flip-flops alone had their clocks tied to the rails, while tying the slicer clocks instead left ss 0 °C failing. The fix is one divider with an asynchronous reset that clears every divider flip-flop, held through the operating point. Without the reset the new divider fails the operating point at tt as well.
 - The first version of the block used dynamic TSPC flip-flops, whose nodes are held only by leakage at DC. With the whole block present the operating point did not converge, so every flip-flop became a static master-slave.
+- At ff, 85 °C and 0.665 V and at ss with R and C at −10%, the whole lane's operating point warns of singular matrices at hold nodes, the front hold node of the even edge stream among them. The warnings come from the first Newton attempts, the operating point converges, and the lane's stall at those crossings followed the codes and the solver settings, not these nodes (converter note, Design failures). Cutting the master or slave keepers of every flip-flop moved the stall to other codes.
 
 ## Not run
 

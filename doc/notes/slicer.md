@@ -385,6 +385,8 @@ Reach, step, gain, check and the delvtrand shift are those of the former output 
 
 The crossing is the level of `fbp` where `fbp` and `fbn` cross, for the rising and the falling decision. The edge times are taken on the deck's `q` with the summer's tap gate, a deser4 and the wire loads on it, and the deck's clock has about 25 ps edges.
 
+- At ff, 85 °C and 0.665 V the whole lane's operating point warns of a singular matrix at the keeper of the odd edge slicer. At the operating point every slicer sits at its StrongARM balance point (`latp` = `latn` = 0.350 V with its clock at 0.469 V) and both outputs are pulled up to 0.617 V, so the keeper holds neither state. The warning comes from the first Newton attempts, and the lane's stall at that crossing also came with the slicer keepers cut (36 ps in 60 CPU s), so it does not lie in the output stage (converter note, Design failures).
+
 ## Open items
 
 - At every decision that repeats the last one, the high output dips by about 35 mV for a few ps, about 24 ps after the clock edge, and rises 20 mV above vdd once the clock falls, with either output stage (summer deck at ss, transistors). The summer output moves by up to 3.6% of the tap step at ss and 4.8% at ff (summer note). We have not traced which devices cause the dip and the rise.
