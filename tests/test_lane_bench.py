@@ -215,14 +215,14 @@ def test_only_a_failed_operating_point_is_solved_again():
                "timestep = 3.75e-24: trouble with node \"inp\"")
     assert lane.OPERATING_POINT_FAILED.search(failed_op)
     assert not lane.OPERATING_POINT_FAILED.search(stalled)
-    assert lane.SOLVER_OPTIONS[0] == "klu rshunt=1e12" and len(set(lane.SOLVER_OPTIONS)) == 3
+    assert lane.SOLVER_OPTIONS[0] == "klu rshunt=1e10" and len(set(lane.SOLVER_OPTIONS)) == 3
 
 
 def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch, tmp_path):
     folders = []
 
     def fake_run(text, folder):
-        folders.append((folder, text.count(".option klu rshunt=1e10")))
+        folders.append((folder, text.count(".option klu rshunt=1e12")))
         if len(folders) == 1:
             raise lane.spice.SimulationError("Error: The operating point could not be simulated "
                                              "successfully.")
@@ -245,9 +245,9 @@ def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch,
     codes = lane.lane_model.Codes(ctle=1, dly=2, tap=3, thresholds=dict(de=0, do=0, ee=0, eo=0),
                                   pi_data=2, pi_edge=18)
     _, waves = lane.lane_run(0.7, UI, codes, [0, 1, 1, 0], "lane_0")
-    assert [folder for folder, _ in folders] == ["lane_0", "lane_0_shunt"]
+    assert [folder for folder, _ in folders] == ["lane_0", "lane_0_retry"]
     assert folders[1][1] == 1
-    assert read == [tmp_path / "lane_0_shunt" / name for name in ("lane.txt", "supplies.txt")]
+    assert read == [tmp_path / "lane_0_retry" / name for name in ("lane.txt", "supplies.txt")]
     assert set(waves) == (set(bench.LANE_VECTORS)
                           | {f"i({meter})" for meter in bench.LANE_METERS.values()})
 

@@ -52,4 +52,4 @@ The output edge is 32 ps at ss. If the slicer needs a sharper clock at ss, the d
 | 8, wire loads doubled, at ss with R and C at −10% | 1.5 ns in 135 s | | |
 | 62, edge 14, tap 1 (trained on the ss block data), at ss with R and C at −10% | 1.5 ns in 36 s | | |
 
-No change to the converter, slicer or deserialiser mended every code set, so none went in. The idle resistor would cost 0.45% of duty cycle at ss for no gain in these runs. The lane bench tries `klu rshunt=1e12` first and turns to its other solver settings only when the operating point fails, so a stalled transient never reaches them.
+No change to the converter, slicer or deserialiser mended every code set, so none went in. The idle resistor would cost 0.45% of duty cycle at ss for no gain in these runs. The lane bench tried `klu rshunt=1e12` first and turned to its other solver settings only when the operating point failed, so a stalled transient never reached them. It now tries `klu rshunt=1e10` first, then 1e12 and the sparse solver, and `make crossed-corners` runs the whole lane at each crossing (crossed-corner note).
