@@ -54,7 +54,9 @@ def lane_deck(text, vdd, channel, step=largest_step("tt")):
                "print i(vdd_lane) > op.txt\n"
                f"tran 0.5p {STOP:.4e} 0 {step}\n"
                "wrdata tran.txt i(vdd_lane) v(clk_1g5)")
-    return (f"* whole lane operating point and transient\n{text}\n.option klu\n"
+    # With plain klu the transient at ff and 85 C fell to femtosecond steps on the
+    # tracking bias; a 10 GOhm shunt on every node ran all four corners (converter note).
+    return (f"* whole lane operating point and transient\n{text}\n.option klu rshunt=1e10\n"
             + "\n".join(lines) + f"\n.control\n{control}\n.endc\n.end\n")
 
 

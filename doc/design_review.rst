@@ -474,3 +474,40 @@ yet stands on the project's pending list under the key given.
        caught in the faults' 381 s; on cc3be59, with the flow on two threads, 203.3 CPU minutes
        and 45.3 minutes of wall time; on 894f438, with the DFE bench added and other simulations
        running beside it, 204.6 CPU minutes and 51.5 minutes of wall time, SIGNOFF OPEN (README).
+   * - L26
+     - At ff, 85 °C and 0.665 V and at ss with R and C at −10%, lane16 at nominal wire loads had not
+       finished after 45 minutes. The operating point warned of singular matrices at keeper and hold
+       nodes (an edge slicer's keeper, both converters' outputs, a deserialiser's front hold), and
+       the transient's steps collapsed from the start. The crossed-corner table ran only
+       ``lane_op``.
+     - high
+     - The named nodes were examined on the lane bench's own deck behind the crossing headers (first
+       1.5 ns, converter note). At the operating point both converters sit on their balance point,
+       all four clocks at 0.47 V, and every StrongARM and keeper is balanced with them, but every
+       node has a DC path; the warnings come from the first Newton attempts and name other nodes in
+       every run, runs that finish among them. The stall followed the codes and the solver: the
+       converter's idle resistor, cutting the keepers or doubling the wire loads moved it from one
+       code set to another, while every stalled deck ran through with ``klu`` and a 10 GΩ shunt,
+       plain ``klu`` or the sparse solver. No circuit change mended every code set, so none went in.
+       The lane bench now tries ``klu rshunt=1e10`` first, then the 1 TΩ shunt and the sparse solver
+       where the operating point fails, ``lane_op`` solves with ``klu rshunt=1e10`` (plain ``klu``
+       stalled it at ff and 85 °C on the tracking bias), and ``make crossed-corners`` runs lane16
+       and the model bench at every crossing.
+     - ``tests/test_lane_bench.py`` (the solver settings and their order). The crossed-corner table
+       (``doc/crossed_corners.md``) with lane16 and the model bench at all four crossings.
+   * - L27
+     - At ss with R and C at −10% and doubled wire loads the summer eye fell to 42.32 mVppd against
+       109.25 at ss, since the resistor-loaded stages kept their tail currents while their loads
+       shrank. The interpolators' swing there was 0.276 Vppd against the 0.3 Vppd row.
+     - medium
+     - Every tail is now set by the reference diode's voltage across Rset, a resistor of the loads'
+       kind: the bias amplifier holds Rset's top at V(iref) and every output PMOS sits on its gate,
+       so I·R holds over ``rscale`` and the tails no longer move with the supply (±0.5% against
+       ±4.9% before). The delay buffer's output keeps 360 Ω in its source, which holds its current
+       at ss to the former one (bias note). Block data made again (``make cases``).
+     - ``bias_dc.sp`` at the corners and crossings (bias note): outputs 19 to 22% up at ss with R
+       and C at −10%. Own runs (transistors): interpolator swing 0.308 Vppd there and 0.346 Vppd at
+       ss; lane16 at ss with R and C at −10% and doubled wire loads 0 / 128, 69.98 mVppd, model
+       0.65% off; lane16 at ss 0 / 128, 106.15 mVppd (102.98 with doubled wire loads); ``ctle`` at
+       ss with every row met (delay buffer tails 33.62 mV). The crossed-corner table and the CI run
+       in the README.

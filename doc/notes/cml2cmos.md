@@ -52,4 +52,4 @@ The output edge is 32 ps at ss. If the slicer needs a sharper clock at ss, the d
 | 8, wire loads doubled, at ss with R and C at −10% | 1.5 ns in 135 s | | |
 | 62, edge 14, tap 1 (trained on the ss block data), at ss with R and C at −10% | 1.5 ns in 36 s | | |
 
-No change to the converter, slicer or deserialiser mended every code set, so none went in. The idle resistor would cost 0.45% of duty cycle at ss for no gain in these runs. The lane bench tried `klu rshunt=1e12` first and turned to its other solver settings only when the operating point failed, so a stalled transient never reached them. It now tries `klu rshunt=1e10` first, then 1e12 and the sparse solver, and `make crossed-corners` runs the whole lane at each crossing (crossed-corner note).
+No change to the converter, slicer or deserialiser mended every code set, so none went in. The idle resistor would cost 0.45% of duty cycle at ss for no gain in these runs. The lane bench tried `klu rshunt=1e12` first and turned to its other solver settings only when the operating point failed, so a stalled transient never reached them. It now tries `klu rshunt=1e10` first, then 1e12 and the sparse solver, and `make crossed-corners` runs the whole lane at each crossing (crossed-corner note). With the tracking bias (bias note), `lane_op` with plain `klu` at ff and 85 °C, on the same codes (CTLE 2, tap 16, data code 8), had not finished its 2 ns after 20 minutes in the CI run of 6b3ce40, while `klu rshunt=1e10` and the sparse solver with 1e12 ran it and the other three corners to the end (own runs of the bench's deck, transistors), so `lane_op` now solves with `klu rshunt=1e10`.
