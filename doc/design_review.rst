@@ -318,7 +318,8 @@ yet stands on the project's pending list under the key given.
        balance point, gave 0.351 Vppd there (own run of
        ``scripts/crossed_corners.py --bench pi --crossing ss_rc_low``). The mend's clock map made
        the model count 124 errors at tt, so the mend and the resistor were taken out and the loads
-       stay at 210 Ω (pending: ``crossed_pi_swing_rc_low``, interpolator note).
+       stay at 210 Ω. With the tails set across Rset (L27) the crossing gives 0.308 Vppd and the
+       locked corners 0.346 Vppd at ss (crossed-corner table of 76cf194, own run at ss).
    * - L16
      - The tap DAC cells were judged on fb pins driven by ideal ramps that crossed at mid-rail, while
        the slicer's outputs crossed at 0.21 to 0.30 of vdd, the falling side leading. Driven by the
@@ -493,8 +494,10 @@ yet stands on the project's pending list under the key given.
        where the operating point fails, ``lane_op`` solves with ``klu rshunt=1e10`` (plain ``klu``
        stalled it at ff and 85 °C on the tracking bias), and ``make crossed-corners`` runs lane16
        and the model bench at every crossing.
-     - ``tests/test_lane_bench.py`` (the solver settings and their order). The crossed-corner table
-       (``doc/crossed_corners.md``) with lane16 and the model bench at all four crossings.
+     - ``tests/test_lane_bench.py`` (the solver settings and their order). Crossed-corner table of
+       76cf194 (``make crossed-corners``, transistors): lane16 at nominal wire loads ran to the end at
+       all four crossings, 0 errors in 128 bits each, 526 to 868 CPU s, model within 0.96%; the
+       model bench at all four, no PRBS error in 1,048,576 bits.
    * - L27
      - At ss with R and C at −10% and doubled wire loads the summer eye fell to 42.32 mVppd against
        109.25 at ss, since the resistor-loaded stages kept their tail currents while their loads
@@ -509,5 +512,8 @@ yet stands on the project's pending list under the key given.
        and C at −10%. Own runs (transistors): interpolator swing 0.308 Vppd there and 0.346 Vppd at
        ss; lane16 at ss with R and C at −10% and doubled wire loads 0 / 128, 69.98 mVppd, model
        0.65% off; lane16 at ss 0 / 128, 106.15 mVppd (102.98 with doubled wire loads); ``ctle`` at
-       ss with every row met (delay buffer tails 33.62 mV). The crossed-corner table and the CI run
-       in the README.
+       ss with every row met (delay buffer tails 33.62 mV). Crossed-corner table of 76cf194: at ss
+       with R and C at −10% lane16 0 / 128 with a 68.74 mVppd summer eye, the statistical eye
+       51.49 mV and 0.765 UI (model), the interpolator swing 0.308 Vppd; at ff with R and C at +10%
+       213.2 mVppd. The tap DAC cells miss their 30 mV by under 1 mV at ss with R and C at −10%
+       (pending ``crossed_summer_dac_rc_low``). The CI run in the README.

@@ -22,7 +22,7 @@ The SystemVerilog logic (training sequencer, two-loop CDR with the data-delay lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 44da1b2 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits in one transient. `doc/datasheet.md` gives every row of the specification from the same run, with its margin.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 44da1b2 with an empty HOME and the locked limits beside it (signoff's benches), except where the Run column says otherwise. The bias block has changed since (every tail set across a resistor of the loads' kind), and `doc/datasheet.md` gives every row of the specification from the latest CI run named in it. Each lane run trained the logic on its own corner's model and ran the transistor lane on those codes, its 128 compared bits in one transient.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 44
 
 The lane figures are transistor runs of `benches/lane.py`: about 190 bits of seeded PRBS7 sent in one transient after a 16-bit preamble, then 16 words of both data streams compared at the deserialiser outputs at the offset that the model's arrival time names. A short transient proves no low error rate: the count of bits is the whole claim. The statistical eyes are estimates from the model with the noise and jitter stated, at the codes the logic trained; the coarse-change count comes from the logic trained on the model from reset and trained again with its lock point on the first code of a pair, the transmitter wandering 1.5 ps peak. The rows marked as own runs were made outside signoff and name their circuits; the lane note gives them. `doc/datasheet.md` and `doc/wire2x.md` (the doubled-wire-load table) are generated from this run's report and spec values, and `doc/crossed_corners.md` is the crossed-corner table (below). In this run pytest passed 669 tests, signoff's spec check took 1726 s (57 of 58 items passed; `summer_dac_margin` failed and is on the pending list), the faults 381 s, and the whole `.ci/run` 36.2 minutes of wall time and 204.7 CPU minutes (201.0 user, 3.7 system, from `time bash .ci/run`) on eight cores. A second clean-clone run on cc3be59, with the flow on two threads and nothing else changed but the place of the training's timing constants, took 45.3 minutes of wall time and 203.3 CPU minutes (199.6 user, 3.7 system, `/usr/bin/time -v bash .ci/run`), signoff's spec check 2252 s and the faults 405 s, with the same figures in every row. The 30 minutes of wall time aimed at and the 200 CPU minutes that a two-core machine allows are both missed (pending: `lane_cost_per_bit`, `ci_cpu_minutes`). In this run the CTLE search chose code 2 on the 16 dB channel at tt and ss, where the CI run of 952b3b8 chose code 3, and the tap trained to 2 and 1 there; the lane ran error-free at both, with smaller summer and statistical eyes than in that run. We have not looked into which change of the logic moved the choice. Plots from this run (`make datasheet`): `doc/plots/eye_lane16_tt.png`, `eye_lane16_ss.png` and `eye_lane16_ff.png` (summer eyes of lane16, transistors), `doc/plots/pi_inl_ss.png` (the data interpolator's phase error at ss, transistors), and from the block data in `tests/cases` `doc/plots/bathtub_ss_long.png` and `doc/plots/training_trace_tt_long.png` (model); `doc/plots/channel_loss.png` comes from the channel model.
 
-`make crossed-corners` runs each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (own runs on the circuits of 603f184, table in `doc/crossed_corners.md`, transistors). The lane has an operating point and runs at all four, and the deserialisers run error-free at all four. One item stays on the pending list from them: the interpolators' swing into cml2cmos at ss with R and C low (0.276 Vppd against 0.3; 250 Ω loads gave 0.351 Vppd, but with that design the whole lane's operating point at ss and 0 °C failed, interpolator note). The trim-nearest row at ff with R and C high, 0.814 of a step in the table, is 0.447 with the trim's vote counting every sample at two spacings (own run at 31a37c3, slicer note). The largest delay step at ff with R and C high, 6.21 ps in the table, is 5.68 ps with the re-centred step capacitors (own runs, delay buffer note). The DAC cells' dip misses there as at ss and ff. The crossed-corner note gives the rest.
+`make crossed-corners` runs each block's shortest bench, `lane_op`, the whole lane on the 16 dB channel (lane16) and the model bench at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%, outside CI (run on the circuits of 76cf194, table in `doc/crossed_corners.md`, transistors and the model). The whole lane runs error-free at all four crossings with nominal wire loads (0 / 128 each, summer eyes of 68.74 to 213.2 mVppd, the smallest at ss with R and C low), and the statistical eyes hold (51.49 mV at least). The bias block sets every tail current across a resistor of the loads' kind, so I·R holds over R (bias note): at ss with R and C low the interpolators' swing is 0.308 Vppd, where it was 0.276. Two items stay on the pending list from the table: the tap DAC cells' margin at ss with R and C low (29.82 mV against 30) and the CTLE's compression at the two fast crossings (12.27% and 40.82%), as at ff. The crossed-corner note gives the rest.
 
 The block figures in `doc/notes` come from transistor simulations of the schematics with their wire loads, each note naming its bench. The channel note's figures come from the scikit-rf model and its ngspice macromodel. `doc/notes/quarter_rate.md` gives what a quarter-rate variant would change, block by block.
 
@@ -128,7 +128,7 @@ make test     # pytest, then signoff run on every configuration in signoff/, the
 
 Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 894f438 with an empty HOME it took 51.5 minutes of wall time and 204.6 CPU minutes (200.6 user, 3.9 system; `/usr/bin/time -v bash .ci/run`, eight cores, with other simulations running beside it), and ended SIGNOFF OPEN: pytest passed 736 tests, the spec check took 2577 s (62 of 64 items passed, the two open ones on the pending list) and the faults 452 s. Earlier clean-clone runs took 45.3 minutes and 203.3 CPU minutes (cc3be59) and 36.2 minutes and 204.7 CPU minutes (44da1b2, the flow on four threads). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
 
-Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane14` (lane16's run at 14 Gb/s at tt, the phases at 7 GHz), `make bias-loop` (the bias block's regulation loop, headroom and supply step at tt, ss and ff, 0 and 85 °C), `make tap-sign` (the statistical eye at ss with a signed and an unsigned tap, model), `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make datasheet RUN="CI run of COMMIT on DATE"` (redraws the plots from the signoff run in `build/signoff/rxlane` and writes `doc/datasheet.md` from its report), `make datasheet-sample` (the datasheet of the made-up test report in `tests/cases/datasheet`), `make dr1-path-offset` (fixed seeds with `delvtrand` on every front-end and slicer device, trimmed by the logic, the residual at each slicer), `make flow` and `make flow-plot` (the logic flow above), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench and `lane_op` at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md`, `doc/datasheet.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
+Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane14` (lane16's run at 14 Gb/s at tt, the phases at 7 GHz), `make bias-loop` (the bias block's regulation loop, headroom and supply step at tt, ss and ff, 0 and 85 °C), `make tap-sign` (the statistical eye at ss with a signed and an unsigned tap, model), `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make datasheet RUN="CI run of COMMIT on DATE"` (redraws the plots from the signoff run in `build/signoff/rxlane` and writes `doc/datasheet.md` from its report), `make datasheet-sample` (the datasheet of the made-up test report in `tests/cases/datasheet`), `make dr1-path-offset` (fixed seeds with `delvtrand` on every front-end and slicer device, trimmed by the logic, the residual at each slicer), `make flow` and `make flow-plot` (the logic flow above), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench, `lane_op`, lane16 and the model bench at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`; about 13,600 CPU s), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md`, `doc/datasheet.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
 
 ## Planted faults
 

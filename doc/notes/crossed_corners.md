@@ -44,43 +44,29 @@ A row that takes several figures is judged on the worst of them, that is the one
 
 ## Results
 
-The table in `doc/crossed_corners.md` comes from the circuits of commit 603f184 (the corners work: summer and delay buffer tails, the delay buffer's notches, the interpolator bench on the lane's bias block and the trim's half step). It was assembled with `--table-only --also` from several invocations of the script into separate folders, because the first invocation was stopped by mistake after the slicer, the interpolators and the CTLE at ss_0c and the rest had to share the machine with a CI run. The deserialiser rows at ss_0c come from the first run on the circuits of f3af35b, because `deser4`, `div4`, `cml2cmos` and `slicer` and their bench are unchanged since. Every figure comes from transistors. The main points are these:
+The table in `doc/crossed_corners.md` comes from one invocation of `make crossed-corners` (`--cores 6`) on the circuits of 76cf194, the tracking bias (bias note) with block data unchanged elsewhere, while a CI run and other benches shared the machine. Every figure comes from transistors, the model bench's from the model on blocks simulated at the crossing. The runs took 13,568 CPU s and 5,252 s of wall time in all (the generated table gives each). The main points are these:
 
-- The whole lane has an operating point and runs 2 ns of transient at all four crossings.
-- The delay steps on the pulse edge are 4.77 to 5.19 ps at ss_0c, 4.62 to 5.10 ps at ff_85c_0v665 and 3.86 to 4.26 ps at ss_rc_low, all monotonic, but at ff_rc_high the largest is 6.21 ps against the 6 ps limit (5.67 to 6.21 ps). The step follows the R·C product of its ideal half and the gate half follows the fast process, so R and C at +10% on the fast process make the largest step. The delay rows are stated at ss only, so this stands on the pending list (`crossed_delay_ff_rc_high`); a mend (a smaller ideal part with more gate capacitance, which moves the other way over R and C) was not tried. With the step capacitors re-centred after this run (every notch 5% smaller, bit 2 a further 4%, delay buffer note) the pulse decks give 3.65 to 3.87 ps at ss_rc_low and 5.38 to 5.68 ps at ff_rc_high, 4.36 to 4.81 ps at the two temperature crossings (own runs, transistors).
-- The slicer's residual offset after the logic's trim is 2.3 to 3.0 mV at every crossing. The project's row `slicer_trim_nearest` missed at ff_rc_high (0.814 of a step) and at ff (0.773) in the table's run. With the half step's two codes counted apart the row gave 0.760 of a step at ff_rc_high. With the vote counting every sample at two spacings it gives 0.447 there and 0.496 to 0.530 at the other three crossings, with residuals of 1.60 to 1.94 mV (own runs at 31a37c3, slicer note).
-- The interpolators give 64 codes a turn with at most 2.9° of INL, but at ss_rc_low their smallest swing into cml2cmos is 0.276 Vppd against the project's 0.3 Vppd, because their load resistors follow rscale while the tail current does not. It stands on the pending list (`crossed_pi_swing_rc_low`). On the circuits of a1afb03, with 250 Ω loads, the same crossing gave 0.351 Vppd and 2.88° of INL (own run of `scripts/crossed_corners.py --bench pi --crossing ss_rc_low --cores 1`, transistors). Those loads came with the interpolator's glitch mend, which was taken out because its clock map made the model fail at tt, so the lane keeps its 210 Ω loads and the table's figure stands (interpolator note).
-- The tails behind the CTLE keep their margin over vdssat at every crossing that ran (delay buffer at least 40.9 mV, summer main tails at least 90.5 mV, under the CTLE bench's PRBS), while the summer's tap DAC cells dip below vdssat at every crossing, as at ss and ff (pending `summer_dac_margin`). The CTLE's own tail margin is smallest at ss_0c (23.4 mV) and its compression largest there (4.03%).  The CTLE runs at ff_85c_0v665 and ss_rc_low took 1,148 to 1,268 CPU s against 266 s at ss_0c, which we have not looked into. Those runs drove the fb pins from ideal sources. Since then the slicer's outputs break before they make and both the ctle bench and the summer deck drive fb from slicer cells, which gave 56.0 and 57.7 mV at ss and 159.2 and 160.0 mV at ff (summer note), and the crossings have not been run again.
-- The stretch peaking row (12 dB, stated at ss) reads 11.05 dB at ss_rc_low and 11.29 dB at ff_85c_0v665.
-- `benches/summer_tap.sp` runs at every crossing now: h1 is monotonic, the tap settles within 3.0 to 5.5 ps against 12.4 ps, and the summer's main-path gain falls to −0.17 dB at ss_rc_low (2.79 dB at ss_0c), since its loads follow rscale.
-- The bias block's replica tails move by at most ±4.87% over supply (ss_rc_low).
-- `benches/deser4.py` ran at ss_0c and ss_rc_low with no error in 240 bits at each separation. The first invocation stopped before ff_85c_0v665 and ff_rc_high to leave the machine to CI, and those two crossings were run later on their own (below).
+- The whole lane runs on the 16 dB channel at all four crossings with nominal wire loads, each trained by the logic on its own crossing's model: 0 errors in 128 bits everywhere, summer eyes of 157.3, 95.45, 68.74 and 213.2 mVppd at ss_0c, ff_85c_0v665, ss_rc_low and ff_rc_high against the 40 mVppd row, and the model within 0.96% of the transistors. The lane bench now solves with `klu rshunt=1e10` first (converter note). lane16 took 526 to 868 CPU s a crossing.
+- The statistical eyes from the model hold at every crossing, the smallest at ss_rc_low (51.49 mV and 0.765 UI on the 16 dB channel, 78.63 mV on the 5 dB channel, against 25 mV and 0.2 UI), and the model's PRBS checker counted no error in 1,048,576 bits on either channel.
+- With the tails set across Rset, the interpolators' smallest swing at ss_rc_low is 0.308 Vppd against the project's 0.3 Vppd (0.276 before), and 0.351 to 0.409 Vppd at the other crossings. The summer eye at ss_rc_low with doubled wire loads, which the design review found at 42.32 mVppd, is 69.98 mVppd (own run of `signoff sim signoff/rxlane.toml lane16 --corner ss --at rscale=0.9 --at cscale=0.9 --at wscale=2`, transistors, 0 errors in 128 bits, model 0.65% off).
+- The summer's tap DAC cells miss their 30 mV margin at ss_rc_low by a fraction of a millivolt (29.82 mV in the `ctle` bench, 29.24 mV in `benches/summer_tap.sp`), because their current now rises with the other tails there while the summer's common mode stays. It stands on the pending list (`crossed_summer_dac_rc_low`).
+- The CTLE compresses by 12.27% at ff_85c_0v665 and by 40.82% at ff_rc_high against 5%, on the 5 dB channel at the code the logic trains at ff, as at ff itself (pending `rxlane:spec:ctle_compression`). Its tails keep at least 36.1 mV and the delay buffer's at least 33.2 mV over vdssat. The CTLE bench at ff_85c_0v665 took 988 CPU s against 192 to 286 s at the other crossings.
+- The delay steps are 3.43 to 5.73 ps, monotonic, within 3 to 6 ps at every crossing.
+- The slicer's residual offset after the logic's trim is 1.96 to 2.90 mV, and `slicer_trim_nearest` holds at every crossing (0.730 of a step at ff_85c_0v665 at most).
+- The deserialisers ran with no error in 240 bits at each separation at every crossing, the smallest hold 6.82 ps at ff_rc_high.
+- The bias block's tails move by at most ±0.84% over supply (ss_rc_low).
+- The stretch peaking row (12 dB, stated at ss) reads 11.05 dB at ss_rc_low and 11.26 dB at ff_85c_0v665.
+- `lane_op` in this run solved with plain `klu`. It has since moved to `klu rshunt=1e10`, because plain `klu` stalled it at ff and 85 °C in the CI run of 6b3ce40 (converter note).
 
-### Deserialiser at the two fast crossings
-
-`scripts/crossed_corners.py --bench deser4 --crossing ff_85c_0v665 --crossing ff_rc_high --cores 1`, own run on the circuits of 213f259 (transistors), one crossing after the other, each through `benches/deser4.py` behind the crossing's corner header as in the first invocation. The deserialiser, divider, cml2cmos and slicer cells and their bench are those of 603f184. Both ran with no error in 240 bits at each separation:
-
-| Figure | ff_85c_0v665 | ff_rc_high |
-|---|---|---|
-| bit errors, separation 16 and 32 | 0 and 0 | 0 and 0 |
-| bits compared, each separation | 240 | 240 |
-| smallest set-up, every flip-flop and separation (ps) | 66.0 (first stage, data odd, separation 32) | 67.97 (the same) |
-| smallest hold, every flip-flop and separation (ps) | 7.823 (shift register, data odd, separation 16) | 6.821 (the same) |
-| first stage, data even, hold (ps) | 14.78 | 13.12 |
-| q set-up and hold to rising clk_1g5, separation 16 (ps) | 324.2 and 334.0 | 325.3 and 334.1 |
-| flip-flop cell set-up, hold, clock-to-q (ps) | 9, 0, 9.583 | 8, 0, 8.831 |
-| divider and four deserialisers, supply power, separation 16 (mW) | 0.0697 | 0.0901 |
-| CPU time (s) | 971 | 1001 |
-
-The smallest hold is the shift register's own, set by the flip-flop's clock-to-q, and lies 6.8 ps clear of a cell that needs no hold, against 6.5 ps at ff (deserialiser note). Each crossing took about 16 CPU minutes on one core, not the 28 estimated. The run folders of the first invocations are not on the machine where these ran, so `doc/crossed_corners.md` could not be regenerated whole with `--table-only --also` and still shows these two crossings as not run. The table of this run alone was written to the run folder, not to `doc/`.
+Earlier tables came from the circuits of 603f184 and f3af35b, with `lane_op` in place of the whole lane. Their findings that still matter are in the block notes: the delay step at ff_rc_high (6.21 ps before the step capacitors were re-centred, delay buffer note), the trim's vote at ff_rc_high (slicer note) and the interpolators' swing at ss_rc_low (interpolator note).
 
 ## Not run
 
-- The lane transients (`lane16`, `lane5`) and the model bench at the crossings, because a lane or model run costs tens of CPU minutes at each corner. `lane_op` stands in for the whole lane.
-- Doubled wire loads at the crossings.
+- lane5 and lane14 at the crossings, and doubled wire loads at any crossing but ss_rc_low's lane16.
 
 ## Design failures and fixes
 
 - signoff refused the delay deck at the crossings that move R and C ("the deck of bench delay never uses {rscale}"), because its sources and loads carry no `rscale`. The script now checks the deck for every moved condition and runs it behind the corner header when one is missing.
 - Rows with their own `at` (the `wscale` 2 rows, `lane_op` at 0 and 85 °C) would have run a bench two or three times a crossing. Every run now gives every condition.
+- The whole lane at ff_85c_0v665 and at ss_rc_low did not finish in 45 minutes with the lane bench's first solver setting, `klu rshunt=1e12`: the transient fell to steps of 5 to 20 fs for some codes. No node of the slicer, converter or deserialiser caused it, and every other solver setting ran the stalled decks (converter note), so the bench now starts with `klu rshunt=1e10` and the table runs the whole lane.
 - In the first run `benches/summer_tap.sp` at ss_rc_low stopped at its ac measure ("measure bandwidth when(WHEN) : out of interval"), and the runner had printed nothing but the error. The figures that the deck printed before the error now go in the table.

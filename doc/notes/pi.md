@@ -85,7 +85,7 @@ The specification holds INL at most 15 degrees at ss, so the margin is large. At
 
 The project's rows hold the swing at the `cml2cmos` inputs to at least 0.3 Vppd at tt, ss and ff, and at ss with doubled wire loads. The smallest swing comes at f = 0, where one mux carries all eight cells and the tails lose current to the low tail node (see Sizing). At ss the smallest swing at each fine weight f runs from 0.333 Vppd at f = 0 through 0.357 at f = 7 to 0.394 at f = 3, and at tt from 0.383 to 0.431 Vppd, so the loss of current outweighs the smaller sum of two phases 45 degrees apart at f = 4. We read these from the waves of the same runs with the bench's own window measurement. The margin at ss is 11%. With the load resistors halved on a copy of the project the smallest swing at ss is 0.173 Vppd over data codes 0 to 7 and edge codes 16 to 23 (an 8-code run of the bench, `--codes 8`), so the row fails as it should.
 
-At ss with R and C at -10% the smallest swing is 0.276 Vppd against the 0.3 Vppd row (`make crossed-corners`, crossed-corner note), because the loads follow rscale and the tail current from the bias block does not. It stands on the pending list (`crossed_pi_swing_rc_low`). The 250 Ohm loads tried against it are under Glitch mend, tried and taken out.
+At ss with R and C at -10% the smallest swing was 0.276 Vppd against the 0.3 Vppd row (`make crossed-corners`, crossed-corner note), because the loads followed rscale and the tail current from the bias block did not. The 250 Ohm loads tried against it are under Glitch mend, tried and taken out. The bias block now sets every tail across a resistor of the loads' kind (bias note), and the crossing gives 0.308 Vppd, 64 codes a turn and 3.52° of INL (crossed-corner table of 76cf194, transistors). At ss the pi bench gives 0.346 Vppd and 2.87° (0.345 Vppd and 3.36° with doubled wire loads), own run of `signoff sim signoff/rxlane.toml pi --corner ss` on the same circuits, transistors, 467 CPU s.
 
 The `clk_inbuf` rise is 28.0 ps at ss and 29.0 ps with doubled wire loads.
 
