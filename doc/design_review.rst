@@ -474,7 +474,9 @@ yet stands on the project's pending list under the key given.
        ``time``: 204.7 CPU minutes and 36.2 minutes of wall time on eight cores, the layout fault
        caught in the faults' 381 s; on cc3be59, with the flow on two threads, 203.3 CPU minutes
        and 45.3 minutes of wall time; on 894f438, with the DFE bench added and other simulations
-       running beside it, 204.6 CPU minutes and 51.5 minutes of wall time, SIGNOFF OPEN (README).
+       running beside it, 204.6 CPU minutes and 51.5 minutes of wall time, SIGNOFF OPEN; on
+       57ae48d, with the tracking bias, 223.5 CPU minutes and 48.9 minutes, SIGNOFF OPEN, the DFE
+       bench 1,512 CPU s of it against 344 (README).
    * - L26
      - At ff, 85 °C and 0.665 V and at ss with R and C at −10%, lane16 at nominal wire loads had not
        finished after 45 minutes. The operating point warned of singular matrices at keeper and hold

@@ -69,7 +69,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 44
 | Data code moved 6 codes each way from the trained code, ss | error-free at all 13 codes, 32 bits each | centred (DR6) | `make lane-ss-sweep`, own run at 603f184's circuits | transistors |
 | Edge words at separation 32 against the data bits one bit later, tt | 0 / 128 (65 / 128 at shifts of 0 and 2 bits) | 0 | `make lane-sep32`, own run at b982bd5, before the corners work | transistors |
 | lane16 at tt, CTLE held at code 0, transmitter on time: tap, errors, summer eye (model) | tap 10, 0 / 128, 49.78 mVppd and 0.738 UI (48.62 mV) | | `make lane-ctle0`, own run at 3d423fa, before the last delay-buffer and bias changes | transistors, logic on the model |
-| DFE loop: lane16 at ss with the CTLE held at code 0, errors / bits, trained tap, summer eye, model against transistors, loop spare | 0 / 128, tap 8, 30.16 mVppd and 0.700 UI, 1.95%, −4.58 ps | 0 / at least 127, tap at least 4, at most 20%, spare at least 0 ps (own rows; spare pending) | dfe16 at ss, CI run of 894f438 | transistors, logic on the model |
+| DFE loop: lane16 at ss with the CTLE held at code 0, errors / bits, trained tap, summer eye, model against transistors, loop spare | 0 / 128, tap 8, 28.97 mVppd and 0.713 UI, 2.19%, −4.39 ps | 0 / at least 127, tap at least 4, at most 20%, spare at least 0 ps (own rows; spare pending) | dfe16 at ss, CI run of 57ae48d | transistors, logic on the model |
 | Whole-lane operating point and 2 ns of transient, ss and ff at 0 and 85 °C | runs at all four | runs | lane_op | transistors |
 | Interpolator glitches while the logic steps every code up and down, tt / ss / ff | 17 / 40 / 15; no crossing lost, largest move against the step 0.39 code | none (pending) | `make pi-step`, own runs before the corners work | transistors |
 | Deserialiser bench at the four crossed corners, errors / bits at each separation | 0 / 240 at every crossing, smallest hold 6.821 ps (ff, R and C +10%) | 0 | `make crossed-corners` and an own run of the two ff crossings at 213f259's circuits | transistors |
@@ -126,7 +126,7 @@ make lane     # the whole lane on transistors at tt, 16 dB channel; prints its f
 make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 894f438 with an empty HOME it took 51.5 minutes of wall time and 204.6 CPU minutes (200.6 user, 3.9 system; `/usr/bin/time -v bash .ci/run`, eight cores, with other simulations running beside it), and ended SIGNOFF OPEN: pytest passed 736 tests, the spec check took 2577 s (62 of 64 items passed, the two open ones on the pending list) and the faults 452 s. Earlier clean-clone runs took 45.3 minutes and 203.3 CPU minutes (cc3be59) and 36.2 minutes and 204.7 CPU minutes (44da1b2, the flow on four threads). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
+Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 57ae48d with an empty HOME it took 48.9 minutes of wall time and 223.5 CPU minutes (219.9 user, 3.6 system; `/usr/bin/time -v bash .ci/run`, eight cores), and ended SIGNOFF OPEN: pytest passed 737 tests, the spec check took 2549 s (62 of 64 items passed, the two open ones on the pending list) and the faults 312 s. The DFE bench took 1,512 CPU s of it against 344 s on 894f438, whose run took 51.5 minutes and 204.6 CPU minutes with other simulations beside it. Earlier clean-clone runs took 45.3 minutes and 203.3 CPU minutes (cc3be59) and 36.2 minutes and 204.7 CPU minutes (44da1b2, the flow on four threads). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
 
 Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane14` (lane16's run at 14 Gb/s at tt, the phases at 7 GHz), `make bias-loop` (the bias block's regulation loop, headroom and supply step at tt, ss and ff, 0 and 85 °C), `make tap-sign` (the statistical eye at ss with a signed and an unsigned tap, model), `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make datasheet RUN="CI run of COMMIT on DATE"` (redraws the plots from the signoff run in `build/signoff/rxlane` and writes `doc/datasheet.md` from its report), `make datasheet-sample` (the datasheet of the made-up test report in `tests/cases/datasheet`), `make dr1-path-offset` (fixed seeds with `delvtrand` on every front-end and slicer device, trimmed by the logic, the residual at each slicer), `make flow` and `make flow-plot` (the logic flow above), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench, `lane_op`, lane16 and the model bench at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`; about 13,600 CPU s), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md`, `doc/datasheet.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
 
