@@ -116,7 +116,7 @@ Where the time goes, from 3 ns of the same deck run three ways side by side (own
 
 So the largest step stays at 2 ps, where every lane run has gone through; above it the solver stalls, at the slicers in the bisection and at the channel's end at 3 ps. The cost a bit follows the device count, weighted as above, times 42 time points a UI. The block decks of the model were cut instead (model note): they now load the summers and three clock lines with the slicers' measured capacitance, which cut a characterisation from about 1,300 to 500 CPU s at tt.
 
-The solver settings cost as much as the devices on some codes. The bench now solves with `klu rshunt=1e10` first, because `klu rshunt=1e12` stalled the whole lane at ff 85 °C 0.665 V and at ss with R and C at −10% (converter note). In the CI run of 57ae48d the DFE bench at ss (CTLE 0, tap 8) then took 1,512 CPU s, 7.89 CPU s a bit. The same deck with `klu rshunt=1e12` took 360 CPU s, with plain `klu` 369 s and with the sparse solver and rshunt 1e12 397 s (own runs, transistors, one core each, the deck of that CI run with only its `.option` line changed). No single setting has run every deck quickly: 1e12 stalls at the two crossings, 1e10 is four times slower on these codes, and plain `klu` stalled `lane_op` at ff and 85 °C. A retry when a transient stalls, judged by a count of iterations rather than by time, would let the bench start with the quickest setting; it is not built (pending `lane_cost_per_bit`).
+The solver settings cost as much as the devices on some codes. The bench now solves with `klu rshunt=1e10` first, because `klu rshunt=1e12` stalled the whole lane at ff 85 °C 0.665 V and at ss with R and C at −10% (converter note). In the CI run of 57ae48d the DFE bench at ss (CTLE 0, tap 8) then took 1,512 CPU s, 7.89 CPU s a bit. The same deck with `klu rshunt=1e12` took 360 CPU s, with plain `klu` 369 s and with the sparse solver and rshunt 1e12 397 s (own runs, transistors, one core each, the deck of that CI run with its `.option` lines changed, the seed among them, which the deck does not use). No single setting has run every deck quickly: 1e12 stalls at the two crossings, 1e10 is four times slower on these codes, and plain `klu` stalled `lane_op` at ff and 85 °C. A retry when a transient stalls, judged by a count of iterations rather than by time, would let the bench start with the quickest setting; it is not built (pending `lane_cost_per_bit`).
 
 The bench phases are sine waves with a sixth of the third harmonic, which gives a rail-to-rail edge of about 25 ps and no breakpoints. With trapezoidal pulses the solver restarted at every corner of the eight phases and the run took about 50% longer. KLU is used in every deck.
 
