@@ -45,14 +45,6 @@ COMPARED_PER_STREAM = 64
 SEED = 0x5A
 TRAIN_SEED = 1
 MODEL_GRID = 32          # points a UI of the model's summer waveform
-# Newton at the whole lane's operating point passes or fails on changes as small as
-# the shunt's value (with the crossed-slicer fault at tt, 1e12 and 1e9 Ohm failed
-# where 1e10 Ohm and the sparse solver passed), so a failed operating point is
-# solved again with these, in turn; every attempt keeps its own run folder.
-# With 1e12 Ohm first, the transient at ff 85 C 0.665 V and at ss with R and C at
-# -10% fell to steps of 5 to 20 fs from the start for some codes, which every other
-# setting ran through (converter note).
-SOLVER_OPTIONS = ("klu rshunt=1e10", "klu rshunt=1e12", "rshunt=1e12")
 OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
 EDGE_SHIFTS = (0, 1, 2)  # bits from the data words' offset at which the edge words are compared
 # DFE loop: each summer's tap follows the other path's data slicer, and its edge
@@ -126,16 +118,16 @@ def lane_run(vdd, ui, codes, bits, name="lane"):
                f"wrdata supplies.txt {' '.join(meters)}")
     # The phases start at vdd/2 (CLOCK_RAMP): with them at their t = 0 levels the
     # transient's operating point failed at tt, and again with the odd slicer's
-    # inputs crossed. A 1 TOhm shunt on every node, drawing under a picoampere,
-    # helped the first of those and stays.
-    for options, folder in zip(SOLVER_OPTIONS, (name, f"{name}_retry", f"{name}_sparse")):
+    # inputs crossed. A shunt on every node, drawing under a nanoampere, helped the
+    # first of those and stays.
+    for options, folder in zip(bench.SOLVER_OPTIONS, (name, f"{name}_retry", f"{name}_sparse")):
         text = (f"* lane\n{lane_library()}\n.option {options}\n{body}\n"
                 f".control\n{control}\n.endc\n.end\n")
         try:
             run(text, folder)
             break
         except spice.SimulationError as failure:
-            if not OPERATING_POINT_FAILED.search(str(failure)) or options == SOLVER_OPTIONS[-1]:
+            if not OPERATING_POINT_FAILED.search(str(failure)) or options == bench.SOLVER_OPTIONS[-1]:
                 raise
             print(f"{name}: the transient's operating point failed with .option {options}; "
                   "the same deck runs again with the next solver settings", file=sys.stderr)

@@ -9,7 +9,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rxlane import corners, measure, prbs, spice  # noqa: E402
-from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, TX_START, process_cpu_seconds,  # noqa: E402
+from rxlane.bench import (CHANNELS, CLOCK_RAMP, LANE_BLOCKS, SOLVER_OPTIONS, TX_START,  # noqa: E402
+                          process_cpu_seconds,
                           clock_sources, code_levels, lane_instance, lane_supplies, largest_step,
                           transmitter)
 
@@ -55,8 +56,8 @@ def lane_deck(text, vdd, channel, step=largest_step("tt")):
                f"tran 0.5p {STOP:.4e} 0 {step}\n"
                "wrdata tran.txt i(vdd_lane) v(clk_1g5)")
     # With plain klu the transient at ff and 85 C fell to femtosecond steps on the
-    # tracking bias; a 10 GOhm shunt on every node ran all four corners (converter note).
-    return (f"* whole lane operating point and transient\n{text}\n.option klu rshunt=1e10\n"
+    # tracking bias; the lane's first setting ran all four corners (converter note).
+    return (f"* whole lane operating point and transient\n{text}\n.option {SOLVER_OPTIONS[0]}\n"
             + "\n".join(lines) + f"\n.control\n{control}\n.endc\n.end\n")
 
 

@@ -68,6 +68,14 @@ RESET_RELEASE = 0.3e-9  # after the operating point, before the first bit
 # Whole-lane decks grow the phases' swing from zero over this time, so that the
 # transient's operating point has every phase at vdd/2; it ends before the reset.
 CLOCK_RAMP = 0.2e-9
+
+# Whole-lane solver settings, in the order a deck tries them when its operating point
+# fails. Newton at the whole lane passes or fails on changes as small as the shunt's
+# value (with the crossed-slicer fault at tt, 1e12 and 1e9 Ohm failed where 1e10 Ohm
+# and the sparse solver passed). With 1e12 Ohm first, the transient at ff 85 C 0.665 V
+# and at ss with R and C at -10% fell to steps of 5 to 20 fs from the start for some
+# codes, which every other setting ran through (converter note).
+SOLVER_OPTIONS = ("klu rshunt=1e10", "klu rshunt=1e12", "rshunt=1e12")
 RESET_EDGE = 20e-12
 
 

@@ -31,7 +31,8 @@ TRAINING = ROOT / "doc" / "datasheet" / "training.md"
 PLOTS = ROOT / "doc" / "plots"
 LINE_RATE = 12e9
 
-SOURCES = {"lane16": "transistors", "dfe16": "transistors", "lane5": "transistors", "lane14": "transistors",
+SOURCES = {"lane16": "transistors", "dfe16": "transistors", "lane5": "transistors",
+           "lane14": "transistors",
            "ctle": "transistors", "delay": "transistors", "slicer": "transistors",
            "pi": "transistors", "lane_op": "transistors", "model": "model",
            "logic": "logic on the model", "flow": "flow"}

@@ -215,7 +215,7 @@ def test_only_a_failed_operating_point_is_solved_again():
                "timestep = 3.75e-24: trouble with node \"inp\"")
     assert lane.OPERATING_POINT_FAILED.search(failed_op)
     assert not lane.OPERATING_POINT_FAILED.search(stalled)
-    assert lane.SOLVER_OPTIONS[0] == "klu rshunt=1e10" and len(set(lane.SOLVER_OPTIONS)) == 3
+    assert bench.SOLVER_OPTIONS[0] == "klu rshunt=1e10" and len(set(bench.SOLVER_OPTIONS)) == 3
 
 
 def test_a_failed_operating_point_runs_again_in_a_folder_of_its_own(monkeypatch, tmp_path):

@@ -90,3 +90,9 @@ def test_fast_process_takes_the_shorter_step():
     assert re.search(r"(?m)^tran 0.5p 2.0000e-09 0 1p$",
                      lane_op.lane_deck(text, 0.735, "long", largest_step("ff")))
     assert largest_step("tt") == "2p" and largest_step("ss") == "2p"
+
+
+def test_the_deck_solves_with_the_lane_benches_first_setting():
+    deck = lane_op.lane_deck("", 0.7, "long")
+    options = [line for line in deck.splitlines() if line.startswith(".option")]
+    assert options == [f".option {lane_op.SOLVER_OPTIONS[0]}"]
