@@ -78,5 +78,6 @@ The dominant pole is 0.25 pF on `regulated`. With 0.5 pF (own runs of the same b
 - The CTLE stage currents moved ±5.3% and ±5.6% over supply at ss against the ±5% budget, with the plain mirror (about ±1.5% from the 100 kΩ across the bench reference, ±3.4% from the mirrors and ±2% from the CTLE tail Vds). Two cascoded mirrors for `vbn0` and `vbn1` did not help (own runs of the bias deck at tt and ss, transistors). With a cascode gate one Vsg and 5 or 10 kΩ times about 10 uA below vdd, the reference PMOS went into triode and its stacked sink down to 0.17 V, and the replica moved ±6.7% and ±7.0% (5 kΩ) or ±6.3% and ±6.7% (10 kΩ) at ss, 14 to 9% below its current. With the cascode gates on vss the cascodes sit too close to their drains (the `vbn1` one at 0.13 V at ss), and the replica moved ±4.4% and ±5.3% at ss. The regulated mirror (Design) fixed it: ±3.0% and ±3.7% on the CTLE stages at ss.
 
 - At ss with R and C at −10% and doubled wire loads the summer eye fell to 42.32 mVppd against 109.25 at ss (design review), and the interpolators' swing there was 0.276 Vppd against the 0.3 Vppd row, because the loads followed `rscale` while the tails followed the bench reference. Rset now sets every tail (Design). With it, `scripts/crossed_corners.py --bench pi --crossing ss_rc_low --cores 1` gave 0.308 Vppd, 64 codes a turn and 3.52° of INL (own run, transistors, 195 CPU s), and `signoff sim signoff/rxlane.toml pi --corner ss` gave 0.346 Vppd and 2.87° at ss (0.345 Vppd with doubled wire loads).
+- With every output on the regulated gate and no source resistor, the delay buffer carried 8.8% more at ss than on the former plain mirror, whose current fell with the 0.665 V supply, and `delay_tail_margin` fell to 26.34 mV against 30 (own run of the `ctle` bench at ss, transistors). 360 Ohm in `vbn2`'s source brought the current back and the row to 33.62 mV (Results).
 - A first cut with single devices everywhere gave ±4.6% (tt) and ±5.2% (ss) on the replica. Stacking the reference and sink brought this to ±4.2% and ±4.9%.
 - Stacking the PMOS devices as well, or adding 2 to 6 kΩ of source degeneration to every mirror device, made things worse (±5.8 to ±7.6% at ss), because the PMOS outputs lose headroom at 0.665 V.
