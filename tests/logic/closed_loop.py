@@ -803,3 +803,31 @@ async def dr8_short_channel_ff(dut):
 @cocotb.test()
 async def dr8_long_channel_ss_edge_offset(dut):
     await tap_case(dut, "ss", "long", {"ee": 30.0, "eo": 30.0})
+
+
+# L28: AN EDGE SLICER'S OWN OFFSET AGAINST THE SQUELCH LEVEL
+
+async def slicer_offset_case(dut, corner, channel, slicer, offset_mv):
+    """One slicer's raw offset and no other: the lane trains from reset with no
+    register write, every trim within one step of its best code and trim_sat clear."""
+    blocks = blocks_for(corner, channel)
+    offsets = {name: 0.0 for name in train.SLICERS}
+    offsets[slicer] = offset_mv
+    loop, result = await trained_lane(dut, blocks, offsets)
+    check_trained(result)
+    ideal = {name: ideal_trim(blocks, offset) for name, offset in offsets.items()}
+    dut._log.info("%s %s, %+.1f mV on %s: trims %s, best %s", corner, channel, offset_mv, slicer,
+                  result["trims"], ideal)
+    assert not any(result["trim_sat"]), result["trim_sat"]
+    for name in train.SLICERS:
+        assert abs(result["trims"][name] - ideal[name]) <= 1, (result["trims"], ideal)
+
+
+@cocotb.test()
+async def l28_ss_ee_raised_45mv(dut):
+    await slicer_offset_case(dut, "ss", "long", "ee", 45.0)
+
+
+@cocotb.test()
+async def l28_ss_eo_lowered_45mv(dut):
+    await slicer_offset_case(dut, "ss", "long", "eo", -45.0)
