@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORES ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup datasheet datasheet-sample lane lane14 lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op bias-loop crossed-corners dr1-path-offset logic model model-plots tap-sign slicer slicer-bench pi-step flow flow-plot plots wire2x sizing channel cases test signoff pending clean
+.PHONY: setup datasheet datasheet-sample lane lane14 lane-short lane-ss lane-ff lane-ctle0 lane-ss-dly4 lane-ss-sweep lane-sep32 lane-op bias-loop crossed-corners dr1-path-offset logic slicer-offsets model model-plots tap-sign slicer slicer-bench pi-step flow flow-plot plots wire2x sizing channel cases test signoff pending clean
 
 setup: $(VENV)/.installed
 
@@ -80,6 +80,12 @@ dr1-path-offset: setup
 # closed-loop logic bench on the committed block data, Icarus reset test, lint
 logic: setup
 	$(PY) benches/logic.py --keep-going
+
+# training from reset with one slicer's offset (45 and 114 mV, both signs, every slicer)
+# at tt, ss and ff on both channels, logic on the model; about 100 CPU minutes
+slicer-offsets: setup
+	$(PY) scripts/slicer_offsets.py --cores $(CORES) --work build/slicer_offsets \
+		--doc doc/slicer_offsets.md --run "make slicer-offsets at $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # block simulations, statistical eyes and the coarse-change run at tt
 model: setup

@@ -1,4 +1,8 @@
 // Signal detect: swing past the squelch level on a pair of slicers over one turn.
+// The raised slicer takes turns: one window raises the slicer on odd word bits
+// and lowers the one on even bits, the next window the other way round, so an
+// untrimmed slicer whose own offset adds to the squelch level in one window
+// takes it off in the next.
 module rx_detect #(
     parameter int DWELL_LOG2 = 4,      // word clocks on each interpolator code
     parameter int SETTLE     = 16,
@@ -7,7 +11,8 @@ module rx_detect #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [15:0] word,           // ee (or de) raised by the squelch level, eo (or do) lowered
+    input  logic [15:0] word,           // ee (or de) on odd bits, eo (or do) on even ones
+    output logic        swapped,        // this window raises eo (or do) and lowers ee (or de)
     output logic        rotate,
     output logic        done,
     output logic        detected
@@ -23,13 +28,13 @@ module rx_detect #(
     logic [4:0]  above, below;
     logic [15:0] above_sum, below_sum;
 
-    // the raised slicer on odd positions above its threshold, the lowered one on even ones below
+    // the raised slicer above its threshold, the lowered one below
     always_comb begin
         above = '0;
         below = '0;
         for (int i = 0; i < 16; i++)
-            if (i % 2 == 1) above = above + {4'd0, word[i]};
-            else            below = below + {4'd0, !word[i]};
+            if ((i % 2 == 1) != swapped) above = above + {4'd0, word[i]};
+            else                         below = below + {4'd0, !word[i]};
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -40,6 +45,7 @@ module rx_detect #(
             rotate    <= 1'b0;
             done      <= 1'b0;
             detected  <= 1'b0;
+            swapped   <= 1'b0;
             above_sum <= '0;
             below_sum <= '0;
         end else begin
@@ -72,6 +78,7 @@ module rx_detect #(
                     else begin
                         state    <= IDLE;
                         done     <= 1'b1;
+                        swapped  <= !swapped;
                         detected <= (above_sum >= 16'(MIN_HITS)) && (below_sum >= 16'(MIN_HITS));
                     end
                 end

@@ -142,7 +142,8 @@ module rx_logic (
     logic [3:0][6:0] trim_result;
     logic [3:0] trim_saturated;
     logic [3:0] under_trim;
-    logic       detect_start, detect_done, detect_rotate, detect_found, detect_on_data;
+    logic       detect_start, detect_done, detect_rotate, detect_found, detect_swapped,
+                detect_on_data;
     logic       adapt_start, adapt_done, adapt_saturated;
     logic [4:0] adapt_tap_start, adapt_tap;
     logic [5:0] adapt_dlev_start, adapt_dlev_max, adapt_dlev;
@@ -208,7 +209,8 @@ module rx_logic (
 
     rx_detect detect (
         .clk(clk_detect), .rst_n(rst_word_n), .start(detect_start), .word(detect_word),
-        .rotate(detect_rotate), .done(detect_done), .detected(detect_found)
+        .swapped(detect_swapped), .rotate(detect_rotate), .done(detect_done),
+        .detected(detect_found)
     );
 
     rx_adapt adapt (
@@ -238,7 +240,8 @@ module rx_logic (
         .manual_separation,
         .trim_start, .trim_done, .trim_rotate, .trim_threshold, .trim_result,
         .trim_saturated, .trim_majority_vote, .under_trim,
-        .detect_start, .detect_done, .detect_rotate, .detect_found, .detect_on_data,
+        .detect_start, .detect_done, .detect_rotate, .detect_found, .detect_swapped,
+        .detect_on_data,
         .cdr_run, .cdr_clear, .cdr_step_up(step_up), .cdr_step_down(step_down),
         .lock_run, .lock_interval_end(interval_end), .lock_in, .lock_few_transitions(few_transitions),
         .data_settled, .edge_settled, .coarse_step(data_coarse_step || edge_coarse_step),

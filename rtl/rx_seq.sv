@@ -42,6 +42,7 @@ module rx_seq #(
     input  logic        detect_done,
     input  logic        detect_rotate,
     input  logic        detect_found,
+    input  logic        detect_swapped,     // the detect raises eo (or do) and lowers ee (or de)
     output logic        detect_on_data,     // the detect counts the data word, not the edge word
 
     // clock recovery and lock
@@ -192,10 +193,15 @@ module rx_seq #(
     // CODES ON THE PINS
     // Slicers the trim engine leaves alone watch the signal about their
     // trimmed codes, the edge pair when it can, the data pair otherwise, in
-    // the same layout (raised slicer on odd word bits, lowered on even).
+    // the same layout (de as ee on odd word bits, do as eo on even ones).
     assign edge_free      = !under_trim[2] && !under_trim[3];
     assign data_free      = !under_trim[0] && !under_trim[1];
     assign detect_on_data = state == TRIM && monitor_data;
+
+    // the squelch level on the slicer of odd word bits (ee or de), raised or,
+    // in the detect's swapped windows, lowered; its partner takes the other sign
+    logic signed [7:0] squelch_odd;
+    assign squelch_odd = detect_swapped ? -$signed({2'b00, squelch}) : $signed({2'b00, squelch});
 
     always_comb begin
         threshold = trim_code;
@@ -203,16 +209,16 @@ module rx_seq #(
             TRIM: begin
                 threshold = trim_threshold;
                 if (monitor_busy && !monitor_data && edge_free) begin
-                    threshold[2] = to_code(to_signed(trim_result[2]) + $signed({2'b00, squelch}));
-                    threshold[3] = to_code(to_signed(trim_result[3]) - $signed({2'b00, squelch}));
+                    threshold[2] = to_code(to_signed(trim_result[2]) + squelch_odd);
+                    threshold[3] = to_code(to_signed(trim_result[3]) - squelch_odd);
                 end else if (monitor_busy && monitor_data && data_free) begin
-                    threshold[0] = to_code(to_signed(trim_result[0]) + $signed({2'b00, squelch}));
-                    threshold[1] = to_code(to_signed(trim_result[1]) - $signed({2'b00, squelch}));
+                    threshold[0] = to_code(to_signed(trim_result[0]) + squelch_odd);
+                    threshold[1] = to_code(to_signed(trim_result[1]) - squelch_odd);
                 end
             end
             DETECT: begin
-                threshold[2] = to_code(to_signed(trim_code[2]) + $signed({2'b00, squelch}));
-                threshold[3] = to_code(to_signed(trim_code[3]) - $signed({2'b00, squelch}));
+                threshold[2] = to_code(to_signed(trim_code[2]) + squelch_odd);
+                threshold[3] = to_code(to_signed(trim_code[3]) - squelch_odd);
             end
             ADAPT_RUN: begin
                 threshold[2] = to_code(to_signed(trim_code[2]) + $signed({2'b00, adapt_dlev}));
@@ -394,8 +400,9 @@ module rx_seq #(
                     IDLE: ;
 
                     // 1. SIGNAL DETECT, BEFORE THE TRIM AND AFTER A LOSS OF LOCK
-                    // With no signal it runs again, a turn at a time. A detect still
-                    // running from an earlier step is let finish and then started again.
+                    // With no signal it runs again, a turn at a time, raising the other
+                    // slicer of the pair each turn. A detect still running from an
+                    // earlier step is let finish and then started again.
                     DETECT:
                         if (detect_done) begin
                             if (detect_stale) begin

@@ -831,3 +831,26 @@ async def l28_ss_ee_raised_45mv(dut):
 @cocotb.test()
 async def l28_ss_eo_lowered_45mv(dut):
     await slicer_offset_case(dut, "ss", "long", "eo", -45.0)
+
+
+PATH_OFFSET_MV = 114.0       # the largest path offset of the front-end and slicer mismatch run (path-offset note)
+
+
+@cocotb.test()
+async def l28_ss_ee_raised_path_offset(dut):
+    await slicer_offset_case(dut, "ss", "long", "ee", PATH_OFFSET_MV)
+
+
+@cocotb.test()
+async def l28_ss_ee_lowered_path_offset(dut):
+    await slicer_offset_case(dut, "ss", "long", "ee", -PATH_OFFSET_MV)
+
+
+@cocotb.test()
+async def l28_ss_eo_raised_path_offset(dut):
+    await slicer_offset_case(dut, "ss", "long", "eo", PATH_OFFSET_MV)
+
+
+@cocotb.test()
+async def l28_ss_eo_lowered_path_offset(dut):
+    await slicer_offset_case(dut, "ss", "long", "eo", -PATH_OFFSET_MV)
