@@ -82,7 +82,7 @@ logic: setup
 	$(PY) benches/logic.py --keep-going
 
 # training from reset with one slicer's offset (45 and 114 mV, both signs, every slicer)
-# at tt, ss and ff on both channels, logic on the model; about 100 CPU minutes
+# at tt, ss and ff on both channels, logic on the model; about 35 CPU minutes
 slicer-offsets: setup
 	$(PY) scripts/slicer_offsets.py --cores $(CORES) --work build/slicer_offsets \
 		--doc doc/slicer_offsets.md --run "make slicer-offsets at $$(git rev-parse --short HEAD), $$(date -u +%F)"

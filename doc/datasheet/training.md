@@ -2,7 +2,7 @@ Training starts on the first word clock after reset, and again on a write of `st
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Signal detect | One turn of codes with thee raised and theo lowered by SQUELCH (10 codes) about their present trims (0 after reset). Both must see the signal beyond it. Without a signal the detect runs again, a turn at a time, until one comes. | `no_signal` while it waits (no stop) |
+| Signal detect | One turn of codes with thee raised and theo lowered by SQUELCH (10 codes) about their present trims (0 after reset). Both must see the signal beyond it. Without a signal the detect runs again, a turn at a time, until one comes, and each turn swaps the raised and the lowered slicer, so that an untrimmed edge slicer's own offset hides the signal in one turn at most. | `no_signal` while it waits (no stop) |
 | Offset trim | The slicers are trimmed one at a time (de, do, ee, eo). Both interpolators advance one code every 8 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and every 64 word clocks while a half-step vote moves it to the nearer of its two codes. The trim takes 31,940 word clocks and ends 32,982 word clocks after the start when the first detect finds the signal, so it has no time-out of its own. The pair the trim does not drive keeps up the detect, and a whole turn without the signal on it drops the trim and returns to the detect. | `trim_sat` for each slicer; `trim_majority` (no failure) when a vote fell back to the plain majority |
 | Lock | Clock recovery on at separation 16, waiting for lock over one lock interval. | `lock_timeout` after {LOCK_TIMEOUT} word clocks, `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: lock again, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |

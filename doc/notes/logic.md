@@ -74,7 +74,7 @@ Training starts on the first word clock after reset, again on a write of `start`
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Signal detect | CTLE code 2, delay code 2, tap 0. One turn of codes (16 word clocks a code) with thee raised and theo lowered by the squelch level (10 codes) about their present trims, which are 0 after reset. Both must see the signal beyond it. Without a signal the detect runs again at once, a turn at a time, until one comes. | `no_signal` while it waits; no stop |
+| Signal detect | CTLE code 2, delay code 2, tap 0. One turn of codes (16 word clocks a code) with thee raised and theo lowered by the squelch level (10 codes) about their present trims, which are 0 after reset. Both must see the signal beyond it. Without a signal the detect runs again at once, a turn at a time, until one comes, and each turn swaps the two: theo raised and thee lowered, then back. | `no_signal` while it waits; no stop |
 | Offset trim | One engine trims de, do, ee and eo in turn. Both interpolators advance one code every 8 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and every 64 word clocks while a half-step vote moves it to the nearer of its two codes. Each vote covers one full turn of codes. With the signal there from reset the trim ends 32,982 word clocks after the start (1,042 of detect and 31,940 of trim), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
@@ -86,9 +86,13 @@ TRAIN_TIME counts from the start, or from the end of the last detect that found 
 
 A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. A lock time-out stops it too, and `fail` is set with any stop. The interpolators' walk to a new separation has its own time-out (`move_timeout`). `search_timeout` and `dlev_sat` do not stop the training at once, but a training that reaches `dil_done` with any failure flag set ends in FAIL rather than DONE, so `trained` is never high beside a failure flag. A lock interval that locks clears `no_signal`, since it counted enough transitions.
 
+### Offsets in the detect
+
+The detect runs before the trim, so it judges the edge slicers with their raw offsets, and a slicer's own offset adds to the squelch level on one side. Each turn therefore swaps the raised and the lowered slicer: where ee's offset pushes its raised threshold past the signal, the next turn lowers ee, and the same offset brings its threshold toward the signal. With one slicer's offset of either sign, one of two turns sees the signal; `make slicer-offsets` trains from reset with ±45 and ±114 mV on each slicer at tt, ss and ff on both channels (`doc/slicer_offsets.md`). A missing input (the line at zero) passes a turn only when both slicers of the pair lie beyond the squelch level in opposite directions, the raised one below zero and the lowered one above. A line held constant passes a turn when its level lies above the raised slicer's threshold and below the lowered one's. The 16 dB channel's constant level at CTLE code 2 is about 77 mV at ss (the sum of the pulse in the committed block data), so one slicer's offset of about 114 mV or more toward the line does that: at ss with −114 mV on eo and constant zeros, and with +114 mV on ee and constant ones, the lane stood untrained at word clock 40,000 with `no_signal` clear and no trim code written, since the watch during the trim (below) drops a trim whose watched pair sees no signal (own runs of `train()`, model); the detect before the swap did the same with −114 mV on ee and constant zeros.
+
 ### Watch during the trim
 
-The trim is only as good as the signal under it. A transmitter that starts part way through a vote biases that vote, and a slicer's trim ended up to 8 codes off, or at −24 on constant zeros (L20 in the design review). While the trim runs, the detect therefore keeps running on slicers that the trim engine does not drive, named by rx_trim's `under_trim` (de, do, ee, eo). The edge pair is watched when neither edge slicer is under trim, otherwise the data pair when neither data slicer is, with thde raised and thdo lowered by the squelch level about their trimmed codes (the engine's result). The data word has the edge word's layout, de on odd bits and do on even ones, so rx_detect takes either word. The trim engine turns the interpolators, so the detect's own rotation is ignored during the trim. Four detect windows (4,096 word clocks) must pass without the signal before the trim is dropped, which is a whole turn of the half step (64 word clocks a code) and eight turns of the search votes (8 a code). rx_trim has no abort, so the dropped trim runs to its end, its result is discarded, and the sequencer returns to the detect, which waits for the signal and trims again. A window during which its pair came under trim is discarded.
+The trim is only as good as the signal under it. A transmitter that starts part way through a vote biases that vote, and a slicer's trim ended up to 8 codes off, or at −24 on constant zeros (L20 in the design review). While the trim runs, the detect therefore keeps running on slicers that the trim engine does not drive, named by rx_trim's `under_trim` (de, do, ee, eo). The edge pair is watched when neither edge slicer is under trim, otherwise the data pair when neither data slicer is, with thde raised and thdo lowered by the squelch level about their trimmed codes (the engine's result), swapped in every other window as in the detect. The data word has the edge word's layout, de on odd bits and do on even ones, so rx_detect takes either word. The trim engine turns the interpolators, so the detect's own rotation is ignored during the trim. Four detect windows (4,096 word clocks) must pass without the signal before the trim is dropped, which is a whole turn of the half step (64 word clocks a code) and eight turns of the search votes (8 a code). rx_trim has no abort, so the dropped trim runs to its end, its result is discarded, and the sequencer returns to the detect, which waits for the signal and trims again. A window during which its pair came under trim is discarded.
 
 rx_trim trims one slicer at a time (de, do, ee, eo), so the edge pair is watched through the data slicers' trims and the data pair, about their finished codes, through the edge slicers' trims. `dr7_no_input` runs it: the signal is there for the first detect and gone from the trim's first word clock, the trim was dropped at its end (word clock 33,044) and the lane waited in the detect with `no_signal` set and every trim code still 0 (own run of `benches/logic.py --only dr7_no_input`, logic on the model).
 
@@ -178,12 +182,15 @@ The closed-loop bench is `tests/logic/closed_loop.py`, cocotb 2.1 on Verilator 5
 | dr7_inverted_line_prbs7, _prbs31 | the same on an inverted line (the model's symbols negated): trained, the sequence named, POLARITY reads 1 and the `word` pin carries true data |
 | lock_interval_written_during_training | LOCK_INTERVAL written to 15 at reset reads 12 and the first locks run at 2^12; 8 written at a count above 1000 in a lock interval ends that interval at once, and the training finishes |
 | dr8_short_channel_ff, dr8_long_channel_ss_edge_offset | dlev unsaturated and the tap within one code of the model's zero-forcing h1 at the trained instant |
+| l28_ss_ee_raised_45mv, l28_ss_eo_lowered_45mv, l28_ss_ee_raised_path_offset, _ee_lowered_, _eo_raised_, _eo_lowered_path_offset | at ss on the 16 dB channel, one edge slicer's raw offset (+45 mV on ee, −45 mV on eo, and ±114 mV, the largest path offset of the mismatch run, on each) and none on the others: trained from reset with no register write, trim_sat clear and every trim within one step of its best code |
 
 The DR3 cases rotate the codes that the model sees by a whole number of codes. This stands for another transmitter-to-clock alignment, and puts the lock point before the delay loop within half a code of 8k, from where the wander carries the code into both pairs. The rotation is corrected and the training repeated when a rotation changes what the training chooses. The case counts over the training it accepted. The delay steps are pure shifts of the delay-code-2 pulses.
 
 Every case that trains on the bit model has the transmitter wander of the model note (1.5 ps peak, period 32768 UI), except dr3_limit_cycle_noise_free. The model's transmitter (`model/train.py`) holds the line idle ("none") or constant until a given word clock (`idle_until`, `idle_pattern`) and can schedule an outage ahead of the line (`Transmitter.outage`, or `train(outage=(after, length))` from `trained`). The sequence pauses while the line is idle and resumes where it stopped.
 
 ## Results
+
+We ran the bench (`SIGNOFF_DIR=... /usr/bin/time build/venv/bin/python benches/logic.py --jobs 4 --keep-going`, model, the block data in `tests/cases`) at 296a5fb, where the detect swaps its raised slicer each turn. All 37 tests passed with no unknown output bit and no known miss, and lint was clean, in 13.0 CPU minutes. The six `l28_` cases trained in 87,192 to 89,240 word clocks, with trims on the best codes (−12 on ee for +45 mV, 12 on eo for −45 mV). Every other case printed the same lines as on the RTL before the change (the bench run at 234fe57), since the first turn is the one that ran before.
 
 We ran the bench (`SIGNOFF_DIR=... /usr/bin/time build/venv/bin/python benches/logic.py --jobs 2`, model, the block data in `tests/cases`) after the detect was moved before the trim and the retries and the watch after training were added. All 31 tests passed with no unknown output bit and no known miss, and lint was clean.
 
@@ -284,4 +291,5 @@ With the clearance taken from code 8k (commit 3d423fa) we repeated the runs with
 - With a signal the split changes little, because both codes see about the same count of transitions. The trim's remaining error there comes from the data. Trims of 16 offsets placed 0.35 to 0.65 of a step between two codes, at ff on the long channel (`train()` stopped after the trim, model), landed on the more positive of their two codes in 15 of 16 with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). On an inverted line all 16 landed on the more negative code (mean miss −0.50), so the vote's centre follows the data's polarity rather than the slicer's trip. The rising and falling sets mirror about the offset only for data that is its own complement in distribution, and PRBS7 through these pulses is not. The bias was −0.13 of a step with the CTLE held at code 0, −0.38 at code 3 and −0.19 on the short channel, and it differs from slicer to slicer. The vote now also counts every sample with its neighbours 12 UI away. The same kind of trial at ff on the long channel then gave a mean miss of −0.00 of a step (+0.06 on an inverted line), with no trim past half a step (slicer note). The same runs with PRBS31 missed by up to 5.35 steps, and `dr7_prbs31_long_channel` trims all four slicers to −1 with no offset, so a trim on PRBS31 is worse still.
 - With the CTLE held at code 0 at tt and the transmitter on time, training ended in `dil_fail` (`train(blocks, ctle=0)` on the long channel's block data, model, 1.5 ps wander). The lock point before the delay loop was 0.13, on the first code of a pair. Delay codes 3 and 4 moved it to 1.07 and 1.59, and after the turn round codes 1 and 0 moved it to 61.92 and 61.05, with dithers of 1.6 to 2.1 codes. The clearance was measured from half a code below the pair and asked for the dither plus one code. Below a boundary that left three codes between the measured extreme and a pair change, and above it two, and no delay code gave that much. At code 0 the mean lay 2.95 codes below code 64 with a dither of 2.05. The boundary is now code 8k itself with the dither plus half a code, which keeps the room above a boundary as it was and gives the same room below it. The same training then cleared at delay 0 (mean 61.00, dither 2.00, distance 3.00), and `dr3_ctle0_transmitter_on_time` covers it.
 - A transmitter that started during the offset trim biased the votes it fell into. Idle until word clock 16k to 28k the trims ended 1 to 8 codes off with `trained` set, at ss the CTLE search then ran into `search_timeout` beside `trained`, and constant zeros for 20k word clocks left every trim at −24 and the lane in FAIL for good (L20 in the design review). The detect now runs before the trim and waits for the signal, a failed training retries, and a training that ends with a failure flag fails. The five `l20_` cases train to the trims of a transmitter on from reset.
+- At ss on the 16 dB channel the lane never trained when an edge slicer's own offset passed about 41 mV toward the squelch level (+45 mV on ee or −45 mV on eo): the sequencer waited in the detect with `no_signal` set, the trim never ran and every code stayed at reset (L28 in the design review; tt from about 60 mV, ff from about 70 mV). The detect judged the untrimmed edge slicers with thee raised and theo lowered by the squelch level (about 38 mV at ss), the slicer's offset added to it, and the summer output at CTLE code 2 reaches at most about 80 mV there. The slicer bench's 20 seeds put at most 33.1 mV toward the squelch level on an edge slicer, and the logic bench's largest edge offset was 30 mV, so no case showed it. The detect now swaps the raised and the lowered slicer each turn, in the detect and in the watch during the trim. `l28_ss_ee_raised_45mv` and `l28_ss_eo_lowered_45mv` failed before the change (no_signal at the limit of 300,000 word clocks) and pass after it, with the four cases at ±114 mV; `make slicer-offsets` trained all 96 of its cases (3 of them with a trim two steps off on the 5 dB channel, the same trims as before the change in own runs at 234fe57: `doc/slicer_offsets.md`).
 - A loss of signal after training left the lane in DONE with no flag, and PRBS_ERRORS and the status read as if nothing had happened once the signal was back (L21). The lane now drops `trained` after two lock intervals out of lock, waits in the detect and re-locks on its held codes, with the sticky bits in EVENTS and the checker's time out of lock in UNLOCKED_TIME (`l21_outage_after_trained`).
