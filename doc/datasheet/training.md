@@ -16,6 +16,6 @@ A failed training waits {RETRY_WAIT} word clocks in FAIL with its flags standing
 
 After `trained` the lane holds its codes and the clock recovery runs. Two lock intervals in a row out of lock drop `trained` and send the lane to the signal detect, which waits with `no_signal` until the signal returns. The lane then locks again on the held codes and raises `trained`, or after a lock time-out fails and retries. EVENTS keeps the loss of lock, the loss of signal and the PRBS checker's loss of lock, and UNLOCKED_TIME counts the word clocks the checker was out of lock, until `clear_counters` or a new training.
 
-A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. In manual mode (CONTROL bit 2) the pins take the manual registers and the sequencer stops. The clock recovery keeps running unless `freeze` is set.
+A saturated trim lets the lock step run, so that `no_signal` still tells a missing input from a slicer beyond its reach, and then stops the training. This holds however far a slicer lies beyond its reach: the pair watched during the trim sees the signal in one of the detect's two turns, so every try ends with `trim_sat` and `fail`. In manual mode (CONTROL bit 2) the pins take the manual registers and the sequencer stops. The clock recovery keeps running unless `freeze` is set.
 
 The STEP register reads the sequencer state: {STATES}.

@@ -98,7 +98,7 @@ rx_trim trims one slicer at a time (de, do, ee, eo), so the edge pair is watched
 
 ### Retries
 
-A failed training waits 2^14 word clocks (RETRY_WAIT) in FAIL with its flags standing, so that software can read why it failed, and then starts again from the signal detect with the flags cleared and the trims kept. EVENTS counts the retries, saturating at 15. A write of `start` begins a training with the count at 0, and manual mode stops the retries. A slicer beyond its reach therefore fails once every 52,000 word clocks or so, each time with `trim_sat` and `fail`.
+A failed training waits 2^14 word clocks (RETRY_WAIT) in FAIL with its flags standing, so that software can read why it failed, and then starts again from the signal detect with the flags cleared and the trims kept. EVENTS counts the retries, saturating at 15. A write of `start` begins a training with the count at 0, and manual mode stops the retries. A slicer beyond its reach therefore fails once every 52,000 word clocks or so, each time with `trim_sat` and `fail`, whether it lies a little beyond (40 mV in `dr2_calibration_beyond_reach`) or far beyond: with 400 mV on de at tt on the 16 dB channel the trim saturated and the training failed with `trim_sat` 35,134 word clocks after reset and again 51,450 word clocks later, with a retry count of 1 (own run, logic on the model). The pair watched during the other slicers' trims sees the signal in one of the detect's two turns however far the saturated slicer's trip lies from its threshold, so the trim is kept and its `trim_sat` set.
 
 ### After training
 
