@@ -79,8 +79,11 @@ WINDOW_EDGE = 5e-12
 # TRAINING
 # A training stopped at TRIM_STOP has ended the trim (model/train.py gives its
 # length) and costs far less than a whole one; with the seven-vote trim, whole
-# trainings of three groups of offsets gave the same trims (slicer note).
-TRIM_STOP = TRIM_WORD_CLOCKS + 60         # the hand-over and some margin
+# trainings of three groups of offsets gave the same trims (slicer note). Edge
+# slicers whose offsets move the signal off the detect's first centre have the
+# trim start one turn later for each further centre tried, at most four
+# (rtl/rx_seq.sv).
+TRIM_STOP = TRIM_WORD_CLOCKS + 4 * DETECT_WORD_CLOCKS + 60    # those turns, the hand-over and some margin
 
 
 class BenchError(RuntimeError):

@@ -1,8 +1,10 @@
-// Signal detect: swing past the squelch level on a pair of slicers over one turn.
-// The raised slicer takes turns: one window raises the slicer on odd word bits
-// and lowers the one on even bits, the next window the other way round, so an
-// untrimmed slicer whose own offset adds to the squelch level in one window
-// takes it off in the next.
+// Signal detect: swing past the squelch level on either slicer of a pair over one turn.
+// Each dwell swaps the pair's thresholds: one dwell raises the slicer on odd word
+// bits and lowers the one on even bits, the next the other way round. A slicer
+// passes when it sees the signal above its raised threshold in some dwells and
+// below its lowered one in others. Its own offset moves both thresholds alike,
+// so a missing input or a constant line, which cannot lie both above and below
+// one slicer's pair of thresholds, never passes, whatever the offsets.
 module rx_detect #(
     parameter int DWELL_LOG2 = 4,      // word clocks on each interpolator code
     parameter int SETTLE     = 16,
@@ -12,7 +14,7 @@ module rx_detect #(
     input  logic        rst_n,
     input  logic        start,
     input  logic [15:0] word,           // ee (or de) on odd bits, eo (or do) on even ones
-    output logic        swapped,        // this window raises eo (or do) and lowers ee (or de)
+    output logic        swapped,        // this dwell raises eo (or do) and lowers ee (or de)
     output logic        rotate,
     output logic        done,
     output logic        detected
@@ -25,35 +27,41 @@ module rx_detect #(
     state_t      state;
     logic [15:0] timer;
     logic [DWELL_LOG2-1:0] dwell;
-    logic [4:0]  above, below;
-    logic [15:0] above_sum, below_sum;
+    logic        counted;              // the second half of a dwell, after the thresholds settled
+    logic [3:0]  odd_ones, even_ones;
+    logic [15:0] odd_high, odd_low, even_high, even_low;   // hits above the raised, below the lowered
 
-    // the raised slicer above its threshold, the lowered one below
     always_comb begin
-        above = '0;
-        below = '0;
-        for (int i = 0; i < 16; i++)
-            if ((i % 2 == 1) != swapped) above = above + {4'd0, word[i]};
-            else                         below = below + {4'd0, !word[i]};
+        odd_ones  = '0;
+        even_ones = '0;
+        for (int i = 0; i < 16; i += 2) begin
+            odd_ones  = odd_ones  + {3'd0, word[i+1]};
+            even_ones = even_ones + {3'd0, word[i]};
+        end
     end
+
+    assign counted = dwell[DWELL_LOG2-1];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state     <= IDLE;
             timer     <= '0;
             dwell     <= '0;
+            swapped   <= 1'b0;
             rotate    <= 1'b0;
             done      <= 1'b0;
             detected  <= 1'b0;
-            swapped   <= 1'b0;
-            above_sum <= '0;
-            below_sum <= '0;
+            odd_high  <= '0;
+            odd_low   <= '0;
+            even_high <= '0;
+            even_low  <= '0;
         end else begin
             done   <= 1'b0;
             rotate <= 1'b0;
             if (state != IDLE) begin
                 dwell  <= dwell + 1'b1;
                 rotate <= &dwell;
+                if (&dwell) swapped <= !swapped;
             end
             case (state)
                 IDLE:
@@ -61,25 +69,34 @@ module rx_detect #(
                         state    <= SETTLING;
                         timer    <= 16'(SETTLE - 1);
                         dwell    <= '0;
+                        swapped  <= 1'b0;
                         detected <= 1'b0;
                     end
                 SETTLING: begin
-                    above_sum <= '0;
-                    below_sum <= '0;
+                    odd_high  <= '0;
+                    odd_low   <= '0;
+                    even_high <= '0;
+                    even_low  <= '0;
                     if (timer == 0) begin
                         state <= COUNTING;
                         timer <= 16'(COUNT_WC - 1);
                     end else timer <= timer - 16'd1;
                 end
                 COUNTING: begin
-                    if (above_sum < 16'hFFE0) above_sum <= above_sum + 16'(above);
-                    if (below_sum < 16'hFFE0) below_sum <= below_sum + 16'(below);
+                    if (counted && !swapped) begin
+                        if (odd_high < 16'hFFE0) odd_high <= odd_high + 16'(odd_ones);
+                        if (even_low < 16'hFFE0) even_low <= even_low + 16'(4'd8 - even_ones);
+                    end
+                    if (counted && swapped) begin
+                        if (odd_low < 16'hFFE0)   odd_low   <= odd_low + 16'(4'd8 - odd_ones);
+                        if (even_high < 16'hFFE0) even_high <= even_high + 16'(even_ones);
+                    end
                     if (timer != 0) timer <= timer - 16'd1;
                     else begin
                         state    <= IDLE;
                         done     <= 1'b1;
-                        swapped  <= !swapped;
-                        detected <= (above_sum >= 16'(MIN_HITS)) && (below_sum >= 16'(MIN_HITS));
+                        detected <= (odd_high >= 16'(MIN_HITS) && odd_low >= 16'(MIN_HITS))
+                                    || (even_high >= 16'(MIN_HITS) && even_low >= 16'(MIN_HITS));
                     end
                 end
                 default: state <= IDLE;

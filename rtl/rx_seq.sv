@@ -7,6 +7,7 @@ module rx_seq #(
     parameter int TRAIN_TIMEOUT = 300000,   // word clocks for the whole training, likewise
     parameter int RETRY_WAIT    = 16384,    // word clocks in FAIL before the next try
     parameter int TURN_WINDOWS  = 4,        // detect windows in one turn of the trim's rotation
+    parameter int CENTRE_STEP   = 16,       // threshold codes between the detect's centres
     parameter logic [1:0] CTLE_START = 2'd2,
     parameter logic [2:0] DELAY_START = 3'd2
 ) (
@@ -42,7 +43,7 @@ module rx_seq #(
     input  logic        detect_done,
     input  logic        detect_rotate,
     input  logic        detect_found,
-    input  logic        detect_swapped,     // the detect raises eo (or do) and lowers ee (or de)
+    input  logic        detect_swapped,     // this dwell raises eo (or do) and lowers ee (or de)
     output logic        detect_on_data,     // the detect counts the data word, not the edge word
 
     // clock recovery and lock
@@ -166,10 +167,16 @@ module rx_seq #(
         return code[6] ? -$signed({2'b00, code[5:0]}) : $signed({2'b00, code[5:0]});
     endfunction
 
-    function automatic logic [6:0] to_code(input logic signed [7:0] value);
-        logic signed [7:0] limited;
-        limited = (value > 8'sd63) ? 8'sd63 : (value < -8'sd63) ? -8'sd63 : value;
+    function automatic logic [6:0] to_code(input logic signed [9:0] value);
+        logic signed [9:0] limited;
+        limited = (value > 10'sd63) ? 10'sd63 : (value < -10'sd63) ? -10'sd63 : value;
         return limited < 0 ? {1'b1, 6'(-limited)} : {1'b0, 6'(limited)};
+    endfunction
+
+    // a code moved by two signed amounts, limited to the code's range
+    function automatic logic [6:0] moved(input logic [6:0] code, input logic signed [7:0] first,
+                                         input logic signed [7:0] second);
+        return to_code(10'(to_signed(code)) + 10'(first) + 10'(second));
     endfunction
 
     logic signed [7:0] edge_trim_high;
@@ -199,9 +206,27 @@ module rx_seq #(
     assign detect_on_data = state == TRIM && monitor_data;
 
     // the squelch level on the slicer of odd word bits (ee or de), raised or,
-    // in the detect's swapped windows, lowered; its partner takes the other sign
+    // in the detect's swapped dwells, lowered; its partner takes the other sign
     logic signed [7:0] squelch_odd;
     assign squelch_odd = detect_swapped ? -$signed({2'b00, squelch}) : $signed({2'b00, squelch});
+
+    // CENTRE OF THE EDGE PAIR'S THRESHOLDS
+    // Before the trim the edge slicers' thresholds sit about a centre that
+    // steps, turn by turn while no signal is seen, through 0, +1, -1, +2 and -2
+    // times CENTRE_STEP, so that an offset the front end shares with both edge
+    // slicers, which moves the signal off one centre, leaves it about another.
+    // The centre holds through the trim and returns to 0 once the trims are
+    // written and at the start of each try.
+    logic [2:0]        centre_index;
+    logic signed [7:0] centre;
+    always_comb
+        case (centre_index)
+            3'd1:    centre = 8'(CENTRE_STEP);
+            3'd2:    centre = -8'(CENTRE_STEP);
+            3'd3:    centre = 8'(2 * CENTRE_STEP);
+            3'd4:    centre = -8'(2 * CENTRE_STEP);
+            default: centre = 8'sd0;
+        endcase
 
     always_comb begin
         threshold = trim_code;
@@ -209,20 +234,20 @@ module rx_seq #(
             TRIM: begin
                 threshold = trim_threshold;
                 if (monitor_busy && !monitor_data && edge_free) begin
-                    threshold[2] = to_code(to_signed(trim_result[2]) + squelch_odd);
-                    threshold[3] = to_code(to_signed(trim_result[3]) - squelch_odd);
+                    threshold[2] = moved(trim_result[2], centre, squelch_odd);
+                    threshold[3] = moved(trim_result[3], centre, -squelch_odd);
                 end else if (monitor_busy && monitor_data && data_free) begin
-                    threshold[0] = to_code(to_signed(trim_result[0]) + squelch_odd);
-                    threshold[1] = to_code(to_signed(trim_result[1]) - squelch_odd);
+                    threshold[0] = moved(trim_result[0], 8'sd0, squelch_odd);
+                    threshold[1] = moved(trim_result[1], 8'sd0, -squelch_odd);
                 end
             end
             DETECT: begin
-                threshold[2] = to_code(to_signed(trim_code[2]) + squelch_odd);
-                threshold[3] = to_code(to_signed(trim_code[3]) - squelch_odd);
+                threshold[2] = moved(trim_code[2], centre, squelch_odd);
+                threshold[3] = moved(trim_code[3], centre, -squelch_odd);
             end
             ADAPT_RUN: begin
-                threshold[2] = to_code(to_signed(trim_code[2]) + $signed({2'b00, adapt_dlev}));
-                threshold[3] = to_code(to_signed(trim_code[3]) + $signed({2'b00, adapt_dlev}));
+                threshold[2] = moved(trim_code[2], 8'sd0, $signed({2'b00, adapt_dlev}));
+                threshold[3] = moved(trim_code[3], 8'sd0, $signed({2'b00, adapt_dlev}));
             end
             MANUAL: threshold = manual_threshold;
             default: ;
@@ -261,6 +286,7 @@ module rx_seq #(
             retry_timer    <= '0;
             detect_busy    <= 1'b0;
             detect_stale   <= 1'b0;
+            centre_index   <= '0;
             trim_busy      <= 1'b0;
             trim_void      <= 1'b0;
             unlocked_once  <= 1'b0;
@@ -371,6 +397,7 @@ module rx_seq #(
                 lost_signal    <= 1'b0;
                 unlocked_once  <= 1'b0;
                 retries        <= start ? 4'd0 : (retries == 4'hF) ? retries : retries + 4'd1;
+                centre_index   <= '0;
                 stage          <= INITIAL;
                 adapted        <= 1'b0;
                 ctle           <= CTLE_START;
@@ -400,9 +427,9 @@ module rx_seq #(
                     IDLE: ;
 
                     // 1. SIGNAL DETECT, BEFORE THE TRIM AND AFTER A LOSS OF LOCK
-                    // With no signal it runs again, a turn at a time, raising the other
-                    // slicer of the pair each turn. A detect still running from an
-                    // earlier step is let finish and then started again.
+                    // With no signal it runs again, a turn at a time, about the next
+                    // centre. A detect still running from an earlier step is let
+                    // finish and then started again.
                     DETECT:
                         if (detect_done) begin
                             if (detect_stale) begin
@@ -414,7 +441,10 @@ module rx_seq #(
                                 if (!detect_found) begin
                                     detect_start <= 1'b1;
                                     if (holding) lost_signal <= 1'b1;
-                                    else         train_time  <= '0;
+                                    else begin
+                                        train_time   <= '0;
+                                        centre_index <= (centre_index == 3'd4) ? 3'd0 : centre_index + 3'd1;
+                                    end
                                 end else if (holding) begin
                                     state <= LOCK_MOVE;
                                     timer <= '0;
@@ -440,6 +470,7 @@ module rx_seq #(
                                 detect_stale <= detect_busy;
                             end else begin
                                 trim_code     <= trim_result;
+                                centre_index  <= '0;
                                 trim_sat      <= trim_saturated;
                                 trim_majority <= trim_majority_vote;
                                 state         <= LOCK_MOVE;

@@ -447,10 +447,11 @@ def test_training_that_never_ran_raises(monkeypatch, tmp_path):
 
 def test_stop_lies_after_the_detect_and_the_four_slicers():
     # the detect of 16 + 1024 word clocks and its hand-over, then four slicers of
-    # seven votes of 16 + 512 + 15 word clocks, one of 16 + 4096 + 15 and a comparison of 57
+    # seven votes of 16 + 512 + 15 word clocks, one of 16 + 4096 + 15 and a comparison of 57;
+    # the stop leaves room for the detect's four further centres, a turn each
     assert bench.DETECT_WORD_CLOCKS == 1042
     assert bench.TRIM_WORD_CLOCKS == 1042 + 31940
-    assert bench.TRIM_WORD_CLOCKS + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 2000
+    assert bench.TRIM_WORD_CLOCKS + 4 * 1042 + 3 < bench.TRIM_STOP < bench.TRIM_WORD_CLOCKS + 5 * 1042
 
 
 # A SEED WITH NO TRIP
