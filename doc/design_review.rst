@@ -520,7 +520,7 @@ yet stands on the project's pending list under the key given.
        213.2 mVppd. The tap DAC cells miss their 30 mV by under 1 mV at ss with R and C at −10%
        (pending ``crossed_summer_dac_rc_low``). The CI run in the README.
    * - L28
-     - At ss, +45 mV on ee or −45 mV on eo hid the signal from the detect; the lane never trained.
+     - At ss, 45 mV on one edge slicer hid the signal; the lane never trained.
      - high
-     - The detect swaps its raised and lowered slicer each turn.
-     - Logic-bench ``l28_`` cases; ``make slicer-offsets``.
+     - A slicer must see the signal past both its swapped thresholds; the edge centre steps each turn.
+     - ``l28_`` cases; ``make slicer-offsets``, ``make dr1-path-offset``.

@@ -74,7 +74,7 @@ Training starts on the first word clock after reset, again on a write of `start`
 
 | Step | What it does | Flag on failure |
 |---|---|---|
-| Signal detect | CTLE code 2, delay code 2, tap 0. One turn of codes (16 word clocks a code) with thee raised and theo lowered by the squelch level (10 codes) about their present trims, which are 0 after reset. Both must see the signal beyond it. Without a signal the detect runs again at once, a turn at a time, until one comes, and each turn swaps the two: theo raised and thee lowered, then back. | `no_signal` while it waits; no stop |
+| Signal detect | CTLE code 2, delay code 2, tap 0. One turn of codes (16 word clocks a code) with thee and theo raised and lowered by the squelch level (10 codes) about their present trims, which are 0 after reset, swapping every code. Either slicer must see the signal beyond both of its thresholds. Without a signal the detect runs again at once, a turn at a time about the next centre (below), until one comes. | `no_signal` while it waits; no stop |
 | Offset trim | One engine trims de, do, ee and eo in turn. Both interpolators advance one code every 8 word clocks while the slicer's threshold is found by successive approximation (sign, then six magnitude bits), and every 64 word clocks while a half-step vote moves it to the nearer of its two codes. Each vote covers one full turn of codes. With the signal there from reset the trim ends 32,982 word clocks after the start (1,042 of detect and 31,940 of trim), so it needs no time-out of its own. | `trim_sat` per slicer; `trim_majority` (not a failure) when a vote fell back to the plain majority |
 | Lock | CDR on at CTLE code 2, tap 0, separation 16. Waits for lock. | `lock_timeout` after 16384 word clocks (below), `no_signal` on too few transitions |
 | CTLE search | For codes 0 to 3: re-lock, adapt the tap, scan the eye. The widest eye wins, ties to the lower code. | `search_timeout` when the PRBS checker found no lock |
@@ -88,17 +88,19 @@ A saturated trim lets the lock step run, so that `no_signal` still tells a missi
 
 ### Offsets in the detect
 
-The detect runs before the trim, so it judges the edge slicers with their raw offsets, and a slicer's own offset adds to the squelch level on one side. Each turn therefore swaps the raised and the lowered slicer: where ee's offset pushes its raised threshold past the signal, the next turn lowers ee, and the same offset brings its threshold toward the signal. With one slicer's offset of either sign, one of two turns sees the signal; `make slicer-offsets` trains from reset with ±45 and ±114 mV on each slicer at tt, ss and ff on both channels (`doc/slicer_offsets.md`). A missing input (the line at zero) passes a turn only when both slicers of the pair lie beyond the squelch level in opposite directions, the raised one below zero and the lowered one above. A line held constant passes a turn when its level lies above the raised slicer's threshold and below the lowered one's. The 16 dB channel's constant level at CTLE code 2 is about 77 mV at ss (the sum of the pulse in the committed block data), so one slicer's offset of about 114 mV or more toward the line does that: at ss with −114 mV on eo and constant zeros, and with +114 mV on ee and constant ones, the lane stood untrained at word clock 40,000 with `no_signal` clear and no trim code written, since the watch during the trim (below) drops a trim whose watched pair sees no signal (own runs of `train()`, model); the detect before the swap did the same with −114 mV on ee and constant zeros.
+The detect runs before the trim, so it judges the edge slicers with their raw path offsets (front end and slicer), which reach 114 mV in the mismatch run (path-offset note). A slicer passes when, within one turn, it sees the signal above its raised threshold and below its lowered one; the detect passes when either slicer of its pair does. The pair's thresholds swap every dwell of 16 word clocks (ee raised and eo lowered, then eo raised and ee lowered), and only the last 8 word clocks of each dwell are counted, after the thresholds have settled. A slicer's own offset moves both of its thresholds alike, so a missing input or a constant line, which cannot lie both above and below one slicer's pair of thresholds, never passes, whatever the offsets. At ss a missing input with −60 mV on ee and +60 mV on eo, constant zeros with −114 mV on eo and constant ones with +114 mV on ee each left the lane waiting in the detect with `no_signal` set (own runs of `train()`, 40,000 word clocks, model).
+
+The signal passes a slicer only while its offset lies within the signal's reach past the squelch level, about 41 mV at ss on the 16 dB channel at CTLE code 2, where the summer output reaches about 80 mV. An offset shared by every slicer, from the CTLE, moves both edge slicers off together. Each turn without the signal therefore moves the edge pair's centre, in steps of 16 threshold codes (about 60 mV at ss), through 0, +16, −16, +32 and −32 codes and round again, so that some centre lies within reach of an edge slicer's offset of up to about 160 mV at ss. The centre holds through the trim, where the edge pair is watched about it, and returns to 0 once the trims are written and at the start of each try, since the trimmed slicers then sit about zero. `make slicer-offsets` trains from reset with ±45 and ±114 mV on each slicer in turn at tt, ss and ff on both channels (`doc/slicer_offsets.md`), and `make dr1-path-offset` trims the mismatch run's lanes, four offset slicers at once.
 
 ### Watch during the trim
 
-The trim is only as good as the signal under it. A transmitter that starts part way through a vote biases that vote, and a slicer's trim ended up to 8 codes off, or at −24 on constant zeros (L20 in the design review). While the trim runs, the detect therefore keeps running on slicers that the trim engine does not drive, named by rx_trim's `under_trim` (de, do, ee, eo). The edge pair is watched when neither edge slicer is under trim, otherwise the data pair when neither data slicer is, with thde raised and thdo lowered by the squelch level about their trimmed codes (the engine's result), swapped in every other window as in the detect. The data word has the edge word's layout, de on odd bits and do on even ones, so rx_detect takes either word. The trim engine turns the interpolators, so the detect's own rotation is ignored during the trim. Four detect windows (4,096 word clocks) must pass without the signal before the trim is dropped, which is a whole turn of the half step (64 word clocks a code) and eight turns of the search votes (8 a code). rx_trim has no abort, so the dropped trim runs to its end, its result is discarded, and the sequencer returns to the detect, which waits for the signal and trims again. A window during which its pair came under trim is discarded.
+The trim is only as good as the signal under it. A transmitter that starts part way through a vote biases that vote, and a slicer's trim ended up to 8 codes off, or at −24 on constant zeros (L20 in the design review). While the trim runs, the detect therefore keeps running on slicers that the trim engine does not drive, named by rx_trim's `under_trim` (de, do, ee, eo). The edge pair is watched when neither edge slicer is under trim, otherwise the data pair when neither data slicer is, each raised and lowered by the squelch level as in the detect: the data pair about its trimmed codes (the engine's result), and the edge pair about the centre at which the detect found the signal. The data word has the edge word's layout, de on odd bits and do on even ones, so rx_detect takes either word. The trim engine turns the interpolators, so the detect's own rotation is ignored during the trim. Four detect windows (4,096 word clocks) must pass without the signal before the trim is dropped, which is a whole turn of the half step (64 word clocks a code) and eight turns of the search votes (8 a code). rx_trim has no abort, so the dropped trim runs to its end, its result is discarded, and the sequencer returns to the detect, which waits for the signal and trims again. A window during which its pair came under trim is discarded.
 
 rx_trim trims one slicer at a time (de, do, ee, eo), so the edge pair is watched through the data slicers' trims and the data pair, about their finished codes, through the edge slicers' trims. `dr7_no_input` runs it: the signal is there for the first detect and gone from the trim's first word clock, the trim was dropped at its end (word clock 33,044) and the lane waited in the detect with `no_signal` set and every trim code still 0 (own run of `benches/logic.py --only dr7_no_input`, logic on the model).
 
 ### Retries
 
-A failed training waits 2^14 word clocks (RETRY_WAIT) in FAIL with its flags standing, so that software can read why it failed, and then starts again from the signal detect with the flags cleared and the trims kept. EVENTS counts the retries, saturating at 15. A write of `start` begins a training with the count at 0, and manual mode stops the retries. A slicer beyond its reach therefore fails once every 52,000 word clocks or so, each time with `trim_sat` and `fail`, whether it lies a little beyond (40 mV in `dr2_calibration_beyond_reach`) or far beyond: with 400 mV on de at tt on the 16 dB channel the trim saturated and the training failed with `trim_sat` 35,134 word clocks after reset and again 51,450 word clocks later, with a retry count of 1 (own run, logic on the model). The pair watched during the other slicers' trims sees the signal in one of the detect's two turns however far the saturated slicer's trip lies from its threshold, so the trim is kept and its `trim_sat` set.
+A failed training waits 2^14 word clocks (RETRY_WAIT) in FAIL with its flags standing, so that software can read why it failed, and then starts again from the signal detect with the flags cleared and the trims kept. EVENTS counts the retries, saturating at 15. A write of `start` begins a training with the count at 0, and manual mode stops the retries. A slicer beyond its reach therefore fails once every 52,000 word clocks or so, each time with `trim_sat` and `fail`, whether it lies a little beyond (40 mV in `dr2_calibration_beyond_reach`) or far beyond: with 400 mV on de at tt on the 16 dB channel the trim saturated and the training failed with `trim_sat` 35,134 word clocks after reset and again 51,450 word clocks later, with a retry count of 1 (own run, logic on the model). The watch during the other slicers' trims passes on either slicer of its pair, so the saturated slicer's trimmed partner keeps the trim however far the saturated slicer's trip lies from its threshold, and its `trim_sat` is set.
 
 ### After training
 
@@ -190,7 +192,7 @@ Every case that trains on the bit model has the transmitter wander of the model 
 
 ## Results
 
-We ran the bench (`SIGNOFF_DIR=... /usr/bin/time build/venv/bin/python benches/logic.py --jobs 4 --keep-going`, model, the block data in `tests/cases`) at 296a5fb, where the detect swaps its raised slicer each turn. All 37 tests passed with no unknown output bit and no known miss, and lint was clean, in 13.0 CPU minutes. The six `l28_` cases trained in 87,192 to 89,240 word clocks, with trims on the best codes (−12 on ee for +45 mV, 12 on eo for −45 mV). Every other case printed the same lines as on the RTL before the change (the bench run at 234fe57), since the first turn is the one that ran before.
+We ran the bench (`SIGNOFF_DIR=... /usr/bin/time build/venv/bin/python benches/logic.py --jobs 4 --keep-going`, model, the block data in `tests/cases`) at 980912c, where each slicer is judged against both of its thresholds and the edge pair's centre steps. All 37 tests passed with no unknown output bit and no known miss, and lint was clean, in 14.0 CPU minutes. The six `l28_` cases trained in 87,192 to 89,240 word clocks with trims on the best codes (−12 on ee for +45 mV, 12 on eo for −45 mV). Against the bench run on the RTL before the detect changed (234fe57), every case printed the same lines except three late starts: `l20_idle_until_4k`, `_28k` and `l20_zeros_until_20k` found the signal one to three turns later, on the centre cycle, and trained with the same trims (the first with CTLE 3 where it took 2).
 
 We ran the bench (`SIGNOFF_DIR=... /usr/bin/time build/venv/bin/python benches/logic.py --jobs 2`, model, the block data in `tests/cases`) after the detect was moved before the trim and the retries and the watch after training were added. All 31 tests passed with no unknown output bit and no known miss, and lint was clean.
 
@@ -291,5 +293,5 @@ With the clearance taken from code 8k (commit 3d423fa) we repeated the runs with
 - With a signal the split changes little, because both codes see about the same count of transitions. The trim's remaining error there comes from the data. Trims of 16 offsets placed 0.35 to 0.65 of a step between two codes, at ff on the long channel (`train()` stopped after the trim, model), landed on the more positive of their two codes in 15 of 16 with a mean miss of +0.44 of a step (14 of 16 and +0.37 with the pooled vote). On an inverted line all 16 landed on the more negative code (mean miss −0.50), so the vote's centre follows the data's polarity rather than the slicer's trip. The rising and falling sets mirror about the offset only for data that is its own complement in distribution, and PRBS7 through these pulses is not. The bias was −0.13 of a step with the CTLE held at code 0, −0.38 at code 3 and −0.19 on the short channel, and it differs from slicer to slicer. The vote now also counts every sample with its neighbours 12 UI away. The same kind of trial at ff on the long channel then gave a mean miss of −0.00 of a step (+0.06 on an inverted line), with no trim past half a step (slicer note). The same runs with PRBS31 missed by up to 5.35 steps, and `dr7_prbs31_long_channel` trims all four slicers to −1 with no offset, so a trim on PRBS31 is worse still.
 - With the CTLE held at code 0 at tt and the transmitter on time, training ended in `dil_fail` (`train(blocks, ctle=0)` on the long channel's block data, model, 1.5 ps wander). The lock point before the delay loop was 0.13, on the first code of a pair. Delay codes 3 and 4 moved it to 1.07 and 1.59, and after the turn round codes 1 and 0 moved it to 61.92 and 61.05, with dithers of 1.6 to 2.1 codes. The clearance was measured from half a code below the pair and asked for the dither plus one code. Below a boundary that left three codes between the measured extreme and a pair change, and above it two, and no delay code gave that much. At code 0 the mean lay 2.95 codes below code 64 with a dither of 2.05. The boundary is now code 8k itself with the dither plus half a code, which keeps the room above a boundary as it was and gives the same room below it. The same training then cleared at delay 0 (mean 61.00, dither 2.00, distance 3.00), and `dr3_ctle0_transmitter_on_time` covers it.
 - A transmitter that started during the offset trim biased the votes it fell into. Idle until word clock 16k to 28k the trims ended 1 to 8 codes off with `trained` set, at ss the CTLE search then ran into `search_timeout` beside `trained`, and constant zeros for 20k word clocks left every trim at −24 and the lane in FAIL for good (L20 in the design review). The detect now runs before the trim and waits for the signal, a failed training retries, and a training that ends with a failure flag fails. The five `l20_` cases train to the trims of a transmitter on from reset.
-- At ss on the 16 dB channel the lane never trained when an edge slicer's own offset passed about 41 mV toward the squelch level (+45 mV on ee or −45 mV on eo): the sequencer waited in the detect with `no_signal` set, the trim never ran and every code stayed at reset (L28 in the design review; tt from about 60 mV, ff from about 70 mV). The detect judged the untrimmed edge slicers with thee raised and theo lowered by the squelch level (about 38 mV at ss), the slicer's offset added to it, and the summer output at CTLE code 2 reaches at most about 80 mV there. The slicer bench's 20 seeds put at most 33.1 mV toward the squelch level on an edge slicer, and the logic bench's largest edge offset was 30 mV, so no case showed it. The detect now swaps the raised and the lowered slicer each turn, in the detect and in the watch during the trim. `l28_ss_ee_raised_45mv` and `l28_ss_eo_lowered_45mv` failed before the change (no_signal at the limit of 300,000 word clocks) and pass after it, with the four cases at ±114 mV; `make slicer-offsets` trained all 96 of its cases (3 of them with a trim two steps off on the 5 dB channel, the same trims as before the change in own runs at 234fe57: `doc/slicer_offsets.md`).
+- At ss on the 16 dB channel the lane never trained when an edge slicer's own offset passed about 41 mV toward the squelch level (+45 mV on ee or −45 mV on eo): the sequencer waited in the detect with `no_signal` set, the trim never ran and every code stayed at reset (L28 in the design review; tt from about 60 mV, ff from about 70 mV). The detect judged the untrimmed edge slicers with thee raised and theo lowered by the squelch level (about 38 mV at ss) and asked both to see the signal; the slicer's offset added to the squelch level, and the summer output at CTLE code 2 reaches at most about 80 mV there. The slicer bench's 20 seeds put at most 33.1 mV toward the squelch level on an edge slicer and the logic bench's largest edge offset was 30 mV, so no case showed it; the path-offset run, whose paths reach 114 mV, had last run before the detect went ahead of the trim. `l28_ss_ee_raised_45mv` and `l28_ss_eo_lowered_45mv` failed on that RTL (234fe57, `no_signal` at the limit of 300,000 word clocks). A first mend swapped the raised and the lowered slicer every turn (296a5fb): the two cases and `make slicer-offsets` (one slicer's offset at a time) trained, but `make dr1-path-offset` stopped at every corner on lane seed 7, whose front end moves both edge slicers the same way (−49 to −87 mV), and at ss on lane seed 8 (+81 and +49 mV), since one shared offset pushes the raised threshold past the signal whichever slicer is raised. That detect, like the one before it, also passed a missing input with −60 mV on ee and +60 mV on eo at ss (own run of `train()` on 234fe57, `no_signal` clear at word clock 40,000). The detect now asks one slicer to see the signal past both of its thresholds, swapped every dwell, and moves the edge pair's centre every turn without the signal (rtl/rx_detect.sv, rtl/rx_seq.sv, 980912c). All six `l28_` cases, the 96 trainings of `make slicer-offsets` and the 10 lanes of `make dr1-path-offset` at tt, ss and ff train, and the missing input with ±60 mV and constant lines with 114 mV toward them wait with `no_signal` (own runs at 980912c).
 - A loss of signal after training left the lane in DONE with no flag, and PRBS_ERRORS and the status read as if nothing had happened once the signal was back (L21). The lane now drops `trained` after two lock intervals out of lock, waits in the detect and re-locks on its held codes, with the sticky bits in EVENTS and the checker's time out of lock in UNLOCKED_TIME (`l21_outage_after_trained`).

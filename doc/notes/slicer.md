@@ -117,7 +117,7 @@ The trim also cancels the front end's offset at the summer output. The path-offs
 
   While the clock is low (0.55 to 0.85 of a period after the phase rises), a bench controller moves each input against the decision held on q/qb. The controller is a B-source current into a 1 F capacitor, which reads only q and qb. The step starts at 0.45 × reach and shrinks by 0.55 each cycle down to 0.5 mV, and stops once the steps add up to the reach. That is 10 decisions for ±60 mV (raw offsets) and 6 for ±6 mV around a predicted trip (the second search and the residuals). Two lead cycles come first. The trip is the input at the sources that splits the recorded decisions with the fewest on the wrong side. If a slicer's trip lies outside its search, it is searched again once with twice the reach. If that search also finds no trip, the bench fails. Each step's searches share one transient, because a deck of 10 slicers cost about 1.3 CPU s a slicer and cycle against 0.9 s in a deck of 20.
 - **Each seed's own table.** A seed's gain from reference to threshold differs from the nominal slicer's by up to 16%, so each seed is searched a second time, at the code where its trip is expected nearest zero. The expectation is the table scaled by 1 + 8.5 V⁻¹ × (mean `delvtrand` of `Nref1`, `Nref2` less that of `Nin1`, `Nin2`), a fit to the ss seeds with an rms error of 1.5%. It only picks the code, and the trip found there sets the gain. The seed's table is then its raw trip plus the nominal table's rise from code 0, scaled by the ratio that passes it through both trips. A seed expected at code 0 is not searched again and keeps ratio 1. A ratio outside 0.5 to 1.5 fails the bench.
-- **Trim codes.** `model/train.py` trains the logic on `tests/cases/blocks_<corner>_long.npz`, four seeds a training: seeds 1–4, 5–8, … on the slicers de, do, ee and eo. Each slicer of the model trips on its seed's own table in place of the block data's (`thresholds_mv` of `BitModel`). The training stops at word clock 33,042 (`TRIM_STOP`, 60 word clocks after the trim). The trim starts after a signal detect of 1,042 word clocks, takes the slicers one at a time and ends 31,940 word clocks after its start (One trim engine, below), and the sequencer's trim registers are written only then. The bench checks that the trim has ended from the word clocks, and that the data slicers' pins carry the trims read from those registers. With the seven-vote trim, whole trainings of three groups (own runs; tt groups 4 and a trial group, ss group 3) trained and gave the same trims as stopped ones. That has not been repeated with the half step.
+- **Trim codes.** `model/train.py` trains the logic on `tests/cases/blocks_<corner>_long.npz`, four seeds a training: seeds 1–4, 5–8, … on the slicers de, do, ee and eo. Each slicer of the model trips on its seed's own table in place of the block data's (`thresholds_mv` of `BitModel`). The training stops at word clock 37,210 (`TRIM_STOP`, 60 word clocks after a trim that starts four detect turns late, the most the detect's centres can take). The trim starts after a signal detect of 1,042 word clocks, takes the slicers one at a time and ends 31,940 word clocks after its start (One trim engine, below), and the sequencer's trim registers are written only then. The bench checks that the trim has ended from the word clocks, and that the data slicers' pins carry the trims read from those registers. With the seven-vote trim, whole trainings of three groups (own runs; tt groups 4 and a trial group, ss group 3) trained and gave the same trims as stopped ones. That has not been repeated with the half step.
 - **Residual.** The residual is the seed's trip at its trim code. Where the trim is code 0 or the code of the second search, that search has already found it. The other seeds are searched at their trim codes in one more transient, centred on their own tables.
 - **delvtrand check.** The `Nin1` +50 mV copy must trip 25 to 75 mV from the table's code 0, or the bench fails. It moved the trip by −49.86 / −49.84 / −49.66 mV at tt / ss / ff. In this OSDI BSIM-CMG a positive `delvtrand` lowers |Vt|. A single nmos_lvt fin at 0.45 V gate with +50 mV carries exactly the current of 0.50 V without it (21.44 µA), and a pmos_lvt behaves the same way. So `Nin1` +50 mV gives the inp side more current and a negative trip shift.
 
