@@ -24,8 +24,8 @@ yet stands on the project's pending list under the key given.
        through all 64 codes. No calibration switch in the signal path.
      - Logic bench case ``dr1_trained_twice`` (trims equal both times) and ``make dr1-path-offset``:
        ten seeds with ``delvtrand`` on every front-end and slicer device, trimmed by the logic on
-       the model, worst path residual 2.21 / 2.14 / 3.40 mV at tt / ss / ff against 10 mV (own
-       runs, transistors, path-offset note).
+       the model, worst path residual 3.15 / 1.85 / 2.39 mV at tt / ss / ff against 10 mV (own
+       runs at 980912c, transistors, path-offset note).
    * - DR2
      - The model carried a fixed residual offset and no map from trim code to threshold, so the trim
        search on the model ran to the rail and the failing-calibration case looked normal.

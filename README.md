@@ -39,15 +39,15 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 44
 | Data clock at the slicers against the model's instant for the trained code, tt / ss / ff / ss wscale 2 / lane5 tt | 0.056 / 0.115 / 0.030 / 0.038 / 0.018 codes | at most 1 code (own row) | lane16, lane5 | transistors and model |
 | Energy per bit, whole lane with clock buffers, tt | 0.5603 pJ/bit | at most 1.6 | lane16 at tt | transistors |
 | Energy per bit by supply group, tt: front end / summers / slicers / clock input buffers / interpolators with cml2cmos / deserialisers with div4 / bias | 0.2851 / 0.1034 / 0.0139 / 0.0186 / 0.1201 / 0.0060 / 0.0132 pJ/bit |  | lane16 at tt | transistors |
-| Energy per bit of the logic at tt, training / locked | 0.27041 / 0.17308 pJ/bit (3.2450 / 2.0770 mW) | aimed at 4 mW / 2.0 mW (pending `logic_power_locked`) | flow | gate-level routed netlist at the typical libraries, activities from an Icarus simulation |
-| Logic flow: route violations, derate read back | 0, 5% | 0, at least 5% | flow | the flow's detailed router and its SDC |
-| Logic setup / hold slack, slow libraries | 0.0587 / 0.0343 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
-| Logic setup / hold slack, fast libraries | 0.3007 / 0.0178 ns | at least 0 | flow | OpenSTA on the routed layout, 5% derate |
-| Logic area, cells, flow time | 1833.00 µm², 15040 cells with 1524 registers and 6 clock gates, 1037 s |  | flow | the flow's reports and the routed netlist |
+| Energy per bit of the logic at tt, training / locked | 0.27648 / 0.17361 pJ/bit (3.3177 / 2.0834 mW) | aimed at 4 mW / 2.0 mW (pending `logic_power_locked`) | flow, CI run of 76e1f13 | gate-level routed netlist at the typical libraries, activities from an Icarus simulation |
+| Logic flow: route violations, derate read back | 0, 5% | 0, at least 5% | flow, CI run of 76e1f13 | the flow's detailed router and its SDC |
+| Logic setup / hold slack, slow libraries | 0.0410 / 0.0431 ns | at least 0 | flow, CI run of 76e1f13 | OpenSTA on the routed layout, 5% derate |
+| Logic setup / hold slack, fast libraries | 0.3019 / 0.0193 ns | at least 0 | flow, CI run of 76e1f13 | OpenSTA on the routed layout, 5% derate |
+| Logic area, cells, flow time | 1894.00 µm², 15542 cells with 1560 registers and 6 clock gates, 1710 s |  | flow, CI run of 76e1f13 | the flow's reports and the routed netlist |
 | Statistical eye at 1e-12, 16 dB channel, ss / ss with doubled wire loads | 78.197 mV, 0.777 UI / 51.963 mV, 0.685 UI | at least 25 mV, 0.20 UI | model at ss | model, 0.7 mV rms noise and 300 fs rms jitter assumed |
 | Statistical eye at 1e-12, 5 dB channel, ss | 127.249 mV, 0.913 UI | at least 25 mV, 0.20 UI | model at ss | model, same assumptions |
 | Coarse-pair changes in the locked window after dil_done, tt / ss / ff | 0 / 0 / 0 in 1000000 / 1000000 / 1000000 UI | 0 in at least 10^6 UI | model at tt, ss, ff | logic on the model, 1.5 ps transmitter wander, window from a lock point on the first code of a pair |
-| Logic bench failures / tests, unknown outputs after reset | 0 / 31, 0 | 0 / at least 8, 0 | logic | logic on the model, Icarus |
+| Logic bench failures / tests, unknown outputs after reset | 0 / 37, 0 | 0 / at least 8, 0 | logic, CI run of 76e1f13 | logic on the model, Icarus |
 | CTLE tail margin over vdssat, 0.6 Vppd PRBS7, both channels, ss / ff | 27.65 / 118.6 mV | at least 0 (own row) | ctle at ss, ff | transistors |
 | Delay buffer tail margin over vdssat under the same PRBS, ss / ff | 34.94 / 114 mV | at least 30 (own row) | ctle at ss, ff | transistors |
 | Summer main tail margin over vdssat under the same PRBS, ss / ff | 86.69 / 153.7 mV | at least 30 (own row) | ctle at ss, ff | transistors |
@@ -59,7 +59,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 44
 | Slicer offset before trim, worst of 20 seeds, tt / ss / ff | 76.0600 / 78.5495 / 74.0251 mV | stretch: reported | slicer | transistors, 10 mV delvtrand sigma |
 | Slicer residual offset after the logic's trim, worst of 20 seeds, tt / ss / ff | 2.1189 / 1.9634 / 2.8220 mV | at most 10 mV | slicer | transistors, trim codes from the logic on the model with each seed's own table |
 | Model's trip at the trim code, worst of 20 seeds, tt / ss / ff | 0.5747 / 0.4972 / 0.6931 steps | at most 0.75 (own row) | slicer | model on each seed's own table |
-| Path residual at the slicers after the trim, worst of 40 slicers of 10 seeds, tt / ss / ff | 2.21 / 2.14 / 3.40 mV | at most 10 mV (DR1) | `make dr1-path-offset`, own runs before the last delay-buffer and bias changes | transistors, 10 mV delvtrand sigma on every front-end and slicer device, trims from the logic on the model |
+| Path residual at the slicers after the trim, worst of 40 slicers of 10 seeds, tt / ss / ff | 3.15 / 1.85 / 2.39 mV (paths up to 113.3 mV before it) | at most 10 mV (DR1) | `benches/path_offset.py` (`make dr1-path-offset`), own runs at 980912c | transistors, 10 mV delvtrand sigma on every front-end and slicer device, trims from the logic on the model |
 | Interpolator codes per turn, ss / ss with doubled wire loads | 64 / 64 | 64 | pi at ss | transistors |
 | Interpolator INL, ss / ss with doubled wire loads | 2.687° / 3.176° | at most 15° | pi at ss | transistors |
 | Interpolator swing into cml2cmos, smallest over both and every code, tt / ss / ff / ss wscale 2 | 0.3828 / 0.333 / 0.4052 / 0.3317 Vppd | at least 0.3 (own row) | pi | transistors, the lane's bias block |
@@ -104,7 +104,7 @@ The same logic, with no strap and no per-channel setting, trains from reset on t
 
 `make flow` runs the logic through the stock OpenROAD flow for ASAP7 (`flow/run.sh`, `flow/config.mk`, `flow/constraint.sdc`) into `build/flow`. `benches/flow.py` then times the layout at the slow and fast libraries one corner at a time with a 5% derate, counts the detailed router's violations, and takes the power at tt in the training and locked modes from a simulation of the routed netlist. The constraints and the flow's settings are in the flow note.
 
-The flow bench is in signoff (`flow`, on four threads) and its rows are met in the CI run of 44da1b2: no route violation, a derate of 5% read back from the routed layout's constraints, setup slack +0.0587 / +0.3007 ns and hold slack +0.0343 / +0.0178 ns at the slow / fast libraries, with 15,040 cells (1,524 registers and 6 clock gates) in 1,833 µm² and 1,051 s of flow time (gate-level netlist of the routed layout, not transistors). The logic takes the kit's LVT cells, like the lane's devices, and its longest sums are built for one word clock at the slow libraries (the flow note lists each structure and why). The training engines and the PRBS generator take their clocks through the kit's clock gates, one trim engine takes the four slicers in turn, and the clock tree is built from BUFx4f to BUFx12f. The logic's power at tt in that run is 3.245 mW in training (the trim running) and 2.077 mW locked, 0.270 and 0.173 pJ/bit at 12 Gb/s, beside the transistor lane's 0.56 pJ/bit; the 2.0 mW aimed at for the locked logic is missed after four attempts (pending: `logic_power_locked`, flow note). In the locked mode the manual write is held across the reset release, so no engine starts, and the bench fails if fewer than 95% of the pins take their activity from the simulation (100% in both modes). The bench reads the constraints before the flow and stops at once, with the figures it found, where they are easier than the specification's, so the layout fault no longer runs a whole flow. The flow's `make lvs` fails as installed, so the flow's DRC (the detailed router's count) and the routed netlist, which the bench simulates for power, stand for it. The routed logic is drawn in `doc/plots/flow_routed.png` (`make flow-plot`), each cell coloured by kind.
+The flow bench is in signoff (`flow`, on two threads) and its rows are met in the CI run of 76e1f13: no route violation, a derate of 5% read back from the routed layout's constraints, setup slack +0.0410 / +0.3019 ns and hold slack +0.0431 / +0.0193 ns at the slow / fast libraries, with 15,542 cells (1,560 registers and 6 clock gates) in 1,894 µm² and 1,710 s of flow time on two threads (gate-level netlist of the routed layout, not transistors). The logic takes the kit's LVT cells, like the lane's devices, and its longest sums are built for one word clock at the slow libraries (the flow note lists each structure and why). The training engines and the PRBS generator take their clocks through the kit's clock gates, one trim engine takes the four slicers in turn, and the clock tree is built from BUFx4f to BUFx12f. The logic's power at tt in that run is 3.318 mW in training (the trim running) and 2.083 mW locked, 0.276 and 0.174 pJ/bit at 12 Gb/s, beside the transistor lane's 0.56 pJ/bit; the 2.0 mW aimed at for the locked logic is missed after four attempts (pending: `logic_power_locked`, flow note). In the locked mode the manual write is held across the reset release, so no engine starts, and the bench fails if fewer than 95% of the pins take their activity from the simulation (100% in both modes). The bench reads the constraints before the flow and stops at once, with the figures it found, where they are easier than the specification's, so the layout fault no longer runs a whole flow. The flow's `make lvs` fails as installed, so the flow's DRC (the detailed router's count) and the routed netlist, which the bench simulates for power, stand for it. The routed logic is drawn in `doc/plots/flow_routed.png` (`make flow-plot`), each cell coloured by kind.
 
 ## How a lane bench gets its codes
 
@@ -126,7 +126,7 @@ make lane     # the whole lane on transistors at tt, 16 dB channel; prints its f
 make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 08fe910 with an empty HOME and the shared documents beside it it took 48.8 minutes of wall time and 214.2 CPU minutes (210.6 user, 3.6 system; `/usr/bin/time -v bash .ci/run`, eight cores), and ended SIGNOFF OPEN: pytest passed 738 tests, the locked limits compared equal (2 of 2), the spec check took 2493 s (62 of 64 items passed, the two open ones on the pending list) and the faults 378 s. The run of 57ae48d, the same circuits, took 48.9 minutes and 223.5 CPU minutes. The DFE bench took 1,512 CPU s of it against 344 s on 894f438, whose run took 51.5 minutes and 204.6 CPU minutes with other simulations beside it. Earlier clean-clone runs took 45.3 minutes and 203.3 CPU minutes (cc3be59) and 36.2 minutes and 204.7 CPU minutes (44da1b2, the flow on four threads). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
+Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 76e1f13 with an empty HOME and the shared documents beside it it took 54.7 minutes of wall time and 245.4 CPU minutes (240.9 user, 4.5 system; `/usr/bin/time -v bash .ci/run`, eight cores), and ended SIGNOFF OPEN: pytest passed 744 tests, the locked limits compared equal (2 of 2), the spec check took 2834 s (62 of 64 items passed, the two open ones on the pending list) and the faults 390 s. The DFE bench took 1,814 CPU s of it, the flow 1,710 s on two threads (its router 2,013 CPU s) and the logic bench 37 cases. The run of 08fe910, with the former signal detect, took 48.8 minutes and 214.2 CPU minutes (DFE bench 1,512 CPU s), and that of 57ae48d, the same circuits, 48.9 minutes and 223.5 CPU minutes. On 894f438 the DFE bench took 344 CPU s, and the run 51.5 minutes and 204.6 CPU minutes with other simulations beside it. Earlier clean-clone runs took 45.3 minutes and 203.3 CPU minutes (cc3be59) and 36.2 minutes and 204.7 CPU minutes (44da1b2, the flow on four threads). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
 
 Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane14` (lane16's run at 14 Gb/s at tt, the phases at 7 GHz), `make bias-loop` (the bias block's regulation loop, headroom and supply step at tt, ss and ff, 0 and 85 °C), `make tap-sign` (the statistical eye at ss with a signed and an unsigned tap, model), `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make datasheet RUN="CI run of COMMIT on DATE"` (redraws the plots from the signoff run in `build/signoff/rxlane` and writes `doc/datasheet.md` from its report), `make datasheet-sample` (the datasheet of the made-up test report in `tests/cases/datasheet`), `make dr1-path-offset` (fixed seeds with `delvtrand` on every front-end and slicer device, trimmed by the logic, the residual at each slicer), `make flow` and `make flow-plot` (the logic flow above), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make slicer-offsets` (training from reset with one slicer's offset of ±45 or ±114 mV, every slicer, at tt, ss and ff on both channels, logic on the model; writes `doc/slicer_offsets.md`; about 35 CPU minutes), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench, `lane_op`, lane16 and the model bench at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`; about 13,600 CPU s), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md`, `doc/slicer_offsets.md`, `doc/datasheet.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
 
