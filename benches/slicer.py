@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import characterise as ch  # noqa: E402
 from model.blocks import BlockData, BlockDataError  # noqa: E402
-from model.train import (DETECT_WORD_CLOCKS, TRIM_START, TRIM_WORD_CLOCKS,  # noqa: E402, F401
+from model.train import (DETECT_CENTRES, DETECT_WORD_CLOCKS, TRIM_START, TRIM_WORD_CLOCKS,  # noqa: E402, F401
                          TrainingError, train)
 from rxlane import corners, measure, spice  # noqa: E402
 from rxlane.bench import SOURCE_OHMS, TX_START, code_sources, largest_step, supplies  # noqa: E402
@@ -79,11 +79,9 @@ WINDOW_EDGE = 5e-12
 # TRAINING
 # A training stopped at TRIM_STOP has ended the trim (model/train.py gives its
 # length) and costs far less than a whole one; with the seven-vote trim, whole
-# trainings of three groups of offsets gave the same trims (slicer note). Edge
-# slicers whose offsets move the signal off the detect's first centre have the
-# trim start one turn later for each further centre tried, at most four
-# (rtl/rx_seq.sv).
-TRIM_STOP = TRIM_WORD_CLOCKS + 4 * DETECT_WORD_CLOCKS + 60    # those turns, the hand-over and some margin
+# trainings of three groups of offsets gave the same trims (slicer note). The
+# stop leaves room for a detect on every one of its centres.
+TRIM_STOP = TRIM_WORD_CLOCKS + (DETECT_CENTRES - 1) * DETECT_WORD_CLOCKS + 60    # and the hand-over
 
 
 class BenchError(RuntimeError):

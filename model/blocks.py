@@ -131,9 +131,13 @@ class BlockData:
             raise ValueError(f"threshold code {code} outside -63..63")
         return self.threshold_volts[code + 63]
 
+    def cancelling_code(self, offset_mv):
+        """The threshold code whose trip point best cancels a raw slicer offset of offset_mv."""
+        return int(np.argmin(np.abs(self.threshold_volts + offset_mv * 1e-3))) - 63
+
     def zero_offset_code(self):
         """The threshold code whose trip point lies nearest zero."""
-        return int(np.argmin(np.abs(self.threshold_volts))) - 63
+        return self.cancelling_code(0.0)
 
     # FILES
     def save(self, path):

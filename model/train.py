@@ -34,6 +34,10 @@ VERILATOR_ARGS = ["-O3", "-CFLAGS", "-O3", "-Wno-fatal"]
 # and the six magnitude bits turn at 8 word clocks a code and the half step at
 # 64, and the half step's comparison takes 57 word clocks.
 DETECT_WORD_CLOCKS = 16 + 64 * 16 + 2
+# A detect that finds no signal runs again about the edge pair's next centre,
+# of five in turn (rtl/rx_seq.sv), so untrimmed edge slicers whose offsets move
+# the signal off the first centre start the trim up to four turns later.
+DETECT_CENTRES = 5
 TRIM_START = DETECT_WORD_CLOCKS
 TRIM_VOTE = 16 + 64 * 8 + 15
 TRIM_HALF_VOTE = 16 + 64 * 64 + 15

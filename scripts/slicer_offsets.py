@@ -14,8 +14,6 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -30,26 +28,17 @@ class SweepError(RuntimeError):
     pass
 
 
-def best_code(threshold_volts, offset_mv):
-    """Threshold code whose trip point best cancels a raw offset of offset_mv."""
-    table = np.asarray(threshold_volts, dtype=float)
-    if table.shape != (127,) or not np.all(np.isfinite(table)):
-        raise SweepError(f"a threshold table needs 127 finite values, not {table.shape}")
-    return int(np.argmin(np.abs(table + offset_mv * 1e-3))) - 63
-
-
-def verdict(trained, flags, trims, best, trim_sat):
-    """Reasons a finished training does not meet the case; empty when it does."""
+def verdict(details, best):
+    """Reasons a finished training does not meet the case, empty when it does:
+    the logic's own reasons (model.train.failures) and every trim more than one
+    step off its best code."""
+    from model import train
+    trims = details.get("trims", {})
     missing = [name for name in SLICERS if name not in trims or name not in best]
-    if missing or len(trim_sat) != 4:
-        raise SweepError(f"a result without trims or trim_sat for {missing or 'trim_sat'}")
-    reasons = [] if trained else ["not trained"]
-    reasons += [f"flag {name}" for name, value in sorted(flags.items()) if value]
-    if any(trim_sat):
-        reasons.append("trim_sat")
-    reasons += [f"{name} trim {trims[name]} against {best[name]}" for name in SLICERS
-                if abs(trims[name] - best[name]) > 1]
-    return reasons
+    if missing or "flags" not in details:
+        raise SweepError(f"a result without flags or trims for {', '.join(missing) or 'flags'}")
+    return train.failures(details) + [f"{name} trim {trims[name]} against {best[name]}"
+                                      for name in SLICERS if abs(trims[name] - best[name]) > 1]
 
 
 def run_one(case, work):
@@ -63,22 +52,17 @@ def run_one(case, work):
     blocks = BlockData.load(path)
     offsets = {name: 0.0 for name in SLICERS}
     offsets[slicer] = offset
-    best = {name: best_code(blocks.threshold_volts, value) for name, value in offsets.items()}
+    best = {name: blocks.cancelling_code(value) for name, value in offsets.items()}
     folder = Path(work) / f"{corner}_{channel}_{slicer}_{offset:+.0f}"
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        result = train.train(blocks, offsets_mv=offsets, work=folder)
-        details, trained = result.details, True
+        details = train.train(blocks, offsets_mv=offsets, work=folder).details
     except train.TrainingError as error:
         if error.details is None:
             raise
-        details, trained = error.details, False
-    flags = {name: bool(details["flags"][name]) for name in train.FAILURE_FLAGS}
-    trims = {name: int(details["trims"][name]) for name in SLICERS}
-    reasons = verdict(trained and details["flags"]["trained"], flags, trims, best,
-                      details["trim_sat"])
-    return {"case": case, "word_clocks": int(details["word_clocks"]), "trims": trims, "best": best,
-            "reasons": reasons}
+        details = error.details
+    return {"case": case, "word_clocks": int(details["word_clocks"]), "trims": details["trims"],
+            "best": best, "reasons": verdict(details, best)}
 
 
 def table(rows):

@@ -48,11 +48,6 @@ def with_delay_step(blocks, step):
     return dataclasses.replace(blocks, pulses=pulses)
 
 
-def ideal_trim(blocks, offset_mv):
-    """Threshold code whose trip point best cancels a raw offset."""
-    return int(np.argmin(np.abs(blocks.threshold_volts + offset_mv * 1e-3))) - 63
-
-
 def h1_optimum(blocks, codes):
     """Tap code that cancels h1 at the trained sampling instant, both paths averaged."""
     ui, period = blocks.ui, blocks.period
@@ -308,7 +303,7 @@ async def dr2_offsets_trimmed(dut):
     blocks = blocks_for("tt", "long")
     loop, result = await trained_lane(dut, blocks, DR2_OFFSETS)
     check_trained(result)
-    ideal = {name: ideal_trim(blocks, offset) for name, offset in DR2_OFFSETS.items()}
+    ideal = {name: blocks.cancelling_code(offset) for name, offset in DR2_OFFSETS.items()}
     dut._log.info("trims %s, ideal %s", result["trims"], ideal)
     assert not any(result["trim_sat"])
     for name in train.SLICERS:
@@ -815,7 +810,7 @@ async def slicer_offset_case(dut, corner, channel, slicer, offset_mv):
     offsets[slicer] = offset_mv
     loop, result = await trained_lane(dut, blocks, offsets)
     check_trained(result)
-    ideal = {name: ideal_trim(blocks, offset) for name, offset in offsets.items()}
+    ideal = {name: blocks.cancelling_code(offset) for name, offset in offsets.items()}
     dut._log.info("%s %s, %+.1f mV on %s: trims %s, best %s", corner, channel, offset_mv, slicer,
                   result["trims"], ideal)
     assert not any(result["trim_sat"]), result["trim_sat"]

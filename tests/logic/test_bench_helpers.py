@@ -58,12 +58,12 @@ def test_h1_optimum_follows_a_slow_tap():
     assert closed_loop.h1_optimum(data, Codes(MAIN_CODE)) == 20
 
 
-def test_ideal_trim_cancels_the_offset_with_the_right_sign():
+def test_cancelling_code_cancels_the_offset_with_the_right_sign():
     data = blocks(threshold_step=0.004)
-    assert closed_loop.ideal_trim(data, 25.0) == -6
-    assert closed_loop.ideal_trim(data, -25.0) == 6
-    assert closed_loop.ideal_trim(data, 0.0) == 0
-    assert closed_loop.ideal_trim(data, -300.0) == 63
+    assert data.cancelling_code(25.0) == -6
+    assert data.cancelling_code(-25.0) == 6
+    assert data.cancelling_code(0.0) == data.zero_offset_code() == 0
+    assert data.cancelling_code(-300.0) == 63
 
 
 def test_delay_step_shifts_every_code_from_code_two():

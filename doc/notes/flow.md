@@ -119,7 +119,7 @@ The runs of record are flowA and flowB below, own runs of `benches/flow.py --cor
 | power at tt, training | 7.0305 mW | 6.5864 mW | 6.5324 mW (0.544 pJ/bit at 12 Gb/s) | 3.4570 mW | 3.2450 mW (0.270 pJ/bit) |
 | power at tt, locked | 7.0591 mW | 2.6804 mW | 2.3558 mW (0.196 pJ/bit) | 2.2433 mW | 2.0770 mW (0.173 pJ/bit) |
 
-The logic as it stands, where the signal detect judges each slicer against both of its thresholds (four counters where there were two, and the edge pair's centre in the sequencer), ran in the CI run of 76e1f13 on two threads: no router violation, a derate of 5%, setup / hold slack +0.0410 / +0.0431 ns at the slow libraries and +0.3019 / +0.0193 ns at the fast ones, 1,894 µm², 15,542 cells with 1,560 registers and 6 clock gates, and 3.3177 mW in training and 2.0834 mW locked at tt (0.276 / 0.174 pJ/bit), in 1,710 s of flow time.
+The logic as it stands, where the signal detect judges each slicer against both of its thresholds (four counters where there were two, and the edge pair's centre in the sequencer), ran in the CI run of 76e1f13 on two threads: no router violation, a derate of 5%, setup / hold slack +0.0410 / +0.0431 ns at the slow libraries and +0.3019 / +0.0193 ns at the fast ones, 1,894 µm², 15,542 cells with 1,560 registers and 6 clock gates, and 3.3177 mW in training and 2.0834 mW locked at tt (0.276 / 0.174 pJ/bit), in 1,710 s of flow time (gate-level netlist of the routed layout, not transistors).
 
 Power is OpenSTA's report_power with the typical libraries and every pin's activity from a VCD of the routed netlist simulated in Icarus (`flow/power_tb.sv`). In flow2 the locked power is 0.99 mW in the clock trees, 0.88 mW in the registers and 0.48 mW in the other logic. The 2.0 mW aimed at for the locked logic is not reached with the gates alone. The ungated registers (the sequencer, PRBS checker, gearbox, clock recovery, lock detector, register port and interpolators, 671 in all) and their tree stay, and the tree builder's BUFx16f and BUFx24 buffers are large for leaves of at most 15 sinks. Training is the trim running with all of its 1,749 registers clocked, so the gates do not reach it (4 mW aimed at). The trim shared among the four slicers is the next step there. The plot `doc/plots/flow_routed.png` (`make flow-plot`) draws every standard cell of flow2's GDS as its outline, coloured by kind (registers blue, clock gates red, buffers and inverters yellow, other logic grey, fill and taps dark), since at the whole block's scale the metals and supply straps hide the cells.
 
