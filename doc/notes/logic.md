@@ -90,7 +90,7 @@ A saturated trim lets the lock step run, so that `no_signal` still tells a missi
 
 The detect runs before the trim, so it judges the edge slicers with their raw path offsets (front end and slicer), which reach 114 mV in the mismatch run (path-offset note). A slicer passes when, within one turn, it sees the signal above its raised threshold and below its lowered one; the detect passes when either slicer of its pair does. The pair's thresholds swap every dwell of 16 word clocks (ee raised and eo lowered, then eo raised and ee lowered), and only the last 8 word clocks of each dwell are counted, after the thresholds have settled. A slicer's own offset moves both of its thresholds alike, so a missing input or a constant line, which cannot lie both above and below one slicer's pair of thresholds, never passes, whatever the offsets. At ss a missing input with −60 mV on ee and +60 mV on eo, constant zeros with −114 mV on eo and constant ones with +114 mV on ee each left the lane waiting in the detect with `no_signal` set (own runs of `train()`, 40,000 word clocks, model).
 
-The signal passes a slicer only while its offset lies within the signal's reach past the squelch level: at ss on the 16 dB channel at CTLE code 2 the summer output reaches about 80 mV (the sum of the pulse's cursor magnitudes in the committed block data is 85.9 mV), and the former detect, whose reach was the same, trained the model with −40 mV on eo and not with −42 mV, so the reach there is about 41 mV. An offset shared by every slicer, from the CTLE, moves both edge slicers off together. Each turn without the signal therefore moves the edge pair's centre, in steps of 16 threshold codes (about 60 mV at ss), through 0, +16, −16, +32 and −32 codes and round again, so that some centre lies within reach of an edge slicer's offset of up to about 160 mV at ss (an estimate from the 41 mV reach and the 32-code outer centre, not a run; the runs below reach 114 mV). The centre holds through the trim, where the edge pair is watched about it, and returns to 0 once the trims are written and at the start of each try, since the trimmed slicers then sit about zero. `make slicer-offsets` trains from reset with ±45 and ±114 mV on each slicer in turn at tt, ss and ff on both channels (`doc/slicer_offsets.md`), and `make dr1-path-offset` trims the mismatch run's lanes, four offset slicers at once.
+The signal passes a slicer only while its offset lies within the signal's reach past the squelch level: at ss on the 16 dB channel at CTLE code 2 the summer output reaches about 80 mV (the sum of the pulse's cursor magnitudes in the committed block data is 85.9 mV), about 41 mV past the squelch level of about 38 mV; the former detect, with the same reach, did not find the signal with −45 mV on eo (`l28_ss_eo_lowered_45mv` at 234fe57, model). An offset shared by every slicer, from the CTLE, moves both edge slicers off together. Each turn without the signal therefore moves the edge pair's centre, in steps of 16 threshold codes (about 60 mV at ss), through 0, +16, −16, +32 and −32 codes and round again, so that some centre lies within reach of an edge slicer's offset of up to about 160 mV at ss (an estimate from the 41 mV reach and the 32-code outer centre, not a run; the runs below reach 114 mV). The centre holds through the trim, where the edge pair is watched about it, and returns to 0 once the trims are written and at the start of each try, since the trimmed slicers then sit about zero. `make slicer-offsets` trains from reset with ±45 and ±114 mV on each slicer in turn at tt, ss and ff on both channels (`doc/slicer_offsets.md`), and `make dr1-path-offset` trims the mismatch run's lanes, four offset slicers at once.
 
 ### Watch during the trim
 
