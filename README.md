@@ -126,7 +126,7 @@ make lane     # the whole lane on transistors at tt, 16 dB channel; prints its f
 make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 76e1f13 with an empty HOME and the shared documents beside it it took 54.7 minutes of wall time and 245.4 CPU minutes (240.9 user, 4.5 system; `/usr/bin/time -v bash .ci/run`, eight cores), and ended SIGNOFF OPEN: pytest passed 744 tests, the locked limits compared equal (2 of 2), the spec check took 2834 s (62 of 64 items passed, the two open ones on the pending list) and the faults 390 s. The DFE bench took 1,814 CPU s of it, the flow 1,710 s on two threads (its router 2,013 CPU s) and the logic bench 37 cases. The run of 08fe910, with the former signal detect, took 48.8 minutes and 214.2 CPU minutes (DFE bench 1,512 CPU s), and that of 57ae48d, the same circuits, 48.9 minutes and 223.5 CPU minutes. On 894f438 the DFE bench took 344 CPU s, and the run 51.5 minutes and 204.6 CPU minutes with other simulations beside it. Earlier clean-clone runs took 45.3 minutes and 203.3 CPU minutes (cc3be59) and 36.2 minutes and 204.7 CPU minutes (44da1b2, the flow on four threads). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
+Both install what they need first (Debian packages and a Python environment in `build/venv`). `.ci/run` calls `make test`. On a clean clone of 4893aa4 with an empty HOME and the shared documents beside it it took 47.7 minutes of wall time and 225.8 CPU minutes (221.6 user, 4.2 system; `/usr/bin/time -v bash .ci/run`, eight cores), and ended SIGNOFF OPEN: pytest passed 742 tests, the locked limits compared equal (2 of 2), the spec check took 2507 s (62 of 64 items passed, the two open ones on the pending list) and the faults 293 s. The DFE bench took 1,483 CPU s of it, the flow 1,513 s on two threads (its router 1,821 CPU s) and the logic bench 37 cases. The run of 76e1f13, the same logic and circuits, took 54.7 minutes and 245.4 CPU minutes (DFE bench 1,814 CPU s, router 2,013 CPU s), so the same run moves by about 20 CPU minutes from one time to the next. The run of 08fe910, with the former signal detect, took 48.8 minutes and 214.2 CPU minutes (DFE bench 1,512 CPU s), and that of 57ae48d, the same circuits, 48.9 minutes and 223.5 CPU minutes. On 894f438 the DFE bench took 344 CPU s, and the run 51.5 minutes and 204.6 CPU minutes with other simulations beside it. Earlier clean-clone runs took 45.3 minutes and 203.3 CPU minutes (cc3be59) and 36.2 minutes and 204.7 CPU minutes (44da1b2, the flow on four threads). A machine with two cores needs the run under 200 CPU minutes to finish within CI's 120 minutes, so the CPU time and the 30 minutes of wall time aimed at are both on the pending list.
 
 Other targets: `make lane-ss`, `make lane-ff`, `make lane-short`, `make lane14` (lane16's run at 14 Gb/s at tt, the phases at 7 GHz), `make bias-loop` (the bias block's regulation loop, headroom and supply step at tt, ss and ff, 0 and 85 °C), `make tap-sign` (the statistical eye at ss with a signed and an unsigned tap, model), `make lane-ctle0` (lane16 at tt with the CTLE held at code 0 and the tap trained to its h1), `make lane-ss-dly4` (lane16 at ss with the transmitter 108 ps late, where the delay loop ends at code 4), `make lane-ss-sweep` (the data code moved 6 codes each way at ss), `make lane-sep32` (the edge words at separation 32), `make pi-step` (both interpolators while the logic steps their codes), `make slicer-bench` (the slicer bench at tt, ss and ff), `make wire2x RUN="..."` (the doubled-wire-load table from the last signoff run), `make datasheet RUN="CI run of COMMIT on DATE"` (redraws the plots from the signoff run in `build/signoff/rxlane` and writes `doc/datasheet.md` from its report), `make datasheet-sample` (the datasheet of the made-up test report in `tests/cases/datasheet`), `make dr1-path-offset` (fixed seeds with `delvtrand` on every front-end and slicer device, trimmed by the logic, the residual at each slicer), `make flow` and `make flow-plot` (the logic flow above), `make lane-op` (operating point and 2 ns of the whole lane at ss and ff, 0 and 85 °C), `make logic` (the closed-loop logic bench, the Icarus reset test and lint), `make slicer-offsets` (training from reset with one slicer's offset of ±45 or ±114 mV, every slicer, at tt, ss and ff on both channels, logic on the model; writes `doc/slicer_offsets.md`; about 35 CPU minutes), `make model` (block simulations, statistical eyes and the coarse-change run at tt), `make slicer` (threshold against code at tt, ss and ff), `make plots` (rewrites both plots in `doc/plots` from a fresh tt lane run), `make sizing` (gm/ID and delay tables into `sizing/tables`), `make channel` (rewrites the channel macromodels), `make cases` (the block data of both channels at tt, ss and ff into `tests/cases`), `make crossed-corners` (each block's shortest bench, `lane_op`, lane16 and the model bench at ss 0 °C 0.665 V, ff 85 °C 0.665 V, ss with R and C at −10% and ff with R and C at +10%; writes `doc/crossed_corners.md`; about 13,600 CPU s), `make pending`. The tables, the channel netlists, the block data in `tests/cases`, `doc/wire2x.md`, `doc/crossed_corners.md`, `doc/slicer_offsets.md`, `doc/datasheet.md` and the plots are generated files, committed with their generators. The logic and slicer benches take the block data in `tests/cases` as fixed inputs of the model; it was made by `make cases` from the present circuits.
 
